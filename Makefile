@@ -1,0 +1,44 @@
+# GALOP flow. `make setup` once, then `make` (full main job) or `make test` (CI short form).
+# PDK is forced to ihp-sg13g2 for every tool (this machine's default is sky130A).
+export PDK := ihp-sg13g2
+export PYTHONHASHSEED := 0
+SHELL := /bin/bash
+PY    := .venv/bin/python
+SHARED ?= ../shared
+N     ?= 500
+
+.PHONY: all setup refs refs-check hand hand-short sim sim-short mc signoff test pytest clean
+
+all: refs hand sim signoff
+
+setup:
+	@command -v python3.11 >/dev/null || command -v python3 >/dev/null || { echo "setup: python3.11 not found; install Python 3.11" >&2; exit 1; }
+	@python3 -c 'import sys; sys.exit(0 if sys.version_info[:2]==(3,11) else 1)' || { echo "setup: python3 is not 3.11; put Python 3.11 first on PATH" >&2; exit 1; }
+	@python3 -m galop.toolcheck
+	@test -x $(PY) || python3 -m venv .venv
+	@$(PY) -m pip install -q --upgrade pip >/dev/null
+	@$(PY) -m pip install -q -e . && echo "setup: .venv ready ($$($(PY) -c 'import numpy,scipy,laygo2,klayout; print("numpy",numpy.__version__,"scipy",scipy.__version__)'))"
+
+# Reference documents, copied by command (byte-identical; INDEX.md lists their sha256).
+refs:
+	@test -d $(SHARED)/references || { echo "refs: $(SHARED)/references not found; set SHARED=path/to/shared" >&2; exit 1; }
+	@mkdir -p docs/references && cp $(SHARED)/references/* docs/references/ && echo "refs: copied $$(ls $(SHARED)/references | wc -l) files to docs/references/"
+refs-check:
+	@$(PY) -m galop.refs
+
+hand:
+	$(PY) -m galop.hand
+hand-short:
+	GALOP_SHORT=1 $(PY) -m galop.hand
+
+signoff:
+	$(PY) -m galop.signoff
+
+pytest:
+	$(PY) -m pytest -q
+
+# CI short form: reference check, unit tests (with their short simulations), then the sign-off report.
+test: refs-check hand-short pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,61 @@
+{#- GALOP 32-stage line that doubles as the calibration ring (Wentzloff Fig 6.4.1).
+    Stage 0 inputs come from a 2:1 tristate-inverter mux: pulse mode (pm=1) drives them from the PRF clock,
+    ring mode (rm=1) from the swapped outputs of stage 31 (one inversion closes a ring of 32 non-inverting
+    stages: period = 64 td). Stage 31 also drives a dummy stage so its load equals every other stage's; a
+    dummy stage before stage 0 is not needed because the mux sees the same input load as a stage output.
+    Code bits d[5:0] set the line's starve bias DAC (cells/starve_bias; it takes the complements cb);
+    k0/k1 switch every stage's cap bank. The bias is enabled in pulse or ring mode (en = pm OR rm), else
+    the line draws no current (standby).
+    Stage k's mask bit is mask<k>, its masked edge edge<k>. Stages 0 and 31 have masks but their edges are
+    unused by the combiners (first and last stage, as in the paper).
+    `faults`: starve_stage = index of a stage whose starve legs are at half width (planted fault). -#}
+{{ cell }}
+{{ bias }}
+{{ cell_fault }}
+.subckt galop_tinv a y en enb vdd vss
+{{ X }}MP1 xp enb vdd vdd sg13_lv_pmos w={{ p.wtp }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MP2 y a xp vdd sg13_lv_pmos w={{ p.wtp }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MN2 y a xn vss sg13_lv_nmos w={{ p.wtn }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MN1 xn en vss vss sg13_lv_nmos w={{ p.wtn }}u l={{ p.l }}u ng=1 m=1
+.ends galop_tinv
+
+.subckt galop_inv a y vdd vss
+{{ X }}MP y a vdd vdd sg13_lv_pmos w={{ p.wbp }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MN y a vss vss sg13_lv_nmos w={{ p.wbn }}u l={{ p.l }}u ng=1 m=1
+.ends galop_inv
+
+.subckt galop_nor2 a b y vdd vss
+{{ X }}MP1 xp a vdd vdd sg13_lv_pmos w={{ p.wbp * 2 }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MP2 y b xp vdd sg13_lv_pmos w={{ p.wbp * 2 }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MN1 y a vss vss sg13_lv_nmos w={{ p.wbn }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MN2 y b vss vss sg13_lv_nmos w={{ p.wbn }}u l={{ p.l }}u ng=1 m=1
+.ends galop_nor2
+
+.subckt galop_line32 clk pm rm vdd vss d0 d1 d2 d3 d4 d5 k0 k1
++ {% for k in range(32) %}mask{{ k }} {% endfor %}
++ {% for k in range(32) %}edge{{ k }} {% endfor %}
++ op31 on31
+* mode decode
+XIPM pm pmb vdd vss galop_inv
+XIRM rm rmb vdd vss galop_inv
+XICK clk clkb vdd vss galop_inv
+XNOR pm rm enb vdd vss galop_nor2
+XIEN enb en vdd vss galop_inv
+* code complements for the bias DAC's PMOS legs
+{%- for i in range(6) %}
+XIC{{ i }} d{{ i }} cb{{ i }} vdd vss galop_inv
+{%- endfor %}
+XIK0 k0 kb0 vdd vss galop_inv
+XIK1 k1 kb1 vdd vss galop_inv
+XB vdd vss en enb cb0 cb1 cb2 cb3 cb4 cb5 vbn vbp galop_starve_bias
+* input mux: pulse from clk, ring from the swapped last-stage outputs
+XTPP clkb ip0 pm pmb vdd vss galop_tinv
+XTPN clk in0 pm pmb vdd vss galop_tinv
+XTRP op31 ip0 rm rmb vdd vss galop_tinv
+XTRN on31 in0 rm rmb vdd vss galop_tinv
+{%- for k in range(32) %}
+XS{{ k }} {% if k == 0 %}ip0 in0{% else %}op{{ k-1 }} on{{ k-1 }}{% endif %} op{{ k }} on{{ k }} vdd vss vbn vbp k0 k1 kb0 kb1 mask{{ k }} edge{{ k }} {{ 'galop_delay_cell_fault' if k == starve_stage else 'galop_delay_cell' }}
+{%- endfor %}
+* dummy end stage: loads stage 31 like any other stage; its mask is off and its edge goes nowhere
+XSD op31 on31 opd ond vdd vss vbn vbp k0 k1 kb0 kb1 vss edged galop_delay_cell
+.ends galop_line32

@@ -1,0 +1,33 @@
+* GALOP bench: line32 in ring mode (calibration ring), code {{ code }}, corner {{ corner }}, {{ temp }} C
+* Ideal sources live here in the bench only.
+{{ libs }}
+.temp {{ temp }}
+.option method=gear reltol=1e-3
+{{ line }}
+VDD vdd 0 {{ vdd }}
+VSS vss 0 0
+VPM pm 0 0
+VRM rm 0 {{ vdd }}
+VCK clk 0 0
+{%- for i in range(6) %}
+VD{{ i }} d{{ i }} 0 {{ vdd * bits[i] }}
+{%- endfor %}
+VK0 k0 0 {{ vdd * bits[6] }}
+VK1 k1 0 {{ vdd * bits[7] }}
+XL clk pm rm vdd vss d0 d1 d2 d3 d4 d5 k0 k1
++ {% for k in range(32) %}vss {% endfor %}
++ {% for k in range(32) %}e{{ k }} {% endfor %}
++ op31 on31 galop_line32
+.ic {% for k in range(31) %}v(xl.op{{ k }})=0 v(xl.on{{ k }})={{ vdd }} {% endfor %}v(op31)=0 v(on31)={{ vdd }}
+.control
+set num_threads=1
+tran {{ tstep }} {{ tstop }} 0 {{ tmax }}
+meas tran ta when v(xl.op16)={{ vdd/2 }} rise=1
+meas tran tb when v(xl.op16)={{ vdd/2 }} rise=2
+meas tran t1 when v(xl.op1)={{ vdd/2 }} rise=1
+meas tran t30 when v(xl.op30)={{ vdd/2 }} rise=1
+let period = tb-ta
+let tdstage = (t30-t1)/29
+print period tdstage
+.endc
+.end

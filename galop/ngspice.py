@@ -1,0 +1,65 @@
+"""Run ngspice control-script decks in batch and read their results.
+
+Decks are run directly (`ngspice -b deck.sp`) rather than through spicelib's `-b -r` mode, which disables
+`.meas`/`meas` (flow notes). Each job uses one thread; parallelism comes from a process pool over nproc.
+Results come back as `name = value` lines printed by `print`/`meas`, or as wrdata files read by numpy.
+"""
+import os
+import re
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import GalopError
+from .pdk import env
+
+FAIL_PATTERNS = ("timestep too small", "simulation(s) aborted", "doAnalyses: TRAN:  Timestep too small",
+                 "no such vector", "Error: ", "error on line", "could not find a valid modelname",
+                 "unknown subckt", "Unable to find definition")
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def run_deck(deck: Path, timeout: float = 900) -> dict:
+    """Run one deck; return {'meas': {name: value}, 'log': text}. Raise GalopError on non-convergence."""
+    deck = Path(deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env(),
+                              capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise GalopError("ngspice: not on PATH; install ngspice 45 (make setup checks it)") from None
+    except subprocess.TimeoutExpired:
+        raise GalopError(f"{deck}: ngspice did not finish in {timeout:.0f} s; shorten the transient "
+                         "or loosen reltol") from None
+    log = proc.stdout + proc.stderr
+    (deck.parent / (deck.stem + ".log")).write_text(log)
+    low = log.lower()
+    for pat in FAIL_PATTERNS:
+        if pat.lower() in low:
+            line = next((l for l in log.splitlines() if pat.lower() in l.lower()), pat)
+            raise GalopError(f"{deck}: ngspice failed ({line.strip()[:120]}); see {deck.stem}.log, "
+                             "check the netlist or the transient settings")
+    if proc.returncode != 0:
+        raise GalopError(f"{deck}: ngspice exited {proc.returncode}; see {deck.stem}.log")
+    meas = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(proc.stdout)}
+    return {"meas": meas, "log": log}
+
+
+def workers() -> int:
+    n = os.environ.get("GALOP_JOBS")
+    return int(n) if n else (os.cpu_count() or 2)
+
+
+def run_many(fn, jobs, progress: str = "", chunks=1):
+    """Map fn over jobs in a process pool, printing progress (label, done of total)."""
+    jobs = list(jobs)
+    out = [None] * len(jobs)
+    with ProcessPoolExecutor(max_workers=workers()) as ex:
+        futs = {ex.submit(fn, j): i for i, j in enumerate(jobs)}
+        done = 0
+        from concurrent.futures import as_completed
+        for f in as_completed(futs):
+            out[futs[f]] = f.result()
+            done += 1
+            if progress and (done == len(jobs) or done % max(1, len(jobs) // 20) == 0):
+                print(f"  {progress}: {done}/{len(jobs)} done", flush=True)
+    return out

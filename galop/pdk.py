@@ -1,0 +1,58 @@
+"""Process-kit access: force PDK=ihp-sg13g2, validate corners, prepare ngspice run folders.
+
+The machine's default PDK is sky130A, so every tool run gets an environment with PDK=ihp-sg13g2, and the
+kit's .spiceinit is copied beside each deck (it loads the PSP/R3 OSDI models through $PDK_ROOT/$PDK).
+"""
+import os
+import shutil
+from pathlib import Path
+
+from . import GalopError
+
+PDK_NAME = "ihp-sg13g2"
+MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+#: MIM cap corner that goes with each MOS corner (slow silicon with the largest caps, fast with the smallest)
+CAP_FOR = {"tt": "cap_typ", "ss": "cap_wcs", "ff": "cap_bcs", "sf": "cap_typ", "fs": "cap_typ"}
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise GalopError("environment: PDK_ROOT is not set; export PDK_ROOT=/path/to/pdks (holding ihp-sg13g2)")
+    kit = Path(root) / PDK_NAME
+    if not (kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib").is_file():
+        raise GalopError(f"{kit}/libs.tech/ngspice/models/cornerMOSlv.lib: IHP SG13G2 kit not found; "
+                         "install the kit under $PDK_ROOT/ihp-sg13g2")
+    return kit
+
+
+def env() -> dict:
+    """Environment for every tool run: PDK forced to ihp-sg13g2."""
+    e = dict(os.environ)
+    pdk_root()
+    e["PDK"] = PDK_NAME
+    return e
+
+
+def check_corner(corner: str, where: str = "corner") -> str:
+    if corner not in MOS_CORNERS:
+        raise GalopError(f"{where}: unknown corner '{corner}'; use one of {', '.join(MOS_CORNERS)}")
+    return corner
+
+
+def model_libs(corner: str, mismatch: bool = False) -> str:
+    """The .lib lines for a corner (MOS lv and MIM), optionally with the kit's mismatch sections."""
+    check_corner(corner)
+    mm = "_mismatch" if mismatch else ""
+    cap = CAP_FOR[corner]
+    # mismatch sections exist for cap_typ/bcs/wcs
+    return (f".lib cornerMOSlv.lib mos_{corner}{mm}\n"
+            f".lib cornerCAP.lib {cap}{mm}\n")
+
+
+def prepare_run_dir(path: Path) -> Path:
+    """Create a run folder and copy the kit's .spiceinit into it (by command, each time)."""
+    path.mkdir(parents=True, exist_ok=True)
+    src = pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copyfile(src, path / ".spiceinit")
+    return path

@@ -1,0 +1,116 @@
+"""Ring-mode bench of the 32-stage line: f_ring and stage delay versus the 8b code, per corner.
+
+Full form (`make sim`): all 256 codes at tt/ss/ff/sf/fs x 0/27/85 C. Short form (CI): the codes the SAR
+needs to bracket each channel at tt/27, ss/0, ff/85 (see `short_codes`). Each job is one ngspice run of
+the whole line with its bias DAC in ring mode; the table goes to build/line32/ring_<form>.csv.
+The period is one full ring period (op16 rise to rise); td_ring = T/64 is what the calibration counter
+sees; td_stage = (t(op30) - t(op1))/29 is the stage delay of the line itself (no mux, no end effects).
+"""
+import csv
+import time
+from pathlib import Path
+
+from . import BUILD, GalopError
+from . import netlist, ngspice, pdk
+from .sim import VDD, bits
+
+CORNER_FACTOR = {"tt": 1.0, "ss": 1.3, "ff": 0.8, "sf": 1.1, "fs": 1.1}
+
+
+def td_guess_ps(code: int, corner: str, temp: float) -> float:
+    """Upper guess of the stage delay, only to size the transient (a miss doubles it and reruns)."""
+    cap, starve = code >> 6, code & 63
+    base = (125 + 45 * cap) * (1 - 0.28 * starve / 63)
+    return base * CORNER_FACTOR[corner] * (1 + 0.0015 * (temp - 27))
+
+
+def ring_job(job) -> dict:
+    """job = (code, corner, temp, tag[, variant dict]) -> {code, corner, temp, f_ring_mhz, td_ring_ps, td_stage_ps}.
+    variant: starve_stage (planted fault), open_cap_bit, tstep."""
+    code, corner, temp, tag = job[:4]
+    var = job[4] if len(job) > 4 else {}
+    pdk.check_corner(corner, f"ring job {tag}")
+    d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"ring_{corner}_{temp}_{code}")
+    line = netlist.line32(starve_stage=var.get("starve_stage"), open_cap_bit=var.get("open_cap_bit"))
+    tstop = 1.45 * 64 * td_guess_ps(code, corner, temp) * 1e-12
+    for attempt in range(3):
+        txt = netlist.render("line32/tb_ring.sp.j2", libs=pdk.model_libs(corner), temp=temp, line=line, vdd=VDD,
+                             code=code, bits=bits(code), corner=corner, tstep=var.get("tstep", "20p"),
+                             tmax=var.get("tstep", "20p"), tstop=f"{tstop * 1e9:.2f}n")
+        (d / "tb.sp").write_text(txt)
+        try:
+            m = ngspice.run_deck(d / "tb.sp")["meas"]
+            break
+        except GalopError as e:
+            if "out of interval" not in str(e) or attempt == 2:
+                raise
+            tstop *= 2
+    return dict(code=code, corner=corner, temp=temp, f_ring_mhz=1e-6 / m["period"],
+                td_ring_ps=m["period"] / 64 * 1e12, td_stage_ps=m["tdstage"] * 1e12,
+                f_rf_mhz=32e-6 / m["period"], f_stage_mhz=1e6 / (2 * m["tdstage"] * 1e12))
+
+
+def run_table(codes_by_corner: dict, tag: str, variant=None) -> list:
+    jobs = [(code, c, t, tag) + ((variant,) if variant else ())
+            for (c, t), codes in codes_by_corner.items() for code in codes]
+    t0 = time.time()
+    res = ngspice.run_many(ring_job, jobs, progress=f"ring table {tag} (codes x corners)")
+    wall = time.time() - t0
+    print(f"  ring table {tag}: {len(res)} runs in {wall:.0f} s ({wall / max(1, len(res)):.1f} s per run, "
+          f"{ngspice.workers()} workers)")
+    return res
+
+
+def write_csv(rows: list, path: Path) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    keys = ["code", "corner", "temp", "f_ring_mhz", "td_ring_ps", "td_stage_ps", "f_rf_mhz", "f_stage_mhz"]
+    with open(path, "w", newline="") as f:
+        w = csv.DictWriter(f, fieldnames=keys)
+        w.writeheader()
+        for r in sorted(rows, key=lambda r: (r["corner"], r["temp"], r["code"])):
+            w.writerow({k: r[k] for k in keys})
+    return path
+
+
+def read_csv(path: Path) -> list:
+    path = Path(path)
+    if not path.is_file():
+        raise GalopError(f"{path}: ring table missing; run `make sim` (or `make test` for the short form)")
+    out = []
+    with open(path) as f:
+        for n, r in enumerate(csv.DictReader(f), start=2):
+            try:
+                out.append(dict(code=int(r["code"]), corner=pdk.check_corner(r["corner"], f"{path}:{n}"),
+                                temp=float(r["temp"]), **{k: float(r[k]) for k in r if k not in ("code", "corner", "temp")}))
+            except (ValueError, KeyError) as e:
+                raise GalopError(f"{path}:{n}: malformed row ({e}); regenerate the table") from None
+    return out
+
+
+def by_corner(rows: list) -> dict:
+    t = {}
+    for r in rows:
+        t.setdefault((r["corner"], int(r["temp"])), {})[r["code"]] = r
+    return t
+
+
+def plot(rows: list, path: Path, title: str) -> Path:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(7, 4.2), dpi=90)
+    for (c, t), d in sorted(by_corner(rows).items()):
+        codes = sorted(d)
+        ax.plot(codes, [d[k]["f_rf_mhz"] / 1e3 for k in codes], ".-", ms=3, lw=0.8, label=f"{c}/{t}C")
+    for ch in (3.45, 4.05, 4.65):
+        ax.axhline(ch, color="k", lw=0.5, ls=":")
+    ax.set_xlabel("8b code (cap<<6 | starve)")
+    ax.set_ylabel("f_RF = 32 f_ring (GHz)")
+    ax.set_title(title, fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=6, ncol=3)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+    return path

@@ -1,0 +1,78 @@
+"""Sign-off report: every spec row at every measured corner, with limit, brief figure, margin and status.
+
+Reads build/records/*.json, writes build/signoff/report.json and prints a table. Status per record is
+PASS or FAIL against our limit; a row with no record yet is PENDING (printed and counted, never hidden).
+Exit code 1 on any FAIL (`python -m galop.signoff`).
+"""
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import BUILD, GalopError
+from . import spec as specmod
+from .records import read_all
+
+
+def build_report(rows: dict, recs: list) -> list:
+    out = []
+    seen = set()
+    for r in recs:
+        if r["row"] not in rows:
+            raise GalopError(f"build/records/{r.get('source', '?')}: record for unknown row '{r['row']}'; "
+                             "use a row name from spec/spec.csv")
+        row = rows[r["row"]]
+        ok = row.passes(r["measured"])
+        out.append(dict(row=row.name, corner=r["corner"], temp_c=r["temp_c"], view=r["view"],
+                        measured=r["measured"], limit=row.limit, brief=row.brief, unit=row.unit,
+                        direction=row.direction, margin=row.margin(r["measured"]),
+                        status="PASS" if ok else "FAIL", note=r.get("note", "")))
+        seen.add(row.name)
+    for name, row in rows.items():
+        if name not in seen:
+            out.append(dict(row=name, corner="-", temp_c=None, view="-", measured=None, limit=row.limit,
+                            brief=row.brief, unit=row.unit, direction=row.direction, margin=None,
+                            status="PENDING", note="block not built yet"))
+    order = list(rows)
+    out.sort(key=lambda d: (order.index(d["row"]), d["view"], str(d["corner"]), str(d["temp_c"])))
+    return out
+
+
+def print_report(rep: list) -> None:
+    print(f"{'row':17s} {'corner':7s} {'T/C':>4s} {'view':10s} {'measured':>10s} {'limit':>10s} "
+          f"{'margin':>9s} {'unit':5s} status  brief")
+    for d in rep:
+        m = "-" if d["measured"] is None else f"{d['measured']:.4g}"
+        g = "-" if d["margin"] is None else f"{d['margin']:+.3g}"
+        t = "-" if d["temp_c"] is None else str(d["temp_c"])
+        lim = f"{d['direction']}{d['limit']:g}"
+        print(f"{d['row']:17s} {d['corner']:7s} {t:>4s} {d['view']:10s} {m:>10s} {lim:>10s} {g:>9s} "
+              f"{d['unit']:5s} {d['status']:7s} {d['brief']}" + (f"  [{d['note']}]" if d['note'] else ""))
+    n = {s: sum(1 for d in rep if d["status"] == s) for s in ("PASS", "FAIL", "PENDING")}
+    rows_pending = sorted({d["row"] for d in rep if d["status"] == "PENDING"})
+    print(f"sign-off: {n['PASS']} PASS, {n['FAIL']} FAIL, {n['PENDING']} PENDING"
+          + (f" (pending rows: {', '.join(rows_pending)})" if rows_pending else ""))
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--records", default=None, help="records folder (default build/records)")
+    ap.add_argument("--spec", default=None, help="spec table (default spec/spec.csv)")
+    ap.add_argument("--out", default=str(BUILD / "signoff" / "report.json"))
+    a = ap.parse_args(argv)
+    try:
+        rows = specmod.load(a.spec) if a.spec else specmod.load()
+        rep = build_report(rows, read_all(Path(a.records) if a.records else None))
+    except GalopError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    out = Path(a.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    keep = ("row", "corner", "temp_c", "view", "measured", "limit", "brief", "unit", "status")
+    out.write_text(json.dumps([{k: d[k] for k in keep} for d in rep], indent=1))
+    print_report(rep)
+    return 1 if any(d["status"] == "FAIL" for d in rep) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
