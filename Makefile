@@ -42,3 +42,11 @@ test: refs-check hand-short pytest signoff
 
 clean:
 	rm -rf build
+
+# Line benches (issue 3, in progress): ring table + SAR + pulse edges + Monte Carlo + planted fault.
+sim:
+	$(PY) -m galop.line_bench --form full
+sim-short:
+	$(PY) -m galop.line_bench --form short
+mc:
+	$(PY) -m galop.line_bench --mc-only --mc $(N)

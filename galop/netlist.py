@@ -3,7 +3,11 @@
 One template serves simulation (devices are kit subcircuits: instance prefix X) and LVS CDL (M/C prefixes),
 so the layout is always checked against exactly what was simulated.
 """
+import re
+
 import jinja2
+
+from . import GalopError
 
 from . import CELLS
 from .sizing import SIZES
@@ -12,8 +16,22 @@ _ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(str(CELLS)), undefined=
                           trim_blocks=False, keep_trailing_newline=True)
 
 
+_DEV = re.compile(r"^\S+\s.*\b(sg13_lv_[np]mos)\s+w=([\d.]+)u\s+l=([\d.]+)u\s+ng=(\d+)", re.M)
+
+
+def check_model_range(text: str, where: str) -> str:
+    """Refuse devices outside the kit model's range (L 0.13-10 um, W 0.15-10 um per finger): a 24 um
+    finger rendered fine and then gave the line a NaN operating point in ngspice."""
+    for m in _DEV.finditer(text):
+        w, l, ng = float(m.group(2)), float(m.group(3)), int(m.group(4))
+        if not (0.13 <= l <= 10 and 0.15 <= w / ng <= 10):
+            raise GalopError(f"{where}: {m.group(0).split()[0]} W/ng={w / ng:g} um L={l:g} um is outside the "
+                             "sg13_lv model range (W 0.15-10 um per finger, L 0.13-10 um); change galop/sizing.py")
+    return text
+
+
 def render(template: str, **kw) -> str:
-    return _ENV.get_template(template).render(**kw)
+    return check_model_range(_ENV.get_template(template).render(**kw), f"cells/{template}")
 
 
 def delay_cell(name="galop_delay_cell", sim=True, starve_scale=1.0, open_cap_bit=None, p=None) -> str:

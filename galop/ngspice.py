@@ -21,7 +21,10 @@ _MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 def run_deck(deck: Path, timeout: float = 900) -> dict:
     """Run one deck; return {'meas': {name: value}, 'log': text}. Raise GalopError on non-convergence."""
-    deck = Path(deck)
+    return _run_deck(Path(deck), timeout)
+
+
+def _run_deck(deck: Path, timeout: float) -> dict:
     try:
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env(),
                               capture_output=True, text=True, timeout=timeout)

@@ -36,3 +36,18 @@ def test_failed_simulation_names_the_deck(tmp_path):
     with pytest.raises(GalopError) as e:
         ngspice.run_deck(deck)
     assert "broken.sp" in str(e.value) and "\n" not in str(e.value)
+
+
+def test_device_outside_model_range_is_refused():
+    from galop import netlist
+    from galop.sizing import SIZES
+    with pytest.raises(GalopError, match="outside the sg13_lv model range"):
+        netlist.line32(p=dict(SIZES, ngs=4))      # 24 um PMOS fingers: the kit model ends at 10 um
+
+
+def test_nominal_netlists_render_in_range():
+    from galop import netlist
+    txt = netlist.line32()
+    assert txt.count("galop_delay_cell") >= 33 and "cap_cmim" in txt
+    cdl = netlist.line32(sim=False)
+    assert "\nMNA " in cdl and "\nXMNA " not in cdl      # the CDL view uses M/C prefixes for LVS

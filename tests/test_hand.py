@@ -74,9 +74,13 @@ def test_committed_doc_agrees_with_this_build():
             assert td == pytest.approx(full[k][code], rel=0.01), f"{k} code {code}: {td} vs committed {full[k][code]}"
 
 
-def test_short_sweep_covers_range():
+def test_short_sweep_reports_every_corner():
     short = BUILD / "hand" / "hand.json"
     if not short.is_file():
         pytest.skip("run `make hand-short` first (make test does)")
-    cov = json.loads(short.read_text())["item3"]["coverage"]
-    assert cov and all(r["covers"] for r in cov)
+    h = json.loads(short.read_text())
+    cov = h["item3"]["coverage"]
+    assert {(r["corner"], r["temp"]) for r in cov} == {tuple(x) for x in hand.SHORT_CORNERS}
+    for r in cov:   # a coverage verdict consistent with its own numbers
+        lo, hi = hand.stage_delay_ps(4.65), hand.stage_delay_ps(3.45)
+        assert r["covers"] == (r["td_fast_ps"] <= lo and r["td_slow_ps"] >= hi and not r["gap"])

@@ -1,11 +1,15 @@
 * GALOP bench: {{ n }}-stage ring of delay cells (first-cut stage sweep for the hand analysis)
 * code {{ code }}, corner {{ corner }}, {{ temp }} C. Each stage drives the next stage and its own mask gate,
-* as in the line; the loop closes with the rails swapped (one inversion): period = 2*{{ n }}*td.
+* as in the line; one inverter closes the loop: period = 2*({{ n }}*td + t_inv).
 {{ libs }}
 .temp {{ temp }}
 .option method=gear reltol=1e-3
 {{ cell }}
 {{ bias }}
+.subckt galop_ring_inv y a vdd vss
+XMP y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMN y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends
 VDD vdd 0 {{ vdd }}
 VSS vss 0 0
 VEN en 0 {{ vdd }}
@@ -18,8 +22,9 @@ VK0 k0 0 {{ vdd * bits[6] }}
 VK1 k1 0 {{ vdd * bits[7] }}
 VKB0 kb0 0 {{ vdd * (1 - bits[6]) }}
 VKB1 kb1 0 {{ vdd * (1 - bits[7]) }}
+XINV xinv op{{ n-1 }} vdd vss galop_ring_inv
 {%- for k in range(n) %}
-XS{{ k }} {% if k == 0 %}on{{ n-1 }} op{{ n-1 }}{% else %}op{{ k-1 }} on{{ k-1 }}{% endif %} op{{ k }} on{{ k }} vdd vss vbn vbp k0 k1 kb0 kb1 vdd e{{ k }} galop_delay_cell
+XS{{ k }} {% if k == 0 %}xinv{% else %}op{{ k-1 }}{% endif %} on{{ k }} op{{ k }} vdd vss vbn vbp k0 k1 kb0 kb1 vdd e{{ k }} galop_delay_cell
 {%- endfor %}
 .ic {% for k in range(n) %}v(op{{ k }})=0 v(on{{ k }})={{ vdd }} {% endfor %}
 .control

@@ -1,7 +1,7 @@
 {#- GALOP 32-stage line that doubles as the calibration ring (Wentzloff Fig 6.4.1).
-    Stage 0 inputs come from a 2:1 tristate-inverter mux: pulse mode (pm=1) drives them from the PRF clock,
-    ring mode (rm=1) from the swapped outputs of stage 31 (one inversion closes a ring of 32 non-inverting
-    stages: period = 64 td). Stage 31 also drives a dummy stage so its load equals every other stage's; a
+    Stage 0's input comes from a 2:1 tristate-inverter mux: pulse mode (pm=1) drives it from the PRF clock,
+    ring mode (rm=1) from stage 31's output through the mux's inversion (one inversion closes a ring of 32
+    non-inverting stages: period = 64 td). Stage 31 also drives a dummy stage so its load equals every other stage's; a
     dummy stage before stage 0 is not needed because the mux sees the same input load as a stage output.
     Code bits d[5:0] set the line's starve bias DAC (cells/starve_bias; it takes the complements cb);
     k0/k1 switch every stage's cap bank. The bias is enabled in pulse or ring mode (en = pm OR rm), else
@@ -48,14 +48,12 @@ XIC{{ i }} d{{ i }} cb{{ i }} vdd vss galop_inv
 XIK0 k0 kb0 vdd vss galop_inv
 XIK1 k1 kb1 vdd vss galop_inv
 XB vdd vss en enb cb0 cb1 cb2 cb3 cb4 cb5 vbn vbp galop_starve_bias
-* input mux: pulse from clk, ring from the swapped last-stage outputs
-XTPP clkb ip0 pm pmb vdd vss galop_tinv
-XTPN clk in0 pm pmb vdd vss galop_tinv
-XTRP op31 ip0 rm rmb vdd vss galop_tinv
-XTRN on31 in0 rm rmb vdd vss galop_tinv
+* input mux: pulse from clk, ring from the last stage (the mux inverts)
+XTP clkb a0 pm pmb vdd vss galop_tinv
+XTR op31 a0 rm rmb vdd vss galop_tinv
 {%- for k in range(32) %}
-XS{{ k }} {% if k == 0 %}ip0 in0{% else %}op{{ k-1 }} on{{ k-1 }}{% endif %} op{{ k }} on{{ k }} vdd vss vbn vbp k0 k1 kb0 kb1 mask{{ k }} edge{{ k }} {{ 'galop_delay_cell_fault' if k == starve_stage else 'galop_delay_cell' }}
+XS{{ k }} {% if k == 0 %}a0{% else %}op{{ k-1 }}{% endif %} on{{ k }} op{{ k }} vdd vss vbn vbp k0 k1 kb0 kb1 mask{{ k }} edge{{ k }} {{ 'galop_delay_cell_fault' if k == starve_stage else 'galop_delay_cell' }}
 {%- endfor %}
 * dummy end stage: loads stage 31 like any other stage; its mask is off and its edge goes nowhere
-XSD op31 on31 opd ond vdd vss vbn vbp k0 k1 kb0 kb1 vss edged galop_delay_cell
+XSD op31 ond opd vdd vss vbn vbp k0 k1 kb0 kb1 vss edged galop_delay_cell
 .ends galop_line32

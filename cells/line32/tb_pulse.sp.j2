@@ -1,0 +1,38 @@
+* GALOP bench: line32 in pulse mode, code {{ code }}, corner {{ corner }}, {{ temp }} C{% if mc %}, Monte Carlo seed {{ seed }}{% endif %}
+* The PRF clock's rising edge launches one edge down the quiet line; every mask is on so all 32 masked
+* edges (NAND outputs edge<k>, what the combiners see) fall once. Ideal sources live in the bench only.
+{{ libs }}
+.temp {{ temp }}
+.option method=gear reltol=1e-3
+{{ line }}
+VDD vdd 0 {{ vdd }}
+VSS vss 0 0
+VPM pm 0 {{ vdd }}
+VRM rm 0 0
+VCK clk 0 PWL(0 0 {{ tclk }} 0 {{ tclk + 40e-12 }} {{ vdd }})
+VM mon 0 {{ vdd }}
+{%- for i in range(6) %}
+VD{{ i }} d{{ i }} 0 {{ vdd * bits[i] }}
+{%- endfor %}
+VK0 k0 0 {{ vdd * bits[6] }}
+VK1 k1 0 {{ vdd * bits[7] }}
+XL clk pm rm vdd vss d0 d1 d2 d3 d4 d5 k0 k1
++ {% for k in range(32) %}mon {% endfor %}
++ {% for k in range(32) %}e{{ k }} {% endfor %}
++ op31 on31 galop_line32
+{%- for k in range(32) %}
+CE{{ k }} e{{ k }} 0 {{ cload }}
+{%- endfor %}
+.control
+set num_threads=1
+{%- if mc %}
+setseed {{ seed }}
+mc_source
+{%- endif %}
+tran {{ tstep }} {{ tstop }} 0 {{ tstep }}
+{%- for k in range(32) %}
+meas tran te{{ k }} when v(e{{ k }})={{ vdd/2 }} fall=1 td={{ tclk }}
+{%- endfor %}
+meas tran qdd integ i(VDD) from={{ tclk - 0.2e-9 }} to={{ tstop }}
+.endc
+.end

@@ -1,0 +1,75 @@
+"""Pulse-mode bench of the line: the 32 masked edge times at a calibrated code, and the three edge rows.
+
+Definitions (the sign-off rows):
+- edge_mismatch: sigma of the stage delays d_k = t_(k+1) - t_k over the usable stages (edges 1..30) and over
+  Monte Carlo runs, in % of their mean (the mean is the calibrated td of that die).
+- edge30_error: worst |(t_k - t_1) - (k-1) td_code| over k = 2..30 and runs, in units of td_code, where
+  td_code is the line's own stage delay at that code and corner (ring table, nominal): the ideal k*td of
+  the calibrated code. It holds both the random part (a bridge, see hand.py item 5) and the systematic part.
+- dbbpsk_shift: R1 = R0 shifted by one stage; the pulse of 2N edges from edge 1 moves by the mean of
+  (t_(k+1) - t_k) over its edges; the error is |shift - T_RF/2| / (T_RF/2) with T_RF/2 the R0 pulse's mean
+  edge spacing, in %; worst over channels' pulse lengths and runs.
+"""
+import numpy as np
+
+from . import BUILD
+from . import netlist, ngspice, pdk
+from .hand import pulse_plan
+from .sim import VDD, bits
+
+TCLK = 0.3e-9
+CLOAD = "3f"  # a combiner input (one gate of the 15-input combiner) - replaced by the real cell in issue 5
+
+
+def pulse_job(job) -> dict:
+    """job = (code, corner, temp, tag, seed or 0, variant) -> edge times (s) and supply charge."""
+    code, corner, temp, tag, seed, var = job
+    pdk.check_corner(corner, f"pulse job {tag}")
+    d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"pulse_{corner}_{temp}_{code}_s{seed}")
+    td_ps = var.get("td_ps", 200.0)
+    tstop = TCLK + 0.2e-9 + 36 * td_ps * 1e-12
+    from .sizing import SIZES
+    line = netlist.line32(starve_stage=var.get("starve_stage"), p=dict(SIZES, **var.get("p", {})))
+    txt = netlist.render("line32/tb_pulse.sp.j2", libs=pdk.model_libs(corner, mismatch=seed > 0), temp=temp,
+                         line=line, vdd=VDD, code=code, bits=bits(code), corner=corner, mc=seed > 0, seed=seed,
+                         tclk=TCLK, tstep="10p", tstop=f"{tstop * 1e9:.3f}n", cload=CLOAD)
+    (d / "tb.sp").write_text(txt)
+    m = ngspice.run_deck(d / "tb.sp")["meas"]
+    t = np.array([m[f"te{k}"] for k in range(32)])
+    return dict(code=code, corner=corner, temp=temp, seed=seed, t=t.tolist(), q=m["qdd"])
+
+
+def stage_delays(t) -> np.ndarray:
+    """d_k = t_(k+1) - t_k for the usable edges 1..30 (29 delays)."""
+    t = np.asarray(t)
+    return np.diff(t[1:31])
+
+
+def edge_mismatch_pct(runs) -> float:
+    d = np.concatenate([stage_delays(r["t"]) / stage_delays(r["t"]).mean() for r in runs])
+    return 100 * float(d.std(ddof=1))
+
+
+def edge30_error_td(runs, td_code_ps: float) -> float:
+    td = td_code_ps * 1e-12
+    worst = 0.0
+    for r in runs:
+        t = np.asarray(r["t"])
+        k = np.arange(2, 31)
+        e = (t[k] - t[1]) - (k - 1) * td
+        worst = max(worst, float(np.abs(e).max()) / td)
+    return worst
+
+
+def dbbpsk_error_pct(runs, channels=(3.45, 4.05, 4.65)) -> float:
+    worst = 0.0
+    for r in runs:
+        t = np.asarray(r["t"])
+        for ch in channels:
+            n_e = pulse_plan(ch)["edges"]
+            r0 = t[1:1 + n_e]
+            r1 = t[2:2 + n_e]
+            shift = float(np.mean(r1 - r0))
+            half = float((r0[-1] - r0[0]) / (n_e - 1))
+            worst = max(worst, 100 * abs(shift - half) / half)
+    return worst

@@ -1,0 +1,69 @@
+"""Successive-approximation calibration over the line's ring frequency: the rule the on-chip FSM runs.
+
+For cap setting 0..3 (least capacitance, fastest, first): measure starve code 0 of the segment; if even
+that is faster than the target, move to the next cap setting. Otherwise run a 6-step SAR on the starve
+code (set bit 5..0, keep it if f_ring <= target): the result is the largest code not faster than the target;
+compare it with the next code up and keep the nearer. Stop as soon as a code is within tolerance; else
+keep the best seen and try the next cap setting. rtl/ implements the same rule with counts.
+
+The target is the channel over 32, corrected for the ring's known offset: the ring period holds the input
+mux twice and its laps run a little faster than the first lap a pulse sees, so T_ring/64 = td_pulse*(1+eps).
+eps is measured on this build's tt/27 C table (ring_offset) and stands for the target-count register value.
+"""
+from dataclasses import dataclass, field
+
+
+@dataclass
+class SarResult:
+    code: int
+    f_ring_mhz: float
+    visited: list = field(default_factory=list)
+    within: bool = False
+
+
+def sar(f_of, target_mhz: float, tol_mhz: float) -> SarResult:
+    """f_of(code) -> f_ring in MHz (monotonic rising in the starve code within a cap segment)."""
+    best = None
+    visited = []
+
+    def f(c):
+        v = f_of(c)
+        visited.append(c)
+        return v
+
+    def consider(c, v):
+        nonlocal best
+        if best is None or abs(v - target_mhz) < abs(best.f_ring_mhz - target_mhz):
+            best = SarResult(c, v)
+
+    for cap in range(4):
+        base = cap << 6
+        f0 = f(base)
+        consider(base, f0)
+        if abs(f0 - target_mhz) <= tol_mhz:
+            break
+        if f0 > target_mhz:
+            continue
+        code = 0
+        for b in range(5, -1, -1):
+            trial = code | (1 << b)
+            if f(base | trial) <= target_mhz:
+                code = trial
+        consider(base | code, f_of(base | code))
+        if code < 63:
+            consider(base | (code + 1), f(base | (code + 1)))
+        if abs(best.f_ring_mhz - target_mhz) <= tol_mhz:
+            break
+    best.visited = visited
+    best.within = abs(best.f_ring_mhz - target_mhz) <= tol_mhz
+    return best
+
+
+def ring_offset(rows_tt: dict) -> float:
+    """eps = mean(td_ring / td_stage) - 1 over the simulated tt/27 C codes."""
+    r = [v["td_ring_ps"] / v["td_stage_ps"] for v in rows_tt.values()]
+    return sum(r) / len(r) - 1.0
+
+
+def target_ring_mhz(f_channel_ghz: float, eps: float) -> float:
+    return f_channel_ghz * 1e3 / 32 / (1 + eps)
