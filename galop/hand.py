@@ -273,14 +273,23 @@ def to_markdown(h: dict) -> str:
           "", "| corner | fastest td ps (code 63) | margin % | slowest td ps (code 192) | margin % | segments overlap | covers |", "|---|---|---|---|---|---|---|"]
     L += [f"| {r['corner']}/{r['temp']}C | {r['td_fast_ps']:.1f} | {r['margin_fast_pct']:.1f} | {r['td_slow_ps']:.1f} | "
           f"{r['margin_slow_pct']:.1f} | {not r['gap']} | {r['covers']} |" for r in i3["coverage"]]
+    bad = [f"{r['corner']}/{r['temp']}C" for r in i3["coverage"] if not r["covers"]]
+    verdict = ("The fastest and slowest codes bracket both channel extremes, with overlapping segments, at "
+               "every simulated corner." if not bad else
+               "FINDING: this first cut does NOT cover the required range at " + ", ".join(bad) + ": it is "
+               "mostly inverter-limited (code 63 is only ~15 % faster than code 0 in a segment), the fast "
+               "corners miss 3.45 GHz and the slow corners miss 4.65 GHz, and the cap segments do not "
+               "overlap. The required total td ratio (corner spread x 144.9/107.5) is larger than the "
+               "ratio this sizing spans; the sizing is revised in the line issue (no spec row moves).")
     L += ["", f"At a fixed code (96) the stage delay spans {i3['fixed_code_spread']:.2f}x over the simulated corners.",
           "A fixed analog starve bias spanned about 4x here (flow notes): its current sits near threshold. This design",
           "makes the starve current with a 6b DAC of PMOS legs whose gates are at the rails (strong inversion, the",
-          "spread of ordinary logic), mirrored into one footer and one header per stage. The 2b MIM bank gives four",
-          "overlapping segments; the table above shows the fastest and slowest codes bracket both channel extremes",
-          "at every simulated corner. A first cut with the code legs inside each stage (as drawn in the paper) put",
-          "a code-dependent gate capacitance on the virtual rails: in ring mode the rail is then stiff and fast, in",
-          "pulse mode it rests at ground, so ring calibration would not transfer to pulses. Hence the mirror.", ""]
+          "spread of ordinary logic), mirrored into one footer and one header per inverter; the 2b MIM bank gives",
+          "four segments meant to overlap. " + verdict, "",
+          "Why not the paper's topology as drawn: code-gated legs inside each stage put code-dependent gate",
+          "capacitance on the virtual rails (ring laps see a stiff rail, a pulse a rail at rest), and a",
+          "pseudo-differential pair with a weak starved keeper drifted apart under mismatch (4-8 % sigma);",
+          "the stage is two starved inverters in series.", ""]
     i4 = h["item4"]
     L += ["## 4. Code step and resolution", "", "| corner | worst relative step % | step at 3.45 / 4.05 / 4.65 GHz, MHz |", "|---|---|---|"]
     L += [f"| {r['corner']}/{r['temp']}C | {r['worst_rel_pct']:.2f} | " + " / ".join(f"{v:.0f}" for v in r["step_mhz"].values()) + " |" for r in i4["steps"]]

@@ -3,7 +3,9 @@
 * as in the line; one inverter closes the loop: period = 2*({{ n }}*td + t_inv).
 {{ libs }}
 .temp {{ temp }}
-.option method=gear reltol=1e-3
+* rshunt: 1 Tohm from every node to ground (1.2 pA each) so the floating plates behind off cap-bank
+* switches do not make the operating point singular (it failed at ss/0 C without it)
+.option method=gear reltol=1e-3 rshunt=1e12
 {{ cell }}
 {{ bias }}
 .subckt galop_ring_inv y a vdd vss

@@ -3,7 +3,9 @@
 * edges (NAND outputs edge<k>, what the combiners see) fall once. Ideal sources live in the bench only.
 {{ libs }}
 .temp {{ temp }}
-.option method=gear reltol=1e-3
+* rshunt: 1 Tohm from every node to ground (1.2 pA each) so the floating plates behind off cap-bank
+* switches do not make the operating point singular (it failed at ss/0 C without it)
+.option method=gear reltol=1e-3 rshunt=1e12
 {{ line }}
 VDD vdd 0 {{ vdd }}
 VSS vss 0 0

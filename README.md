@@ -77,3 +77,6 @@ issues. All packages are pinned in `pyproject.toml`.
 - A starve device drawn as 96 um in 4 fingers (24 um per finger, beyond the model's 10 um) gave the
   line a NaN operating point ("Transient op failed") with no other warning. `galop.netlist` now refuses
   any device outside the sg13_lv model range (W 0.15-10 um per finger, L 0.13-10 um) when it renders.
+- With every finger in range, the operating point still failed at ss/0 C: the MIM plates behind off
+  cap-bank switches float. The benches set `.option rshunt=1e12` (1.2 pA per node; it does not matter
+  for delays, and leakage benches will state it).
