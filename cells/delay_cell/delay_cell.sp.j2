@@ -3,14 +3,14 @@
     down the line every stage's `on` falls and `op` rises (Wentzloff Fig 6.4.2: the negative output edge).
     Why two inverters and not a pseudo-differential pair with a keeper: the pair is two interleaved
     single-ended chains held together only by the keeper; a keeper weak enough not to latch let the chains
-    drift apart under mismatch (stage-to-stage sigma 4-8 %), a strong one made the stage slow. Here the pair
-    is complementary by construction, and every stage holds one rising and one falling transition in both
+    drift apart under mismatch (stage-to-stage sigma 4-8 %), a strong one made the stage slow. Here the
+    pair is complementary by construction, and every stage holds one rising and one falling transition in both
     pulse mode and either ring lap, so the ring measures the same delay the pulse sees.
     Starve devices: a footer and a header per inverter mirroring the line's 6b code DAC (cells/starve_bias);
     one small device on each virtual rail keeps the delay free of code-dependent rail capacitance.
     Cap bank: 2b binary-weighted cap_cmim on each output to vss through a transmission gate (k, kb); the
-    switch sits on the output side so an off cap hangs behind an off channel (a bottom-plate switch left a
-    floating plate and the ring's history moved the delay by 20 %).
+    switch sits on the output side so an off cap hangs behind an off channel (a bottom-plate switch left
+    a floating plate and the ring's history moved the delay by 20 %).
     Mask gate: NAND2(mask, op): `edge` falls when the edge passes and mask=1. A dummy NAND2 on `on` makes the
     two outputs' loads equal, so the rising and falling halves of the stage delay match in both directions.
     `p`: sizes (galop/sizing.py). `starve_scale`: starve width factor (0.5 in the planted fault).

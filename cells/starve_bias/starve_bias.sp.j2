@@ -1,5 +1,5 @@
 {#- GALOP starve bias: the 6b code DAC of the line (one per line, shared by the 32 stages).
-    I_DAC = I_base + code * I_unit flows from PMOS legs (gates at the rails: strong inversion, logic-like
+    The DAC current I_DAC = I_base + code * I_unit flows from PMOS legs (gates at the rails: strong inversion, logic-like
     process tracking, no reference needed) into the NMOS diode MD (vbn). A 1:1/r mirror copy MNM pulls the
     same current scaled by 1/r through the PMOS diode MPD (vbp). Every stage's footer mirrors vbn and header
     mirrors vbp, so the stage's virtual rails carry one small device each (no code-dependent capacitance on
