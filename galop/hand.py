@@ -95,7 +95,8 @@ def range_coverage(tab) -> list:
 def code_steps(tab) -> list:
     """Item 4. In a cap segment f = 1/(2 td) rises with the DAC current I_b + code*I_u, compressed at
     high code by the inverter's own delay. The local step is df/dcode from the simulated shape
-    (cap segment 1, codes 64+{0..63}), scaled to each channel by f^2 (same relative slope in td)."""
+    (cap segment 1, codes 64+{0..63}), applied to each channel as the same relative step (the segment shape is assumed
+    alike at every channel; the line bench measures the real step at the calibrated code)."""
     out = []
     for (c, t), d in sorted(tab.items()):
         s = np.array([0, 8, 16, 32, 48, 63])

@@ -16,6 +16,7 @@ from . import BUILD
 from . import netlist, ngspice, pdk
 from .hand import pulse_plan
 from .sim import VDD, bits
+from .sizing import SIZES
 
 TCLK = 0.3e-9
 CLOAD = "3f"  # a combiner input (one gate of the 15-input combiner) - replaced by the real cell in issue 5
@@ -28,7 +29,6 @@ def pulse_job(job) -> dict:
     d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"pulse_{corner}_{temp}_{code}_s{seed}")
     td_ps = var.get("td_ps", 200.0)
     tstop = TCLK + 0.2e-9 + 36 * td_ps * 1e-12
-    from .sizing import SIZES
     line = netlist.line32(starve_stage=var.get("starve_stage"), p=dict(SIZES, **var.get("p", {})))
     txt = netlist.render("line32/tb_pulse.sp.j2", libs=pdk.model_libs(corner, mismatch=seed > 0), temp=temp,
                          line=line, vdd=VDD, code=code, bits=bits(code), corner=corner, mc=seed > 0, seed=seed,

@@ -22,7 +22,8 @@ def test_pulse_plan_fits_30_edges_and_550mhz():
     for f in hand.CHANNELS_GHZ:
         p = hand.pulse_plan(f)
         assert p["fits"] and p["edges"] <= 30
-        assert abs(p["bw10_mhz"] - 550) < 0.5 * f * 1e3 / p["cycles"] / 2 + 60
+        n = p["cycles"]   # whole cycles: rounding N by at most 1/2 bounds the bandwidth error
+        assert 550 * n / (n + 0.5) <= p["bw10_mhz"] <= 550 * n / (n - 0.5)
 
 
 def test_bridge_is_not_a_random_walk():

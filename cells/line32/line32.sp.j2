@@ -1,8 +1,9 @@
 {#- GALOP 32-stage line that doubles as the calibration ring (Wentzloff Fig 6.4.1).
     Stage 0's input comes from a 2:1 tristate-inverter mux: pulse mode (pm=1) drives it from the PRF clock,
     ring mode (rm=1) from stage 31's output through the mux's inversion (one inversion closes a ring of 32
-    non-inverting stages: period = 64 td). Stage 31 also drives a dummy stage so its load equals every other stage's; a
-    dummy stage before stage 0 is not needed because the mux sees the same input load as a stage output.
+    non-inverting stages: period = 64 td + 2 t_mux; the SAR target corrects for it, see galop/sar.py).
+    Stage 31 also drives a dummy stage so its load matches the others (plus the ring mux's input); stage 0
+    is driven by the mux, not a stage, so its delay differs: its edge is unused.
     Code bits d[5:0] set the line's starve bias DAC (cells/starve_bias; it takes the complements cb);
     k0/k1 switch every stage's cap bank. The bias is enabled in pulse or ring mode (en = pm OR rm), else
     the line draws no current (standby).
