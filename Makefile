@@ -7,9 +7,15 @@ PY    := .venv/bin/python
 SHARED ?= ../shared
 N     ?= 500
 
+# Each block adds its own targets in mk/<block>.mk and appends its CI steps to TEST_TARGETS and its
+# full-form steps to ALL_TARGETS.
+TEST_TARGETS :=
+ALL_TARGETS :=
+-include $(sort $(wildcard mk/*.mk))
+
 .PHONY: all setup refs refs-check hand hand-short sim sim-short mc signoff test pytest clean
 
-all: refs hand sim signoff
+all: refs hand sim $(ALL_TARGETS) signoff
 
 setup:
 	@command -v python3.11 >/dev/null || command -v python3 >/dev/null || { echo "setup: python3.11 not found; install Python 3.11" >&2; exit 1; }
@@ -38,7 +44,7 @@ pytest:
 	$(PY) -m pytest -q
 
 # CI short form: reference check, unit tests (with their short simulations), then the sign-off report.
-test: refs-check hand-short pytest signoff
+test: refs-check hand-short pytest $(TEST_TARGETS) signoff
 
 clean:
 	rm -rf build
