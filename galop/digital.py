@@ -1,0 +1,377 @@
+"""Digital control block (rtl/): run its benches at RTL and gate level, and check the SAR on the ring table.
+
+The benches are Verilog (rtl/tb/); this module only prepares their inputs and judges their printed output:
+- tb_regs: every register written with several patterns and read back; control outputs follow.
+- tb_pn: the per-pulse mask select against PRBS7 (x^7 + x^6 + 1) computed here independently.
+- tb_sar: a ring model whose period comes from the line's f-versus-code table (the lead's
+  build/line32/ring_*.csv when present, else the committed tests/cases table), one SAR per channel and
+  corner; the result must be within tolerance, or as near as the table allows (its resolution).
+Planted faults are Verilog defines (GALOP_FAULT_*) handed to iverilog/Yosys, never edited copies.
+"""
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import BUILD, ROOT, GalopError
+from . import pdk, ring
+from .sar import ring_offset, sar, target_ring_mhz
+
+RTL = ROOT / "rtl"
+OUT = BUILD / "digital"
+RTL_FILES = ["galop_ctrl.v", "spi_regs.v", "pn_gen.v", "ring_counter.v", "sar_cal.v"]
+SYNTH_TABLE = ROOT / "tests" / "cases" / "digital_ring_table_synthetic.csv"
+CHANNELS_GHZ = (3.45, 4.05, 4.65)
+TOL_RF_MHZ = 25.0             # spec channel_centre limit, used as the SAR stop tolerance
+# Counter: ring/4 counted over 2^10 reference cycles at 20 MHz (rtl/ring_counter.v, rtl/tb/tb_common.vh)
+F_REF_HZ = 20e6
+GATE_CYCLES = 1 << 10
+COUNTS_PER_MHZ = 1e6 / 4 * GATE_CYCLES / F_REF_HZ      # 12.8 counts per MHz of f_ring
+FAULTS = {
+    "sar_order": "GALOP_FAULT_SAR_ORDER",     # SAR keeps a bit when the ring is too FAST (wrong ordering)
+    "reg_bit": "GALOP_FAULT_REG_BIT",         # R1 bit 17 does not load
+    "pn_tap": "GALOP_FAULT_PN_TAP",           # PRBS feedback from the wrong tap
+}
+
+
+def kit_stdcell() -> Path:
+    return pdk.pdk_root() / "libs.ref" / "sg13g2_stdcell"
+
+
+def _tool(name: str) -> str:
+    p = shutil.which(name)
+    if not p:
+        raise GalopError(f"{name}: not on PATH; install it (make setup checks the tools)")
+    return p
+
+
+# ---------------------------------------------------------------- ring table
+
+def synthetic_rows() -> list:
+    """A SYNTHETIC ring table (not simulated) for CI when the line's table is absent: 5 corners x 0/27/85 C x
+    256 codes, td = k * 140 ps * (1 + 0.3 cap) / (1 + 0.4 starve/63) with a small code-dependent ripple,
+    k from the corner and temperature, T_ring = 64 td (1 + 2 %). Overlapping cap segments cover 3.45-4.65 GHz
+    at every corner. It only exercises the FSM; it says nothing about the real line."""
+    kc = {"ff": 0.82, "tt": 0.90, "sf": 0.93, "fs": 0.95, "ss": 1.00}
+    rows = []
+    for corner, k0 in kc.items():
+        for temp in (0, 27, 85):
+            k = k0 * (1 + 0.0007 * (temp - 27))
+            for code in range(256):
+                cap, s = code >> 6, code & 63
+                ripple = 1 + 0.002 * math.sin(1.7 * s + cap)
+                td = k * 140.0 * (1 + 0.3 * cap) / (1 + 0.4 * s / 63) * ripple
+                td_ring = td * 1.02
+                f_ring = 1e6 / (64 * td_ring)
+                rows.append(dict(code=code, corner=corner, temp=float(temp), f_ring_mhz=round(f_ring, 4),
+                                 td_ring_ps=round(td_ring, 4), td_stage_ps=round(td, 4),
+                                 f_rf_mhz=round(32 * f_ring, 3), f_stage_mhz=round(1e6 / (2 * td), 3)))
+    return rows
+
+
+def write_synthetic(path: Path = SYNTH_TABLE) -> Path:
+    return ring.write_csv(synthetic_rows(), Path(path))
+
+
+def find_table() -> tuple:
+    """The table the SAR test uses: the lead's simulated one in build/line32 if present (full form first),
+    else the committed small table under tests/cases/. Returns (path, is_simulated)."""
+    env = os.environ.get("GALOP_RING_TABLE")
+    if env:
+        return Path(env), "synthetic" not in Path(env).name
+    for name in ("ring_full.csv", "ring_short.csv"):
+        p = BUILD / "line32" / name
+        if p.is_file():
+            return p, True
+    real = sorted((ROOT / "tests" / "cases").glob("digital_ring_table_sim*.csv"))
+    if real:
+        return real[-1], True
+    return SYNTH_TABLE, False
+
+
+def complete(rows: list) -> tuple:
+    """{(corner, temp): {code: f_ring_mhz}} over all 256 codes; codes the table lacks are interpolated
+    linearly in f within their cap segment (short-form tables hold only the codes near each channel).
+    Returns (table, number of interpolated entries)."""
+    out, n_interp = {}, 0
+    for key, d in ring.by_corner(rows).items():
+        full = {}
+        for cap in range(4):
+            have = sorted(c & 63 for c in d if c >> 6 == cap)
+            if len(have) < 2:
+                raise GalopError(f"ring table {key}: cap segment {cap} has {len(have)} codes; the SAR model needs "
+                                 "at least 2 per segment (run `make sim` for the full table)")
+            for s in range(64):
+                code = cap * 64 + s
+                if code in d:
+                    full[code] = d[code]["f_ring_mhz"]
+                    continue
+                lo = max([h for h in have if h < s], default=None)
+                hi = min([h for h in have if h > s], default=None)
+                if lo is None:
+                    lo, hi = have[0], have[1]
+                elif hi is None:
+                    lo, hi = have[-2], have[-1]
+                f_lo, f_hi = d[cap * 64 + lo]["f_ring_mhz"], d[cap * 64 + hi]["f_ring_mhz"]
+                full[code] = f_lo + (f_hi - f_lo) * (s - lo) / (hi - lo)
+                n_interp += 1
+        out[key] = full
+    return out, n_interp
+
+
+def sar_cases(table: dict, eps: float) -> list:
+    """One case per (corner, temp, channel): target and tolerance in counts, and the Python rule's answer."""
+    cases = []
+    for ci, key in enumerate(sorted(table)):
+        for ch in CHANNELS_GHZ:
+            tgt_mhz = target_ring_mhz(ch, eps)
+            tgt = round(tgt_mhz * COUNTS_PER_MHZ)
+            tol = int(TOL_RF_MHZ / 32 / (1 + eps) * COUNTS_PER_MHZ)
+            ref = sar(lambda c: table[key][c], tgt / COUNTS_PER_MHZ, tol / COUNTS_PER_MHZ)
+            cases.append(dict(corner=key[0], temp=key[1], ci=ci, channel_ghz=ch, target=tgt, tol=tol,
+                              target_mhz=tgt_mhz, py_code=ref.code, py_nmeas=len(ref.visited)))
+    return cases
+
+
+def write_sar_inputs(table: dict, cases: list, d: Path) -> tuple:
+    d.mkdir(parents=True, exist_ok=True)
+    keys = sorted(table)
+    if len(keys) * 256 > 8192 or len(cases) > 256:
+        raise GalopError(f"ring table: {len(keys)} corners is more than tb_sar.v holds (32); split the table")
+    tab = d / "ring_fs.hex"
+    with open(tab, "w") as f:
+        for key in keys:
+            for code in range(256):
+                f.write(f"{round(5e8 / table[key][code]):08x}\n")      # half period in fs
+    cs = d / "cases.hex"
+    with open(cs, "w") as f:
+        for c in cases:
+            f.write(f"{c['ci']:08x}\n{c['target']:08x}\n{c['tol']:08x}\n")
+    return tab, cs
+
+
+# ---------------------------------------------------------------- simulation
+
+def netlist_files(view: str, defines=()) -> list:
+    """Design files for a view: 'rtl' (rtl/*.v) or 'gls' (the Yosys netlist + kit cell models)."""
+    if view == "rtl":
+        return [RTL / f for f in RTL_FILES]
+    if view == "gls":
+        net = synth(defines)
+        v = kit_stdcell() / "verilog"
+        return [net, v / "sg13g2_stdcell.v", v / "sg13g2_udp.v"]
+    if view == "gls-final":
+        net = OUT / "orfs" / "results" / "galop_ctrl_final.v"
+        if not net.is_file():
+            raise GalopError(f"{net}: no ORFS netlist; run `make digital` first")
+        v = kit_stdcell() / "verilog"
+        return [net, v / "sg13g2_stdcell.v", v / "sg13g2_udp.v"]
+    raise GalopError(f"view '{view}': unknown; use rtl, gls or gls-final")
+
+
+def run_bench(bench: str, view: str, defines=(), plusargs=(), tag="") -> str:
+    """Compile and run one bench with iverilog/vvp; return its printed output."""
+    iv, vvp = _tool("iverilog"), _tool("vvp")
+    d = OUT / "sim" / f"{view}{('_' + tag) if tag else ''}"
+    d.mkdir(parents=True, exist_ok=True)
+    exe = d / f"{bench}.vvp"
+    cmd = [iv, "-g2005", "-I", str(RTL / "tb"), "-o", str(exe)] + [f"-D{x}" for x in defines] + \
+        [str(RTL / "tb" / f"{bench}.v")] + [str(p) for p in netlist_files(view, defines)]
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    errs = [l for l in p.stderr.splitlines() if "error" in l.lower() and "sorry" not in l]
+    if p.returncode != 0 or errs:
+        raise GalopError(f"rtl/tb/{bench}.v: iverilog failed ({(errs or p.stderr.splitlines() or ['?'])[0][:160]})")
+    p = subprocess.run([vvp, "-n", str(exe)] + list(plusargs), capture_output=True, text=True, cwd=d)
+    (d / f"{bench}.log").write_text(p.stdout + p.stderr)
+    if "RESULT" not in p.stdout:
+        raise GalopError(f"rtl/tb/{bench}.v: bench ended without a RESULT line; see {d / (bench + '.log')}")
+    return p.stdout
+
+
+def errors_of(out: str) -> int:
+    m = re.search(r"RESULT \w+ errors=(\d+)", out)
+    return int(m.group(1))
+
+
+def prbs7(n: int) -> list:
+    """x^7 + x^6 + 1 from the all-ones seed, as a bit recurrence b[k] = b[k-6] ^ b[k-7] (independent of
+    the RTL's shift-register form)."""
+    b = [1] * 7                       # b[0..6]: the seed, oldest first
+    while len(b) < 7 + n:
+        b.append(b[-6] ^ b[-7])
+    return b[7:]
+
+
+def check_regs(view: str, defines=()) -> dict:
+    out = run_bench("tb_regs", view, defines, tag="_".join(defines).lower())
+    mism = [l for l in out.splitlines() if l.startswith("MISMATCH")]
+    return dict(bench="tb_regs", errors=errors_of(out), first=mism[:3])
+
+
+def check_pn(view: str, defines=()) -> dict:
+    out = run_bench("tb_pn", view, defines, tag="_".join(defines).lower())
+    seq = [int(l.split()[1]) for l in out.splitlines() if l.startswith("PN ")]
+    exp = prbs7(len(seq))
+    bad = sum(a != b for a, b in zip(seq, exp)) + abs(len(seq) - 300)
+    period = next((p for p in range(1, 200) if seq[p:p + 127] == seq[:127]), None)
+    ones = sum(seq[:127])
+    errs = errors_of(out) + bad + (period != 127) + (ones != 64)
+    return dict(bench="tb_pn", errors=errs, seq_mismatch=bad, period=period, ones_per_period=ones)
+
+
+def check_sar(view: str, defines=(), table_path=None, jobs=2) -> dict:
+    """Run tb_sar over every channel x corner of the ring table (split over `jobs` vvp processes)."""
+    path, simulated = (Path(table_path), "synthetic" not in Path(table_path).name) if table_path else find_table()
+    rows = ring.read_csv(path)
+    table, n_interp = complete(rows)
+    keys = sorted(table)
+    eps = ring_offset(ring.by_corner(rows)[("tt", 27)]) if ("tt", 27) in table else \
+        sum(r["td_ring_ps"] / r["td_stage_ps"] for r in rows) / len(rows) - 1
+    cases = sar_cases(table, eps)
+    tag = "_".join(defines).lower()
+    parts = [cases[i::jobs] for i in range(jobs)]
+    d = OUT / "sim" / f"{view}{('_' + tag) if tag else ''}"
+
+    def one(i):
+        tab, cs = write_sar_inputs(table, parts[i], d / f"sar{i}")
+        out = run_bench("tb_sar", view, defines, tag=f"{tag}_sar{i}" if tag else f"sar{i}",
+                        plusargs=[f"+table={tab}", f"+cases={cs}", f"+ncases={len(parts[i])}"]) \
+            if parts[i] else "RESULT tb_sar errors=0"
+        return out
+
+    if view != "rtl":
+        netlist_files(view, defines)          # synthesise once before the parallel runs
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        outs = list(ex.map(one, range(jobs)))
+    res, errs = [], 0
+    for part, out in zip(parts, outs):
+        errs += errors_of(out)
+        got = [dict(kv.split("=") for kv in l.split()[1:]) for l in out.splitlines() if l.startswith("SAR ")]
+        if len(got) != len(part):
+            raise GalopError(f"rtl/tb/tb_sar.v: {len(got)} results for {len(part)} cases; see the bench log")
+        for c, g in zip(part, got):
+            f_t = table[(c["corner"], c["temp"])]
+            code = int(g["code"])
+            err_ring = f_t[code] - c["target_mhz"]
+            opt = min(abs(f - c["target_mhz"]) for f in f_t.values())
+            resolution = 2 / COUNTS_PER_MHZ                # +/-1 count on each of target and measure
+            tol_ring = TOL_RF_MHZ / 32 / (1 + eps)
+            within = abs(err_ring) <= tol_ring
+            converged = within or abs(err_ring) <= opt + resolution
+            ok = converged and int(g["within"]) == int(abs(int(g["count"]) - c["target"]) <= c["tol"])
+            errs += not ok
+            res.append(dict(c, code=code, count=int(g["count"]), within_flag=int(g["within"]),
+                            nmeas=int(g["nmeas"]), t_us=int(g["t_us"]),
+                            error_rf_mhz=32 * (1 + eps) * err_ring, best_rf_mhz=32 * (1 + eps) * opt,
+                            within_tol=within, converged=converged, same_as_py=(code == c["py_code"]),
+                            same_nmeas=(int(g["nmeas"]) == c["py_nmeas"])))
+    return dict(bench="tb_sar", errors=errs, table=str(path), simulated=simulated, interpolated=n_interp,
+                eps=eps, corners=len(keys), cases=res)
+
+
+# ---------------------------------------------------------------- synthesis
+
+def synth(defines=()) -> Path:
+    """Yosys to sg13g2_stdcell (typical liberty); netlist under build/digital/syn[_fault]/."""
+    yosys = _tool("yosys")
+    tag = "_".join(defines).lower()
+    d = OUT / ("syn" + (("_" + tag) if tag else ""))
+    net = d / "galop_ctrl_syn.v"
+    srcs = [RTL / f for f in RTL_FILES] + [ROOT / "flow" / "syn.tcl"]
+    if net.is_file() and all(net.stat().st_mtime > s.stat().st_mtime for s in srcs):
+        return net
+    d.mkdir(parents=True, exist_ok=True)
+    e = pdk.env()
+    e.update(LIB=str(kit_stdcell() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"), OUT=str(d), RTL=str(RTL),
+             DEFINES=" ".join(defines))
+    p = subprocess.run([yosys, "-q", "-l", str(d / "yosys.log"), "-c", str(ROOT / "flow" / "syn.tcl")],
+                       env=e, capture_output=True, text=True)
+    if p.returncode != 0 or not net.is_file():
+        raise GalopError(f"flow/syn.tcl: Yosys failed ({(p.stderr.strip().splitlines() or ['?'])[-1][:160]}); "
+                         f"see {d / 'yosys.log'}")
+    return net
+
+
+def synth_stats(d: Path = OUT / "syn") -> dict:
+    txt = (d / "stat.txt").read_text()
+    cells = int(re.search(r"(\d+)\s+[\d.E+]+\s+cells", txt).group(1)) if re.search(r"(\d+)\s+[\d.E+]+\s+cells", txt) \
+        else int(re.search(r"Number of cells:\s+(\d+)", txt).group(1))
+    area = float(re.search(r"Chip area for module '\\galop_ctrl':\s+([\d.]+)", txt).group(1))
+    return dict(cells=cells, area_um2=area)
+
+
+# ---------------------------------------------------------------- reports
+
+def print_sar(r: dict) -> None:
+    print(f"  SAR table: {r['table']} ({'simulated' if r['simulated'] else 'SYNTHETIC, not simulated'}; "
+          f"{r['corners']} corners, {r['interpolated']} entries interpolated; eps = {100 * r['eps']:.2f} %)")
+    print(f"  {'corner':8s} {'ch GHz':>6s} {'code':>4s} {'cap':>3s} {'starve':>6s} {'error MHz':>9s} "
+          f"{'best MHz':>8s} {'limit':>6s} {'nmeas':>5s} {'py':>3s} status")
+    for c in r["cases"]:
+        st = "PASS" if c["converged"] else "FAIL"
+        st += "" if c["within_tol"] else " (best the table allows)" if c["converged"] else ""
+        print(f"  {c['corner']}/{int(c['temp']):<4d} {c['channel_ghz']:6.2f} {c['code']:4d} {c['code'] >> 6:3d} "
+              f"{c['code'] & 63:6d} {c['error_rf_mhz']:+9.1f} {abs(c['best_rf_mhz']):8.1f} {TOL_RF_MHZ:6.0f} "
+              f"{c['nmeas']:5d} {'=' if c['same_as_py'] and c['same_nmeas'] else '!':>3s} {st}")
+    worst = max(abs(c["error_rf_mhz"]) for c in r["cases"])
+    n_py = sum(c["same_as_py"] for c in r["cases"])
+    print(f"  SAR: worst |error| {worst:.1f} MHz (limit {TOL_RF_MHZ:.0f} MHz, brief: channel centre reachable), "
+          f"{sum(c['within_tol'] for c in r['cases'])}/{len(r['cases'])} within tolerance, "
+          f"{sum(c['converged'] for c in r['cases'])}/{len(r['cases'])} converged; "
+          f"same code as galop/sar.py in {n_py}/{len(r['cases'])}")
+
+
+def run_all(view: str, defines=(), jobs=2) -> int:
+    t0 = time.time()
+    res = []
+    for fn in (check_regs, check_pn):
+        r = fn(view, defines)
+        print(f"digital {view}: {r['bench']}: {r['errors']} errors" +
+              (f" (first: {r['first']})" if r.get("first") else "") +
+              (f" (period {r['period']}, {r['ones_per_period']} ones)" if r["bench"] == "tb_pn" else ""), flush=True)
+        res.append(r)
+    r = check_sar(view, defines, jobs=jobs)
+    print_sar(r)
+    print(f"digital {view}: tb_sar: {r['errors']} errors", flush=True)
+    res.append(r)
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / f"{view}.json").write_text(json.dumps(res, indent=1))
+    n = sum(x["errors"] for x in res)
+    print(f"digital {view}: {'PASS' if n == 0 else 'FAIL'} ({n} errors, {time.time() - t0:.0f} s)")
+    return 0 if n == 0 else 1
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("step", choices=["rtl", "gls", "gls-final", "syn", "flow", "synth-table"])
+    ap.add_argument("--fault", choices=sorted(FAULTS), help="planted fault (Verilog define)")
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("GALOP_JOBS", "2")))
+    a = ap.parse_args(argv)
+    defines = (FAULTS[a.fault],) if a.fault else ()
+    try:
+        if a.step == "synth-table":
+            print(f"wrote {write_synthetic()}")
+            return 0
+        if a.step == "syn":
+            synth(defines)
+            s = synth_stats()
+            print(f"digital syn: {s['cells']} cells, {s['area_um2']:.0f} um2 (Yosys, typical liberty)")
+            return 0
+        if a.step == "flow":
+            return run_flow()
+        return run_all(a.step, defines, jobs=max(1, min(a.jobs, 3)))
+    except GalopError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
