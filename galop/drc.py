@@ -1,0 +1,92 @@
+"""DRC of generated layouts with the kit's full KLayout deck (run_drc.py).
+
+No rule is disabled; only --no_density is passed, because density and fill rules (M*.j/k, AFil, GFil,
+TM*.c/d) apply to the finished, filled tile and not to a block. Violations are counted from the .lyrdb
+files (the exit code alone is not trusted); any violation, a missing report, or a failed run is a FAIL.
+Usage: python -m galop.drc GDS [GDS ...] [--topcell T] [--expect-fail]
+"""
+import argparse
+import os
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+from collections import Counter
+from pathlib import Path
+
+from . import BUILD, GalopError
+from .pdk import env, pdk_root
+
+
+def deck() -> Path:
+    p = pdk_root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    if not p.is_file():
+        raise GalopError(f"{p}: kit DRC runner not found; install the kit's KLayout files")
+    return p
+
+
+def count_lyrdb(run_dir: Path) -> Counter:
+    """Violations per rule, from every .lyrdb the deck wrote."""
+    files = sorted(Path(run_dir).glob("*.lyrdb"))
+    if not files:
+        raise GalopError(f"{run_dir}: the DRC deck wrote no .lyrdb; read its log in that folder")
+    c = Counter()
+    for f in files:
+        root = ET.parse(f).getroot()
+        for item in root.iter("item"):
+            cat = item.findtext("category") or "?"
+            c[cat.strip("'")] += 1
+    return c
+
+
+def run(gds: Path, topcell: str = None, run_dir: Path = None) -> Counter:
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise GalopError(f"{gds}: GDS not found; run `make layout` first")
+    topcell = topcell or gds.stem
+    run_dir = Path(run_dir or BUILD / "drc" / gds.stem).resolve()
+    if run_dir.exists():
+        for f in run_dir.glob("*"):
+            if f.is_file():
+                f.unlink()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cmd = [sys.executable, str(deck()), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}",
+           "--no_density"]
+    e = env()
+    e["KLAYOUT_PATH"] = str(pdk_root() / "libs.tech" / "klayout")
+    proc = subprocess.run(cmd, capture_output=True, text=True, env=e, cwd=run_dir)
+    (run_dir / "run_drc.log").write_text(proc.stdout + proc.stderr)
+    c = count_lyrdb(run_dir)
+    if proc.returncode != 0 and not c:
+        raise GalopError(f"{run_dir}/run_drc.log: the DRC deck failed (exit {proc.returncode}) without "
+                         "violations in its report; read the log")
+    return c
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="kit DRC (full deck, --no_density) of GDS files")
+    ap.add_argument("gds", nargs="+")
+    ap.add_argument("--topcell")
+    ap.add_argument("--expect-fail", action="store_true", help="planted fault: pass only if DRC fails")
+    a = ap.parse_args(argv)
+    bad = 0
+    for g in a.gds:
+        t0 = time.time()
+        try:
+            c = run(Path(g), a.topcell)
+        except GalopError as e:
+            print(f"error: {e}")
+            return 2
+        n = sum(c.values())
+        rules = ", ".join(f"{k}:{v}" for k, v in sorted(c.items()))
+        status = "clean" if n == 0 else f"{n} violations ({rules})"
+        print(f"drc: {Path(g).name}: {status} [{time.time() - t0:.0f} s]", flush=True)
+        if (n == 0) == a.expect_fail:
+            bad += 1
+    if a.expect_fail and bad:
+        print("drc: planted fault NOT caught")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

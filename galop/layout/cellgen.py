@@ -1,0 +1,45 @@
+"""Command line shared by the cells' layout.py generators: build the row cell from the CDL, write
+build/gds/<cell>.gds and the CDL beside it, optionally with a planted fault.
+
+Faults (for the CI checks; each must make its check fail): --resize DEV=FACTOR (a device drawn at a
+scaled width: LVS), --short NETA,NETB (a Metal3 strap between two tracks: LVS), --spacing-cut (a Metal2
+shape 0.10 um from a stub, under M2.b: DRC).
+"""
+import argparse
+from pathlib import Path
+
+from .. import BUILD, GalopError
+from . import export, rowcell
+
+GDS_DIR = BUILD / "gds"
+
+
+def generate(name, cdl_text, out=None, resize=None, short=None, spacing_cut=False):
+    sub = rowcell.parse_cdl(cdl_text, name)
+    if not sub.devs:
+        raise GalopError(f"{name}: CDL has no devices; check the template")
+    d, info = rowcell.build(sub, resize=resize, short=short, spacing_cut=spacing_cut)
+    ly, top = export.to_layout(d)
+    out = Path(out or GDS_DIR / f"{name}.gds")
+    export.write_gds(ly, top, out)
+    out.with_suffix(".cdl").write_text(cdl_text)
+    return out, info
+
+
+def main(name, cdl_fn, argv=None):
+    ap = argparse.ArgumentParser(description=f"layout generator of {name}")
+    ap.add_argument("--out", help="GDS path (default build/gds/<cell>.gds)")
+    ap.add_argument("--resize", action="append", default=[], metavar="DEV=FACTOR")
+    ap.add_argument("--short", metavar="NETA,NETB")
+    ap.add_argument("--spacing-cut", action="store_true")
+    a = ap.parse_args(argv)
+    try:
+        resize = {k: float(v) for k, v in (r.split("=") for r in a.resize)}
+        short = tuple(a.short.split(",")) if a.short else None
+        out, info = generate(name, cdl_fn(), a.out, resize, short, a.spacing_cut)
+    except GalopError as e:
+        print(f"error: {e}")
+        return 1
+    x0, y0, x1, y1 = info["box"]
+    print(f"layout: {name} -> {out} ({(x1 - x0) / 1000:.1f} x {(y1 - y0) / 1000:.1f} um)")
+    return 0
