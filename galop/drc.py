@@ -39,12 +39,20 @@ def count_lyrdb(run_dir: Path) -> Counter:
     return c
 
 
+def _tag(gds: Path) -> str:
+    """Run-folder name: the GDS path under build/gds (faulted copies share a cell name)."""
+    try:
+        return str(gds.with_suffix("").relative_to((BUILD / "gds").resolve()))
+    except ValueError:
+        return gds.stem
+
+
 def run(gds: Path, topcell: str = None, run_dir: Path = None) -> Counter:
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise GalopError(f"{gds}: GDS not found; run `make layout` first")
     topcell = topcell or gds.stem
-    run_dir = Path(run_dir or BUILD / "drc" / gds.stem).resolve()
+    run_dir = Path(run_dir or BUILD / "drc" / _tag(gds)).resolve()
     if run_dir.exists():
         for f in run_dir.glob("*"):
             if f.is_file():
@@ -70,17 +78,21 @@ def main(argv=None):
     ap.add_argument("--expect-fail", action="store_true", help="planted fault: pass only if DRC fails")
     a = ap.parse_args(argv)
     bad = 0
-    for g in a.gds:
-        t0 = time.time()
+    t0 = time.time()
+    from concurrent.futures import ThreadPoolExecutor
+    jobs = max(1, min(len(a.gds), int(os.environ.get("GALOP_JOBS", "2"))))
+    with ThreadPoolExecutor(jobs) as ex:   # one kit run per GDS, GALOP_JOBS at once
+        futs = [ex.submit(lambda g: run(Path(g), a.topcell), g) for g in a.gds]
+    for g, f in zip(a.gds, futs):
         try:
-            c = run(Path(g), a.topcell)
+            c = f.result()
         except GalopError as e:
             print(f"error: {e}")
             return 2
         n = sum(c.values())
         rules = ", ".join(f"{k}:{v}" for k, v in sorted(c.items()))
         status = "clean" if n == 0 else f"{n} violations ({rules})"
-        print(f"drc: {Path(g).name}: {status} [{time.time() - t0:.0f} s]", flush=True)
+        print(f"drc: {g}: {status} [{time.time() - t0:.0f} s]", flush=True)
         if (n == 0) == a.expect_fail:
             bad += 1
     if a.expect_fail and bad:

@@ -8,6 +8,7 @@ the schematic after combination, and any size/parameter mismatch or MatchWithWar
 Usage: python -m galop.lvs GDS [--cdl X.cdl] [--topcell T] [--expect-fail]
 """
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -56,6 +57,14 @@ def parse_lvsdb(path: Path) -> dict:
     return {"bad": bad, "devices": (nl, ns)}
 
 
+def _tag(gds: Path) -> str:
+    """Run-folder name: the GDS path under build/gds (faulted copies share a cell name)."""
+    try:
+        return str(gds.with_suffix("").relative_to((BUILD / "gds").resolve()))
+    except ValueError:
+        return gds.stem
+
+
 def run(gds: Path, cdl: Path = None, topcell: str = None, run_dir: Path = None) -> dict:
     gds = Path(gds).resolve()
     cdl = Path(cdl or gds.with_suffix(".cdl")).resolve()
@@ -67,7 +76,7 @@ def run(gds: Path, cdl: Path = None, topcell: str = None, run_dir: Path = None) 
     if ndev == 0:
         raise GalopError(f"{cdl}: schematic has no devices (an empty netlist can report PASS); "
                          "render it with galop.netlist(..., sim=False)")
-    run_dir = Path(run_dir or BUILD / "lvs" / gds.stem).resolve()
+    run_dir = Path(run_dir or BUILD / "lvs" / _tag(gds)).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     for f in run_dir.glob("*"):
         if f.is_file():
@@ -100,17 +109,21 @@ def main(argv=None):
     ap.add_argument("--expect-fail", action="store_true", help="planted fault: pass only if LVS fails")
     a = ap.parse_args(argv)
     bad = 0
-    for g in a.gds:
-        t0 = time.time()
+    t0 = time.time()
+    from concurrent.futures import ThreadPoolExecutor
+    jobs = max(1, min(len(a.gds), int(os.environ.get("GALOP_JOBS", "2"))))
+    with ThreadPoolExecutor(jobs) as ex:   # one kit run per GDS, GALOP_JOBS at once
+        futs = [ex.submit(lambda g: run(Path(g), a.cdl, a.topcell), g) for g in a.gds]
+    for g, f in zip(a.gds, futs):
         try:
-            r = run(Path(g), a.cdl, a.topcell)
+            r = f.result()
         except GalopError as e:
             print(f"error: {e}")
             return 2
         status = "PASS" if r["ok"] else "FAIL"
         detail = "" if r["ok"] else ("; " + "; ".join((r["bad"] + r["warn"])[:6]) if (r["bad"] or r["warn"])
                                      else "; log: netlists don't match")
-        print(f"lvs: {Path(g).name}: {status} (devices matched: layout {r['layout_devices']}, "
+        print(f"lvs: {g}: {status} (devices matched: layout {r['layout_devices']}, "
               f"schematic {r['schematic_devices']}, CDL lines {r['cdl_device_lines']}){detail} [{time.time() - t0:.0f} s]", flush=True)
         if r["ok"] == a.expect_fail:
             bad += 1

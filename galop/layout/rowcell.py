@@ -100,7 +100,6 @@ RING_CLEAR = 600              # device feature to ring inner edge (pSD/NWell cle
 WELL_GAP = 1400               # p ring outer edge to n-well edge (NW to N+/P+ Activ spacings)
 NW_ENC = 400                  # n-well enclosure of the n+ ring
 CH_CLEAR = 600                # ring top to first track
-CAP_PITCH_X = 5200            # cap unit pitch in x: TopMetal1 strap 3.27 um + TM1.b 1.64 um
 
 
 def build(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None):
@@ -154,13 +153,15 @@ def build(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None):
                 cx = ox + (px0 + px1) // 2
                 vy = py1 - 145
                 via(d, 1, cx, vy, horizontal_below=False, horizontal_above=False)
+                box(d, "Metal1", cx - 105, vy - 295, cx + 105, vy + 145)   # M1.d: strip + pad >= 0.09 um^2
                 stubs.append((snet if i % 2 == 0 else dnet, cx, vy - 145))
             # gate bar over the finger ends, contact pad on the left
             ft = max(p.xy[1][1] for p in fg)
             fx1 = max(p.xy[1][0] for p in fg)
-            bar0, bar1 = ft - 10, ft + 290
+            gcy = -(-(ft + 140) // 10) * 10           # contact centre on 10 nm, bar overlaps the fingers
+            bar0, bar1 = gcy - 150, gcy + 150         # Cnt.d: 0.07 um poly around the 0.16 um contact
             box(d, "GatPoly", ox + GATE_PAD_X[0], bar0, ox + fx1, bar1)
-            gcx, gcy = ox + (GATE_PAD_X[0] + GATE_PAD_X[1]) // 2, (bar0 + bar1) // 2
+            gcx = ox + (GATE_PAD_X[0] + GATE_PAD_X[1]) // 2
             cbox(d, "Cont", gcx, gcy, R["cnt"], R["cnt"])
             cbox(d, "Metal1", gcx, gcy, 300, 400)
             via(d, 1, gcx, gcy, horizontal_below=False, horizontal_above=False)
@@ -237,11 +238,13 @@ def build(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None):
         tvx = (isl_x0 + isl_x1) // 2
         cbox(d, "TopVia1", tvx, tvy, R["tv1"], R["tv1"])
         half = R["tm1_w"] // 2
-        box(d, "TopMetal1", ox + mim[0] + 170, tvy - half, tvx + R["tv1"] // 2 + R["tv1_tm1_enc"], tvy + half)
+        tm_end = tvx + R["tv1"] // 2 + R["tv1_tm1_enc"]
+        box(d, "TopMetal1", ox + mim[0] + 170, tvy - half, tm_end, tvy + half)
         iy0, iy1 = min(tvy - 310, ty[top_net] - 200), max(tvy + 310, ty[top_net] + 200)
         box(d, "Metal5", isl_x0, iy0, isl_x1, iy1)
         draw.stack(d, 3, 4, tvx, ty[top_net])
-        cx = ox + CAP_PITCH_X
+        # next plate: TM1.b 1.64 um from this strap to the next cap's TopMetal1 (0.77 um inside its plate)
+        cx = grids.snap(max(tm_end + R["tm1_space"] - (mim[0] - m5[0]) - 170 + 10, isl_x1 + R["mx_space"]))
         ch1 = max(ch1, oy + m5[3] + 300, tvy + half)
     if cx > cell_x1:
         raise GalopError(f"{sub.name}: {len(units)} cap units do not fit over the channel")

@@ -78,9 +78,17 @@ def _bbox(cellname):
 def mos_pins(params, cellname="nmos"):
     """S/D strips (Metal1 over Activ, left to right) and gate fingers (GatPoly) of a MOS PCell."""
     g = geometry(cellname, params)
-    act = g["Activ.drawing"]
-    ay0 = min(b[1] for b in act); ay1 = max(b[3] for b in act)
-    strips = sorted({b for b in g["Metal1.drawing"] if b[1] <= ay0 + 1 and b[3] >= ay1 - 1})
+    poly = g["GatPoly.drawing"]
+
+    def inside(c, b):
+        return b[0] <= c[0] and c[2] <= b[2] and b[1] <= c[1] and c[3] <= b[3]
+
+    def on_poly(c):
+        return any(c[0] < p[2] and p[0] < c[2] and c[1] < p[3] and p[1] < c[3] for p in poly)
+    # a source/drain strip is a Metal1 box holding diffusion contacts (the PCell may dog-bone narrow
+    # devices, so the strip need not span the whole Activ)
+    sdc = [c for c in g["Cont.drawing"] if not on_poly(c)]
+    strips = sorted({b for b in g["Metal1.drawing"] if any(inside(c, b) for c in sdc)})
     fingers = sorted(set(g["GatPoly.drawing"]))
     pins = {}
     for i, b in enumerate(strips):

@@ -1,0 +1,28 @@
+# Layout flow (issue 4): generators -> build/gds/, PNG views -> docs/, kit DRC and LVS, planted faults.
+LAYOUT_CELLS := delay_cell starve_bias
+LAYOUT_GDS   := $(foreach c,$(LAYOUT_CELLS),build/gds/galop_$(c).gds)
+FAULT_DIR    := build/gds/fault
+
+.PHONY: layout drc lvs layout-faults
+
+layout:
+	@for c in $(LAYOUT_CELLS); do $(PY) cells/$$c/layout.py || exit 1; \
+	  $(PY) -m galop.layout.png build/gds/galop_$$c.gds docs/layout_$$c.png || exit 1; done
+
+drc: layout
+	$(PY) -m galop.drc $(LAYOUT_GDS)
+
+lvs: layout
+	$(PY) -m galop.lvs $(LAYOUT_GDS)
+
+# Planted faults: each made by a generator option; each check must FAIL on it (--expect-fail exits 1
+# if the fault is not caught). The unfaulted cells pass in `drc` and `lvs` above.
+layout-faults:
+	$(PY) cells/delay_cell/layout.py --spacing-cut --out $(FAULT_DIR)/spacing/galop_delay_cell.gds
+	$(PY) cells/delay_cell/layout.py --short vbn,vbp --out $(FAULT_DIR)/short/galop_delay_cell.gds
+	$(PY) cells/delay_cell/layout.py --resize MSNA=0.5 --out $(FAULT_DIR)/size/galop_delay_cell.gds
+	$(PY) -m galop.drc --expect-fail $(FAULT_DIR)/spacing/galop_delay_cell.gds
+	$(PY) -m galop.lvs --expect-fail $(FAULT_DIR)/short/galop_delay_cell.gds $(FAULT_DIR)/size/galop_delay_cell.gds
+
+TEST_TARGETS += drc lvs layout-faults
+ALL_TARGETS  += layout drc lvs layout-faults

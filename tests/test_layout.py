@@ -1,0 +1,69 @@
+"""Layout flow unit checks (fast): the generators follow the CDL and SIZES, and the DRC/LVS wrappers
+guard against empty inputs and count violations. The kit DRC/LVS runs of the real cells and of the
+planted faults are the make targets `drc`, `lvs` and `layout-faults` (all in `make test`)."""
+import shutil
+from pathlib import Path
+
+import pytest
+
+from galop import GalopError, drc, lvs, netlist
+from galop.layout import rowcell
+from galop.sizing import SIZES
+from laygo2.object.physical import Instance
+
+CASES = Path(__file__).parent / "cases"
+
+
+def _mos_widths(design):
+    return sorted(float(e.params["w"].rstrip("u")) for _, e in design.items()
+                  if isinstance(e, Instance) and e.cellname in ("nmos", "pmos"))
+
+
+def test_cdl_parse_matches_template():
+    text = netlist.delay_cell(sim=False)
+    sub = rowcell.parse_cdl(text)
+    lines = [l for l in text.splitlines() if l[:1] in "MC"]
+    assert len(sub.devs) == len(lines) and len(sub.devs) > 20
+    assert sub.ports[:3] == ["a", "on", "op"]
+    msna = next(d for d in sub.devs if d.name == "MSNA")
+    assert (msna.w, msna.ng) == (round(SIZES["wsn"] * 1000), SIZES["ngs"])
+
+
+def test_generator_is_parametric_in_sizes():
+    """A size change in SIZES re-draws the devices (no width is hard-coded in the generator)."""
+    p = dict(SIZES, wn=SIZES["wn"] + 1.0, wsn=SIZES["wsn"] * 0.5)
+    d0, _ = rowcell.build(rowcell.parse_cdl(netlist.delay_cell(sim=False)))
+    d1, _ = rowcell.build(rowcell.parse_cdl(netlist.delay_cell(sim=False, p=p)))
+    w0, w1 = _mos_widths(d0), _mos_widths(d1)
+    assert SIZES["wn"] in w0 and SIZES["wn"] + 1.0 in w1 and SIZES["wn"] not in w1
+    assert SIZES["wsn"] * 0.5 in w1 and SIZES["wsn"] not in w1
+
+
+def test_fault_options_change_the_drawing():
+    sub = rowcell.parse_cdl(netlist.delay_cell(sim=False))
+    d, _ = rowcell.build(sub, resize={"MNA": 0.5})
+    assert SIZES["wn"] * 0.5 in _mos_widths(d)
+    n0 = len(list(rowcell.build(sub)[0].items()))
+    assert len(list(rowcell.build(sub, short=("vbn", "vbp"))[0].items())) == n0 + 1
+    assert len(list(rowcell.build(sub, spacing_cut=True)[0].items())) == n0 + 1
+
+
+def test_lvs_refuses_empty_schematic(tmp_path):
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"\0")
+    (tmp_path / "x.cdl").write_text(".subckt x a b\n.ends x\n")
+    with pytest.raises(GalopError, match="no devices"):
+        lvs.run(gds)
+
+
+def test_drc_counts_lyrdb_items(tmp_path):
+    shutil.copy(CASES / "drc_two_items.lyrdb", tmp_path / "t.lyrdb")
+    c = drc.count_lyrdb(tmp_path)
+    assert c["M2.b"] == 2 and c["Act.b"] == 1 and sum(c.values()) == 3
+    with pytest.raises(GalopError, match="no .lyrdb"):
+        drc.count_lyrdb(tmp_path / "empty")
+
+
+def test_missing_gds_is_a_clear_error(tmp_path):
+    with pytest.raises(GalopError, match="make layout"):
+        drc.run(tmp_path / "none.gds")
