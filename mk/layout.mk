@@ -1,5 +1,5 @@
 # Layout flow (issue 4): generators -> build/gds/, PNG views -> docs/, kit DRC and LVS, planted faults.
-LAYOUT_CELLS := delay_cell starve_bias
+LAYOUT_CELLS := delay_cell starve_bias line32
 LAYOUT_GDS   := $(foreach c,$(LAYOUT_CELLS),build/gds/galop_$(c).gds)
 FAULT_DIR    := build/gds/fault
 
@@ -22,7 +22,9 @@ layout-faults:
 	$(PY) cells/delay_cell/layout.py --short vbn,vbp --out $(FAULT_DIR)/short/galop_delay_cell.gds
 	$(PY) cells/delay_cell/layout.py --resize MSNA=0.5 --out $(FAULT_DIR)/size/galop_delay_cell.gds
 	$(PY) -m galop.drc --expect-fail $(FAULT_DIR)/spacing/galop_delay_cell.gds
-	$(PY) -m galop.lvs --expect-fail $(FAULT_DIR)/short/galop_delay_cell.gds $(FAULT_DIR)/size/galop_delay_cell.gds
+	$(PY) cells/line32/layout.py --short mask5,edge5 --out $(FAULT_DIR)/short_line/galop_line32.gds
+	$(PY) -m galop.lvs --expect-fail $(FAULT_DIR)/short/galop_delay_cell.gds $(FAULT_DIR)/size/galop_delay_cell.gds \
+	  $(FAULT_DIR)/short_line/galop_line32.gds
 
 TEST_TARGETS += drc lvs layout-faults
 ALL_TARGETS  += layout drc lvs layout-faults

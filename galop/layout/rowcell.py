@@ -77,14 +77,16 @@ def parse_cdl(text: str, name: str = None) -> Sub:
             kv = dict(re.findall(r"(\w+)=([\w.]+)", t))
             cur.devs.append(Dev(f[0], "cmim", f[1:3], _nm(kv["w"]), _nm(kv["l"]), 1, int(kv.get("m", 1))))
         elif cur is not None and t[0] in "Xx":
-            raise GalopError(f"CDL of {cur.name}: hierarchical instance {t.split()[0]}; the row compiler "
-                             "takes flat cells")
+            cur.hier = t.split()[0]
     if not subs:
         raise GalopError("CDL: no .subckt found; render it with galop.netlist(..., sim=False)")
     if name is None:
-        return list(subs.values())[-1]
+        name = list(subs)[-1]
     if name not in subs:
         raise GalopError(f"CDL: subckt {name} not found (have {', '.join(subs)})")
+    if getattr(subs[name], "hier", None):
+        raise GalopError(f"CDL of {name}: hierarchical instance {subs[name].hier}; the row compiler "
+                         "takes flat cells (galop.layout.stack assembles hierarchy)")
     return subs[name]
 
 

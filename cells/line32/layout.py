@@ -1,0 +1,55 @@
+"""Layout generator of the 32-stage line (cells/line32/line32.sp.j2, CDL galop.netlist.line32(sim=False)).
+
+Stack, bottom to top: the starve-bias DAC, the mode/code gates and the input mux (one row cell each),
+then stages 0..31 and the dummy end stage, all in one orientation. Supplies, vbn/vbp and the cap-bank
+codes run as straight Metal4 columns through every stage (one Via3 per stage at the same place: the
+distribution is the same for every stage); the chain op<k> -> a<k+1> is a short Metal4 column. Each
+cell carries its own substrate p+ ring around its NMOS and n+ ring in its n-well around its PMOS. The
+dummy stage's edge and output nets go nowhere (unconnected to any combiner bus).
+Run: python cells/line32/layout.py [--short NETA,NETB] [--out PATH]
+"""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from galop import BUILD, GalopError, netlist  # noqa: E402
+from galop.layout import stack  # noqa: E402
+
+NAME = "galop_line32"
+
+
+def order(inst):
+    """Bias first, then the gates in netlist order, then stages 0..31 and the dummy."""
+    name, _, sub = inst
+    m = re.fullmatch(r"XS(\d+)", name)
+    if sub == "galop_starve_bias":
+        return (0, 0)
+    if m:
+        return (2, int(m.group(1)))
+    if name == "XSD":
+        return (3, 0)
+    return (1, 0)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--out", default=str(BUILD / "gds" / f"{NAME}.gds"))
+    ap.add_argument("--short", metavar="NETA,NETB")
+    a = ap.parse_args(argv)
+    text = netlist.line32(sim=False)
+    try:
+        info = stack.to_gds(text, NAME, Path(a.out), order=order,
+                            short=tuple(a.short.split(",")) if a.short else None)
+    except GalopError as e:
+        print(f"error: {e}")
+        return 1
+    Path(a.out).with_suffix(".cdl").write_text(text)
+    print(f"layout: {NAME} -> {a.out} ({info['width'] / 1000:.1f} x {info['height'] / 1000:.1f} um, "
+          f"{len(info['columns'])} Metal4 columns)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
