@@ -92,7 +92,7 @@ def main(argv=None):
         n = sum(c.values())
         rules = ", ".join(f"{k}:{v}" for k, v in sorted(c.items()))
         status = "clean" if n == 0 else f"{n} violations ({rules})"
-        print(f"drc: {g}: {status} [{time.time() - t0:.0f} s]", flush=True)
+        print(f"drc: {g}: {status} [batch {time.time() - t0:.0f} s]", flush=True)
         if (n == 0) == a.expect_fail:
             bad += 1
     if a.expect_fail and bad:

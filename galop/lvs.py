@@ -124,7 +124,7 @@ def main(argv=None):
         detail = "" if r["ok"] else ("; " + "; ".join((r["bad"] + r["warn"])[:6]) if (r["bad"] or r["warn"])
                                      else "; log: netlists don't match")
         print(f"lvs: {g}: {status} (devices matched: layout {r['layout_devices']}, "
-              f"schematic {r['schematic_devices']}, CDL lines {r['cdl_device_lines']}){detail} [{time.time() - t0:.0f} s]", flush=True)
+              f"schematic {r['schematic_devices']}, CDL lines {r['cdl_device_lines']}){detail} [batch {time.time() - t0:.0f} s]", flush=True)
         if r["ok"] == a.expect_fail:
             bad += 1
     if a.expect_fail and bad:
