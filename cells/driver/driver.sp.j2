@@ -1,0 +1,96 @@
+{#- GALOP output driver (issue 6; Wentzloff 2007 Fig. 6.4.4): a chain of scaled inverters whose final
+    stage is split into thermometer-weighted gain legs, 3b linear-in-dB gain, standby for leakage.
+    Ports: in (XOR pulse, idle low), stby (1 = standby), g0 g1 g2 (gain code, binary, g2 = MSB),
+    out (to the analog pad), vdd (pre-driver and decoder supply), vddo (final-stage supply, separate so
+    the output stage's current and leakage can be measured and its switching noise kept off the logic),
+    vss.
+    Signal path: in -> NAND2(in, act) -> inverter 2 -> inverter 3 -> pi -> final legs -> out
+    (four inversions: out follows in, idle low). In standby (act = 0) the NAND holds p1
+    high and pi high, the idle state, so the chain is static; every PMOS enable is off, so the off side of every leg is two off devices in
+    series (the stack), while the base leg's NMOS enable (gate at vdd) keeps holding `out` low: the pad
+    never floats and a lost stack device cannot hide behind a floating output.
+    Legs: base leg 0 (enabled whenever active) and legs 1..7 (thermometer t1..t7 of the code), each a
+    stack per side: enable device at the output (en_k / enb_k from the decoder), signal device at the rail.
+    Enable at the output: a disabled leg's switching internal node is cut off from `out` (with the signal
+    device at the output, the disabled legs' Miller and internal-node charge put a ~100 mVpp floor under
+    the lowest gain setting in the first bench).
+    `s`: sizes from galop/driver_sizing.py. `short_stack`: planted fault, every leg's PMOS enable device
+    has drain shorted to source (its source node is `out`) (the stacked leakage device is bypassed).
+    Device lines use M prefixes for LVS; X is prepended for simulation (kit devices are subcircuits). -#}
+{%- set q = s.pre %}
+.subckt galop_drv_inv a y vdd vss
+{{ X }}MP y a vdd vdd sg13_lv_pmos w={{ q.wl_p }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MN y a vss vss sg13_lv_nmos w={{ q.wl_n }}u l={{ q.l }}u ng=1 m=1
+.ends galop_drv_inv
+.subckt galop_drv_nand2 a b y vdd vss
+{{ X }}MPA y a vdd vdd sg13_lv_pmos w={{ q.wl_p }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MPB y b vdd vdd sg13_lv_pmos w={{ q.wl_p }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MNA y a x vss sg13_lv_nmos w={{ 2 * q.wl_n }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MNB x b vss vss sg13_lv_nmos w={{ 2 * q.wl_n }}u l={{ q.l }}u ng=1 m=1
+.ends galop_drv_nand2
+.subckt galop_drv_nor2 a b y vdd vss
+{{ X }}MPA x a vdd vdd sg13_lv_pmos w={{ 2 * q.wl_p }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MPB y b x vdd sg13_lv_pmos w={{ 2 * q.wl_p }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MNA y a vss vss sg13_lv_nmos w={{ q.wl_n }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MNB y b vss vss sg13_lv_nmos w={{ q.wl_n }}u l={{ q.l }}u ng=1 m=1
+.ends galop_drv_nor2
+.subckt galop_drv_nand3 a b c y vdd vss
+{{ X }}MPA y a vdd vdd sg13_lv_pmos w={{ q.wl_p }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MPB y b vdd vdd sg13_lv_pmos w={{ q.wl_p }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MPC y c vdd vdd sg13_lv_pmos w={{ q.wl_p }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MNA y a x1 vss sg13_lv_nmos w={{ 3 * q.wl_n }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MNB x1 b x2 vss sg13_lv_nmos w={{ 3 * q.wl_n }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MNC x2 c vss vss sg13_lv_nmos w={{ 3 * q.wl_n }}u l={{ q.l }}u ng=1 m=1
+.ends galop_drv_nand3
+.subckt galop_drv_nor3 a b c y vdd vss
+{{ X }}MPA x1 a vdd vdd sg13_lv_pmos w={{ 3 * q.wl_p }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MPB x2 b x1 vdd sg13_lv_pmos w={{ 3 * q.wl_p }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MPC y c x2 vdd sg13_lv_pmos w={{ 3 * q.wl_p }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MNA y a vss vss sg13_lv_nmos w={{ q.wl_n }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MNB y b vss vss sg13_lv_nmos w={{ q.wl_n }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MNC y c vss vss sg13_lv_nmos w={{ q.wl_n }}u l={{ q.l }}u ng=1 m=1
+.ends galop_drv_nor3
+
+.subckt {{ name }} in stby g0 g1 g2 out vdd vddo vss
+* --- decoder: 3b code -> thermometer t1..t7 (t_k = code >= k), gated by act = not stby
+Xiact stby act vdd vss galop_drv_inv
+Xib1 g1 g1b vdd vss galop_drv_inv
+Xib2 g2 g2b vdd vss galop_drv_inv
+Xt1a g0 g1 g2 t1b vdd vss galop_drv_nor3
+Xt1 t1b t1 vdd vss galop_drv_inv
+Xt2a g1 g2 t2b vdd vss galop_drv_nor2
+Xt2 t2b t2 vdd vss galop_drv_inv
+Xt3a g1 g0 n10 vdd vss galop_drv_nand2
+Xt3 g2b n10 t3 vdd vss galop_drv_nand2
+Xt4 g2b t4 vdd vss galop_drv_inv
+Xt5a g1 g0 o10 vdd vss galop_drv_nor2
+Xt5 g2b o10 t5 vdd vss galop_drv_nor2
+Xt6 g2b g1b t6 vdd vss galop_drv_nor2
+Xt7a g0 g1 g2 t7b vdd vss galop_drv_nand3
+Xt7 t7b t7 vdd vss galop_drv_inv
+* leg enables: enb_k = nand(t_k, act) (PMOS enable gate), en_k = not enb_k (NMOS enable gate)
+Xe0b act enb0 vdd vss galop_drv_inv
+{%- for k in range(1, 8) %}
+Xe{{ k }}b t{{ k }} act enb{{ k }} vdd vss galop_drv_nand2
+Xe{{ k }} enb{{ k }} en{{ k }} vdd vss galop_drv_inv
+{%- endfor %}
+* --- pre-driver: NAND2(in, act) -> inverter 2 -> inverter 3
+{{ X }}MP1A p1 in vdd vdd sg13_lv_pmos w={{ q.wp1 }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MP1B p1 act vdd vdd sg13_lv_pmos w={{ q.wp1 }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MN1A p1 in x1 vss sg13_lv_nmos w={{ q.wn1 }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MN1B x1 act vss vss sg13_lv_nmos w={{ q.wn1 }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MP2 p2 p1 vdd vdd sg13_lv_pmos w={{ q.wp2 }}u l={{ q.l }}u ng={{ q.ng2 }} m=1
+{{ X }}MN2 p2 p1 vss vss sg13_lv_nmos w={{ q.wn2 }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MP3 pi p2 vdd vdd sg13_lv_pmos w={{ q.wp3 }}u l={{ q.l }}u ng={{ q.ng3 }} m=1
+{{ X }}MN3 pi p2 vss vss sg13_lv_nmos w={{ q.wn3 }}u l={{ q.l }}u ng={{ q.ngn3 }} m=1
+* --- final stage: legs (enable device at the output, signal device at the rail)
+{%- for d in s.legs %}
+{%- set k = d.k %}
+{%- set xp = 'out' if short_stack else 'xp%d' % k %}
+{%- set en = 'vdd' if k == 0 else 'en%d' % k %}
+{{ X }}MPE{{ k }} out enb{{ k }} {{ xp }} vddo sg13_lv_pmos w={{ d.wp }}u l={{ s.l }}u ng={{ d.ngp }} m=1
+{{ X }}MPS{{ k }} {{ xp }} pi vddo vddo sg13_lv_pmos w={{ d.wp }}u l={{ s.l }}u ng={{ d.ngp }} m=1
+{{ X }}MNE{{ k }} out {{ en }} xn{{ k }} vss sg13_lv_nmos w={{ d.wn }}u l={{ s.l }}u ng={{ d.ngn }} m=1
+{{ X }}MNS{{ k }} xn{{ k }} pi vss vss sg13_lv_nmos w={{ d.wn }}u l={{ s.l }}u ng={{ d.ngn }} m=1
+{%- endfor %}
+.ends {{ name }}

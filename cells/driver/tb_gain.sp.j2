@@ -1,0 +1,41 @@
+* GALOP bench: output driver gain, peak output and energy per pulse, all 8 gain settings
+* channel {{ f_ghz }} GHz, corner {{ corner }}, {{ temp }} C. Bench-only ideal elements: supplies, the
+* XOR stand-in (PWL burst, {{ tr_ps }} ps edges, {{ ncyc }} cycles = {{ (ncyc / f_ghz)|round(2) }} ns), the pad as a
+* capacitance ({{ cpad_pf }} pF: kit analog pad 0.16 pF at 5 GHz per the flow notes + bond pad estimate,
+* galop/driver_sizing.py), the off-chip 100 nF DC block and the 50 ohm load.
+{{ libs }}
+.temp {{ temp }}
+.option method=gear reltol=1e-3
+{{ cell }}
+VDD vdd 0 {{ vdd }}
+VDDO vddo 0 {{ vdd }}
+VSS vss 0 0
+VSTBY stby 0 0
+VG0 g0 0 0
+VG1 g1 0 0
+VG2 g2 0 0
+VIN in 0 PWL({{ pwl }})
+XDRV in stby g0 g1 g2 pad vdd vddo vss {{ name }}
+CPAD pad 0 {{ cpad_pf }}p
+CDCB pad load 100n
+RL load 0 {{ rl }}
+.control
+set num_threads=1
+{%- for g in range(8) %}
+alter vg0 dc={{ vdd * (g % 2) }}
+alter vg1 dc={{ vdd * ((g // 2) % 2) }}
+alter vg2 dc={{ vdd * (g // 4) }}
+tran {{ tstep }} {{ tstop }} 0 {{ tstep }}
+meas tran vmax{{ g }} max v(load) from={{ t_from }} to={{ t_to }}
+meas tran vmin{{ g }} min v(load) from={{ t_from }} to={{ t_to }}
+meas tran qdd{{ g }} integ i(vdd) from=0 to={{ tstop }}
+meas tran qddo{{ g }} integ i(vddo) from=0 to={{ tstop }}
+let vpp_{{ g }} = vmax{{ g }} - vmin{{ g }}
+let e_pj_{{ g }} = -{{ vdd }}*(qdd{{ g }} + qddo{{ g }})*1e12
+print vpp_{{ g }} e_pj_{{ g }}
+{%- if g == 7 and wave %}
+wrdata {{ wave }} v(load) v(in)
+{%- endif %}
+{%- endfor %}
+.endc
+.end

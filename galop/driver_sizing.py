@@ -1,0 +1,118 @@
+"""Output driver sizing (cells/driver): the hand reasoning behind every width, and the leg plan.
+
+Load. The driver output goes straight to the `pad` pin of the kit's sg13g2_IOPadAnalog, then off chip
+through a DC block into 50 ohm. The pad is modelled as a capacitance: 0.16 pF at 5 GHz (measured for the
+kit's analog pad, ../shared/notes/sg13g2-flow-notes.md, "IO") plus the bond pad itself, which the note
+leaves out: about 70 x 70 um of TopMetal2 some 11 um above the substrate is 15 fF of plate plus fringe;
+we take 0.04 pF (rounded up). Total C_PAD = 0.20 pF; the bond wire is off the scope of this bench.
+
+Output stage. An inverter of on-resistance R into RL gives a square of Vpp = VDD * RL / (RL + R) at the
+load (DC block: the load sees the swing, not the level). Each leg is a stack of two devices per side: the
+signal device (gate = pre-driver) and the enable device (gate = decoded gain/standby), so a leg's
+resistance is 2 * r / W with r the triode resistance of 1 um of device at full gate drive. Measured at
+tt/27 C, Vds = 50 mV, L = 0.13 um: r_n = 0.62 kohm*um, r_p = 2.10 kohm*um (ratio 3.4, used for the P/N
+width ratio so the rising and falling halves of a pulse match). Off current: 63 pA/um (N) and 35 pA/um (P)
+unstacked, 13 pA/um for two stacked off NMOS: the stack cuts leakage about 4.7x; this is why the enable
+devices are the stacked ones and why standby turns them all off (Wentzloff Fig. 6.4.4).
+
+Gain plan (3b, linear in dB). Eight settings g = 0..7 with amplitude A_g = A_7 * 10^(-(7-g)*STEP_DB/20):
+STEP_DB = 2 dB, a 14 dB range, which is the usual coarse output-power trim of a UWB transmitter against
+the FCC mask margin; 2 dB steps leave the 0.5 dB step-error limit 25 % of the step. With x = g_leg*RL the
+normalised leg conductance, A/VDD = x/(1+x), so x_g = a_g/(1-a_g). Legs are thermometer-weighted: a base
+leg (on whenever the driver is active) gives x_0, leg k (k=1..7) adds x_k - x_{k-1}, so every setting is
+exact by construction and monotonic whatever the corner (binary legs can't hit a geometric series with
+3 weights plus a base). The 3b code is decoded to 7 thermometer enables inside the cell.
+
+Max-gain target: A_7 = 0.40 * VDD (480 mVpp ideal square, with the K_SAT large-signal factor), so the peak holds 300 mVpp with the pad pole,
+finite edges at 4.65 GHz and the ss/0 C corner (both cost about 20-30 % in simulation).
+
+Correction. The square-wave model ignores the pad capacitance, the drain capacitance of all legs and the
+saturation of the wide legs at max gain; small legs come out relatively strong. CAL holds the per-setting
+x factors fitted to the tt/27 C, 4.05 GHz bench (galop.driver_bench --calibrate prints the fit), and is
+the only figure taken from simulation.
+
+Pre-driver. The XOR output drives a NAND2(in, act) (standby, act = 0, holds the chain in its idle
+state), then two inverters
+scaled by TAPER = 3 each (a first cut of 3.5 left the ss/0 C top step
+0.5 dB wide at 4.65 GHz) up to the final stage's signal gates (about 0.5 fF/um, ~50 fF in all). Pre-driver
+devices use L = 0.13 um; P/N = 2.5 (a compromise between equal edges and input capacitance).
+"""
+import math
+
+VDD = 1.2
+RL = 50.0
+C_PAD_PF = 0.16          # kit analog pad at 5 GHz (flow notes)
+C_BONDPAD_PF = 0.04      # bond-pad plate + fringe estimate (see docstring)
+STEP_DB = 2.0
+A_MAX = 0.40             # max-gain square amplitude / VDD (hand target)
+#: large-signal factor on the triode resistance: at max gain each leg carries about 0.5 mA/um, near the
+#: device's Idsat, so the first bench measured about twice the triode-model resistance (341 vs 540 mVpp)
+K_SAT = 2.0
+R_N = 620.0              # ohm*um, triode, tt/27 (measured)
+R_P = 2100.0
+PN_RATIO = R_P / R_N
+L = 0.13
+TAPER = 2.5              # pre-driver fan-out per stage
+PN_PRE = 2.5             # pre-driver P/N width ratio
+FINGER_MAX = 5.0         # um per finger in the final stage (model range 10 um; 5 um keeps the layout square)
+#: per-setting multiplier of x from the calibration at tt/27 C, 4.05 GHz (1.0 = hand model)
+CAL = (1.252, 1.232, 1.204, 1.172, 1.131, 1.086, 1.038, 1.0)
+
+
+def planned_amplitude(g: int) -> float:
+    """Planned square amplitude (fraction of VDD) at gain setting g."""
+    return A_MAX * 10 ** (-(7 - g) * STEP_DB / 20)
+
+
+def x_target(g: int) -> float:
+    a = planned_amplitude(g)
+    return a / (1 - a) * CAL[g]
+
+
+def _q(w: float) -> float:
+    """Round a width to the 0.01 um grid, at least the 0.15 um model minimum."""
+    return max(0.15, round(w, 2))
+
+
+def _fingers(w: float) -> int:
+    return max(1, math.ceil(w / FINGER_MAX - 1e-9))
+
+
+def legs() -> list:
+    """Final-stage legs: [{'k', 'wn', 'wp', 'ngn', 'ngp'}] for the base leg (k=0) and legs 1..7.
+    Signal and enable devices of a leg have the same width (a stack of two equal devices)."""
+    out, prev = [], 0.0
+    for g in range(8):
+        x = x_target(g)
+        wn = 2 * R_N * K_SAT * (x - prev) / RL
+        prev = x
+        wn, wp = _q(wn), _q(wn * PN_RATIO)
+        out.append(dict(k=g, wn=wn, wp=wp, ngn=_fingers(wn), ngp=_fingers(wp)))
+    return out
+
+
+def pre_driver() -> dict:
+    """Pre-driver widths (um): NAND2 (standby gate), inverters 2 and 3; see the docstring for the taper."""
+    lg = legs()
+    wsig = sum(d["wn"] + d["wp"] for d in lg)          # final signal-gate width, N + P
+    w3 = wsig / TAPER                                    # inverter 3 total width (N + P)
+    w2 = w3 / TAPER
+    n3, n2 = w3 / (1 + PN_PRE), w2 / (1 + PN_PRE)        # N share of N + P
+    return dict(
+        wn1=6.0, wp1=6.0,                                # NAND2: two series NMOS of 6 um act as 3 um
+        wn2=_q(n2), wp2=_q(PN_PRE * n2),
+        wn3=_q(n3), wp3=_q(PN_PRE * n3),
+        ng2=_fingers(PN_PRE * n2), ng3=_fingers(PN_PRE * n3), ngn3=_fingers(n3),
+        wl_n=0.5, wl_p=1.0,                              # decoder logic gates (static, minimum-ish)
+        l=L,
+    )
+
+
+def sizes() -> dict:
+    return dict(legs=legs(), pre=pre_driver(), l=L)
+
+
+if __name__ == "__main__":
+    for d in legs():
+        print(d, f"planned {planned_amplitude(d['k']) * VDD * 1e3:.0f} mVpp")
+    print(pre_driver())
