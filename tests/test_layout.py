@@ -67,3 +67,16 @@ def test_drc_counts_lyrdb_items(tmp_path):
 def test_missing_gds_is_a_clear_error(tmp_path):
     with pytest.raises(GalopError, match="make layout"):
         drc.run(tmp_path / "none.gds")
+
+
+def test_starve_bias_folds_to_the_stage_width():
+    """The bias DAC (87 unit legs, one 726 um row unfolded) is folded into bands no wider than the delay
+    cell, with every device unit kept (the line's width is then set by its stages)."""
+    cell = rowcell.parse_cdl(netlist.delay_cell(sim=False), "galop_delay_cell")
+    x0, _, x1, _ = rowcell.build(cell)[1]["box"]
+    bias = rowcell.parse_cdl(netlist.starve_bias(sim=False))
+    d, info = rowcell.build_folded(bias, x1 - x0)
+    assert info["bands"] > 1 and info["box"][2] - info["box"][0] <= x1 - x0
+    n_units = sum(v.m for v in bias.devs)
+    n_inst = sum(1 for _, e in d.items() if isinstance(e, Instance) and e.cellname in ("nmos", "pmos", "cmim"))
+    assert n_inst == n_units

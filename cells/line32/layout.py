@@ -40,7 +40,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     text = netlist.line32(sim=False)
     try:
-        info = stack.to_gds(text, NAME, Path(a.out), order=order,
+        info = stack.to_gds(text, NAME, Path(a.out), order=order, fold_to="galop_delay_cell",
                             short=tuple(a.short.split(",")) if a.short else None)
     except GalopError as e:
         print(f"error: {e}")

@@ -14,11 +14,14 @@ from . import export, rowcell
 GDS_DIR = BUILD / "gds"
 
 
-def generate(name, cdl_text, out=None, resize=None, short=None, spacing_cut=False):
+def generate(name, cdl_text, out=None, resize=None, short=None, spacing_cut=False, fold=None, **opts):
+    """fold: maximum width (nm) -> the cell is folded into bands (rowcell.build_folded).
+    opts: further planted-fault options of rowcell.build (e.g. drop_ring, drop_cap)."""
     sub = rowcell.parse_cdl(cdl_text, name)
     if not sub.devs:
         raise GalopError(f"{name}: CDL has no devices; check the template")
-    d, info = rowcell.build(sub, resize=resize, short=short, spacing_cut=spacing_cut)
+    kw = dict(resize=resize, short=short, spacing_cut=spacing_cut, **opts)
+    d, info = rowcell.build_folded(sub, fold, **kw) if fold else rowcell.build(sub, **kw)
     ly, top = export.to_layout(d)
     out = Path(out or GDS_DIR / f"{name}.gds")
     export.write_gds(ly, top, out)
@@ -26,7 +29,8 @@ def generate(name, cdl_text, out=None, resize=None, short=None, spacing_cut=Fals
     return out, info
 
 
-def main(name, cdl_fn, argv=None):
+def main(name, cdl_fn, argv=None, fold_fn=None):
+    """fold_fn: () -> maximum width in nm of a folded cell (None: one row)."""
     ap = argparse.ArgumentParser(description=f"layout generator of {name}")
     ap.add_argument("--out", help="GDS path (default build/gds/<cell>.gds)")
     ap.add_argument("--resize", action="append", default=[], metavar="DEV=FACTOR")
@@ -36,10 +40,12 @@ def main(name, cdl_fn, argv=None):
     try:
         resize = {k: float(v) for k, v in (r.split("=") for r in a.resize)}
         short = tuple(a.short.split(",")) if a.short else None
-        out, info = generate(name, cdl_fn(), a.out, resize, short, a.spacing_cut)
+        out, info = generate(name, cdl_fn(), a.out, resize, short, a.spacing_cut,
+                             fold=fold_fn() if fold_fn else None)
     except GalopError as e:
         print(f"error: {e}")
         return 1
     x0, y0, x1, y1 = info["box"]
-    print(f"layout: {name} -> {out} ({(x1 - x0) / 1000:.1f} x {(y1 - y0) / 1000:.1f} um)")
+    bands = f", {info['bands']} bands" if "bands" in info else ""
+    print(f"layout: {name} -> {out} ({(x1 - x0) / 1000:.1f} x {(y1 - y0) / 1000:.1f} um{bands})")
     return 0

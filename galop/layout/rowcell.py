@@ -263,3 +263,128 @@ def build(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None):
     info = dict(tracks=ty, box=(cell_x0, min(b[1] for b in group_box.values()) - NW_ENC, cell_x1, ch1),
                 supply=supply, nets=nets, group_box=group_box)
     return d, info
+
+
+# --- folding: a long row cut into bands ------------------------------------------------------------
+BAND_GAP = 2000     # top of one band's channel/caps to the next band's ring/well
+FOLD_COL_GAP = 1000  # last band edge to the first inter-band Metal4 column
+
+
+def _unit_width(v: Dev) -> int:
+    """Estimated row width of one unit (m=1) of a MOS device, as build() places it."""
+    par = dict(w=templates.um(v.w), l=templates.um(v.l), ng=v.ng)
+    act = templates.geometry(v.kind, par)["Activ.drawing"]
+    return -GATE_PAD_X[0] + max(b[2] for b in act) + DEV_GAP + 10
+
+
+def _bands(sub: Sub, n: int) -> list:
+    """Cut the devices of `sub` into n bands of about equal row width. Order: NMOS, then the PMOS that
+    share a net with a cap (so band 0 holds every track its caps span), then the other PMOS in netlist
+    order; a device with m>1 may be split between two bands (the copies are parallel units anyway).
+    The caps go to band 0."""
+    caps = [x for x in sub.devs if x.kind == "cmim"]
+    capnets = {n_ for c in caps for n_ in c.nets} - {"vdd", "vss"} if caps else set()
+    mos = [x for x in sub.devs if x.kind != "cmim"]
+    key = lambda v: (v.kind != "nmos", not (set(v.nets[:3]) & capnets))   # noqa: E731
+    units = [v for v in sorted(mos, key=key) for _ in range(v.m)]
+    total = sum(_unit_width(v) for v in units)
+    bands, cur, acc, target = [], [], 0, total / n
+    for v in units:
+        w = _unit_width(v)
+        if cur and acc + w / 2 > target * (len(bands) + 1) and len(bands) < n - 1:
+            bands.append(cur)
+            cur = []
+        cur.append(v)
+        acc += w
+    bands.append(cur)
+    out = []
+    for i, b in enumerate(bands):
+        devs = []
+        for v in b:      # merge consecutive copies back into one Dev with m
+            if devs and devs[-1].name == v.name:
+                devs[-1].m += 1
+            else:
+                devs.append(Dev(v.name, v.kind, list(v.nets), v.w, v.l, v.ng, 1))
+        if i == 0:
+            devs += caps
+        used = {n_ for d_ in devs for n_ in d_.nets}
+        out.append(Sub(f"{sub.name}_band{i}", [p for p in sub.ports if p in used], devs))
+    return out
+
+
+def _copy_into(d, src, dx, dy, prefix):
+    """Copy every element of laygo2 Design `src` into `d`, shifted by (dx, dy); pins become plain metal
+    (the band's labels are not ports of the folded cell)."""
+    from laygo2.object.physical import Instance, Pin, Rect, Text
+    off = np.array([dx, dy])
+    for name, e in src.items():
+        if isinstance(e, Instance):
+            d.append(Instance(xy=np.asarray(e.xy) + off, libname=e.libname, cellname=e.cellname,
+                              name=f"{prefix}{name}", transform=e.transform, params=e.params))
+        elif isinstance(e, Pin):
+            d.append(Rect(xy=np.asarray(e.xy) + off, layer=[e.layer[0], "drawing"]))
+        elif isinstance(e, Rect):
+            d.append(Rect(xy=np.asarray(e.xy) + off, layer=list(e.layer)))
+        elif isinstance(e, Text):
+            d.append(Text(xy=np.asarray(e.xy) + off, layer=list(e.layer), text=e.text))
+
+
+def build_folded(sub: Sub, max_width: int, cellname=None, **kw):
+    """Lay out `sub` as a stack of bands no wider than `max_width` (nm), each band a row cell of build()
+    with its own rings and channel; nets used by two or more bands join through vertical Metal4 columns
+    right of the bands (one Via3 per band track; tracks extended in Metal3 to their column). The
+    fewest bands that fit are used. Ports are labelled on their lowest band's track, at the left edge.
+    Returns (Design, info) like build(); info['m4_x'] is the x span of the internal Metal4 columns (an
+    assembler must keep its own Metal4 out of it)."""
+    est = sum(_unit_width(v) * v.m for v in sub.devs if v.kind != "cmim")
+    n = max(1, int(est // max_width))
+    while True:
+        if n > 64:
+            raise GalopError(f"{sub.name}: cannot fold into bands of {max_width / 1000:.1f} um; "
+                             "a single device is wider, widen the target")
+        bands = _bands(sub, n)
+        built = [build(b, **kw) for b in bands]
+        seen = {}
+        for i, (_, inf) in enumerate(built):
+            for net in inf["tracks"]:
+                seen.setdefault(net, []).append(i)
+        multi = [net for net in seen if len(seen[net]) > 1]
+        wmax = max(inf["box"][2] - inf["box"][0] for _, inf in built)
+        width = wmax + FOLD_COL_GAP + len(multi) * int(np.asarray(grids.M4_V[1]).ravel()[0]) + 300
+        if width <= max_width or n == len([v for v in sub.devs if v.kind != "cmim"]):
+            break
+        n += 1
+    d = Design(name=cellname or sub.name, libname="galop")
+    y = 0
+    tracks, ybot, ytop = {}, None, 0
+    band_tracks = []
+    for i, (bd, inf) in enumerate(built):
+        x0, y0, x1, y1 = inf["box"]
+        dx, dy = -x0, y - y0
+        _copy_into(d, bd, dx, dy, f"b{i}_")
+        band_tracks.append({net: ty + dy for net, ty in inf["tracks"].items()})
+        for net, ty in band_tracks[-1].items():
+            tracks.setdefault(net, ty)
+        ybot = dy + y0 if ybot is None else ybot
+        ytop = dy + y1
+        y = grids.snap(ytop + BAND_GAP)
+    col0 = grids.snap(wmax + FOLD_COL_GAP)
+    col = {net: col0 + int(np.asarray(grids.M4_V[i]).ravel()[0]) for i, net in enumerate(multi)}
+    for net in multi:
+        cx = col[net]
+        ys = [bt[net] for bt in band_tracks if net in bt]
+        for (_, inf), bt in zip(built, band_tracks):
+            if net in bt:
+                bx1 = inf["box"][2] - inf["box"][0]
+                box(d, "Metal3", bx1 - 200, bt[net] - grids.M3_W // 2, cx + 300, bt[net] + grids.M3_W // 2)
+                via(d, 3, cx, bt[net], horizontal_below=True, horizontal_above=False)
+        box(d, "Metal4", cx - 100, min(ys) - 145, cx + 100, max(ys) + 145)
+    for p in sub.ports:
+        if p not in tracks:
+            raise GalopError(f"{sub.name}: port {p} is used by no device")
+        draw.label(d, "Metal3", p, 0, tracks[p] - 100, 400, tracks[p] + 100)
+    x1 = max([wmax] + [c + 300 for c in col.values()])
+    info = dict(tracks=tracks, box=(0, ybot, x1, ytop), bands=len(built), nets=list(tracks),
+                m4_x=(col0 - 300, x1) if col else None,
+                band_boxes=[inf["box"] for _, inf in built])
+    return d, info

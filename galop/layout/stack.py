@@ -52,15 +52,26 @@ def parse_instances(text: str, top: str):
     return body, ports
 
 
-def build(text: str, top: str, order=None, short=None):
+def build(text: str, top: str, order=None, short=None, fold_to=None, cell_opts=None):
+    """fold_to: name of a subcell whose width sets the line's; any wider subcell is folded into bands
+    of that width (rowcell.build_folded). cell_opts: {subcell: rowcell.build keyword options} (faults)."""
     insts, ports = parse_instances(text, top)
     if order:
         insts = sorted(insts, key=order)
     subs, infos, designs = {}, {}, {}
-    for _, _, s in insts:
-        if s not in subs:
-            subs[s] = rowcell.parse_cdl(text, s)
-            designs[s], infos[s] = rowcell.build(subs[s])
+    cell_opts = cell_opts or {}
+    names = list(dict.fromkeys(s for _, _, s in insts))
+    if fold_to:
+        names.sort(key=lambda s: s != fold_to)     # build the reference cell first
+    ref_w = None
+    for s in names:
+        subs[s] = rowcell.parse_cdl(text, s)
+        designs[s], infos[s] = rowcell.build(subs[s], **cell_opts.get(s, {}))
+        w = infos[s]["box"][2] - infos[s]["box"][0]
+        if s == fold_to:
+            ref_w = w
+        elif ref_w and w > ref_w:
+            designs[s], infos[s] = rowcell.build_folded(subs[s], ref_w, **cell_opts.get(s, {}))
     d = Design(name=top, libname="galop")
     y = 0
     pins = {}          # net -> [(x_end_of_track, y)]
@@ -80,6 +91,10 @@ def build(text: str, top: str, order=None, short=None):
     # columns for multi-pin nets, in port order then first use
     multi = [n for n in pins if len(pins[n]) > 1]
     col = {n: COL_X0 + int(np.asarray(grids.M4_V[i]).ravel()[0]) for i, n in enumerate(multi)}
+    for s, inf in infos.items():    # a folded cell's own Metal4 columns must lie right of the line's
+        if inf.get("m4_x") and col and inf["m4_x"][0] - inf["box"][0] < max(col.values()) + 600:
+            raise GalopError(f"{top}: the Metal4 columns of folded {s} overlap the line's columns; "
+                             "widen the fold target or move COL_X0")
     for n in multi:
         cx = col[n]
         ys = [py for _, py, _ in pins[n]]
@@ -98,7 +113,7 @@ def build(text: str, top: str, order=None, short=None):
         ya, yb = pins[a][0][1], pins[b][0][1]
         xs = pins[a][0][2] + 800
         box(d, "Metal3", xs - 100, min(ya, yb) - 100, xs + 100, max(ya, yb) + 100)
-    return d, designs, dict(columns=col, height=y, width=xmax)
+    return d, designs, dict(columns=col, height=y, width=xmax, infos=infos)
 
 
 def to_gds(text, top, path, **kw):
