@@ -1,9 +1,9 @@
 `timescale 1ns/1ps
 // Ring-cycle counter with a fixed gate time, and the ring divider for the pad.
-// ring_in (the line in ring mode, 80-250 MHz) clocks a 6b divider: div[1] (ring/4) clocks the counter,
-// div[5] (ring/64) goes to the pad. The gate is 2^GATE_LOG2 reference-clock cycles, synchronised into
-// the ring/4 domain; the count clears on the gate's rising edge there and holds after it falls. After the
-// gate the reference side waits WAIT cycles (the bus is static by then) and samples the count through
+// ring_in (the line in ring mode, 80-250 MHz) clocks a 6b divider and the counter, which is enabled once
+// every 4 ring cycles (counts ring/4 without a derived clock); div[5] (ring/64) goes to the pad. The gate is
+// 2^GATE_LOG2 reference-clock cycles, synchronised into the ring domain (on the same enable); the count
+// clears on the gate's rising edge there and holds after it falls. After the gate the reference side waits WAIT cycles (the bus is static by then) and samples the count through
 // two flops. count = f_ring/4 * 2^GATE_LOG2 / f_ref (+/-1), saturating at all ones.
 module ring_counter #(
     parameter GATE_LOG2 = 10,
@@ -17,24 +17,23 @@ module ring_counter #(
     output reg  [CW-1:0] count,
     output wire          ring_div_pad
 );
-    // ---- ring domain: divider
+    // ---- ring domain: divider, and the gated counter enabled once per 4 ring cycles (no derived clock)
     reg [5:0] div;
-    always @(posedge ring_in or negedge rst_n)
-        if (!rst_n) div <= 6'd0; else div <= div + 6'd1;
-    wire clk_cnt = div[1];
+    wire en4 = &div[1:0];
     assign ring_div_pad = div[5];
-
-    // ---- ring/4 domain: gated counter
     reg          gate;                      // reference domain
     reg          g_s1, g_s2, g_q;
     reg [CW-1:0] cnt;
-    always @(posedge clk_cnt or negedge rst_n)
+    always @(posedge ring_in or negedge rst_n)
         if (!rst_n) begin
-            g_s1 <= 1'b0; g_s2 <= 1'b0; g_q <= 1'b0; cnt <= {CW{1'b0}};
+            div <= 6'd0; g_s1 <= 1'b0; g_s2 <= 1'b0; g_q <= 1'b0; cnt <= {CW{1'b0}};
         end else begin
-            g_s1 <= gate; g_s2 <= g_s1; g_q <= g_s2;
-            if (g_s2 && !g_q)                cnt <= {{CW-1{1'b0}}, 1'b1};
-            else if (g_s2 && !(&cnt))        cnt <= cnt + 1'b1;
+            div <= div + 6'd1;
+            if (en4) begin
+                g_s1 <= gate; g_s2 <= g_s1; g_q <= g_s2;
+                if (g_s2 && !g_q)                cnt <= {{CW-1{1'b0}}, 1'b1};
+                else if (g_s2 && !(&cnt))        cnt <= cnt + 1'b1;
+            end
         end
 
     // ---- reference domain: gate timer and read-back
