@@ -80,3 +80,23 @@ def test_starve_bias_folds_to_the_stage_width():
     n_units = sum(v.m for v in bias.devs)
     n_inst = sum(1 for _, e in d.items() if isinstance(e, Instance) and e.cellname in ("nmos", "pmos", "cmim"))
     assert n_inst == n_units
+
+
+def test_layout_check_rings_pass_and_faults_fail(tmp_path):
+    """The ring check passes the real delay cell and fails a dropped and an opened ring (GDS read back)."""
+    from galop import layout_check
+    from galop.layout import cellgen
+    text = netlist.delay_cell(sim=False)
+    ok, _ = cellgen.generate("galop_delay_cell", text, tmp_path / "ok" / "galop_delay_cell.gds")
+    assert layout_check.check(ok)["bad"] == []
+    for kw in (dict(drop_ring="pmos"), dict(open_ring="nmos")):
+        g, _ = cellgen.generate("galop_delay_cell", text, tmp_path / "f" / "galop_delay_cell.gds", **kw)
+        assert layout_check.check(g)["bad"], kw
+
+
+def test_drop_cap_leaves_one_mim_out():
+    sub = rowcell.parse_cdl(netlist.delay_cell(sim=False))
+    ncap = lambda d: sum(1 for _, e in d.items() if isinstance(e, Instance) and e.cellname == "cmim")  # noqa: E731
+    assert ncap(rowcell.build(sub, drop_cap="CA0")[0]) == ncap(rowcell.build(sub)[0]) - 1
+    with pytest.raises(GalopError, match="no such cap"):
+        rowcell.build(sub, drop_cap="CX9")

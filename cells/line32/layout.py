@@ -6,7 +6,13 @@ codes run as straight Metal4 columns through every stage (one Via3 per stage at 
 distribution is the same for every stage); the chain op<k> -> a<k+1> is a short Metal4 column. Each
 cell carries its own substrate p+ ring around its NMOS and n+ ring in its n-well around its PMOS. The
 dummy stage's edge and output nets go nowhere (unconnected to any combiner bus).
-Run: python cells/line32/layout.py [--short NETA,NETB] [--out PATH]
+Planted faults (generator options; the CDL written beside the GDS is always the unmodified template):
+  --short NETA,NETB        a Metal3 strap between two top-level nets (LVS)
+  --drop-ring CELL:KIND    the nmos|pmos guard ring of subcell CELL left out (layout check)
+  --drop-cap CELL:CAP      one MIM unit of cap CAP of subcell CELL left out, e.g. an opened bank bit (LVS)
+  --dummy-on-bus           the dummy stage's edge drawn onto the edge31 bus column (layout check)
+  --no-dummy               the dummy end stage left out of the stack (layout check)
+Run: python cells/line32/layout.py [options] [--out PATH]
 """
 import argparse
 import re
@@ -37,10 +43,28 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--out", default=str(BUILD / "gds" / f"{NAME}.gds"))
     ap.add_argument("--short", metavar="NETA,NETB")
+    ap.add_argument("--drop-ring", metavar="CELL:KIND")
+    ap.add_argument("--drop-cap", metavar="CELL:CAP")
+    ap.add_argument("--dummy-on-bus", action="store_true")
+    ap.add_argument("--no-dummy", action="store_true")
     a = ap.parse_args(argv)
     text = netlist.line32(sim=False)
+    drawn = text          # what the layout is drawn from (faults edit this copy, never the CDL)
+    dummy = re.compile(r"^XSD (.*) vss edged galop_delay_cell$", re.M)
+    if not dummy.search(text):
+        print(f"error: cells/line32/line32.sp.j2: dummy stage XSD not found in the rendered line")
+        return 1
+    if a.dummy_on_bus:
+        drawn = dummy.sub(r"XSD \1 vss edge31 galop_delay_cell", drawn)
+    if a.no_dummy:
+        drawn = dummy.sub("", drawn)
+    opts = {}
+    for arg, key in ((a.drop_ring, "drop_ring"), (a.drop_cap, "drop_cap")):
+        if arg:
+            cell, val = arg.split(":")
+            opts.setdefault(cell, {})[key] = val
     try:
-        info = stack.to_gds(text, NAME, Path(a.out), order=order, fold_to="galop_delay_cell",
+        info = stack.to_gds(drawn, NAME, Path(a.out), order=order, fold_to="galop_delay_cell", cell_opts=opts,
                             short=tuple(a.short.split(",")) if a.short else None)
     except GalopError as e:
         print(f"error: {e}")

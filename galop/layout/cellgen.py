@@ -3,7 +3,8 @@ build/gds/<cell>.gds and the CDL beside it, optionally with a planted fault.
 
 Faults (for the CI checks; each must make its check fail): --resize DEV=FACTOR (a device drawn at a
 scaled width: LVS), --short NETA,NETB (a Metal3 strap between two tracks: LVS), --spacing-cut (a Metal2
-shape 0.10 um from a stub, under M2.b: DRC).
+shape 0.10 um from a stub, under M2.b: DRC), --drop-ring nmos|pmos (a guard ring left out: layout
+check), --open-ring nmos|pmos (a 1 um gap in a guard ring: layout check), --drop-cap CAP (one MIM unit of a cap-bank bit left out while the CDL keeps it: LVS).
 """
 import argparse
 from pathlib import Path
@@ -36,12 +37,16 @@ def main(name, cdl_fn, argv=None, fold_fn=None):
     ap.add_argument("--resize", action="append", default=[], metavar="DEV=FACTOR")
     ap.add_argument("--short", metavar="NETA,NETB")
     ap.add_argument("--spacing-cut", action="store_true")
+    ap.add_argument("--drop-ring", choices=("nmos", "pmos"), help="planted fault: leave that guard ring out")
+    ap.add_argument("--open-ring", choices=("nmos", "pmos"), help="planted fault: a 1 um gap in that guard ring")
+    ap.add_argument("--drop-cap", metavar="CAP", help="planted fault: leave one unit of cap CAP (a bank bit) out")
     a = ap.parse_args(argv)
     try:
         resize = {k: float(v) for k, v in (r.split("=") for r in a.resize)}
         short = tuple(a.short.split(",")) if a.short else None
         out, info = generate(name, cdl_fn(), a.out, resize, short, a.spacing_cut,
-                             fold=fold_fn() if fold_fn else None)
+                             fold=fold_fn() if fold_fn else None, drop_ring=a.drop_ring, drop_cap=a.drop_cap,
+                             open_ring=a.open_ring)
     except GalopError as e:
         print(f"error: {e}")
         return 1

@@ -104,8 +104,12 @@ NW_ENC = 400                  # n-well enclosure of the n+ ring
 CH_CLEAR = 600                # ring top to first track
 
 
-def build(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None):
-    """Lay out `sub`; return (laygo2 Design, info dict with track y per net and the cell box)."""
+def build(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_ring=None, drop_cap=None,
+          open_ring=None):
+    """Lay out `sub`; return (laygo2 Design, info dict with track y per net and the cell box).
+    Planted faults: drop_ring='nmos'|'pmos' leaves that group's guard ring out (its n-well stays);
+    open_ring='nmos'|'pmos' cuts a 1 um gap into that ring's bottom side;
+    drop_cap=NAME leaves one unit of cap NAME (its MIM PCell and plate connections) out of the layout."""
     lib = templates.library()
     d = Design(name=cellname or sub.name, libname="galop")
     resize = resize or {}
@@ -185,7 +189,14 @@ def build(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None):
         bnet = next(v.nets[3] for v in mos if v.kind == kind)
         supply[kind] = bnet
         rx0, rx1 = gx0 - RING_CLEAR, gx1 + RING_CLEAR
-        X0, Y0, X1, Y1 = draw.ring(d, rx0, ring_bot_in, rx1, ring_top_in, kind="p" if kind == "nmos" else "n")
+        if kind == drop_ring:     # planted fault: no ring (same footprint, so nothing else moves)
+            X0, Y0, X1, Y1 = rx0 - 360, ring_bot_in - 360, rx1 + 360, ring_top_in + 360
+            if kind == "pmos":
+                box(d, "NWell", X0 - NW_ENC, Y0 - NW_ENC, X1 + NW_ENC, Y1 + NW_ENC)
+            group_box[kind] = [X0, Y0, X1, Y1]
+            continue
+        X0, Y0, X1, Y1 = draw.ring(d, rx0, ring_bot_in, rx1, ring_top_in, kind="p" if kind == "nmos" else "n",
+                                   gap=1000 if kind == open_ring else 0)
         if kind == "pmos":
             box(d, "NWell", X0 - NW_ENC, Y0 - NW_ENC, X1 + NW_ENC, Y1 + NW_ENC)
         group_box[kind] = [X0, Y0, X1, Y1]
@@ -214,7 +225,15 @@ def build(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None):
     # ---- MIM caps over the channel -------------------------------------------------------------------
     cx = cell_x0 + 1000
     units = [c for c in caps for _ in range(c.m)]
+    if drop_cap and drop_cap not in {c.name for c in caps}:
+        raise GalopError(f"{sub.name}: drop_cap={drop_cap}: no such cap (have {', '.join(c.name for c in caps)})")
+    d_real, dropped = d, False
     for c in units:
+        # planted fault: the first unit of cap `drop_cap` is drawn into a scratch design (its slot stays
+        # empty, nothing else moves), so that bank bit is open in the layout while the CDL still has it
+        d = d_real
+        if c.name == drop_cap and not dropped:
+            d, dropped = Design(name="_dropped_cap", libname="galop"), True
         par = dict(w=templates.um(c.w), l=templates.um(c.l))
         g = templates.geometry("cmim", par)
         m5 = g["Metal5.drawing"][0]
@@ -248,6 +267,7 @@ def build(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None):
         # next plate: TM1.b 1.64 um from this strap to the next cap's TopMetal1 (0.77 um inside its plate)
         cx = grids.snap(max(tm_end + R["tm1_space"] - (mim[0] - m5[0]) - 170 + 10, isl_x1 + R["mx_space"]))
         ch1 = max(ch1, oy + m5[3] + 300, tvy + half)
+    d = d_real
     if cx > cell_x1:
         raise GalopError(f"{sub.name}: {len(units)} cap units do not fit over the channel")
 
