@@ -107,6 +107,21 @@ def leak_job(job) -> dict:
     return r
 
 
+def decode_job(job) -> dict:
+    """DC check of the gain decoder: leg enables at every (code, stby) at one corner."""
+    corner, temp, tag = job
+    d = pdk.prepare_run_dir(OUT / "run" / tag / f"decode_{corner}_{temp}")
+    txt = netlist.render("driver/tb_decode.sp.j2", libs=pdk.model_libs(corner), temp=temp, cell=cell(),
+                         name=NAME, vdd=dz.VDD, corner=corner)
+    (d / "tb.sp").write_text(txt)
+    m = ngspice.run_deck(d / "tb.sp")["meas"]
+    try:
+        return {(c, s): [m[f"en{k}_{c}_{s}"] for k in range(1, 8)] + [m[f"enb0_{c}_{s}"]]
+                for c in range(8) for s in (0, 1)}
+    except KeyError as k:
+        raise GalopError(f"{d / 'tb.sp'}: value {k} missing; see tb.log") from None
+
+
 def steps_db(vpp: list) -> list:
     return [20 * math.log10(vpp[g] / vpp[g - 1]) if vpp[g] > 0 and vpp[g - 1] > 0 else -math.inf
             for g in range(1, 8)]
@@ -202,7 +217,7 @@ def main(argv=None) -> int:
 
 def run_fault() -> int:
     """Planted fault: shorted stacked PMOS enable devices; the standby check must FAIL."""
-    rows = ngspice.run_many(leak_job, [(c, tc, "fault", True) for c, tc in (BUDGET_AT, CUT_AT)])
+    rows = ngspice.run_many(leak_job, [(c, tc, "fault", True) for c, tc in sorted({BUDGET_AT, CUT_AT})])
     r = dict(leak_check(rows), rows=rows)
     (OUT / "fault.json").write_text(json.dumps(r, indent=1))
     print(leak_text(r, "planted fault (shorted stacked PMOS enable devices)"))

@@ -23,19 +23,24 @@ leg (on whenever the driver is active) gives x_0, leg k (k=1..7) adds x_k - x_{k
 exact by construction and monotonic whatever the corner (binary legs can't hit a geometric series with
 3 weights plus a base). The 3b code is decoded to 7 thermometer enables inside the cell.
 
-Max-gain target: A_7 = 0.40 * VDD (480 mVpp ideal square, with the K_SAT large-signal factor), so the peak holds 300 mVpp with the pad pole,
-finite edges at 4.65 GHz and the ss/0 C corner (both cost about 20-30 % in simulation).
+Max-gain target: A_7 = 0.40 * VDD (480 mVpp ideal square) with the large-signal factor K_SAT = 2 on the
+triode resistance (at max gain a leg carries about 0.5 mA/um, near Idsat; a first cut without it gave
+341 instead of 540 mVpp). Margin is kept for the pad pole, finite edges at 4.65 GHz and ss/0 C.
 
-Correction. The square-wave model ignores the pad capacitance, the drain capacitance of all legs and the
-saturation of the wide legs at max gain; small legs come out relatively strong. CAL holds the per-setting
-x factors fitted to the tt/27 C, 4.05 GHz bench (galop.driver_bench --calibrate prints the fit), and is
-the only figure taken from simulation.
+Stack order. Enable device at the output, signal device at the rail: a disabled leg's switching internal
+node is then cut off from the pad. With the signal device at the output (first cut) the disabled legs'
+Miller and internal-node charge put a floor of about 100 mVpp under the lowest setting (steps of 0.6 dB).
+
+Correction. The square-wave model ignores the pad capacitance, the legs' drain capacitance and the
+different saturation of small and wide legs: the small legs came out weak (steps 2.1-2.3 dB). CAL holds
+the per-setting x factors fitted at tt/27 C, 4.05 GHz (`make driver-calibrate` prints the fixed-point
+fit; two moves converged to 0.04 dB); it is the only figure taken from simulation.
 
 Pre-driver. The XOR output drives a NAND2(in, act) (standby, act = 0, holds the chain in its idle
-state), then two inverters
-scaled by TAPER = 3 each (a first cut of 3.5 left the ss/0 C top step
-0.5 dB wide at 4.65 GHz) up to the final stage's signal gates (about 0.5 fF/um, ~50 fF in all). Pre-driver
-devices use L = 0.13 um; P/N = 2.5 (a compromise between equal edges and input capacitance).
+state: p1 high, pi high, out low), then two inverters scaled by TAPER = 2.5 up to the final stage's
+signal gates (about 145 um of N+P gate). At TAPER 3.5, and with a 3 um NAND, the last pre-driver node
+did not reach the rail at ss/0 C, 4.65 GHz (peak 231 mVpp); TAPER 2.5 with a 6/6 um NAND gives 373.
+P/N = 2.5 in the pre-driver: the matched 3.4 was tried and lowered the peak (394 vs 435 mVpp at tt).
 """
 import math
 

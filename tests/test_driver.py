@@ -1,0 +1,72 @@
+"""Output driver (issue 6): template, sizing plan, decoder logic at DC, and the checks' ability to fail.
+
+The corner benches themselves run in `make driver-sim-short` (galop.driver_bench), which also asserts
+that the planted fault (shorted stacked PMOS enable devices) fails the standby check.
+"""
+import math
+
+import pytest
+
+from galop import GalopError
+from galop import driver_bench as db
+from galop import driver_sizing as dz
+
+
+def test_plan_is_linear_in_db():
+    a = [dz.planned_amplitude(g) for g in range(8)]
+    for g in range(1, 8):
+        assert 20 * math.log10(a[g] / a[g - 1]) == pytest.approx(dz.STEP_DB)
+    assert a[7] * dz.VDD * 1e3 >= 300          # the hand target itself must clear the peak limit
+
+
+def test_legs_positive_and_in_range():
+    lg = dz.legs()
+    assert [d["k"] for d in lg] == list(range(8))
+    assert all(d["wn"] > 0 and d["wp"] > d["wn"] for d in lg)
+    assert all(d["wp"] / d["ngp"] <= dz.FINGER_MAX + 1e-9 for d in lg)
+
+
+def test_template_views_and_fault_option():
+    sim, cdl, bad = db.cell(), db.cell(sim=False), db.cell(short_stack=True)
+    assert "\nXMPE7 " in sim and "\nMPE7 " in cdl and "\nXMPE7 " not in cdl
+    # nominal: each PMOS enable stacks on its own node; fault: drain and source both at `out`
+    assert "XMPE3 out enb3 xp3 vddo" in sim
+    assert "XMPE3 out enb3 out vddo" in bad and "xp3" not in bad
+    # the fault touches nothing else
+    diff = [a for a, b in zip(sim.splitlines(), bad.splitlines()) if a != b]
+    assert len(diff) == 16 and all(" xp" in a for a in diff)
+
+
+def test_decoder_thermometer_and_standby():
+    r = db.decode_job(("tt", 27, "pytest"))
+    for c in range(8):
+        en = [v > dz.VDD / 2 for v in r[(c, 0)][:7]]
+        assert en == [k <= c for k in range(1, 8)], f"code {c}"
+        assert r[(c, 0)][7] < dz.VDD / 2                   # base leg enabled when active
+        assert all(v < 0.1 for v in r[(c, 1)][:7])         # standby: every leg off
+        assert r[(c, 1)][7] > dz.VDD - 0.1                 # standby: base PMOS enable off
+
+
+def test_gain_check_catches_non_monotonic_and_step_error():
+    good = [100 * 10 ** (g * dz.STEP_DB / 20) for g in range(8)]
+    chk = db.gain_check([dict(vpp_mv=list(good))])
+    assert chk["monotonic"] and chk["step_err_db"] < 1e-9
+    bad = list(good)
+    bad[4], bad[5] = bad[5], bad[4]
+    chk = db.gain_check([dict(vpp_mv=bad)])
+    assert not chk["monotonic"] and chk["step_err_db"] > 0.5
+
+
+def test_leak_check_fails_without_stack_cut_or_over_budget():
+    row = dict(corner="tt", temp=27, stby_ua=0.006, stby_out_ua=0.001, idle_ua=0.01, idle_out_ua=0.0034)
+    ok = dict(row, stack_cut=3.4)
+    assert db.leak_check([ok])["status"] == "PASS"
+    assert db.leak_check([dict(ok, stack_cut=1.0)])["status"] == "FAIL"
+    assert db.leak_check([dict(ok, stby_ua=2.0)])["status"] == "FAIL"
+    with pytest.raises(GalopError, match="tt/27"):
+        db.leak_check([dict(ok, corner="ss")])
+
+
+def test_unknown_corner_is_refused():
+    with pytest.raises(GalopError, match="unknown corner"):
+        db.gain_job(("typ", 27, 4.05, "pytest", False))
