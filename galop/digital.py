@@ -169,7 +169,7 @@ def netlist_files(view: str, defines=()) -> list:
         v = kit_stdcell() / "verilog"
         return [net, v / "sg13g2_stdcell.v", v / "sg13g2_udp.v"]
     if view == "gls-final":
-        net = OUT / "orfs" / "results" / "galop_ctrl_final.v"
+        net = OUT / "orfs" / "results" / "galop_ctrl_final.v"   # copied there by run_flow
         if not net.is_file():
             raise GalopError(f"{net}: no ORFS netlist; run `make digital` first")
         v = kit_stdcell() / "verilog"
@@ -349,10 +349,164 @@ def run_all(view: str, defines=(), jobs=2) -> int:
     return 0 if n == 0 else 1
 
 
+# ---------------------------------------------------------------- physical flow (ORFS) and sign-off
+
+ORFS_DIR = OUT / "orfs"
+SIGN = OUT / "signoff"
+ORFS_RES = ORFS_DIR / "results" / "ihp-sg13g2" / "galop_ctrl" / "base"
+LIB_CORNERS = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "typ": "sg13g2_stdcell_typ_1p20V_25C.lib"}
+VDD = 1.2
+
+
+def _run(cmd, log: Path, what: str, cwd=None, env=None) -> str:
+    """Run a tool, log its output, raise a one-line GalopError on a non-zero exit."""
+    t0 = time.time()
+    print(f"  {what} ...", flush=True)
+    p = subprocess.run([str(c) for c in cmd], cwd=cwd, env=env or pdk.env(), capture_output=True, text=True)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        tail = (p.stdout + p.stderr).strip().splitlines()[-1:] or ["?"]
+        raise GalopError(f"{what}: exit {p.returncode} ({tail[0][:140]}); see {log}")
+    print(f"  {what}: {time.time() - t0:.0f} s", flush=True)
+    return p.stdout + p.stderr
+
+
+def orfs(target: str) -> None:
+    """ORFS (platform ihp-sg13g2) from a fresh run folder: ORFS does not notice config changes."""
+    home = os.environ.get("FLOW_HOME")
+    if not home or not (Path(home) / "Makefile").is_file():
+        raise GalopError("FLOW_HOME: not set or no ORFS Makefile there; export FLOW_HOME=/path/to/OpenROAD-flow-scripts/flow")
+    _tool("openroad")
+    if ORFS_DIR.exists():
+        shutil.rmtree(ORFS_DIR)
+    ORFS_DIR.mkdir(parents=True)
+    ncores = os.environ.get("GALOP_JOBS", "2")
+    _run(["make", "-f", Path(home) / "Makefile", f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
+          f"GALOP_ROOT={ROOT}", f"WORK_HOME={ORFS_DIR}", f"NUM_CORES={ncores}", target],
+         ORFS_DIR / "orfs.log", f"ORFS {target}", cwd=ORFS_DIR)
+
+
+def drc(gds: Path) -> dict:
+    """Kit KLayout DRC, full deck, --no_density (block level); violations counted from the lyrdb."""
+    kit = pdk.pdk_root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    d = SIGN / "drc"
+    if d.exists():
+        shutil.rmtree(d)
+    _run([sys.executable, kit, f"--path={gds}", "--topcell=galop_ctrl", f"--run_dir={d}", "--no_density"],
+         SIGN / "drc.log", "kit DRC (full deck, --no_density)")
+    dbs = sorted(d.glob("*.lyrdb"))
+    if not dbs:
+        raise GalopError(f"{d}: the kit DRC wrote no .lyrdb; see {SIGN / 'drc.log'}")
+    import xml.etree.ElementTree as ET
+    per_rule = {}
+    for db in dbs:
+        for it in ET.parse(db).getroot().iter("item"):
+            cat = (it.findtext("category") or "?").strip("'")
+            per_rule[cat] = per_rule.get(cat, 0) + 1
+    return dict(violations=sum(per_rule.values()), per_rule=per_rule, lyrdb=[str(x) for x in dbs])
+
+
+def lvs(gds: Path, odb: Path) -> dict:
+    """Kit LVS deep mode against write_cdl -include_fillers (+ the kit cell CDL); status read from the
+    summary, never the exit code (it is 0 on FAIL)."""
+    cdl = SIGN / "galop_ctrl.cdl"
+    masters = kit_stdcell() / "cdl" / "sg13g2_stdcell.cdl"
+    e = pdk.env()
+    e.update(ODB=str(odb), CDL_MASTERS=str(masters), CDL_OUT=str(cdl))
+    _run(["openroad", "-exit", "-no_init", ROOT / "flow" / "cdl.tcl"], SIGN / "cdl.log", "write_cdl -include_fillers", env=e)
+    n_dev = sum(1 for l in cdl.read_text().splitlines() if l.startswith("X"))
+    if n_dev == 0:
+        raise GalopError(f"{cdl}: no instances in the block CDL (an empty netlist can report PASS); check {SIGN / 'cdl.log'}")
+    # write_cdl -masters only orders the pins: the cell subcircuits must follow the top cell
+    full = SIGN / "galop_ctrl_lvs.cdl"
+    full.write_text(cdl.read_text() + "\n" + masters.read_text())
+    kit = pdk.pdk_root() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
+    d = SIGN / "lvs"
+    if d.exists():
+        shutil.rmtree(d)
+    out = _run([sys.executable, kit, f"--layout={gds}", f"--netlist={full}", "--topcell=galop_ctrl",
+                f"--run_dir={d}", "--run_mode=deep"], SIGN / "lvs.log", "kit LVS (deep)")
+    m = re.search(r"\|\s*Status\s*\|\s*(\w+)\s*\|", out)
+    if not m:
+        raise GalopError(f"{SIGN / 'lvs.log'}: no '| Status |' line in the kit LVS output; read the log")
+    return dict(status=m.group(1), instances=n_dev)
+
+
+def sta(corner: str) -> dict:
+    """Routed-block STA (SPEF) and leakage at one liberty corner."""
+    e = pdk.env()
+    e.update(ODB=str(ORFS_RES / "6_final.odb"), SDC=str(ORFS_RES / "6_final.sdc"),
+             SPEF=str(ORFS_RES / "6_final.spef"), LIB=str(kit_stdcell() / "lib" / LIB_CORNERS[corner]),
+             CORNER=corner)
+    out = _run(["openroad", "-exit", "-no_init", ROOT / "flow" / "sta.tcl"], SIGN / f"sta_{corner}.log",
+               f"STA {corner}", env=e)
+    setup = re.search(r"worst_setup_slack_ns=([-\d.eE+]+)", out)
+    hold = re.search(r"worst_hold_slack_ns=([-\d.eE+]+)", out)
+    tot = re.search(r"^Total\s+([\d.eE+-]+)\s+([\d.eE+-]+)\s+([\d.eE+-]+)\s+([\d.eE+-]+)", out, re.M)
+    if not (setup and hold and tot):
+        raise GalopError(f"{SIGN / f'sta_{corner}.log'}: slack or power report missing; read the log")
+    return dict(corner=corner, setup_slack_ns=float(setup.group(1)), hold_slack_ns=float(hold.group(1)),
+                leakage_w=float(tot.group(3)), leakage_ua=float(tot.group(3)) / VDD * 1e6)
+
+
+def block_stats() -> dict:
+    """Cell count (without fillers, decaps and taps) and areas from the final DEF."""
+    import klayout.db as kdb  # noqa: F401  (only to be sure the module exists for the DRC/LVS runs)
+    txt = (ORFS_RES / "6_final.def").read_text()
+    units = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", txt).group(1))
+    x0, y0, x1, y1 = map(int, re.search(r"DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", txt).groups())
+    comps = re.findall(r"^\s*- \S+ (sg13g2_\w+)", txt, re.M)
+    logic = [c for c in comps if not re.match(r"sg13g2_(fill|decap)", c)]
+    return dict(cells=len(logic), cells_with_fill=len(comps), die_w_um=(x1 - x0) / units,
+                die_h_um=(y1 - y0) / units, die_area_um2=(x1 - x0) * (y1 - y0) / units ** 2)
+
+
+def run_flow(upto: str = "final") -> int:
+    """`make digital`: ORFS to GDS, DRC, LVS, STA (slow and typical), leakage, GLS of the final netlist.
+    `--upto grt` (CI): ORFS through global route, with the slow-corner check of the placed design."""
+    t0 = time.time()
+    if upto == "grt":
+        orfs("grt")
+        log = (ORFS_DIR / "logs" / "ihp-sg13g2" / "galop_ctrl" / "base" / "5_1_grt.log").read_text()
+        ok = "[ERROR" not in log
+        print(f"digital grt: ORFS through global route {'PASS' if ok else 'FAIL'} ({time.time() - t0:.0f} s)")
+        return 0 if ok else 1
+    orfs("finish")
+    gds, odb = ORFS_RES / "6_final.gds", ORFS_RES / "6_final.odb"
+    rep = dict(stats=block_stats())
+    rep["sta"] = {c: sta(c) for c in ("slow", "typ")}
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        fd, fl = ex.submit(drc, gds), ex.submit(lvs, gds, odb)
+        rep["drc"], rep["lvs"] = fd.result(), fl.result()
+    shutil.copyfile(ORFS_RES / "6_final.v", ORFS_DIR / "results" / "galop_ctrl_final.v")
+    print("  GLS of the final netlist (registers, PRBS7, SAR):", flush=True)
+    rep["gls_final"] = run_all("gls-final")
+    SIGN.mkdir(parents=True, exist_ok=True)
+    (SIGN / "report.json").write_text(json.dumps(rep, indent=1))
+    s, sl, ty = rep["stats"], rep["sta"]["slow"], rep["sta"]["typ"]
+    checks = [("DRC violations (kit full deck, --no_density)", rep["drc"]["violations"], "<= 0", rep["drc"]["violations"] == 0),
+              ("LVS deep (status line)", rep["lvs"]["status"], "PASS", rep["lvs"]["status"] == "PASS"),
+              ("setup slack slow 1.08 V 125 C (ns)", sl["setup_slack_ns"], ">= 0", sl["setup_slack_ns"] >= 0),
+              ("hold slack slow 1.08 V 125 C (ns)", sl["hold_slack_ns"], ">= 0", sl["hold_slack_ns"] >= 0),
+              ("hold slack typ 1.2 V 25 C (ns)", ty["hold_slack_ns"], ">= 0", ty["hold_slack_ns"] >= 0),
+              ("GLS of the routed netlist", "errors" if rep["gls_final"] else "0 errors", "0 errors", rep["gls_final"] == 0)]
+    print(f"digital: {s['cells']} cells ({s['cells_with_fill']} with fill/decap), die {s['die_w_um']:.1f} x "
+          f"{s['die_h_um']:.1f} um = {s['die_area_um2'] / 1e6:.4f} mm2")
+    print(f"digital: leakage {ty['leakage_ua']:.2f} uA at typ 1.2 V 25 C ({ty['leakage_w'] * 1e6:.2f} uW), "
+          f"{sl['leakage_ua']:.2f} uA at slow 1.08 V 125 C (liberty; for the tile's standby row, limit 10 uA for the tile)")
+    for name, val, lim, ok in checks:
+        print(f"digital: {name:46s} measured {val!s:>10s} limit {lim:>8s} {'PASS' if ok else 'FAIL'}")
+    ok = all(c[3] for c in checks)
+    print(f"digital: {'PASS' if ok else 'FAIL'} ({time.time() - t0:.0f} s); report {SIGN / 'report.json'}")
+    return 0 if ok else 1
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("step", choices=["rtl", "gls", "gls-final", "syn", "flow", "synth-table"])
     ap.add_argument("--fault", choices=sorted(FAULTS), help="planted fault (Verilog define)")
+    ap.add_argument("--upto", choices=["grt", "final"], default="final", help="flow: stop after global route (CI)")
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("GALOP_JOBS", "2")))
     a = ap.parse_args(argv)
     defines = (FAULTS[a.fault],) if a.fault else ()
@@ -366,7 +520,7 @@ def main(argv=None) -> int:
             print(f"digital syn: {s['cells']} cells, {s['area_um2']:.0f} um2 (Yosys, typical liberty)")
             return 0
         if a.step == "flow":
-            return run_flow()
+            return run_flow(a.upto)
         return run_all(a.step, defines, jobs=max(1, min(a.jobs, 3)))
     except GalopError as e:
         print(f"error: {e}", file=sys.stderr)

@@ -1,0 +1,18 @@
+# Digital control block (issue 7): rtl/, flow/, galop/digital.py. See docs/digital.md.
+.PHONY: digital-rtl digital-syn digital-gls digital-grt digital digital-faults
+
+digital-rtl:          ## iverilog benches on the RTL (registers, PRBS7, SAR on the ring table)
+	$(PY) -m galop.digital rtl
+digital-syn:          ## Yosys to sg13g2_stdcell (typical liberty)
+	$(PY) -m galop.digital syn
+digital-gls: digital-syn   ## the same benches on the Yosys netlist with the kit cell models
+	$(PY) -m galop.digital gls
+digital-faults:       ## each planted fault must make its bench fail
+	$(PY) -m pytest -q tests/test_digital.py -k fault
+digital-grt:          ## ORFS through global route (CI form of the physical flow)
+	$(PY) -m galop.digital flow --upto grt
+digital:              ## full: ORFS to GDS, kit DRC (--no_density), LVS deep, slow-corner STA, leakage, GLS of the final netlist
+	$(PY) -m galop.digital flow
+
+TEST_TARGETS += digital-rtl digital-gls digital-grt
+ALL_TARGETS += digital

@@ -1,0 +1,71 @@
+"""Digital control block: the Python side of the benches, the planted faults, and bad input.
+
+The clean RTL and gate-level benches run in `make digital-rtl` / `make digital-gls` (CI); here each planted
+fault (a Verilog define) must make its bench fail, so the checks can fail.
+"""
+import csv
+import shutil
+
+import pytest
+
+from galop import GalopError
+from galop import digital, ring
+
+need_iverilog = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+
+
+def test_prbs7_reference_is_maximal_length():
+    s = digital.prbs7(254)
+    assert s[:127] == s[127:254]
+    assert all(s[:127] != s[p:p + 127] for p in range(1, 127))
+    assert sum(s[:127]) == 64
+
+
+def test_synthetic_table_is_the_generator_output(tmp_path):
+    p = digital.write_synthetic(tmp_path / "t.csv")
+    assert p.read_text() == digital.SYNTH_TABLE.read_text(), \
+        "tests/cases/digital_ring_table_synthetic.csv differs from galop.digital.synthetic_rows(); regenerate it"
+
+
+def test_table_reader_interpolates_short_tables(tmp_path):
+    rows = [r for r in digital.synthetic_rows() if r["corner"] == "tt" and r["temp"] == 27]
+    keep = [r for r in rows if (r["code"] & 63) in (0, 20, 40, 63)]
+    p = ring.write_csv(keep, tmp_path / "short.csv")
+    table, n = digital.complete(ring.read_csv(p))
+    assert n == 256 - 16
+    full = {r["code"]: r["f_ring_mhz"] for r in rows}
+    for code in range(256):    # the synthetic table is close to linear in f within a segment
+        assert abs(table[("tt", 27)][code] - full[code]) / full[code] < 0.01
+
+
+def test_table_with_an_empty_segment_is_refused(tmp_path):
+    rows = [r for r in digital.synthetic_rows() if r["corner"] == "tt" and r["temp"] == 27 and r["code"] < 192]
+    p = ring.write_csv(rows, tmp_path / "bad.csv")
+    with pytest.raises(GalopError, match="cap segment 3"):
+        digital.complete(ring.read_csv(p))
+
+
+def test_missing_table_and_unknown_view_give_clear_errors(tmp_path):
+    with pytest.raises(GalopError, match="ring table missing"):
+        digital.check_sar("rtl", table_path=tmp_path / "none.csv")
+    with pytest.raises(GalopError, match="unknown"):
+        digital.netlist_files("spice")
+
+
+@need_iverilog
+def test_fault_reg_bit_fails_register_bench():
+    r = digital.check_regs("rtl", (digital.FAULTS["reg_bit"],))
+    assert r["errors"] > 0
+
+
+@need_iverilog
+def test_fault_pn_tap_fails_pn_bench():
+    r = digital.check_pn("rtl", (digital.FAULTS["pn_tap"],))
+    assert r["errors"] > 0 and r["seq_mismatch"] > 0
+
+
+@need_iverilog
+def test_fault_sar_order_fails_sar_bench():
+    r = digital.check_sar("rtl", (digital.FAULTS["sar_order"],), table_path=digital.SYNTH_TABLE)
+    assert r["errors"] > 0
+    assert sum(c["converged"] for c in r["cases"]) < len(r["cases"]) // 2
