@@ -17,8 +17,10 @@ Driver standby check (both must hold at tt/27 C, the row's typical condition; ss
     devices leak 4.7x less than one (galop/driver_sizing.py); the drain junctions of the low output are
     not cut, so the stage as a whole must at least halve. The absolute budget alone cannot see a lost
     stack: the driver leaks nanoamperes against a microampere budget.
-Planted fault (--fault, also run by --form short): every leg's PMOS enable device shorted drain to source
+Planted fault (--fault, also run by both forms): every leg's PMOS enable device shorted drain to source
 (template option short_stack); the standby check must FAIL for it.
+Planted fault for gain_steps and peak_output (also in both forms): legs 6 and 7 open (template option
+open_legs); both rows must FAIL for it.
 Exit code 1 if any check fails or the planted fault is not caught.
 """
 import argparse
@@ -46,10 +48,10 @@ CUT_AT = ("tt", 27)
 ENERGY_SHARE_PJ = 40.0    # a driver that alone used the whole tile's 40 pJ could never fit
 
 
-def cell(sim=True, short_stack=False) -> str:
-    """The driver netlist (sim: X-prefixed kit devices; else CDL for LVS)."""
+def cell(sim=True, short_stack=False, open_legs=()) -> str:
+    """The driver netlist (sim: X-prefixed kit devices; else CDL for LVS); faults as template options."""
     return netlist.render("driver/driver.sp.j2", name=NAME, X="X" if sim else "", s=dz.sizes(),
-                          short_stack=short_stack)
+                          short_stack=short_stack, open_legs=tuple(open_legs))
 
 
 def burst_pwl(f_ghz: float, t0_ns=0.2) -> tuple:
@@ -66,12 +68,14 @@ def burst_pwl(f_ghz: float, t0_ns=0.2) -> tuple:
 
 def gain_job(job) -> dict:
     """All 8 gain settings at one (corner, temp, channel): Vpp at the 50 ohm load and supply energy."""
-    corner, temp, f_ghz, tag, wave = job
+    corner, temp, f_ghz, tag, wave = job[:5]
+    open_legs = job[5] if len(job) > 5 else ()
     pdk.check_corner(corner)
     d = pdk.prepare_run_dir(OUT / "run" / tag / f"gain_{corner}_{temp}_{f_ghz}")
     pwl, n, t_end = burst_pwl(f_ghz)
     wfile = "wave_g7.txt" if wave else ""
-    txt = netlist.render("driver/tb_gain.sp.j2", libs=pdk.model_libs(corner), temp=temp, cell=cell(),
+    txt = netlist.render("driver/tb_gain.sp.j2", libs=pdk.model_libs(corner), temp=temp,
+                         cell=cell(open_legs=open_legs),
                          name=NAME, vdd=dz.VDD, corner=corner, f_ghz=f_ghz, tr_ps=TR_PS, ncyc=n, pwl=pwl,
                          cpad_pf=dz.C_PAD_PF + dz.C_BONDPAD_PF, rl=dz.RL, tstep="2p",
                          tstop=f"{t_end + 0.8:.3f}n", t_from=f"{0.2 + 0.5:.3f}n", t_to=f"{t_end + 0.1:.3f}n",
@@ -208,11 +212,33 @@ def main(argv=None) -> int:
             return calibrate()
         OUT.mkdir(parents=True, exist_ok=True)
         if a.fault:
-            return run_fault()
+            return run_fault() | run_gain_fault(load_spec())
         return run(a.form, t0)
     except GalopError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
+
+
+GAIN_FAULT_LEGS = (6, 7)
+
+
+def run_gain_fault(spec) -> int:
+    """Planted fault for gain_steps and peak_output: legs 6 and 7 open (enables tied off), tt/27 C,
+    4.05 GHz. Both checks must FAIL."""
+    r = gain_job(("tt", 27, 4.05, "fault_gain", False, GAIN_FAULT_LEGS))
+    chk = gain_check([r])
+    ok_g = spec["gain_steps"].passes(chk["step_err_db"]) and chk["monotonic"]
+    ok_p = spec["peak_output"].passes(chk["peak_mvpp"])
+    (OUT / "fault_gain.json").write_text(json.dumps(dict(chk, open_legs=GAIN_FAULT_LEGS, row=r), indent=1))
+    print(f"planted fault (legs {GAIN_FAULT_LEGS} open), tt/27C 4.05 GHz: step error {chk['step_err_db']:.2f} dB, "
+          f"monotonic={chk['monotonic']} -> gain_steps {'PASS' if ok_g else 'FAIL'}; peak {chk['peak_mvpp']:.0f} "
+          f"mVpp -> peak_output {'PASS' if ok_p else 'FAIL'}")
+    if ok_g or ok_p:
+        print("driver: open-leg fault NOT caught by " + " and ".join(
+            n for n, ok in (("gain_steps", ok_g), ("peak_output", ok_p)) if ok), file=sys.stderr)
+        return 1
+    print("driver: open-leg fault caught (gain_steps and peak_output FAIL as they must)")
+    return 0
 
 
 def run_fault() -> int:
@@ -293,9 +319,7 @@ def run(form: str, t0: float) -> int:
     plot(gain, OUT / f"gain_vs_setting_{form}.png")
     if form == "full":
         shutil.copyfile(OUT / "gain_vs_setting_full.png", CELLS / "driver" / "gain_vs_setting.png")
-    rc = 0
-    if form == "short":
-        rc = run_fault()
+    rc = run_fault() | run_gain_fault(spec)          # planted faults, both forms
     for f in fails:
         print(f"driver FAIL: {f}", file=sys.stderr)
     print(f"driver ({form}): {'PASS' if not fails and rc == 0 else 'FAIL'} in {time.time() - t0:.0f} s")

@@ -70,3 +70,9 @@ def test_leak_check_fails_without_stack_cut_or_over_budget():
 def test_unknown_corner_is_refused():
     with pytest.raises(GalopError, match="unknown corner"):
         db.gain_job(("typ", 27, 4.05, "pytest", False))
+
+
+def test_open_leg_fault_option():
+    bad = db.cell(open_legs=(6, 7))
+    assert "XMPE7 out vdd xp7 vddo" in bad and "XMNE6 out vss xn6 vss" in bad
+    assert "XMPE5 out enb5 xp5 vddo" in bad

@@ -16,6 +16,8 @@
     the lowest gain setting in the first bench).
     `s`: sizes from galop/driver_sizing.py. `short_stack`: planted fault, every leg's PMOS enable device
     has drain shorted to source (its source node is `out`) (the stacked leakage device is bypassed).
+    `open_legs`: planted fault for the gain and peak checks, the listed legs' enable gates tied off
+    (those legs never conduct).
     Device lines use M prefixes for LVS; X is prepended for simulation (kit devices are subcircuits). -#}
 {%- set q = s.pre %}
 .subckt galop_drv_inv a y vdd vss
@@ -87,8 +89,9 @@ Xe{{ k }} enb{{ k }} en{{ k }} vdd vss galop_drv_inv
 {%- for d in s.legs %}
 {%- set k = d.k %}
 {%- set xp = 'out' if short_stack else 'xp%d' % k %}
-{%- set en = 'vdd' if k == 0 else 'en%d' % k %}
-{{ X }}MPE{{ k }} out enb{{ k }} {{ xp }} vddo sg13_lv_pmos w={{ d.wp }}u l={{ s.l }}u ng={{ d.ngp }} m=1
+{%- set en = 'vss' if k in open_legs else ('vdd' if k == 0 else 'en%d' % k) %}
+{%- set enb = 'vdd' if k in open_legs else 'enb%d' % k %}
+{{ X }}MPE{{ k }} out {{ enb }} {{ xp }} vddo sg13_lv_pmos w={{ d.wp }}u l={{ s.l }}u ng={{ d.ngp }} m=1
 {{ X }}MPS{{ k }} {{ xp }} pi vddo vddo sg13_lv_pmos w={{ d.wp }}u l={{ s.l }}u ng={{ d.ngp }} m=1
 {{ X }}MNE{{ k }} out {{ en }} xn{{ k }} vss sg13_lv_nmos w={{ d.wn }}u l={{ s.l }}u ng={{ d.ngn }} m=1
 {{ X }}MNS{{ k }} xn{{ k }} pi vss vss sg13_lv_nmos w={{ d.wn }}u l={{ s.l }}u ng={{ d.ngn }} m=1

@@ -50,6 +50,11 @@ dissipation; the line, combiners and XOR share the remaining ~23 pJ.
 standby leakage at tt/27 C rises only to 9.7 nA (still far under 1 uA), but the output stage's standby
 cut falls to 0.99x: the standby check FAILS. `make driver-sim-short` exits 1 unless it does.
 
+`open_legs=(6, 7)` (template option) holds the gain and peak checks: at tt/27 C, 4.05 GHz the top two
+steps collapse (step error 2.0 dB) and the peak falls to 280 mVpp; both rows FAIL, and
+`make driver-sim-short` exits 1 unless they do. The 40 pJ energy bound (a driver alone using the whole
+tile's budget) is a sanity check, not a spec row, and has no planted fault.
+
 ## Findings
 - The absolute leakage budget cannot see a lost stack: the driver leaks nanoamperes. The check that
   catches it is the standby cut, the purpose of the stacked devices.
