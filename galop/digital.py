@@ -358,46 +358,49 @@ LIB_CORNERS = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "typ": "sg13g2_stdc
 VDD = 1.2
 
 
-def _run(cmd, log: Path, what: str, cwd=None, env=None) -> str:
+def _run(cmd, log: Path, what: str, cwd=None, env=None, check=True) -> str:
     """Run a tool, log its output, raise a one-line GalopError on a non-zero exit."""
     t0 = time.time()
     print(f"  {what} ...", flush=True)
     p = subprocess.run([str(c) for c in cmd], cwd=cwd, env=env or pdk.env(), capture_output=True, text=True)
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text(p.stdout + p.stderr)
-    if p.returncode != 0:
+    if check and p.returncode != 0:
         tail = (p.stdout + p.stderr).strip().splitlines()[-1:] or ["?"]
         raise GalopError(f"{what}: exit {p.returncode} ({tail[0][:140]}); see {log}")
     print(f"  {what}: {time.time() - t0:.0f} s", flush=True)
     return p.stdout + p.stderr
 
 
-def orfs(target: str) -> None:
+def orfs(target: str, work: Path = ORFS_DIR) -> None:
     """ORFS (platform ihp-sg13g2) from a fresh run folder: ORFS does not notice config changes."""
     home = os.environ.get("FLOW_HOME")
     if not home or not (Path(home) / "Makefile").is_file():
         raise GalopError("FLOW_HOME: not set or no ORFS Makefile there; export FLOW_HOME=/path/to/OpenROAD-flow-scripts/flow")
     _tool("openroad")
-    if ORFS_DIR.exists():
-        shutil.rmtree(ORFS_DIR)
-    ORFS_DIR.mkdir(parents=True)
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
     ncores = os.environ.get("GALOP_JOBS", "2")
     _run(["make", "-f", Path(home) / "Makefile", f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
-          f"GALOP_ROOT={ROOT}", f"WORK_HOME={ORFS_DIR}", f"NUM_CORES={ncores}", target],
-         ORFS_DIR / "orfs.log", f"ORFS {target}", cwd=ORFS_DIR)
+          f"GALOP_ROOT={ROOT}", f"WORK_HOME={work}", f"NUM_CORES={ncores}", target],
+         work / "orfs.log", f"ORFS {target}", cwd=work)
 
 
-def drc(gds: Path) -> dict:
-    """Kit KLayout DRC, full deck, --no_density (block level); violations counted from the lyrdb."""
+def drc(gds: Path, tag: str = "drc", tables=()) -> dict:
+    """Kit KLayout DRC, full deck (or the given tables), --no_density (block level); violations counted
+    from the lyrdb."""
     kit = pdk.pdk_root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-    d = SIGN / "drc"
+    d = SIGN / tag
     if d.exists():
         shutil.rmtree(d)
-    _run([sys.executable, kit, f"--path={gds}", "--topcell=galop_ctrl", f"--run_dir={d}", "--no_density"],
-         SIGN / "drc.log", "kit DRC (full deck, --no_density)")
+    _run([sys.executable, kit, f"--path={gds}", "--topcell=galop_ctrl", f"--run_dir={d}", "--no_density"]
+         + [f"--table={t}" for t in tables], SIGN / f"{tag}.log",
+         f"kit DRC ({', '.join(tables) if tables else 'full deck'}, --no_density){' [planted fault]' if tables else ''}",
+         check=False)       # exit 1 on violations: they are counted from the lyrdb below
     dbs = sorted(d.glob("*.lyrdb"))
     if not dbs:
-        raise GalopError(f"{d}: the kit DRC wrote no .lyrdb; see {SIGN / 'drc.log'}")
+        raise GalopError(f"{d}: the kit DRC wrote no .lyrdb; see {SIGN / (tag + '.log')}")
     import xml.etree.ElementTree as ET
     per_rule = {}
     for db in dbs:
@@ -407,29 +410,39 @@ def drc(gds: Path) -> dict:
     return dict(violations=sum(per_rule.values()), per_rule=per_rule, lyrdb=[str(x) for x in dbs])
 
 
-def lvs(gds: Path, odb: Path) -> dict:
+def lvs(gds: Path, odb: Path, drop_cell: bool = False) -> dict:
     """Kit LVS deep mode against write_cdl -include_fillers (+ the kit cell CDL); status read from the
-    summary, never the exit code (it is 0 on FAIL)."""
-    cdl = SIGN / "galop_ctrl.cdl"
+    summary, never the exit code (it is 0 on FAIL). drop_cell: planted fault, one logic cell left out."""
+    tag = "lvs_fault" if drop_cell else "lvs"
+    cdl = SIGN / f"galop_ctrl_{tag}.cdl"
     masters = kit_stdcell() / "cdl" / "sg13g2_stdcell.cdl"
     e = pdk.env()
     e.update(ODB=str(odb), CDL_MASTERS=str(masters), CDL_OUT=str(cdl))
-    _run(["openroad", "-exit", "-no_init", ROOT / "flow" / "cdl.tcl"], SIGN / "cdl.log", "write_cdl -include_fillers", env=e)
+    _run(["openroad", "-exit", "-no_init", ROOT / "flow" / "cdl.tcl"], SIGN / f"cdl_{tag}.log",
+         "write_cdl -include_fillers", env=e)
+    if drop_cell:
+        lines = cdl.read_text().splitlines()
+        i = next(k for k, l in enumerate(lines) if l.startswith("X") and "nand2_1" in " ".join(lines[k:k + 3]))
+        j = i + 1
+        while j < len(lines) and lines[j].startswith("+"):
+            j += 1
+        cdl.write_text("\n".join(lines[:i] + lines[j:]) + "\n")
     n_dev = sum(1 for l in cdl.read_text().splitlines() if l.startswith("X"))
     if n_dev == 0:
         raise GalopError(f"{cdl}: no instances in the block CDL (an empty netlist can report PASS); check {SIGN / 'cdl.log'}")
     # write_cdl -masters only orders the pins: the cell subcircuits must follow the top cell
-    full = SIGN / "galop_ctrl_lvs.cdl"
+    full = SIGN / f"galop_ctrl_{tag}_full.cdl"
     full.write_text(cdl.read_text() + "\n" + masters.read_text())
     kit = pdk.pdk_root() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
-    d = SIGN / "lvs"
+    d = SIGN / tag
     if d.exists():
         shutil.rmtree(d)
     out = _run([sys.executable, kit, f"--layout={gds}", f"--netlist={full}", "--topcell=galop_ctrl",
-                f"--run_dir={d}", "--run_mode=deep"], SIGN / "lvs.log", "kit LVS (deep)")
+                f"--run_dir={d}", "--run_mode=deep"], SIGN / f"{tag}.log",
+               "kit LVS (deep)" + (" [planted fault: one cell left out of the CDL]" if drop_cell else ""))
     m = re.search(r"\|\s*Status\s*\|\s*(\w+)\s*\|", out)
     if not m:
-        raise GalopError(f"{SIGN / 'lvs.log'}: no '| Status |' line in the kit LVS output; read the log")
+        raise GalopError(f"{SIGN / (tag + '.log')}: no '| Status |' line in the kit LVS output; read the log")
     return dict(status=m.group(1), instances=n_dev)
 
 
@@ -450,9 +463,22 @@ def sta(corner: str) -> dict:
                 leakage_w=float(tot.group(3)), leakage_ua=float(tot.group(3)) / VDD * 1e6)
 
 
+def drc_fault_gds(gds: Path) -> Path:
+    """Planted DRC fault: the block with one 0.10 x 0.10 um Metal1 square (below M1 width and area)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell("galop_ctrl")
+    b = top.bbox()
+    top.shapes(ly.layer(8, 0)).insert(kdb.Box(b.left + 2000, b.bottom + 2000, b.left + 2100, b.bottom + 2100))
+    out = SIGN / "galop_ctrl_drc_fault.gds"
+    SIGN.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
 def block_stats() -> dict:
     """Cell count (without fillers, decaps and taps) and areas from the final DEF."""
-    import klayout.db as kdb  # noqa: F401  (only to be sure the module exists for the DRC/LVS runs)
     txt = (ORFS_RES / "6_final.def").read_text()
     units = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", txt).group(1))
     x0, y0, x1, y1 = map(int, re.search(r"DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", txt).groups())
@@ -467,8 +493,9 @@ def run_flow(upto: str = "final") -> int:
     `--upto grt` (CI): ORFS through global route, with the slow-corner check of the placed design."""
     t0 = time.time()
     if upto == "grt":
-        orfs("grt")
-        log = (ORFS_DIR / "logs" / "ihp-sg13g2" / "galop_ctrl" / "base" / "5_1_grt.log").read_text()
+        work = OUT / "orfs_grt"
+        orfs("grt", work)
+        log = (work / "logs" / "ihp-sg13g2" / "galop_ctrl" / "base" / "5_1_grt.log").read_text()
         ok = "[ERROR" not in log
         print(f"digital grt: ORFS through global route {'PASS' if ok else 'FAIL'} ({time.time() - t0:.0f} s)")
         return 0 if ok else 1
@@ -478,7 +505,9 @@ def run_flow(upto: str = "final") -> int:
     rep["sta"] = {c: sta(c) for c in ("slow", "typ")}
     with ThreadPoolExecutor(max_workers=2) as ex:
         fd, fl = ex.submit(drc, gds), ex.submit(lvs, gds, odb)
+        ff = ex.submit(lambda: (lvs(gds, odb, drop_cell=True), drc(drc_fault_gds(gds), "drc_fault", ("metal1",))))
         rep["drc"], rep["lvs"] = fd.result(), fl.result()
+        rep["lvs_fault"], rep["drc_fault"] = ff.result()
     shutil.copyfile(ORFS_RES / "6_final.v", ORFS_DIR / "results" / "galop_ctrl_final.v")
     print("  GLS of the final netlist (registers, PRBS7, SAR):", flush=True)
     rep["gls_final"] = run_all("gls-final")
@@ -490,6 +519,10 @@ def run_flow(upto: str = "final") -> int:
               ("setup slack slow 1.08 V 125 C (ns)", sl["setup_slack_ns"], ">= 0", sl["setup_slack_ns"] >= 0),
               ("hold slack slow 1.08 V 125 C (ns)", sl["hold_slack_ns"], ">= 0", sl["hold_slack_ns"] >= 0),
               ("hold slack typ 1.2 V 25 C (ns)", ty["hold_slack_ns"], ">= 0", ty["hold_slack_ns"] >= 0),
+              ("planted fault: DRC on an M1 sliver (violations)", rep["drc_fault"]["violations"], ">= 1",
+               rep["drc_fault"]["violations"] >= 1),
+              ("planted fault: LVS with a cell missing", rep["lvs_fault"]["status"], "FAIL",
+               rep["lvs_fault"]["status"] != "PASS"),
               ("GLS of the routed netlist", "errors" if rep["gls_final"] else "0 errors", "0 errors", rep["gls_final"] == 0)]
     print(f"digital: {s['cells']} cells ({s['cells_with_fill']} with fill/decap), die {s['die_w_um']:.1f} x "
           f"{s['die_h_um']:.1f} um = {s['die_area_um2'] / 1e6:.4f} mm2")
