@@ -48,9 +48,26 @@ CUT_AT = ("tt", 27)
 ENERGY_SHARE_PJ = 40.0    # a driver that alone used the whole tile's 40 pJ could never fit
 
 
+def drawable_sizes() -> dict:
+    """dz.sizes() with every multi-finger width made ng x (a width per finger on the 10 nm grid): the kit
+    PCell draws w/ng snapped to its grid, so 30.79 um in 7 fingers came out 30.765 um and LVS failed on
+    the size. The change is under 0.1 % of any device (30.79 -> 30.80, 41.45 -> 41.49 um)."""
+    s = dz.sizes()
+
+    def snap(w, ng):
+        return round(ng * round(w / ng, 2), 2)
+    for d in s["legs"]:
+        d["wn"], d["wp"] = snap(d["wn"], d["ngn"]), snap(d["wp"], d["ngp"])
+    q = s["pre"]
+    for w, ng in (("wp2", "ng2"), ("wp3", "ng3"), ("wn3", "ngn3")):
+        q[w] = snap(q[w], q[ng])
+    return s
+
+
 def cell(sim=True, short_stack=False, open_legs=()) -> str:
-    """The driver netlist (sim: X-prefixed kit devices; else CDL for LVS); faults as template options."""
-    return netlist.render("driver/driver.sp.j2", name=NAME, X="X" if sim else "", s=dz.sizes(),
+    """The driver netlist (sim: X-prefixed kit devices; else CDL for LVS); faults as template options.
+    Sizes: drawable_sizes() (simulation and layout use the same, drawable, widths)."""
+    return netlist.render("driver/driver.sp.j2", name=NAME, X="X" if sim else "", s=drawable_sizes(),
                           short_stack=short_stack, open_legs=tuple(open_legs))
 
 

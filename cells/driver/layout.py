@@ -1,0 +1,213 @@
+"""Layout generator of the output driver (cells/driver/driver.sp.j2, CDL galop.driver_bench.cell(sim=False)).
+
+Two row cells, stacked (galop.layout.stack), because the final stage has its own supply and n-well:
+  - galop_driver_logic: decoder gates (flattened from the template's galop_drv_* subcircuits) and the
+    pre-driver NAND2 + two inverters; PMOS in a vdd n-well (one row: folded to the output cell's 90 um
+    it needs 5 bands whose own Metal4 columns collide with the stack's, for little area gained);
+  - galop_driver_out: the 8 final legs (enable + signal device per side, multi-finger as in the template),
+    PMOS in their own vddo n-well with an n+ ring on vddo, NMOS in a p+ ring on vss.
+Shared nets (pi, enables, vdd, vss) run as vertical Metal4 columns. The heavy nets of the final stage
+(out, vddo, vss) get wide horizontal Metal5 straps over the output cell's channel, tied to their Metal3
+track by a Via3/Via4 stack at every source/drain stub of that net; the straps are the cell's pins for the
+pad (out) and the supplies (Metal5 labels; the Metal3 track labels stay for the tile assembly).
+
+Current density (kit LEF sg13g2_tech.lef, DCCURRENTDENSITY AVERAGE): Metal1 1 mA/um, Metal2-5 2 mA/um,
+Via1-4 0.4 mA per cut, TopVia1 1.4 mA. The driver draws 12-17 pC per pulse (build/driver/energy.json:
+E/VDD); at the tile's 10 MHz PRF that is <= 0.2 mA average, shared by the legs' stubs: each
+Metal5 strap (STRAP_MIN_W or wider) carries <= 0.1 mA/um average, >= 20x under the limit; the ~10 mA
+peak of a pulse edge gives about 3 mA/um peak in a strap (peak is not the EM figure; its IR drop is in
+the extracted re-simulation).
+
+The CDL written beside the GDS is always the unmodified template (hierarchical); the kit LVS flattens the
+two layout cells and the template's gate subcircuits (align) and compares the flat netlists.
+Planted fault: --resize DEV=FACTOR draws a device at a scaled width (e.g. MPE7=0.5: top leg's PMOS
+enable at half width): LVS must fail.
+Run: python cells/driver/layout.py [--out PATH] [--resize DEV=F]
+"""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from galop import BUILD, GalopError  # noqa: E402
+from galop import driver_bench  # noqa: E402
+from galop.layout import draw, export, stack  # noqa: E402
+from galop.layout.draw import box  # noqa: E402
+from galop.layout.kit import R  # noqa: E402
+
+NAME = "galop_driver"
+LOGIC = "galop_driver_logic"
+OUTC = "galop_driver_out"
+HEAVY = ("vss", "out", "vddo")       # nets of the final stage's current path, strapped on Metal5
+STRAP_MIN_W = 2000                   # nm
+COL_KEEP = 800                       # nm: no via stack within this of a Metal4 column (stack.py's)
+
+
+def cdl() -> str:
+    return driver_bench.cell(sim=False)
+
+
+def _lines(text):
+    out = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and out:
+            out[-1] += " " + raw[1:]
+        else:
+            out.append(raw)
+    return out
+
+
+def flatten(text: str, top: str = NAME):
+    """Devices of `top` with its gate subcircuits expanded: [(name, [d g s b], rest_of_line)], ports.
+    Instance-internal nets are named <inst>_<net>, device names M<inst>_<dev>."""
+    subs, cur = {}, None
+    for l in _lines(text):
+        f = l.split()
+        if not f:
+            continue
+        if f[0].lower() == ".subckt":
+            cur = subs[f[1]] = dict(ports=f[2:], body=[])
+        elif f[0].lower() == ".ends":
+            cur = None
+        elif cur is not None and not f[0].startswith("*"):
+            cur["body"].append(f)
+    if top not in subs:
+        raise GalopError(f"cells/driver/driver.sp.j2: subckt {top} not in the rendered CDL")
+
+    def expand(name, nets, prefix):
+        s = subs[name]
+        mp = dict(zip(s["ports"], nets))
+        devs = []
+        for f in s["body"]:
+            if f[0][0] in "Xx":
+                inner = [mp.get(n, f"{prefix}{n}") for n in f[1:-1]]
+                devs += expand(f[-1], inner, f"{prefix}{f[0]}_")
+            elif f[0][0] in "Mm":
+                nn = [mp.get(n, f"{prefix}{n}") for n in f[1:5]]
+                nm = f[0] if not prefix else f"M{prefix}{f[0][1:]}"
+                devs.append((nm, nn, " ".join(f[5:])))
+            else:
+                raise GalopError(f"cells/driver/driver.sp.j2: {name}: line {' '.join(f)} not supported by the layout")
+        return devs
+    return expand(top, subs[top]["ports"], ""), subs[top]["ports"]
+
+
+def split_text(text: str) -> str:
+    """The drawn hierarchy: top = logic cell + output cell, as CDL text for galop.layout.stack."""
+    devs, ports = flatten(text)
+    out = [d for d in devs if d[1][3] == "vddo" or re.fullmatch(r"M[NP][ES]\d+", d[0])]
+    logic = [d for d in devs if d not in out]
+    nets_o = {n for d in out for n in d[1]}
+    nets_l = {n for d in logic for n in d[1]}
+    shared = nets_o & nets_l
+    # output cell port order: heavy tracks 9 apart so each Metal5 strap can be ~3.5 um wide
+    en = sorted(n for n in shared if n.startswith("en")) + []
+    p_out = ["vss", "pi"] + [n for n in en if not n.startswith("enb")] + ["out"] + \
+        [n for n in en if n.startswith("enb")] + ["vddo"] + sorted(shared - set(en) - {"vss", "pi"})
+    p_out = list(dict.fromkeys(p_out))
+    p_log = [p for p in ports if p in nets_l] + sorted(shared - set(ports))
+    missing = (nets_o | nets_l) & set(ports) - set(p_out) - set(p_log)
+    if missing:
+        raise GalopError(f"cells/driver/layout.py: ports {missing} lost in the split")
+
+    def sub(name, pl, dl):
+        return [f".subckt {name} {' '.join(pl)}"] + [f"{n} {' '.join(nn)} {r}" for n, nn, r in dl] + [f".ends {name}"]
+    t = sub(LOGIC, p_log, logic) + sub(OUTC, p_out, out)
+    t += [f".subckt {NAME} {' '.join(ports)}", f"XL {' '.join(p_log)} {LOGIC}", f"XO {' '.join(p_out)} {OUTC}",
+          f".ends {NAME}"]
+    return "\n".join(t) + "\n"
+
+
+def _via2_xs(design, y):
+    """x centres of the Via2 cuts on the track at y (the stubs that land there)."""
+    from laygo2.object.physical import Rect
+    xs = []
+    for _, e in design.items():
+        if isinstance(e, Rect) and e.layer[0] == "Via2":
+            (x0, y0), (x1, y1) = e.xy.tolist()
+            if (y0 + y1) // 2 == y:
+                xs.append((x0 + x1) // 2)
+    return sorted(xs)
+
+
+def straps(design, info, cols_x):
+    """Metal5 straps of the heavy nets over the output cell's channel, via stacks at the stubs."""
+    ty = info["tracks"]
+    x0, _, x1, _ = info["box"]
+    ys = sorted(ty[n] for n in HEAVY)
+    res = {}
+    for i, n in enumerate(HEAVY):
+        y = ty[n]
+        lo = (ys[i - 1] + y) // 2 + 300 if i > 0 else y - 2200
+        hi = (ys[i + 1] + y) // 2 - 300 if i < len(HEAVY) - 1 else y + 2200
+        lo, hi = 10 * (lo // 10), 10 * (hi // 10)
+        if hi - lo < STRAP_MIN_W:
+            raise GalopError(f"cells/driver/layout.py: Metal5 strap of {n} only {(hi - lo) / 1e3:.2f} um wide; "
+                             "space the heavy tracks further apart")
+        box(design, "Metal5", x0, lo, x1, hi)
+        xs = [x for x in _via2_xs(design, y) if all(abs(x - c) > COL_KEEP for c in cols_x)]
+        if not xs:
+            raise GalopError(f"cells/driver/layout.py: no stub of {n} free of the Metal4 columns")
+        # Via3 + Via4 at every stub; stubs closer than a Metal4 pad pitch share one Metal4 bar (M4.b)
+        groups = [[xs[0]]]
+        for x in xs[1:]:
+            if x - groups[-1][-1] < 380 + R["mx_space"]:
+                groups[-1].append(x)
+            else:
+                groups.append([x])
+        for g in groups:
+            for x in g:
+                for v in (3, 4):
+                    draw.cbox(design, f"Via{v}", x, y, R["via"], R["via"])
+            box(design, "Metal4", g[0] - 190, y - 190, g[-1] + 190, y + 190)
+        draw.label(design, "Metal5", n, x0, lo, x0 + 2000, hi)
+        res[n] = dict(width_um=(hi - lo) / 1e3, vias=len(xs))
+    return res
+
+
+def build(text: str, path: Path, resize=None):
+    drawn = split_text(text)
+    opts = {OUTC: {"resize": resize}} if resize else {}
+    d, designs, info = stack.build(drawn, NAME, order=lambda i: (i[0] != "XL",), cell_opts=opts)
+    oinfo = info["infos"][OUTC]
+    # the output cell sits above the logic cell; stack's columns are at absolute x (cell left edges at 0)
+    cols = [c - (-oinfo["box"][0]) for c in info["columns"].values()]
+    st = straps(designs[OUTC], oinfo, cols)
+    ly = None
+    cells = {}
+    for s, sd in designs.items():
+        ly, c = export.to_layout(sd, ly)
+        cells[s] = c
+    ly, topc = export.to_layout(d, ly, subcells=cells)
+    export.write_gds(ly, topc, path)
+    Path(path).with_suffix(".cdl").write_text(text)
+    return dict(info, straps=st)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--out", default=str(BUILD / "gds" / f"{NAME}.gds"))
+    ap.add_argument("--resize", action="append", default=[], metavar="DEV=FACTOR",
+                    help="planted fault: draw device DEV at FACTOR x its width (LVS must fail)")
+    a = ap.parse_args(argv)
+    try:
+        resize = {k: float(v) for k, v in (r.split("=") for r in a.resize)}
+        text = cdl()
+        if resize:
+            names = {d[0] for d in flatten(text)[0]}
+            bad = set(resize) - names
+            if bad:
+                raise GalopError(f"cells/driver/layout.py: --resize {sorted(bad)}: no such device in the driver")
+        info = build(text, Path(a.out), resize)
+    except GalopError as e:
+        print(f"error: {e}")
+        return 1
+    s = ", ".join(f"{n} {v['width_um']:.2f} um / {v['vias']} via stacks" for n, v in info["straps"].items())
+    print(f"layout: {NAME} -> {a.out} ({info['width'] / 1000:.1f} x {info['height'] / 1000:.1f} um, "
+          f"{len(info['columns'])} Metal4 columns; Metal5 straps: {s})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
