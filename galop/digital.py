@@ -273,6 +273,7 @@ def check_sar(view: str, defines=(), table_path=None, jobs=2) -> dict:
                             error_rf_mhz=32 * (1 + eps) * err_ring, best_rf_mhz=32 * (1 + eps) * opt,
                             within_tol=within, converged=converged, same_as_py=(code == c["py_code"]),
                             same_nmeas=(int(g["nmeas"]) == c["py_nmeas"])))
+    res.sort(key=lambda c: (c["corner"], c["temp"], c["channel_ghz"]))
     return dict(bench="tb_sar", errors=errs, table=str(path), simulated=simulated, interpolated=n_interp,
                 eps=eps, corners=len(keys), cases=res)
 
