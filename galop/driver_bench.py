@@ -84,19 +84,22 @@ def burst_pwl(f_ghz: float, t0_ns=0.2) -> tuple:
 
 
 def gain_job(job) -> dict:
-    """All 8 gain settings at one (corner, temp, channel): Vpp at the 50 ohm load and supply energy."""
+    """All 8 gain settings at one (corner, temp, channel): Vpp at the 50 ohm load and supply energy.
+    job = (corner, temp, f_ghz, tag, wave[, open_legs[, cell_text]]); cell_text replaces the schematic
+    cell (galop.driver_pex passes the extracted netlist, same subckt name and port order)."""
     corner, temp, f_ghz, tag, wave = job[:5]
     open_legs = job[5] if len(job) > 5 else ()
+    text = job[6] if len(job) > 6 else None       # another view of the cell (extracted netlist text)
     pdk.check_corner(corner)
     d = pdk.prepare_run_dir(OUT / "run" / tag / f"gain_{corner}_{temp}_{f_ghz}")
     pwl, n, t_end = burst_pwl(f_ghz)
     wfile = "wave_g7.txt" if wave else ""
     txt = netlist.render("driver/tb_gain.sp.j2", libs=pdk.model_libs(corner), temp=temp,
-                         cell=cell(open_legs=open_legs),
+                         cell=text or cell(open_legs=open_legs),
                          name=NAME, vdd=dz.VDD, corner=corner, f_ghz=f_ghz, tr_ps=TR_PS, ncyc=n, pwl=pwl,
                          cpad_pf=dz.C_PAD_PF + dz.C_BONDPAD_PF, rl=dz.RL, tstep="2p",
                          tstop=f"{t_end + 0.8:.3f}n", t_from=f"{0.2 + 0.5:.3f}n", t_to=f"{t_end + 0.1:.3f}n",
-                         wave=wfile)
+                         wave=wfile, klu=text is not None)     # KLU: 2x faster on the extracted netlist
     (d / "tb.sp").write_text(txt)
     m = ngspice.run_deck(d / "tb.sp")["meas"]
     try:

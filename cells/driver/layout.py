@@ -166,6 +166,70 @@ def straps(design, info, cols_x):
     return res
 
 
+def leg_wiring(design, devs):
+    """Low-resistance wiring inside each final-stage leg (output cell). The row compiler reaches every
+    source/drain strip with one Via1 and one Via2 at its channel end; extracted, that put about 80 ohm in
+    series with the base leg (Magic's via 9 ohm/cut, contact 17 ohm) and cut every setting's drive by
+    13-15 %. Here every strip gets a Metal2 rail over its whole length with Via1 cuts every 0.41 um,
+    and each leg gets three horizontal Metal3 bars over its fingers (rail, stack node, out) with Via2
+    cuts wherever a rail of the same net crosses its bar: the stack node (xn_k/xp_k) is joined inside the
+    leg and the leg's out/rail strips are tied together before their stubs reach the tracks."""
+    from laygo2.object.physical import Instance
+    from galop.layout import templates
+    nets = {n: nn for n, nn, _ in devs}
+    legs = {}
+    for _, e in list(design.items()):
+        if not isinstance(e, Instance) or e.cellname not in ("nmos", "pmos"):
+            continue
+        dev = e.name.rsplit("_", 1)[0]
+        m = re.fullmatch(r"M([NP])[ES](\d+)", dev)
+        if not m:
+            continue
+        pins = templates.mos_pins(e.params, e.cellname)
+        sd = [pins[k] for k in sorted((k for k in pins if k.startswith("sd")), key=lambda q: int(q[2:]))]
+        d_, _, s_, _ = nets[dev]
+        ox, oy = (int(v) for v in e.xy)
+        strips = []
+        for i, p in enumerate(sd):
+            (px0, py0), (px1, py1) = p.xy.tolist()
+            cx = ox + (px0 + px1) // 2
+            y0, y1 = oy + py0, oy + py1
+            box(design, "Metal1", cx - 105, y0, cx + 105, y1)            # strip widened to 0.21 for Via1
+            box(design, "Metal2", cx - 100, y0, cx + 100, y1)            # rail, joins the stub at the top
+            top_free = y1 - 145 - 95 - R["via_space"]                    # below the compiler's Via1
+            y = -(-(y0 + 60 + 95) // 10) * 10       # centres on 10 nm (cbox rounds), pitch 0.42
+            while y + 95 <= top_free:
+                draw.cbox(design, "Via1", cx, y, R["via"], R["via"])
+                y += 420
+            strips.append((s_ if i % 2 == 0 else d_, cx, y0, y1))
+        legs.setdefault((m.group(1), m.group(2)), []).extend(strips)
+    nbars = 0
+    for (kind, k), strips in legs.items():
+        y0 = max(s[2] for s in strips) + 60
+        y1 = min(s[3] for s in strips) - 10          # the rail continues into the stub above the strip
+        rail = "vss" if kind == "N" else "vddo"
+        stacknode = f"x{kind.lower()}{k}"
+        order = [rail, stacknode, "out"]
+        bw = (y1 - y0 - 2 * R["mx_space"]) // 3 // 10 * 10
+        if bw < R["via"] + 10:
+            raise GalopError(f"cells/driver/layout.py: leg {kind}{k} fingers too short for three Metal3 bars")
+        nv = max(1, (bw - 30 + R["via_space"]) // 420)
+        for j, net in enumerate(order):
+            xs = [s[1] for s in strips if s[0] == net]
+            if not xs:
+                continue
+            b0 = y0 + j * (bw + R["mx_space"])
+            ext = max(150, (-(-R["mx_area"] // bw) - (max(xs) - min(xs))) // 20 * 10 + 20)   # M3.d area, 10 nm
+            box(design, "Metal3", min(xs) - ext, b0, max(xs) + ext, b0 + bw)
+            span = nv * 420 - R["via_space"]
+            c0 = 10 * ((b0 + (bw - span) // 2 + R["via"] // 2) // 10)
+            for x in xs:
+                for v in range(nv):
+                    draw.cbox(design, "Via2", x, c0 + v * 420, R["via"], R["via"])
+            nbars += 1
+    return nbars
+
+
 def build(text: str, path: Path, resize=None):
     drawn = split_text(text)
     opts = {OUTC: {"resize": resize}} if resize else {}
@@ -174,6 +238,7 @@ def build(text: str, path: Path, resize=None):
     # the output cell sits above the logic cell; stack's columns are at absolute x (cell left edges at 0)
     cols = [c - (-oinfo["box"][0]) for c in info["columns"].values()]
     st = straps(designs[OUTC], oinfo, cols)
+    leg_wiring(designs[OUTC], flatten(text)[0])
     ly = None
     cells = {}
     for s, sd in designs.items():

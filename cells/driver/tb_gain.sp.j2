@@ -5,7 +5,7 @@
 * galop/driver_sizing.py), the off-chip 100 nF DC block and the 50 ohm load.
 {{ libs }}
 .temp {{ temp }}
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3{{ " klu" if klu|default(false) else "" }}
 {{ cell }}
 VDD vdd 0 {{ vdd }}
 VDDO vddo 0 {{ vdd }}
