@@ -10,9 +10,9 @@ other labelled nets become internal nodes. Guards: every schematic port is a nod
 finger count of each device kind equals the schematic's (sum of ng), and R and C are present.
 
 Runs (records view="extracted", rows peak_output and gain_steps, build/records/driver_pex.json):
-  short (CI):  tt/27, ss/0, ff/85 at 4.65 GHz (the channel with the lowest schematic peak), extracted,
-               + the planted fault;
-  full:        the three corners x three channels, extracted and schematic side by side, + the fault.
+  short (CI):  tt/27 at 4.65 GHz (the channel with the lowest schematic peak), extracted, + the planted
+               fault: two decks, about 3.5 min on 2 cores (an extracted deck of 8 settings takes ~3 min);
+  full:        tt/27, ss/0, ff/85 x three channels, extracted and schematic side by side, + the fault.
 Planted fault (both forms): the layout drawn with the top two legs' enable devices at 0.1x width
 (cells/driver/layout.py --resize, generator option), extracted and simulated at tt/27 C, 4.05 GHz: both
 peak_output and gain_steps must FAIL on it, or the run exits 1.
@@ -219,9 +219,10 @@ def main(argv=None) -> int:
               f"{meta['schematic']['pmos']})", flush=True)
         ext, fault = net.read_text(), fnet.read_text()
         chans = (SHORT_F,) if a.form == "short" else CHANNELS_GHZ
-        jobs = [("ext", (c, t, f, f"pex_{a.form}", False, (), ext)) for c, t in SHORT_CORNERS for f in chans]
+        corners = [("tt", 27)] if a.form == "short" else SHORT_CORNERS
+        jobs = [("ext", (c, t, f, f"pex_{a.form}", False, (), ext)) for c, t in corners for f in chans]
         if a.form == "full":
-            jobs += [("sch", (c, t, f, f"pex_sch_{a.form}", False)) for c, t in SHORT_CORNERS for f in chans]
+            jobs += [("sch", (c, t, f, f"pex_sch_{a.form}", False)) for c, t in corners for f in chans]
         jobs.append(("fault", ("tt", 27, 4.05, "pex_fault", False, (), fault)))
         res = ngspice.run_many(db.gain_job, [j for _, j in jobs], "driver extracted gain decks")
     except GalopError as e:
@@ -229,7 +230,7 @@ def main(argv=None) -> int:
         return 2
     rows = [(k, r) for (k, _), r in zip(jobs, res)]
     recs, fails, summary = [], [], []
-    for c, t in SHORT_CORNERS:
+    for c, t in corners:
         ex = [r for k, r in rows if k == "ext" and (r["corner"], r["temp"]) == (c, t)]
         ch = check(ex, spec)
         chs = f"{', '.join(str(f) for f in chans)} GHz"

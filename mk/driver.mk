@@ -2,7 +2,14 @@
 # driver-sim-short (CI): tt/27, ss/0, ff/85 x 3 channels, leakage, and the planted fault (shorted stacked
 # PMOS enable devices) which must FAIL the driver's standby check; exits 1 otherwise.
 # driver-sim (full): adds sf/27 and fs/27 and refreshes cells/driver/gain_vs_setting.png.
-.PHONY: driver-sim driver-sim-short driver-fault driver-calibrate
+# Layout (cells/driver/layout.py): driver-layout draws build/gds/galop_driver.gds (+ CDL) and
+# docs/layout_driver.png; driver-drc (full deck, --no_density) and driver-lvs (deep, sizes) on it;
+# driver-lvs also draws the planted fault (top leg's PMOS enable at half width) and requires LVS to FAIL.
+# driver-pex: Magic R+C extraction + gain bench on the extracted netlist (tt/27, ss/0, ff/85 x 3 channels,
+# schematic beside it, planted thin-leg layout fault); driver-pex-short (CI): tt/27 at 4.65 GHz + fault.
+.PHONY: driver-sim driver-sim-short driver-fault driver-calibrate driver-layout driver-drc driver-lvs driver-pex driver-pex-short
+DRIVER_GDS := build/gds/galop_driver.gds
+DRIVER_FAULT_GDS := build/gds/fault/driver_leg/galop_driver.gds
 driver-sim:
 	$(PY) -m galop.driver_bench --form full
 driver-sim-short:
@@ -11,5 +18,18 @@ driver-fault:
 	$(PY) -m galop.driver_bench --fault
 driver-calibrate:
 	$(PY) -m galop.driver_bench --calibrate
-TEST_TARGETS += driver-sim-short
-ALL_TARGETS += driver-sim
+driver-layout:
+	$(PY) cells/driver/layout.py --out $(DRIVER_GDS)
+	$(PY) -m galop.layout.png $(DRIVER_GDS) docs/layout_driver.png
+driver-drc: driver-layout
+	$(PY) -m galop.drc $(DRIVER_GDS)
+driver-lvs: driver-layout
+	$(PY) -m galop.lvs $(DRIVER_GDS)
+	$(PY) cells/driver/layout.py --resize MPE7=0.5 --out $(DRIVER_FAULT_GDS)
+	$(PY) -m galop.lvs --expect-fail $(DRIVER_FAULT_GDS)
+driver-pex:
+	$(PY) -m galop.driver_pex --form full
+driver-pex-short:
+	$(PY) -m galop.driver_pex --form short
+TEST_TARGETS += driver-sim-short driver-drc driver-lvs driver-pex-short
+ALL_TARGETS += driver-sim driver-drc driver-lvs driver-pex

@@ -76,3 +76,70 @@ def test_open_leg_fault_option():
     bad = db.cell(open_legs=(6, 7))
     assert "XMPE7 out vdd xp7 vddo" in bad and "XMNE6 out vss xn6 vss" in bad
     assert "XMPE5 out enb5 xp5 vddo" in bad
+
+
+# --- layout (cells/driver/layout.py): the drawn split must hold exactly the template's devices ---------
+def _layout_mod():
+    import importlib.util
+    from pathlib import Path
+    p = Path(__file__).resolve().parents[1] / "cells" / "driver" / "layout.py"
+    spec = importlib.util.spec_from_file_location("driver_layout", p)
+    m = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(m)
+    return m
+
+
+def test_layout_split_keeps_every_device_and_supply():
+    L = _layout_mod()
+    text = db.cell(sim=False)
+    devs, ports = L.flatten(text)
+    split = L.split_text(text)
+    drawn = [l.split()[0] for l in split.splitlines() if l.startswith("M")]
+    assert sorted(drawn) == sorted(d[0] for d in devs)
+    # every final-stage PMOS sits on vddo (own n-well), nothing else does
+    out_cell = split.split(f".subckt {L.OUTC} ")[1].split(".ends")[0]
+    assert all(" vddo sg13_lv_pmos" in l for l in out_cell.splitlines() if "pmos" in l)
+    assert "vddo" not in split.split(f".subckt {L.LOGIC} ")[1].split(".ends")[0]
+
+
+def test_drawable_widths_on_finger_grid():
+    s = db.drawable_sizes()
+    for d in s["legs"]:
+        for w, ng in ((d["wn"], d["ngn"]), (d["wp"], d["ngp"])):
+            assert abs(w / ng * 100 - round(w / ng * 100)) < 1e-6
+            assert abs(w / ng - [x for x in dz.legs() if x["k"] == d["k"]][0]["wn" if w == d["wn"] else "wp"] / ng) < 0.01
+
+
+def test_pex_header_rewrite_and_port_guard():
+    from galop import driver_pex as dp
+    raw = (".subckt galop_driver in stby g0 g1 g2 vdd vss en1 out vddo\n"
+           "X0 out in.t1 vss vss sg13_lv_nmos w=1u l=0.13u\nR0 in in.t1 3.0\nC0 out vss 1f\n.ends\n")
+    ports = ["in", "stby", "g0", "g1", "g2", "out", "vdd", "vddo", "vss"]
+    with pytest.raises(GalopError, match="no node"):
+        dp.finish(raw, ports)                       # stby, g0.. are not nodes of this toy netlist
+    ok = raw.replace("R0 in in.t1 3.0", "R0 in in.t1 3.0\nR1 stby g0 1\nR2 g1 g2 1\nR3 vdd vddo 1")
+    text, n = dp.finish(ok, ports)
+    assert text.splitlines()[0] == ".subckt galop_driver " + " ".join(ports)
+    assert n == dict(R=4, C=1, nmos=1, pmos=0)
+    # finger count guard: top-level PMOS fingers (sum of ng) + one per PMOS inside each gate instance
+    top = db.cell(sim=False).split(".subckt galop_driver ")[1]
+    ng_top = sum(int(l.split("ng=")[1].split()[0]) for l in top.splitlines() if l.startswith("M") and "pmos" in l)
+    assert dp.sch_fingers()["pmos"] == ng_top + _gate_pmos()
+
+
+def _gate_pmos():
+    """PMOS count inside the decoder gate instances of the top cell."""
+    text = db.cell(sim=False)
+    per = {}
+    cur = None
+    for l in text.splitlines():
+        f = l.split()
+        if f and f[0] == ".subckt":
+            cur = f[1]
+            per[cur] = 0
+        elif f and f[0] == ".ends":
+            cur = None
+        elif cur and f and f[0].startswith("M") and "pmos" in l:
+            per[cur] += 1
+    top = text.split(".subckt galop_driver ")[1]
+    return sum(per[l.split()[-1]] for l in top.splitlines() if l.startswith("X"))
