@@ -1,10 +1,13 @@
 """Successive-approximation calibration over the line's ring frequency: the rule the on-chip FSM runs.
 
-For cap setting 0..3 (least capacitance, fastest, first): measure starve code 0 of the segment; if even
-that is faster than the target, move to the next cap setting. Otherwise run a 6-step SAR on the starve
-code (set bit 5..0, keep it if f_ring <= target): the result is the largest code not faster than the target;
-compare it with the next code up and keep the nearer. Stop as soon as a code is within tolerance; else
-keep the best seen and try the next cap setting. rtl/ implements the same rule with counts.
+For cap setting 3..0 (most capacitance, slowest, first): measure starve code 63 of the segment (its
+fastest); if even that is slower than the target, move to the next smaller cap setting. Otherwise run a
+6-step SAR on the starve code (set bit 5..0, keep it if f_ring <= target): the result is the largest code
+not faster than the target; compare it with the next code up and keep the nearer. Stop as soon as a code is
+within tolerance; else keep the best seen and try the next cap setting. rtl/ implements the same rule with
+counts. Why the largest cap first: segments overlap, and the frequency step of the starve DAC is 1/(nbase+c)
+of the current-limited part, coarse at low starve codes; the first segment that reaches the target from
+above-capacitance puts the target high in its starve range, where the step is finest.
 
 The target is the channel over 32, corrected for the ring's known offset: the ring period holds the input
 mux twice and its laps run a little faster than the first lap a pulse sees, so T_ring/64 = td_pulse*(1+eps).
@@ -36,13 +39,13 @@ def sar(f_of, target_mhz: float, tol_mhz: float) -> SarResult:
         if best is None or abs(v - target_mhz) < abs(best.f_ring_mhz - target_mhz):
             best = SarResult(c, v)
 
-    for cap in range(4):
+    for cap in (3, 2, 1, 0):
         base = cap << 6
-        f0 = f(base)
-        consider(base, f0)
-        if abs(f0 - target_mhz) <= tol_mhz:
+        f63 = f(base | 63)
+        consider(base | 63, f63)
+        if abs(f63 - target_mhz) <= tol_mhz:
             break
-        if f0 > target_mhz:
+        if f63 < target_mhz:
             continue
         code = 0
         for b in range(5, -1, -1):

@@ -25,7 +25,7 @@ def stage_ring(job) -> dict:
     d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"sr_{corner}_{temp}_{code}")
     txt = netlist.render("delay_cell/tb_stage_ring.sp.j2", libs=pdk.model_libs(corner), temp=temp,
                          cell=netlist.delay_cell(p=p), bias=netlist.starve_bias(p=p), vdd=VDD, code=code,
-                         bits=bits(code), corner=corner, tstep="10p", tstop="20n", n=12)
+                         bits=bits(code), corner=corner, tstep="10p", tstop=p.get("_tstop", "30n"), n=12)
     (d / "tb.sp").write_text(txt)
     m = ngspice.run_deck(d / "tb.sp")["meas"]
     return dict(code=code, corner=corner, temp=temp, td_ps=m["td"] * 1e12)

@@ -1,25 +1,31 @@
 """Device sizes of the delay cell, starve bias and line (um). The reasoning lives in galop/hand.py.
 
 Stage (cells/delay_cell): two current-starved inverters in series.
-l, wn/wp     : inverter length and widths. L=0.15 um, not the 0.13 minimum: the kit's dL mismatch (2 nm
-               per device) alone is 1.5 % of the current at 0.13 um, and the stage is inverter-limited at
-               high code; at 0.18 um the stage could not reach 107.5 ps at ss (measured, see issue notes).
-ls, wsn/wsp  : starve footer/header per inverter, mirrors of the bias diodes (L=1 um, ratio wsn/wmd);
-               ngs fingers keep each finger under 5 um: the kit models end at W=10 um per finger, and
-               24 um fingers gave NaN operating points.
-wmd/wmdp     : bias diodes (NMOS vbn, PMOS vbp) of the code DAC (cells/starve_bias).
+l, wn/wp     : inverter length and widths. L=0.13 um: the stage must reach 107.5 ps at ss/85 C; with
+               L=0.15 and the old NAND2 mask gate the fastest code gave 128 ps there (session-2 sweep). The
+               kit's dL mismatch is largest at minimum L, but the delay is now set mostly by the starve
+               devices (large area) rather than the inverters.
+ls, wsn/wsp  : starve footer/header per inverter, mirrors of the bias diodes. L=0.5 um (was 1): at L=1 the
+               footer's own resistance at full code doubled the inverter's and set a 125 ps floor at ss/85.
+               ngs fingers keep each finger under 10 um (kit model limit; 24 um fingers gave NaN).
+wmd/wmdp     : bias diodes (NMOS vbn, PMOS vbp): mirror ratio wsn/wmd = 24 sets the starve current so that
+               code 0 of a segment is current-limited (a segment then spans 1.2-1.5x and segments overlap).
 wdu/ldu      : DAC unit leg (PMOS, gate at the rail); nbase units always on; binary legs m=2^i units.
-cw/cl        : unit MIM cap of the 2b bank (bit j = 2^j units); MIM.a 1.14 um and MIM.f 1.30 um^2 minimum.
+               nbase=16: the relative current step at code c is 1/(16+c); the SAR (galop/sar.py) tries the
+               largest cap first so the calibrated starve code sits high in its segment, where steps are fine.
+cw/cl        : unit MIM cap of the 2b bank (bit j = 2^j units): 2.9 um square (~13 fF). The bank must take
+               the fastest corner (ff/0 C) to 145 ps: with 2.4 um it reached only 122 ps.
 wsw/lsw      : transmission-gate switch of the cap bank (bit j is 2^j wide).
-wnm/wpm/lm   : mask NAND (and its dummy): L=0.2 um and 1.5 um wide so its threshold mismatch, seen
-               through the slow starved edge, stays under about 1 % of td.
+wnm/wpm/lm   : window gate NAND3 (mask, late, op): minimum L and small widths, since its input is a fixed
+               load on both stage outputs (a 1.5 um L=0.2 NAND2 cost 12 % of the stage delay).
 """
+
 SIZES = dict(
-    l=0.15, wn=3.0, wp=6.0,
-    ls=1.0, wsn=48.0, wsp=96.0, ngs=20,
-    wmd=2.0, wmdp=4.0, ngmd=2,
-    wdu=0.15, ldu=6.0, nbase=24, wde=1.0, cdec=8.0,
-    cw=1.6, cl=1.6, wsw=0.5, lsw=0.13,
-    wnm=1.5, wpm=1.5, lm=0.2,
+    l=0.13, wn=3.0, wp=6.0,
+    ls=0.5, wsn=96.0, wsp=192.0, ngs=20,
+    wmd=4.0, wmdp=8.0, ngmd=2,
+    wdu=0.15, ldu=6.0, nbase=16, wde=1.0, cdec=8.0,
+    cw=2.9, cl=2.9, wsw=0.5, lsw=0.13,
+    wnm=1.0, wpm=0.5, lm=0.13,
     wtn=2.0, wtp=4.0, wbn=1.0, wbp=2.0,
 )

@@ -11,11 +11,15 @@
     Cap bank: 2b binary-weighted cap_cmim on each output to vss through a transmission gate (k, kb); the
     switch sits on the output side so an off cap hangs behind an off channel (a bottom-plate switch left
     a floating plate and the ring's history moved the delay by 20 %).
-    Mask gate: NAND2(mask, op): `edge` falls when the edge passes and mask=1. A dummy NAND2 on `on` makes the
-    two outputs' loads equal, so the rising and falling halves of the stage delay match in both directions.
+    Mask gate (the window gate): edge = NAND3(mask, op, late) with `late` = the `on` output of the stage two
+    further down. `edge` falls when this stage's edge passes (op rises; mask=1) and rises again when the edge
+    reaches stage k+2: an active-low window [t_k, t_k+2) of two stage delays. The combiners OR these windows
+    (cells/combiner): a combiner that only ORs fixed-width windows needs no state and recovers between edges,
+    which a toggle flip-flop clocked by edge pulses did not (issue 5 notes). op drives one NAND3 input here and
+    `on` drives one NAND3 input of the stage two back, so both outputs of every stage see the same load.
     `p`: sizes (galop/sizing.py). `starve_scale`: starve width factor (0.5 in the planted fault).
     Device lines use M/C prefixes for LVS; X is prepended for simulation (kit devices are subcircuits). -#}
-.subckt {{ name }} a on op vdd vss vbn vbp k0 k1 kb0 kb1 mask edge
+.subckt {{ name }} a on op vdd vss vbn vbp k0 k1 kb0 kb1 mask late edge
 * inverter A: a -> on
 {{ X }}MNA on a vna vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng=1 m=1
 {{ X }}MPA on a vpa vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng=1 m=1
@@ -37,13 +41,11 @@
 {{ X }}MKNB{{ j }} op k{{ j }} xb{{ j }} vss sg13_lv_nmos w={{ p.wsw * 2**j }}u l={{ p.lsw }}u ng=1 m=1
 {{ X }}MKPB{{ j }} op kb{{ j }} xb{{ j }} vdd sg13_lv_pmos w={{ p.wsw * 2**j }}u l={{ p.lsw }}u ng=1 m=1
 {%- endfor %}
-* mask gate NAND2(mask, op) -> edge ; dummy NAND2(vss, on) for equal load
+* window gate NAND3(mask, late, op) -> edge; op on the device next to the output (the timing input)
 {{ X }}MPM1 edge op vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1
 {{ X }}MPM2 edge mask vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1
-{{ X }}MNM1 edge op xm vss sg13_lv_nmos w={{ p.wnm }}u l={{ p.lm }}u ng=1 m=1
-{{ X }}MNM2 xm mask vss vss sg13_lv_nmos w={{ p.wnm }}u l={{ p.lm }}u ng=1 m=1
-{{ X }}MPD1 xdo on vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1
-{{ X }}MPD2 xdo vss vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1
-{{ X }}MND1 xdo on xd vss sg13_lv_nmos w={{ p.wnm }}u l={{ p.lm }}u ng=1 m=1
-{{ X }}MND2 xd vss vss vss sg13_lv_nmos w={{ p.wnm }}u l={{ p.lm }}u ng=1 m=1
+{{ X }}MPM3 edge late vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1
+{{ X }}MNM1 edge op xm1 vss sg13_lv_nmos w={{ p.wnm }}u l={{ p.lm }}u ng=1 m=1
+{{ X }}MNM2 xm1 late xm2 vss sg13_lv_nmos w={{ p.wnm }}u l={{ p.lm }}u ng=1 m=1
+{{ X }}MNM3 xm2 mask vss vss sg13_lv_nmos w={{ p.wnm }}u l={{ p.lm }}u ng=1 m=1
 .ends {{ name }}

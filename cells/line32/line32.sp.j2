@@ -7,8 +7,11 @@
     Code bits d[5:0] set the line's starve bias DAC (cells/starve_bias; it takes the complements cb);
     k0/k1 switch every stage's cap bank. The bias is enabled in pulse or ring mode (en = pm OR rm), else
     the line draws no current (standby).
-    Stage k's mask bit is mask<k>, its masked edge edge<k>. Stages 0 and 31 have masks but their edges are
-    unused by the combiners (first and last stage, as in the paper).
+    Stage k's mask bit is mask<k>, its window edge<k> (active low from t_k to t_k+2: its `late` input is the
+    `on` of stage k+2). Stages 0 and 31 have masks but are unused by the combiners (first and last stage, as
+    in the paper). Two dummy end stages (32, 33) load stage 31 like any stage and give stages 30 and 31 their
+    `late` inputs; a dummy window-gate load (galop_nand3load) on on0 and on1 gives those nodes the load that
+    every other `on` sees from the window gate two stages back.
     `faults`: starve_stage = index of a stage whose starve legs are at half width (planted fault). -#}
 {{ cell }}
 {{ bias }}
@@ -32,6 +35,13 @@
 {{ X }}MN2 y b vss vss sg13_lv_nmos w={{ p.wbn }}u l={{ p.l }}u ng=1 m=1
 .ends galop_nor2
 
+.subckt galop_nand3load a vdd vss
+* the window gate's input load on `on` of stages 0 and 1 (op at the inner device is off: mask input tied low)
+{{ X }}MP1 xo a vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1
+{{ X }}MN1 xo a xn vss sg13_lv_nmos w={{ p.wnm }}u l={{ p.lm }}u ng=1 m=1
+{{ X }}MN2 xn vss vss vss sg13_lv_nmos w={{ p.wnm }}u l={{ p.lm }}u ng=1 m=1
+.ends galop_nand3load
+
 .subckt galop_line32 clk pm rm vdd vss d0 d1 d2 d3 d4 d5 k0 k1
 + {% for k in range(32) %}mask{{ k }} {% endfor %}
 + {% for k in range(32) %}edge{{ k }} {% endfor %}
@@ -53,8 +63,12 @@ XB vdd vss en enb cb0 cb1 cb2 cb3 cb4 cb5 vbn vbp galop_starve_bias
 XTP clkb a0 pm pmb vdd vss galop_tinv
 XTR op31 a0 rm rmb vdd vss galop_tinv
 {%- for k in range(32) %}
-XS{{ k }} {% if k == 0 %}a0{% else %}op{{ k-1 }}{% endif %} on{{ k }} op{{ k }} vdd vss vbn vbp k0 k1 kb0 kb1 mask{{ k }} edge{{ k }} {{ 'galop_delay_cell_fault' if k == starve_stage else 'galop_delay_cell' }}
+XS{{ k }} {% if k == 0 %}a0{% else %}op{{ k-1 }}{% endif %} on{{ k }} op{{ k }} vdd vss vbn vbp k0 k1 kb0 kb1 mask{{ k }} on{{ k+2 }} edge{{ k }} {{ 'galop_delay_cell_fault' if k == starve_stage else 'galop_delay_cell' }}
 {%- endfor %}
-* dummy end stage: loads stage 31 like any other stage; its mask is off and its edge goes nowhere
-XSD op31 ond opd vdd vss vbn vbp k0 k1 kb0 kb1 vss edged galop_delay_cell
+* dummy end stages 32 and 33: load stage 31 like any other stage and give stages 30/31 their `late`
+* inputs; their masks are off and their windows go nowhere
+XSD op31 on32 op32 vdd vss vbn vbp k0 k1 kb0 kb1 vss vss edged galop_delay_cell
+XSD2 op32 on33 op33 vdd vss vbn vbp k0 k1 kb0 kb1 vss vss edged2 galop_delay_cell
+XLD0 on0 vdd vss galop_nand3load
+XLD1 on1 vdd vss galop_nand3load
 .ends galop_line32
