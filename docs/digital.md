@@ -84,4 +84,23 @@ Clocks (SDC): clk 50 ns (20 MHz reference), ring_in 4 ns (250 MHz, above any sim
 stopped). A first version clocked the counter from a divider flop (a generated clock): OpenROAD CTS
 crashed (signal 11) on it, so the counter now runs on `ring_in` with an enable.
 
-RESULTS
+## Results (this machine, `make digital`, 45 % utilisation)
+
+| item | measured | limit / note |
+|---|---|---|
+| cells (logic, without fill/decap) | 2426 (7447 with fill and decap) | Yosys alone: 1772 cells, 32650 um2 |
+| block area (die) | 331.9 x 331.9 um = 0.110 mm2 | tile limit 0.25 mm2 for everything: too large a share (see below) |
+| worst setup slack, slow 1.08 V 125 C, routed SPEF | +0.32 ns (ring_in domain at 250 MHz) | >= 0; clk domain (20 MHz) +43 ns |
+| worst hold slack, slow / typical | +0.29 / +0.18 ns | >= 0 |
+| leakage (liberty, report_power) | 2.62 uA at typ 1.2 V 25 C; 2.35 uA at slow 1.08 V 125 C | tile standby limit 10 uA for the whole tile |
+| kit DRC full deck, --no_density | 0 violations | 0; planted M1 sliver: 2 violations (M1.a) |
+| kit LVS deep vs write_cdl -include_fillers | PASS (7446 instances) | planted missing cell: FAIL |
+| GLS of the routed netlist | 0 errors (regs, PRBS7, 45 SAR cases) | |
+| SAR on the table (committed SYNTHETIC table) | worst |error| 18 MHz, 45/45 within 25 MHz | no simulated table existed yet |
+
+Open points: at 60 % utilisation the die is 292 um (0.085 mm2) and leakage 1.48 uA (fewer decap/fill cells:
+the decaps are a visible part of the leakage), but routing left one M1.b spacing violation, so the config
+stays at 45 %. The register file is flop-heavy (378 flops, 57 % of the cell area: R0/R1, a 32b read shift
+register and 31b input shift register); sharing the shift registers would shrink the block.
+ORFS takes 9-19 min on 2 cores on this shared machine (detailed route dominates), so CI runs ORFS only
+through global route (`digital-grt`, about 3 min).
