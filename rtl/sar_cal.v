@@ -1,11 +1,14 @@
 `timescale 1ns/1ps
 // SAR calibration of the delay line against a target ring count: the rule of galop/sar.py, in counts.
-// For cap = 0..3 (least capacitance, fastest, first): measure starve 0 of the segment; keep it as best if
-// nearer the target; stop if within tol; if even starve 0 counts more than the target (too fast), go to
-// the next cap. Otherwise a 6-step SAR on the starve code (set bit 5..0, keep it if count <= target: the
+// For cap = 3..0 (most capacitance, slowest, first; galop/sar.py since the lead's line re-size): measure
+// starve 63 (the segment's fastest); keep it as best if nearer the target; stop if within tol; if even
+// starve 63 counts less than the target (too slow), go to the next smaller cap. Otherwise a 6-step SAR on
+// the starve code (set bit 5..0, keep it if count <= target: the
 // higher the starve code the faster the ring); consider the result and the next code up (measured again),
 // keep the nearer; stop if the best is within tol, else next cap. At the end the best code seen goes to the
 // delay-code register (wr_code/wr_en) whether or not it is within tol (within says which).
+// One difference from the Python model: when no bit is kept, starve 0 is measured (one measurement more
+// than galop/sar.py's visited list, which reads f(code 0) from the table without counting it).
 module sar_cal #(
     parameter CW = 13
 ) (
@@ -27,10 +30,10 @@ module sar_cal #(
     input  wire          m_done,
     input  wire [CW-1:0] m_count
 );
-    localparam S_IDLE = 3'd0, S_SETTLE = 3'd1, S_WAIT = 3'd2, S_BASE = 3'd3, S_BIT = 3'd4,
-               S_UP = 3'd5, S_CHECK = 3'd6, S_END = 3'd7;
+    localparam S_IDLE = 4'd0, S_SETTLE = 4'd1, S_WAIT = 4'd2, S_BASE = 4'd3, S_BIT = 4'd4,
+               S_UP = 4'd5, S_CHECK = 4'd6, S_END = 4'd7, S_ZERO = 4'd8;
 
-    reg [2:0]    st, ret;
+    reg [3:0]    st, ret;
     reg [1:0]    cap;
     reg [5:0]    code;        // accepted starve bits
     reg [2:0]    bitn;
@@ -66,7 +69,7 @@ module sar_cal #(
             case (st)
                 S_IDLE: if (start) begin
                     busy <= 1'b1; done <= 1'b0; within <= 1'b0; best_ok <= 1'b0; nmeas <= 8'd0;
-                    cap <= 2'd0; applied <= 8'd0; ret <= S_BASE; settle <= 3'd0; st <= S_SETTLE;
+                    cap <= 2'd3; applied <= {2'd3, 6'd63}; ret <= S_BASE; settle <= 3'd0; st <= S_SETTLE;
                 end
                 // let the line settle on the new code, then gate the counter
                 S_SETTLE: begin
@@ -74,11 +77,12 @@ module sar_cal #(
                     if (&settle) begin m_start <= 1'b1; nmeas <= nmeas + 1'b1; st <= S_WAIT; end
                 end
                 S_WAIT: if (m_done) st <= ret;
+                // starve 63 (the segment's fastest) measured
                 S_BASE: begin
-                    acc_cnt <= m_count; code <= 6'd0;
+                    code <= 6'd0;
                     if (near) begin best_ok <= 1'b1; best_err <= err; best_code <= applied; best_cnt <= m_count; end
                     if (err <= tol) st <= S_END;
-                    else if (m_count > target) st <= S_CHECK;       // too fast even at starve 0
+                    else if (m_count < target) st <= S_CHECK;       // too slow even at starve 63
                     else begin
                         bitn <= 3'd5; applied <= {cap, 6'b100000}; ret <= S_BIT; st <= S_SETTLE;
                     end
@@ -89,7 +93,10 @@ module sar_cal #(
                         // consider the accepted code (count already known), then measure code + 1
                         st <= S_UP;
                         ret <= S_UP;
-                        if (keep) begin
+                        if (!keep && code == 6'd0) begin
+                            // no bit kept: starve 0 has not been measured yet (galop/sar.py reads it free)
+                            applied <= {cap, 6'd0}; ret <= S_ZERO; settle <= 3'd0; st <= S_SETTLE;
+                        end else if (keep) begin
                             if (near) begin best_ok <= 1'b1; best_err <= err; best_code <= applied; best_cnt <= m_count; end
                             applied <= {cap, applied[5:0]};
                         end else begin
@@ -97,7 +104,8 @@ module sar_cal #(
                             applied <= {cap, code};
                         end
                         // next code up (if any) is measured; otherwise straight to the check
-                        if ((keep ? applied[5:0] : code) == 6'd63) st <= S_CHECK;
+                        if (!keep && code == 6'd0) ;
+                        else if ((keep ? applied[5:0] : code) == 6'd63) st <= S_CHECK;
                         else begin
                             applied <= {cap, (keep ? applied[5:0] : code) + 6'd1};
                             settle <= 3'd0; st <= S_SETTLE;
@@ -108,16 +116,20 @@ module sar_cal #(
                         settle <= 3'd0; st <= S_SETTLE;
                     end
                 end
+                S_ZERO: begin
+                    if (near) begin best_ok <= 1'b1; best_err <= err; best_code <= applied; best_cnt <= m_count; end
+                    applied <= {cap, 6'd1}; ret <= S_UP; settle <= 3'd0; st <= S_SETTLE;
+                end
                 S_UP: begin
                     if (near) begin best_ok <= 1'b1; best_err <= err; best_code <= applied; best_cnt <= m_count; end
                     st <= S_CHECK;
                 end
-                // stop when the best so far is within tol; else the next cap setting, or give up after cap 3
+                // stop when the best so far is within tol; else the next smaller cap, or give up after cap 0
                 S_CHECK: begin
                     if (best_err <= tol) st <= S_END;
-                    else if (cap == 2'd3) st <= S_END;
+                    else if (cap == 2'd0) st <= S_END;
                     else begin
-                        cap <= cap + 1'b1; applied <= {cap + 1'b1, 6'd0}; ret <= S_BASE;
+                        cap <= cap - 1'b1; applied <= {cap - 1'b1, 6'd63}; ret <= S_BASE;
                         settle <= 3'd0; st <= S_SETTLE;
                     end
                 end

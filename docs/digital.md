@@ -32,15 +32,16 @@ of f_ring (one count = 2.5 MHz of f_RF = 32 f_ring). The target count register h
 offset against the first-lap stage delay, measured on the tt/27 C table); the tolerance is 25 MHz of f_RF
 (the channel_centre limit) in counts (9). A measurement takes 51 us; a calibration 1 to 32 measurements.
 
-## The SAR rule (same as galop/sar.py)
+## The SAR rule (same as galop/sar.py, as of the lead's commit 2595f9d)
 
-For cap = 0..3 (fastest segment first): measure starve 0; keep it if nearest so far; stop if within tol;
-if it already counts more than the target (too fast), next cap. Else six SAR steps on the starve code
+For cap = 3..0 (slowest segment first): measure starve 63 (the segment's fastest); keep it if nearest so
+far; stop if within tol; if even that counts less than the target (too slow), next smaller cap. Else six SAR steps on the starve code
 (keep bit b if count <= target: a higher starve code is a faster ring, more counts), consider the result
 (its count is already known) and the next code up (measured), keep the nearer; stop if the best is within
 tol, else next cap. At the end the best code seen is written to DCODE and `within` says whether it met
-tol. The only difference from the Python model: the RTL works on integer counts (+/-1 count of gate phase),
-so on a near-tie it can pick the neighbouring code; the bench prints where the code differs from
+tol. Differences from the Python model: when no starve bit is kept, the RTL measures starve 0 (Python reads
+f(code 0) from the table without counting it as a visit), so it makes one measurement more; and the RTL works
+on integer counts (+/-1 count of gate phase), so on a near-tie it can pick the neighbouring code; the bench prints where the code differs from
 `galop/sar.py` run on the same table (3 of 45 cases on the committed table, all within tolerance).
 
 ## Benches and how they are judged
