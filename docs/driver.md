@@ -62,6 +62,62 @@ tile's budget) is a sanity check, not a spec row, and has no planted fault.
   "stack" was a single off device. The NAND2(in, act) keeps standby = idle.
 - Signal device at the output gave a ~100 mVpp floor at the lowest setting; enable at the output fixed it.
 
+## Layout (`make driver-layout driver-drc driver-lvs`)
+Generator `cells/driver/layout.py` (GDS `build/gds/galop_driver.gds`, view `docs/layout_driver.png`),
+drawn from the template's CDL (`galop.driver_bench.cell(sim=False)`); the CDL written beside the GDS is
+the unmodified hierarchical template, and the kit LVS (deep) flattens both sides' helper cells (align).
+- Two row cells of the row compiler (`galop/layout/rowcell.py`), stacked with Metal4 columns for the
+  shared nets (`galop/layout/stack.py`): `galop_driver_logic` (decoder gates flattened + NAND2/inverter
+  pre-driver, PMOS in a vdd n-well, 216.8 um wide) and `galop_driver_out` (the 8 legs, PMOS in their own
+  vddo n-well with an n+ ring on vddo, NMOS in a p+ ring on vss). The final stage must have its own well:
+  its PMOS bulk is vddo, so it cannot share the logic's n-well. Cell 216.8 x 63.1 um (0.0137 mm2).
+- Legs are multi-finger kit PCells as in the template (e.g. leg 7 PMOS 30.8 um in 7 fingers).
+- Heavy nets: Metal5 straps over the output cell's channel, out 3.18 um, vddo 3.79 um, vss 3.79 um wide,
+  tied to their Metal3 tracks by Via3/Via4 stacks at every stub (19/17/13 stacks), labelled on Metal5.
+- Leg wiring: every source/drain strip of a leg gets a Metal2 rail over its length with Via1 cuts every
+  0.42 um, and three Metal3 bars per leg (rail, stack node, out) with Via2 wherever a rail of the same net
+  crosses. Without it (row compiler alone: one Via1 + one Via2 per strip) the extracted legs lost 13-15 %
+  of their DC drive (about 80 ohm in series with the base leg, Magic's 9 ohm/via and 17 ohm/contact);
+  with it the loss is 6-8 %.
+- Current density, kit LEF `sg13g2_tech.lef` (DCCURRENTDENSITY AVERAGE): Metal1 1 mA/um, Metal2-5
+  2 mA/um, Via1-4 0.4 mA/cut. The driver draws <= 17 pJ / 1.2 V = 14 pC per pulse; at the tile's 10 MHz
+  PRF that is <= 0.14 mA average, so a 3.18 um Metal5 strap runs at <= 0.05 mA/um (40x under) and a
+  single stub (0.2 um Metal2, one via) at most the whole 0.14 mA (0.7 mA/um, 0.35 of a via's limit) even
+  if one stub carried everything. The ~10 mA peak of an edge is 3 mA/um in the out strap: an IR-drop
+  question answered by the extracted re-simulation below, not an EM limit.
+- Finger grid: the kit PCell draws w/ng on its grid, so 30.79 um in 7 fingers came out 30.765 um and LVS
+  failed on the size. `galop.driver_bench.drawable_sizes()` rounds every multi-finger width to ng x (a
+  width per finger on 10 nm) for simulation and layout alike (largest change 41.45 -> 41.49 um).
+- DRC: full deck, `--no_density`: 0 violations. LVS deep: PASS, 134 devices, sizes checked.
+- Planted fault (`make driver-lvs`): `--resize MPE7=0.5` draws the top leg's PMOS enable at half width;
+  LVS must FAIL (it does: PE7 MatchWithWarning, nets out/vddo/xp7 mismatch).
+
+## Extracted view (`make driver-pex`, `galop/driver_pex.py`)
+Magic R+C extraction of the flattened GDS (flow-notes recipe; 4459 R, 2720 C, 76 + 114 fingers equal to
+the schematic's; ~3 s), header rewritten to the schematic port order, then `cells/driver/tb_gain.sp.j2`
+on it (KLU solver: 2x faster; an extracted deck of 8 settings still takes ~3 min against ~20 s schematic).
+Records `peak_output` and `gain_steps` with view=extracted (`build/records/driver_pex.json`).
+Planted fault (both forms): the layout drawn with the legs 6 and 7 enable devices at 0.1x width, extracted
+and simulated at tt/27 C, 4.05 GHz. With legs 6-7 thinned the peak was 300 mVpp, right at the limit, so
+the fault thins legs 5-7: peak 257 mVpp (peak_output FAIL), step error 1.54 dB (gain_steps FAIL).
+`make driver-pex-short` (CI) runs tt/27 C at 4.65 GHz and the fault: 2 min on 2 workers.
+
+Results (`make driver-pex`, 686 s on 3 workers; Vpp at max gain, extracted / schematic, worst channel):
+| corner | peak mVpp ext (sch) (>= 300) | worst step error dB ext (<= 0.5) | monotonic | top step 6->7 dB |
+|---|---|---|---|---|
+| tt/27 | 445 (434) | 0.48 | yes | 2.48 |
+| ss/0  | 374 (374) | **0.59 FAIL** | yes | 2.59 |
+| ff/85 | 527 (505) | 0.28 | yes | 2.28 |
+
+Peak output and monotonicity hold on the extracted layout at every corner and channel. The step error
+does not at ss/0 C: steps 0->6 stay within 0.22 dB of 2 dB, but the top step is 2.5-2.6 dB (schematic
+1.98-2.12). The deviation is the same at 3.45, 4.05 and 4.65 GHz, so it is not a bandwidth effect; the DC
+drive of the legs at code 0 and code 7 both drop 6-8 % against the schematic, so it is not a plain
+series resistance either. Settings 0-6 lose 3-7 % of Vpp, setting 7 gains 3 %. Not yet explained (leg 7
+is the only leg whose PMOS has an odd finger count, 7, besides MP3: a first suspect, unverified). Fix
+options: re-fit CAL (galop/driver_sizing.py) on the extracted view (`driver-calibrate` on the extracted
+netlist), or find the leg-7 difference. The gain_steps extracted row at ss/0 stays FAIL until then.
+
 ## Remaining
-Layout (DRC/LVS), extracted-view benches, the kit pad's own SPICE (`sg13g2_io.spi`) instead of the
-capacitance, bond-wire inductance, and the XOR's drive into the 12 um NAND input.
+The kit pad's own SPICE (`sg13g2_io.spi`) instead of the capacitance, bond-wire inductance, and the XOR's
+drive into the 12 um NAND input.
