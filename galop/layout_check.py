@@ -7,7 +7,7 @@
    A ring opened anywhere has no hole, so the gates it should hold are reported unprotected.
 2. Dummy end cells (cells holding delay-cell instances, i.e. the line). Connectivity of Metal1-TopMetal1
    with their vias and labels is extracted by klayout.db (LayoutToNetlist) over the hierarchy. The line
-   must hold exactly one delay cell whose `edge` is not a top-level port (the dummy end stage); its
+   must hold at least one delay cell whose `edge` is not a top-level port (the dummy end stages); each
    `edge` net must reach no other pin and no port (unconnected to the combiner bus), and its input `a`
    must be the `op` net of another stage (it loads the last stage). Every other stage's edge must be a
    top-level `edge<k>` port.
@@ -133,8 +133,8 @@ def check_dummy(kdb, ly, top) -> dict:
         else:
             dummies.append(sc)
     ops = {net(sc, "op").cluster_id for sc in insts if net(sc, "op") is not None}
-    if len(dummies) != 1:
-        bad.append(f"{len(dummies)} dummy end stages (a delay cell whose edge is no edge<k> port); expected 1")
+    if not dummies:
+        bad.append("no dummy end stage (a delay cell whose edge is no edge<k> port)")
     for sc in dummies:
         e, a, m = net(sc, "edge"), net(sc, "a"), net(sc, "mask")
         if e is not None and (npins(e) > 1 or e.cluster_id in ports):

@@ -7,6 +7,7 @@ The period is one full ring period (op16 rise to rise); td_ring = T/64 is what t
 sees; td_stage = (t(op30) - t(op1))/29 is the stage delay of the line itself (no mux, no end effects).
 """
 import csv
+import json
 import time
 from pathlib import Path
 
@@ -24,22 +25,45 @@ def td_guess_ps(code: int, corner: str, temp: float) -> float:
     return base * CORNER_FACTOR[corner] * (1 + 0.0015 * (temp - 27))
 
 
+def _cached(d: Path, txt: str):
+    """Measurements of an identical deck already run in this build folder (same text, same kit files):
+    reruns of the bench and the SAR's repeated visits then cost nothing. `make clean` empties it."""
+    f = d / "meas.json"
+    if f.is_file():
+        try:
+            c = json.loads(f.read_text())
+        except json.JSONDecodeError:
+            return None
+        if c.get("deck") == txt:
+            return c["meas"]
+    return None
+
+
 def ring_job(job) -> dict:
     """job = (code, corner, temp, tag[, variant dict]) -> {code, corner, temp, f_ring_mhz, td_ring_ps, td_stage_ps}.
-    variant: starve_stage (planted fault), open_cap_bit, tstep."""
+    variant: starve_stage (planted fault), open_cap_bit, tstep, extracted (True: the extracted line)."""
     code, corner, temp, tag = job[:4]
     var = job[4] if len(job) > 4 else {}
     pdk.check_corner(corner, f"ring job {tag}")
     d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"ring_{corner}_{temp}_{code}")
-    line = netlist.line32(starve_stage=var.get("starve_stage"), open_cap_bit=var.get("open_cap_bit"))
+    if var.get("extracted"):    # the Magic RC-extracted line (galop.pex), same ports and stage net names
+        from . import pex
+        # KLU: with ~25k RC nodes the default sparse solver took 5.5 min for the operating point, KLU 46 s
+        line = ".option klu\n" + pex.extracted_line32()
+    else:
+        line = netlist.line32(starve_stage=var.get("starve_stage"), open_cap_bit=var.get("open_cap_bit"))
     tstop = 1.45 * 64 * td_guess_ps(code, corner, temp) * 1e-12
     for attempt in range(3):
         txt = netlist.render("line32/tb_ring.sp.j2", libs=pdk.model_libs(corner), temp=temp, line=line, vdd=VDD,
                              code=code, bits=bits(code), corner=corner, tstep=var.get("tstep", "20p"),
                              tmax=var.get("tstep", "20p"), tstop=f"{tstop * 1e9:.2f}n")
+        m = _cached(d, txt)
+        if m is not None:
+            break
         (d / "tb.sp").write_text(txt)
         try:
             m = ngspice.run_deck(d / "tb.sp")["meas"]
+            (d / "meas.json").write_text(json.dumps(dict(deck=txt, meas=m)))
             break
         except GalopError as e:
             if "out of interval" not in str(e) or attempt == 2:

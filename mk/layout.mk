@@ -40,3 +40,10 @@ layout-faults:
 
 TEST_TARGETS += drc lvs layout-check layout-faults
 ALL_TARGETS  += layout drc lvs layout-check layout-faults
+
+# Magic RC extraction of the line (MIM caps kept as devices; cached in build/pex/<gds hash>/) and a ring
+# smoke re-simulation at tt/27 C against the schematic (codes 0 and 255). Not in CI yet: the extracted ring
+# runs take minutes each on a loaded machine (see docs/layout.md).
+.PHONY: pex
+pex:
+	$(PY) -m galop.pex --codes 0,255

@@ -50,12 +50,13 @@ def main(argv=None):
     a = ap.parse_args(argv)
     text = netlist.line32(sim=False)
     drawn = text          # what the layout is drawn from (faults edit this copy, never the CDL)
-    dummy = re.compile(r"^XSD (.*) vss edged galop_delay_cell$", re.M)
+    dummy = re.compile(r"^(XSD\d*) (.*) (edged\d*) galop_delay_cell$", re.M)
     if not dummy.search(text):
-        print(f"error: cells/line32/line32.sp.j2: dummy stage XSD not found in the rendered line")
+        print("error: cells/line32/line32.sp.j2: no dummy stage XSD* found in the rendered line")
         return 1
-    if a.dummy_on_bus:
-        drawn = dummy.sub(r"XSD \1 vss edge31 galop_delay_cell", drawn)
+    if a.dummy_on_bus:     # the first dummy's edge drawn onto the edge31 bus
+        drawn = dummy.sub(lambda m: f"{m.group(1)} {m.group(2)} {'edge31' if m.group(1) == 'XSD' else m.group(3)}"
+                          " galop_delay_cell", drawn)
     if a.no_dummy:
         drawn = dummy.sub("", drawn)
     opts = {}

@@ -80,6 +80,7 @@ def write_gds(layout, cell, path: Path, flatten_pcells=True):
     opt = kdb.SaveLayoutOptions()
     opt.format = "GDS2"
     opt.write_context_info = False
+    opt.gds2_write_timestamps = False    # same design -> same bytes (galop.pex caches on the GDS hash)
     opt.select_cell(cell.cell_index())
     layout.write(str(path), opt)
     return path

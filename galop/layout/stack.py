@@ -71,7 +71,18 @@ def build(text: str, top: str, order=None, short=None, fold_to=None, cell_opts=N
         if s == fold_to:
             ref_w = w
         elif ref_w and w > ref_w:
-            designs[s], infos[s] = rowcell.build_folded(subs[s], ref_w, **cell_opts.get(s, {}))
+            # fold to the stage width; if the folded cell's own Metal4 columns would then sit under the
+            # line's columns (many line nets), widen the target just enough to clear them
+            n_cols = len({n for _, nets, _ in insts for n in nets
+                          if sum(n in nn for _, nn, _ in insts) > 1})
+            clear = COL_X0 + n_cols * int(np.asarray(grids.M4_V[1]).ravel()[0]) + 600
+            target = ref_w
+            for _ in range(20):
+                designs[s], infos[s] = rowcell.build_folded(subs[s], target, **cell_opts.get(s, {}))
+                m4 = infos[s].get("m4_x")
+                if not m4 or m4[0] - infos[s]["box"][0] >= clear:
+                    break
+                target += clear - (m4[0] - infos[s]["box"][0]) + 1000
     d = Design(name=top, libname="galop")
     y = 0
     pins = {}          # net -> [(x_end_of_track, y)]
