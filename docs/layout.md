@@ -7,7 +7,7 @@ All four run in `make test` (about 1.5 min on this machine together).
 | cell | generator | size | DRC (full deck, `--no_density`) | LVS (deep) |
 |---|---|---|---|---|
 | `galop_delay_cell` | `cells/delay_cell/layout.py` | 161.9 x 20.1 um | 0 violations | PASS, 28 devices |
-| `galop_starve_bias` | `cells/starve_bias/layout.py` | 726.5 x 15.7 um | 0 violations | PASS, 21 devices |
+| `galop_starve_bias` | `cells/starve_bias/layout.py` | 109.3 x 71.6 um (7 bands; was 726.5 x 15.7) | 0 violations | PASS, 21 devices |
 | `galop_line32` | `cells/line32/layout.py` | 726.5 x 902.7 um | 0 violations | PASS, 6 circuits / 59 devices (hierarchical) |
 
 (Measured when this page was written; `make drc lvs` prints the current figures.)
@@ -45,9 +45,34 @@ asymmetric end enclosures, the rings, the TopMetal1 straps, and the whole export
   -> DRC M2.b fails; `--short vbn,vbp` (delay cell) and `--short mask5,edge5` (line) -> LVS fails;
   `--resize MSNA=0.5` (starve footer drawn at half width) -> LVS fails.
 
-## Not done yet (issue 4 continues)
+## Part 2 (issue 4)
 
-- The starve-bias DAC is 726 um long: each DAC unit leg (m copies of 0.15/6 um) is its own PCell in one
-  row. A folded (multi-row) bias is the next step; it sets the line's width today.
-- `make layout-check` (guard rings closed, dummy end cell present and unconnected), the opened-cap-bit
-  fault, extraction (`make pex`) and re-simulation.
+- **Folded bias** (`rowcell.build_folded`): the bias DAC's unit legs (one 726 um row before) are cut into
+  bands, each a row cell with its own rings and channel, stacked and joined by Metal4 columns at the right
+  edge. The line assembler (`stack.build(fold_to="galop_delay_cell")`) folds any subcell wider than the
+  stage to the stage's width, and widens the target just enough for the bias's own columns to clear the
+  line's Metal4 columns. After the lead's re-size (89 line columns) the line is 146.7 um wide (stage
+  117.2 um; the line's columns, not the bias, set the extra width). DRC clean, LVS PASS.
+- **`make layout-check`** (`galop/layout_check.py`, reads only the GDS): every NMOS gate must lie inside
+  the hole of a closed, contacted p+ ring, every PMOS gate inside a closed, contacted n+ ring; the line
+  must hold dummy end stages (delay cells whose `edge` is not an `edge<k>` port) with their edge net
+  reaching no other pin (connectivity by klayout.db LayoutToNetlist over Metal1-TopMetal1), fed from a
+  stage's `op`, and no stage edge shared. Faults (`make layout-faults`): `--drop-ring`, `--open-ring`
+  (1 um gap), `--dummy-on-bus`, `--no-dummy`: each fails.
+- **Opened cap_cmim bank bit**: `--drop-cap CAP` leaves one MIM unit out of the drawing while the CDL is
+  the unmodified template: LVS fails (delay cell and line).
+- **`make pex`** (`galop/pex.py`): Magic, hierarchical (kit PCells flattened into our cells, our cells
+  kept): `extract do resistance`, `extresist`, `ext2spice cthresh 0 extresist on`; MIM caps stay
+  `cap_cmim` calls. klayout-pex was not used: it needs its own Python 3.12 venv, its RC mode crashes on
+  some layouts and it fails on hierarchical GDS (flow notes). Flat Magic extraction of the line took
+  187 s, hierarchical 32 s (133 s on a loaded machine). The netlist's top ports are put in the order of
+  `galop.netlist.line32(sim=True)` and each stage's pin nets get the schematic's names (a net that would
+  get two names is an error), so `ring.ring_job((code, corner, temp, tag, {"extracted": True}))` runs the
+  lead's ring bench unchanged. Device fingers match the schematic exactly (checked each run).
+  With ~25k RC nodes ngspice's default solver took 5.5 min for the ring's operating point;
+  `.option klu` (added for the extracted variant) took 46 s.
+
+## Not done yet
+
+- pex at ss/0 and ff/85, the sign-off rows with view=extracted, and the 40-run extracted Monte Carlo
+  (`make pex-mc`); `make pex` is not in CI (extracted ring runs take minutes each).
