@@ -20,7 +20,7 @@ import numpy as np
 from . import BUILD, GalopError
 from . import ngspice, pulse, records, ring
 from .hand import CHANNELS_GHZ, FULL_CORNERS, SHORT_CORNERS
-from .sar import ring_offset, sar, target_ring_mhz
+from .sar import ring_offset_ps, sar, target_ring_mhz_abs
 from .spec import load as load_spec
 
 OUT = BUILD / "line32"
@@ -50,12 +50,14 @@ class Table:
         return [f.result() for f in self.fut.values() if f.done() and f.exception() is None]
 
 
-def calibrate(tab: Table, corners, eps, tol_rf_mhz=25.0) -> list:
-    """SAR per (corner, channel) in parallel threads; each step waits for its ring simulation."""
+def calibrate(tab: Table, corners, t_off, tol_rf_mhz=12.0) -> list:
+    """SAR per (corner, channel) in parallel threads; each step waits for its ring simulation. The early-stop
+    window is 12 MHz (RF), half the 25 MHz row: the ring-to-pulse offset eps is taken at tt/27 C and moves
+    by up to ~15 MHz over corners."""
     out = [None] * (len(corners) * len(CHANNELS_GHZ))
 
     def chain(i, c, t, ch):
-        tgt = target_ring_mhz(ch, eps)
+        tgt = target_ring_mhz_abs(ch, t_off)
         res = sar(lambda code: tab.get(c, t, code)["f_ring_mhz"], tgt, tol_rf_mhz / 32)
         code = res.code
         seg = code & ~63
@@ -189,10 +191,10 @@ def main(argv=None) -> int:
                     if (i + 1) % 64 == 0:
                         print(f"  ring table: {i + 1}/{n} runs ({time.time() - t0:.0f} s)", flush=True)
             # nominal ring offset from tt/27 C: segment ends
-            ref = {code: tab.get("tt", 27, code) for code in (0, 63, 64, 127, 128, 191)}
-            eps = ring_offset(ref)
-            print(f"  ring offset eps = {100 * eps:.2f} % (T_ring/64 over the first-lap stage delay, tt/27 C)")
-            cal = calibrate(tab, corners, eps)
+            ref = {code: tab.get("tt", 27, code) for code in (63, 127, 191, 255, 192)}
+            t_off = ring_offset_ps(ref)
+            print(f"  ring offset T_off = {t_off:.1f} ps per ring period (T_ring - 64 td_stage, tt/27 C)")
+            cal = calibrate(tab, corners, t_off)
             t_ring = time.time() - t0
             rows_ring = tab.rows()
             ring.write_csv(rows_ring, OUT / f"ring_{tag}.csv")
@@ -222,7 +224,7 @@ def main(argv=None) -> int:
         records.write("line32", recs)
     else:
         records.write("line32_mc", [r for r in recs if r["row"] in ("edge_mismatch", "edge30_error", "dbbpsk_shift")])
-    (OUT / f"sar_{tag}.json").write_text(json.dumps(dict(eps=eps, cal=cal), indent=1))
+    (OUT / f"sar_{tag}.json").write_text(json.dumps(dict(t_off_ps=t_off, cal=cal), indent=1))
     (OUT / f"pulse_{tag}.json").write_text(json.dumps(pulses))
     plot_hist(pulses, OUT / f"mc_hist_{tag}.png", f"line32 stage delay, tt/27 C, {a.form}")
     wall = time.time() - t_start

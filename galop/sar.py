@@ -4,7 +4,7 @@ For cap setting 3..0 (most capacitance, slowest, first): measure starve code 63 
 fastest); if even that is slower than the target, move to the next smaller cap setting. Otherwise run a
 6-step SAR on the starve code (set bit 5..0, keep it if f_ring <= target): the result is the largest code
 not faster than the target; compare it with the next code up and keep the nearer. Stop as soon as a code is
-within tolerance; else keep the best seen and try the next cap setting. rtl/ implements the same rule with
+within tolerance at a starve code >= FINE_CODE; else keep the best seen and try the next cap setting. rtl/ implements the same rule with
 counts. Why the largest cap first: segments overlap, and the frequency step of the starve DAC is 1/(nbase+c)
 of the current-limited part, coarse at low starve codes; the first segment that reaches the target from
 above-capacitance puts the target high in its starve range, where the step is finest.
@@ -14,6 +14,9 @@ mux twice and its laps run a little faster than the first lap a pulse sees, so T
 eps is measured on this build's tt/27 C table (ring_offset) and stands for the target-count register value.
 """
 from dataclasses import dataclass, field
+
+
+FINE_CODE = 16   # early stop only at starve codes >= 16: below it the DAC step (1/(nbase+c)) is coarse
 
 
 @dataclass
@@ -39,11 +42,14 @@ def sar(f_of, target_mhz: float, tol_mhz: float) -> SarResult:
         if best is None or abs(v - target_mhz) < abs(best.f_ring_mhz - target_mhz):
             best = SarResult(c, v)
 
+    def done():
+        return abs(best.f_ring_mhz - target_mhz) <= tol_mhz and (best.code & 63) >= FINE_CODE
+
     for cap in (3, 2, 1, 0):
         base = cap << 6
         f63 = f(base | 63)
         consider(base | 63, f63)
-        if abs(f63 - target_mhz) <= tol_mhz:
+        if done():
             break
         if f63 < target_mhz:
             continue
@@ -55,7 +61,7 @@ def sar(f_of, target_mhz: float, tol_mhz: float) -> SarResult:
         consider(base | code, f_of(base | code))
         if code < 63:
             consider(base | (code + 1), f(base | (code + 1)))
-        if abs(best.f_ring_mhz - target_mhz) <= tol_mhz:
+        if done():
             break
     best.visited = visited
     best.within = abs(best.f_ring_mhz - target_mhz) <= tol_mhz
@@ -70,3 +76,17 @@ def ring_offset(rows_tt: dict) -> float:
 
 def target_ring_mhz(f_channel_ghz: float, eps: float) -> float:
     return f_channel_ghz * 1e3 / 32 / (1 + eps)
+
+
+def ring_offset_ps(rows_tt: dict) -> float:
+    """T_off = mean(T_ring - 64 td_stage) in ps over the simulated tt/27 C codes: the ring's extra time per
+    period (the input mux, twice, and the laps' memory). It is nearly constant in absolute time, so the
+    relative offset eps grows at fast codes; the target count is computed from T_off per channel."""
+    r = [64 * (v["td_ring_ps"] - v["td_stage_ps"]) for v in rows_tt.values()]
+    return sum(r) / len(r)
+
+
+def target_ring_mhz_abs(f_channel_ghz: float, t_off_ps: float) -> float:
+    """Ring frequency whose stage delay is the channel's td = 1/(2 f): 1/(64 td + T_off)."""
+    td_ps = 1e3 / (2 * f_channel_ghz)
+    return 1e6 / (64 * td_ps + t_off_ps)

@@ -11,10 +11,13 @@ ls, wsn/wsp  : starve footer/header per inverter, mirrors of the bias diodes. L=
 wmd/wmdp     : bias diodes (NMOS vbn, PMOS vbp): mirror ratio wsn/wmd = 24 sets the starve current so that
                code 0 of a segment is current-limited (a segment then spans 1.2-1.5x and segments overlap).
 wdu/ldu      : DAC unit leg (PMOS, gate at the rail); nbase units always on; binary legs m=2^i units.
-               nbase=16: the relative current step at code c is 1/(16+c); the SAR (galop/sar.py) tries the
+               nbase=14: the relative current step at code c is 1/(14+c); the SAR (galop/sar.py) tries the
                largest cap first so the calibrated starve code sits high in its segment, where steps are fine.
-cw/cl        : unit MIM cap of the 2b bank (bit j = 2^j units): 2.9 um square (~13 fF). The bank must take
-               the fastest corner (ff/0 C) to 145 ps: with 2.4 um it reached only 122 ps.
+               Lower nbase widens each cap segment (segments must overlap at ff/0 C) but coarsens the step at
+               low codes (3.45 GHz at ff/0 C lands low in segment 3): 14 is the compromise of the sweep.
+cw/cl        : unit MIM cap of the 2b bank (bit j = 2^j units): 4.0 um square (~25 fF). The bank must take
+               the fastest corner (ff/0 C) to 145 ps: 2.4 um reached 122 ps, 2.9 um 125 ps, 3.8 um 149 ps
+               (stage-ring sweep); 4.4 um left a gap between segments 2 and 3 at ff/0 C.
 wsw/lsw      : transmission-gate switch of the cap bank (bit j is 2^j wide).
 wnm/wpm/lm   : window gate NAND3 (mask, late, op): minimum L and small widths, since its input is a fixed
                load on both stage outputs (a 1.5 um L=0.2 NAND2 cost 12 % of the stage delay).
@@ -24,8 +27,8 @@ SIZES = dict(
     l=0.13, wn=3.0, wp=6.0,
     ls=0.5, wsn=96.0, wsp=192.0, ngs=20,
     wmd=4.0, wmdp=8.0, ngmd=2,
-    wdu=0.15, ldu=6.0, nbase=16, wde=1.0, cdec=8.0,
-    cw=2.9, cl=2.9, wsw=0.5, lsw=0.13,
+    wdu=0.15, ldu=6.0, nbase=14, wde=1.0, cdec=8.0,
+    cw=4.0, cl=4.0, wsw=0.5, lsw=0.13,
     wnm=1.0, wpm=0.5, lm=0.13,
     wtn=2.0, wtp=4.0, wbn=1.0, wbp=2.0,
 )
