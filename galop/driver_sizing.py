@@ -59,9 +59,11 @@ PN_RATIO = R_P / R_N
 L = 0.13
 TAPER = 2.5              # pre-driver fan-out per stage
 PN_PRE = 2.5             # pre-driver P/N width ratio
+#: leg-enable drivers (ENABLE note in the docstring): einv N and P, enand2 series N (each) and parallel P
+WE_N, WE_P, WE_PN = 4.0, 4.0, 2.0
 FINGER_MAX = 5.0         # um per finger in the final stage (model range 10 um; 5 um keeps the layout square)
 #: per-setting multiplier of x from the calibration at tt/27 C, 4.05 GHz (1.0 = hand model)
-CAL = (1.252, 1.232, 1.204, 1.172, 1.131, 1.086, 1.038, 1.0)
+CAL = (1.362, 1.339, 1.31, 1.273, 1.225, 1.165, 1.09, 1.0)
 
 
 def planned_amplitude(g: int) -> float:
@@ -109,6 +111,7 @@ def pre_driver() -> dict:
         wn3=_q(n3), wp3=_q(PN_PRE * n3),
         ng2=_fingers(PN_PRE * n2), ng3=_fingers(PN_PRE * n3), ngn3=_fingers(n3),
         wl_n=0.5, wl_p=1.0,                              # decoder logic gates (static, minimum-ish)
+        we_n=WE_N, we_p=WE_P, we_pn=WE_PN,               # leg-enable drivers (static, AC-stiff: see ENABLE)
         l=L,
     )
 

@@ -52,6 +52,16 @@
 {{ X }}MNB y b vss vss sg13_lv_nmos w={{ q.wl_n }}u l={{ q.l }}u ng=1 m=1
 {{ X }}MNC y c vss vss sg13_lv_nmos w={{ q.wl_n }}u l={{ q.l }}u ng=1 m=1
 .ends galop_drv_nor3
+.subckt galop_drv_einv a y vdd vss
+{{ X }}MP y a vdd vdd sg13_lv_pmos w={{ q.we_p }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MN y a vss vss sg13_lv_nmos w={{ q.we_n }}u l={{ q.l }}u ng=1 m=1
+.ends galop_drv_einv
+.subckt galop_drv_enand2 a b y vdd vss
+{{ X }}MPA y a vdd vdd sg13_lv_pmos w={{ q.we_pn }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MPB y b vdd vdd sg13_lv_pmos w={{ q.we_pn }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MNA y a x vss sg13_lv_nmos w={{ q.we_n }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MNB x b vss vss sg13_lv_nmos w={{ q.we_n }}u l={{ q.l }}u ng=1 m=1
+.ends galop_drv_enand2
 
 .subckt {{ name }} in stby g0 g1 g2 out vdd vddo vss
 * --- decoder: 3b code -> thermometer t1..t7 (t_k = code >= k), gated by act = not stby
@@ -70,11 +80,12 @@ Xt5 g2b o10 t5 vdd vss galop_drv_nor2
 Xt6 g2b g1b t6 vdd vss galop_drv_nor2
 Xt7a g0 g1 g2 t7b vdd vss galop_drv_nand3
 Xt7 t7b t7 vdd vss galop_drv_inv
-* leg enables: enb_k = nand(t_k, act) (PMOS enable gate), en_k = not enb_k (NMOS enable gate)
-Xe0b act enb0 vdd vss galop_drv_inv
+* leg enables: enb_k = nand(t_k, act) (PMOS enable gate), en_k = not enb_k (NMOS enable gate); the enable
+* gates are static but must stay AC-quiet under the legs' Cgd/Cgs kicks, hence the wider einv/enand2 drivers
+Xe0b act enb0 vdd vss galop_drv_einv
 {%- for k in range(1, 8) %}
-Xe{{ k }}b t{{ k }} act enb{{ k }} vdd vss galop_drv_nand2
-Xe{{ k }} enb{{ k }} en{{ k }} vdd vss galop_drv_inv
+Xe{{ k }}b t{{ k }} act enb{{ k }} vdd vss galop_drv_enand2
+Xe{{ k }} enb{{ k }} en{{ k }} vdd vss galop_drv_einv
 {%- endfor %}
 * --- pre-driver: NAND2(in, act) -> inverter 2 -> inverter 3
 {{ X }}MP1A p1 in vdd vdd sg13_lv_pmos w={{ q.wp1 }}u l={{ q.l }}u ng=1 m=1
