@@ -10,9 +10,12 @@ export SDC_FILE      = $(GALOP_ROOT)/flow/constraint.sdc
 
 # ~1700 cells, ~32000 um2 of cells (Yosys): 45 % utilisation gives a 332 um die (0.11 mm2), far above the
 # ~54 um core the platform PDN needs (flow notes, PDN-0185), so the platform's TopMetal ring and stripes fit.
-# 60 % (292 um die, 0.085 mm2) routed with one M1.b spacing violation (kit DRC, at 177.135,57.235 um):
-# kept at 45 % (DRC-clean) until that is understood; the area is a large share of the 0.25 mm2 tile.
+# 60 % (292 um die, 0.085 mm2) also gave one M1.b violation, from the decap fill (below), not the density.
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY    = 0.60
 export USE_FILL         = 1
+# Fill without decaps: ORFS inserts filler cells AFTER detailed routing, so the router never sees the M1
+# inside sg13g2_decap_4/8. Twice a Via1 pad on a pin next to a decap came out 0.145 um from the decap's M1
+# (kit DRC M1.b, 0.18 um). Plain fillers hold only the rails; decaps also leaked (about 1 uA of 2.6 uA).
+export FILL_CELLS       = sg13g2_fill_1 sg13g2_fill_2
 export TNS_END_PERCENT  = 100

@@ -99,9 +99,14 @@ crashed (signal 11) on it, so the counter now runs on `ring_in` with an enable.
 | GLS of the routed netlist | 0 errors (regs, PRBS7, 45 SAR cases) | |
 | SAR on the table (committed SYNTHETIC table) | worst |error| 18 MHz, 45/45 within 25 MHz | no simulated table existed yet |
 
-Open points: at 60 % utilisation the die is 292 um (0.085 mm2) and leakage 1.48 uA (fewer decap/fill cells:
-the decaps are a visible part of the leakage), but routing left one M1.b spacing violation, so the config
-stays at 45 %. The register file is flop-heavy (378 flops, 57 % of the cell area: R0/R1, a 32b read shift
+The table above is the run with the first SAR order (cap 0..3). After the SAR moved to the lead's new order
+(cap 3..0) the rerun gave one M1.b violation (0.145 um < 0.18 um) between a Via1 pad on an and2 pin and the
+M1 of a neighbouring sg13g2_decap_4; the 60 % run had the same pattern. Cause: ORFS places filler and decap
+cells after detailed routing, so the router never sees the decap's M1. `flow/config.mk` now fills with
+sg13g2_fill_1/2 only (rails only; the decaps were also about 1 uA of the 2.6 uA leakage). RERUN
+
+Open points: at 60 % utilisation the die is 292 um (0.085 mm2); with decap-free fill it may route clean
+and could replace 45 %. The register file is flop-heavy (378 flops, 57 % of the cell area: R0/R1, a 32b read shift
 register and 31b input shift register); sharing the shift registers would shrink the block.
 ORFS takes 9-19 min on 2 cores on this shared machine (detailed route dominates), so CI runs ORFS only
 through global route (`digital-grt`, about 3 min).
