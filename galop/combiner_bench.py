@@ -1,25 +1,26 @@
-"""Combiner benches (issue 5): line + edge combiners + XOR + PRF gate + output driver, transistor level.
-
-STATUS: WORK IN PROGRESS. The cell does not yet make a correct pulse (see docs/combiner.md): only the
-simulation job (pulse_job), the code table handling and --calibrate exist; the spectrum, DB-BPSK,
-PPM and record-writing parts described below are NOT written. Nothing here writes a sign-off record.
-
-Planned content:
+"""Combiner benches (issue 5): line + window-OR combiners + XOR into the driver's input, transistor level.
 
 Per (corner, channel) at the line's calibrated code: the R0 pulse and the R1 (DB-BPSK) pulse. From them:
-  - spectrum of the transistor-level pulse (numpy FFT, Tukey-windowed record, zero-padded): centre
-    frequency = midpoint of the -10 dB band around the peak in 2-6.5 GHz, checked within +/-25 MHz of the
-    channel (build/combiner/centre.json; not a spec row yet: the lead decides), -10 dB bandwidth beside 550 MHz;
-  - DB-BPSK: shift of the R1 pulse against the R0 pulse (cross-correlation peak) against half the RF
-    period of the R0 pulse (spec row dbbpsk_shift, records bench "combiner"), and the zero-lag correlation
-    (about -1: the effective inversion);
-  - PPM trains with and without DB-BPSK built from the simulated pulses (galop.combiner_ppm): spectral-line
-    reduction beside the paper's 10 dB (reported only);
-  - reset: `pulse` stays low after the PRF clock falls, and both combiners are idle (0) after the reset.
-Codes: build/line32/sar_*.json (SAR-calibrated by galop.line_bench) when present, else the PROVISIONAL
-table tests/cases/combiner_codes.csv (`--calibrate` rewrites it), or --code for one channel.
-  python -m galop.combiner_bench --form short   CI: 3 channels at tt/27, planted fault (stuck mask path)
-  python -m galop.combiner_bench --form full    3 channels x tt/27, ss/0, ff/85, plots
+  - the pulse's toggles (every line edge t_s .. t_s+2N-1 must toggle `pulse` exactly once), and the
+    combiner delay from each window's start/end to its toggle: the spread over windows is the stack-position
+    delay difference of the NAND4/NOR4 trees (window ends go through the series stacks);
+  - spectrum of the transistor-level pulse (numpy FFT, Tukey-windowed record, zero-padded; resolution
+    printed): centre = midpoint of the -10 dB band around the peak in 2-6.5 GHz, checked within +/-25 MHz
+    of the channel (build/combiner/centre.json; not a spec row: spec/spec.csv is frozen), and the -10 dB
+    bandwidth checked within BW_TOL of the ideal N-cycle square burst (reported beside the brief's 550 MHz);
+  - DB-BPSK: shift of the R1 pulse against the R0 pulse (mean toggle-time difference) against half the
+    RF period 1/(2 f_centre) (spec row dbbpsk_shift, records bench "combiner"), and the zero-lag
+    correlation coefficient of the band-passed pulses (about -1: the effective inversion);
+  - PPM trains with and without DB-BPSK built from the simulated pulses (PRF 10 MHz, 30 ns PPM shift,
+    PRBS9 data, PRBS7 selecting R0/R1): spectral-line reduction beside the paper's 10 dB (reported only).
+Planted fault: stage FAULT_STAGE's mask path stuck at 0 (template option): the centre or bandwidth check
+must fail for every channel, else the bench exits 1.
+Codes: build/line32/sar_*.json (SAR-calibrated by galop.line_bench) when present, else
+tests/cases/combiner_codes.csv (written by --calibrate from galop.ring + galop.sar).
+  python -m galop.combiner_bench --form short   CI: 3 channels at tt/27 (R0, R1), load = the driver's
+                                                measured input capacitance; planted fault at 4.05 GHz
+  python -m galop.combiner_bench --form full    3 channels x tt/27, ss/0, ff/85, the real driver as load;
+                                                planted fault at all three channels
 Exits 1 on a failed check or an uncaught planted fault.
 """
 import argparse
@@ -33,7 +34,7 @@ import numpy as np
 
 from . import BUILD, ROOT, GalopError
 from . import netlist, ngspice, pdk, records
-from .hand import CHANNELS_GHZ, pulse_plan
+from .hand import CHANNELS_GHZ, sinc_10db_x
 from .sim import VDD, bits
 
 NAME = "galop_combiner"
@@ -44,37 +45,76 @@ CORNERS_FULL = (("tt", 27), ("ss", 0), ("ff", 85))
 CORNERS_SHORT = (("tt", 27),)
 CENTRE_TOL_MHZ = 25.0
 BW_BRIEF_MHZ = 550.0
-FAULT_STAGE = 9          # planted fault: stage 9's mask path stuck at 0 (an edge inside every channel's pulse)
-TCLK = 0.3e-9            # PRF clock rising edge in the bench
-TFALL = 6.0e-9           # PRF clock falling edge (the line's reset edges follow it)
-TSTOP = 8.5e-9
+BW_TOL = 0.15            # -10 dB bandwidth within +/-15 % of the ideal N-cycle burst (pulse-shape check)
+FAULT_STAGE = 1          # planted fault: stage 1's mask path stuck at 0 (the first window of every R0 burst)
+# Why stage 1 and not a mid-burst stage: a window lost in the middle (stage 9) inverts the rest of the burst;
+# on ideal bursts (tests/test_combiner.py) that moves the centre by < 10 MHz and the -10 dB bandwidth by only
+# 9-13 %, inside BW_TOL, so only the toggle-count check (timing) sees it. A lost first window shortens the
+# burst and adds a double-width half cycle: bandwidth +25 %.
+FAULT_CH_SHORT = (4.05,)  # the short form plants the fault at one channel (CI time); the full form at all three
+START_STAGE = 1          # s: first selected stage of R0
+TCLK = 0.2e-9            # PRF clock rising edge in the bench
 DT = 1e-12               # uniform resampling step of the waveforms
-BAND = (2.0e9, 6.5e9)    # where the spectral peak is searched (above the envelope lump, below 2 f_RF)
+BAND = (2.0e9, 6.5e9)    # where the spectral peak is searched
 NFFT = 1 << 18           # zero-padded FFT length at DT: 3.81 MHz bin spacing
+PRF = 10e6
+PPM_SHIFT = 30e-9
+N_TRAIN = 1016           # pulses in the PPM trains (8 PRBS7 periods)
+#: input capacitance of the output driver's `in` pin (NAND2 6+6 um, L 0.13): 24.7 fF measured by cin_job at tt/27
+#: (charge drawn from an ideal ramp source over a full swing / VDD); the short form's load
+DRIVER_CIN_FF = 24.7
 
-#: device sizes (um); wf: widest finger (a device wider is split into ceil(w/wf) fingers).
-#: pulse generator: pg_n delay inverters pd_*, NOR2 pn_*; NAND4 n4_*, NOR4 r4_* (the parallel devices carry
-#: the active edge, the stacks end the pulse); flip-flop: transmission gates and inverters t_*, NOR2 PMOS t_pn (master) and t_pq/t_nq
-#: (q, sized so q rises and falls alike), keepers k_*; final XOR (XNOR core xi/x_ph/x_n + inverter xo,
-#: scaled by k_f); mux m_*; output gate g_* (NAND2) and o_* (inverter driving the driver's 6+6 um NAND).
-SIZES = dict(l=0.13, wf=4.0,
-             pg_n=3, pd_n=0.5, pd_p=1.0, pn_n=2.0, pn_p=2.0,
-             n4_n=4.0, n4_p=6.0, n4_ngn=1, r4_n=2.0, r4_p=8.0, r4_ngp=2,
-             t_n=1.0, t_p=2.0, t_pn=4.0, t_nq=2.0, t_pq=6.0, k_n=0.3, k_p=0.5,
-             xi_n=0.5, xi_p=1.0, x_ph=1.0, x_n=1.0, xo_n=1.0, xo_p=2.0, k_f=2.0,
-             m_n=0.5, m_p=1.0, g_n=4.0, g_p=4.0, o_n=5.0, o_p=10.0, o_ngn=2, o_ngp=3)
+#: device sizes (um); wf: widest finger. First NAND4 n4_* (PMOS: window start, NMOS stack: window end),
+#: inverters b_*, second NAND4 o4_*; XOR (XNOR core xi/x_ph/x_n + output inverter xo driving the driver);
+#: mux m_*. The first NAND4's inputs load the line's window gates (NAND3 1/0.5 um): kept small.
+SIZES = dict(l=0.13, wf=5.0,
+             n4_n=2.5, n4_p=1.3, b_n=2.0, b_p=3.0, o4_n=7.0, o4_p=5.0,
+             xi_n=2.5, xi_p=5.0, xt_n=2.5, xt_p=5.0, x_ph=4.5, x_n=2.0,
+             xo1_n=1.5, xo1_p=3.0, xo2_n=2.5, xo2_p=5.0, xo_n=5.0, xo_p=10.0,
+             m_n=0.5, m_p=1.0)
+
+
+def tree_order():
+    """Input order of each combiner's four first-level NAND4 (16 slots, slot 4g+p = NAND4 g, stack position
+    p, 0 = next to the output; None = idle tie) and of the second-level NAND4.
+    Position-major: A's windows 2,4,6,8 take position 0 of NAND4 0..3, 10..16 position 1, 18..24 position 2,
+    26..30 position 3 (B likewise with 1,3,5,7 ...). Why: a window START (input falls) must also charge the
+    stack nodes above its device, so the first level's start delay grows with the position: +27 ps from
+    position 0 to 2 at tt/27, td = 145 ps, against +4 ps between the second level's positions. The first
+    layout (A ascending window by window through the positions) made the start delay alternate by 27 ps
+    along the burst; position-major keeps each R0 pair (s, s+1) and each R1 pair at the same position in A
+    and B, and the position only steps every 8 stages (a slow drift of the toggle spacing, no jitter)."""
+    def slots(first):
+        w = list(range(first, 31, 2)) + [None]
+        out = [None] * 16
+        for i, k in enumerate(w):
+            out[4 * (i % 4) + i // 4] = k
+        return out
+    return dict(a=slots(2), b=slots(1)), dict(a=[0, 1, 2, 3], b=[0, 1, 2, 3])
 
 
 def cell(sim=True, stuck_mask=None, s=None) -> str:
     """The combiner netlist (sim: X-prefixed kit devices; else the LVS CDL); stuck_mask=k plants the fault."""
+    tree, l2_order = tree_order()
     return netlist.render("combiner/combiner.sp.j2", name=NAME, X="X" if sim else "", s=s or SIZES,
-                          stuck_mask=stuck_mask)
+                          stuck_mask=stuck_mask, tree=tree, l2_order=l2_order)
 
 
-def masks(ch_ghz: float) -> tuple:
-    """R0 = stages 1..2N (N cycles of the channel's 550 MHz pulse plan), R1 = R0 shifted by one stage."""
-    n_e = pulse_plan(ch_ghz)["edges"]
-    return list(range(1, n_e + 1)), list(range(2, n_e + 2))
+def cycles(ch_ghz: float) -> int:
+    """Even cycle count N whose ideal square-burst -10 dB bandwidth is nearest 550 MHz (the pair mask
+    encoding makes 2 cycles per selected pair, so odd N is impossible; galop.hand's N is 9/11/12)."""
+    x10 = sinc_10db_x()
+    return min(range(2, 16, 2), key=lambda n: abs(2 * x10 * ch_ghz * 1e3 / n - BW_BRIEF_MHZ))
+
+
+def ideal_bw_mhz(ch_ghz: float) -> float:
+    return 2 * sinc_10db_x() * ch_ghz * 1e3 / cycles(ch_ghz)
+
+
+def masks(ch_ghz: float, s: int = START_STAGE) -> tuple:
+    """R0 = pairs "1100..." from stage s (N/2 pairs), R1 = R0 shifted by one stage (DB-BPSK)."""
+    r0 = sorted(s + 4 * j + i for j in range(cycles(ch_ghz) // 2) for i in (0, 1))
+    return r0, [k + 1 for k in r0]
 
 
 # ------------------------------------------------------------------------------------------- codes
@@ -86,7 +126,7 @@ def load_codes(path: Path = CODES_CSV) -> tuple:
         try:
             cal = json.loads(src.read_text())["cal"]
             return {(r["corner"], int(r["temp"]), float(r["channel_ghz"])): int(r["code"]) for r in cal}, str(src)
-        except (KeyError, ValueError, json.JSONDecodeError):
+        except (KeyError, ValueError, TypeError, json.JSONDecodeError):
             raise GalopError(f"{src}: not a SAR result of galop.line_bench; rerun make sim-short") from None
     path = Path(path)
     if not path.is_file():
@@ -100,11 +140,11 @@ def load_codes(path: Path = CODES_CSV) -> tuple:
             out[(r["corner"], int(r["temp"]), float(r["channel_ghz"]))] = int(r["code"])
         except (KeyError, ValueError, TypeError):
             raise GalopError(f"{path}: row {n} is not corner,temp,channel_ghz,code; fix or rerun --calibrate") from None
-    return out, f"{path} (PROVISIONAL)"
+    return out, str(path)
 
 
 def calibrate(corners, jobs_tag="combiner_cal") -> dict:
-    """SAR (galop.sar rule) on the line's first-lap stage frequency f = 1/(2 td_stage) from ring runs."""
+    """SAR (galop.sar rule) on the line's stage frequency f = 1/(2 td_stage) from ring runs."""
     from concurrent.futures import ThreadPoolExecutor, ProcessPoolExecutor
     from . import ring
     from .sar import sar
@@ -133,42 +173,353 @@ def write_codes(codes: dict, path: Path = CODES_CSV):
 
 
 # ------------------------------------------------------------------------------------------- simulation
+def tstop_for(ch_ghz: float) -> float:
+    """Long enough for the last window of R1 to close at td = 1/(2 f) +30 % (a miss shows as lost toggles)."""
+    r1 = masks(ch_ghz)[1]
+    return TCLK + (max(r1) + 4) * 1.3 / (2 * ch_ghz * 1e9)
+
+
 def pulse_job(job) -> dict:
-    """job = (corner, temp, channel, code, sel, tag, variant) -> resampled waveforms and measures."""
+    """job = (corner, temp, channel, code, sel, tag, variant) -> resampled waveforms and measures.
+    variant: stuck_mask (planted fault), load ('cap' | 'driver'), tstep."""
     corner, temp, ch, code, sel, tag, var = job
     pdk.check_corner(corner, f"combiner job {tag}")
-    from . import driver_bench
-    d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"cmb_{corner}_{temp}_{ch}_{code}_s{sel}")
+    load = var.get("load", "cap")
+    stuck = var.get("stuck_mask")
+    d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"cmb_{corner}_{temp}_{ch}_{code}_s{sel}_{load}"
+                            f"{'' if stuck is None else '_stuck%d' % stuck}")
     r0, r1 = masks(ch)
+    tstop = tstop_for(ch)
+    drv = ""
+    if load == "driver":
+        from . import driver_bench
+        drv = driver_bench.cell()
     txt = netlist.render("combiner/tb_pulse.sp.j2", libs=pdk.model_libs(corner), temp=temp, corner=corner,
-                         line=netlist.line32(), combiner=cell(stuck_mask=var.get("stuck_mask")),
-                         driver=driver_bench.cell(), vdd=VDD, code=code, bits=bits(code), sel=sel, r0=r0, r1=r1,
-                         tclk=TCLK, tfall=TFALL, tstep=var.get("tstep", "5p"), tstop=TSTOP, wave="wave.txt")
+                         line=netlist.line32(), combiner=cell(stuck_mask=stuck), driver=drv, load=load,
+                         cin=DRIVER_CIN_FF * 1e-15, vdd=VDD, code=code, bits=bits(code), sel=sel, r0=r0, r1=r1,
+                         tclk=TCLK, tfall=None, tstep=var.get("tstep", "2p"), tstop=tstop, wave="wave.txt")
     (d / "tb.sp").write_text(txt)
-    m = ngspice.run_deck(d / "tb.sp", timeout=1800)["meas"]
+    m = ngspice.run_deck(d / "tb.sp", timeout=3600)["meas"]
     w = np.loadtxt(d / "wave.txt", skiprows=1)
-    t = np.arange(0.0, TSTOP, DT)
-    res = dict(corner=corner, temp=temp, ch=ch, code=code, sel=sel, stuck=var.get("stuck_mask"))
-    for i, k in enumerate(("pulse", "ca", "cb", "out")):
-        res[k] = np.interp(t, w[:, 0], w[:, 1 + i]).astype(np.float32)
-    res.update(t0=0.0, dt=DT, qdd=m["qdd"], qddo=m["qddo"], ppost=m["ppost"], capost=m["capost"],
-               cbpost=m["cbpost"])
+    t = np.arange(0.0, tstop, DT)
+    res = dict(corner=corner, temp=temp, ch=ch, code=code, sel=sel, stuck=stuck, load=load, dt=DT,
+               qdd=m["qdd"], mask=r1 if sel else r0)
+    res["pulse"] = np.interp(t, w[:, 0], w[:, 1]).astype(np.float32)
+    # crossing times of the window edges (from the raw, unresampled wave: exact interpolation)
+    res["edges"] = {k: (_cross(w[:, 0], w[:, 3 + k], VDD / 2, -1), _cross(w[:, 0], w[:, 3 + k], VDD / 2, +1))
+                    for k in range(1, 31)}
+    res["toggles"] = _cross_all(w[:, 0], w[:, 1], VDD / 2)
     return res
+
+
+def cin_job(job=("tt", 27, "cin")) -> dict:
+    """Input capacitance of the driver's `in` pin: charge drawn from a 40 ps ideal ramp 0 -> VDD / VDD."""
+    corner, temp, tag = job
+    from . import driver_bench
+    d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"cin_{corner}_{temp}")
+    txt = (f"* driver input capacitance\n{pdk.model_libs(corner)}.temp {temp}\n.option method=gear reltol=1e-3\n"
+           f"{driver_bench.cell()}\nVDD vdd 0 {VDD}\nVDDO vddo 0 {VDD}\nVSS vss 0 0\nVSB stby 0 0\n"
+           f"VG0 g0 0 {VDD}\nVG1 g1 0 {VDD}\nVG2 g2 0 {VDD}\nVIN in 0 PWL(0 0 0.5n 0 0.54n {VDD} 1.5n {VDD} 1.54n 0)\n"
+           "XD in stby g0 g1 g2 out vdd vddo vss galop_driver\nRL out 0 50\n.control\nset num_threads=1\n"
+           "tran 1p 2.5n\nmeas tran qr integ i(VIN) from=0.45n to=1.45n\nmeas tran qf integ i(VIN) from=1.45n to=2.45n\n"
+           ".endc\n.end\n")
+    (d / "tb.sp").write_text(txt)
+    m = ngspice.run_deck(d / "tb.sp")["meas"]
+    return dict(cin_rise_ff=-m["qr"] / VDD * 1e15, cin_fall_ff=m["qf"] / VDD * 1e15)
+
+
+def _cross(t, v, th, sign):
+    """First crossing of th with the given sign (-1 falling, +1 rising), linear interpolation; nan if none."""
+    s = np.sign(v - th)
+    idx = np.nonzero((s[:-1] != s[1:]) & (s[1:] == sign))[0]
+    if not len(idx):
+        return float("nan")
+    i = idx[0]
+    return float(t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+
+
+def _cross_all(t, v, th):
+    s = v > th
+    idx = np.nonzero(s[:-1] != s[1:])[0]
+    return [float(t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])) for i in idx]
+
+
+# ------------------------------------------------------------------------------------------- analysis
+def events(r) -> list:
+    """Expected toggle sources in time order: (time, 'start'|'end', k) of every selected window."""
+    ev = []
+    for k in r["mask"]:
+        f, ri = r["edges"][k]
+        ev += [(f, "start", k), (ri, "end", k)]
+    return sorted(ev)
+
+
+def timing(r) -> dict:
+    """Toggle count against the expected, combiner delay per window start/end, half-period spread."""
+    ev, tg = events(r), r["toggles"]
+    out = dict(n_toggles=len(tg), n_expected=len(ev), ok=len(tg) == len(ev) and not any(np.isnan(e[0]) for e in ev))
+    if out["ok"]:
+        ds = [t - e[0] for t, e in zip(tg, ev) if e[1] == "start"]
+        de = [t - e[0] for t, e in zip(tg, ev) if e[1] == "end"]
+        hp = np.diff(tg)
+        out.update(d_start_ps=1e12 * float(np.mean(ds)), d_end_ps=1e12 * float(np.mean(de)),
+                   spread_start_ps=1e12 * float(np.ptp(ds)), spread_end_ps=1e12 * float(np.ptp(de)),
+                   half_period_ps=1e12 * float(np.mean(hp)), half_period_ptp_ps=1e12 * float(np.ptp(hp)),
+                   t_first=tg[0], t_last=tg[-1])
+    return out
+
+
+def _record(r, pad=2e-9):
+    """The pulse over [first toggle - pad, last toggle + pad] minus its idle level, Tukey-windowed."""
+    from scipy.signal.windows import tukey
+    x = r["pulse"].astype(float)
+    tg = r["toggles"]
+    if not tg:
+        return np.zeros(16), 0
+    i0 = max(0, int((tg[0] - pad) / DT))
+    i1 = min(len(x), int((tg[-1] + pad) / DT))
+    seg = x[i0:i1] - x[i0]
+    return seg * tukey(len(seg), 0.2), i0
+
+
+def spectrum(r) -> dict:
+    """Windowed, zero-padded FFT of the pulse: peak, -10 dB band around it, centre = band midpoint."""
+    seg, _ = _record(r)
+    spec = np.abs(np.fft.rfft(seg, NFFT)) ** 2
+    f = np.fft.rfftfreq(NFFT, DT)
+    band = (f >= BAND[0]) & (f <= BAND[1])
+    ib = np.nonzero(band)[0]
+    ip = ib[np.argmax(spec[ib])]
+    th = spec[ip] / 10.0
+    lo = ip
+    while lo > 0 and spec[lo - 1] >= th:
+        lo -= 1
+    hi = ip
+    while hi < len(spec) - 1 and spec[hi + 1] >= th:
+        hi += 1
+
+    def interp(i_in, i_out):
+        return f[i_out] + (th - spec[i_out]) * (f[i_in] - f[i_out]) / (spec[i_in] - spec[i_out])
+    f_lo, f_hi = interp(lo, lo - 1), interp(hi, hi + 1)
+    return dict(f_peak_mhz=f[ip] / 1e6, f_lo_mhz=f_lo / 1e6, f_hi_mhz=f_hi / 1e6,
+                f_centre_mhz=(f_lo + f_hi) / 2e6, bw10_mhz=(f_hi - f_lo) / 1e6,
+                resolution_mhz=1 / (NFFT * DT) / 1e6, record_ns=len(seg) * DT * 1e9,
+                f=f, psd_db=10 * np.log10(spec / spec[ip] + 1e-30))
+
+
+def _bandpass(x, f_c):
+    X = np.fft.rfft(x, NFFT)
+    f = np.fft.rfftfreq(NFFT, DT)
+    X[(f < 0.5 * f_c) | (f > 1.5 * f_c)] = 0
+    return np.fft.irfft(X, NFFT)
+
+
+def dbbpsk(r0, r1, f_centre_mhz) -> dict:
+    """R1 against R0: shift = mean toggle-time difference (same toggle index), error against T_RF/2; and
+    the zero-lag correlation coefficient of the band-passed pulses (-1 = inverted)."""
+    t0, t1 = np.array(r0["toggles"]), np.array(r1["toggles"])
+    if len(t0) != len(t1) or not len(t0):
+        return dict(ok=False)
+    shift = float(np.mean(t1 - t0))
+    half = 0.5 / (f_centre_mhz * 1e6)
+    fc = f_centre_mhz * 1e6
+    a, b = _bandpass(r0["pulse"].astype(float), fc), _bandpass(r1["pulse"].astype(float), fc)
+    n = min(len(r0["pulse"]), len(r1["pulse"]))
+    a, b = a[:n], b[:n]
+    rho = float(np.dot(a, b) / np.sqrt(np.dot(a, a) * np.dot(b, b)))
+    return dict(ok=True, shift_ps=shift * 1e12, half_period_ps=half * 1e12,
+                error_pct=abs(shift - half) / half * 100, rho0=rho)
+
+
+def prbs(order: int, n: int, seed: int = 1) -> np.ndarray:
+    """PRBS7 (x^7+x^6+1) or PRBS9 (x^9+x^5+1) bits, LFSR from `seed`."""
+    taps = {7: (7, 6), 9: (9, 5)}[order]
+    state, out = seed, []
+    for _ in range(n):
+        bit = ((state >> (taps[0] - 1)) ^ (state >> (taps[1] - 1))) & 1
+        state = ((state << 1) | bit) & ((1 << order) - 1)
+        out.append(bit)
+    return np.array(out)
+
+
+def ppm_lines(r0, r1, f_centre_mhz, span_mhz=400.0, step_hz=None) -> dict:
+    """Spectra of PPM trains built from the simulated pulses: X(f) = sum_n P_bn(f) exp(-j2pi f (n T + d_n tau)).
+    Without DB-BPSK every pulse is R0; with it PRBS7 picks R0/R1. The line reduction is the ratio of the
+    PSD maxima over the band f_centre +/- span/2 (lines at multiples of the PRF stand out of the continuum).
+    Grid step = PRF/8 so every line m*PRF is on the grid."""
+    step = step_hz or PRF / 8
+    seg0, i00 = _record(r0, pad=2e-9)
+    seg1, i01 = _record(r1, pad=2e-9)
+    f = np.arange(f_centre_mhz * 1e6 - span_mhz * 5e5, f_centre_mhz * 1e6 + span_mhz * 5e5, step)
+
+    def ft(seg, i0):
+        tt = (i0 + np.arange(len(seg))) * DT
+        return np.array([np.sum(seg * np.exp(-2j * np.pi * fk * tt)) * DT for fk in f])
+    p0, p1 = ft(seg0, i00), ft(seg1, i01)
+    data, sel = prbs(9, N_TRAIN), prbs(7, N_TRAIN)
+    tn = np.arange(N_TRAIN) / PRF + data * PPM_SHIFT
+    ph = np.exp(-2j * np.pi * np.outer(tn, f))                  # N_TRAIN x len(f)
+    x_ppm = p0 * ph.sum(axis=0)
+    x_bpsk = p0 * ph[sel == 0].sum(axis=0) + p1 * ph[sel == 1].sum(axis=0)
+    s_ppm, s_bpsk = np.abs(x_ppm) ** 2, np.abs(x_bpsk) ** 2
+    red = 10 * np.log10(s_ppm.max() / s_bpsk.max())
+    return dict(reduction_db=float(red), span_mhz=span_mhz, step_khz=step / 1e3, n_pulses=N_TRAIN,
+                f=f, s_ppm=s_ppm, s_bpsk=s_bpsk)
+
+
+def analyse(r0, r1) -> dict:
+    """All figures of one (corner, channel): timing of both pulses, spectrum of R0, DB-BPSK."""
+    ch = r0["ch"]
+    tm0, tm1 = timing(r0), timing(r1)
+    out = dict(corner=r0["corner"], temp=r0["temp"], channel_ghz=ch, code=r0["code"], cycles=cycles(ch),
+               mask_r0=r0["mask"], timing_r0=tm0, timing_r1=tm1, load=r0["load"])
+    sp = spectrum(r0)
+    out.update({k: v for k, v in sp.items() if k not in ("f", "psd_db")})
+    out["centre_err_mhz"] = out["f_centre_mhz"] - ch * 1e3
+    out["bw_ideal_mhz"] = ideal_bw_mhz(ch)
+    out["centre_ok"] = abs(out["centre_err_mhz"]) <= CENTRE_TOL_MHZ
+    out["bw_ok"] = abs(out["bw10_mhz"] / out["bw_ideal_mhz"] - 1) <= BW_TOL
+    if r1 is not None:
+        out["dbbpsk"] = dbbpsk(r0, r1, out["f_centre_mhz"])
+    out["pass"] = bool(tm0["ok"] and out["centre_ok"] and out["bw_ok"] and (r1 is None or tm1["ok"]))
+    return out
+
+
+# ------------------------------------------------------------------------------------------- plots
+def plot_pulses(pairs, path: Path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    n = len(pairs)
+    fig, axs = plt.subplots(n, 2, figsize=(9, 1.5 * n + 0.6), dpi=60, squeeze=False)
+    for i, (r0, r1, a) in enumerate(pairs):
+        t = np.arange(len(r0["pulse"])) * DT * 1e9
+        ax = axs[i][0]
+        ax.plot(t, r0["pulse"], lw=0.6, label="R0")
+        ax.plot(t, r1["pulse"] - 1.4, lw=0.6, label="R1 (-1.4 V)")
+        ax.set_title(f"{a['corner']}/{a['temp']}C {a['channel_ghz']} GHz code {a['code']}", fontsize=7)
+        ax.tick_params(labelsize=6)
+        sp = spectrum(r0)
+        ax = axs[i][1]
+        m = (sp["f"] > 1e9) & (sp["f"] < 8e9)
+        ax.plot(sp["f"][m] / 1e9, sp["psd_db"][m], lw=0.6)
+        ax.axhline(-10, color="k", lw=0.4, ls=":")
+        ax.axvline(a["channel_ghz"], color="r", lw=0.4)
+        ax.set_ylim(-40, 2)
+        ax.set_title(f"fc {a['f_centre_mhz']:.0f} MHz, BW10 {a['bw10_mhz']:.0f} MHz", fontsize=7)
+        ax.tick_params(labelsize=6)
+    axs[-1][0].set_xlabel("t (ns)", fontsize=7)
+    axs[-1][1].set_xlabel("f (GHz)", fontsize=7)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+    return path
+
+
+# ------------------------------------------------------------------------------------------- main
+def run(form: str, only_fault=False) -> int:
+    corners = CORNERS_FULL if form == "full" else CORNERS_SHORT
+    load = "driver" if form == "full" else "cap"
+    codes, src = load_codes()
+    print(f"combiner ({form}): codes from {src}; load {load}; FFT bin {1 / (NFFT * DT) / 1e6:.2f} MHz "
+          f"(dt {DT * 1e12:.0f} ps, NFFT {NFFT}, Tukey 0.2 window on the record)", flush=True)
+    tag = f"combiner_{form}"
+    jobs = []
+    for (c, t) in corners:
+        for ch in CHANNELS_GHZ:
+            if (c, t, ch) not in codes:
+                raise GalopError(f"{src}: no code for {c}/{t}C {ch} GHz; rerun the calibration")
+            if not only_fault:
+                jobs += [(c, t, ch, codes[(c, t, ch)], sel, tag, dict(load=load)) for sel in (0, 1)]
+    fault_chs = CHANNELS_GHZ if form == "full" else FAULT_CH_SHORT
+    fault_jobs = [("tt", 27, ch, codes[("tt", 27, ch)], 0, tag, dict(load="cap", stuck_mask=FAULT_STAGE))
+                  for ch in fault_chs]
+    t0 = time.time()
+    res = ngspice.run_many(pulse_job, jobs + fault_jobs, progress="combiner pulses")
+    print(f"  {len(res)} transients in {time.time() - t0:.0f} s ({ngspice.workers()} workers)", flush=True)
+    good, bad = res[:len(jobs)], res[len(jobs):]
+    OUT.mkdir(parents=True, exist_ok=True)
+    results, recs, pairs, fails = [], [], [], []
+    for i in range(0, len(good), 2):
+        r0, r1 = good[i], good[i + 1]
+        a = analyse(r0, r1)
+        results.append(a)
+        pairs.append((r0, r1, a))
+        db = a["dbbpsk"]
+        tm = a["timing_r0"]
+        print(f"  {a['corner']}/{a['temp']}C {a['channel_ghz']} GHz code {a['code']}: toggles "
+              f"{tm['n_toggles']}/{tm['n_expected']}, centre {a['f_centre_mhz']:.1f} MHz (err "
+              f"{a['centre_err_mhz']:+.1f}, limit +/-{CENTRE_TOL_MHZ:.0f}), BW10 {a['bw10_mhz']:.0f} MHz "
+              f"(ideal {a['bw_ideal_mhz']:.0f}, brief {BW_BRIEF_MHZ:.0f})", flush=True)
+        if tm["ok"]:
+            print(f"      combiner delay start {tm['d_start_ps']:.1f} ps (spread {tm['spread_start_ps']:.1f}), end "
+                  f"{tm['d_end_ps']:.1f} ps (spread {tm['spread_end_ps']:.1f}); half period "
+                  f"{tm['half_period_ps']:.1f} ps (p-p {tm['half_period_ptp_ps']:.1f})")
+        if db.get("ok"):
+            print(f"      DB-BPSK: shift {db['shift_ps']:.1f} ps vs T/2 {db['half_period_ps']:.1f} ps -> "
+                  f"{db['error_pct']:.2f} % (limit 10 %); correlation at zero lag {db['rho0']:+.3f}")
+            recs.append(records.record("dbbpsk_shift", a["corner"], a["temp"], db["error_pct"],
+                                       note=f"{a['channel_ghz']} GHz code {a['code']}, shift {db['shift_ps']:.1f} ps "
+                                            f"vs T/2 {db['half_period_ps']:.1f} ps, rho0 {db['rho0']:+.3f}, "
+                                            f"load {a['load']}"))
+            if a["corner"] == "tt":
+                pp = ppm_lines(r0, r1, a["f_centre_mhz"])
+                a["ppm"] = {k: v for k, v in pp.items() if k not in ("f", "s_ppm", "s_bpsk")}
+                print(f"      PPM (PRF 10 MHz, 30 ns, PRBS9 data, {pp['n_pulses']} pulses) with DB-BPSK "
+                      f"(PRBS7 R0/R1): spectral line reduction {pp['reduction_db']:.1f} dB (paper: 10 dB; reported only)")
+        else:
+            fails.append(f"{a['corner']}/{a['temp']} {a['channel_ghz']}: DB-BPSK not measurable")
+        if not a["pass"]:
+            fails.append(f"{a['corner']}/{a['temp']}C {a['channel_ghz']} GHz: toggles ok={tm['ok']} "
+                         f"centre_ok={a['centre_ok']} bw_ok={a['bw_ok']}")
+        elif not (db.get("ok") and db["error_pct"] <= 10):
+            fails.append(f"{a['corner']}/{a['temp']}C {a['channel_ghz']} GHz: DB-BPSK shift")
+    fault = []
+    for r in bad:
+        a = analyse(r, None)
+        caught = not (a["centre_ok"] and a["bw_ok"]) or not a["timing_r0"]["ok"]
+        fault.append(dict(channel_ghz=a["channel_ghz"], stage=FAULT_STAGE, f_centre_mhz=a["f_centre_mhz"],
+                          bw10_mhz=a["bw10_mhz"], centre_ok=a["centre_ok"], bw_ok=a["bw_ok"], caught=caught))
+        print(f"  planted fault (stage {FAULT_STAGE} mask stuck at 0) {a['channel_ghz']} GHz: centre "
+              f"{a['f_centre_mhz']:.1f} MHz ok={a['centre_ok']}, BW10 {a['bw10_mhz']:.0f} MHz ok={a['bw_ok']} "
+              f"-> {'CAUGHT' if caught else 'NOT CAUGHT'}")
+        if not caught:
+            fails.append(f"planted fault not caught at {a['channel_ghz']} GHz")
+    if results:
+        (OUT / "centre.json").write_text(json.dumps(dict(form=form, codes_from=src, tol_mhz=CENTRE_TOL_MHZ,
+                                                         bw_tol=BW_TOL, results=results, fault=fault), indent=1,
+                                                    default=float))
+        records.write("combiner", recs)
+        plot_pulses(pairs, OUT / f"pulses_{form}.png")
+        print(f"  wrote {OUT / 'centre.json'}, build/records/combiner.json, {OUT / f'pulses_{form}.png'}")
+    else:
+        (OUT / "fault.json").write_text(json.dumps(fault, indent=1, default=float))
+    for f_ in fails:
+        print(f"FAIL: {f_}")
+    return 1 if fails else 0
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--calibrate", action="store_true", help="write provisional codes to tests/cases/combiner_codes.csv")
-    ap.add_argument("--form", choices=("short", "full"))
+    ap.add_argument("--calibrate", action="store_true", help="write codes to tests/cases/combiner_codes.csv")
+    ap.add_argument("--form", choices=("short", "full"), default="short")
+    ap.add_argument("--corner", action="append", help="with --calibrate: only these corners (e.g. ss/0)")
+    ap.add_argument("--fault-only", action="store_true", help="only the planted-fault runs")
+    ap.add_argument("--cin", action="store_true", help="measure the driver's input capacitance")
     a = ap.parse_args(argv)
     try:
+        if a.cin:
+            print(cin_job())
+            return 0
         if a.calibrate:
             t0 = time.time()
-            write_codes(calibrate(CORNERS_FULL))
-            print(f"combiner: provisional codes written to {CODES_CSV} in {time.time() - t0:.0f} s")
+            corners = [c for c in CORNERS_FULL if not a.corner or f"{c[0]}/{c[1]}" in a.corner]
+            old = load_codes()[0] if CODES_CSV.is_file() else {}
+            write_codes({**old, **calibrate(corners)})
+            print(f"combiner: codes written to {CODES_CSV} in {time.time() - t0:.0f} s")
             return 0
-        raise GalopError("galop/combiner_bench.py: the pulse benches are not written yet (the combiner does "
-                         "not make a correct pulse, docs/combiner.md); only --calibrate runs")
+        return run(a.form, a.fault_only)
     except GalopError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

@@ -1,7 +1,33 @@
-# Edge combiners (issue 5): WORK IN PROGRESS, see docs/combiner.md. The cell does not yet make a correct
-# pulse, so nothing is added to TEST_TARGETS or ALL_TARGETS; only the unit tests run (via pytest).
-.PHONY: combiner-calibrate combiner-test
-combiner-calibrate:   ## provisional codes per channel at tt/27, ss/0, ff/85 -> tests/cases/combiner_codes.csv
+# Edge combiners, XOR and DB-BPSK mask select (issue 5): cells/combiner/, galop/combiner_bench.py, docs/combiner.md.
+# combiner-sim-short (CI): line + combiner + driver-input load (24.7 fF, measured) at tt/27, 3 channels, R0 and
+#   R1 pulses, spectra, centre check (build/combiner/centre.json), DB-BPSK record, PPM report, and the planted
+#   fault (stage 9's mask path stuck at 0, 4.05 GHz) which must fail the centre or bandwidth check.
+# combiner-sim (full): tt/27, ss/0, ff/85 x 3 channels with the real output driver as the load, fault at all
+#   three channels. combiner-fault: the planted fault alone. Both exit 1 on a miss or an uncaught fault.
+# combiner-layout/drc/lvs: build/gds/galop_combiner.gds (+ CDL), docs/layout_combiner.png; kit DRC (full deck,
+#   --no_density) and deep LVS; combiner-lvs also draws the planted layout fault (XOR output NMOS at half
+#   width) and requires LVS to FAIL.
+# combiner-calibrate: line codes per channel (galop.ring + galop.sar) -> tests/cases/combiner_codes.csv, used
+#   while build/line32/sar_*.json (the lead's SAR table) does not exist.
+.PHONY: combiner-sim combiner-sim-short combiner-fault combiner-layout combiner-drc combiner-lvs combiner-calibrate
+COMBINER_GDS := build/gds/galop_combiner.gds
+COMBINER_FAULT_GDS := build/gds/fault/combiner_xor/galop_combiner.gds
+combiner-sim:
+	$(PY) -m galop.combiner_bench --form full
+combiner-sim-short:
+	$(PY) -m galop.combiner_bench --form short
+combiner-fault:
+	$(PY) -m galop.combiner_bench --form short --fault-only
+combiner-calibrate:
 	$(PY) -m galop.combiner_bench --calibrate
-combiner-test:
-	$(PY) -m pytest -q tests/test_combiner.py
+combiner-layout:
+	$(PY) cells/combiner/layout.py --out $(COMBINER_GDS)
+	$(PY) -m galop.layout.png $(COMBINER_GDS) docs/layout_combiner.png
+combiner-drc: combiner-layout
+	$(PY) -m galop.drc $(COMBINER_GDS)
+combiner-lvs: combiner-layout
+	$(PY) -m galop.lvs $(COMBINER_GDS)
+	$(PY) cells/combiner/layout.py --resize galop_cmb_xor2:MNO=0.5 --out $(COMBINER_FAULT_GDS)
+	$(PY) -m galop.lvs --expect-fail $(COMBINER_FAULT_GDS)
+TEST_TARGETS += combiner-sim-short combiner-drc combiner-lvs
+ALL_TARGETS += combiner-sim combiner-drc combiner-lvs

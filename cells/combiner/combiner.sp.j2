@@ -1,61 +1,94 @@
 {#- GALOP edge combiners, XOR and DB-BPSK mask select (Wentzloff 2007 Fig. 6.4.1-6.4.3, issue 5).
-    One cell holds the two interleaved 15-input combiners, their XOR and the mask mux. Why one cell and not
-    cells/xor/ apart: the XOR is one gate whose inputs are the two combiners' flip-flops, and the pulse
-    timing depends on the two combiners being identical and meeting the XOR with equal wiring; a separate
-    cell would hold two devices' worth of logic and a second set of ports to match.
 
-    Combiners (toggle on FALLING input edges only). The line's masked edges edge<k> (NAND2(mask, op) of
-    stage k) idle HIGH and FALL once per PRF rising edge when mask<k>=1; they rise again when the line
-    resets (PRF clock low). Combiner A takes the even edges 2,4..30, B the odd edges 1,3..29 (first and
-    last line stages unused). Per input a falling-edge pulse generator pb = NAND2(not edge, edge delayed and
-    inverted by pg_n inverters, NAND form, active low): a falling edge gives a low pulse of about pg_n
-    inverter delays, a rising (reset) edge gives none. The 15 pulses meet in four NAND4 and one NOR4 (the
-    16th input tied off), so every edge reaches the combiner's clock ckn through parallel devices only (no
-    position in a series stack: every input sees the same delay); the series stacks only end each pulse
-    (NOR4 PMOS stack sized for it: with NOR4 first and 3-inverter pulses, tried first, the 4-high PMOS
-    stack had not recovered by the next edge 2 td later). ckn falling clocks a toggle flip-flop (static
-    master-slave, D = not Q) whose Q is the combiner output ca / cb.
-    Why not a parity tree of XOR2 gates (tried first, 4 levels): an XOR's delay depends on its state and
-    on which input moves ((1,1)->(0,1) waits for an input complement, (0,1)->(0,0) does not); 57 ps of
-    difference per level at tt made the two combiners' toggles cross and the XOR swallowed half the edges.
-    Reset / known state: rst = not arm (arm = the PRF clock) clears both flip-flops while the clock is low,
-    so every pulse starts from ca = cb = 0 whatever the number of selected edges. pulse = AND(XOR(ca, cb),
-    arm): the gate also hides the moment the reset clears the flip-flops (when N is odd both toggle back
-    together), so pulses form only on the clock's rising edge. The XOR2 is an XNOR core plus an output
-    inverter, its pull-up products split into (a,b)/(b,a) half stacks so it is symmetric in ca and cb.
+    Inputs: the line's window edges edge<k> (cells/delay_cell: NAND3(mask<k>, op<k>, on<k+2>)), ACTIVE LOW
+    from t_k (the launched edge reaches stage k) to t_k+2 (it reaches stage k+2) when mask<k> = 1, idle high.
+    The line launches an edge only on the PRF clock's rising edge; the clock's falling edge sends the
+    opposite edge down the line, for which op<k> falls and no window opens, so nothing here needs a reset.
+
+    Why OR of windows (stateless) and not the paper's toggling combiners: a combiner that toggles on every
+    selected falling edge needs state; three state-holding designs failed on this kit (docs/combiner.md):
+    XOR parity trees (state-dependent delay, 57 ps per level, toggles crossed), and a toggle flip-flop
+    clocked by an OR of edge pulses (the pulse network did not recover between edges 2 td apart). An OR of
+    fixed-width windows has no state: each input returns to idle by itself two stage delays after it fired.
+    Combiner A = OR of the even-k windows, B = OR of the odd-k windows, k = 1..30 (stages 0 and 31 unused).
+    Mask encoding (the digital block's R0/R1): pairs "1100 1100 ..." from a start stage s, i.e. mask<k> = 1
+    for k = s, s+1, s+4, s+5, ...: A is high in [t_s, t_s+2), [t_s+4, t_s+6) ..., B in [t_s+1, t_s+3) ...,
+    so XOR(A, B) toggles at EVERY edge t_s, t_s+1, ...: a burst of 4P edges (2P RF cycles of period 2 td)
+    for P pairs. Only even cycle counts are possible (each window contributes two toggles 2 td apart).
+    R1 = R0 shifted by one stage starts the burst one stage later: a half-RF-period shift (DB-BPSK).
+
+    Trees (balanced: every window passes the same gates): per combiner four first-level NAND4 (active-low
+    windows in, g = high when one of its windows is open; the 16th input tied to vdd = idle), an inverter
+    on each (gb), and a second-level NAND4 of the four gb: output cA = A. The lead's first sketch was
+    NAND4 -> NOR4 (= NOT A); simulated at tt/27 with td = 105 ps the NOR4's 4-high PMOS stack (the window
+    END) and the NAND4's single 1 um PMOS driving the NOR4's wide inputs gave 150 ps slopes on nA/nB,
+    narrower pulses at each level and a lost first window: the inverter level restores the slope and puts
+    the second level's stack on NMOS. Latency does not matter (common to every toggle); slopes and the
+    start/end delay difference do (they set the half-period pattern).
+    A window's START goes through parallel devices only (first NAND4 PMOS, inverter NMOS, second NAND4
+    PMOS); its END goes through the series stacks (NAND4 NMOS at both levels), so the end delay depends on
+    the stack position: measured by the bench (galop/combiner_bench.py: start/end delay spread over the
+    windows) and reported in docs/combiner.md. A takes its windows in ascending stage order, B descending,
+    so no combiner holds all the slow (low) stack positions for one part of the burst.
+    XOR(cA, cB): a small XNOR core plus three inverters (fan-out ~3) that drive `pulse` (the output driver's input NAND). No PRF gate: without state there is
+    no reset glitch to hide, and the line already launches only on the PRF clock's rising edge.
+
     Mask select: mask<k> (k = 1..30, to the line's stage k) = sel ? r1_<k> : r0_<k> (AOI22 + inverter);
     the R0/R1 register bits enter as pins (registers are Verilog in the digital block). Masks of stages 0
     and 31 are not driven here (tie low in the tile).
-    `s`: sizes (galop/combiner_bench.py SIZES). `stuck_mask`: planted fault, the mask path of that stage is
-    stuck (its output inverter's input tied to vdd: mask = 0, that edge is never selected).
+    `s`: sizes (galop/combiner_bench.py SIZES). `stuck_mask`: planted fault, the mask path of that stage
+    stuck at 0 (its output inverter's input tied to vdd: that window never opens).
     Device lines use M prefixes for LVS; X is prepended for simulation (kit devices are subcircuits). -#}
-{%- macro xor2(cname, k) %}
-.subckt {{ cname }} a b y vdd vss
-* local complements
-{{ X }}MPIA ab a vdd vdd sg13_lv_pmos w={{ (s.xi_p * k)|round(3) }}u l={{ s.l }}u ng={{ ((s.xi_p * k) / s.wf)|round(0, 'ceil')|int }} m=1
-{{ X }}MNIA ab a vss vss sg13_lv_nmos w={{ (s.xi_n * k)|round(3) }}u l={{ s.l }}u ng={{ ((s.xi_n * k) / s.wf)|round(0, 'ceil')|int }} m=1
-{{ X }}MPIB bb b vdd vdd sg13_lv_pmos w={{ (s.xi_p * k)|round(3) }}u l={{ s.l }}u ng={{ ((s.xi_p * k) / s.wf)|round(0, 'ceil')|int }} m=1
-{{ X }}MNIB bb b vss vss sg13_lv_nmos w={{ (s.xi_n * k)|round(3) }}u l={{ s.l }}u ng={{ ((s.xi_n * k) / s.wf)|round(0, 'ceil')|int }} m=1
-* XNOR core z: pull-up for a=b, each product as two half-width stacks in both orders (symmetric in a, b)
-{{ X }}MP1 z a u1 vdd sg13_lv_pmos w={{ (s.x_ph * k)|round(3) }}u l={{ s.l }}u ng={{ ((s.x_ph * k) / s.wf)|round(0, 'ceil')|int }} m=1
-{{ X }}MP2 u1 b vdd vdd sg13_lv_pmos w={{ (s.x_ph * k)|round(3) }}u l={{ s.l }}u ng={{ ((s.x_ph * k) / s.wf)|round(0, 'ceil')|int }} m=1
-{{ X }}MP3 z b u2 vdd sg13_lv_pmos w={{ (s.x_ph * k)|round(3) }}u l={{ s.l }}u ng={{ ((s.x_ph * k) / s.wf)|round(0, 'ceil')|int }} m=1
-{{ X }}MP4 u2 a vdd vdd sg13_lv_pmos w={{ (s.x_ph * k)|round(3) }}u l={{ s.l }}u ng={{ ((s.x_ph * k) / s.wf)|round(0, 'ceil')|int }} m=1
-{{ X }}MP5 z ab u3 vdd sg13_lv_pmos w={{ (s.x_ph * k)|round(3) }}u l={{ s.l }}u ng={{ ((s.x_ph * k) / s.wf)|round(0, 'ceil')|int }} m=1
-{{ X }}MP6 u3 bb vdd vdd sg13_lv_pmos w={{ (s.x_ph * k)|round(3) }}u l={{ s.l }}u ng={{ ((s.x_ph * k) / s.wf)|round(0, 'ceil')|int }} m=1
-{{ X }}MP7 z bb u4 vdd sg13_lv_pmos w={{ (s.x_ph * k)|round(3) }}u l={{ s.l }}u ng={{ ((s.x_ph * k) / s.wf)|round(0, 'ceil')|int }} m=1
-{{ X }}MP8 u4 ab vdd vdd sg13_lv_pmos w={{ (s.x_ph * k)|round(3) }}u l={{ s.l }}u ng={{ ((s.x_ph * k) / s.wf)|round(0, 'ceil')|int }} m=1
-* pull-down for a!=b: (a, bb) and (b, ab), mirror images of each other
-{{ X }}MN1 z a d1 vss sg13_lv_nmos w={{ (s.x_n * k)|round(3) }}u l={{ s.l }}u ng={{ ((s.x_n * k) / s.wf)|round(0, 'ceil')|int }} m=1
-{{ X }}MN2 d1 bb vss vss sg13_lv_nmos w={{ (s.x_n * k)|round(3) }}u l={{ s.l }}u ng={{ ((s.x_n * k) / s.wf)|round(0, 'ceil')|int }} m=1
-{{ X }}MN3 z b d2 vss sg13_lv_nmos w={{ (s.x_n * k)|round(3) }}u l={{ s.l }}u ng={{ ((s.x_n * k) / s.wf)|round(0, 'ceil')|int }} m=1
-{{ X }}MN4 d2 ab vss vss sg13_lv_nmos w={{ (s.x_n * k)|round(3) }}u l={{ s.l }}u ng={{ ((s.x_n * k) / s.wf)|round(0, 'ceil')|int }} m=1
-* output inverter: y = XOR(a, b); the core only drives this, the inverter drives the next level
-{{ X }}MPO y z vdd vdd sg13_lv_pmos w={{ (s.xo_p * k)|round(3) }}u l={{ s.l }}u ng={{ ((s.xo_p * k) / s.wf)|round(0, 'ceil')|int }} m=1
-{{ X }}MNO y z vss vss sg13_lv_nmos w={{ (s.xo_n * k)|round(3) }}u l={{ s.l }}u ng={{ ((s.xo_n * k) / s.wf)|round(0, 'ceil')|int }} m=1
-.ends {{ cname }}
-{%- endmacro %}
-{{ xor2('galop_cmb_xor2_f', s.k_f) }}
+{%- macro fing(w) %}{{ (w / s.wf)|round(0, 'ceil')|int }}{% endmacro %}
+.subckt galop_cmb_xor2 a b y vdd vss
+* skew-matched true/complement pairs: ab = INV(a) and ad = a through an always-on transmission gate
+* sized to the inverter's delay, so every core transition sees one stage after its input moved. With the
+* core on a/b directly, transitions needing a complement (a rises with b = 1, b falls with a = 1) came
+* 60 ps after the direct ones and the XOR swallowed the one-td pulse between them (tt/27, td = 107 ps).
+{{ X }}MPIA ab a vdd vdd sg13_lv_pmos w={{ s.xi_p }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MNIA ab a vss vss sg13_lv_nmos w={{ s.xi_n }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MPIB bb b vdd vdd sg13_lv_pmos w={{ s.xi_p }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MNIB bb b vss vss sg13_lv_nmos w={{ s.xi_n }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MNTA ad vdd a vss sg13_lv_nmos w={{ s.xt_n }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MPTA ad vss a vdd sg13_lv_pmos w={{ s.xt_p }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MNTB bd vdd b vss sg13_lv_nmos w={{ s.xt_n }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MPTB bd vss b vdd sg13_lv_pmos w={{ s.xt_p }}u l={{ s.l }}u ng=1 m=1
+* XNOR core z. Every product is two half-width stacks in both orders: the device that switches last
+* must sit next to z (a switching device at the bottom of a stack must also discharge the stack node:
+* z's low pulse then reached only 0.33 V at td = 107 ps), and the order of the burst's states differs
+* between R0 ((0,0)->(0,1)->(1,1)->(1,0): B leads) and R1 (A leads), so both orders are present.
+* pull-up for a = b
+{{ X }}MP1 z ad u1 vdd sg13_lv_pmos w={{ s.x_ph }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MP2 u1 bd vdd vdd sg13_lv_pmos w={{ s.x_ph }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MP3 z bd u2 vdd sg13_lv_pmos w={{ (s.x_ph + 0.02)|round(3) }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MP4 u2 ad vdd vdd sg13_lv_pmos w={{ (s.x_ph + 0.02)|round(3) }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MP5 z ab u3 vdd sg13_lv_pmos w={{ s.x_ph }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MP6 u3 bb vdd vdd sg13_lv_pmos w={{ s.x_ph }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MP7 z bb u4 vdd sg13_lv_pmos w={{ (s.x_ph + 0.02)|round(3) }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MP8 u4 ab vdd vdd sg13_lv_pmos w={{ (s.x_ph + 0.02)|round(3) }}u l={{ s.l }}u ng=1 m=1
+* pull-down for a != b
+{{ X }}MN1 z ad d1 vss sg13_lv_nmos w={{ s.x_n }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MN2 d1 bb vss vss sg13_lv_nmos w={{ s.x_n }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MN3 z bb d2 vss sg13_lv_nmos w={{ (s.x_n + 0.02)|round(3) }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MN4 d2 ad vss vss sg13_lv_nmos w={{ (s.x_n + 0.02)|round(3) }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MN5 z bd d3 vss sg13_lv_nmos w={{ s.x_n }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MN6 d3 ab vss vss sg13_lv_nmos w={{ s.x_n }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MN7 z ab d4 vss sg13_lv_nmos w={{ (s.x_n + 0.02)|round(3) }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MN8 d4 bd vss vss sg13_lv_nmos w={{ (s.x_n + 0.02)|round(3) }}u l={{ s.l }}u ng=1 m=1
+* The second stack of each product is 0.02 um wider: with equal widths the kit LVS matched the two stacks'
+* middle nodes ambiguously (MatchWithWarning). Likewise the symmetry breaker: the cell is symmetric in (a, ad, ab) <-> (b, bd, bb), and the kit LVS matched the
+* mirror-image stack nodes ambiguously (MatchWithWarning). A minimum NMOS gate on ad (source and drain on
+* vss, 0.15 x 0.13 um: about 0.2 fF, under 1 % of ad's load) tells a from b.
+{{ X }}MSB vss ad vss vss sg13_lv_nmos w=0.15u l={{ s.l }}u ng=1 m=1
+* output buffer: three inverters at fan-out ~3 (z -> y1 -> y2 -> y = XOR(a, b)) into the driver's input;
+* the XOR must pass pulses of one stage delay, so its slopes count, not its latency
+{{ X }}MPO1 y1 z vdd vdd sg13_lv_pmos w={{ s.xo1_p }}u l={{ s.l }}u ng={{ fing(s.xo1_p) }} m=1
+{{ X }}MNO1 y1 z vss vss sg13_lv_nmos w={{ s.xo1_n }}u l={{ s.l }}u ng={{ fing(s.xo1_n) }} m=1
+{{ X }}MPO2 y2 y1 vdd vdd sg13_lv_pmos w={{ s.xo2_p }}u l={{ s.l }}u ng={{ fing(s.xo2_p) }} m=1
+{{ X }}MNO2 y2 y1 vss vss sg13_lv_nmos w={{ s.xo2_n }}u l={{ s.l }}u ng={{ fing(s.xo2_n) }} m=1
+{{ X }}MPO y y2 vdd vdd sg13_lv_pmos w={{ s.xo_p }}u l={{ s.l }}u ng={{ fing(s.xo_p) }} m=1
+{{ X }}MNO y y2 vss vss sg13_lv_nmos w={{ s.xo_n }}u l={{ s.l }}u ng={{ fing(s.xo_n) }} m=1
+.ends galop_cmb_xor2
 
 .subckt galop_cmb_mux r0 r1 sel selb mask vdd vss
 * AOI22: y = NOT(sel.r1 + selb.r0); mask = NOT y
@@ -87,81 +120,35 @@
 .ends galop_cmb_mux_stuck
 {%- endif %}
 
-.subckt galop_cmb_inv a y vdd vss
-{{ X }}MP y a vdd vdd sg13_lv_pmos w={{ s.m_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MN y a vss vss sg13_lv_nmos w={{ s.m_n }}u l={{ s.l }}u ng=1 m=1
-.ends galop_cmb_inv
-
-.subckt galop_cmb_pgen e pb vdd vss
-* falling-edge pulse, active low: pb = NAND2(n1, dd), n1 = not e, dd = n1 delayed and inverted by pg_n (odd)
-* inverters: a falling e gives a low pulse of about pg_n inverter delays; a rising e gives none
-{{ X }}MPI n1 e vdd vdd sg13_lv_pmos w={{ s.pd_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNI n1 e vss vss sg13_lv_nmos w={{ s.pd_n }}u l={{ s.l }}u ng=1 m=1
-{%- for i in range(s.pg_n) %}
-{{ X }}MPD{{ i }} {{ 'dl%d' % i if i < s.pg_n - 1 else 'dd' }} {{ 'n1' if i == 0 else 'dl%d' % (i - 1) }} vdd vdd sg13_lv_pmos w={{ s.pd_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MND{{ i }} {{ 'dl%d' % i if i < s.pg_n - 1 else 'dd' }} {{ 'n1' if i == 0 else 'dl%d' % (i - 1) }} vss vss sg13_lv_nmos w={{ s.pd_n }}u l={{ s.l }}u ng=1 m=1
-{%- endfor %}
-{{ X }}MP1 pb n1 vdd vdd sg13_lv_pmos w={{ s.pn_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MP2 pb dd vdd vdd sg13_lv_pmos w={{ s.pn_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MN1 pb n1 x1 vss sg13_lv_nmos w={{ s.pn_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MN2 x1 dd vss vss sg13_lv_nmos w={{ s.pn_n }}u l={{ s.l }}u ng=1 m=1
-.ends galop_cmb_pgen
-
-.subckt galop_cmb_nor4 a b c d y vdd vss
-* active (falling) output through one of four parallel NMOS; the PMOS stack only ends the pulse
-{{ X }}MP1 x1 a vdd vdd sg13_lv_pmos w={{ s.r4_p }}u l={{ s.l }}u ng={{ s.r4_ngp }} m=1
-{{ X }}MP2 x2 b x1 vdd sg13_lv_pmos w={{ s.r4_p }}u l={{ s.l }}u ng={{ s.r4_ngp }} m=1
-{{ X }}MP3 x3 c x2 vdd sg13_lv_pmos w={{ s.r4_p }}u l={{ s.l }}u ng={{ s.r4_ngp }} m=1
-{{ X }}MP4 y d x3 vdd sg13_lv_pmos w={{ s.r4_p }}u l={{ s.l }}u ng={{ s.r4_ngp }} m=1
-{{ X }}MN1 y a vss vss sg13_lv_nmos w={{ s.r4_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MN2 y b vss vss sg13_lv_nmos w={{ s.r4_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MN3 y c vss vss sg13_lv_nmos w={{ s.r4_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MN4 y d vss vss sg13_lv_nmos w={{ s.r4_n }}u l={{ s.l }}u ng=1 m=1
-.ends galop_cmb_nor4
-
 .subckt galop_cmb_nand4 a b c d y vdd vss
-* active (rising) output through one of four parallel PMOS; the NMOS stack only ends the pulse
+* window start (an input falls): one of four parallel PMOS; window end (it rises): the NMOS stack (a at the output)
 {{ X }}MP1 y a vdd vdd sg13_lv_pmos w={{ s.n4_p }}u l={{ s.l }}u ng=1 m=1
 {{ X }}MP2 y b vdd vdd sg13_lv_pmos w={{ s.n4_p }}u l={{ s.l }}u ng=1 m=1
 {{ X }}MP3 y c vdd vdd sg13_lv_pmos w={{ s.n4_p }}u l={{ s.l }}u ng=1 m=1
 {{ X }}MP4 y d vdd vdd sg13_lv_pmos w={{ s.n4_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MN1 y a x1 vss sg13_lv_nmos w={{ s.n4_n }}u l={{ s.l }}u ng={{ s.n4_ngn }} m=1
-{{ X }}MN2 x1 b x2 vss sg13_lv_nmos w={{ s.n4_n }}u l={{ s.l }}u ng={{ s.n4_ngn }} m=1
-{{ X }}MN3 x2 c x3 vss sg13_lv_nmos w={{ s.n4_n }}u l={{ s.l }}u ng={{ s.n4_ngn }} m=1
-{{ X }}MN4 x3 d vss vss sg13_lv_nmos w={{ s.n4_n }}u l={{ s.l }}u ng={{ s.n4_ngn }} m=1
+{{ X }}MN1 y a x1 vss sg13_lv_nmos w={{ s.n4_n }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MN2 x1 b x2 vss sg13_lv_nmos w={{ s.n4_n }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MN3 x2 c x3 vss sg13_lv_nmos w={{ s.n4_n }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MN4 x3 d vss vss sg13_lv_nmos w={{ s.n4_n }}u l={{ s.l }}u ng=1 m=1
 .ends galop_cmb_nand4
 
-.subckt galop_cmb_tff ckn rst q vdd vss
-* toggle flip-flop on ckn falling (ck = not ckn rising), cleared by rst: static master-slave, transmission gates, D = not Q.
-* master transparent while ck=0 (m <- qb), slave while ck=1 (s <- mb); q = NOR2(s, rst) = m sampled.
-{{ X }}MPC ck ckn vdd vdd sg13_lv_pmos w={{ s.t_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNC ck ckn vss vss sg13_lv_nmos w={{ s.t_n }}u l={{ s.l }}u ng=1 m=1
-* master: TG1 (qb -> m, ck=0), mb = NOR2(m, rst), keeper INV(mb) -> TG2 (ck=1) -> m
-{{ X }}MN1 m ckn qb vss sg13_lv_nmos w={{ s.t_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MP1 m ck qb vdd sg13_lv_pmos w={{ s.t_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MPM1 xm1 rst vdd vdd sg13_lv_pmos w={{ s.t_pn }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MPM2 mb m xm1 vdd sg13_lv_pmos w={{ s.t_pn }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNM1 mb m vss vss sg13_lv_nmos w={{ s.t_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNM2 mb rst vss vss sg13_lv_nmos w={{ s.t_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MPK1 mk mb vdd vdd sg13_lv_pmos w={{ s.k_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNK1 mk mb vss vss sg13_lv_nmos w={{ s.k_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MN2 m ck mk vss sg13_lv_nmos w={{ s.k_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MP2 m ckn mk vdd sg13_lv_pmos w={{ s.k_p }}u l={{ s.l }}u ng=1 m=1
-* slave: TG3 (mb -> s, ck=1), q = NOR2(s, rst), keeper INV(q) -> TG4 (ck=0) -> s
-{{ X }}MN3 s ck mb vss sg13_lv_nmos w={{ s.t_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MP3 s ckn mb vdd sg13_lv_pmos w={{ s.t_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MPS1 xs1 rst vdd vdd sg13_lv_pmos w={{ s.t_pq }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MPS2 q s xs1 vdd sg13_lv_pmos w={{ s.t_pq }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNS1 q s vss vss sg13_lv_nmos w={{ s.t_nq }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNS2 q rst vss vss sg13_lv_nmos w={{ s.t_nq }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MPK2 sk q vdd vdd sg13_lv_pmos w={{ s.k_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNK2 sk q vss vss sg13_lv_nmos w={{ s.k_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MN4 s ckn sk vss sg13_lv_nmos w={{ s.k_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MP4 s ck sk vdd sg13_lv_pmos w={{ s.k_p }}u l={{ s.l }}u ng=1 m=1
-* qb = not q (D of the master)
-{{ X }}MPQ qb q vdd vdd sg13_lv_pmos w={{ s.t_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNQ qb q vss vss sg13_lv_nmos w={{ s.t_n }}u l={{ s.l }}u ng=1 m=1
-.ends galop_cmb_tff
+.subckt galop_cmb_nand4o a b c d y vdd vss
+* second level: active-low inputs; window start (an input falls): one of four parallel PMOS; end: the NMOS stack
+{{ X }}MP1 y a vdd vdd sg13_lv_pmos w={{ s.o4_p }}u l={{ s.l }}u ng={{ fing(s.o4_p) }} m=1
+{{ X }}MP2 y b vdd vdd sg13_lv_pmos w={{ s.o4_p }}u l={{ s.l }}u ng={{ fing(s.o4_p) }} m=1
+{{ X }}MP3 y c vdd vdd sg13_lv_pmos w={{ s.o4_p }}u l={{ s.l }}u ng={{ fing(s.o4_p) }} m=1
+{{ X }}MP4 y d vdd vdd sg13_lv_pmos w={{ s.o4_p }}u l={{ s.l }}u ng={{ fing(s.o4_p) }} m=1
+{{ X }}MN1 y a x1 vss sg13_lv_nmos w={{ s.o4_n }}u l={{ s.l }}u ng={{ fing(s.o4_n) }} m=1
+{{ X }}MN2 x1 b x2 vss sg13_lv_nmos w={{ s.o4_n }}u l={{ s.l }}u ng={{ fing(s.o4_n) }} m=1
+{{ X }}MN3 x2 c x3 vss sg13_lv_nmos w={{ s.o4_n }}u l={{ s.l }}u ng={{ fing(s.o4_n) }} m=1
+{{ X }}MN4 x3 d vss vss sg13_lv_nmos w={{ s.o4_n }}u l={{ s.l }}u ng={{ fing(s.o4_n) }} m=1
+.ends galop_cmb_nand4o
+
+.subckt galop_cmb_binv a y vdd vss
+* between the levels: restores the slope of the first NAND4's output (its rise comes through one PMOS)
+{{ X }}MP y a vdd vdd sg13_lv_pmos w={{ s.b_p }}u l={{ s.l }}u ng={{ fing(s.b_p) }} m=1
+{{ X }}MN y a vss vss sg13_lv_nmos w={{ s.b_n }}u l={{ s.l }}u ng={{ fing(s.b_n) }} m=1
+.ends galop_cmb_binv
 
 .subckt galop_cmb_selbuf sel selp selb vdd vss
 * sel -> selb -> selp (the mux bank's select and its complement, both buffered)
@@ -171,37 +158,24 @@
 {{ X }}MN2 selp selb vss vss sg13_lv_nmos w={{ s.m_n }}u l={{ s.l }}u ng=1 m=1
 .ends galop_cmb_selbuf
 
-.subckt galop_cmb_gate x arm pulse vdd vss
-* pulse = AND(x, arm): NAND2 + inverter sized to drive the output driver's input NAND
-{{ X }}MPA g x vdd vdd sg13_lv_pmos w={{ s.g_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MPB g arm vdd vdd sg13_lv_pmos w={{ s.g_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNA g x gn vss sg13_lv_nmos w={{ s.g_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNB gn arm vss vss sg13_lv_nmos w={{ s.g_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MPO pulse g vdd vdd sg13_lv_pmos w={{ s.o_p }}u l={{ s.l }}u ng={{ s.o_ngp }} m=1
-{{ X }}MNO pulse g vss vss sg13_lv_nmos w={{ s.o_n }}u l={{ s.l }}u ng={{ s.o_ngn }} m=1
-.ends galop_cmb_gate
-
-.subckt {{ name }} sel arm pulse vdd vss
+.subckt {{ name }} sel pulse vdd vss
 + {% for k in range(1, 31) %}edge{{ k }} {% endfor %}
 + {% for k in range(1, 31) %}r0_{{ k }} {% endfor %}
 + {% for k in range(1, 31) %}r1_{{ k }} {% endfor %}
 + {% for k in range(1, 31) %}mask{{ k }} {% endfor %}
-* arm -> rst (clears both flip-flops while the PRF clock is low)
-XR arm rst vdd vss galop_cmb_inv
-{%- for side, first in (('a', 2), ('b', 1)) %}
-* combiner {{ side|upper }}: edges {{ first }},{{ first + 2 }}..{{ first + 28 }}
-{%- for j in range(15) %}
-XP{{ side|upper }}{{ j }} edge{{ first + 2 * j }} p{{ side }}{{ j }} vdd vss galop_cmb_pgen
+{%- for side in ('a', 'b') %}
+{%- set ins = tree[side] %}
+* combiner {{ side|upper }}: windows {{ ins|reject('none')|join(',') }} (stack order per NAND4, output first; none = idle tie)
+{%- for g in range(4) %}
+XQ{{ side|upper }}{{ g }} {% for i in range(4) %}{{ 'edge%d' % ins[4 * g + i] if ins[4 * g + i] is not none else 'vdd' }} {% endfor %}g{{ side }}{{ g }} vdd vss galop_cmb_nand4
 {%- endfor %}
 {%- for g in range(4) %}
-XQ{{ side|upper }}{{ g }} {% for i in range(4) %}{{ 'p%s%d' % (side, 4 * g + i) if 4 * g + i < 15 else 'vdd' }} {% endfor %}g{{ side }}{{ g }} vdd vss galop_cmb_nand4
+XI{{ side|upper }}{{ g }} g{{ side }}{{ g }} gb{{ side }}{{ g }} vdd vss galop_cmb_binv
 {%- endfor %}
-XO{{ side|upper }} g{{ side }}0 g{{ side }}1 g{{ side }}2 g{{ side }}3 ckn{{ side }} vdd vss galop_cmb_nor4
-XT{{ side|upper }} ckn{{ side }} rst c{{ side }} vdd vss galop_cmb_tff
+XO{{ side|upper }} {% for g in l2_order[side] %}gb{{ side }}{{ g }} {% endfor %}c{{ side }} vdd vss galop_cmb_nand4o
 {%- endfor %}
-* XOR of the two combiners, and the PRF gate
-XX ca cb x vdd vss galop_cmb_xor2_f
-XG x arm pulse vdd vss galop_cmb_gate
+* XOR of the two combiners drives the output
+XX ca cb pulse vdd vss galop_cmb_xor2
 * mask select R0/R1 per stage
 XSB sel selp selb vdd vss galop_cmb_selbuf
 {%- for k in range(1, 31) %}
