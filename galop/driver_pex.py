@@ -13,7 +13,7 @@ Runs (records view="extracted", rows peak_output and gain_steps, build/records/d
   short (CI):  tt/27 at 4.65 GHz (the channel with the lowest schematic peak), extracted, + the planted
                fault: two decks, about 3.5 min on 2 cores (an extracted deck of 8 settings takes ~3 min);
   full:        tt/27, ss/0, ff/85 x three channels, extracted and schematic side by side, + the fault.
-Planted fault (both forms): the layout drawn with the top three legs' enable devices at 0.1x width
+Planted fault (both forms): the layout drawn with the top four legs' enable devices at 0.15x width
 (cells/driver/layout.py --resize, generator option), extracted and simulated at tt/27 C, 4.05 GHz: both
 peak_output and gain_steps must FAIL on it, or the run exits 1.
 Cache: build/driver_pex/<sha256 of GDS>/galop_driver_pex.spice.
@@ -40,7 +40,9 @@ OUT = BUILD / "driver_pex"
 NAME = db.NAME
 GEN = ROOT / "cells" / "driver" / "layout.py"
 SHORT_F = 4.65
-FAULT_RESIZE = ("MPE5=0.1", "MNE5=0.1", "MPE6=0.1", "MNE6=0.1", "MPE7=0.1", "MNE7=0.1")
+#: legs 4-7 at 0.15x: with the AC-stiff enables the peak rose ~12 %, and 0.1x drew MNE6 below the PCell's
+#: contactable finger (0.28 um: no diffusion contact, the row compiler stops)
+FAULT_RESIZE = tuple(f"M{s}E{k}=0.15" for k in (4, 5, 6, 7) for s in "PN")
 MAGIC_SCRIPT = """\
 gds read {gds}
 load {top}

@@ -34,7 +34,22 @@ Miller and internal-node charge put a floor of about 100 mVpp under the lowest s
 Correction. The square-wave model ignores the pad capacitance, the legs' drain capacitance and the
 different saturation of small and wide legs: the small legs came out weak (steps 2.1-2.3 dB). CAL holds
 the per-setting x factors fitted at tt/27 C, 4.05 GHz (`make driver-calibrate` prints the fixed-point
-fit; two moves converged to 0.04 dB); it is the only figure taken from simulation.
+fit; two moves converged to 0.04 dB); it is the only figure taken from simulation. CAL was re-fitted
+(schematic, tt/27 C, 4.05 GHz, two moves) when the enable drivers were widened (ENABLE below): the old
+CAL had been fitted on a schematic whose enable gates bounced, so it was wrong for the real circuit.
+
+ENABLE (leg-enable drivers). The enable gates en_k/enb_k are static, but every edge of pi and out kicks
+them through the enable devices' Cgs/Cgd (up to 46 fF of gate on leg 7). With minimum decoder gates
+(NAND2 N 1 um in series, inverter P 1 um) they bounced by 0.2-0.3 V in the schematic (ss/0 C: enb7 -0.21
+to +0.25 V, en6 1.09 to 1.29 V), which weakened the wide legs most; CAL was fitted on that. The extracted
+layout adds 20-70 fF of wire capacitance to each enable net (Metal3/4 tracks beside static neighbours),
+which held them within 0.07 V: the legs were stiffer there and the top step came out 2.5-2.6 dB (gain_steps
+0.59 dB at ss/0 C, extracted). Measured: the schematic with the drivers below shows the same top step
+(2.38 tt, 2.48 ss, 2.19 ff) before the re-fit, so the schematic/extracted difference was the enable-net
+dynamics, not the leg wiring (DC drive per leg, extracted/schematic: 0.87-0.94, falling with leg size,
+which would make the top step smaller, not larger). The enable nets now come from drivers of 4 um
+(einv N and P; enand2 N 4 um each in series, P 2 um): about 300-500 ohm against the gate, so the
+gates stay quiet in both views and the two views agree by construction rather than by wire capacitance.
 
 Pre-driver. The XOR output drives a NAND2(in, act) (standby, act = 0, holds the chain in its idle
 state: p1 high, pi high, out low), then two inverters scaled by TAPER = 2.5 up to the final stage's
