@@ -21,20 +21,27 @@ the kit's `.spiceinit` is copied beside every deck in its run folder under `buil
 
 ## Make targets (the steps of the flow)
 
+Each block adds its targets in `mk/<block>.mk`; its CI short form joins `make test` through `TEST_TARGETS`
+and its full form joins `make` through `ALL_TARGETS`.
+
 | target | what it does | status |
 |---|---|---|
 | `refs` | copies `../shared/references/*` to `docs/references/` (`refs-check` verifies sha256) | done |
-| `hand` | hand analysis: equations + first-cut stage sweep (15 corners), writes `build/hand/hand.json`, regenerates `docs/hand_analysis.{md,json}` | done |
-| `hand-short` | the same at tt/27, ss/0, ff/85 C (CI); pytest checks it against the committed full sweep | done |
+| `hand` / `hand-short` | hand analysis: equations + stage sweep (15 corners / tt27 ss0 ff85), regenerates `docs/hand_analysis.{md,json}`; pytest checks the short sweep against the committed full one | done |
+| `sim`, `sim-short`, `mc N=500` | line benches (`galop/line_bench.py`): ring f versus code, SAR calibration, pulse edges, Monte Carlo, planted starve fault | runs; rows not all passing yet (issue 3), so not in `make test` |
+| `layout`, `drc`, `lvs`, `layout-check`, `layout-faults` | laygo2/klayout.db generators of delay cell, starve bias, line; kit DRC (full deck, `--no_density`), kit LVS deep (status read from the lvsdb, never the exit code); guard-ring and dummy-stage check; planted faults (`mk/layout.mk`, `docs/layout.md`) | done for the line (issue 4) |
+| `pex` | Magic hierarchical RC extraction of the line (`galop/pex.py`), extracted ring option in `galop/ring.py` | extraction runs; extracted ring re-simulation not finished (issue 4) |
+| `driver-sim(-short)`, `driver-layout`, `driver-drc`, `driver-lvs`, `driver-pex(-short)`, `driver-fault` | output driver (`mk/driver.mk`, `docs/driver.md`) | schematic rows pass; extracted step being fixed (issue 6) |
+| `digital-rtl`, `digital-gls`, `digital-grt`, `digital` | SPI registers, PN mask select, ring counter, SAR FSM; Yosys + ORFS, kit DRC/LVS (`mk/digital.mk`, `docs/digital.md`) | issue 7 |
+| `combiner-*` | edge combiners + XOR (`mk/combiner.mk`, `docs/combiner.md`) | in progress (issue 5) |
 | `signoff` | reads `build/records/*.json`, prints every spec row per corner (measured, limit, brief figure, margin, view, PASS/FAIL/PENDING), writes `build/signoff/report.json`, exits 1 on any FAIL | done |
-| `sim`, `sim-short`, `mc N=500` | line benches: ring f versus code, SAR calibration, pulse edges, Monte Carlo, planted fault | in progress (issue 3), not in `make`/`make test` yet |
-| `layout`, `drc`, `lvs`, `pex`, `datasheet` | later issues | not started |
+| `datasheet` | later | not started |
 
 ## Where things are
 
 ```
 spec/spec.csv            the specification table: brief figure, our limit, reason (frozen: spec.csv.sha256)
-cells/delay_cell/        delay cell template (two starved inverters, cap bank, mask NAND), 12-stage ring bench
+cells/delay_cell/        delay cell template (two starved inverters, cap bank, window gate NAND3), 12-stage ring bench
 cells/starve_bias/       6b code DAC and mirror bias of the line (template), DC bench
 cells/line32/            32-stage line with ring/pulse mux (template), ring and pulse benches
 galop/                   Python: hand.py (equations), pdk.py, ngspice.py, netlist.py, sizing.py, sim.py,
@@ -57,6 +64,18 @@ what was simulated. Ideal sources and load capacitors live only in the benches (
   the calibrated codes, Monte Carlo with the kit's mismatch sections (`setseed K` + `mc_source`, seeds
   from 1), and the planted fault (stage 10's starve devices at half width, made by the same template).
   Jobs run one ngspice thread each in a process pool over `nproc` (`GALOP_JOBS` overrides).
+
+How to run each line bench:
+
+```
+make sim-short         # tt/27, ss/0, ff/85: SAR per channel (ring runs on demand), pulses, 20+10+10 MC, fault
+make sim               # all 256 codes x 15 corners, SAR everywhere, 100 MC at tt (hours on 8 cores)
+make mc N=500          # Monte Carlo only, tt/27 C, N fixed seeds from 1
+GALOP_JOBS=4 make ...  # worker count (default nproc); one ngspice thread per job
+```
+Results: `build/line32/{ring_*.csv, f_vs_code_*.png, sar_*.json, pulse_*.json, mc_hist_*.png, fault.json}`
+and `build/records/line32.json` for `make signoff`. Ring results are cached per identical deck under
+`build/sim/`, so a rerun only simulates what changed.
 
 ## Tools and packages
 
