@@ -19,7 +19,7 @@ Driver standby check (both must hold at tt/27 C, the row's typical condition; ss
     stack: the driver leaks nanoamperes against a microampere budget.
 Planted fault (--fault, also run by both forms): every leg's PMOS enable device shorted drain to source
 (template option short_stack); the standby check must FAIL for it.
-Planted fault for gain_steps and peak_output (also in both forms): legs 6 and 7 open (template option
+Planted fault for gain_steps and peak_output (also in both forms): legs 5-7 open (template option
 open_legs); both rows must FAIL for it.
 Exit code 1 if any check fails or the planted fault is not caught.
 """
@@ -239,7 +239,7 @@ def main(argv=None) -> int:
         return 2
 
 
-GAIN_FAULT_LEGS = (6, 7)
+GAIN_FAULT_LEGS = (5, 6, 7)   # (6, 7) left 315 mVpp once the enables were made stiff (peak +12 %)
 
 
 def run_gain_fault(spec) -> int:

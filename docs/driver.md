@@ -25,14 +25,16 @@ as 0.20 pF (kit `sg13g2_IOPadAnalog` 0.16 pF at 5 GHz from `../shared/notes/sg13
 0.5 ns into the burst to its end. Energy: -VDD * integral of (i(vdd) + i(vddo)) over the burst and 0.8 ns
 of tail. Leakage: DC, input low, code 7, standby and active idle.
 
-## Results (schematic, `make driver-sim`)
-| corner | peak mVpp 3.45/4.05/4.65 GHz (>= 300) | worst step error dB (<= 0.5) | monotonic | E/pulse pJ at max gain |
-|---|---|---|---|---|
-| tt/27 | 463 / 447 / 434 | 0.05 | yes | 14.4 / 14.6 / 15.1 |
-| ss/0  | 391 / 382 / 373 | 0.12 | yes | 12.5 / 13.0 / 14.0 |
-| ff/85 | 548 / 526 / 505 | 0.16 | yes | 16.6 / 16.7 / 17.0 |
-| sf/27 | 499 / 476 / 458 | 0.16 | yes | 14.9 / 14.9 / 15.2 |
-| fs/27 | 430 / 418 / 409 | 0.14 | yes | 13.8 / 14.3 / 14.9 |
+## Results (schematic, `make driver-sim`, after the enable-driver fix below)
+| corner | peak mVpp 3.45/4.05/4.65 GHz (>= 300) | worst step error dB (<= 0.5) | monotonic |
+|---|---|---|---|
+| tt/27 | 496 (lowest, 4.65 GHz) | 0.02 | yes |
+| ss/0  | 428 / 424 / 414 | 0.12 | yes |
+| ff/85 | 602 / 595 / 586 | 0.17 | yes |
+| sf/27 | 556 / 549 / 540 | 0.08 | yes |
+| fs/27 | 464 / 460 / 456 | 0.09 | yes |
+Energy per pulse at max gain: worst 19.1 pJ (48 % of the tile's 40 pJ; was 17 before the stiffer enables
+raised the drive). Standby leakage tt/27 C 9.2 nA (output stage 1.0 nA, cut 3.3x); ff/85 C 421 nA.
 
 Plot: `cells/driver/gain_vs_setting.png`.
 
@@ -50,8 +52,8 @@ dissipation; the line, combiners and XOR share the remaining ~23 pJ.
 standby leakage at tt/27 C rises only to 9.7 nA (still far under 1 uA), but the output stage's standby
 cut falls to 0.99x: the standby check FAILS. `make driver-sim-short` exits 1 unless it does.
 
-`open_legs=(6, 7)` (template option) holds the gain and peak checks: at tt/27 C, 4.05 GHz the top two
-steps collapse (step error 2.0 dB) and the peak falls to 280 mVpp; both rows FAIL, and
+`open_legs=(5, 6, 7)` (template option) holds the gain and peak checks: at tt/27 C, 4.05 GHz the top
+steps collapse (step error 2.0 dB) and the peak falls to 250 mVpp; both rows FAIL, and
 `make driver-sim-short` exits 1 unless they do. The 40 pJ energy bound (a driver alone using the whole
 tile's budget) is a sanity check, not a spec row, and has no planted fault.
 
@@ -102,21 +104,33 @@ and simulated at tt/27 C, 4.05 GHz. With legs 6-7 thinned the peak was 300 mVpp,
 the fault thins legs 5-7: peak 257 mVpp (peak_output FAIL), step error 1.54 dB (gain_steps FAIL).
 `make driver-pex-short` (CI) runs tt/27 C at 4.65 GHz and the fault: 2 min on 2 workers.
 
-Results (`make driver-pex`, 686 s on 3 workers; Vpp at max gain, extracted / schematic, worst channel):
+Results (`make driver-pex`, 578 s on 3 workers; worst channel, extracted (schematic)):
 | corner | peak mVpp ext (sch) (>= 300) | worst step error dB ext (<= 0.5) | monotonic | top step 6->7 dB |
 |---|---|---|---|---|
-| tt/27 | 445 (434) | 0.48 | yes | 2.48 |
-| ss/0  | 374 (374) | **0.59 FAIL** | yes | 2.59 |
-| ff/85 | 527 (505) | 0.28 | yes | 2.28 |
+| tt/27 | 446 (496) | 0.06 | yes | 2.06 |
+| ss/0  | 375 (414) | 0.14 | yes | 2.14 |
+| ff/85 | 529 (586) | 0.12 | yes | 1.88 |
 
-Peak output and monotonicity hold on the extracted layout at every corner and channel. The step error
-does not at ss/0 C: steps 0->6 stay within 0.22 dB of 2 dB, but the top step is 2.5-2.6 dB (schematic
-1.98-2.12). The deviation is the same at 3.45, 4.05 and 4.65 GHz, so it is not a bandwidth effect; the DC
-drive of the legs at code 0 and code 7 both drop 6-8 % against the schematic, so it is not a plain
-series resistance either. Settings 0-6 lose 3-7 % of Vpp, setting 7 gains 3 %. Not yet explained (leg 7
-is the only leg whose PMOS has an odd finger count, 7, besides MP3: a first suspect, unverified). Fix
-options: re-fit CAL (galop/driver_sizing.py) on the extracted view (`driver-calibrate` on the extracted
-netlist), or find the leg-7 difference. The gain_steps extracted row at ss/0 stays FAIL until then.
+### Cause of the former top-step error (0.59 dB at ss/0 C, extracted)
+Before the fix the extracted top step was 2.3-2.6 dB and the schematic's 1.98-2.12. Measured:
+- DC drive per leg (pad forced at 0.1-1.1 V, increments per setting), extracted/schematic at tt/27 C:
+  0.87-0.94, falling with leg size (leg 7 weakest). Wiring resistance would make the top step smaller,
+  so it was not the leg-7 wiring nor its odd finger count.
+- Transient probes at ss/0 C, 4.05 GHz: in the schematic the static enable gates bounced with every edge
+  (enb7 -0.21..+0.25 V, en6 1.09..1.29 V, enb0 -0.18..+0.27 V); in the extracted netlist they stayed within
+  0.07 V, held by 20-70 fF of wire capacitance of their tracks. The drivers were minimum decoder gates.
+  Removing the largest coupling caps (enb7-pi 48 fF, out-en7 20 fF) from the extracted deck changed the
+  top step by only 0.1 dB.
+- With 4 um enable drivers the schematic itself showed the extracted pattern (top step 2.38/2.48/2.19 dB
+  at tt/ss/ff): CAL had been fitted on a schematic whose wide legs were weakened by bouncing enables.
+Fix: `galop_drv_einv`/`galop_drv_enand2` enable drivers (4 um; `WE_N/WE_P/WE_PN` in
+`galop/driver_sizing.py`, reason in its ENABLE note), CAL re-fitted on the schematic (two moves, tt/27 C,
+4.05 GHz). The views now agree in step shape; the extracted Vpp is 9-10 % under the schematic at every
+setting (the DC drive loss of the leg wiring), which a dB step does not see.
+Planted layout fault: legs 4-7 enable devices at 0.15x (0.1x on legs 5-7 now draws MNE6 at 0.28 um per
+finger, where the PCell has no diffusion contact and the row compiler stops; and 5-7 would no longer take the
+higher peak under 300): peak 258 mVpp, step error 1.39 dB, both FAIL.
+The schematic open-leg fault is now legs 5-7 (legs 6-7 left 315 mVpp): peak 250 mVpp, both rows FAIL.
 
 ## Remaining
 The kit pad's own SPICE (`sg13g2_io.spi`) instead of the capacitance, bond-wire inductance, and the XOR's
