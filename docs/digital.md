@@ -85,28 +85,28 @@ Clocks (SDC): clk 50 ns (20 MHz reference), ring_in 4 ns (250 MHz, above any sim
 stopped). A first version clocked the counter from a divider flop (a generated clock): OpenROAD CTS
 crashed (signal 11) on it, so the counter now runs on `ring_in` with an enable.
 
-## Results (this machine, `make digital`, 45 % utilisation)
+## Results (this machine, `make digital`: 45 % utilisation, decap-free fill, SAR order cap 3..0)
 
 | item | measured | limit / note |
 |---|---|---|
-| cells (logic, without fill/decap) | 2426 (7447 with fill and decap) | Yosys alone: 1772 cells, 32650 um2 |
-| block area (die) | 331.9 x 331.9 um = 0.110 mm2 | tile limit 0.25 mm2 for everything: too large a share (see below) |
-| worst setup slack, slow 1.08 V 125 C, routed SPEF | +0.32 ns (ring_in domain at 250 MHz) | >= 0; clk domain (20 MHz) +43 ns |
+| cells (logic, without fill) | 2502 (15766 with fillers) | Yosys alone: about 1770 cells, 32650 um2 |
+| block area (die) | 331.5 x 331.5 um = 0.110 mm2 | tile limit 0.25 mm2 for everything: too large a share (see below) |
+| worst setup slack, slow 1.08 V 125 C, routed SPEF | +0.37 ns (ring_in domain at 250 MHz) | >= 0; clk domain (20 MHz) about +43 ns |
 | worst hold slack, slow / typical | +0.29 / +0.18 ns | >= 0 |
-| leakage (liberty, report_power) | 2.62 uA at typ 1.2 V 25 C; 2.35 uA at slow 1.08 V 125 C | tile standby limit 10 uA for the whole tile |
+| leakage (liberty, report_power) | 0.41 uA at typ 1.2 V 25 C; 1.79 uA at slow 1.08 V 125 C | tile standby limit 10 uA for the whole tile |
 | kit DRC full deck, --no_density | 0 violations | 0; planted M1 sliver: 2 violations (M1.a) |
-| kit LVS deep vs write_cdl -include_fillers | PASS (7446 instances) | planted missing cell: FAIL |
+| kit LVS deep vs write_cdl -include_fillers | PASS | planted missing cell: FAIL |
 | GLS of the routed netlist | 0 errors (regs, PRBS7, 45 SAR cases) | |
-| SAR on the table (committed SYNTHETIC table) | worst |error| 18 MHz, 45/45 within 25 MHz | no simulated table existed yet |
+| SAR on the table (committed SYNTHETIC table) | worst error 17 MHz, 45/45 within 25 MHz | no simulated table existed yet |
+| `make digital` wall time | 1460 s (ORFS 926 s, DRC 481 s) on 2 jobs, shared machine | |
 
-The table above is the run with the first SAR order (cap 0..3). After the SAR moved to the lead's new order
-(cap 3..0) the rerun gave one M1.b violation (0.145 um < 0.18 um) between a Via1 pad on an and2 pin and the
-M1 of a neighbouring sg13g2_decap_4; the 60 % run had the same pattern. Cause: ORFS places filler and decap
-cells after detailed routing, so the router never sees the decap's M1. `flow/config.mk` now fills with
-sg13g2_fill_1/2 only (rails only; the decaps were also about 1 uA of the 2.6 uA leakage). RERUN
+Fill finding: with the platform's default fill (sg13g2_decap_4/8 included) two runs each had one M1.b
+violation (0.145 um < 0.18 um) between a Via1 pad on a pin and the M1 of a neighbouring decap: ORFS places
+fill after detailed routing, so the router never sees the decap's M1. `flow/config.mk` fills with
+sg13g2_fill_1/2 only; the decaps were also 2.2 uA of the 2.6 uA typical leakage.
 
-Open points: at 60 % utilisation the die is 292 um (0.085 mm2); with decap-free fill it may route clean
-and could replace 45 %. The register file is flop-heavy (378 flops, 57 % of the cell area: R0/R1, a 32b read shift
+Open points: at 60 % utilisation the die was 292 um (0.085 mm2; its M1.b came from the same decap
+pattern); with decap-free fill it may route clean and could replace 45 % (not rerun). The register file is flop-heavy (378 flops, 57 % of the cell area: R0/R1, a 32b read shift
 register and 31b input shift register); sharing the shift registers would shrink the block.
 ORFS takes 9-19 min on 2 cores on this shared machine (detailed route dominates), so CI runs ORFS only
 through global route (`digital-grt`, about 3 min).
