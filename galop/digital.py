@@ -87,7 +87,7 @@ def find_table() -> tuple:
     env = os.environ.get("GALOP_RING_TABLE")
     if env:
         return Path(env), "synthetic" not in Path(env).name
-    for name in ("ring_full.csv", "ring_short.csv"):
+    for name in ("ring_line_full.csv", "ring_line_short.csv"):   # written by galop.line_bench (ring_<tag>.csv)
         p = BUILD / "line32" / name
         if p.is_file():
             return p, True
