@@ -26,6 +26,7 @@ Exits 1 on a failed check or an uncaught planted fault.
 import argparse
 import csv
 import json
+import os
 import sys
 import time
 from pathlib import Path
@@ -68,9 +69,10 @@ DRIVER_CIN_FF = 24.7
 #: inverters b_*, second NAND4 o4_*; XOR (XNOR core xi/x_ph/x_n + output inverter xo driving the driver);
 #: mux m_*. The first NAND4's inputs load the line's window gates (NAND3 1/0.5 um): kept small.
 SIZES = dict(l=0.13, wf=5.0,
-             n4_n=2.5, n4_p=1.3, b_n=2.0, b_p=3.0, o4_n=7.0, o4_p=5.0,
-             xi_n=2.5, xi_p=5.0, xt_n=2.5, xt_p=5.0, x_ph=4.5, x_n=2.0,
-             xo1_n=1.5, xo1_p=3.0, xo2_n=2.5, xo2_p=5.0, xo_n=5.0, xo_p=10.0,
+             n4_n=1.8, n4_p=1.0, b_n=2.0, b_p=2.5, o4_n=5.5, o4_p=5.0,
+             xb1_n=1.5, xb1_p=3.0, xb2_n=4.0, xb2_p=8.0,
+             xi_n=3.5, xi_p=7.0, xt_n=2.5, xt_p=5.0, x_ph=4.5, x_n=2.0,
+             xo1_n=1.5, xo1_p=3.7, xo2_n=3.0, xo2_p=5.0, xo_n=5.0, xo_p=12.0,
              m_n=0.5, m_p=1.0)
 
 
@@ -181,7 +183,7 @@ def tstop_for(ch_ghz: float) -> float:
 
 def pulse_job(job) -> dict:
     """job = (corner, temp, channel, code, sel, tag, variant) -> resampled waveforms and measures.
-    variant: stuck_mask (planted fault), load ('cap' | 'driver'), tstep."""
+    variant: stuck_mask (planted fault), load ('cap' | 'driver'), tstep, sizes (a SIZES dict: sizing runs)."""
     corner, temp, ch, code, sel, tag, var = job
     pdk.check_corner(corner, f"combiner job {tag}")
     load = var.get("load", "cap")
@@ -195,11 +197,17 @@ def pulse_job(job) -> dict:
         from . import driver_bench
         drv = driver_bench.cell()
     txt = netlist.render("combiner/tb_pulse.sp.j2", libs=pdk.model_libs(corner), temp=temp, corner=corner,
-                         line=netlist.line32(), combiner=cell(stuck_mask=stuck), driver=drv, load=load,
+                         line=netlist.line32(), combiner=cell(stuck_mask=stuck, s=var.get("sizes")), driver=drv, load=load,
                          cin=DRIVER_CIN_FF * 1e-15, vdd=VDD, code=code, bits=bits(code), sel=sel, r0=r0, r1=r1,
                          tclk=TCLK, tfall=None, tstep=var.get("tstep", "2p"), tstop=tstop, wave="wave.txt")
-    (d / "tb.sp").write_text(txt)
-    m = ngspice.run_deck(d / "tb.sp", timeout=3600)["meas"]
+    m = None
+    if os.environ.get("GALOP_REUSE") and (d / "tb.sp").is_file() and (d / "tb.sp").read_text() == txt \
+            and (d / "wave.txt").is_file() and (d / "tb.log").is_file():
+        # development aid: the same deck already ran here; reuse its wave and measures
+        m = {k.lower(): float(v) for k, v in ngspice._MEAS.findall((d / "tb.log").read_text())}
+    if not m or "qdd" not in m:
+        (d / "tb.sp").write_text(txt)
+        m = ngspice.run_deck(d / "tb.sp", timeout=3600)["meas"]
     w = np.loadtxt(d / "wave.txt", skiprows=1)
     t = np.arange(0.0, tstop, DT)
     res = dict(corner=corner, temp=temp, ch=ch, code=code, sel=sel, stuck=stuck, load=load, dt=DT,
@@ -350,7 +358,8 @@ def ppm_lines(r0, r1, f_centre_mhz, span_mhz=400.0, step_hz=None) -> dict:
     step = step_hz or PRF / 8
     seg0, i00 = _record(r0, pad=2e-9)
     seg1, i01 = _record(r1, pad=2e-9)
-    f = np.arange(f_centre_mhz * 1e6 - span_mhz * 5e5, f_centre_mhz * 1e6 + span_mhz * 5e5, step)
+    f0 = np.round((f_centre_mhz * 1e6 - span_mhz * 5e5) / PRF) * PRF      # on the PRF grid: lines at m*PRF
+    f = np.arange(f0, f0 + span_mhz * 1e6, step)
 
     def ft(seg, i0):
         tt = (i0 + np.arange(len(seg))) * DT
@@ -370,7 +379,8 @@ def ppm_lines(r0, r1, f_centre_mhz, span_mhz=400.0, step_hz=None) -> dict:
 def analyse(r0, r1) -> dict:
     """All figures of one (corner, channel): timing of both pulses, spectrum of R0, DB-BPSK."""
     ch = r0["ch"]
-    tm0, tm1 = timing(r0), timing(r1)
+    tm0 = timing(r0)
+    tm1 = timing(r1) if r1 is not None else dict(ok=True)
     out = dict(corner=r0["corner"], temp=r0["temp"], channel_ghz=ch, code=r0["code"], cycles=cycles(ch),
                mask_r0=r0["mask"], timing_r0=tm0, timing_r1=tm1, load=r0["load"])
     sp = spectrum(r0)
@@ -456,6 +466,8 @@ def run(form: str, only_fault=False) -> int:
             print(f"      combiner delay start {tm['d_start_ps']:.1f} ps (spread {tm['spread_start_ps']:.1f}), end "
                   f"{tm['d_end_ps']:.1f} ps (spread {tm['spread_end_ps']:.1f}); half period "
                   f"{tm['half_period_ps']:.1f} ps (p-p {tm['half_period_ptp_ps']:.1f})")
+        if db.get("ok") and not (tm["ok"] and a["timing_r1"]["ok"]):
+            db["ok"] = False            # a pulse lost toggles: its shift is not a DB-BPSK measurement
         if db.get("ok"):
             print(f"      DB-BPSK: shift {db['shift_ps']:.1f} ps vs T/2 {db['half_period_ps']:.1f} ps -> "
                   f"{db['error_pct']:.2f} % (limit 10 %); correlation at zero lag {db['rho0']:+.3f}")
@@ -469,7 +481,7 @@ def run(form: str, only_fault=False) -> int:
                 print(f"      PPM (PRF 10 MHz, 30 ns, PRBS9 data, {pp['n_pulses']} pulses) with DB-BPSK "
                       f"(PRBS7 R0/R1): spectral line reduction {pp['reduction_db']:.1f} dB (paper: 10 dB; reported only)")
         else:
-            fails.append(f"{a['corner']}/{a['temp']} {a['channel_ghz']}: DB-BPSK not measurable")
+            fails.append(f"{a['corner']}/{a['temp']}C {a['channel_ghz']} GHz: DB-BPSK not measurable (toggles lost)")
         if not a["pass"]:
             fails.append(f"{a['corner']}/{a['temp']}C {a['channel_ghz']} GHz: toggles ok={tm['ok']} "
                          f"centre_ok={a['centre_ok']} bw_ok={a['bw_ok']}")
@@ -491,8 +503,8 @@ def run(form: str, only_fault=False) -> int:
                                                          bw_tol=BW_TOL, results=results, fault=fault), indent=1,
                                                     default=float))
         records.write("combiner", recs)
-        plot_pulses(pairs, OUT / f"pulses_{form}.png")
-        print(f"  wrote {OUT / 'centre.json'}, build/records/combiner.json, {OUT / f'pulses_{form}.png'}")
+        png = plot_pulses(pairs, CELL_DIR / f"pulses_{form}.png")
+        print(f"  wrote {OUT / 'centre.json'}, build/records/combiner.json, {png.relative_to(ROOT)}")
     else:
         (OUT / "fault.json").write_text(json.dumps(fault, indent=1, default=float))
     for f_ in fails:

@@ -28,10 +28,12 @@
     A window's START goes through parallel devices only (first NAND4 PMOS, inverter NMOS, second NAND4
     PMOS); its END goes through the series stacks (NAND4 NMOS at both levels), so the end delay depends on
     the stack position: measured by the bench (galop/combiner_bench.py: start/end delay spread over the
-    windows) and reported in docs/combiner.md. A takes its windows in ascending stage order, B descending,
-    so no combiner holds all the slow (low) stack positions for one part of the burst.
-    XOR(cA, cB): a small XNOR core plus three inverters (fan-out ~3) that drive `pulse` (the output driver's input NAND). No PRF gate: without state there is
-    no reset glitch to hide, and the line already launches only on the PRF clock's rising edge.
+    windows) and reported in docs/combiner.md. Input order: position-major (galop/combiner_bench.py
+    tree_order): the windows of one R0/R1 pair sit at the same stack position in A and B.
+    XOR(cA, cB): input buffers, a skew-matched true/complement pair per input, an XNOR core of split stacks
+    and three inverters (fan-out ~3) that drive `pulse` (the output driver's input NAND); the comments in
+    galop_cmb_xor2 give the measured reason for each. No PRF gate: without state there is no reset glitch
+    to hide, and the line already launches only on the PRF clock's rising edge.
 
     Mask select: mask<k> (k = 1..30, to the line's stage k) = sel ? r1_<k> : r0_<k> (AOI22 + inverter);
     the R0/R1 register bits enter as pins (registers are Verilog in the digital block). Masks of stages 0
@@ -41,18 +43,29 @@
     Device lines use M prefixes for LVS; X is prepended for simulation (kit devices are subcircuits). -#}
 {%- macro fing(w) %}{{ (w / s.wf)|round(0, 'ceil')|int }}{% endmacro %}
 .subckt galop_cmb_xor2 a b y vdd vss
-* skew-matched true/complement pairs: ab = INV(a) and ad = a through an always-on transmission gate
+* input buffers: two inverters per input (a -> a1 -> a2), so the complement pair below sees fast slopes;
+* without them the second NAND4 drove the pair and the core directly with 100-150 ps slopes, and the
+* inverter and the transmission gate switched at different points of those slopes: up to 50 ps of skew
+{{ X }}MPBA1 a1 a vdd vdd sg13_lv_pmos w={{ s.xb1_p }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MNBA1 a1 a vss vss sg13_lv_nmos w={{ s.xb1_n }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MPBA2 a2 a1 vdd vdd sg13_lv_pmos w={{ s.xb2_p }}u l={{ s.l }}u ng={{ fing(s.xb2_p) }} m=1
+{{ X }}MNBA2 a2 a1 vss vss sg13_lv_nmos w={{ s.xb2_n }}u l={{ s.l }}u ng={{ fing(s.xb2_n) }} m=1
+{{ X }}MPBB1 b1 b vdd vdd sg13_lv_pmos w={{ s.xb1_p }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MNBB1 b1 b vss vss sg13_lv_nmos w={{ s.xb1_n }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MPBB2 b2 b1 vdd vdd sg13_lv_pmos w={{ s.xb2_p }}u l={{ s.l }}u ng={{ fing(s.xb2_p) }} m=1
+{{ X }}MNBB2 b2 b1 vss vss sg13_lv_nmos w={{ s.xb2_n }}u l={{ s.l }}u ng={{ fing(s.xb2_n) }} m=1
+* skew-matched true/complement pairs: ab = INV(a2) and ad = a2 through an always-on transmission gate
 * sized to the inverter's delay, so every core transition sees one stage after its input moved. With the
 * core on a/b directly, transitions needing a complement (a rises with b = 1, b falls with a = 1) came
 * 60 ps after the direct ones and the XOR swallowed the one-td pulse between them (tt/27, td = 107 ps).
-{{ X }}MPIA ab a vdd vdd sg13_lv_pmos w={{ s.xi_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNIA ab a vss vss sg13_lv_nmos w={{ s.xi_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MPIB bb b vdd vdd sg13_lv_pmos w={{ s.xi_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNIB bb b vss vss sg13_lv_nmos w={{ s.xi_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNTA ad vdd a vss sg13_lv_nmos w={{ s.xt_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MPTA ad vss a vdd sg13_lv_pmos w={{ s.xt_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNTB bd vdd b vss sg13_lv_nmos w={{ s.xt_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MPTB bd vss b vdd sg13_lv_pmos w={{ s.xt_p }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MPIA ab a2 vdd vdd sg13_lv_pmos w={{ s.xi_p }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MNIA ab a2 vss vss sg13_lv_nmos w={{ s.xi_n }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MPIB bb b2 vdd vdd sg13_lv_pmos w={{ s.xi_p }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MNIB bb b2 vss vss sg13_lv_nmos w={{ s.xi_n }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MNTA ad vdd a2 vss sg13_lv_nmos w={{ s.xt_n }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MPTA ad vss a2 vdd sg13_lv_pmos w={{ s.xt_p }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MNTB bd vdd b2 vss sg13_lv_nmos w={{ s.xt_n }}u l={{ s.l }}u ng=1 m=1
+{{ X }}MPTB bd vss b2 vdd sg13_lv_pmos w={{ s.xt_p }}u l={{ s.l }}u ng=1 m=1
 * XNOR core z. Every product is two half-width stacks in both orders: the device that switches last
 * must sit next to z (a switching device at the bottom of a stack must also discharge the stack node:
 * z's low pulse then reached only 0.33 V at td = 107 ps), and the order of the burst's states differs

@@ -47,12 +47,15 @@ RL out 0 50
 {%- else %}
 CLD pulse 0 {{ cin }}
 {%- endif %}
+* the idle state of the line (clock low: every op low, every on high) as a nodeset: at code 255 the
+* operating point failed without it (source stepping failed, trouble at xl.pmb)
+.nodeset v(xl.pmb)=0 v(xl.a0)=0 {% for k in range(31) %}v(xl.op{{ k }})=0 v(xl.on{{ k }})={{ vdd }} {% endfor %}v(op31)=0 v(on31)={{ vdd }}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {{ tstep }} {{ tstop }} 0 {{ tstep }}
-wrdata {{ wave }} v(pulse) v(xc.ca) v(xc.cb){% for k in range(1, 31) %} v(e{{ k }}){% endfor %}
+wrdata {{ wave }} v(pulse) v(xc.ca) v(xc.cb){% for k in range(1, 31) %} v(e{{ k }}){% endfor %} v(xc.xx.z) v(xc.xx.ad) v(xc.xx.ab) v(xc.xx.bd) v(xc.xx.bb)
 meas tran qdd integ i(VDD) from=0 to={{ tstop }}
 .endc
 .end

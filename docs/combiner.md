@@ -1,32 +1,78 @@
-# Edge combiners, XOR, DB-BPSK mask select (issue 5) — STATUS: NOT WORKING YET
+# Edge combiners, XOR, DB-BPSK mask select (issue 5)
 
-`cells/combiner/combiner.sp.j2` holds one cell, `galop_combiner`: two interleaved 15-input combiners
-(even line edges 2..30 to A, odd 1..29 to B), their XOR, a PRF gate `pulse = AND(XOR(ca, cb), arm)` and
-the 30-bit R0/R1 mask mux (AOI22 + inverter per stage, per-pulse `sel`). The template comment argues one
-cell rather than a separate `cells/xor/`. Planted fault option: `stuck_mask=k` (stage k's mask path stuck
-at 0). Bench: `cells/combiner/tb_pulse.sp.j2` = line32 + combiner + the real output driver
-(`cells/driver/driver.sp.j2`, max gain, active, into 50 ohm) as the load; job `galop.combiner_bench.pulse_job`.
+One cell, `galop_combiner` (`cells/combiner/combiner.sp.j2`; the template comment argues every choice):
+the R0/R1 mask mux of stages 1..30 (AOI22 + inverter per stage, per-pulse `sel`), two stateless
+combiners that OR the line's window edges, and their XOR, which drives `pulse` (the output driver's
+`in`). Bench `cells/combiner/tb_pulse.sp.j2` = line32 + combiner + load; analysis in
+`galop/combiner_bench.py`; layout `cells/combiner/layout.py`.
 
-## What was measured (tt/27 C, ideal falling edges into the combiner, driver as the load)
+## Design (the lead's choice, after three failed state-holding combiners)
 
-| combiner topology | result |
+The line's stage k now has a window gate `edge<k> = NAND3(mask<k>, op<k>, on<k+2>)`: low from t_k to
+t_k+2 when mask<k> = 1. Combiner A = OR of the even windows, B = OR of the odd windows (k = 1..30).
+
+- **Mask encoding (tell the digital block):** pairs "1100 1100 ..." from a start stage s: mask<k> = 1 for
+  k = s, s+1, s+4, s+5, ... Then A is high in [t_s, t_s+2), [t_s+4, t_s+6) ..., B in [t_s+1, t_s+3) ...,
+  and XOR(A, B) toggles at every edge t_s .. t_s+2N-1: N RF cycles of period 2 td from N/2 pairs.
+  **Only even cycle counts exist** (each window gives two toggles two stages apart). `galop.hand`'s plan
+  (N = 9, 11, 12 for 550 MHz) becomes N = 10, 10, 12 (`cycles()`: the even N whose ideal -10 dB
+  bandwidth is nearest 550 MHz: 509, 598, 572 MHz). R1 = R0 shifted by one stage (start s+1): the
+  DB-BPSK half-period shift. The bench uses s = 1 (R0 = 1,2,5,6,...; R1 = 2,3,6,7,...).
+  docs/digital.md describes R0/R1 as free 30-bit registers (fine); it should note the pair encoding and that
+  R1 must be R0 << 1 for DB-BPSK.
+- **Trees**, per combiner: four first-level NAND4 (windows in; 16th input tied to vdd), an inverter on
+  each, a second-level NAND4 -> cA = A. Balanced: every window passes the same three gates. A window's start
+  goes through parallel devices only; its end through the NMOS stacks.
+- **XOR**: two-inverter input buffers per input, a skew-matched true/complement pair per input (inverter
+  for the complement, an always-on transmission gate for the true signal, sized to the inverter's delay),
+  an XNOR core whose every product is two half-width stacks in both orders, and three inverters at fan-out
+  ~3 into the driver's input. No PRF gate (no state, no reset glitch; the line launches only on the PRF
+  clock's rising edge, and its falling edge opens no window: op<k> falls before on<k+2> rises).
+
+### What was measured on the way (tt/27 C; line + combiner + 24.7 fF unless noted)
+
+| step | finding |
 |---|---|
-| 4-level parity tree of one-stage complementary XOR2 | about 130 ps per level, 0.7 V swings at 214 ps half-periods: no pulse |
-| same tree, XNOR core + output inverter | full swing, but the XOR delay depends on its state: (1,1)->(0,1) waits for an input complement, (0,1)->(0,0) does not (57 ps per level). The combiners' toggles crossed and the final XOR swallowed half the edges: 12 of 24 transitions, half-periods alternating 270/155 ps at td = 107 ps |
-| falling-edge pulse generators -> NOR4/NAND4 (later NAND4/NOR4) -> toggle flip-flop with reset (current template) | the flip-flop toggles once per combiner; the OR network of pulses (pulses of 1-5 inverter delays, 4-high stacks ending them) does not return between edges 2 td apart, so the flip-flop clock stays active. Fails at td = 107 ps and at 145 ps |
+| NAND4 -> NOR4 (the first sketch) | NOR4's 4-high PMOS stack and the NAND4's 1 um PMOS driving the NOR4's wide inputs: 150 ps slopes on nA/nB, windows narrowing per level, first window lost |
+| + inverter level, NAND4 second level | full swing, 75 ps slopes; start delay 20-35 ps longer than end delay (windows shrink) |
+| stack positions | a window start at first-level position 2 was 27 ps later than at position 0 (the switching device must charge the stack nodes above it); second-level positions differ by 4 ps. Position-major input order (`tree_order()`) keeps each pair at the same position in A and B and steps the position only every 8 stages |
+| XOR on a/b directly | transitions needing a complement came 60 ps after direct ones: the one-td pulse between them was swallowed |
+| XOR with transmission-gate true path, no input buffer | the XOR's inputs had 100-150 ps slopes (the second NAND4 drove them directly); inverter and TG switched at different points of the slope: 50 ps skew. Input buffers fixed it |
+| XNOR core, one stack order | a device switching at the bottom of a stack also discharges the stack node: z's low pulse reached only 0.33 V; both orders are now present (R0 has B leading, R1 A leading) |
+| LVS | mirror-image stacks and the a/b symmetry were matched ambiguously (MatchWithWarning): the second stack of each product is 0.02 um wider and a 0.15 um gate on `ad` tells a from b |
+| the line's window edges | fall 108 ps, rise 208 ps (10-90 %; the window gate's 0.5 um PMOS into the combiner's inputs), and the window is 2 td - 17 ps at the 0.6 V crossings (4.65 GHz code): the combiner's end delay must exceed its start delay by that much |
 
-Measured on the way: on this kit a 1 um NMOS pulls a ~10 fF node from 1.2 V to 0.6 V in about 80 ps, so
-gate chains are about twice as slow as first assumed; a full line + combiner + driver transient of
-8.5 ns takes about 95 s (one ngspice thread), the combiner + driver alone about 50 s.
+## Results
 
-## Not done (open)
+RESULTS_PLACEHOLDER
 
-- A combiner that works at td = 107-145 ps over ss/0 and ff/85 (candidates: a pulse OR network with
-  one level of wide parallel devices and a self-resetting node; or a dual-rail XOR tree whose rails arrive
-  together so every transition has the same path).
-- Spectra (FFT), centre/bandwidth check (`build/combiner/centre.json`), DB-BPSK shift record
-  (`dbbpsk_shift`, bench "combiner"), PPM line-reduction report, plots.
-- Calibrated codes: `python -m galop.combiner_bench --calibrate` exists (SAR on galop.ring's first-lap
-  stage frequency) but was not run; `tests/cases/combiner_codes.csv` holds no codes yet.
-- Layout (`cells/combiner/layout.py`), DRC/LVS, `docs/layout_combiner.png`.
-- CI: `mk/combiner.mk` adds nothing to `TEST_TARGETS` until the bench's checks can pass.
+## Planted fault
+
+`stuck_mask=k` (template option): stage k's mask mux output inverter has its input tied to vdd (mask
+stuck at 0). The bench plants it at stage 1 (FAULT_STAGE), the first window of every R0 burst: the burst
+loses a window at its start. A window lost in mid-burst (stage 9 was the first choice) inverts the rest of
+the burst; on ideal bursts (`tests/test_combiner.py`) that moves the centre by under 10 MHz and the -10 dB
+bandwidth by 9-13 %, inside the bandwidth check's +/-15 %, so only the bench's toggle-count check sees
+it. The short form plants it at 4.05 GHz, the full form at all three channels; the bench exits 1 if the
+centre or bandwidth check passes on the faulted cell.
+
+## Layout
+
+`cells/combiner/layout.py`: every gate subcircuit is a row cell (galop.layout.rowcell), stacked by
+galop.layout.stack with Metal4 columns for the shared nets; a tall, narrow block (about 68 x 595 um) to
+stand beside the 900 um line. Kit DRC (full deck, `--no_density`): clean. Kit LVS (deep): PASS.
+Planted layout fault: the XOR's output NMOS drawn at half width -> LVS FAIL (`make combiner-lvs`).
+A flat, folded row of all ~400 devices was tried first: folded to the line's width it needed more
+inter-band Metal4 columns than the width holds. View: `docs/layout_combiner.png`.
+
+## Make targets
+
+`combiner-sim-short` (CI), `combiner-sim` (full), `combiner-fault`, `combiner-layout`, `combiner-drc`,
+`combiner-lvs`, `combiner-calibrate` (mk/combiner.mk).
+
+## Codes
+
+`build/line32/sar_*.json` (the lead's SAR table) when present; else `tests/cases/combiner_codes.csv`,
+written by `--calibrate` (SAR of galop/sar.py on galop.ring's stage frequency 1/(2 td_stage), target =
+the channel). The line was re-sized at 05:28 (4 um MIM units, nbase 14): codes from before that were
+stale (code 198 gave td = 185 ps in pulse mode instead of 145 ps) and were re-made.
