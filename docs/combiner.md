@@ -44,7 +44,43 @@ t_k+2 when mask<k> = 1. Combiner A = OR of the even windows, B = OR of the odd w
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Short form (`make combiner-sim-short`, tt/27 C, load = 24.7 fF = the driver's `in` capacitance measured by
+`cin_job` at tt/27; codes from `tests/cases/combiner_codes.csv`; FFT: 1 ps resampled record from 2 ns
+before the first toggle to 2 ns after the last, Tukey(0.2) window, zero-padded to 2^18 points: 3.81 MHz
+bins). Written to `build/combiner/centre.json`; DB-BPSK to `build/records/combiner.json` (row
+`dbbpsk_shift`, bench "combiner", view schematic). Plot: `cells/combiner/pulses_short.png`.
+
+| channel | code | toggles | centre (limit +/-25 MHz) | -10 dB BW (ideal N-cycle / brief 550) | DB-BPSK shift vs T/2 (row limit 10 %) | rho(0) R0 vs R1 | PPM line reduction (paper 10 dB) |
+|---|---|---|---|---|---|---|---|
+| 3.45 GHz | 255 | 20/20 | 3386.8 MHz, **-63.2 FAIL** | 506 MHz (509 / 550) | 148.6 vs 147.6 ps: **0.68 % PASS** | -0.962 | 24.2 dB |
+| 4.05 GHz | 149 | 20/20 | 4018.0 MHz, **-32.0 FAIL** | 605 MHz (598 / 550) | 124.9 vs 124.4 ps: **0.35 % PASS** | -0.964 | 25.0 dB |
+| 4.65 GHz | 65 | **20/24 FAIL** | 4622.5 MHz, -27.5 FAIL | 634 MHz (572 / 550) | not recorded (toggles lost) | -0.897 | 23.9 dB |
+
+Combiner delay (window edge at the line's 0.6 V crossing to the pulse toggle) at 3.45 / 4.05 GHz: start
+457 / 453 ps, end 473 / 462 ps; spread over the windows of one burst 47 / 45 ps (start) and 44 / 39 ps
+(end): this spread is the stack-position delay difference of the trees plus the XOR's transition
+dependence. It shows as a pattern in the half periods (3.45 GHz: 161, 110, 156, 172, 162, 113, 155, 150 ps
+repeating with period 8 around 146 ps). Why the centre is low: rebuilding an ideal square wave from the
+measured toggle times gives the same centre (3387.5 / 4018.8 MHz), a perfectly regular burst at the mean
+toggle rate gives 3409.5 / 4046.0 MHz, and the same plus the period-4 part of the pattern 3412.6 /
+4050.3 MHz: the rest of the pattern (period 8: the second-level NAND4 position, which alternates between
+stacks 0 and 2 from pair to pair in the position-major order, about 22 ps) moves the -10 dB band down by
+about 25 MHz. The other part is calibration: the ring-calibrated code gives a pulse toggle rate of 3415 MHz
+(ring: 3429 MHz) at 3.45 GHz, 4054 MHz (ring 4047) at 4.05 GHz. At 4.65 GHz (td = 107 ps) the XOR still
+loses one pair of toggles late in the burst (the third and fourth pairs' windows sit at the first level's
+stack position 2).
+
+The planted fault (stage 1 mask stuck at 0, 4.05 GHz): centre 4025.2 MHz (passes), -10 dB bandwidth
+774 MHz against 598 +/- 15 % (fails): caught.
+
+Open (what a next session should do, in order):
+1. Remove the second level's position pattern: a NAND2/NOR2 second level (two-high stacks), or an input
+   order that keeps each burst's windows in one second-level stack (then the first level's position steps
+   every window: its 27 ps step must first come down, e.g. smaller stack devices against a larger load).
+2. Then decide with the lead whether the SAR target carries a pulse-versus-ring correction (the digital
+   target register, like the line's T_off); the ring-to-pulse offset alone is -14 / +7 MHz.
+3. Full form (`make combiner-sim`: ss/0, ff/85 with the real driver) RESULT_FULL
+
 
 ## Planted fault
 
