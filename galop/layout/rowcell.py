@@ -264,8 +264,9 @@ def build(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None, d
         iy0, iy1 = min(tvy - 310, ty[top_net] - 200), max(tvy + 310, ty[top_net] + 200)
         box(d, "Metal5", isl_x0, iy0, isl_x1, iy1)
         draw.stack(d, 3, 4, tvx, ty[top_net])
-        # next plate: TM1.b 1.64 um from this strap to the next cap's TopMetal1 (0.77 um inside its plate)
-        cx = grids.snap(max(tm_end + R["tm1_space"] - (mim[0] - m5[0]) - 170 + 10, isl_x1 + R["mx_space"]))
+        # next plate: TM1.b 1.64 um from this strap to the next cap's TopMetal1. The PCell's TopMetal1 inset
+        # grows with the plate (4 um units fell 0.05 um short with a 10 nm margin): keep a 0.2 um margin.
+        cx = grids.snap(max(tm_end + R["tm1_space"] - (mim[0] - m5[0]) - 170 + 200, isl_x1 + R["mx_space"]))
         ch1 = max(ch1, oy + m5[3] + 300, tvy + half)
     d = d_real
     if cx > cell_x1:
