@@ -1,4 +1,4 @@
-# Edge combiners, XOR, DB-BPSK mask select (issue 5)
+# Edge combiners, XOR, DB-BPSK mask select (issue 5) — STATUS: pulses form; centre check FAILS
 
 One cell, `galop_combiner` (`cells/combiner/combiner.sp.j2`; the template comment argues every choice):
 the R0/R1 mask mux of stages 1..30 (AOI22 + inverter per stage, per-pulse `sel`), two stateless
@@ -79,7 +79,31 @@ Open (what a next session should do, in order):
    every window: its 27 ps step must first come down, e.g. smaller stack devices against a larger load).
 2. Then decide with the lead whether the SAR target carries a pulse-versus-ring correction (the digital
    target register, like the line's T_off); the ring-to-pulse offset alone is -14 / +7 MHz.
-3. Full form (`make combiner-sim`: ss/0, ff/85 with the real driver) RESULT_FULL
+3. ss/0 C: the trees and the XOR are 20 % slower (combiner delay 542 ps against 455 at tt); the XOR loses
+   toggles at 4.05 and 4.65 GHz. Faster gates at ss (or the lead's window gate driving harder: its 0.5 um
+   PMOS gives the 208 ps window-end slope the first level sees) are needed before any sizing for the centre.
+
+Full form (`make combiner-sim`, the real output driver at maximum gain into 50 ohm as the load; plot
+`cells/combiner/pulses_full.png`; fault at all three channels). The tt rows agree with the short form's
+24.7 fF load within 0.1 MHz (centre) and 0.1 ps (shift): the capacitor stands for the driver.
+
+| corner | channel | code | toggles | centre error (+/-25 MHz) | BW10 (ideal) | DB-BPSK error (10 %) | rho(0) |
+|---|---|---|---|---|---|---|---|
+| tt/27 | 3.45 | 255 | 20/20 | -63.2 FAIL | 506 (509) | 0.68 % PASS | -0.962 |
+| tt/27 | 4.05 | 149 | 20/20 | -31.9 FAIL | 605 (598) | 0.43 % PASS | -0.964 |
+| tt/27 | 4.65 | 65 | 20/24 FAIL | -26.7 FAIL | 632 (572) | - | - |
+| ss/0 | 3.45 | 161 | 20/20 (R1 lost toggles) | -33.7 FAIL | 517 (509) | - | - |
+| ss/0 | 4.05 | 69 | 18/20 FAIL | -33.4 FAIL | 634 (598) | - | - |
+| ss/0 | 4.65 | 114 | 6/24 FAIL | FAIL | 1102 (572) | - | - |
+| ff/85 | 3.45 | 205 | 20/20 | -49.5 FAIL | 506 (509) | 0.51 % PASS | -0.967 |
+| ff/85 | 4.05 | 255 | 20/20 | -28.5 FAIL | 600 (598) | 0.85 % PASS | -0.963 |
+| ff/85 | 4.65 | 143 | 24/24 | **-6.3 PASS** | 574 (572) | 0.60 % PASS | -0.966 |
+
+PPM with DB-BPSK against PPM alone (tt, 1016 pulses, PRF 10 MHz, 30 ns shift, PRBS9 data, PRBS7 R0/R1
+select, PSD maxima over f_centre +/- 200 MHz on a PRF/8 grid): 24.1 dB (3.45 GHz), 24.8 dB (4.05 GHz),
+beside the paper's 10 dB (reported only; our R1 is an ideal one-stage shift of the same line, the
+paper's figure is measured). Planted fault caught at all three channels (bandwidth 646 / 774 / 789 MHz
+against 509 / 598 / 572 +/- 15 %; at 3.45 GHz the centre fails too).
 
 
 ## Planted fault
