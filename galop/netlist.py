@@ -50,3 +50,13 @@ def line32(sim=True, starve_stage=None, p=None, open_cap_bit=None) -> str:
     fault = "" if starve_stage is None else delay_cell("galop_delay_cell_fault", sim=sim, starve_scale=0.5, p=p)
     return render("line32/line32.sp.j2", cell=cell, cell_fault=fault, bias=starve_bias(sim=sim, p=p), X="X" if sim else "", p=p,
                   starve_stage=-1 if starve_stage is None else starve_stage)
+
+
+_IDEAL = re.compile(r"^\s*[VIBEFGHRLKSWA]\w*\s.*$", re.M)
+
+
+def ideal_elements(text: str) -> list:
+    """Lines of a cell netlist that are ideal or behavioural elements (sources, controlled sources, ideal
+    R/L/K, switches, XSPICE A-devices). A signed-off cell may hold only kit devices (M/C, or X calls of kit
+    and own subcircuits); ideal elements live in benches (tb_*.sp.j2) only."""
+    return [m.group(0).strip() for m in _IDEAL.finditer(text)]

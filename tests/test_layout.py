@@ -1,7 +1,6 @@
 """Layout flow unit checks (fast): the generators follow the CDL and SIZES, and the DRC/LVS wrappers
 guard against empty inputs and count violations. The kit DRC/LVS runs of the real cells and of the
 planted faults are the make targets `drc`, `lvs` and `layout-faults` (all in `make test`)."""
-import shutil
 from pathlib import Path
 
 import pytest
@@ -11,7 +10,6 @@ from galop.layout import rowcell
 from galop.sizing import SIZES
 from laygo2.object.physical import Instance
 
-CASES = Path(__file__).parent / "cases"
 
 
 def _mos_widths(design):
@@ -56,8 +54,22 @@ def test_lvs_refuses_empty_schematic(tmp_path):
         lvs.run(gds)
 
 
+TWO_ITEMS_LYRDB = '''<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <description>hand-written test input: two M2.b items and one Act.b item</description>
+ <categories><category><name>M2.b</name></category><category><name>Act.b</name></category></categories>
+ <cells><cell><name>T</name></cell></cells>
+ <items>
+  <item><category>'M2.b'</category><cell>T</cell><values><value>edge-pair: (0,0;1,0)/(0,0.1;1,0.1)</value></values></item>
+  <item><category>'M2.b'</category><cell>T</cell><values><value>edge-pair: (2,0;3,0)/(2,0.1;3,0.1)</value></values></item>
+  <item><category>'Act.b'</category><cell>T</cell><values><value>edge-pair: (5,0;6,0)/(5,0.1;6,0.1)</value></values></item>
+ </items>
+</report-database>
+'''
+
+
 def test_drc_counts_lyrdb_items(tmp_path):
-    shutil.copy(CASES / "drc_two_items.lyrdb", tmp_path / "t.lyrdb")
+    (tmp_path / "t.lyrdb").write_text(TWO_ITEMS_LYRDB)   # hand-written: two M2.b items, one Act.b
     c = drc.count_lyrdb(tmp_path)
     assert c["M2.b"] == 2 and c["Act.b"] == 1 and sum(c.values()) == 3
     with pytest.raises(GalopError, match="no .lyrdb"):

@@ -1,0 +1,23 @@
+"""Every signed-off cell renders to kit devices only: no ideal source, resistor or switch (the brief's rule)."""
+import pytest
+
+from galop import netlist
+
+
+def _cells():
+    from galop import combiner_bench, driver_bench
+    return {"delay_cell": netlist.delay_cell(sim=False), "starve_bias": netlist.starve_bias(sim=False),
+            "line32": netlist.line32(sim=False), "driver": driver_bench.cell(sim=False),
+            "combiner": combiner_bench.cell(sim=False)}
+
+
+@pytest.mark.parametrize("name", ["delay_cell", "starve_bias", "line32", "driver", "combiner"])
+def test_cell_has_no_ideal_element(name):
+    text = _cells()[name]
+    assert text.count("sg13_lv_") > 0, f"{name}: no kit device rendered"
+    assert netlist.ideal_elements(text) == [], f"{name}: ideal elements in a signed-off cell"
+
+
+def test_checker_catches_a_planted_ideal_source():
+    planted = netlist.delay_cell(sim=False).replace(".ends", "VBAD vbn vss 0.6\nRBAD a on 1k\n.ends", 1)
+    assert netlist.ideal_elements(planted) == ["VBAD vbn vss 0.6", "RBAD a on 1k"]
