@@ -15,14 +15,11 @@ from collections import Counter
 from pathlib import Path
 
 from . import BUILD, GalopError
-from .pdk import env, pdk_root
+from .pdk import env, pdk_root, kit_runner
 
 
 def deck() -> Path:
-    p = pdk_root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-    if not p.is_file():
-        raise GalopError(f"{p}: kit DRC runner not found; install the kit's KLayout files")
-    return p
+    return kit_runner("drc")
 
 
 def count_lyrdb(run_dir: Path) -> Counter:

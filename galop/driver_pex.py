@@ -43,21 +43,7 @@ SHORT_F = 4.65
 #: legs 4-7 at 0.15x: with the AC-stiff enables the peak rose ~12 %, and 0.1x drew MNE6 below the PCell's
 #: contactable finger (0.28 um: no diffusion contact, the row compiler stops)
 FAULT_RESIZE = tuple(f"M{s}E{k}=0.15" for k in (4, 5, 6, 7) for s in "PN")
-MAGIC_SCRIPT = """\
-gds read {gds}
-load {top}
-select top cell
-extract do resistance
-extract all
-ext2sim labels on
-ext2sim
-extresist all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice extresist on
-ext2spice -o {out}
-quit -noprompt
-"""
+from .pex import MAGIC_SCRIPT   # one Magic RC recipe for every cell (flow notes)
 
 
 def draw(path: Path, resize=()) -> Path:

@@ -16,16 +16,13 @@ import time
 from pathlib import Path
 
 from . import BUILD, GalopError
-from .pdk import env, pdk_root
+from .pdk import env, kit_runner, pdk_root
 
 _DEV_LINE = re.compile(r"^\s*[MCRmcr]\S*\s", re.M)
 
 
 def runner() -> Path:
-    p = pdk_root() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
-    if not p.is_file():
-        raise GalopError(f"{p}: kit LVS runner not found; install the kit's KLayout files")
-    return p
+    return kit_runner("lvs")
 
 
 def parse_lvsdb(path: Path) -> dict:

@@ -56,3 +56,11 @@ def prepare_run_dir(path: Path) -> Path:
     src = pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
     shutil.copyfile(src, path / ".spiceinit")
     return path
+
+
+def kit_runner(kind: str) -> Path:
+    """The kit's KLayout runner script: kind 'drc' -> run_drc.py, 'lvs' -> run_lvs.py."""
+    p = pdk_root() / "libs.tech" / "klayout" / "tech" / kind / f"run_{kind}.py"
+    if not p.is_file():
+        raise GalopError(f"{p}: kit {kind.upper()} runner not found; install the kit's KLayout files")
+    return p
