@@ -23,14 +23,15 @@ from pathlib import Path
 
 from . import BUILD, ROOT, GalopError
 from . import pdk, ring
-from .sar import ring_offset, sar, target_ring_mhz
+from .sar import ring_offset_ps, sar, target_ring_mhz_abs
 
 RTL = ROOT / "rtl"
 OUT = BUILD / "digital"
 RTL_FILES = ["galop_ctrl.v", "spi_regs.v", "pn_gen.v", "ring_counter.v", "sar_cal.v"]
 SYNTH_TABLE = ROOT / "tests" / "cases" / "digital_ring_table_synthetic.csv"
 CHANNELS_GHZ = (3.45, 4.05, 4.65)
-TOL_RF_MHZ = 25.0             # spec channel_centre limit, used as the SAR stop tolerance
+TOL_RF_MHZ = 25.0             # spec channel_centre limit: the SAR's result must be within it (or the table's best)
+CW = int(re.search(r"localparam\s+CW\s*=\s*(\d+)", (ROOT / "rtl" / "galop_ctrl.v").read_text()).group(1))  # counter width
 # Counter: ring/4 counted over 2^10 reference cycles at 20 MHz (rtl/ring_counter.v, rtl/tb/tb_common.vh)
 F_REF_HZ = 20e6
 GATE_CYCLES = 1 << 10
@@ -83,7 +84,8 @@ def write_synthetic(path: Path = SYNTH_TABLE) -> Path:
 
 def find_table() -> tuple:
     """The table the SAR test uses: the lead's simulated one in build/line32 if present (full form first),
-    else the committed small table under tests/cases/. Returns (path, is_simulated)."""
+    else the newest committed simulated table tests/cases/digital_ring_line_*.csv (by name), else the
+    SYNTHETIC one. Returns (path, is_simulated)."""
     env = os.environ.get("GALOP_RING_TABLE")
     if env:
         return Path(env), "synthetic" not in Path(env).name
@@ -91,28 +93,78 @@ def find_table() -> tuple:
         p = BUILD / "line32" / name
         if p.is_file():
             return p, True
-    real = sorted((ROOT / "tests" / "cases").glob("digital_ring_table_sim*.csv"))
+    real = sorted((ROOT / "tests" / "cases").glob("digital_ring_line_*.csv"))
     if real:
         return real[-1], True
     return SYNTH_TABLE, False
 
 
+def targets_file(table_path: Path) -> Path:
+    """The SAR result that goes with a ring table: ring_line_<form>.csv -> sar_line_<form>.json (build/line32),
+    digital_ring_line_<tag>.csv -> digital_sar_line_<tag>.json (tests/cases)."""
+    p = Path(table_path)
+    return p.with_name(p.name.replace("ring_line_", "sar_line_", 1)).with_suffix(".json")
+
+
+def load_targets(table_path: Path) -> tuple:
+    """{(corner, temp, channel_ghz): dict(target_ring_mhz, code)} from the line bench's SAR result beside the
+    table, or None when there is none (synthetic table). Returns (targets or None, path or None)."""
+    p = targets_file(table_path)
+    if "ring_line_" not in Path(table_path).name or not p.is_file():
+        return None, None
+    try:
+        cal = json.loads(p.read_text())["cal"]
+        out = {(r["corner"], int(r["temp"]), float(r["channel_ghz"])):
+               dict(target_ring_mhz=float(r["target_ring_mhz"]), code=int(r["code"])) for r in cal}
+    except (KeyError, ValueError, TypeError, json.JSONDecodeError) as e:
+        raise GalopError(f"{p}: not a SAR result of galop.line_bench ({e!r}); rerun make sim-short") from None
+    return out, p
+
+
+def early_stop_rf_mhz() -> float:
+    """The SAR's early-stop window in MHz of f_RF: galop.line_bench.calibrate's (the rule the line's codes
+    were chosen with), read from its signature so a change there is followed here."""
+    import inspect
+    from . import line_bench
+    return float(inspect.signature(line_bench.calibrate).parameters["tol_rf_mhz"].default)
+
+
+def rtl_fine_code() -> int:
+    """FINE_CODE of rtl/sar_cal.v; it must equal galop.sar.FINE_CODE (the rule the RTL mirrors)."""
+    from . import sar as sar_mod
+    m = re.search(r"parameter\s+FINE_CODE\s*=\s*(\d+)", (RTL / "sar_cal.v").read_text())
+    if not m:
+        raise GalopError("rtl/sar_cal.v: no FINE_CODE parameter; the RTL must mirror galop/sar.py's early-stop code")
+    v = int(m.group(1))
+    if v != sar_mod.FINE_CODE:
+        raise GalopError(f"rtl/sar_cal.v: FINE_CODE {v} but galop/sar.py FINE_CODE {sar_mod.FINE_CODE}; "
+                         "update the RTL parameter to mirror the Python rule")
+    return v
+
+
+MISSING = None     # a code with no simulated neighbour in its cap segment (short tables)
+
+
 def complete(rows: list) -> tuple:
-    """{(corner, temp): {code: f_ring_mhz}} over all 256 codes; codes the table lacks are interpolated
-    linearly in f within their cap segment (short-form tables hold only the codes near each channel).
-    Returns (table, number of interpolated entries)."""
+    """{(corner, temp): {code: f_ring_mhz or MISSING}} over all 256 codes; codes the table lacks are
+    interpolated linearly in f within their cap segment (extrapolated from the two nearest codes at the
+    segment's ends); a segment with fewer than 2 simulated codes has no model: its missing codes are
+    MISSING (the bench flags a visit there). Returns (table, number of interpolated entries)."""
     out, n_interp = {}, 0
     for key, d in ring.by_corner(rows).items():
+        if len(d) < 2:
+            raise GalopError(f"ring table {key}: {len(d)} codes; the SAR model needs at least 2 "
+                             "(run `make sim` for the full table)")
         full = {}
         for cap in range(4):
             have = sorted(c & 63 for c in d if c >> 6 == cap)
-            if len(have) < 2:
-                raise GalopError(f"ring table {key}: cap segment {cap} has {len(have)} codes; the SAR model needs "
-                                 "at least 2 per segment (run `make sim` for the full table)")
             for s in range(64):
                 code = cap * 64 + s
                 if code in d:
                     full[code] = d[code]["f_ring_mhz"]
+                    continue
+                if len(have) < 2:
+                    full[code] = MISSING
                     continue
                 lo = max([h for h in have if h < s], default=None)
                 hi = min([h for h in have if h > s], default=None)
@@ -127,17 +179,47 @@ def complete(rows: list) -> tuple:
     return out, n_interp
 
 
-def sar_cases(table: dict, eps: float) -> list:
-    """One case per (corner, temp, channel): target and tolerance in counts, and the Python rule's answer."""
+def _nominal_targets(rows: list) -> dict:
+    """Targets when no SAR result comes with the table (synthetic): galop.line_bench's rule, the ring offset
+    T_off from tt/27 C (its segment-end codes when present) and target_ring_mhz_abs per channel."""
+    bc = ring.by_corner(rows)
+    ref = bc.get(("tt", 27)) or next(iter(bc.values()))
+    ends = {c: ref[c] for c in (63, 127, 191, 255, 192) if c in ref} or ref
+    t_off = ring_offset_ps(ends)
+    return {(k[0], k[1], ch): dict(target_ring_mhz=target_ring_mhz_abs(ch, t_off), code=None)
+            for k in bc for ch in CHANNELS_GHZ}
+
+
+def sar_cases(table: dict, targets: dict, tol_rf: float) -> list:
+    """One case per (corner, temp, channel) of the table: target and tolerance in counts, and
+    galop/sar.py's answer on the same (completed) table with the same target and window."""
     cases = []
     for ci, key in enumerate(sorted(table)):
         for ch in CHANNELS_GHZ:
-            tgt_mhz = target_ring_mhz(ch, eps)
+            t = targets.get((key[0], int(key[1]), ch))
+            if t is None:
+                raise GalopError(f"SAR targets: no entry for {key[0]}/{key[1]} C {ch} GHz; the table and its "
+                                 "sar_line_*.json do not match (regenerate both)")
+            tgt_mhz = t["target_ring_mhz"]
             tgt = round(tgt_mhz * COUNTS_PER_MHZ)
-            tol = int(TOL_RF_MHZ / 32 / (1 + eps) * COUNTS_PER_MHZ)
-            ref = sar(lambda c: table[key][c], tgt / COUNTS_PER_MHZ, tol / COUNTS_PER_MHZ)
+            if not 0 < tgt < (1 << CW):
+                raise GalopError(f"SAR target {tgt_mhz:.2f} MHz = {tgt} counts does not fit the {CW}b counter")
+            tol = int(tol_rf / 32 * COUNTS_PER_MHZ)
+            f_t = table[key]
+
+            def f_of(c, f_t=f_t):
+                if f_t[c] is MISSING:
+                    raise LookupError(c)
+                return f_t[c]
+            try:
+                ref = sar(f_of, tgt / COUNTS_PER_MHZ, tol / COUNTS_PER_MHZ)
+                py_code, py_n = ref.code, len(ref.visited)
+            except LookupError as e:
+                py_code, py_n = None, None
+                print(f"  note: galop/sar.py visits code {e.args[0]} at {key[0]}/{key[1]} C {ch} GHz, which the "
+                      "table cannot model (no 2 codes in its segment)")
             cases.append(dict(corner=key[0], temp=key[1], ci=ci, channel_ghz=ch, target=tgt, tol=tol,
-                              target_mhz=tgt_mhz, py_code=ref.code, py_nmeas=len(ref.visited)))
+                              target_mhz=tgt_mhz, py_code=py_code, py_nmeas=py_n, line_code=t["code"]))
     return cases
 
 
@@ -150,7 +232,8 @@ def write_sar_inputs(table: dict, cases: list, d: Path) -> tuple:
     with open(tab, "w") as f:
         for key in keys:
             for code in range(256):
-                f.write(f"{round(5e8 / table[key][code]):08x}\n")      # half period in fs
+                v = table[key][code]
+                f.write(f"{0 if v is MISSING else round(5e8 / v):08x}\n")      # half period in fs (0: no model)
     cs = d / "cases.hex"
     with open(cs, "w") as f:
         for c in cases:
@@ -228,14 +311,21 @@ def check_pn(view: str, defines=()) -> dict:
 
 
 def check_sar(view: str, defines=(), table_path=None, jobs=2) -> dict:
-    """Run tb_sar over every channel x corner of the ring table (split over `jobs` vvp processes)."""
+    """Run tb_sar over every channel x corner of the ring table (split over `jobs` vvp processes) and judge
+    each case: converged (within TOL_RF_MHZ of the channel, scaled from the ring error, or no farther than
+    the table's best code plus the counter resolution), the within flag consistent with the counts, and
+    the same code as galop/sar.py on the same table or an error no worse than its within the resolution."""
+    fine = rtl_fine_code()
     path, simulated = (Path(table_path), "synthetic" not in Path(table_path).name) if table_path else find_table()
     rows = ring.read_csv(path)
     table, n_interp = complete(rows)
+    n_missing = sum(v is MISSING for t in table.values() for v in t.values())
     keys = sorted(table)
-    eps = ring_offset(ring.by_corner(rows)[("tt", 27)]) if ("tt", 27) in table else \
-        sum(r["td_ring_ps"] / r["td_stage_ps"] for r in rows) / len(rows) - 1
-    cases = sar_cases(table, eps)
+    targets, tpath = load_targets(path)
+    if targets is None:
+        targets = _nominal_targets(rows)
+    tol_rf = early_stop_rf_mhz()
+    cases = sar_cases(table, targets, tol_rf)
     tag = "_".join(defines).lower()
     parts = [cases[i::jobs] for i in range(jobs)]
     d = OUT / "sim" / f"{view}{('_' + tag) if tag else ''}"
@@ -252,6 +342,7 @@ def check_sar(view: str, defines=(), table_path=None, jobs=2) -> dict:
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         outs = list(ex.map(one, range(jobs)))
     res, errs = [], 0
+    resolution = 2 / COUNTS_PER_MHZ                    # +/-1 count of gate phase, +/-0.5 of target rounding
     for part, out in zip(parts, outs):
         errs += errors_of(out)
         got = [dict(kv.split("=") for kv in l.split()[1:]) for l in out.splitlines() if l.startswith("SAR ")]
@@ -260,22 +351,31 @@ def check_sar(view: str, defines=(), table_path=None, jobs=2) -> dict:
         for c, g in zip(part, got):
             f_t = table[(c["corner"], c["temp"])]
             code = int(g["code"])
-            err_ring = f_t[code] - c["target_mhz"]
-            opt = min(abs(f - c["target_mhz"]) for f in f_t.values())
-            resolution = 2 / COUNTS_PER_MHZ                # +/-1 count on each of target and measure
-            tol_ring = TOL_RF_MHZ / 32 / (1 + eps)
-            within = abs(err_ring) <= tol_ring
+            tgt = c["target_mhz"]
+            rf = c["channel_ghz"] * 1e3 / tgt               # MHz of f_RF per MHz of f_ring near the target
+            err_ring = (f_t[code] - tgt) if f_t[code] is not MISSING else float("inf")
+            opt = min(abs(f - tgt) for f in f_t.values() if f is not MISSING)
+            within = abs(err_ring) * rf <= TOL_RF_MHZ
             converged = within or abs(err_ring) <= opt + resolution
-            ok = converged and int(g["within"]) == int(abs(int(g["count"]) - c["target"]) <= c["tol"])
+            cnt_err = int(g["err"])
+            flag_ok = int(g["within"]) == int(cnt_err <= c["tol"])
+            py = c["py_code"]
+            py_err = abs(f_t[py] - tgt) if py is not None else None
+            same_py = py is not None and (code == py or abs(err_ring) <= py_err + resolution)
+            ok = converged and flag_ok and same_py
             errs += not ok
-            res.append(dict(c, code=code, count=int(g["count"]), within_flag=int(g["within"]),
-                            nmeas=int(g["nmeas"]), t_us=int(g["t_us"]),
-                            error_rf_mhz=32 * (1 + eps) * err_ring, best_rf_mhz=32 * (1 + eps) * opt,
-                            within_tol=within, converged=converged, same_as_py=(code == c["py_code"]),
-                            same_nmeas=(int(g["nmeas"]) == c["py_nmeas"])))
+            res.append(dict(c, code=code, err_counts=cnt_err, above=int(g["above"]), within_flag=int(g["within"]),
+                            nmeas=int(g["nmeas"]), t_us=int(g["t_us"]), interpolated=code not in
+                            {r["code"] for r in ring.by_corner(rows)[(c["corner"], int(c["temp"]))].values()},
+                            error_rf_mhz=err_ring * rf, best_rf_mhz=opt * rf,
+                            py_error_rf_mhz=(f_t[py] - tgt) * rf if py is not None else None,
+                            within_tol=within, converged=converged, flag_ok=flag_ok, same_as_py=(code == py),
+                            match_py=same_py, same_as_line=(code == c["line_code"]) if c["line_code"] is not None
+                            else None))
     res.sort(key=lambda c: (c["corner"], c["temp"], c["channel_ghz"]))
-    return dict(bench="tb_sar", errors=errs, table=str(path), simulated=simulated, interpolated=n_interp,
-                eps=eps, corners=len(keys), cases=res)
+    return dict(bench="tb_sar", errors=errs, table=str(path), targets=str(tpath) if tpath else
+                "computed (line_bench rule, T_off at tt/27 C)", simulated=simulated, interpolated=n_interp,
+                missing=n_missing, tol_rf_mhz=tol_rf, fine_code=fine, corners=len(keys), cases=res)
 
 
 # ---------------------------------------------------------------- synthesis
@@ -313,21 +413,31 @@ def synth_stats(d: Path = OUT / "syn") -> dict:
 
 def print_sar(r: dict) -> None:
     print(f"  SAR table: {r['table']} ({'simulated' if r['simulated'] else 'SYNTHETIC, not simulated'}; "
-          f"{r['corners']} corners, {r['interpolated']} entries interpolated; eps = {100 * r['eps']:.2f} %)")
-    print(f"  {'corner':8s} {'ch GHz':>6s} {'code':>4s} {'cap':>3s} {'starve':>6s} {'error MHz':>9s} "
-          f"{'best MHz':>8s} {'limit':>6s} {'nmeas':>5s} {'py':>3s} status")
+          f"{r['corners']} corners, {r['interpolated']} entries interpolated within their cap segment, "
+          f"{r['missing']} without a model); targets: {r['targets']}")
+    print(f"  early-stop window {r['tol_rf_mhz']:.0f} MHz (line_bench), FINE_CODE {r['fine_code']}; "
+          f"judged: within {TOL_RF_MHZ:.0f} MHz or the table's best + {2 / COUNTS_PER_MHZ:.2f} MHz ring (2 counts)")
+    print(f"  {'corner':8s} {'ch GHz':>6s} {'code':>4s} {'cap':>3s} {'starve':>6s} {'err MHz':>8s} "
+          f"{'best':>6s} {'py':>4s} {'py err':>7s} {'line':>4s} {'nmeas':>5s} status")
     for c in r["cases"]:
-        st = "PASS" if c["converged"] else "FAIL"
-        st += "" if c["within_tol"] else " (best the table allows)" if c["converged"] else ""
+        st = "PASS" if (c["converged"] and c["flag_ok"] and c["match_py"]) else "FAIL"
+        st += "" if c["within_tol"] else " (best the table allows)" if c["converged"] else " (not converged)"
+        st += "" if c["flag_ok"] else " (within flag wrong)"
+        st += "" if c["match_py"] else " (differs from galop/sar.py)"
+        st += " [interpolated code]" if c["interpolated"] else ""
+        pe = f"{c['py_error_rf_mhz']:+7.1f}" if c["py_error_rf_mhz"] is not None else "    n/a"
+        lc = f"{c['line_code']:4d}" if c["line_code"] is not None else " n/a"
         print(f"  {c['corner']}/{int(c['temp']):<4d} {c['channel_ghz']:6.2f} {c['code']:4d} {c['code'] >> 6:3d} "
-              f"{c['code'] & 63:6d} {c['error_rf_mhz']:+9.1f} {abs(c['best_rf_mhz']):8.1f} {TOL_RF_MHZ:6.0f} "
-              f"{c['nmeas']:5d} {'=' if c['same_as_py'] and c['same_nmeas'] else '!':>3s} {st}")
+              f"{c['code'] & 63:6d} {c['error_rf_mhz']:+8.1f} {abs(c['best_rf_mhz']):6.1f} "
+              f"{c['py_code'] if c['py_code'] is not None else -1:4d} {pe} {lc} {c['nmeas']:5d} {st}")
     worst = max(abs(c["error_rf_mhz"]) for c in r["cases"])
     n_py = sum(c["same_as_py"] for c in r["cases"])
-    print(f"  SAR: worst |error| {worst:.1f} MHz (limit {TOL_RF_MHZ:.0f} MHz, brief: channel centre reachable), "
-          f"{sum(c['within_tol'] for c in r['cases'])}/{len(r['cases'])} within tolerance, "
-          f"{sum(c['converged'] for c in r['cases'])}/{len(r['cases'])} converged; "
-          f"same code as galop/sar.py in {n_py}/{len(r['cases'])}")
+    n_line = [c["same_as_line"] for c in r["cases"] if c["same_as_line"] is not None]
+    print(f"  SAR: worst |error| {worst:.1f} MHz (ring error scaled to f_RF; limit {TOL_RF_MHZ:.0f} MHz), "
+          f"{sum(c['within_tol'] for c in r['cases'])}/{len(r['cases'])} within, "
+          f"{sum(c['converged'] for c in r['cases'])}/{len(r['cases'])} converged; same code as galop/sar.py in "
+          f"{n_py}/{len(r['cases'])}, same or as near within 2 counts in {sum(c['match_py'] for c in r['cases'])}"
+          + (f"; same code as the line bench's SAR in {sum(n_line)}/{len(n_line)}" if n_line else ""))
 
 
 def run_all(view: str, defines=(), jobs=2) -> int:

@@ -1,25 +1,30 @@
 `timescale 1ns/1ps
 // SPI-style serial register bank (mode 0, MSB first), oversampled in the reference-clock domain
 // (sck, csn, mosi through two flops each: f_sck <= f_clk / 8).
-// Frame (csn low): 1b write flag, 7b address, 32b data. A write commits on the 40th rising sck edge;
-// a read shifts the addressed register out on miso from the 8th falling edge (bit 31 first), so the
-// master samples data bit 31 on the 9th rising edge. Every register reads back; unused bits read 0.
+// Frame (csn low): 1b write flag, 7b address, 32b data. ONE 32b shift register serves every register:
+// after the 8th rising sck edge it is parallel-loaded with the addressed register (read-back), then
+// shifts that out on miso (= its MSB, bit 31 first: the master samples data bit 31 on the 9th rising
+// edge; miso changes 2-3 reference cycles after a rising sck edge) while the write data shifts in.
+// A write commits on the 40th rising edge: a one-cycle load pulse (a flop) opens the addressed
+// register's latches, whose data input is the (then static) shift register. Every register reads back;
+// unused bits and addresses read 0, writes to unused addresses are ignored.
+// Reset: the shift register is cleared and every latch is open while rst_n is low, so all read 0.
 //   0x00 R0      [29:0] mask register 0          0x01 R1    [29:0] mask register 1
 //   0x02 DCODE   [7:0]  delay code: [5:0] starve, [7:6] cap (also written by the SAR)
 //   0x03 CFG     [2:0] gain, [3] standby, [4] mode_ring, [6:5] tmux, [7] pn_fixed, [8] fixed_sel
-//   0x04 CALTGT  [12:0] target count, [23:16] tolerance (counts)
+//   0x04 CALTGT  [CW-1:0] target count, [23:16] tolerance (counts)
 //   0x05 CALCTL  write [0] = 1 starts the calibration (reads 0)
-//   0x06 STATUS  (read only) [0] busy, [1] done, [2] within, [15:8] measurements, [28:16] best count
-//   0x07 PNSTATE (read only) [6:0] PRBS7 state (synchronised; stable when the PRF clock is idle)
+//   0x06 STATUS  (read only, from the SAR)
+//   0x07 PNSTATE (read only) [6:0] PRBS7 state (not synchronised: read it while the PRF clock is idle)
 module spi_regs #(
-    parameter CW = 13
+    parameter CW = 12
 ) (
     input  wire          clk,
     input  wire          rst_n,
     input  wire          sck,
     input  wire          csn,
     input  wire          mosi,
-    output reg           miso,
+    output wire          miso,
     output reg  [29:0]   r0,
     output reg  [29:0]   r1,
     output reg  [7:0]    dcode,
@@ -29,80 +34,76 @@ module spi_regs #(
     output reg           cal_start,
     input  wire [31:0]   status,
     input  wire [6:0]    pn_state,
-    input  wire          sar_wr,
+    input  wire          sar_wr,     // one-cycle pulse: load sar_code into DCODE
+    input  wire          sar_sel,    // DCODE data from the SAR: high from sar_wr's rise to one cycle after its fall
     input  wire [7:0]    sar_code
 );
-    reg [2:0] sck_s, csn_s;
-    reg [1:0] mosi_s;
-    reg [6:0] pn_s1, pn_s2;
+    reg [2:0] sck_s;
+    reg [1:0] csn_s, mosi_s;
     always @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            sck_s <= 3'b000; csn_s <= 3'b111; mosi_s <= 2'b00; pn_s1 <= 7'd0; pn_s2 <= 7'd0;
+            sck_s <= 3'b000; csn_s <= 2'b11; mosi_s <= 2'b00;
         end else begin
-            sck_s <= {sck_s[1:0], sck}; csn_s <= {csn_s[1:0], csn}; mosi_s <= {mosi_s[0], mosi};
-            pn_s1 <= pn_state; pn_s2 <= pn_s1;
+            sck_s <= {sck_s[1:0], sck}; csn_s <= {csn_s[0], csn}; mosi_s <= {mosi_s[0], mosi};
         end
     wire sel  = !csn_s[1];
     wire rise = sel && sck_s[1] && !sck_s[2];
-    wire fall = sel && !sck_s[1] && sck_s[2];
     wire din  = mosi_s[1];
 
-    reg [30:0] sr;
+    reg [31:0] sr;          // the one shift register (address, read data out, write data in)
     reg [5:0]  nbit;
-    reg        wr;
-    reg [6:0]  addr;
-    reg [31:0] rdata;
+    reg        wr, hit;     // write frame; address within 0x00-0x07
+    reg [2:0]  addr;
+    reg [4:0]  ld;          // one-cycle latch-load pulses: R0, R1, DCODE, CFG, CALTGT
+    assign miso = sel & sr[31];
 
+    wire [6:0] a7 = {sr[5:0], din};
     function [31:0] rd;
-        input [6:0] a;
+        input [2:0] a;
         case (a)
-            7'h00: rd = {2'b0, r0};
-            7'h01: rd = {2'b0, r1};
-            7'h02: rd = {24'b0, dcode};
-            7'h03: rd = {23'b0, cfg};
-            7'h04: rd = {8'b0, cal_tol, {(16-CW){1'b0}}, cal_target};
-            7'h06: rd = status;
-            7'h07: rd = {25'b0, pn_s2};
+            3'd0: rd = {2'b0, r0};
+            3'd1: rd = {2'b0, r1};
+            3'd2: rd = {24'b0, dcode};
+            3'd3: rd = {23'b0, cfg};
+            3'd4: rd = {8'b0, cal_tol, {(16-CW){1'b0}}, cal_target};
+            3'd6: rd = status;
+            3'd7: rd = {25'b0, pn_state};
             default: rd = 32'b0;
         endcase
     endfunction
 
-    wire [31:0] wdata = {sr[30:0], din};
     always @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            sr <= 31'd0; nbit <= 6'd0; wr <= 1'b0; addr <= 7'd0; rdata <= 32'd0; miso <= 1'b0;
-            r0 <= 30'd0; r1 <= 30'd0; dcode <= 8'd0; cfg <= 9'd0; cal_target <= {CW{1'b0}};
-            cal_tol <= 8'd0; cal_start <= 1'b0;
+            sr <= 32'd0; nbit <= 6'd0; wr <= 1'b0; hit <= 1'b0; addr <= 3'd0; ld <= 5'd0; cal_start <= 1'b0;
         end else begin
+            ld <= 5'd0;
             cal_start <= 1'b0;
-            if (!sel) begin
-                nbit <= 6'd0;
-                miso <= 1'b0;
-            end else if (rise) begin
-                sr <= {sr[29:0], din};
+            if (!sel) nbit <= 6'd0;
+            else if (rise) begin
                 if (nbit != 6'd40) nbit <= nbit + 1'b1;
                 if (nbit == 6'd7) begin
-                    wr <= sr[6]; addr <= {sr[5:0], din}; rdata <= rd({sr[5:0], din});
+                    wr <= sr[6]; hit <= (a7[6:3] == 4'd0); addr <= a7[2:0];
+                    sr <= (a7[6:3] == 4'd0) ? rd(a7[2:0]) : 32'd0;
+                end else
+                    sr <= {sr[30:0], din};
+                if (nbit == 6'd39 && wr && hit) begin
+                    if (addr <= 3'd4) ld <= 5'd1 << addr;
+                    if (addr == 3'd5) cal_start <= din;
                 end
-                if (nbit == 6'd39 && wr) begin
-                    case (addr)
-                        7'h00: r0 <= wdata[29:0];
-                        7'h01: r1 <= wdata[29:0]
+            end
+        end
+
+    // Registers are level-sensitive latches loaded from the static shift register by the ld pulses.
+    wire rst = !rst_n;
+    always @* if (ld[0] | rst) r0 = sr[29:0];
+    always @* if (ld[1] | rst) r1 = sr[29:0]
 `ifdef GALOP_FAULT_REG_BIT
                                      & ~30'h20000    // planted fault: R1 bit 17 does not load
 `endif
                                      ;
-                        7'h02: dcode <= wdata[7:0];
-                        7'h03: cfg <= wdata[8:0];
-                        7'h04: begin cal_target <= wdata[CW-1:0]; cal_tol <= wdata[23:16]; end
-                        7'h05: cal_start <= wdata[0];
-                        default: ;
-                    endcase
-                end
-            end else if (fall && nbit >= 6'd8) begin
-                miso <= rdata[31];
-                rdata <= {rdata[30:0], 1'b0};
-            end
-            if (sar_wr) dcode <= sar_code;     // the calibration result wins over a same-cycle write
-        end
+    // the calibration result wins over a same-cycle write; the data select (sar_sel) stays high one cycle
+    // after the load pulse so that the latch's data do not change as it closes (a hold race otherwise)
+    always @* if (ld[2] | sar_wr | rst) dcode = sar_sel ? sar_code : sr[7:0];
+    always @* if (ld[3] | rst) cfg = sr[8:0];
+    always @* if (ld[4] | rst) begin cal_target = sr[CW-1:0]; cal_tol = sr[23:16]; end
 endmodule

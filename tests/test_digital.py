@@ -38,11 +38,39 @@ def test_table_reader_interpolates_short_tables(tmp_path):
         assert abs(table[("tt", 27)][code] - full[code]) / full[code] < 0.01
 
 
-def test_table_with_an_empty_segment_is_refused(tmp_path):
-    rows = [r for r in digital.synthetic_rows() if r["corner"] == "tt" and r["temp"] == 27 and r["code"] < 192]
-    p = ring.write_csv(rows, tmp_path / "bad.csv")
-    with pytest.raises(GalopError, match="cap segment 3"):
-        digital.complete(ring.read_csv(p))
+def test_segment_without_two_codes_has_no_model(tmp_path):
+    """A short table whose cap segment 3 holds one code: that segment's other codes are MISSING (the bench
+    counts a visit there as an error); a corner with fewer than 2 codes is refused."""
+    rows = [r for r in digital.synthetic_rows() if r["corner"] == "tt" and r["temp"] == 27
+            and (r["code"] < 192 or r["code"] == 255)]
+    table, _ = digital.complete(ring.read_csv(ring.write_csv(rows, tmp_path / "seg.csv")))
+    t = table[("tt", 27)]
+    assert t[255] is not digital.MISSING and t[200] is digital.MISSING and t[100] is not digital.MISSING
+    one = [r for r in rows if r["code"] == 255]
+    with pytest.raises(GalopError, match="at least 2"):
+        digital.complete(ring.read_csv(ring.write_csv(one, tmp_path / "bad.csv")))
+
+
+def test_targets_beside_the_table_are_read(tmp_path):
+    rows = [r for r in digital.synthetic_rows() if r["corner"] == "tt" and r["temp"] == 27]
+    p = ring.write_csv(rows, tmp_path / "digital_ring_line_x.csv")
+    cal = [dict(corner="tt", temp=27, channel_ghz=ch, code=100, target_ring_mhz=ch * 1e3 / 33) for ch in
+           digital.CHANNELS_GHZ]
+    (tmp_path / "digital_sar_line_x.json").write_text(digital.json.dumps(dict(cal=cal)))
+    t, src = digital.load_targets(p)
+    assert src.name == "digital_sar_line_x.json"
+    assert abs(t[("tt", 27, 4.05)]["target_ring_mhz"] - 4050 / 33) < 1e-9
+    (tmp_path / "digital_sar_line_x.json").write_text("{}")
+    with pytest.raises(GalopError, match="digital_sar_line_x.json"):
+        digital.load_targets(p)
+
+
+def test_rtl_mirrors_the_python_early_stop_code(monkeypatch):
+    from galop import sar
+    assert digital.rtl_fine_code() == sar.FINE_CODE
+    monkeypatch.setattr(sar, "FINE_CODE", sar.FINE_CODE + 1)
+    with pytest.raises(GalopError, match="FINE_CODE"):
+        digital.rtl_fine_code()
 
 
 def test_missing_table_and_unknown_view_give_clear_errors(tmp_path):

@@ -27,7 +27,7 @@ module tb_regs;
             spi_read(7'h01, rd); check("R1", rd, v1 & 32'h3fffffff);
             spi_read(7'h02, rd); check("DCODE", rd, v2 & 32'hff);
             spi_read(7'h03, rd); check("CFG", rd, v3 & 32'h17f);
-            spi_read(7'h04, rd); check("CALTGT", rd, v4 & 32'h00ff1fff);
+            spi_read(7'h04, rd); check("CALTGT", rd, v4 & 32'h00ff0fff);
             spi_read(7'h05, rd); check("CALCTL", rd, 0);
             spi_read(7'h10, rd); check("unused", rd, 0);
             check("starve", {26'b0, starve}, v2 & 32'h3f);

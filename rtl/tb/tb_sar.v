@@ -1,7 +1,7 @@
 `timescale 1ns/1fs
 // SAR bench: a ring model whose half-period comes from the line's f-versus-code table (one block of 256
 // codes per corner, in fs, written by galop/digital.py), the DUT calibrating against each case's target
-// count; prints the code, within flag, best count and measurement count read back over SPI.
+// count; prints the code, within flag, |count - target| and its sign, and the measurement count read back over SPI.
 module tb_sar;
 `include "tb_common.vh"
     reg [31:0] table_fs [0:8191];
@@ -15,9 +15,10 @@ module tb_sar;
     always begin
         if (!ring_go) @(posedge ring_go);
         hp = table_fs[corner * 256 + {cap, starve}] * 1.0e-6;
-        if (hp <= 0.0) begin
-            $display("ERROR ring table has no entry for corner %0d code %0d", corner, {cap, starve});
-            $finish;
+        if (hp <= 0.0) begin     // a code the table cannot model (short table): counted, ring kept running
+            errors = errors + 1;
+            $display("MISSING corner %0d code %0d: no simulated code in its cap segment", corner, {cap, starve});
+            hp = 2.0;
         end
         #(hp) ring_in = ~ring_in;
     end
@@ -34,7 +35,7 @@ module tb_sar;
         ring_go = 1'b1;
         for (k = 0; k < ncases; k = k + 1) begin
             corner = cases[3 * k];
-            spi_write(7'h04, {8'b0, cases[3 * k + 2][7:0], 3'b0, cases[3 * k + 1][12:0]});
+            spi_write(7'h04, {8'b0, cases[3 * k + 2][7:0], 4'b0, cases[3 * k + 1][11:0]});
             spi_write(7'h05, 32'h1);
             t0 = $time;
             wait (cal_busy == 1'b0);
@@ -45,8 +46,8 @@ module tb_sar;
                 $display("MISMATCH case %0d: DCODE %0d but line code %0d", k, rd[7:0], {cap, starve});
             end
             if (st[1] !== 1'b1) begin errors = errors + 1; $display("MISMATCH case %0d: done not set", k); end
-            $display("SAR case=%0d corner=%0d code=%0d within=%0d count=%0d nmeas=%0d t_us=%0d", k, corner,
-                     rd[7:0], st[2], st[28:16], st[15:8], ($time - t0) / 1000);
+            $display("SAR case=%0d corner=%0d code=%0d within=%0d err=%0d above=%0d nmeas=%0d t_us=%0d", k, corner,
+                     rd[7:0], st[2], st[27:16], st[31], st[13:8], ($time - t0) / 1000);
         end
         $display("RESULT tb_sar errors=%0d", errors);
         $finish;
