@@ -112,3 +112,20 @@ def test_drop_cap_leaves_one_mim_out():
     assert ncap(rowcell.build(sub, drop_cap="CA0")[0]) == ncap(rowcell.build(sub)[0]) - 1
     with pytest.raises(GalopError, match="no such cap"):
         rowcell.build(sub, drop_cap="CX9")
+
+
+def test_compact_cell_tracks_only_over_their_pins():
+    """Compact row (the line's cells): signal tracks are shorter than the cell; supplies run full width;
+    the --long-net fault draws one net over the full width again."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("dl", Path(__file__).resolve().parents[1] / "cells/delay_cell/layout.py")
+    m = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(m)
+    sub = rowcell.parse_cdl(netlist.delay_cell(sim=False))
+    _, info = rowcell.build(sub, **m.opts())
+    x0, _, x1, _ = info["box"]
+    full = [n for n, (a, b) in info["spans"].items() if (a, b) == (x0, x1)]
+    assert set(full) == set(info["supply"].values())
+    assert info["spans"]["op"][1] - info["spans"]["op"][0] < 0.5 * (x1 - x0)
+    _, bad = rowcell.build(sub, long_nets=["op"], **m.opts())
+    assert bad["spans"]["op"] == (bad["box"][0], bad["box"][2])

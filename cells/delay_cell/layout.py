@@ -2,8 +2,9 @@
 
 The device list, nets and sizes come from the LVS CDL (galop.netlist.delay_cell(sim=False), i.e. from
 galop.sizing.SIZES), so a size change in the template or in SIZES re-draws the cell; nothing is
-hard-coded here but the placement order of the nets. Net order of the channel: the caps' nets next to
-vss so each MIM plate spans both of its tracks.
+hard-coded here. The cell is drawn compact, exactly as in the line (galop.layout.rowcell.build_compact):
+devices ordered by connectivity, tracks only over their pins; which ports are quiet distribution nets
+and which ports the line joins (op -> next a, on -> late of stage k-2) is read from the line's CDL.
 Run: python cells/delay_cell/layout.py [--out build/gds/galop_delay_cell.gds]
 """
 import sys
@@ -11,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from galop import netlist  # noqa: E402
-from galop.layout import cellgen  # noqa: E402
+from galop.layout import cellgen, stack  # noqa: E402
 
 NAME = "galop_delay_cell"
 
@@ -20,8 +21,14 @@ def cdl() -> str:
     return netlist.delay_cell(name=NAME, sim=False)
 
 
+def opts() -> dict:
+    line = netlist.line32(sim=False)
+    return dict(compact=True, quiet=stack.quiet_ports(line, "galop_line32", NAME),
+                joined=stack.joined_ports(line, "galop_line32", NAME))
+
+
 def main(argv=None):
-    return cellgen.main(NAME, cdl, argv)
+    return cellgen.main(NAME, cdl, argv, opts_fn=opts)
 
 
 if __name__ == "__main__":

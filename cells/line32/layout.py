@@ -47,6 +47,8 @@ def main(argv=None):
     ap.add_argument("--drop-cap", metavar="CELL:CAP")
     ap.add_argument("--dummy-on-bus", action="store_true")
     ap.add_argument("--no-dummy", action="store_true")
+    ap.add_argument("--long-net", metavar="CELL:NET",
+                    help="planted fault: NET of subcell CELL routed the long way (track over the full cell width)")
     a = ap.parse_args(argv)
     text = netlist.line32(sim=False)
     drawn = text          # what the layout is drawn from (faults edit this copy, never the CDL)
@@ -64,8 +66,11 @@ def main(argv=None):
         if arg:
             cell, val = arg.split(":")
             opts.setdefault(cell, {})[key] = val
+    if a.long_net:
+        cell, val = a.long_net.split(":")
+        opts.setdefault(cell, {})["long_nets"] = [val]
     try:
-        info = stack.to_gds(drawn, NAME, Path(a.out), order=order, fold_to="galop_delay_cell", cell_opts=opts,
+        info = stack.to_gds(drawn, NAME, Path(a.out), order=order, fold_to="galop_delay_cell", cell_opts=opts, compact=True,
                             short=tuple(a.short.split(",")) if a.short else None)
     except GalopError as e:
         print(f"error: {e}")

@@ -24,8 +24,13 @@ def cdl() -> str:
 
 def fold_width() -> int:
     """Width (nm) of the delay cell as drawn now: the bias is folded to it."""
+    import importlib.util   # cells/delay_cell/layout.py: the stage as the line draws it (compact)
+    spec = importlib.util.spec_from_file_location("delay_cell_layout",
+                                                  Path(__file__).resolve().parents[1] / "delay_cell" / "layout.py")
+    stage = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(stage)
     sub = rowcell.parse_cdl(netlist.delay_cell(sim=False), "galop_delay_cell")
-    x0, _, x1, _ = rowcell.build(sub)[1]["box"]
+    x0, _, x1, _ = rowcell.build(sub, **stage.opts())[1]["box"]
     return x1 - x0
 
 

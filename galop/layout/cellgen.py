@@ -30,8 +30,9 @@ def generate(name, cdl_text, out=None, resize=None, short=None, spacing_cut=Fals
     return out, info
 
 
-def main(name, cdl_fn, argv=None, fold_fn=None):
-    """fold_fn: () -> maximum width in nm of a folded cell (None: one row)."""
+def main(name, cdl_fn, argv=None, fold_fn=None, opts_fn=None):
+    """fold_fn: () -> maximum width in nm of a folded cell (None: one row).
+    opts_fn: () -> further rowcell.build options (compact=True, quiet=..., joined=...: the line's cells)."""
     ap = argparse.ArgumentParser(description=f"layout generator of {name}")
     ap.add_argument("--out", help="GDS path (default build/gds/<cell>.gds)")
     ap.add_argument("--resize", action="append", default=[], metavar="DEV=FACTOR")
@@ -40,13 +41,19 @@ def main(name, cdl_fn, argv=None, fold_fn=None):
     ap.add_argument("--drop-ring", choices=("nmos", "pmos"), help="planted fault: leave that guard ring out")
     ap.add_argument("--open-ring", choices=("nmos", "pmos"), help="planted fault: a 1 um gap in that guard ring")
     ap.add_argument("--drop-cap", metavar="CAP", help="planted fault: leave one unit of cap CAP (a bank bit) out")
+    if opts_fn:
+        ap.add_argument("--long-net", action="append", default=[], metavar="NET",
+                        help="planted fault: NET's track drawn over the full cell width (compact cells)")
     a = ap.parse_args(argv)
     try:
         resize = {k: float(v) for k, v in (r.split("=") for r in a.resize)}
         short = tuple(a.short.split(",")) if a.short else None
+        extra = dict(opts_fn()) if opts_fn else {}
+        if opts_fn and a.long_net:
+            extra["long_nets"] = a.long_net
         out, info = generate(name, cdl_fn(), a.out, resize, short, a.spacing_cut,
                              fold=fold_fn() if fold_fn else None, drop_ring=a.drop_ring, drop_cap=a.drop_cap,
-                             open_ring=a.open_ring)
+                             open_ring=a.open_ring, **extra)
     except GalopError as e:
         print(f"error: {e}")
         return 1

@@ -52,9 +52,11 @@ def parse_instances(text: str, top: str):
     return body, ports
 
 
-def build(text: str, top: str, order=None, short=None, fold_to=None, cell_opts=None):
-    """fold_to: name of a subcell whose width sets the line's; any wider subcell is folded into bands
+def build(text: str, top: str, order=None, short=None, fold_to=None, cell_opts=None, compact=False):
+    """compact=True: build_compact (the line). fold_to: name of a subcell whose width sets the line's; any wider subcell is folded into bands
     of that width (rowcell.build_folded). cell_opts: {subcell: rowcell.build keyword options} (faults)."""
+    if compact:
+        return build_compact(text, top, order=order, short=short, fold_to=fold_to, cell_opts=cell_opts)
     insts, ports = parse_instances(text, top)
     if order:
         insts = sorted(insts, key=order)
@@ -128,6 +130,7 @@ def build(text: str, top: str, order=None, short=None, fold_to=None, cell_opts=N
 
 
 def to_gds(text, top, path, **kw):
+    """Draw and write the GDS; kw as build() (compact=True for the line)."""
     d, designs, info = build(text, top, **kw)
     kdb_ly = None
     cells = {}
@@ -137,3 +140,207 @@ def to_gds(text, top, path, **kw):
     ly, topc = export.to_layout(d, kdb_ly, subcells=cells)
     export.write_gds(ly, topc, path)
     return info
+
+
+# --- compact assembly (the line): columns where the pins are, tracks only as long as needed -----------
+COL_PITCH = 840
+COL_KEEP = 100 + 210          # column half width + M4.b: distance a column keeps from a Metal4 keepout
+
+
+def quiet_ports(text: str, top: str, sub: str) -> list:
+    """Ports of subcell `sub` that are bound, in `top`, to nets shared by three or more instances
+    (distribution nets: supplies, bias, codes) on most of its instances. The row compiler lets their tracks run longer."""
+    insts, _ = parse_instances(text, top)
+    use = {}
+    for _, nets, _ in insts:
+        for n in set(nets):
+            use[n] = use.get(n, 0) + 1
+    ports = rowcell.parse_cdl(text, sub).ports
+    mine = [nets for _, nets, s in insts if s == sub]
+    # quiet where it is so on most instances (a dummy stage's inputs tied to vss do not make them quiet)
+    return sorted(p for k, p in enumerate(ports) if 2 * sum(use[nets[k]] >= 3 for nets in mine) > len(mine))
+
+
+def joined_ports(text: str, top: str, sub: str) -> list:
+    """Port pairs (p, q) of subcell `sub` joined in `top` by a net that is not a distribution net
+    (fewer than three instances) and reaches p on one instance of `sub` and q on another (the chain
+    op<k> -> a<k+1>, on<k> -> late of stage k-2). The row compiler then places p's and q's devices
+    together, so one short column serves both."""
+    insts, _ = parse_instances(text, top)
+    ports = rowcell.parse_cdl(text, sub).ports
+    where = {}
+    for name, nets, s in insts:
+        for n in set(nets):
+            where.setdefault(n, set()).add(name)
+    out = set()
+    for n, names in where.items():
+        if len(names) >= 3:
+            continue
+        hits = [(name, p) for name, nets, s in insts if s == sub for p, m in zip(ports, nets) if m == n]
+        for i, (x, p) in enumerate(hits):
+            for y, q in hits[i + 1:]:
+                if x != y and p != q:
+                    out.add(tuple(sorted((p, q))))
+    return sorted(out)
+
+
+def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cell_opts=None):
+    """Stack the instances like build(), but every own cell is a compact row cell (rowcell.build_compact:
+    tracks only over their pins) and every multi-pin net's vertical Metal4 column is put where its pins
+    are: nets are taken shortest first (by the number of cells the column passes), each at the 0.84 um
+    grid x that needs the least Metal3 to reach its pins' tracks (quiet distribution nets count 0.1),
+    clear of the cells' Metal4 (MIM via stacks, a folded cell's own columns) and of every column already
+    placed that overlaps it in height. A chain net op<k> -> a<k+1> thus gets a column over both tracks,
+    a few um long, instead of both tracks running to a column at the cell edge. Each cell is then
+    redrawn with its port tracks extended to their columns (rowcell access=). A subcell wider than
+    `fold_to` is folded (rowcell.build_folded, legacy full tracks) and reached anywhere on its tracks."""
+    insts, ports = parse_instances(text, top)
+    if order:
+        insts = sorted(insts, key=order)
+    cell_opts = cell_opts or {}
+    names = list(dict.fromkeys(s for _, _, s in insts))
+    if fold_to:
+        names.sort(key=lambda s: s != fold_to)
+    subs, infos, designs, quiet, folded, joined = {}, {}, {}, {}, set(), {}
+    ref_w = None
+    for s in names:
+        subs[s] = rowcell.parse_cdl(text, s)
+        quiet[s] = quiet_ports(text, top, s)
+        est = sum(rowcell._unit_width(v) * v.m for v in subs[s].devs if v.kind != "cmim")
+        if ref_w and est > 1.5 * ref_w:      # clearly wider than the stage: fold without ordering it
+            designs[s], infos[s] = rowcell.build_folded(subs[s], ref_w, **cell_opts.get(s, {}))
+            folded.add(s)
+            continue
+        joined[s] = joined_ports(text, top, s)
+        designs[s], infos[s] = rowcell.build(subs[s], compact=True, quiet=quiet[s], joined=joined[s],
+                                             **cell_opts.get(s, {}))
+        w = infos[s]["box"][2] - infos[s]["box"][0]
+        if s == fold_to:
+            ref_w = w
+        elif ref_w and w > ref_w:
+            designs[s], infos[s] = rowcell.build_folded(subs[s], ref_w, **cell_opts.get(s, {}))
+            folded.add(s)
+    for i, (name, nets, s) in enumerate(insts):
+        if len(nets) != len(subs[s].ports):
+            raise GalopError(f"CDL of {top}: {name} has {len(nets)} nets, {s} has {len(subs[s].ports)} ports")
+    pins = {}
+    for i, (name, nets, s) in enumerate(insts):
+        for p, n in zip(subs[s].ports, nets):
+            pins.setdefault(n, []).append((i, s, p))
+
+    # two ports of one instance on the same net (a dummy stage's inputs tied to vss): joined inside that
+    # instance by a short column where both tracks are (a tie net of their own), not by extending the
+    # cell's track (shared by every instance) to the net's column
+    for n in list(pins):
+        by_inst = {}
+        for i, s, p in pins[n]:
+            by_inst.setdefault(i, []).append((i, s, p))
+        if len(by_inst) < 2 and len(pins[n]) < 2:
+            continue
+        for i, group in by_inst.items():
+            if len(group) < 2:
+                continue
+            s = group[0][1]
+            sp = infos[s]["spans"]
+            group.sort(key=lambda t: -(sp[t[2]][1] - sp[t[2]][0]))   # the widest track stays on the net
+            anchor = group[0]
+            for t in group[1:]:
+                pins[f"{n}#tie{i}{t[2]}"] = [anchor, t]
+                pins[n].remove(t)
+
+    def top_span(s, p):
+        x0 = infos[s]["box"][0]
+        a, b = infos[s]["spans"][p]
+        return a - x0, b - x0
+
+    def keep(s):
+        x0 = infos[s]["box"][0]
+        k = [(a - x0, b - x0) for a, b in infos[s].get("m4_keep", [])]
+        if infos[s].get("m4_x"):
+            a, b = infos[s]["m4_x"]
+            k.append((a - x0 - 300, b - x0 + 300))
+        return k
+    keeps = {s: keep(s) for s in names}
+    width = max(infos[s]["box"][2] - infos[s]["box"][0] for s in names)
+    multi = [n for n in pins if len(pins[n]) > 1]
+    rng = {n: (min(i for i, _, _ in pins[n]), max(i for i, _, _ in pins[n])) for n in multi}
+    ninst = {s: sum(1 for _, _, t in insts if t == s) for s in names}
+    placed = []        # (x, lo, hi)
+    col = {}
+    ncand = width // COL_PITCH + len(multi) + 2
+    for n in sorted(multi, key=lambda n: (rng[n][1] - rng[n][0], n)):
+        lo, hi = rng[n]
+        crossed = {insts[i][2] for i in range(lo, hi + 1)}
+        best = None
+        for k in range(ncand):
+            x = 600 + k * COL_PITCH
+            if any(a - COL_KEEP < x < b + COL_KEEP for s in crossed for a, b in keeps[s]):
+                continue
+            if any(abs(x - px) < COL_PITCH and not (hi < plo or phi < lo) for px, plo, phi in placed):
+                continue
+            c = 0.0
+            for _, s, p in pins[n]:
+                a, b = top_span(s, p)
+                # a cell's track is drawn once for all its instances: extending it costs that many times
+                c += ninst[s] * (0.1 if p in quiet[s] else 1.0) * max(0, a + 300 - x, x - (b - 300))
+            c += x * 1e-6
+            if best is None or c < best[0]:
+                best = (c, x)
+        if best is None:
+            raise GalopError(f"{top}: no free Metal4 column for {n}")
+        col[n] = best[1]
+        placed.append((best[1], lo, hi))
+    # redraw each compact cell with its port tracks reaching their columns
+    access = {}
+    for n, x in col.items():
+        for _, s, p in pins[n]:
+            if s not in folded:
+                access.setdefault(s, {}).setdefault(p, set()).add(x + infos[s]["box"][0])
+    for s in names:
+        if s in access and s not in folded:
+            designs[s], infos[s] = rowcell.build(subs[s], compact=True, quiet=quiet[s], joined=joined[s],
+                                                 access={p: sorted(v) for p, v in access[s].items()},
+                                                 **cell_opts.get(s, {}))
+    d = Design(name=top, libname="galop")
+    y = 0
+    at = {}            # net -> [(y of the pin's track, span in top x, cell box x1 in top x)]
+    pin_at = {}        # (instance index, port) -> the same
+    xmax = 0
+    for i, (name, nets, s) in enumerate(insts):
+        x0, y0, x1, y1 = infos[s]["box"]
+        ox, oy = -x0, y - y0
+        d.append(Instance(xy=np.array([ox, oy]), libname="galop", cellname=s, name=name, transform="R0"))
+        for p, n in zip(subs[s].ports, nets):
+            a, b = infos[s]["spans"][p]
+            pin_at[(i, p)] = (oy + infos[s]["tracks"][p], (a + ox, b + ox), x1 + ox)
+            at.setdefault(n, []).append(pin_at[(i, p)])
+        xmax = max(xmax, x1 + ox)
+        y = grids.snap(oy + y1 + CELL_GAP)
+    for n, cx in col.items():
+        ys = []
+        for py, (a, b), xend in (pin_at[(i, p)] for i, _, p in pins[n]):
+            if not (a + 145 <= cx <= b - 145):
+                if cx < a or a + 145 > cx > xend:
+                    raise GalopError(f"{top}: column of {n} at x={cx / 1000:.2f} um misses its track "
+                                     f"({a / 1000:.2f}..{b / 1000:.2f} um) inside a cell")
+                box(d, "Metal3", b - 200, py - grids.M3_W // 2, cx + 300, py + grids.M3_W // 2)
+            via(d, 3, cx, py, horizontal_below=True, horizontal_above=False)
+            ys.append(py)
+        box(d, "Metal4", cx - 100, min(ys) - 145, cx + 100, max(ys) + 145)
+        xmax = max(xmax, cx + 300)
+    for p in ports:
+        if p not in at:
+            raise GalopError(f"CDL of {top}: port {p} is not used by any instance")
+        py, (a, b), _ = at[p][0]
+        draw.label(d, "Metal3", p, a + 100, py - 100, a + 500, py + 100)
+    if short:
+        a_, b_ = short
+        (ya, (sa, _), _), (yb, (s0, s1), _) = at[a_][0], at[b_][0]
+        sx = sa + 300
+        box(d, "Metal3", sx - 100, min(ya, yb) - 100, sx + 100, max(ya, yb) + 100)
+        if not (s0 <= sx <= s1):
+            bx = s0 + 200 if sx < s0 else s1 - 200
+            box(d, "Metal3", min(sx, bx) - 100, yb - 100, max(sx, bx) + 100, yb + 100)
+    lengths = {n: max(pin_at[(i, p)][0] for i, _, p in pins[n]) - min(pin_at[(i, p)][0] for i, _, p in pins[n])
+               for n in col}
+    return d, designs, dict(columns=col, height=y, width=xmax, infos=infos, column_len=lengths)
