@@ -8,11 +8,13 @@ export VERILOG_FILES = $(GALOP_ROOT)/rtl/galop_ctrl.v $(GALOP_ROOT)/rtl/spi_regs
                        $(GALOP_ROOT)/rtl/ring_counter.v $(GALOP_ROOT)/rtl/sar_cal.v
 export SDC_FILE      = $(GALOP_ROOT)/flow/constraint.sdc
 
-# ~1700 cells, ~32000 um2 of cells (Yosys): 45 % utilisation gives a 332 um die (0.11 mm2), far above the
-# ~54 um core the platform PDN needs (flow notes, PDN-0185), so the platform's TopMetal ring and stripes fit.
-# 60 % (292 um die, 0.085 mm2) also gave one M1.b violation, from the decap fill (below), not the density.
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.60
+# ~1115 cells, ~18500 um2 of cells (Yosys; 97 of the register bits are latches). The first version
+# (1770 cells, 32650 um2) at 45 % gave a 332 um die (0.11 mm2). At 65 % / 0.75: core 183 um (33600 um2,
+# 67 % after placement buffering), die 220.8 um = 0.0487 mm2 (tile budget ~0.05 mm2); routed DRC-clean with
+# the decap-free fill below, slow-corner setup slack +0.59 ns. The core stays well above the ~54 um the
+# platform PDN needs (flow notes, PDN-0185).
+export CORE_UTILIZATION = 65
+export PLACE_DENSITY    = 0.75
 export USE_FILL         = 1
 # Fill without decaps: ORFS inserts filler cells AFTER detailed routing, so the router never sees the M1
 # inside sg13g2_decap_4/8. Twice a Via1 pad on a pin next to a decap came out 0.145 um from the decap's M1

@@ -23,7 +23,7 @@ from pathlib import Path
 
 from . import BUILD, ROOT, GalopError
 from . import pdk, ring
-from .sar import ring_offset_ps, sar, target_ring_mhz_abs
+from .sar import sar, target_ring_mhz_abs
 
 RTL = ROOT / "rtl"
 OUT = BUILD / "digital"
@@ -82,43 +82,111 @@ def write_synthetic(path: Path = SYNTH_TABLE) -> Path:
     return ring.write_csv(synthetic_rows(), Path(path))
 
 
+SIM_CASES = ROOT / "tests" / "cases"      # committed copies of the line's simulated table (make digital-table)
+
+
 def find_table() -> tuple:
-    """The table the SAR test uses: the lead's simulated one in build/line32 if present (full form first),
-    else the newest committed simulated table tests/cases/digital_ring_line_*.csv (by name), else the
+    """The table the SAR test uses: GALOP_RING_TABLE if set; else the lead's simulated one in build/line32
+    (ring_line_full.csv, then ring_line_short.csv: galop.line_bench writes ring_<tag>.csv with tag
+    line_<form>); else the committed copy tests/cases/digital_ring_table_sim_{full,short}.csv; else the
     SYNTHETIC one. Returns (path, is_simulated)."""
     env = os.environ.get("GALOP_RING_TABLE")
     if env:
         return Path(env), "synthetic" not in Path(env).name
-    for name in ("ring_line_full.csv", "ring_line_short.csv"):   # written by galop.line_bench (ring_<tag>.csv)
+    for name in ("ring_line_full.csv", "ring_line_short.csv"):
         p = BUILD / "line32" / name
         if p.is_file():
             return p, True
-    real = sorted((ROOT / "tests" / "cases").glob("digital_ring_line_*.csv"))
-    if real:
-        return real[-1], True
+    for name in ("digital_ring_table_sim_full.csv", "digital_ring_table_sim_short.csv"):
+        p = SIM_CASES / name
+        if p.is_file():
+            return p, True
     return SYNTH_TABLE, False
 
 
 def targets_file(table_path: Path) -> Path:
-    """The SAR result that goes with a ring table: ring_line_<form>.csv -> sar_line_<form>.json (build/line32),
-    digital_ring_line_<tag>.csv -> digital_sar_line_<tag>.json (tests/cases)."""
+    """The SAR result that goes with a ring table (first 'ring_' -> 'sar_', .json): build/line32/
+    ring_line_<form>.csv -> sar_line_<form>.json; tests/cases/digital_ring_table_sim_<form>.csv ->
+    digital_sar_table_sim_<form>.json."""
     p = Path(table_path)
-    return p.with_name(p.name.replace("ring_line_", "sar_line_", 1)).with_suffix(".json")
+    return p.with_name(p.name.replace("ring_", "sar_", 1)).with_suffix(".json")
 
 
-def load_targets(table_path: Path) -> tuple:
-    """{(corner, temp, channel_ghz): dict(target_ring_mhz, code)} from the line bench's SAR result beside the
-    table, or None when there is none (synthetic table). Returns (targets or None, path or None)."""
+def target_ring_kappa(f_channel_ghz: float, kappa: float) -> float:
+    """The lead's ring-to-pulse correction: target_ring_mhz = f_ch / 32 / kappa_ch, kappa_ch = T_ring /
+    (64 td_pulse) measured at tt/27 C."""
+    return f_channel_ghz * 1e3 / 32 / kappa
+
+
+def load_targets(table_path: Path, keys=None) -> tuple:
+    """Targets per (corner, temp, channel_ghz): dict(target_ring_mhz, code) from the line bench's SAR
+    result beside the table (targets_file). Accepted forms:
+      {"kappa": {"3.45": k1, "4.05": k2, "4.65": k3}, "cal": [...]}   target = f_ch/32/kappa_ch at every corner
+      {"t_off_ps": T, "cal": [...]}                                     old form: each cal row's target_ring_mhz
+                                                                        (else 1/(64 td_ch + T_off))
+    The cal rows (corner, temp, channel_ghz, code) give the line bench's chosen code for comparison.
+    No file: kappa = 1.0 for every channel, with a printed warning (returns source None).
+    keys: the table's (corner, temp) keys, needed for the kappa form and the default.
+    Returns (targets, description, path or None)."""
     p = targets_file(table_path)
-    if "ring_line_" not in Path(table_path).name or not p.is_file():
-        return None, None
+    keys = list(keys or [])
+    if not p.is_file():
+        print(f"  WARNING: no SAR result {p.name} beside the ring table: target_ring_mhz = f_ch/32 with a default "
+              "kappa = 1.0 (no ring-to-pulse correction); the codes are checked against galop/sar.py and the table, "
+              "not against the line bench's calibration", flush=True)
+        return ({(c, int(t), ch): dict(target_ring_mhz=target_ring_kappa(ch, 1.0), code=None)
+                 for c, t in keys for ch in CHANNELS_GHZ}, "default kappa = 1.0 (no SAR result beside the table)", None)
     try:
-        cal = json.loads(p.read_text())["cal"]
-        out = {(r["corner"], int(r["temp"]), float(r["channel_ghz"])):
-               dict(target_ring_mhz=float(r["target_ring_mhz"]), code=int(r["code"])) for r in cal}
-    except (KeyError, ValueError, TypeError, json.JSONDecodeError) as e:
+        d = json.loads(p.read_text())
+        codes = {(r["corner"], int(r["temp"]), float(r["channel_ghz"])): int(r["code"]) for r in d.get("cal", [])}
+        if "kappa" in d:
+            kap = {float(k): float(v) for k, v in d["kappa"].items()}
+            miss = [ch for ch in CHANNELS_GHZ if not any(abs(ch - k) < 1e-6 for k in kap)]
+            if miss:
+                raise KeyError(f"kappa for {miss} GHz")
+            kappa = {ch: next(v for k, v in kap.items() if abs(ch - k) < 1e-6) for ch in CHANNELS_GHZ}
+            out = {(c, int(t), ch): dict(target_ring_mhz=target_ring_kappa(ch, kappa[ch]),
+                                         code=codes.get((c, int(t), ch))) for c, t in keys for ch in CHANNELS_GHZ}
+            for r in d.get("cal", []):     # the line bench's own targets must be the same rule
+                k = (r["corner"], int(r["temp"]), float(r["channel_ghz"]))
+                if "target_ring_mhz" in r and k in out and \
+                        abs(float(r["target_ring_mhz"]) / out[k]["target_ring_mhz"] - 1) > 1e-4:
+                    print(f"  WARNING: {p.name}: {k} target {float(r['target_ring_mhz']):.3f} MHz differs from "
+                          f"f/32/kappa = {out[k]['target_ring_mhz']:.3f} MHz; using kappa", flush=True)
+            desc = f"{p} (kappa " + ", ".join(f"{ch}: {kappa[ch]:.4f}" for ch in CHANNELS_GHZ) + ")"
+            return out, desc, p
+        if "t_off_ps" in d:
+            t_off = float(d["t_off_ps"])
+            out = {(c, int(t), ch): dict(target_ring_mhz=target_ring_mhz_abs(ch, t_off), code=codes.get((c, int(t), ch)))
+                   for c, t in keys for ch in CHANNELS_GHZ}
+            for r in d.get("cal", []):
+                k = (r["corner"], int(r["temp"]), float(r["channel_ghz"]))
+                if "target_ring_mhz" in r:
+                    out[k] = dict(target_ring_mhz=float(r["target_ring_mhz"]), code=int(r["code"]))
+            return out, f"{p} (old form: T_off {t_off:.1f} ps)", p
+        raise KeyError("neither 'kappa' nor 't_off_ps'")
+    except (KeyError, ValueError, TypeError, AttributeError, StopIteration, json.JSONDecodeError) as e:
         raise GalopError(f"{p}: not a SAR result of galop.line_bench ({e!r}); rerun make sim-short") from None
-    return out, p
+
+
+def copy_sim_table(form: str = "short") -> list:
+    """`make digital-table`: commit-sized copies of the line bench's table and SAR result for CI:
+    build/line32/{ring,sar}_line_<form>.{csv,json} -> tests/cases/digital_{ring,sar}_table_sim_<form>.{csv,json}."""
+    src = BUILD / "line32" / f"ring_line_{form}.csv"
+    if not src.is_file():
+        raise GalopError(f"{src}: no simulated ring table; run `make sim-short` (or `make sim` for full) first")
+    out = [SIM_CASES / f"digital_ring_table_sim_{form}.csv"]
+    ring.write_csv(ring.read_csv(src), out[0])
+    sj = targets_file(src)
+    if sj.is_file():
+        d = json.loads(sj.read_text())
+        keep = ("corner", "temp", "channel_ghz", "code", "target_ring_mhz", "f_ring_mhz", "visited")
+        small = {k: v for k, v in d.items() if k != "cal"}
+        small["cal"] = [{k: r[k] for k in keep if k in r} for r in d.get("cal", [])]
+        small["source"] = f"copied from {sj.relative_to(ROOT)} by `make digital-table`"
+        out.append(SIM_CASES / f"digital_sar_table_sim_{form}.json")
+        out[1].write_text(json.dumps(small, indent=1) + "\n")
+    return out
 
 
 def early_stop_rf_mhz() -> float:
@@ -126,7 +194,11 @@ def early_stop_rf_mhz() -> float:
     were chosen with), read from its signature so a change there is followed here."""
     import inspect
     from . import line_bench
-    return float(inspect.signature(line_bench.calibrate).parameters["tol_rf_mhz"].default)
+    try:
+        return float(inspect.signature(line_bench.calibrate).parameters["tol_rf_mhz"].default)
+    except (AttributeError, KeyError, TypeError, ValueError):
+        raise GalopError("galop.line_bench.calibrate: no tol_rf_mhz default; the SAR test reads its early-stop "
+                         "window from there (update galop/digital.py early_stop_rf_mhz)") from None
 
 
 def rtl_fine_code() -> int:
@@ -177,17 +249,6 @@ def complete(rows: list) -> tuple:
                 n_interp += 1
         out[key] = full
     return out, n_interp
-
-
-def _nominal_targets(rows: list) -> dict:
-    """Targets when no SAR result comes with the table (synthetic): galop.line_bench's rule, the ring offset
-    T_off from tt/27 C (its segment-end codes when present) and target_ring_mhz_abs per channel."""
-    bc = ring.by_corner(rows)
-    ref = bc.get(("tt", 27)) or next(iter(bc.values()))
-    ends = {c: ref[c] for c in (63, 127, 191, 255, 192) if c in ref} or ref
-    t_off = ring_offset_ps(ends)
-    return {(k[0], k[1], ch): dict(target_ring_mhz=target_ring_mhz_abs(ch, t_off), code=None)
-            for k in bc for ch in CHANNELS_GHZ}
 
 
 def sar_cases(table: dict, targets: dict, tol_rf: float) -> list:
@@ -321,9 +382,7 @@ def check_sar(view: str, defines=(), table_path=None, jobs=2) -> dict:
     table, n_interp = complete(rows)
     n_missing = sum(v is MISSING for t in table.values() for v in t.values())
     keys = sorted(table)
-    targets, tpath = load_targets(path)
-    if targets is None:
-        targets = _nominal_targets(rows)
+    targets, tdesc, tpath = load_targets(path, keys)
     tol_rf = early_stop_rf_mhz()
     cases = sar_cases(table, targets, tol_rf)
     tag = "_".join(defines).lower()
@@ -373,8 +432,7 @@ def check_sar(view: str, defines=(), table_path=None, jobs=2) -> dict:
                             match_py=same_py, same_as_line=(code == c["line_code"]) if c["line_code"] is not None
                             else None))
     res.sort(key=lambda c: (c["corner"], c["temp"], c["channel_ghz"]))
-    return dict(bench="tb_sar", errors=errs, table=str(path), targets=str(tpath) if tpath else
-                "computed (line_bench rule, T_off at tt/27 C)", simulated=simulated, interpolated=n_interp,
+    return dict(bench="tb_sar", errors=errs, table=str(path), targets=tdesc, simulated=simulated, interpolated=n_interp,
                 missing=n_missing, tol_rf_mhz=tol_rf, fine_code=fine, corners=len(keys), cases=res)
 
 
@@ -648,7 +706,8 @@ def run_flow(upto: str = "final") -> int:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("step", choices=["rtl", "gls", "gls-final", "syn", "flow", "synth-table"])
+    ap.add_argument("step", choices=["rtl", "gls", "gls-final", "syn", "flow", "synth-table", "copy-table"])
+    ap.add_argument("--form", choices=["short", "full"], default="short", help="copy-table: which line table")
     ap.add_argument("--fault", choices=sorted(FAULTS), help="planted fault (Verilog define)")
     ap.add_argument("--upto", choices=["grt", "final"], default="final", help="flow: stop after global route (CI)")
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("GALOP_JOBS", "2")))
@@ -657,6 +716,10 @@ def main(argv=None) -> int:
     try:
         if a.step == "synth-table":
             print(f"wrote {write_synthetic()}")
+            return 0
+        if a.step == "copy-table":
+            for p in copy_sim_table(a.form):
+                print(f"wrote {p}")
             return 0
         if a.step == "syn":
             synth(defines)

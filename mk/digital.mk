@@ -1,5 +1,5 @@
 # Digital control block (issue 7): rtl/, flow/, galop/digital.py. See docs/digital.md.
-.PHONY: digital-rtl digital-syn digital-gls digital-grt digital digital-faults
+.PHONY: digital-rtl digital-syn digital-gls digital-grt digital digital-faults digital-table
 
 digital-rtl:          ## iverilog benches on the RTL (registers, PRBS7, SAR on the ring table)
 	$(PY) -m galop.digital rtl
@@ -7,6 +7,8 @@ digital-syn:          ## Yosys to sg13g2_stdcell (typical liberty)
 	$(PY) -m galop.digital syn
 digital-gls: digital-syn   ## the same benches on the Yosys netlist with the kit cell models
 	$(PY) -m galop.digital gls
+digital-table:        ## copy build/line32/{ring,sar}_line_short.* to tests/cases/digital_{ring,sar}_table_sim_short.* (CI copy)
+	$(PY) -m galop.digital copy-table --form short
 digital-faults:       ## each planted fault must make its bench fail
 	$(PY) -m pytest -q tests/test_digital.py -k fault
 digital-grt:          ## ORFS through global route (CI form of the physical flow)

@@ -51,18 +51,57 @@ def test_segment_without_two_codes_has_no_model(tmp_path):
         digital.complete(ring.read_csv(ring.write_csv(one, tmp_path / "bad.csv")))
 
 
-def test_targets_beside_the_table_are_read(tmp_path):
+def _tt27(tmp_path, name):
     rows = [r for r in digital.synthetic_rows() if r["corner"] == "tt" and r["temp"] == 27]
-    p = ring.write_csv(rows, tmp_path / "digital_ring_line_x.csv")
+    return ring.write_csv(rows, tmp_path / name)
+
+
+def test_targets_kappa_form_is_read(tmp_path):
+    """The lead's form: {"kappa": {"3.45": k, ...}, "cal": [...]}: target = f_ch/32/kappa_ch at every corner."""
+    p = _tt27(tmp_path, "ring_line_short.csv")
+    cal = [dict(corner="tt", temp=27, channel_ghz=ch, code=100 + i) for i, ch in enumerate(digital.CHANNELS_GHZ)]
+    kappa = {"3.45": 1.01, "4.05": 1.02, "4.65": 1.03}
+    (tmp_path / "sar_line_short.json").write_text(digital.json.dumps(dict(kappa=kappa, cal=cal)))
+    t, desc, src = digital.load_targets(p, [("tt", 27), ("ss", 0)])
+    assert src.name == "sar_line_short.json" and "kappa" in desc
+    assert abs(t[("tt", 27, 4.05)]["target_ring_mhz"] - 4050 / 32 / 1.02) < 1e-9
+    assert abs(t[("ss", 0, 4.65)]["target_ring_mhz"] - 4650 / 32 / 1.03) < 1e-9
+    assert t[("tt", 27, 4.65)]["code"] == 102 and t[("ss", 0, 3.45)]["code"] is None
+    (tmp_path / "sar_line_short.json").write_text(digital.json.dumps(dict(kappa={"3.45": 1.0}, cal=cal)))
+    with pytest.raises(GalopError, match="sar_line_short.json"):
+        digital.load_targets(p, [("tt", 27)])
+
+
+def test_targets_old_form_and_default(tmp_path, capsys):
+    """Old form {"t_off_ps", "cal"}: each cal row's target; no file: kappa 1.0 with a printed warning."""
+    p = _tt27(tmp_path, "digital_ring_table_sim_x.csv")
     cal = [dict(corner="tt", temp=27, channel_ghz=ch, code=100, target_ring_mhz=ch * 1e3 / 33) for ch in
            digital.CHANNELS_GHZ]
-    (tmp_path / "digital_sar_line_x.json").write_text(digital.json.dumps(dict(cal=cal)))
-    t, src = digital.load_targets(p)
-    assert src.name == "digital_sar_line_x.json"
+    t, _, src = digital.load_targets(p, [("tt", 27)])
+    assert src is None and "WARNING" in capsys.readouterr().out
+    assert abs(t[("tt", 27, 4.05)]["target_ring_mhz"] - 4050 / 32) < 1e-9
+    (tmp_path / "digital_sar_table_sim_x.json").write_text(digital.json.dumps(dict(t_off_ps=50.0, cal=cal)))
+    t, _, src = digital.load_targets(p, [("tt", 27)])
+    assert src.name == "digital_sar_table_sim_x.json"
     assert abs(t[("tt", 27, 4.05)]["target_ring_mhz"] - 4050 / 33) < 1e-9
-    (tmp_path / "digital_sar_line_x.json").write_text("{}")
-    with pytest.raises(GalopError, match="digital_sar_line_x.json"):
-        digital.load_targets(p)
+    (tmp_path / "digital_sar_table_sim_x.json").write_text("{}")
+    with pytest.raises(GalopError, match="digital_sar_table_sim_x.json"):
+        digital.load_targets(p, [("tt", 27)])
+
+
+def test_table_lookup_order(tmp_path, monkeypatch):
+    """build/line32/ring_line_{full,short}.csv (the line bench's names), then the committed
+    tests/cases/digital_ring_table_sim_*.csv, then the synthetic table."""
+    monkeypatch.delenv("GALOP_RING_TABLE", raising=False)
+    monkeypatch.setattr(digital, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(digital, "SIM_CASES", tmp_path / "cases")
+    assert digital.find_table() == (digital.SYNTH_TABLE, False)
+    _tt27(tmp_path / "cases", "digital_ring_table_sim_short.csv")
+    assert digital.find_table() == (tmp_path / "cases" / "digital_ring_table_sim_short.csv", True)
+    _tt27(tmp_path / "build" / "line32", "ring_line_short.csv")
+    assert digital.find_table()[0].name == "ring_line_short.csv"
+    _tt27(tmp_path / "build" / "line32", "ring_line_full.csv")
+    assert digital.find_table()[0].name == "ring_line_full.csv"
 
 
 def test_rtl_mirrors_the_python_early_stop_code(monkeypatch):
