@@ -13,7 +13,7 @@ TEST_TARGETS :=
 ALL_TARGETS :=
 -include $(sort $(wildcard mk/*.mk))
 
-.PHONY: all setup refs refs-check hand hand-short sim sim-short mc signoff test pytest clean
+.PHONY: all setup refs refs-check hand hand-short sim sim-short sim-ci line-codes mc signoff test pytest clean
 
 all: refs hand sim $(ALL_TARGETS) signoff
 
@@ -54,5 +54,11 @@ sim:
 	$(PY) -m galop.line_bench --form full
 sim-short:
 	$(PY) -m galop.line_bench --form short
+# CI form: the committed SAR codes (tests/cases/line_cal_codes.csv, refreshed by `make sim-short line-codes`)
+# checked against their neighbours, then pulses, Monte Carlo and the planted fault at those codes
+sim-ci:
+	$(PY) -m galop.line_bench --form ci
+line-codes:
+	$(PY) -m galop.line_bench --save-codes
 mc:
 	$(PY) -m galop.line_bench --mc-only --mc $(N)

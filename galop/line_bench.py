@@ -1,7 +1,12 @@
 """The line's sign-off benches: ring table, SAR calibration, pulse edges, Monte Carlo, planted fault.
 
-  python -m galop.line_bench --form short   CI: tt/27, ss/0, ff/85; SAR visits simulated lazily;
-                                            MC 20 runs at tt (10 at ss/ff); the planted fault
+  python -m galop.line_bench --form ci      CI: tt/27, ss/0, ff/85 at the committed codes
+                                            (tests/cases/line_cal_codes.csv) and their neighbours: the
+                                            SAR's answer checked locally; pulses, MC 20 at tt (5 at ss/ff),
+                                            the planted fault
+  python -m galop.line_bench --form short   `make sim-short`: the same corners with the whole SAR (ring runs
+                                            on demand, kappa characterised at tt/27), MC 20 (10 at ss/ff)
+  python -m galop.line_bench --save-codes   copy the short run's codes to tests/cases (`make line-codes`)
   python -m galop.line_bench --form full    `make sim`: all 256 codes x 15 corners, MC 100 at tt
   python -m galop.line_bench --mc 500       `make mc N=500`: Monte Carlo only, at tt/27 C
 
@@ -13,14 +18,15 @@ import json
 import sys
 import threading
 import time
+from pathlib import Path
 from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from . import BUILD, GalopError
-from . import ngspice, pulse, records, ring
+from . import BUILD, ROOT, GalopError
+from . import ngspice, pdk, pulse, records, ring
 from .hand import CHANNELS_GHZ, FULL_CORNERS, SHORT_CORNERS
-from .sar import ring_offset_ps, sar, target_ring_mhz_abs
+from .sar import sar, target_ring_mhz_kappa
 from .spec import load as load_spec
 
 OUT = BUILD / "line32"
@@ -50,44 +56,82 @@ class Table:
         return [f.result() for f in self.fut.values() if f.done() and f.exception() is None]
 
 
-def calibrate(tab: Table, corners, t_off, tol_rf_mhz=12.0) -> list:
-    """SAR per (corner, channel) in parallel threads; each step waits for its ring simulation. The early-stop
-    window is 12 MHz (RF), half the 25 MHz row: the ring-to-pulse offset eps is taken at tt/27 C and moves
-    by up to ~15 MHz over corners."""
+KAPPA0 = 1.007    # starting ring-to-pulse ratio for the tt/27 C characterisation (measured 1.005-1.010)
+
+
+def pulse_td_ps(r) -> float:
+    """The pulse-mode stage delay of one run: mean spacing of the usable edges 1..30."""
+    return 1e12 * float(np.mean(pulse.stage_delays(r["t"])))
+
+
+def _threads(fn, args_list):
+    """Run fn(*args) for every args in parallel threads (each waits on pool futures); re-raise the first error."""
+    errs = []
+
+    def guard(a):
+        try:
+            fn(*a)
+        except Exception as e:  # noqa: BLE001 - re-raised below
+            errs.append(e)
+
+    ths = [threading.Thread(target=guard, args=(a,)) for a in args_list]
+    for t in ths:
+        t.start()
+    for t in ths:
+        t.join()
+    if errs:
+        raise errs[0]
+
+
+def characterise_kappa(pool, tab: Table, tag, tol_rf_mhz=12.0) -> dict:
+    """kappa_ch = T_ring / (64 td_pulse) at the channel's tt/27 C code, per channel (in parallel): SAR with
+    the current kappa, a nominal pulse at the code found, kappa from the two; again until the code repeats
+    (<= 3 passes). This is the characterisation that fills the target-count register (one value per channel)."""
+    kappa = {}
+
+    def one(ch):
+        k, seen = KAPPA0, set()
+        for _ in range(3):
+            res = sar(lambda code: tab.get("tt", 27, code)["f_ring_mhz"], target_ring_mhz_kappa(ch, k),
+                      tol_rf_mhz / 32)
+            if res.code in seen:
+                break
+            seen.add(res.code)
+            row = tab.get("tt", 27, res.code)
+            pr = pool.submit(pulse.pulse_job, (res.code, "tt", 27, tag, 0, dict(td_ps=row["td_stage_ps"] * 1.3))).result()
+            k = row["td_ring_ps"] / pulse_td_ps(pr)
+            print(f"  kappa {ch} GHz (tt/27 C): code {res.code} after {len(res.visited)} ring runs, T_ring/64 "
+                  f"{row['td_ring_ps']:.2f} ps, pulse td {pulse_td_ps(pr):.2f} ps -> kappa {k:.4f}", flush=True)
+        kappa[ch] = k
+
+    _threads(one, [(ch,) for ch in CHANNELS_GHZ])
+    return {ch: kappa[ch] for ch in CHANNELS_GHZ}
+
+
+def calibrate(tab: Table, corners, kappa: dict, tol_rf_mhz=12.0) -> list:
+    """SAR per (corner, channel) in parallel threads; each step waits for its ring simulation. Target:
+    f_ch/32/kappa_ch (the register value from tt/27 C). The early-stop window is 12 MHz (RF), half the 25 MHz
+    row. The centre itself is judged later on the pulse at the code found (line_rows); here the step is the
+    ring-estimated f_RF = 32 kappa_ch f_ring between the code and its neighbours in the segment."""
     out = [None] * (len(corners) * len(CHANNELS_GHZ))
 
     def chain(i, c, t, ch):
-        tgt = target_ring_mhz_abs(ch, t_off)
+        tgt = target_ring_mhz_kappa(ch, kappa[ch])
         res = sar(lambda code: tab.get(c, t, code)["f_ring_mhz"], tgt, tol_rf_mhz / 32)
         code = res.code
         seg = code & ~63
         nb = [n for n in (code - 1, code + 1) if seg <= n <= seg + 63]
         row = tab.get(c, t, code)
-        f_c = row["f_stage_mhz"]
-        steps = [abs(tab.get(c, t, n)["f_stage_mhz"] - f_c) for n in nb]
+        f_est = 32 * row["f_ring_mhz"] * kappa[ch]
+        steps = [abs(32 * tab.get(c, t, n)["f_ring_mhz"] * kappa[ch] - f_est) for n in nb]
         out[i] = dict(corner=c, temp=t, channel_ghz=ch, code=code, visited=len(res.visited),
-                      f_ring_mhz=res.f_ring_mhz, target_ring_mhz=tgt, f_centre_mhz=f_c,
-                      error_mhz=f_c - ch * 1e3, step_mhz=max(steps), td_stage_ps=row["td_stage_ps"])
+                      f_ring_mhz=res.f_ring_mhz, target_ring_mhz=tgt, kappa=kappa[ch], f_est_mhz=f_est,
+                      step_mhz=max(steps), td_stage_ps=row["td_stage_ps"])
         print(f"  SAR {c}/{t}C {ch} GHz: code {code} ({code >> 6}:{code & 63}) after {len(res.visited)} ring runs, "
-              f"centre {f_c / 1e3:.4f} GHz, error {f_c - ch * 1e3:+.1f} MHz, step {max(steps):.1f} MHz", flush=True)
+              f"ring estimate {f_est / 1e3:.4f} GHz, step {max(steps):.1f} MHz", flush=True)
 
-    ths = [threading.Thread(target=chain, args=(i, c, t, ch))
-           for i, ((c, t), ch) in enumerate((ct, ch) for ct in corners for ch in CHANNELS_GHZ)]
-    errs = []
-
-    def guard(th):
-        try:
-            th.run()
-        except Exception as e:  # noqa: BLE001 - reported below as one line
-            errs.append(e)
-
-    runners = [threading.Thread(target=guard, args=(th,)) for th in ths]
-    for r in runners:
-        r.start()
-    for r in runners:
-        r.join()
-    if errs:
-        raise errs[0]
+    _threads(chain, [(i, c, t, ch) for i, ((c, t), ch) in
+                     enumerate((ct, ch) for ct in corners for ch in CHANNELS_GHZ)])
     return out
 
 
@@ -111,15 +155,29 @@ def run_pulses(pool, cal, corners, n_mc_tt, n_mc_other, tag, variant=None):
     return res
 
 
+def centre_of(cal_row, pulses) -> dict:
+    """The channel centre as the pulse sees it: 1/(2 td_pulse), td_pulse = mean edge spacing of the
+    nominal (seed 0) pulse at the calibrated code; error against the channel."""
+    nom = next(p for p in pulses if p["code"] == cal_row["code"] and p["seed"] == 0
+               and (p["corner"], p["temp"]) == (cal_row["corner"], cal_row["temp"]))
+    td = pulse_td_ps(nom)
+    f = 1e6 / (2 * td)
+    return dict(td_pulse_ps=td, f_centre_mhz=f, error_mhz=f - cal_row["channel_ghz"] * 1e3)
+
+
 def line_rows(cal, pulses, corners) -> dict:
-    """Per corner: the five line rows (worst over channels, and over MC runs where run)."""
+    """Per corner: the five line rows (worst over channels, and over MC runs where run). Fills each cal row
+    with its pulse centre."""
     out = {}
+    for r in cal:
+        if (r["corner"], r["temp"]) in corners:
+            r.update(centre_of(r, pulses))
     for (c, t) in corners:
         cc = [r for r in cal if (r["corner"], r["temp"]) == (c, t)]
         pp = [p for p in pulses if (p["corner"], p["temp"]) == (c, t)]
         code405 = next(r for r in cc if r["channel_ghz"] == 4.05)
         mc = [p for p in pp if p["code"] == code405["code"]]
-        e30 = max(pulse.edge30_error_td([p for p in pp if p["code"] == r["code"]], r["td_stage_ps"]) for r in cc)
+        e30 = max(pulse.edge30_error_td([p for p in pp if p["code"] == r["code"]], r["td_pulse_ps"]) for r in cc)
         out[(c, t)] = dict(
             channel_centre=max(abs(r["error_mhz"]) for r in cc),
             freq_step=max(r["step_mhz"] for r in cc),
@@ -160,13 +218,84 @@ def plot_hist(pulses, path, title):
     plt.close(fig)
 
 
+CODES_CASE = ROOT / "tests" / "cases" / "line_cal_codes.csv"
+
+
+def save_codes(sar_json: Path, out: Path = CODES_CASE) -> Path:
+    """Commit-able copy of a short/full run's calibration (corner, temp, channel, code, kappa) for the CI form."""
+    if not sar_json.is_file():
+        raise GalopError(f"{sar_json}: no SAR result; run `make sim-short` first")
+    cal = json.loads(sar_json.read_text())["cal"]
+    rows = sorted((r["corner"], int(r["temp"]), r["channel_ghz"], r["code"], r["kappa"]) for r in cal)
+    out.write_text("corner,temp,channel_ghz,code,kappa\n" + "".join(f"{c},{t},{ch},{code},{k:.6f}\n"
+                                                                   for c, t, ch, code, k in rows))
+    print(f"wrote {out} ({len(rows)} rows from {sar_json})")
+    return out
+
+
+def load_codes(path: Path = CODES_CASE) -> list:
+    if not path.is_file():
+        raise GalopError(f"{path}: committed calibration codes missing; run `make sim-short line-codes`")
+    out = []
+    for n, line in enumerate(path.read_text().splitlines()[1:], start=2):
+        try:
+            c, t, ch, code, k = line.split(",")
+            out.append(dict(corner=pdk.check_corner(c, f"{path}:{n}"), temp=int(t), channel_ghz=float(ch),
+                            code=int(code), kappa=float(k)))
+        except ValueError as e:
+            raise GalopError(f"{path}:{n}: malformed row ({e}); regenerate with `make sim-short line-codes`") from None
+    return out
+
+
+def verify_codes(tab: Table, rows: list) -> list:
+    """CI form of the SAR: the committed code must still be the SAR's answer locally: among the code and its
+    segment neighbours it is the nearest to the target, and the target lies between the neighbours (or the
+    code is a segment end). Stale codes (a design change since `make line-codes`) fail with that hint."""
+    out, stale = [], []
+
+    def one(r):
+        c, t, ch, code, k = r["corner"], r["temp"], r["channel_ghz"], r["code"], r["kappa"]
+        tgt = target_ring_mhz_kappa(ch, k)
+        seg = code & ~63
+        nb = [n for n in (code - 1, code + 1) if seg <= n <= seg + 63]
+        f = {n: tab.get(c, t, n)["f_ring_mhz"] for n in [code] + nb}
+        nearest = min(f, key=lambda n: abs(f[n] - tgt))
+        lo, hi = min(f.values()), max(f.values())
+        ends = (code & 63) in (0, 63)
+        if nearest != code or not (lo <= tgt <= hi or ends):
+            stale.append(f"{c}/{t}C {ch} GHz code {code}")
+        row = tab.get(c, t, code)
+        f_est = 32 * row["f_ring_mhz"] * k
+        out.append(dict(corner=c, temp=t, channel_ghz=ch, code=code, visited=len(f), f_ring_mhz=row["f_ring_mhz"],
+                        target_ring_mhz=tgt, kappa=k, f_est_mhz=f_est, td_stage_ps=row["td_stage_ps"],
+                        step_mhz=max(abs(32 * f[n] * k - f_est) for n in nb)))
+        print(f"  code check {c}/{t}C {ch} GHz: code {code}, ring estimate {f_est / 1e3:.4f} GHz, neighbours "
+              + ", ".join(f"{n}: {32 * f[n] * k / 1e3:.4f}" for n in nb) + (" (STALE)" if nearest != code else ""),
+              flush=True)
+
+    _threads(one, [(r,) for r in rows])
+    if stale:
+        raise GalopError(f"{CODES_CASE}: codes no longer the SAR's answer ({'; '.join(stale)}); the design changed: "
+                         "run `make sim-short line-codes` and commit the new codes")
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--form", choices=("short", "full"), default="short")
+    ap.add_argument("--form", choices=("ci", "short", "full"), default="short",
+                    help="ci: committed codes checked locally (tests/cases/line_cal_codes.csv) instead of the SAR")
+    ap.add_argument("--save-codes", action="store_true", help="copy the short run's codes to tests/cases")
     ap.add_argument("--mc", type=int, default=None, help="Monte Carlo runs at tt (default 20 short, 100 full)")
     ap.add_argument("--mc-only", action="store_true", help="only the Monte Carlo at tt/27 C (make mc)")
     ap.add_argument("--no-fault", action="store_true")
     a = ap.parse_args(argv)
+    if a.save_codes:
+        try:
+            save_codes(OUT / "sar_line_short.json")
+        except GalopError as e:
+            print(f"error: {e}", file=sys.stderr)
+            return 2
+        return 0
     t_start = time.time()
     spec = load_spec()
     full = a.form == "full"
@@ -174,7 +303,7 @@ def main(argv=None) -> int:
     if a.mc_only:
         corners = [("tt", 27)]
     n_mc = a.mc if a.mc is not None else (100 if full else 20)
-    n_mc_other = 0 if a.mc_only else (20 if full else 10)
+    n_mc_other = 0 if a.mc_only else (20 if full else 10 if a.form == "short" else 5)
     tag = f"line_{a.form}" if not a.mc_only else f"line_mc{n_mc}"
     OUT.mkdir(parents=True, exist_ok=True)
     try:
@@ -190,11 +319,17 @@ def main(argv=None) -> int:
                     f.result()
                     if (i + 1) % 64 == 0:
                         print(f"  ring table: {i + 1}/{n} runs ({time.time() - t0:.0f} s)", flush=True)
-            # nominal ring offset from tt/27 C: segment ends
-            ref = {code: tab.get("tt", 27, code) for code in (63, 127, 191, 255, 192)}
-            t_off = ring_offset_ps(ref)
-            print(f"  ring offset T_off = {t_off:.1f} ps per ring period (T_ring - 64 td_stage, tt/27 C)")
-            cal = calibrate(tab, corners, t_off)
+            if a.form == "short" and not a.mc_only:   # segment ends: the digital SAR model needs them
+                for (c, t) in corners:
+                    for code in (0, 63, 64, 127, 128, 191, 192, 255):
+                        tab.submit(c, t, code)
+            if a.form == "ci":
+                cal = verify_codes(tab, load_codes())
+                kappa = {r["channel_ghz"]: r["kappa"] for r in cal if (r["corner"], r["temp"]) == ("tt", 27)}
+            else:
+                kappa = characterise_kappa(pool, tab, tag)
+                cal = calibrate(tab, corners, kappa)
+            print("  target-count register: kappa " + ", ".join(f"{ch} GHz {k:.4f}" for ch, k in kappa.items()))
             t_ring = time.time() - t0
             rows_ring = tab.rows()
             ring.write_csv(rows_ring, OUT / f"ring_{tag}.csv")
@@ -211,7 +346,7 @@ def main(argv=None) -> int:
                     if r["channel_ghz"] == 4.05:
                         fj += [(r["code"], "tt", 27, tag + "_fault", s, v) for s in SEED_FAULT]
                 fp = [f.result() for f in [pool.submit(pulse.pulse_job, j) for j in fj]]
-                fault = line_rows(cal, fp, [("tt", 27)])[("tt", 27)]
+                fault = line_rows([dict(r) for r in tt], fp, [("tt", 27)])[("tt", 27)]
     except GalopError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
@@ -224,10 +359,14 @@ def main(argv=None) -> int:
         records.write("line32", recs)
     else:
         records.write("line32_mc", [r for r in recs if r["row"] in ("edge_mismatch", "edge30_error", "dbbpsk_shift")])
-    (OUT / f"sar_{tag}.json").write_text(json.dumps(dict(t_off_ps=t_off, cal=cal), indent=1))
+    (OUT / f"sar_{tag}.json").write_text(json.dumps(dict(kappa={str(k): v for k, v in kappa.items()}, cal=cal), indent=1))
     (OUT / f"pulse_{tag}.json").write_text(json.dumps(pulses))
     plot_hist(pulses, OUT / f"mc_hist_{tag}.png", f"line32 stage delay, tt/27 C, {a.form}")
     wall = time.time() - t_start
+    for r in cal:
+        print(f"  {r['corner']}/{r['temp']}C {r['channel_ghz']} GHz: code {r['code']} ({r['code'] >> 6}:{r['code'] & 63}), "
+              f"pulse td {r['td_pulse_ps']:.2f} ps -> centre {r['f_centre_mhz']:.1f} MHz, error {r['error_mhz']:+.1f} "
+              f"(limit +/-{spec['channel_centre'].limit:g}), step {r['step_mhz']:.1f} MHz (limit {spec['freq_step'].limit:g})")
     print(f"line32 {a.form}: ring+SAR {t_ring:.0f} s, total {wall:.0f} s on {ngspice.workers()} workers")
     print(f"{'corner':8s} {'centre MHz':>11s} {'step MHz':>9s} {'mismatch %':>11s} {'edge30 td':>10s} {'dbbpsk %':>9s} {'MC':>4s}")
     for (c, t), rr in rows.items():

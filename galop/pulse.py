@@ -4,21 +4,27 @@ Definitions (the sign-off rows):
 - edge_mismatch: sigma of the stage delays d_k = t_(k+1) - t_k over the usable stages (edges 1..30) and over
   Monte Carlo runs, in % of their mean (the mean is the calibrated td of that die).
 - edge30_error: worst |(t_k - t_1) - (k-1) td_code| over k = 2..30 and runs, in units of td_code, where
-  td_code is the line's own stage delay at that code and corner (ring table, nominal): the ideal k*td of
-  the calibrated code. It holds both the random part (a bridge, see hand.py item 5) and the systematic part.
+  td_code is the line's own pulse-mode stage delay at that code and corner (the nominal run's mean edge
+  spacing): the ideal k*td of the calibrated code. It holds both the random part (a bridge, see hand.py item 5) and the systematic part.
 - dbbpsk_shift: R1 = R0 shifted by one stage; the pulse of 2N edges from edge 1 moves by the mean of
   (t_(k+1) - t_k) over its edges; the error is |shift - T_RF/2| / (T_RF/2) with T_RF/2 the R0 pulse's mean
   edge spacing, in %; worst over channels' pulse lengths and runs.
 """
+import json
+
 import numpy as np
 
 from . import BUILD
 from . import netlist, ngspice, pdk
 from .hand import pulse_plan
+from .ring import _cached
 from .sim import VDD, bits
 from .sizing import SIZES
 
 TCLK = 0.3e-9
+#: 2 ps: the mean stage delay converges to 0.06 % of the 1 ps result (tt/27, code 63: 10 ps +1.6 %, 5 ps
+#: +0.43 %, 2 ps +0.06 %); the pulse's td is what the channel centre is judged on.
+TSTEP = "2p"
 CLOAD = "3f"  # a combiner input (one gate of the 15-input combiner) - replaced by the real cell in issue 5
 
 
@@ -32,9 +38,12 @@ def pulse_job(job) -> dict:
     line = netlist.line32(starve_stage=var.get("starve_stage"), p=dict(SIZES, **var.get("p", {})))
     txt = netlist.render("line32/tb_pulse.sp.j2", libs=pdk.model_libs(corner, mismatch=seed > 0), temp=temp,
                          line=line, vdd=VDD, code=code, bits=bits(code), corner=corner, mc=seed > 0, seed=seed,
-                         tclk=TCLK, tstep="10p", tstop=f"{tstop * 1e9:.3f}n", cload=CLOAD)
-    (d / "tb.sp").write_text(txt)
-    m = ngspice.run_deck(d / "tb.sp")["meas"]
+                         tclk=TCLK, tstep=TSTEP, tstop=f"{tstop * 1e9:.3f}n", cload=CLOAD)
+    m = _cached(d, txt)           # an identical deck already run in this build (characterisation, reruns)
+    if m is None:
+        (d / "tb.sp").write_text(txt)
+        m = ngspice.run_deck(d / "tb.sp")["meas"]
+        (d / "meas.json").write_text(json.dumps(dict(deck=txt, meas=m)))
     t = np.array([m[f"te{k}"] for k in range(32)])
     return dict(code=code, corner=corner, temp=temp, seed=seed, t=t.tolist(), q=m["qdd"])
 

@@ -3,7 +3,7 @@
 Full form (`make sim`): all 256 codes at tt/ss/ff/sf/fs x 0/27/85 C. Short form (CI): the codes the SAR
 needs to bracket each channel at tt/27, ss/0, ff/85 (see `short_codes`). Each job is one ngspice run of
 the whole line with its bias DAC in ring mode; the table goes to build/line32/ring_<form>.csv.
-The period is one full ring period (op16 rise to rise); td_ring = T/64 is what the calibration counter
+The period is one full ring period (op1 rise to rise); td_ring = T/64 is what the calibration counter
 sees; td_stage = (t(op30) - t(op1))/29 is the stage delay of the line itself (no mux, no end effects).
 """
 import csv
@@ -15,6 +15,7 @@ from . import BUILD, GalopError
 from . import netlist, ngspice, pdk
 from .sim import VDD, bits
 
+TSTEP = "5p"
 CORNER_FACTOR = {"tt": 1.0, "ss": 1.3, "ff": 0.8, "sf": 1.1, "fs": 1.1}
 
 
@@ -52,23 +53,25 @@ def ring_job(job) -> dict:
         line = ".option klu\n" + pex.extracted_line32()
     else:
         line = netlist.line32(starve_stage=var.get("starve_stage"), open_cap_bit=var.get("open_cap_bit"))
-    tstop = 1.45 * 64 * td_guess_ps(code, corner, temp) * 1e-12
-    for attempt in range(3):
-        txt = netlist.render("line32/tb_ring.sp.j2", libs=pdk.model_libs(corner), temp=temp, line=line, vdd=VDD,
-                             code=code, bits=bits(code), corner=corner, tstep=var.get("tstep", "20p"),
-                             tmax=var.get("tstep", "20p"), tstop=f"{tstop * 1e9:.2f}n")
-        m = _cached(d, txt)
-        if m is not None:
-            break
+    tstop = 3 * 66 * td_guess_ps(code, corner, temp) * 1e-12     # a bound only: the deck autostops
+    # Time step: 5 ps. At the old 20 ps the ring period came out 3.2 % long at td = 70 ps (tt/27, code 63;
+    # 5 ps: 4678.8 ps, 20 ps: 4831.2 ps) and the error shrinks with slower codes, so the table's shape was
+    # wrong by more than the channel tolerance. At 5 ps the stage delay is within 0.4 % of the 1-2 ps limit
+    # (session 3); the SAR target's ring-to-pulse ratio is taken at the same step, so what remains cancels.
+    tstep = var.get("tstep", TSTEP)
+    txt = netlist.render("line32/tb_ring.sp.j2", libs=pdk.model_libs(corner), temp=temp, line=line, vdd=VDD,
+                         code=code, bits=bits(code), corner=corner, tstep=tstep, tmax=tstep,
+                         tstop=f"{tstop * 1e9:.2f}n")
+    m = _cached(d, txt)
+    if m is None:
         (d / "tb.sp").write_text(txt)
-        try:
-            m = ngspice.run_deck(d / "tb.sp")["meas"]
-            (d / "meas.json").write_text(json.dumps(dict(deck=txt, meas=m)))
-            break
-        except GalopError as e:
-            if "out of interval" not in str(e) or attempt == 2:
-                raise
-            tstop *= 2
+        m = ngspice.run_deck(d / "tb.sp")["meas"]
+        if not {"ta", "tb", "t30"} <= set(m):
+            raise GalopError(f"{d / 'tb.sp'}: the ring did not complete two periods in {tstop * 1e9:.1f} ns "
+                             "(stuck or far slower than galop.ring.td_guess_ps); see tb.log")
+        (d / "meas.json").write_text(json.dumps(dict(deck=txt, meas=m)))
+    # period: op1 rise to rise (one full ring period, what the counter sees); td_stage: op1 -> op30, 29 stages
+    m = dict(period=m["tb"] - m["ta"], tdstage=(m["t30"] - m["ta"]) / 29)
     return dict(code=code, corner=corner, temp=temp, f_ring_mhz=1e-6 / m["period"],
                 td_ring_ps=m["period"] / 64 * 1e12, td_stage_ps=m["tdstage"] * 1e12,
                 f_rf_mhz=32e-6 / m["period"], f_stage_mhz=1e6 / (2 * m["tdstage"] * 1e12))

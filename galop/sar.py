@@ -9,9 +9,12 @@ counts. Why the largest cap first: segments overlap, and the frequency step of t
 of the current-limited part, coarse at low starve codes; the first segment that reaches the target from
 above-capacitance puts the target high in its starve range, where the step is finest.
 
-The target is the channel over 32, corrected for the ring's known offset: the ring period holds the input
-mux twice and its laps run a little faster than the first lap a pulse sees, so T_ring/64 = td_pulse*(1+eps).
-eps is measured on this build's tt/27 C table (ring_offset) and stands for the target-count register value.
+The target is the channel over 32, corrected by the ring-to-pulse ratio kappa_ch = T_ring / (64 td_pulse)
+(the ring period holds the unstarved input mux twice: ~190 ps at tt/27 C, so kappa is 1.03-1.07 and grows
+at fast codes). kappa_ch is characterised once per channel at tt/27 C (galop.line_bench: the SAR code's ring
+period over 64 times the pulse-mode stage delay at that code) and stands for the value written to the
+target-count register: target = f_ch / 32 / kappa_ch. At every corner a channel needs the same td, so the
+ring runs at nearly the same period and kappa_ch moves little with the corner (the pulse bench judges it).
 """
 from dataclasses import dataclass, field
 
@@ -90,3 +93,8 @@ def target_ring_mhz_abs(f_channel_ghz: float, t_off_ps: float) -> float:
     """Ring frequency whose stage delay is the channel's td = 1/(2 f): 1/(64 td + T_off)."""
     td_ps = 1e3 / (2 * f_channel_ghz)
     return 1e6 / (64 * td_ps + t_off_ps)
+
+
+def target_ring_mhz_kappa(f_channel_ghz: float, kappa: float) -> float:
+    """Ring frequency of the channel's pulse td = 1/(2 f): f / 32 / kappa (kappa = T_ring / (64 td_pulse))."""
+    return f_channel_ghz * 1e3 / 32 / kappa

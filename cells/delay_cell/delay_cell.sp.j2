@@ -11,18 +11,42 @@
     Cap bank: 2b binary-weighted cap_cmim on each output to vss through a transmission gate (k, kb); the
     switch sits on the output side so an off cap hangs behind an off channel (a bottom-plate switch left
     a floating plate and the ring's history moved the delay by 20 %).
-    Mask gate (the window gate): edge = NAND3(mask, op, late) with `late` = the `on` output of the stage two
-    further down. `edge` falls when this stage's edge passes (op rises; mask=1) and rises again when the edge
-    reaches stage k+2: an active-low window [t_k, t_k+2) of two stage delays. The combiners OR these windows
+    Mask gate (the window gate): edge = NAND3(mask, opd, lated) where opd is this stage's `op` and lated the
+    `on` of the stage two further down, each through a two-inverter buffer. `edge` falls when this stage's
+    edge passes (op rises; mask=1) and rises again when the edge reaches stage k+2: an active-low window
+    [t_k, t_k+2) of two stage delays (plus a constant buffer offset). The combiners OR these windows
     (cells/combiner): a combiner that only ORs fixed-width windows needs no state and recovers between edges,
-    which a toggle flip-flop clocked by edge pulses did not (issue 5 notes). op drives one NAND3 input here and
-    `on` drives one NAND3 input of the stage two back, so both outputs of every stage see the same load.
+    which a toggle flip-flop clocked by edge pulses did not (issue 5 notes).
+    Why the buffers (session 3, measured): with op and on driving the NAND3 directly, a stage whose mask is 1
+    saw the NAND's output swing through the gate-drain capacitance of its input devices (Miller) and was
+    2.5 % slower than a masked-off stage (ring with all masks off vs pulse with all on, tt/27 C, 121.5 vs
+    124.6 ps). The delay then depended on the mask pattern (pairs "1100" alternate it inside one pulse) and
+    the ring, which runs with any masks, no longer measured the pulse's td. A minimum inverter always
+    switches whatever the mask: op and on each see one such input in every mode.
+    `mux`: the line's stage 0, whose inverter A is a starved AOI22 on = NOT(pa.pen + ra.ren) (ports pa pen ra
+    ren instead of a): the ring's loop-back and the PRF clock enter the line through a gate with the same
+    starve devices, cap bank and load as every stage, so the ring period is 64 stage delays plus only the
+    AOI's stack penalty, which scales with the starve current (galop/sar.py: why the ring must track td).
     `p`: sizes (galop/sizing.py). `starve_scale`: starve width factor (0.5 in the planted fault).
     Device lines use M/C prefixes for LVS; X is prepended for simulation (kit devices are subcircuits). -#}
+{%- if mux %}
+.subckt {{ name }} pa pen ra ren on op vdd vss vbn vbp k0 k1 kb0 kb1 mask late edge
+* inverter A as a starved AOI22: on = NOT(pa.pen + ra.ren); the devices are the stage's own widths (the
+* starve footer/header, not the stack, limits the current), so each input loads its driver like a stage input
+{{ X }}MNA1 on pa xn1 vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MNA2 xn1 pen vna vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MNA3 on ra xn2 vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MNA4 xn2 ren vna vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MPA1 xp pa vpa vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MPA2 xp pen vpa vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MPA3 on ra xp vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MPA4 on ren xp vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng=1 m=1
+{%- else %}
 .subckt {{ name }} a on op vdd vss vbn vbp k0 k1 kb0 kb1 mask late edge
 * inverter A: a -> on
 {{ X }}MNA on a vna vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng=1 m=1
 {{ X }}MPA on a vpa vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng=1 m=1
+{%- endif %}
 {{ X }}MSNA vna vbn vss vss sg13_lv_nmos w={{ (p.wsn * starve_scale)|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
 {{ X }}MSPA vpa vbp vdd vdd sg13_lv_pmos w={{ (p.wsp * starve_scale)|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
 * inverter B: on -> op
@@ -41,11 +65,20 @@
 {{ X }}MKNB{{ j }} op k{{ j }} xb{{ j }} vss sg13_lv_nmos w={{ p.wsw * 2**j }}u l={{ p.lsw }}u ng=1 m=1
 {{ X }}MKPB{{ j }} op kb{{ j }} xb{{ j }} vdd sg13_lv_pmos w={{ p.wsw * 2**j }}u l={{ p.lsw }}u ng=1 m=1
 {%- endfor %}
-* window gate NAND3(mask, late, op) -> edge; op on the device next to the output (the timing input)
-{{ X }}MPM1 edge op vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1
+* mask-independent taps: two-inverter buffers on op (-> opd) and on the late input (-> lated)
+{{ X }}MBN1 opx op vss vss sg13_lv_nmos w={{ p.wb1n }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MBP1 opx op vdd vdd sg13_lv_pmos w={{ p.wb1p }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MBN2 opd opx vss vss sg13_lv_nmos w={{ p.wb2n }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MBP2 opd opx vdd vdd sg13_lv_pmos w={{ p.wb2p }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MBN3 latex late vss vss sg13_lv_nmos w={{ p.wb1n }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MBP3 latex late vdd vdd sg13_lv_pmos w={{ p.wb1p }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MBN4 lated latex vss vss sg13_lv_nmos w={{ p.wb2n }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MBP4 lated latex vdd vdd sg13_lv_pmos w={{ p.wb2p }}u l={{ p.l }}u ng=1 m=1
+* window gate NAND3(mask, lated, opd) -> edge; opd on the device next to the output (the timing input)
+{{ X }}MPM1 edge opd vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1
 {{ X }}MPM2 edge mask vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1
-{{ X }}MPM3 edge late vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1
-{{ X }}MNM1 edge op xm1 vss sg13_lv_nmos w={{ p.wnm }}u l={{ p.lm }}u ng=1 m=1
-{{ X }}MNM2 xm1 late xm2 vss sg13_lv_nmos w={{ p.wnm }}u l={{ p.lm }}u ng=1 m=1
+{{ X }}MPM3 edge lated vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1
+{{ X }}MNM1 edge opd xm1 vss sg13_lv_nmos w={{ p.wnm }}u l={{ p.lm }}u ng=1 m=1
+{{ X }}MNM2 xm1 lated xm2 vss sg13_lv_nmos w={{ p.wnm }}u l={{ p.lm }}u ng=1 m=1
 {{ X }}MNM3 xm2 mask vss vss sg13_lv_nmos w={{ p.wnm }}u l={{ p.lm }}u ng=1 m=1
 .ends {{ name }}

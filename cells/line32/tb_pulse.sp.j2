@@ -6,6 +6,10 @@
 * rshunt: 1 Tohm from every node to ground (1.2 pA each) so the floating plates behind off cap-bank
 * switches do not make the operating point singular (it failed at ss/0 C without it)
 .option method=gear reltol=1e-3 rshunt=1e12
+* KLU and a nodeset of the quiet line (every op low, every on high): the default solver's operating point
+* failed at ss/0 C code 63 (NaN on every node, session 3) and at a Monte Carlo seed at tt/27 C (session 2);
+* with KLU or the nodeset it converges
+.option klu
 {{ line }}
 VDD vdd 0 {{ vdd }}
 VSS vss 0 0
@@ -22,6 +26,7 @@ XL clk pm rm vdd vss d0 d1 d2 d3 d4 d5 k0 k1
 + {% for k in range(32) %}mon {% endfor %}
 + {% for k in range(32) %}e{{ k }} {% endfor %}
 + op31 on31 galop_line32
+.nodeset {% for k in range(32) %}v(xl.op{{ k }})=0 v(xl.on{{ k }})={{ vdd }} {% endfor %}
 {%- for k in range(32) %}
 CE{{ k }} e{{ k }} 0 {{ cload }}
 {%- endfor %}

@@ -5,6 +5,9 @@
 * rshunt: 1 Tohm from every node to ground (1.2 pA each) so the floating plates behind off cap-bank
 * switches do not make the operating point singular (it failed at ss/0 C without it)
 .option method=gear reltol=1e-3 rshunt=1e12
+* autostop: the transient ends as soon as every .meas below has its value (tstop is only a bound, 3x the
+* expected time): a fixed tstop had to be ~1.5x the slowest guess, and a miss cost a rerun
+.option autostop
 {{ line }}
 VDD vdd 0 {{ vdd }}
 VSS vss 0 0
@@ -21,15 +24,11 @@ XL clk pm rm vdd vss d0 d1 d2 d3 d4 d5 k0 k1
 + {% for k in range(32) %}e{{ k }} {% endfor %}
 + op31 on31 galop_line32
 .ic {% for k in range(31) %}v(xl.op{{ k }})=0 v(xl.on{{ k }})={{ vdd }} {% endfor %}v(op31)=0 v(on31)={{ vdd }}
+.meas tran ta when v(xl.op1)={{ vdd/2 }} rise=1
+.meas tran tb when v(xl.op1)={{ vdd/2 }} rise=2
+.meas tran t30 when v(xl.op30)={{ vdd/2 }} rise=1
 .control
 set num_threads=1
 tran {{ tstep }} {{ tstop }} 0 {{ tmax }}
-meas tran ta when v(xl.op16)={{ vdd/2 }} rise=1
-meas tran tb when v(xl.op16)={{ vdd/2 }} rise=2
-meas tran t1 when v(xl.op1)={{ vdd/2 }} rise=1
-meas tran t30 when v(xl.op30)={{ vdd/2 }} rise=1
-let period = tb-ta
-let tdstage = (t30-t1)/29
-print period tdstage
 .endc
 .end

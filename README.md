@@ -59,16 +59,23 @@ what was simulated. Ideal sources and load capacitors live only in the benches (
 - `python -m galop.hand [--short]` — stage sweep: a 12-stage ring of the real delay cell with its bias
   DAC, codes at both ends of every cap segment plus the shape of one segment, over corners. A 4-stage
   ring was tried first and gave wrong delays (its edges never reached the rails).
-- `python -m galop.line_bench --form short|full` — the line's ring table (`build/line32/ring_*.csv`,
-  plot `f_vs_code_*.png`), the SAR rule of `galop/sar.py` per channel and corner, pulse-mode edges at
-  the calibrated codes, Monte Carlo with the kit's mismatch sections (`setseed K` + `mc_source`, seeds
+- `python -m galop.line_bench --form ci|short|full` — the line's ring table (`build/line32/ring_*.csv`,
+  plot `f_vs_code_*.png`), the SAR rule of `galop/sar.py` per channel and corner against the target
+  f_ch / 32 / kappa_ch (kappa_ch = T_ring / (64 td_pulse), characterised at tt/27 C: the target-count
+  register value), pulse-mode edges at the calibrated codes (the channel centre is judged on the pulse:
+  1 / (2 x mean edge spacing of edges 1..30)), Monte Carlo with the kit's mismatch sections (`setseed K` + `mc_source`, seeds
   from 1), and the planted fault (stage 10's starve devices at half width, made by the same template).
   Jobs run one ngspice thread each in a process pool over `nproc` (`GALOP_JOBS` overrides).
 
 How to run each line bench:
 
 ```
-make sim-short         # tt/27, ss/0, ff/85: SAR per channel (ring runs on demand), pulses, 20+10+10 MC, fault
+make sim-ci            # CI: tt/27, ss/0, ff/85 at the committed SAR codes (tests/cases/line_cal_codes.csv):
+                       #   each code checked against its neighbours (still the SAR's answer?), pulses,
+                       #   20 MC at tt + 5 at ss/ff, planted fault
+make sim-short         # tt/27, ss/0, ff/85: kappa characterised at tt/27, the whole SAR per channel (ring
+                       #   runs on demand), pulses, 20+10+10 MC, fault
+make line-codes        # copy sim-short's codes to tests/cases/line_cal_codes.csv (commit it after a design change)
 make sim               # all 256 codes x 15 corners, SAR everywhere, 100 MC at tt (hours on 8 cores)
 make mc N=500          # Monte Carlo only, tt/27 C, N fixed seeds from 1
 GALOP_JOBS=4 make ...  # worker count (default nproc); one ngspice thread per job
