@@ -85,7 +85,9 @@ def range_coverage(tab) -> list:
     for (c, t), d in sorted(tab.items()):
         fast, slow = d[63], d[192]
         segs = [(d[64 * k + 63], d[64 * k]) for k in range(4)]
-        gaps = [segs[k + 1][0] > segs[k][1] for k in range(3)]  # a gap if next segment's fastest > this slowest
+        # a gap between segments k and k+1 (next segment's fastest slower than this one's slowest) matters only
+        # where it falls inside the required range [lo, hi]
+        gaps = [segs[k + 1][0] > segs[k][1] and segs[k][1] < hi and segs[k + 1][0] > lo for k in range(3)]
         out.append(dict(corner=c, temp=t, td_fast_ps=fast, td_slow_ps=slow, margin_fast_pct=100 * (lo - fast) / lo,
                         margin_slow_pct=100 * (slow - hi) / hi, segments=segs, gap=any(gaps),
                         covers=fast <= lo and slow >= hi and not any(gaps)))
@@ -277,11 +279,10 @@ def to_markdown(h: dict) -> str:
     bad = [f"{r['corner']}/{r['temp']}C" for r in i3["coverage"] if not r["covers"]]
     verdict = ("The fastest and slowest codes bracket both channel extremes, with overlapping segments, at "
                "every simulated corner." if not bad else
-               "FINDING: this first cut does NOT cover the required range at " + ", ".join(bad) + ": it is "
-               "mostly inverter-limited (code 63 is only ~15 % faster than code 0 in a segment), the fast "
-               "corners miss 3.45 GHz and the slow corners miss 4.65 GHz, and the cap segments do not "
-               "overlap. The required total td ratio (corner spread x 144.9/107.5) is larger than the "
-               "ratio this sizing spans; the sizing is revised in the line issue (no spec row moves).")
+               "FINDING: this sizing does NOT cover the required range without a gap at " + ", ".join(bad) +
+               " on this 12-stage ring (10 ps step, one extra inverter in the loop: its td runs a few % "
+               "above the line's). The line's own ring (galop/line_bench.py, 5 ps step) is the judge: its "
+               "channel_centre row says whether the SAR reaches each channel (no spec row moves).")
     L += ["", f"At a fixed code (96) the stage delay spans {i3['fixed_code_spread']:.2f}x over the simulated corners.",
           "A fixed analog starve bias spanned about 4x here (flow notes): its current sits near threshold. This design",
           "makes the starve current with a 6b DAC of PMOS legs whose gates are at the rails (strong inversion, the",

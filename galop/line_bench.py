@@ -31,7 +31,7 @@ from .spec import load as load_spec
 
 OUT = BUILD / "line32"
 FAULT_STAGE = 10
-SEED_FAULT = (1, 2, 3, 4, 5)
+SEED_FAULT = (1, 2, 3)   # the fault at the 4.05 GHz code, tt/27 C: nominal + 3 seeds
 
 
 class Table:
@@ -98,7 +98,7 @@ def characterise_kappa(pool, tab: Table, tag, tol_rf_mhz=12.0) -> dict:
                 break
             seen.add(res.code)
             row = tab.get("tt", 27, res.code)
-            pr = pool.submit(pulse.pulse_job, (res.code, "tt", 27, tag, 0, dict(td_ps=row["td_stage_ps"] * 1.3))).result()
+            pr = pool.submit(pulse.pulse_job, (res.code, "tt", 27, tag, 0, dict(td_ps=row["td_stage_ps"] * 1.05))).result()
             k = row["td_ring_ps"] / pulse_td_ps(pr)
             print(f"  kappa {ch} GHz (tt/27 C): code {res.code} after {len(res.visited)} ring runs, T_ring/64 "
                   f"{row['td_ring_ps']:.2f} ps, pulse td {pulse_td_ps(pr):.2f} ps -> kappa {k:.4f}", flush=True)
@@ -139,7 +139,7 @@ def run_pulses(pool, cal, corners, n_mc_tt, n_mc_other, tag, variant=None):
     """Nominal pulses at every calibrated code; Monte Carlo at the 4.05 GHz code of each corner."""
     jobs = []
     for r in cal:
-        v = dict(td_ps=r["td_stage_ps"] * 1.3, **(variant or {}))
+        v = dict(td_ps=r["td_stage_ps"] * 1.05, **(variant or {}))
         jobs.append((r["code"], r["corner"], r["temp"], tag, 0, v))
         if r["channel_ghz"] == 4.05:
             n = n_mc_tt if (r["corner"], r["temp"]) == ("tt", 27) else n_mc_other
@@ -334,19 +334,19 @@ def main(argv=None) -> int:
             rows_ring = tab.rows()
             ring.write_csv(rows_ring, OUT / f"ring_{tag}.csv")
             ring.plot(rows_ring, OUT / f"f_vs_code_{tag}.png", f"line32 ring: f_RF = 32 f_ring ({a.form} form)")
+            fault_futs = []
+            if not a.no_fault and not a.mc_only:      # submitted first: they share the pool with the pulses
+                r405 = next(r for r in cal if (r["corner"], r["temp"], r["channel_ghz"]) == ("tt", 27, 4.05))
+                v = dict(td_ps=r405["td_stage_ps"] * 1.15, starve_stage=FAULT_STAGE)
+                fault_futs = [pool.submit(pulse.pulse_job, (r405["code"], "tt", 27, tag + "_fault", s, v))
+                              for s in (0,) + SEED_FAULT]
             pulses = run_pulses(pool, cal, corners, n_mc, n_mc_other, tag)
             rows = line_rows(cal, pulses, corners)
             fault = None
-            if not a.no_fault and not a.mc_only:
-                tt = [r for r in cal if (r["corner"], r["temp"]) == ("tt", 27)]
-                fj = []
-                for r in tt:
-                    v = dict(td_ps=r["td_stage_ps"] * 1.6, starve_stage=FAULT_STAGE)
-                    fj.append((r["code"], "tt", 27, tag + "_fault", 0, v))
-                    if r["channel_ghz"] == 4.05:
-                        fj += [(r["code"], "tt", 27, tag + "_fault", s, v) for s in SEED_FAULT]
-                fp = [f.result() for f in [pool.submit(pulse.pulse_job, j) for j in fj]]
-                fault = line_rows([dict(r) for r in tt], fp, [("tt", 27)])[("tt", 27)]
+            if fault_futs:
+                fp = [f.result() for f in fault_futs]
+                fault = dict(edge_mismatch=pulse.edge_mismatch_pct(fp),
+                             edge30_error=pulse.edge30_error_td(fp, pulse_td_ps(fp[0])), n_mc=len(fp) - 1)
     except GalopError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

@@ -34,7 +34,7 @@ def pulse_job(job) -> dict:
     pdk.check_corner(corner, f"pulse job {tag}")
     d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"pulse_{corner}_{temp}_{code}_s{seed}")
     td_ps = var.get("td_ps", 200.0)
-    tstop = TCLK + 0.2e-9 + 36 * td_ps * 1e-12
+    tstop = TCLK + 0.4e-9 + 33 * td_ps * 1e-12     # 32 edges after the clock's buffers; td_ps from the ring
     line = netlist.line32(starve_stage=var.get("starve_stage"), p=dict(SIZES, **var.get("p", {})))
     txt = netlist.render("line32/tb_pulse.sp.j2", libs=pdk.model_libs(corner, mismatch=seed > 0), temp=temp,
                          line=line, vdd=VDD, code=code, bits=bits(code), corner=corner, mc=seed > 0, seed=seed,

@@ -5,7 +5,7 @@ beside it and runs ngspice once (one thread). Job tuples are plain so a process 
 """
 from pathlib import Path
 
-from . import BUILD
+from . import BUILD, GalopError
 from . import netlist, ngspice, pdk
 from .sizing import SIZES
 
@@ -28,7 +28,9 @@ def stage_ring(job) -> dict:
                          bits=bits(code), corner=corner, tstep="10p", tstop=p.get("_tstop", "30n"), n=12)
     (d / "tb.sp").write_text(txt)
     m = ngspice.run_deck(d / "tb.sp")["meas"]
-    return dict(code=code, corner=corner, temp=temp, td_ps=m["td"] * 1e12)
+    if not {"ta", "tb"} <= set(m):
+        raise GalopError(f"{d / 'tb.sp'}: the stage ring did not oscillate twice within {p.get('_tstop', '30n')}; see tb.log")
+    return dict(code=code, corner=corner, temp=temp, td_ps=(m["tb"] - m["ta"]) / (2 * 12) * 1e12)
 
 
 def bias_dc(job) -> dict:

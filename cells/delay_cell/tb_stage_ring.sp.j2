@@ -6,6 +6,8 @@
 * rshunt: 1 Tohm from every node to ground (1.2 pA each) so the floating plates behind off cap-bank
 * switches do not make the operating point singular (it failed at ss/0 C without it)
 .option method=gear reltol=1e-3 rshunt=1e12
+* autostop: the transient ends when both .meas have their values (tstop is only a bound)
+.option autostop
 {{ cell }}
 {{ bias }}
 .subckt galop_ring_inv y a vdd vss
@@ -29,13 +31,10 @@ XINV xinv op{{ n-1 }} vdd vss galop_ring_inv
 XS{{ k }} {% if k == 0 %}xinv{% else %}op{{ k-1 }}{% endif %} on{{ k }} op{{ k }} vdd vss vbn vbp k0 k1 kb0 kb1 vdd on{{ (k + 2) % n }} e{{ k }} galop_delay_cell
 {%- endfor %}
 .ic {% for k in range(n) %}v(op{{ k }})=0 v(on{{ k }})={{ vdd }} {% endfor %}
+.meas tran ta when v(op{{ n//2 }})={{ vdd/2 }} rise=2
+.meas tran tb when v(op{{ n//2 }})={{ vdd/2 }} rise=3
 .control
 set num_threads=1
 tran {{ tstep }} {{ tstop }}
-meas tran ta when v(op{{ n//2 }})={{ vdd/2 }} rise=2
-meas tran tb when v(op{{ n//2 }})={{ vdd/2 }} rise=3
-let period = tb-ta
-let td = period/{{ 2*n }}
-print period td
 .endc
 .end

@@ -30,27 +30,27 @@ Required at every corner: td from 107.5 ps (4.65 GHz) to 144.9 ps (3.45 GHz).
 
 | corner | fastest td ps (code 63) | margin % | slowest td ps (code 192) | margin % | segments overlap | covers |
 |---|---|---|---|---|---|---|
-| ff/0C | 60.8 | 43.5 | 164.2 | 13.3 | False | False |
-| ff/27C | 61.6 | 42.7 | 172.3 | 18.9 | False | False |
-| ff/85C | 63.5 | 41.0 | 189.2 | 30.5 | False | False |
-| fs/0C | 75.2 | 30.0 | 228.1 | 57.4 | False | False |
-| fs/27C | 76.5 | 28.9 | 241.5 | 66.7 | False | False |
-| fs/85C | 78.9 | 26.6 | 265.7 | 83.4 | False | False |
-| sf/0C | 73.1 | 32.0 | 193.4 | 33.5 | False | False |
-| sf/27C | 74.1 | 31.1 | 202.4 | 39.7 | False | False |
-| sf/85C | 76.2 | 29.1 | 220.8 | 52.3 | False | False |
-| ss/0C | 90.2 | 16.1 | 262.3 | 81.0 | False | False |
-| ss/27C | 91.8 | 14.6 | 277.6 | 91.6 | False | False |
-| ss/85C | 94.9 | 11.7 | 305.8 | 111.0 | False | False |
-| tt/0C | 74.0 | 31.1 | 206.0 | 42.2 | False | False |
-| tt/27C | 75.1 | 30.2 | 216.8 | 49.6 | False | False |
-| tt/85C | 77.3 | 28.1 | 237.6 | 63.9 | False | False |
+| ff/0C | 63.2 | 41.2 | 165.3 | 14.0 | True | True |
+| ff/27C | 64.1 | 40.4 | 172.6 | 19.1 | True | True |
+| ff/85C | 66.0 | 38.7 | 187.2 | 29.2 | True | True |
+| fs/0C | 79.2 | 26.4 | 234.6 | 61.9 | True | True |
+| fs/27C | 80.6 | 25.1 | 246.3 | 69.9 | True | True |
+| fs/85C | 83.1 | 22.7 | 266.2 | 83.7 | True | True |
+| sf/0C | 76.3 | 29.0 | 198.4 | 36.9 | False | False |
+| sf/27C | 77.4 | 28.0 | 207.0 | 42.8 | False | False |
+| sf/85C | 79.5 | 26.0 | 222.7 | 53.6 | False | False |
+| ss/0C | 95.5 | 11.2 | 279.7 | 93.0 | True | True |
+| ss/27C | 97.4 | 9.4 | 294.2 | 103.0 | True | True |
+| ss/85C | 100.6 | 6.4 | 317.2 | 118.9 | False | False |
+| tt/0C | 77.6 | 27.9 | 212.3 | 46.5 | True | True |
+| tt/27C | 78.7 | 26.8 | 222.2 | 53.3 | True | True |
+| tt/85C | 81.0 | 24.7 | 239.7 | 65.4 | False | False |
 
-At a fixed code (96) the stage delay spans 1.60x over the simulated corners.
+At a fixed code (96) the stage delay spans 1.66x over the simulated corners.
 A fixed analog starve bias spanned about 4x here (flow notes): its current sits near threshold. This design
 makes the starve current with a 6b DAC of PMOS legs whose gates are at the rails (strong inversion, the
 spread of ordinary logic), mirrored into one footer and one header per inverter; the 2b MIM bank gives
-four segments meant to overlap. FINDING: this first cut does NOT cover the required range at ff/0C, ff/27C, ff/85C, fs/0C, fs/27C, fs/85C, sf/0C, sf/27C, sf/85C, ss/0C, ss/27C, ss/85C, tt/0C, tt/27C, tt/85C: it is mostly inverter-limited (code 63 is only ~15 % faster than code 0 in a segment), the fast corners miss 3.45 GHz and the slow corners miss 4.65 GHz, and the cap segments do not overlap. The required total td ratio (corner spread x 144.9/107.5) is larger than the ratio this sizing spans; the sizing is revised in the line issue (no spec row moves).
+four segments meant to overlap. FINDING: this sizing does NOT cover the required range without a gap at sf/0C, sf/27C, sf/85C, ss/85C, tt/85C on this 12-stage ring (10 ps step, one extra inverter in the loop: its td runs a few % above the line's). The line's own ring (galop/line_bench.py, 5 ps step) is the judge: its channel_centre row says whether the SAR reaches each channel (no spec row moves).
 
 Why not the paper's topology as drawn: code-gated legs inside each stage put code-dependent gate
 capacitance on the virtual rails (ring laps see a stiff rail, a pulse a rail at rest), and a
@@ -61,36 +61,36 @@ the stage is two starved inverters in series.
 
 | corner | worst relative step % | step at 3.45 / 4.05 / 4.65 GHz, MHz |
 |---|---|---|
-| ff/0C | 1.06 | 36 / 43 / 49 |
-| ff/27C | 1.12 | 39 / 45 / 52 |
-| ff/85C | 1.19 | 41 / 48 / 55 |
-| fs/0C | 1.33 | 46 / 54 / 62 |
-| fs/27C | 1.41 | 49 / 57 / 66 |
-| fs/85C | 1.50 | 52 / 61 / 70 |
-| sf/0C | 0.99 | 34 / 40 / 46 |
-| sf/27C | 1.05 | 36 / 43 / 49 |
-| sf/85C | 1.12 | 38 / 45 / 52 |
-| ss/0C | 1.26 | 43 / 51 / 59 |
-| ss/27C | 1.35 | 46 / 55 / 63 |
-| ss/85C | 1.43 | 49 / 58 / 67 |
-| tt/0C | 1.13 | 39 / 46 / 53 |
-| tt/27C | 1.20 | 42 / 49 / 56 |
-| tt/85C | 1.28 | 44 / 52 / 59 |
+| ff/0C | 0.78 | 27 / 31 / 36 |
+| ff/27C | 0.78 | 27 / 32 / 36 |
+| ff/85C | 0.79 | 27 / 32 / 37 |
+| fs/0C | 0.95 | 33 / 38 / 44 |
+| fs/27C | 0.95 | 33 / 38 / 44 |
+| fs/85C | 0.94 | 32 / 38 / 44 |
+| sf/0C | 0.79 | 27 / 32 / 37 |
+| sf/27C | 0.80 | 28 / 32 / 37 |
+| sf/85C | 0.78 | 27 / 32 / 36 |
+| ss/0C | 0.99 | 34 / 40 / 46 |
+| ss/27C | 0.99 | 34 / 40 / 46 |
+| ss/85C | 0.96 | 33 / 39 / 44 |
+| tt/0C | 0.86 | 30 / 35 / 40 |
+| tt/27C | 0.87 | 30 / 35 / 40 |
+| tt/85C | 0.85 | 29 / 35 / 40 |
 
-Corner spread of td at one code: 1.68x. The span a uniform code must cover is 3.37 GHz, i.e. 67 codes of 50 MHz, 6.07 bits: 7 bits suffice for a uniform code. The real code is not uniform (step largest at starve code 0 of a segment), so 8 bits with overlapping cap segments are used and the step at the calibrated code is a spec row (freq_step), measured on the line.
+Corner spread of td at one code: 1.74x. The span a uniform code must cover is 3.51 GHz, i.e. 70 codes of 50 MHz, 6.13 bits: 7 bits suffice for a uniform code. The real code is not uniform (step largest at starve code 0 of a segment), so 8 bits with overlapping cap segments are used and the step at the calibrated code is a spec row (freq_step), measured on the line.
 
 ## 5. Mismatch budget (Pelgrom, kit parameters)
 
 Read from `sg13g2_moslv_mismatch.lib`: nmos_delvto=0.0039, nmos_factuo=0.005, nmos_dw=4e-09, nmos_dl=2e-09, pmos_delvto=0.0022, pmos_factuo=0.0033, pmos_dw=4e-09, pmos_dl=2e-09
 
-Per-stage current sigma: starve N 0.69 %, starve P 0.43 %, inverter N 3.04 %, inverter P 1.87 %, MIM 0.25 %.
-Estimated sigma(td)/td = 1.09 % (limit 2 %).
+Per-stage current sigma: starve N 0.69 %, starve P 0.43 %, inverter N 3.04 %, inverter P 1.87 %, MIM 0.31 %.
+Estimated sigma(td)/td = 1.10 % (limit 2 %).
 
 Edge 30: calibration fixes the ring total, so the error of edge k against k*td_avg is a bridge, sigma_k = sigma_td sqrt(k(32-k)/32) = 1.37 sigma_td at k=30; even at the 2 % limit this is 0.027 td against 0.25 td. The systematic part (the ring includes the input mux, stage 0 and 31 see other loads) is measured on the line, not budgeted here.
 
 ## 6. DB-BPSK
 
-R1 is R0 offset by one stage, so the pulse moves by one td = T_RF/2 exactly when td is calibrated. Error: the delay of the one extra stage against the mean, sigma 1.09 % of T_RF/2, i.e. the +/-10 % budget is 9.2 sigma.
+R1 is R0 offset by one stage, so the pulse moves by one td = T_RF/2 exactly when td is calibrated. Error: the delay of the one extra stage against the mean, sigma 1.10 % of T_RF/2, i.e. the +/-10 % budget is 9.1 sigma.
 
 ## 7. Output driver
 
@@ -99,7 +99,7 @@ R_on of the final stage <= 83 ohm for 0.45 Vpp (0.3 V limit plus margin) into 50
 
 ## 8. Energy, leakage and area
 
-Line node ~53 fF: line 5.1 pJ, combiners+XOR 1.2 pJ, driver 2.2 pJ, bias DAC (static 27-112 uA at 10 MHz PRF) 8.3 pJ: total 16.9 pJ per pulse (limit 40).
+Line node ~40 fF: line 3.8 pJ, combiners+XOR 1.2 pJ, driver 2.2 pJ, bias DAC (static 41-94 uA at 10 MHz PRF) 8.1 pJ: total 15.3 pJ per pulse (limit 40).
 Standby: the bias DAC draws 0.0 nA with en=0; the rest is leakage of the line, driver (stacked devices) and digital, summed from their benches.
 Area estimate 0.037 mm2 (limit 0.25): line 5544, bias 750, combiners 2400, driver 2400, digital 13714 um2 before 1.5x routing.
 
