@@ -100,24 +100,29 @@ def check_dummy(kdb, ly, top) -> dict:
     """None if the cell holds no delay-cell instances; else a dict of findings (problems in 'bad')."""
     l2n, nl = _netlist(kdb, ly, top)
     topc = nl.circuit_by_name(top.name)
-    stage = nl.circuit_by_name(STAGE)
-    if topc is None or stage is None or topc is stage:
+    # the stage and its variants (galop_delay_cell_mux: stage 0 with the input mux), each with its pins
+    stages = [c for c in nl.each_circuit() if c.name == STAGE or c.name.startswith(STAGE + "_")]
+    if topc is None or not stages or topc in stages:
         return None
-    pin = {}
-    for p in stage.each_pin():
-        net = stage.net_for_pin(p.id())
-        if net is not None and net.name:
-            pin[net.name] = p.id()
-    for need in ("a", "op", "edge", "mask"):
-        if need not in pin:
-            raise GalopError(f"{top.name}: delay cell has no labelled '{need}' port in the GDS")
+    pins = {}
+    for c in stages:
+        pin = {}
+        for p in c.each_pin():
+            net = c.net_for_pin(p.id())
+            if net is not None and net.name:
+                pin[net.name] = p.id()
+        for need in ("op", "edge", "mask"):
+            if need not in pin:
+                raise GalopError(f"{top.name}: {c.name} has no labelled '{need}' port in the GDS")
+        pins[c.name] = pin
     # ports of the top cell: its labelled nets (a top circuit has no pins; every label this flow
     # draws at the top is a port)
     ports = {n.cluster_id: n.name for n in topc.each_net() if n.name}
-    insts = [sc for sc in topc.each_subcircuit() if sc.circuit_ref().name == STAGE]
+    insts = [sc for sc in topc.each_subcircuit() if sc.circuit_ref().name in pins]
 
     def net(sc, name):
-        return sc.net_for_pin(pin[name])
+        pin = pins[sc.circuit_ref().name]
+        return sc.net_for_pin(pin[name]) if name in pin else None
 
     def npins(n):
         return 0 if n is None else (sum(1 for _ in n.each_subcircuit_pin()) + sum(1 for _ in n.each_pin()))
@@ -140,13 +145,18 @@ def check_dummy(kdb, ly, top) -> dict:
         if e is not None and (npins(e) > 1 or e.cluster_id in ports):
             bad.append(f"dummy {sc.expanded_name()}: edge net '{e.expanded_name()}' reaches {npins(e) - 1} other "
                        "pin(s)/port(s): it must be unconnected to the combiner bus")
-        if a is None or a.cluster_id not in ops:
+        if sc.circuit_ref().name != STAGE:
+            bad.append(f"dummy {sc.expanded_name()}: a {sc.circuit_ref().name} off the edge bus")
+        elif a is None or a.cluster_id not in ops:
             bad.append(f"dummy {sc.expanded_name()}: input a is not a stage's op (it does not load the last stage)")
     for sc in insts:
         e = net(sc, "edge")
         if sc not in dummies and npins(e) > 1:
             bad.append(f"stage {sc.expanded_name()}: edge net {e.name} is shared with another cell "
                        "(a dummy or second stage on the combiner bus)")
+    n_edge_ports = sum(1 for n in ports.values() if n.startswith("edge") and n[4:].isdigit())
+    if len(edges) != n_edge_ports:
+        bad.append(f"{len(edges)} stages drive edge ports, the line has {n_edge_ports} edge<k> ports")
     return dict(stages=len(insts) - len(dummies), dummies=len(dummies), edge_ports=len(edges), bad=bad)
 
 

@@ -6,18 +6,24 @@ crashes in RC mode on some layouts and fails on hierarchical GDS, and replaces M
 capacitance unless black-boxed; Magic's IHP tech file extracts `sg13_lv_nmos`/`sg13_lv_pmos`/`cap_cmim`
 as kit subcircuit calls with R (extresist) and C (coupling, cthresh 0) in one run.
 
-Extraction is hierarchical: the kit PCells are flattened into our own cells (Magic must see their
-geometry as devices), our cells stay cells. Each cell (delay cell, bias, gates) is extracted once with
-its internal R and C; the top cell carries the line's wiring (Metal4 columns, track extensions) with its
-own R and C, and its coupling to the cells' internal nets (Magic exports those nets as extra cell pins).
-A flat extraction of the same line took 187 s on this machine, the hierarchical one about 30 s.
+Extraction is FLAT (session 4). The hierarchical extraction used before (our cells kept as cells) lost
+coupling capacitance: Magic's hierarchical ext2spice dropped every coupling between a cell's net and the
+internal nets it exports as extra pins (op of the delay cell: 10 of its 15 fF of coupling in the .ext
+were in no netlist line), and `extresist` is documented not to work reliably on hierarchical designs.
+Now: the line is drawn with `--name-nets` (a text label with its CDL name on every internal net of the
+line: op5, on5, vbn ...), every subcell's labels and pin shapes are removed and the GDS is flattened in
+KLayout (_flatten_all), so Magic sees the line's ports and the schematic's net names only; ~2 min.
 
-The top subcircuit is rewritten to the schematic port order of galop.netlist.line32(sim=True) (the
-names match; only the header order changes), and each stage's internal `on`/`op` instance nets are
-renamed after the schematic's nets of that stage by pin position (stage k = the cell whose edge pin is
-edge<k>, the dummy = the other one): op<k>, on<k>, vbn, vbp, kb0 ... A net that would get two names is a
-connectivity error. The line's benches that probe v(xl.op16) etc. then run unchanged.
-Cache: build/pex/<sha256 of the GDS>/ ; `extracted_line32()` re-extracts only when the layout changed.
+Corrections on the netlist (measured here):
+- extresist double counts coupling (RTimothyEdwards/magic#550): it adds every coupling capacitor of a
+  net to the net's own substrate capacitance and spreads it over the net's resistor nodes, while
+  ext2spice keeps the coupling capacitors that survive; fix_extresist_caps() removes the duplicate.
+- resistors under R_MERGE (0.5 ohm) are merged (reduce_rc) to shrink the network (-0.1 % on the delay).
+The top subcircuit's header is put in the schematic port order of galop.netlist.line32(sim=True) (the
+names match; only the order changes); every schematic net must be named in the result. The line's
+benches that probe v(xl.op16) etc. then run unchanged.
+Cache: build/pex/in_<input hash>.txt -> build/pex/<sha256 of the GDS>/; `extracted_line32()` neither
+redraws nor re-extracts unless the CDL, a layout generator or this module changed.
 Usage: python -m galop.pex [--codes 0,255] [--force]
 """
 import argparse
@@ -59,28 +65,34 @@ def magicrc() -> Path:
     return p
 
 
-def layout_gds(path: Path = None) -> Path:
-    """Draw the line (cells/line32/layout.py) into build/pex/ and return the GDS path."""
+def layout_gds(path: Path = None, extra=()) -> Path:
+    """Draw the line (cells/line32/layout.py --name-nets: every internal net labelled with its CDL name)
+    into build/pex/ and return the GDS path. extra: further generator options (planted faults)."""
     path = Path(path or PEX_DIR / f"{TOP}.gds")
     gen = Path(__file__).resolve().parent.parent / "cells" / "line32" / "layout.py"
-    p = subprocess.run([sys.executable, str(gen), "--out", str(path)], capture_output=True, text=True, env=env())
+    p = subprocess.run([sys.executable, str(gen), "--name-nets", *extra, "--out", str(path)],
+                       capture_output=True, text=True, env=env())
     if p.returncode != 0 or not path.is_file():
         raise GalopError(f"{gen}: the line layout failed ({(p.stdout + p.stderr).strip()[-200:]}); run it by hand")
     return path
 
 
-def _flatten_pcells(gds: Path, out: Path) -> Path:
-    """Copy of the GDS with the kit PCells flattened into our own cells (Magic extracts devices only
-    from its own geometry); our cell hierarchy is kept."""
+def _flatten_all(gds: Path, out: Path) -> Path:
+    """Flat copy of the GDS for Magic: the pin shapes and labels of every subcell are removed first (34
+    stages would otherwise bring 34 labels `op` onto 34 different nets), so only the top cell's labels
+    remain: its ports (pin + text) and, drawn by --name-nets, a text label with the CDL name of every
+    internal net of the line (op5, on5, vbn ...)."""
     from .layout import kit
     kdb = kit.db()
     ly = kdb.Layout()
     ly.read(str(gds))
-    for c in [c for c in ly.each_cell() if c.name.startswith("galop_")]:
-        for inst in list(c.each_inst()):
-            if not inst.cell.name.startswith("galop_"):
-                inst.flatten()
-    ly.cleanup()
+    top = ly.top_cell()
+    marks = [li for li in ly.layer_indexes() if ly.get_info(li).datatype in (2, 25)]   # <metal>.pin/.text
+    for c in ly.each_cell():
+        if c.cell_index() != top.cell_index():
+            for li in marks:
+                c.shapes(li).clear()
+    top.flatten(-1, True)
     ly.write(str(out))
     return out
 
@@ -108,59 +120,177 @@ def _subckts(lines):
     return out
 
 
-def finish(raw: str, sch_ports: list) -> str:
-    """Rewrite Magic's netlist: top ports in schematic order, stage nets named on<k>/op<k>."""
+_SUBNODE = re.compile(r"^(.*)\.[tn]\d+$")
+SUBSTRATE = ("vss",)
+
+
+def _cval(v: str) -> float:
+    """A SPICE capacitance value in fF."""
+    m = re.fullmatch(r"([\d.eE+-]+)([fpanu]?)F?", v)
+    if not m:
+        raise GalopError(f"{PEX_DIR}: cannot read capacitance '{v}' in Magic's netlist")
+    return float(m.group(1)) * {"f": 1, "p": 1e3, "a": 1e-3, "n": 1e6, "u": 1e9, "": 1e15}[m.group(2)]
+
+
+def fix_extresist_caps(text: str, substrate=SUBSTRATE):
+    """Undo Magic's double count of coupling capacitance under extresist (RTimothyEdwards/magic#550,
+    measured here): extresist adds every coupling capacitor of a net once more to the net's substrate
+    capacitance and spreads that over the net's resistor nodes (`net.tK`/`net.nK` to the substrate),
+    while ext2spice keeps the coupling capacitor itself at the net's named node. On the delay cell the
+    spread caps summed to the net's coupling caps to 0.1 %, and they made the chain 1.4x slower
+    (282 vs 198 ps per stage). Per subcircuit and net N: D = the spread caps (N's subnodes to the
+    substrate), K = N's coupling caps (to other non-substrate nets); the spread caps are scaled by
+    max(0, D - K) / D (here: removed). Returns (text, {cell: (sum D, sum K) in fF})."""
+    lines = text.splitlines()
+    out, cur, summary = [], [], {}
+
+    def base(n):
+        m = _SUBNODE.match(n)
+        return m.group(1) if m else None
+
+    def flush(block):
+        D, K = {}, {}
+        name = next((l.split()[1] for l in block if l.lower().startswith(".subckt")), "?")
+        for l in block:
+            f = l.split()
+            if not (f and f[0][0] in "Cc" and len(f) >= 4):
+                continue
+            a, b, c = f[1], f[2], _cval(f[3])
+            for x, y in ((a, b), (b, a)):
+                bx, by = base(x), base(y)
+                if bx is not None and y in substrate:
+                    D[bx] = D.get(bx, 0.0) + c
+                elif bx is None and x not in substrate and y not in substrate and (by or y) != x \
+                        and (by or y) not in substrate:
+                    K[x] = K.get(x, 0.0) + c
+        fac = {n: max(0.0, d - K.get(n, 0.0)) / d for n, d in D.items() if d > 0}
+        summary[name] = (round(sum(D.values()), 3), round(sum(min(D[n], K.get(n, 0.0)) for n in D), 3))
+        res = []
+        for l in block:
+            f = l.split()
+            if f and f[0][0] in "Cc" and len(f) >= 4:
+                a, b = f[1], f[2]
+                x = a if (base(a) is not None and b in substrate) else b if (base(b) is not None and a in substrate) else None
+                if x is not None:
+                    k = fac.get(base(x), 1.0)
+                    if k <= 1e-6:
+                        continue
+                    l = f"{f[0]} {a} {b} {_cval(f[3]) * k:.6g}f"
+            res.append(l.replace(" **FLOATING", ""))
+        return res
+
+    for l in lines:
+        cur.append(l)
+        if l.lower().startswith(".ends"):
+            out += flush(cur)
+            cur = []
+    out += cur
+    return "\n".join(out) + "\n", summary
+
+
+R_MERGE = 0.5     # ohm: resistors below this are shorted (their nodes merged) after extraction
+
+
+def reduce_rc(text: str, rmin: float = R_MERGE):
+    """Merge the nodes of every resistor below rmin ohm (Magic's extresist writes many milliohm pieces:
+    half the resistors of the delay cell were under 8 ohm) inside each subcircuit; a merged node takes
+    the name of a port or of a named net (no '.tK'/'.nK' suffix) if the group has one. Capacitors that
+    end on one node are dropped. At 2 ohm the error is under 0.1 ps on a 50 fF node; the circuit keeps
+    its ports. Returns (text, removed resistors)."""
+    lines = _logical_lines(text)
+    out, cur, removed = [], [], 0
+
+    def flush(block):
+        nonlocal removed
+        hdr = next((l for l in block if l.lower().startswith(".subckt")), None)
+        ports = set(hdr.split()[2:]) if hdr else set()
+        parent = {}
+
+        def find(n):
+            root = n
+            while parent.get(root, root) != root:
+                root = parent[root]
+            while parent.get(n, n) != root:
+                parent[n], n = root, parent[n]
+            return root
+
+        def rank(n):
+            return (n in ports, _SUBNODE.match(n) is None)
+
+        for l in block:
+            f = l.split()
+            if f and f[0][0] in "Rr" and len(f) >= 4:
+                try:
+                    r = float(f[3])
+                except ValueError:
+                    continue
+                if r < rmin:
+                    a, b = find(f[1]), find(f[2])
+                    if a != b:
+                        if a in ports and b in ports:
+                            continue          # never merge two ports
+                        keep, go = (a, b) if rank(a) >= rank(b) else (b, a)
+                        parent[go] = keep
+        res = []
+        for l in block:
+            f = l.split()
+            if f and f[0][0] in "RrCc" and len(f) >= 4 and not l.lower().startswith(".subckt"):
+                a, b = find(f[1]), find(f[2])
+                if a == b:
+                    removed += f[0][0] in "Rr"
+                    continue
+                res.append(" ".join([f[0], a, b] + f[3:]))
+            elif f and f[0][0] in "Xx" and parent:
+                res.append(" ".join([f[0]] + [find(t) if "=" not in t else t for t in f[1:-1]] + [f[-1]])
+                           if not any("=" in t for t in f[1:]) else
+                           " ".join([f[0]] + [find(t) if "=" not in t and i < _nterm(f) else t
+                                              for i, t in enumerate(f[1:])]))
+            else:
+                res.append(l)
+        return res
+
+    for l in lines:
+        cur.append(l)
+        if l.lower().startswith(".ends"):
+            out += flush(cur)
+            cur = []
+    out += cur
+    return "\n".join(out) + "\n", removed
+
+
+def _nterm(f) -> int:
+    """Number of node fields of an X line (before the subcircuit name; parameters follow it)."""
+    k = next(i for i, t in enumerate(f[1:]) if "=" in t) if any("=" in t for t in f[1:]) else len(f) - 1
+    return k - 1
+
+
+def finish(raw: str, sch_ports: list, sch_nets=()) -> str:
+    """Magic's flat netlist of the line with its top ports put in the schematic's order (the names match;
+    only the header order changes). Every net of the schematic line (op<k>, on<k>, vbn ...: labelled by
+    --name-nets) must be present by name, else the labels missed their nets."""
     lines = _logical_lines(raw)
     subs = _subckts(lines)
-    if TOP not in subs or STAGE not in subs:
-        raise GalopError(f"{PEX_DIR}: Magic's netlist lacks {TOP} or {STAGE}; read magic.log there")
+    if TOP not in subs:
+        raise GalopError(f"{PEX_DIR}: Magic's netlist has no subcircuit {TOP}; read magic.log there")
     h, e, ports = subs[TOP]
     if sorted(ports) != sorted(sch_ports):
         extra, missing = set(ports) - set(sch_ports), set(sch_ports) - set(ports)
         raise GalopError(f"{PEX_DIR}: extracted ports differ from the schematic (extra {sorted(extra)[:5]}, "
                          f"missing {sorted(missing)[:5]}); check the layout's labels")
-    sch = _sch_stage_nets()
-    n_pins = len(next(iter(sch.values())))
-    ren = {}
-
-    def assign(inst, nets, want):
-        for got, name in zip(nets, want):
-            if got == name:
-                continue
-            if got in ports or name in ports or ren.get(got, name) != name:
-                raise GalopError(f"{PEX_DIR}: extracted stage {inst} pin net {got} would be both "
-                                 f"{ren.get(got, got)} and {name}: the layout's connectivity differs")
-            ren[got] = name
-    dummies = []
+    nodes = set()
     for l in lines[h + 1:e]:
         f = l.split()
-        if not (f and f[0][0] in "Xx" and f[-1] == STAGE):
-            continue
-        nets = f[1:1 + n_pins]
-        m = re.fullmatch(r"edge(\d+)", nets[-1])
-        if m:
-            assign(f[0], nets, sch[f"XS{m.group(1)}"])
-        else:
-            dummies.append((f[0], nets))
-    # dummy stages: matched along the chain by their input net (XSD takes op31, XSD2 takes XSD's op ...)
-    sch_d = {k: v for k, v in sch.items() if k.startswith("XSD")}
-    for _ in range(len(dummies)):
-        for inst, nets in list(dummies):
-            a = ren.get(nets[0], nets[0])
-            hit = [k for k, v in sch_d.items() if v[0] == a]
-            if hit:
-                assign(inst, nets, sch_d.pop(hit[0]))
-                dummies.remove((inst, nets))
-    if dummies or sch_d:
-        raise GalopError(f"{PEX_DIR}: dummy stages not matched to the schematic ({[d[0] for d in dummies]} vs "
-                         f"{list(sch_d)}); the layout's chain differs")
-    if len(ren) < 2 * 31:
-        raise GalopError(f"{PEX_DIR}: only {len(ren)} stage nets found to rename; the extracted line "
-                         "does not have 32 stages on edge<k> pins")
-    out = lines[:h] + [f".subckt {TOP} " + " ".join(sch_ports)]
-    for l in lines[h + 1:e]:
-        out.append(" ".join(ren.get(t, t) for t in l.split()))
-    out += lines[e:]
+        if f and f[0][0] in "XxRrCc":
+            for t in f[1:]:
+                if "=" in t:
+                    break
+                m = _SUBNODE.match(t)
+                nodes.add(m.group(1) if m else t)
+    missing = [n for n in sch_nets if n not in nodes]
+    if missing:
+        raise GalopError(f"{PEX_DIR}: schematic nets {missing[:6]} are not named in the extracted line "
+                         f"({len(missing)} in all); the --name-nets labels missed them")
+    out = lines[:h] + [f".subckt {TOP} " + " ".join(sch_ports)] + lines[h + 1:]
     return "\n".join(out) + "\n"
 
 
@@ -198,19 +328,37 @@ def counts(text: str) -> dict:
     return total(TOP)
 
 
+def input_key() -> str:
+    """Hash of everything the extracted netlist depends on: the line's CDL (templates + SIZES), the layout
+    generators (galop/layout/*.py, cells/*/layout.py of the line's cells), this module's Magic recipe and
+    finishing code. Lets a worker find the extraction without redrawing the line (about 45 s)."""
+    root = Path(__file__).resolve().parent.parent
+    h = hashlib.sha256(netlist.line32(sim=False).encode() + netlist.line32(sim=True).encode())
+    srcs = sorted((root / "galop" / "layout").glob("*.py")) + [
+        root / "cells" / c / "layout.py" for c in ("delay_cell", "starve_bias", "line32")] + [Path(__file__)]
+    for f in srcs:
+        h.update(f.read_bytes())
+    return h.hexdigest()[:16]
+
+
 def extract(force=False) -> Path:
-    """Draw, extract and finish the line; return the cached netlist path (build/pex/<hash>/)."""
+    """Draw, extract and finish the line; return the cached netlist path (build/pex/<hash>/).
+    Two cache levels: build/pex/in_<input key> (no redraw) and build/pex/<GDS hash>/ (no re-extraction)."""
     t0 = time.time()
+    link = PEX_DIR / f"in_{input_key()}.txt"
+    if link.is_file() and not force and Path(link.read_text().strip()).is_file():
+        return Path(link.read_text().strip())
     gds = layout_gds()
     key = hashlib.sha256(gds.read_bytes()).hexdigest()[:16]
     d = PEX_DIR / key
     final = d / f"{TOP}_pex.spice"
     if final.is_file() and not force:
+        link.write_text(str(final))
         return final
     d.mkdir(parents=True, exist_ok=True)
-    hier = _flatten_pcells(gds, d / f"{TOP}_hier.gds")
+    flat = _flatten_all(gds, d / f"{TOP}_flat.gds")
     raw = d / f"{TOP}_magic.spice"
-    (d / "ext.tcl").write_text(MAGIC_SCRIPT.format(gds=hier.name, top=TOP, out=raw.name))
+    (d / "ext.tcl").write_text(MAGIC_SCRIPT.format(gds=flat.name, top=TOP, out=raw.name))
     t1 = time.time()
     try:
         p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), "ext.tcl"], cwd=d,
@@ -220,24 +368,31 @@ def extract(force=False) -> Path:
     (d / "magic.log").write_text(p.stdout + p.stderr)
     if not raw.is_file():
         raise GalopError(f"{d}/magic.log: Magic wrote no netlist (exit {p.returncode}); read the log")
-    text = finish(raw.read_text(), _sch_ports())
+    fixed, capfix = fix_extresist_caps(raw.read_text())
+    text, n_merged = reduce_rc(finish(fixed, _sch_ports(), _sch_nets()))
     n = counts(text)
     sch = _sch_counts()
     meta = dict(gds=str(gds), key=key, magic_s=round(time.time() - t1, 1), total_s=round(time.time() - t0, 1),
-                extracted=n, schematic=sch)
+                extracted=n, schematic=sch,
+                extresist_double_count_removed_fF={k: v[1] for k, v in capfix.items()},
+                merged_resistors=n_merged, r_merge_ohm=R_MERGE)
     (d / "meta.json").write_text(json.dumps(meta, indent=1))
     final.write_text(text)
+    link.write_text(str(final))
     return final
 
 
-def _sch_stage_nets() -> dict:
-    """{'XS0': [nets of stage 0 in pin order], ..., 'XSD': [...]} from the schematic line."""
-    out = {}
-    for l in _logical_lines(netlist.line32(sim=True)):
+def _sch_nets() -> list:
+    """Every net of the schematic line's top subcircuit that its own devices or cells use."""
+    lines = _logical_lines(netlist.line32(sim=True))
+    subs = _subckts(lines)
+    h, e, _ = subs[TOP]
+    nets = set()
+    for l in lines[h + 1:e]:
         f = l.split()
-        if f and re.fullmatch(r"XS(\d+|D\d*)", f[0]):
-            out[f[0]] = f[1:-1]
-    return out
+        if f and f[0][0] in "Xx":
+            nets.update(t for t in f[1:-1] if "=" not in t)
+    return sorted(nets)
 
 
 def _sch_ports() -> list:
@@ -288,51 +443,32 @@ def meta() -> dict:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="Magic RC extraction of the line + ring smoke re-simulation")
-    ap.add_argument("--codes", default="0,255", help="ring codes to simulate at tt/27 (comma list)")
+    ap = argparse.ArgumentParser(description="Magic RC extraction of the line (benches: galop.pex_line)")
     ap.add_argument("--force", action="store_true", help="re-extract even if cached")
-    ap.add_argument("--tol", type=float, default=40.0,
-                    help="max |f_ext/f_sch - 1| in %% before the smoke check fails (a broken netlist)")
     a = ap.parse_args(argv)
-    from . import ngspice, ring
     try:
         t0 = time.time()
         path = extract(a.force)
-        m = json.loads((path.parent / "meta.json").read_text())
-        n, s = m["extracted"], m["schematic"]
-        print(f"pex: {path} (magic {m['magic_s']} s, this call {time.time() - t0:.0f} s): "
-              f"{n['R']} R, {n['C']} C, {n['nmos']} nmos + {n['pmos']} pmos fingers, {n['cmim']} cmim", flush=True)
-        bad = [k for k in ("nmos", "pmos", "cmim") if n[k] != s[k]]
-        if bad:
-            print(f"pex: FAIL device count differs from the schematic: " +
-                  ", ".join(f"{k} {n[k]} vs {s[k]}" for k in bad))
-            return 1
-        if not (n["R"] and n["C"]):
-            print("pex: FAIL the netlist has no R or no C (extraction without parasitics)")
-            return 1
-        codes = [int(c) for c in a.codes.split(",")]
-        jobs = [(c, "tt", 27, "pex_sch") for c in codes] + [(c, "tt", 27, "pex_ext", {"extracted": True}) for c in codes]
-        t1 = time.time()
-        res = ngspice.run_many(ring.ring_job, jobs, progress="pex ring smoke (schematic + extracted)")
+        ok, msg = check(path)
     except GalopError as e:
         print(f"error: {e}")
         return 2
-    fails = 0
-    rows = []
-    for c in codes:
-        rs = next(r for r, j in zip(res, jobs) if j[0] == c and j[3] == "pex_sch")
-        rx = next(r for r, j in zip(res, jobs) if j[0] == c and j[3] == "pex_ext")
-        dev = 100 * (rx["f_ring_mhz"] / rs["f_ring_mhz"] - 1)
-        ok = abs(dev) <= a.tol
-        fails += not ok
-        rows.append(dict(code=c, sch=rs, ext=rx, dev_pct=dev))
-        print(f"pex: code {c:3d} tt/27C: f_ring schematic {rs['f_ring_mhz']:.1f} MHz, extracted "
-              f"{rx['f_ring_mhz']:.1f} MHz ({dev:+.1f} %, smoke limit +/-{a.tol:.0f} %); f_RF {rs['f_rf_mhz'] / 1e3:.3f}"
-              f" -> {rx['f_rf_mhz'] / 1e3:.3f} GHz; td_stage {rs['td_stage_ps']:.1f} -> {rx['td_stage_ps']:.1f} ps"
-              f" {'ok' if ok else 'FAIL'}", flush=True)
-    print(f"pex: ring sims {time.time() - t1:.0f} s, total {time.time() - t0:.0f} s")
-    (PEX_DIR / "smoke.json").write_text(json.dumps(dict(meta=m, rows=rows), indent=1))
-    return 1 if fails else 0
+    print(f"pex: {path} ({time.time() - t0:.0f} s): {msg}")
+    return 0 if ok else 1
+
+
+def check(path: Path):
+    """(ok, summary) of an extracted netlist: device units as the schematic's, R and C present."""
+    m = json.loads((path.parent / "meta.json").read_text())
+    n, s = m["extracted"], m["schematic"]
+    msg = (f"{n['R']} R, {n['C']} C, {n['nmos']} nmos + {n['pmos']} pmos fingers, {n['cmim']} cmim "
+           f"(magic {m['magic_s']} s)")
+    bad = [f"{k} {n[k]} vs {s[k]}" for k in ("nmos", "pmos", "cmim") if n[k] != s[k]]
+    if bad:
+        return False, msg + "; FAIL device count differs from the schematic: " + ", ".join(bad)
+    if not (n["R"] and n["C"]):
+        return False, msg + "; FAIL the netlist has no R or no C (extraction without parasitics)"
+    return True, msg
 
 
 if __name__ == "__main__":

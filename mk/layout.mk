@@ -41,9 +41,18 @@ layout-faults:
 TEST_TARGETS += drc lvs layout-check layout-faults
 ALL_TARGETS  += layout drc lvs layout-check layout-faults
 
-# Magic RC extraction of the line (MIM caps kept as devices; cached in build/pex/<gds hash>/) and a ring
-# smoke re-simulation at tt/27 C against the schematic (codes 0 and 255). Not in CI yet: the extracted ring
-# runs take minutes each on a loaded machine (see docs/layout.md).
-.PHONY: pex
+# Extracted view of the line (galop/pex.py: flat Magic RC extraction, MIM caps kept as cap_cmim; cached in
+# build/pex/). galop/pex_line.py: ring extracted vs schematic (galop.ring.ring_job, variant extracted=True),
+# the line rows with view=extracted, fixed-seed Monte Carlo of the extracted line. --max-ratio only guards
+# against a broken netlist; the ratio itself is reported (docs/layout.md).
+.PHONY: pex pex-rows pex-mc pex-short
 pex:
-	$(PY) -m galop.pex --codes 0,255
+	$(PY) -m galop.pex_line ring --form full --codes 63,127,191,255 --corners tt27,ss0,ff85 --max-ratio 3
+pex-rows:
+	$(PY) -m galop.pex_line rows --corners tt27,ss0,ff85
+pex-mc:
+	$(PY) -m galop.pex_line mc --runs 40
+# CI short form: extraction, one code per corner at tt/27 only, 5 Monte Carlo runs (times: docs/layout.md)
+pex-short:
+	$(PY) -m galop.pex_line ring --form short --codes 127 --corners tt27 --max-ratio 3
+	$(PY) -m galop.pex_line mc --runs 5 --code 127

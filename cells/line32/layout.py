@@ -49,6 +49,8 @@ def main(argv=None):
     ap.add_argument("--no-dummy", action="store_true")
     ap.add_argument("--long-net", metavar="CELL:NET",
                     help="planted fault: NET of subcell CELL routed the long way (track over the full cell width)")
+    ap.add_argument("--name-nets", action="store_true",
+                    help="label every internal net with its CDL name (text only; for galop.pex's flat extraction)")
     a = ap.parse_args(argv)
     text = netlist.line32(sim=False)
     drawn = text          # what the layout is drawn from (faults edit this copy, never the CDL)
@@ -71,7 +73,7 @@ def main(argv=None):
         opts.setdefault(cell, {})["long_nets"] = [val]
     try:
         info = stack.to_gds(drawn, NAME, Path(a.out), order=order, fold_to="galop_delay_cell", cell_opts=opts, compact=True,
-                            short=tuple(a.short.split(",")) if a.short else None)
+                            name_nets=a.name_nets, short=tuple(a.short.split(",")) if a.short else None)
     except GalopError as e:
         print(f"error: {e}")
         return 1

@@ -26,6 +26,12 @@ def snap(v: int, grid=PLACE) -> int:
     return -(-int(v) // pitch) * pitch
 
 
-def track_y(i: int, origin: int) -> int:
-    """Centre of M3 channel track i above a channel starting at `origin`."""
-    return origin + int(np.asarray(M3_H[i]).ravel()[0])
+# compact row cells (the line's): tracks on 0.63 um (0.43 um space) — at the 0.21 um minimum space the
+# Magic deck's Metal3 sidewall coefficient gave ~0.2 fF/um to each neighbour, the largest part of a
+# timing net's capacitance; 0.63 um cut the delay cell's extracted chain delay by 7 % (0.84 gained no more)
+M3_H_COMPACT = OneDimGrid(name="m3_h_compact", scope=[0, 630], elements=[0])
+
+
+def track_y(i: int, origin: int, grid=None) -> int:
+    """Centre of M3 channel track i above a channel starting at `origin` (grid: M3_H unless given)."""
+    return origin + int(np.asarray((grid or M3_H)[i]).ravel()[0])

@@ -107,6 +107,7 @@ CH_CLEAR = 600                # ring top to first track
 # --- compact mode: connectivity-ordered row, tracks only over their own pins ----------------------------
 ROW_GAP = 300                 # end-to-end gap of two tracks sharing a channel row (M3.b 0.21 um + margin)
 MIN_TRACK = 1000              # shortest track drawn (M3.d area; room for a port label)
+SUP_EXTRA = 1000              # extra width of a supply track in the lowest / top channel row
 
 
 def _unit_geom(v: Dev, resize: dict):
@@ -126,7 +127,8 @@ def _unit_geom(v: Dev, resize: dict):
 
 GROUP_GAP = RING_CLEAR + 360 + WELL_GAP + NW_ENC + 360 + RING_CLEAR - DEV_GAP   # extra x of a cluster break
 WIDTH_WEIGHT = 0.01           # cost of one nm of row width against weighted net spans
-CHAIN_WEIGHT = 10.0           # nets the assembler chains from instance to instance (the line's signal path)
+CHAIN_WEIGHT = 300.0          # nets the assembler chains from instance to instance (the line's signal path): op, on, a, late
+#                               (10 -> 300 cut the extracted chain delay of the stage from 139 to 129 ps at tt/27 C, code 127)
 
 
 def order_units(sub: Sub, resize=None, quiet=(), restarts=8, joined=()):
@@ -263,6 +265,26 @@ def order_units(sub: Sub, resize=None, quiet=(), restarts=8, joined=()):
 _ORDER_CACHE = {}
 
 
+def _critical_nets(sub: Sub, quiet=(), joined=(), supplies=()):
+    """Nets on the stage-to-stage path: the ports the assembler chains (joined pairs) and every net one
+    MOS channel away from them that is neither quiet nor a supply and carries under 20 um of device
+    width (the cap-bank plates behind the switches; not the starved virtual rails)."""
+    chain = {n for pq in joined for n in pq}
+    width = {}
+    for v in sub.devs:
+        if v.kind in ("nmos", "pmos"):
+            for n in v.nets[:3]:
+                width[n] = width.get(n, 0) + v.w * v.m / 1000
+    out = set(chain)
+    for v in sub.devs:
+        if v.kind in ("nmos", "pmos"):
+            d_, _, s_, _ = v.nets
+            for a_, b_ in ((d_, s_), (s_, d_)):
+                if a_ in chain and b_ not in quiet and b_ not in supplies and width.get(b_, 0) < 20:
+                    out.add(b_)
+    return out
+
+
 def _cap_geom(c: Dev, cx: int):
     """Positions of one MIM unit whose plate region starts at x = cx (the arithmetic of the legacy
     row): PCell origin, bottom-plate via x, TopMetal1 strap end, Metal5 island, and the next unit's cx."""
@@ -300,6 +322,35 @@ def _pack_rows(iv: dict, first: list):
         else:
             row[n] = len(ends)
             ends.append(iv[n][1])
+    return row
+
+
+def _pack_rows_low(iv: dict, groups: list, last: list, first=()):
+    """Left-edge channel assignment by priority: the nets of groups[0] first (they get the lowest rows,
+    nearest the devices: the shortest Metal2 stubs), then groups[1] ... fill the rows left free or add
+    rows; the nets in `last` (full-width supplies) get rows of their own on top. Returns {net: row}."""
+    row, ends = {}, []
+    for n in first:
+        row[n] = len(ends)
+        ends.append(1 << 60)
+    for g in groups:
+        for n in sorted((n for n in g if n in iv and n not in row and n not in last),
+                        key=lambda n: (iv[n][0], iv[n][1], n)):
+            for r, e in enumerate(ends):
+                if e + ROW_GAP <= iv[n][0]:
+                    row[n] = r
+                    ends[r] = iv[n][1]
+                    break
+            else:
+                row[n] = len(ends)
+                ends.append(iv[n][1])
+    for n in sorted(n for n in iv if n not in row and n not in last):
+        raise GalopError(f"_pack_rows_low: net {n} in no group")
+    for n in last:
+        if n in row:
+            continue
+        row[n] = len(ends)
+        ends.append(1 << 60)
     return row
 
 
@@ -654,14 +705,29 @@ def build_compact(sub: Sub, resize=None, short=None, spacing_cut=False, cellname
                 b_ = min(a_ + MIN_TRACK, cell_x1)
                 a_ = b_ - MIN_TRACK
             span[n] = (a_, b_)
-    row = _pack_rows(span, full)
-    ty = {n: grids.track_y(row[n], ch0) for n in span}
+    # rows: the timing nets (the chain's nets and the nets one switch away from them, small device
+    # width on the net) lowest, nearest the devices; then the other signals; quiet nets; supplies on top
+    crit = _critical_nets(sub, quiet, joined, set(sup))
+    others = [n for n in span if n not in crit and n not in quiet and n not in full]
+    row = _pack_rows_low(span, [[n for n in span if n in crit], others,
+                                [n for n in span if n in quiet and n not in full]], full,
+                         first=[n for n in full if any(c.nets[1] == n for c in caps)])
+    ty = {n: grids.track_y(row[n], ch0, grids.M3_H_COMPACT) for n in span}
     for n in ty:
         box(d, "Metal3", span[n][0], ty[n] - grids.M3_W // 2, span[n][1], ty[n] + grids.M3_W // 2)
+    # a supply track in the lowest row is widened down (over the rings: Metal1 below), one in the top
+    # row up, by SUP_EXTRA: the 0.2 um supply tracks added up to ~20 ohm along a stage (Magic, flat)
+    top_row = max(row.values())
+    ch1 = max(ty.values()) + 400
+    for n in sup:
+        if n in row and row[n] == 0:
+            box(d, "Metal3", span[n][0], ty[n] - grids.M3_W // 2 - SUP_EXTRA, span[n][1], ty[n])
+        elif n in row and row[n] == top_row:
+            box(d, "Metal3", span[n][0], ty[n], span[n][1], ty[n] + grids.M3_W // 2 + SUP_EXTRA)
+            ch1 = max(ch1, ty[n] + grids.M3_W // 2 + SUP_EXTRA + 300)
     for net, cx, yb in stubs:
         box(d, "Metal2", cx - 100, yb, cx + 100, ty[net] + 145)
         via(d, 2, cx, ty[net], horizontal_below=False, horizontal_above=True)
-    ch1 = max(ty.values()) + 400
 
     # ---- MIM caps over the channel ---------------------------------------------------------------------
     d_real, dropped = d, False

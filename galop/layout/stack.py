@@ -16,7 +16,7 @@ import re
 
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Instance
+from laygo2.object.physical import Instance, Text
 
 from .. import GalopError
 from . import draw, export, grids, rowcell
@@ -52,11 +52,13 @@ def parse_instances(text: str, top: str):
     return body, ports
 
 
-def build(text: str, top: str, order=None, short=None, fold_to=None, cell_opts=None, compact=False):
+def build(text: str, top: str, order=None, short=None, fold_to=None, cell_opts=None, compact=False,
+          name_nets=False):
     """compact=True: build_compact (the line). fold_to: name of a subcell whose width sets the line's; any wider subcell is folded into bands
     of that width (rowcell.build_folded). cell_opts: {subcell: rowcell.build keyword options} (faults)."""
     if compact:
-        return build_compact(text, top, order=order, short=short, fold_to=fold_to, cell_opts=cell_opts)
+        return build_compact(text, top, order=order, short=short, fold_to=fold_to, cell_opts=cell_opts,
+                             name_nets=name_nets)
     insts, ports = parse_instances(text, top)
     if order:
         insts = sorted(insts, key=order)
@@ -144,6 +146,9 @@ def to_gds(text, top, path, **kw):
 
 # --- compact assembly (the line): columns where the pins are, tracks only as long as needed -----------
 COL_PITCH = 840
+SUP_STRAP_W = 4000            # supply strap width (Metal4); SUP_STRAPS straps per supply net
+SUP_STRAPS = 2
+TIMING_SEP = 2                # a timing column keeps TIMING_SEP pitches to its neighbours
 COL_KEEP = 100 + 210          # column half width + M4.b: distance a column keeps from a Metal4 keepout
 
 
@@ -184,7 +189,7 @@ def joined_ports(text: str, top: str, sub: str) -> list:
     return sorted(out)
 
 
-def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cell_opts=None):
+def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cell_opts=None, name_nets=False):
     """Stack the instances like build(), but every own cell is a compact row cell (rowcell.build_compact:
     tracks only over their pins) and every multi-pin net's vertical Metal4 column is put where its pins
     are: nets are taken shortest first (by the number of cells the column passes), each at the 0.84 um
@@ -193,7 +198,10 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
     placed that overlaps it in height. A chain net op<k> -> a<k+1> thus gets a column over both tracks,
     a few um long, instead of both tracks running to a column at the cell edge. Each cell is then
     redrawn with its port tracks extended to their columns (rowcell access=). A subcell wider than
-    `fold_to` is folded (rowcell.build_folded, legacy full tracks) and reached anywhere on its tracks."""
+    `fold_to` is folded (rowcell.build_folded, legacy full tracks) and reached anywhere on its tracks.
+    name_nets=True (extraction only, galop.pex): every internal net of `top` also gets a text label (no
+    pin) with its CDL name on one of its Metal3 tracks, so a flat extraction names op5, on5, ... as the
+    schematic does."""
     insts, ports = parse_instances(text, top)
     if order:
         insts = sorted(insts, key=order)
@@ -265,9 +273,38 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
     multi = [n for n in pins if len(pins[n]) > 1]
     rng = {n: (min(i for i, _, _ in pins[n]), max(i for i, _, _ in pins[n])) for n in multi}
     ninst = {s: sum(1 for _, _, t in insts if t == s) for s in names}
-    placed = []        # (x, lo, hi)
+    placed = []        # (x, lo, hi, timing, half width)
     col = {}
-    ncand = width // COL_PITCH + len(multi) + 2
+    # supplies first: SUP_STRAPS wide Metal4 straps per supply net over the whole line, each with a row of
+    # Via3 on every cell's supply track. The 0.2 um supply columns used before had 340-580 ohm from the
+    # port to the far stages (Magic, flat): the extracted ring ran 35 % slower than with ideal supplies.
+    supplies = [n for n in multi if "#tie" not in n
+                and any(p in infos[s].get("supply", {}).values() for _, s, p in pins[n])]
+    straps = {}
+    hw = SUP_STRAP_W // 2
+    slots = len(supplies) * SUP_STRAPS
+    for j, n in enumerate(supplies):
+        lo, hi = rng[n]
+        crossed = {insts[i][2] for i in range(lo, hi + 1)}
+        for k in range(SUP_STRAPS):
+            tgt = width * (2 * (k * len(supplies) + j) + 1) // (2 * slots)
+            cands = sorted(range(600 + hw, width - 600 - hw, 420), key=lambda x: (abs(x - tgt), x))
+            for x in cands:
+                if any(a - COL_KEEP < x + hw and x - hw < b + COL_KEEP for s_ in crossed for a, b in keeps[s_]):
+                    continue
+                if any(abs(x - px) < ph + hw + 600 and not (hi < plo or phi < lo) for px, plo, phi, _, ph in placed):
+                    continue
+                straps.setdefault(n, []).append(x)
+                placed.append((x, lo, hi, False, hw))
+                break
+            else:
+                raise GalopError(f"{top}: no room for a {SUP_STRAP_W / 1000:.1f} um Metal4 strap of {n}")
+    multi = [n for n in multi if n not in straps]
+    ncand = width // COL_PITCH + 2 * len(multi) + 2
+    # timing nets (the chain op<k> -> a<k+1>, on<k> -> late<k-2>, the ring return): two instances, not a
+    # tie. Their columns keep one free 0.84 um slot to any neighbouring column (Metal4 sidewall coupling:
+    # at the 0.84 um pitch neighbouring on<k> columns coupled ~2 fF over their two-stage run).
+    timing = {n for n in multi if "#tie" not in n and len({i for i, _, _ in pins[n]}) <= 2}
     for n in sorted(multi, key=lambda n: (rng[n][1] - rng[n][0], n)):
         lo, hi = rng[n]
         crossed = {insts[i][2] for i in range(lo, hi + 1)}
@@ -276,7 +313,9 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
             x = 600 + k * COL_PITCH
             if any(a - COL_KEEP < x < b + COL_KEEP for s in crossed for a, b in keeps[s]):
                 continue
-            if any(abs(x - px) < COL_PITCH and not (hi < plo or phi < lo) for px, plo, phi in placed):
+            if any(abs(x - px) < (ph + 100 + 600 if ph > 100 else
+                                  TIMING_SEP * COL_PITCH if (n in timing or pt) else COL_PITCH)
+                   and not (hi < plo or phi < lo) for px, plo, phi, pt, ph in placed):
                 continue
             c = 0.0
             for _, s, p in pins[n]:
@@ -289,7 +328,7 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
         if best is None:
             raise GalopError(f"{top}: no free Metal4 column for {n}")
         col[n] = best[1]
-        placed.append((best[1], lo, hi))
+        placed.append((best[1], lo, hi, n in timing, 100))
     # redraw each compact cell with its port tracks reaching their columns
     access = {}
     for n, x in col.items():
@@ -328,11 +367,33 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
             ys.append(py)
         box(d, "Metal4", cx - 100, min(ys) - 145, cx + 100, max(ys) + 145)
         xmax = max(xmax, cx + 300)
+    for n, xs in straps.items():
+        ys = []
+        for py, (a, b), _ in (pin_at[(i, p)] for i, _, p in pins[n]):
+            for x in xs:
+                if not (a + 145 <= x - hw and x + hw <= b - 145):
+                    # a small cell's track ends short of the strap: extended in Metal3 (its currents are small)
+                    if a + 145 > x - hw:
+                        raise GalopError(f"{top}: strap of {n} at x={x / 1000:.2f} um lies left of its track "
+                                         f"({a / 1000:.2f}..{b / 1000:.2f} um)")
+                    box(d, "Metal3", b - 200, py - grids.M3_W // 2, x + hw, py + grids.M3_W // 2)
+                for vx in range(x - hw + 300, x + hw - 299, 600):
+                    via(d, 3, vx, py, horizontal_below=True, horizontal_above=False)
+            ys.append(py)
+        for x in xs:
+            box(d, "Metal4", x - hw, min(ys) - 1000, x + hw, max(ys) + 1000)
+            xmax = max(xmax, x + hw + 300)
     for p in ports:
         if p not in at:
             raise GalopError(f"CDL of {top}: port {p} is not used by any instance")
         py, (a, b), _ = at[p][0]
         draw.label(d, "Metal3", p, a + 100, py - 100, a + 500, py + 100)
+    if name_nets:
+        for n, where in at.items():
+            if n in ports:
+                continue
+            py, (a, b), _ = where[0]
+            d.append(Text(xy=np.array([a + 150, py]), layer=["Metal3", "text"], text=n))
     if short:
         a_, b_ = short
         (ya, (sa, _), _), (yb, (s0, s1), _) = at[a_][0], at[b_][0]
@@ -343,4 +404,4 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
             box(d, "Metal3", min(sx, bx) - 100, yb - 100, max(sx, bx) + 100, yb + 100)
     lengths = {n: max(pin_at[(i, p)][0] for i, _, p in pins[n]) - min(pin_at[(i, p)][0] for i, _, p in pins[n])
                for n in col}
-    return d, designs, dict(columns=col, height=y, width=xmax, infos=infos, column_len=lengths)
+    return d, designs, dict(columns=col, height=y, width=xmax, infos=infos, column_len=lengths, straps=straps)

@@ -1,0 +1,308 @@
+"""The line's benches on the Magic RC-extracted view (galop.pex): ring ratio, line rows, Monte Carlo.
+
+  python -m galop.pex_line ring [--codes 63,127,191,255] [--corners tt27,ss0,ff85]
+      ring f versus code, schematic and extracted at the same codes (galop.ring.ring_job, variant
+      dict(extracted=True)); prints and writes build/pex/ring_<form>.json with the extracted/schematic
+      ratio of the stage delay per corner and code.
+  python -m galop.pex_line rows [--corners ...]
+      the line rows with view=extracted (build/records/line32_pex.json): for every channel and corner the
+      code whose extracted PULSE gives the channel (channel_centre: is it reachable by some code), the
+      frequency step to its starve neighbours (freq_step), and edge30_error of the nominal pulses.
+  python -m galop.pex_line mc --runs 40
+      fixed-seed Monte Carlo (seeds 1..N, setseed + mc_source) of the extracted line in pulse mode at the
+      4.05 GHz code of tt/27 C: edge_mismatch, edge30_error, dbbpsk_shift (build/records/line32_pex_mc.json).
+
+How a code is found without the ring SAR (an extracted ring run is ~10x a schematic one): the stage delay
+follows td = a_k + b_k / (nbase + s) inside cap segment k (galop/sizing.py); the extracted ring at both
+ends of each segment (s = 0 and 63) fixes a_k, b_k per corner; the code predicted for the channel's td is
+then run as a pulse, the model is shifted by the pulse's miss and the prediction repeated until the code
+repeats (<= 4 pulses). The channel row asks whether SOME code reaches the channel (spec.csv); on chip the
+ring SAR finds it. Jobs run in a process pool (GALOP_JOBS workers), one ngspice thread each.
+"""
+import argparse
+import json
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+
+import numpy as np
+
+from . import BUILD, GalopError
+from . import netlist, ngspice, pdk, pex, pulse, records, ring
+from .hand import CHANNELS_GHZ, SHORT_CORNERS
+from .sim import VDD, bits
+from .sizing import SIZES
+from .spec import load as load_spec
+
+OUT = BUILD / "pex"
+EXT = dict(extracted=True)
+
+
+# Monte Carlo step: 5 ps. galop/pulse.py measured the mean stage delay at 5 ps within 0.43 % of 1 ps (2 ps:
+# 0.06 %); a common offset of every stage does not move the edge-to-edge sigma, and an extracted pulse at
+# 2 ps took ~2.5x as long
+MC_TSTEP = "5p"
+EXT_TIMEOUT = 4 * 3600     # s: an extracted ring run took 8-17 min at tt/27 C on this machine (5 ps step)
+
+
+def _worker_init():
+    """Pool initializer: ngspice.run_deck's default timeout (900 s) is too short for the extracted line;
+    galop.ring.ring_job does not pass one, so the default is raised in these worker processes only."""
+    ngspice.run_deck.__defaults__ = (EXT_TIMEOUT,)
+
+
+def pulse_job_ext(job) -> dict:
+    """galop.pulse.pulse_job on the extracted line: job = (code, corner, temp, tag, seed, variant) with
+    variant {td_ps, tstep}; same bench (cells/line32/tb_pulse.sp.j2), clock and load as the schematic one,
+    and its step (pulse.TSTEP) unless tstep is given (Monte Carlo: MC_TSTEP)."""
+    code, corner, temp, tag, seed, var = job
+    pdk.check_corner(corner, f"pulse job {tag}")
+    d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"pulse_{corner}_{temp}_{code}_s{seed}")
+    td_ps = var.get("td_ps", 200.0)
+    tstop = pulse.TCLK + 0.2e-9 + 36 * td_ps * 1e-12
+    txt = netlist.render("line32/tb_pulse.sp.j2", libs=pdk.model_libs(corner, mismatch=seed > 0), temp=temp,
+                         line=pex.extracted_line32(), vdd=VDD, code=code, bits=bits(code), corner=corner,
+                         mc=seed > 0, seed=seed, tclk=pulse.TCLK, tstep=var.get("tstep", pulse.TSTEP),
+                         tstop=f"{tstop * 1e9:.3f}n", cload=pulse.CLOAD)
+    m = ring._cached(d, txt)
+    if m is None:
+        (d / "tb.sp").write_text(txt)
+        m = ngspice.run_deck(d / "tb.sp", timeout=EXT_TIMEOUT)["meas"]
+        (d / "meas.json").write_text(json.dumps(dict(deck=txt, meas=m)))
+    t = np.array([m[f"te{k}"] for k in range(32)])
+    return dict(code=code, corner=corner, temp=temp, seed=seed, t=t.tolist(), q=m["qdd"])
+
+
+def td_pulse_ps(r) -> float:
+    return 1e12 * float(np.mean(pulse.stage_delays(r["t"])))
+
+
+def parse_corners(s: str) -> list:
+    out = []
+    for c in s.split(","):
+        k = c.rstrip("0123456789")
+        out.append((pdk.check_corner(k, "--corners"), int(c[len(k):])))
+    return out
+
+
+# ---- goal: extracted / schematic ring -------------------------------------------------------------------
+def ring_ratio(pool, corners, codes, tag="pex") -> list:
+    """Schematic and extracted ring at every (corner, code); rows with the ratio of the stage delay."""
+    jobs = [(code, c, t, f"{tag}_sch") for (c, t) in corners for code in codes]
+    jobs += [(code, c, t, f"{tag}_ext", EXT) for (c, t) in corners for code in codes]
+    futs = [pool.submit(ring.ring_job, j) for j in jobs]
+    t0 = time.time()
+    res = []
+    for i, f in enumerate(futs):
+        res.append(f.result())
+        print(f"  ring {jobs[i][3]} {jobs[i][1]}/{jobs[i][2]}C code {jobs[i][0]}: td_stage "
+              f"{res[-1]['td_stage_ps']:.1f} ps ({i + 1}/{len(futs)}, {time.time() - t0:.0f} s)", flush=True)
+    n = len(jobs) // 2
+    rows = []
+    for s, x in zip(res[:n], res[n:]):
+        rows.append(dict(corner=s["corner"], temp=s["temp"], code=s["code"], td_sch_ps=s["td_stage_ps"],
+                         td_ext_ps=x["td_stage_ps"], f_rf_sch_mhz=s["f_rf_mhz"], f_rf_ext_mhz=x["f_rf_mhz"],
+                         ratio=x["td_stage_ps"] / s["td_stage_ps"]))
+    return rows
+
+
+def print_ratio(rows):
+    print(f"{'corner':8s} {'code':>5s} {'td sch ps':>10s} {'td ext ps':>10s} {'ext/sch':>8s}")
+    for r in rows:
+        print(f"{r['corner'] + '/' + str(r['temp']):8s} {r['code']:5d} {r['td_sch_ps']:10.1f} {r['td_ext_ps']:10.1f} "
+              f"{r['ratio']:8.3f}")
+    for (c, t) in dict.fromkeys((r["corner"], r["temp"]) for r in rows):
+        rr = [r["ratio"] for r in rows if (r["corner"], r["temp"]) == (c, t)]
+        print(f"  {c}/{t}C: extracted/schematic stage delay {min(rr):.3f} .. {max(rr):.3f} (mean {np.mean(rr):.3f})")
+
+
+# ---- line rows on the extracted view -------------------------------------------------------------------
+def segment_model(ends: dict, nbase=SIZES["nbase"]):
+    """{seg: (a, b)} of td = a + b / (nbase + s) from the ring td at s = 0 and s = 63 of each segment."""
+    out = {}
+    for seg in range(4):
+        t0, t63 = ends[(seg, 0)], ends[(seg, 63)]
+        x0, x63 = 1 / nbase, 1 / (nbase + 63)
+        b = (t0 - t63) / (x0 - x63)
+        out[seg] = (t63 - b * x63, b)
+    return out
+
+
+def predict_code(model, td_ps, shift=None, nbase=SIZES["nbase"]):
+    """The code whose modelled td is nearest td_ps (segments from the largest cap down, as the SAR; a
+    segment is taken if td_ps lies inside its range). shift: {seg: ps} added to a segment's model."""
+    shift = shift or {}
+    best = None
+    for seg in (3, 2, 1, 0):
+        a, b = model[seg]
+        a += shift.get(seg, 0.0)
+        s = b / (td_ps - a) - nbase if td_ps > a else 1e9
+        s = int(round(min(max(s, 0), 63)))
+        err = abs(a + b / (nbase + s) - td_ps)
+        if best is None or err < best[0] - 1e-9:
+            best = (err, 64 * seg + s)
+    return best[1]
+
+
+def find_code(pool, model, corner, temp, ch_ghz, tag, tries=4):
+    """Pulses (extracted) at the predicted code until the code repeats; returns (code, {code: pulse run})."""
+    td_target = 1e6 / (2 * ch_ghz * 1e3)
+    runs, shift = {}, {}
+    code = predict_code(model, td_target)
+    for _ in range(tries):
+        if code in runs:
+            break
+        seg = code >> 6
+        a, b = model[seg]
+        v = dict(td_ps=1.3 * (a + b / (SIZES["nbase"] + (code & 63))))
+        runs[code] = pool.submit(pulse_job_ext, (code, corner, temp, tag, 0, v)).result()
+        td = td_pulse_ps(runs[code])
+        shift[seg] = td - (a + b / (SIZES["nbase"] + (code & 63)))
+        print(f"  {corner}/{temp}C {ch_ghz} GHz: code {code} ({seg}:{code & 63}) pulse td {td:.2f} ps -> "
+              f"{1e6 / (2 * td):.1f} MHz", flush=True)
+        code = predict_code(model, td_target, shift)
+    # the best run so far, and its starve neighbours for the step
+    best = min(runs, key=lambda c: abs(1e6 / (2 * td_pulse_ps(runs[c])) - ch_ghz * 1e3))
+    seg = best & ~63
+    for n in (best - 1, best + 1):
+        if seg <= n <= seg + 63 and n not in runs:
+            runs[n] = pool.submit(pulse_job_ext, (n, corner, temp, tag, 0,
+                                                  dict(td_ps=1.3 * td_pulse_ps(runs[best])))).result()
+    return best, runs
+
+
+def line_rows_ext(pool, corners, tag="pex_rows"):
+    """Per corner: ring at the segment ends (extracted), code per channel by pulses, rows."""
+    ends_codes = [64 * k + s for k in range(4) for s in (0, 63)]
+    ring_jobs = {(c, t, code): pool.submit(ring.ring_job, (code, c, t, "pex_ext", EXT))   # shared with `ring`
+                 for (c, t) in corners for code in ends_codes}
+    out, cal = {}, []
+    for (c, t) in corners:
+        ends = {(code >> 6, code & 63): ring_jobs[(c, t, code)].result()["td_stage_ps"] for code in ends_codes}
+        model = segment_model(ends)
+        print(f"  {c}/{t}C extracted ring, segment ranges (td_stage ps): " +
+              ", ".join(f"seg{k} {ends[(k, 63)]:.1f}-{ends[(k, 0)]:.1f}" for k in range(4)), flush=True)
+        rows_c = []
+        for ch in CHANNELS_GHZ:
+            code, runs = find_code(pool, model, c, t, ch, tag)
+            td = td_pulse_ps(runs[code])
+            f = 1e6 / (2 * td)
+            steps = [abs(1e6 / (2 * td_pulse_ps(runs[n])) - f) for n in (code - 1, code + 1) if n in runs]
+            e30 = pulse.edge30_error_td([runs[code]], td)
+            rows_c.append(dict(corner=c, temp=t, channel_ghz=ch, code=code, td_pulse_ps=td, f_centre_mhz=f,
+                               error_mhz=f - ch * 1e3, step_mhz=max(steps) if steps else float("nan"),
+                               edge30_error=e30, pulses=len(runs)))
+        cal += rows_c
+        out[(c, t)] = dict(channel_centre=max(abs(r["error_mhz"]) for r in rows_c),
+                           freq_step=max(r["step_mhz"] for r in rows_c),
+                           edge30_error=max(r["edge30_error"] for r in rows_c),
+                           segments={f"seg{k}": [ends[(k, 63)], ends[(k, 0)]] for k in range(4)})
+    return out, cal
+
+
+def mc_ext(pool, runs, code, corner="tt", temp=27, td_ps=140.0, tag="pex_mc"):
+    jobs = [(code, corner, temp, tag, s, dict(td_ps=1.3 * td_ps, tstep=MC_TSTEP)) for s in range(1, runs + 1)]
+    futs = [pool.submit(pulse_job_ext, j) for j in jobs]
+    res = []
+    t0 = time.time()
+    for i, f in enumerate(futs):
+        res.append(f.result())
+        print(f"  Monte Carlo (extracted) seed {jobs[i][4]}: td {td_pulse_ps(res[-1]):.2f} ps "
+              f"({i + 1}/{len(jobs)}, {time.time() - t0:.0f} s)", flush=True)
+    return res
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("what", choices=("ring", "rows", "mc"))
+    ap.add_argument("--codes", default="63,127,191,255")
+    ap.add_argument("--corners", default="tt27,ss0,ff85")
+    ap.add_argument("--runs", type=int, default=40, help="Monte Carlo runs (mc)")
+    ap.add_argument("--code", type=int, default=None, help="mc: code (default: the 4.05 GHz code of `rows` at tt/27)")
+    ap.add_argument("--form", default="short", help="name of the result file (ring_<form>.json, ...)")
+    ap.add_argument("--max-ratio", type=float, default=None,
+                    help="ring: exit 1 if any extracted/schematic stage-delay ratio exceeds this")
+    a = ap.parse_args(argv)
+    t0 = time.time()
+    OUT.mkdir(parents=True, exist_ok=True)
+    try:
+        corners = parse_corners(a.corners)
+        path = pex.extract()
+        ok, msg = pex.check(path)
+        print(f"pex_line: {path}: {msg}", flush=True)
+        if not ok:
+            return 1
+        m = json.loads((path.parent / "meta.json").read_text())
+        with ProcessPoolExecutor(max_workers=ngspice.workers(), initializer=_worker_init) as pool:
+            if a.what == "ring":
+                codes = [int(c) for c in a.codes.split(",")]
+                rows = ring_ratio(pool, corners, codes)
+                (OUT / f"ring_{a.form}.json").write_text(json.dumps(dict(meta=m, rows=rows), indent=1))
+                print_ratio(rows)
+                print(f"pex_line ring ({a.form}): {len(rows)} codes x 2 views in {time.time() - t0:.0f} s on "
+                      f"{ngspice.workers()} workers")
+                bad = [r for r in rows if a.max_ratio and r["ratio"] > a.max_ratio]
+                if bad:
+                    print(f"FAIL: {len(bad)} code(s) with extracted/schematic > {a.max_ratio}")
+                    return 1
+                return 0
+            if a.what == "rows":
+                spec = load_spec()
+                out, cal = line_rows_ext(pool, corners)
+                recs = []
+                for (c, t), rr in out.items():
+                    for name in ("channel_centre", "freq_step", "edge30_error"):
+                        recs.append(records.record(name, c, t, rr[name], view="extracted",
+                                                   note="nominal pulses, code found on the extracted pulse"))
+                records.write("line32_pex", recs)
+                (OUT / f"rows_{a.form}.json").write_text(json.dumps(dict(
+                    rows={f"{c}/{t}": v for (c, t), v in out.items()}, cal=cal), indent=1))
+                rc = 0
+                for r in cal:
+                    print(f"  {r['corner']}/{r['temp']}C {r['channel_ghz']} GHz: code {r['code']} "
+                          f"({r['code'] >> 6}:{r['code'] & 63}) td {r['td_pulse_ps']:.2f} ps -> {r['f_centre_mhz']:.1f} MHz "
+                          f"(error {r['error_mhz']:+.1f}), step {r['step_mhz']:.1f} MHz, edge30 {r['edge30_error']:.3f} td")
+                for (c, t), rr in out.items():
+                    for name in ("channel_centre", "freq_step", "edge30_error"):
+                        ok = spec[name].passes(rr[name])
+                        rc |= not ok
+                        print(f"  {name} {c}/{t}C extracted: {rr[name]:.3g} (limit {spec[name].direction}"
+                              f"{spec[name].limit:g}) {'PASS' if ok else 'FAIL'}")
+                print(f"pex_line rows: {time.time() - t0:.0f} s on {ngspice.workers()} workers")
+                return rc
+            # Monte Carlo
+            spec = load_spec()
+            code, td = a.code, 140.0
+            rows_p = OUT / "rows_short.json"
+            if code is None:
+                if not rows_p.is_file():
+                    raise GalopError(f"{rows_p}: no extracted calibration; run `python -m galop.pex_line rows` "
+                                     "first or give --code")
+                cal = json.loads(rows_p.read_text())["cal"]
+                r = next(r for r in cal if (r["corner"], r["temp"], r["channel_ghz"]) == ("tt", 27, 4.05))
+                code, td = r["code"], r["td_pulse_ps"]
+            res = mc_ext(pool, a.runs, code, td_ps=td, tag=f"pex_mc")
+    except GalopError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    sig = pulse.edge_mismatch_pct(res)
+    e30 = pulse.edge30_error_td(res, td)
+    db = pulse.dbbpsk_error_pct(res)
+    note = f"{len(res)} MC runs (seeds 1..{len(res)}), extracted line, code {code}"
+    records.write(f"line32_pex_mc{'' if a.runs >= 40 else '_short'}",
+                  [records.record("edge_mismatch", "tt", 27, sig, view="extracted", note=note),
+                   records.record("edge30_error", "tt", 27, e30, view="extracted", note=note),
+                   records.record("dbbpsk_shift", "tt", 27, db, view="extracted", note=note)])
+    (OUT / f"mc_{a.runs}.json").write_text(json.dumps(dict(code=code, td_ps=td, runs=res), indent=1))
+    rc = 0
+    for name, v in (("edge_mismatch", sig), ("edge30_error", e30), ("dbbpsk_shift", db)):
+        ok = spec[name].passes(v)
+        rc |= not ok
+        print(f"  {name} tt/27C extracted, {len(res)} MC runs: {v:.4g} (limit {spec[name].direction}"
+              f"{spec[name].limit:g}) {'PASS' if ok else 'FAIL'}")
+    print(f"pex_line mc: {len(res)} runs in {time.time() - t0:.0f} s on {ngspice.workers()} workers")
+    return rc
+
+
+if __name__ == "__main__":
+    sys.exit(main())
