@@ -20,7 +20,7 @@ def _mos_widths(design):
 def test_cdl_parse_matches_template():
     text = netlist.delay_cell(sim=False)
     sub = rowcell.parse_cdl(text)
-    lines = [l for l in text.splitlines() if l[:1] in "MC"]
+    lines = [l for l in text.splitlines() if l[:1] and l[0] in "MC"]
     assert len(sub.devs) == len(lines) and len(sub.devs) > 20
     assert sub.ports[:3] == ["a", "on", "op"]
     msna = next(d for d in sub.devs if d.name == "MSNA")
