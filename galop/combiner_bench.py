@@ -56,6 +56,8 @@ FAULT_CH_SHORT = (4.05,)  # the short form plants the fault at one channel (CI t
 START_STAGE = 1          # s: first selected stage of R0
 TCLK = 0.2e-9            # PRF clock rising edge in the bench
 DT = 1e-12               # uniform resampling step of the waveforms
+TSTEP = "5p"             # transient step and maximum step: against 2p (tt/27, 4.05 GHz) the toggle times moved by
+                         # 1.5 ps all together and the half periods by <= 0.3 ps; the run takes half the time
 BAND = (2.0e9, 6.5e9)    # where the spectral peak is searched
 NFFT = 1 << 18           # zero-padded FFT length at DT: 3.81 MHz bin spacing
 PRF = 10e6
@@ -65,41 +67,56 @@ N_TRAIN = 1016           # pulses in the PPM trains (8 PRBS7 periods)
 #: (charge drawn from an ideal ramp source over a full swing / VDD); the short form's load
 DRIVER_CIN_FF = 24.7
 
-#: device sizes (um); wf: widest finger. First NAND4 n4_* (PMOS: window start, NMOS stack: window end),
-#: inverters b_*, second NAND4 o4_*; XOR (XNOR core xi/x_ph/x_n + output inverter xo driving the driver);
-#: mux m_*. The first NAND4's inputs load the line's window gates (NAND3 1/0.5 um): kept small.
+#: device sizes (um); wf: widest finger. Trees (galop_cmb_t1..t4, per level): t1 NAND2, t2 NOR2, t3 NAND2, t4 NOR2
+#: (_p PMOS, _n NMOS); a window's START runs through the parallel devices of every level (t1_p, t2_n, t3_p,
+#: t4_n), its END through the stacks (t1_n, t2_p, t3_n, t4_p). The stacks are sized weak on purpose: the line's
+#: window edge<k> closes early (its end comes from on<k+2>, half a stage before stage k+2's edge; measured
+#: 23-54 ps short of 2 td at VDD/2 over the 9 corner/channel codes), and the tree's end delay exceeds its start
+#: delay by 30-45 ps (tt 4.05 GHz: ~34 ps) to absorb the middle of that range. TREE_BALANCED is the tree for a
+#: window gate whose end comes from op<k+2> through one inverter (measured 7-12 ps short at every code: the
+#: fix proposed to the line, docs/combiner.md). t1 loads the line's window gate (NAND3 1/0.5 um): kept small.
+#: XOR: input buffers xb1/xb2, complement inverter xi, true-path transmission gate xt, XNOR core x_ph/x_n
+#: (half stacks in both orders), output chain xo1/xo2/xo into the driver's input. Mask mux m_*.
 SIZES = dict(l=0.13, wf=5.0,
-             n4_n=1.8, n4_p=1.0, b_n=2.0, b_p=2.5, o4_n=5.5, o4_p=5.0,
-             xb1_n=1.5, xb1_p=3.0, xb2_n=4.0, xb2_p=8.0,
-             xi_n=3.5, xi_p=7.0, xt_n=2.5, xt_p=5.0, x_ph=4.5, x_n=2.0,
-             xo1_n=1.5, xo1_p=3.7, xo2_n=3.0, xo2_p=5.0, xo_n=5.0, xo_p=12.0,
+             t1_p=1.65, t1_n=0.64, t2_p=1.71, t2_n=1.1, t3_p=3.3, t3_n=1.34, t4_p=2.68, t4_n=1.65,
+             xb1_n=3.3, xb1_p=6.6, xb2_n=6.1, xb2_p=12.0,
+             xi_n=8.4, xi_p=10.5, xt_n=3.75, xt_p=3.0, x_ph=4.75, x_n=2.35,
+             xo1_n=2.4, xo1_p=5.8, xo2_n=2.7, xo2_p=4.5, xo_n=4.6, xo_p=11.1,
              m_n=0.5, m_p=1.0)
+#: balanced tree (start delay = end delay within a few ps at tt/27): use with a window gate whose end is not early
+TREE_BALANCED = dict(t1_n=0.75, t2_p=2.0, t3_n=1.5, t4_p=3.0)
 
 
 def tree_order():
-    """Input order of each combiner's four first-level NAND4 (16 slots, slot 4g+p = NAND4 g, stack position
-    p, 0 = next to the output; None = idle tie) and of the second-level NAND4.
-    Position-major: A's windows 2,4,6,8 take position 0 of NAND4 0..3, 10..16 position 1, 18..24 position 2,
-    26..30 position 3 (B likewise with 1,3,5,7 ...). Why: a window START (input falls) must also charge the
-    stack nodes above its device, so the first level's start delay grows with the position: +27 ps from
-    position 0 to 2 at tt/27, td = 145 ps, against +4 ps between the second level's positions. The first
-    layout (A ascending window by window through the positions) made the start delay alternate by 27 ps
-    along the burst; position-major keeps each R0 pair (s, s+1) and each R1 pair at the same position in A
-    and B, and the position only steps every 8 stages (a slow drift of the toggle spacing, no jitter)."""
-    def slots(first):
-        w = list(range(first, 31, 2)) + [None]
-        out = [None] * 16
-        for i, k in enumerate(w):
-            out[4 * (i % 4) + i // 4] = k
-        return out
-    return dict(a=slots(2), b=slots(1)), dict(a=[0, 1, 2, 3], b=[0, 1, 2, 3])
+    """Windows of each side: A = the even stages 2..30, B = the odd stages 1..29 (15 each). Every input of
+    galop_cmb_or16 is the same path, so the order carries no timing meaning (it only names the pins)."""
+    return dict(a=list(range(2, 31, 2)) + [None], b=list(range(1, 31, 2)) + [None])
+
+
+def inorder() -> list:
+    """(level, index) of the 15 tree gates in in-order (p = 1..15: level = 1 + trailing zeros of p, index =
+    p >> level): the netlist order, which the layout stacks bottom-up, so every parent sits midway between its
+    children and the two nets into a gate are drawn the same length."""
+    out = []
+    for p in range(1, 16):
+        lv = (p & -p).bit_length()
+        out.append((lv, p >> lv))
+    return out
 
 
 def cell(sim=True, stuck_mask=None, s=None) -> str:
-    """The combiner netlist (sim: X-prefixed kit devices; else the LVS CDL); stuck_mask=k plants the fault."""
-    tree, l2_order = tree_order()
-    return netlist.render("combiner/combiner.sp.j2", name=NAME, X="X" if sim else "", s=s or SIZES,
-                          stuck_mask=stuck_mask, tree=tree, l2_order=l2_order)
+    """The combiner netlist (sim: X-prefixed kit devices; else the LVS CDL); stuck_mask=k plants the fault.
+    Refuses a width whose per-finger share is off the 5 nm grid: the row compiler draws the finger rounded
+    (12.2 um in 3 fingers came out 12.195 um) and LVS then fails on W (MatchWithWarning)."""
+    import re
+    text = netlist.render("combiner/combiner.sp.j2", name=NAME, X="X" if sim else "", s=s or SIZES,
+                          stuck_mask=stuck_mask, tree=tree_order(), inorder=inorder())
+    for m in re.finditer(r"^\S+ .* w=([\d.]+)u l=[\d.]+u ng=(\d+)", text, re.M):
+        w, ng = float(m.group(1)), int(m.group(2))
+        if abs(round(w / ng / 0.005) * 0.005 * ng - w) > 1e-6:
+            raise GalopError(f"combiner: {m.group(0).split()[0]} w={w:g} um in {ng} fingers is off the 5 nm grid "
+                             "per finger; change galop/combiner_bench.py SIZES")
+    return text
 
 
 def cycles(ch_ghz: float) -> int:
@@ -120,9 +137,28 @@ def masks(ch_ghz: float, s: int = START_STAGE) -> tuple:
 
 
 # ------------------------------------------------------------------------------------------- codes
-def load_codes(path: Path = CODES_CSV) -> tuple:
-    """{(corner, temp, channel): code} and where it came from: build/line32/sar_*.json first."""
-    sar = sorted((BUILD / "line32").glob("sar_line_*.json"))
+LINE_CODES = ROOT / "tests" / "cases" / "line_cal_codes.csv"
+
+
+def _read_csv_codes(path: Path) -> dict:
+    out = {}
+    with open(path) as f:
+        rows = [l for l in f if l.strip() and not l.lstrip().startswith("#")]
+    for n, r in enumerate(csv.DictReader(rows), start=1):
+        try:
+            out[(r["corner"], int(r["temp"]), float(r["channel_ghz"]))] = int(r["code"])
+        except (KeyError, ValueError, TypeError):
+            raise GalopError(f"{path}: row {n} is not corner,temp,channel_ghz,code; fix or rerun the calibration") from None
+    return out
+
+
+def load_codes(path: Path = CODES_CSV, prefer_build=True) -> tuple:
+    """{(corner, temp, channel): code} and where it came from. Order: the line's committed SAR codes
+    (tests/cases/line_cal_codes.csv, `make line-codes`: the codes CI uses for the committed line), then the
+    line bench's SAR result in build/line32/sar_line_*.json, then this bench's own pulse-mode codes (path)."""
+    if prefer_build and LINE_CODES.is_file():
+        return _read_csv_codes(LINE_CODES), str(LINE_CODES)
+    sar = sorted((BUILD / "line32").glob("sar_line_*.json")) if prefer_build else []
     if sar:
         src = max(sar, key=lambda p: p.stat().st_mtime)
         try:
@@ -132,17 +168,9 @@ def load_codes(path: Path = CODES_CSV) -> tuple:
             raise GalopError(f"{src}: not a SAR result of galop.line_bench; rerun make sim-short") from None
     path = Path(path)
     if not path.is_file():
-        raise GalopError(f"{path}: no codes (and no build/line32/sar_*.json); run "
-                         "python -m galop.combiner_bench --calibrate or make sim-short")
-    out = {}
-    with open(path) as f:
-        rows = [l for l in f if l.strip() and not l.lstrip().startswith("#")]
-    for n, r in enumerate(csv.DictReader(rows), start=1):
-        try:
-            out[(r["corner"], int(r["temp"]), float(r["channel_ghz"]))] = int(r["code"])
-        except (KeyError, ValueError, TypeError):
-            raise GalopError(f"{path}: row {n} is not corner,temp,channel_ghz,code; fix or rerun --calibrate") from None
-    return out, str(path)
+        raise GalopError(f"{path}: no codes (and no tests/cases/line_cal_codes.csv or build/line32/sar_*.json); run "
+                         "python -m galop.combiner_bench --calibrate-pulse or make sim-short")
+    return _read_csv_codes(path), str(path)
 
 
 def calibrate(corners, jobs_tag="combiner_cal") -> dict:
@@ -167,6 +195,74 @@ def calibrate(corners, jobs_tag="combiner_cal") -> dict:
             return dict(ex.map(one, [(ct, ch) for ct in corners for ch in CHANNELS_GHZ]))
 
 
+def calibrate_pulse(codes: dict, corners, tag="combiner_calp", max_runs=5) -> dict:
+    """Refine codes in PULSE mode: the code of the same cap segment whose line edge rate over the edges the R0
+    pulse uses (line_rate: 1/(2 td), td fitted over the selected windows' start and end crossings) is nearest
+    the channel, from runs of this bench (line + combiner, R0, the short form's load). This is what the
+    line's SAR is being changed to target; until its build/line32/sar_line_short.json exists, these codes
+    stand in for it. Secant steps on the starve code from the given start codes."""
+    from concurrent.futures import ThreadPoolExecutor, ProcessPoolExecutor
+    with ProcessPoolExecutor(max_workers=ngspice.workers()) as pool:
+        cache = {}
+
+        def f_of(c, t, code, ch):
+            if (c, t, code) not in cache:
+                cache[(c, t, code)] = pool.submit(pulse_job, (c, t, ch, code, 0, tag, dict(load="cap")))
+            lr = line_rate(cache[(c, t, code)].result())
+            if not lr["ok"]:
+                raise GalopError(f"calibrate-pulse {c}/{t}C code {code}: a selected window never opened")
+            return lr["f_line_mhz"]
+
+        def one(arg):
+            (c, t), ch = arg
+            code = codes[(c, t, ch)]
+            tgt = ch * 1e3
+            seen = {}
+
+            def f(k):
+                if k not in seen:
+                    seen[k] = f_of(c, t, k, ch)
+                return seen[k]
+            f(code)
+            for _ in range(4 * max_runs):
+                if len(seen) >= 3 * max_runs:
+                    break
+                best = min(seen, key=lambda k: abs(seen[k] - tgt))
+                seg = best & ~63
+                up = seen[best] < tgt                              # need faster: higher starve code
+                side = best + (1 if up else -1)
+                if not seg <= side <= seg + 63:
+                    # the segment ends on the wrong side: the neighbouring cap setting's far end (less cap is
+                    # faster: cap - 1 when a faster code is needed)
+                    nseg = seg - 64 if up else seg + 64
+                    if not 0 <= nseg <= 192:
+                        break
+                    k = nseg if up else nseg + 63
+                    if k in seen:
+                        break
+                    f(k)
+                    continue
+                if side in seen:
+                    break                                          # bracketed: best is the nearest code
+                same = [k for k in seen if k != best and k & ~63 == seg]
+                nxt = side
+                if same:
+                    other = min(same, key=lambda k: abs(k - best))
+                    if seen[other] != seen[best]:
+                        slope = (seen[best] - seen[other]) / (best - other)
+                        guess = min(max(int(round(best + (tgt - seen[best]) / slope)), seg), seg + 63)
+                        if guess not in seen:
+                            nxt = guess
+                f(nxt)
+            best = min(seen, key=lambda k: abs(seen[k] - tgt))
+            print(f"  pulse-mode {c}/{t}C {ch} GHz: start code {code} -> {best}, f_line {seen[best]:.1f} MHz "
+                  f"({seen[best] - tgt:+.1f}); visited " + ", ".join(f"{k}:{v:.0f}" for k, v in sorted(seen.items())),
+                  flush=True)
+            return (c, t, ch), best
+        with ThreadPoolExecutor(max_workers=9) as ex:
+            return dict(ex.map(one, [(ct, ch) for ct in corners for ch in CHANNELS_GHZ if (*ct, ch) in codes]))
+
+
 def write_codes(codes: dict, path: Path = CODES_CSV):
     head = [l for l in Path(path).read_text().splitlines() if l.startswith("#")] if Path(path).is_file() else []
     lines = head + ["corner,temp,channel_ghz,code"]
@@ -175,10 +271,11 @@ def write_codes(codes: dict, path: Path = CODES_CSV):
 
 
 # ------------------------------------------------------------------------------------------- simulation
-def tstop_for(ch_ghz: float) -> float:
-    """Long enough for the last window of R1 to close at td = 1/(2 f) +30 % (a miss shows as lost toggles)."""
-    r1 = masks(ch_ghz)[1]
-    return TCLK + (max(r1) + 4) * 1.3 / (2 * ch_ghz * 1e9)
+def tstop_for(ch_ghz: float, sel: int = 1) -> float:
+    """Long enough for the last window of the pulse (R0 or R1) to close and the combiner's ~0.5 ns latency to
+    pass at td = 1/(2 f) +30 % (a miss shows as lost toggles)."""
+    last = max(masks(ch_ghz)[1 if sel else 0])
+    return TCLK + (last + 2) * 1.3 / (2 * ch_ghz * 1e9) + 0.8e-9
 
 
 def pulse_job(job) -> dict:
@@ -191,7 +288,7 @@ def pulse_job(job) -> dict:
     d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"cmb_{corner}_{temp}_{ch}_{code}_s{sel}_{load}"
                             f"{'' if stuck is None else '_stuck%d' % stuck}")
     r0, r1 = masks(ch)
-    tstop = tstop_for(ch)
+    tstop = tstop_for(ch, sel)
     drv = ""
     if load == "driver":
         from . import driver_bench
@@ -199,7 +296,7 @@ def pulse_job(job) -> dict:
     txt = netlist.render("combiner/tb_pulse.sp.j2", libs=pdk.model_libs(corner), temp=temp, corner=corner,
                          line=netlist.line32(), combiner=cell(stuck_mask=stuck, s=var.get("sizes")), driver=drv, load=load,
                          cin=DRIVER_CIN_FF * 1e-15, vdd=VDD, code=code, bits=bits(code), sel=sel, r0=r0, r1=r1,
-                         tclk=TCLK, tfall=None, tstep=var.get("tstep", "2p"), tstop=tstop, wave="wave.txt")
+                         tclk=TCLK, tfall=None, tstep=var.get("tstep", TSTEP), tstop=tstop, wave="wave.txt")
     m = None
     if os.environ.get("GALOP_REUSE") and (d / "tb.sp").is_file() and (d / "tb.sp").read_text() == txt \
             and (d / "wave.txt").is_file() and (d / "tb.log").is_file():
@@ -262,15 +359,52 @@ def events(r) -> list:
     return sorted(ev)
 
 
+def line_rate(r) -> dict:
+    """The line's own edge rate over the edges this pulse uses: every selected window k gives its start (stage
+    k's edge, window gate falling) and its end (stage k+2's edge, rising). Least-squares fit of the crossing
+    times against the stage index with one common slope td and separate start/end intercepts (the window gate's
+    start/end offset is a constant, not a rate). f_line = 1/(2 td): what the line's SAR calibrates; the
+    combiner must put the pulse centre there."""
+    rows, ys = [], []
+    for k in r["mask"]:
+        f, ri = r["edges"][k]
+        if np.isnan(f) or np.isnan(ri):
+            return dict(ok=False)
+        rows += [(k, 1.0, 0.0), (k + 2, 0.0, 1.0)]
+        ys += [f, ri]
+    a = np.array(rows, dtype=float)
+    sol, *_ = np.linalg.lstsq(a, np.array(ys), rcond=None)
+    td = float(sol[0])
+    return dict(ok=True, td_ps=td * 1e12, f_line_mhz=1 / (2 * td) / 1e6,
+                window_short_ps=float(sol[1] - sol[2]) * 1e12)
+
+
 def timing(r) -> dict:
-    """Toggle count against the expected, combiner delay per window start/end, half-period spread."""
+    """The combiner's own timing, independent of the line's calibration: every toggle of `pulse` is paired
+    with the window edge that caused it (the line's edge<k> crossing VDD/2), transfer delay = toggle time -
+    edge time. Classes: pulse rising/falling x window start/end (4 classes; rising toggles come from side A's
+    windows with the R0 mask at an odd start stage, falling ones from B). spread = max over the classes of
+    the peak-to-peak transfer delay within the class over the burst: the window-to-window error of the cell.
+    Also the mean per class (the systematic start/end and rise/fall offsets) and the half periods."""
     ev, tg = events(r), r["toggles"]
     out = dict(n_toggles=len(tg), n_expected=len(ev), ok=len(tg) == len(ev) and not any(np.isnan(e[0]) for e in ev))
     if out["ok"]:
-        ds = [t - e[0] for t, e in zip(tg, ev) if e[1] == "start"]
-        de = [t - e[0] for t, e in zip(tg, ev) if e[1] == "end"]
+        d = np.array([t - e[0] for t, e in zip(tg, ev)])
+        rise = np.arange(len(tg)) % 2 == 0              # the pulse idles low: toggles 0, 2, ... rise
+        start = np.array([e[1] == "start" for e in ev])
+        cls = {}
+        for dn, dm in (("rise", rise), ("fall", ~rise)):
+            for kn, km in (("start", start), ("end", ~start)):
+                x = d[dm & km]
+                if len(x):
+                    cls[f"{dn}_{kn}"] = dict(mean_ps=1e12 * float(np.mean(x)), ptp_ps=1e12 * float(np.ptp(x)),
+                                             n=int(len(x)))
+        ds, de = d[start], d[~start]
         hp = np.diff(tg)
-        out.update(d_start_ps=1e12 * float(np.mean(ds)), d_end_ps=1e12 * float(np.mean(de)),
+        out.update(delays_ps=[1e12 * float(x) for x in d], classes=cls,
+                   spread_ps=max(c["ptp_ps"] for c in cls.values()),
+                   d_start_ps=1e12 * float(np.mean(ds)), d_end_ps=1e12 * float(np.mean(de)),
+                   d_rise_ps=1e12 * float(np.mean(d[rise])), d_fall_ps=1e12 * float(np.mean(d[~rise])),
                    spread_start_ps=1e12 * float(np.ptp(ds)), spread_end_ps=1e12 * float(np.ptp(de)),
                    half_period_ps=1e12 * float(np.mean(hp)), half_period_ptp_ps=1e12 * float(np.ptp(hp)),
                    t_first=tg[0], t_last=tg[-1])
@@ -288,6 +422,16 @@ def _record(r, pad=2e-9):
     i1 = min(len(x), int((tg[-1] + pad) / DT))
     seg = x[i0:i1] - x[i0]
     return seg * tukey(len(seg), 0.2), i0
+
+
+def ideal_centre_mhz(f_mhz: float, n_toggles: int) -> float:
+    """-10 dB centre of an ideal square burst of n_toggles toggles at 1/(2 f) spacing (same record and window)."""
+    tg = [2e-9 + i / (2 * f_mhz * 1e6) for i in range(n_toggles)]
+    t = np.arange(0.0, tg[-1] + 3e-9, DT)
+    x = np.zeros_like(t)
+    for a, b in zip(tg[0::2], tg[1::2]):
+        x[(t >= a) & (t < b)] = VDD
+    return spectrum(dict(pulse=x.astype(np.float32), toggles=tg))["f_centre_mhz"]
 
 
 def spectrum(r) -> dict:
@@ -386,8 +530,21 @@ def analyse(r0, r1) -> dict:
     sp = spectrum(r0)
     out.update({k: v for k, v in sp.items() if k not in ("f", "psd_db")})
     out["centre_err_mhz"] = out["f_centre_mhz"] - ch * 1e3
+    lr = line_rate(r0)
+    out["line"] = lr
+    out["centre_ref_err_mhz"] = out["centre_err_mhz"]
+    if lr["ok"]:
+        out["f_line_mhz"] = lr["f_line_mhz"]
+        out["centre_vs_line_mhz"] = out["f_centre_mhz"] - lr["f_line_mhz"]
+        # the same burst made ideal (square, every half period 1/(2 f_line)): its -10 dB centre sits a few MHz
+        # below f_line (the estimator on a finite burst); what is left is the combiner's own offset
+        out["f_ideal_mhz"] = ideal_centre_mhz(lr["f_line_mhz"], len(r0["toggles"]) or 2 * cycles(ch))
+        out["centre_vs_ideal_mhz"] = out["f_centre_mhz"] - out["f_ideal_mhz"]
+        # referred to a line whose edge rate is at the channel (the code steps of the line are its own row):
+        # the pulse centre scales with the line's rate
+        out["centre_ref_err_mhz"] = out["f_centre_mhz"] * ch * 1e3 / lr["f_line_mhz"] - ch * 1e3
     out["bw_ideal_mhz"] = ideal_bw_mhz(ch)
-    out["centre_ok"] = abs(out["centre_err_mhz"]) <= CENTRE_TOL_MHZ
+    out["centre_ok"] = abs(out["centre_ref_err_mhz"]) <= CENTRE_TOL_MHZ
     out["bw_ok"] = abs(out["bw10_mhz"] / out["bw_ideal_mhz"] - 1) <= BW_TOL
     if r1 is not None:
         out["dbbpsk"] = dbbpsk(r0, r1, out["f_centre_mhz"])
@@ -403,10 +560,9 @@ def plot_pulses(pairs, path: Path):
     n = len(pairs)
     fig, axs = plt.subplots(n, 2, figsize=(9, 1.5 * n + 0.6), dpi=60, squeeze=False)
     for i, (r0, r1, a) in enumerate(pairs):
-        t = np.arange(len(r0["pulse"])) * DT * 1e9
         ax = axs[i][0]
-        ax.plot(t, r0["pulse"], lw=0.6, label="R0")
-        ax.plot(t, r1["pulse"] - 1.4, lw=0.6, label="R1 (-1.4 V)")
+        ax.plot(np.arange(len(r0["pulse"])) * DT * 1e9, r0["pulse"], lw=0.6, label="R0")
+        ax.plot(np.arange(len(r1["pulse"])) * DT * 1e9, r1["pulse"] - 1.4, lw=0.6, label="R1 (-1.4 V)")
         ax.set_title(f"{a['corner']}/{a['temp']}C {a['channel_ghz']} GHz code {a['code']}", fontsize=7)
         ax.tick_params(labelsize=6)
         sp = spectrum(r0)
@@ -462,10 +618,26 @@ def run(form: str, only_fault=False) -> int:
               f"{tm['n_toggles']}/{tm['n_expected']}, centre {a['f_centre_mhz']:.1f} MHz (err "
               f"{a['centre_err_mhz']:+.1f}, limit +/-{CENTRE_TOL_MHZ:.0f}), BW10 {a['bw10_mhz']:.0f} MHz "
               f"(ideal {a['bw_ideal_mhz']:.0f}, brief {BW_BRIEF_MHZ:.0f})", flush=True)
-        if tm["ok"]:
-            print(f"      combiner delay start {tm['d_start_ps']:.1f} ps (spread {tm['spread_start_ps']:.1f}), end "
-                  f"{tm['d_end_ps']:.1f} ps (spread {tm['spread_end_ps']:.1f}); half period "
-                  f"{tm['half_period_ps']:.1f} ps (p-p {tm['half_period_ptp_ps']:.1f})")
+        if "f_line_mhz" in a:
+            print(f"      line edge rate over the used edges 1/(2 td) = {a['f_line_mhz']:.1f} MHz (td "
+                  f"{a['line']['td_ps']:.2f} ps, channel error {a['f_line_mhz'] - a['channel_ghz'] * 1e3:+.1f} MHz; "
+                  f"window {a['line']['window_short_ps']:.1f} ps short of 2 td); pulse centre - line rate "
+                  f"{a['centre_vs_line_mhz']:+.1f} MHz; - ideal burst at the line rate ({a['f_ideal_mhz']:.1f}) "
+                  f"{a['centre_vs_ideal_mhz']:+.1f} MHz (the combiner's own offset); referred to the channel "
+                  f"{a['centre_ref_err_mhz']:+.1f} MHz", flush=True)
+            recs.append(records.record("channel_centre", a["corner"], a["temp"], abs(a["centre_ref_err_mhz"]),
+                                       note=f"combiner pulse centre {a['channel_ghz']} GHz code {a['code']}, referred "
+                                            f"to a line edge rate at the channel: FFT centre {a['f_centre_mhz']:.1f} MHz "
+                                            f"at line rate {a['f_line_mhz']:.1f} MHz (ideal burst {a['f_ideal_mhz']:.1f}); "
+                                            f"load {a['load']}"))
+        for nm, t_ in (("R0", tm), ("R1", a["timing_r1"])):
+            if t_.get("ok") and "classes" in t_:
+                print(f"      {nm} transfer delay (window edge at VDD/2 -> pulse toggle), mean / p-p over the burst: "
+                      + "; ".join(f"{k} {c['mean_ps']:.1f} / {c['ptp_ps']:.1f}" for k, c in t_["classes"].items())
+                      + f" ps; spread {t_['spread_ps']:.1f} ps; half period {t_['half_period_ps']:.1f} ps "
+                        f"(p-p {t_['half_period_ptp_ps']:.1f})")
+        if "e_comb_pj" in a:
+            print(f"      combiner energy per pulse (its own supply, R0): {a['e_comb_pj']:.3f} pJ")
         if db.get("ok") and not (tm["ok"] and a["timing_r1"]["ok"]):
             db["ok"] = False            # a pulse lost toggles: its shift is not a DB-BPSK measurement
         if db.get("ok"):
@@ -515,6 +687,8 @@ def run(form: str, only_fault=False) -> int:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--calibrate", action="store_true", help="write codes to tests/cases/combiner_codes.csv")
+    ap.add_argument("--calibrate-pulse", action="store_true",
+                    help="refine the codes of tests/cases/combiner_codes.csv in pulse mode (line edge rate)")
     ap.add_argument("--form", choices=("short", "full"), default="short")
     ap.add_argument("--corner", action="append", help="with --calibrate: only these corners (e.g. ss/0)")
     ap.add_argument("--fault-only", action="store_true", help="only the planted-fault runs")
@@ -527,9 +701,16 @@ def main(argv=None) -> int:
         if a.calibrate:
             t0 = time.time()
             corners = [c for c in CORNERS_FULL if not a.corner or f"{c[0]}/{c[1]}" in a.corner]
-            old = load_codes()[0] if CODES_CSV.is_file() else {}
+            old = load_codes(CODES_CSV, prefer_build=False)[0] if CODES_CSV.is_file() else {}
             write_codes({**old, **calibrate(corners)})
             print(f"combiner: codes written to {CODES_CSV} in {time.time() - t0:.0f} s")
+            return 0
+        if a.calibrate_pulse:
+            t0 = time.time()
+            corners = [c for c in CORNERS_FULL if not a.corner or f"{c[0]}/{c[1]}" in a.corner]
+            old, _ = load_codes(CODES_CSV, prefer_build=False)
+            write_codes({**old, **calibrate_pulse(old, corners)})
+            print(f"combiner: pulse-mode codes written to {CODES_CSV} in {time.time() - t0:.0f} s")
             return 0
         return run(a.form, a.fault_only)
     except GalopError as e:

@@ -1,14 +1,17 @@
 # Edge combiners, XOR and DB-BPSK mask select (issue 5): cells/combiner/, galop/combiner_bench.py, docs/combiner.md.
 # combiner-sim-short (CI): line + combiner + driver-input load (24.7 fF, measured) at tt/27, 3 channels, R0 and
-#   R1 pulses, spectra, centre check (build/combiner/centre.json), DB-BPSK record, PPM report, and the planted
-#   fault (stage 9's mask path stuck at 0, 4.05 GHz) which must fail the centre or bandwidth check.
+#   R1 pulses, spectra, centre check (build/combiner/centre.json, channel_centre records referred to a line at the
+#   channel), DB-BPSK record, PPM report, and the planted fault (stage 1's mask path stuck at 0, 4.05 GHz), which
+#   must fail the centre or bandwidth check. Exits 1 if a healthy check fails OR the fault is not caught.
+#   Wall time with GALOP_JOBS=2: see docs/combiner.md (7 transients, 5 ps step).
 # combiner-sim (full): tt/27, ss/0, ff/85 x 3 channels with the real output driver as the load, fault at all
-#   three channels. combiner-fault: the planted fault alone. Both exit 1 on a miss or an uncaught fault.
+#   three channels. combiner-fault: the planted fault alone.
 # combiner-layout/drc/lvs: build/gds/galop_combiner.gds (+ CDL), docs/layout_combiner.png; kit DRC (full deck,
-#   --no_density) and deep LVS; combiner-lvs also draws the planted layout fault (XOR output NMOS at half
-#   width) and requires LVS to FAIL.
-# combiner-calibrate: line codes per channel (galop.ring + galop.sar) -> tests/cases/combiner_codes.csv, used
-#   while build/line32/sar_*.json (the lead's SAR table) does not exist.
+#   --no_density) and deep LVS (status from the lvsdb); combiner-lvs also draws the planted layout fault (XOR
+#   output NMOS at half width) and requires LVS to FAIL.
+# combiner-calibrate: line codes per channel when the line's own SAR codes (tests/cases/line_cal_codes.csv,
+#   build/line32/sar_*.json) are absent: ring SAR (galop.ring + galop.sar) then pulse-mode refinement (the code
+#   whose line edge rate over the pulse's edges is nearest the channel) -> tests/cases/combiner_codes.csv.
 .PHONY: combiner-sim combiner-sim-short combiner-fault combiner-layout combiner-drc combiner-lvs combiner-calibrate
 COMBINER_GDS := build/gds/galop_combiner.gds
 COMBINER_FAULT_GDS := build/gds/fault/combiner_xor/galop_combiner.gds
@@ -20,6 +23,7 @@ combiner-fault:
 	$(PY) -m galop.combiner_bench --form short --fault-only
 combiner-calibrate:
 	$(PY) -m galop.combiner_bench --calibrate
+	$(PY) -m galop.combiner_bench --calibrate-pulse
 combiner-layout:
 	$(PY) cells/combiner/layout.py --out $(COMBINER_GDS)
 	$(PY) -m galop.layout.png $(COMBINER_GDS) docs/layout_combiner.png
@@ -29,6 +33,5 @@ combiner-lvs: combiner-layout
 	$(PY) -m galop.lvs $(COMBINER_GDS)
 	$(PY) cells/combiner/layout.py --resize galop_cmb_xor2:MNO=0.5 --out $(COMBINER_FAULT_GDS)
 	$(PY) -m galop.lvs --expect-fail $(COMBINER_FAULT_GDS)
-# combiner-sim-short joins CI once its centre check passes (now 28-63 MHz low: the line calibration, issue 3)
 TEST_TARGETS += combiner-drc combiner-lvs
 ALL_TARGETS += combiner-sim combiner-drc combiner-lvs

@@ -32,15 +32,54 @@ def test_ports_and_balanced_trees():
         for p in (f"edge{k}", f"r0_{k}", f"r1_{k}", f"mask{k}"):
             assert p in ports
     for side, first in (("A", 2), ("B", 1)):
-        lines = re.findall(rf"^XQ{side}\d (.*) galop_cmb_nand4$", cdl, re.M)
-        assert len(lines) == 4                                    # four first-level NAND4 per combiner
-        ins = [n for l in lines for n in l.split()[:4]]
+        leaves = re.findall(rf"^XT{side}1_\d (\S+) (\S+) \S+ vdd vss galop_cmb_t1$", cdl, re.M)
+        assert len(leaves) == 8
+        ins = [n for pair in leaves for n in pair]
         edges = sorted(int(n[4:]) for n in ins if n.startswith("edge"))
         assert edges == list(range(first, 31, 2))                 # even windows to A, odd to B, each once
         assert ins.count("vdd") == 1                              # the 16th input tied idle
-        assert len(re.findall(rf"^XI{side}\d .* galop_cmb_binv$", cdl, re.M)) == 4
-        assert re.search(rf"^XO{side} (gb{side.lower()}\d ){{4}}c{side.lower()} vdd vss galop_cmb_nand4o$", cdl, re.M)
-    assert re.search(r"^XX ca cb pulse vdd vss galop_cmb_xor2$", cdl, re.M)
+    assert re.search(r"^XX wa wb pulse vdd vss galop_cmb_xor2$", cdl, re.M)
+
+
+def _sub(cdl, name):
+    return cdl[cdl.index(f".subckt {name} "):cdl.index(f".ends {name}")]
+
+
+def test_tree_is_balanced_and_every_gate_symmetric():
+    """Every leaf passes galop_cmb_t1 (NAND2) -> t2 (NOR2) -> t3 (NAND2) -> t4 (NOR2), and every gate's stack
+    holds both input orders (a over b and b over a), so no window sees a different stack position."""
+    cdl = cb.cell(sim=False)
+    for lv in (1, 2, 3, 4):
+        ds = [l.split() for l in _sub(cdl, f"galop_cmb_t{lv}").splitlines() if l.startswith("M")]
+        assert len(ds) == 6
+        par = "sg13_lv_pmos" if lv % 2 else "sg13_lv_nmos"        # NAND at odd levels: parallel PMOS
+        assert sorted(d[2] for d in ds if d[5] == par) == ["a", "b"] and {d[1] for d in ds if d[5] == par} == {"y"}
+        stack = [d for d in ds if d[5] != par]
+        assert sorted(d[2] for d in stack if d[1] == "y") == ["a", "b"]   # both orders: a on top and b on top
+    inst = {m[0]: (m[1].split(), m[2]) for m in re.findall(r"^(XT\S+) (.*) vdd vss (galop_cmb_t\d)$", cdl, re.M)}
+    assert len(inst) == 30
+    drv = {nets[2]: name for name, (nets, _) in inst.items()}
+    for side in ("a", "b"):
+        for name, (nets, sub) in inst.items():
+            if sub != "galop_cmb_t1" or name[2] != side.upper():
+                continue
+            net, subs = nets[2], [sub]
+            while net != f"w{side}":
+                nxt = [n for n, (ns, _) in inst.items() if net in ns[:2]]
+                assert len(nxt) == 1
+                net, subs = inst[nxt[0]][0][2], subs + [inst[nxt[0]][1]]
+            assert subs == ["galop_cmb_t1", "galop_cmb_t2", "galop_cmb_t3", "galop_cmb_t4"]
+    assert drv["wa"] == "XTA4_0" and drv["wb"] == "XTB4_0"
+
+
+def test_line_rate_fit_on_synthetic_edges():
+    td, short = 123e-12, 40e-12
+    r = dict(mask=cb.masks(4.05)[0], edges={})
+    for k in range(1, 31):
+        r["edges"][k] = (1e-9 + k * td, 1e-9 + (k + 2) * td - short)
+    lr = cb.line_rate(r)
+    assert lr["ok"] and abs(lr["td_ps"] - 123) < 1e-6 and abs(lr["window_short_ps"] - 40) < 1e-6
+    assert abs(lr["f_line_mhz"] - 1e6 / (2 * 123)) < 1e-3
 
 
 def test_stuck_mask_fault_changes_one_path_only():

@@ -55,7 +55,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {{ tstep }} {{ tstop }} 0 {{ tstep }}
-wrdata {{ wave }} v(pulse) v(xc.ca) v(xc.cb){% for k in range(1, 31) %} v(e{{ k }}){% endfor %} v(xc.xx.z) v(xc.xx.ad) v(xc.xx.ab) v(xc.xx.bd) v(xc.xx.bb)
+wrdata {{ wave }} v(pulse) v(xc.wa) v(xc.wb){% for k in range(1, 31) %} v(e{{ k }}){% endfor %} v(xc.xx.z) v(xc.xx.ad) v(xc.xx.ab) v(xc.xx.bd) v(xc.xx.bb)
 meas tran qdd integ i(VDD) from=0 to={{ tstop }}
 .endc
 .end

@@ -1,4 +1,4 @@
-# Edge combiners, XOR, DB-BPSK mask select (issue 5) — STATUS: pulses form; centre check FAILS
+# Edge combiners, XOR, DB-BPSK mask select (issue 5) — STATUS: see Results
 
 One cell, `galop_combiner` (`cells/combiner/combiner.sp.j2`; the template comment argues every choice):
 the R0/R1 mask mux of stages 1..30 (AOI22 + inverter per stage, per-pulse `sel`), two stateless
@@ -6,124 +6,114 @@ combiners that OR the line's window edges, and their XOR, which drives `pulse` (
 `in`). Bench `cells/combiner/tb_pulse.sp.j2` = line32 + combiner + load; analysis in
 `galop/combiner_bench.py`; layout `cells/combiner/layout.py`.
 
-## Design (the lead's choice, after three failed state-holding combiners)
+## Design
 
-The line's stage k now has a window gate `edge<k> = NAND3(mask<k>, op<k>, on<k+2>)`: low from t_k to
-t_k+2 when mask<k> = 1. Combiner A = OR of the even windows, B = OR of the odd windows (k = 1..30).
+The line's stage k has a window gate `edge<k> = NAND3(mask<k>, opd<k>, lated<k>)` (buffered taps of op<k> and
+on<k+2>): low while stage k's edge has passed and stage k+2's `on` has not yet fallen, when mask<k> = 1.
+Combiner A = OR of the even windows, B = OR of the odd windows (k = 1..30); pulse = XOR(A, B).
 
 - **Mask encoding (tell the digital block):** pairs "1100 1100 ..." from a start stage s: mask<k> = 1 for
-  k = s, s+1, s+4, s+5, ... Then A is high in [t_s, t_s+2), [t_s+4, t_s+6) ..., B in [t_s+1, t_s+3) ...,
-  and XOR(A, B) toggles at every edge t_s .. t_s+2N-1: N RF cycles of period 2 td from N/2 pairs.
-  **Only even cycle counts exist** (each window gives two toggles two stages apart). `galop.hand`'s plan
-  (N = 9, 11, 12 for 550 MHz) becomes N = 10, 10, 12 (`cycles()`: the even N whose ideal -10 dB
-  bandwidth is nearest 550 MHz: 509, 598, 572 MHz). R1 = R0 shifted by one stage (start s+1): the
-  DB-BPSK half-period shift. The bench uses s = 1 (R0 = 1,2,5,6,...; R1 = 2,3,6,7,...).
-  docs/digital.md describes R0/R1 as free 30-bit registers (fine); it should note the pair encoding and that
-  R1 must be R0 << 1 for DB-BPSK.
-- **Trees**, per combiner: four first-level NAND4 (windows in; 16th input tied to vdd), an inverter on
-  each, a second-level NAND4 -> cA = A. Balanced: every window passes the same three gates. A window's start
-  goes through parallel devices only; its end through the NMOS stacks.
-- **XOR**: two-inverter input buffers per input, a skew-matched true/complement pair per input (inverter
-  for the complement, an always-on transmission gate for the true signal, sized to the inverter's delay),
-  an XNOR core whose every product is two half-width stacks in both orders, and three inverters at fan-out
-  ~3 into the driver's input. No PRF gate (no state, no reset glitch; the line launches only on the PRF
-  clock's rising edge, and its falling edge opens no window: op<k> falls before on<k+2> rises).
+  k = s, s+1, s+4, s+5, ... XOR(A, B) then toggles at every edge t_s .. t_s+2N-1: N RF cycles from N/2 pairs.
+  **Only even cycle counts exist**: N = 10, 10, 12 (`cycles()`: the even N whose ideal -10 dB bandwidth is
+  nearest 550 MHz: 509, 598, 572 MHz). R1 = R0 shifted by one stage (start s+1): the DB-BPSK half-period
+  shift; R1 must be R0 << 1. The bench uses s = 1 (R0 = 1,2,5,6,...; R1 = 2,3,6,7,...).
+- **Trees** (this session): per combiner a balanced tree of symmetric 2-input gates over 16 leaves (15 windows +
+  one input tied idle high): NAND2 -> NOR2 -> NAND2 -> NOR2 (`galop_cmb_t1..t4`, one row cell each), output
+  w = NOT(A). Every gate's stack holds both input orders (a over b and b over a, the second 0.02 um wider for
+  LVS), so swapping the inputs maps the gate onto itself: every window passes the same devices in the same
+  stack positions. A window's start goes through the parallel devices of every level, its end through the
+  stacks. The gates are listed in-order (each parent between its two children), which the layout stacks
+  bottom-up, so the two nets into a gate are drawn the same length; the XOR sits between the two trees.
+- **XOR**: two-inverter input buffers, a true/complement pair per input (inverter for the complement,
+  always-on transmission gate for the true signal), an XNOR core of half stacks in both orders, and three
+  inverters into the driver's input. A pass-gate XOR (z = b ? NOT a : a) was tried: with ideal inputs its four
+  transition classes spread 71 ps (select path against data path), against 10-19 ps for the core; dropped.
 
-### What was measured on the way (tt/27 C; line + combiner + 24.7 fF unless noted)
+### Why the NAND4 trees were replaced (measured, previous session)
 
-| step | finding |
-|---|---|
-| NAND4 -> NOR4 (the first sketch) | NOR4's 4-high PMOS stack and the NAND4's 1 um PMOS driving the NOR4's wide inputs: 150 ps slopes on nA/nB, windows narrowing per level, first window lost |
-| + inverter level, NAND4 second level | full swing, 75 ps slopes; start delay 20-35 ps longer than end delay (windows shrink) |
-| stack positions | a window start at first-level position 2 was 27 ps later than at position 0 (the switching device must charge the stack nodes above it); second-level positions differ by 4 ps. Position-major input order (`tree_order()`) keeps each pair at the same position in A and B and steps the position only every 8 stages |
-| XOR on a/b directly | transitions needing a complement came 60 ps after direct ones: the one-td pulse between them was swallowed |
-| XOR with transmission-gate true path, no input buffer | the XOR's inputs had 100-150 ps slopes (the second NAND4 drove them directly); inverter and TG switched at different points of the slope: 50 ps skew. Input buffers fixed it |
-| XNOR core, one stack order | a device switching at the bottom of a stack also discharges the stack node: z's low pulse reached only 0.33 V; both orders are now present (R0 has B leading, R1 A leading) |
-| LVS | mirror-image stacks and the a/b symmetry were matched ambiguously (MatchWithWarning): the second stack of each product is 0.02 um wider and a 0.15 um gate on `ad` tells a from b |
-| the line's window edges | fall 108 ps, rise 208 ps (10-90 %; the window gate's 0.5 um PMOS into the combiner's inputs), and the window is 2 td - 17 ps at the 0.6 V crossings (4.65 GHz code): the combiner's end delay must exceed its start delay by that much |
+The NAND4 -> INV -> NAND4 trees had a 27 ps step between first-level stack positions and a 22 ps period-8
+pattern from the second level; the pulse centre came out 25-63 MHz low and 4.65 GHz lost toggles. With the
+symmetric tree the transfer delay of every window within one transition class is the same to 0.1-0.4 ps
+(the first window of a burst, leaving a long idle state, is the only outlier: 1.5-8 ps, see Results).
+
+### Finding for the line: the window closes early, by a code-dependent amount (request to the lead)
+
+`lated` comes from on<k+2>, the FIRST inverter of stage k+2, which falls about half a stage before stage
+k+2's edge (op<k+2> rising). The window is therefore about 1.5 td plus the gate's own offset, not 2 td.
+Measured (`window` in the bench output: 2 td minus the width at VDD/2, fitted over the pulse's windows):
+23-54 ps short on the line before f4f592e (tt 46/38/23, ss 47/29/27, ff 54/40/34 ps at 3.45/4.05/4.65 GHz)
+and 21-41 ps on the committed line (tt 40.5/34.0/20.8 ps). Because it follows td/2, no fixed skew in the
+combiner can cancel it at every code. The trees therefore carry a fixed skew (window end slower than start,
+~35-45 ps at tt: the stacks t1_n, t2_p, t3_n, t4_p are sized weak), chosen so the residual half-period pattern
+(td, td - d, td, td + d) stays small at all nine corner/channel points; the centre moves with d^2 (synthetic
+bursts: d = 10 / 20 / 30 ps -> -3 / -6 / -10 MHz at 4.05 GHz).
+
+Experiment (private copy of the line, not committed, line before f4f592e): `late` = op<k+2> through ONE
+inverter (0.5/1 um) instead of on<k+2> through two. The window is then 7-12 ps short at all nine points
+(tt 7.2-7.6, ss 10.5-12.4, ff 7.3-7.5 ps: code-independent), and with the balanced tree
+(`TREE_BALANCED` in galop/combiner_bench.py) the pulse centre sits -0.6 to +3.7 MHz from an ideal burst at the
+line's rate at all nine points, 20/20 and 24/24 toggles everywhere. **Request:** take `late` from op<k+2>
+through an inverting tap; the combiner then switches to `TREE_BALANCED` (one line in SIZES).
+
+## Metrics (galop/combiner_bench.py)
+
+- **Line edge rate** f_line = 1/(2 td), td fitted over the crossing times (VDD/2) of the starts and ends of
+  the windows the pulse uses (one common slope, separate start/end intercepts): what the line's SAR targets.
+- **Pulse centre**: numpy FFT of the pulse (1 ps resampled record from 2 ns before the first toggle to 2 ns
+  after the last, Tukey(0.2) window, zero-padded to 2^18 points: 3.81 MHz bins); centre = midpoint of the
+  -10 dB band around the peak.
+- **Combiner offset** = centre minus the centre of an ideal square burst with the same number of toggles at
+  f_line (that ideal burst itself sits 4-7 MHz below f_line: the -10 dB midpoint of a finite burst).
+- **Centre row** (channel_centre, records bench "combiner"): the centre referred to a line whose edge rate is
+  at the channel, centre x f_channel / f_line - f_channel; limit +/-25 MHz. The code steps of the line are the
+  line's own rows (freq_step, channel_centre of line32).
+- **Transfer delay** per toggle = toggle time minus the window edge that caused it; four classes (pulse
+  rising/falling x window start/end); spread = worst peak-to-peak within a class over the burst.
+- DB-BPSK: mean toggle-time difference R1 - R0 against 1/(2 f_centre) (row dbbpsk_shift, 10 %); rho(0) of
+  the band-passed R0 and R1 pulses. PPM: 1016 pulses, PRF 10 MHz, 30 ns shift, PRBS9 data, PRBS7 R0/R1, PSD
+  maxima over f_centre +/- 200 MHz on a PRF/8 grid; reported beside the paper's 10 dB.
 
 ## Results
 
-Short form (`make combiner-sim-short`, tt/27 C, load = 24.7 fF = the driver's `in` capacitance measured by
-`cin_job` at tt/27; codes from `tests/cases/combiner_codes.csv`; FFT: 1 ps resampled record from 2 ns
-before the first toggle to 2 ns after the last, Tukey(0.2) window, zero-padded to 2^18 points: 3.81 MHz
-bins). Written to `build/combiner/centre.json`; DB-BPSK to `build/records/combiner.json` (row
-`dbbpsk_shift`, bench "combiner", view schematic). Plot: `cells/combiner/pulses_short.png`.
+Line of commit f4f592e (nbase 36, 3.2 um caps); codes from this bench's pulse-mode calibration
+(`tests/cases/combiner_codes.csv`) while the line's committed codes (tests/cases/line_cal_codes.csv) do
+not exist. Transient step 5 ps (against 2 ps: toggles move 1.5 ps together, half periods <= 0.3 ps).
 
-| channel | code | toggles | centre (limit +/-25 MHz) | -10 dB BW (ideal N-cycle / brief 550) | DB-BPSK shift vs T/2 (row limit 10 %) | rho(0) R0 vs R1 | PPM line reduction (paper 10 dB) |
-|---|---|---|---|---|---|---|---|
-| 3.45 GHz | 255 | 20/20 | 3386.8 MHz, **-63.2 FAIL** | 506 MHz (509 / 550) | 148.6 vs 147.6 ps: **0.68 % PASS** | -0.962 | 24.2 dB |
-| 4.05 GHz | 149 | 20/20 | 4018.0 MHz, **-32.0 FAIL** | 605 MHz (598 / 550) | 124.9 vs 124.4 ps: **0.35 % PASS** | -0.964 | 25.0 dB |
-| 4.65 GHz | 65 | **20/24 FAIL** | 4622.5 MHz, -27.5 FAIL | 634 MHz (572 / 550) | not recorded (toggles lost) | -0.897 | 23.9 dB |
+Short form (`make combiner-sim-short`, tt/27 C, load 24.7 fF = the driver's `in` capacitance):
 
-Combiner delay (window edge at the line's 0.6 V crossing to the pulse toggle) at 3.45 / 4.05 GHz: start
-457 / 453 ps, end 473 / 462 ps; spread over the windows of one burst 47 / 45 ps (start) and 44 / 39 ps
-(end): this spread is the stack-position delay difference of the trees plus the XOR's transition
-dependence. It shows as a pattern in the half periods (3.45 GHz: 161, 110, 156, 172, 162, 113, 155, 150 ps
-repeating with period 8 around 146 ps). Why the centre is low: rebuilding an ideal square wave from the
-measured toggle times gives the same centre (3387.5 / 4018.8 MHz), a perfectly regular burst at the mean
-toggle rate gives 3409.5 / 4046.0 MHz, and the same plus the period-4 part of the pattern 3412.6 /
-4050.3 MHz: the rest of the pattern (period 8: the second-level NAND4 position, which alternates between
-stacks 0 and 2 from pair to pair in the position-major order, about 22 ps) moves the -10 dB band down by
-about 25 MHz. The other part is calibration: the ring-calibrated code gives a pulse toggle rate of 3415 MHz
-(ring: 3429 MHz) at 3.45 GHz, 4054 MHz (ring 4047) at 4.05 GHz. At 4.65 GHz (td = 107 ps) the XOR still
-loses one pair of toggles late in the burst (the third and fourth pairs' windows sit at the first level's
-stack position 2).
+| channel | code | toggles | f_line | centre | combiner offset | centre row (+/-25) | BW10 (ideal / brief) | DB-BPSK (10 %) | rho(0) | PPM (paper 10 dB) | spread |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 3.45 | 138 | 20/20 | 3452.7 | 3446.8 | +0.2 | -5.9 PASS (margin 19.1) | 510 (509 / 550) | 0.55 % PASS | -0.966 | 24.3 dB | 0.3 ps |
+| 4.05 | 168 | 20/20 | 4047.5 | 4039.1 | -1.6 | -8.4 PASS (16.6) | 597 (598 / 550) | 0.76 % PASS | -0.962 | 23.7 dB | 1.8 ps |
+| 4.65 | 74 | 24/24 | 4644.7 | 4634.8 | -4.1 | -9.9 PASS (15.1) | 569 (572 / 550) | 1.06 % PASS | -0.935 | 24.2 dB | 7.8 ps (first window) |
 
-The planted fault (stage 1 mask stuck at 0, 4.05 GHz): centre 4025.2 MHz (passes), -10 dB bandwidth
-774 MHz against 598 +/- 15 % (fails): caught.
+Transfer delay at tt/27 (R0, 4.05 GHz): start of a B window 437.5 ps, start of A 450.0, end of B 481.0, end of
+A 479.3 (the end classes include the tree's skew); within each class over the burst 0.1-0.2 ps except the first
+window (1.8 ps). Planted fault at 4.05 GHz: centre 4034.2 MHz (passes), -10 dB bandwidth 757 MHz against
+598 +/- 15 % (fails): caught. Wall time of the short form with GALOP_JOBS=2: 6 min 41 s (7 transients in
+395 s; the machine was shared, load ~11).
 
-Open (what a next session should do, in order):
-1. Remove the second level's position pattern: a NAND2/NOR2 second level (two-high stacks), or an input
-   order that keeps each burst's windows in one second-level stack (then the first level's position steps
-   every window: its 27 ps step must first come down, e.g. smaller stack devices against a larger load).
-2. Then decide with the lead whether the SAR target carries a pulse-versus-ring correction (the digital
-   target register, like the line's T_off); the ring-to-pulse offset alone is -14 / +7 MHz.
-3. ss/0 C: the trees and the XOR are 20 % slower (combiner delay 542 ps against 455 at tt); the XOR loses
-   toggles at 4.05 and 4.65 GHz. Faster gates at ss (or the lead's window gate driving harder: its 0.5 um
-   PMOS gives the 208 ps window-end slope the first level sees) are needed before any sizing for the centre.
-
-Full form (`make combiner-sim`, the real output driver at maximum gain into 50 ohm as the load; plot
-`cells/combiner/pulses_full.png`; fault at all three channels). The tt rows agree with the short form's
-24.7 fF load within 0.1 MHz (centre) and 0.1 ps (shift): the capacitor stands for the driver.
-
-| corner | channel | code | toggles | centre error (+/-25 MHz) | BW10 (ideal) | DB-BPSK error (10 %) | rho(0) |
-|---|---|---|---|---|---|---|---|
-| tt/27 | 3.45 | 255 | 20/20 | -63.2 FAIL | 506 (509) | 0.68 % PASS | -0.962 |
-| tt/27 | 4.05 | 149 | 20/20 | -31.9 FAIL | 605 (598) | 0.43 % PASS | -0.964 |
-| tt/27 | 4.65 | 65 | 20/24 FAIL | -26.7 FAIL | 632 (572) | - | - |
-| ss/0 | 3.45 | 161 | 20/20 (R1 lost toggles) | -33.7 FAIL | 517 (509) | - | - |
-| ss/0 | 4.05 | 69 | 18/20 FAIL | -33.4 FAIL | 634 (598) | - | - |
-| ss/0 | 4.65 | 114 | 6/24 FAIL | FAIL | 1102 (572) | - | - |
-| ff/85 | 3.45 | 205 | 20/20 | -49.5 FAIL | 506 (509) | 0.51 % PASS | -0.967 |
-| ff/85 | 4.05 | 255 | 20/20 | -28.5 FAIL | 600 (598) | 0.85 % PASS | -0.963 |
-| ff/85 | 4.65 | 143 | 24/24 | **-6.3 PASS** | 574 (572) | 0.60 % PASS | -0.966 |
-
-PPM with DB-BPSK against PPM alone (tt, 1016 pulses, PRF 10 MHz, 30 ns shift, PRBS9 data, PRBS7 R0/R1
-select, PSD maxima over f_centre +/- 200 MHz on a PRF/8 grid): 24.1 dB (3.45 GHz), 24.8 dB (4.05 GHz),
-beside the paper's 10 dB (reported only; our R1 is an ideal one-stage shift of the same line, the
-paper's figure is measured). Planted fault caught at all three channels (bandwidth 646 / 774 / 789 MHz
-against 509 / 598 / 572 +/- 15 %; at 3.45 GHz the centre fails too).
-
+Full form: see the next commit (running).
 
 ## Planted fault
 
 `stuck_mask=k` (template option): stage k's mask mux output inverter has its input tied to vdd (mask
 stuck at 0). The bench plants it at stage 1 (FAULT_STAGE), the first window of every R0 burst: the burst
-loses a window at its start. A window lost in mid-burst (stage 9 was the first choice) inverts the rest of
-the burst; on ideal bursts (`tests/test_combiner.py`) that moves the centre by under 10 MHz and the -10 dB
-bandwidth by 9-13 %, inside the bandwidth check's +/-15 %, so only the bench's toggle-count check sees
-it. The short form plants it at 4.05 GHz, the full form at all three channels; the bench exits 1 if the
-centre or bandwidth check passes on the faulted cell.
+loses a window at its start and a double-width half cycle appears (bandwidth +25 %). A window lost in
+mid-burst (stage 9) inverts the rest of the burst and moves the bandwidth by only 9-13 % (inside the
+check's +/-15 %). The short form plants it at 4.05 GHz, the full form at all three channels; the bench exits 1
+if the centre and bandwidth checks both pass on the faulted cell, and exits 1 if a healthy check fails: CI
+asserts both outcomes through `make combiner-sim-short`.
 
 ## Layout
 
-`cells/combiner/layout.py`: every gate subcircuit is a row cell (galop.layout.rowcell), stacked by
-galop.layout.stack with Metal4 columns for the shared nets; a tall, narrow block (about 68 x 595 um) to
-stand beside the 900 um line. Kit DRC (full deck, `--no_density`): clean. Kit LVS (deep): PASS.
-Planted layout fault: the XOR's output NMOS drawn at half width -> LVS FAIL (`make combiner-lvs`).
-A flat, folded row of all ~400 devices was tried first: folded to the line's width it needed more
-inter-band Metal4 columns than the width holds. View: `docs/layout_combiner.png`.
+`cells/combiner/layout.py`: every gate subcircuit is a row cell (galop.layout.rowcell: the 4 tree gates, XOR,
+select buffer, mux), stacked by galop.layout.stack in netlist order (tree A in-order, XOR, tree B in-order,
+select buffer, muxes 1..30) with Metal4 columns for the multi-pin nets: 90.7 x 708.7 um, 34 Metal4 columns.
+Kit DRC (full deck, `--no_density`): clean. Kit LVS (deep, status from the lvsdb): PASS. Planted layout fault
+(XOR output NMOS at half width): LVS FAIL, as required (`make combiner-lvs`). View: `docs/layout_combiner.png`.
+A width whose share per finger is off the 5 nm grid is refused when the netlist is rendered: 12.2 um in 3
+fingers was drawn as 12.195 um and LVS failed on W (the row compiler rounds silently).
 
 ## Make targets
 
@@ -132,7 +122,9 @@ inter-band Metal4 columns than the width holds. View: `docs/layout_combiner.png`
 
 ## Codes
 
-`build/line32/sar_*.json` (the lead's SAR table) when present; else `tests/cases/combiner_codes.csv`,
-written by `--calibrate` (SAR of galop/sar.py on galop.ring's stage frequency 1/(2 td_stage), target =
-the channel). The line was re-sized at 05:28 (4 um MIM units, nbase 14): codes from before that were
-stale (code 198 gave td = 185 ps in pulse mode instead of 145 ps) and were re-made.
+Order of preference in `load_codes()`: tests/cases/line_cal_codes.csv (the line's committed SAR codes,
+`make line-codes`), build/line32/sar_line_*.json, then tests/cases/combiner_codes.csv, written by
+`--calibrate-pulse`: from start codes (ring table or ring SAR), the code of the same or the neighbouring cap
+segment whose line edge rate over the R0 pulse's edges is nearest the channel (secant steps, 2-4 pulse runs per
+point). Measured on the line of f4f592e: 3452.7 / 4047.5 / 4644.7 MHz (tt), 3450.8 / 4045.9 / 4640.8 (ss/0),
+3445.8 / 4037.3 / 4646.1 (ff/85; 4.05 GHz at ff/85 is the top code 255, -12.7 MHz).
