@@ -136,19 +136,31 @@ def calibrate(tab: Table, corners, kappa: dict, tol_rf_mhz=12.0) -> list:
 
 
 def run_pulses(pool, cal, corners, n_mc_tt, n_mc_other, tag, variant=None):
-    """Nominal pulses at every calibrated code; Monte Carlo at the 4.05 GHz code of each corner."""
+    """Nominal pulses (2 ps step) at every calibrated code; Monte Carlo at the 4.05 GHz code of each corner
+    at the MC step (pulse.TSTEP_MC) with a seed-0 reference at that step."""
     jobs = []
     for r in cal:
         v = dict(td_ps=r["td_stage_ps"] * 1.05, **(variant or {}))
         jobs.append((r["code"], r["corner"], r["temp"], tag, 0, v))
         if r["channel_ghz"] == 4.05:
             n = n_mc_tt if (r["corner"], r["temp"]) == ("tt", 27) else n_mc_other
-            jobs += [(r["code"], r["corner"], r["temp"], tag, s, v) for s in range(1, n + 1)]
+            vm = dict(v, tstep=pulse.TSTEP_MC)
+            jobs += [(r["code"], r["corner"], r["temp"], tag, s, vm) for s in range(0, n + 1)]
     t0 = time.time()
     futs = [pool.submit(pulse.pulse_job, j) for j in jobs]
     res = []
-    for i, f in enumerate(futs):
-        res.append(f.result())
+    for i, (j, f) in enumerate(zip(jobs, futs)):
+        try:
+            res.append(f.result())
+        except GalopError as e:
+            if j[4] == 0:           # a nominal run must converge
+                raise
+            # A Monte Carlo seed whose operating point is NaN on every node (seen: ss/0 C seed 10, tt/27 C seed 7
+            # in session 2; KLU, gmin and itl1 do not help): a model-evaluation failure of the kit's mismatch
+            # sample, not a circuit state. Listed, excluded, and counted: too many fail the bench (line_rows).
+            print(f"  MC seed {j[4]} at {j[1]}/{j[2]}C code {j[0]} FAILED and is excluded: {str(e)[:160]}", flush=True)
+            res.append(dict(code=j[0], corner=j[1], temp=j[2], seed=j[4], tstep=j[5].get("tstep", pulse.TSTEP),
+                            failed=str(e)))
         if (i + 1) % max(1, len(futs) // 10) == 0 or i + 1 == len(futs):
             print(f"  pulse/Monte Carlo {tag}: {i + 1}/{len(futs)} runs", flush=True)
     print(f"  pulse {tag}: {len(res)} runs in {time.time() - t0:.0f} s")
@@ -158,7 +170,7 @@ def run_pulses(pool, cal, corners, n_mc_tt, n_mc_other, tag, variant=None):
 def centre_of(cal_row, pulses) -> dict:
     """The channel centre as the pulse sees it: 1/(2 td_pulse), td_pulse = mean edge spacing of the
     nominal (seed 0) pulse at the calibrated code; error against the channel."""
-    nom = next(p for p in pulses if p["code"] == cal_row["code"] and p["seed"] == 0
+    nom = next(p for p in pulses if p["code"] == cal_row["code"] and p["seed"] == 0 and p["tstep"] == pulse.TSTEP
                and (p["corner"], p["temp"]) == (cal_row["corner"], cal_row["temp"]))
     td = pulse_td_ps(nom)
     f = 1e6 / (2 * td)
@@ -176,15 +188,21 @@ def line_rows(cal, pulses, corners) -> dict:
         cc = [r for r in cal if (r["corner"], r["temp"]) == (c, t)]
         pp = [p for p in pulses if (p["corner"], p["temp"]) == (c, t)]
         code405 = next(r for r in cc if r["channel_ghz"] == 4.05)
-        mc = [p for p in pp if p["code"] == code405["code"]]
-        e30 = max(pulse.edge30_error_td([p for p in pp if p["code"] == r["code"]], r["td_pulse_ps"]) for r in cc)
+        mc_all = [p for p in pp if p["code"] == code405["code"] and p["tstep"] == pulse.TSTEP_MC]   # incl. seed-0 ref
+        mc = [p for p in mc_all if "failed" not in p]
+        ref = [p for p in mc if p["seed"] == 0]
+        e30 = max(pulse.edge30_error_td([p for p in pp if p["code"] == r["code"] and p["seed"] == 0
+                                         and p["tstep"] == pulse.TSTEP], r["td_pulse_ps"]) for r in cc)
+        if ref:     # the Monte Carlo runs against their own reference's td (same step)
+            e30 = max(e30, pulse.edge30_error_td(mc, pulse_td_ps(ref[0])))
         out[(c, t)] = dict(
             channel_centre=max(abs(r["error_mhz"]) for r in cc),
             freq_step=max(r["step_mhz"] for r in cc),
             edge_mismatch=pulse.edge_mismatch_pct(mc),
             edge30_error=e30,
             dbbpsk_shift=pulse.dbbpsk_error_pct(mc),
-            n_mc=sum(1 for p in mc if p["seed"] > 0))
+            n_mc=sum(1 for p in mc if p["seed"] > 0),
+            mc_failed=[p["seed"] for p in mc_all if "failed" in p])
     return out
 
 
@@ -201,7 +219,7 @@ def plot_hist(pulses, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    mc = [p for p in pulses if p["seed"] > 0]
+    mc = [p for p in pulses if p["seed"] > 0 and "failed" not in p]
     if not mc:
         return
     d = np.concatenate([pulse.stage_delays(p["t"]) / pulse.stage_delays(p["t"]).mean() for p in mc])
@@ -337,7 +355,7 @@ def main(argv=None) -> int:
             fault_futs = []
             if not a.no_fault and not a.mc_only:      # submitted first: they share the pool with the pulses
                 r405 = next(r for r in cal if (r["corner"], r["temp"], r["channel_ghz"]) == ("tt", 27, 4.05))
-                v = dict(td_ps=r405["td_stage_ps"] * 1.15, starve_stage=FAULT_STAGE)
+                v = dict(td_ps=r405["td_stage_ps"] * 1.15, starve_stage=FAULT_STAGE, tstep=pulse.TSTEP_MC)
                 fault_futs = [pool.submit(pulse.pulse_job, (r405["code"], "tt", 27, tag + "_fault", s, v))
                               for s in (0,) + SEED_FAULT]
             pulses = run_pulses(pool, cal, corners, n_mc, n_mc_other, tag)
@@ -353,7 +371,8 @@ def main(argv=None) -> int:
     recs = []
     for (c, t), rr in rows.items():
         for name in ("channel_centre", "freq_step", "edge_mismatch", "edge30_error", "dbbpsk_shift"):
-            recs.append(records.record(name, c, t, rr[name], note=f"{rr['n_mc']} MC runs" if name in
+            recs.append(records.record(name, c, t, rr[name], note=f"{rr['n_mc']} MC runs" + (f" (seeds {rr['mc_failed']} failed to converge, excluded)"
+                                                                               if rr["mc_failed"] else "") if name in
                                        ("edge_mismatch", "edge30_error", "dbbpsk_shift") else ""))
     if not a.mc_only:
         records.write("line32", recs)
@@ -373,6 +392,11 @@ def main(argv=None) -> int:
         print(f"{c + '/' + str(t):8s} {rr['channel_centre']:11.1f} {rr['freq_step']:9.1f} {rr['edge_mismatch']:11.3f} "
               f"{rr['edge30_error']:10.4f} {rr['dbbpsk_shift']:9.3f} {rr['n_mc']:4d}")
     fails = check_rows(rows, spec)
+    for (c, t), rr in rows.items():         # a few non-converging seeds are listed; more than 10 % fail the bench
+        if len(rr["mc_failed"]) > 0.1 * max(1, rr["n_mc"] + len(rr["mc_failed"])):
+            fails.append(f"Monte Carlo {c}/{t}C: seeds {rr['mc_failed']} failed to converge (more than 10 %)")
+        elif rr["mc_failed"]:
+            print(f"NOTE Monte Carlo {c}/{t}C: seeds {rr['mc_failed']} failed to converge and are excluded")
     rc = 0
     for f in fails:
         print(f"FAIL {f}")

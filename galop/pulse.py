@@ -25,6 +25,9 @@ TCLK = 0.3e-9
 #: 2 ps: the mean stage delay converges to 0.06 % of the 1 ps result (tt/27, code 63: 10 ps +1.6 %, 5 ps
 #: +0.43 %, 2 ps +0.06 %); the pulse's td is what the channel centre is judged on.
 TSTEP = "2p"
+#: Monte Carlo and fault runs: 5 ps (2.5x faster). Their rows are relative to a seed-0 reference run at the same
+#: step (mismatch sigma, DB-BPSK shift, edge-30 error), so the step's common +0.4 % cancels.
+TSTEP_MC = "5p"
 CLOAD = "3f"  # a combiner input (one gate of the 15-input combiner) - replaced by the real cell in issue 5
 
 
@@ -32,20 +35,22 @@ def pulse_job(job) -> dict:
     """job = (code, corner, temp, tag, seed or 0, variant) -> edge times (s) and supply charge."""
     code, corner, temp, tag, seed, var = job
     pdk.check_corner(corner, f"pulse job {tag}")
-    d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"pulse_{corner}_{temp}_{code}_s{seed}")
+    step = var.get("tstep", TSTEP)
+    d = pdk.prepare_run_dir(BUILD / "sim" / tag / (f"pulse_{corner}_{temp}_{code}_s{seed}"
+                                                   + ("" if step == TSTEP else f"_{step}")))
     td_ps = var.get("td_ps", 200.0)
     tstop = TCLK + 0.4e-9 + 33 * td_ps * 1e-12     # 32 edges after the clock's buffers; td_ps from the ring
     line = netlist.line32(starve_stage=var.get("starve_stage"), p=dict(SIZES, **var.get("p", {})))
     txt = netlist.render("line32/tb_pulse.sp.j2", libs=pdk.model_libs(corner, mismatch=seed > 0), temp=temp,
                          line=line, vdd=VDD, code=code, bits=bits(code), corner=corner, mc=seed > 0, seed=seed,
-                         tclk=TCLK, tstep=TSTEP, tstop=f"{tstop * 1e9:.3f}n", cload=CLOAD)
+                         tclk=TCLK, tstep=step, tstop=f"{tstop * 1e9:.3f}n", cload=CLOAD)
     m = _cached(d, txt)           # an identical deck already run in this build (characterisation, reruns)
     if m is None:
         (d / "tb.sp").write_text(txt)
         m = ngspice.run_deck(d / "tb.sp")["meas"]
         (d / "meas.json").write_text(json.dumps(dict(deck=txt, meas=m)))
     t = np.array([m[f"te{k}"] for k in range(32)])
-    return dict(code=code, corner=corner, temp=temp, seed=seed, t=t.tolist(), q=m["qdd"])
+    return dict(code=code, corner=corner, temp=temp, seed=seed, t=t.tolist(), q=m["qdd"], tstep=step)
 
 
 def stage_delays(t) -> np.ndarray:

@@ -35,6 +35,6 @@ SIZES = dict(
     wdu=0.15, ldu=10.0, nbase=36, wde=1.0, cdec=8.0,
     cw=3.2, cl=3.2, wsw=0.5, lsw=0.13,
     wnm=1.0, wpm=0.5, lm=0.13,
-    wb1n=0.3, wb1p=0.6, wb2n=0.5, wb2p=1.0,
+    wb1n=0.3, wb1p=0.6, lb1=0.13, wb2n=0.5, wb2p=1.0,
     wbn=1.0, wbp=2.0,
 )

@@ -3,7 +3,7 @@ stale-code check, the committed-codes parser, the pulse-based centre and the row
 import numpy as np
 import pytest
 
-from galop import GalopError, line_bench
+from galop import GalopError, line_bench, pulse
 from galop.sar import sar, target_ring_mhz_kappa
 from galop.spec import load as load_spec
 
@@ -78,16 +78,16 @@ def test_committed_codes_parse():
     assert sorted({r["channel_ghz"] for r in rows}) == [3.45, 4.05, 4.65]
 
 
-def fake_pulse(code, td_ps, seed=0):
+def fake_pulse(code, td_ps, seed=0, tstep=pulse.TSTEP):
     t = 1e-9 + np.arange(32) * td_ps * 1e-12
-    return dict(code=code, corner="tt", temp=27, seed=seed, t=t.tolist())
+    return dict(code=code, corner="tt", temp=27, seed=seed, t=t.tolist(), tstep=tstep)
 
 
 def test_centre_from_pulse_and_row_check():
     spec = load_spec()
     cal = [dict(corner="tt", temp=27, channel_ghz=ch, code=i, step_mhz=10.0) for i, ch in enumerate((3.45, 4.05, 4.65))]
     good = [fake_pulse(i, 1e3 / (2 * ch)) for i, ch in enumerate((3.45, 4.05, 4.65))]
-    good += [fake_pulse(1, 1e3 / (2 * 4.05), seed=s) for s in (1, 2)]
+    good += [fake_pulse(1, 1e3 / (2 * 4.05), seed=s, tstep=pulse.TSTEP_MC) for s in (0, 1, 2)]
     rows = line_bench.line_rows([dict(r) for r in cal], good, [("tt", 27)])
     assert rows[("tt", 27)]["channel_centre"] < 0.5
     assert not [f for f in line_bench.check_rows(rows, spec) if f.startswith("channel_centre")]

@@ -66,12 +66,12 @@
 {{ X }}MKPB{{ j }} op kb{{ j }} xb{{ j }} vdd sg13_lv_pmos w={{ p.wsw * 2**j }}u l={{ p.lsw }}u ng=1 m=1
 {%- endfor %}
 * mask-independent taps: two-inverter buffers on op (-> opd) and on the late input (-> lated)
-{{ X }}MBN1 opx op vss vss sg13_lv_nmos w={{ p.wb1n }}u l={{ p.l }}u ng=1 m=1
-{{ X }}MBP1 opx op vdd vdd sg13_lv_pmos w={{ p.wb1p }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MBN1 opx op vss vss sg13_lv_nmos w={{ p.wb1n }}u l={{ p.lb1 }}u ng=1 m=1
+{{ X }}MBP1 opx op vdd vdd sg13_lv_pmos w={{ p.wb1p }}u l={{ p.lb1 }}u ng=1 m=1
 {{ X }}MBN2 opd opx vss vss sg13_lv_nmos w={{ p.wb2n }}u l={{ p.l }}u ng=1 m=1
 {{ X }}MBP2 opd opx vdd vdd sg13_lv_pmos w={{ p.wb2p }}u l={{ p.l }}u ng=1 m=1
-{{ X }}MBN3 latex late vss vss sg13_lv_nmos w={{ p.wb1n }}u l={{ p.l }}u ng=1 m=1
-{{ X }}MBP3 latex late vdd vdd sg13_lv_pmos w={{ p.wb1p }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MBN3 latex late vss vss sg13_lv_nmos w={{ p.wb1n }}u l={{ p.lb1 }}u ng=1 m=1
+{{ X }}MBP3 latex late vdd vdd sg13_lv_pmos w={{ p.wb1p }}u l={{ p.lb1 }}u ng=1 m=1
 {{ X }}MBN4 lated latex vss vss sg13_lv_nmos w={{ p.wb2n }}u l={{ p.l }}u ng=1 m=1
 {{ X }}MBP4 lated latex vdd vdd sg13_lv_pmos w={{ p.wb2p }}u l={{ p.l }}u ng=1 m=1
 * window gate NAND3(mask, lated, opd) -> edge; opd on the device next to the output (the timing input)
