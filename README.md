@@ -28,7 +28,7 @@ and its full form joins `make` through `ALL_TARGETS`.
 |---|---|---|
 | `refs` | copies `../shared/references/*` to `docs/references/` (`refs-check` verifies sha256) | done |
 | `hand` / `hand-short` | hand analysis: equations + stage sweep (15 corners / tt27 ss0 ff85), regenerates `docs/hand_analysis.{md,json}`; pytest checks the short sweep against the committed full one | done |
-| `sim`, `sim-short`, `mc N=500` | line benches (`galop/line_bench.py`): ring f versus code, SAR calibration, pulse edges, Monte Carlo, planted starve fault | runs; rows not all passing yet (issue 3), so not in `make test` |
+| `sim`, `sim-short`, `sim-ci`, `line-codes`, `mc N=500` | line benches (`galop/line_bench.py`, `docs/line.md`): ring f versus code, SAR calibration, pulse edges, Monte Carlo, planted starve fault | centre and step rows PASS at tt/27, ss/0, ff/85; mismatch rows FAIL (issue 3), so not in `make test` |
 | `layout`, `drc`, `lvs`, `layout-check`, `layout-faults` | laygo2/klayout.db generators of delay cell, starve bias, line; kit DRC (full deck, `--no_density`), kit LVS deep (status read from the lvsdb, never the exit code); guard-ring and dummy-stage check; planted faults (`mk/layout.mk`, `docs/layout.md`) | done for the line (issue 4) |
 | `pex` | Magic hierarchical RC extraction of the line (`galop/pex.py`), extracted ring option in `galop/ring.py` | extraction runs; extracted ring re-simulation not finished (issue 4) |
 | `driver-sim(-short)`, `driver-layout`, `driver-drc`, `driver-lvs`, `driver-pex(-short)`, `driver-fault` | output driver (`mk/driver.mk`, `docs/driver.md`) | schematic rows pass; extracted step being fixed (issue 6) |
