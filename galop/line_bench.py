@@ -192,9 +192,9 @@ def line_rows(cal, pulses, corners) -> dict:
         mc = [p for p in mc_all if "failed" not in p]
         ref = [p for p in mc if p["seed"] == 0]
         e30 = max(pulse.edge30_error_td([p for p in pp if p["code"] == r["code"] and p["seed"] == 0
-                                         and p["tstep"] == pulse.TSTEP], r["td_pulse_ps"]) for r in cc)
-        if ref:     # the Monte Carlo runs against their own reference's td (same step)
-            e30 = max(e30, pulse.edge30_error_td(mc, pulse_td_ps(ref[0])))
+                                         and p["tstep"] == pulse.TSTEP]) for r in cc)
+        if ref:     # the Monte Carlo runs, each against its own calibrated td
+            e30 = max(e30, pulse.edge30_error_td(mc))
         out[(c, t)] = dict(
             channel_centre=max(abs(r["error_mhz"]) for r in cc),
             freq_step=max(r["step_mhz"] for r in cc),
@@ -364,7 +364,7 @@ def main(argv=None) -> int:
             if fault_futs:
                 fp = [f.result() for f in fault_futs]
                 fault = dict(edge_mismatch=pulse.edge_mismatch_pct(fp),
-                             edge30_error=pulse.edge30_error_td(fp, pulse_td_ps(fp[0])), n_mc=len(fp) - 1)
+                             edge30_error=pulse.edge30_error_td(fp), n_mc=len(fp) - 1)
     except GalopError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

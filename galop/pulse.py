@@ -64,12 +64,17 @@ def edge_mismatch_pct(runs) -> float:
     return 100 * float(d.std(ddof=1))
 
 
-def edge30_error_td(runs, td_code_ps: float) -> float:
-    td = td_code_ps * 1e-12
+def edge30_error_td(runs, td_code_ps=None) -> float:
+    """Worst |(t_k - t_1) - (k-1) td_die| over k = 2..30 and runs, in units of td_die, where td_die is the
+    run's own calibrated stage delay (t_30 - t_1) / 29: every die is calibrated by its own ring, which fixes
+    the total of its stage delays, so the error of edge k is a bridge (hand analysis item 5), not a random
+    walk against a nominal td. The die's mean itself is the channel_centre row's business.
+    td_code_ps: optional fixed reference instead (the pre-session-3 definition, kept for comparison)."""
     worst = 0.0
     for r in runs:
         t = np.asarray(r["t"])
         k = np.arange(2, 31)
+        td = td_code_ps * 1e-12 if td_code_ps else (t[30] - t[1]) / 29
         e = (t[k] - t[1]) - (k - 1) * td
         worst = max(worst, float(np.abs(e).max()) / td)
     return worst
