@@ -1,4 +1,4 @@
-# The 32-stage line and its calibration ring (issue 3) — STATUS: centre and step PASS, mismatch rows FAIL
+# The 32-stage line and its calibration ring (issue 3) — STATUS: 4 of 5 rows PASS; edge_mismatch FAILS
 
 Templates: `cells/delay_cell/delay_cell.sp.j2` (stage, and the stage-0 mux variant), `cells/starve_bias/`
 (6b DAC + mirrors), `cells/line32/line32.sp.j2` (32 stages + 2 dummies). Sizes and their reasons:
@@ -38,12 +38,15 @@ worst 35.1 MHz). The RTL SAR on the same table converges 9/9 within 10.7 MHz (`m
 
 | corner | edge_mismatch sigma (limit 2 %) | edge30 error (limit 0.25 td) | DB-BPSK shift (limit 10 %) | MC runs |
 |---|---|---|---|---|
-| tt/27 | **5.39 % FAIL** | **0.58 td FAIL** | 0.63 % | 20 |
-| ss/0 | **5.54 % FAIL** | **0.75 td FAIL** | 0.54 % | 9 (seed 10: NaN operating point, excluded) |
-| ff/85 | **4.22 % FAIL** | **0.42 td FAIL** | 0.34 % | 10 |
+| tt/27 | **5.39 % FAIL** | 0.222 td PASS | 0.63 % PASS | 20 |
+| ss/0 | **5.54 % FAIL** | 0.197 td PASS | 0.54 % PASS | 9 (seed 10: NaN operating point, excluded) |
+| ff/85 | **4.22 % FAIL** | 0.199 td PASS | 0.34 % PASS | 10 |
 
-Planted fault (stage 10's starve devices at half width, tt/27 C, 4.05 GHz code, nominal + 3 seeds):
-mismatch 17.4 %, edge30 0.84 td: both rows fail, caught.
+edge30 is judged per die against its own calibrated td ((t30 - t1)/29: its ring fixes its total, so the
+error is a bridge, hand analysis item 5). The bench first used the nominal run's td for every Monte Carlo
+die and reported 0.42-0.75 td: that charged each die's mean mismatch, which its own calibration removes,
+29 times. Planted fault (stage 10's starve devices at half width, tt/27 C, 4.05 GHz code, nominal + 3
+seeds): mismatch 17.4 %, edge30 0.69 td: both rows fail, caught.
 
 Why the mismatch rows fail (measured): the nominal pulse's stage delays are flat (0.18 % spread); under
 Monte Carlo consecutive stage delays are anti-correlated (113.2 then 130.2 ps): the random part sits in
