@@ -71,14 +71,16 @@ DRIVER_CIN_FF = 24.7
 #: (_p PMOS, _n NMOS); a window's START runs through the parallel devices of every level (t1_p, t2_n, t3_p,
 #: t4_n), its END through the stacks (t1_n, t2_p, t3_n, t4_p). The stacks are sized weak on purpose: the line's
 #: window edge<k> closes early (its end comes from on<k+2>, half a stage before stage k+2's edge; measured
-#: 23-54 ps short of 2 td at VDD/2 over the 9 corner/channel codes), and the tree's end delay exceeds its start
-#: delay by 30-45 ps (tt 4.05 GHz: ~34 ps) to absorb the middle of that range. TREE_BALANCED is the tree for a
-#: window gate whose end comes from op<k+2> through one inverter (measured 7-12 ps short at every code: the
+#: 14-50 ps short of 2 td at VDD/2 over the 9 corner/channel codes of the line of f4f592e, following td/2), and
+#: the tree's end delay exceeds its start delay by a fixed skew (~25 ps at tt/27, more at ss, less at ff) chosen
+#: as the compromise over those nine points (5 % stronger or weaker stacks lose toggles at ff/85 or ss/0 4.65 GHz:
+#: docs/combiner.md). TREE_BALANCED is the tree for a window gate whose end comes from op<k+2> through one
+#: inverter (measured 7-12 ps short at every code on a private copy of the line: the
 #: fix proposed to the line, docs/combiner.md). t1 loads the line's window gate (NAND3 1/0.5 um): kept small.
 #: XOR: input buffers xb1/xb2, complement inverter xi, true-path transmission gate xt, XNOR core x_ph/x_n
 #: (half stacks in both orders), output chain xo1/xo2/xo into the driver's input. Mask mux m_*.
 SIZES = dict(l=0.13, wf=5.0,
-             t1_p=1.65, t1_n=0.64, t2_p=1.71, t2_n=1.1, t3_p=3.3, t3_n=1.34, t4_p=2.68, t4_n=1.65,
+             t1_p=1.65, t1_n=0.67, t2_p=1.79, t2_n=1.1, t3_p=3.3, t3_n=1.4, t4_p=2.8, t4_n=1.65,
              xb1_n=3.3, xb1_p=6.6, xb2_n=6.1, xb2_p=12.0,
              xi_n=8.4, xi_p=10.5, xt_n=3.75, xt_p=3.0, x_ph=4.75, x_n=2.35,
              xo1_n=2.4, xo1_p=5.8, xo2_n=2.7, xo2_p=4.5, xo_n=4.6, xo_p=11.1,

@@ -3,7 +3,8 @@
 #   R1 pulses, spectra, centre check (build/combiner/centre.json, channel_centre records referred to a line at the
 #   channel), DB-BPSK record, PPM report, and the planted fault (stage 1's mask path stuck at 0, 4.05 GHz), which
 #   must fail the centre or bandwidth check. Exits 1 if a healthy check fails OR the fault is not caught.
-#   Wall time with GALOP_JOBS=2: see docs/combiner.md (7 transients, 5 ps step).
+#   Wall time with GALOP_JOBS=2: 3 min 37 s on a shared 8-core machine (load ~8), up to 8 min 39 s at load 13
+#   (docs/combiner.md; 7 transients, 5 ps step).
 # combiner-sim (full): tt/27, ss/0, ff/85 x 3 channels with the real output driver as the load, fault at all
 #   three channels. combiner-fault: the planted fault alone.
 # combiner-layout/drc/lvs: build/gds/galop_combiner.gds (+ CDL), docs/layout_combiner.png; kit DRC (full deck,
@@ -33,5 +34,5 @@ combiner-lvs: combiner-layout
 	$(PY) -m galop.lvs $(COMBINER_GDS)
 	$(PY) cells/combiner/layout.py --resize galop_cmb_xor2:MNO=0.5 --out $(COMBINER_FAULT_GDS)
 	$(PY) -m galop.lvs --expect-fail $(COMBINER_FAULT_GDS)
-TEST_TARGETS += combiner-drc combiner-lvs
+TEST_TARGETS += combiner-sim-short combiner-drc combiner-lvs
 ALL_TARGETS += combiner-sim combiner-drc combiner-lvs

@@ -24,8 +24,9 @@
     and a 22 ps period-8 pattern from the second level; they pulled the pulse centre 25-63 MHz low
     (docs/combiner.md). A window's START goes through parallel devices only (NAND2 PMOS, NOR2 NMOS at every
     level); its END goes through the stacks. The stacks are sized weak on purpose (galop/combiner_bench.py
-    SIZES): the line's window is 40 ps shorter than 2 td at VDD/2 (tt/27), and the tree's end delay exceeds
-    its start delay by the same amount, so the XOR sees windows of 2 td.
+    SIZES): the line's window closes early (its end comes from on<k+2>, half a stage before stage k+2's edge:
+    14-50 ps short of 2 td over corners and codes), and a fixed skew of the tree absorbs the middle of that
+    range (docs/combiner.md: the rest is a request to the line).
     XOR(wA, wB) (= XOR(A, B)): input buffers, a skew-matched true/complement pair per input, an XNOR core of split stacks
     and three inverters (fan-out ~3) that drive `pulse` (the output driver's input NAND); the comments in
     galop_cmb_xor2 give the measured reason for each. No PRF gate: without state there is no reset glitch

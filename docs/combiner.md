@@ -1,4 +1,4 @@
-# Edge combiners, XOR, DB-BPSK mask select (issue 5) — STATUS: see Results
+# Edge combiners, XOR, DB-BPSK mask select (issue 5) — STATUS: all rows PASS at tt/27, ss/0, ff/85 (3 channels); ss/0 4.65 GHz has no timing margin until the line's window end is fixed
 
 One cell, `galop_combiner` (`cells/combiner/combiner.sp.j2`; the template comment argues every choice):
 the R0/R1 mask mux of stages 1..30 (AOI22 + inverter per stage, per-pulse `sel`), two stateless
@@ -42,7 +42,7 @@ symmetric tree the transfer delay of every window within one transition class is
 k+2's edge (op<k+2> rising). The window is therefore about 1.5 td plus the gate's own offset, not 2 td.
 Measured (`window` in the bench output: 2 td minus the width at VDD/2, fitted over the pulse's windows):
 23-54 ps short on the line before f4f592e (tt 46/38/23, ss 47/29/27, ff 54/40/34 ps at 3.45/4.05/4.65 GHz)
-and 21-41 ps on the committed line (tt 40.5/34.0/20.8 ps). Because it follows td/2, no fixed skew in the
+and 14-50 ps on the committed line (tt 40.6/34.1/21.1, ss 42.9/26.9/13.9, ff 50.1/41.7/31.4 ps). Because it follows td/2, no fixed skew in the
 combiner can cancel it at every code. The trees therefore carry a fixed skew (window end slower than start,
 ~35-45 ps at tt: the stacks t1_n, t2_p, t3_n, t4_p are sized weak), chosen so the residual half-period pattern
 (td, td - d, td, td + d) stays small at all nine corner/channel points; the centre moves with d^2 (synthetic
@@ -79,21 +79,50 @@ Line of commit f4f592e (nbase 36, 3.2 um caps); codes from this bench's pulse-mo
 (`tests/cases/combiner_codes.csv`) while the line's committed codes (tests/cases/line_cal_codes.csv) do
 not exist. Transient step 5 ps (against 2 ps: toggles move 1.5 ps together, half periods <= 0.3 ps).
 
-Short form (`make combiner-sim-short`, tt/27 C, load 24.7 fF = the driver's `in` capacitance):
+Short form (`make combiner-sim-short`, tt/27 C, load 24.7 fF = the driver's `in` capacitance; CI):
 
 | channel | code | toggles | f_line | centre | combiner offset | centre row (+/-25) | BW10 (ideal / brief) | DB-BPSK (10 %) | rho(0) | PPM (paper 10 dB) | spread |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 3.45 | 138 | 20/20 | 3452.7 | 3446.8 | +0.2 | -5.9 PASS (margin 19.1) | 510 (509 / 550) | 0.55 % PASS | -0.966 | 24.3 dB | 0.3 ps |
-| 4.05 | 168 | 20/20 | 4047.5 | 4039.1 | -1.6 | -8.4 PASS (16.6) | 597 (598 / 550) | 0.76 % PASS | -0.962 | 23.7 dB | 1.8 ps |
-| 4.65 | 74 | 24/24 | 4644.7 | 4634.8 | -4.1 | -9.9 PASS (15.1) | 569 (572 / 550) | 1.06 % PASS | -0.935 | 24.2 dB | 7.8 ps (first window) |
+| 3.45 | 138 | 20/20 | 3452.8 | 3448.8 | +1.9 | -4.0 PASS (margin 21.0) | 511 (509 / 550) | 0.48 % PASS | -0.966 | 24.4 dB | 0.1 ps |
+| 4.05 | 168 | 20/20 | 4047.5 | 4041.9 | +1.2 | -5.6 PASS (19.4) | 598 (598 / 550) | 0.64 % PASS | -0.968 | 23.9 dB | 1.1 ps |
+| 4.65 | 74 | 24/24 | 4644.7 | 4637.8 | -1.1 | -7.0 PASS (18.0) | 571 (572 / 550) | 1.01 % PASS | -0.965 | 24.4 dB | 4.9 ps (first window) |
 
-Transfer delay at tt/27 (R0, 4.05 GHz): start of a B window 437.5 ps, start of A 450.0, end of B 481.0, end of
-A 479.3 (the end classes include the tree's skew); within each class over the burst 0.1-0.2 ps except the first
-window (1.8 ps). Planted fault at 4.05 GHz: centre 4034.2 MHz (passes), -10 dB bandwidth 757 MHz against
-598 +/- 15 % (fails): caught. Wall time of the short form with GALOP_JOBS=2: 6 min 41 s (7 transients in
-395 s; the machine was shared, load ~11).
+Transfer delay at tt/27 (R0, 4.05 GHz): start of a B window 443.2 ps, start of A 454.4, end of B 472.7, end of
+A 474.9 (the end classes carry the tree's skew); within each class over the burst 0.1-0.2 ps, the first window
+of the burst 1.1 ps. Planted fault at 4.05 GHz: centre 4036.4 MHz (passes), -10 dB bandwidth 758 MHz against
+598 +/- 15 % (fails): caught. Wall time of `make combiner-sim-short` with GALOP_JOBS=2 (7 transients, 5 ps step):
+3 min 37 s on this 8-core machine shared with other sessions (load 7.5-8.5); 6 min 41 s and 8 min 39 s when the
+load was 11-13 (another combiner run in parallel). Plot: `cells/combiner/pulses_short.png`.
 
-Full form: see the next commit (running).
+Full form (`make combiner-sim`, the real output driver at maximum gain into 50 ohm as the load, fault at all
+three channels; 21 transients in 1290 s on 2 workers; plot `cells/combiner/pulses_full.png`):
+
+| corner | channel | code | toggles R0/R1 | f_line | combiner offset | centre row (+/-25) | BW10 (ideal) | DB-BPSK (10 %) | rho(0) | spread | half-period p-p R0 / R1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt/27 | 3.45 | 138 | 20/20, 20/20 | 3452.8 | +2.0 | -3.9 PASS | 511 (509) | 0.49 % PASS | -0.965 | 0.3 ps | 35 / 33 ps |
+| tt/27 | 4.05 | 168 | 20/20, 20/20 | 4047.5 | +1.3 | -5.5 PASS | 598 (598) | 0.64 % PASS | -0.968 | 1.3 ps | 27 / 25 ps |
+| tt/27 | 4.65 | 74 | 24/24, 24/24 | 4644.7 | -1.1 | -6.9 PASS | 571 (572) | 0.99 % PASS | -0.965 | 5.0 ps | 21 / 16 ps |
+| ss/0 | 3.45 | 185 | 20/20, 20/20 | 3450.8 | +0.7 | -5.6 PASS | 510 (509) | 0.48 % PASS | -0.968 | 0.5 ps | 31 / 29 ps |
+| ss/0 | 4.05 | 87 | 20/20, 20/20 | 4046.0 | -2.9 | -10.1 PASS | 596 (598) | 0.91 % PASS | -0.952 | 6.1 ps | 31 / 25 ps |
+| ss/0 | 4.65 | 5 | 24/24, 24/24 | 4640.8 | -5.7 | -11.9 PASS (13.1) | 575 (572) | 2.09 % PASS | -0.899 | 24.4 ps | **96 / 157 ps** |
+| ff/85 | 3.45 | 214 | 20/20, 20/20 | 3445.7 | +6.7 | +0.8 PASS | 510 (509) | 0.35 % PASS | -0.921 | 0.1 ps | 80 / 81 ps |
+| ff/85 | 4.05 | 255 | 20/20, 20/20 | 4037.3 | +7.6 | +0.3 PASS | 597 (598) | 0.50 % PASS | -0.926 | 0.1 ps | 66 / 68 ps |
+| ff/85 | 4.65 | 155 | 24/24, 24/24 | 4646.1 | +4.7 | -1.0 PASS | 572 (572) | 0.66 % PASS | -0.946 | 0.6 ps | 47 / 49 ps |
+
+PPM line reduction (tt): 24.4 / 23.9 / 24.5 dB beside the paper's 10 dB (reported only; our R1 is an exact
+one-stage shift of the same line, the paper's figure is measured). Planted fault caught at all three channels
+(bandwidth 648 / 758 / 693 MHz against 509 / 598 / 572 +/- 15 %).
+
+Reading the table: "combiner offset" (pulse centre minus an ideal burst at the line's own edge rate) is -5.7 to
++7.6 MHz; the tree adds no position-dependent delay (spread 0.1-6 ps, the first window of the burst from idle
+being the outlier; 24 ps at ss/0 4.65 GHz). What remains is the half-period pattern td, td - d, td, td + d with d
+= (the line's window shortfall) - (the tree's fixed skew): the shortfall runs 14-50 ps over the nine points
+(ss/0 4.65 GHz 13.9, ff/85 3.45 GHz 50.1) while the skew scales with the corner (larger at ss, smaller at ff),
+so d is largest at ss/0 4.65 GHz (negative: the windows too long) and at ff/85 3.45-4.05 GHz (positive). At
+ss/0 4.65 GHz R1 the shortest half period comes down to a few tens of ps: every toggle still counts and the
+rows pass, but there is no margin. A tree with 5 % stronger stacks (S118, replayed edges) fixed ss/0 4.65 GHz
+and broke ff/85 4.65 GHz (a 33 ps half period); 5 % weaker broke ss/0 4.65 GHz in the full run (22/24
+toggles). This is the line's window end (above), not a sizing the combiner can fix for all codes.
 
 ## Planted fault
 
@@ -109,7 +138,7 @@ asserts both outcomes through `make combiner-sim-short`.
 
 `cells/combiner/layout.py`: every gate subcircuit is a row cell (galop.layout.rowcell: the 4 tree gates, XOR,
 select buffer, mux), stacked by galop.layout.stack in netlist order (tree A in-order, XOR, tree B in-order,
-select buffer, muxes 1..30) with Metal4 columns for the multi-pin nets: 90.7 x 708.7 um, 34 Metal4 columns.
+select buffer, muxes 1..30) with Metal4 columns for the multi-pin nets: 90.7 x 709.5 um, 34 Metal4 columns.
 Kit DRC (full deck, `--no_density`): clean. Kit LVS (deep, status from the lvsdb): PASS. Planted layout fault
 (XOR output NMOS at half width): LVS FAIL, as required (`make combiner-lvs`). View: `docs/layout_combiner.png`.
 A width whose share per finger is off the 5 nm grid is refused when the netlist is rendered: 12.2 um in 3
