@@ -32,8 +32,8 @@ and its full form joins `make` through `ALL_TARGETS`.
 | `layout`, `drc`, `lvs`, `layout-check`, `layout-faults` | laygo2/klayout.db generators of delay cell, starve bias, line; kit DRC (full deck, `--no_density`), kit LVS deep (status read from the lvsdb, never the exit code); guard-ring and dummy-stage check; planted faults (`mk/layout.mk`, `docs/layout.md`) | done for the line (issue 4) |
 | `pex` | Magic hierarchical RC extraction of the line (`galop/pex.py`), extracted ring option in `galop/ring.py` | extraction runs; extracted ring re-simulation not finished (issue 4) |
 | `driver-sim(-short)`, `driver-layout`, `driver-drc`, `driver-lvs`, `driver-pex(-short)`, `driver-fault` | output driver (`mk/driver.mk`, `docs/driver.md`) | schematic rows pass; extracted step being fixed (issue 6) |
-| `digital-rtl`, `digital-gls`, `digital-grt`, `digital` | SPI registers, PN mask select, ring counter, SAR FSM; Yosys + ORFS, kit DRC/LVS (`mk/digital.mk`, `docs/digital.md`) | issue 7 |
-| `combiner-*` | edge combiners + XOR (`mk/combiner.mk`, `docs/combiner.md`) | in progress (issue 5) |
+| `digital-rtl`, `digital-gls`, `digital-grt`, `digital` | SPI registers, PN mask select, ring counter, SAR FSM; Yosys + ORFS, kit DRC/LVS (`mk/digital.mk`, `docs/digital.md`) | done: 0.0487 mm2, DRC 0, LVS PASS, SAR converges on the line's simulated table (issue 7) |
+| `combiner-*` | edge combiners + XOR (`mk/combiner.mk`, `docs/combiner.md`) | rows PASS at tt/27, ss/0, ff/85; `combiner-sim-short` in CI (issue 5) |
 | `signoff` | reads `build/records/*.json`, prints every spec row per corner (measured, limit, brief figure, margin, view, PASS/FAIL/PENDING), writes `build/signoff/report.json`, exits 1 on any FAIL | done |
 | `datasheet` | later | not started |
 
