@@ -18,17 +18,20 @@ Corrections on the netlist (measured here):
 - extresist double counts coupling (RTimothyEdwards/magic#550): it adds every coupling capacitor of a
   net to the net's own substrate capacitance and spreads it over the net's resistor nodes, while
   ext2spice keeps the coupling capacitors that survive; fix_extresist_caps() removes the duplicate.
-- resistors under R_MERGE (0.5 ohm) are merged (reduce_rc) to shrink the network (-0.1 % on the delay).
+- resistors under R_MERGE (0.5 ohm) are merged (reduce_rc: -0.1 % on the delay) and resistor nodes
+  faster than 100 fs with at most 3 resistors are eliminated (eliminate_nodes: 28 % of the nodes; the
+  extracted ring's period at tt/27 C, code 127, was the same to 0.1 ps).
 The top subcircuit's header is put in the schematic port order of galop.netlist.line32(sim=True) (the
 names match; only the order changes); every schematic net must be named in the result. The line's
 benches that probe v(xl.op16) etc. then run unchanged.
-Cache: build/pex/in_<input hash>.txt -> build/pex/<sha256 of the GDS>/; `extracted_line32()` neither
+Cache: build/pex/in_<input hash>.txt -> build/pex/<sha256 of the GDS and this module>/; `extracted_line32()` neither
 redraws nor re-extracts unless the CDL, a layout generator or this module changed.
 Usage: python -m galop.pex [--codes 0,255] [--force]
 """
 import argparse
 import hashlib
 import json
+import os
 import re
 import subprocess
 import sys
@@ -258,6 +261,122 @@ def reduce_rc(text: str, rmin: float = R_MERGE):
     return "\n".join(out) + "\n", removed
 
 
+TAU_ELIM_FS = 100.0   # fs: resistor-network nodes faster than this are eliminated (eliminate_nodes)
+
+
+def eliminate_nodes(text: str, tau_fs: float = TAU_ELIM_FS, max_deg: int = 3):
+    """Shrink the RC network: every internal resistor node (a Magic `net.tK`/`net.nK` subnode that is no
+    port, no named net and no device terminal) with at most `max_deg` resistors and a time constant
+    C_node / sum(g) under tau_fs is removed by Gaussian elimination (star-mesh: neighbours i, j joined by
+    g_i g_j / sum g; a series pair becomes one resistor) and its capacitors are split onto its neighbours
+    in proportion g_i / sum g. Exact at DC; the error is of the order of tau_fs per node on a delay
+    (100 fs against ~100 ps stages). Returns (text, removed nodes)."""
+    import heapq
+    lines = _logical_lines(text)
+    out, cur, removed = [], [], 0
+
+    def flush(block):
+        nonlocal removed
+        hdr = next((l for l in block if l.lower().startswith(".subckt")), None)
+        if hdr is None:
+            return block
+        ports = set(hdr.split()[2:])
+        G, C = {}, {}          # G[n][m] = conductance; C[(a, b)] = fF (a <= b)
+        keep_lines, dev_nodes = [], set()
+        for l in block:
+            f = l.split()
+            if f and f[0][0] in "Rr" and len(f) >= 4 and not l.lower().startswith(".subckt"):
+                a, b = f[1], f[2]
+                if a == b:
+                    continue
+                g = 1.0 / max(float(f[3]), 1e-6)
+                G.setdefault(a, {})[b] = G.get(a, {}).get(b, 0.0) + g
+                G.setdefault(b, {})[a] = G.get(b, {}).get(a, 0.0) + g
+            elif f and f[0][0] in "Cc" and len(f) >= 4 and not l.lower().startswith(".subckt"):
+                a, b = sorted((f[1], f[2]))
+                if a != b:
+                    C[(a, b)] = C.get((a, b), 0.0) + _cval(f[3])
+            else:
+                keep_lines.append(l)
+                if f and f[0][0] in "Xx":
+                    k = next((i for i, t in enumerate(f) if "=" in t), len(f))
+                    dev_nodes.update(f[1:k - 1] if k < len(f) else f[1:-1])
+        capn = {}
+        for (a, b) in C:
+            capn.setdefault(a, set()).add(b)
+            capn.setdefault(b, set()).add(a)
+
+        def ok(n):
+            return (n in G and _SUBNODE.match(n) is not None and n not in ports and n not in dev_nodes
+                    and 1 <= len(G[n]) <= max_deg)
+
+        def tau(n):
+            ctot = sum(C[tuple(sorted((n, m)))] for m in capn.get(n, ()))
+            return ctot / sum(G[n].values())        # fF * ohm = fs
+
+        heap = [(tau(n), n) for n in G if ok(n)]
+        heapq.heapify(heap)
+        gone = set()
+        while heap:
+            t, n = heapq.heappop(heap)
+            if n in gone or not ok(n):
+                continue
+            t_now = tau(n)
+            if t_now > tau_fs:
+                continue
+            if t_now > t + 1e-9:
+                heapq.heappush(heap, (t_now, n))
+                continue
+            nb = G.pop(n)
+            gs = sum(nb.values())
+            for m in nb:
+                G[m].pop(n, None)
+            items = list(nb.items())
+            for i, (a, ga) in enumerate(items):
+                for b, gb in items[i + 1:]:
+                    g = ga * gb / gs
+                    G[a][b] = G[a].get(b, 0.0) + g
+                    G[b][a] = G[b].get(a, 0.0) + g
+            for m in list(capn.get(n, ())):
+                key = tuple(sorted((n, m)))
+                c = C.pop(key)
+                capn[m].discard(n)
+                for a, ga in items:
+                    if a == m:
+                        continue
+                    k2 = tuple(sorted((a, m)))
+                    if k2 not in C:
+                        capn.setdefault(a, set()).add(m)
+                        capn.setdefault(m, set()).add(a)
+                    C[k2] = C.get(k2, 0.0) + c * ga / gs
+            capn.pop(n, None)
+            gone.add(n)
+            removed += 1
+            for a, _ in items:
+                if ok(a):
+                    heapq.heappush(heap, (tau(a), a))
+        res = [l for l in keep_lines if not l.lower().startswith(".ends")]
+        k = 0
+        for a in G:
+            for b, g in G[a].items():
+                if a < b:
+                    res.append(f"R{k} {a} {b} {1.0 / g:.6g}")
+                    k += 1
+        for i, ((a, b), c) in enumerate(C.items()):
+            if c > 0:
+                res.append(f"C{i} {a} {b} {c:.6g}f")
+        res += [l for l in keep_lines if l.lower().startswith(".ends")]
+        return res
+
+    for l in lines:
+        cur.append(l)
+        if l.lower().startswith(".ends"):
+            out += flush(cur)
+            cur = []
+    out += cur
+    return "\n".join(out) + "\n", removed
+
+
 def _nterm(f) -> int:
     """Number of node fields of an X line (before the subcircuit name; parameters follow it)."""
     k = next(i for i, t in enumerate(f[1:]) if "=" in t) if any("=" in t for t in f[1:]) else len(f) - 1
@@ -349,7 +468,8 @@ def extract(force=False) -> Path:
     if link.is_file() and not force and Path(link.read_text().strip()).is_file():
         return Path(link.read_text().strip())
     gds = layout_gds()
-    key = hashlib.sha256(gds.read_bytes()).hexdigest()[:16]
+    # the GDS and this module (the Magic recipe and the netlist corrections) make the netlist
+    key = hashlib.sha256(gds.read_bytes() + Path(__file__).read_bytes()).hexdigest()[:16]
     d = PEX_DIR / key
     final = d / f"{TOP}_pex.spice"
     if final.is_file() and not force:
@@ -370,12 +490,14 @@ def extract(force=False) -> Path:
         raise GalopError(f"{d}/magic.log: Magic wrote no netlist (exit {p.returncode}); read the log")
     fixed, capfix = fix_extresist_caps(raw.read_text())
     text, n_merged = reduce_rc(finish(fixed, _sch_ports(), _sch_nets()))
+    text, n_elim = eliminate_nodes(text)
     n = counts(text)
     sch = _sch_counts()
     meta = dict(gds=str(gds), key=key, magic_s=round(time.time() - t1, 1), total_s=round(time.time() - t0, 1),
                 extracted=n, schematic=sch,
                 extresist_double_count_removed_fF={k: v[1] for k, v in capfix.items()},
-                merged_resistors=n_merged, r_merge_ohm=R_MERGE)
+                merged_resistors=n_merged, r_merge_ohm=R_MERGE, eliminated_nodes=n_elim,
+                tau_elim_fs=TAU_ELIM_FS)
     (d / "meta.json").write_text(json.dumps(meta, indent=1))
     final.write_text(text)
     link.write_text(str(final))
@@ -434,7 +556,11 @@ def _sch_counts() -> dict:
 
 def extracted_line32(force=False) -> str:
     """Netlist text of the extracted galop_line32 (kit device calls X... sg13_lv_nmos / cap_cmim, R, C;
-    ports in the order of galop.netlist.line32(sim=True)); extracted or read from the cache."""
+    ports in the order of galop.netlist.line32(sim=True)); extracted or read from the cache.
+    GALOP_PEX_NETLIST (set by galop.pex_line for its workers) pins one extracted netlist for a whole run."""
+    pinned = os.environ.get("GALOP_PEX_NETLIST")
+    if pinned and not force:
+        return Path(pinned).read_text()
     return extract(force).read_text()
 
 

@@ -13,14 +13,18 @@
       4.05 GHz code of tt/27 C: edge_mismatch, edge30_error, dbbpsk_shift (build/records/line32_pex_mc.json).
 
 How a code is found without the ring SAR (an extracted ring run is ~10x a schematic one): the stage delay
-follows td = a_k + b_k / (nbase + s) inside cap segment k (galop/sizing.py); the extracted ring at both
-ends of each segment (s = 0 and 63) fixes a_k, b_k per corner; the code predicted for the channel's td is
-then run as a pulse, the model is shifted by the pulse's miss and the prediction repeated until the code
-repeats (<= 4 pulses). The channel row asks whether SOME code reaches the channel (spec.csv); on chip the
+follows td = a_k + b_k / (nbase + s) inside cap segment k (galop/sizing.py); the extracted ring at the fast
+end of each segment (s = 63, the `ring` runs) and the schematic ring at both ends (s = 0 scaled by that
+segment's extracted/schematic ratio) fix a_k, b_k per corner; the code predicted for the channel's td is
+then run as an extracted pulse (5 ps step), the model is shifted by the pulse's miss and the prediction
+repeated until the code repeats (<= 4 pulses); the code's starve neighbours give the step, and one pulse
+at the bench's 2 ps step gives the centre. The channel row asks whether SOME code reaches the channel (spec.csv); on chip the
 ring SAR finds it. Jobs run in a process pool (GALOP_JOBS workers), one ngspice thread each.
 """
 import argparse
 import json
+import os
+import re
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -42,6 +46,7 @@ EXT = dict(extracted=True)
 # 0.06 %); a common offset of every stage does not move the edge-to-edge sigma, and an extracted pulse at
 # 2 ps took ~2.5x as long
 MC_TSTEP = "5p"
+SEARCH_TSTEP = "5p"        # the code search and the step to the neighbours; the centre at pulse.TSTEP
 EXT_TIMEOUT = 4 * 3600     # s: an extracted ring run took 8-17 min at tt/27 C on this machine (5 ps step)
 
 
@@ -61,15 +66,28 @@ def pulse_job_ext(job) -> dict:
     td_ps = var.get("td_ps", 200.0)
     tstop = pulse.TCLK + 0.2e-9 + 36 * td_ps * 1e-12
     txt = netlist.render("line32/tb_pulse.sp.j2", libs=pdk.model_libs(corner, mismatch=seed > 0), temp=temp,
-                         line=pex.extracted_line32(), vdd=VDD, code=code, bits=bits(code), corner=corner,
+                         line=".option klu\n" + pex.extracted_line32(), vdd=VDD, code=code, bits=bits(code), corner=corner,
                          mc=seed > 0, seed=seed, tclk=pulse.TCLK, tstep=var.get("tstep", pulse.TSTEP),
                          tstop=f"{tstop * 1e9:.3f}n", cload=pulse.CLOAD)
+    # KLU (as galop.ring.ring_job for the extracted line: the default solver's operating point of the
+    # extracted line ran > 10 min, KLU's 43 s) and the quiet line's state (every op low, every on high)
+    # as .ic instead of the bench's .nodeset, as the ring bench starts
+    if ".nodeset " not in txt:
+        raise GalopError("cells/line32/tb_pulse.sp.j2: no .nodeset line to turn into .ic for the extracted line")
+    txt = txt.replace(".nodeset ", ".ic ", 1)
+    # edge 0 (the mux stage's window, unused by the combiners and by every row: pulse.stage_delays takes
+    # edges 1..30) did not fall in the extracted line at tt/27 C code 127 and its failed .meas stopped the
+    # deck: it is not measured here
+    te0 = re.compile(r"^meas tran te0 .*$", re.M)
+    if not te0.search(txt):
+        raise GalopError("cells/line32/tb_pulse.sp.j2: no 'meas tran te0' line; update galop/pex_line.py")
+    txt = te0.sub("* te0 not measured on the extracted line (galop/pex_line.py)", txt)
     m = ring._cached(d, txt)
     if m is None:
         (d / "tb.sp").write_text(txt)
         m = ngspice.run_deck(d / "tb.sp", timeout=EXT_TIMEOUT)["meas"]
         (d / "meas.json").write_text(json.dumps(dict(deck=txt, meas=m)))
-    t = np.array([m[f"te{k}"] for k in range(32)])
+    t = np.array([float("nan")] + [m[f"te{k}"] for k in range(1, 32)])
     return dict(code=code, corner=corner, temp=temp, seed=seed, t=t.tolist(), q=m["qdd"])
 
 
@@ -145,54 +163,96 @@ def predict_code(model, td_ps, shift=None, nbase=SIZES["nbase"]):
 
 
 def find_code(pool, model, corner, temp, ch_ghz, tag, tries=4):
-    """Pulses (extracted) at the predicted code until the code repeats; returns (code, {code: pulse run})."""
+    """Pulses (extracted, SEARCH_TSTEP) at the predicted code until the code repeats; then the best code's
+    starve neighbours (SEARCH_TSTEP: the step is a difference at one time step) and the best code once
+    more at the bench's own step (pulse.TSTEP) for the centre. Returns (code, {code: run}, final run)."""
     td_target = 1e6 / (2 * ch_ghz * 1e3)
     runs, shift = {}, {}
+    nb = SIZES["nbase"]
+
+    def run(code, tstep, td):
+        return pool.submit(pulse_job_ext, (code, corner, temp, tag, 0, dict(td_ps=1.3 * td, tstep=tstep))).result()
     code = predict_code(model, td_target)
     for _ in range(tries):
         if code in runs:
             break
         seg = code >> 6
         a, b = model[seg]
-        v = dict(td_ps=1.3 * (a + b / (SIZES["nbase"] + (code & 63))))
-        runs[code] = pool.submit(pulse_job_ext, (code, corner, temp, tag, 0, v)).result()
+        guess = a + shift.get(seg, 0.0) + b / (nb + (code & 63))
+        runs[code] = run(code, SEARCH_TSTEP, guess)
         td = td_pulse_ps(runs[code])
-        shift[seg] = td - (a + b / (SIZES["nbase"] + (code & 63)))
+        shift[seg] = td - (a + b / (nb + (code & 63)))
         print(f"  {corner}/{temp}C {ch_ghz} GHz: code {code} ({seg}:{code & 63}) pulse td {td:.2f} ps -> "
-              f"{1e6 / (2 * td):.1f} MHz", flush=True)
+              f"{1e6 / (2 * td):.1f} MHz ({SEARCH_TSTEP} step)", flush=True)
         code = predict_code(model, td_target, shift)
-    # the best run so far, and its starve neighbours for the step
     best = min(runs, key=lambda c: abs(1e6 / (2 * td_pulse_ps(runs[c])) - ch_ghz * 1e3))
     seg = best & ~63
     for n in (best - 1, best + 1):
         if seg <= n <= seg + 63 and n not in runs:
-            runs[n] = pool.submit(pulse_job_ext, (n, corner, temp, tag, 0,
-                                                  dict(td_ps=1.3 * td_pulse_ps(runs[best])))).result()
-    return best, runs
+            runs[n] = run(n, SEARCH_TSTEP, td_pulse_ps(runs[best]))
+    final = run(best, pulse.TSTEP, td_pulse_ps(runs[best]))
+    return best, runs, final
+
+
+def _threads(fn, args_list):
+    """fn(*args) for every args in parallel threads (each waits on pool futures); re-raise the first error."""
+    import threading
+    errs = []
+
+    def guard(a):
+        try:
+            fn(*a)
+        except Exception as e:  # noqa: BLE001 - re-raised below
+            errs.append(e)
+    ths = [threading.Thread(target=guard, args=(a,)) for a in args_list]
+    for t in ths:
+        t.start()
+    for t in ths:
+        t.join()
+    if errs:
+        raise errs[0]
 
 
 def line_rows_ext(pool, corners, tag="pex_rows"):
-    """Per corner: ring at the segment ends (extracted), code per channel by pulses, rows."""
-    ends_codes = [64 * k + s for k in range(4) for s in (0, 63)]
-    ring_jobs = {(c, t, code): pool.submit(ring.ring_job, (code, c, t, "pex_ext", EXT))   # shared with `ring`
-                 for (c, t) in corners for code in ends_codes}
+    """Per corner: the segment model (extracted ring at s = 63 from `ring`, scaled schematic shape), a code
+    per channel from extracted pulses (all channels and corners in parallel), the rows."""
+    fast = [64 * k + 63 for k in range(4)]
+    slow = [64 * k for k in range(4)]
+    ext = {(c, t, code): pool.submit(ring.ring_job, (code, c, t, "pex_ext", EXT)) for (c, t) in corners for code in fast}
+    sch = {(c, t, code): pool.submit(ring.ring_job, (code, c, t, "pex_sch"))
+           for (c, t) in corners for code in fast + slow}
+    models, ends_all = {}, {}
+    for (c, t) in corners:
+        ends = {}
+        for k in range(4):
+            e63 = ext[(c, t, 64 * k + 63)].result()["td_stage_ps"]
+            s63 = sch[(c, t, 64 * k + 63)].result()["td_stage_ps"]
+            s0 = sch[(c, t, 64 * k)].result()["td_stage_ps"]
+            # s = 0 end estimated: the schematic's at s = 0 times this segment's extracted/schematic ratio
+            ends[(k, 63)], ends[(k, 0)] = e63, s0 * e63 / s63
+        models[(c, t)], ends_all[(c, t)] = segment_model(ends), ends
+        print(f"  {c}/{t}C extracted segment ranges (td_stage ps; s=0 ends scaled from the schematic): " +
+              ", ".join(f"seg{k} {ends[(k, 63)]:.1f}-{ends[(k, 0)]:.1f}" for k in range(4)), flush=True)
+    found = {}
+
+    def one(c, t, ch):
+        found[(c, t, ch)] = find_code(pool, models[(c, t)], c, t, ch, tag)
+    _threads(one, [(c, t, ch) for (c, t) in corners for ch in CHANNELS_GHZ])
     out, cal = {}, []
     for (c, t) in corners:
-        ends = {(code >> 6, code & 63): ring_jobs[(c, t, code)].result()["td_stage_ps"] for code in ends_codes}
-        model = segment_model(ends)
-        print(f"  {c}/{t}C extracted ring, segment ranges (td_stage ps): " +
-              ", ".join(f"seg{k} {ends[(k, 63)]:.1f}-{ends[(k, 0)]:.1f}" for k in range(4)), flush=True)
         rows_c = []
         for ch in CHANNELS_GHZ:
-            code, runs = find_code(pool, model, c, t, ch, tag)
-            td = td_pulse_ps(runs[code])
+            code, runs, final = found[(c, t, ch)]
+            td = td_pulse_ps(final)
             f = 1e6 / (2 * td)
-            steps = [abs(1e6 / (2 * td_pulse_ps(runs[n])) - f) for n in (code - 1, code + 1) if n in runs]
-            e30 = pulse.edge30_error_td([runs[code]], td)
+            f5 = 1e6 / (2 * td_pulse_ps(runs[code]))
+            steps = [abs(1e6 / (2 * td_pulse_ps(runs[n])) - f5) for n in (code - 1, code + 1) if n in runs]
             rows_c.append(dict(corner=c, temp=t, channel_ghz=ch, code=code, td_pulse_ps=td, f_centre_mhz=f,
                                error_mhz=f - ch * 1e3, step_mhz=max(steps) if steps else float("nan"),
-                               edge30_error=e30, pulses=len(runs)))
+                               edge30_error=pulse.edge30_error_td([final], td), pulses=len(runs) + 1,
+                               td_search_step_ps=td_pulse_ps(runs[code])))
         cal += rows_c
+        ends = ends_all[(c, t)]
         out[(c, t)] = dict(channel_centre=max(abs(r["error_mhz"]) for r in rows_c),
                            freq_step=max(r["step_mhz"] for r in rows_c),
                            edge30_error=max(r["edge30_error"] for r in rows_c),
@@ -233,6 +293,7 @@ def main(argv=None) -> int:
         if not ok:
             return 1
         m = json.loads((path.parent / "meta.json").read_text())
+        os.environ["GALOP_PEX_NETLIST"] = str(path)       # every worker simulates this netlist
         with ProcessPoolExecutor(max_workers=ngspice.workers(), initializer=_worker_init) as pool:
             if a.what == "ring":
                 codes = [int(c) for c in a.codes.split(",")]

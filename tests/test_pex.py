@@ -72,3 +72,16 @@ def test_segment_model_and_code_prediction():
     code = pex_line.predict_code(model, a + b / (nb + 40), nbase=nb)
     assert code == 2 * 64 + 40 or (code >> 6) == 3          # segment 3 first if it also reaches the td
     assert pex_line.parse_corners("tt27,ss0") == [("tt", 27), ("ss", 0)]
+
+
+def test_eliminate_nodes_series_chain_and_caps():
+    net = (".subckt t p q\nR0 p p.n0 10\nR1 p.n0 p.n1 20\nR2 p.n1 q 30\nC0 p.n0 vss 1f\nC1 p.n1 vss 2f\n"
+           "X0 p q vss vss sg13_lv_nmos w=1u l=0.13u\n.ends t\n")
+    text, n = pex.eliminate_nodes(net, tau_fs=1e6)
+    assert n == 2
+    rs = [l for l in text.splitlines() if l.startswith("R")]
+    assert len(rs) == 1 and float(rs[0].split()[3]) == pytest.approx(60.0)       # series: 10 + 20 + 30
+    c = {tuple(sorted(l.split()[1:3])): pex._cval(l.split()[3]) for l in text.splitlines() if l.startswith("C")}
+    assert sum(c.values()) == pytest.approx(3.0)                                   # charge kept
+    assert set(c) <= {("p", "vss"), ("q", "vss")}
+    assert pex.eliminate_nodes(net, tau_fs=1.0)[1] == 0                            # slow nodes stay

@@ -1,16 +1,18 @@
-# Layout flow (issue 4, part 1)
+# Layout flow (issue 4)
 
 `make layout` draws every cell into `build/gds/` (never committed) and a PNG of each into `docs/`;
-`make drc` and `make lvs` run the kit's own decks on them; `make layout-faults` plants the faults.
-All four run in `make test` (about 1.5 min on this machine together).
+`make drc` and `make lvs` run the kit's own decks on them; `make layout-check` checks rings and dummies;
+`make layout-faults` plants the faults. All run in `make test`.
 
 | cell | generator | size | DRC (full deck, `--no_density`) | LVS (deep) |
 |---|---|---|---|---|
-| `galop_delay_cell` | `cells/delay_cell/layout.py` | 161.9 x 20.1 um | 0 violations | PASS, 28 devices |
-| `galop_starve_bias` | `cells/starve_bias/layout.py` | 109.3 x 71.6 um (7 bands; was 726.5 x 15.7) | 0 violations | PASS, 21 devices |
-| `galop_line32` | `cells/line32/layout.py` | 726.5 x 902.7 um | 0 violations | PASS, 6 circuits / 59 devices (hierarchical) |
+| `galop_delay_cell` | `cells/delay_cell/layout.py` (compact) | 151.4 x 22.9 um | 0 violations | PASS, 34 devices |
+| `galop_starve_bias` | `cells/starve_bias/layout.py` (folded to the stage width) | 145.6 x 100.6 um (10 bands) | 0 violations | PASS, 21 devices |
+| `galop_line32` | `cells/line32/layout.py` (compact cells, stage 0 = `galop_delay_cell_mux`) | 151.4 x 1103.4 um | 0 violations | PASS, 103 devices (hierarchical) |
 
-(Measured when this page was written; `make drc lvs` prints the current figures.)
+(Session 4, on the lead's netlists of that day: two-inverter taps, tapload, AOI22 mux stage; `make drc
+lvs` prints the current figures.) Times on this machine (8 cores shared with other sessions, load 5-12):
+`make layout` 45-50 s, `make drc lvs layout-check layout-faults` 8-14 min.
 
 ## How a cell is drawn
 
@@ -19,15 +21,25 @@ All four run in `make test` (about 1.5 min on this machine together).
   module: `galop/layout/kit.py`). Bounding boxes and pins (S/D strips, gate fingers, cap plates) are read
   from the PCell geometry, so no PCell dimension is assumed (the kit "dog-bones" narrow devices, for example).
 - **Grids** (`galop/layout/grids.py`): laygo2 `OneDimGrid`s: 10 nm placement, Metal3 channel tracks on
-  0.42 um, Metal4 columns on 0.84 um.
+  0.42 um (0.63 um in compact cells), Metal4 columns on 0.84 um.
 - **Row compiler** (`galop/layout/rowcell.py`): takes the cell's LVS CDL (rendered from the same jinja2
   template as the simulation netlist, sizes from `galop/sizing.py`), places all NMOS in a row inside a p+
   substrate ring and all PMOS in an n-well with an n+ ring, one horizontal Metal3 track per net above
   them, Via1 + a vertical Metal2 stub from every S/D strip and gate to its track, and the MIM caps over
   the channel (Metal5 plate down a Via4/Via3 stack, TopMetal1 strap to a Metal5 island and down).
-- **Assembler** (`galop/layout/stack.py`): stacks row cells (line: bias, gates, stages 0..31, dummy) and
-  wires every multi-pin net as a straight vertical Metal4 column with one Via3 per cell (the bias, code
-  and supply distribution is identical for every stage).
+- **Compact row cells** (`rowcell.build_compact`, every cell of the line): the MOS units are ordered by
+  connectivity (`order_units`: local search + seeded annealing over the summed, capacitance-weighted x
+  span of the nets; NMOS and PMOS runs alternate, each run in its own ring and n-well), and each net's
+  Metal3 track runs only over its own pins. Nets share channel rows (left-edge). Rows: the cap bank's
+  bottom supply first (widened 1 um down over the rings), then the timing nets (the ports the line
+  chains: op/a, on/late, and the cap-plate nets one switch away), the other signals, the quiet
+  distribution nets, the other supply last (widened 1 um up). Which ports are quiet and which the line
+  chains is read from the line's CDL (`stack.quiet_ports`, `stack.joined_ports`).
+- **Assembler** (`galop/layout/stack.py`, `build_compact`): stacks the cells (line: gates, bias, stages
+  0..31, dummies); every supply gets two 4 um Metal4 straps over the whole line with a row of Via3 on
+  each cell's supply track; every other multi-pin net one Metal4 column placed at the 0.84 um slot that
+  needs the least Metal3 to reach its pins, timing columns (two-instance nets: op<k>, on<k>, the ring
+  return) one free slot from their neighbours.
 - **Exporter** (`galop/layout/export.py`): laygo2 Design -> klayout.db -> GDS (laygo2's own GDS exporter
   is unusable: flow notes).
 - **Guard rings** (`galop/layout/draw.py: ring`): hand-drawn Activ + Cont + Metal1 (+ pSD), no kit PCell.
