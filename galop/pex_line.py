@@ -162,6 +162,9 @@ def predict_code(model, td_ps, shift=None, nbase=SIZES["nbase"]):
     return best[1]
 
 
+_RUNS, _LOCK = {}, __import__("threading").Lock()
+
+
 def find_code(pool, model, corner, temp, ch_ghz, tag, tries=4):
     """Pulses (extracted, SEARCH_TSTEP) at the predicted code until the code repeats; then the best code's
     starve neighbours (SEARCH_TSTEP: the step is a difference at one time step) and the best code once
@@ -171,7 +174,13 @@ def find_code(pool, model, corner, temp, ch_ghz, tag, tries=4):
     nb = SIZES["nbase"]
 
     def run(code, tstep, td):
-        return pool.submit(pulse_job_ext, (code, corner, temp, tag, 0, dict(td_ps=1.3 * td, tstep=tstep))).result()
+        # one future per (corner, code, step): channels that land on the same code (the fastest code when
+        # no code reaches them) share the run instead of racing in one run folder
+        key = (corner, temp, code, tstep, tag)
+        with _LOCK:
+            if key not in _RUNS:
+                _RUNS[key] = pool.submit(pulse_job_ext, (code, corner, temp, tag, 0, dict(td_ps=1.3 * td, tstep=tstep)))
+        return _RUNS[key].result()
     code = predict_code(model, td_target)
     for _ in range(tries):
         if code in runs:

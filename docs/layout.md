@@ -73,16 +73,55 @@ asymmetric end enclosures, the rings, the TopMetal1 straps, and the whole export
   (1 um gap), `--dummy-on-bus`, `--no-dummy`: each fails.
 - **Opened cap_cmim bank bit**: `--drop-cap CAP` leaves one MIM unit out of the drawing while the CDL is
   the unmodified template: LVS fails (delay cell and line).
-- **`make pex`** (`galop/pex.py`): Magic, hierarchical (kit PCells flattened into our cells, our cells
-  kept): `extract do resistance`, `extresist`, `ext2spice cthresh 0 extresist on`; MIM caps stay
-  `cap_cmim` calls. klayout-pex was not used: it needs its own Python 3.12 venv, its RC mode crashes on
-  some layouts and it fails on hierarchical GDS (flow notes). Flat Magic extraction of the line took
-  187 s, hierarchical 32 s (133 s on a loaded machine). The netlist's top ports are put in the order of
-  `galop.netlist.line32(sim=True)` and each stage's pin nets get the schematic's names (a net that would
-  get two names is an error), so `ring.ring_job((code, corner, temp, tag, {"extracted": True}))` runs the
-  lead's ring bench unchanged. Device fingers match the schematic exactly (checked each run).
-  With ~25k RC nodes ngspice's default solver took 5.5 min for the ring's operating point;
-  `.option klu` (added for the extracted variant) took 46 s.
+## Extracted view (`make pex`, `make pex-rows`, `make pex-mc`, `make pex-short`)
+
+**Extraction** (`galop/pex.py`): Magic 8.3, FLAT: the line is drawn with `--name-nets` (a text label with
+the CDL name on every internal net of the line), the subcells' labels and pin shapes are removed and the
+GDS is flattened in KLayout, so Magic names op5, on5, vbn ... as the schematic does and the bench probes
+(`v(xl.op16)`) work unchanged. `extract do resistance`, `extresist`, `ext2spice cthresh 0 extresist on`;
+MIM caps stay `cap_cmim` calls. klayout-pex was not used (flow notes: own Python 3.12 venv, RC mode
+crashes, fails on hierarchical GDS). Found and corrected this session:
+
+| finding | effect | fix |
+|---|---|---|
+| hierarchical ext2spice (used before) dropped every coupling between a cell's net and the internal nets it exports as extra pins | delay cell `op`: 10 of its 15 fF of coupling in no netlist line | flat extraction |
+| `extresist` double counts coupling (RTimothyEdwards/magic#550): each coupling cap is added again to the net's substrate cap and spread over its resistor nodes, while ext2spice keeps the surviving coupling caps | delay-cell chain 282 ps vs 198 ps per stage (1.4x) | `fix_extresist_caps`: the spread copy is cut to the couplings that were lost (D - K per net) |
+| 0.2 um Metal4 supply columns over the 1.1 mm line | 340-580 ohm from the port to far stages; ring 35 % slower than with ideal supplies | two 4 um Metal4 straps per supply with a Via3 row per cell, supply tracks widened 1 um: 3-6 % left |
+| ngspice without KLU on the extracted pulse bench | operating point > 10 min (gmin stepping) | `.option klu` (43 s), `.ic` of the quiet line as the ring bench |
+
+The network is reduced after extraction: resistors under 0.5 ohm merged, resistor nodes faster than
+100 fs with at most three resistors eliminated (star-mesh, exact at DC): 19.6k R -> 14.2k R; the ring
+period at tt/27 C, code 127 moved by less than 0.1 ps. Extraction ~4-5 min (drawing 45 s, Magic 100-200 s).
+
+**Ring, extracted vs schematic** (`make pex`, codes 63/127/191/255 = the fast end of each cap segment,
+`galop.ring.ring_job` with `dict(extracted=True)`; 69 min on 2 workers, ~10-15 min per extracted run):
+
+| corner | code 63 | code 127 | code 191 | code 255 | ext/sch |
+|---|---|---|---|---|---|
+| tt/27 | 74.4 -> 165.8 ps | 91.5 -> 198.8 | 116.8 -> 237.4 | 147.9 -> 285.3 | 1.93-2.23 |
+| ss/0 | 90.6 -> 199.9 | 111.5 -> 239.7 | 143.1 -> 288.1 | 181.5 -> 346.9 | 1.91-2.21 |
+| ff/85 | 62.0 -> 139.7 | 76.4 -> 167.9 | 97.5 -> 199.5 | 124.0 -> 240.1 | 1.94-2.25 |
+
+The extracted line is about 2x slower than the schematic, 2.2x at the fast codes. Its fastest stage
+delay is 166 ps at tt/27 C and 200 ps at ss/0 C, beyond the 144.9 ps of 3.45 GHz: on the extracted view
+no channel is reachable at tt and ss (only 3.45 GHz at ff/85). The goal of ~10 % is far off; where the
+extra delay sits (an ad-hoc bench outside the flow: a chain of 6 flat-extracted delay cells with ideal
+bias at tt/27 C, code 127; schematic 82.7 ps, extracted 142 ps):
+
+- the stage nets `op`, `on` and the next stage's `a` carry ~14 + 14 + 4 fF of wiring in the cell and
+  ~20 / 24 fF at the line level (`op<k>`, `on<k>` with the Metal4 columns to stage k+1 and k-2); every
+  fF costs ~1.3 ps (zeroing the wiring caps of op, on, a alone gives back the schematic delay exactly);
+  Magic's Metal3 sidewall coefficient is ~0.2 fF/um at the 0.21 um minimum space;
+- resistance adds ~12 %, nearly all of it in the starved virtual rails (vna/vnb/vpa/vpb: the starve
+  devices are 18 um wide and sit at the ends of the row): zeroing their resistance took the chain from
+  142 to 128 ps; the supplies after the straps ~3-6 %, vbn/vbp none.
+- measured improvements this session (chain delay, cell alone): timing nets in the lowest rows
+  171 -> 149 ps, 0.63 um track pitch -> 139, chain weight 300 -> 129 (C only); line level: supply
+  straps 266 -> 199 ps (ring, tt/27 C, code 127).
+
+A layout at ~10 % would need op + on + a under ~7 fF of wiring in the line, less than the next stage's
+input connection alone; the schematic's stage nets are small (the fast segment is 68 ps with the cap
+bank off) so wiring dominates. See the report to the lead: the sizing has to take the extracted load.
 
 ## Not done yet
 
