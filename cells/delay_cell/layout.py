@@ -2,8 +2,9 @@
 
 The device list, nets and sizes come from the LVS CDL (galop.netlist.delay_cell(sim=False), i.e. from
 galop.sizing.SIZES), so a size change in the template or in SIZES re-draws the cell; nothing is
-hard-coded here. The cell is drawn compact, exactly as in the line (galop.layout.rowcell.build_compact):
-devices ordered by connectivity, tracks only over their pins; which ports are quiet distribution nets
+hard-coded here. The cell is drawn exactly as in the line, in the two-row floorplan (galop.layout.tworow:
+NMOS row, channel, PMOS row, devices in columns so an inverter's NMOS sits under its PMOS, tracks only
+over their pins); which ports are quiet distribution nets
 and which ports the line joins (op -> next a, on -> late of stage k-2) is read from the line's CDL.
 Run: python cells/delay_cell/layout.py [--out build/gds/galop_delay_cell.gds]
 """
@@ -23,7 +24,7 @@ def cdl() -> str:
 
 def opts() -> dict:
     line = netlist.line32(sim=False)
-    return dict(compact=True, quiet=stack.quiet_ports(line, "galop_line32", NAME),
+    return dict(compact=True, tworow=True, quiet=stack.quiet_ports(line, "galop_line32", NAME),
                 joined=stack.joined_ports(line, "galop_line32", NAME))
 
 

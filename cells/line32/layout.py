@@ -72,7 +72,7 @@ def main(argv=None):
         cell, val = a.long_net.split(":")
         opts.setdefault(cell, {})["long_nets"] = [val]
     try:
-        info = stack.to_gds(drawn, NAME, Path(a.out), order=order, fold_to="galop_delay_cell", cell_opts=opts, compact=True,
+        info = stack.to_gds(drawn, NAME, Path(a.out), order=order, fold_to="galop_delay_cell", cell_opts=opts, compact=True, tworow=True,
                             name_nets=a.name_nets, short=tuple(a.short.split(",")) if a.short else None)
     except GalopError as e:
         print(f"error: {e}")

@@ -355,11 +355,15 @@ def _pack_rows_low(iv: dict, groups: list, last: list, first=()):
 
 
 def build(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_ring=None, drop_cap=None,
-          open_ring=None, compact=False, **ckw):
+          open_ring=None, compact=False, tworow=False, **ckw):
     """Lay out `sub`; return (laygo2 Design, info dict with track y per net and the cell box).
     Planted faults: drop_ring='nmos'|'pmos' leaves that group's guard ring out (its n-well stays);
     open_ring='nmos'|'pmos' cuts a 1 um gap into that ring's bottom side;
     drop_cap=NAME leaves one unit of cap NAME (its MIM PCell and plate connections) out of the layout."""
+    if tworow:      # the line's cells: NMOS row, channel, PMOS row (galop.layout.tworow)
+        from . import tworow as _tworow
+        return _tworow.build(sub, resize=resize, short=short, spacing_cut=spacing_cut, cellname=cellname,
+                             drop_ring=drop_ring, drop_cap=drop_cap, open_ring=open_ring, **ckw)
     if compact:
         return build_compact(sub, resize=resize, short=short, spacing_cut=spacing_cut, cellname=cellname,
                              drop_ring=drop_ring, drop_cap=drop_cap, open_ring=open_ring, **ckw)
@@ -865,7 +869,7 @@ def build_folded(sub: Sub, max_width: int, cellname=None, **kw):
         multi = [net for net in seen if len(seen[net]) > 1]
         wmax = max(inf["box"][2] - inf["box"][0] for _, inf in built)
         width = wmax + FOLD_COL_GAP + len(multi) * int(np.asarray(grids.M4_V[1]).ravel()[0]) + 300
-        if width <= max_width or n == len([v for v in sub.devs if v.kind != "cmim"]):
+        if width <= max_width or n >= sum(v.m for v in sub.devs if v.kind != "cmim"):
             break
         n += 1
     d = Design(name=cellname or sub.name, libname="galop")

@@ -53,12 +53,12 @@ def parse_instances(text: str, top: str):
 
 
 def build(text: str, top: str, order=None, short=None, fold_to=None, cell_opts=None, compact=False,
-          name_nets=False):
+          name_nets=False, tworow=False):
     """compact=True: build_compact (the line). fold_to: name of a subcell whose width sets the line's; any wider subcell is folded into bands
     of that width (rowcell.build_folded). cell_opts: {subcell: rowcell.build keyword options} (faults)."""
     if compact:
         return build_compact(text, top, order=order, short=short, fold_to=fold_to, cell_opts=cell_opts,
-                             name_nets=name_nets)
+                             name_nets=name_nets, tworow=tworow)
     insts, ports = parse_instances(text, top)
     if order:
         insts = sorted(insts, key=order)
@@ -147,6 +147,7 @@ def to_gds(text, top, path, **kw):
 # --- compact assembly (the line): columns where the pins are, tracks only as long as needed -----------
 COL_PITCH = 840
 SUP_STRAP_W = 4000            # supply strap width (Metal4); SUP_STRAPS straps per supply net
+SUP_STRAP_WS = (SUP_STRAP_W, 3000, 2400, 2000)   # narrower straps where the full one finds no room
 SUP_STRAPS = 2
 TIMING_SEP = 2                # a timing column keeps TIMING_SEP pitches to its neighbours
 COL_KEEP = 100 + 210          # column half width + M4.b: distance a column keeps from a Metal4 keepout
@@ -189,7 +190,8 @@ def joined_ports(text: str, top: str, sub: str) -> list:
     return sorted(out)
 
 
-def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cell_opts=None, name_nets=False):
+def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cell_opts=None, name_nets=False,
+                  tworow=False):
     """Stack the instances like build(), but every own cell is a compact row cell (rowcell.build_compact:
     tracks only over their pins) and every multi-pin net's vertical Metal4 column is put where its pins
     are: nets are taken shortest first (by the number of cells the column passes), each at the 0.84 um
@@ -201,7 +203,8 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
     `fold_to` is folded (rowcell.build_folded, legacy full tracks) and reached anywhere on its tracks.
     name_nets=True (extraction only, galop.pex): every internal net of `top` also gets a text label (no
     pin) with its CDL name on one of its Metal3 tracks, so a flat extraction names op5, on5, ... as the
-    schematic does."""
+    schematic does. tworow=True: every own cell that is not folded is drawn in the two-row floorplan
+    (galop.layout.tworow: NMOS row, channel, PMOS row, devices in columns)."""
     insts, ports = parse_instances(text, top)
     if order:
         insts = sorted(insts, key=order)
@@ -215,19 +218,24 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
         subs[s] = rowcell.parse_cdl(text, s)
         quiet[s] = quiet_ports(text, top, s)
         est = sum(rowcell._unit_width(v) * v.m for v in subs[s].devs if v.kind != "cmim")
+        if tworow:      # two rows: the wider of the NMOS and the PMOS row
+            est = max(sum(rowcell._unit_width(v) * v.m for v in subs[s].devs if v.kind == k) for k in ("nmos", "pmos"))
         if ref_w and est > 1.5 * ref_w:      # clearly wider than the stage: fold without ordering it
-            designs[s], infos[s] = rowcell.build_folded(subs[s], ref_w, **cell_opts.get(s, {}))
-            folded.add(s)
+            folded.add(s)                    # (after the other cells: to the widest of them)
             continue
         joined[s] = joined_ports(text, top, s)
-        designs[s], infos[s] = rowcell.build(subs[s], compact=True, quiet=quiet[s], joined=joined[s],
+        designs[s], infos[s] = rowcell.build(subs[s], compact=True, tworow=tworow, quiet=quiet[s], joined=joined[s],
                                              **cell_opts.get(s, {}))
         w = infos[s]["box"][2] - infos[s]["box"][0]
         if s == fold_to:
             ref_w = w
-        elif ref_w and w > ref_w:
+        elif ref_w and w > ref_w and not tworow:   # (two rows: a slightly wider stage 0 sets the line's width)
             designs[s], infos[s] = rowcell.build_folded(subs[s], ref_w, **cell_opts.get(s, {}))
             folded.add(s)
+    fold_w = max([ref_w or 0] + [infos[s]["box"][2] - infos[s]["box"][0] for s in infos if s not in folded])
+    for s in folded:
+        if s not in infos:
+            designs[s], infos[s] = rowcell.build_folded(subs[s], fold_w, **cell_opts.get(s, {}))
     for i, (name, nets, s) in enumerate(insts):
         if len(nets) != len(subs[s].ports):
             raise GalopError(f"CDL of {top}: {name} has {len(nets)} nets, {s} has {len(subs[s].ports)} ports")
@@ -281,24 +289,31 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
     supplies = [n for n in multi if "#tie" not in n
                 and any(p in infos[s].get("supply", {}).values() for _, s, p in pins[n])]
     straps = {}
-    hw = SUP_STRAP_W // 2
     slots = len(supplies) * SUP_STRAPS
     for j, n in enumerate(supplies):
         lo, hi = rng[n]
         crossed = {insts[i][2] for i in range(lo, hi + 1)}
         for k in range(SUP_STRAPS):
             tgt = width * (2 * (k * len(supplies) + j) + 1) // (2 * slots)
-            cands = sorted(range(600 + hw, width - 600 - hw, 420), key=lambda x: (abs(x - tgt), x))
-            for x in cands:
-                if any(a - COL_KEEP < x + hw and x - hw < b + COL_KEEP for s_ in crossed for a, b in keeps[s_]):
-                    continue
-                if any(abs(x - px) < ph + hw + 600 and not (hi < plo or phi < lo) for px, plo, phi, _, ph in placed):
-                    continue
-                straps.setdefault(n, []).append(x)
-                placed.append((x, lo, hi, False, hw))
-                break
+            # the full SUP_STRAP_W where the cells' Metal4 keep-outs leave room, else the widest that fits
+            # (narrow two-row cells: the MIM via stacks take most of the width)
+            for sw in SUP_STRAP_WS:
+                hw = sw // 2
+                cands = sorted(range(600 + hw, width - 600 - hw, 420), key=lambda x: (abs(x - tgt), x))
+                x = next((x for x in cands
+                          if not any(a - COL_KEEP < x + hw and x - hw < b + COL_KEEP
+                                     for s_ in crossed for a, b in keeps[s_])
+                          and not any(abs(x - px) < ph + hw + 600 and not (hi < plo or phi < lo)
+                                      for px, plo, phi, _, ph in placed)), None)
+                if x is not None:
+                    straps.setdefault(n, []).append((x, hw))
+                    placed.append((x, lo, hi, False, hw))
+                    break
             else:
-                raise GalopError(f"{top}: no room for a {SUP_STRAP_W / 1000:.1f} um Metal4 strap of {n}")
+                raise GalopError(f"{top}: no room for a {SUP_STRAP_WS[-1] / 1000:.1f} um Metal4 strap of {n} "
+                                 f"(width {width / 1000:.1f} um; Metal4 kept out: " + "; ".join(
+                                     f"{s_} " + ",".join(f"{a / 1000:.1f}-{b / 1000:.1f}" for a, b in keeps[s_])
+                                     for s_ in crossed) + ")")
     multi = [n for n in multi if n not in straps]
     ncand = width // COL_PITCH + 2 * len(multi) + 2
     # timing nets (the chain op<k> -> a<k+1>, on<k> -> late<k-2>, the ring return): two instances, not a
@@ -337,7 +352,7 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
                 access.setdefault(s, {}).setdefault(p, set()).add(x + infos[s]["box"][0])
     for s in names:
         if s in access and s not in folded:
-            designs[s], infos[s] = rowcell.build(subs[s], compact=True, quiet=quiet[s], joined=joined[s],
+            designs[s], infos[s] = rowcell.build(subs[s], compact=True, tworow=tworow, quiet=quiet[s], joined=joined[s],
                                                  access={p: sorted(v) for p, v in access[s].items()},
                                                  **cell_opts.get(s, {}))
     d = Design(name=top, libname="galop")
@@ -370,7 +385,7 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
     for n, xs in straps.items():
         ys = []
         for py, (a, b), _ in (pin_at[(i, p)] for i, _, p in pins[n]):
-            for x in xs:
+            for x, hw in xs:
                 if not (a + 145 <= x - hw and x + hw <= b - 145):
                     # a small cell's track ends short of the strap: extended in Metal3 (its currents are small)
                     if a + 145 > x - hw:
@@ -380,7 +395,7 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
                 for vx in range(x - hw + 300, x + hw - 299, 600):
                     via(d, 3, vx, py, horizontal_below=True, horizontal_above=False)
             ys.append(py)
-        for x in xs:
+        for x, hw in xs:
             box(d, "Metal4", x - hw, min(ys) - 1000, x + hw, max(ys) + 1000)
             xmax = max(xmax, x + hw + 300)
     for p in ports:

@@ -1,0 +1,553 @@
+"""Two-row (standard-cell style) floorplan of a row cell: the line's cells (issue 4, extraction slowdown).
+
+Why: the one-row compact cell put every NMOS and PMOS of the delay cell side by side in one 151 um row,
+so every inverter output (op, on, the next stage's input) ran tens of um of Metal3 from its NMOS drain
+to its PMOS drain; that wiring made the extracted line ~2x slower than its schematic (docs/layout.md).
+
+Floorplan, bottom to top:
+  - the NMOS row inside one p+ substrate ring, every device hung from the row's top edge (gate bars and
+    strip vias at the top, facing the channel);
+  - the routing channel: horizontal Metal3 tracks, the NMOS supply (vss) in the lowest row, the PMOS
+    supply (vdd) in the highest, every other net a track only over its own pins;
+  - the PMOS row in an n-well with an n+ ring, every device standing on the row's bottom edge (gate bars
+    and strip vias at the bottom, facing the channel).
+Devices are placed in COLUMNS: the two rows are ordered together (order_rows) so that the x spans of
+the nets over both rows are small, weighted as in rowcell.order_units (the chain nets op/a, on/late
+heaviest, quiet distribution nets light); an inverter's NMOS then sits under its PMOS and its output is
+two Metal2 stubs and a track a few um long. Equal L and ng give equal x pitch, so a pair aligns exactly.
+The wide starve devices go where their rails are shortest (next to the inverter they feed).
+Tracks are assigned by the constrained left-edge rule of channel routing: a Metal2 stub from the NMOS
+row and one from the PMOS row that would overlap (x closer than the Metal2 pitch, different nets) force
+the NMOS net's track below the PMOS net's (vertical constraint graph); a cycle is an error naming the nets.
+MIM caps sit over the channel at their switches (rowcell's cap geometry: Metal5 plate down a Via4/Via3
+stack to its track, TopMetal1 strap to a Metal5 island and down).
+Same options, faults and info as rowcell.build_compact (galop.layout.stack reads tracks, spans, box,
+supply, m4_keep).
+"""
+import math
+import random
+
+import numpy as np
+from laygo2.object.database import Design
+
+from .. import GalopError
+from . import draw, grids, templates
+from .draw import box, cbox, via
+from .kit import R
+from .rowcell import (CH_CLEAR, DEV_GAP, GATE_PAD_X, MIN_TRACK, NW_ENC, RING_CLEAR, ROW_GAP, SUP_EXTRA,
+                      WELL_GAP, WIDTH_WEIGHT, CHAIN_WEIGHT, _cap_geom, _critical_nets, _unit_geom)
+
+RING_W = 360                  # guard ring width (draw.ring default)
+STEPS = 40000                 # annealing steps of order_rows
+
+
+RAIL_W = 20.0                 # um: a non-supply net on the source/drain of a device this wide is a starved rail
+RAIL_WEIGHT = 2.0             # weight of a rail (vna ...): its span is the series R from the starve device's
+#                               drain capacitance (the charge reservoir of an edge) to the inverter
+
+
+def rails_and_starved(sub, supplies):
+    """(rails, starved nodes): rails are the non-supply nets on the source/drain of a device at least
+    RAIL_W wide (the starve footer/header outputs vna, vpa ...); starved nodes are the drains of the
+    devices sourced from a rail (the slow, cap-loaded nodes whose every fF is delay: sa, sb or on, op)."""
+    mos = [v for v in sub.devs if v.kind in ("nmos", "pmos")]
+    rails = {n for v in mos if v.w * v.m >= RAIL_W * 1000 for n in (v.nets[0], v.nets[2]) if n not in supplies}
+    starved = set()
+    for v in mos:
+        d_, _, s_, _ = v.nets
+        for x, y in ((d_, s_), (s_, d_)):
+            if y in rails and x not in rails and x not in supplies:
+                starved.add(x)
+    return rails, starved
+
+
+def _weights(sub, units, find, quiet, joined, supplies):
+    """Net weight of the ordering cost: 1 / (device capacitance on the net, ~1 fF per um of MOS width,
+    1.5 fF/um^2 of MIM), times CHAIN_WEIGHT for the chained nets and the starved nodes, 0.1 for quiet
+    ones, 0 for supplies; rails RAIL_WEIGHT."""
+    wsum = {}
+    for v in sub.devs:
+        if v.kind in ("nmos", "pmos"):
+            for n in v.nets[:3]:
+                wsum[find(n)] = wsum.get(find(n), 0) + v.w * v.m / 1000
+        else:
+            for n in v.nets:
+                wsum[find(n)] = wsum.get(find(n), 0) + 1.5 * v.w * v.l * v.m / 1e6
+    rails, starved = rails_and_starved(sub, supplies)
+    chain = {find(n) for pq in joined for n in pq} | {find(n) for n in starved}
+    out = {}
+    for v in units:
+        for n in v.nets:
+            f = find(n)
+            if n in supplies:
+                out[f] = 0.0
+            elif n in rails:
+                out[f] = RAIL_WEIGHT
+            else:
+                out[f] = (0.1 if n in quiet else CHAIN_WEIGHT if f in chain else 1.0) / max(wsum.get(f, 1.0), 1.0)
+    return out
+
+
+def order_rows(sub, resize=None, quiet=(), joined=()):
+    """(NMOS units, PMOS units), each left to right, minimising the summed weighted x span of the nets
+    over both rows plus WIDTH_WEIGHT x the wider row. Joined port pairs (op of one stage is a of the next)
+    count as one net. Starts: netlist order, the wide units at the row ends, and a PMOS row sorted to sit
+    over the NMOS it shares most nets with; local search then seeded simulated annealing (moves, block
+    moves and swaps within a row); deterministic."""
+    resize = resize or {}
+    key = (repr(sub), tuple(sorted(resize.items())), tuple(sorted(quiet)), tuple(sorted(joined)))
+    if key in _CACHE:
+        return tuple(list(r) for r in _CACHE[key])
+    mos = [x for x in sub.devs if x.kind in ("nmos", "pmos")]
+    supplies = {v.nets[3] for v in mos}
+    root = {}
+
+    def find(n):
+        while root.get(n, n) != n:
+            n = root[n]
+        return n
+    for p_, q_ in joined:
+        a_, b_ = find(p_), find(q_)
+        if a_ != b_ and a_ not in supplies and b_ not in supplies:
+            root[b_] = a_
+    geo = {}
+    for v in mos:
+        par, px, adv = _unit_geom(v, resize)
+        geo[v.name] = ([(find(n), dx) for n, dx in px], adv)
+    rows = [[v for v in mos for _ in range(v.m) if v.kind == k] for k in ("nmos", "pmos")]
+    wt = _weights(sub, mos, find, quiet, joined, supplies)
+
+    def cost(rs):
+        lo, hi = {}, {}
+        wmax = 0
+        for seq in rs:
+            x = 0
+            for v in seq:
+                px, adv = geo[v.name]
+                for n, dx in px:
+                    xx = x + dx
+                    if xx < lo.get(n, 1 << 60):
+                        lo[n] = xx
+                    if xx > hi.get(n, -1):
+                        hi[n] = xx
+                x += adv
+            wmax = max(wmax, x)
+        return sum(wt[n] * (hi[n] - lo[n]) for n in lo) + WIDTH_WEIGHT * wmax
+
+    def improve(rs):
+        best = cost(rs)
+        better = True
+        while better:
+            better = False
+            if len(rs[0]) == len(rs[1]):        # whole columns (an NMOS and the PMOS over it) moved together
+                for i in range(len(rs[0])):
+                    for j in range(len(rs[0])):
+                        if i == j:
+                            continue
+                        t = []
+                        for seq in rs:
+                            s = seq[:i] + seq[i + 1:]
+                            s.insert(j, seq[i])
+                            t.append(s)
+                        c = cost(t)
+                        if c < best - 1e-6:
+                            best, rs, better = c, t, True
+            for r in range(2):
+                seq = rs[r]
+                for i in range(len(seq)):
+                    for j in range(len(seq)):
+                        if i == j:
+                            continue
+                        s = seq[:i] + seq[i + 1:]
+                        s.insert(j, seq[i])
+                        t = [s, rs[1]] if r == 0 else [rs[0], s]
+                        c = cost(t)
+                        if c < best - 1e-6:
+                            best, rs, seq, better = c, t, s, True
+        return best, rs
+
+    def ends(seq):
+        if not seq:
+            return []
+        med = sorted(geo[v.name][1] for v in seq)[len(seq) // 2]
+        big = sorted((v for v in seq if geo[v.name][1] > 2 * med), key=lambda v: -geo[v.name][1])
+        out = [v for v in seq if v not in big]
+        for i, v in enumerate(big):
+            out = [v] + out if i % 2 == 0 else out + [v]
+        return out
+
+    def over(nseq, pseq):
+        """PMOS sorted by the mean position of the NMOS they share nets with (pairs in columns)."""
+        pos = {}
+        for i, v in enumerate(nseq):
+            for n in v.nets[:3]:
+                pos.setdefault(n, []).append(i)
+        def k(iv):
+            i, v = iv
+            xs = [x for n in v.nets[:3] if n not in supplies for x in pos.get(n, [])]
+            return (sum(xs) / len(xs) if xs else i * len(nseq) / max(len(pseq), 1), i)
+        return [v for _, v in sorted(enumerate(pseq), key=k)]
+
+    rnd = random.Random(0)
+    n0, p0 = rows
+    starts = [[list(n0), list(p0)], [ends(n0), ends(p0)], [ends(n0), over(ends(n0), p0)]]
+    starts += [[rnd.sample(n0, len(n0)), rnd.sample(p0, len(p0))] for _ in range(4)]
+    best = None
+    for st in starts:
+        c = improve(st)
+        if best is None or c[0] < best[0] - 1e-6:
+            best = c
+    cur_c, cur = best
+    temp = 0.05 * cur_c
+    steps = STEPS if len(n0) + len(p0) >= 4 else 0
+    for _ in range(steps):
+        both = len(cur[0]) == len(cur[1]) and rnd.random() < 0.3    # a move of whole columns
+        r = rnd.randrange(2) if n0 and p0 else (0 if n0 else 1)
+        n_ = len(cur[r])
+        if n_ < 2:
+            continue
+        u = rnd.random()
+        i = rnd.randrange(n_)
+        if u < 0.4 and n_ > 2:
+            L = rnd.randint(2, min(5, n_ - 1))
+            i = rnd.randrange(n_ - L + 1)
+            j = rnd.randrange(n_ - L + 1)
+            mv = lambda seq: (lambda rest: rest[:j] + seq[i:i + L] + rest[j:])(seq[:i] + seq[i + L:])  # noqa: E731
+        elif u < 0.7:
+            j = rnd.randrange(n_)
+            def mv(seq):
+                s = list(seq)
+                s[i], s[j] = s[j], s[i]
+                return s
+        else:
+            j = rnd.randrange(n_)
+            def mv(seq):
+                s = seq[:i] + seq[i + 1:]
+                s.insert(j, seq[i])
+                return s
+        if both:
+            t = [mv(cur[0]), mv(cur[1])]
+        else:
+            t = [mv(cur[0]), cur[1]] if r == 0 else [cur[0], mv(cur[1])]
+        c = cost(t)
+        if c < cur_c or rnd.random() < math.exp(-(c - cur_c) / max(temp, 1e-9)):
+            cur_c, cur = c, t
+            if c < best[0] - 1e-6:
+                best = (c, [list(t[0]), list(t[1])])
+        temp *= (1e-4) ** (1 / steps)
+    best = improve(best[1])
+    _CACHE[key] = tuple(list(r) for r in best[1])
+    return tuple(list(r) for r in best[1])
+
+
+_CACHE = {}
+
+
+def assign_rows(span, below, groups, bottom, top):
+    """Constrained left-edge channel assignment. span: {net: (x0, x1)}; below: {net: nets whose tracks
+    must lie in a lower row}; groups: priority lists (groups[0] packed first in every row); `bottom`
+    nets get exclusive rows at the bottom, `top` nets at the top. Returns {net: row}."""
+    row = {}
+    for n in bottom:
+        if n in span:
+            row[n] = len(row)
+    r = len(row)
+    rest = [n for n in span if n not in row and n not in top]
+    prio = {}
+    for gi, g in enumerate(groups):
+        for n in g:
+            prio.setdefault(n, gi)
+    while len([n for n in rest if n not in row]):
+        done = {n for n, rr in row.items() if rr < r}
+        used = []
+        for n in sorted((n for n in rest if n not in row), key=lambda n: (prio.get(n, len(groups)), span[n][0], n)):
+            if not below.get(n, set()) <= done:
+                continue
+            a, b = span[n]
+            if any(a < e + ROW_GAP and s < b + ROW_GAP for s, e in used):
+                continue
+            row[n] = r
+            used.append((a, b))
+        if not used:
+            left = sorted(n for n in rest if n not in row)
+            raise GalopError(f"vertical constraint cycle among nets {', '.join(left)}: an NMOS and a PMOS "
+                             "stub of different nets share an x; reorder the rows")
+        r += 1
+    for n in top:
+        if n in span:
+            bad = [m for m in below.get(n, ()) if m not in row]
+            if bad:
+                raise GalopError(f"supply {n} must lie above {bad}")
+            row[n] = r
+            r += 1
+    return row
+
+
+def build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_ring=None, drop_cap=None,
+          open_ring=None, quiet=(), access=None, long_nets=(), joined=()):
+    """Lay out `sub` in the two-row floorplan; return (laygo2 Design, info) like rowcell.build_compact.
+    Faults: resize={dev: factor}, short=(a, b) (Metal3 strap), spacing_cut (Metal2 0.10 um from the first
+    NMOS gate stub), drop_ring / open_ring = 'nmos' | 'pmos', drop_cap=CAP (one unit drawn into a scratch
+    design), long_nets (those tracks over the full cell width)."""
+    lib = templates.library()
+    d = Design(name=cellname or sub.name, libname="galop")
+    resize = resize or {}
+    access = access or {}
+    mos = [x for x in sub.devs if x.kind in ("nmos", "pmos")]
+    caps = [x for x in sub.devs if x.kind == "cmim"]
+    kinds = {v.kind for v in mos}
+    if kinds != {"nmos", "pmos"}:
+        raise GalopError(f"{sub.name}: the two-row floorplan needs NMOS and PMOS devices; use the one-row cell")
+    nets = list(dict.fromkeys(list(sub.ports) + [n for x in sub.devs for n in x.nets]))
+    nrow, prow = order_rows(sub, resize, quiet, joined=tuple(joined))
+    supply = {k: next(v.nets[3] for v in mos if v.kind == k) for k in ("nmos", "pmos")}
+    stubs = []     # (net, x, y end at the device, side 'n' | 'p')
+
+    def params(v):
+        w = int(round(v.w * resize.get(v.name, 1.0) / 10)) * 10
+        par = dict(w=templates.um(w), l=templates.um(v.l), ng=v.ng)
+        return par, templates.mos_pins(par, v.kind)
+
+    # ---- NMOS row: hung from a common top edge at y = 0 (gate bars and strip vias at the top) ----------
+    n_dy, n_feat_lo = [], []
+    x = 0
+    xs_n = []
+    for v in nrow:
+        par, pins = params(v)
+        ft = max(pins[k].xy[1][1] for k in pins if k.startswith("g"))
+        fb = min(pins[k].xy[0][1] for k in pins if k.startswith("g"))
+        gcy0 = -(-(ft + 140) // 10) * 10
+        dy = -(gcy0 + 200)
+        ox = grids.snap(x - GATE_PAD_X[0])
+        xs_n.append((v, par, pins, ox, dy, gcy0))
+        n_feat_lo.append(dy + fb)
+        x = ox + max(b[2] for b in templates.geometry(v.kind, par)["Activ.drawing"]) + DEV_GAP
+    n_x1 = x - DEV_GAP
+    x = 0
+    xs_p = []
+    for v in prow:
+        par, pins = params(v)
+        xs_p.append((v, par, pins, grids.snap(x - GATE_PAD_X[0])))
+        x = xs_p[-1][3] + max(b[2] for b in templates.geometry(v.kind, par)["Activ.drawing"]) + DEV_GAP
+    p_x1 = x - DEV_GAP
+    gx0, gx1 = 0, max(n_x1, p_x1)
+    rx0, rx1 = gx0 - RING_CLEAR, gx1 + RING_CLEAR      # both rings span the same x
+
+    def draw_mos(v, par, pins, ox, dy, gcy0, side):
+        inst = lib[v.kind].generate(name=f"{v.name}_{ox}", params=par, transform="R0")
+        inst.xy = np.array([ox, dy])
+        d.append(inst)
+        sd = [pins[k] for k in sorted((k for k in pins if k.startswith("sd")), key=lambda s: int(s[2:]))]
+        fg = [pins[k] for k in sorted((k for k in pins if k.startswith("g")), key=lambda s: int(s[1:]))]
+        dnet, gnet, snet, _ = v.nets
+        for i, p in enumerate(sd):
+            (px0, py0), (px1, py1) = p.xy.tolist()
+            cx = ox + (px0 + px1) // 2
+            if side == "n":
+                vy = dy + py1 - 145
+                via(d, 1, cx, vy, horizontal_below=False, horizontal_above=False)
+                box(d, "Metal1", cx - 105, vy - 295, cx + 105, vy + 145)   # M1.d: strip + pad >= 0.09 um^2
+                stubs.append((snet if i % 2 == 0 else dnet, cx, vy - 145, "n"))
+            else:
+                vy = dy + py0 + 145
+                via(d, 1, cx, vy, horizontal_below=False, horizontal_above=False)
+                box(d, "Metal1", cx - 105, vy - 145, cx + 105, vy + 295)
+                stubs.append((snet if i % 2 == 0 else dnet, cx, vy + 145, "p"))
+        fx1 = max(p.xy[1][0] for p in fg)
+        gcy = dy + gcy0
+        box(d, "GatPoly", ox + GATE_PAD_X[0], gcy - 150, ox + fx1, gcy + 150)
+        gcx = ox + (GATE_PAD_X[0] + GATE_PAD_X[1]) // 2
+        cbox(d, "Cont", gcx, gcy, R["cnt"], R["cnt"])
+        cbox(d, "Metal1", gcx, gcy, 300, 400)
+        via(d, 1, gcx, gcy, horizontal_below=False, horizontal_above=False)
+        stubs.append((gnet, gcx, gcy - 145 if side == "n" else gcy + 145, side))
+        return gcx, gcy
+
+    first_gate = None
+    for v, par, pins, ox, dy, gcy0 in xs_n:
+        g = draw_mos(v, par, pins, ox, dy, gcy0, "n")
+        first_gate = first_gate or g
+    if spacing_cut:      # planted fault: a Metal2 stub 0.10 um beside the first NMOS gate stub (M2.b 0.21 um)
+        gcx, gcy = first_gate
+        box(d, "Metal2", gcx + 200, gcy - 145, gcx + 400, gcy - 145 + 600)
+
+    nring_top_in = RING_CLEAR
+    nring_bot_in = min(n_feat_lo) - RING_CLEAR - 20
+    faulted = set()
+
+    def ring(kind, y0, y1):
+        X0, Y0, X1, Y1 = rx0 - RING_W, y0 - RING_W, rx1 + RING_W, y1 + RING_W
+        if kind == drop_ring:           # planted fault: no ring (same footprint)
+            if kind == "pmos":
+                box(d, "NWell", X0 - NW_ENC, Y0 - NW_ENC, X1 + NW_ENC, Y1 + NW_ENC)
+            faulted.add(kind)
+            return X0, Y0, X1, Y1
+        draw.ring(d, rx0, y0, rx1, y1, kind="p" if kind == "nmos" else "n", gap=1000 if kind == open_ring else 0)
+        if kind == "pmos":
+            box(d, "NWell", X0 - NW_ENC, Y0 - NW_ENC, X1 + NW_ENC, Y1 + NW_ENC)
+        return X0, Y0, X1, Y1
+
+    nbox = ring("nmos", nring_bot_in, nring_top_in)
+    ring_stub_x = [grids.snap(nbox[0] + 600 + i * (nbox[2] - nbox[0] - 1200) // max(2, (nbox[2] - nbox[0]) // 10000))
+                   for i in range(max(2, (nbox[2] - nbox[0]) // 10000) + 1)]
+
+    def ring_stubs(kind, y_side, sgn):
+        if kind == drop_ring:
+            return
+        for cx in ring_stub_x:
+            if any(abs(cx - s[1]) < grids.M2_MIN_PITCH for s in stubs if s[3] == kind[0]):
+                continue
+            via(d, 1, cx, y_side, horizontal_below=True, horizontal_above=False)
+            stubs.append((supply[kind], cx, y_side + sgn * 145, kind[0] + "r"))
+    ring_stubs("nmos", nring_top_in + RING_W // 2, -1)
+
+    # ---- channel x extents of every net (pins of both rows, caps, assembler access) --------------------
+    cell_x0, cell_x1 = nbox[0] - NW_ENC, nbox[2] + NW_ENC
+    pstubs = []
+    for v, par, pins, ox in xs_p:       # PMOS pin x (the y comes once the channel height is known)
+        sd = [pins[k] for k in sorted((k for k in pins if k.startswith("sd")), key=lambda s: int(s[2:]))]
+        dnet, gnet, snet, _ = v.nets
+        for i, p in enumerate(sd):
+            pstubs.append((snet if i % 2 == 0 else dnet, ox + (int(p.xy[0][0]) + int(p.xy[1][0])) // 2))
+        pstubs.append((gnet, ox + (GATE_PAD_X[0] + GATE_PAD_X[1]) // 2))
+    units = [c for c in caps for _ in range(c.m)]
+    if drop_cap and drop_cap not in {c.name for c in caps}:
+        raise GalopError(f"{sub.name}: drop_cap={drop_cap}: no such cap (have {', '.join(c.name for c in caps)})")
+    pin_x = [(n, x_) for n, x_, _, _ in stubs] + pstubs
+    want = []
+    for c in units:
+        xs = [x_ for n, x_ in pin_x if n == c.nets[0]] or [(cell_x0 + cell_x1) // 2]
+        g0 = _cap_geom(c, 0)
+        want.append((sum(xs) / len(xs) - g0["tvx"], g0["next"]))
+    idx = sorted(range(len(units)), key=lambda i: (want[i][0], i))
+    units, want = [units[i] for i in idx], [want[i] for i in idx]
+    pos = []
+    for i, (wx, _) in enumerate(want):
+        p = max(wx, cell_x0 + 1000, pos[-1] + want[i - 1][1] if pos else -(1 << 60))
+        pos.append(int(10 * -(-p // 10)))
+    for i in reversed(range(len(pos))):
+        lim = cell_x1 - want[i][1] if i == len(pos) - 1 else pos[i + 1] - want[i][1]
+        pos[i] = min(pos[i], int(10 * (lim // 10)))
+    if pos and pos[0] < cell_x0 + 1000:
+        raise GalopError(f"{sub.name}: {len(units)} cap units do not fit over the channel")
+    cgeo = [_cap_geom(c, cx) for c, cx in zip(units, pos)]
+
+    pts = {n: [] for n in nets}
+    for n, x_ in pin_x:
+        pts[n].append(x_)
+    for c, g in zip(units, cgeo):
+        pts[c.nets[1]].append(g["vx"])
+        pts[c.nets[0]].append(g["tvx"])
+    for n, xs in access.items():
+        if n not in pts:
+            raise GalopError(f"{sub.name}: access asked for {n}, which is no net of the cell")
+        pts[n] += [min(max(int(v), cell_x0 + 400), cell_x1 - 400) for v in xs]
+    bad = set(long_nets) - set(pts)
+    if bad:
+        raise GalopError(f"{sub.name}: long_nets {sorted(bad)}: no such net")
+    sup = [supply["nmos"], supply["pmos"]]
+    span = {}
+    for n in nets:
+        if n in sup or n in long_nets:
+            span[n] = (cell_x0, cell_x1)
+        elif pts[n]:
+            a_, b_ = min(pts[n]) - 145, max(pts[n]) + 145
+            if b_ - a_ < MIN_TRACK:
+                b_ = min(a_ + MIN_TRACK, cell_x1)
+                a_ = b_ - MIN_TRACK
+            span[n] = (a_, b_)
+    # vertical constraints: an NMOS stub (from below) and a PMOS stub (from above) closer than the
+    # Metal2 pitch on different nets: the NMOS net's track must be the lower one
+    below = {}
+    lows = [(n, x_) for n, x_, _, s in stubs if s in ("n", "nr")]
+    for pn, px in pstubs:
+        for nn, nx in lows:
+            if nn != pn and abs(nx - px) < grids.M2_MIN_PITCH:
+                below.setdefault(pn, set()).add(nn)
+    crit = _critical_nets(sub, quiet, joined, set(sup))
+    # a MIM plate spans ~6 rows: the top-plate nets of the caps on the bottom supply go first (lowest)
+    plate = [c.nets[0] for c in caps if c.nets[1] == supply["nmos"] and c.nets[0] in span]
+    others = [n for n in span if n not in crit and n not in quiet]
+    row = assign_rows(span, below, [plate, [n for n in span if n in crit], others, [n for n in span if n in quiet]],
+                      bottom=[supply["nmos"]], top=[supply["pmos"]])
+
+    # ---- channel y: tracks, then the PMOS row above ---------------------------------------------------
+    ch0 = grids.snap(nbox[3] + CH_CLEAR)     # the widened vss track lies over the NMOS ring's top side
+    ty = {n: grids.track_y(row[n], ch0, grids.M3_H_COMPACT) for n in span}
+    top_y = ty[supply["pmos"]] + grids.M3_W // 2    # the widened vdd track over the PMOS ring's bottom side
+    nwell_y0 = grids.snap(max(top_y + CH_CLEAR, nbox[3] + WELL_GAP))
+    pring_bot_in = nwell_y0 + NW_ENC + RING_W
+    prow_bot = pring_bot_in + RING_CLEAR            # bottom edge of the PMOS gate pads
+    p_feat_hi = []
+    for v, par, pins, ox in xs_p:
+        fb = min(pins[k].xy[0][1] for k in pins if k.startswith("g"))
+        ft = max(pins[k].xy[1][1] for k in pins if k.startswith("g"))
+        gcy0 = (fb - 140) // 10 * 10
+        dy = prow_bot - (gcy0 - 200)
+        draw_mos(v, par, pins, ox, dy, gcy0, "p")
+        p_feat_hi.append(dy + ft)
+    pring_top_in = max(p_feat_hi) + RING_CLEAR + 20
+    pbox = ring("pmos", pring_bot_in, pring_top_in)
+    ring_stubs("pmos", pring_bot_in - RING_W // 2, +1)
+
+    for n in ty:
+        box(d, "Metal3", span[n][0], ty[n] - grids.M3_W // 2, span[n][1], ty[n] + grids.M3_W // 2)
+    # supplies widened towards their rings (Metal1 below): the 0.2 um supply tracks added up to ~20 ohm
+    box(d, "Metal3", span[sup[0]][0], ty[sup[0]] - grids.M3_W // 2 - SUP_EXTRA, span[sup[0]][1], ty[sup[0]])
+    box(d, "Metal3", span[sup[1]][0], ty[sup[1]], span[sup[1]][1], ty[sup[1]] + grids.M3_W // 2 + SUP_EXTRA)
+    for net, cx, ye, side in stubs:
+        if side[0] == "n":
+            box(d, "Metal2", cx - 100, ye, cx + 100, ty[net] + 145)
+        else:
+            box(d, "Metal2", cx - 100, ty[net] - 145, cx + 100, ye)
+        via(d, 2, cx, ty[net], horizontal_below=False, horizontal_above=True)
+
+    # ---- MIM caps over the channel ---------------------------------------------------------------------
+    d_real, dropped = d, False
+    m4_keep = []
+    ch1 = pbox[3] + NW_ENC
+    for c, g in zip(units, cgeo):
+        d = d_real
+        if c.name == drop_cap and not dropped:     # planted fault: this unit drawn into a scratch design
+            d, dropped = Design(name="_dropped_cap", libname="galop"), True
+        m5, mim, ox = g["m5"], g["mim"], g["ox"]
+        top_net, bot_net = c.nets
+        oy = min(ty[top_net], ty[bot_net]) - 300 - m5[1]
+        inst = lib["cmim"].generate(name=f"{c.name}_{ox}", params=g["par"], transform="R0")
+        inst.xy = np.array([ox, oy])
+        d.append(inst)
+        if not (oy + m5[1] + 300 <= max(ty[bot_net], ty[top_net]) <= oy + m5[3] - 300):
+            raise GalopError(f"{sub.name}: cap {c.name} plate does not span the {bot_net} and {top_net} tracks")
+        draw.stack(d, 3, 4, g["vx"], ty[bot_net])
+        tvy = oy + (mim[1] + mim[3]) // 2
+        tvx = g["tvx"]
+        cbox(d, "TopVia1", tvx, tvy, R["tv1"], R["tv1"])
+        half = R["tm1_w"] // 2
+        box(d, "TopMetal1", ox + mim[0] + 170, tvy - half, g["tm_end"], tvy + half)
+        iy0, iy1 = min(tvy - 310, ty[top_net] - 200), max(tvy + 310, ty[top_net] + 200)
+        box(d, "Metal5", g["isl_x0"], iy0, g["isl_x1"], iy1)
+        draw.stack(d, 3, 4, tvx, ty[top_net])
+        m4_keep += [(g["vx"] - 190, g["vx"] + 190), (tvx - 190, tvx + 190)]
+        ch1 = max(ch1, oy + m5[3] + 300, tvy + half)
+    d = d_real
+
+    if short:       # planted short: vertical Metal3 at a point of a's track, along b's row if needed
+        a, b = short
+        for n in (a, b):
+            if n not in ty:
+                raise GalopError(f"{sub.name}: short {a},{b}: no net {n}")
+        sx = span[a][0] + 300
+        box(d, "Metal3", sx - 100, min(ty[a], ty[b]) - 100, sx + 100, max(ty[a], ty[b]) + 100)
+        if not (span[b][0] <= sx <= span[b][1]):
+            bx = span[b][0] + 200 if sx < span[b][0] else span[b][1] - 200
+            box(d, "Metal3", min(sx, bx) - 100, ty[b] - 100, max(sx, bx) + 100, ty[b] + 100)
+
+    for p in sub.ports:
+        if p not in ty:
+            raise GalopError(f"{sub.name}: port {p} is used by no device")
+        draw.label(d, "Metal3", p, span[p][0], ty[p] - 100, span[p][0] + 400, ty[p] + 100)
+    info = dict(tracks=ty, box=(cell_x0, nbox[1], cell_x1, ch1), supply=supply, nets=nets, spans=span,
+                m4_keep=sorted(m4_keep), rows=max(row.values()) + 1,
+                order=[v.name for v in nrow] + [v.name for v in prow],
+                group_box={"nmos0": list(nbox), "pmos1": list(pbox)})
+    return d, info
