@@ -129,3 +129,49 @@ def test_compact_cell_tracks_only_over_their_pins():
     assert info["spans"]["op"][1] - info["spans"]["op"][0] < 0.5 * (x1 - x0)
     _, bad = rowcell.build(sub, long_nets=["op"], **m.opts())
     assert bad["spans"]["op"] == (bad["box"][0], bad["box"][2])
+
+
+def _two_row(sub_name="galop_delay_cell"):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("dl", Path(__file__).resolve().parents[1] / "cells/delay_cell/layout.py")
+    m = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(m)
+    return rowcell.parse_cdl(netlist.delay_cell(sim=False)), m.opts()
+
+
+def test_two_row_cell_puts_inverters_in_columns():
+    """Two-row floorplan (the line's cells): every NMOS lies below the channel and every PMOS above it,
+    a stage inverter's NMOS and PMOS gates share one x (a column), the chain nets' tracks are short and
+    the cell is far narrower than the one-row cell (151 um before)."""
+    from galop.layout import tworow
+    sub, opts = _two_row()
+    assert opts.get("tworow")
+    d, info = rowcell.build(sub, **opts)
+    ys = {e.cellname: [] for _, e in d.items() if isinstance(e, Instance)}
+    for _, e in d.items():
+        if isinstance(e, Instance):
+            ys[e.cellname].append(int(e.xy[1]))
+    ch = [info["tracks"][n] for n in info["tracks"]]
+    assert max(ys["nmos"]) < min(ch) < max(ch) < min(ys["pmos"])
+    x = {}
+    for _, e in d.items():
+        if isinstance(e, Instance) and e.cellname in ("nmos", "pmos"):
+            x[e.name.rsplit("_", 1)[0]] = int(e.xy[0])
+    nmos = {v.name: v for v in sub.devs if v.kind == "nmos"}
+    pairs = [(n, p.name) for p in sub.devs if p.kind == "pmos" for n, v in nmos.items()
+             if v.nets[:2] == p.nets[:2] and v.w < 20000 and p.w < 20000]     # same drain and gate: an inverter
+    assert pairs and all(x[n] == x[p] for n, p in pairs), pairs
+    x0, _, x1, _ = info["box"]
+    assert x1 - x0 < 100000
+    for n in ("op", "a"):
+        assert info["spans"][n][1] - info["spans"][n][0] < 10000, n
+
+
+def test_two_row_track_order_respects_stub_overlap():
+    """Constrained left edge: a net that must lie below another gets the lower row; a cycle is a clear error."""
+    from galop.layout import tworow
+    span = {"vss": (0, 10000), "vdd": (0, 10000), "p": (0, 5000), "q": (0, 5000), "r": (6000, 9000)}
+    row = tworow.assign_rows(span, {"p": {"q"}}, [["p", "q", "r"]], bottom=["vss"], top=["vdd"])
+    assert row["vss"] == 0 and row["q"] < row["p"] < row["vdd"] and row["r"] == row["q"]
+    with pytest.raises(GalopError, match="cycle"):
+        tworow.assign_rows(span, {"p": {"q"}, "q": {"p"}}, [["p", "q", "r"]], bottom=["vss"], top=["vdd"])

@@ -150,6 +150,7 @@ SUP_STRAP_W = 4000            # supply strap width (Metal4); SUP_STRAPS straps p
 SUP_STRAP_WS = (SUP_STRAP_W, 3000, 2400, 2000)   # narrower straps where the full one finds no room
 SUP_STRAPS = 2
 TIMING_SEP = 2                # a timing column keeps TIMING_SEP pitches to its neighbours
+TIMING_ROOM = TIMING_SEP * COL_PITCH   # x kept free of supply straps on both sides of a chained port's pins
 COL_KEEP = 100 + 210          # column half width + M4.b: distance a column keeps from a Metal4 keepout
 
 
@@ -290,6 +291,10 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
                 and any(p in infos[s].get("supply", {}).values() for _, s, p in pins[n])]
     straps = {}
     slots = len(supplies) * SUP_STRAPS
+    # the chained ports' x (op/a, on/late of the stages) with room for their columns' slots: a strap there
+    # would push the timing columns aside, and every stage's timing tracks would be extended to reach them
+    busy = [(a - TIMING_ROOM, b + TIMING_ROOM) for s_ in names if s_ not in folded
+            for p_ in {q for pq in joined.get(s_, ()) for q in pq} for a, b in [top_span(s_, p_)]]
     for j, n in enumerate(supplies):
         lo, hi = rng[n]
         crossed = {insts[i][2] for i in range(lo, hi + 1)}
@@ -297,19 +302,25 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
             tgt = width * (2 * (k * len(supplies) + j) + 1) // (2 * slots)
             # the full SUP_STRAP_W where the cells' Metal4 keep-outs leave room, else the widest that fits
             # (narrow two-row cells: the MIM via stacks take most of the width)
-            for sw in SUP_STRAP_WS:
-                hw = sw // 2
-                cands = sorted(range(600 + hw, width - 600 - hw, 420), key=lambda x: (abs(x - tgt), x))
-                x = next((x for x in cands
-                          if not any(a - COL_KEEP < x + hw and x - hw < b + COL_KEEP
-                                     for s_ in crossed for a, b in keeps[s_])
-                          and not any(abs(x - px) < ph + hw + 600 and not (hi < plo or phi < lo)
-                                      for px, plo, phi, _, ph in placed)), None)
-                if x is not None:
-                    straps.setdefault(n, []).append((x, hw))
-                    placed.append((x, lo, hi, False, hw))
+            done = False
+            for busy_ok in (False, True):       # a narrower strap off the timing pins before one on them
+                for sw in SUP_STRAP_WS:
+                    hw = sw // 2
+                    cands = sorted(range(600 + hw, width - 600 - hw, 420), key=lambda x: (abs(x - tgt), x))
+                    x = next((x for x in cands
+                              if (busy_ok or not any(a < x + hw and x - hw < b for a, b in busy))
+                              and not any(a - COL_KEEP < x + hw and x - hw < b + COL_KEEP
+                                          for s_ in crossed for a, b in keeps[s_])
+                              and not any(abs(x - px) < ph + hw + 600 and not (hi < plo or phi < lo)
+                                          for px, plo, phi, _, ph in placed)), None)
+                    if x is not None:
+                        straps.setdefault(n, []).append((x, hw))
+                        placed.append((x, lo, hi, False, hw))
+                        done = True
+                        break
+                if done:
                     break
-            else:
+            if not done:
                 raise GalopError(f"{top}: no room for a {SUP_STRAP_WS[-1] / 1000:.1f} um Metal4 strap of {n} "
                                  f"(width {width / 1000:.1f} um; Metal4 kept out: " + "; ".join(
                                      f"{s_} " + ",".join(f"{a / 1000:.1f}-{b / 1000:.1f}" for a, b in keeps[s_])
@@ -320,7 +331,8 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
     # tie. Their columns keep one free 0.84 um slot to any neighbouring column (Metal4 sidewall coupling:
     # at the 0.84 um pitch neighbouring on<k> columns coupled ~2 fF over their two-stage run).
     timing = {n for n in multi if "#tie" not in n and len({i for i, _, _ in pins[n]}) <= 2}
-    for n in sorted(multi, key=lambda n: (rng[n][1] - rng[n][0], n)):
+    # shortest first; among equals bottom-up (greedy interval colouring: the chain takes regular slots)
+    for n in sorted(multi, key=lambda n: (rng[n][1] - rng[n][0], rng[n][0], n)):
         lo, hi = rng[n]
         crossed = {insts[i][2] for i in range(lo, hi + 1)}
         best = None

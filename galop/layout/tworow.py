@@ -283,9 +283,94 @@ def assign_rows(span, below, groups, bottom, top):
     return row
 
 
+TIMING_ROOM = 3000            # x kept free of MIM via stacks beyond the chained ports' pins (3 column slots)
+
+
+def _place_caps(units, want, x_lo, x_hi, window):
+    """Plate x (cx) of each MIM unit, in the order given: as near its wanted x as the packing allows,
+    between x_lo and x_hi, and with no via stack inside `window` (x0, x1) when given: the units wanted
+    left of the window go leftwards from it, the others rightwards (the split with the least
+    displacement). None if they do not fit."""
+    geo = [_cap_geom(c, 0) for c in units]
+    s0 = [g["vx"] - 190 for g in geo]              # stack extent relative to cx
+    s1 = [g["tvx"] + 190 for g in geo]
+    adv = [g["next"] for g in geo]
+    if window is not None:      # every split of the (x-sorted) units into a left and a right group; the least displacement
+        best = None
+        for k in range(len(units) + 1):
+            p = _place_split(units, want, x_lo, x_hi, window, geo, s0, s1, adv, k)
+            if p is not None:
+                c = sum(abs(a - w[0]) for a, w in zip(p, want))
+                if best is None or c < best[0]:
+                    best = (c, p)
+        return best[1] if best else None
+    return _place_split(units, want, x_lo, x_hi, None, geo, s0, s1, adv, 0)
+
+
+def _place_split(units, want, x_lo, x_hi, window, geo, s0, s1, adv, k):
+    """_place_caps with units[:k] left of the window and units[k:] right of it (None: no fit)."""
+    pos = [None] * len(units)
+    left, right = list(range(k)), list(range(k, len(units)))
+    lo_r = x_lo if window is None else None
+    prev = None
+    for i in right:
+        p = max(want[i][0], x_lo, pos[prev] + adv[prev] if prev is not None else -(1 << 60),
+                window[1] - s0[i] if window else -(1 << 60))
+        pos[i] = int(10 * -(-p // 10))
+        prev = i
+    for j in reversed(range(len(right))):       # pull back from the right edge
+        i = right[j]
+        lim = x_hi - adv[i] if j == len(right) - 1 else pos[right[j + 1]] - adv[i]
+        pos[i] = min(pos[i], int(10 * (lim // 10)))
+        if pos[i] < (lo_r if lo_r is not None else window[1] - s0[i]):
+            return None
+    nxt = None
+    for i in reversed(left):
+        p = min(want[i][0], window[0] - s1[i], pos[nxt] - adv[i] if nxt is not None else 1 << 60)
+        pos[i] = int(10 * (p // 10))
+        if pos[i] < x_lo:
+            return None
+        nxt = i
+    if left and right and pos[left[-1]] + adv[left[-1]] > pos[right[0]]:
+        return None
+    return pos
+
+
+def channels(sub):
+    """{net: 'n' | 'mid' | 'p'}: the channel a net's track runs in. A net with NMOS and PMOS pins (an
+    inverter's input or output, a transmission gate's nodes) or on a MIM plate goes to the middle
+    channel; a net with NMOS pins only (vss, the NMOS rails vna/vnb, vbn, k0 ...) to the channel under
+    the NMOS row, one with PMOS pins only (vdd, vpa/vpb, vbp, kb0 ...) to the channel over the PMOS row.
+    The middle channel, which every timing stub crosses, then holds only the nets that need it."""
+    mos = [v for v in sub.devs if v.kind in ("nmos", "pmos")]
+    kinds = {}
+    for v in mos:
+        for n in v.nets[:3]:
+            kinds.setdefault(n, set()).add(v.kind)
+    capn = {n for c in sub.devs if c.kind == "cmim" for n in c.nets}
+    sup = {v.nets[3]: v.kind for v in mos}
+    out = {}
+    for n, k in kinds.items():
+        if n in sup:
+            if k - {sup[n]}:
+                raise GalopError(f"{sub.name}: supply {n} on a {'PMOS' if sup[n] == 'nmos' else 'NMOS'} "
+                                 "terminal; the two-row cell cannot reach it")
+            out[n] = "n" if sup[n] == "nmos" else "p"
+        elif len(k) == 2 or n in capn:
+            out[n] = "mid"
+        else:
+            out[n] = "n" if "nmos" in k else "p"
+    for n in capn:
+        out.setdefault(n, "mid")
+    return out
+
+
 def build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_ring=None, drop_cap=None,
           open_ring=None, quiet=(), access=None, long_nets=(), joined=()):
-    """Lay out `sub` in the two-row floorplan; return (laygo2 Design, info) like rowcell.build_compact.
+    """Lay out `sub` in the two-row floorplan with three channels (under the NMOS row, between the rows,
+    over the PMOS row: galop.layout.tworow.channels); return (laygo2 Design, info) like
+    rowcell.build_compact. A supply that a MIM plate needs gets a second track in the middle channel,
+    tied to its guard ring (info['tracks'] holds the outer one, which carries the current).
     Faults: resize={dev: factor}, short=(a, b) (Metal3 strap), spacing_cut (Metal2 0.10 um from the first
     NMOS gate stub), drop_ring / open_ring = 'nmos' | 'pmos', drop_cap=CAP (one unit drawn into a scratch
     design), long_nets (those tracks over the full cell width)."""
@@ -295,125 +380,134 @@ def build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_r
     access = access or {}
     mos = [x for x in sub.devs if x.kind in ("nmos", "pmos")]
     caps = [x for x in sub.devs if x.kind == "cmim"]
-    kinds = {v.kind for v in mos}
-    if kinds != {"nmos", "pmos"}:
+    if {v.kind for v in mos} != {"nmos", "pmos"}:
         raise GalopError(f"{sub.name}: the two-row floorplan needs NMOS and PMOS devices; use the one-row cell")
     nets = list(dict.fromkeys(list(sub.ports) + [n for x in sub.devs for n in x.nets]))
     nrow, prow = order_rows(sub, resize, quiet, joined=tuple(joined))
     supply = {k: next(v.nets[3] for v in mos if v.kind == k) for k in ("nmos", "pmos")}
-    stubs = []     # (net, x, y end at the device, side 'n' | 'p')
+    chan = channels(sub)
+    mid_sup = [n for n in (supply["nmos"], supply["pmos"]) if any(n in c.nets for c in caps)]
+    stubs = []     # (channel, net, x, y end at the device or ring)
 
     def params(v):
         w = int(round(v.w * resize.get(v.name, 1.0) / 10)) * 10
         par = dict(w=templates.um(w), l=templates.um(v.l), ng=v.ng)
         return par, templates.mos_pins(par, v.kind)
 
-    # ---- NMOS row: hung from a common top edge at y = 0 (gate bars and strip vias at the top) ----------
-    n_dy, n_feat_lo = [], []
-    x = 0
-    xs_n = []
-    for v in nrow:
-        par, pins = params(v)
-        ft = max(pins[k].xy[1][1] for k in pins if k.startswith("g"))
-        fb = min(pins[k].xy[0][1] for k in pins if k.startswith("g"))
-        gcy0 = -(-(ft + 140) // 10) * 10
-        dy = -(gcy0 + 200)
-        ox = grids.snap(x - GATE_PAD_X[0])
-        xs_n.append((v, par, pins, ox, dy, gcy0))
-        n_feat_lo.append(dy + fb)
-        x = ox + max(b[2] for b in templates.geometry(v.kind, par)["Activ.drawing"]) + DEV_GAP
-    n_x1 = x - DEV_GAP
-    x = 0
-    xs_p = []
-    for v in prow:
-        par, pins = params(v)
-        xs_p.append((v, par, pins, grids.snap(x - GATE_PAD_X[0])))
-        x = xs_p[-1][3] + max(b[2] for b in templates.geometry(v.kind, par)["Activ.drawing"]) + DEV_GAP
-    p_x1 = x - DEV_GAP
-    gx0, gx1 = 0, max(n_x1, p_x1)
-    rx0, rx1 = gx0 - RING_CLEAR, gx1 + RING_CLEAR      # both rings span the same x
+    def fingers(pins):
+        return (max(pins[k].xy[1][1] for k in pins if k.startswith("g")),
+                min(pins[k].xy[0][1] for k in pins if k.startswith("g")))
 
-    def draw_mos(v, par, pins, ox, dy, gcy0, side):
+    def draw_mos(v, par, pins, ox, dy):
+        """A MOS unit at (ox, dy): a pin whose net runs in the middle channel is contacted at the end of
+        the device facing it (NMOS: top, PMOS: bottom), any other at the outer end."""
         inst = lib[v.kind].generate(name=f"{v.name}_{ox}", params=par, transform="R0")
         inst.xy = np.array([ox, dy])
         d.append(inst)
         sd = [pins[k] for k in sorted((k for k in pins if k.startswith("sd")), key=lambda s: int(s[2:]))]
-        fg = [pins[k] for k in sorted((k for k in pins if k.startswith("g")), key=lambda s: int(s[1:]))]
         dnet, gnet, snet, _ = v.nets
+        outer = "n" if v.kind == "nmos" else "p"
+        lo, hi = [], []
+
+        def up(net):           # contact at the top end of the device?
+            return (chan[net] == "mid") == (v.kind == "nmos")
         for i, p in enumerate(sd):
             (px0, py0), (px1, py1) = p.xy.tolist()
             cx = ox + (px0 + px1) // 2
-            if side == "n":
+            net = snet if i % 2 == 0 else dnet
+            if up(net):
                 vy = dy + py1 - 145
-                via(d, 1, cx, vy, horizontal_below=False, horizontal_above=False)
                 box(d, "Metal1", cx - 105, vy - 295, cx + 105, vy + 145)   # M1.d: strip + pad >= 0.09 um^2
-                stubs.append((snet if i % 2 == 0 else dnet, cx, vy - 145, "n"))
             else:
                 vy = dy + py0 + 145
-                via(d, 1, cx, vy, horizontal_below=False, horizontal_above=False)
                 box(d, "Metal1", cx - 105, vy - 145, cx + 105, vy + 295)
-                stubs.append((snet if i % 2 == 0 else dnet, cx, vy + 145, "p"))
-        fx1 = max(p.xy[1][0] for p in fg)
-        gcy = dy + gcy0
+            via(d, 1, cx, vy, horizontal_below=False, horizontal_above=False)
+            # the stub starts at the via centre (cbox puts the pad on 10 nm: an end at vy +- 145 left 5 nm gaps)
+            stubs.append(("mid" if chan[net] == "mid" else outer, net, cx, vy))
+        ft, fb = fingers(pins)
+        fx1 = max(pins[k].xy[1][0] for k in pins if k.startswith("g"))
+        if up(gnet):
+            gcy = dy + -(-(ft + 140) // 10) * 10      # contact centre on 10 nm, bar overlaps the fingers
+        else:
+            gcy = dy + (fb - 140) // 10 * 10
         box(d, "GatPoly", ox + GATE_PAD_X[0], gcy - 150, ox + fx1, gcy + 150)
         gcx = ox + (GATE_PAD_X[0] + GATE_PAD_X[1]) // 2
         cbox(d, "Cont", gcx, gcy, R["cnt"], R["cnt"])
         cbox(d, "Metal1", gcx, gcy, 300, 400)
         via(d, 1, gcx, gcy, horizontal_below=False, horizontal_above=False)
-        stubs.append((gnet, gcx, gcy - 145 if side == "n" else gcy + 145, side))
-        return gcx, gcy
+        stubs.append(("mid" if chan[gnet] == "mid" else outer, gnet, gcx, gcy))
+        # extent for the ring: poly ends RING_CLEAR + 20 inside, gate pads RING_CLEAR
+        return min(dy + fb - 20, gcy - 200), max(dy + ft + 20, gcy + 200), (gcx, gcy)
 
-    first_gate = None
-    for v, par, pins, ox, dy, gcy0 in xs_n:
-        g = draw_mos(v, par, pins, ox, dy, gcy0, "n")
+    # ---- NMOS row: device tops (the top gate pad's top) aligned at y = 0 -------------------------------
+    x, n_lo, first_gate = 0, [], None
+    xs_n = []
+    for v in nrow:
+        par, pins = params(v)
+        ft, _ = fingers(pins)
+        dy = -(-(-(ft + 140) // 10) * 10 + 200)
+        ox = grids.snap(x - GATE_PAD_X[0])
+        xs_n.append((v, par, pins, ox, dy))
+        x = ox + max(b[2] for b in templates.geometry(v.kind, par)["Activ.drawing"]) + DEV_GAP
+    n_x1 = x - DEV_GAP
+    x, xs_p = 0, []
+    for v in prow:
+        par, pins = params(v)
+        xs_p.append((v, par, pins, grids.snap(x - GATE_PAD_X[0])))
+        x = xs_p[-1][3] + max(b[2] for b in templates.geometry(v.kind, par)["Activ.drawing"]) + DEV_GAP
+    gx1 = max(n_x1, x - DEV_GAP)
+    rx0, rx1 = -RING_CLEAR, gx1 + RING_CLEAR          # both rings span the same x
+    for v, par, pins, ox, dy in xs_n:
+        lo, hi, g = draw_mos(v, par, pins, ox, dy)
+        n_lo.append(lo)
         first_gate = first_gate or g
     if spacing_cut:      # planted fault: a Metal2 stub 0.10 um beside the first NMOS gate stub (M2.b 0.21 um)
         gcx, gcy = first_gate
         box(d, "Metal2", gcx + 200, gcy - 145, gcx + 400, gcy - 145 + 600)
-
-    nring_top_in = RING_CLEAR
-    nring_bot_in = min(n_feat_lo) - RING_CLEAR - 20
-    faulted = set()
 
     def ring(kind, y0, y1):
         X0, Y0, X1, Y1 = rx0 - RING_W, y0 - RING_W, rx1 + RING_W, y1 + RING_W
         if kind == drop_ring:           # planted fault: no ring (same footprint)
             if kind == "pmos":
                 box(d, "NWell", X0 - NW_ENC, Y0 - NW_ENC, X1 + NW_ENC, Y1 + NW_ENC)
-            faulted.add(kind)
             return X0, Y0, X1, Y1
         draw.ring(d, rx0, y0, rx1, y1, kind="p" if kind == "nmos" else "n", gap=1000 if kind == open_ring else 0)
         if kind == "pmos":
             box(d, "NWell", X0 - NW_ENC, Y0 - NW_ENC, X1 + NW_ENC, Y1 + NW_ENC)
         return X0, Y0, X1, Y1
 
-    nbox = ring("nmos", nring_bot_in, nring_top_in)
-    ring_stub_x = [grids.snap(nbox[0] + 600 + i * (nbox[2] - nbox[0] - 1200) // max(2, (nbox[2] - nbox[0]) // 10000))
-                   for i in range(max(2, (nbox[2] - nbox[0]) // 10000) + 1)]
+    nbox = ring("nmos", min(n_lo) - RING_CLEAR, RING_CLEAR)
+    cell_x0, cell_x1 = nbox[0] - NW_ENC, nbox[2] + NW_ENC
+    nst = max(2, (nbox[2] - nbox[0]) // 10000)
+    ring_x = [grids.snap(nbox[0] + 600 + i * (nbox[2] - nbox[0] - 1200) // nst) for i in range(nst + 1)]
 
-    def ring_stubs(kind, y_side, sgn):
+    def ring_stubs(kind, ch, y_side):
+        """Via1 on a ring side and a Metal2 stub to the supply's track in channel ch."""
         if kind == drop_ring:
             return
-        for cx in ring_stub_x:
-            if any(abs(cx - s[1]) < grids.M2_MIN_PITCH for s in stubs if s[3] == kind[0]):
+        for cx in ring_x:
+            if any(abs(cx - s[2]) < grids.M2_MIN_PITCH for s in stubs if s[0] == ch):
                 continue
             via(d, 1, cx, y_side, horizontal_below=True, horizontal_above=False)
-            stubs.append((supply[kind], cx, y_side + sgn * 145, kind[0] + "r"))
-    ring_stubs("nmos", nring_top_in + RING_W // 2, -1)
+            stubs.append((ch, supply[kind], cx, y_side))
+    ring_stubs("nmos", "n", nbox[1] + RING_W // 2)
+    if supply["nmos"] in mid_sup:
+        ring_stubs("nmos", "mid", nbox[3] - RING_W // 2)
 
-    # ---- channel x extents of every net (pins of both rows, caps, assembler access) --------------------
-    cell_x0, cell_x1 = nbox[0] - NW_ENC, nbox[2] + NW_ENC
-    pstubs = []
-    for v, par, pins, ox in xs_p:       # PMOS pin x (the y comes once the channel height is known)
+    # ---- PMOS pin x (their y comes once the middle channel's height is known) --------------------------
+    pstub_x = []
+    for v, par, pins, ox in xs_p:
         sd = [pins[k] for k in sorted((k for k in pins if k.startswith("sd")), key=lambda s: int(s[2:]))]
         dnet, gnet, snet, _ = v.nets
         for i, p in enumerate(sd):
-            pstubs.append((snet if i % 2 == 0 else dnet, ox + (int(p.xy[0][0]) + int(p.xy[1][0])) // 2))
-        pstubs.append((gnet, ox + (GATE_PAD_X[0] + GATE_PAD_X[1]) // 2))
+            pstub_x.append((snet if i % 2 == 0 else dnet, ox + (int(p.xy[0][0]) + int(p.xy[1][0])) // 2))
+        pstub_x.append((gnet, ox + (GATE_PAD_X[0] + GATE_PAD_X[1]) // 2))
+
+    # ---- MIM cap x: each unit's TopVia1 island over its net's pins, packed left to right ---------------
     units = [c for c in caps for _ in range(c.m)]
     if drop_cap and drop_cap not in {c.name for c in caps}:
         raise GalopError(f"{sub.name}: drop_cap={drop_cap}: no such cap (have {', '.join(c.name for c in caps)})")
-    pin_x = [(n, x_) for n, x_, _, _ in stubs] + pstubs
+    pin_x = [(n, x_) for _, n, x_, _ in stubs] + pstub_x
     want = []
     for c in units:
         xs = [x_ for n, x_ in pin_x if n == c.nets[0]] or [(cell_x0 + cell_x1) // 2]
@@ -421,133 +515,161 @@ def build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_r
         want.append((sum(xs) / len(xs) - g0["tvx"], g0["next"]))
     idx = sorted(range(len(units)), key=lambda i: (want[i][0], i))
     units, want = [units[i] for i in idx], [want[i] for i in idx]
-    pos = []
-    for i, (wx, _) in enumerate(want):
-        p = max(wx, cell_x0 + 1000, pos[-1] + want[i - 1][1] if pos else -(1 << 60))
-        pos.append(int(10 * -(-p // 10)))
-    for i in reversed(range(len(pos))):
-        lim = cell_x1 - want[i][1] if i == len(pos) - 1 else pos[i + 1] - want[i][1]
-        pos[i] = min(pos[i], int(10 * (lim // 10)))
-    if pos and pos[0] < cell_x0 + 1000:
+    # the chained ports' pins (op/a, on/late) keep TIMING_ROOM free of MIM via stacks on both sides: the
+    # line's timing columns land there (a stack in the way pushed them aside and every stage's timing
+    # tracks were extended to reach them)
+    tx = [x_ for n, x_ in pin_x if any(n in pq for pq in joined)]
+    window = (min(tx) - TIMING_ROOM, max(tx) + TIMING_ROOM) if tx else None
+    pos = _place_caps(units, want, cell_x0 + 1000, cell_x1, window) if window else None
+    if pos is None:
+        pos = _place_caps(units, want, cell_x0 + 1000, cell_x1, None)
+    if pos is None:
         raise GalopError(f"{sub.name}: {len(units)} cap units do not fit over the channel")
     cgeo = [_cap_geom(c, cx) for c, cx in zip(units, pos)]
 
-    pts = {n: [] for n in nets}
-    for n, x_ in pin_x:
-        pts[n].append(x_)
+    # ---- track x spans per channel --------------------------------------------------------------------
+    pts = {}
+    for ch, n, x_, _ in stubs:
+        pts.setdefault((ch, n), []).append(x_)
+    for n, x_ in pstub_x:
+        pts.setdefault(("mid" if chan[n] == "mid" else "p", n), []).append(x_)
     for c, g in zip(units, cgeo):
-        pts[c.nets[1]].append(g["vx"])
-        pts[c.nets[0]].append(g["tvx"])
+        pts.setdefault(("mid", c.nets[1]), []).append(g["vx"])
+        pts.setdefault(("mid", c.nets[0]), []).append(g["tvx"])
+    if supply["pmos"] in mid_sup:
+        pts.setdefault(("mid", supply["pmos"]), [])
+    home = {n: (chan[n], n) for n in nets if n in chan}      # the track the assembler and the ports use
     for n, xs in access.items():
-        if n not in pts:
+        if n not in home:
             raise GalopError(f"{sub.name}: access asked for {n}, which is no net of the cell")
-        pts[n] += [min(max(int(v), cell_x0 + 400), cell_x1 - 400) for v in xs]
-    bad = set(long_nets) - set(pts)
+        pts[home[n]] += [min(max(int(v), cell_x0 + 400), cell_x1 - 400) for v in xs]
+    bad = set(long_nets) - set(home)
     if bad:
         raise GalopError(f"{sub.name}: long_nets {sorted(bad)}: no such net")
-    sup = [supply["nmos"], supply["pmos"]]
     span = {}
-    for n in nets:
-        if n in sup or n in long_nets:
-            span[n] = (cell_x0, cell_x1)
-        elif pts[n]:
-            a_, b_ = min(pts[n]) - 145, max(pts[n]) + 145
+    for k, xs in pts.items():
+        if k[1] in supply.values() or k[1] in long_nets:
+            span[k] = (cell_x0, cell_x1)
+        elif xs:
+            a_, b_ = min(xs) - 145, max(xs) + 145
             if b_ - a_ < MIN_TRACK:
                 b_ = min(a_ + MIN_TRACK, cell_x1)
                 a_ = b_ - MIN_TRACK
-            span[n] = (a_, b_)
-    # vertical constraints: an NMOS stub (from below) and a PMOS stub (from above) closer than the
-    # Metal2 pitch on different nets: the NMOS net's track must be the lower one
-    below = {}
-    lows = [(n, x_) for n, x_, _, s in stubs if s in ("n", "nr")]
-    for pn, px in pstubs:
-        for nn, nx in lows:
-            if nn != pn and abs(nx - px) < grids.M2_MIN_PITCH:
-                below.setdefault(pn, set()).add(nn)
-    crit = _critical_nets(sub, quiet, joined, set(sup))
-    # a MIM plate spans ~6 rows: the top-plate nets of the caps on the bottom supply go first (lowest)
-    plate = [c.nets[0] for c in caps if c.nets[1] == supply["nmos"] and c.nets[0] in span]
-    others = [n for n in span if n not in crit and n not in quiet]
-    row = assign_rows(span, below, [plate, [n for n in span if n in crit], others, [n for n in span if n in quiet]],
-                      bottom=[supply["nmos"]], top=[supply["pmos"]])
+            span[k] = (a_, b_)
 
-    # ---- channel y: tracks, then the PMOS row above ---------------------------------------------------
-    ch0 = grids.snap(nbox[3] + CH_CLEAR)     # the widened vss track lies over the NMOS ring's top side
-    ty = {n: grids.track_y(row[n], ch0, grids.M3_H_COMPACT) for n in span}
-    top_y = ty[supply["pmos"]] + grids.M3_W // 2    # the widened vdd track over the PMOS ring's bottom side
-    nwell_y0 = grids.snap(max(top_y + CH_CLEAR, nbox[3] + WELL_GAP))
-    pring_bot_in = nwell_y0 + NW_ENC + RING_W
-    prow_bot = pring_bot_in + RING_CLEAR            # bottom edge of the PMOS gate pads
-    p_feat_hi = []
-    for v, par, pins, ox in xs_p:
-        fb = min(pins[k].xy[0][1] for k in pins if k.startswith("g"))
-        ft = max(pins[k].xy[1][1] for k in pins if k.startswith("g"))
-        gcy0 = (fb - 140) // 10 * 10
-        dy = prow_bot - (gcy0 - 200)
-        draw_mos(v, par, pins, ox, dy, gcy0, "p")
-        p_feat_hi.append(dy + ft)
-    pring_top_in = max(p_feat_hi) + RING_CLEAR + 20
-    pbox = ring("pmos", pring_bot_in, pring_top_in)
-    ring_stubs("pmos", pring_bot_in - RING_W // 2, +1)
-
-    for n in ty:
-        box(d, "Metal3", span[n][0], ty[n] - grids.M3_W // 2, span[n][1], ty[n] + grids.M3_W // 2)
-    # supplies widened towards their rings (Metal1 below): the 0.2 um supply tracks added up to ~20 ohm
-    box(d, "Metal3", span[sup[0]][0], ty[sup[0]] - grids.M3_W // 2 - SUP_EXTRA, span[sup[0]][1], ty[sup[0]])
-    box(d, "Metal3", span[sup[1]][0], ty[sup[1]], span[sup[1]][1], ty[sup[1]] + grids.M3_W // 2 + SUP_EXTRA)
-    for net, cx, ye, side in stubs:
-        if side[0] == "n":
-            box(d, "Metal2", cx - 100, ye, cx + 100, ty[net] + 145)
+    # ---- rows: middle channel with vertical constraints; outer channels supply nearest the ring -------
+    crit = _critical_nets(sub, quiet, joined, set(supply.values()))
+    rails, starved = rails_and_starved(sub, set(supply.values()))
+    plate = [c.nets[0] for c in caps if c.nets[1] in supply.values()] + \
+            [c.nets[1] for c in caps if c.nets[0] in supply.values()]
+    rows = {}
+    for ch in ("n", "mid", "p"):
+        sp = {n: v for (c_, n), v in span.items() if c_ == ch}
+        below = {}
+        if ch == "mid":
+            lows = [(n, x_) for c_, n, x_, _ in stubs if c_ == "mid"]
+            for pn, px in pstub_x:
+                if chan[pn] != "mid":
+                    continue
+                for nn, nx in lows:
+                    if nn != pn and abs(nx - px) < grids.M2_MIN_PITCH:
+                        below.setdefault(pn, set()).add(nn)
+            groups = [plate, [n for n in sp if n in crit or n in starved]]
+            bottom = [supply["nmos"]] if supply["nmos"] in mid_sup else []
+            top = [supply["pmos"]] if supply["pmos"] in mid_sup else []
         else:
-            box(d, "Metal2", cx - 100, ty[net] - 145, cx + 100, ye)
-        via(d, 2, cx, ty[net], horizontal_below=False, horizontal_above=True)
+            groups = [[n for n in sp if n in rails], [n for n in sp if n not in quiet]]
+            bottom, top = [supply["nmos" if ch == "n" else "pmos"]], []
+        groups.append(list(sp))
+        rows[ch] = assign_rows(sp, below, groups, bottom=bottom, top=top) if sp else {}
+    P = 630     # track pitch (grids.M3_H_COMPACT)
+    ty = {}
+    yb0 = nbox[1] - CH_CLEAR                   # channel under the NMOS row: row 0 nearest the ring
+    for n, r in rows["n"].items():
+        ty[("n", n)] = yb0 - r * P
+    ch0 = grids.snap(nbox[3] + CH_CLEAR)       # middle channel: widened vss over the NMOS ring's top side
+    for n, r in rows["mid"].items():
+        ty[("mid", n)] = ch0 + r * P
+    mid_top = max([ty[k] for k in ty if k[0] == "mid"] + [nbox[3]])
+    nwell_y0 = grids.snap(max(mid_top + grids.M3_W // 2 + CH_CLEAR, nbox[3] + WELL_GAP))
+    pring_bot_in = nwell_y0 + NW_ENC + RING_W
+    prow_bot = pring_bot_in + RING_CLEAR            # bottom edge of the PMOS bottom gate pads
+    p_hi = []
+    for v, par, pins, ox in xs_p:
+        _, fb = fingers(pins)
+        dy = prow_bot - ((fb - 140) // 10 * 10 - 200)
+        _, hi, _ = draw_mos(v, par, pins, ox, dy)
+        p_hi.append(hi)
+    pbox = ring("pmos", pring_bot_in, max(p_hi) + RING_CLEAR)
+    yt0 = pbox[3] + NW_ENC + CH_CLEAR               # channel over the PMOS row (outside the n-well)
+    for n, r in rows["p"].items():
+        ty[("p", n)] = yt0 + r * P
+    ring_stubs("pmos", "p", pbox[3] - RING_W // 2)
+    if supply["pmos"] in mid_sup:
+        ring_stubs("pmos", "mid", pbox[1] + RING_W // 2)
 
-    # ---- MIM caps over the channel ---------------------------------------------------------------------
+    for k, y in ty.items():
+        a_, b_ = span[k]
+        box(d, "Metal3", a_, y - grids.M3_W // 2, b_, y + grids.M3_W // 2)
+    # supply tracks widened over their rings (Metal1 below): the 0.2 um supply tracks added up to ~20 ohm
+    widen = [(("n", supply["nmos"]), +1), (("p", supply["pmos"]), -1), (("mid", supply["nmos"]), -1),
+             (("mid", supply["pmos"]), +1)]
+    for k, sgn in widen:
+        if k in ty:
+            y = ty[k]
+            box(d, "Metal3", span[k][0], y, span[k][1], y + sgn * (grids.M3_W // 2 + SUP_EXTRA))
+    for ch, net, cx, ye in stubs:
+        y = ty[(ch, net)]
+        box(d, "Metal2", cx - 100, min(ye, y - 145), cx + 100, max(ye, y + 145))
+        via(d, 2, cx, y, horizontal_below=False, horizontal_above=True)
+
+    # ---- MIM caps over the middle channel --------------------------------------------------------------
     d_real, dropped = d, False
     m4_keep = []
-    ch1 = pbox[3] + NW_ENC
+    ch1 = max([ty[k] for k in ty if k[0] == "p"] + [pbox[3] + NW_ENC]) + 400
     for c, g in zip(units, cgeo):
         d = d_real
         if c.name == drop_cap and not dropped:     # planted fault: this unit drawn into a scratch design
             d, dropped = Design(name="_dropped_cap", libname="galop"), True
         m5, mim, ox = g["m5"], g["mim"], g["ox"]
-        top_net, bot_net = c.nets
-        oy = min(ty[top_net], ty[bot_net]) - 300 - m5[1]
+        yt, yb = ty[("mid", c.nets[0])], ty[("mid", c.nets[1])]
+        oy = min(yt, yb) - 300 - m5[1]
         inst = lib["cmim"].generate(name=f"{c.name}_{ox}", params=g["par"], transform="R0")
         inst.xy = np.array([ox, oy])
         d.append(inst)
-        if not (oy + m5[1] + 300 <= max(ty[bot_net], ty[top_net]) <= oy + m5[3] - 300):
-            raise GalopError(f"{sub.name}: cap {c.name} plate does not span the {bot_net} and {top_net} tracks")
-        draw.stack(d, 3, 4, g["vx"], ty[bot_net])
+        if not (oy + m5[1] + 300 <= max(yt, yb) <= oy + m5[3] - 300):
+            raise GalopError(f"{sub.name}: cap {c.name} plate does not span the {c.nets[1]} and {c.nets[0]} tracks")
+        draw.stack(d, 3, 4, g["vx"], yb)
         tvy = oy + (mim[1] + mim[3]) // 2
         tvx = g["tvx"]
         cbox(d, "TopVia1", tvx, tvy, R["tv1"], R["tv1"])
         half = R["tm1_w"] // 2
         box(d, "TopMetal1", ox + mim[0] + 170, tvy - half, g["tm_end"], tvy + half)
-        iy0, iy1 = min(tvy - 310, ty[top_net] - 200), max(tvy + 310, ty[top_net] + 200)
-        box(d, "Metal5", g["isl_x0"], iy0, g["isl_x1"], iy1)
-        draw.stack(d, 3, 4, tvx, ty[top_net])
+        box(d, "Metal5", g["isl_x0"], min(tvy - 310, yt - 200), g["isl_x1"], max(tvy + 310, yt + 200))
+        draw.stack(d, 3, 4, tvx, yt)
         m4_keep += [(g["vx"] - 190, g["vx"] + 190), (tvx - 190, tvx + 190)]
         ch1 = max(ch1, oy + m5[3] + 300, tvy + half)
     d = d_real
 
+    tracks = {n: ty[home[n]] for n in home if home[n] in ty}
+    spans = {n: span[home[n]] for n in tracks}
     if short:       # planted short: vertical Metal3 at a point of a's track, along b's row if needed
         a, b = short
         for n in (a, b):
-            if n not in ty:
+            if n not in tracks:
                 raise GalopError(f"{sub.name}: short {a},{b}: no net {n}")
-        sx = span[a][0] + 300
-        box(d, "Metal3", sx - 100, min(ty[a], ty[b]) - 100, sx + 100, max(ty[a], ty[b]) + 100)
-        if not (span[b][0] <= sx <= span[b][1]):
-            bx = span[b][0] + 200 if sx < span[b][0] else span[b][1] - 200
-            box(d, "Metal3", min(sx, bx) - 100, ty[b] - 100, max(sx, bx) + 100, ty[b] + 100)
-
+        sx = spans[a][0] + 300
+        box(d, "Metal3", sx - 100, min(tracks[a], tracks[b]) - 100, sx + 100, max(tracks[a], tracks[b]) + 100)
+        if not (spans[b][0] <= sx <= spans[b][1]):
+            bx = spans[b][0] + 200 if sx < spans[b][0] else spans[b][1] - 200
+            box(d, "Metal3", min(sx, bx) - 100, tracks[b] - 100, max(sx, bx) + 100, tracks[b] + 100)
     for p in sub.ports:
-        if p not in ty:
+        if p not in tracks:
             raise GalopError(f"{sub.name}: port {p} is used by no device")
-        draw.label(d, "Metal3", p, span[p][0], ty[p] - 100, span[p][0] + 400, ty[p] + 100)
-    info = dict(tracks=ty, box=(cell_x0, nbox[1], cell_x1, ch1), supply=supply, nets=nets, spans=span,
-                m4_keep=sorted(m4_keep), rows=max(row.values()) + 1,
+        draw.label(d, "Metal3", p, spans[p][0], tracks[p] - 100, spans[p][0] + 400, tracks[p] + 100)
+    y0 = min([ty[k] for k in ty if k[0] == "n"] + [nbox[1]]) - 400
+    info = dict(tracks=tracks, box=(cell_x0, y0 - SUP_EXTRA, cell_x1, ch1), supply=supply, nets=nets, spans=spans,
+                m4_keep=sorted(m4_keep), rows={ch: max(r.values()) + 1 if r else 0 for ch, r in rows.items()},
                 order=[v.name for v in nrow] + [v.name for v in prow],
-                group_box={"nmos0": list(nbox), "pmos1": list(pbox)})
+                group_box={"nmos0": list(nbox), "pmos1": list(pbox)}, channel=chan)
     return d, info
