@@ -140,7 +140,8 @@ def _two_row(sub_name="galop_delay_cell"):
 
 
 def test_two_row_cell_puts_inverters_in_columns():
-    """Two-row floorplan (the line's cells): every NMOS lies below the channel and every PMOS above it,
+    """Two-row floorplan (the line's cells): every NMOS lies below the middle channel and every PMOS above
+    it, nets of one device kind run in the outer channels,
     a stage inverter's NMOS and PMOS gates share one x (a column), the chain nets' tracks are short and
     the cell is far narrower than the one-row cell (151 um before)."""
     from galop.layout import tworow
@@ -151,8 +152,14 @@ def test_two_row_cell_puts_inverters_in_columns():
     for _, e in d.items():
         if isinstance(e, Instance):
             ys[e.cellname].append(int(e.xy[1]))
-    ch = [info["tracks"][n] for n in info["tracks"]]
-    assert max(ys["nmos"]) < min(ch) < max(ch) < min(ys["pmos"])
+    mid = [info["tracks"][n] for n in info["tracks"] if info["channel"][n] == "mid"]
+    assert {"a", "op", "on", "late"} <= {n for n in info["tracks"] if info["channel"][n] == "mid"}
+    assert max(ys["nmos"]) < min(mid) < max(mid) < min(ys["pmos"])
+    for n, ch in info["channel"].items():       # one-kind nets in the outer channels
+        if ch == "n":
+            assert info["tracks"][n] < min(ys["nmos"]), n
+        elif ch == "p":
+            assert info["tracks"][n] > max(ys["pmos"]), n
     x = {}
     for _, e in d.items():
         if isinstance(e, Instance) and e.cellname in ("nmos", "pmos"):
