@@ -24,6 +24,7 @@ from .draw import box, via
 
 COL_X0 = 40000      # first Metal4 column: right of the MIM caps (which use Metal4 pads) of every cell
 CELL_GAP = 2000
+CELL_GAP_TWOROW = 500         # two-row cells end in Metal3 channels (no well or ring at their edges)
 
 
 def parse_instances(text: str, top: str):
@@ -149,7 +150,11 @@ COL_PITCH = 840
 SUP_STRAP_W = 4000            # supply strap width (Metal4); SUP_STRAPS straps per supply net
 SUP_STRAP_WS = (SUP_STRAP_W, 3000, 2400, 2000)   # narrower straps where the full one finds no room
 SUP_STRAPS = 2
-TIMING_SEP = 2                # a timing column keeps TIMING_SEP pitches to its neighbours
+TIMING_SEP = 2                # a timing column keeps TIMING_SEP pitches to its neighbours (Magic: Metal4
+#                               sidewall 49.5 aF/um / spacing: 33 aF/um at 2 pitches, 77 at 1)
+SEP_TRADE = 200000            # nm x instances of track extension worth a timing column at the plain pitch
+#                               (Magic: a neighbour at 1 instead of 3 pitches adds ~2 fF per 35 um of overlap;
+#                               an extension on all 34 stages is shared by the whole family of chain nets)
 TIMING_ROOM = TIMING_SEP * COL_PITCH   # x kept free of supply straps on both sides of a chained port's pins
 COL_KEEP = 100 + 210          # column half width + M4.b: distance a column keeps from a Metal4 keepout
 
@@ -336,22 +341,27 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
         lo, hi = rng[n]
         crossed = {insts[i][2] for i in range(lo, hi + 1)}
         best = None
-        for k in range(ncand):
-            x = 600 + k * COL_PITCH
-            if any(a - COL_KEEP < x < b + COL_KEEP for s in crossed for a, b in keeps[s]):
-                continue
-            if any(abs(x - px) < (ph + 100 + 600 if ph > 100 else
-                                  TIMING_SEP * COL_PITCH if (n in timing or pt) else COL_PITCH)
-                   and not (hi < plo or phi < lo) for px, plo, phi, pt, ph in placed):
-                continue
-            c = 0.0
-            for _, s, p in pins[n]:
-                a, b = top_span(s, p)
-                # a cell's track is drawn once for all its instances: extending it costs that many times
-                c += ninst[s] * (0.1 if p in quiet[s] else 1.0) * max(0, a + 300 - x, x - (b - 300))
-            c += x * 1e-6
-            if best is None or c < best[0]:
-                best = (c, x)
+        # a timing column keeps TIMING_SEP pitches; where that would extend a cell's tracks (the dummy
+        # stages' nets next to the ring return), the plain pitch is taken if it extends them less
+        for sep in (TIMING_SEP, 1):
+            for k in range(ncand):
+                x = 600 + k * COL_PITCH
+                if any(a - COL_KEEP < x < b + COL_KEEP for s in crossed for a, b in keeps[s]):
+                    continue
+                if any(abs(x - px) < (ph + 100 + 600 if ph > 100 else
+                                      sep * COL_PITCH if (n in timing or pt) else COL_PITCH)
+                       and not (hi < plo or phi < lo) for px, plo, phi, pt, ph in placed):
+                    continue
+                c = 0.0
+                for _, s, p in pins[n]:
+                    a, b = top_span(s, p)
+                    # a cell's track is drawn once for all its instances: extending it costs that many times
+                    c += ninst[s] * (0.1 if p in quiet[s] else 1.0) * max(0, a + 300 - x, x - (b - 300))
+                c += x * 1e-6
+                if best is None or c < best[0] - (SEP_TRADE if sep == 1 else 0.0):
+                    best = (c, x)
+            if best is not None and best[0] < SEP_TRADE:
+                break
         if best is None:
             raise GalopError(f"{top}: no free Metal4 column for {n}")
         col[n] = best[1]
@@ -381,7 +391,7 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
             pin_at[(i, p)] = (oy + infos[s]["tracks"][p], (a + ox, b + ox), x1 + ox)
             at.setdefault(n, []).append(pin_at[(i, p)])
         xmax = max(xmax, x1 + ox)
-        y = grids.snap(oy + y1 + CELL_GAP)
+        y = grids.snap(oy + y1 + (CELL_GAP_TWOROW if tworow else CELL_GAP))
     for n, cx in col.items():
         ys = []
         for py, (a, b), xend in (pin_at[(i, p)] for i, _, p in pins[n]):

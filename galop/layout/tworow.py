@@ -283,7 +283,7 @@ def assign_rows(span, below, groups, bottom, top):
     return row
 
 
-TIMING_ROOM = 3000            # x kept free of MIM via stacks beyond the chained ports' pins (3 column slots)
+TIMING_ROOM = 4000            # x kept free of MIM via stacks beyond the chained ports' pins (the column slots)
 
 
 def _place_caps(units, want, x_lo, x_hi, window):
@@ -626,7 +626,7 @@ def build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_r
     # ---- MIM caps over the middle channel --------------------------------------------------------------
     d_real, dropped = d, False
     m4_keep = []
-    ch1 = max([ty[k] for k in ty if k[0] == "p"] + [pbox[3] + NW_ENC]) + 400
+    ch1 = max([ty[k] for k in ty if k[0] == "p"] + [pbox[3] + NW_ENC]) + grids.M3_W // 2 + 110
     for c, g in zip(units, cgeo):
         d = d_real
         if c.name == drop_cap and not dropped:     # planted fault: this unit drawn into a scratch design
@@ -667,8 +667,9 @@ def build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_r
         if p not in tracks:
             raise GalopError(f"{sub.name}: port {p} is used by no device")
         draw.label(d, "Metal3", p, spans[p][0], tracks[p] - 100, spans[p][0] + 400, tracks[p] + 100)
-    y0 = min([ty[k] for k in ty if k[0] == "n"] + [nbox[1]]) - 400
-    info = dict(tracks=tracks, box=(cell_x0, y0 - SUP_EXTRA, cell_x1, ch1), supply=supply, nets=nets, spans=spans,
+    # the box ends half a Metal3 space beyond the outer tracks (the assembler adds CELL_GAP_TWOROW)
+    y0 = min([ty[k] for k in ty if k[0] == "n"] + [nbox[1]]) - grids.M3_W // 2 - 110
+    info = dict(tracks=tracks, box=(cell_x0, y0, cell_x1, ch1), supply=supply, nets=nets, spans=spans,
                 m4_keep=sorted(m4_keep), rows={ch: max(r.values()) + 1 if r else 0 for ch, r in rows.items()},
                 order=[v.name for v in nrow] + [v.name for v in prow],
                 group_box={"nmos0": list(nbox), "pmos1": list(pbox)}, channel=chan)
