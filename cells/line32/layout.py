@@ -34,8 +34,9 @@ def order(inst):
         return (0, 0)
     if m:
         return (2, int(m.group(1)))
-    if name == "XSD":
-        return (3, 0)
+    d = re.fullmatch(r"XSD(\d*)", name)
+    if d:       # the dummy end stages XSD, XSD2 ... after stage 31, in order (XSD2 sat among the gates
+        return (3, int(d.group(1) or 1))      # before: op32 and on33 ran the whole line)
     return (1, 0)
 
 

@@ -218,7 +218,7 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
     names = list(dict.fromkeys(s for _, _, s in insts))
     if fold_to:
         names.sort(key=lambda s: s != fold_to)
-    subs, infos, designs, quiet, folded, joined = {}, {}, {}, {}, set(), {}
+    subs, infos, designs, quiet, folded, joined, extra = {}, {}, {}, {}, set(), {}, {}
     ref_w = None
     for s in names:
         subs[s] = rowcell.parse_cdl(text, s)
@@ -230,8 +230,10 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
             folded.add(s)                    # (after the other cells: to the widest of them)
             continue
         joined[s] = joined_ports(text, top, s)
+        if tworow and ref_w and infos[fold_to].get("cap_window"):    # the stage's timing window, kept free
+            extra[s] = dict(keep_free=infos[fold_to]["cap_window"])   # of MIM via stacks in every cell
         designs[s], infos[s] = rowcell.build(subs[s], compact=True, tworow=tworow, quiet=quiet[s], joined=joined[s],
-                                             **cell_opts.get(s, {}))
+                                             **extra.get(s, {}), **cell_opts.get(s, {}))
         w = infos[s]["box"][2] - infos[s]["box"][0]
         if s == fold_to:
             ref_w = w
@@ -343,13 +345,17 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
         best = None
         # a timing column keeps TIMING_SEP pitches; where that would extend a cell's tracks (the dummy
         # stages' nets next to the ring return), the plain pitch is taken if it extends them less
-        for sep in (TIMING_SEP, 1):
+        # a long column (the ring return on31 along the whole line) runs beside every chain column it
+        # passes: it keeps the timing space and never takes the plain pitch (at the plain pitch it coupled
+        # 5.3 fF into every on<k> of the slot beside it; farther out, every stage's on/late tracks grow)
+        long_ = hi - lo > 3
+        for sep in ((TIMING_SEP,) if long_ else (TIMING_SEP, 1)):
             for k in range(ncand):
                 x = 600 + k * COL_PITCH
                 if any(a - COL_KEEP < x < b + COL_KEEP for s in crossed for a, b in keeps[s]):
                     continue
                 if any(abs(x - px) < (ph + 100 + 600 if ph > 100 else
-                                      sep * COL_PITCH if (n in timing or pt) else COL_PITCH)
+                                      sep * COL_PITCH if (n in timing or pt or long_) else COL_PITCH)
                        and not (hi < plo or phi < lo) for px, plo, phi, pt, ph in placed):
                     continue
                 c = 0.0
@@ -376,7 +382,7 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
         if s in access and s not in folded:
             designs[s], infos[s] = rowcell.build(subs[s], compact=True, tworow=tworow, quiet=quiet[s], joined=joined[s],
                                                  access={p: sorted(v) for p, v in access[s].items()},
-                                                 **cell_opts.get(s, {}))
+                                                 **extra.get(s, {}), **cell_opts.get(s, {}))
     d = Design(name=top, libname="galop")
     y = 0
     at = {}            # net -> [(y of the pin's track, span in top x, cell box x1 in top x)]

@@ -366,11 +366,13 @@ def channels(sub):
 
 
 def build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_ring=None, drop_cap=None,
-          open_ring=None, quiet=(), access=None, long_nets=(), joined=()):
+          open_ring=None, quiet=(), access=None, long_nets=(), joined=(), keep_free=None):
     """Lay out `sub` in the two-row floorplan with three channels (under the NMOS row, between the rows,
     over the PMOS row: galop.layout.tworow.channels); return (laygo2 Design, info) like
     rowcell.build_compact. A supply that a MIM plate needs gets a second track in the middle channel,
     tied to its guard ring (info['tracks'] holds the outer one, which carries the current).
+    keep_free=(x0, x1): x from the cell's left edge kept free of MIM via stacks besides the chained
+    ports' own window (the line passes the stage's window, info['cap_window'], to its other cells).
     Faults: resize={dev: factor}, short=(a, b) (Metal3 strap), spacing_cut (Metal2 0.10 um from the first
     NMOS gate stub), drop_ring / open_ring = 'nmos' | 'pmos', drop_cap=CAP (one unit drawn into a scratch
     design), long_nets (those tracks over the full cell width)."""
@@ -520,6 +522,9 @@ def build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_r
     # tracks were extended to reach them)
     tx = [x_ for n, x_ in pin_x if any(n in pq for pq in joined)]
     window = (min(tx) - TIMING_ROOM, max(tx) + TIMING_ROOM) if tx else None
+    if keep_free:       # x (from the cell's left edge) where the line's timing columns pass (the stage's window)
+        kf = (cell_x0 + keep_free[0], cell_x0 + keep_free[1])
+        window = (min(window[0], kf[0]), max(window[1], kf[1])) if window else kf
     pos = _place_caps(units, want, cell_x0 + 1000, cell_x1, window) if window else None
     if pos is None:
         pos = _place_caps(units, want, cell_x0 + 1000, cell_x1, None)
@@ -672,5 +677,6 @@ def build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_r
     info = dict(tracks=tracks, box=(cell_x0, y0, cell_x1, ch1), supply=supply, nets=nets, spans=spans,
                 m4_keep=sorted(m4_keep), rows={ch: max(r.values()) + 1 if r else 0 for ch, r in rows.items()},
                 order=[v.name for v in nrow] + [v.name for v in prow],
-                group_box={"nmos0": list(nbox), "pmos1": list(pbox)}, channel=chan)
+                group_box={"nmos0": list(nbox), "pmos1": list(pbox)}, channel=chan,
+                cap_window=(window[0] - cell_x0, window[1] - cell_x0) if window else None)
     return d, info
