@@ -165,8 +165,9 @@ def test_two_row_cell_puts_inverters_in_columns():
         if isinstance(e, Instance) and e.cellname in ("nmos", "pmos"):
             x[e.name.rsplit("_", 1)[0]] = int(e.xy[0])
     nmos = {v.name: v for v in sub.devs if v.kind == "nmos"}
+    # the stage's inverters (same drain and gate, driving a chained port): NMOS right under the PMOS
     pairs = [(n, p.name) for p in sub.devs if p.kind == "pmos" for n, v in nmos.items()
-             if v.nets[:2] == p.nets[:2] and v.w < 20000 and p.w < 20000]     # same drain and gate: an inverter
+             if v.nets[:2] == p.nets[:2] and v.nets[0] in ("on", "op")]
     assert pairs and all(x[n] == x[p] for n, p in pairs), pairs
     x0, _, x1, _ = info["box"]
     assert x1 - x0 < 100000

@@ -1,7 +1,8 @@
 """Layout generator of the 32-stage line (cells/line32/line32.sp.j2, CDL galop.netlist.line32(sim=False)).
 
-Stack, bottom to top: the starve-bias DAC, the mode/code gates and the input mux (one row cell each),
-then stages 0..31 and the dummy end stage, all in one orientation. Supplies, vbn/vbp and the cap-bank
+Stack, bottom to top: the starve-bias DAC, the mode/code gates and tap loads (drawn side by side in one
+two-row cell, galop_line_gates: stack.merge_cells; LVS flattens it against the CDL's gate instances),
+then stages 0..31 and the dummy end stages, all in one orientation. Supplies, vbn/vbp and the cap-bank
 codes run as straight Metal4 columns through every stage (one Via3 per stage at the same place: the
 distribution is the same for every stage); the chain op<k> -> a<k+1> is a short Metal4 column. Each
 cell carries its own substrate p+ ring around its NMOS and n+ ring in its n-well around its PMOS. The
@@ -64,6 +65,10 @@ def main(argv=None):
                           " galop_delay_cell", drawn)
     if a.no_dummy:
         drawn = dummy.sub("", drawn)
+    # the small gates and tap loads (one ~13 um row each when stacked) drawn side by side in one cell
+    small = {sub for _, _, sub in stack.parse_instances(drawn, NAME)[0]} - {
+        "galop_delay_cell", "galop_delay_cell_mux", "galop_starve_bias"}
+    drawn = stack.merge_cells(drawn, NAME, small, "galop_line_gates")
     opts = {}
     for arg, key in ((a.drop_ring, "drop_ring"), (a.drop_cap, "drop_cap")):
         if arg:

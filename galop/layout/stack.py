@@ -448,3 +448,47 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
     lengths = {n: max(pin_at[(i, p)][0] for i, _, p in pins[n]) - min(pin_at[(i, p)][0] for i, _, p in pins[n])
                for n in col}
     return d, designs, dict(columns=col, height=y, width=xmax, infos=infos, column_len=lengths, straps=straps)
+
+
+def merge_cells(text: str, top: str, subs: set, name: str, inst: str = "XGATES") -> str:
+    """The CDL text with every instance in `top` of a subcircuit in `subs` (the line's small gates and
+    tap loads, ~13 um tall each when stacked one per row) replaced by ONE instance `inst` of a new flat
+    subcircuit `name` holding all their devices (device names suffixed with the instance name, internal
+    nets prefixed with it; ports: the top nets they touch). For the drawing only: the row compiler then
+    places the gates side by side in one two-row cell. LVS compares the drawn hierarchy against the
+    unmodified CDL: the kit deck's `align` flattens the circuits that exist on one side only."""
+    insts, _ = parse_instances(text, top)
+    hit = [(i, nets, s) for i, nets, s in insts if s in subs]
+    if not hit:
+        return text
+    devs, ports = [], []
+    for i, nets, s in hit:
+        sub = rowcell.parse_cdl(text, s)
+        m = dict(zip(sub.ports, nets))
+        for n in nets:
+            if n not in ports:
+                ports.append(n)
+        for v in sub.devs:
+            mapped = [m.get(n, f"{i.lower()}_{n}") for n in v.nets]
+            if v.kind == "cmim":
+                devs.append(f"C{v.name[1:]}{i} {' '.join(mapped)} cap_cmim w={v.w / 1000:g}u l={v.l / 1000:g}u m={v.m}")
+            else:
+                model = "sg13_lv_nmos" if v.kind == "nmos" else "sg13_lv_pmos"
+                devs.append(f"M{v.name[1:]}{i} {' '.join(mapped)} {model} w={v.w / 1000:g}u l={v.l / 1000:g}u "
+                            f"ng={v.ng} m={v.m}")
+    new = [f".subckt {name} {' '.join(ports)}"] + devs + [f".ends {name}", ""]
+    out, done, inside = [], False, False
+    names = {i for i, _, _ in hit}
+    for l in text.splitlines():
+        f = l.split()
+        if f and f[0].lower() == ".subckt" and f[1] == top:
+            inside = True
+        elif f and f[0].lower() == ".ends":
+            inside = False
+        if inside and f and f[0] in names:
+            if not done:
+                out.append(f"{inst} {' '.join(ports)} {name}")
+                done = True
+            continue
+        out.append(l)
+    return "\n".join(new + out) + "\n"

@@ -39,8 +39,16 @@ from .rowcell import (CH_CLEAR, DEV_GAP, GATE_PAD_X, MIN_TRACK, NW_ENC, RING_CLE
 
 RING_W = 360                  # guard ring width (draw.ring default)
 STEPS = 40000                 # annealing steps of order_rows
+CONFLICT_W = 20000.0          # cost of one NMOS/PMOS middle-channel stub pair of different nets at one x
 
 
+def _pin_nets(v):
+    """Net of each pin of a MOS unit in rowcell._unit_geom's order: S/D strips left to right, then the gate."""
+    d_, g_, s_, _ = v.nets
+    return [s_ if i % 2 == 0 else d_ for i in range(v.ng + 1)] + [g_]
+
+
+RAIL_EXTRA = 800              # nm added to a rail's 0.2 um track (outwards, into its own extra row space)
 RAIL_W = 20.0                 # um: a non-supply net on the source/drain of a device this wide is a starved rail
 RAIL_WEIGHT = 2.0             # weight of a rail (vna ...): its span is the series R from the starve device's
 #                               drain capacitance (the charge reservoir of an edge) to the inverter
@@ -62,17 +70,15 @@ def rails_and_starved(sub, supplies):
 
 
 def _weights(sub, units, find, quiet, joined, supplies):
-    """Net weight of the ordering cost: 1 / (device capacitance on the net, ~1 fF per um of MOS width,
-    1.5 fF/um^2 of MIM), times CHAIN_WEIGHT for the chained nets and the starved nodes, 0.1 for quiet
+    """Net weight of the ordering cost: 1 / (device capacitance on the net, ~1 fF per um of MOS width;
+    a MIM plate does not count: its net's wire lands on the bank, and a clamp at the far row end made
+    a 58 um plate track), times CHAIN_WEIGHT for the chained nets and the starved nodes, 0.1 for quiet
     ones, 0 for supplies; rails RAIL_WEIGHT."""
     wsum = {}
     for v in sub.devs:
         if v.kind in ("nmos", "pmos"):
             for n in v.nets[:3]:
                 wsum[find(n)] = wsum.get(find(n), 0) + v.w * v.m / 1000
-        else:
-            for n in v.nets:
-                wsum[find(n)] = wsum.get(find(n), 0) + 1.5 * v.w * v.l * v.m / 1e6
     rails, starved = rails_and_starved(sub, supplies)
     chain = {find(n) for pq in joined for n in pq} | {find(n) for n in starved}
     out = {}
@@ -117,10 +123,15 @@ def order_rows(sub, resize=None, quiet=(), joined=()):
     rows = [[v for v in mos for _ in range(v.m) if v.kind == k] for k in ("nmos", "pmos")]
     wt = _weights(sub, mos, find, quiet, joined, supplies)
 
+    mid = {n for n, c in channels(sub).items() if c == "mid"}
+    midpins = {v.name: [(n, dx) for (n, dx), n0 in zip(geo[v.name][0], v.nets[:1] * 0 + _pin_nets(v)) if n0 in mid]
+               for v in mos}
+
     def cost(rs):
         lo, hi = {}, {}
         wmax = 0
-        for seq in rs:
+        mp = ([], [])
+        for r, seq in enumerate(rs):
             x = 0
             for v in seq:
                 px, adv = geo[v.name]
@@ -130,9 +141,23 @@ def order_rows(sub, resize=None, quiet=(), joined=()):
                         lo[n] = xx
                     if xx > hi.get(n, -1):
                         hi[n] = xx
+                mp[r].extend((x + dx, n) for n, dx in midpins[v.name])
                 x += adv
             wmax = max(wmax, x)
-        return sum(wt[n] * (hi[n] - lo[n]) for n in lo) + WIDTH_WEIGHT * wmax
+        # middle-channel stubs of different nets facing each other (an NMOS and a PMOS pin closer than
+        # the Metal2 pitch): each is a vertical constraint of the channel, and a cycle of them is unroutable
+        bad = 0
+        if mp[0] and mp[1]:
+            a_, b_ = sorted(mp[0]), sorted(mp[1])
+            j = 0
+            for x, n in a_:
+                while j < len(b_) and b_[j][0] <= x - 410:
+                    j += 1
+                k = j
+                while k < len(b_) and b_[k][0] < x + 410:
+                    bad += b_[k][1] != n
+                    k += 1
+        return sum(wt[n] * (hi[n] - lo[n]) for n in lo) + WIDTH_WEIGHT * wmax + CONFLICT_W * bad
 
     def improve(rs):
         best = cost(rs)
@@ -590,8 +615,14 @@ def build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_r
     P = 630     # track pitch (grids.M3_H_COMPACT)
     ty = {}
     yb0 = nbox[1] - CH_CLEAR                   # channel under the NMOS row: row 0 nearest the ring
+    # a rail (vna ... : the starve device's drain to its inverter) gets a RAIL_EXTRA wider track, outwards
+    # (extracted ring, tt/27 C code 127: shorting the rails' resistance took 12 ps off 162 with 0.2 um tracks)
+    def rail_shift(ch):
+        rr = sorted({r for n, r in rows[ch].items() if n in rails})
+        return {r: RAIL_EXTRA * sum(1 for q in rr if q < r) for r in set(rows[ch].values())}
+    shift = {ch: rail_shift(ch) for ch in ("n", "p")}
     for n, r in rows["n"].items():
-        ty[("n", n)] = yb0 - r * P
+        ty[("n", n)] = yb0 - r * P - shift["n"][r]
     ch0 = grids.snap(nbox[3] + CH_CLEAR)       # middle channel: widened vss over the NMOS ring's top side
     for n, r in rows["mid"].items():
         ty[("mid", n)] = ch0 + r * P
@@ -608,7 +639,7 @@ def build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_r
     pbox = ring("pmos", pring_bot_in, max(p_hi) + RING_CLEAR)
     yt0 = pbox[3] + NW_ENC + CH_CLEAR               # channel over the PMOS row (outside the n-well)
     for n, r in rows["p"].items():
-        ty[("p", n)] = yt0 + r * P
+        ty[("p", n)] = yt0 + r * P + shift["p"][r]
     ring_stubs("pmos", "p", pbox[3] - RING_W // 2)
     if supply["pmos"] in mid_sup:
         ring_stubs("pmos", "mid", pbox[1] + RING_W // 2)
@@ -616,6 +647,8 @@ def build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_r
     for k, y in ty.items():
         a_, b_ = span[k]
         box(d, "Metal3", a_, y - grids.M3_W // 2, b_, y + grids.M3_W // 2)
+        if k[1] in rails and k[0] in ("n", "p"):
+            box(d, "Metal3", a_, y, b_, y + (RAIL_EXTRA + grids.M3_W // 2) * (1 if k[0] == "p" else -1))
     # supply tracks widened over their rings (Metal1 below): the 0.2 um supply tracks added up to ~20 ohm
     widen = [(("n", supply["nmos"]), +1), (("p", supply["pmos"]), -1), (("mid", supply["nmos"]), -1),
              (("mid", supply["pmos"]), +1)]
