@@ -34,6 +34,7 @@ from .. import GalopError
 from . import draw, grids, templates
 from .draw import box, cbox, via
 from .kit import R
+from .rowcell import Dev
 from .rowcell import (CH_CLEAR, DEV_GAP, GATE_PAD_X, MIN_TRACK, NW_ENC, RING_CLEAR, ROW_GAP, SUP_EXTRA,
                       WELL_GAP, WIDTH_WEIGHT, CHAIN_WEIGHT, _cap_geom, _critical_nets, _unit_geom)
 
@@ -70,15 +71,17 @@ def rails_and_starved(sub, supplies):
 
 
 def _weights(sub, units, find, quiet, joined, supplies):
-    """Net weight of the ordering cost: 1 / (device capacitance on the net, ~1 fF per um of MOS width;
-    a MIM plate does not count: its net's wire lands on the bank, and a clamp at the far row end made
-    a 58 um plate track), times CHAIN_WEIGHT for the chained nets and the starved nodes, 0.1 for quiet
+    """Net weight of the ordering cost: 1 / (device capacitance on the net, ~1 fF per um of MOS width,
+    1.5 fF/um^2 of MIM: a plate net's wire only adds to its bank bit), times CHAIN_WEIGHT for the chained nets and the starved nodes, 0.1 for quiet
     ones, 0 for supplies; rails RAIL_WEIGHT."""
     wsum = {}
     for v in sub.devs:
         if v.kind in ("nmos", "pmos"):
             for n in v.nets[:3]:
                 wsum[find(n)] = wsum.get(find(n), 0) + v.w * v.m / 1000
+        else:
+            for n in v.nets:
+                wsum[find(n)] = wsum.get(find(n), 0) + 1.5 * v.w * v.l * v.m / 1e6
     rails, starved = rails_and_starved(sub, supplies)
     chain = {find(n) for pq in joined for n in pq} | {find(n) for n in starved}
     out = {}
@@ -94,14 +97,15 @@ def _weights(sub, units, find, quiet, joined, supplies):
     return out
 
 
-def order_rows(sub, resize=None, quiet=(), joined=()):
+def order_rows(sub, resize=None, quiet=(), joined=(), conflict_w=None):
     """(NMOS units, PMOS units), each left to right, minimising the summed weighted x span of the nets
     over both rows plus WIDTH_WEIGHT x the wider row. Joined port pairs (op of one stage is a of the next)
     count as one net. Starts: netlist order, the wide units at the row ends, and a PMOS row sorted to sit
     over the NMOS it shares most nets with; local search then seeded simulated annealing (moves, block
     moves and swaps within a row); deterministic."""
     resize = resize or {}
-    key = (repr(sub), tuple(sorted(resize.items())), tuple(sorted(quiet)), tuple(sorted(joined)))
+    conflict_w = CONFLICT_W if conflict_w is None else conflict_w
+    key = (repr(sub), tuple(sorted(resize.items())), tuple(sorted(quiet)), tuple(sorted(joined)), conflict_w)
     if key in _CACHE:
         return tuple(list(r) for r in _CACHE[key])
     mos = [x for x in sub.devs if x.kind in ("nmos", "pmos")]
@@ -121,11 +125,21 @@ def order_rows(sub, resize=None, quiet=(), joined=()):
         par, px, adv = _unit_geom(v, resize)
         geo[v.name] = ([(find(n), dx) for n, dx in px], adv)
     rows = [[v for v in mos for _ in range(v.m) if v.kind == k] for k in ("nmos", "pmos")]
+    # the shorter row is padded with empty slots of one small device's pitch, so that whole columns can
+    # move together and every NMOS can find its PMOS above it (the plate clamps made the NMOS row 4
+    # units longer; without slots the stage inverters drifted apart and the chain tracks doubled)
+    gap_adv = min(geo[v.name][1] for v in mos)
+    short_, long_ = (0, 1) if len(rows[0]) < len(rows[1]) else (1, 0)
+    for i in range(len(rows[long_]) - len(rows[short_])):
+        g = Dev(f"_gap{i}", "gap", [], 0, 0)
+        geo[g.name] = ([], gap_adv)
+        rows[short_].append(g)
     wt = _weights(sub, mos, find, quiet, joined, supplies)
 
     mid = {n for n, c in channels(sub).items() if c == "mid"}
-    midpins = {v.name: [(n, dx) for (n, dx), n0 in zip(geo[v.name][0], v.nets[:1] * 0 + _pin_nets(v)) if n0 in mid]
+    midpins = {v.name: [(n, dx) for (n, dx), n0 in zip(geo[v.name][0], _pin_nets(v)) if n0 in mid]
                for v in mos}
+    midpins.update({v.name: [] for r in rows for v in r if v.kind == "gap"})
 
     def cost(rs):
         lo, hi = {}, {}
@@ -157,7 +171,7 @@ def order_rows(sub, resize=None, quiet=(), joined=()):
                 while k < len(b_) and b_[k][0] < x + 410:
                     bad += b_[k][1] != n
                     k += 1
-        return sum(wt[n] * (hi[n] - lo[n]) for n in lo) + WIDTH_WEIGHT * wmax + CONFLICT_W * bad
+        return sum(wt[n] * (hi[n] - lo[n]) for n in lo) + WIDTH_WEIGHT * wmax + conflict_w * bad
 
     def improve(rs):
         best = cost(rs)
@@ -390,8 +404,23 @@ def channels(sub):
     return out
 
 
-def build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_ring=None, drop_cap=None,
-          open_ring=None, quiet=(), access=None, long_nets=(), joined=(), keep_free=None):
+def build(sub, **kw):
+    """Lay out `sub` (see _build). The ordering penalises facing middle-channel stubs of different nets;
+    where its optimum still leaves a cycle of vertical constraints, it is repeated with that penalty
+    10x and 100x (the first acyclic order wins)."""
+    err = None
+    for f in (1, 10, 100):
+        try:
+            return _build(sub, conflict_w=CONFLICT_W * f, **kw)
+        except GalopError as e:
+            if "vertical constraint cycle" not in str(e):
+                raise
+            err = e
+    raise GalopError(f"{sub.name}: {err}")
+
+
+def _build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_ring=None, drop_cap=None,
+           open_ring=None, quiet=(), access=None, long_nets=(), joined=(), keep_free=None, conflict_w=None):
     """Lay out `sub` in the two-row floorplan with three channels (under the NMOS row, between the rows,
     over the PMOS row: galop.layout.tworow.channels); return (laygo2 Design, info) like
     rowcell.build_compact. A supply that a MIM plate needs gets a second track in the middle channel,
@@ -410,7 +439,8 @@ def build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_r
     if {v.kind for v in mos} != {"nmos", "pmos"}:
         raise GalopError(f"{sub.name}: the two-row floorplan needs NMOS and PMOS devices; use the one-row cell")
     nets = list(dict.fromkeys(list(sub.ports) + [n for x in sub.devs for n in x.nets]))
-    nrow, prow = order_rows(sub, resize, quiet, joined=tuple(joined))
+    nrow, prow = order_rows(sub, resize, quiet, joined=tuple(joined), conflict_w=conflict_w)
+    gap_pitch = min(_unit_geom(v, resize)[2] for v in mos)
     supply = {k: next(v.nets[3] for v in mos if v.kind == k) for k in ("nmos", "pmos")}
     chan = channels(sub)
     mid_sup = [n for n in (supply["nmos"], supply["pmos"]) if any(n in c.nets for c in caps)]
@@ -469,7 +499,11 @@ def build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_r
     # ---- NMOS row: device tops (the top gate pad's top) aligned at y = 0 -------------------------------
     x, n_lo, first_gate = 0, [], None
     xs_n = []
+    gap_x = {}
     for v in nrow:
+        if v.kind == "gap":         # an empty slot: one small device's pitch
+            x += gap_pitch
+            continue
         par, pins = params(v)
         ft, _ = fingers(pins)
         dy = -(-(-(ft + 140) // 10) * 10 + 200)
@@ -479,6 +513,9 @@ def build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_r
     n_x1 = x - DEV_GAP
     x, xs_p = 0, []
     for v in prow:
+        if v.kind == "gap":
+            x += gap_pitch
+            continue
         par, pins = params(v)
         xs_p.append((v, par, pins, grids.snap(x - GATE_PAD_X[0])))
         x = xs_p[-1][3] + max(b[2] for b in templates.geometry(v.kind, par)["Activ.drawing"]) + DEV_GAP
@@ -709,7 +746,7 @@ def build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_r
     y0 = min([ty[k] for k in ty if k[0] == "n"] + [nbox[1]]) - grids.M3_W // 2 - 110
     info = dict(tracks=tracks, box=(cell_x0, y0, cell_x1, ch1), supply=supply, nets=nets, spans=spans,
                 m4_keep=sorted(m4_keep), rows={ch: max(r.values()) + 1 if r else 0 for ch, r in rows.items()},
-                order=[v.name for v in nrow] + [v.name for v in prow],
+                order=[v.name for v in nrow if v.kind != "gap"] + [v.name for v in prow if v.kind != "gap"],
                 group_box={"nmos0": list(nbox), "pmos1": list(pbox)}, channel=chan,
                 cap_window=(window[0] - cell_x0, window[1] - cell_x0) if window else None)
     return d, info
