@@ -6,13 +6,16 @@
 
 | cell | generator | size | DRC (full deck, `--no_density`) | LVS (deep) |
 |---|---|---|---|---|
-| `galop_delay_cell` | `cells/delay_cell/layout.py` (compact) | 151.4 x 22.9 um | 0 violations | PASS, 34 devices |
-| `galop_starve_bias` | `cells/starve_bias/layout.py` (folded to the stage width) | 145.6 x 100.6 um (10 bands) | 0 violations | PASS, 21 devices |
-| `galop_line32` | `cells/line32/layout.py` (compact cells, stage 0 = `galop_delay_cell_mux`) | 151.4 x 1103.4 um | 0 violations | PASS, 103 devices (hierarchical) |
+| `galop_delay_cell` | `cells/delay_cell/layout.py` (two-row) | 75.4 x 33.8 um (one-row, session 4: 151.4 x 22.9) | 0 violations | PASS, 38 devices |
+| `galop_starve_bias` | `cells/starve_bias/layout.py` (folded to the stage width) | 73.5 x 183.5 um (22 bands) | 0 violations | PASS, 21 devices |
+| `galop_line32` | `cells/line32/layout.py` (two-row cells, stage 0 = `galop_delay_cell_mux`, gates merged) | 83.0 x 1411.7 um = 0.117 mm2 (session 4: 151.4 x 1103.4 = 0.167) | 0 violations | PASS, 133 devices (hierarchical; the merged gate cell flattened by the deck's `align`) |
 
-(Session 4, on the lead's netlists of that day: two-inverter taps, tapload, AOI22 mux stage; `make drc
-lvs` prints the current figures.) Times on this machine (8 cores shared with other sessions, load 5-12):
-`make layout` 45-50 s, `make drc lvs layout-check layout-faults` 8-14 min.
+(Session 5, on the lead's netlist of 16:30 UTC that day: 5/10 um stage inverters, plate clamps; `make drc
+lvs` prints the current figures.) Tile budget: line 0.117 + combiner 0.064 + digital 0.049 + driver 0.014
+= 0.244 mm2 of 0.25. Inside the line: 34 stages x 34.3 um pitch, the folded bias 184 um (22 bands), the
+14 gates and tap loads side by side in one two-row cell (`stack.merge_cells`: -170 um against one per
+row). Times on this machine: `make layout` ~70 s, `make drc lvs layout-check` ~2.5 min, `make
+layout-faults` ~4.5 min.
 
 ## How a cell is drawn
 
@@ -27,7 +30,9 @@ lvs` prints the current figures.) Times on this machine (8 cores shared with oth
   substrate ring and all PMOS in an n-well with an n+ ring, one horizontal Metal3 track per net above
   them, Via1 + a vertical Metal2 stub from every S/D strip and gate to its track, and the MIM caps over
   the channel (Metal5 plate down a Via4/Via3 stack, TopMetal1 strap to a Metal5 island and down).
-- **Compact row cells** (`rowcell.build_compact`, every cell of the line): the MOS units are ordered by
+- **Two-row cells** (`galop/layout/tworow.py`, every cell of the line since session 5): see the section
+  below. The one-row modes stay for the combiner and the driver (their GDS is byte-identical).
+- **Compact row cells** (`rowcell.build_compact`, the line's cells until session 4): the MOS units are ordered by
   connectivity (`order_units`: local search + seeded annealing over the summed, capacitance-weighted x
   span of the nets; NMOS and PMOS runs alternate, each run in its own ring and n-well), and each net's
   Metal3 track runs only over its own pins. Nets share channel rows (left-edge). Rows: the cap bank's
@@ -46,6 +51,46 @@ lvs` prints the current figures.) Times on this machine (8 cores shared with oth
 
 Where laygo2 cannot express something the code says so and uses Rects / klayout.db directly: vias with
 asymmetric end enclosures, the rings, the TopMetal1 straps, and the whole export.
+
+## Two-row floorplan of the line's cells (session 5, `galop/layout/tworow.py`)
+
+Why: the one-row compact cell put every NMOS and PMOS of the stage side by side in one 151 um row, so each
+inverter output ran tens of um of Metal3 between its NMOS and its PMOS drain (extracted line ~2x slower
+than the schematic, see below). Every own cell of the line that is not folded (`galop_delay_cell`,
+`galop_delay_cell_mux`, the gates and tap loads) is now drawn standard-cell style, bottom to top:
+
+- a channel for the nets with NMOS pins only (vss nearest the ring, widened over it; the NMOS rails
+  vna/vnb; vbn, k0, k1; the NAND's stack nodes), contacted at the bottom end of the NMOS devices;
+- the NMOS row in its p+ ring, devices hung from a common top edge;
+- the middle channel: only the nets with NMOS and PMOS pins or on a MIM plate (a, on, op, late, the
+  cap-bank nodes, the taps), plus a second vss track for the MIM bottom plates (tied through the ring);
+- the PMOS row in its n-well and n+ ring, devices standing on a common bottom edge;
+- a channel for the nets with PMOS pins only (vdd, vpa/vpb, vbp, kb0, kb1).
+
+The rows are ordered together (`order_rows`: local search and seeded annealing, moves of one device, a
+block, a swap, or a whole column): the cost is the x span of each net over both rows, weighted by
+1/(device capacitance on the net), times 300 for the chained ports (op/a, on/late) and the starved nodes
+(drains of the devices sourced from a rail), 0.1 for quiet distribution nets, and a fixed weight for the
+rails. Equal L and ng give equal pitch, so an inverter's NMOS and PMOS land in one column (test
+`test_two_row_cell_puts_inverters_in_columns`); the 96/192 um starve devices sit at the row ends next to
+the inverter they feed (rails 24-25 um instead of up to 70 um). Middle-channel tracks follow the
+constrained left-edge rule (an NMOS stub and a PMOS stub of different nets closer than the Metal2 pitch
+put the NMOS net lower; a cycle is a one-line error). The MIM via stacks keep 4 um clear of the chained
+ports' pins, and the line passes that window to its other cells (`keep_free`), so the chain's Metal4
+columns land over their pins.
+
+In the line (`galop/layout/stack.py`, `build_compact(tworow=True)`): the gates and tap loads are merged
+into one two-row cell (`merge_cells`, drawing only: the CDL written for LVS is the template's); cells
+abut with 0.5 um (their edges are Metal3 channels, no wells); the rails (vna ...) run on 1 um tracks; the bias is folded to the widest line cell after the others are drawn; supply
+straps avoid the chained ports' pins (narrower straps, 1.2-3 um, where the MIM stacks leave no 4 um
+lane); timing columns are coloured bottom-up (op<k> alternates two slots, on<k> three); a column whose
+spacing would extend every stage's tracks takes the plain pitch; the ring return keeps the timing space.
+Found on the way: the second dummy stage XSD2 was ordered among the gates at the bottom of the line, so
+op32/on33 ran its whole length (86 fF onto k0, 5 fF into every on<k>); it now sits after XSD.
+
+Magic C-only extraction of the cell alone (no line columns; wiring capacitance per net): op 11.3 -> 5.6 fF,
+on 12.3 -> 5.9, a 3.6 -> 1.8, late 4.2 -> 1.7 (one row -> two rows with three channels; the first two-row
+version with a single channel gave 12.4 / 13.5: every timing stub crossed the quiet and rail tracks).
 
 ## Checks
 
@@ -93,8 +138,35 @@ The network is reduced after extraction: resistors under 0.5 ohm merged, resisto
 100 fs with at most three resistors eliminated (star-mesh, exact at DC): 19.6k R -> 14.2k R; the ring
 period at tt/27 C, code 127 moved by less than 0.1 ps. Extraction ~4-5 min (drawing 45 s, Magic 100-200 s).
 
-**Ring, extracted vs schematic** (`make pex`, codes 63/127/191/255 = the fast end of each cap segment,
-`galop.ring.ring_job` with `dict(extracted=True)`; 69 min on 2 workers, ~10-15 min per extracted run):
+**Ring, extracted vs schematic, two-row line (session 5)** (`make pex`, codes 63/127/191/255 = the fast
+end of each cap segment, td_stage = op1 -> op30 / 29; 50 min on 2 workers, ~5 min per extracted run), on
+the lead's netlist of 14:55 UTC that day (34-device stage, schematic 97.1 ps at tt/27 code 127; layout of
+commit 68df882, before the gate merge and the wide rails):
+
+| corner | code 63 | code 127 | code 191 | code 255 | ext/sch |
+|---|---|---|---|---|---|
+| tt/27 | 80.7 -> 135.1 ps (1.675) | 97.1 -> 161.6 (1.665) | 117.7 -> 187.9 (1.597) | 140.0 -> 221.3 (1.580) | 1.58-1.68 |
+| ss/0 | 96.9 -> 160.0 (1.651) | 116.8 -> 192.0 (1.644) | 142.4 -> 225.0 (1.580) | 170.2 -> 266.0 (1.563) | 1.56-1.65 |
+| ff/85 | 68.6 -> 116.0 (1.692) | 82.6 -> 138.6 (1.679) | 99.9 -> 160.2 (1.604) | 118.7 -> 188.2 (1.586) | 1.59-1.69 |
+
+Same netlist, one-row layout of session 4 (commit 9e31f0c in a scratch worktree, tt/27 code 127):
+97.2 -> 195.0 ps (2.01). Two-row: 161.6 ps (1.665), -33 ps per stage. Wiring capacitance per stage net
+in the line (Magic, flat; sum of every C on the net): op16 26.2 -> 16.1 fF, on16 26.4 -> 20.4 fF.
+Final layout (commit dfc40d6: gates merged, 1 um rails, empty slots in the shorter row) on the lead's
+netlist of 16:30 (5/10 um stage inverters, plate clamps, bias re-fit): tt/27 code 127 90.2 -> 163.5 ps
+(1.81; op16 / on16 wiring ~20 / 25 fF, the heavier stage's own pins). The full table was not re-run.
+
+Where the remaining extra delay sits (diagnostic runs outside the flow, tt/27 code 127, the extracted
+netlist edited: build/exp/layout2/diag*.py): on the 14:10 netlist (schematic 91.5, extracted 170.9 ps)
+removing every wiring capacitor on op<k>/on<k> gave 106.8 ps, removing all wiring C 104.7 ps: the
+stage nets' ~37 fF of wiring cost ~64 ps (~1.7 ps/fF for op+on together), resistance and the rest ~13 ps.
+On the 14:55 netlist (161.6 ps): shorting the supply resistances gave 149.6 ps (the straps are 1.2-3 um:
+the MIM via stacks of the narrow cells leave no 4 um lanes), shorting the starve rails 149.7 ps (then on
+0.2 um tracks; now 1 um). A ratio of 1.25 would need op + on under ~5 fF of wiring per stage: the chain
+hop op<k> -> a<k+1> is one stage pitch (~34 um of Metal4) and on<k> -> late<k-2> two pitches, ~4-6 fF of
+column each before any cell wiring. The layout cannot get there alone; see the report to the lead.
+
+**Ring, extracted vs schematic, one-row line (session 4)** (`make pex` as above; 69 min on 2 workers):
 
 | corner | code 63 | code 127 | code 191 | code 255 | ext/sch |
 |---|---|---|---|---|---|
@@ -125,5 +197,11 @@ bank off) so wiring dominates. See the report to the lead: the sizing has to tak
 
 ## Not done yet
 
-- pex at ss/0 and ff/85, the sign-off rows with view=extracted, and the 40-run extracted Monte Carlo
-  (`make pex-mc`); `make pex` is not in CI (extracted ring runs take minutes each).
+- the sign-off rows with view=extracted (`make pex-rows`) and the 40-run extracted Monte Carlo
+  (`make pex-mc`) on the two-row line; `make pex` is not in CI (extracted ring runs take minutes each).
+- the full `make pex` table on the final layout and the lead's final netlist (the table above is one
+  netlist and two layout commits back).
+- supply straps: 1.2-3 um instead of 2 x 4 um (7 % of the extracted stage delay at tt/27 code 127);
+  TopMetal2 straps (unused layer) would leave the Metal4 lanes to the columns.
+- the mux stage (stage 0) has no chained-port weighting (its ra track runs ~40 um to the ring return);
+  td_stage (op1 -> op30) does not see it, the ring frequency does.
