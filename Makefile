@@ -9,11 +9,12 @@ N     ?= 500
 
 # Each block adds its own targets in mk/<block>.mk and appends its CI steps to TEST_TARGETS and its
 # full-form steps to ALL_TARGETS.
-TEST_TARGETS :=
+# The line's CI form (issue 3) comes first: its ring, pulse, Monte Carlo and planted-fault checks.
+TEST_TARGETS := sim-ci
 ALL_TARGETS :=
 -include $(sort $(wildcard mk/*.mk))
 
-.PHONY: all setup refs refs-check hand hand-short sim sim-short sim-ci line-codes mc signoff test pytest clean
+.PHONY: all setup refs refs-check hand hand-short sim sim-short sim-ci line-codes mc mc-groups segment-fit stage-floor diff-probe signoff test pytest clean
 
 all: refs hand sim $(ALL_TARGETS) signoff
 
@@ -60,5 +61,17 @@ sim-ci:
 	$(PY) -m galop.line_bench --form ci
 line-codes:
 	$(PY) -m galop.line_bench --save-codes
+# DAC/cap-bank sizing aid: ring at the segment ends, fit td = a + b/I, scan nbase/unit current/cap
+segment-fit:
+	$(PY) -m galop.segment_fit
+# the stage's fast end against a bench wiring estimate and 8x the starve current (galop/stage_floor.py)
+stage-floor:
+	$(PY) -m galop.stage_floor
+# the one-inversion candidate stage (cells/delay_cell_diff): speed with/without wiring, Monte Carlo mismatch
+diff-probe:
+	$(PY) -m galop.diff_probe
+# one device group's share of the edge mismatch (Monte Carlo with the kit's mismatch on that group only)
+mc-groups:
+	$(PY) -m galop.mismatch_groups
 mc:
 	$(PY) -m galop.line_bench --mc-only --mc $(N)

@@ -14,7 +14,7 @@ import json
 
 import numpy as np
 
-from . import BUILD
+from . import BUILD, GalopError
 from . import netlist, ngspice, pdk
 from .hand import pulse_plan
 from .ring import _cached
@@ -41,16 +41,49 @@ def pulse_job(job) -> dict:
     td_ps = var.get("td_ps", 200.0)
     tstop = TCLK + 0.4e-9 + 33 * td_ps * 1e-12     # 32 edges after the clock's buffers; td_ps from the ring
     line = netlist.line32(starve_stage=var.get("starve_stage"), p=dict(SIZES, **var.get("p", {})))
-    txt = netlist.render("line32/tb_pulse.sp.j2", libs=pdk.model_libs(corner, mismatch=seed > 0), temp=temp,
-                         line=line, vdd=VDD, code=code, bits=bits(code), corner=corner, mc=seed > 0, seed=seed,
-                         tclk=TCLK, tstep=step, tstop=f"{tstop * 1e9:.3f}n", cload=CLOAD)
+    if var.get("mm_only"):
+        line = mismatch_only(line, var["mm_only"])
+    def deck(klu):
+        return netlist.render("line32/tb_pulse.sp.j2", libs=pdk.model_libs(corner, mismatch=seed > 0), temp=temp,
+                              line=line, vdd=VDD, code=code, bits=bits(code), corner=corner, mc=seed > 0, seed=seed,
+                              tclk=TCLK, tstep=step, tstop=f"{tstop * 1e9:.3f}n", cload=CLOAD, klu=klu)
+    txt = deck(False)
     m = _cached(d, txt)           # an identical deck already run in this build (characterisation, reruns)
     if m is None:
         (d / "tb.sp").write_text(txt)
-        m = ngspice.run_deck(d / "tb.sp")["meas"]
+        try:
+            m = ngspice.run_deck(d / "tb.sp")["meas"]
+        except GalopError as e:
+            # Solver fallback, only for a failed operating point (Monte Carlo samples at ss/0 C, session 4:
+            # the default solver's gmin and source stepping fail, KLU converges). Not the default: KLU
+            # failed a transient at its final time point in session 3.
+            if "op failed" not in str(e):
+                raise
+            txt = deck(True)
+            (d / "tb.sp").write_text(txt)
+            m = ngspice.run_deck(d / "tb.sp")["meas"]
         (d / "meas.json").write_text(json.dumps(dict(deck=txt, meas=m)))
     t = np.array([m[f"te{k}"] for k in range(32)])
     return dict(code=code, corner=corner, temp=temp, seed=seed, t=t.tolist(), q=m["qdd"], tstep=step)
+
+
+def mismatch_only(line: str, pattern: str) -> str:
+    """The line with the kit's mismatch switched off (instance parameter mm_ok=0 of sg13_lv_* and cap_cmim)
+    on every device except the stage devices (subcircuits galop_delay_cell*) whose name matches `pattern`
+    (a regex on the device name without the X prefix): one group's share of the edge mismatch."""
+    import re
+    pat, out, cur = re.compile(pattern + r"$"), [], None
+    for ln in line.splitlines():
+        low = ln.lower()
+        if low.startswith(".subckt"):
+            cur = ln.split()[1]
+        elif low.startswith(".ends"):
+            cur = None
+        elif ln.startswith("X") and ("sg13_lv_" in ln or "cap_cmim" in ln):
+            if not (cur and cur.startswith("galop_delay_cell") and pat.match(ln.split()[0][1:])):
+                ln += " mm_ok=0"
+        out.append(ln)
+    return "\n".join(out) + "\n"
 
 
 def stage_delays(t) -> np.ndarray:

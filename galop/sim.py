@@ -22,10 +22,11 @@ def stage_ring(job) -> dict:
     code, corner, temp, tag = job[:4]
     p = dict(SIZES, **(job[4] if len(job) > 4 else {}))
     pdk.check_corner(corner)
-    d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"sr_{corner}_{temp}_{code}")
+    d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"sr_{corner}_{temp}_{code}{p.get('_sfx', '')}")
     txt = netlist.render("delay_cell/tb_stage_ring.sp.j2", libs=pdk.model_libs(corner), temp=temp,
                          cell=netlist.delay_cell(p=p), bias=netlist.starve_bias(p=p), vdd=VDD, code=code,
-                         bits=bits(code), corner=corner, tstep="10p", tstop=p.get("_tstop", "30n"), n=12)
+                         bits=bits(code), corner=corner, tstep=p.get("_tstep", "10p"), tstop=p.get("_tstop", "30n"), n=12,
+                         cw_op=p.get("_cw_op", 0), cw_on=p.get("_cw_on", 0))
     (d / "tb.sp").write_text(txt)
     m = ngspice.run_deck(d / "tb.sp")["meas"]
     if not {"ta", "tb"} <= set(m):

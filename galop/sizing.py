@@ -1,17 +1,17 @@
 """Device sizes of the delay cell, starve bias and line (um). The reasoning lives in galop/hand.py.
 
 Stage (cells/delay_cell): two current-starved inverters in series.
-l, wn/wp     : inverter length and widths. L=0.13 um: the stage must reach 107.5 ps at ss/85 C; with
+l, wn/wp, ngi: inverter length, widths and fingers (7/14 um in 2 fingers since session 4). L=0.13 um: the stage must reach 107.5 ps at ss/85 C; with
                L=0.15 and the old NAND2 mask gate the fastest code gave 128 ps there (session-2 sweep). The
                kit's dL mismatch is largest at minimum L, but the delay is now set mostly by the starve
                devices (large area) rather than the inverters.
 ls, wsn/wsp  : starve footer/header per inverter, mirrors of the bias diodes. L=0.5 um (was 1): at L=1 the
                footer's own resistance at full code doubled the inverter's and set a 125 ps floor at ss/85.
                ngs fingers keep each finger under 10 um (kit model limit; 24 um fingers gave NaN).
-wmd/wmdp     : bias diodes (NMOS vbn, PMOS vbp): 8/16 um, mirror ratio wsn/wmd = 12. Session 3: 4 -> 8 um
+wmd/wmdp     : bias diodes (NMOS vbn, PMOS vbp): 5/10 um since session 5 (4/8 in session 4, 8/16 before), mirror ratio 19.2. Session 3: 4 -> 8 um
                halves the stage current per DAC unit (the DAC leg is already at the model's 10 um L limit).
 wdu/ldu      : DAC unit leg (PMOS, gate at the rail); nbase units always on; binary legs m=2^i units.
-cw/cl        : unit MIM cap of the 2b bank (bit j = 2^j units): 3.2 um square.
+cw/cl        : unit MIM cap of the 2b bank (bit j = 2^j units): 3.36 um square (session 5; 3.45 in session 4, 3.2 before).
                How these were set (session 3, ring of the whole line at a 5 ps step, tt/27, ss/0, ff/85):
                the stage follows td = a_k + b_k / I per cap segment k (I = nbase + code), so one code step
                is b/I^2 (coarse at low codes) and segment k's range is set by I_max/I_min; segments must
@@ -24,17 +24,36 @@ cw/cl        : unit MIM cap of the 2b bank (bit j = 2^j units): 3.2 um square.
                (ff/85 4.05 GHz lands at segment 2 code 8), worst quantisation 12 MHz.
 wsw/lsw      : transmission-gate switch of the cap bank (bit j is 2^j wide).
 wnm/wpm/lm   : window gate NAND3 (mask, lated, opd): minimum L, small widths.
-wb1n/wb1p    : first inverter of the mask-independent taps on op and on (the only load the window logic puts
-               on the line: minimum widths); wb2n/wb2p: second inverter, drives one NAND3 input.
+wb1n/wb1p    : first inverter of the tap on op; wb2n/wb2p: its second inverter (drives one NAND3 input);
+wb3*/wb4*    : the same for the late tap on `on` (mirror-skewed: on falls where op rises).
+               Session 4, edge_mismatch (tt/27 C, code 168, 8 seeds, mismatch on ONE group at a time):
+               all 5.22 % = tap1 4.45 (+) inverters 1.90 (+) tap2 1.08 (+) NAND 0.89 (+) cap switches 0.67
+               (+) starve 0.23 (+) caps 0.18. tap1 0.6/1.2 um: 2.38 %, L 0.26: 2.84 %, 1.2/2.4: 1.29 %
+               (+17 % td), 1.2/0.6 (NMOS-strong: op rises at an edge): 1.27 % (+6 % td), 0.3/1.2: 4.68 %.
+               Chosen tap1 2.4/0.3, tap2 0.5/2.0 um, NAND wnm 2 um, inverters 5/10, cap switches 1 um:
+               1.86 % at the 4.05 GHz code (1.92 % over 20 runs in sim-short). Remaining terms then:
+               inverters 1.38, tap1 0.82, tap2 0.65, NAND 0.39, cap switches 0.28 %. The inverter term
+               is mostly the kit's dL (2 nm sigma on EVERY device whatever its width: 1.5 % of L at
+               0.13 um): 7/14 um inverters (ng 2) left it at 1.46 % (faster stage, more inverter-limited);
+               L 0.16 gave 1.36 % but +27 % td, which the fast end at ss/0 C cannot afford. Final: taps
+               3.6/0.3 and 0.8/3.2 um (mirrored for late), inverters 7/14: 1.77 % (8 seeds, code 164).
+               Speed: the fit td = a + b/I per cap segment on segment ends (tt/27, ss/0, ff/85) was redone
+               for each candidate (galop/segment_fit.py, `make segment-fit`): nbase 54, diode 4/8 um, caps 3.45 um
+               left 3.45 GHz at ff/85 C out of reach (slowest code 143.7 ps vs 144.9: +28.7 MHz). Session 5
+               (same fit, scan with the slowest ff/85 code >= 1.04 x 144.9 ps and the fastest code <= 0.93 x
+               the channel's td): nbase 56, diodes 5/10 um (unit current x0.8), caps 3.36 um (area x0.95):
+               modelled ff/85 slowest 152.6 ps, ss/0 fastest 94.5 ps, worst centre 9.9 MHz, step 24.4 MHz.
+wz           : clamp of an off cap-bank plate to vss (no floating node).
 """
 
 SIZES = dict(
-    l=0.13, wn=3.0, wp=6.0,
+    l=0.13, wn=7.0, wp=14.0, ngi=2,
     ls=0.5, wsn=96.0, wsp=192.0, ngs=20,
-    wmd=8.0, wmdp=16.0, ngmd=2,
-    wdu=0.15, ldu=10.0, nbase=36, wde=1.0, cdec=8.0,
-    cw=3.2, cl=3.2, wsw=0.5, lsw=0.13,
-    wnm=1.0, wpm=0.5, lm=0.13,
-    wb1n=0.3, wb1p=0.6, lb1=0.13, wb2n=0.5, wb2p=1.0,
+    wmd=5.0, wmdp=10.0, ngmd=2,
+    wdu=0.15, ldu=10.0, nbase=56, wde=1.0, cdec=8.0,
+    cw=3.36, cl=3.36, wsw=1.0, lsw=0.13, wz=0.3,
+    wnm=2.0, wpm=0.5, lm=0.13,
+    wb1n=3.6, wb1p=0.3, lb1=0.13, wb2n=0.8, wb2p=3.2,
+    wb3n=0.3, wb3p=3.6, wb4n=3.2, wb4p=0.8,
     wbn=1.0, wbp=2.0,
 )

@@ -97,3 +97,23 @@ def test_centre_from_pulse_and_row_check():
     rows = line_bench.line_rows([dict(r) for r in cal], bad, [("tt", 27)])
     assert rows[("tt", 27)]["channel_centre"] > 35
     assert [f for f in line_bench.check_rows(rows, spec) if f.startswith("channel_centre")]
+
+
+def test_mismatch_only_switches_off_all_but_the_group():
+    """galop.pulse.mismatch_only: every kit device gets mm_ok=0 except the stage devices of the group."""
+    from galop import netlist, pulse
+    from galop.mismatch_groups import GROUPS
+    line = netlist.line32()
+    out = pulse.mismatch_only(line, GROUPS["tap1"])
+    cur, on, off = None, [], 0
+    for ln in out.splitlines():
+        if ln.lower().startswith(".subckt"):
+            cur = ln.split()[1]
+        elif ln.startswith("X") and ("sg13_lv_" in ln or "cap_cmim" in ln):
+            if "mm_ok=0" in ln:
+                off += 1
+            else:
+                on.append((cur, ln.split()[0]))
+    assert on and off
+    assert {d for _, d in on} == {"XMBN1", "XMBP1", "XMBN3", "XMBP3"}
+    assert all(c.startswith("galop_delay_cell") for c, _ in on)

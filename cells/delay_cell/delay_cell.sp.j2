@@ -33,25 +33,25 @@
 .subckt {{ name }} pa pen ra ren on op vdd vss vbn vbp k0 k1 kb0 kb1 mask late edge
 * inverter A as a starved AOI22: on = NOT(pa.pen + ra.ren); the devices are the stage's own widths (the
 * starve footer/header, not the stack, limits the current), so each input loads its driver like a stage input
-{{ X }}MNA1 on pa xn1 vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng=1 m=1
-{{ X }}MNA2 xn1 pen vna vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng=1 m=1
-{{ X }}MNA3 on ra xn2 vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng=1 m=1
-{{ X }}MNA4 xn2 ren vna vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng=1 m=1
-{{ X }}MPA1 xp pa vpa vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng=1 m=1
-{{ X }}MPA2 xp pen vpa vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng=1 m=1
-{{ X }}MPA3 on ra xp vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng=1 m=1
-{{ X }}MPA4 on ren xp vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MNA1 on pa xn1 vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng={{ p.ngi }} m=1
+{{ X }}MNA2 xn1 pen vna vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng={{ p.ngi }} m=1
+{{ X }}MNA3 on ra xn2 vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng={{ p.ngi }} m=1
+{{ X }}MNA4 xn2 ren vna vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng={{ p.ngi }} m=1
+{{ X }}MPA1 xp pa vpa vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng={{ p.ngi }} m=1
+{{ X }}MPA2 xp pen vpa vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng={{ p.ngi }} m=1
+{{ X }}MPA3 on ra xp vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng={{ p.ngi }} m=1
+{{ X }}MPA4 on ren xp vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng={{ p.ngi }} m=1
 {%- else %}
 .subckt {{ name }} a on op vdd vss vbn vbp k0 k1 kb0 kb1 mask late edge
 * inverter A: a -> on
-{{ X }}MNA on a vna vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng=1 m=1
-{{ X }}MPA on a vpa vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MNA on a vna vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng={{ p.ngi }} m=1
+{{ X }}MPA on a vpa vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng={{ p.ngi }} m=1
 {%- endif %}
 {{ X }}MSNA vna vbn vss vss sg13_lv_nmos w={{ (p.wsn * starve_scale)|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
 {{ X }}MSPA vpa vbp vdd vdd sg13_lv_pmos w={{ (p.wsp * starve_scale)|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
 * inverter B: on -> op
-{{ X }}MNB op on vnb vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng=1 m=1
-{{ X }}MPB op on vpb vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MNB op on vnb vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng={{ p.ngi }} m=1
+{{ X }}MPB op on vpb vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng={{ p.ngi }} m=1
 {{ X }}MSNB vnb vbn vss vss sg13_lv_nmos w={{ (p.wsn * starve_scale)|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
 {{ X }}MSPB vpb vbp vdd vdd sg13_lv_pmos w={{ (p.wsp * starve_scale)|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
 * 2b MIM cap bank on each output, bit j = 2^j unit caps, through a transmission gate
@@ -64,16 +64,25 @@
 {{ X }}MKPA{{ j }} on kb{{ j }} xa{{ j }} vdd sg13_lv_pmos w={{ p.wsw * 2**j }}u l={{ p.lsw }}u ng=1 m=1
 {{ X }}MKNB{{ j }} op k{{ j }} xb{{ j }} vss sg13_lv_nmos w={{ p.wsw * 2**j }}u l={{ p.lsw }}u ng=1 m=1
 {{ X }}MKPB{{ j }} op kb{{ j }} xb{{ j }} vdd sg13_lv_pmos w={{ p.wsw * 2**j }}u l={{ p.lsw }}u ng=1 m=1
+* plate clamp: an off bit's plate is held at vss (no floating node: with the plate left to the switches'
+* leakage the Monte Carlo operating point failed at ss/0 C in 7 of 10 seeds, session 4)
+{{ X }}MZA{{ j }} xa{{ j }} kb{{ j }} vss vss sg13_lv_nmos w={{ p.wz }}u l={{ p.lsw }}u ng=1 m=1
+{{ X }}MZB{{ j }} xb{{ j }} kb{{ j }} vss vss sg13_lv_nmos w={{ p.wz }}u l={{ p.lsw }}u ng=1 m=1
 {%- endfor %}
-* mask-independent taps: two-inverter buffers on op (-> opd) and on the late input (-> lated)
+* mask-independent taps: two-inverter buffers on op (-> opd) and on the late input (-> lated).
+* Skewed for the edge each one times (session 4, Monte Carlo with mismatch on one device group at a time):
+* the first tap inverter meets the starved stage's slow ramp, so its threshold mismatch over that slope was
+* the largest term of the edge mismatch (4.45 % of 5.2 % sigma with 0.3/0.6 um). op RISES at a line edge:
+* its tap is NMOS-strong (2.4/0.3 um: 0.81 %), the second inverter PMOS-strong, the NAND's NMOS stack 2 um;
+* late (on) FALLS: its tap is the mirror image (PMOS-strong first, NMOS-strong second).
 {{ X }}MBN1 opx op vss vss sg13_lv_nmos w={{ p.wb1n }}u l={{ p.lb1 }}u ng=1 m=1
 {{ X }}MBP1 opx op vdd vdd sg13_lv_pmos w={{ p.wb1p }}u l={{ p.lb1 }}u ng=1 m=1
 {{ X }}MBN2 opd opx vss vss sg13_lv_nmos w={{ p.wb2n }}u l={{ p.l }}u ng=1 m=1
 {{ X }}MBP2 opd opx vdd vdd sg13_lv_pmos w={{ p.wb2p }}u l={{ p.l }}u ng=1 m=1
-{{ X }}MBN3 latex late vss vss sg13_lv_nmos w={{ p.wb1n }}u l={{ p.lb1 }}u ng=1 m=1
-{{ X }}MBP3 latex late vdd vdd sg13_lv_pmos w={{ p.wb1p }}u l={{ p.lb1 }}u ng=1 m=1
-{{ X }}MBN4 lated latex vss vss sg13_lv_nmos w={{ p.wb2n }}u l={{ p.l }}u ng=1 m=1
-{{ X }}MBP4 lated latex vdd vdd sg13_lv_pmos w={{ p.wb2p }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MBN3 latex late vss vss sg13_lv_nmos w={{ p.wb3n }}u l={{ p.lb1 }}u ng=1 m=1
+{{ X }}MBP3 latex late vdd vdd sg13_lv_pmos w={{ p.wb3p }}u l={{ p.lb1 }}u ng=1 m=1
+{{ X }}MBN4 lated latex vss vss sg13_lv_nmos w={{ p.wb4n }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MBP4 lated latex vdd vdd sg13_lv_pmos w={{ p.wb4p }}u l={{ p.l }}u ng=1 m=1
 * window gate NAND3(mask, lated, opd) -> edge; opd on the device next to the output (the timing input)
 {{ X }}MPM1 edge opd vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1
 {{ X }}MPM2 edge mask vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1

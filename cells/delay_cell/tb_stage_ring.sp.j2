@@ -30,6 +30,13 @@ XINV xinv op{{ n-1 }} vdd vss galop_ring_inv
 {%- for k in range(n) %}
 XS{{ k }} {% if k == 0 %}xinv{% else %}op{{ k-1 }}{% endif %} on{{ k }} op{{ k }} vdd vss vbn vbp k0 k1 kb0 kb1 vdd on{{ (k + 2) % n }} e{{ k }} galop_delay_cell
 {%- endfor %}
+{%- if cw_op or cw_on %}
+* pre-layout wiring estimate (sizing aid only: galop/wiring_budget.py): ideal caps on every stage net
+{%- for k in range(n) %}
+CWP{{ k }} op{{ k }} vss {{ cw_op }}f
+CWN{{ k }} on{{ k }} vss {{ cw_on }}f
+{%- endfor %}
+{%- endif %}
 .ic {% for k in range(n) %}v(op{{ k }})=0 v(on{{ k }})={{ vdd }} {% endfor %}
 .meas tran ta when v(op{{ n//2 }})={{ vdd/2 }} rise=2
 .meas tran tb when v(op{{ n//2 }})={{ vdd/2 }} rise=3

@@ -34,8 +34,8 @@
 
 .subckt galop_tapload a vdd vss
 * the load every stage's `on` sees from the late-input buffer of the stage two back (first inverter)
-{{ X }}MN xo a vss vss sg13_lv_nmos w={{ p.wb1n }}u l={{ p.lb1 }}u ng=1 m=1
-{{ X }}MP xo a vdd vdd sg13_lv_pmos w={{ p.wb1p }}u l={{ p.lb1 }}u ng=1 m=1
+{{ X }}MN xo a vss vss sg13_lv_nmos w={{ p.wb3n }}u l={{ p.lb1 }}u ng=1 m=1
+{{ X }}MP xo a vdd vdd sg13_lv_pmos w={{ p.wb3p }}u l={{ p.lb1 }}u ng=1 m=1
 .ends galop_tapload
 
 .subckt galop_line32 clk pm rm vdd vss d0 d1 d2 d3 d4 d5 k0 k1

@@ -6,6 +6,10 @@
 * rshunt: 1 Tohm from every node to ground (1.2 pA each) so the floating plates behind off cap-bank
 * switches do not make the operating point singular (it failed at ss/0 C without it)
 .option method=gear reltol=1e-3 rshunt=1e12
+{%- if klu is defined and klu %}
+* fallback after a failed operating point (galop/pulse.py)
+.option klu
+{%- endif %}
 * A nodeset of the quiet line (every op low, every on high, below): without it the operating point failed
 * at ss/0 C code 63 (NaN on every node, session 3) and at a Monte Carlo seed at tt/27 C (session 2).
 * KLU also made that op converge, but then failed a transient at its last time point (tt/27 C code 168,

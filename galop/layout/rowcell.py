@@ -515,7 +515,7 @@ def build(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None, d
         # top plate: TopMetal1 strap to a Metal5 island right of the plate
         isl_x0 = m5x1 + R["mx_space"] + 90
         isl_x1 = isl_x0 + R["tv1"] + 2 * R["tv1_m5_enc"]
-        tvy = oy + (mim[1] + mim[3]) // 2
+        tvy = 10 * round((oy + (mim[1] + mim[3]) // 2) / 10)   # as cbox centres the via (10 nm)
         tvx = (isl_x0 + isl_x1) // 2
         cbox(d, "TopVia1", tvx, tvy, R["tv1"], R["tv1"])
         half = R["tm1_w"] // 2
@@ -749,7 +749,7 @@ def build_compact(sub: Sub, resize=None, short=None, spacing_cut=False, cellname
         if not (oy + m5[1] + 300 <= ty[bot_net] <= oy + m5[3] - 300):
             raise GalopError(f"{sub.name}: cap {c.name} plate does not span the {bot_net} track")
         draw.stack(d, 3, 4, g["vx"], ty[bot_net])
-        tvy = oy + (mim[1] + mim[3]) // 2
+        tvy = 10 * round((oy + (mim[1] + mim[3]) // 2) / 10)   # as cbox centres the via (10 nm)
         tvx = g["tvx"]
         cbox(d, "TopVia1", tvx, tvy, R["tv1"], R["tv1"])
         half = R["tm1_w"] // 2

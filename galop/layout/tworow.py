@@ -715,7 +715,7 @@ def _build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_
         if not (oy + m5[1] + 300 <= max(yt, yb) <= oy + m5[3] - 300):
             raise GalopError(f"{sub.name}: cap {c.name} plate does not span the {c.nets[1]} and {c.nets[0]} tracks")
         draw.stack(d, 3, 4, g["vx"], yb)
-        tvy = oy + (mim[1] + mim[3]) // 2
+        tvy = 10 * round((oy + (mim[1] + mim[3]) // 2) / 10)   # as cbox centres the via (10 nm)
         tvx = g["tvx"]
         cbox(d, "TopVia1", tvx, tvy, R["tv1"], R["tv1"])
         half = R["tm1_w"] // 2
