@@ -87,6 +87,10 @@ SIZES = dict(l=0.13, wf=5.0,
              m_n=0.5, m_p=1.0)
 #: balanced tree (start delay = end delay within a few ps at tt/27): use with a window gate whose end is not early
 TREE_BALANCED = dict(t1_n=0.75, t2_p=2.0, t3_n=1.5, t4_p=3.0)
+#: Session 5: the line's late input is op<k+2> through one inverter (cells/delay_cell), so the trees are the
+#: balanced ones. With the skewed trees above and the session-5 taps (window 8-29 ps short, not following td/2)
+#: combiner-sim-short lost toggles at 4.05 and 4.65 GHz (12/20, 14/24).
+SIZES = dict(SIZES, **TREE_BALANCED)
 
 
 def tree_order():

@@ -47,19 +47,22 @@ def pulse_job(job) -> dict:
         return netlist.render("line32/tb_pulse.sp.j2", libs=pdk.model_libs(corner, mismatch=seed > 0), temp=temp,
                               line=line, vdd=VDD, code=code, bits=bits(code), corner=corner, mc=seed > 0, seed=seed,
                               tclk=TCLK, tstep=step, tstop=f"{tstop * 1e9:.3f}n", cload=CLOAD, klu=klu)
-    txt = deck(False)
+    # Solver: KLU first. Its operating point took 15 s where the default solver's gmin stepping took 48 s
+    # (tt/27 C Monte Carlo deck, session 5; edge times identical to the last digit), about a third of a
+    # pulse run. The default solver stays as the fallback for any solver failure: KLU failed one transient
+    # at its final time point in session 3 (tt/27 C code 168), and the default solver failed Monte Carlo
+    # operating points at ss/0 C that KLU solved (session 4), so either may rescue the other.
+    txt = deck(True)
     m = _cached(d, txt)           # an identical deck already run in this build (characterisation, reruns)
     if m is None:
         (d / "tb.sp").write_text(txt)
         try:
             m = ngspice.run_deck(d / "tb.sp")["meas"]
         except GalopError as e:
-            # Solver fallback, only for a failed operating point (Monte Carlo samples at ss/0 C, session 4:
-            # the default solver's gmin and source stepping fail, KLU converges). Not the default: KLU
-            # failed a transient at its final time point in session 3.
-            if "op failed" not in str(e):
+            if not any(k in str(e).lower() for k in ("op failed", "timestep too small", "aborted", "singular")):
                 raise
-            txt = deck(True)
+            print(f"  {d.name}: KLU failed ({str(e)[:80]}...), retrying with the default solver", flush=True)
+            txt = deck(False)
             (d / "tb.sp").write_text(txt)
             m = ngspice.run_deck(d / "tb.sp")["meas"]
         (d / "meas.json").write_text(json.dumps(dict(deck=txt, meas=m)))

@@ -23,9 +23,15 @@ cw/cl        : unit MIM cap of the 2b bank (bit j = 2^j units): 3.36 um square (
                ff/85 73-62 | 97-77 | 136-98 | 187-124: every channel reached, SAR model worst step 40 MHz
                (ff/85 4.05 GHz lands at segment 2 code 8), worst quantisation 12 MHz.
 wsw/lsw      : transmission-gate switch of the cap bank (bit j is 2^j wide).
-wnm/wpm/lm   : window gate NAND3 (mask, lated, opd): minimum L, small widths.
-wb1n/wb1p    : first inverter of the tap on op; wb2n/wb2p: its second inverter (drives one NAND3 input);
-wb3*/wb4*    : the same for the late tap on `on` (mirror-skewed: on falls where op rises).
+wnm/wpm/lm   : window gate NAND3 (mask, lated, opd): minimum L. wnm 2 um (mismatch, session 4). wpm sets the
+               window's END (edge<k> rises through one PMOS when lated falls): session 5, tt/27 C pulse,
+               3 fF load, start offset (op<k> -> edge<k> falling) minus end offset (op<k+2> -> edge<k>
+               rising) at codes 81/233: wpm 0.5: -47.6/-46.3 ps (window 47 ps LONG: the combiners lost
+               toggles), 1.0: -6.7/-6.2, 1.5: +8.9/+9.0, 2.0: +18.4/+18.1. 1.5 um: the window is 9 ps short
+               at every code, what the balanced combiner trees were made for (galop/combiner_bench.py).
+wb1n/wb1p    : first inverter of the tap on op, and the late-input inverter (reads op<k+2>: the same kind of
+               edge, session 5); wb2n/wb2p: the start path's second inverter (drives one NAND3 input).
+               Until session 5 the late tap read on<k+2> (two mirror-skewed inverters, wb3*/wb4*).
                Session 4, edge_mismatch (tt/27 C, code 168, 8 seeds, mismatch on ONE group at a time):
                all 5.22 % = tap1 4.45 (+) inverters 1.90 (+) tap2 1.08 (+) NAND 0.89 (+) cap switches 0.67
                (+) starve 0.23 (+) caps 0.18. tap1 0.6/1.2 um: 2.38 %, L 0.26: 2.84 %, 1.2/2.4: 1.29 %
@@ -52,8 +58,7 @@ SIZES = dict(
     wmd=5.0, wmdp=10.0, ngmd=2,
     wdu=0.15, ldu=10.0, nbase=56, wde=1.0, cdec=8.0,
     cw=3.36, cl=3.36, wsw=1.0, lsw=0.13, wz=0.3,
-    wnm=2.0, wpm=0.5, lm=0.13,
+    wnm=2.0, wpm=1.5, lm=0.13,
     wb1n=3.6, wb1p=0.3, lb1=0.13, wb2n=0.8, wb2p=3.2,
-    wb3n=0.3, wb3p=3.6, wb4n=3.2, wb4p=0.8,
     wbn=1.0, wbp=2.0,
 )

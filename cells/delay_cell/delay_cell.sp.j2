@@ -11,8 +11,8 @@
     Cap bank: 2b binary-weighted cap_cmim on each output to vss through a transmission gate (k, kb); the
     switch sits on the output side so an off cap hangs behind an off channel (a bottom-plate switch left
     a floating plate and the ring's history moved the delay by 20 %).
-    Mask gate (the window gate): edge = NAND3(mask, opd, lated) where opd is this stage's `op` and lated the
-    `on` of the stage two further down, each through a two-inverter buffer. `edge` falls when this stage's
+    Mask gate (the window gate): edge = NAND3(mask, opd, lated) where opd is this stage's `op` through a
+    two-inverter buffer and lated the `op` of the stage two further down through one inverter. `edge` falls when this stage's
     edge passes (op rises; mask=1) and rises again when the edge reaches stage k+2: an active-low window
     [t_k, t_k+2) of two stage delays (plus a constant buffer offset). The combiners OR these windows
     (cells/combiner): a combiner that only ORs fixed-width windows needs no state and recovers between edges,
@@ -69,20 +69,22 @@
 {{ X }}MZA{{ j }} xa{{ j }} kb{{ j }} vss vss sg13_lv_nmos w={{ p.wz }}u l={{ p.lsw }}u ng=1 m=1
 {{ X }}MZB{{ j }} xb{{ j }} kb{{ j }} vss vss sg13_lv_nmos w={{ p.wz }}u l={{ p.lsw }}u ng=1 m=1
 {%- endfor %}
-* mask-independent taps: two-inverter buffers on op (-> opd) and on the late input (-> lated).
-* Skewed for the edge each one times (session 4, Monte Carlo with mismatch on one device group at a time):
-* the first tap inverter meets the starved stage's slow ramp, so its threshold mismatch over that slope was
-* the largest term of the edge mismatch (4.45 % of 5.2 % sigma with 0.3/0.6 um). op RISES at a line edge:
-* its tap is NMOS-strong (2.4/0.3 um: 0.81 %), the second inverter PMOS-strong, the NAND's NMOS stack 2 um;
-* late (on) FALLS: its tap is the mirror image (PMOS-strong first, NMOS-strong second).
+* mask-independent taps: a two-inverter buffer on op (-> opd, rises at this stage's edge) and one inverter
+* on the late input (-> lated, falls at stage k+2's edge), so the window [t_k, t_k+2) is read on the same
+* kind of node, op, at both ends. The late input is op<k+2> (session 5): it was on<k+2>, which falls half a
+* stage before stage k+2's edge, so the window closed 8-29 ps early depending on the code and the combiners
+* lost toggles at 4.05/4.65 GHz once the taps were resized; now both ends see a rising op through the same
+* first inverter and the window is short only by the start path's second inverter (galop/combiner_bench.py
+* TREE_BALANCED). The first inverter of each tap meets the starved stage's slow ramp, so its threshold
+* mismatch over that slope is edge time (session 4, Monte Carlo with mismatch on one device group at a time:
+* 4.45 % of 5.2 % sigma with 0.3/0.6 um): op rises at a line edge, so both first inverters are NMOS-strong
+* (3.6/0.3 um), the start path's second one PMOS-strong.
 {{ X }}MBN1 opx op vss vss sg13_lv_nmos w={{ p.wb1n }}u l={{ p.lb1 }}u ng=1 m=1
 {{ X }}MBP1 opx op vdd vdd sg13_lv_pmos w={{ p.wb1p }}u l={{ p.lb1 }}u ng=1 m=1
 {{ X }}MBN2 opd opx vss vss sg13_lv_nmos w={{ p.wb2n }}u l={{ p.l }}u ng=1 m=1
 {{ X }}MBP2 opd opx vdd vdd sg13_lv_pmos w={{ p.wb2p }}u l={{ p.l }}u ng=1 m=1
-{{ X }}MBN3 latex late vss vss sg13_lv_nmos w={{ p.wb3n }}u l={{ p.lb1 }}u ng=1 m=1
-{{ X }}MBP3 latex late vdd vdd sg13_lv_pmos w={{ p.wb3p }}u l={{ p.lb1 }}u ng=1 m=1
-{{ X }}MBN4 lated latex vss vss sg13_lv_nmos w={{ p.wb4n }}u l={{ p.l }}u ng=1 m=1
-{{ X }}MBP4 lated latex vdd vdd sg13_lv_pmos w={{ p.wb4p }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MBN3 lated late vss vss sg13_lv_nmos w={{ p.wb1n }}u l={{ p.lb1 }}u ng=1 m=1
+{{ X }}MBP3 lated late vdd vdd sg13_lv_pmos w={{ p.wb1p }}u l={{ p.lb1 }}u ng=1 m=1
 * window gate NAND3(mask, lated, opd) -> edge; opd on the device next to the output (the timing input)
 {{ X }}MPM1 edge opd vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1
 {{ X }}MPM2 edge mask vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1

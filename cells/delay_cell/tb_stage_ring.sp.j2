@@ -28,7 +28,7 @@ VKB0 kb0 0 {{ vdd * (1 - bits[6]) }}
 VKB1 kb1 0 {{ vdd * (1 - bits[7]) }}
 XINV xinv op{{ n-1 }} vdd vss galop_ring_inv
 {%- for k in range(n) %}
-XS{{ k }} {% if k == 0 %}xinv{% else %}op{{ k-1 }}{% endif %} on{{ k }} op{{ k }} vdd vss vbn vbp k0 k1 kb0 kb1 vdd on{{ (k + 2) % n }} e{{ k }} galop_delay_cell
+XS{{ k }} {% if k == 0 %}xinv{% else %}op{{ k-1 }}{% endif %} on{{ k }} op{{ k }} vdd vss vbn vbp k0 k1 kb0 kb1 vdd op{{ (k + 2) % n }} e{{ k }} galop_delay_cell
 {%- endfor %}
 {%- if cw_op or cw_on %}
 * pre-layout wiring estimate (sizing aid only: galop/wiring_budget.py): ideal caps on every stage net

@@ -36,10 +36,8 @@
 {{ X }}MBP1 opx op vdd vdd sg13_lv_pmos w={{ p.wb1p }}u l={{ p.lb1 }}u ng=1 m=1
 {{ X }}MBN2 opd opx vss vss sg13_lv_nmos w={{ p.wb2n }}u l={{ p.l }}u ng=1 m=1
 {{ X }}MBP2 opd opx vdd vdd sg13_lv_pmos w={{ p.wb2p }}u l={{ p.l }}u ng=1 m=1
-{{ X }}MBN3 latex late vss vss sg13_lv_nmos w={{ p.wb3n }}u l={{ p.lb1 }}u ng=1 m=1
-{{ X }}MBP3 latex late vdd vdd sg13_lv_pmos w={{ p.wb3p }}u l={{ p.lb1 }}u ng=1 m=1
-{{ X }}MBN4 lated latex vss vss sg13_lv_nmos w={{ p.wb4n }}u l={{ p.l }}u ng=1 m=1
-{{ X }}MBP4 lated latex vdd vdd sg13_lv_pmos w={{ p.wb4p }}u l={{ p.l }}u ng=1 m=1
+{{ X }}MBN3 lated late vss vss sg13_lv_nmos w={{ p.wb1n }}u l={{ p.lb1 }}u ng=1 m=1
+{{ X }}MBP3 lated late vdd vdd sg13_lv_pmos w={{ p.wb1p }}u l={{ p.lb1 }}u ng=1 m=1
 {{ X }}MPM1 edge opd vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1
 {{ X }}MPM2 edge mask vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1
 {{ X }}MPM3 edge lated vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1

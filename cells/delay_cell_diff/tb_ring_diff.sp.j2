@@ -20,7 +20,7 @@ VK1 k1 0 {{ vdd * bits[7] }}
 VKB0 kb0 0 {{ vdd * (1 - bits[6]) }}
 VKB1 kb1 0 {{ vdd * (1 - bits[7]) }}
 {%- for k in range(n) %}
-XS{{ k }} {% if k == 0 %}on{{ n-1 }} op{{ n-1 }}{% else %}op{{ k-1 }} on{{ k-1 }}{% endif %} on{{ k }} op{{ k }} vdd vss vbn vbp k0 k1 kb0 kb1 vdd on{{ (k + 2) % n }} e{{ k }} galop_delay_cell_diff
+XS{{ k }} {% if k == 0 %}on{{ n-1 }} op{{ n-1 }}{% else %}op{{ k-1 }} on{{ k-1 }}{% endif %} on{{ k }} op{{ k }} vdd vss vbn vbp k0 k1 kb0 kb1 vdd op{{ (k + 2) % n }} e{{ k }} galop_delay_cell_diff
 {%- if cw_op %}
 CWP{{ k }} op{{ k }} vss {{ cw_op }}f
 CWN{{ k }} on{{ k }} vss {{ cw_on }}f

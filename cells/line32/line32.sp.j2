@@ -12,10 +12,10 @@
     k0/k1 switch every stage's cap bank. The bias is enabled in pulse or ring mode (en = pm OR rm), else
     the line draws no current (standby).
     Stage k's mask bit is mask<k>, its window edge<k> (active low from t_k to t_k+2: its `late` input is the
-    `on` of stage k+2). Stages 0 and 31 have masks but are unused by the combiners (first and last stage, as
+    `op` of stage k+2, through one inverter in the stage). Stages 0 and 31 have masks but are unused by the combiners (first and last stage, as
     in the paper). Two dummy end stages (32, 33) load stage 31 like any stage and give stages 30 and 31 their
-    `late` inputs; a dummy buffer-input load (galop_tapload) on on0 and on1 gives those nodes the load that
-    every other `on` sees from the late-input buffer of the stage two back.
+    `late` inputs; a dummy tap-input load (galop_tapload) on op0 and op1 gives those nodes the load that
+    every other `op` sees from the late-input inverter of the stage two back.
     `faults`: starve_stage = index of a stage whose starve legs are at half width (planted fault). -#}
 {{ cell }}
 {{ bias }}
@@ -33,9 +33,9 @@
 .ends galop_nor2
 
 .subckt galop_tapload a vdd vss
-* the load every stage's `on` sees from the late-input buffer of the stage two back (first inverter)
-{{ X }}MN xo a vss vss sg13_lv_nmos w={{ p.wb3n }}u l={{ p.lb1 }}u ng=1 m=1
-{{ X }}MP xo a vdd vdd sg13_lv_pmos w={{ p.wb3p }}u l={{ p.lb1 }}u ng=1 m=1
+* the load every stage's `op` sees from the late-input inverter of the stage two back
+{{ X }}MN xo a vss vss sg13_lv_nmos w={{ p.wb1n }}u l={{ p.lb1 }}u ng=1 m=1
+{{ X }}MP xo a vdd vdd sg13_lv_pmos w={{ p.wb1p }}u l={{ p.lb1 }}u ng=1 m=1
 .ends galop_tapload
 
 .subckt galop_line32 clk pm rm vdd vss d0 d1 d2 d3 d4 d5 k0 k1
@@ -55,14 +55,14 @@ XIK0 k0 kb0 vdd vss galop_inv
 XIK1 k1 kb1 vdd vss galop_inv
 XB vdd vss en enb cb0 cb1 cb2 cb3 cb4 cb5 vbn vbp galop_starve_bias
 * stage 0 = the mux: pulse from the buffered clock, ring from on31
-XS0 clkd pm on31 rm on0 op0 vdd vss vbn vbp k0 k1 kb0 kb1 mask0 on2 edge0 galop_delay_cell_mux
+XS0 clkd pm on31 rm on0 op0 vdd vss vbn vbp k0 k1 kb0 kb1 mask0 op2 edge0 galop_delay_cell_mux
 {%- for k in range(1, 32) %}
-XS{{ k }} op{{ k-1 }} on{{ k }} op{{ k }} vdd vss vbn vbp k0 k1 kb0 kb1 mask{{ k }} on{{ k+2 }} edge{{ k }} {{ 'galop_delay_cell_fault' if k == starve_stage else 'galop_delay_cell' }}
+XS{{ k }} op{{ k-1 }} on{{ k }} op{{ k }} vdd vss vbn vbp k0 k1 kb0 kb1 mask{{ k }} op{{ k+2 }} edge{{ k }} {{ 'galop_delay_cell_fault' if k == starve_stage else 'galop_delay_cell' }}
 {%- endfor %}
 * dummy end stages 32 and 33: load stage 31 like any other stage and give stages 30/31 their `late`
 * inputs; their masks are off and their windows go nowhere
 XSD op31 on32 op32 vdd vss vbn vbp k0 k1 kb0 kb1 vss vss edged galop_delay_cell
 XSD2 op32 on33 op33 vdd vss vbn vbp k0 k1 kb0 kb1 vss vss edged2 galop_delay_cell
-XLD0 on0 vdd vss galop_tapload
-XLD1 on1 vdd vss galop_tapload
+XLD0 op0 vdd vss galop_tapload
+XLD1 op1 vdd vss galop_tapload
 .ends galop_line32

@@ -7,13 +7,13 @@
 * switches do not make the operating point singular (it failed at ss/0 C without it)
 .option method=gear reltol=1e-3 rshunt=1e12
 {%- if klu is defined and klu %}
-* fallback after a failed operating point (galop/pulse.py)
+* KLU first, the default solver as the fallback (galop/pulse.py says why)
 .option klu
 {%- endif %}
 * A nodeset of the quiet line (every op low, every on high, below): without it the operating point failed
 * at ss/0 C code 63 (NaN on every node, session 3) and at a Monte Carlo seed at tt/27 C (session 2).
 * KLU also made that op converge, but then failed a transient at its last time point (tt/27 C code 168,
-* "timestep too small" at tstop): not used.
+* "timestep too small" at tstop): the default solver is kept as the fallback.
 {{ line }}
 VDD vdd 0 {{ vdd }}
 VSS vss 0 0

@@ -28,9 +28,10 @@ and its full form joins `make` through `ALL_TARGETS`.
 |---|---|---|
 | `refs` | copies `../shared/references/*` to `docs/references/` (`refs-check` verifies sha256) | done |
 | `hand` / `hand-short` | hand analysis: equations + stage sweep (15 corners / tt27 ss0 ff85), regenerates `docs/hand_analysis.{md,json}`; pytest checks the short sweep against the committed full one | done |
-| `sim`, `sim-short`, `sim-ci`, `line-codes`, `mc N=500` | line benches (`galop/line_bench.py`, `docs/line.md`): ring f versus code, SAR calibration, pulse edges, Monte Carlo, planted starve fault | centre and step rows PASS at tt/27, ss/0, ff/85; mismatch rows FAIL (issue 3), so not in `make test` |
+| `sim`, `sim-short`, `sim-ci`, `line-codes`, `mc N=500` | line benches (`galop/line_bench.py`, `docs/line.md`): ring f versus code, SAR calibration, pulse edges, Monte Carlo, planted starve fault | 4 of 5 line rows PASS at tt/27, ss/0, ff/85 (schematic); channel_centre fails at ff/85 C 3.45 GHz (+38.7 MHz: ring-to-pulse ratio drift), so `sim-ci` is not in `make test` (issue 3) |
+| `segment-fit`, `mc-groups`, `stage-floor`, `diff-probe` | sizing aids: DAC/cap-bank fit and scan, one device group's share of the edge mismatch, the stage's fast end against a wiring estimate, the one-inversion candidate stage (`cells/delay_cell_diff`, issue 4) | aids only: they print, they sign nothing off |
 | `layout`, `drc`, `lvs`, `layout-check`, `layout-faults` | laygo2/klayout.db generators of delay cell, starve bias, line; kit DRC (full deck, `--no_density`), kit LVS deep (status read from the lvsdb, never the exit code); guard-ring and dummy-stage check; planted faults (`mk/layout.mk`, `docs/layout.md`) | done for the line (issue 4) |
-| `pex` | Magic hierarchical RC extraction of the line (`galop/pex.py`), extracted ring option in `galop/ring.py` | extraction runs; extracted ring re-simulation not finished (issue 4) |
+| `pex`, `pex-rows`, `pex-mc`, `pex-short` | Magic flat RC extraction of the line (`galop/pex.py`), extracted ring, rows and Monte Carlo (`galop/pex_line.py`) | extraction and re-simulation run; the extracted line is 1.6-1.8x slower than the schematic and misses 4.65 GHz: the stage topology must change (issue 4, `docs/layout.md`) |
 | `driver-sim(-short)`, `driver-layout`, `driver-drc`, `driver-lvs`, `driver-pex(-short)`, `driver-fault` | output driver (`mk/driver.mk`, `docs/driver.md`) | schematic rows pass; extracted step being fixed (issue 6) |
 | `digital-rtl`, `digital-gls`, `digital-grt`, `digital` | SPI registers, PN mask select, ring counter, SAR FSM; Yosys + ORFS, kit DRC/LVS (`mk/digital.mk`, `docs/digital.md`) | done: 0.0487 mm2, DRC 0, LVS PASS, SAR converges on the line's simulated table (issue 7) |
 | `combiner-*` | edge combiners + XOR (`mk/combiner.mk`, `docs/combiner.md`) | rows PASS at tt/27, ss/0, ff/85; `combiner-sim-short` in CI (issue 5) |
@@ -70,7 +71,7 @@ what was simulated. Ideal sources and load capacitors live only in the benches (
 How to run each line bench:
 
 ```
-make sim-ci            # CI: tt/27, ss/0, ff/85 at the committed SAR codes (tests/cases/line_cal_codes.csv):
+make sim-ci            # CI form (not yet in make test): tt/27, ss/0, ff/85 at the committed SAR codes (tests/cases/line_cal_codes.csv):
                        #   each code checked against its neighbours (still the SAR's answer?), pulses,
                        #   20 MC at tt + 5 at ss/ff, planted fault
 make sim-short         # tt/27, ss/0, ff/85: kappa characterised at tt/27, the whole SAR per channel (ring

@@ -1,4 +1,10 @@
-# Edge combiners, XOR, DB-BPSK mask select (issue 5) — STATUS: all rows PASS at tt/27, ss/0, ff/85 (3 channels); ss/0 4.65 GHz has no timing margin until the line's window end is fixed
+# Edge combiners, XOR, DB-BPSK mask select (issue 5) — STATUS: all rows PASS at tt/27, ss/0, ff/85 (3 channels) on the session-3 line; session 5: the line's window end is fixed and the trees are the balanced ones
+
+**Session 5 (lead):** the line now takes `late` from op<k+2> through one inverter, as requested below, and
+its window gate's PMOS was widened so that the window is 9 ps short at every code (docs/line.md); the
+combiner's sizing is TREE_BALANCED (`galop/combiner_bench.py`). combiner-sim-short (CI) on the new line:
+see docs/line.md for the figures of this session; the full form (ss/0, ff/85 with the driver) was not
+re-run this session.
 
 One cell, `galop_combiner` (`cells/combiner/combiner.sp.j2`; the template comment argues every choice):
 the R0/R1 mask mux of stages 1..30 (AOI22 + inverter per stage, per-pulse `sel`), two stateless
@@ -8,8 +14,9 @@ combiners that OR the line's window edges, and their XOR, which drives `pulse` (
 
 ## Design
 
-The line's stage k has a window gate `edge<k> = NAND3(mask<k>, opd<k>, lated<k>)` (buffered taps of op<k> and
-on<k+2>): low while stage k's edge has passed and stage k+2's `on` has not yet fallen, when mask<k> = 1.
+The line's stage k has a window gate `edge<k> = NAND3(mask<k>, opd<k>, lated<k>)` (buffered taps of op<k> and,
+since session 5, op<k+2>; on<k+2> before): low while stage k's edge has passed and stage k+2's has not, when
+mask<k> = 1.
 Combiner A = OR of the even windows, B = OR of the odd windows (k = 1..30); pulse = XOR(A, B).
 
 - **Mask encoding (tell the digital block):** pairs "1100 1100 ..." from a start stage s: mask<k> = 1 for

@@ -30,27 +30,27 @@ Required at every corner: td from 107.5 ps (4.65 GHz) to 144.9 ps (3.45 GHz).
 
 | corner | fastest td ps (code 63) | margin % | slowest td ps (code 192) | margin % | segments overlap | covers |
 |---|---|---|---|---|---|---|
-| ff/0C | 63.2 | 41.2 | 165.3 | 14.0 | True | True |
-| ff/27C | 64.1 | 40.4 | 172.6 | 19.1 | True | True |
-| ff/85C | 66.0 | 38.7 | 187.2 | 29.2 | True | True |
-| fs/0C | 79.2 | 26.4 | 234.6 | 61.9 | True | True |
-| fs/27C | 80.6 | 25.1 | 246.3 | 69.9 | True | True |
-| fs/85C | 83.1 | 22.7 | 266.2 | 83.7 | True | True |
-| sf/0C | 76.3 | 29.0 | 198.4 | 36.9 | False | False |
-| sf/27C | 77.4 | 28.0 | 207.0 | 42.8 | False | False |
-| sf/85C | 79.5 | 26.0 | 222.7 | 53.6 | False | False |
-| ss/0C | 95.5 | 11.2 | 279.7 | 93.0 | True | True |
-| ss/27C | 97.4 | 9.4 | 294.2 | 103.0 | True | True |
-| ss/85C | 100.6 | 6.4 | 317.2 | 118.9 | False | False |
-| tt/0C | 77.6 | 27.9 | 212.3 | 46.5 | True | True |
-| tt/27C | 78.7 | 26.8 | 222.2 | 53.3 | True | True |
-| tt/85C | 81.0 | 24.7 | 239.7 | 65.4 | False | False |
+| ff/0C | 71.1 | 33.8 | 146.1 | 0.8 | True | True |
+| ff/27C | 72.5 | 32.6 | 152.8 | 5.4 | True | True |
+| ff/85C | 75.3 | 30.0 | 167.0 | 15.3 | True | True |
+| fs/0C | 88.2 | 18.0 | 193.9 | 33.8 | True | True |
+| fs/27C | 90.2 | 16.1 | 203.9 | 40.7 | True | True |
+| fs/85C | 93.8 | 12.7 | 222.5 | 53.5 | True | True |
+| sf/0C | 84.7 | 21.2 | 172.0 | 18.7 | True | True |
+| sf/27C | 86.3 | 19.8 | 179.3 | 23.7 | True | True |
+| sf/85C | 89.3 | 17.0 | 193.9 | 33.8 | True | True |
+| ss/0C | 105.0 | 2.3 | 228.0 | 57.3 | True | True |
+| ss/27C | 107.5 | 0.1 | 239.7 | 65.4 | True | True |
+| ss/85C | 111.8 | -4.0 | 260.4 | 79.7 | True | False |
+| tt/0C | 86.2 | 19.8 | 180.6 | 24.6 | True | True |
+| tt/27C | 87.9 | 18.3 | 189.1 | 30.5 | True | True |
+| tt/85C | 91.1 | 15.3 | 205.4 | 41.8 | True | True |
 
-At a fixed code (96) the stage delay spans 1.66x over the simulated corners.
+At a fixed code (96) the stage delay spans 1.63x over the simulated corners.
 A fixed analog starve bias spanned about 4x here (flow notes): its current sits near threshold. This design
 makes the starve current with a 6b DAC of PMOS legs whose gates are at the rails (strong inversion, the
 spread of ordinary logic), mirrored into one footer and one header per inverter; the 2b MIM bank gives
-four segments meant to overlap. FINDING: this sizing does NOT cover the required range without a gap at sf/0C, sf/27C, sf/85C, ss/85C, tt/85C on this 12-stage ring (10 ps step, one extra inverter in the loop: its td runs a few % above the line's). The line's own ring (galop/line_bench.py, 5 ps step) is the judge: its channel_centre row says whether the SAR reaches each channel (no spec row moves).
+four segments meant to overlap. FINDING: this sizing does NOT cover the required range without a gap at ss/85C on this 12-stage ring (10 ps step, one extra inverter in the loop: its td runs a few % above the line's). The line's own ring (galop/line_bench.py, 5 ps step) is the judge: its channel_centre row says whether the SAR reaches each channel (no spec row moves).
 
 Why not the paper's topology as drawn: code-gated legs inside each stage put code-dependent gate
 capacitance on the virtual rails (ring laps see a stiff rail, a pulse a rail at rest), and a
@@ -61,36 +61,36 @@ the stage is two starved inverters in series.
 
 | corner | worst relative step % | step at 3.45 / 4.05 / 4.65 GHz, MHz |
 |---|---|---|
-| ff/0C | 0.78 | 27 / 31 / 36 |
-| ff/27C | 0.78 | 27 / 32 / 36 |
-| ff/85C | 0.79 | 27 / 32 / 37 |
-| fs/0C | 0.95 | 33 / 38 / 44 |
-| fs/27C | 0.95 | 33 / 38 / 44 |
-| fs/85C | 0.94 | 32 / 38 / 44 |
-| sf/0C | 0.79 | 27 / 32 / 37 |
-| sf/27C | 0.80 | 28 / 32 / 37 |
-| sf/85C | 0.78 | 27 / 32 / 36 |
-| ss/0C | 0.99 | 34 / 40 / 46 |
-| ss/27C | 0.99 | 34 / 40 / 46 |
-| ss/85C | 0.96 | 33 / 39 / 44 |
-| tt/0C | 0.86 | 30 / 35 / 40 |
-| tt/27C | 0.87 | 30 / 35 / 40 |
-| tt/85C | 0.85 | 29 / 35 / 40 |
+| ff/0C | 0.62 | 21 / 25 / 29 |
+| ff/27C | 0.65 | 22 / 26 / 30 |
+| ff/85C | 0.71 | 24 / 29 / 33 |
+| fs/0C | 0.69 | 24 / 28 / 32 |
+| fs/27C | 0.72 | 25 / 29 / 34 |
+| fs/85C | 0.77 | 26 / 31 / 36 |
+| sf/0C | 0.57 | 20 / 23 / 27 |
+| sf/27C | 0.60 | 21 / 24 / 28 |
+| sf/85C | 0.64 | 22 / 26 / 30 |
+| ss/0C | 0.67 | 23 / 27 / 31 |
+| ss/27C | 0.70 | 24 / 28 / 32 |
+| ss/85C | 0.73 | 25 / 29 / 34 |
+| tt/0C | 0.63 | 22 / 25 / 29 |
+| tt/27C | 0.66 | 23 / 27 / 31 |
+| tt/85C | 0.70 | 24 / 28 / 33 |
 
-Corner spread of td at one code: 1.74x. The span a uniform code must cover is 3.51 GHz, i.e. 70 codes of 50 MHz, 6.13 bits: 7 bits suffice for a uniform code. The real code is not uniform (step largest at starve code 0 of a segment), so 8 bits with overlapping cap segments are used and the step at the calibrated code is a spec row (freq_step), measured on the line.
+Corner spread of td at one code: 1.67x. The span a uniform code must cover is 3.35 GHz, i.e. 67 codes of 50 MHz, 6.07 bits: 7 bits suffice for a uniform code. The real code is not uniform (step largest at starve code 0 of a segment), so 8 bits with overlapping cap segments are used and the step at the calibrated code is a spec row (freq_step), measured on the line.
 
 ## 5. Mismatch budget (Pelgrom, kit parameters)
 
 Read from `sg13g2_moslv_mismatch.lib`: nmos_delvto=0.0039, nmos_factuo=0.005, nmos_dw=4e-09, nmos_dl=2e-09, pmos_delvto=0.0022, pmos_factuo=0.0033, pmos_dw=4e-09, pmos_dl=2e-09
 
-Per-stage current sigma: starve N 0.69 %, starve P 0.43 %, inverter N 3.04 %, inverter P 1.87 %, MIM 0.31 %.
-Estimated sigma(td)/td = 1.10 % (limit 2 %).
+Per-stage current sigma: starve N 0.69 %, starve P 0.43 %, inverter N 2.31 %, inverter P 1.69 %, MIM 0.30 %.
+Estimated sigma(td)/td = 0.89 % (limit 2 %).
 
 Edge 30: calibration fixes the ring total, so the error of edge k against k*td_avg is a bridge, sigma_k = sigma_td sqrt(k(32-k)/32) = 1.37 sigma_td at k=30; even at the 2 % limit this is 0.027 td against 0.25 td. The systematic part (the ring includes the input mux, stage 0 and 31 see other loads) is measured on the line, not budgeted here.
 
 ## 6. DB-BPSK
 
-R1 is R0 offset by one stage, so the pulse moves by one td = T_RF/2 exactly when td is calibrated. Error: the delay of the one extra stage against the mean, sigma 1.10 % of T_RF/2, i.e. the +/-10 % budget is 9.1 sigma.
+R1 is R0 offset by one stage, so the pulse moves by one td = T_RF/2 exactly when td is calibrated. Error: the delay of the one extra stage against the mean, sigma 0.89 % of T_RF/2, i.e. the +/-10 % budget is 11.3 sigma.
 
 ## 7. Output driver
 
@@ -99,7 +99,7 @@ R_on of the final stage <= 83 ohm for 0.45 Vpp (0.3 V limit plus margin) into 50
 
 ## 8. Energy, leakage and area
 
-Line node ~40 fF: line 3.8 pJ, combiners+XOR 1.2 pJ, driver 2.2 pJ, bias DAC (static 41-94 uA at 10 MHz PRF) 8.1 pJ: total 15.3 pJ per pulse (limit 40).
+Line node ~62 fF: line 5.9 pJ, combiners+XOR 1.2 pJ, driver 2.2 pJ, bias DAC (static 59-111 uA at 10 MHz PRF) 10.2 pJ: total 19.6 pJ per pulse (limit 40).
 Standby: the bias DAC draws 0.0 nA with en=0; the rest is leakage of the line, driver (stacked devices) and digital, summed from their benches.
 Area estimate 0.037 mm2 (limit 0.25): line 5544, bias 750, combiners 2400, driver 2400, digital 13714 um2 before 1.5x routing.
 

@@ -195,6 +195,48 @@ A layout at ~10 % would need op + on + a under ~7 fF of wiring in the line, less
 input connection alone; the schematic's stage nets are small (the fast segment is 68 ps with the cap
 bank off) so wiring dominates. See the report to the lead: the sizing has to take the extracted load.
 
+## Why the extracted line cannot reach 4.65 GHz with this stage (measured 16 Dec), and what would
+
+The line's rows pass at schematic level (docs/line.md), but the extracted line is 1.6-1.8x slower (tables
+above). Two probes tell whether sizing could close that gap; both run the hand analysis's 12-stage ring
+with the line's bias DAC, and put a wiring estimate (ideal C in the bench only: 20 fF on every op, 25 fF
+on every on, Magic's op16/on16 wiring in the two-row line) on the schematic:
+
+`make stage-floor` (galop/stage_floor.py), td in ps:
+
+| case | tt/27 code 63 | ss/0 code 63 | ff/85 code 63 | ff/85 code 192 |
+|---|---|---|---|---|
+| as sized | 87.9 | 105.0 | 75.3 | 167.0 |
+| 8x DAC unit current | 72.9 | 86.0 | 62.9 | 97.8 |
+| wiring estimate | 121.0 | 145.2 | 103.6 | 217.1 |
+| 8x current + wiring | 96.0 | 113.8 | 82.6 | 121.5 |
+
+- The fast end is not starve-limited: 8x the DAC unit current buys 17-18 % at code 63. Two inverters in series, each
+  loading the next stage's gates, the taps and the switch junctions, set a floor of ~72 ps at tt/27 C in
+  this kit (an unstarved 5/10 um inverter alone took 32.6 ps per stage half on the same nodes).
+- With the wiring estimate the fastest code at ss/0 C is 145 ps as sized and 114 ps with 8x the current:
+  4.65 GHz (107.5 ps) is out of reach whatever the DAC, and the real extraction is heavier still (wiring
+  on a, late and the rails, supply R: 1.6-1.8x against the estimate's 1.38x).
+
+So the stage topology, not its sizing, has to change. `make diff-probe` (galop/diff_probe.py) measures the
+candidate `cells/delay_cell_diff`: one inversion per stage, pseudo-differential (a -> on and ab -> op, both
+starved, a starved cross-coupled keeper at 0.3x), with the same cap bank, taps and window gate; in a line
+a = op<k-1>, ab = on<k-1>, so op still rises and on falls at every stage edge and the combiners, the ring
+(64 td) and the benches stay as they are:
+
+| case (td ps) | tt/27 code 63 | ss/0 code 63 | ff/85 code 63 | ff/85 code 192 |
+|---|---|---|---|---|
+| schematic | 61.2 | 71.3 | 54.7 | 142.4 |
+| wiring estimate | 81.2 | 95.0 | 72.7 | 178.7 |
+
+It halves the stage floor's inverter count; with the same wiring estimate its fastest code at ss/0 C is
+95.0 ps (12 % under 107.5; the two-inverter stage's 145.2), and its first-cut edge mismatch is 2.37 % (10 runs, tt/27 C, code 158, td 96.1 ps) (limit 2 %; keeper ratio and tap sizes not yet
+tuned). That is not yet enough on its own: the real extraction of the two-inverter line was ~1.2x heavier
+than this estimate (1.6-1.8x against 1.38x), which would put the candidate near 110 ps at ss/0 C. The
+next step for issue 4: the line on this stage (line template, mux stage 0 for both rails,
+layout of the cell), then its own extraction; the layout's wiring (two-row cell 75 x 34 um, set by the
+96/192 um starve devices) is the other lever: the hop op<k> -> a<k+1> is one stage pitch.
+
 ## Not done yet
 
 - the sign-off rows with view=extracted (`make pex-rows`) and the 40-run extracted Monte Carlo

@@ -1,4 +1,4 @@
-# The 32-stage line and its calibration ring (issue 3) — STATUS: 4 of 5 rows PASS; edge_mismatch FAILS
+# The 32-stage line and its calibration ring (issue 3) — STATUS: 4 of 5 rows PASS at tt/27, ss/0, ff/85 (schematic); channel_centre FAILS at ff/85 C 3.45 GHz (+38.7 MHz)
 
 Templates: `cells/delay_cell/delay_cell.sp.j2` (stage, and the stage-0 mux variant), `cells/starve_bias/`
 (6b DAC + mirrors), `cells/line32/line32.sp.j2` (32 stages + 2 dummies). Sizes and their reasons:
@@ -22,50 +22,101 @@ Session-3 findings that set this up (all measured in this build, schematic view)
 | unstarved tristate-inverter mux closing the ring | T_ring - 64 td_pulse = 208 ps at tt/27, 245 ps at ss/0, 165 ps at ff/85: kappa moved 0.4 % (16 MHz at 4.05 GHz) with the corner | stage 0 is a starved AOI22 (`galop_delay_cell_mux`): everything in the loop is starved; kappa = 1.005-1.010, tracking td |
 | segment gaps | nbase 24, 4 um diodes, 4 um caps: 4.65 GHz at tt/27 fell between segment 2's fastest (115.3 ps) and segment 1's slowest (106.1 ps): +62 MHz | nbase 36, 8 um diodes (half the current per unit), 3.2 um caps, from a fit td = a_k + b_k/(nbase + code) |
 
-## Results (`make sim-short`, this build, schematic)
+## Results (`make sim-short`, session 5, schematic)
 
-kappa (tt/27 C): 3.45 GHz 1.0074, 4.05 GHz 1.0062, 4.65 GHz 1.0101.
+Two runs this session. **Run 1** (session 4's taps, late = on<k+2>, NAND3 PMOS 0.5 um) passed all five rows
+at the three corners (centre 9.6/3.6/20.1 MHz, step 23.2/20.8/26.5 MHz, mismatch 1.66/1.59/1.70 %, edge30
+0.116/0.092/0.133 td, DB-BPSK 0.26/0.20/0.23 % at tt27/ss0/ff85), but its windows were 8-29 ps too LONG
+and the combiners lost toggles at 4.05/4.65 GHz (see the window-gate section below). **Run 2** is the line
+as committed (late = op<k+2> through one inverter, NAND3 PMOS 1.5 um, balanced combiner trees); 64 min on
+6 workers (ring + SAR 50 min: the SAR chains are sequential, ff/85 3.45 GHz took 32 ring runs of ~65 s;
+52 pulse runs in 14.5 min):
+
+kappa (tt/27 C, the target-count register): 3.45 GHz 0.9856, 4.05 GHz 0.9892, 4.65 GHz 1.0016.
 
 | corner | 3.45 GHz code / centre error / step | 4.05 GHz | 4.65 GHz |
 |---|---|---|---|
-| tt/27 | 138 / +5.0 / 33.9 MHz | 168 / +1.5 / 14.1 | 74 / +1.4 / 34.3 |
-| ss/0 | 184 / -5.0 / 8.6 | 88 / +16.6 / 19.8 | 5 / -2.3 / 35.1 |
-| ff/85 | 214 / -2.4 / 26.3 | 255 / -9.5 / 9.6 | 154 / **-21.8** / 24.1 |
-
-Limits: channel_centre |error| <= 25 MHz (PASS everywhere, worst margin 3.2 MHz at ff/85 4.65 GHz: the
-quantisation of a 24 MHz step plus the residual corner dependence of kappa), freq_step <= 50 MHz (PASS,
-worst 35.1 MHz). The RTL SAR on the same table converges 9/9 within 10.7 MHz (`make digital-rtl`).
+| tt/27 | 237 / +1.0 / 11.6 MHz | 167 / +5.0 / 14.1 | 83 / +2.8 / 22.2 |
+| ss/0 | 177 / -7.0 / 10.1 | 100 / +7.0 / 13.3 | 18 / +9.8 / 20.1 |
+| ff/85 | 206 / **+38.7** / 25.3 | 241 / +0.1 / 13.6 | 162 / -18.4 / 19.2 |
 
 | corner | edge_mismatch sigma (limit 2 %) | edge30 error (limit 0.25 td) | DB-BPSK shift (limit 10 %) | MC runs |
 |---|---|---|---|---|
-| tt/27 | **5.39 % FAIL** | 0.222 td PASS | 0.63 % PASS | 20 |
-| ss/0 | **5.54 % FAIL** | 0.197 td PASS | 0.54 % PASS | 9 (seed 10: NaN operating point, excluded) |
-| ff/85 | **4.22 % FAIL** | 0.199 td PASS | 0.34 % PASS | 10 |
+| tt/27 | 1.76 % PASS | 0.116 td PASS | 0.32 % PASS | 20 |
+| ss/0 | 1.72 % PASS | 0.098 td PASS | 0.28 % PASS | 10 |
+| ff/85 | 1.77 % PASS | 0.126 td PASS | 0.31 % PASS | 10 |
 
-edge30 is judged per die against its own calibrated td ((t30 - t1)/29: its ring fixes its total, so the
-error is a bridge, hand analysis item 5). The bench first used the nominal run's td for every Monte Carlo
-die and reported 0.42-0.75 td: that charged each die's mean mismatch, which its own calibration removes,
-29 times. Planted fault (stage 10's starve devices at half width, tt/27 C, 4.05 GHz code, nominal + 3
-seeds): mismatch 17.4 %, edge30 0.69 td: both rows fail, caught.
+freq_step PASS everywhere (worst 25.3 MHz, limit 50). Planted fault (stage 10's starve devices at half
+width): mismatch 14.8 %, edge30 0.66 td: caught. No Monte Carlo seed failed its operating point.
 
-Why the mismatch rows fail (measured): the nominal pulse's stage delays are flat (0.18 % spread); under
-Monte Carlo consecutive stage delays are anti-correlated (113.2 then 130.2 ps): the random part sits in
-the edge TIMES, not in the stages. The edge passes op -> a minimum inverter (0.3/0.6 um, L 0.13) -> an
-inverter -> the NAND3; the first inverter switches on the starved stage's slow edge, so its threshold
-mismatch (about 25 mV sigma at W*L = 0.04 um2) becomes ~2-4 ps of edge offset. Next step (probe in
-progress at the end of session 3): larger first tap inverters (0.6/1.2 um at L 0.26 um makes the stage
-~12 % slower, so the cap/DAC sizing and the committed codes must be redone), or a faster edge into the
-taps (a sharpening stage shared by the tap and the window gate).
+**Why channel_centre fails at ff/85 C 3.45 GHz (measured):** the SAR reaches the ring target (ring estimate
+3454.0 MHz) but the pulse runs at 3488.7 MHz: the ring-to-pulse ratio kappa = T_ring / (64 td_pulse) is 1 %
+higher at ff/85 C than the tt/27 C value in the target-count register. The ring times both edge directions
+of every stage, the pulse only the launched one (op rising); the taps on op are NMOS-strong (low threshold),
+so they switch, and load op through their Miller capacitance, early in a rising ramp and late in a falling
+one: op rises slower than it falls, by an amount that moves with the corner. Run 1 had one NMOS-strong tap
+on op and a PMOS-strong one on on; run 2 has two NMOS-strong taps on op and none on on. Probe (ring and
+pulse at the same code, tt/27 C vs ff/85 C; kappa at 3.45 GHz codes 237/206, 4.65 GHz codes 83/162):
+
+| on-node dummy / late inverter | kappa 3.45 GHz tt -> ff | kappa 4.65 GHz tt -> ff | pulse td at code 83, tt |
+|---|---|---|---|
+| none / 3.6/0.3 (committed) | 0.9856 -> 0.9955 (1.0 %) | 1.0011 -> 0.9955 (0.56 %) | 107.5 ps |
+| 0.3/3.6 PMOS-strong / 3.6/0.3 | 0.9871 -> 0.9903 (0.32 %) | 0.9952 -> 0.9909 (0.43 %) | 114.7 |
+| none / 1.2/2.4 | 0.9466 (ring run suspect, not re-run) -> 1.0016 | 1.0057 -> 1.0013 | 106.0 |
+| 1.2/2.4 / 1.2/2.4 | 0.9937 -> 0.9987 (0.50 %) | 1.0024 -> 0.9994 (0.30 %) | 113.1 |
+| 3.6/0.3 NMOS-strong / 3.6/0.3 | 0.9939 -> 0.9990 (0.51 %) | 1.0039 -> 1.0002 (0.37 %) | 114.5 |
+| 7.2/0.6 NMOS-strong / 3.6/0.3 | 1.0019 -> 1.0029 (0.10 %) | 1.0075 -> 1.0052 (0.23 %) | 121.8 |
+
+Only the last (on loaded exactly as op: two NMOS-strong inputs) brings the drift near 0.1-0.2 %, and it is
+13 % slower, which costs the ss/0 C 4.65 GHz reach: the DAC and caps would need a re-fit (`make
+segment-fit`) and `make sim-short` again. A 0.3-0.5 % drift is 10-23 MHz at these channels, on top of the
+quantisation (half a 20-25 MHz step): the 25 MHz row has no room for it. Not done this session.
+
+How edge_mismatch was brought under 2 % (session 4, `make mc-groups`: Monte Carlo with the kit's mismatch
+on ONE device group of the stages at a time, `mm_ok=0` on the others): with 0.3/0.6 um taps the 5.2 %
+sigma was tap1 4.45 % (+) inverters 1.90 (+) tap2 1.08 (+) NAND 0.89 (+) cap switches 0.67 (+) starve
+0.23 (+) caps 0.18. The first tap inverter switches on the starved stage's slow edge, so its threshold
+offset over that slope is edge time. op RISES at a line edge: its first tap is NMOS-strong (3.6/0.3 um),
+the second PMOS-strong; the late input (session 5: op<k+2> through one inverter of the same size, see
+below) reads the same kind of edge. The remaining largest term is
+the inverters' dL (2 nm sigma on every device, 1.5 % of L at 0.13 um). Numbers per candidate in
+`galop/sizing.py`.
+
+The re-fit after the taps slowed the stage (`make segment-fit`: ring at codes 0, 16, 63 of every segment,
+fit td = a_k + b_k/(nbase + code), scan of nbase x unit current x cap area): session 4's nbase 54, 4/8 um
+diodes, 3.45 um caps left 3.45 GHz at ff/85 C out of reach (slowest code 143.7 ps, +28.7 MHz). The scan
+with a 4 % slow-end and 7 % fast-end margin chose nbase 56, 5/10 um diodes, 3.36 um caps (modelled ff/85
+slowest 152.6 ps, ss/0 fastest 94.5 ps); the line then landed as in the table above.
+
+## The window gate and the combiners (session 5)
+
+The window edge<k> = NAND3(mask<k>, opd<k>, lated<k>) must last 2 td for the combiners to OR windows into a
+clean square wave. Session 4's skewed taps (on `op` and, mirror-skewed, on `on<k+2>`) made the windows 8-29
+ps LONG, varying with the code, and the combiners (skewed for the old line's 14-50 ps SHORT windows) lost
+toggles at 4.05 and 4.65 GHz (12/20, 14/24). Two changes, both measured:
+- `late` = op<k+2> through ONE inverter (the combiner helper's proposal, docs/combiner.md): both window ends
+  are now read on a rising op by the same NMOS-strong inverter, so the window offset no longer depends on
+  how far on leads op (which moves with the cap segment);
+- the NAND3's PMOS (which ends the window when lated falls) 0.5 -> 1.5 um: start minus end offset at codes
+  81/233 (tt/27 C, 3 fF) -47.6/-46.3 ps at 0.5 um, +8.9/+9.0 ps at 1.5 um (galop/sizing.py), i.e. the
+  window is 9 ps short at every code, what the balanced combiner trees (TREE_BALANCED, now the combiner's
+  sizing) were made for. combiner-sim-short on the previous codes: 20/20, 20/20, 24/24 toggles, window 9.2
+  ps short at all three channels, combiner offset +1.6/+2.5/+3.3 MHz against an ideal burst at the line rate.
 
 ## How the CI form works
 
-`make sim-ci` (not yet in `make test`, because the mismatch rows fail) re-simulates only the committed
+`make sim-ci` (NOT in `make test` while channel_centre fails at ff/85 C) re-simulates only the committed
 codes (`tests/cases/line_cal_codes.csv`, written by `make sim-short line-codes`) and their segment
 neighbours at tt/27, ss/0, ff/85; a code that is no longer the SAR's local answer fails with "run
 make sim-short line-codes" (a design change since the codes were committed). Pulses, 20 Monte Carlo runs
 at tt (5 at ss/ff) and the planted fault follow at those codes.
 
-## Kit/tool notes (this session)
+## Kit/tool notes (sessions 3-5)
+
+- Session 5: a pulse run's operating point took 48 s with the default solver (dynamic gmin stepping, the
+  nodeset notwithstanding) and 15 s with `.option klu`, with identical edge times; KLU is now first and
+  the default solver the fallback (either has rescued a run the other failed). For the ring deck KLU saved
+  only 9 % (62 vs 68 s): not changed.
 
 - ngspice `.option autostop` ends the ring transient when its `.meas` are done (40 % shorter runs).
 - The pulse bench's operating point failed (NaN on every node) at ss/0 C code 63 without a `.nodeset` of
