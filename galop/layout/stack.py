@@ -159,8 +159,13 @@ TIMING_ROOM = TIMING_SEP * COL_PITCH   # x kept free of supply straps on both si
 COL_KEEP = 100 + 210          # column half width + M4.b: distance a column keeps from a Metal4 keepout
 
 
+#: a net on this many instances or more is a distribution net (supplies, bias, codes). The line's chain nets
+#: reach at most three: op<k> -> a<k+1> and late<k-2> (session 5: the late input reads op<k+2>).
+DIST_MIN = 4
+
+
 def quiet_ports(text: str, top: str, sub: str) -> list:
-    """Ports of subcell `sub` that are bound, in `top`, to nets shared by three or more instances
+    """Ports of subcell `sub` that are bound, in `top`, to nets shared by DIST_MIN or more instances
     (distribution nets: supplies, bias, codes) on most of its instances. The row compiler lets their tracks run longer."""
     insts, _ = parse_instances(text, top)
     use = {}
@@ -170,13 +175,13 @@ def quiet_ports(text: str, top: str, sub: str) -> list:
     ports = rowcell.parse_cdl(text, sub).ports
     mine = [nets for _, nets, s in insts if s == sub]
     # quiet where it is so on most instances (a dummy stage's inputs tied to vss do not make them quiet)
-    return sorted(p for k, p in enumerate(ports) if 2 * sum(use[nets[k]] >= 3 for nets in mine) > len(mine))
+    return sorted(p for k, p in enumerate(ports) if 2 * sum(use[nets[k]] >= DIST_MIN for nets in mine) > len(mine))
 
 
 def joined_ports(text: str, top: str, sub: str) -> list:
     """Port pairs (p, q) of subcell `sub` joined in `top` by a net that is not a distribution net
-    (fewer than three instances) and reaches p on one instance of `sub` and q on another (the chain
-    op<k> -> a<k+1>, on<k> -> late of stage k-2). The row compiler then places p's and q's devices
+    (fewer than DIST_MIN instances) and reaches p on one instance of `sub` and q on another (the chain
+    op<k> -> a<k+1> and late of stage k-2). The row compiler then places p's and q's devices
     together, so one short column serves both."""
     insts, _ = parse_instances(text, top)
     ports = rowcell.parse_cdl(text, sub).ports
@@ -186,7 +191,7 @@ def joined_ports(text: str, top: str, sub: str) -> list:
             where.setdefault(n, set()).add(name)
     out = set()
     for n, names in where.items():
-        if len(names) >= 3:
+        if len(names) >= DIST_MIN:
             continue
         hits = [(name, p) for name, nets, s in insts if s == sub for p, m in zip(ports, nets) if m == n]
         for i, (x, p) in enumerate(hits):
@@ -334,10 +339,11 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
                                      for s_ in crossed) + ")")
     multi = [n for n in multi if n not in straps]
     ncand = width // COL_PITCH + 2 * len(multi) + 2
-    # timing nets (the chain op<k> -> a<k+1>, on<k> -> late<k-2>, the ring return): two instances, not a
-    # tie. Their columns keep one free 0.84 um slot to any neighbouring column (Metal4 sidewall coupling:
+    # timing nets (the chain op<k> -> a<k+1> and late<k-2>, on<k> -> the next stage, the ring return):
+    # fewer than DIST_MIN instances, not a tie. Their columns keep one free 0.84 um slot to any neighbouring
+    # column (Metal4 sidewall coupling:
     # at the 0.84 um pitch neighbouring on<k> columns coupled ~2 fF over their two-stage run).
-    timing = {n for n in multi if "#tie" not in n and len({i for i, _, _ in pins[n]}) <= 2}
+    timing = {n for n in multi if "#tie" not in n and len({i for i, _, _ in pins[n]}) < DIST_MIN}
     # shortest first; among equals bottom-up (greedy interval colouring: the chain takes regular slots)
     for n in sorted(multi, key=lambda n: (rng[n][1] - rng[n][0], rng[n][0], n)):
         lo, hi = rng[n]
