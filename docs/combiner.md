@@ -2,9 +2,13 @@
 
 **Session 5 (lead):** the line now takes `late` from op<k+2> through one inverter, as requested below, and
 its window gate's PMOS was widened so that the window is 9 ps short at every code (docs/line.md); the
-combiner's sizing is TREE_BALANCED (`galop/combiner_bench.py`). combiner-sim-short (CI) on the new line:
-see docs/line.md for the figures of this session; the full form (ss/0, ff/85 with the driver) was not
-re-run this session.
+combiner's sizing is TREE_BALANCED (`galop/combiner_bench.py`). combiner-sim-short (CI form, tt/27 C, this
+line's committed codes 237/167/83, measured in the session's fresh-clone CI run): toggles 20/20, 20/20,
+24/24; window 9.2-9.3 ps short of 2 td at all three channels; centre -8.0/-6.9/-11.2 MHz from the channel
+(-4.5/-4.6/-2.8 MHz referred to the channel, i.e. against the line's own rate); the combiner's own offset
+against an ideal burst +1.4/+2.1/+2.8 MHz; -10 dB bandwidth 509/599/572 MHz; DB-BPSK 0.32/0.34/0.39 %;
+PPM line reduction 24.2-25.2 dB; the stuck-mask fault is caught (bandwidth 759 MHz). Layout 90.7 x 711.6
+um, DRC clean, LVS PASS. The full form (ss/0, ff/85 with the driver) was not re-run this session.
 
 One cell, `galop_combiner` (`cells/combiner/combiner.sp.j2`; the template comment argues every choice):
 the R0/R1 mask mux of stages 1..30 (AOI22 + inverter per stage, per-pulse `sel`), two stateless

@@ -6,13 +6,17 @@
 
 | cell | generator | size | DRC (full deck, `--no_density`) | LVS (deep) |
 |---|---|---|---|---|
-| `galop_delay_cell` | `cells/delay_cell/layout.py` (two-row) | 75.4 x 33.8 um (one-row, session 4: 151.4 x 22.9) | 0 violations | PASS, 38 devices |
-| `galop_starve_bias` | `cells/starve_bias/layout.py` (folded to the stage width) | 73.5 x 183.5 um (22 bands) | 0 violations | PASS, 21 devices |
-| `galop_line32` | `cells/line32/layout.py` (two-row cells, stage 0 = `galop_delay_cell_mux`, gates merged) | 83.0 x 1411.7 um = 0.117 mm2 (session 4: 151.4 x 1103.4 = 0.167) | 0 violations | PASS, 133 devices (hierarchical; the merged gate cell flattened by the deck's `align`) |
+| `galop_delay_cell` | `cells/delay_cell/layout.py` (two-row) | 73.4 x 33.8 um | 0 violations | PASS, 36 devices |
+| `galop_starve_bias` | `cells/starve_bias/layout.py` (folded to the stage width) | 64.1 x 253.8 um (31 bands) | 0 violations | PASS, 21 devices |
+| `galop_line32` | `cells/line32/layout.py` (two-row cells, stage 0 = `galop_delay_cell_mux`, gates merged) | 81.0 x 1421.8 um = 0.115 mm2 | 0 violations | PASS, 129 devices (hierarchical; the merged gate cell flattened by the deck's `align`) |
 
-(Session 5, on the lead's netlist of 16:30 UTC that day: 5/10 um stage inverters, plate clamps; `make drc
-lvs` prints the current figures.) Tile budget: line 0.117 + combiner 0.064 + digital 0.049 + driver 0.014
-= 0.244 mm2 of 0.25. Inside the line: 34 stages x 34.3 um pitch, the folded bias 184 um (22 bands), the
+(16 Dec, lead, on the committed line: late input = op<k+2>, 7/14 um inverters, nbase 56; `make drc lvs
+layout-check layout-faults` on this machine: all clean / PASS, every planted fault caught. The table's
+previous figures, from the two-row floorplan's first run: delay cell 75.4 x 33.8, line 83.0 x 1411.7 um.)
+Tile budget: line 0.115 + combiner 0.064 + digital 0.049 + driver 0.014 = 0.242 mm2 of 0.25 before the
+tile's routing and pads (the tile_area row stays PENDING until the tile is assembled). Inside the line (the
+two-row floorplan's first run): 34 stages x 34.3 um pitch, the folded bias 184 um (22 bands; 31 bands,
+254 um at nbase 56), the
 14 gates and tap loads side by side in one two-row cell (`stack.merge_cells`: -170 um against one per
 row). Times on this machine: `make layout` ~70 s, `make drc lvs layout-check` ~2.5 min, `make
 layout-faults` ~4.5 min.
@@ -196,6 +200,19 @@ input connection alone; the schematic's stage nets are small (the fast segment i
 bank off) so wiring dominates. See the report to the lead: the sizing has to take the extracted load.
 
 ## Why the extracted line cannot reach 4.65 GHz with this stage (measured 16 Dec), and what would
+
+The committed line (16 Dec: late input = op<k+2>, 7/14 um inverters, nbase 56), `python -m galop.pex_line ring
+--codes 63,255 --corners ss0,tt27,ff85` (Magic flat RC extraction, 14391 R, 8549 C; 15 min on 4 workers):
+
+| corner | code 63 (fastest) sch -> ext | code 255 sch -> ext | ext/sch |
+|---|---|---|---|
+| ss/0 | 97.6 -> 168.1 ps | 167.8 -> 271.3 | 1.62-1.72 |
+| tt/27 | 81.2 -> 141.4 | 138.7 -> 226.3 | 1.63-1.74 |
+| ff/85 | 69.1 -> 121.5 | 119.2 -> 194.6 | 1.63-1.76 |
+
+Extracted, the fastest code reaches only 3.45 GHz at tt/27 C, 3.45 and 4.05 GHz at ff/85 C, and no channel
+at ss/0 C (168 ps against 144.9 for 3.45 GHz). The channel_centre row fails after extraction at every
+corner; the other extracted rows (`make pex-rows`, `make pex-mc`) were not run on this line.
 
 The line's rows pass at schematic level (docs/line.md), but the extracted line is 1.6-1.8x slower (tables
 above). Two probes tell whether sizing could close that gap; both run the hand analysis's 12-stage ring
