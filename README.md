@@ -43,10 +43,12 @@ and its full form joins `make` through `ALL_TARGETS`.
 ```
 spec/spec.csv            the specification table: brief figure, our limit, reason (frozen: spec.csv.sha256)
 cells/delay_cell/        delay cell template (two starved inverters, cap bank, window gate NAND3), 12-stage ring bench
+cells/delay_cell_diff/   candidate one-inversion stage for issue 4 (pseudo-differential, starved keeper) + its ring bench; not used by the line
 cells/starve_bias/       6b code DAC and mirror bias of the line (template), DC bench
 cells/line32/            32-stage line with ring/pulse mux (template), ring and pulse benches
 galop/                   Python: hand.py (equations), pdk.py, ngspice.py, netlist.py, sizing.py, sim.py,
-                         ring.py, sar.py, pulse.py, line_bench.py, spec.py, records.py, signoff.py
+                         ring.py, sar.py, pulse.py, line_bench.py, spec.py, records.py, signoff.py,
+                         segment_fit.py, mismatch_groups.py, stage_floor.py, diff_probe.py (sizing aids)
 tests/                   pytest (tests/cases: our inputs; tests/fixtures: from elsewhere)
 docs/                    hand_analysis.md (generated), references/ (copied by `make refs`)
 ```
