@@ -14,6 +14,9 @@ make            # main job: references, hand analysis (full sweep), sign-off rep
 make test       # CI short form (what .ci/run runs): reference check, short sweep, pytest, sign-off
 ```
 
+Measured 16 Dec: `bash .ci/run` in a fresh clone pinned to 2 CPUs took 28.4 min (exit 0, 99 pytest passed,
+sign-off 14 PASS / 0 FAIL / 6 PENDING). The line's CI form `make sim-ci` is not in it yet (issue 3).
+
 `make setup` needs Python 3.11, ngspice 45, KLayout 0.30, Magic 8.3, Yosys, OpenROAD, Icarus Verilog
 and `$PDK_ROOT/ihp-sg13g2`; anything missing is named in a one-line error. `PDK=ihp-sg13g2` is forced
 by the Makefile and by `galop.pdk.env()` for every tool run (this machine's default is sky130A), and
