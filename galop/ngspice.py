@@ -48,8 +48,15 @@ def _run_deck(deck: Path, timeout: float) -> dict:
 
 
 def workers() -> int:
+    """GALOP_JOBS, else the CPUs this process may run on (what `nproc` says: a CI runner or `taskset` may
+    allow fewer than os.cpu_count(), and one ngspice per allowed CPU is the fastest, flow notes)."""
     n = os.environ.get("GALOP_JOBS")
-    return int(n) if n else (os.cpu_count() or 2)
+    if n:
+        return int(n)
+    try:
+        return len(os.sched_getaffinity(0)) or 2
+    except AttributeError:          # not on Linux
+        return os.cpu_count() or 2
 
 
 def run_many(fn, jobs, progress: str = "", chunks=1):
