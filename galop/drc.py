@@ -59,9 +59,20 @@ def run(gds: Path, topcell: str = None, run_dir: Path = None) -> Counter:
            "--no_density"]
     e = env()
     e["KLAYOUT_PATH"] = str(pdk_root() / "libs.tech" / "klayout")
-    proc = subprocess.run(cmd, capture_output=True, text=True, env=e, cwd=run_dir)
-    (run_dir / "run_drc.log").write_text(proc.stdout + proc.stderr)
-    c = count_lyrdb(run_dir)
+    for attempt in (1, 2):
+        proc = subprocess.run(cmd, capture_output=True, text=True, env=e, cwd=run_dir)
+        log = proc.stdout + proc.stderr
+        (run_dir / "run_drc.log").write_text(log)
+        c = count_lyrdb(run_dir)
+        # KLayout 0.30.8 crashed once (signal 11 in the sg13g2_maximal deck, 8 threads, combiner, 16 Dec) on
+        # a layout that ran clean before and after: a crashed tool is run once more, never taken as a result
+        if proc.returncode != 0 and not c and "Signal number:" in log and attempt == 1:
+            print(f"drc: {gds.name}: KLayout crashed ({run_dir}/run_drc.log); running the deck once more", flush=True)
+            (run_dir / "run_drc.crash1.log").write_text(log)
+            for f in run_dir.glob("*.lyrdb"):
+                f.unlink()
+            continue
+        break
     if proc.returncode != 0 and not c:
         raise GalopError(f"{run_dir}/run_drc.log: the DRC deck failed (exit {proc.returncode}) without "
                          "violations in its report; read the log")
