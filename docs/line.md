@@ -109,7 +109,12 @@ toggles at 4.05 and 4.65 GHz (12/20, 14/24). Two changes, both measured:
 codes (`tests/cases/line_cal_codes.csv`, written by `make sim-short line-codes`) and their segment
 neighbours at tt/27, ss/0, ff/85; a code that is no longer the SAR's local answer fails with "run
 make sim-short line-codes" (a design change since the codes were committed). Pulses, 20 Monte Carlo runs
-at tt (5 at ss/ff) and the planted fault follow at those codes.
+at tt (5 at ss/ff) and the planted fault follow at those codes. Wall time on 2 CPUs (16 Dec, committed
+codes): 2042 s, of which the code checks (27 ring runs) 15 min and 42 pulse/Monte Carlo runs 19 min; it
+reproduces `make sim-short` run 2, the ff/85 C channel_centre failure included. The rest of `make test`
+took 28.4 min on 2 CPUs, so the line's CI form needs trimming before it joins (62 min together).
+The full table (`make sim`, 256 codes x 15 corners) was not run: at the measured ~65 s per ring run it is
+about 3840 x 65 s / 8 workers = 8.7 h on this machine.
 
 ## Kit/tool notes (sessions 3-5)
 
