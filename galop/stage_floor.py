@@ -19,7 +19,8 @@ from . import ngspice, sim
 from .sizing import SIZES
 
 POINTS = [("tt", 27, 63), ("ss", 0, 63), ("ff", 85, 63), ("ff", 85, 192)]
-WIRE = (20, 25)      # fF on op / on: Magic's wiring on op16 / on16 in the two-row line (docs/layout.md)
+WIRE = (20, 25)      # fF on op / on: Magic's wiring on op16 / on16 in the two-row line, extracted in the
+                     # previous try on its netlist (docs/layout.md); an estimate input, not a result of this probe
 
 
 def cases():

@@ -183,3 +183,30 @@ def test_two_row_track_order_respects_stub_overlap():
     assert row["vss"] == 0 and row["q"] < row["p"] < row["vdd"] and row["r"] == row["q"]
     with pytest.raises(GalopError, match="cycle"):
         tworow.assign_rows(span, {"p": {"q"}, "q": {"p"}}, [["p", "q", "r"]], bottom=["vss"], top=["vdd"])
+
+
+def test_drc_reruns_a_crashed_deck_once_and_never_takes_a_crash_as_clean(tmp_path, monkeypatch):
+    """galop.drc.run: a KLayout crash (signal 11, no violations counted) runs the deck once more; a second
+    crash is an error, never a clean result; a clean rerun after one crash is clean."""
+    import subprocess
+    from collections import Counter
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"")
+    crash = (1, "ERROR: Signal number: 11\n")
+
+    def fake(results, calls):
+        def run(cmd, **kw):
+            rc, out = results[min(len(calls), len(results) - 1)]
+            calls.append(cmd)
+            return subprocess.CompletedProcess(cmd, rc, out, "")
+        return run
+    monkeypatch.setattr(drc, "count_lyrdb", lambda d: Counter())
+    calls = []
+    monkeypatch.setattr(drc.subprocess, "run", fake([crash, crash], calls))
+    with pytest.raises(GalopError, match="DRC deck failed"):
+        drc.run(gds, run_dir=tmp_path / "r1")
+    assert len(calls) == 2
+    calls = []
+    monkeypatch.setattr(drc.subprocess, "run", fake([crash, (0, "")], calls))
+    assert drc.run(gds, run_dir=tmp_path / "r2") == Counter()
+    assert len(calls) == 2

@@ -217,7 +217,8 @@ corner; the other extracted rows (`make pex-rows`, `make pex-mc`) were not run o
 The line's rows pass at schematic level (docs/line.md), but the extracted line is 1.6-1.8x slower (tables
 above). Two probes tell whether sizing could close that gap; both run the hand analysis's 12-stage ring
 with the line's bias DAC, and put a wiring estimate (ideal C in the bench only: 20 fF on every op, 25 fF
-on every on, Magic's op16/on16 wiring in the two-row line) on the schematic:
+on every on: Magic's op16/on16 wiring in the two-row line, extracted in the cut-off try on its netlist and
+not re-extracted per net this session) on the schematic:
 
 `make stage-floor` (galop/stage_floor.py), td in ps:
 
