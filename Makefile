@@ -8,21 +8,30 @@ SHARED ?= ../shared
 N     ?= 500
 
 # Each block adds its own targets in mk/<block>.mk and appends its CI steps to TEST_TARGETS and its
-# full-form steps to ALL_TARGETS.
-# The line's CI form (`sim-ci`) is NOT in make test: channel_centre fails at ff/85 C 3.45 GHz (+38.7 MHz, issue 3,
-# docs/line.md); it joins TEST_TARGETS once `make sim-short` passes every row.
-TEST_TARGETS :=
-ALL_TARGETS :=
+# full-form steps to ALL_TARGETS. Every bench runs in both: its short form in `make test`, its full form in
+# `make`. A bench exits 1 only on a miss that spec/unmet.csv does not hold (galop.unmet.gate), so the run
+# goes on past a listed miss; `make test` and `make` always end with the unmet list and the sign-off table
+# (galop.unmet), which fail on any of the list's four rules (README, "The unmet list").
+TEST_TARGETS := sim-ci
+ALL_TARGETS := sim mc
 -include $(sort $(wildcard mk/*.mk))
 
-.PHONY: all setup refs refs-check hand hand-short sim sim-short sim-ci line-codes mc mc-groups segment-fit stage-floor diff-probe signoff test pytest clean
+.PHONY: all all-steps setup refs refs-check hand hand-short sim sim-short sim-ci line-codes mc mc-groups segment-fit \
+	stage-floor diff-probe signoff unmet unmet-full test test-steps pytest clean records-clean
 
-all: refs hand sim $(ALL_TARGETS) signoff
+# The main job: every full form, then the unmet list in its full form (writes docs/signoff_full.json when
+# the list holds). -k: one failing step does not hide the verdicts of the others; the exit status is kept.
+all:
+	@$(MAKE) --no-print-directory records-clean
+	@$(MAKE) --no-print-directory -k all-steps; rc=$$?; \
+	  $(PY) -m galop.unmet --form full --write-full; rc2=$$?; \
+	  echo "make: steps exit $$rc, unmet list exit $$rc2"; [ $$rc -eq 0 ] && [ $$rc2 -eq 0 ]
+all-steps: refs hand $(ALL_TARGETS)
 
 setup:
+	@python3 -m galop.toolcheck --install
 	@command -v python3.11 >/dev/null || command -v python3 >/dev/null || { echo "setup: python3.11 not found; install Python 3.11" >&2; exit 1; }
 	@python3 -c 'import sys; sys.exit(0 if sys.version_info[:2]==(3,11) else 1)' || { echo "setup: python3 is not 3.11; put Python 3.11 first on PATH" >&2; exit 1; }
-	@python3 -m galop.toolcheck
 	@test -x $(PY) || python3 -m venv .venv
 	@$(PY) -m pip install -q --upgrade pip >/dev/null
 	@$(PY) -m pip install -q -e . && echo "setup: .venv ready ($$($(PY) -c 'import numpy,scipy,laygo2,klayout; print("numpy",numpy.__version__,"scipy",scipy.__version__)'))"
@@ -41,12 +50,27 @@ hand-short:
 
 signoff:
 	$(PY) -m galop.signoff
+# the unmet list and the sign-off table against this build's records (ci form: what make test runs)
+unmet:
+	$(PY) -m galop.unmet --form ci
+unmet-full:
+	$(PY) -m galop.unmet --form full
 
 pytest:
 	$(PY) -m pytest -q
 
-# CI short form: reference check, unit tests (with their short simulations), then the sign-off report.
-test: refs-check hand-short pytest $(TEST_TARGETS) signoff
+# CI short form: reference check, unit tests, every bench's short form; then ALWAYS the unmet list and the
+# sign-off table (even when a step failed), and the exit status of both. Records start empty: a verdict
+# comes from this run only.
+test:
+	@$(MAKE) --no-print-directory records-clean
+	@$(MAKE) --no-print-directory -k test-steps; rc=$$?; \
+	  $(PY) -m galop.unmet --form ci; rc2=$$?; \
+	  echo "make test: steps exit $$rc, unmet list exit $$rc2"; [ $$rc -eq 0 ] && [ $$rc2 -eq 0 ]
+test-steps: refs-check hand-short pytest $(TEST_TARGETS)
+
+records-clean:
+	rm -rf build/records
 
 clean:
 	rm -rf build

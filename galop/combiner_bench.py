@@ -34,7 +34,8 @@ from pathlib import Path
 import numpy as np
 
 from . import BUILD, ROOT, GalopError
-from . import netlist, ngspice, pdk, records
+from . import netlist, ngspice, pdk, records, unmet
+from .spec import load as load_spec
 from .hand import CHANNELS_GHZ, sinc_10db_x
 from .sim import VDD, bits
 
@@ -310,7 +311,7 @@ def pulse_job(job) -> dict:
         m = {k.lower(): float(v) for k, v in ngspice._MEAS.findall((d / "tb.log").read_text())}
     if not m or "qdd" not in m:
         (d / "tb.sp").write_text(txt)
-        m = ngspice.run_deck(d / "tb.sp", timeout=3600)["meas"]
+        m = ngspice.run_deck(d / "tb.sp")["meas"]
     w = np.loadtxt(d / "wave.txt", skiprows=1)
     t = np.arange(0.0, tstop, DT)
     res = dict(corner=corner, temp=temp, ch=ch, code=code, sel=sel, stuck=stuck, load=load, dt=DT,
@@ -687,7 +688,24 @@ def run(form: str, only_fault=False) -> int:
         (OUT / "fault.json").write_text(json.dumps(fault, indent=1, default=float))
     for f_ in fails:
         print(f"FAIL: {f_}")
-    return 1 if fails else 0
+    failed_checks = []
+    if not only_fault:
+        health = [f_ for f_ in fails if not f_.startswith("planted fault")]
+        records.check(f"combiner:pulses_{form}", not health, measured=len(health),
+                      note="every pulse keeps its toggles, centre and -10 dB bandwidth within the combiner's "
+                           "checks, DB-BPSK measurable: " + ("; ".join(health)[:300] if health else "all"))
+        if health:
+            failed_checks.append(f"combiner:pulses_{form}")
+    caught = all(x["caught"] for x in fault)
+    records.check("fault:combiner_stuck_mask", caught and bool(fault), measured=sum(x["caught"] for x in fault),
+                  note=f"stage {FAULT_STAGE} mask stuck at 0, caught at " +
+                       ", ".join(f"{x['channel_ghz']} GHz" for x in fault if x["caught"]))
+    if not (caught and fault):
+        failed_checks.append("fault:combiner_stuck_mask")
+    spec = load_spec()
+    failed_cells = [(r["row"], records.corner_key(r["corner"], r["temp_c"]), r["view"]) for r in recs
+                    if not spec[r["row"]].passes(r["measured"])]
+    return unmet.gate(failed_checks, failed_cells, who=f"combiner {form}")
 
 
 def main(argv=None) -> int:

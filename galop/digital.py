@@ -22,7 +22,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import BUILD, ROOT, GalopError
-from . import pdk, ring
+from . import pdk, records, ring, unmet
 from .sar import sar, target_ring_mhz_abs
 
 RTL = ROOT / "rtl"
@@ -515,7 +515,11 @@ def run_all(view: str, defines=(), jobs=2) -> int:
     (OUT / f"{view}.json").write_text(json.dumps(res, indent=1))
     n = sum(x["errors"] for x in res)
     print(f"digital {view}: {'PASS' if n == 0 else 'FAIL'} ({n} errors, {time.time() - t0:.0f} s)")
-    return 0 if n == 0 else 1
+    if defines:         # a planted-fault run: its verdict belongs to the test that planted it
+        return 0 if n == 0 else 1
+    name = "digital:" + view.replace("-", "_")
+    records.check(name, n == 0, measured=n, note=f"registers, PRBS7 and SAR benches on the {view} view: {n} errors")
+    return unmet.gate([] if n == 0 else [name], who=f"digital {view}")
 
 
 # ---------------------------------------------------------------- physical flow (ORFS) and sign-off
@@ -667,7 +671,8 @@ def run_flow(upto: str = "final") -> int:
         log = (work / "logs" / "ihp-sg13g2" / "galop_ctrl" / "base" / "5_1_grt.log").read_text()
         ok = "[ERROR" not in log
         print(f"digital grt: ORFS through global route {'PASS' if ok else 'FAIL'} ({time.time() - t0:.0f} s)")
-        return 0 if ok else 1
+        records.check("digital:grt", ok, note="ORFS through global route without [ERROR in 5_1_grt.log")
+        return unmet.gate([] if ok else ["digital:grt"], who="digital grt")
     orfs("finish")
     gds, odb = ORFS_RES / "6_final.gds", ORFS_RES / "6_final.odb"
     rep = dict(stats=block_stats())
@@ -699,9 +704,15 @@ def run_flow(upto: str = "final") -> int:
           f"{sl['leakage_ua']:.2f} uA at slow 1.08 V 125 C (liberty; for the tile's standby row, limit 10 uA for the tile)")
     for name, val, lim, ok in checks:
         print(f"digital: {name:46s} measured {val!s:>10s} limit {lim:>8s} {'PASS' if ok else 'FAIL'}")
-    ok = all(c[3] for c in checks)
-    print(f"digital: {'PASS' if ok else 'FAIL'} ({time.time() - t0:.0f} s); report {SIGN / 'report.json'}")
-    return 0 if ok else 1
+    ok = all(c[3] for c in checks[:5]) and checks[7][3]
+    print(f"digital: {'PASS' if ok or all(c[3] for c in checks) else 'FAIL'} ({time.time() - t0:.0f} s); "
+          f"report {SIGN / 'report.json'}")
+    records.check("digital:flow", ok, note="ORFS to GDS: DRC 0, LVS PASS, setup/hold slack >= 0, GLS of the routed netlist")
+    records.check("fault:digital_drc_m1_sliver", checks[5][3], measured=rep["drc_fault"]["violations"])
+    records.check("fault:digital_lvs_missing_cell", checks[6][3], note=str(rep["lvs_fault"]["status"]))
+    bad = [n for n, k in (("digital:flow", ok), ("fault:digital_drc_m1_sliver", checks[5][3]),
+                          ("fault:digital_lvs_missing_cell", checks[6][3])) if not k]
+    return unmet.gate(bad, who="digital flow")
 
 
 def main(argv=None) -> int:

@@ -15,6 +15,7 @@ from collections import Counter
 from pathlib import Path
 
 from . import BUILD, GalopError
+from . import records, unmet
 from .pdk import env, pdk_root, kit_runner
 
 
@@ -85,7 +86,7 @@ def main(argv=None):
     ap.add_argument("--topcell")
     ap.add_argument("--expect-fail", action="store_true", help="planted fault: pass only if DRC fails")
     a = ap.parse_args(argv)
-    bad = 0
+    bad = []
     t0 = time.time()
     from concurrent.futures import ThreadPoolExecutor
     jobs = max(1, min(len(a.gds), int(os.environ.get("GALOP_JOBS", "2"))))
@@ -101,11 +102,14 @@ def main(argv=None):
         rules = ", ".join(f"{k}:{v}" for k, v in sorted(c.items()))
         status = "clean" if n == 0 else f"{n} violations ({rules})"
         print(f"drc: {g}: {status} [batch {time.time() - t0:.0f} s]", flush=True)
-        if (n == 0) == a.expect_fail:
-            bad += 1
+        name = unmet.check_name("drc", g, a.expect_fail)
+        ok = (n == 0) != a.expect_fail
+        records.check(name, ok, measured=n, note=("planted fault: " if a.expect_fail else "") + status)
+        if not ok:
+            bad.append(name)
     if a.expect_fail and bad:
         print("drc: planted fault NOT caught")
-    return 1 if bad else 0
+    return unmet.gate(bad, who="drc")
 
 
 if __name__ == "__main__":

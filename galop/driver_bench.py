@@ -32,7 +32,7 @@ import time
 
 from . import BUILD, CELLS, GalopError
 from . import driver_sizing as dz
-from . import netlist, ngspice, pdk, records
+from . import netlist, ngspice, pdk, records, unmet
 from .hand import CHANNELS_GHZ, SHORT_CORNERS
 from .spec import load as load_spec
 
@@ -232,7 +232,11 @@ def main(argv=None) -> int:
             return calibrate()
         OUT.mkdir(parents=True, exist_ok=True)
         if a.fault:
-            return run_fault() | run_gain_fault(load_spec())
+            run_fault()
+            run_gain_fault(load_spec())
+            ck = records.read_checks()
+            return unmet.gate([n for n in ("fault:driver_open_legs", "fault:driver_stack_short_own_check")
+                               if not ck[n]["passed"]], who="driver faults")
         return run(a.form, t0)
     except GalopError as e:
         print(f"error: {e}", file=sys.stderr)
@@ -253,6 +257,9 @@ def run_gain_fault(spec) -> int:
     print(f"planted fault (legs {GAIN_FAULT_LEGS} open), tt/27C 4.05 GHz: step error {chk['step_err_db']:.2f} dB, "
           f"monotonic={chk['monotonic']} -> gain_steps {'PASS' if ok_g else 'FAIL'}; peak {chk['peak_mvpp']:.0f} "
           f"mVpp -> peak_output {'PASS' if ok_p else 'FAIL'}")
+    records.check("fault:driver_open_legs", not (ok_g or ok_p), measured=chk["peak_mvpp"],
+                  note=f"legs {GAIN_FAULT_LEGS} open, tt/27C 4.05 GHz: step error {chk['step_err_db']:.2f} dB, "
+                       f"peak {chk['peak_mvpp']:.0f} mVpp")
     if ok_g or ok_p:
         print("driver: open-leg fault NOT caught by " + " and ".join(
             n for n, ok in (("gain_steps", ok_g), ("peak_output", ok_p)) if ok), file=sys.stderr)
@@ -267,6 +274,9 @@ def run_fault() -> int:
     r = dict(leak_check(rows), rows=rows)
     (OUT / "fault.json").write_text(json.dumps(r, indent=1))
     print(leak_text(r, "planted fault (shorted stacked PMOS enable devices)"))
+    records.check("fault:driver_stack_short_own_check", r["status"] != "PASS",
+                  note="shorted stacked PMOS enable devices against the driver's own standby check (not the tile's "
+                       "standby_leakage row: see spec/unmet.csv)")
     if r["status"] == "PASS":
         print("driver: planted fault NOT caught by the standby leakage check", file=sys.stderr)
         return 1
@@ -292,7 +302,8 @@ def run(form: str, t0: float) -> int:
         chk = gain_check(res)
         note = ("monotonic" if chk["monotonic"] else "NOT monotonic") + \
             f"; planned step {dz.STEP_DB:g} dB; worst of {', '.join(str(f) for f in CHANNELS_GHZ)} GHz"
-        recs.append(records.record("gain_steps", c, t, chk["step_err_db"], note=note))
+        recs.append(records.record("gain_steps", c, t, chk["step_err_db"], note=note,
+                                   invalid="" if chk["monotonic"] else "gain not monotonic"))
         recs.append(records.record("peak_output", c, t, chk["peak_mvpp"],
                                    note="gain 7, lowest of the 3 channels, 50 ohm after pad C and DC block"))
         ok_g = spec["gain_steps"].passes(chk["step_err_db"]) and chk["monotonic"]
@@ -319,6 +330,8 @@ def run(form: str, t0: float) -> int:
         worst_pj=worst_e, rows=en), indent=1))
     print(f"energy per pulse (driver share, max gain): worst {worst_e:.2f} pJ = "
           f"{100 * worst_e / spec['energy_per_pulse'].limit:.0f} % of the tile's 40 pJ")
+    records.check(f"driver:energy_share_{form}", worst_e <= ENERGY_SHARE_PJ, measured=worst_e,
+                  note=f"driver's energy per pulse at max gain <= {ENERGY_SHARE_PJ:g} pJ (its share of the tile's 40 pJ)")
     if worst_e > ENERGY_SHARE_PJ:
         fails.append(f"energy: driver alone {worst_e:.1f} pJ > {ENERGY_SHARE_PJ:g} pJ")
     # leakage: the driver's share of the tile's standby_leakage row
@@ -332,6 +345,7 @@ def run(form: str, t0: float) -> int:
               f"(output stage {r['stby_out_ua'] * 1e3:.2f} nA), active idle {r['idle_ua'] * 1e3:.2f} nA "
               f"(output stage {r['idle_out_ua'] * 1e3:.2f} nA), output-stage cut {r['stack_cut']:.1f}x")
     print(leak_text(chk, "driver"))
+    records.check(f"driver:standby_share_{form}", chk["status"] == "PASS", note=leak_text(chk, "driver")[:300])
     if chk["status"] != "PASS":
         fails.append(leak_text(chk, "standby leakage (driver)"))
     (OUT / f"gain_{form}.json").write_text(json.dumps(dict(summary=summary, rows=gain), indent=1))
@@ -339,11 +353,17 @@ def run(form: str, t0: float) -> int:
     plot(gain, OUT / f"gain_vs_setting_{form}.png")
     if form == "full":
         shutil.copyfile(OUT / "gain_vs_setting_full.png", CELLS / "driver" / "gain_vs_setting.png")
-    rc = run_fault() | run_gain_fault(spec)          # planted faults, both forms
+    run_fault()
+    run_gain_fault(spec)          # planted faults, both forms: their verdicts are check records
     for f in fails:
         print(f"driver FAIL: {f}", file=sys.stderr)
-    print(f"driver ({form}): {'PASS' if not fails and rc == 0 else 'FAIL'} in {time.time() - t0:.0f} s")
-    return 1 if fails or rc else 0
+    print(f"driver ({form}): {'PASS' if not fails else 'FAIL'} in {time.time() - t0:.0f} s")
+    failed_cells = [(r["row"], records.corner_key(r["corner"], r["temp_c"]), r["view"]) for r in recs
+                    if not spec[r["row"]].passes(r["measured"]) or r.get("invalid")]
+    ck = records.read_checks()
+    failed_checks = [n for n in ("fault:driver_open_legs", "fault:driver_stack_short_own_check",
+                                 f"driver:energy_share_{form}", f"driver:standby_share_{form}") if not ck[n]["passed"]]
+    return unmet.gate(failed_checks, failed_cells, who=f"driver {form}")
 
 
 def _any_job(j):

@@ -30,7 +30,7 @@ from pathlib import Path
 
 from . import BUILD, GalopError
 from . import driver_bench as db
-from . import ngspice, records
+from . import ngspice, records, unmet
 from .hand import CHANNELS_GHZ, SHORT_CORNERS
 from .pdk import env, pdk_root
 from .spec import load as load_spec
@@ -161,7 +161,7 @@ def extract(gds: Path, force=False) -> tuple:
     (d / "ext.tcl").write_text(MAGIC_SCRIPT.format(gds="flat.gds", top=NAME, out=raw.name))
     try:
         p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "ext.tcl"], cwd=d, env=env(),
-                           capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL)
+                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise GalopError("magic: not on PATH; install Magic 8.3 (make setup checks it)") from None
     (d / "magic.log").write_text(p.stdout + p.stderr)
@@ -224,7 +224,8 @@ def main(argv=None) -> int:
         chs = f"{', '.join(str(f) for f in chans)} GHz"
         recs.append(records.record("gain_steps", c, t, ch["step_err_db"], view="extracted",
                                    note=("monotonic" if ch["monotonic"] else "NOT monotonic") +
-                                   f"; Magic R+C extracted layout; worst of {chs}"))
+                                   f"; Magic R+C extracted layout; worst of {chs}",
+                                   invalid="" if ch["monotonic"] else "gain not monotonic"))
         recs.append(records.record("peak_output", c, t, ch["peak_mvpp"], view="extracted",
                                    note=f"gain 7, lowest of {chs}; Magic R+C extracted layout"))
         sc = [r for k, r in rows if k == "sch" and (r["corner"], r["temp"]) == (c, t)]
@@ -248,6 +249,9 @@ def main(argv=None) -> int:
           f"{fc['peak_mvpp']:.0f} mVpp -> peak_output {'PASS' if fc['ok_p'] else 'FAIL'}; step error "
           f"{fc['step_err_db']:.2f} dB, monotonic={fc['monotonic']} -> gain_steps {'PASS' if fc['ok_g'] else 'FAIL'}")
     caught = not fc["ok_p"] and not fc["ok_g"]
+    records.check("fault:driver_thin_legs_layout", caught, measured=fc["peak_mvpp"],
+                  note=f"layout legs thinned ({', '.join(FAULT_RESIZE)}), extracted, tt/27C 4.05 GHz: peak "
+                       f"{fc['peak_mvpp']:.0f} mVpp, step error {fc['step_err_db']:.2f} dB")
     if not caught:
         fails.append("planted fault (thin top legs in the layout) NOT caught by " +
                      " and ".join(n for n, ok in (("peak_output", fc["ok_p"]), ("gain_steps", fc["ok_g"])) if ok))
@@ -256,7 +260,9 @@ def main(argv=None) -> int:
     for f in fails:
         print(f"driver-pex FAIL: {f}", file=sys.stderr)
     print(f"driver-pex ({a.form}): {'PASS' if not fails else 'FAIL'} in {time.time() - t0:.0f} s")
-    return 1 if fails else 0
+    failed_cells = [(r["row"], records.corner_key(r["corner"], r["temp_c"]), r["view"]) for r in recs
+                    if not spec[r["row"]].passes(r["measured"]) or r.get("invalid")]
+    return unmet.gate([] if caught else ["fault:driver_thin_legs_layout"], failed_cells, who=f"driver-pex {a.form}")
 
 
 if __name__ == "__main__":

@@ -352,10 +352,16 @@ def main(argv=None) -> int:
         (ROOT / "docs" / "hand_analysis.json").write_text(json.dumps(h, indent=1, default=float))
     print(md)
     bad = [r for r in h["item3"]["coverage"] if not r["covers"]]
+    from . import records, unmet
+    name = "hand:coverage_" + ("short" if short else "full")
+    records.check(name, not bad, measured=len(bad),
+                  note="12-stage ring of the real stage covers both channel extremes without a segment gap at "
+                       + ("every swept corner" if not bad else "all but " + ", ".join(f"{r['corner']}/{r['temp']}C" for r in bad)))
     if bad:
         # The hand analysis reports; the sign-off row channel_centre (line bench) is the gate.
         print("WARNING: the first-cut stage does not cover both channel extremes at " +
               ", ".join(f"{r['corner']}/{r['temp']}C" for r in bad) + " (see item 3)", file=sys.stderr)
+        return unmet.gate([name], who="hand")
     return 0
 
 

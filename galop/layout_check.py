@@ -18,7 +18,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import GalopError
+from . import GalopError, records, unmet
 from .layout import kit
 
 STAGE = "galop_delay_cell"
@@ -183,7 +183,7 @@ def main(argv=None):
     ap.add_argument("gds", nargs="+")
     ap.add_argument("--expect-fail", action="store_true", help="planted fault: pass only if the check fails")
     a = ap.parse_args(argv)
-    missed = 0
+    missed = []
     for g in a.gds:
         t0 = time.time()
         try:
@@ -201,11 +201,14 @@ def main(argv=None):
         print(f"layout-check: {g}: {status}: {s} [{time.time() - t0:.1f} s]", flush=True)
         for b in r["bad"]:
             print(f"  - {b}")
-        if bool(r["bad"]) != a.expect_fail:
-            missed += 1
+        name = unmet.check_name("layout_check", g, a.expect_fail)
+        ok = bool(r["bad"]) == a.expect_fail
+        records.check(name, ok, measured=len(r["bad"]), note=("planted fault: " if a.expect_fail else "") + status)
+        if not ok:
+            missed.append(name)
     if a.expect_fail and missed:
         print("layout-check: planted fault NOT caught")
-    return 1 if missed else 0
+    return unmet.gate(missed, who="layout-check")
 
 
 if __name__ == "__main__":

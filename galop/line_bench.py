@@ -24,7 +24,7 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 
 from . import BUILD, ROOT, GalopError
-from . import ngspice, pdk, pulse, records, ring
+from . import ngspice, pdk, pulse, records, ring, unmet
 from .hand import CHANNELS_GHZ, FULL_CORNERS, SHORT_CORNERS
 from .sar import sar, target_ring_mhz_kappa
 from .spec import load as load_spec
@@ -370,14 +370,25 @@ def main(argv=None) -> int:
         return 2
     recs = []
     for (c, t), rr in rows.items():
+        n_fail, n_all = len(rr["mc_failed"]), rr["n_mc"] + len(rr["mc_failed"])
+        # fixed, counted exclusion rule (no wall clock is involved since ngspice runs have no timeout): up to
+        # 10 % of the seeds may fail their operating point and are listed; more make the Monte Carlo rows
+        # invalid (FAIL), because the figure no longer describes the population
+        bad_mc = (f"{n_fail} of {n_all} Monte Carlo seeds failed to converge ({rr['mc_failed']}), more than 10 %"
+                  if n_fail > 0.1 * max(1, n_all) else "")
         for name in ("channel_centre", "freq_step", "edge_mismatch", "edge30_error", "dbbpsk_shift"):
-            recs.append(records.record(name, c, t, rr[name], note=f"{rr['n_mc']} MC runs" + (f" (seeds {rr['mc_failed']} failed to converge, excluded)"
-                                                                               if rr["mc_failed"] else "") if name in
-                                       ("edge_mismatch", "edge30_error", "dbbpsk_shift") else ""))
+            mc_row = name in ("edge_mismatch", "edge30_error", "dbbpsk_shift")
+            note = (f"{rr['n_mc']} MC runs" + (f" (seeds {rr['mc_failed']} failed to converge, excluded)"
+                                               if rr["mc_failed"] else "")) if mc_row else ""
+            recs.append(records.record(name, c, t, rr[name], note=note, invalid=bad_mc if mc_row else "",
+                                       mc_runs=rr["n_mc"] if mc_row else None))
     if not a.mc_only:
         records.write("line32", recs)
     else:
-        records.write("line32_mc", [r for r in recs if r["row"] in ("edge_mismatch", "edge30_error", "dbbpsk_shift")])
+        records.write(f"line32_mc{n_mc}", [r for r in recs if r["row"] in ("edge_mismatch", "edge30_error", "dbbpsk_shift")])
+        rr = rows[("tt", 27)]
+        records.check(f"mc:line{n_mc}", not any(r.get("invalid") for r in recs), measured=rr["n_mc"],
+                      note=f"{rr['n_mc']} Monte Carlo runs at tt/27 C done (seeds 1..{n_mc}; failed: {rr['mc_failed']})")
     (OUT / f"sar_{tag}.json").write_text(json.dumps(dict(kappa={str(k): v for k, v in kappa.items()}, cal=cal), indent=1))
     (OUT / f"pulse_{tag}.json").write_text(json.dumps(pulses))
     plot_hist(pulses, OUT / f"mc_hist_{tag}.png", f"line32 stage delay, tt/27 C, {a.form}")
@@ -392,23 +403,28 @@ def main(argv=None) -> int:
         print(f"{c + '/' + str(t):8s} {rr['channel_centre']:11.1f} {rr['freq_step']:9.1f} {rr['edge_mismatch']:11.3f} "
               f"{rr['edge30_error']:10.4f} {rr['dbbpsk_shift']:9.3f} {rr['n_mc']:4d}")
     fails = check_rows(rows, spec)
-    for (c, t), rr in rows.items():         # a few non-converging seeds are listed; more than 10 % fail the bench
-        if len(rr["mc_failed"]) > 0.1 * max(1, rr["n_mc"] + len(rr["mc_failed"])):
-            fails.append(f"Monte Carlo {c}/{t}C: seeds {rr['mc_failed']} failed to converge (more than 10 %)")
-        elif rr["mc_failed"]:
-            print(f"NOTE Monte Carlo {c}/{t}C: seeds {rr['mc_failed']} failed to converge and are excluded")
-    rc = 0
+    failed_cells = [(r["row"], records.corner_key(r["corner"], r["temp_c"]), r["view"]) for r in recs
+                    if not spec[r["row"]].passes(r["measured"]) or r.get("invalid")]
+    for r in recs:
+        if r.get("invalid"):
+            fails.append(f"{r['row']} {r['corner']}/{r['temp_c']}C: {r['invalid']}")
+        elif r["row"] == "edge_mismatch" and any(rr["mc_failed"] for rr in rows.values()):
+            print(f"NOTE Monte Carlo {r['corner']}/{r['temp_c']}C: {r['note']}")
     for f in fails:
         print(f"FAIL {f}")
-        rc = 1
+    failed_checks = []
     if fault is not None:
         ff = check_rows({("tt", 27): {k: fault[k] for k in ("edge_mismatch", "edge30_error")}}, spec)
         (OUT / "fault.json").write_text(json.dumps(dict(stage=FAULT_STAGE, rows=fault, fails=ff), indent=1))
+        caught = len(ff) == 2
         print(f"planted fault (stage {FAULT_STAGE} starve at half width): mismatch {fault['edge_mismatch']:.2f} %, "
-              f"edge30 {fault['edge30_error']:.3f} td -> {'caught' if len(ff) == 2 else 'NOT CAUGHT'}")
-        if len(ff) != 2:
-            rc = 1
-    return rc
+              f"edge30 {fault['edge30_error']:.3f} td -> {'caught' if caught else 'NOT CAUGHT'}")
+        records.check("fault:line_starve_half_width", caught, measured=fault["edge_mismatch"],
+                      note=f"stage {FAULT_STAGE} starve devices at half width, tt/27 C, {fault['n_mc']} MC runs: "
+                           f"edge_mismatch {fault['edge_mismatch']:.2f} %, edge30 {fault['edge30_error']:.3f} td")
+        if not caught:
+            failed_checks.append("fault:line_starve_half_width")
+    return unmet.gate(failed_checks, failed_cells, who=f"line32 {a.form}")
 
 
 if __name__ == "__main__":

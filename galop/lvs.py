@@ -15,7 +15,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import BUILD, GalopError
+from . import BUILD, GalopError, records, unmet
 from .pdk import env, kit_runner, pdk_root
 
 _DEV_LINE = re.compile(r"^\s*[MCRmcr]\S*\s", re.M)
@@ -105,7 +105,7 @@ def main(argv=None):
     ap.add_argument("--topcell")
     ap.add_argument("--expect-fail", action="store_true", help="planted fault: pass only if LVS fails")
     a = ap.parse_args(argv)
-    bad = 0
+    bad = []
     t0 = time.time()
     from concurrent.futures import ThreadPoolExecutor
     jobs = max(1, min(len(a.gds), int(os.environ.get("GALOP_JOBS", "2"))))
@@ -122,11 +122,15 @@ def main(argv=None):
                                      else "; log: netlists don't match")
         print(f"lvs: {g}: {status} (devices matched: layout {r['layout_devices']}, "
               f"schematic {r['schematic_devices']}, CDL lines {r['cdl_device_lines']}){detail} [batch {time.time() - t0:.0f} s]", flush=True)
-        if r["ok"] == a.expect_fail:
-            bad += 1
+        name = unmet.check_name("lvs", g, a.expect_fail)
+        ok = r["ok"] != a.expect_fail
+        records.check(name, ok, measured=r["layout_devices"],
+                      note=("planted fault: " if a.expect_fail else "") + status + detail[:200])
+        if not ok:
+            bad.append(name)
     if a.expect_fail and bad:
         print("lvs: planted fault NOT caught")
-    return 1 if bad else 0
+    return unmet.gate(bad, who="lvs")
 
 
 if __name__ == "__main__":

@@ -3,6 +3,10 @@
 Decks are run directly (`ngspice -b deck.sp`) rather than through spicelib's `-b -r` mode, which disables
 `.meas`/`meas` (flow notes). Each job uses one thread; parallelism comes from a process pool over nproc.
 Results come back as `name = value` lines printed by `print`/`meas`, or as wrdata files read by numpy.
+A run is bounded by count, never by seconds: the deck's transient length and step (tstop, tmax), ngspice's
+iteration limits (itl1 for the operating point, itl4 per time point) and its own "timestep too small"
+abort. A wall-clock timeout would let a loaded machine silently drop runs (a Monte Carlo seed lost to load
+is a different population), so there is none.
 """
 import os
 import re
@@ -19,20 +23,14 @@ FAIL_PATTERNS = ("timestep too small", "simulation(s) aborted", "doAnalyses: TRA
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def run_deck(deck: Path, timeout: float = 900) -> dict:
+def run_deck(deck: Path) -> dict:
     """Run one deck; return {'meas': {name: value}, 'log': text}. Raise GalopError on non-convergence."""
-    return _run_deck(Path(deck), timeout)
-
-
-def _run_deck(deck: Path, timeout: float) -> dict:
+    deck = Path(deck)
     try:
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env(),
-                              capture_output=True, text=True, timeout=timeout)
+                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise GalopError("ngspice: not on PATH; install ngspice 45 (make setup checks it)") from None
-    except subprocess.TimeoutExpired:
-        raise GalopError(f"{deck}: ngspice did not finish in {timeout:.0f} s; shorten the transient "
-                         "or loosen reltol") from None
     log = proc.stdout + proc.stderr
     (deck.parent / (deck.stem + ".log")).write_text(log)
     low = log.lower()

@@ -482,7 +482,7 @@ def extract(force=False) -> Path:
     t1 = time.time()
     try:
         p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), "ext.tcl"], cwd=d,
-                           env=env(), capture_output=True, text=True, timeout=1800, stdin=subprocess.DEVNULL)
+                           env=env(), capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise GalopError("magic: not on PATH; install Magic 8.3 (make setup checks it)") from None
     (d / "magic.log").write_text(p.stdout + p.stderr)

@@ -8,6 +8,13 @@
       the line rows with view=extracted (build/records/line32_pex.json): for every channel and corner the
       code whose extracted PULSE gives the channel (channel_centre: is it reachable by some code), the
       frequency step to its starve neighbours (freq_step), and edge30_error of the nominal pulses.
+  python -m galop.pex_line short [--runs 3]
+      the CI form (`make pex-short`, one corner: tt/27 C): extraction, one nominal extracted pulse at the
+      fastest code (63) and fixed-seed Monte Carlo (seeds 1..runs) at that code, all at 5 ps. Records at
+      view=extracted: channel_centre as a LOWER BOUND when a channel lies beyond the fastest code's frequency
+      (the error of the best code is at least that distance; nothing is recorded when every channel is
+      inside the range: deciding it needs the code search of `rows`), and the Monte Carlo rows on `runs` runs
+      (a PASS on fewer runs than the row's count is indicative only, galop.unmet).
   python -m galop.pex_line mc --runs 40
       fixed-seed Monte Carlo (seeds 1..N, setseed + mc_source) of the extracted line in pulse mode at the
       4.05 GHz code of tt/27 C: edge_mismatch, edge30_error, dbbpsk_shift (build/records/line32_pex_mc.json).
@@ -32,7 +39,7 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 
 from . import BUILD, GalopError
-from . import netlist, ngspice, pdk, pex, pulse, records, ring
+from . import netlist, ngspice, pdk, pex, pulse, records, ring, unmet
 from .hand import CHANNELS_GHZ, SHORT_CORNERS
 from .sim import VDD, bits
 from .sizing import SIZES
@@ -47,13 +54,6 @@ EXT = dict(extracted=True)
 # 2 ps took ~2.5x as long
 MC_TSTEP = "5p"
 SEARCH_TSTEP = "5p"        # the code search and the step to the neighbours; the centre at pulse.TSTEP
-EXT_TIMEOUT = 4 * 3600     # s: an extracted ring run took 8-17 min at tt/27 C on this machine (5 ps step)
-
-
-def _worker_init():
-    """Pool initializer: ngspice.run_deck's default timeout (900 s) is too short for the extracted line;
-    galop.ring.ring_job does not pass one, so the default is raised in these worker processes only."""
-    ngspice.run_deck.__defaults__ = (EXT_TIMEOUT,)
 
 
 def pulse_job_ext(job) -> dict:
@@ -62,12 +62,15 @@ def pulse_job_ext(job) -> dict:
     and its step (pulse.TSTEP) unless tstep is given (Monte Carlo: MC_TSTEP)."""
     code, corner, temp, tag, seed, var = job
     pdk.check_corner(corner, f"pulse job {tag}")
-    d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"pulse_{corner}_{temp}_{code}_s{seed}")
+    step = var.get("tstep", pulse.TSTEP)
+    # one run folder per (code, seed, step): the code search (5 ps) and the centre run (2 ps) of one code
+    # must not share a folder when two workers run them at once
+    d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"pulse_{corner}_{temp}_{code}_s{seed}_{step}")
     td_ps = var.get("td_ps", 200.0)
     tstop = pulse.TCLK + 0.2e-9 + 36 * td_ps * 1e-12
     txt = netlist.render("line32/tb_pulse.sp.j2", libs=pdk.model_libs(corner, mismatch=seed > 0), temp=temp,
                          line=".option klu\n" + pex.extracted_line32(), vdd=VDD, code=code, bits=bits(code), corner=corner,
-                         mc=seed > 0, seed=seed, tclk=pulse.TCLK, tstep=var.get("tstep", pulse.TSTEP),
+                         mc=seed > 0, seed=seed, tclk=pulse.TCLK, tstep=step,
                          tstop=f"{tstop * 1e9:.3f}n", cload=pulse.CLOAD)
     # KLU (as galop.ring.ring_job for the extracted line: the default solver's operating point of the
     # extracted line ran > 10 min, KLU's 43 s) and the quiet line's state (every op low, every on high)
@@ -85,7 +88,7 @@ def pulse_job_ext(job) -> dict:
     m = ring._cached(d, txt)
     if m is None:
         (d / "tb.sp").write_text(txt)
-        m = ngspice.run_deck(d / "tb.sp", timeout=EXT_TIMEOUT)["meas"]
+        m = ngspice.run_deck(d / "tb.sp")["meas"]
         (d / "meas.json").write_text(json.dumps(dict(deck=txt, meas=m)))
     t = np.array([float("nan")] + [m[f"te{k}"] for k in range(1, 32)])
     return dict(code=code, corner=corner, temp=temp, seed=seed, t=t.tolist(), q=m["qdd"])
@@ -281,9 +284,55 @@ def mc_ext(pool, runs, code, corner="tt", temp=27, td_ps=140.0, tag="pex_mc"):
     return res
 
 
+FAST_CODE = 63      # cap segment 0 (no MIM unit switched), starve code 63 (all DAC legs on): the fastest code
+
+
+def short_form(pool, runs: int) -> int:
+    """CI form at tt/27 C (see the module docstring); exit status from galop.unmet.gate."""
+    spec = load_spec()
+    t0 = time.time()
+    c, t = "tt", 27
+    jobs = [(FAST_CODE, c, t, "pex_short", s, dict(td_ps=190.0, tstep=MC_TSTEP)) for s in range(0, runs + 1)]
+    futs = [pool.submit(pulse_job_ext, j) for j in jobs]
+    res = []
+    for i, f in enumerate(futs):
+        res.append(f.result())
+        print(f"  extracted pulse tt/27C code {FAST_CODE} seed {jobs[i][4]}: td {td_pulse_ps(res[-1]):.2f} ps "
+              f"({i + 1}/{len(jobs)}, {time.time() - t0:.0f} s)", flush=True)
+    nom, mc = res[0], res[1:]
+    f_max = 1e6 / (2 * td_pulse_ps(nom))
+    beyond = {ch: ch * 1e3 - f_max for ch in CHANNELS_GHZ if ch * 1e3 > f_max}
+    recs = []
+    if beyond:
+        lb = max(beyond.values())
+        recs.append(records.record("channel_centre", c, t, lb, view="extracted",
+                                   note=f"LOWER BOUND: fastest code {FAST_CODE} gives {f_max:.1f} MHz (5 ps step); "
+                                        + ", ".join(f"{ch} GHz is {d:.0f} MHz beyond it" for ch, d in beyond.items())))
+    else:
+        print(f"  every channel lies below the fastest code's {f_max:.1f} MHz: channel_centre needs the code "
+              "search (`make pex-rows`); not recorded by the CI form")
+    sig, e30, db = pulse.edge_mismatch_pct(mc), pulse.edge30_error_td(mc), pulse.dbbpsk_error_pct(mc)
+    note = (f"{len(mc)} MC runs (seeds 1..{len(mc)}), extracted line, code {FAST_CODE} (the fastest: the 4.05 GHz "
+            f"code of the row's definition is not reachable when f_max = {f_max:.0f} MHz < 4050)")
+    for name, v in (("edge_mismatch", sig), ("edge30_error", e30), ("dbbpsk_shift", db)):
+        recs.append(records.record(name, c, t, v, view="extracted", note=note,
+                                   mc_runs=len(mc) if name != "dbbpsk_shift" else None))
+    records.write("line32_pex_short", recs)
+    failed = []
+    for r in recs:
+        ok = spec[r["row"]].passes(r["measured"])
+        print(f"  {r['row']} tt/27C extracted: {r['measured']:.4g} {spec[r['row']].unit} (limit "
+              f"{spec[r['row']].direction}{spec[r['row']].limit:g}, brief: {spec[r['row']].brief}) "
+              f"{'PASS' if ok else 'FAIL'}  [{r['note'][:90]}]")
+        if not ok:
+            failed.append((r["row"], "tt27", "extracted"))
+    print(f"pex_line short: {len(res)} extracted pulses in {time.time() - t0:.0f} s on {ngspice.workers()} workers")
+    return unmet.gate([], failed, who="pex_line short")
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("what", choices=("ring", "rows", "mc"))
+    ap.add_argument("what", choices=("ring", "rows", "mc", "short"))
     ap.add_argument("--codes", default="63,127,191,255")
     ap.add_argument("--corners", default="tt27,ss0,ff85")
     ap.add_argument("--runs", type=int, default=40, help="Monte Carlo runs (mc)")
@@ -303,7 +352,7 @@ def main(argv=None) -> int:
             return 1
         m = json.loads((path.parent / "meta.json").read_text())
         os.environ["GALOP_PEX_NETLIST"] = str(path)       # every worker simulates this netlist
-        with ProcessPoolExecutor(max_workers=ngspice.workers(), initializer=_worker_init) as pool:
+        with ProcessPoolExecutor(max_workers=ngspice.workers()) as pool:
             if a.what == "ring":
                 codes = [int(c) for c in a.codes.split(",")]
                 rows = ring_ratio(pool, corners, codes)
@@ -323,11 +372,12 @@ def main(argv=None) -> int:
                 for (c, t), rr in out.items():
                     for name in ("channel_centre", "freq_step", "edge30_error"):
                         recs.append(records.record(name, c, t, rr[name], view="extracted",
-                                                   note="nominal pulses, code found on the extracted pulse"))
+                                                   note="nominal pulses, code found on the extracted pulse",
+                                                   mc_runs=0 if name == "edge30_error" else None))
                 records.write("line32_pex", recs)
                 (OUT / f"rows_{a.form}.json").write_text(json.dumps(dict(
                     rows={f"{c}/{t}": v for (c, t), v in out.items()}, cal=cal), indent=1))
-                rc = 0
+                failed = []
                 for r in cal:
                     print(f"  {r['corner']}/{r['temp']}C {r['channel_ghz']} GHz: code {r['code']} "
                           f"({r['code'] >> 6}:{r['code'] & 63}) td {r['td_pulse_ps']:.2f} ps -> {r['f_centre_mhz']:.1f} MHz "
@@ -335,11 +385,14 @@ def main(argv=None) -> int:
                 for (c, t), rr in out.items():
                     for name in ("channel_centre", "freq_step", "edge30_error"):
                         ok = spec[name].passes(rr[name])
-                        rc |= not ok
+                        if not ok:
+                            failed.append((name, f"{c}{t}", "extracted"))
                         print(f"  {name} {c}/{t}C extracted: {rr[name]:.3g} (limit {spec[name].direction}"
                               f"{spec[name].limit:g}) {'PASS' if ok else 'FAIL'}")
                 print(f"pex_line rows: {time.time() - t0:.0f} s on {ngspice.workers()} workers")
-                return rc
+                return unmet.gate([], failed, who="pex_line rows")
+            if a.what == "short":
+                return short_form(pool, a.runs)
             # Monte Carlo
             spec = load_spec()
             code, td = a.code, 140.0
@@ -359,19 +412,21 @@ def main(argv=None) -> int:
     e30 = pulse.edge30_error_td(res, td)
     db = pulse.dbbpsk_error_pct(res)
     note = f"{len(res)} MC runs (seeds 1..{len(res)}), extracted line, code {code}"
-    records.write(f"line32_pex_mc{'' if a.runs >= 40 else '_short'}",
-                  [records.record("edge_mismatch", "tt", 27, sig, view="extracted", note=note),
-                   records.record("edge30_error", "tt", 27, e30, view="extracted", note=note),
+    records.write(f"line32_pex_mc{len(res)}",
+                  [records.record("edge_mismatch", "tt", 27, sig, view="extracted", note=note, mc_runs=len(res)),
+                   records.record("edge30_error", "tt", 27, e30, view="extracted", note=note, mc_runs=len(res)),
                    records.record("dbbpsk_shift", "tt", 27, db, view="extracted", note=note)])
+    records.check(f"mc:line_ext{len(res)}", True, measured=len(res), note=f"{len(res)} extracted Monte Carlo runs done")
     (OUT / f"mc_{a.runs}.json").write_text(json.dumps(dict(code=code, td_ps=td, runs=res), indent=1))
-    rc = 0
+    failed = []
     for name, v in (("edge_mismatch", sig), ("edge30_error", e30), ("dbbpsk_shift", db)):
         ok = spec[name].passes(v)
-        rc |= not ok
+        if not ok:
+            failed.append((name, "tt27", "extracted"))
         print(f"  {name} tt/27C extracted, {len(res)} MC runs: {v:.4g} (limit {spec[name].direction}"
               f"{spec[name].limit:g}) {'PASS' if ok else 'FAIL'}")
     print(f"pex_line mc: {len(res)} runs in {time.time() - t0:.0f} s on {ngspice.workers()} workers")
-    return rc
+    return unmet.gate([], failed, who="pex_line mc")
 
 
 if __name__ == "__main__":

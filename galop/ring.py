@@ -46,7 +46,10 @@ def ring_job(job) -> dict:
     code, corner, temp, tag = job[:4]
     var = job[4] if len(job) > 4 else {}
     pdk.check_corner(corner, f"ring job {tag}")
-    d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"ring_{corner}_{temp}_{code}")
+    # one run folder per job: the variant is part of its name (a faulted or extracted ring and the healthy
+    # schematic one at the same code must not share a folder, whatever tag the caller chose)
+    vtag = "".join(f"_{k}{'' if v is True else v}" for k, v in sorted(var.items()))
+    d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"ring_{corner}_{temp}_{code}{vtag}")
     if var.get("extracted"):    # the Magic RC-extracted line (galop.pex), same ports and stage net names
         from . import pex
         # KLU: with ~25k RC nodes the default sparse solver took 5.5 min for the operating point, KLU 46 s

@@ -1,8 +1,10 @@
-"""Sign-off report: every spec row at every measured corner, with limit, brief figure, margin and status.
+"""Sign-off report: every record of every spec row, with limit, brief figure, margin, corner and view.
 
 Reads build/records/*.json, writes build/signoff/report.json and prints a table. Status per record is
-PASS or FAIL against our limit; a row with no record yet is PENDING (printed and counted, never hidden).
-Exit code 1 on any FAIL (`python -m galop.signoff`).
+PASS or FAIL against our limit (an 'invalid' record FAILs whatever its value); a FAIL whose (row, corner,
+view) stands on spec/unmet.csv is printed as "FAIL*" (listed). There is no PENDING: which required cells
+have no record, and whether that is allowed, is galop.unmet's question (`make test` ends with both).
+Exit code 1 on any FAIL that is not listed (`python -m galop.signoff`).
 """
 import argparse
 import json
@@ -14,25 +16,26 @@ from . import spec as specmod
 from .records import read_all
 
 
-def build_report(rows: dict, recs: list) -> list:
+def build_report(rows: dict, recs: list, unmet: dict = None) -> list:
+    from .records import corner_key
+    unmet = unmet or {}
     out = []
-    seen = set()
     for r in recs:
         if r["row"] not in rows:
             raise GalopError(f"build/records/{r.get('source', '?')}: record for unknown row '{r['row']}'; "
                              "use a row name from spec/spec.csv")
         row = rows[r["row"]]
-        ok = row.passes(r["measured"])
+        ok = row.passes(r["measured"]) and not r.get("invalid")
+        key = (row.name, corner_key(r["corner"], r["temp_c"]), r["view"])
+        listed = key in unmet
+        from .unmet import mc_runs_required
+        short = ok and r.get("mc_runs", 0) < mc_runs_required(*key)
+        note = r.get("note", "") + (f" INVALID: {r['invalid']}" if r.get("invalid") else "")
         out.append(dict(row=row.name, corner=r["corner"], temp_c=r["temp_c"], view=r["view"],
                         measured=r["measured"], limit=row.limit, brief=row.brief, unit=row.unit,
                         direction=row.direction, margin=row.margin(r["measured"]),
-                        status="PASS" if ok else "FAIL", note=r.get("note", "")))
-        seen.add(row.name)
-    for name, row in rows.items():
-        if name not in seen:
-            out.append(dict(row=name, corner="-", temp_c=None, view="-", measured=None, limit=row.limit,
-                            brief=row.brief, unit=row.unit, direction=row.direction, margin=None,
-                            status="PENDING", note="block not built yet"))
+                        status=("PASS~" if short else "PASS") if ok else ("FAIL*" if listed else "FAIL"), note=note,
+                        source=r.get("source", "")))
     order = list(rows)
     out.sort(key=lambda d: (order.index(d["row"]), d["view"], str(d["corner"]), str(d["temp_c"])))
     return out
@@ -48,10 +51,9 @@ def print_report(rep: list) -> None:
         lim = f"{d['direction']}{d['limit']:g}"
         print(f"{d['row']:17s} {d['corner']:7s} {t:>4s} {d['view']:10s} {m:>10s} {lim:>10s} {g:>9s} "
               f"{d['unit']:5s} {d['status']:7s} {d['brief']}" + (f"  [{d['note']}]" if d['note'] else ""))
-    n = {s: sum(1 for d in rep if d["status"] == s) for s in ("PASS", "FAIL", "PENDING")}
-    rows_pending = sorted({d["row"] for d in rep if d["status"] == "PENDING"})
-    print(f"sign-off: {n['PASS']} PASS, {n['FAIL']} FAIL, {n['PENDING']} PENDING"
-          + (f" (pending rows: {', '.join(rows_pending)})" if rows_pending else ""))
+    n = {s: sum(1 for d in rep if d["status"] == s) for s in ("PASS", "PASS~", "FAIL", "FAIL*")}
+    print(f"sign-off: {len(rep)} records: {n['PASS']} PASS, {n['PASS~']} indicative PASS (PASS~: fewer Monte Carlo "
+          f"runs than the row needs), {n['FAIL*']} FAIL on the unmet list (FAIL*), {n['FAIL']} FAIL not on it")
 
 
 def main(argv=None) -> int:
@@ -59,16 +61,19 @@ def main(argv=None) -> int:
     ap.add_argument("--records", default=None, help="records folder (default build/records)")
     ap.add_argument("--spec", default=None, help="spec table (default spec/spec.csv)")
     ap.add_argument("--out", default=str(BUILD / "signoff" / "report.json"))
+    ap.add_argument("--unmet", default=None, help="unmet list (default spec/unmet.csv)")
     a = ap.parse_args(argv)
+    from . import unmet as unmetmod
     try:
         rows = specmod.load(a.spec) if a.spec else specmod.load()
-        rep = build_report(rows, read_all(Path(a.records) if a.records else None))
+        listed = unmetmod.load_unmet(rows, unmetmod.load_scope(), Path(a.unmet) if a.unmet else unmetmod.UNMET)
+        rep = build_report(rows, read_all(Path(a.records) if a.records else None), listed)
     except GalopError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     out = Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    keep = ("row", "corner", "temp_c", "view", "measured", "limit", "brief", "unit", "status")
+    keep = ("row", "corner", "temp_c", "view", "measured", "limit", "brief", "unit", "status", "source")
     out.write_text(json.dumps([{k: d[k] for k in keep} for d in rep], indent=1))
     print_report(rep)
     return 1 if any(d["status"] == "FAIL" for d in rep) else 0

@@ -1,6 +1,10 @@
 """`make setup` tool check (standard library only: runs before the venv exists).
 
 Checks the tools the flow calls and the kit; prints one line naming what is missing and how to get it.
+With --install (what `make setup` runs), a missing tool that a Debian package provides is installed first
+(as root: `apt-get update` once, then `apt-get install -y PACKAGE`), and checked again: a package whose
+version does not fit (Debian's ngspice is older than the 45 the kit's OSDI models need) still fails with
+its one line. Tools without a Debian package (Magic 8.3, OpenROAD, the kit) are named with what to do.
 """
 import os
 import re
@@ -9,6 +13,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+#: the Debian package that provides a tool (apt-cache policy on this machine's Debian, 16 Dec 2026)
+APT = {"ngspice": "ngspice", "klayout": "klayout", "yosys": "yosys", "iverilog": "iverilog",
+       "xschem": "xschem"}
 TOOLS = [  # (command, version args, regex the output must match, what to do)
     ("ngspice", ["-v"], r"ngspice-45", "install ngspice 45 (the kit's OSDI models need it)"),
     ("klayout", ["-v"], r"KLayout 0\.(29|30)", "install KLayout 0.30"),
@@ -17,6 +24,26 @@ TOOLS = [  # (command, version args, regex the output must match, what to do)
     ("openroad", ["-version"], r".", "install OpenROAD"),
     ("iverilog", ["-V"], r"Icarus Verilog", "install Icarus Verilog"),
 ]
+
+
+def install_missing() -> list:
+    """apt-get install the Debian package of every missing tool (root only); returns what was tried."""
+    missing = [APT[c] for c, *_ in TOOLS if not shutil.which(c) and c in APT]
+    if not missing:
+        return []
+    if os.geteuid() != 0 or not shutil.which("apt-get"):
+        print(f"setup: missing tools need Debian packages {' '.join(missing)}; run as root: "
+              f"apt-get update && apt-get install -y {' '.join(missing)}", file=sys.stderr)
+        return missing
+    print(f"setup: installing Debian packages: {' '.join(missing)}", flush=True)
+    e = dict(os.environ, DEBIAN_FRONTEND="noninteractive")
+    for cmd in (["apt-get", "update", "-qq"], ["apt-get", "install", "-y", "-qq"] + missing):
+        r = subprocess.run(cmd, env=e, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        if r.returncode != 0:
+            print(f"setup: '{' '.join(cmd)}' failed (exit {r.returncode}): "
+                  f"{(r.stderr or r.stdout).strip().splitlines()[-1:] or ''}", file=sys.stderr)
+            break
+    return missing
 
 
 def check() -> list:
@@ -46,6 +73,8 @@ def check() -> list:
 
 
 if __name__ == "__main__":
+    if "--install" in sys.argv[1:]:
+        install_missing()
     errs = check()
     for e in errs:
         print(f"setup: {e}", file=sys.stderr)

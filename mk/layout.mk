@@ -46,13 +46,18 @@ ALL_TARGETS  += layout drc lvs layout-check layout-faults
 # the line rows with view=extracted, fixed-seed Monte Carlo of the extracted line. --max-ratio only guards
 # against a broken netlist; the ratio itself is reported (docs/layout.md).
 .PHONY: pex pex-rows pex-mc pex-short
+# pex: the extracted/schematic ring table (a report: the rows below are the gates)
 pex:
-	$(PY) -m galop.pex_line ring --form full --codes 63,127,191,255 --corners tt27,ss0,ff85 --max-ratio 3
+	$(PY) -m galop.pex_line ring --form full --codes 63,127,191,255 --corners tt27,ss0,ss85,ff0,ff85
+# the five line rows on the extracted line at the brief's corners (code search on extracted pulses)
 pex-rows:
-	$(PY) -m galop.pex_line rows --corners tt27,ss0,ff85
-pex-mc:
+	$(PY) -m galop.pex_line rows --corners tt27,ss0,ss85,ff0,ff85
+# 40 fixed-seed Monte Carlo runs of the extracted line (after pex-rows: at its 4.05 GHz code of tt/27 C)
+pex-mc: pex-rows
 	$(PY) -m galop.pex_line mc --runs 40
-# CI short form: extraction, one code per corner at tt/27 only, 5 Monte Carlo runs (times: docs/layout.md)
+# CI short form, one corner (tt/27 C): extraction, the fastest code nominal and 3 Monte Carlo runs
+# (channel_centre as a lower bound when a channel is beyond reach; galop/pex_line.py short_form)
 pex-short:
-	$(PY) -m galop.pex_line ring --form short --codes 127 --corners tt27 --max-ratio 3
-	$(PY) -m galop.pex_line mc --runs 5 --code 127
+	$(PY) -m galop.pex_line short --runs 3
+TEST_TARGETS += pex-short
+ALL_TARGETS += pex pex-rows pex-mc

@@ -11,7 +11,15 @@ import pytest
 from galop import GalopError
 from galop import digital, ring
 
-need_iverilog = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+def need_iverilog(fn):
+    """iverilog is installed by `make setup`; a missing one is a failure here, never a skip."""
+    import functools
+
+    @functools.wraps(fn)
+    def wrapped(*a, **k):
+        assert shutil.which("iverilog"), "iverilog: not on PATH; run `make setup` (Debian package iverilog)"
+        return fn(*a, **k)
+    return wrapped
 
 
 def test_prbs7_reference_is_maximal_length():

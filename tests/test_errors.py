@@ -22,7 +22,7 @@ def test_unknown_corner():
 
 
 def test_env_forces_ihp(monkeypatch):
-    monkeypatch.setenv("PDK", "sky130A")
+    monkeypatch.setenv("PDK", "nokit")      # a made-up kit name: whatever PDK says, ihp-sg13g2 is used
     assert pdk.env()["PDK"] == "ihp-sg13g2"
 
 

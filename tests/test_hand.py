@@ -64,8 +64,7 @@ def test_committed_doc_agrees_with_this_build():
     """The short sweep run by `make test` must reproduce the committed full sweep at shared corners:
     a sizing or template change without `make hand` makes this fail."""
     short = BUILD / "hand" / "hand.json"
-    if not short.is_file():
-        pytest.skip("run `make hand-short` first (make test does)")
+    assert short.is_file(), f"{short}: no short sweep; run `make hand-short` first (make test does)"
     s = json.loads(short.read_text())["td_table"]
     full = json.loads((ROOT / "docs" / "hand_analysis.json").read_text())["td_table"]
     shared = [k for k in s if k in full]
@@ -77,8 +76,7 @@ def test_committed_doc_agrees_with_this_build():
 
 def test_short_sweep_reports_every_corner():
     short = BUILD / "hand" / "hand.json"
-    if not short.is_file():
-        pytest.skip("run `make hand-short` first (make test does)")
+    assert short.is_file(), f"{short}: no short sweep; run `make hand-short` first (make test does)"
     h = json.loads(short.read_text())
     cov = h["item3"]["coverage"]
     assert {(r["corner"], r["temp"]) for r in cov} == {tuple(x) for x in hand.SHORT_CORNERS}

@@ -1,0 +1,229 @@
+"""The unmet list's four rules, each shown failing on a planted case and passing just inside it.
+
+Every case runs galop.unmet.main on a private records folder and private copies of spec/unmet.csv and
+spec/scope.csv (tests/cases/unmet_*), so the committed tables are not involved.
+"""
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from galop import GalopError, records, spec, unmet
+
+CASES = Path(__file__).parent / "cases"
+ROWS = spec.load()
+ALL_CELLS = unmet.required_cells(ROWS)
+
+
+def write_tables(tmp_path, listed_rows=(), listed_items=(), scope_lines=None):
+    """A scope with two items (a built one proven by a check and one row record; a not-built one) and an
+    unmet list holding every required cell except those the case removes, plus the given items."""
+    scope = tmp_path / "scope.csv"
+    scope.write_text("item,kind,target,form,proof,note\n" + "\n".join(scope_lines or [
+        "thing,cell,make thing,ci,check:drc:thing rows:freq_step@tt27/schematic,a built item",
+        "later,phase2,-,ci,check:phase2:later,an item not built",
+    ]) + "\n")
+    um = tmp_path / "unmet.csv"
+    lines = ["item,kind,corner,view,best,attempts,note"]
+    for (r, c, v) in listed_rows:
+        lines.append(f"{r},row,{c},{v},1 x,,")
+    for name, kind, best in listed_items:
+        lines.append(f"{name},{kind},-,-,{best},,")
+    um.write_text("\n".join(lines) + "\n")
+    return scope, um
+
+
+def run(tmp_path, recs, checks, listed_rows, listed_items, capsys, form="ci"):
+    rd = tmp_path / "rec"
+    if rd.exists():
+        shutil.rmtree(rd)
+    records.write("case", recs, rd)
+    for name, ok in checks:
+        records.check(name, ok, rec_dir=rd)
+    scope, um = write_tables(tmp_path, listed_rows, listed_items)
+    rc = unmet.main(["--form", form, "--records", str(rd), "--unmet", str(um), "--scope", str(scope)])
+    return rc, capsys.readouterr().out
+
+
+def everything_but(*keys):
+    return [k for k in ALL_CELLS if k not in keys]
+
+
+GOOD_RECS = [records.record("freq_step", "tt", 27, 30.0)]
+FS = ("freq_step", "tt27", "schematic")
+
+
+def test_consistent_build_passes(tmp_path, capsys):
+    rc, out = run(tmp_path, GOOD_RECS, [("drc:thing", True)], everything_but(FS),
+                  [("later", "phase2", "not built")], capsys)
+    assert rc == 0, out
+    assert "unmet-list check (ci form): PASS" in out and "UNMET LIST" in out
+    assert out.index("UNMET LIST") < out.index("sign-off:")          # the list first, then the table
+
+
+def test_rule1_unlisted_fail_record(tmp_path, capsys):
+    # just past the limit (50.05 > 50 MHz) and not listed: CI fails naming the row
+    rc, out = run(tmp_path, [records.record("freq_step", "tt", 27, 50.05)], [("drc:thing", True)],
+                  everything_but(FS), [("later", "phase2", "not built")], capsys)
+    assert rc == 1 and "freq_step tt27/schematic: FAIL" in out and "not on spec/unmet.csv" in out
+    # just inside (exactly at the limit) passes
+    rc, out = run(tmp_path, [records.record("freq_step", "tt", 27, 50.0)], [("drc:thing", True)],
+                  everything_but(FS), [("later", "phase2", "not built")], capsys)
+    assert rc == 0, out
+
+
+def test_rule1_sense_of_a_ge_row(tmp_path, capsys):
+    pk = ("peak_output", "tt27", "schematic")
+    rc, out = run(tmp_path, GOOD_RECS + [records.record("peak_output", "tt", 27, 299.7)], [("drc:thing", True)],
+                  everything_but(FS, pk), [("later", "phase2", "not built")], capsys)
+    assert rc == 1 and "peak_output tt27/schematic: FAIL" in out
+    rc, out = run(tmp_path, GOOD_RECS + [records.record("peak_output", "tt", 27, 300.3)], [("drc:thing", True)],
+                  everything_but(FS, pk), [("later", "phase2", "not built")], capsys)
+    assert rc == 0, out
+
+
+def test_listed_fail_is_allowed(tmp_path, capsys):
+    rc, out = run(tmp_path, [records.record("freq_step", "tt", 27, 75.0)], [("drc:thing", True)],
+                  ALL_CELLS, [("later", "phase2", "not built")], capsys)
+    assert rc == 0, out
+    assert "FAIL*" in out
+
+
+def test_rule2_listed_cell_now_passes(tmp_path, capsys):
+    rc, out = run(tmp_path, GOOD_RECS, [("drc:thing", True)], ALL_CELLS, [("later", "phase2", "not built")], capsys)
+    assert rc == 1 and "now PASS" in out and "take it off" in out
+
+
+def test_rule3_required_cell_neither_proven_nor_listed(tmp_path, capsys):
+    miss = ("edge30_error", "ff85", "extracted")
+    rc, out = run(tmp_path, GOOD_RECS, [("drc:thing", True)], everything_but(FS, miss),
+                  [("later", "phase2", "not built")], capsys)
+    assert rc == 1 and "edge30_error ff85/extracted: no PASS record" in out
+
+
+def test_rule3_scope_item_neither_proven_nor_listed(tmp_path, capsys):
+    rc, out = run(tmp_path, GOOD_RECS, [("drc:thing", True)], everything_but(FS), [], capsys)
+    assert rc == 1 and "later (phase2, -): not proven" in out
+    # a built item whose check FAILS and is not listed
+    rc, out = run(tmp_path, GOOD_RECS, [("drc:thing", False)], everything_but(FS),
+                  [("later", "phase2", "not built")], capsys)
+    assert rc == 1 and "thing (cell, make thing): not proven (check drc:thing FAILED)" in out
+    # ... which listing holds
+    rc, out = run(tmp_path, GOOD_RECS, [("drc:thing", False)], everything_but(FS),
+                  [("later", "phase2", "not built"), ("thing", "cell", "DRC 3 violations")], capsys)
+    assert rc == 0, out
+
+
+def test_rule4_listed_not_built_item_produces_records(tmp_path, capsys):
+    # the not-built item now writes its check (failing): listed as 'not built', so CI fails
+    rc, out = run(tmp_path, GOOD_RECS, [("drc:thing", True), ("phase2:later", False)], everything_but(FS),
+                  [("later", "phase2", "not built")], capsys)
+    assert rc == 1 and "listed as 'not built' but now produces records" in out
+    # proven: take it off
+    rc, out = run(tmp_path, GOOD_RECS, [("drc:thing", True), ("phase2:later", True)], everything_but(FS),
+                  [("later", "phase2", "3 of 4 states")], capsys)
+    assert rc == 1 and "later: proven in this build" in out
+
+
+def test_orphan_check_is_an_error(tmp_path, capsys):
+    rc, out = run(tmp_path, GOOD_RECS, [("drc:thing", True), ("drc:stray", True)], everything_but(FS),
+                  [("later", "phase2", "not built")], capsys)
+    assert rc == 1 and "drc:stray" in out and "proves no item" in out
+
+
+def test_monte_carlo_count_makes_a_pass_indicative(tmp_path, capsys):
+    em = ("edge_mismatch", "tt27", "schematic")
+    r19 = records.record("edge_mismatch", "tt", 27, 1.5, mc_runs=19)
+    r20 = records.record("edge_mismatch", "tt", 27, 1.5, mc_runs=20)
+    # 19 runs: indicative; not listed -> error; listed -> fine (and not 'take it off')
+    rc, out = run(tmp_path, GOOD_RECS + [r19], [("drc:thing", True)], everything_but(FS, em),
+                  [("later", "phase2", "not built")], capsys)
+    assert rc == 1 and "only an INDICATIVE pass" in out
+    rc, out = run(tmp_path, GOOD_RECS + [r19], [("drc:thing", True)], everything_but(FS),
+                  [("later", "phase2", "not built")], capsys)
+    assert rc == 0, out
+    # 20 runs: a real PASS; listed -> take it off
+    rc, out = run(tmp_path, GOOD_RECS + [r20], [("drc:thing", True)], everything_but(FS),
+                  [("later", "phase2", "not built")], capsys)
+    assert rc == 1 and "edge_mismatch tt27/schematic: now PASS" in out
+    # a FAIL on few runs is a FAIL
+    rc, out = run(tmp_path, GOOD_RECS + [records.record("edge_mismatch", "tt", 27, 2.01, mc_runs=3)],
+                  [("drc:thing", True)], everything_but(FS, em), [("later", "phase2", "not built")], capsys)
+    assert rc == 1 and "edge_mismatch tt27/schematic: FAIL" in out
+
+
+def test_invalid_record_fails_whatever_its_value(tmp_path, capsys):
+    r = records.record("freq_step", "tt", 27, 1.0, invalid="3 of 10 seeds failed")
+    rc, out = run(tmp_path, [r], [("drc:thing", True)], everything_but(FS), [("later", "phase2", "not built")], capsys)
+    assert rc == 1 and "freq_step tt27/schematic: FAIL" in out
+
+
+def test_full_summary_proves_cells_ci_does_not_run(tmp_path, capsys, monkeypatch):
+    miss = ("edge30_error", "ff0", "schematic")
+    summ = tmp_path / "full.json"
+    summ.write_text(json.dumps(dict(design_hash=unmet.design_hash(), cells={"|".join(miss): "PASS"},
+                                    proven_items=[])))
+    monkeypatch.setattr(unmet, "FULL_SUMMARY", summ)
+    monkeypatch.setattr(unmet.load_full_summary, "__defaults__", (summ,))
+    rc, out = run(tmp_path, GOOD_RECS, [("drc:thing", True)], everything_but(FS, miss),
+                  [("later", "phase2", "not built")], capsys)
+    assert rc == 0, out
+    # a summary of other design sources proves nothing
+    summ.write_text(json.dumps(dict(design_hash="0" * 64, cells={"|".join(miss): "PASS"}, proven_items=[])))
+    rc, out = run(tmp_path, GOOD_RECS, [("drc:thing", True)], everything_but(FS, miss),
+                  [("later", "phase2", "not built")], capsys)
+    assert rc == 1 and "edge30_error ff0/schematic" in out
+    # the full form never takes the summary: it must run the cell itself
+    summ.write_text(json.dumps(dict(design_hash=unmet.design_hash(), cells={"|".join(miss): "PASS"}, proven_items=[])))
+    rc, out = run(tmp_path, GOOD_RECS, [("drc:thing", True)], everything_but(FS, miss),
+                  [("later", "phase2", "not built")], capsys, form="full")
+    assert rc == 1
+
+
+@pytest.mark.parametrize("line,msg", [
+    ("freq_step,row,tt27,schematic,,,", "'best' is empty"),
+    ("freq_step,row,tt28,schematic,1 MHz,,", "not a required cell"),
+    ("nope,row,tt27,schematic,1 MHz,,", "not a row of spec/spec.csv"),
+    ("later,cell,-,-,not built,,", "differs from spec/scope.csv"),
+    ("unknown_item,cell,-,-,not built,,", "not an item of spec/scope.csv"),
+    ("freq_step,rowz,tt27,schematic,1 MHz,,", "kind 'rowz'"),
+    ("freq_step,row,tt27,schematic,1 MHz,", "6 fields, expected 7"),
+])
+def test_malformed_unmet_rows_name_the_file_and_line(tmp_path, line, msg):
+    scope, um = write_tables(tmp_path)
+    um.write_text("item,kind,corner,view,best,attempts,note\n" + line + "\n")
+    with pytest.raises(GalopError, match=msg) as e:
+        unmet.load_unmet(ROWS, unmet.load_scope(scope), um)
+    assert f"{um}:2" in str(e.value) and "\n" not in str(e.value)
+
+
+def test_gate_exit_status(tmp_path, monkeypatch, capsys):
+    scope, um = write_tables(tmp_path, [FS], [("later", "phase2", "not built")])
+    monkeypatch.setattr(unmet, "SCOPE", scope)
+    monkeypatch.setattr(unmet, "UNMET", um)
+    monkeypatch.setattr(unmet.load_scope, "__defaults__", (scope,))
+    monkeypatch.setattr(unmet.load_unmet, "__defaults__", (um,))
+    assert unmet.gate([], [FS], who="t") == 0                      # listed cell
+    assert unmet.gate([], [("freq_step", "ss0", "schematic")], who="t") == 1
+    assert unmet.gate(["phase2:later"], who="t") == 0              # its item is listed
+    assert unmet.gate(["drc:thing"], who="t") == 1                 # its item is not
+    assert unmet.gate(["drc:nobody"], who="t") == 1                # owned by no item
+    assert unmet.gate([], [], who="t") == 0
+
+
+def test_committed_tables_load_and_every_listed_item_exists():
+    scope = unmet.load_scope()
+    listed = unmet.load_unmet(ROWS, scope)
+    assert len(scope) >= 40 and listed
+    # every not-built item of the brief's scope is in scope.csv (issue 13's list)
+    for item in ("tile_layout", "io_pads", "analog_test_mux", "ring_divider", "lef", "line_veriloga", "datasheet",
+                 "measurement_plan", "ppm_xspice", "pwam_driver", "line32_mc500", "line32_extracted_mc40",
+                 "fault_line_open_cap_tuning", "fault_tile_standby_stack", "fault_layout_open_net"):
+        assert item in scope, item
+    # proofs name real spec rows and required corners/views
+    cells = set(unmet.required_cells(ROWS))
+    for it in scope.values():
+        for kind, what in it["proofs"]:
+            if kind == "rows":
+                assert all(k in cells for k in what), (it["item"], what)

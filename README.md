@@ -22,24 +22,51 @@ and `$PDK_ROOT/ihp-sg13g2`; anything missing is named in a one-line error. `PDK=
 by the Makefile and by `galop.pdk.env()` for every tool run (this machine's default is sky130A), and
 the kit's `.spiceinit` is copied beside every deck in its run folder under `build/`.
 
+## The unmet list (read this before any figure)
+
+`spec/unmet.csv` is the one place a miss may stand. Every `make test` (CI) and every `make` ends by printing
+it (each entry, its listed best figure, this build's figure beside it, a count) and then the sign-off table
+(every record: measured, limit, brief figure, margin, corner, view; `FAIL*` = a listed miss, `PASS~` = a
+Monte Carlo pass on fewer runs than the row needs, which proves nothing yet). The run FAILS, naming the
+item, when:
+1. a FAIL record or a failing check is not on the list;
+2. a listed (row, corner, view) now has a PASS record (take it off);
+3. a required (row, corner, view) (every spec row at tt27, ss0, ss85, ff0, ff85, schematic AND extracted;
+   tile_area once) or an item of `spec/scope.csv` (every cell, view, bench, planted fault and phase-2 item
+   of the brief, with the make target and the records that prove it) is neither proven nor listed;
+4. a listed "not built" item now produces its records.
+
+CI runs the short forms; a cell or item that only `make` runs is proven in CI only by the committed
+`docs/signoff_full.json` that `make` writes, and only while the design sources are unchanged (hash), else it
+stays on the list. Columns: item, kind (row | cell | view | bench | fault | phase2), corner, view, best
+figure with unit (or "not built" / "not run"), attempts (where three recorded attempts are), note.
+
+**Release rule:** no tag is cut while the list holds an entry that is not proven out of reach, i.e. an
+entry without an analysis and three recorded attempts (the `attempts` column) and its best figure.
+`python -m galop.unmet --draft` prints what this build leaves unmet, to edit into the list.
+
 ## Make targets (the steps of the flow)
 
 Each block adds its targets in `mk/<block>.mk`; its CI short form joins `make test` through `TEST_TARGETS`
-and its full form joins `make` through `ALL_TARGETS`.
+and its full form joins `make` through `ALL_TARGETS`. Every bench is in both. A bench exits 1 only on a
+miss that is not on the unmet list, so the run continues past a listed miss.
 
-| target | what it does | status |
+| target | what it does | in |
 |---|---|---|
-| `refs` | copies `../shared/references/*` to `docs/references/` (`refs-check` verifies sha256) | done |
-| `hand` / `hand-short` | hand analysis: equations + stage sweep (15 corners / tt27 ss0 ff85), regenerates `docs/hand_analysis.{md,json}`; pytest checks the short sweep against the committed full one | done |
-| `sim`, `sim-short`, `sim-ci`, `line-codes`, `mc N=500` | line benches (`galop/line_bench.py`, `docs/line.md`): ring f versus code, SAR calibration, pulse edges, Monte Carlo, planted starve fault | 4 of 5 line rows PASS at tt/27, ss/0, ff/85 (schematic); channel_centre fails at ff/85 C 3.45 GHz (+38.7 MHz: ring-to-pulse ratio drift), so `sim-ci` is not in `make test` (issue 3) |
-| `segment-fit`, `mc-groups`, `stage-floor`, `diff-probe` | sizing aids: DAC/cap-bank fit and scan, one device group's share of the edge mismatch, the stage's fast end against a wiring estimate, the one-inversion candidate stage (`cells/delay_cell_diff`, issue 4) | aids only: they print, they sign nothing off |
-| `layout`, `drc`, `lvs`, `layout-check`, `layout-faults` | laygo2/klayout.db generators of delay cell, starve bias, line; kit DRC (full deck, `--no_density`), kit LVS deep (status read from the lvsdb, never the exit code); guard-ring and dummy-stage check; planted faults (`mk/layout.mk`, `docs/layout.md`) | done for the line (issue 4) |
-| `pex`, `pex-rows`, `pex-mc`, `pex-short` | Magic flat RC extraction of the line (`galop/pex.py`), extracted ring, rows and Monte Carlo (`galop/pex_line.py`) | extraction and re-simulation run; the extracted line is 1.6-1.8x slower than the schematic and misses 4.65 GHz: the stage topology must change (issue 4, `docs/layout.md`) |
-| `driver-sim(-short)`, `driver-layout`, `driver-drc`, `driver-lvs`, `driver-pex(-short)`, `driver-fault` | output driver (`mk/driver.mk`, `docs/driver.md`) | schematic rows pass; extracted step being fixed (issue 6) |
-| `digital-rtl`, `digital-gls`, `digital-grt`, `digital` | SPI registers, PN mask select, ring counter, SAR FSM; Yosys + ORFS, kit DRC/LVS (`mk/digital.mk`, `docs/digital.md`) | done: 0.0487 mm2, DRC 0, LVS PASS, SAR converges on the line's simulated table (issue 7) |
-| `combiner-*` | edge combiners + XOR (`mk/combiner.mk`, `docs/combiner.md`) | rows PASS at tt/27, ss/0, ff/85; `combiner-sim-short` in CI (issue 5) |
-| `signoff` | reads `build/records/*.json`, prints every spec row per corner (measured, limit, brief figure, margin, view, PASS/FAIL/PENDING), writes `build/signoff/report.json`, exits 1 on any FAIL | done |
-| `datasheet` | later | not started |
+| `refs` / `refs-check` | copies `../shared/references/*` to `docs/references/` / verifies sha256 | make / test |
+| `hand` / `hand-short` | hand analysis: equations + stage sweep (15 corners / tt27 ss0 ff85), regenerates `docs/hand_analysis.{md,json}` | make / test |
+| `sim` / `sim-ci` | line benches (`galop/line_bench.py`, `docs/line.md`): ring f versus code, SAR, pulse edges, Monte Carlo, planted starve fault; `sim` all 256 codes x 15 corners, `sim-ci` the committed codes at tt27/ss0/ff85 | make / test |
+| `mc N=500` | 500-run Monte Carlo of the line at tt/27 C | make |
+| `sim-short`, `line-codes` | the SAR at tt27/ss0/ff85 with 20/10/10 Monte Carlo runs; copy its codes to `tests/cases/line_cal_codes.csv` | by hand after a design change |
+| `segment-fit`, `mc-groups`, `stage-floor`, `diff-probe` | sizing aids (print only, sign nothing off) | by hand |
+| `layout`, `drc`, `lvs`, `layout-check`, `layout-faults` | line cells: generators, kit DRC (full deck, `--no_density`), kit LVS deep, guard-ring/dummy check, planted faults | make, test |
+| `pex` / `pex-rows` / `pex-mc` / `pex-short` | extracted line (Magic flat RC): ring table (report), the rows at the five corners, 40-run Monte Carlo / CI form at tt/27 C | make / test |
+| `driver-*` | output driver (`mk/driver.mk`, `docs/driver.md`) | make, test |
+| `digital-rtl`, `digital-gls`, `digital-grt` / `digital` | SPI registers, PN mask select, ring counter, SAR FSM; Yosys + ORFS, kit DRC/LVS (`docs/digital.md`) | test / make |
+| `combiner-*` | edge combiners + XOR (`mk/combiner.mk`, `docs/combiner.md`) | make, test |
+| `unmet` / `unmet-full` | the unmet list and the sign-off table against this build's records | end of test / make |
+| `signoff` | the sign-off table alone (`build/signoff/report.json`) | by hand |
+| `datasheet` | not built (on the unmet list) | - |
 
 ## Where things are
 
