@@ -14,6 +14,7 @@ N     ?= 500
 # (galop.unmet), which fail on any of the list's four rules (README, "The unmet list").
 TEST_TARGETS := sim-ci
 ALL_TARGETS := sim mc
+SETUP_TARGETS :=
 -include $(sort $(wildcard mk/*.mk))
 
 .PHONY: all all-steps setup refs refs-check hand hand-short sim sim-short sim-ci line-codes mc mc-groups segment-fit \
@@ -35,6 +36,7 @@ setup:
 	@test -x $(PY) || python3 -m venv .venv
 	@$(PY) -m pip install -q --upgrade pip >/dev/null
 	@$(PY) -m pip install -q -e . && echo "setup: .venv ready ($$($(PY) -c 'import numpy,scipy,laygo2,klayout; print("numpy",numpy.__version__,"scipy",scipy.__version__)'))"
+	@for t in $(SETUP_TARGETS); do $(MAKE) --no-print-directory $$t || exit 1; done
 
 # Reference documents, copied by command (byte-identical; INDEX.md lists their sha256).
 refs:
@@ -56,15 +58,18 @@ unmet:
 unmet-full:
 	$(PY) -m galop.unmet --form full
 
-pytest:
+# the hand-analysis tests compare this build's short sweep with the committed full one: hand-short first
+pytest: hand-short
 	$(PY) -m pytest -q
 
 # CI short form: reference check, unit tests, every bench's short form; then ALWAYS the unmet list and the
 # sign-off table (even when a step failed), and the exit status of both. Records start empty: a verdict
-# comes from this run only.
+# comes from this run only. Two steps at a time (-j2): the single-threaded tools (KLayout DRC/LVS, Magic,
+# ORFS, the layout generators) overlap the ngspice pools; lines of the two steps interleave (-Oline).
+TEST_JOBS ?= 2
 test:
 	@$(MAKE) --no-print-directory records-clean
-	@$(MAKE) --no-print-directory -k test-steps; rc=$$?; \
+	@$(MAKE) --no-print-directory -k -j$(TEST_JOBS) -Oline test-steps; rc=$$?; \
 	  $(PY) -m galop.unmet --form ci; rc2=$$?; \
 	  echo "make test: steps exit $$rc, unmet list exit $$rc2"; [ $$rc -eq 0 ] && [ $$rc2 -eq 0 ]
 test-steps: refs-check hand-short pytest $(TEST_TARGETS)

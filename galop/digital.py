@@ -555,9 +555,12 @@ def orfs(target: str, work: Path = ORFS_DIR) -> None:
         shutil.rmtree(work)
     work.mkdir(parents=True)
     ncores = os.environ.get("GALOP_JOBS", "2")
+    # ORFS's own make must not inherit our make's job server and flags (make test runs -j2): under it ORFS
+    # ran its floorplan steps in parallel and lost 2_1_floorplan.sdc ("No rule to make target", 17 Dec)
+    e = {k: v for k, v in pdk.env().items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     _run(["make", "-f", Path(home) / "Makefile", f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
           f"GALOP_ROOT={ROOT}", f"WORK_HOME={work}", f"NUM_CORES={ncores}", target],
-         work / "orfs.log", f"ORFS {target}", cwd=work)
+         work / "orfs.log", f"ORFS {target}", cwd=work, env=e)
 
 
 def drc(gds: Path, tag: str = "drc", tables=()) -> dict:

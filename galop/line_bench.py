@@ -32,6 +32,10 @@ from .spec import load as load_spec
 OUT = BUILD / "line32"
 FAULT_STAGE = 10
 SEED_FAULT = (1, 2, 3)   # the fault at the 4.05 GHz code, tt/27 C: nominal + 3 seeds
+#: CI form's counts (make test must end within 60 min on 2 cores, README): Monte Carlo 8 runs at tt/27 C and
+#: 3 at ss/0 and ff/85 (the rows need 20 and 10: a pass on fewer is indicative, galop.unmet; a fail is a fail),
+#: the fault on the nominal run and 2 seeds (it fails both rows by 7x in sim-short: 14.8 %, 0.66 td)
+CI_MC_TT, CI_MC_OTHER, CI_SEED_FAULT = 8, 3, (1, 2)
 
 
 class Table:
@@ -320,8 +324,8 @@ def main(argv=None) -> int:
     corners = FULL_CORNERS if full else SHORT_CORNERS
     if a.mc_only:
         corners = [("tt", 27)]
-    n_mc = a.mc if a.mc is not None else (100 if full else 20)
-    n_mc_other = 0 if a.mc_only else (20 if full else 10 if a.form == "short" else 5)
+    n_mc = a.mc if a.mc is not None else (100 if full else CI_MC_TT if a.form == "ci" else 20)
+    n_mc_other = 0 if a.mc_only else (20 if full else 10 if a.form == "short" else CI_MC_OTHER)
     tag = f"line_{a.form}" if not a.mc_only else f"line_mc{n_mc}"
     OUT.mkdir(parents=True, exist_ok=True)
     try:
@@ -357,7 +361,7 @@ def main(argv=None) -> int:
                 r405 = next(r for r in cal if (r["corner"], r["temp"], r["channel_ghz"]) == ("tt", 27, 4.05))
                 v = dict(td_ps=r405["td_stage_ps"] * 1.15, starve_stage=FAULT_STAGE, tstep=pulse.TSTEP_MC)
                 fault_futs = [pool.submit(pulse.pulse_job, (r405["code"], "tt", 27, tag + "_fault", s, v))
-                              for s in (0,) + SEED_FAULT]
+                              for s in (0,) + (CI_SEED_FAULT if a.form == "ci" else SEED_FAULT)]
             pulses = run_pulses(pool, cal, corners, n_mc, n_mc_other, tag)
             rows = line_rows(cal, pulses, corners)
             fault = None

@@ -6,8 +6,8 @@ Three committed tables meet here:
   tile_area has one cell, corner '-' and view '-' (the bounding box of the laid-out tile).
 - spec/scope.csv, every item of the brief (cells, views, benches, planted faults, phase-2 items) with the make
   target that builds it, the form that runs it (ci: `make test`; full: only `make`), and its proof: the
-  records that show it is built and working (`check:NAME` must PASS; `rows:ROW[+ROW]@CORNER[+CORNER]/VIEW`
-  must exist: their verdict is the row's own).
+  records that show it is built and working (`check:NAME` must PASS; `rows:BENCH:ROW[+ROW]@CORNER[+CORNER]/VIEW`
+  must exist in build/records/BENCH.json: their verdict is the row's own).
 - spec/unmet.csv, what is not met yet: a (row, corner, view) without a PASS record, or a scope item not proven.
 
 `python -m galop.unmet --form ci|full` prints the list (with this build's figure beside the listed best), then
@@ -90,14 +90,19 @@ def load_scope(path: Path = SCOPE) -> dict:
 
 
 def parse_proof(tok: str, where: str) -> tuple:
-    """'check:NAME' -> ('check', NAME); 'rows:A+B@tt27+ss0/schematic' -> ('rows', [(A, tt27, schematic), ...])."""
+    """'check:NAME' -> ('check', NAME); 'rows:line32:A+B@tt27+ss0/schematic' -> ('rows', [(line32, A, tt27,
+    schematic), ...]): records of bench line32 (build/records/line32.json). The bench is named because two
+    benches may record one row (the line and the combiner both record channel_centre)."""
     if tok.startswith("check:"):
         return ("check", tok[len("check:"):])
-    if tok.startswith("rows:") and "@" in tok and "/" in tok:
-        names, rest = tok[len("rows:"):].split("@", 1)
+    parts = tok.split(":")
+    if len(parts) == 3 and parts[0] == "rows" and "@" in parts[2] and "/" in parts[2]:
+        bench = parts[1]
+        names, rest = parts[2].split("@", 1)
         corners, view = rest.rsplit("/", 1)
-        return ("rows", [(n, c, view) for n in names.split("+") for c in corners.split("+")])
-    raise GalopError(f"{where}: proof '{tok}' must be check:NAME or rows:ROW[+ROW]@CORNER[+CORNER]/VIEW; fix the row")
+        return ("rows", [(bench, n, c, view) for n in names.split("+") for c in corners.split("+")])
+    raise GalopError(f"{where}: proof '{tok}' must be check:NAME or rows:BENCH:ROW[+ROW]@CORNER[+CORNER]/VIEW; "
+                     "fix the row")
 
 
 def load_unmet(rows: dict, scope: dict, path: Path = UNMET) -> dict:
@@ -192,8 +197,14 @@ def load_full_summary(path: Path = FULL_SUMMARY) -> dict:
     return s if s.get("design_hash") == design_hash() else {}
 
 
-def proven(item: dict, cells: dict, checks: dict) -> tuple:
-    """(all proofs present, any proof present, what is missing) for one scope item."""
+def bench_cells(recs: list) -> set:
+    """{(bench, row, cornerkey, view)} present in this build (bench: the records file's stem)."""
+    return {(Path(r.get("source", "?")).stem, r["row"], recmod.corner_key(r["corner"], r["temp_c"]), r["view"])
+            for r in recs}
+
+
+def proven(item: dict, cells: set, checks: dict) -> tuple:
+    """(all proofs present, any proof present, what is missing) for one scope item; cells from bench_cells."""
     missing, present = [], 0
     for kind, what in item["proofs"]:
         if kind == "check":
@@ -207,7 +218,7 @@ def proven(item: dict, cells: dict, checks: dict) -> tuple:
                 if key in cells:
                     present += 1
                 else:
-                    missing.append(f"no {key[0]} record at {key[1]}/{key[2]}")
+                    missing.append(f"no {key[1]} record of {key[0]} at {key[2]}/{key[3]}")
     return (not missing and bool(item["proofs"])), present > 0, missing
 
 
@@ -246,8 +257,9 @@ def evaluate(form: str, rows: dict, scope: dict, unmet: dict, recs: list, checks
                     + " and not on spec/unmet.csv")
     # scope items
     items = {}
+    present = bench_cells(recs)
     for name, it in scope.items():
-        ok, any_, missing = proven(it, cells, checks)
+        ok, any_, missing = proven(it, present, checks)
         items[name] = dict(proven=ok, missing=missing)
         listed = name in unmet
         runs_here = form == "full" or it["form"] == "ci"

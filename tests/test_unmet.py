@@ -21,7 +21,7 @@ def write_tables(tmp_path, listed_rows=(), listed_items=(), scope_lines=None):
     unmet list holding every required cell except those the case removes, plus the given items."""
     scope = tmp_path / "scope.csv"
     scope.write_text("item,kind,target,form,proof,note\n" + "\n".join(scope_lines or [
-        "thing,cell,make thing,ci,check:drc:thing rows:freq_step@tt27/schematic,a built item",
+        "thing,cell,make thing,ci,check:drc:thing rows:case:freq_step@tt27/schematic,a built item",
         "later,phase2,-,ci,check:phase2:later,an item not built",
     ]) + "\n")
     um = tmp_path / "unmet.csv"
@@ -126,6 +126,17 @@ def test_rule4_listed_not_built_item_produces_records(tmp_path, capsys):
     assert rc == 1 and "later: proven in this build" in out
 
 
+def test_rows_proof_names_its_bench(tmp_path, capsys):
+    """A row record of another bench does not prove the item: 'thing' needs freq_step from bench 'case'."""
+    rd = tmp_path / "rec"
+    records.write("other", GOOD_RECS, rd)
+    records.check("drc:thing", True, rec_dir=rd)
+    scope, um = write_tables(tmp_path, everything_but(FS), [("later", "phase2", "not built")])
+    rc = unmet.main(["--records", str(rd), "--unmet", str(um), "--scope", str(scope)])
+    out = capsys.readouterr().out
+    assert rc == 1 and "no freq_step record of case at tt27/schematic" in out
+
+
 def test_orphan_check_is_an_error(tmp_path, capsys):
     rc, out = run(tmp_path, GOOD_RECS, [("drc:thing", True), ("drc:stray", True)], everything_but(FS),
                   [("later", "phase2", "not built")], capsys)
@@ -226,4 +237,4 @@ def test_committed_tables_load_and_every_listed_item_exists():
     for it in scope.values():
         for kind, what in it["proofs"]:
             if kind == "rows":
-                assert all(k in cells for k in what), (it["item"], what)
+                assert all((r, c, v) in cells for b, r, c, v in what), (it["item"], what)

@@ -103,9 +103,9 @@ what was simulated. Ideal sources and load capacitors live only in the benches (
 How to run each line bench:
 
 ```
-make sim-ci            # CI form (not yet in make test): tt/27, ss/0, ff/85 at the committed SAR codes (tests/cases/line_cal_codes.csv):
+make sim-ci            # CI form (in make test): tt/27, ss/0, ff/85 at the committed SAR codes (tests/cases/line_cal_codes.csv):
                        #   each code checked against its neighbours (still the SAR's answer?), pulses,
-                       #   20 MC at tt + 5 at ss/ff, planted fault
+                       #   8 MC at tt + 3 at ss/ff (indicative: the rows need 20/10), planted fault on 2 seeds
 make sim-short         # tt/27, ss/0, ff/85: kappa characterised at tt/27, the whole SAR per channel (ring
                        #   runs on demand), pulses, 20+10+10 MC, fault
 make line-codes        # copy sim-short's codes to tests/cases/line_cal_codes.csv (commit it after a design change)

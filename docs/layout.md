@@ -258,7 +258,8 @@ layout of the cell), then its own extraction; the layout's wiring (two-row cell 
 ## Not done yet
 
 - the sign-off rows with view=extracted (`make pex-rows`) and the 40-run extracted Monte Carlo
-  (`make pex-mc`) on the two-row line; `make pex` is not in CI (extracted ring runs take minutes each).
+  (`make pex-mc`) on the two-row line. CI runs `make pex-short` (tt/27 C: extraction, the fastest code and 3
+  Monte Carlo runs; channel_centre recorded as a lower bound); `make pex`, `pex-rows`, `pex-mc` are in `make`.
 - the full `make pex` table on the final layout and the lead's final netlist (the table above is one
   netlist and two layout commits back).
 - supply straps: 1.2-3 um instead of 2 x 4 um (7 % of the extracted stage delay at tt/27 code 127);

@@ -1,4 +1,4 @@
-# The 32-stage line and its calibration ring (issue 3) — STATUS: 4 of 5 rows PASS at tt/27, ss/0, ff/85 (schematic); channel_centre FAILS at ff/85 C 3.45 GHz (+38.7 MHz)
+# The 32-stage line and its calibration ring — STATUS: see spec/unmet.csv (printed by every make test): channel_centre FAILS at ff/85 C 3.45 GHz (+38.7 MHz, schematic) and at every extracted corner
 
 Templates: `cells/delay_cell/delay_cell.sp.j2` (stage, and the stage-0 mux variant), `cells/starve_bias/`
 (6b DAC + mirrors), `cells/line32/line32.sp.j2` (32 stages + 2 dummies). Sizes and their reasons:
@@ -105,14 +105,14 @@ toggles at 4.05 and 4.65 GHz (12/20, 14/24). Two changes, both measured:
 
 ## How the CI form works
 
-`make sim-ci` (NOT in `make test` while channel_centre fails at ff/85 C) re-simulates only the committed
+`make sim-ci` (in `make test` since 17 Dec; its misses stand on spec/unmet.csv) re-simulates only the committed
 codes (`tests/cases/line_cal_codes.csv`, written by `make sim-short line-codes`) and their segment
 neighbours at tt/27, ss/0, ff/85; a code that is no longer the SAR's local answer fails with "run
-make sim-short line-codes" (a design change since the codes were committed). Pulses, 20 Monte Carlo runs
-at tt (5 at ss/ff) and the planted fault follow at those codes. Wall time on 2 CPUs (16 Dec, committed
-codes): 2042 s, of which the code checks (27 ring runs) 15 min and 42 pulse/Monte Carlo runs 19 min; it
-reproduces `make sim-short` run 2, the ff/85 C channel_centre failure included. The rest of `make test`
-took 28.4 min on 2 CPUs, so the line's CI form needs trimming before it joins (62 min together).
+make sim-short line-codes" (a design change since the codes were committed). Pulses, 8 Monte Carlo runs
+at tt (3 at ss/ff: fewer than the rows' 20/10, so a pass there is indicative and the Monte Carlo cells stay
+on the unmet list) and the planted fault (nominal + 2 seeds) follow at those codes: 26 pulse runs instead
+of 42. On 8 workers (17 Dec): ring checks 155 s, pulses 178 s; it reproduces `make sim-short` run 2, the
+ff/85 C channel_centre failure included.
 The full table (`make sim`, 256 codes x 15 corners) was not run: at the measured ~65 s per ring run it is
 about 3840 x 65 s / 8 workers = 8.7 h on this machine.
 
