@@ -14,8 +14,13 @@ make            # main job: references, hand analysis (full sweep), sign-off rep
 make test       # CI short form (what .ci/run runs): reference check, short sweep, pytest, sign-off
 ```
 
-Measured 16 Dec: `bash .ci/run` in a fresh clone pinned to 2 CPUs took 28.4 min (exit 0, 99 pytest passed,
-sign-off 14 PASS / 0 FAIL / 6 PENDING). The line's CI form `make sim-ci` is not in it yet (issue 3).
+Benchmark (17 Dec, commit of issue 13): `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone:
+exit 0 in 2439 s wall (40.7 min) on 2 CPUs, `make test` running two steps at a time (-j2). It ran every
+bench's short form: the line's `sim-ci` (1934 s of it, overlapped with the layout and digital steps: 27 ring
+runs, 26 pulse runs on 2 workers), the extracted line's `pex-short` (4 extracted pulses in 399 s after the
+extraction), combiner, driver (schematic and extracted), digital RTL/GLS/global route, layout DRC/LVS/checks
+and planted faults; 123 pytest passed; sign-off 33 records: 23 PASS, 8 indicative PASS, 2 FAIL on the unmet
+list; the unmet list (104 entries) held. The same on 8 CPUs with warm caches: about 10 min.
 
 `make setup` needs Python 3.11, ngspice 45, KLayout 0.30, Magic 8.3, Yosys, OpenROAD, Icarus Verilog
 and `$PDK_ROOT/ihp-sg13g2`; anything missing is named in a one-line error. `PDK=ihp-sg13g2` is forced
