@@ -62,3 +62,15 @@ SIZES = dict(
     wb1n=3.6, wb1p=0.3, lb1=0.13, wb2n=0.8, wb2p=3.2,
     wbn=1.0, wbp=2.0,
 )
+
+#: The pseudo-differential stage of issue 14 (cells/pd_stage): see galop/stage_bench.py for the sizing loop
+#: and docs/stage.md for the measured reasons. Keys as SIZES; wkn/wkp/lk: keeper; wswp: the cap switch PMOS.
+PD_SIZES = dict(
+    SIZES,
+    wn=3.0, wp=6.0, ngi=1,
+    wkn=1.0, wkp=2.0, lk=0.13,
+    ls=0.5, wsn=24.0, wsp=48.0, ngs=6,
+    wmd=0.6, wmdp=1.2,
+    cw=4.5, cl=4.5, wsw=0.5, wswp=0.5,
+    wb1n=1.2, wb1p=0.3,
+)

@@ -20,7 +20,7 @@ bench's short form: the line's `sim-ci` (1934 s of it, overlapped with the layou
 runs, 26 pulse runs on 2 workers), the extracted line's `pex-short` (4 extracted pulses in 399 s after the
 extraction), combiner, driver (schematic and extracted), digital RTL/GLS/global route, layout DRC/LVS/checks
 and planted faults; 123 pytest passed; sign-off 33 records: 23 PASS, 8 indicative PASS, 2 FAIL on the unmet
-list; the unmet list (104 entries) held. The same on 8 CPUs with warm caches: about 10 min.
+list; the unmet list (104 entries) held.
 
 `make setup` needs Python 3.11, ngspice 45, KLayout 0.30, Magic 8.3, Yosys, OpenROAD, Icarus Verilog
 and `$PDK_ROOT/ihp-sg13g2`; anything missing is named in a one-line error. `PDK=ihp-sg13g2` is forced
