@@ -1,0 +1,36 @@
+# Second extractor (issue 14): klayout-pex (kpex) in its own Python 3.12 venv, beside Magic (galop/pex.py).
+# kpex needs Python >= 3.12 and the klayout module >= 0.30.12, while the project's .venv is Python 3.11 with
+# klayout 0.30.8 (pyproject), so it lives in .venv-kpex and galop/kpex.py runs its `kpex` script as a tool,
+# like magic. pip installs klayout-pex and what it declares (klayout, matplotlib, protobuf, rich, ...).
+# Pinned: klayout-pex and the klayout module its 2.5D engine computes with, the versions measured in
+# docs/extraction.md; setup-kpex skips the install when both are already at these versions.
+KPEX_VERSION    := 0.6.12
+KPEX_KLAYOUT    := 0.30.12
+KPEX_VENV    := .venv-kpex
+KPEX_PY      := $(KPEX_VENV)/bin/python
+KPEX_BASE_PY := $(shell p="$$(pyenv root 2>/dev/null)/versions/3.12.1/bin/python"; \
+                  if [ -x "$$p" ]; then echo "$$p"; else command -v python3.12 2>/dev/null; fi)
+
+.PHONY: setup-kpex kpex-compare
+
+setup-kpex:
+	@if [ -x $(KPEX_PY) ] && [ "$$($(KPEX_PY) -m pip show klayout-pex klayout 2>/dev/null | sed -n 's/^Version: //p' | tr '\n' ' ')" = "$(KPEX_VERSION) $(KPEX_KLAYOUT) " ]; then \
+	  echo "setup-kpex: $(KPEX_VENV) has klayout-pex $(KPEX_VERSION) (klayout $(KPEX_KLAYOUT))"; exit 0; fi; \
+	test -n "$(KPEX_BASE_PY)" || { echo "setup-kpex: Python 3.12 not found; install it (pyenv install 3.12.1, or a python3.12 on PATH)" >&2; exit 1; }; \
+	{ test -x $(KPEX_PY) || $(KPEX_BASE_PY) -m venv $(KPEX_VENV); } || { echo "setup-kpex: $(KPEX_BASE_PY) -m venv $(KPEX_VENV) failed; install Python 3.12 with its venv module" >&2; exit 1; }; \
+	$(KPEX_PY) -m pip install -q --upgrade pip >/dev/null && \
+	$(KPEX_PY) -m pip install -q "klayout-pex==$(KPEX_VERSION)" "klayout==$(KPEX_KLAYOUT)" || { echo "setup-kpex: pip install klayout-pex==$(KPEX_VERSION) into $(KPEX_VENV) failed; check PyPI access and rerun make setup-kpex" >&2; exit 1; }; \
+	echo "setup-kpex: $(KPEX_VENV) ready (klayout-pex $$($(KPEX_PY) -m pip show klayout-pex | sed -n 's/^Version: //p'))"
+
+# Per-net capacitance, Magic (flat, C only) against kpex (2.5D, C only), on the delay cell's timing nets
+# (docs/extraction.md). The capacitances are a report (neither extractor is the truth, flow notes); the check
+# record pex:kpex_per_net:<top> is whether the two extractions hold the schematic's devices and every net.
+# After `layout` (which draws the delay cell): under make -j2 a second drawing of the same GDS would race
+# with DRC/LVS reading it.
+kpex-compare: setup-kpex layout
+	$(PY) -m galop.kpex compare build/gds/galop_delay_cell.gds --cdl build/gds/galop_delay_cell.cdl \
+	  --top galop_delay_cell --nets op,on,a,vna,vnb,vpa,vpb,edge
+
+SETUP_TARGETS += setup-kpex
+TEST_TARGETS += kpex-compare
+ALL_TARGETS += kpex-compare
