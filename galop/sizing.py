@@ -63,14 +63,22 @@ SIZES = dict(
     wbn=1.0, wbp=2.0,
 )
 
-#: The pseudo-differential stage of issue 14 (cells/pd_stage): see galop/stage_bench.py for the sizing loop
-#: and docs/stage.md for the measured reasons. Keys as SIZES; wkn/wkp/lk: keeper; wswp: the cap switch PMOS.
+#: The pseudo-differential stage of issue 14 (cells/pd_stage): the sizing loop is galop/stage_bench.py, the
+#: measured reasons are in docs/stage.md. Keys as SIZES; wkn/wkp/lk: keeper; wswp: the cap switch PMOS.
+#: Candidate D (17 Dec, schematic chain with a 5 fF wiring estimate per op/on): shared footer/header 32/64 um
+#: at L 0.5 in 8 fingers and bias diodes 2.3/4.6 um (mirror ratio 13.9: starved enough that a cap segment spans
+#: ~1.4x over the starve code with nbase 40, i.e. a DAC current ratio of 103/40), 3.2 um MIM units (the cap
+#: step just inside that span: segments overlap at every corner), 3/6 um inverters, keeper 1/2 um (0.33x:
+#: the pseudo-differential chains' drift, 7.3 % sigma at 0.13x, 3.0 % at 0.33x, 2.0 % at 0.67x but 23 %
+#: slower), 1.2/0.3 um first taps (3.6/0.3 made op 56 % slower: 177 -> 112 ps at the first cut).
+#: nbase 40 (line: 56) widens each segment's span; its cost, a coarser step at a segment's slow end, is a
+#: line row (freq_step, issue 16), not yet measured on this stage.
 PD_SIZES = dict(
     SIZES,
     wn=3.0, wp=6.0, ngi=1,
     wkn=1.0, wkp=2.0, lk=0.13,
-    ls=0.5, wsn=24.0, wsp=48.0, ngs=6,
-    wmd=0.6, wmdp=1.2,
-    cw=4.5, cl=4.5, wsw=0.5, wswp=0.5,
+    ls=0.5, wsn=32.0, wsp=64.0, ngs=8,
+    wmd=2.3, wmdp=4.6, nbase=40,
+    cw=3.2, cl=3.2, wsw=0.5, wswp=0.5,
     wb1n=1.2, wb1p=0.3,
 )

@@ -27,9 +27,11 @@ setup-kpex:
 # record pex:kpex_per_net:<top> is whether the two extractions hold the schematic's devices and every net.
 # After `layout` (which draws the delay cell): under make -j2 a second drawing of the same GDS would race
 # with DRC/LVS reading it.
-kpex-compare: setup-kpex layout
+kpex-compare: setup-kpex layout stage-layout
 	$(PY) -m galop.kpex compare build/gds/galop_delay_cell.gds --cdl build/gds/galop_delay_cell.cdl \
 	  --top galop_delay_cell --nets op,on,a,vna,vnb,vpa,vpb,edge
+	$(PY) -m galop.kpex compare build/gds/galop_pd_stage.gds --cdl build/gds/galop_pd_stage.cdl \
+	  --top galop_pd_stage --nets op,on,a,ab,vn,vp,edge
 
 SETUP_TARGETS += setup-kpex
 TEST_TARGETS += kpex-compare

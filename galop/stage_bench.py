@@ -1,0 +1,238 @@
+"""The stage's sizing bench (issue 14): a chain of pseudo-differential stages with the line's bias DAC,
+schematic and EXTRACTED (the chain laid out with abutted stages), at the brief's corners.
+
+Figures (per corner and view):
+- td at every cap segment's ends (codes 64k and 64k+63): the range (fastest code 63 <= 100 ps = 0.93 x
+  107.5; slowest code 192 >= 151 ps = 1.04 x 144.9) and whether the segments overlap (each segment's fast end
+  faster than the next one's slow end... i.e. td(64k+63) <= td(64(k+1)) is NOT required; overlap means
+  td(64(k+1)+63) <= td(64k), so every td between the ends is reachable);
+- td is the mean spacing of op's rising crossings over the measured stages; the falling wave gives td_fall
+  (the ring sees both: their difference is reported);
+- edge mismatch: sigma of the window-edge spacings (edge<k> falling, what the combiners see) over the
+  measured stages and Monte Carlo runs, in % of the die's own mean (as galop/pulse.py edge_mismatch_pct);
+- energy per stage per edge: supply charge of the first wave x VDD / (n stages), bias DAC included.
+Jobs run one ngspice thread each in a process pool (GALOP_JOBS, else nproc).
+
+  python -m galop.stage_bench explore [--corners tt27,ss0,ff85] [--cw 5] [--set key=value ...]
+  python -m galop.stage_bench range --view schematic|extracted [--corners ...]     (check records)
+  python -m galop.stage_bench mc --view ... --runs 20 --code 160 --corners tt27      (check records)
+The range and mc forms write check records (galop.records.check): stage:range_<view>_<corner> (fast, slow
+and overlap against the figures above) and stage:mismatch_<view>_<corner> (sigma <= 2 % on at least the
+issue's run count: 20 at tt/27 C, 10 elsewhere; fewer runs write stage:mismatch_short_<view>_<corner>,
+the CI form's indicative figure); their misses stand on spec/unmet.csv (galop.unmet.gate).
+"""
+import argparse
+import json
+import sys
+import time
+
+import numpy as np
+
+from . import BUILD, GalopError
+from . import netlist, ngspice, pdk
+from .sim import VDD, bits
+from .sizing import PD_SIZES, SIZES
+
+OUT = BUILD / "stage"
+N = 13                      # 2 input stages + 9 measured edges (8 spacings) + 2 loads (late = op<k+2>)
+FIRST, LAST = 2, 9          # measured stages: spacings op<k> -> op<k+1> for k = FIRST..LAST
+SEG_ENDS = [c for k in range(4) for c in (64 * k, 64 * k + 63)]
+FAST_MAX_PS, SLOW_MIN_PS = 0.93 * 1e3 / (2 * 4.65), 1.04 * 1e3 / (2 * 3.45)
+CORNERS5 = [("tt", 27), ("ss", 0), ("ss", 85), ("ff", 0), ("ff", 85)]
+
+
+def stage_netlist(p=None, sim=True, starve_scale=1.0, open_cap_bit=None, name="galop_pd_stage") -> str:
+    return netlist.render("pd_stage/pd_stage.sp.j2", name=name, X="X" if sim else "", p=p or PD_SIZES,
+                          starve_scale=starve_scale, open_cap_bit=open_cap_bit)
+
+
+def chain_netlist(p=None, sim=True, n=N, two=False) -> str:
+    """The chain subcircuit galop_pd_chain with its stage (what the layout draws and LVS checks). two=True:
+    the line's two-inverter stage (cells/delay_cell) in the same chain, for comparison."""
+    if two:
+        cell = netlist.delay_cell("galop_two_stage", sim=sim, p=p)
+        return cell + netlist.render("pd_stage/pd_chain.sp.j2", n=n, stage="galop_two_stage", X="X" if sim else "", two=True)
+    return stage_netlist(p, sim) + netlist.render("pd_stage/pd_chain.sp.j2", n=n, stage="galop_pd_stage",
+                                                  X="X" if sim else "", two=False)
+
+
+def parse_corners(s: str) -> list:
+    out = []
+    for c in s.split(","):
+        k = c.rstrip("0123456789")
+        out.append((pdk.check_corner(k, "--corners"), int(c[len(k):])))
+    return out
+
+
+def chain_job(job) -> dict:
+    """job = dict(code, corner, temp, tag, seed, p, cw, view, tstep) -> td_rise/td_fall (ps), edge times.
+    The half period (each wave's time) starts at 3 ns and doubles once if a stage has not switched: a bound
+    by count (one retry), not by seconds."""
+    if "thalf_ns" in job:
+        return _chain_job(job)
+    try:
+        return _chain_job(dict(job, thalf_ns=3.0))
+    except GalopError as e:
+        if "did not switch" not in str(e) and "out of interval" not in str(e):
+            raise
+        return _chain_job(dict(job, thalf_ns=8.0))
+
+
+def _chain_job(job) -> dict:
+    code, corner, temp, seed = job["code"], job["corner"], job["temp"], job.get("seed", 0)
+    p = dict(SIZES if job.get("two") else PD_SIZES, **job.get("p", {}))
+    view = job.get("view", "schematic")
+    tstep = job.get("tstep", "2p")
+    thalf = job["thalf_ns"]
+    d = pdk.prepare_run_dir(BUILD / "sim" / "stage" / job["tag"] / f"{view}_{corner}_{temp}_{code}_s{seed}_{tstep}_h{thalf:g}")
+    if view == "extracted":
+        from . import stage_pex
+        chain = stage_pex.extracted_chain()
+    else:
+        chain = chain_netlist(p, two=job.get("two", False))
+    if job.get("mm_only"):
+        chain = mismatch_only(chain, job["mm_only"])
+    txt = netlist.render("pd_stage/tb_chain.sp.j2", libs=pdk.model_libs(corner, mismatch=seed > 0), temp=temp,
+                         chain=chain, bias=netlist.starve_bias(p=p), vdd=VDD, bits=bits(code), n=N,
+                         first=FIRST, last=LAST, cw=job.get("cw", 0), mc=seed > 0, seed=seed, tstep=tstep,
+                         thalf=f"{thalf}n", thalf2=f"{thalf + 0.05}n", tstop=f"{2 * thalf}n",
+                         klu=view == "extracted")
+    (d / "tb.sp").write_text(txt)
+    m = ngspice.run_deck(d / "tb.sp")["meas"]
+    ks = range(FIRST, LAST + 2)
+    miss = [k for k in ks if f"tr{k}" not in m or f"tf{k}" not in m or f"te{k}" not in m]
+    if miss:
+        raise GalopError(f"{d / 'tb.sp'}: stage(s) {miss} did not switch within the bench's {thalf} ns half period; "
+                         "the stage is slower than the bench allows (raise thalf_ns) or stuck (read tb.log)")
+    tr = np.array([m[f"tr{k}"] for k in ks])
+    tf = np.array([m[f"tf{k}"] for k in ks])
+    te = np.array([m[f"te{k}"] for k in ks])
+    return dict(code=code, corner=corner, temp=temp, seed=seed, view=view,
+                td_rise_ps=1e12 * float(np.mean(np.diff(tr))), td_fall_ps=1e12 * float(np.mean(np.diff(tf))),
+                te=te.tolist(), tr=tr.tolist(), tf=tf.tolist(), e_stage_fj=1e15 * abs(m["qdd"]) * VDD / N)
+
+
+def mismatch_only(text: str, pattern: str) -> str:
+    """The chain with the kit's mismatch switched off (mm_ok=0) on every device except the stage devices whose
+    name (without X) matches `pattern`: one device group's share of the edge mismatch."""
+    import re
+    pat, out, cur = re.compile(pattern + r"$"), [], None
+    for ln in text.splitlines():
+        low = ln.lower()
+        if low.startswith(".subckt"):
+            cur = ln.split()[1]
+        elif low.startswith(".ends"):
+            cur = None
+        elif ln.startswith("X") and ("sg13_lv_" in ln or "cap_cmim" in ln):
+            if not (cur in ("galop_pd_stage", "galop_two_stage") and pat.match(ln.split()[0][1:])):
+                ln += " mm_ok=0"
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def edge_sigma_pct(runs, key="te") -> float:
+    """sigma of the spacings of `key` (te: window edges, what the combiners see; tr/tf: op crossings) in % of
+    each run's own mean spacing (the die's calibrated td)."""
+    d = np.concatenate([np.diff(r[key]) / np.mean(np.diff(r[key])) for r in runs])
+    return 100 * float(np.std(d, ddof=1))
+
+
+def range_table(res) -> list:
+    """Per (view, corner): fastest/slowest td, segment ends, overlap, verdicts against the issue's figures."""
+    out = []
+    for key in dict.fromkeys((r["view"], r["corner"], r["temp"]) for r in res):
+        rr = {r["code"]: r["td_rise_ps"] for r in res if (r["view"], r["corner"], r["temp"]) == key}
+        fast, slow = rr[63], rr[192]
+        overlap = all(rr[64 * (k + 1) + 63] <= rr[64 * k] for k in range(3))
+        out.append(dict(view=key[0], corner=key[1], temp=key[2], fast_ps=fast, slow_ps=slow, overlap=overlap,
+                        segments={k: (rr[64 * k + 63], rr[64 * k]) for k in range(4)},
+                        ok=fast <= FAST_MAX_PS and slow >= SLOW_MIN_PS and overlap))
+    return out
+
+
+def print_range(rows):
+    print(f"{'view':10s} {'corner':7s} {'fast ps':>8s} {'slow ps':>8s} overlap  segments (fast-slow ps)")
+    for r in rows:
+        segs = " | ".join(f"{a:.1f}-{b:.1f}" for a, b in r["segments"].values())
+        print(f"{r['view']:10s} {r['corner'] + '/' + str(r['temp']):7s} {r['fast_ps']:8.1f} {r['slow_ps']:8.1f} "
+              f"{str(r['overlap']):7s}  {segs}  {'PASS' if r['ok'] else 'FAIL'} (fast <= {FAST_MAX_PS:.1f}, "
+              f"slow >= {SLOW_MIN_PS:.1f})")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("what", choices=("explore", "range", "mc"))
+    ap.add_argument("--view", default="schematic", choices=("schematic", "extracted"))
+    ap.add_argument("--corners", default="tt27,ss0,ff85")
+    ap.add_argument("--cw", type=float, default=0.0, help="explore: wiring estimate on op/on (fF, bench only)")
+    ap.add_argument("--set", action="append", default=[], help="explore: size override key=value")
+    ap.add_argument("--codes", default=None)
+    ap.add_argument("--runs", type=int, default=20)
+    ap.add_argument("--code", type=int, default=160)
+    ap.add_argument("--tag", default="explore")
+    ap.add_argument("--tstep", default="2p", help="transient step (CI forms: 5p, within 0.4 %% of 2p on td)")
+    ap.add_argument("--mm-only", default=None, help="mc: mismatch only on stage devices matching this regex")
+    ap.add_argument("--two", action="store_true", help="the line's two-inverter stage in the same chain")
+    a = ap.parse_args(argv)
+    t0 = time.time()
+    try:
+        corners = parse_corners(a.corners)
+        if a.view == "extracted":       # once, before the pool: workers extracting into one folder raced
+            from . import stage_pex
+            print(f"stage_bench: extracted chain {stage_pex.extract()}", flush=True)
+        p = {k: float(v) if "." in v else int(v) for k, v in (s.split("=") for s in a.set)}
+        if a.what in ("explore", "range"):
+            codes = [int(c) for c in a.codes.split(",")] if a.codes else SEG_ENDS
+            jobs = [dict(code=code, corner=c, temp=t, tag=a.tag, p=p, cw=a.cw, view=a.view, two=a.two, tstep=a.tstep)
+                    for (c, t) in corners for code in codes]
+            res = ngspice.run_many(chain_job, jobs, progress=f"stage chain {a.view}")
+            for r in res:
+                print(f"  {r['view']} {r['corner']}/{r['temp']} code {r['code']:3d}: td rise {r['td_rise_ps']:.1f} ps, "
+                      f"fall {r['td_fall_ps']:.1f} ps, E {r['e_stage_fj']:.1f} fJ/stage/edge")
+            failed = []
+            if set(SEG_ENDS) <= set(codes):
+                rows = range_table(res)
+                print_range(rows)
+                if a.what == "range":
+                    from . import records
+                    for r in rows:
+                        name = f"stage:range_{r['view']}_{r['corner']}{r['temp']}"
+                        records.check(name, r["ok"], measured=r["fast_ps"],
+                                      note=f"fast {r['fast_ps']:.1f} ps (<= {FAST_MAX_PS:.1f}), slow {r['slow_ps']:.1f} ps "
+                                           f"(>= {SLOW_MIN_PS:.1f}), segments overlap {r['overlap']}")
+                        if not r["ok"]:
+                            failed.append(name)
+            OUT.mkdir(parents=True, exist_ok=True)
+            (OUT / f"{a.what}_{a.tag}_{a.view}.json").write_text(json.dumps(res, indent=1))
+            if a.what == "range":
+                from . import unmet
+                print(f"stage_bench range: {time.time() - t0:.0f} s on {ngspice.workers()} workers")
+                return unmet.gate(failed, who="stage_bench range")
+        else:
+            c, t = corners[0]
+            jobs = [dict(code=a.code, corner=c, temp=t, tag=a.tag, p=p, cw=a.cw, view=a.view, seed=s, tstep="5p",
+                         mm_only=a.mm_only, two=a.two)
+                    for s in range(1, a.runs + 1)]
+            res = ngspice.run_many(chain_job, jobs, progress=f"stage Monte Carlo {a.view}")
+            sig = edge_sigma_pct(res)
+            print(f"Monte Carlo {a.view} {c}/{t} code {a.code}: op rise sigma {edge_sigma_pct(res, 'tr'):.2f} %, fall "
+                  f"{edge_sigma_pct(res, 'tf'):.2f} %; window-edge sigma {sig:.2f} % over "
+                  f"{len(res)} runs (limit 2 %), td {np.mean([r['td_rise_ps'] for r in res]):.1f} ps")
+            if not a.mm_only and not p:
+                from . import records, unmet
+                need = 20 if (c, t) == ("tt", 27) else 10
+                name = f"stage:mismatch_{'' if len(res) >= need else 'short_'}{a.view}_{c}{t}"
+                ok = sig <= 2.0
+                records.check(name, ok, measured=sig, note=f"window-edge sigma {sig:.2f} % over {len(res)} runs "
+                                                            f"(seeds 1..{len(res)}), code {a.code}")
+                print(f"stage_bench mc: {time.time() - t0:.0f} s on {ngspice.workers()} workers")
+                return unmet.gate([] if ok else [name], who="stage_bench mc")
+    except GalopError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print(f"stage_bench {a.what}: {time.time() - t0:.0f} s on {ngspice.workers()} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,43 @@
+# Pseudo-differential delay stage of issue 14 (cells/pd_stage/layout.py): the stage drawn by hand and the
+# sizing chain of galop.stage_bench.N abutted stages that the extracted sizing bench simulates. Kit DRC (full
+# deck, --no_density only), kit LVS (deep) of the chain and of the stage alone, the guard-ring check, and the
+# planted faults (each must make its check fail; --expect-fail exits 1 if it does not). All in make test and
+# make (the stage is small: layout ~10 s, DRC/LVS ~1 min).
+PD_STAGE_GDS := build/gds/galop_pd_stage.gds
+PD_CHAIN_GDS := build/gds/galop_pd_chain.gds
+PD_GDS       := $(PD_CHAIN_GDS) $(PD_STAGE_GDS)
+PD_FAULT     := build/gds/fault
+PD_GEN       := $(PY) cells/pd_stage/layout.py --cell stage
+
+.PHONY: stage-layout stage-drc stage-lvs stage-layout-check stage-faults
+
+# GDS + LVS CDL of the stage and the chain, and the stage's PNG view
+stage-layout:
+	$(PD_GEN) --out $(PD_STAGE_GDS)
+	$(PY) cells/pd_stage/layout.py --cell chain --out $(PD_CHAIN_GDS)
+	$(PY) -m galop.layout.png $(PD_STAGE_GDS) docs/layout_pd_stage.png
+
+stage-drc: stage-layout
+	$(PY) -m galop.drc $(PD_GDS)
+
+stage-lvs: stage-layout
+	$(PY) -m galop.lvs $(PD_GDS)
+
+stage-layout-check: stage-layout
+	$(PY) -m galop.layout_check $(PD_GDS)
+
+# planted faults on the stage alone: spacing cut (DRC), vbn-vbp short, MSN at half width and one via left
+# out of op (LVS), the NMOS guard ring left out (layout check)
+stage-faults:
+	$(PD_GEN) --spacing-cut --out $(PD_FAULT)/pd_spacing/galop_pd_stage.gds
+	$(PD_GEN) --short vbn,vbp --out $(PD_FAULT)/pd_short/galop_pd_stage.gds
+	$(PD_GEN) --resize MSN=0.5 --out $(PD_FAULT)/pd_size/galop_pd_stage.gds
+	$(PD_GEN) --open-via op --out $(PD_FAULT)/pd_open/galop_pd_stage.gds
+	$(PD_GEN) --drop-ring nmos --out $(PD_FAULT)/pd_noring/galop_pd_stage.gds
+	$(PY) -m galop.drc --expect-fail $(PD_FAULT)/pd_spacing/galop_pd_stage.gds
+	$(PY) -m galop.lvs --expect-fail $(PD_FAULT)/pd_short/galop_pd_stage.gds $(PD_FAULT)/pd_size/galop_pd_stage.gds \
+	  $(PD_FAULT)/pd_open/galop_pd_stage.gds
+	$(PY) -m galop.layout_check --expect-fail $(PD_FAULT)/pd_noring/galop_pd_stage.gds
+
+TEST_TARGETS += stage-drc stage-lvs stage-layout-check stage-faults
+ALL_TARGETS += stage-drc stage-lvs stage-layout-check stage-faults
