@@ -40,6 +40,18 @@ def check_corner(corner: str, where: str = "corner") -> str:
     return corner
 
 
+def parse_corners(s: str, where: str = "--corners") -> list:
+    """'tt27,ss0,ff85' -> [('tt', 27), ('ss', 0), ('ff', 85)]; an unknown corner or a missing temperature
+    is a one-line error."""
+    out = []
+    for c in s.split(","):
+        k = c.rstrip("0123456789")
+        if k == c:
+            raise GalopError(f"{where}: corner '{c}' has no temperature; write it as e.g. tt27 or ss0")
+        out.append((check_corner(k, where), int(c[len(k):])))
+    return out
+
+
 def model_libs(corner: str, mismatch: bool = False) -> str:
     """The .lib lines for a corner (MOS lv and MIM), optionally with the kit's mismatch sections."""
     check_corner(corner)

@@ -98,12 +98,7 @@ def td_pulse_ps(r) -> float:
     return 1e12 * float(np.mean(pulse.stage_delays(r["t"])))
 
 
-def parse_corners(s: str) -> list:
-    out = []
-    for c in s.split(","):
-        k = c.rstrip("0123456789")
-        out.append((pdk.check_corner(k, "--corners"), int(c[len(k):])))
-    return out
+parse_corners = pdk.parse_corners
 
 
 # ---- goal: extracted / schematic ring -------------------------------------------------------------------

@@ -70,10 +70,11 @@ def pulse_job(job) -> dict:
     return dict(code=code, corner=corner, temp=temp, seed=seed, t=t.tolist(), q=m["qdd"], tstep=step)
 
 
-def mismatch_only(line: str, pattern: str) -> str:
-    """The line with the kit's mismatch switched off (instance parameter mm_ok=0 of sg13_lv_* and cap_cmim)
-    on every device except the stage devices (subcircuits galop_delay_cell*) whose name matches `pattern`
-    (a regex on the device name without the X prefix): one group's share of the edge mismatch."""
+def mismatch_only(line: str, pattern: str, cells=("galop_delay_cell",)) -> str:
+    """The netlist with the kit's mismatch switched off (instance parameter mm_ok=0 of sg13_lv_* and cap_cmim)
+    on every device except the stage devices (subcircuits whose name starts with one of `cells`) whose name
+    matches `pattern` (a regex on the device name without the X prefix): one group's share of the edge
+    mismatch (galop/mismatch_groups.py for the line, galop/stage_bench.py for the issue-14 stage)."""
     import re
     pat, out, cur = re.compile(pattern + r"$"), [], None
     for ln in line.splitlines():
@@ -83,7 +84,7 @@ def mismatch_only(line: str, pattern: str) -> str:
         elif low.startswith(".ends"):
             cur = None
         elif ln.startswith("X") and ("sg13_lv_" in ln or "cap_cmim" in ln):
-            if not (cur and cur.startswith("galop_delay_cell") and pat.match(ln.split()[0][1:])):
+            if not (cur and cur.startswith(tuple(cells)) and pat.match(ln.split()[0][1:])):
                 ln += " mm_ok=0"
         out.append(ln)
     return "\n".join(out) + "\n"

@@ -29,7 +29,7 @@ import time
 import numpy as np
 
 from . import BUILD, GalopError
-from . import netlist, ngspice, pdk
+from . import netlist, ngspice, pdk, pulse
 from .sim import VDD, bits
 from .sizing import PD_SIZES, SIZES
 
@@ -56,12 +56,7 @@ def chain_netlist(p=None, sim=True, n=N, two=False) -> str:
                                                   X="X" if sim else "", two=False)
 
 
-def parse_corners(s: str) -> list:
-    out = []
-    for c in s.split(","):
-        k = c.rstrip("0123456789")
-        out.append((pdk.check_corner(k, "--corners"), int(c[len(k):])))
-    return out
+parse_corners = pdk.parse_corners
 
 
 def chain_job(job) -> dict:
@@ -113,21 +108,8 @@ def _chain_job(job) -> dict:
 
 
 def mismatch_only(text: str, pattern: str) -> str:
-    """The chain with the kit's mismatch switched off (mm_ok=0) on every device except the stage devices whose
-    name (without X) matches `pattern`: one device group's share of the edge mismatch."""
-    import re
-    pat, out, cur = re.compile(pattern + r"$"), [], None
-    for ln in text.splitlines():
-        low = ln.lower()
-        if low.startswith(".subckt"):
-            cur = ln.split()[1]
-        elif low.startswith(".ends"):
-            cur = None
-        elif ln.startswith("X") and ("sg13_lv_" in ln or "cap_cmim" in ln):
-            if not (cur in ("galop_pd_stage", "galop_two_stage") and pat.match(ln.split()[0][1:])):
-                ln += " mm_ok=0"
-        out.append(ln)
-    return "\n".join(out) + "\n"
+    """The chain with mismatch only on the stage devices matching `pattern` (galop.pulse.mismatch_only)."""
+    return pulse.mismatch_only(text, pattern, cells=("galop_pd_stage", "galop_two_stage"))
 
 
 def edge_sigma_pct(runs, key="te") -> float:
