@@ -5,13 +5,13 @@ from galop import netlist
 
 
 def _cells():
-    from galop import combiner_bench, driver_bench
+    from galop import combiner_bench, driver_bench, stage_bench
     return {"delay_cell": netlist.delay_cell(sim=False), "starve_bias": netlist.starve_bias(sim=False),
             "line32": netlist.line32(sim=False), "driver": driver_bench.cell(sim=False),
-            "combiner": combiner_bench.cell(sim=False)}
+            "combiner": combiner_bench.cell(sim=False), "pd_chain": stage_bench.chain_netlist(sim=False)}
 
 
-@pytest.mark.parametrize("name", ["delay_cell", "starve_bias", "line32", "driver", "combiner"])
+@pytest.mark.parametrize("name", ["delay_cell", "starve_bias", "line32", "driver", "combiner", "pd_chain"])
 def test_cell_has_no_ideal_element(name):
     text = _cells()[name]
     assert text.count("sg13_lv_") > 0, f"{name}: no kit device rendered"
