@@ -9,21 +9,25 @@ bipolar driver of Tang et al.
 ## Two commands
 
 ```
-make setup      # checks tools and kit, makes .venv (Python 3.11) with the pinned packages
-make            # main job: references, hand analysis (full sweep), sign-off report
-make test       # CI short form (what .ci/run runs): reference check, short sweep, pytest, sign-off
+make setup      # tools (apt-installs a missing one that Debian packages), kit, .venv (Python 3.11, pinned),
+                #   .venv-kpex (Python 3.12, klayout-pex pinned: the second extractor)
+make            # main job: every bench's full form, then the unmet list (full form) and the sign-off table
+make test       # CI (what .ci/run runs): every bench's short form, then the unmet list and the sign-off table
 ```
 
-Benchmark (17 Dec, commit of issue 13): `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone:
-exit 0 in 2439 s wall (40.7 min) on 2 CPUs, `make test` running two steps at a time (-j2). It ran every
-bench's short form: the line's `sim-ci` (1934 s of it, overlapped with the layout and digital steps: 27 ring
-runs, 26 pulse runs on 2 workers), the extracted line's `pex-short` (4 extracted pulses in 399 s after the
-extraction), combiner, driver (schematic and extracted), digital RTL/GLS/global route, layout DRC/LVS/checks
-and planted faults; 123 pytest passed; sign-off 33 records: 23 PASS, 8 indicative PASS, 2 FAIL on the unmet
-list; the unmet list (104 entries) held.
+Benchmark (17 Dec, final commit of session 6): `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh
+clone with a read-only shared/: exit 0 in 2548 s wall (42.5 min) on 2 CPUs, `make test` running two steps at
+a time (-j2). It ran every bench's short form: the line's `sim-ci` (1791 s of it, overlapped with the other
+steps: 27 ring runs, 26 pulse runs on 2 workers), the extracted line's `pex-short` (4 extracted pulses in
+517 s after the extraction), the issue-14 stage (layout, DRC, LVS, faults, schematic range and Monte Carlo
+in 124 s, extracted range in 203 s), kpex-compare (kpex 24-29 s per cell), combiner, driver (schematic and
+extracted), digital RTL/GLS/global route, layout DRC/LVS/checks and planted faults; 151 pytest passed;
+sign-off 33 records: 23 PASS, 8 indicative PASS, 2 FAIL on the unmet list; the unmet list (106 entries)
+held. (At the issue-13 commit, before the stage and kpex joined: 2439 s.)
 
-`make setup` needs Python 3.11, ngspice 45, KLayout 0.30, Magic 8.3, Yosys, OpenROAD, Icarus Verilog
-and `$PDK_ROOT/ihp-sg13g2`; anything missing is named in a one-line error. `PDK=ihp-sg13g2` is forced
+`make setup` needs Python 3.11 and 3.12 (pyenv), ngspice 45, KLayout 0.30, Magic 8.3, Yosys, OpenROAD,
+Icarus Verilog and `$PDK_ROOT/ihp-sg13g2`; a missing tool that a Debian package provides is installed
+(root, `apt-get update` once), anything else missing is named in a one-line error. `PDK=ihp-sg13g2` is forced
 by the Makefile and by `galop.pdk.env()` for every tool run (this machine's default is sky130A), and
 the kit's `.spiceinit` is copied beside every deck in its run folder under `build/`.
 
