@@ -91,7 +91,7 @@ def _chain_job(job) -> dict:
                          chain=chain, bias=netlist.starve_bias(p=p), vdd=VDD, bits=bits(code), n=N,
                          first=FIRST, last=LAST, cw=job.get("cw", 0), mc=seed > 0, seed=seed, tstep=tstep,
                          thalf=f"{thalf}n", thalf2=f"{thalf + 0.05}n", tstop=f"{2 * thalf}n",
-                         klu=view == "extracted")
+                         klu=view == "extracted", iref=job.get("iref", 0), p=p)
     (d / "tb.sp").write_text(txt)
     m = ngspice.run_deck(d / "tb.sp")["meas"]
     ks = range(FIRST, LAST + 2)
@@ -155,6 +155,8 @@ def main(argv=None) -> int:
     ap.add_argument("--tstep", default="2p", help="transient step (CI forms: 5p, within 0.4 %% of 2p on td)")
     ap.add_argument("--mm-only", default=None, help="mc: mismatch only on stage devices matching this regex")
     ap.add_argument("--two", action="store_true", help="the line's two-inverter stage in the same chain")
+    ap.add_argument("--iref", default=None, help="explore: probe with an ideal reference current instead of the "
+                    "DAC, 'I0,I63' in A (the current at starve code 0 and 63; linear in between)")
     a = ap.parse_args(argv)
     t0 = time.time()
     try:
@@ -165,7 +167,11 @@ def main(argv=None) -> int:
         p = {k: float(v) if "." in v else int(v) for k, v in (s.split("=") for s in a.set)}
         if a.what in ("explore", "range"):
             codes = [int(c) for c in a.codes.split(",")] if a.codes else SEG_ENDS
-            jobs = [dict(code=code, corner=c, temp=t, tag=a.tag, p=p, cw=a.cw, view=a.view, two=a.two, tstep=a.tstep)
+            if a.iref and a.what != "explore":
+                raise GalopError("--iref is a probe: use it with explore only")
+            i0, i63 = (float(x) for x in a.iref.split(",")) if a.iref else (0.0, 0.0)
+            jobs = [dict(code=code, corner=c, temp=t, tag=a.tag, p=p, cw=a.cw, view=a.view, two=a.two, tstep=a.tstep,
+                         **({"iref": i0 + (i63 - i0) * (code & 63) / 63} if a.iref else {}))
                     for (c, t) in corners for code in codes]
             res = ngspice.run_many(chain_job, jobs, progress=f"stage chain {a.view}")
             for r in res:

@@ -82,3 +82,8 @@ def test_chain_netlist_renders_13_stages_in_model_range():
     txt = sb.chain_netlist(sim=False)
     assert len(re.findall(r"^XS\d+ .* galop_pd_stage$", txt, re.M)) == sb.N
     assert "\nMSN " in txt and "cap_cmim" in txt
+
+
+def test_ideal_reference_probe_is_refused_outside_explore(capsys):
+    assert sb.main(["range", "--iref", "1e-6,2e-6", "--corners", "tt27"]) == 2
+    assert "--iref is a probe" in capsys.readouterr().err

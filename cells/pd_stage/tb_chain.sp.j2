@@ -4,7 +4,8 @@
 * as the line does (late input = op<k+2>). An ideal complementary step on a/ab launches a wave in which op
 * rises at every stage, a second step {{ thalf }} later one in which op falls: both edge directions, as the
 * ring sees them. Window gates have mask = vdd; edge<k> falls at stage k's edge (what the combiners see).
-* cw: wiring estimate in the bench only (ideal C on every op/on; 0 for the real views).
+* cw: wiring estimate in the bench only (ideal C on every op/on; 0 for the real views). iref: a probe that
+* replaces the DAC by an ideal reference current (explore only; never a sign-off run).
 {{ libs }}
 .temp {{ temp }}
 .option method=gear reltol=1e-3 rshunt=1e12{% if klu %} klu{% endif %}
@@ -17,7 +18,16 @@ VENB enb 0 0
 {%- for i in range(6) %}
 VCB{{ i }} cb{{ i }} 0 {{ vdd * (1 - bits[i]) }}
 {%- endfor %}
+{%- if iref %}
+* PROBE ONLY (explore --iref): the DAC's current replaced by an ideal, corner-independent reference of
+* {{ iref }} A into the bias diodes (real devices, as in cells/starve_bias: NMOS diode -> vbn, PMOS diode -> vbp)
+IREFN vdd vbn DC {{ iref }}
+XMD vbn vbn vss vss sg13_lv_nmos w={{ p.wmd }}u l={{ p.ls }}u ng={{ p.ngmd }} m=1
+IREFP vbp vss DC {{ iref }}
+XMPD vbp vbp vdd vdd sg13_lv_pmos w={{ p.wmdp }}u l={{ p.ls }}u ng={{ p.ngmd }} m=1
+{%- else %}
 XB vdd vss en enb cb0 cb1 cb2 cb3 cb4 cb5 vbn vbp galop_starve_bias
+{%- endif %}
 VK0 k0 0 {{ vdd * bits[6] }}
 VK1 k1 0 {{ vdd * bits[7] }}
 VKB0 kb0 0 {{ vdd * (1 - bits[6]) }}

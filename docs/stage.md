@@ -154,6 +154,25 @@ stage: kpex 2.5D gives op 6.87 vs 10.67 fF, on 8.06 vs 12.83, a 1.15 vs 1.46, ab
 2D field solve sits between them, kpex 16 % low and Magic 64 % high on coupling). Sign-off stays on Magic
 until a per-delay comparison (kpex RC netlist in the same bench) shows otherwise: not built.
 
+**Where the corner spread comes from, and where the floor is (probe, `explore --iref`):** the bias DAC's
+current (the PMOS legs with their gates at the rails) is 22.8/54.3 uA at starve code 0/63 at tt/27 C, 16.2/39.2
+at ss/85 and 28.8/68.0 at ff/0 (DC operating point of cells/starve_bias with PD_SIZES): a 1.74x spread
+between the two corners that bound the range. The probe replaces that current by an ideal, corner-independent
+reference (bench only, explore only) into the same diodes, on the EXTRACTED chain (5 ps step):
+
+| reference (x tt/27's DAC current) | ss/85 fastest | ff/0 slowest | ss/0 fastest | ratio ff0 slow / ss85 fast (need >= 1.507) |
+|---|---|---|---|---|
+| the DAC itself | 128.6 | 188.8 | 116.9 | 1.47 |
+| ideal, 1.0x | 116.0 | 213.4 | - | 1.84 |
+| ideal, 1.4x | 109.4 | 170.6 | 104.0 | 1.56 |
+| ideal, 1.7x | 106.3 | 154.4 | 100.9 | 1.45 |
+
+A corner-independent reference would give the range the ratio it needs (1.84 against 1.507), but the fast
+end then runs into the extracted stage's own floor: at ss/85 C more current stops helping near 105 ps. So
+two things are needed, and neither is sizing alone: a reference that does not track the MOS corner (a poly
+resistor reference, for example), and a lower floor at ss/85 C after extraction (the wiring on op/on, the
+keeper's share, the load of taps and dummies).
+
 What sets the ends: the fast end is not starve-limited enough to buy back the wiring (ss/85 C: 86.7 ps in the
 schematic, +42 ps extracted), the slow end (cap segment 3, starve code 0) has 38-80 ps of margin. The next
 step is to trade that slow-end margin for the fast end (smaller MIM unit with a wider span, or the late
