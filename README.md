@@ -15,13 +15,13 @@ make            # main job: every bench's full form, then the unmet list (full f
 make test       # CI (what .ci/run runs): every bench's short form, then the unmet list and the sign-off table
 ```
 
-Benchmark (17 Dec, final commit of session 6): `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh
-clone with a read-only shared/: exit 0 in 2548 s wall (42.5 min) on 2 CPUs, `make test` running two steps at
-a time (-j2). It ran every bench's short form: the line's `sim-ci` (1791 s of it, overlapped with the other
-steps: 27 ring runs, 26 pulse runs on 2 workers), the extracted line's `pex-short` (4 extracted pulses in
-517 s after the extraction), the issue-14 stage (layout, DRC, LVS, faults, schematic range and Monte Carlo
-in 124 s, extracted range in 203 s), kpex-compare (kpex 24-29 s per cell), combiner, driver (schematic and
-extracted), digital RTL/GLS/global route, layout DRC/LVS/checks and planted faults; 151 pytest passed;
+Benchmark (17 Dec, commit 18e5381, the last code change of session 6): `HOME=$(mktemp -d) taskset -c 0,1
+bash .ci/run` in a fresh clone with a read-only shared/: exit 0 in 2450 s wall (40.8 min) on 2 CPUs, `make
+test` running two steps at a time (-j2). It ran every bench's short form: the line's `sim-ci` (1723 s of it,
+overlapped with the other steps: 27 ring runs, 26 pulse runs on 2 workers), the extracted line's `pex-short`
+(4 extracted pulses in 505 s after the extraction), the issue-14 stage (layout, DRC, LVS, faults; schematic
+range in 82 s and 3 Monte Carlo runs; extracted range in 176 s), kpex-compare, combiner, driver (schematic and
+extracted), digital RTL/GLS/global route, layout DRC/LVS/checks and planted faults; 152 pytest passed;
 sign-off 33 records: 23 PASS, 8 indicative PASS, 2 FAIL on the unmet list; the unmet list (106 entries)
 held. (At the issue-13 commit, before the stage and kpex joined: 2439 s.)
 
