@@ -279,6 +279,12 @@ def mc_ext(pool, runs, code, corner="tt", temp=27, td_ps=140.0, tag="pex_mc"):
     return res
 
 
+def channels_beyond(f_max_mhz: float) -> dict:
+    """{channel GHz: MHz beyond the fastest code's f}: channels above f_max cannot be reached by any code, so
+    the channel_centre error at this corner is at least the largest of these (a lower bound, pex-short)."""
+    return {ch: ch * 1e3 - f_max_mhz for ch in CHANNELS_GHZ if ch * 1e3 > f_max_mhz}
+
+
 FAST_CODE = 63      # cap segment 0 (no MIM unit switched), starve code 63 (all DAC legs on): the fastest code
 
 
@@ -296,7 +302,7 @@ def short_form(pool, runs: int) -> int:
               f"({i + 1}/{len(jobs)}, {time.time() - t0:.0f} s)", flush=True)
     nom, mc = res[0], res[1:]
     f_max = 1e6 / (2 * td_pulse_ps(nom))
-    beyond = {ch: ch * 1e3 - f_max for ch in CHANNELS_GHZ if ch * 1e3 > f_max}
+    beyond = channels_beyond(f_max)
     recs = []
     if beyond:
         lb = max(beyond.values())

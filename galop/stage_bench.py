@@ -210,7 +210,8 @@ def main(argv=None) -> int:
                 from . import records, unmet
                 need = 20 if (c, t) == ("tt", 27) else 10
                 name = f"stage:mismatch_{'' if len(res) >= need else 'short_'}{a.view}_{c}{t}"
-                ok = sig <= 2.0
+                from .spec import load as load_spec
+                ok = load_spec()["edge_mismatch"].passes(sig)      # the line's row limit (2 %), not a copy
                 records.check(name, ok, measured=sig, note=f"window-edge sigma {sig:.2f} % over {len(res)} runs "
                                                             f"(seeds 1..{len(res)}), code {a.code}")
                 print(f"stage_bench mc: {time.time() - t0:.0f} s on {ngspice.workers()} workers")

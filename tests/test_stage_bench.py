@@ -87,3 +87,18 @@ def test_chain_netlist_renders_13_stages_in_model_range():
 def test_ideal_reference_probe_is_refused_outside_explore(capsys):
     assert sb.main(["range", "--iref", "1e-6,2e-6", "--corners", "tt27"]) == 2
     assert "--iref is a probe" in capsys.readouterr().err
+
+
+def test_lower_bound_of_the_channel_error_at_its_limit():
+    from galop.pex_line import channels_beyond
+    assert channels_beyond(4650.1) == {}                            # every channel reachable: no bound
+    b = channels_beyond(4649.9)
+    assert list(b) == [4.65] and b[4.65] == pytest.approx(0.1)
+    b = channels_beyond(3533.2)                                     # the extracted line: 4.05 and 4.65 beyond
+    assert max(b.values()) == pytest.approx(1116.8) and 3.45 not in b
+
+
+def test_stage_mismatch_gate_is_the_spec_row():
+    from galop.spec import load
+    row = load()["edge_mismatch"]
+    assert row.passes(1.999) and row.passes(2.0) and not row.passes(2.001)
