@@ -44,6 +44,12 @@ def starve_bias(sim=True, p=None) -> str:
     return render("starve_bias/starve_bias.sp.j2", X="X" if sim else "", p=p or SIZES)
 
 
+def pd_bias(sim=True, p=None) -> str:
+    """The issue-14 stage's bias DAC with its poly-resistor reference (cells/pd_bias)."""
+    from .sizing import PD_SIZES
+    return render("pd_bias/pd_bias.sp.j2", X="X" if sim else "", p=p or PD_SIZES)
+
+
 def line32(sim=True, starve_stage=None, p=None, open_cap_bit=None) -> str:
     """The 32-stage line; starve_stage=k puts the half-width starve fault in stage k (planted fault)."""
     p = p or SIZES
@@ -61,4 +67,9 @@ def ideal_elements(text: str) -> list:
     """Lines of a cell netlist that are ideal or behavioural elements (sources, controlled sources, ideal
     R/L/K, switches, XSPICE A-devices). A signed-off cell may hold only kit devices (M/C, or X calls of kit
     and own subcircuits); ideal elements live in benches (tb_*.sp.j2) only."""
-    return [m.group(0).strip() for m in _IDEAL.finditer(text)]
+    return [m.group(0).strip() for m in _IDEAL.finditer(text) if not _KIT_RES.match(m.group(0))]
+
+
+#: an R line of the LVS form whose model is one of the kit's poly resistors (cells/pd_bias: rppd) is a kit
+#: device, not an ideal resistor: it is simulated through the kit's subcircuit (X form) with its corners
+_KIT_RES = re.compile(r"^\s*R\w*\s+\S+\s+\S+\s+(rppd|rsil|rhigh)\s+w=", re.M)

@@ -13,6 +13,9 @@ PDK_NAME = "ihp-sg13g2"
 MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 #: MIM cap corner that goes with each MOS corner (slow silicon with the largest caps, fast with the smallest)
 CAP_FOR = {"tt": "cap_typ", "ss": "cap_wcs", "ff": "cap_bcs", "sf": "cap_typ", "fs": "cap_typ"}
+#: poly-resistor corner that goes with each MOS corner, the same way: slow silicon with the highest sheet
+#: resistance (rppd 286 ohm/sq: the least reference current of cells/pd_bias), fast with the lowest (234)
+RES_FOR = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs", "sf": "res_typ", "fs": "res_typ"}
 
 
 def pdk_root() -> Path:
@@ -52,14 +55,16 @@ def parse_corners(s: str, where: str = "--corners") -> list:
     return out
 
 
-def model_libs(corner: str, mismatch: bool = False) -> str:
-    """The .lib lines for a corner (MOS lv and MIM), optionally with the kit's mismatch sections."""
+def model_libs(corner: str, mismatch: bool = False, res: bool = False) -> str:
+    """The .lib lines for a corner (MOS lv, MIM and, with res=True, the poly resistors), optionally with the
+    kit's mismatch sections (they exist for every MOS, cap and resistor corner used here)."""
     check_corner(corner)
     mm = "_mismatch" if mismatch else ""
-    cap = CAP_FOR[corner]
-    # mismatch sections exist for cap_typ/bcs/wcs
-    return (f".lib cornerMOSlv.lib mos_{corner}{mm}\n"
-            f".lib cornerCAP.lib {cap}{mm}\n")
+    out = (f".lib cornerMOSlv.lib mos_{corner}{mm}\n"
+           f".lib cornerCAP.lib {CAP_FOR[corner]}{mm}\n")
+    if res:
+        out += f".lib cornerRES.lib {RES_FOR[corner]}{mm}\n"
+    return out
 
 
 def prepare_run_dir(path: Path) -> Path:

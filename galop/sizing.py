@@ -63,22 +63,29 @@ SIZES = dict(
     wbn=1.0, wbp=2.0,
 )
 
-#: The pseudo-differential stage of issue 14 (cells/pd_stage): the sizing loop is galop/stage_bench.py, the
-#: measured reasons are in docs/stage.md. Keys as SIZES; wkn/wkp/lk: keeper; wswp: the cap switch PMOS.
-#: Candidate D (17 Dec, schematic chain with a 5 fF wiring estimate per op/on): shared footer/header 32/64 um
-#: at L 0.5 in 8 fingers and bias diodes 2.3/4.6 um (mirror ratio 13.9: starved enough that a cap segment spans
-#: ~1.4x over the starve code with nbase 40, i.e. a DAC current ratio of 103/40), 3.2 um MIM units (the cap
-#: step just inside that span: segments overlap at every corner), 3/6 um inverters, keeper 1/2 um (0.33x:
-#: the pseudo-differential chains' drift, 7.3 % sigma at 0.13x, 3.0 % at 0.33x, 2.0 % at 0.67x but 23 %
-#: slower), 1.2/0.3 um first taps (3.6/0.3 made op 56 % slower: 177 -> 112 ps at the first cut).
-#: nbase 40 (line: 56) widens each segment's span; its cost, a coarser step at a segment's slow end, is a
-#: line row (freq_step, issue 16), not yet measured on this stage.
+#: The pseudo-differential stage of issue 14 (cells/pd_stage): the sizing loop is galop/stage_bench.py on the
+#: EXTRACTED chain (galop/stage_pex.py), the measured reasons are in docs/stage.md. Keys as SIZES; wkn/wkp/lk:
+#: keeper; wswp: the cap switch PMOS; wru/lru/nr/rw/rl: the resistor reference of cells/pd_bias.
+#: Session 7 (extracted chain, Magic, 16 stages, 5 ps step):
+#:  - the window END comes from opx<k+2> (a tap buffer), not from op<k+2>: the two-pitch late wire left op, the
+#:    layout moved every track off op/on (op 18.4 -> 7.2 fF, on 14.9 -> 8.8 fF): ss/85 code 63 128.6 -> 93.6 ps;
+#:  - the DAC's reference is a poly resistor (cells/pd_bias): code-63 current ss/85 over ff/0 0.74 (was 0.58);
+#:  - first tap 2.4/0.3 um (was 1.2/0.3): the tap's own mismatch (sigma(Vt)/slew of op) was 2.9 % of the
+#:    window edge alone, 1.75 % at 2.4 um (schematic, 10 runs, cw 8); it costs ~5 ps at ss/85;
+#:  - MIM 3.5 um and rl 110 um (I_ref +9 %): with 3.6 um and rl 120 the extracted ends were ss/85 98.5 ps and
+#:    ff/0 174.4 ps; rl 100 gave 96.2 / 160.7 ps with a 1 ps segment overlap at ss/85: the fast end sits on the
+#:    stage's floor (+20 % current bought 2.3 ps), so the slow-end margin is traded for overlap, not for speed.
+#:  - inverters stay at L 0.13 um: L 0.16 takes the window-edge sigma from 2.97 to 2.07 % but ss/85 code 63 from
+#:    96 to 111 ps (schematic, cw 8); the kit's dL (2 nm sigma per instance, whatever the width) sets the
+#:    inverter term, so width does not buy it back (docs/stage.md, "Edge mismatch").
 PD_SIZES = dict(
     SIZES,
     wn=3.0, wp=6.0, ngi=1,
     wkn=1.0, wkp=2.0, lk=0.13,
     ls=0.5, wsn=32.0, wsp=64.0, ngs=8,
     wmd=2.3, wmdp=4.6, nbase=40,
-    cw=3.2, cl=3.2, wsw=0.5, wswp=0.5,
-    wb1n=1.2, wb1p=0.3,
+    cw=3.5, cl=3.5, wsw=0.5, wswp=0.5,
+    wb1n=2.4, wb1p=0.3,
+    # cells/pd_bias: resistor reference (unit PMOS wru/lru, nr units in the diode, rppd rw x rl um)
+    wru=0.5, lru=2.0, nr=16, rw=0.5, rl=110.0,
 )

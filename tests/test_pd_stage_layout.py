@@ -1,15 +1,16 @@
 """The hand-drawn stage of issue 14 (cells/pd_stage/layout.py), fast checks: the drawing follows the CDL
-and PD_SIZES (no size hard-coded), the chain abuts its stages and joins late two stages on, each planted
+and PD_SIZES (no size hard-coded), op's lines are Metal2 and on's Metal4 with no MIM plate over the channel,
+the chain abuts its stages and joins lated<k> to opx<k+2> on the late tracks below the NMOS row, each planted
 fault changes the drawing the way its check needs, and a template that no longer fits the floorplan is a
 one-line error naming the device. The kit DRC/LVS and the layout check of the real cells and of the faults
 are the make targets stage-drc, stage-lvs, stage-layout-check and stage-faults (mk/stage.mk)."""
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
 
 from galop import GalopError, stage_bench
-from galop.layout import kit
 from galop.layout.hand import Canvas
 from galop.sizing import PD_SIZES
 
@@ -50,6 +51,10 @@ def _count(cv, layer, purpose="drawing"):
     return sum(1 for _ in cv.cell.shapes(li).each())
 
 
+def _boxes(cv, layer):
+    return [s.box for s in cv.cell.shapes(cv.li(layer)).each()]
+
+
 def test_stage_draws_every_device_of_the_cdl():
     cv, st, info = _stage()
     text = GEN.cdl_stage()
@@ -61,30 +66,55 @@ def test_stage_draws_every_device_of_the_cdl():
     assert ncap == units == 6
     msn = [m for m in _mos(cv) if m[0] == "nmos" and m[3] == PD_SIZES["ngs"]]
     assert msn == [("nmos", PD_SIZES["wsn"], PD_SIZES["ls"], PD_SIZES["ngs"])]
-    # every port of the stage is labelled once
+    # every port of the stage is labelled once (lated and opx included: the chain's late wire joins them)
     assert sorted(n for _, n, _ in cv.labels) == sorted(st.sub.ports)
+    assert {"lated", "opx"} <= set(st.sub.ports)
     assert info["pitch"] > 0 and info["height"] > 0
+
+
+def test_op_and_on_lines_take_different_layers_and_no_plate_covers_the_channel():
+    """The floorplan's reason: op's column lines Metal2 (track Metal3), on's Metal4 (track Metal5), so no op
+    line has an on line beside it on its own layer; no MIM (and so no Metal5 plate) between the NMOS top and
+    the PMOS bottom; the late tracks (the chain's) below the NMOS row."""
+    cv, st, info = _stage()
+    lines = st.lines.values()
+    assert {lay for x, net, lay in lines if net in ("op", "a")} == {2}
+    assert {lay for x, net, lay in lines if net in ("on", "ab")} == {4}
+    # on's Metal2 pads (via stacks) never overlap an op line's x, and vice versa on Metal4
+    op_x = {x for x, net, lay in lines if net == "op"}
+    on_x = {x for x, net, lay in lines if net == "on"}
+    assert op_x and on_x and not op_x & on_x
+    m5 = [b for b in _boxes(cv, "Metal5") if b.bottom < st.pbot and b.top > st.ntop]
+    assert m5 and all(b.top <= info["ch"]["on"] + 100 and b.bottom >= info["ch"]["core"] - 100 for b in m5)
+    mims = [b for boxes in info["caps"].values() for b in boxes]
+    assert len(mims) == 6 and all(b[1] > st.pbot for b in mims)
+    assert max(info["late_y"]) < st.ntop and info["ch"]["op"] < info["ch"]["core"] < info["ch"]["on"]
 
 
 def test_stage_follows_pd_sizes():
     """A size change in PD_SIZES re-draws the devices (no width is hard-coded in the generator)."""
     p = dict(PD_SIZES, wn=PD_SIZES["wn"] + 1.0, wsn=PD_SIZES["wsn"] * 0.5, wb2p=PD_SIZES["wb2p"] + 0.4)
-    cv0, _, i0 = _stage()
-    cv1, _, i1 = _stage(stage_bench.stage_netlist(p, sim=False))
+    cv0, s0, _ = _stage()
+    cv1, s1, _ = _stage(stage_bench.stage_netlist(p, sim=False))
     w0 = [m[1] for m in _mos(cv0)]
     w1 = [m[1] for m in _mos(cv1)]
     assert PD_SIZES["wn"] in w0 and PD_SIZES["wn"] + 1.0 in w1 and PD_SIZES["wn"] not in w1
     assert PD_SIZES["wsn"] * 0.5 in w1 and PD_SIZES["wsn"] not in w1
-    assert i1["height"] != i0["height"]      # the NMOS row and MSN are computed from the sizes
+    # the inverters hang 1 um deeper from the channel edge, the footer is half as tall (positions computed)
+    a0, a1 = s0.m["A"][0], s1.m["A"][0]
+    assert (a1.top - a1.bot) - (a0.top - a0.bot) == 1000 and a1.top == s1.ntop and a0.top == s0.ntop
+    assert (s1.msn.top - s1.msn.bot) * 2 == s0.msn.top - s0.msn.bot
 
 
 @pytest.mark.parametrize("change", [
     dict(wsn=24.0, wsp=48.0, ngs=6, cw=4.5, cl=4.5),                                 # the first-cut sizes
     dict(wn=2.0, wp=4.0, wkn=0.6, wkp=1.2, cw=3.0, cl=3.0, wsw=0.7, wswp=0.7),       # smaller core, wider switches
+    dict(wn=4.5, wp=9.0, wkn=1.5, wkp=3.0, wsn=48.0, wsp=96.0, ngs=12),             # the lead's big set (8 um fingers)
+    dict(wn=5.0, wp=10.0, wkn=2.0, wkp=4.0, wb1n=2.0, wb1p=0.6),                     # taps taller than the switches
 ])
 def test_other_sizes_draw_every_device(change):
-    """Other PD_SIZES (kit DRC and LVS were run on both by hand: clean / PASS, stage and chain) still give
-    a drawing with every device and cap unit of their CDL."""
+    """Other PD_SIZES (kit DRC and LVS were run on all four by hand: clean / PASS, stage and chain) still
+    give a drawing with every device and cap unit of their CDL."""
     text = stage_bench.stage_netlist(dict(PD_SIZES, **change), sim=False)
     cv, _, info = _stage(text)
     assert len(_mos(cv)) == len([ln for ln in text.splitlines() if ln[:1] == "M"])
@@ -92,22 +122,32 @@ def test_other_sizes_draw_every_device(change):
     assert ncap == 6 and info["height"] > 0
 
 
-def test_chain_abuts_stages_and_joins_late_two_stages_on(tmp_path):
-    top, st, info = GEN.build_chain(GEN.cdl_chain(), tmp_path / "c.gds")
-    P = info["pitch"]
+def test_chain_abuts_stages_and_joins_lated_to_opx_two_stages_on(tmp_path):
+    text = GEN.cdl_chain()
+    top, st, info = GEN.build_chain(text, tmp_path / "c.gds")
+    P, n = info["pitch"], stage_bench.N
     xs = sorted(i.trans.disp.x for i in top.cell.each_inst())
-    assert xs == [k * P for k in range(stage_bench.N)]
-    # one late track per stage on the two late heights, each with a Via2 at both ends
-    li = top.li("Metal3")
-    tracks = [s.box for s in top.cell.shapes(li).each()
-              if s.box.center().y in (info["ch"]["TL0"], info["ch"]["TL1"]) and s.box.width() > 600]
-    assert len(tracks) == stage_bench.N
-    inner = [b for b in tracks if b.width() > P]        # stage k -> op<k+2> spans more than a pitch
-    assert len(inner) == stage_bench.N - 2
+    assert xs == [k * P for k in range(n)]
+    # stage k's lated is opx of stage min(k+2, n-1) (pd_chain.sp.j2); one Metal5 late track per stage on the
+    # track of its parity, from stage k's lated jumper (a Via4) to that stage's opx line (a Via4 on its stack)
+    ports = st.sub.ports
+    conn = {int(k): dict(zip(ports, rest.split()))
+            for k, rest in re.findall(r"^XS(\d+) (.*) galop_pd_stage$", text, re.M)}
+    assert all(conn[k]["lated"] == conn[min(k + 2, n - 1)]["opx"] for k in range(n))
+    m5 = _boxes(top, "Metal5")
+    v4 = {(b.center().x, b.center().y) for b in _boxes(top, "Via4")}
+    for k in range(n):
+        j = min(k + 2, n - 1)
+        y = info["late_y"][k % 2]
+        xa, xb = k * P + info["lated_x"], j * P + info["opx_x"]
+        assert any(b.center().y == y and b.left <= min(xa, xb) and b.right >= max(xa, xb) for b in m5), k
+        assert (xa, y) in v4 and (xb, y) in v4, k
+    late = [b for b in m5 if b.center().y in info["late_y"] and b.width() > 600]     # (not the via pads)
+    assert len(late) == n
+    assert len([b for b in late if b.width() > P]) == n - 2      # stage k -> opx<k+2> spans more than a pitch
     # ports of the chain = ports of the chain subcircuit (vss/vdd... are on the first stage)
-    head = next(ln for ln in GEN.cdl_chain().splitlines() if ln.startswith(f".subckt {GEN.CHAIN} "))
-    want = head.split()[2:]
-    assert sorted(set(n for _, n, _ in top.labels)) == sorted(want)
+    head = next(ln for ln in text.splitlines() if ln.startswith(f".subckt {GEN.CHAIN} "))
+    assert sorted(set(n_ for m, n_, _ in top.labels)) == sorted(head.split()[2:])
 
 
 def test_faults_change_the_drawing():
@@ -136,4 +176,8 @@ def test_bad_template_and_options_are_one_line_errors():
         _stage(resize={"MXX": 0.5})
     with pytest.raises(GalopError, match="not a through track"):
         _stage(short=("vbn", "opd"))
+    # the old template (a late input through its own inverter, no opx/lated ports) is refused by name
+    old = GEN.cdl_stage().replace(" lated opx edge", " late edge")
+    with pytest.raises(GalopError, match="port"):
+        _stage(old)
     assert GEN.main(["--cell", "stage", "--open-via", "nonet", "--out", "/dev/null/x.gds"]) == 1

@@ -78,7 +78,7 @@ def test_extracted_ports_must_match_the_schematic():
     assert ".subckt galop_pd_chain vdd ab0 a0" in out
 
 
-def test_chain_netlist_renders_13_stages_in_model_range():
+def test_chain_netlist_renders_n_stages_in_model_range():
     txt = sb.chain_netlist(sim=False)
     assert len(re.findall(r"^XS\d+ .* galop_pd_stage$", txt, re.M)) == sb.N
     assert "\nMSN " in txt and "cap_cmim" in txt
@@ -102,3 +102,47 @@ def test_stage_mismatch_gate_is_the_spec_row():
     from galop.spec import load
     row = load()["edge_mismatch"]
     assert row.passes(1.999) and row.passes(2.0) and not row.passes(2.001)
+
+
+def test_chain_takes_the_window_end_from_opx_two_stages_on():
+    """lated<k> = opx<k+2> (the late wire hangs on a tap buffer, not on op); the last stages read the last opx."""
+    txt = sb.chain_netlist(sim=False)
+    rows = {int(m.group(1)): m.group(0).split() for m in re.finditer(r"^XS(\d+) .*$", txt, re.M)}
+    for k, r in rows.items():
+        assert r[-4] == f"opx{min(k + 2, sb.N - 1)}" and r[-3] == f"opx{k}", r
+    stage = sb.stage_netlist(sim=False)
+    head = next(l for l in stage.splitlines() if l.startswith(".subckt"))
+    assert head.split()[-3:] == ["lated", "opx", "edge"]
+    assert not re.search(r"^M\w+ \S+ op\b.*$", "\n".join(l for l in stage.splitlines() if " late " in l), re.M)
+
+
+def test_measured_stages_are_settled_and_loaded():
+    """Five input stages before the first measured edge (the start-up skew decays ~0.6x a stage: 0.95 %
+    of false sigma from stage 2, < 0.2 % from stage 5), two loads after the last (lated = opx<k+2>)."""
+    assert sb.FIRST >= 5 and sb.N - 1 - (sb.LAST + 1) >= 2 and sb.LAST - sb.FIRST + 1 >= 8
+
+
+def test_resistor_corner_goes_with_the_mos_corner():
+    from galop import pdk
+    assert "res_wcs" in pdk.model_libs("ss", res=True) and "res_bcs" in pdk.model_libs("ff", res=True)
+    assert "res_typ_mismatch" in pdk.model_libs("tt", mismatch=True, res=True)
+    assert "cornerRES" not in pdk.model_libs("tt")
+
+
+def test_report_sums_each_nets_capacitance_and_finds_the_rails():
+    """galop.stage_report: a net's total is every C on any of its nodes (suffixes folded), coupling counted on
+    both sides; vn/vp are the nets the vbn/vbp-gated devices connect to, not the rails."""
+    from galop import stage_report as r
+    text = "\n".join(["C1 op8.t1 vss 1.5f", "C2 op8.n2 on8 0.25f", "C3 on8 vss 2f", "R1 op8.t1 op8.n2 3",
+                      "X1 a_1_2.t1 vbn.t3 vss.t4 vss.t5 sg13_lv_nmos w=4u l=0.5u",
+                      "X2 a_9_9.t1 vbp.t3 vdd.t4 vdd.t5 sg13_lv_pmos w=8u l=0.5u"])
+    c = r.net_caps(text)
+    assert c["op8"] == pytest.approx(1.75) and c["on8"] == pytest.approx(2.25) and c["vss"] == pytest.approx(3.5)
+    assert r.rail_nets(text, "vbn") == {"a_1_2"} and r.rail_nets(text, "vbp") == {"a_9_9"}
+
+
+def test_report_names_the_target_of_a_missing_input(tmp_path, monkeypatch):
+    from galop import stage_report as r
+    monkeypatch.setattr(r, "OUT", tmp_path)
+    with pytest.raises(GalopError, match="make stage-sim"):
+        r.ranges("full")

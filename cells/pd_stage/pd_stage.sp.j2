@@ -20,7 +20,7 @@
     two NMOS-strong taps and on none, docs/line.md).
     `p`: sizes (galop/sizing.py PD_SIZES). `starve_scale`: the starve devices' width factor (0.5: the
     planted fault). Device lines use M/C prefixes for LVS; X is prepended for simulation. -#}
-.subckt {{ name }} a ab on op vdd vss vbn vbp k0 k1 kb0 kb1 mask late edge
+.subckt {{ name }} a ab on op vdd vss vbn vbp k0 k1 kb0 kb1 mask lated opx edge
 * starve footer and header shared by both inverters and the keeper
 {{ X }}MSN vn vbn vss vss sg13_lv_nmos w={{ (p.wsn * starve_scale)|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
 {{ X }}MSP vp vbp vdd vdd sg13_lv_pmos w={{ (p.wsp * starve_scale)|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
@@ -47,18 +47,16 @@
 {{ X }}MZA{{ j }} xa{{ j }} kb{{ j }} vss vss sg13_lv_nmos w={{ p.wz }}u l={{ p.lsw }}u ng=1 m=1
 {{ X }}MZB{{ j }} xb{{ j }} kb{{ j }} vss vss sg13_lv_nmos w={{ p.wz }}u l={{ p.lsw }}u ng=1 m=1
 {%- endfor %}
-* taps on op: two-inverter buffer (opd) and the late input's inverter (lated)
+* taps on op: the first tap inverter (opx, also a port: it is stage k-2's window END, `lated` there) and the
+* second (opd, the window START). op carries one tap and no late track: the late wire (two stage pitches) hangs
+* on opx, a buffer output, not on the timing node.
 {{ X }}MBN1 opx op vss vss sg13_lv_nmos w={{ p.wb1n }}u l={{ p.lb1 }}u ng=1 m=1
 {{ X }}MBP1 opx op vdd vdd sg13_lv_pmos w={{ p.wb1p }}u l={{ p.lb1 }}u ng=1 m=1
 {{ X }}MBN2 opd opx vss vss sg13_lv_nmos w={{ p.wb2n }}u l={{ p.l }}u ng=1 m=1
 {{ X }}MBP2 opd opx vdd vdd sg13_lv_pmos w={{ p.wb2p }}u l={{ p.l }}u ng=1 m=1
-{{ X }}MBN3 lated late vss vss sg13_lv_nmos w={{ p.wb1n }}u l={{ p.lb1 }}u ng=1 m=1
-{{ X }}MBP3 lated late vdd vdd sg13_lv_pmos w={{ p.wb1p }}u l={{ p.lb1 }}u ng=1 m=1
-* matching load on on: the first tap of this stage and the late tap that stage k-2 puts on op, mirrored
+* matching load on on: the first tap's inverter mirrored (onx drives nothing)
 {{ X }}MDN1 onx on vss vss sg13_lv_nmos w={{ p.wb1n }}u l={{ p.lb1 }}u ng=1 m=1
 {{ X }}MDP1 onx on vdd vdd sg13_lv_pmos w={{ p.wb1p }}u l={{ p.lb1 }}u ng=1 m=1
-{{ X }}MDN2 onx2 on vss vss sg13_lv_nmos w={{ p.wb1n }}u l={{ p.lb1 }}u ng=1 m=1
-{{ X }}MDP2 onx2 on vdd vdd sg13_lv_pmos w={{ p.wb1p }}u l={{ p.lb1 }}u ng=1 m=1
 * window gate NAND3(mask, lated, opd) -> edge (opd next to the output: the timing input)
 {{ X }}MPM1 edge opd vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1
 {{ X }}MPM2 edge mask vdd vdd sg13_lv_pmos w={{ p.wpm }}u l={{ p.lm }}u ng=1 m=1

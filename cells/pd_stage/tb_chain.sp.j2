@@ -1,5 +1,5 @@
 * GALOP stage sizing bench (issue 14): a chain of {{ n }} pseudo-differential stages with the line's bias DAC
-* (cells/starve_bias), schematic or extracted (the chain laid out with abutted stages, cells/pd_stage/layout.py).
+* (cells/pd_bias: resistor reference; cells/starve_bias for comparison), schematic or extracted (the chain laid out with abutted stages, cells/pd_stage/layout.py).
 * Stages 0-1 shape the input edge, stages {{ first }}..{{ last }} are measured, the last two load the measured ones
 * as the line does (late input = op<k+2>). An ideal complementary step on a/ab launches a wave in which op
 * rises at every stage, a second step {{ thalf }} later one in which op falls: both edge directions, as the
@@ -26,7 +26,7 @@ XMD vbn vbn vss vss sg13_lv_nmos w={{ p.wmd }}u l={{ p.ls }}u ng={{ p.ngmd }} m=
 IREFP vbp vss DC {{ iref }}
 XMPD vbp vbp vdd vdd sg13_lv_pmos w={{ p.wmdp }}u l={{ p.ls }}u ng={{ p.ngmd }} m=1
 {%- else %}
-XB vdd vss en enb cb0 cb1 cb2 cb3 cb4 cb5 vbn vbp galop_starve_bias
+XB vdd vss en enb cb0 cb1 cb2 cb3 cb4 cb5 vbn vbp {{ bias_name }}
 {%- endif %}
 VK0 k0 0 {{ vdd * bits[6] }}
 VK1 k1 0 {{ vdd * bits[7] }}
@@ -56,5 +56,6 @@ meas tran tf{{ k }} when v(op{{ k }})={{ vdd/2 }} fall=1
 meas tran te{{ k }} when v(edge{{ k }})={{ vdd/2 }} fall=1
 {%- endfor %}
 meas tran qdd integ i(VDD) from=0.2n to={{ thalf }}
+meas tran idc avg i(VDD) from=0.1n to=0.2n
 .endc
 .end

@@ -115,23 +115,47 @@ optimistic (Magic puts ~18 fF on op of a middle stage).
 ## The layout (cells/pd_stage/layout.py, `make stage-layout`; view docs/layout_pd_stage.png)
 
 Drawn by hand placement in KLayout Python (galop/layout/hand.py: kit PCells, vias that know their net, gate
-contacts, tap rings, labels); every size read from the CDL, none typed in the generator. Twelve one-finger
-columns, each NMOS under its PMOS on the same x, so each output is one Metal2 line across a 2.58 um channel:
-inverters A and B, keeper K1/K2, the two mirrored dummies, four cap switches, the first tap and the late
-inverter (at the right end: the late track is shorter). The footer sits beside vss and the header beside
-vdd, with vn/vp as 1 um Metal1 + Metal2 buses straight to the inverters; the MIM caps are stacked over the
-devices. a/ab enter on the left edge at the heights where op/on leave on the right, so stages join by
-abutment; supplies, vbn/vbp, codes and mask run through at fixed heights; late is a Metal3 track two stages
-on. Stage pitch 13.23 um (12 columns at 1.02 um plus the ring), height 30.50 um, 404 um2 (the old delay cell
-73.4 x 33.8 um); the 13-stage chain 171.99 x 30.50 um. Kit DRC (full deck, `--no_density`) clean, LVS deep
+contacts, tap rings, labels); every size read from the CDL, none typed in the generator. The floorplan is laid
+out for one figure: the wiring capacitance on op and on, which is the whole extracted/schematic gap (ss/85 C,
+code 63: about 1.1 ps per fF on either net). Ten one-finger columns, each NMOS under its PMOS on the same x,
+A | K1 | B | K2 | TA0 | TA1 | D1 | TB0 | TB1 | T1 (inverters, keeper, bank A's switches, on's dummy, bank B's
+switches, the first tap), mirrored so that same-net drains face each other; each such pair (A|K1 and TA0|TA1 on
+on, B|K2 and TB0|TB1 on op) shares one line across the 2.58 um channel. Magic charges a same-layer neighbour
+1/s and almost nothing across layers, so op's lines are Metal2 with a Metal3 track low in the channel and on's
+are Metal4 with a Metal5 track high in it: no op line has an on line beside it on its own layer. The rings'
+channel sides are Activ only (one contact mid-cell for LU.d), so no vss/vdd Metal1 lies under the lines. The
+MIM caps sit in the upper region only (a Metal5 plate over on's Metal4 lines costs 0.09 fF/um), their vss from
+a Metal4 strap. The template's late wire (lated<k> = opx<k+2>, two pitches) is a Metal5 track in the lower
+region, away from op/on; the window gate's NMOS (beside the footer) and PMOS (over the switches) are joined by
+Metal4 jumpers in a lane at the right, at least 1 um from any on line. The footer sits beside vss and the header
+beside vdd, with vn/vp as 1 um Metal1 + Metal2 buses; a/ab enter on the left edge at the heights where op/on
+leave on the right, so stages join by abutment.
+Stage pitch 12.38 um, height 31.41 um, 389 um2 (previous floorplan with the late inverter and its dummy:
+13.23 x 30.50 um); the 16-stage chain 198.08 x 31.41 um. Kit DRC (full deck, `--no_density`) clean, LVS deep
 PASS (chain and stage), layout check PASS; planted faults caught (`make stage-faults`): spacing cut (DRC M2.b),
-vbn-vbp short, footer at half width, one via left out of op (an open), NMOS ring left out.
+vbn-vbp short, footer at half width, one via left out of op (an open), NMOS ring left out. The same checks
+pass with the first-cut sizes, a smaller core (2/4, keeper 0.6/1.2), inverters 4.5/9 with keeper 1.5/3 and
+footers 48/96 in 12 fingers (pitch 15.42 um: the window gate's NMOS stack sits beside the wider footer), and
+inverters 5/10 with a 2/0.6 first tap.
 
-Wiring per net, Magic flat C only (fF): op 18.4 and on 14.9 in the chain (stage 5; its own cell 10.7 / 12.8),
-vn 7.1, vp 11.4, a 1.5, ab 1.9. op's largest partners are the late tracks (op6 2.6 fF, op4 1.2 fF), then
-on5 1.9 fF and the rails. Two changes after the first extraction: the channel order (late tracks, op, on)
-cut op's coupling to the oppositely switching on nets from 4.2 to 1.9 fF; mirroring the dummy columns took
-op-on from 1.75 to 1.43 fF.
+Wiring of a middle stage (stage 5 of the chain), Magic flat RC (`python -m galop.stage_bench explore --view
+extracted`, sums of the C lines of the extracted netlist) against the previous floorplan (old template):
+
+| net | previous (fF) | now (fF) | now: largest partners (Magic C-only .ext, fF) |
+|---|---|---|---|
+| op5 | 18.4 | 7.2 | vp 1.10, vdd (n-well) 1.01, substrate 0.94, on4 0.59, vn 0.57, on5 0.56, xb1 0.42 |
+| on5 | 14.9 | 8.8 | vp 1.12, substrate 1.05, vdd 0.96, vn 0.60, op6 0.59, op5 0.56, xa1 0.54 |
+| opx5 (with the late wire) | 3.1 (no late wire) | 12.8 | vdd 2.44, kb0 1.84, substrate 1.59, opd 1.40 |
+| edge5 | 9.9 | 9.0 | substrate 2.66, vdd 1.87, xb1 1.55, opd 1.25 |
+
+op-on coupling fell from 1.94 to 0.56 fF, the late tracks' 3.8 fF left op. About 4 fF of each of op and on is
+the kit PCell's own geometry as Magic sees it: a drain strip 0.35 um from its source strip (vn/vp) and from its
+gate's poly (B's gate is on4: the op5-on4 0.59 fF). ss/85 C, code 63 (`--tstep 5p`, 16-stage bench with the
+galop_pd_bias reference): extracted 93.6 ps rise / 94.2 ps fall against 74.9 ps in the schematic; with every
+capacitor on op<k>/on<k> removed from the extracted netlist 75.5 ps, so op/on wiring is still the whole gap
+(18 ps for 16 fF). The late wire made opx heavier (12.8 fF on the 1.2/0.3 um first tap): both ends of the
+window (opd<k> from opx<k>, the end from opx<k+2>) pass through an opx edge of the same load, so it cancels in
+the window to first order, but a slower opx edge makes the first tap's mismatch count more.
 
 ## Extracted chain (galop/stage_pex.py: Magic flat RC as the line, MIM kept; schematic bias DAC beside it)
 
