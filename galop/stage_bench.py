@@ -34,8 +34,12 @@ from .sim import VDD, bits
 from .sizing import PD_SIZES, SIZES
 
 OUT = BUILD / "stage"
-N = 13                      # 2 input stages + 9 measured edges (8 spacings) + 2 loads (late = op<k+2>)
-FIRST, LAST = 2, 9          # measured stages: spacings op<k> -> op<k+1> for k = FIRST..LAST
+# 5 input stages + 9 measured edges (8 spacings) + 2 loads (lated<k> = opx<k+2>). Five, not two: the ideal
+# complementary step starts the two interleaved chains with a skew that alternates and decays ~0.6x per stage
+# (tt/27 C, code 160, NO mismatch: spacings 114.0 117.8 115.5 116.8 116.1 116.5 116.3 116.4 ps from stage 2, a
+# 0.95 % "sigma" that is the bench's, not the silicon's); from stage 5 on it is below 0.2 %.
+N = 16
+FIRST, LAST = 5, 12         # measured stages: spacings op<k> -> op<k+1> for k = FIRST..LAST
 SEG_ENDS = [c for k in range(4) for c in (64 * k, 64 * k + 63)]
 FAST_MAX_PS, SLOW_MIN_PS = 0.93 * 1e3 / (2 * 4.65), 1.04 * 1e3 / (2 * 3.45)
 CORNERS5 = [("tt", 27), ("ss", 0), ("ss", 85), ("ff", 0), ("ff", 85)]
@@ -83,12 +87,19 @@ def _chain_job(job) -> dict:
     if view == "extracted":
         from . import stage_pex
         chain = stage_pex.extracted_chain()
+    elif view in ("kpex", "magic_c", "kpex_cell", "magic_c_cell"):   # C only, per delay (galop/stage_kpex.py)
+        from . import stage_kpex
+        chain = stage_kpex.extracted_chain(view)
     else:
         chain = chain_netlist(p, two=job.get("two", False))
     if job.get("mm_only"):
         chain = mismatch_only(chain, job["mm_only"])
-    txt = netlist.render("pd_stage/tb_chain.sp.j2", libs=pdk.model_libs(corner, mismatch=seed > 0), temp=temp,
-                         chain=chain, bias=netlist.starve_bias(p=p), vdd=VDD, bits=bits(code), n=N,
+    # the line's DAC (legs gated at the rails): for comparison, and with the line's two-inverter stage
+    old_bias = job.get("bias") == "starve" or bool(job.get("two"))
+    bias = netlist.starve_bias(p=p) if old_bias else netlist.pd_bias(p=p)
+    txt = netlist.render("pd_stage/tb_chain.sp.j2", libs=pdk.model_libs(corner, mismatch=seed > 0, res=not old_bias),
+                         temp=temp, chain=chain, bias=bias, bias_name="galop_starve_bias" if old_bias else "galop_pd_bias",
+                         vdd=VDD, bits=bits(code), n=N,
                          first=FIRST, last=LAST, cw=job.get("cw", 0), mc=seed > 0, seed=seed, tstep=tstep,
                          thalf=f"{thalf}n", thalf2=f"{thalf + 0.05}n", tstop=f"{2 * thalf}n",
                          klu=view == "extracted", iref=job.get("iref", 0), p=p)
@@ -104,7 +115,40 @@ def _chain_job(job) -> dict:
     te = np.array([m[f"te{k}"] for k in ks])
     return dict(code=code, corner=corner, temp=temp, seed=seed, view=view,
                 td_rise_ps=1e12 * float(np.mean(np.diff(tr))), td_fall_ps=1e12 * float(np.mean(np.diff(tf))),
-                te=te.tolist(), tr=tr.tolist(), tf=tf.tolist(), e_stage_fj=1e15 * abs(m["qdd"]) * VDD / N)
+                te=te.tolist(), tr=tr.tolist(), tf=tf.tolist(), e_stage_fj=1e15 * abs(m["qdd"]) * VDD / N,
+                idc_ua=1e6 * abs(m.get("idc", float("nan"))))
+
+
+TD_405_PS = 1e3 / (2 * 4.05)    # the stage delay of the middle channel: where the line's edge_mismatch row is judged
+
+
+def code_for_td(td_ps: float, range_json, corner: str, temp: int) -> int:
+    """The code whose td is td_ps at (corner, temp), from a range run's segment ends: the cap segment whose ends
+    bracket td_ps (the one where it sits nearest the middle, in 1/I), then the starve code from the per-segment
+    model td = a + b / (nbase + code) through the two ends (galop/sizing.py: I_DAC = nbase + code units).
+    A td outside every segment, or no run for that corner, is a one-line error."""
+    from pathlib import Path
+    p = Path(range_json)
+    if not p.is_file():
+        raise GalopError(f"{p}: missing; run the range form first (galop.stage_bench range --tag ... --view ...)")
+    rr = {r["code"]: r["td_rise_ps"] for r in json.loads(p.read_text()) if (r["corner"], r["temp"]) == (corner, temp)}
+    if not set(SEG_ENDS) <= set(rr):
+        raise GalopError(f"{p}: no segment ends for {corner}/{temp}; run the range form at that corner")
+    nb = PD_SIZES["nbase"]
+    best = None
+    for k in range(4):
+        fast, slow = rr[64 * k + 63], rr[64 * k]
+        if not fast <= td_ps <= slow:
+            continue
+        b = (slow - fast) / (1 / nb - 1 / (nb + 63))       # td = a + b / I through both ends
+        a = fast - b / (nb + 63)
+        code = int(round(1 / ((td_ps - a) / b) - nb))
+        centre = abs(code - 31.5)
+        if best is None or centre < best[0]:
+            best = (centre, 64 * k + min(63, max(0, code)))
+    if best is None:
+        raise GalopError(f"{p}: no cap segment reaches {td_ps:.1f} ps at {corner}/{temp}; the range misses it")
+    return best[1]
 
 
 def mismatch_only(text: str, pattern: str) -> str:
@@ -144,17 +188,21 @@ def print_range(rows):
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("what", choices=("explore", "range", "mc"))
-    ap.add_argument("--view", default="schematic", choices=("schematic", "extracted"))
+    ap.add_argument("--view", default="schematic",
+                    choices=("schematic", "extracted", "kpex", "magic_c", "kpex_cell", "magic_c_cell"))
     ap.add_argument("--corners", default="tt27,ss0,ff85")
     ap.add_argument("--cw", type=float, default=0.0, help="explore: wiring estimate on op/on (fF, bench only)")
     ap.add_argument("--set", action="append", default=[], help="explore: size override key=value")
     ap.add_argument("--codes", default=None)
     ap.add_argument("--runs", type=int, default=20)
-    ap.add_argument("--code", type=int, default=160)
+    ap.add_argument("--code", default="160", help="mc: the code, or 'auto': the 4.05 GHz code of this view and "
+                    "corner from range_<tag>_<view>.json (code_for_td)")
     ap.add_argument("--tag", default="explore")
     ap.add_argument("--tstep", default="2p", help="transient step (CI forms: 5p, within 0.4 %% of 2p on td)")
     ap.add_argument("--mm-only", default=None, help="mc: mismatch only on stage devices matching this regex")
     ap.add_argument("--two", action="store_true", help="the line's two-inverter stage in the same chain")
+    ap.add_argument("--old-bias", action="store_true", help="explore: the line's DAC (cells/starve_bias, legs gated "
+                    "at the rails) instead of cells/pd_bias, to compare the two references on the same chain")
     ap.add_argument("--iref", default=None, help="explore: probe with an ideal reference current instead of the "
                     "DAC, 'I0,I63' in A (the current at starve code 0 and 63; linear in between)")
     a = ap.parse_args(argv)
@@ -164,19 +212,25 @@ def main(argv=None) -> int:
         if a.view == "extracted":       # once, before the pool: workers extracting into one folder raced
             from . import stage_pex
             print(f"stage_bench: extracted chain {stage_pex.extract()}", flush=True)
+        elif a.view in ("kpex", "magic_c", "kpex_cell", "magic_c_cell"):
+            from . import stage_kpex
+            print(f"stage_bench: {a.view} chain {stage_kpex.extract(a.view)}", flush=True)
         p = {k: float(v) if "." in v else int(v) for k, v in (s.split("=") for s in a.set)}
         if a.what in ("explore", "range"):
             codes = [int(c) for c in a.codes.split(",")] if a.codes else SEG_ENDS
             if a.iref and a.what != "explore":
                 raise GalopError("--iref is a probe: use it with explore only")
             i0, i63 = (float(x) for x in a.iref.split(",")) if a.iref else (0.0, 0.0)
+            if a.old_bias and a.what != "explore":
+                raise GalopError("--old-bias is a comparison: use it with explore only")
             jobs = [dict(code=code, corner=c, temp=t, tag=a.tag, p=p, cw=a.cw, view=a.view, two=a.two, tstep=a.tstep,
+                         bias="starve" if a.old_bias else "pd",
                          **({"iref": i0 + (i63 - i0) * (code & 63) / 63} if a.iref else {}))
                     for (c, t) in corners for code in codes]
             res = ngspice.run_many(chain_job, jobs, progress=f"stage chain {a.view}")
             for r in res:
                 print(f"  {r['view']} {r['corner']}/{r['temp']} code {r['code']:3d}: td rise {r['td_rise_ps']:.1f} ps, "
-                      f"fall {r['td_fall_ps']:.1f} ps, E {r['e_stage_fj']:.1f} fJ/stage/edge")
+                      f"fall {r['td_fall_ps']:.1f} ps, E {r['e_stage_fj']:.1f} fJ/stage/edge, I(vdd) static {r.get('idc_ua', 0):.1f} uA")
             failed = []
             if set(SEG_ENDS) <= set(codes):
                 rows = range_table(res)
@@ -198,11 +252,20 @@ def main(argv=None) -> int:
                 return unmet.gate(failed, who="stage_bench range")
         else:
             c, t = corners[0]
+            if a.code == "auto":
+                a.code = code_for_td(TD_405_PS, OUT / f"range_{a.tag}_{a.view}.json", c, t)
+                print(f"Monte Carlo {a.view} {c}/{t}: the 4.05 GHz code ({TD_405_PS:.1f} ps) is {a.code}", flush=True)
+            a.code = int(a.code)
             jobs = [dict(code=a.code, corner=c, temp=t, tag=a.tag, p=p, cw=a.cw, view=a.view, seed=s, tstep="5p",
                          mm_only=a.mm_only, two=a.two)
                     for s in range(1, a.runs + 1)]
             res = ngspice.run_many(chain_job, jobs, progress=f"stage Monte Carlo {a.view}")
             sig = edge_sigma_pct(res)
+            OUT.mkdir(parents=True, exist_ok=True)
+            (OUT / f"mc_{a.tag}_{a.view}_{c}{t}.json").write_text(json.dumps(
+                dict(runs=len(res), code=a.code, window_sigma_pct=sig, op_rise_sigma_pct=edge_sigma_pct(res, "tr"),
+                     op_fall_sigma_pct=edge_sigma_pct(res, "tf"), td_ps=float(np.mean([r["td_rise_ps"] for r in res])),
+                     mm_only=a.mm_only, overrides=p), indent=1))
             print(f"Monte Carlo {a.view} {c}/{t} code {a.code}: op rise sigma {edge_sigma_pct(res, 'tr'):.2f} %, fall "
                   f"{edge_sigma_pct(res, 'tf'):.2f} %; window-edge sigma {sig:.2f} % over "
                   f"{len(res)} runs (limit 2 %), td {np.mean([r['td_rise_ps'] for r in res]):.1f} ps")

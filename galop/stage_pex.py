@@ -11,6 +11,7 @@ source with decaps; what its distribution wiring does to the stages (vbn/vbp alo
 chain's extraction.
 Cache: build/stage_pex/<sha256 of the GDS and this module>/galop_pd_chain_pex.spice.
 """
+import fcntl
 import hashlib
 import json
 import subprocess
@@ -67,6 +68,14 @@ def extract(gds: Path = None, force=False) -> Path:
     if final.is_file() and not force:
         return final
     d.mkdir(parents=True, exist_ok=True)
+    with open(d / ".lock", "w") as lock:    # two processes (make -j2: stage-pex-short, kpex-delay) extract once
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if final.is_file() and not force:
+            return final
+        return _extract(gds, d, final, key)
+
+
+def _extract(gds: Path, d: Path, final: Path, key: str) -> Path:
     t0 = time.time()
     flat = pex._flatten_all(gds, d / f"{TOP}_flat.gds")
     raw = d / f"{TOP}_magic.spice"

@@ -129,6 +129,7 @@ def table(tag: str = "full") -> str:
     L += ["", f"Wiring on the middle stage's nets (extracted chain, Magic, total C in fF, stage {sb.N // 2}): "
           + ", ".join(f"{k} {v:.2f}" for k, v in w.items()) + ".",
           f"Stage pitch {d['pitch_um']:.2f} um, height {d['height_um']:.2f} um, area {d['area_um2']:.0f} um2.", ""]
+    L += bias_table(tag)
     mcs = sorted(OUT.glob(f"mc_{tag}_*.json"))
     if mcs:
         L += ["| Monte Carlo | runs | code | window-edge sigma % | op rise sigma % | td ps |", "|---|---|---|---|---|---|"]
@@ -138,6 +139,29 @@ def table(tag: str = "full") -> str:
             L.append(f"| {what} | {m['runs']} | {m['code']} | {m['window_sigma_pct']:.2f} | "
                      f"{m['op_rise_sigma_pct']:.2f} | {m['td_ps']:.1f} |")
     return "\n".join(L) + "\n"
+
+
+def bias_table(tag: str) -> list:
+    """Static supply current of chain + DAC before the first edge (tb_chain's idc) at codes 0 and 63 per corner:
+    cells/pd_bias (range_<tag>_schematic.json) beside the line's DAC cells/starve_bias on the same chain
+    (explore_<tag>oldbias_schematic.json, `--old-bias`). The code-63 current ss/85 over ff/0 is the reference's
+    corner tracking (1 = none; the old DAC's legs, gated at the rails, track the MOS corner)."""
+    new_p, old_p = OUT / f"range_{tag}_schematic.json", OUT / f"explore_{tag}oldbias_schematic.json"
+    if not (new_p.is_file() and old_p.is_file()):
+        return []
+    def cur(path):
+        return {(r["corner"], r["temp"], r["code"]): r.get("idc_ua") for r in json.loads(path.read_text())}
+    new, old = cur(new_p), cur(old_p)
+    L = ["| static current, chain + DAC (uA) | " + " | ".join(f"{c}/{t}" for c, t in sb.CORNERS5) + " | ss85/ff0 at code 63 |",
+         "|---|" + "---|" * (len(sb.CORNERS5) + 1)]
+    for name, d in (("cells/pd_bias (rppd reference)", new), ("cells/starve_bias (legs gated at the rails)", old)):
+        for code in (0, 63):
+            vals = [d.get((c, t, code)) for c, t in sb.CORNERS5]
+            ratio = (d.get(("ss", 85, 63)) or float("nan")) / (d.get(("ff", 0, 63)) or float("nan"))
+            L.append(f"| {name}, code {code} | " + " | ".join("-" if v is None else f"{v:.1f}" for v in vals)
+                     + f" | {ratio:.2f} |" if code == 63 else f"| {name}, code {code} | "
+                     + " | ".join("-" if v is None else f"{v:.1f}" for v in vals) + " | |")
+    return L + [""]
 
 
 def main(argv=None) -> int:

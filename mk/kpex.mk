@@ -36,3 +36,24 @@ kpex-compare: setup-kpex layout stage-layout
 SETUP_TARGETS += setup-kpex
 TEST_TARGETS += kpex-compare
 ALL_TARGETS += kpex-compare
+
+# Per delay (issue 14): the stage's sizing chain extracted by kpex (2.5D, C only, MIM kept as devices, on the
+# flattened GDS) and by Magic (C only), made into bench netlists (galop/stage_kpex.py) and simulated in the
+# stage bench (galop/stage_bench.py) beside the schematic and Magic RC (the sign-off view): td per view,
+# kpex/Magic per delay, and a middle stage's timing-net C (docs/extraction.md "Per delay"). Check record
+# stage:kpex_per_delay: every extraction holds the schematic's device units and every port.
+# kpex-delay (CI and make): tt/27 C, codes 63 and 192 (the range's two ends), kpex and Magic C on ONE stage
+#   cell instantiated along the chain (kpex ~1 min), Magic C of the whole chain beside it (what the cell form
+#   misses). kpex on the whole chain takes ~21 min (1274 s for 13 stages, 1282 s for 16; its 2.5D engine is
+#   single-threaded Python), too slow for CI, so:
+# kpex-delay-chain (make): the whole chain, tt/27 and ss/85 C, codes 63 and 192 (the table in the docs).
+# Both after setup-kpex and stage-layout (one drawing of the GDS under make -j2); the extractions are cached by
+# the GDS's hash (build/stage_kpex/); their own run tags (kpex_*): stage-sim-short's folders (tag ci) are not shared.
+.PHONY: kpex-delay kpex-delay-chain
+kpex-delay: setup-kpex stage-layout
+	$(PY) -m galop.stage_kpex compare --form stage --corners tt27 --codes 63,192 --tag kpex_ci
+kpex-delay-chain: setup-kpex stage-layout
+	$(PY) -m galop.stage_kpex compare --form chain --corners tt27,ss85 --codes 63,192 --tag kpex_full
+
+TEST_TARGETS += kpex-delay
+ALL_TARGETS += kpex-delay kpex-delay-chain

@@ -146,3 +146,26 @@ def test_report_names_the_target_of_a_missing_input(tmp_path, monkeypatch):
     monkeypatch.setattr(r, "OUT", tmp_path)
     with pytest.raises(GalopError, match="make stage-sim"):
         r.ranges("full")
+
+
+def test_code_for_td_picks_the_bracketing_segment_and_model(tmp_path):
+    """td = a + b / (nbase + code) per segment: a td at a segment's fast end gives code 64k+63, at its slow end
+    64k; a td between two overlapping segments takes the one where it is more central; a td outside every
+    segment is refused."""
+    import json
+    from galop.sizing import PD_SIZES
+    nb = PD_SIZES["nbase"]
+    rows = []
+    for k, (a, b) in enumerate([(40.0, 3000.0), (55.0, 4000.0), (75.0, 5000.0), (100.0, 6000.0)]):
+        for code in (0, 63):
+            rows.append(dict(corner="tt", temp=27, code=64 * k + code, td_rise_ps=a + b / (nb + code)))
+    p = tmp_path / "r.json"
+    p.write_text(json.dumps(rows))
+    slow3 = next(r["td_rise_ps"] for r in rows if r["code"] == 192)
+    assert sb.code_for_td(slow3 - 1e-9, p, "tt", 27) == 192                        # segment 3's slow end
+    assert sb.code_for_td(40.0 + 3000.0 / (nb + 63) + 1e-9, p, "tt", 27) == 63      # segment 0's fast end
+    assert sb.code_for_td(55.0 + 4000.0 / (nb + 20), p, "tt", 27) == 64 + 20      # only segment 1 holds it
+    with pytest.raises(GalopError, match="no cap segment"):
+        sb.code_for_td(1.0, p, "tt", 27)
+    with pytest.raises(GalopError, match="no segment ends"):
+        sb.code_for_td(100.0, p, "ss", 0)

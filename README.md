@@ -73,9 +73,9 @@ miss that is not on the unmet list, so the run continues past a listed miss.
 | `driver-*` | output driver (`mk/driver.mk`, `docs/driver.md`) | make, test |
 | `digital-rtl`, `digital-gls`, `digital-grt` / `digital` | SPI registers, PN mask select, ring counter, SAR FSM; Yosys + ORFS, kit DRC/LVS (`docs/digital.md`) | test / make |
 | `combiner-*` | edge combiners + XOR (`mk/combiner.mk`, `docs/combiner.md`) | make, test |
-| `stage-layout`, `stage-drc`, `stage-lvs`, `stage-layout-check`, `stage-faults` | issue-14 pseudo-differential stage drawn by hand (`cells/pd_stage/layout.py`) and its 13-stage chain; planted faults incl. an open via | make, test |
-| `stage-sim-short` / `stage-pex-short` / `stage-sim` | the stage's sizing bench (`galop/stage_bench.py`, `docs/stage.md`): range at the segment ends and Monte Carlo, schematic / extracted chain at tt/27 / both views at the five corners | test / test / make |
-| `setup-kpex`, `kpex-compare` | second extractor klayout-pex in `.venv-kpex` (part of `make setup`); per-net C against Magic (`galop/kpex.py`, `docs/extraction.md`) | setup / make, test |
+| `stage-layout`, `stage-drc`, `stage-lvs`, `stage-layout-check`, `stage-faults` | issue-14 pseudo-differential stage drawn by hand (`cells/pd_stage/layout.py`) and its 16-stage chain; planted faults incl. an open via | make, test |
+| `stage-sim-short` / `stage-pex-short` / `stage-sim` | the stage's sizing bench (`galop/stage_bench.py`, `docs/stage.md`): range at the segment ends and Monte Carlo, schematic / extracted chain at tt/27 / both views at the five corners and sf/fs 27 C, Monte Carlo 20/10/10 at the 4.05 GHz code, the report table `docs/stage_table.md` (`galop/stage_report.py`) | test / test / make |
+| `setup-kpex`, `kpex-compare`, `kpex-delay` / `kpex-delay-chain` | second extractor klayout-pex in `.venv-kpex` (part of `make setup`); per-net C against Magic (`galop/kpex.py`, `docs/extraction.md`); per delay: both extractors, C only, in the stage bench beside the schematic and Magic RC (`galop/stage_kpex.py`, `docs/extraction.md` "Per delay"), on one stage cell along the chain at tt/27 / on the whole chain at tt/27 and ss/85 | setup / make, test / make |
 | `unmet` / `unmet-full` | the unmet list and the sign-off table against this build's records | end of test / make |
 | `signoff` | the sign-off table alone (`build/signoff/report.json`) | by hand |
 | `datasheet` | not built (on the unmet list) | - |
@@ -86,14 +86,15 @@ miss that is not on the unmet list, so the run continues past a listed miss.
 spec/spec.csv            the specification table: brief figure, our limit, reason (frozen: spec.csv.sha256)
 cells/delay_cell/        delay cell template (two starved inverters, cap bank, window gate NAND3), 12-stage ring bench
 cells/delay_cell_diff/   candidate one-inversion stage for issue 4 (pseudo-differential, starved keeper) + its ring bench; not used by the line
-cells/pd_stage/          issue-14 stage: template (shared starved rails, keeper, matched tap loads), sizing chain, bench, hand layout
+cells/pd_stage/          issue-14 stage: template (shared starved rails, keeper, window end from opx<k+2>), sizing chain, bench, hand layout
+cells/pd_bias/           issue-14 stage's bias DAC with a poly-resistor (rppd) reference (schematic; layout with the line, issue 16)
 cells/starve_bias/       6b code DAC and mirror bias of the line (template), DC bench
 cells/line32/            32-stage line with ring/pulse mux (template), ring and pulse benches
 galop/                   Python: hand.py (equations), pdk.py, ngspice.py, netlist.py, sizing.py, sim.py,
                          ring.py, sar.py, pulse.py, line_bench.py, spec.py, records.py, signoff.py,
                          segment_fit.py, mismatch_groups.py, stage_floor.py, diff_probe.py (sizing aids),
-                         unmet.py (the unmet list's rules), stage_bench.py / stage_pex.py (issue-14 stage),
-                         kpex.py (second extractor)
+                         unmet.py (the unmet list's rules), stage_bench.py / stage_pex.py / stage_report.py (issue-14 stage),
+                         kpex.py / stage_kpex.py (second extractor: per net / per delay)
 spec/scope.csv           every item of the brief with its make target and proof; spec/unmet.csv what is not met
 tests/                   pytest (tests/cases: our inputs; tests/fixtures: from elsewhere)
 docs/                    hand_analysis.md (generated), references/ (copied by `make refs`)

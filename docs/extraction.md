@@ -1,8 +1,9 @@
-# Extraction: Magic and klayout-pex, compared per net
+# Extraction: Magic and klayout-pex, compared per net and per delay
 
 Two extractors read the same GDS. Magic (`galop/pex.py`, flat) is the one the extracted benches use.
 klayout-pex (kpex, 2.5D analytical engine, `galop/kpex.py`) is the second opinion. This page compares their
-capacitance per net on a drawn test structure and on the delay cell. It also records which way each one leans.
+capacitance per net on a drawn test structure and on the delay cell, and the delay of the issue-14 sizing
+chain simulated on both extractions ("Per delay"). It also records which way each one leans and which one signs off.
 Every figure below was measured on this machine with the commands shown, except where a line says
 "computed" (arithmetic from the kit's coefficients, shown next to the measured figure).
 
@@ -15,6 +16,11 @@ make kpex-compare      # draws the delay cell (cells/delay_cell/layout.py) and r
 .venv/bin/python -m galop.kpex compare GDS --cdl CDL --top T [--nets a,b] [--ground vss,vdd] [--tag T]
 .venv/bin/python -m galop.kpex extract GDS --cdl CDL --top T [--nets a,b]      # kpex alone
 .venv/bin/python -m pytest -q tests/test_kpex.py                               # structure, bad input, parser
+make kpex-delay        # per delay, CI form: one stage cell along the chain, tt/27 C, codes 63 and 192
+make kpex-delay-chain  # per delay on the whole chain, tt/27 and ss/85 C (kpex ~21 min)
+.venv/bin/python -m galop.stage_kpex compare --form chain|stage --corners tt27,ss85 --codes 63,192 [--tag T]
+.venv/bin/python -m galop.stage_kpex extract --view kpex|magic_c|kpex_cell|magic_c_cell   # a bench netlist
+.venv/bin/python -m pytest -q tests/test_stage_kpex.py                         # conversion, verdict, cache key
 ```
 
 Both runs are **C only**. kpex runs `kpex extract --pdk ihp-sg13g2 --gds X.gds --schematic X.cdl --cell T --2.5D
@@ -111,6 +117,134 @@ devices (one per finger) against 36 schematic devices (ng/m kept). kpex runs its
 (kit deck) passes this cell. The extracted capacitances are per net and complete, as the device units and
 the 13 named nets show.
 
+## Per delay: both extractors in the stage bench
+
+The issue-14 sizing chain (`galop_pd_chain`: `galop.stage_bench.N` = 16 abutted stages of `cells/pd_stage`,
+the resistor-referenced bias DAC from its schematic beside it) simulated in the same bench
+(`galop/stage_bench.py`) in four views. Built by `galop/stage_kpex.py`:
+
+| view | what | netlist |
+|---|---|---|
+| schematic | the chain netlist, no wiring | `stage_bench.chain_netlist(sim=True)` |
+| extracted (Magic RC) | Magic flat RC, MIM kept, magic#550 corrected: the **sign-off view** | `galop/stage_pex.py` |
+| magic_c | Magic flat, C only (`kpex.MAGIC_C_SCRIPT`) | `stage_kpex.extract("magic_c")` |
+| kpex | kpex 0.6.12 2.5D, C only, `--blackbox true`, on the flattened GDS | `stage_kpex.extract("kpex")` |
+
+magic_c and kpex are the apples-to-apples pair: same bench, same C-only form, only the extractor differs.
+C only is a fair delay comparison here because resistance is a small part of the delay. Measured on this
+layout with every resistor of the Magic RC view scaled by 0.001 (`extracted` view, 5 ps step):
+
+| corner | code | Magic RC | R x 0.001 | R's share | Magic C |
+|---|---|---|---|---|---|
+| tt/27 | 63 | 78.8 | 76.6 | 2.8 % | 76.4 |
+| tt/27 | 192 | 201.8 | 199.2 | 1.3 % | 201.1 |
+| ss/85 | 63 | 97.4 | 95.2 | 2.3 % | 95.0 |
+| ss/85 | 192 | 249.8 | 246.7 | 1.2 % | 248.8 |
+
+Capacitance on op/on is the rest of the extracted/schematic gap. The column "Magic RC/Magic C" below
+measures the same thing again on every run. At code 192 Magic RC without its R is 0.8-0.9 % faster than
+Magic C: the RC flow drops the coupling capacitance of unlabelled nets (see "Kit and tool findings").
+
+How the extractions are made into bench netlists (`stage_kpex.to_bench`):
+- Both extractors write one device per finger. kpex's LVS deck runs with `combine_devices=false`, and Magic
+  always does. So each netlist is checked for the schematic's device UNITS: model, width of one finger,
+  length (MIM: w, l), counted as m x ng. Both hold them: 864 units on the chain (16 x 54), 54 on the cell.
+  Both are simulated as the kit's subcircuits with the extractor's per-finger w/l and as/ad/ps/pd.
+- The ports are put in the schematic's order, read from `chain_netlist(sim=True)`. A missing port is a
+  one-line error naming the netlist. kpex's extra ports (labelled internal nets, `sub!`) become internal
+  nets; the substrate is tied to vss.
+- Internal nets (`$N`, `a_X_Y#`) are renamed to their schematic name where connectivity gives one
+  (`kpex.map_nets`: `XS8.vn` -> `xs8_vn`), else to `n_<name>`. Every capacitor is written as
+  `C<n> a b <fF>f`.
+- kpex reads the flattened GDS (`pex._flatten_all`, as Magic does). On the hierarchical chain it writes
+  wrong netlists (see "Kit and tool findings"), and `to_bench` refuses any hierarchical extractor netlist.
+- Cache: `build/stage_kpex/<tool>/<chain|stage>/<hash>/`, keyed by the GDS without its date stamps, the
+  CDL and the recipe. A comparison fails if the layout or the template changes while it runs.
+
+### Run time, and the CI form
+
+Measured on this machine while two other sessions ran ngspice pools (load 8-10 on 8 cores). kpex was
+single-threaded throughout.
+
+| extraction | 13-stage chain (layout of afb080c) | 16-stage chain (this layout) | one stage cell |
+|---|---|---|---|
+| kpex 2.5D, C only | 1274 s flattened (1173 s hierarchical, unusable) | 1282 s, 1246 s (two drawings); peak 4.4 GB | 82-87 s (old stage), 58 s (this stage) |
+| Magic C only | 5.5 s | 4.6-6.0 s | 0.6-0.9 s |
+| Magic RC (`stage_pex`) | 49 s | 23 s | - |
+
+A profile of kpex on one stage cell (66 s) puts 63 s in its 2.5D sidewall/fringe visitor. That visitor is
+a Python callback per layout edge (157 k `emit_fringe` calls), and `--threads` does not reach it (it sets
+FasterCap's threads only). The time grows with the number of stages.
+
+Twenty minutes of one CPU is too slow for the CI form, so the two forms are:
+- `make kpex-delay` (CI and make; `compare --form stage`, tt/27 C, codes 63 and 192). kpex and Magic C run
+  on ONE stage cell (`build/gds/galop_pd_stage.gds`), and the extraction is instantiated 16 times in the
+  schematic's chain subcircuit (`magic_c_cell`, `kpex_cell`). Magic C of the whole chain runs beside it,
+  so `Magic C cell/chain` measures on every run what the cell form misses. 153 s wall with kpex cached,
+  about 1 min more cold.
+- `make kpex-delay-chain` (make only; `compare --form chain`, tt/27 and ss/85 C, codes 63 and 192). This is
+  the whole chain: 1627 s wall, of which kpex took 1246 s, and the 16 simulations 379 s on 3 workers.
+
+What the cell form misses is the wiring the chain adds around a stage. That is its neighbours' wiring
+across the abutment and, above all, the tap wire from opx<k> to stage k-2's window gate, which the chain
+draws. On nets that is large: opx 3.94 fF in the cell against 13.38 fF in the chain (Magic), op 6.29 vs 7.20,
+on 7.00 vs 8.76. On delay it is small: `Magic C cell/chain` is 1.000-1.003, because the tap wire hangs on
+opx, a buffer output that is not in the delay path. The cell form's kpex/Magic ratio, 0.957-0.958, equals
+the chain's, 0.958-0.960, to 0.3 %. On the previous layout (afb080c, 13 stages, late wire on op) the cell
+missed 2.8-3.3 % of the delay, and its ratio (0.897/0.913) was still within 1 % of the chain's (0.888/0.906).
+
+### Measured: the whole chain (`make kpex-delay-chain`)
+
+Layout of commit e95d309 (16 stages; `make stage-layout`, GDS sha256 2fe66a519818...). Command:
+`python -m galop.stage_kpex compare --form chain --corners tt27,ss85 --codes 63,192`. Figures are td rise in ps
+at a 5 ps step, the mean spacing of op's rising crossings over stages 5-12. Code 63 is the fastest code and
+code 192 the slowest (the range's ends).
+
+| corner | code | schematic | Magic RC | Magic C | kpex C | Magic RC/sch | Magic C/sch | kpex C/sch | kpex C/Magic C | Magic RC/Magic C |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt/27 | 63 | 63.6 | 78.8 | 76.4 | 73.3 | 1.239 | 1.202 | 1.152 | 0.959 | 1.031 |
+| tt/27 | 192 | 168.5 | 201.8 | 201.1 | 192.8 | 1.198 | 1.193 | 1.144 | 0.959 | 1.004 |
+| ss/85 | 63 | 78.7 | 97.4 | 95.0 | 91.0 | 1.237 | 1.206 | 1.156 | 0.958 | 1.025 |
+| ss/85 | 192 | 209.2 | 249.8 | 248.8 | 238.8 | 1.194 | 1.189 | 1.142 | 0.960 | 1.004 |
+
+Timing nets of stage 8 (the middle of the measured stages), C only, fF. Ground is vss, vdd and the
+substrate. late is the tap the stage's window gate reads, opx10; every opx has the same geometry.
+
+| net | Magic C total | kpex C total | Magic C coupling | kpex C coupling | kpex/Magic total |
+|---|---|---|---|---|---|
+| op8 | 7.199 | 5.530 | 5.230 | 3.760 | 0.768 |
+| on8 | 8.763 | 6.386 | 6.709 | 4.632 | 0.729 |
+| opx8 (late of stage 6) | 13.384 | 8.971 | 8.709 | 5.359 | 0.670 |
+| edge8 | 9.256 | 5.594 | 4.518 | 2.671 | 0.604 |
+| vn (XS8) | 6.613 | 5.365 | 3.165 | 2.807 | 0.811 |
+| vp (XS8) | 10.608 | 8.145 | 4.671 | 4.119 | 0.768 |
+
+The CI form on the same layout (`make kpex-delay`, tt/27 C) gave kpex C (cell) 73.4 / 192.5 ps against
+Magic C (cell) 76.6 / 201.1 ps at codes 63 / 192: kpex/Magic 0.958 / 0.957.
+
+### Which extractor signs off, and why
+
+- **Per delay, kpex is 4.0-4.2 % faster than Magic on the whole chain.** The ratio is 0.958-0.960 at both
+  corners and both ends of the range, and the cell form gives the same. Per net, kpex's wiring
+  capacitance is 0.60-0.81 of Magic's. The larger gaps are on nets whose capacitance is mostly same-layer
+  coupling (edge, opx). The smaller ones are on the rails vn/vp, where overlap dominates. This is the
+  sidewall term of "Test structure" again.
+- **Nothing here shows which extractor is right.** The one structure with a field solution (two Metal3
+  lines) puts the truth between them: Magic 64 % high, kpex 16 % low on same-layer coupling. That is one
+  layer and one gap, and no 3D solver is installed (see "What the flow notes and upstream say").
+- **So the sign-off view stays Magic RC, the more pessimistic extractor, for the limit that a slower stage
+  can miss: the fast end** (code 63 <= 100 ps). Magic gives the longer delay there. The margin kpex would
+  add is 4 %: 78.8 ps vs about 75.6 ps at tt/27 (Magic RC x 0.959).
+- **For the slow end** (code 192 >= 151 ps), the pessimistic extractor is kpex: a shorter delay misses
+  that limit. A slow end signed off on Magic RC must therefore hold 151 / 0.958 = 157.6 ps, so that kpex's
+  view holds 151 ps too. At tt/27 and ss/85 it is far above that (201.8 and 249.8 ps). The fast corners,
+  which bound the slow end (ff/0, docs/stage.md), are the ones to read against 157.6 ps rather than 151.
+- The sign-off view is a Magic RC netlist that drops the coupling capacitance of unlabelled nets (next
+  section). It is not the most pessimistic possible Magic view: at code 192 it is 0.8-0.9 % faster than
+  Magic C with R added. That is inside the 4 % extractor spread. On the fast end (code 63) it makes no
+  difference (R x 0.001: 76.6 vs Magic C 76.4 ps at tt/27). It goes away once the chain's internal nets carry
+  labels.
+
 ## What the flow notes and upstream say
 
 - Flow notes (Extraction): Magic 8.3.629 and kpex 0.6.12 disagree on same-layer (sidewall) coupling. On the
@@ -126,8 +260,8 @@ the 13 named nets show.
   applies the full coefficient. kpex 0.6.12 applies half (the arithmetic above matches both to four digits).
   Our 2D field solution for Metal3 (0.135 fF/um) is nearer the half value. That disagrees with the upstream
   FasterCap statement for Metal1. The two are not the same layer or gap, and no 3D field solver is installed
-  here (FasterCap is not a PyPI package), so the question stays open. Say which extractor signs off and why
-  in the sign-off, not here.
+  here (FasterCap is not a PyPI package), so the question stays open. Which extractor signs off, and why,
+  is under "Per delay".
 
 ## Kit and tool findings
 
@@ -141,3 +275,33 @@ the 13 named nets show.
   in its own venv.
 - The kit's `sg13g2_typ.itf` lists `DIELECTRIC oxTopMetal2` twice (lines 22 and 24); it is harmless here, far
   above Metal3.
+- kpex 0.6.12 on a HIERARCHICAL GDS writes a wrong netlist. This was seen on the sizing chain: N instances
+  of the stage cell, as `cells/pd_stage/layout.py` draws it.
+  - The netlist keeps the hierarchy: the stage subcircuit with its devices, called N times. But every
+    parasitic capacitor is written at the top level, and nets inside the stage cells keep their local
+    names there.
+  - On the 13-stage chain this gave 1142 capacitors at the top and none in the stage subcircuit.
+  - Top-level nets `vn`, `xa0`, `$5`, ... gather the couplings of all 13 stages (59 capacitors on `vn`) and
+    connect to no device. So each stage's internal nets lose their wiring capacitance, and a floating net
+    couples the stages.
+  - The device units are right, so no device check flags it.
+  - `galop/stage_kpex.py` extracts the flattened GDS and refuses a hierarchical extractor netlist.
+  - `galop.kpex compare` on a hierarchical GDS reads the same wrong netlist, e.g. the `chainprobe` run on
+    the chain GDS. Its figures for nets inside the stage cells are not usable. On the delay cell and the
+    stage cell every net is drawn in the top cell, so their per-net tables are not affected.
+- Magic 8.3.629's RC flow drops the coupling capacitance of every UNLABELLED net. The flow is
+  `extract do resistance`, `extresist all`, `ext2spice extresist on`, as in `galop/pex.py` and
+  `galop/stage_pex.py`.
+  - Measured on this chain: the `.ext` holds 2847 couplings (596.3 fF) that touch an internal net
+    (`a_X_Y#`). The RC netlist holds none of them, while all 859 couplings between labelled nets are kept
+    (496.1 fF).
+  - The labelled side keeps its share as ground capacitance: op8 7.24 fF RC vs 7.20 C only.
+  - The unlabelled side loses it. Stage 8: vn 6.61 -> 3.18 fF, xa1 6.43 -> 3.99, xa0 3.48 -> 2.61,
+    opd 9.30 -> 8.49, vp 10.61 -> 10.15.
+  - Per delay this is -0.8 to -0.9 % at code 192 (cap bank on) and nothing at code 63 (the R x 0.001 table
+    above).
+  - Remedies: label every internal net of the chain, as `galop/pex.py --name-nets` does for the line, so
+    that `extresist` keeps them; or take the capacitance from the C-only run. Related upstream report:
+    magic#550 (extresist moves coupling to the substrate and `killnode`s replaced nodes).
+- kpex 0.6.12's 2.5D engine takes about 21 min and 4.4 GB on the 16-stage chain (198 x 32 um, 864 devices)
+  and about 1 min per stage cell (single-threaded Python, see "Per delay").

@@ -1,116 +1,62 @@
-# The delay stage, sized with its layout (issue 14) — STATUS: not signed off (spec/unmet.csv)
+# The delay stage, sized with its layout (issue 14)
 
-The line's two-inverter stage (cells/delay_cell) meets its rows only in the schematic: extracted, it is
-1.6-1.8x slower and no channel is reachable at ss/0 C (docs/layout.md). Issue 14 asks for a stage that
-holds its range AFTER extraction: fastest code <= 100 ps (0.93 x 107.5), slowest >= 151 ps (1.04 x 144.9),
-cap segments overlapping, at tt/27, ss/0, ss/85, ff/0, ff/85 C; edge mismatch sigma <= 2 %; both on the
-extracted chain of at least 8 abutted stages with the real bias DAC.
+STATUS (session 7, this build): the EXTRACTED chain meets the range at every corner of the brief
+(tt/27, ss/0, ss/85, ff/0, ff/85 C; sf/fs 27 C in the full form); the edge mismatch does NOT meet 2 %
+(about 3 %, on spec/unmet.csv with its analysis and attempts below). The table that issue 14 asks for
+(extracted/schematic per corner, wiring per timing net, pitch and area, energy per stage per edge, beside the
+line's two-inverter stage on the same bench) is generated: `docs/stage_table.md` (`make stage-sim` rewrites it).
+
+The issue: fastest code <= 100 ps (0.93 x 107.5), slowest >= 151 ps (1.04 x 144.9), cap segments overlapping,
+edge mismatch sigma <= 2 % of td, on the extracted chain of at least 8 abutted stages with the real bias DAC.
 
 ## Where things are
 
 | what | file | run |
 |---|---|---|
-| stage (schematic, one template for simulation and LVS) | `cells/pd_stage/pd_stage.sp.j2` | |
-| sizing chain (13 stages: 2 input, 9 measured edges, 2 loads; late = op<k+2>) | `cells/pd_stage/pd_chain.sp.j2` | |
-| bench (chain + the line's bias DAC `cells/starve_bias`, complementary step, both waves) | `cells/pd_stage/tb_chain.sp.j2`, `galop/stage_bench.py` | `make stage-sim-short`, `make stage-sim` |
+| stage (one template for simulation and LVS) | `cells/pd_stage/pd_stage.sp.j2` | |
+| sizing chain (16 stages: 5 settling, 9 measured edges, 2 loads; lated<k> = opx<k+2>) | `cells/pd_stage/pd_chain.sp.j2` | |
+| bias DAC with a poly-resistor reference | `cells/pd_bias/pd_bias.sp.j2` (`galop.netlist.pd_bias`) | |
+| bench (chain + DAC, complementary step, both waves; static current before the edge) | `cells/pd_stage/tb_chain.sp.j2`, `galop/stage_bench.py` | `make stage-sim-short`, `make stage-sim` |
 | sizes and their reasons | `galop/sizing.py` (`PD_SIZES`) | |
 | layout (hand placement, one file) | `cells/pd_stage/layout.py` | `make stage-layout stage-drc stage-lvs` |
-| extracted chain (Magic flat RC, as the line) | `galop/stage_pex.py` | `make stage-pex-short`, `make stage-sim` |
-| second extractor (klayout-pex) | `galop/kpex.py`, `docs/extraction.md` | `make kpex-compare` |
+| extracted chain (Magic flat RC, MIM kept: the sign-off view) | `galop/stage_pex.py` | `make stage-pex-short`, `make stage-sim` |
+| second extractor, per net and per delay | `galop/kpex.py`, `galop/stage_kpex.py`, `docs/extraction.md` | `make kpex-compare kpex-delay` |
+| the report table | `galop/stage_report.py` -> `docs/stage_table.md` | end of `make stage-sim` |
 
-Figures in the tables below were measured in this build with `python -m galop.stage_bench` (schematic
-chain, 2 ps step unless noted, td = mean spacing of op's rising crossings over the 8 measured stages; "cw 5"
-is a wiring estimate of 5 fF on every op and on, an ideal capacitor in the BENCH only, standing in for the
-compact layout until its extraction runs). Nothing below is signed off: the sign-off view is the extracted
-chain.
+td is the mean spacing of op's rising crossings over the 8 measured spacings (the falling wave's is within
+0.5 %); the window edge is edge<k> falling (what the combiners see). "cw N" below is a wiring estimate, an
+ideal N fF capacitor on every op and on in the BENCH only (explore), used to size before drawing; nothing
+measured with cw is a sign-off figure.
 
-## Topology: why one inversion per stage
+## Where the extracted delay went (the previous layout; what-if on its extracted netlist)
 
-Same chain, same bench, cw 5, code 63 (fastest), ss/85 C (the slowest corner at the fast end):
+The previous stage (committed at the start of session 7) was 128.4 ps extracted against 86.7 ps in the
+schematic at ss/85 C, code 63. Editing the extracted netlist (13-stage chain, the line's DAC, 5 ps step):
 
-| stage | td ps |
-|---|---|
-| line's two-inverter stage as sized (7/14 um, 96/192 um starve, 3.6/0.3 taps) | 112.7 |
-| two-inverter stage re-sized small (2/4 um, 24/48 um starve, 1.2/0.3 taps, 0.5 um switches) | 122.5 |
-| pseudo-differential, one inversion (candidate C below) | 101.9 |
-| pseudo-differential, weak starving (candidate A: 24/48 um starve, 0.6 um diodes, weak keeper) | 73.3 |
+| change to the extracted netlist | ss/85 code 63 | ff/0 code 192 |
+|---|---|---|
+| none | 128.4 | 188.5 |
+| every R x 0.001 | 126.8 | 187.3 |
+| every C x 0.5 | 108.0 | 163.9 |
+| every C x 0 | 87.5 | 139.0 |
+| only the C on op<k>/on<k> x 0 | 86.3 | 145.3 |
 
-Two inverters in series put two gate delays and the inner node in every stage; after extraction the old
-stage's floor was ~1.7x its schematic. The pseudo-differential stage (a -> on, ab -> op, a = op<k-1>,
-ab = on<k-1>) has one gate delay per stage, keeps op rising and on falling at every stage edge (window gate,
-combiners and the 64-td ring unchanged), and shares one footer and one header per stage: at an edge on
-falls through the footer while op rises through the header, so the two never draw on the same rail.
+Resistance is worth 1.3 %; the capacitance on op and on is the whole gap (op5 18.4 fF: 2.6 fF to the late
+track op6 beside it, 1.9 fF to on5, the rest to the rails and the substrate). So the redesign attacked the
+capacitance on the two timing nets and nothing else.
 
-## What the first cut taught (tt/27 C, code 63, no wiring)
+## Topology: one inversion per stage, the window end from a tap buffer
 
-| change from the first cut (2/4 um inverters, keeper 0.6/1.2, starve 16/32 um L 0.5, diodes 5/10 um, taps 3.6/0.3) | td ps |
-|---|---|
-| first cut | 177 |
-| starve devices x4 (64/128 um) | 150 |
-| starve devices x16 (256/512 um): not starved any more | 66.9 |
-| keeper 0.15 um at L 2 (almost none) | 160 |
-| first taps 0.5/0.3 um (the old line's 3.6/0.3 load op four times over) | 112 |
-| bias diodes 1.25/2.5 um (4x the mirror ratio: the footer's overdrive, not its width, was short) | 101.9 |
-| ... and first taps 1.2/0.3 um | 77.5 |
-
-## Starving against speed (the trade the range rests on)
-
-A cap segment spans the starve code's current ratio (nbase + 63)/nbase = 2.1 only if the stage is starve
-limited: td = a + b/I, a the unstarved floor. Segments overlap only if each one's span exceeds the cap step;
-with four segments the total range of one corner is at most r(3r - 2) for a span r, and the range the issue
-needs is 1.51 (151/100) times the corner spread (ss/85 fast end over ff/0 slow end, measured 1.6 below), so
-r must reach ~1.35. tt/27 C, cw 5, inverters 3/6, keeper 1/2, taps 1.2/0.3 (td ps at code 63 / code 0):
-
-| footer/header um (L 0.5) | diodes 0.6/1.2 | 1.25/2.5 | 2.5/5 | 5/10 |
-|---|---|---|---|---|
-| 8/16 | 111.3 / 131.8 | 134.3 / 187.9 | 195.8 / 313.5 | 345.6 / 569.4 |
-| 16/32 | 78.9 / 87.7 | 88.6 / 109.3 | 111.8 / 163.1 | 176.2 / 288.5 |
-| 32/64 | 62.7 / 66.5 | 66.8 / 74.6 | 75.3 / 91.9 | 95.5 / 141.5 |
-
-Unstarved floor (256/512 um footers, cw 5): 48.8 ps at tt/27, 61.7 at ss/85 (keeper 0.4/0.8: 42.6 / 53.8;
-inverters 2/4: 61.1 / 77.4; 4/8 with keeper 1.3/2.6: 45.4 / 57.4).
-
-## Candidates over the five corners (schematic, cw 5; fastest = code 63, slowest = code 192)
-
-| candidate | corner | fastest | slowest | segments overlap | verdict |
-|---|---|---|---|---|---|
-| A: 24/48 starve, diodes 0.6/1.2, caps 4.5 um, keeper 0.4/0.8 | tt/27 | 57.9 | 133.8 | no (segment span 1.07) | FAIL |
-| | ss/85 | 73.3 | 177.6 | no | FAIL |
-| | ff/0 | 47.1 | 106.5 | no | FAIL |
-| C: 32/64 starve, diodes 3/6, caps 2.4 um, keeper 1/2 | tt/27 | 78.9 | 160.7 | yes (span 1.27) | PASS |
-| | ss/0 | 92.1 | 186.2 | yes | PASS |
-| | ss/85 | 101.9 | 218.8 | yes | FAIL (fast) |
-| | ff/0 | 63.8 | 126.4 | yes | FAIL (slow) |
-| | ff/85 | 69.9 | 145.5 | yes | FAIL (slow) |
-
-Candidate C spans 2.0-2.1x at one corner against the ~2.4x needed: the corner spread (ss/85 fast end over
-ff/0 at the same code, 1.6) is the problem. The bias DAC's PMOS legs (gates at the rails) track the
-process, so the starve current is lowest exactly where the devices are slowest; the spread compounds
-instead of cancelling. A larger per-segment span does it: nbase 40 instead of 56 (DAC current ratio 103/40
-= 2.6 over the starve code instead of 2.1), with the diode and cap re-fit. The ratio that matters is the
-slowest code at ff/0 over the fastest at ss/85 (>= 150.7/100 = 1.507); four variants at nbase 40 (5 ps step):
-
-| diodes um | MIM um | keeper | ss/85 code 63 | ff/0 code 192 | ratio |
-|---|---|---|---|---|---|
-| 2.6/5.2 | 2.8 | 1/2 | 101.6 | 152.2 | 1.498 |
-| 3.25/6.5 (starve 40/80 um) | 2.8 | 1/2 | 97.1 | 145.1 | 1.494 |
-| 2.3/4.6 | 3.1 | 1/2 | 98.2 | 148.6 | 1.513 |
-| 2.3/4.6 | 3.0 | 0.8/1.6 | 92.3 | 136.6 | 1.480 |
-
-**Candidate D** (committed PD_SIZES: nbase 40, diodes 2.3/4.6 um, 3.2 um MIM units, keeper 1/2, starve
-32/64 um), all five corners, cw 5, 5 ps step: PASS at every corner, with 1.7 ps (fast, ss/85) and 0.8 ps
-(slow, ff/0) of margin:
-
-| corner | fastest (code 63) | slowest (code 192) | segments (fast-slow ps) |
-|---|---|---|---|
-| tt/27 | 76.3 | 193.1 | 76.3-102.4, 91.8-128.0, 111.1-159.5, 132.1-193.1 |
-| ss/0 | 89.0 | 221.5 | 89.0-118.0, 106.8-146.8, 129.7-183.2, 154.4-221.5 |
-| ss/85 | 98.3 | 265.8 | 98.3-135.0, 119.3-171.3, 146.5-217.3, 176.0-265.8 |
-| ff/0 | 61.9 | 151.5 | 61.9-82.4, 74.1-102.3, 88.8-126.0, 104.8-151.5 |
-| ff/85 | 67.7 | 177.8 | 67.7-93.2, 81.9-117.8, 99.1-146.8, 117.8-177.8 |
-
-That is a schematic with an assumed 5 fF of wiring per node: the extraction below shows the estimate was
-optimistic (Magic puts ~18 fF on op of a middle stage).
+The stage stays pseudo-differential (a -> on, ab -> op, shared starved footer/header, cross-coupled keeper on
+the same rails, session 6; why one inversion: the two-inverter stage's floor, docs/stage.md history below).
+One change: the window END of stage k (the late input of its NAND3) used to be op<k+2> through a late
+inverter in stage k, so op carried a two-pitch wire and a third gate. It is now opx<k+2>, the first tap
+inverter's output of stage k+2 (a port): op carries one tap and no long wire; the late inverter and the
+`on` dummy that mirrored it are gone. Both ends of the window now pass through an opx edge of the same load,
+so the window length is unchanged to first order. Schematic, ss/85 C, code 63, old bias, no wiring: 86.7 ->
+80.2 ps; the gain is the layout's (next section).
+Attempts that did not pay (schematic, cw 8, tt/27 C, code 160): a separate late inverter on op at stage k+2
+(keeps opx light): window sigma 4.13 % (no better), ss/85 code 63 97.1 ps (6 ps slower).
 
 ## The layout (cells/pd_stage/layout.py, `make stage-layout`; view docs/layout_pd_stage.png)
 
@@ -157,76 +103,174 @@ capacitor on op<k>/on<k> removed from the extracted netlist 75.5 ps, so op/on wi
 window (opd<k> from opx<k>, the end from opx<k+2>) pass through an opx edge of the same load, so it cancels in
 the window to first order, but a slower opx edge makes the first tap's mismatch count more.
 
-## Extracted chain (galop/stage_pex.py: Magic flat RC as the line, MIM kept; schematic bias DAC beside it)
 
-`python -m galop.stage_bench explore --view extracted --corners tt27,ss0,ss85,ff0,ff85 --tstep 5p` (127 s on
-6 workers) and the same schematic (no wiring estimate):
+## The bias DAC: a poly-resistor reference (cells/pd_bias)
 
-| corner | fastest sch -> ext (ps) | slowest sch -> ext (ps) | ext/sch code 63 / 192 / 0 / 255 | segments overlap (ext) | verdict (ext) |
+The line's DAC (cells/starve_bias) takes its current from PMOS legs whose gates sit at the rails: the current
+tracks the MOS corner, lowest at the slow corner where the stage is slowest, so the corner spread of the stage
+compounds instead of cancelling (session 6: code-63 current 39.2 uA at ss/85 against 68.0 uA at ff/0, 0.58).
+cells/pd_bias keeps the DAC (nbase 40 + 6b binary legs into the NMOS diode, a copy into the PMOS diode, the
+standby clamps) and mirrors every leg from one PMOS diode (nr = 16 units of 0.5/2 um) whose current is set by a
+p+ poly resistor (rppd, 0.5 x 110 um, 260 ohm/sq): I_ref = (VDD - |Vgs|) / R. Standby opens the resistor and
+pulls the mirror gate to vdd. The resistor's corner goes with the MOS corner the way the caps' does
+(galop/pdk.py RES_FOR: ss with res_wcs, 286 ohm/sq, the least current; ff with res_bcs, 234): the pessimistic
+pairing for both ends of the range. Static current of chain + DAC before the edge (schematic):
+
+| uA | tt/27 | ss/0 | ss/85 | ff/0 | ff/85 |
 |---|---|---|---|---|---|
-| tt/27 | 67.6 -> 99.8 | 177.9 -> 240.4 | 1.476 / 1.351 / 1.504 / 1.363 | yes | PASS (0.2 ps margin) |
-| ss/0 | 78.7 -> 116.9 | 203.6 -> 276.8 | 1.485 / 1.359 / 1.520 / 1.368 | yes | FAIL (fast) |
-| ss/85 | 86.7 -> 128.6 | 245.3 -> 329.3 | 1.483 / 1.343 / 1.515 / 1.356 | yes | FAIL (fast) |
-| ff/0 | 55.0 -> 80.8 | 139.6 -> 188.8 | 1.470 / 1.352 / 1.490 / 1.366 | yes | PASS |
-| ff/85 | 60.0 -> 88.0 | 164.5 -> 220.0 | 1.467 / 1.337 / 1.485 / 1.355 | yes | PASS |
+| code 0 | 62.7 | 53.3 | 54.2 | 74.1 | 75.6 |
+| code 63 | 133.1 | 113.4 | 115.1 | 156.6 | 158.7 |
 
-The extracted/schematic ratio is 1.34-1.52 (the old line 1.6-1.8); the falling wave is within 0.5 % of the
-rising one (ring and pulse see the same delay). Supply charge of chain + bias DAC over one wave, per stage
-(code 63): 126-144 fJ schematic, 187-205 fJ extracted. Magic is the pessimist on every timing net of the
-stage: kpex 2.5D gives op 6.87 vs 10.67 fF, on 8.06 vs 12.83, a 1.15 vs 1.46, ab 1.39 vs 1.91, vn 5.53 vs
-7.03, vp 8.33 vs 11.34, edge 6.13 vs 9.51 (`make kpex-compare`; docs/extraction.md: on two Metal3 lines a
-2D field solve sits between them, kpex 16 % low and Magic 64 % high on coupling). Sign-off stays on Magic
-until a per-delay comparison (kpex RC netlist in the same bench) shows otherwise: not built.
+Code 63, ss/85 over ff/0: 0.735 (the line's DAC 0.58): the temperature dependence is gone (ss/0 and ss/85
+agree within 1.5 %); what is left is the resistor's +/-10 % (paired) and the diode's |Vgs| (higher at ss).
+The side-by-side on the same chain is in docs/stage_table.md (`--old-bias`). What this bought: with the line's
+DAC the extracted chain's fast end at ss/85 needs the floor that the layout cannot give; with it, the range
+closes at every corner (next section). The DAC is simulated from its schematic beside the extracted chain (a
+DC source with decaps; its wiring to the stages is in the chain's extraction); its layout is not drawn yet
+(pd_bias_layout on spec/unmet.csv: with the line, issue 16). rppd's layout rule: the model's leff depends on
+the bends (b); the schematic has b=0 and the layout must draw it straight or re-render with its bends.
 
-**Where the corner spread comes from, and where the floor is (probe, `explore --iref`):** the bias DAC's
-current (the PMOS legs with their gates at the rails) is 22.8/54.3 uA at starve code 0/63 at tt/27 C, 16.2/39.2
-at ss/85 and 28.8/68.0 at ff/0 (DC operating point of cells/starve_bias with PD_SIZES): a 1.74x spread
-between the two corners that bound the range. The probe replaces that current by an ideal, corner-independent
-reference (bench only, explore only) into the same diodes, on the EXTRACTED chain (5 ps step):
+## Range (extracted chain, Magic RC; the sign-off view)
 
-| reference (x tt/27's DAC current) | ss/85 fastest | ff/0 slowest | ss/0 fastest | ratio ff0 slow / ss85 fast (need >= 1.507) |
+`make stage-sim` (2 ps step) writes docs/stage_table.md with the schematic beside it; sf/27 and fs/27 (full form) give 77.8 / 196.1 and 80.0 / 210.9 ps, PASS:
+
+| corner | fastest (code 63) | slowest (code 192) | segments (fast-slow ps) | verdict |
 |---|---|---|---|---|
-| the DAC itself | 128.6 | 188.8 | 116.9 | 1.47 |
-| ideal, 1.0x | 116.0 | 213.4 | - | 1.84 |
-| ideal, 1.4x | 109.4 | 170.6 | 104.0 | 1.56 |
-| ideal, 1.7x | 106.3 | 154.4 | 100.9 | 1.45 |
+| tt/27 | 78.7 | 201.8 | 78.7-99.9, 95.9-126.8, 119.0-163.1, 144.2-201.8 | PASS |
+| ss/0 | 93.2 | 242.3 | 93.2-119.7, 113.5-151.6, 141.3-195.9, 171.3-242.3 | PASS |
+| ss/85 | 97.3 | 249.7 | 97.3-121.7, 118.9-154.7, 148.7-200.7, 181.3-249.7 | PASS (2.7 ps) |
+| ff/0 | 64.7 | 164.6 | 64.7-82.6, 78.7-104.7, 97.0-133.6, 116.9-164.6 | PASS (13.9 ps) |
+| ff/85 | 67.2 | 168.4 | 67.2-83.7, 82.1-106.6, 101.5-136.3, 122.8-168.4 | PASS |
 
-A corner-independent reference would give the range the ratio it needs (1.84 against 1.507), but the fast
-end then runs into the extracted stage's own floor: at ss/85 C more current stops helping near 105 ps. So
-two things are needed, and neither is sizing alone: a reference that does not track the MOS corner (a poly
-resistor reference, for example), and a lower floor at ss/85 C after extraction (the wiring on op/on, the
-keeper's share, the load of taps and dummies).
+What sets the ends:
+- Fast end (ss/85 C, code 63): the stage's floor. 20 % more reference current (rl 100 um) bought 2.3 ps
+  (98.5 -> 96.2 ps) and left a 1 ps segment overlap at ss/85, so the current stays at rl 110. The floor is
+  the inverters' drive into their own and the next stage's devices plus ~8 fF of wiring per node (op/on).
+- Slow end (ff/0 C, code 192): the MIM unit (3.5 um) with the least starving current; 13.9 ps margin.
+- Overlap: the narrowest is ss/85 between segments 0 and 1 (121.7 vs 118.9 ps). A larger MIM unit raises
+  the slow end and shrinks the overlap; a smaller one the reverse.
+- The schematic (no wiring) misses the slow end at ff/0 and ff/85 (137.1 / 140.3 ps): the stage is sized for
+  its extracted view, as the issue asks; the schematic is not the sign-off view (spec/unmet.csv lists it).
 
-What sets the ends: the fast end is not starve-limited enough to buy back the wiring (ss/85 C: 86.7 ps in the
-schematic, +42 ps extracted), the slow end (cap segment 3, starve code 0) has 38-80 ps of margin. The next
-step is to trade that slow-end margin for the fast end (smaller MIM unit with a wider span, or the late
-track's 3-4 fF off op) and to lower the floor.
+## Edge mismatch: NOT met (3 % schematic, 4 % extracted; analysis and three recorded attempts)
 
-## Edge mismatch (Monte Carlo, kit mismatch sections, seeds from 1, tt/27 C, code 160, cw 5)
+Monte Carlo with the kit's mismatch sections (`setseed K` + `mc_source`, seeds 1..N), window-edge sigma =
+sigma of edge<k+1> - edge<k> over the 8 measured spacings and the runs, in % of each run's own mean td. The
+full form runs at the 4.05 GHz code of each view and corner (`--code auto`: galop.stage_bench.code_for_td
+from the range run), 20 runs at tt/27 and 10 at ss/0 and ff/85, in both views: docs/stage_table.md.
 
-| keeper (of inverters 3/6) | op rise sigma | window-edge sigma | td ps | runs |
+| view | tt/27 (20 runs) | ss/0 (10) | ff/85 (10) |
+|---|---|---|---|
+| schematic: window edge / op rise % | 3.21 / 2.79 (code 241) | 2.81 / 2.45 (169) | 3.06 / 2.70 (206) |
+| extracted: window edge / op rise % | 4.03 / 2.87 (code 177) | 4.06 / 2.74 (97) | 4.68 / 3.54 (140) |
+
+The op crossings are about the same in both views; the window edge is worse extracted. The tap path's share,
+sqrt(window^2 - op^2), is 1.6 % in the schematic and 2.8 % extracted at tt/27: in the layout the first tap's
+output opx carries the late wire to stage k-2 (13.4 fF, Magic), which the schematic does not have, so opx
+falls slower and the second tap's threshold error (and the first tap's drive error) become larger time
+errors. This is the price of taking the window end off op; the next step is a separate late buffer on opx
+(the start path's opx light again, the late wire on the buffer), which moves the window end by the buffer's
+delay and so belongs with the combiners' window timing (issue 16).
+
+A bench artefact first: the ideal complementary step starts the two interleaved chains with a skew that
+alternates and decays about 0.6x per stage; with NO mismatch, stages 2..10 gave spacings 114.0 117.8 115.5
+116.8 116.1 116.5 116.3 116.4 ps, a 0.95 % "sigma" that was the bench's. The chain now has 5 settling stages
+(16 in all): 0.17 % without mismatch.
+
+Where it comes from (schematic, cw 8, tt/27, code 160, mismatch on one device group only, 10-12 runs):
+
+| group | window-edge sigma % | op rise sigma % |
+|---|---|---|
+| inverters A, B (3/6 um, L 0.13) | 2.15 | 2.17 |
+| inverters at L 0.20 | 1.04 | 1.06 |
+| first tap 1.2/0.3 um (13-stage bench, 0.76 % of it the artefact) | 3.03 | 0.93 |
+| first tap 2.4/0.3 um (13-stage bench) | 1.92 | 0.94 |
+| keeper, starve devices, cap switches, NAND3 (13-stage bench; ~0.9 % artefact each) | 0.96 / 0.87 / 1.15 / 0.96 | 1.13 / 1.07 / 1.34 / 0.93 |
+
+Two terms: the inverters' and the first tap's. Both are the same mechanism: a starved edge is a slow ramp,
+so a threshold error dV of the device that receives it becomes a time error dV / slew, and td itself is
+C V / I, so the ratio is about sigma(V_trip) / V_swing whatever the current. For the inverters the kit's dL
+sets sigma(V_trip): 2 nm sigma on EVERY instance whatever its width (sg13g2_moslv_mismatch.lib
+dl_mm = 2e-9), 1.5 % of L at 0.13 um, which width does not average away (5/10 um inverters with 2.5/5 keeper
+and proportional current: 2.63 %, the same). Only L does: L 0.20 halves the term. For the tap the area
+(sigma(Vt) = 3.9 mV um / sqrt(W L) for the NMOS that sees op rise) sets it: 2.4 um took it from ~2.9 to
+~1.75 %. The pseudo-differential chains add the alternating-skew mode (the keeper sets how fast it dies).
+
+Attempts (schematic, cw 8: the extracted wiring is ~8 fF per node; 16-stage bench, 12 runs, tt/27, code 160;
+the ss/85 code-63 column is the fast end the range needs <= 100 ps, with the extracted view ~1 ps above cw 8):
+
+| attempt | window-edge sigma % | op rise sigma % | td at code 160 ps | ss/85 code 63 ps |
 |---|---|---|---|---|
-| 0.4/0.8 (0.13x) | 7.34 % | 7.15 % | 97.9 | 12 |
-| 1.0/2.0 (0.33x) | 2.97 % | 3.45 % | 111.5 | 9 |
-| 2.0/4.0 (0.67x) | 2.00 % | 2.41 % | 136.3 | 9 |
-| candidate D (1/2, nbase 40) | 2.70 % | 3.23 % | 124.4 | 10 |
-| candidate D with inverters 6/12, keeper 2/4 | 1.67 % | 2.32 % | 155.3 | 10 |
-| candidate D, EXTRACTED chain (Magic) | 2.69 % | 3.48 % | 158.2 | 12 |
+| start of session (tap 1.2/0.3, keeper 1/2, L 0.13) | 3.69 | 2.63 | 117.0 | 91.1 |
+| 1: first tap 2.4/0.3 (committed) | 2.97 | 2.58 | 122.4 | 96.3 |
+| 1: + keeper 1.5/3, starve 40/80 | 2.55 | 2.23 | 122.1 | 100.9 |
+| 1: + inverters 4/8, keeper 2/4, starve 43/86 | 2.53 | 2.08 | 116.9 | 100.2 |
+| 1: + inverters 5/10, keeper 2.5/5, starve 54/108 | 2.63 | 2.03 | 104.6 | 94.4 |
+| 2: inverters at L 0.16 | 2.07 | 1.70 | 141.2 | 111.4 |
+| 2: L 0.16, 4.5/9, keeper 1.5/3, starve 64/128 | 2.29 | 1.60 | 99.3 | 90.3, but a segment spans only 1.19x: slowest 108 ps at ff/0 |
+| 2: inverters at L 0.20 | 1.67 | 1.17 | 164.4 | 131.8 |
+| 3: tap averaging both chains (NOR of op and the dummy's NOT on) | 4.86 | 3.21 | 121.0 | - |
+| 3: differential tap (its NMOS source on `on`; 13-stage bench) | 4.13 | 2.92 | 126.6 | 100.9 |
+| 3: a separate late inverter on op (13-stage bench) | 4.13 | 2.70 | 122.8 | 97.1 |
 
-Why (keeper 1/2, mismatch on ONE device group at a time, 8 runs, op rise / window edge): inverters
-3.42 / 3.16 %, keeper 1.71 / 1.40, starve 1.51 / 1.23, taps 1.48 / 2.72. The op sigma does not go below
-~1 % with any single group: part of it is not random. Each of the two interleaved chains (op of even stages
-with on of odd ones, and the other) alternates pull-down and pull-up transitions; the spacing op<k+1> - op<k>
-is the skew between the chains, s_k = -s_(k-1) + (dP - dN), which alternates around (dP - dN)/2 unless the
-keeper pulls it in. A random delay in one stage starts the same alternation, so the keeper strength sets
-both the drift and the speed. The two-inverter stage has no such mode (every stage has one pull-down and
-one pull-up in series), which is why it was chosen in session 1; its floor is what rules it out now.
+Why it is out of reach here: the fast end at ss/85 C has 2.7 ps (extracted) and sits on the stage's floor;
+every change that lowers the sigma raises the floor by more than that (L 0.16: +15 ps; a stronger keeper:
++5 ps), and the change that keeps the floor (bigger devices with proportional current) does not move the
+sigma because the kit's dL does not average with width. Under 2 % needs L >= ~0.16 um on the inverters AND a
+floor ~15 ps lower at ss/85 C: fewer devices on op/on (the cap switches' junctions, the dummy), or a topology
+whose receiving threshold does not see a starved ramp. Not tried, noted: the extracted view splits a
+multi-finger device into one device per finger (Magic), and the kit's mismatch then draws dL per finger,
+while the schematic draws one per instance: a two-finger inverter would average dL by sqrt(2) in the
+extracted view only. That is a modelling question (is line-edge roughness independent per finger?) and no
+figure here rests on it.
 
-## What remains (on spec/unmet.csv)
+## Two extractors, per net and per delay (docs/extraction.md "Per delay", `make kpex-delay`)
 
-- the extracted chain (layout, Magic and klayout-pex) and its range and mismatch at the five corners;
-- a stage that meets range AND mismatch at once: candidate D meets the range in the schematic with the
-  wiring estimate by 1-2 ps, and its edge mismatch is 3.23 % (limit 2 %). Doubling the inverters and
-  keeper brings the op crossings to 1.7 % but the window edges (first taps 1.2/0.3 um) to 2.3 % and the
-  stage 25 % slower, which the range cannot afford. Next levers: a corner-independent reference for the DAC
-  (it would shrink the 1.6x corner spread that forces the wide span), larger taps on a faster edge.
+The same chain extracted by Magic (RC: the sign-off view; and C only) and by klayout-pex 2.5D (C only, MIM
+kept as devices, on the flattened GDS), simulated in this bench (`galop/stage_kpex.py`, helper's
+measurement on this layout, 5 ps step):
+
+| corner, code | schematic | Magic RC | Magic C | kpex C | kpex / Magic C |
+|---|---|---|---|---|---|
+| tt/27, 63 | 63.6 | 78.8 | 76.4 | 73.3 | 0.959 |
+| tt/27, 192 | 168.5 | 201.8 | 201.1 | 192.8 | 0.959 |
+| ss/85, 63 | 78.7 | 97.4 | 95.0 | 91.0 | 0.958 |
+| ss/85, 192 | 209.2 | 249.8 | 248.8 | 238.8 | 0.960 |
+
+Per net (stage 8, fF, Magic / kpex): op 7.20 / 5.53, on 8.76 / 6.39, opx 13.38 / 8.97, edge 9.26 / 5.59.
+kpex gives 4 % less delay everywhere; Magic is the pessimist for the fast end, which signs off on Magic RC
+(97.3 ps at ss/85). For the slow end the pessimist is kpex: the Magic slowest at ff/0 (164.6 ps) read with
+kpex's 0.958 is 157.7 ps, still >= 150.7. So the range holds with either extractor. The layout puts op and
+on on different metal layers because Magic charges same-layer neighbours heavily and different-layer
+neighbours almost nothing; kpex agrees within the 4 % above, so the gain is not one extractor's artefact.
+Tool findings (helper): kpex 0.6.12 writes a wrong netlist for a HIERARCHICAL GDS (every parasitic at the top
+level under the stage's local net names: extract a flattened GDS); Magic's extresist flow drops the coupling
+of unlabelled nets (-0.8 to -0.9 % of td at code 192, none at code 63). kpex on the whole chain takes ~21 min
+(single-threaded Python), so CI runs it on one stage cell instantiated along the chain (58 s; kpex/Magic 0.958
+there too).
+
+## History (what the previous sessions measured, kept short)
+
+- Session 6: this topology's first layout (12 columns, late inverter on op, MIM over the channel; 13.23 x
+  30.50 um) with the line's DAC, candidate D sizes (3/6 inverters, keeper 1/2, starve 32/64 um, diodes
+  2.3/4.6 um, nbase 40, MIM 3.2 um, taps 1.2/0.3): extracted fastest 99.8 / 116.9 / 128.6 / 80.8 / 88.0 ps
+  (tt27 ss0 ss85 ff0 ff85), slowest 240-329 ps, ext/sch 1.34-1.52; window-edge sigma 3.48 % extracted
+  (12 runs, 13-stage bench with its 0.95 % artefact). A probe with an ideal corner-independent reference
+  showed the range needs a reference that does not track the MOS corner AND a lower floor: both are in now.
+- The topology choice (session 6, same chain bench, cw 5, code 63, ss/85 C): the line's two-inverter stage
+  112.7 ps (7/14 um) or 122.5 ps (re-sized small) against 101.9 ps for the pseudo-differential stage; the
+  two-inverter stage has no alternating-skew mode, which is why it was chosen in session 1, and its floor is
+  what rules it out. The keeper sets the mode's decay: op sigma 7.3 / 3.0 / 2.0 % at keeper 0.13x / 0.33x /
+  0.67x of the inverters, the last 23 % slower.
+- Starving against speed (session 6, tt/27, cw 5): td = a + b/I per cap segment; with four segments the total
+  range of one corner is at most about r(3r - 2) for a segment span r, so the stage must stay starve-limited
+  (footers 32/64 um at L 0.5 um, mirror ratio ~14) for the spans to overlap.
+
+## What remains (spec/unmet.csv)
+
+- Edge mismatch <= 2 % on the extracted chain: about 3 % (analysis and attempts above). Needs a lower floor
+  at ss/85 C before the inverters can take a longer L.
+- The schematic view misses the slow end at ff/0 and ff/85 (sized for the extracted view).
+- cells/pd_bias has no layout yet (drawn with the line, issue 16: the rppd's bends change its leff).
+- The line on this stage (issue 16): its rows, the SAR target, the combiners' window timing with the
+  opx-driven window end.
