@@ -15,15 +15,14 @@ make            # main job: every bench's full form, then the unmet list (full f
 make test       # CI (what .ci/run runs): every bench's short form, then the unmet list and the sign-off table
 ```
 
-Benchmark (17 Dec, commit 18e5381, the last code change of session 6): `HOME=$(mktemp -d) taskset -c 0,1
-bash .ci/run` in a fresh clone with a read-only shared/: exit 0 in 2450 s wall (40.8 min) on 2 CPUs, `make
-test` running two steps at a time (-j2). It ran every bench's short form: the line's `sim-ci` (1723 s of it,
-overlapped with the other steps: 27 ring runs, 26 pulse runs on 2 workers), the extracted line's `pex-short`
-(4 extracted pulses in 505 s after the extraction), the issue-14 stage (layout, DRC, LVS, faults; schematic
-range in 82 s and 3 Monte Carlo runs; extracted range in 176 s), kpex-compare, combiner, driver (schematic and
-extracted), digital RTL/GLS/global route, layout DRC/LVS/checks and planted faults; 152 pytest passed;
-sign-off 33 records: 23 PASS, 8 indicative PASS, 2 FAIL on the unmet list; the unmet list (106 entries)
-held. (At the issue-13 commit, before the stage and kpex joined: 2439 s.)
+Benchmark (17 Dec, session 7, commit 7a45024): `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone
+with a read-only shared/: exit 0 in 6290 s wall (104.8 min) on 2 CPUs: OVER the brief's 60 minutes on this host
+today. The line's `sim-ci` alone took 4246 s on its 2 workers (1723 s in session 6's benchmark): the same ring
+deck, run alone on one idle core, takes 90 s here against ~65 s when that benchmark ran, and under `make -j2`
+two benches share the 2 CPUs. The issue-14 additions are small beside it: stage-sim-short 395 s, stage-pex-short 438 s
+(the 16-stage extracted chain), kpex-delay 333 s (one stage cell). It ran every bench's short form; 179 pytest passed; the unmet
+list (106 entries) held. Shortening sim-ci (27 ring runs) belongs with the line's rebuild (issue 16).
+(Session 6, commit 18e5381: 2450 s on 2 CPUs.)
 
 `make setup` needs Python 3.11 and 3.12 (pyenv), ngspice 45, KLayout 0.30, Magic 8.3, Yosys, OpenROAD,
 Icarus Verilog and `$PDK_ROOT/ihp-sg13g2`; a missing tool that a Debian package provides is installed
@@ -156,3 +155,11 @@ issues. All packages are pinned in `pyproject.toml`.
 - With every finger in range, the operating point still failed at ss/0 C: the MIM plates behind off
   cap-bank switches float. The benches set `.option rshunt=1e12` (1.2 pA per node; it does not matter
   for delays, and leakage benches will state it).
+- The kit's MOS mismatch draws a length error dL of 2 nm sigma on EVERY instance whatever its width
+  (`sg13g2_moslv_mismatch.lib` dl_mm): at L 0.13 um it is 1.5 % of L and sets the issue-14 stage's inverter
+  mismatch; width does not average it, L does (docs/stage.md). Magic extracts a multi-finger device as one
+  device per finger, so an extracted Monte Carlo draws dL per finger where the schematic draws it once.
+- klayout-pex 0.6.12 writes a wrong netlist for a hierarchical GDS (every parasitic at the top level under the
+  subcell's local net names): extract a flattened GDS (galop/stage_kpex.py refuses hierarchical netlists).
+- The kit's rppd poly resistor (cells/pd_bias) has TC1 170 ppm/K and +/-10 % sheet resistance over
+  res_bcs/res_wcs; galop/pdk.py pairs res_wcs with ss and res_bcs with ff (the pessimistic pairing).

@@ -203,6 +203,8 @@ the ss/85 code-63 column is the fast end the range needs <= 100 ps, with the ext
 |---|---|---|---|---|
 | start of session (tap 1.2/0.3, keeper 1/2, L 0.13) | 3.69 | 2.63 | 117.0 | 91.1 |
 | 1: first tap 2.4/0.3 (committed) | 2.97 | 2.58 | 122.4 | 96.3 |
+| 1, EXTRACTED: first tap 3.0/0.3 (12 runs, code 177) | 3.56 | 2.60 | 126.0 | 99.8 extracted (0.2 ps margin) |
+| 1, EXTRACTED: first tap 3.6/0.3 (12 runs, code 177; committed 2.4 gives 4.03 % over 20) | 2.75 | 2.46 | 128.7 | 102.3 extracted: FAIL |
 | 1: + keeper 1.5/3, starve 40/80 | 2.55 | 2.23 | 122.1 | 100.9 |
 | 1: + inverters 4/8, keeper 2/4, starve 43/86 | 2.53 | 2.08 | 116.9 | 100.2 |
 | 1: + inverters 5/10, keeper 2.5/5, starve 54/108 | 2.63 | 2.03 | 104.6 | 94.4 |
@@ -215,7 +217,7 @@ the ss/85 code-63 column is the fast end the range needs <= 100 ps, with the ext
 
 Why it is out of reach here: the fast end at ss/85 C has 2.7 ps (extracted) and sits on the stage's floor;
 every change that lowers the sigma raises the floor by more than that (L 0.16: +15 ps; a stronger keeper:
-+5 ps), and the change that keeps the floor (bigger devices with proportional current) does not move the
++5 ps; a 3.6 um first tap: +5 ps extracted, 102.3 ps), and the change that keeps the floor (bigger devices with proportional current) does not move the
 sigma because the kit's dL does not average with width. Under 2 % needs L >= ~0.16 um on the inverters AND a
 floor ~15 ps lower at ss/85 C: fewer devices on op/on (the cap switches' junctions, the dummy), or a topology
 whose receiving threshold does not see a starved ramp. Not tried, noted: the extracted view splits a
@@ -268,8 +270,10 @@ there too).
 
 ## What remains (spec/unmet.csv)
 
-- Edge mismatch <= 2 % on the extracted chain: about 3 % (analysis and attempts above). Needs a lower floor
-  at ss/85 C before the inverters can take a longer L.
+- Edge mismatch <= 2 % on the extracted chain: 4.0-4.7 % (3.2 % schematic; analysis and attempts above).
+  First lever: a separate late buffer on opx (the start path's opx light again; a 3.6 um first tap shows what
+  a faster opx edge buys, 2.75 % extracted, but at +5 ps). Then a lower floor at ss/85 C so that the
+  inverters can take a longer L.
 - The schematic view misses the slow end at ff/0 and ff/85 (sized for the extracted view).
 - cells/pd_bias has no layout yet (drawn with the line, issue 16: the rppd's bends change its leff).
 - The line on this stage (issue 16): its rows, the SAR target, the combiners' window timing with the
