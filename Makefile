@@ -18,7 +18,7 @@ SETUP_TARGETS :=
 -include $(sort $(wildcard mk/*.mk))
 
 .PHONY: all all-steps setup refs refs-check hand hand-short sim sim-short sim-ci line-codes mc mc-groups segment-fit \
-	stage-floor diff-probe signoff unmet unmet-full test test-steps pytest clean records-clean
+	stage-floor diff-probe signoff unmet unmet-full test test-steps failed-steps pytest clean records-clean
 
 # The main job: every full form, then the unmet list in its full form (writes docs/signoff_full.json when
 # the list holds). -k: one failing step does not hide the verdicts of the others; the exit status is kept.
@@ -69,10 +69,17 @@ pytest: hand-short
 TEST_JOBS ?= 2
 test:
 	@$(MAKE) --no-print-directory records-clean
-	@$(MAKE) --no-print-directory -k -j$(TEST_JOBS) -Oline test-steps; rc=$$?; \
+	@mkdir -p build; set -o pipefail; \
+	  $(MAKE) --no-print-directory -k -j$(TEST_JOBS) -Oline test-steps 2>&1 | tee build/test_steps.log; rc=$$?; \
 	  $(PY) -m galop.unmet --form ci; rc2=$$?; \
+	  $(MAKE) --no-print-directory failed-steps LOG=build/test_steps.log; \
 	  echo "make test: steps exit $$rc, unmet list exit $$rc2"; [ $$rc -eq 0 ] && [ $$rc2 -eq 0 ]
 test-steps: refs-check hand-short pytest $(TEST_TARGETS)
+
+# the steps that failed and every error line of the run, repeated at the very end (a CI page shows only its tail)
+failed-steps:
+	@out=$$(grep -E '\*\*\* \[|^error:|^Error|Traceback|GalopError' $(LOG) | head -40); \
+	  if [ -n "$$out" ]; then echo "$$out" | sed 's/^/failed: /'; else echo "failed steps: none"; fi
 
 records-clean:
 	rm -rf build/records

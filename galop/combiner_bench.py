@@ -5,20 +5,22 @@ Per (corner, channel) at the line's calibrated code: the R0 pulse and the R1 (DB
     combiner delay from each window's start/end to its toggle: the spread over windows is the stack-position
     delay difference of the NAND4/NOR4 trees (window ends go through the series stacks);
   - spectrum of the transistor-level pulse (numpy FFT, Tukey-windowed record, zero-padded; resolution
-    printed): centre = midpoint of the -10 dB band around the peak in 2-6.5 GHz, checked within +/-25 MHz
-    of the channel (build/combiner/centre.json; not a spec row: spec/spec.csv is frozen), and the -10 dB
-    bandwidth checked within BW_TOL of the ideal N-cycle square burst (reported beside the brief's 550 MHz);
+    printed): centre = midpoint of the -10 dB band around the peak in 2-6.5 GHz; the channel_centre record
+    (bench "combiner") is |FFT centre - f_ch| against the CHANNEL frequency (galop.metrics.centre_error_mhz),
+    limit from spec/spec.csv; the -10 dB bandwidth checked within BW_TOL of the ideal N-cycle square burst
+    (reported beside the brief's 550 MHz);
   - DB-BPSK: shift of the R1 pulse against the R0 pulse (mean toggle-time difference) against half the
-    RF period 1/(2 f_centre) (spec row dbbpsk_shift, records bench "combiner"), and the zero-lag
-    correlation coefficient of the band-passed pulses (about -1: the effective inversion);
+    CHANNEL's RF period 1/(2 f_ch) (galop.metrics.dbbpsk_shift_pct; spec row dbbpsk_shift, records bench
+    "combiner"), and the zero-lag correlation coefficient of the band-passed pulses (about -1: the inversion);
   - PPM trains with and without DB-BPSK built from the simulated pulses (PRF 10 MHz, 30 ns PPM shift,
     PRBS9 data, PRBS7 selecting R0/R1): spectral-line reduction beside the paper's 10 dB (reported only).
 Planted fault: stage FAULT_STAGE's mask path stuck at 0 (template option): the centre or bandwidth check
 must fail for every channel, else the bench exits 1.
 Codes: build/line32/sar_*.json (SAR-calibrated by galop.line_bench) when present, else
 tests/cases/combiner_codes.csv (written by --calibrate from galop.ring + galop.sar).
-  python -m galop.combiner_bench --form short   CI: 3 channels at tt/27 (R0, R1), load = the driver's
-                                                measured input capacitance; planted fault at 4.05 GHz
+  python -m galop.combiner_bench --form short   CI: 3 channels at tt/27 (R0, R1), load = the driver's input
+                                                capacitance measured in this run (cin_job on the driver
+                                                netlist of galop.driver_bench); planted fault at 4.05 GHz
   python -m galop.combiner_bench --form full    3 channels x tt/27, ss/0, ff/85, the real driver as load;
                                                 planted fault at all three channels
 Exits 1 on a failed check or an uncaught planted fault.
@@ -34,7 +36,7 @@ from pathlib import Path
 import numpy as np
 
 from . import BUILD, ROOT, GalopError
-from . import netlist, ngspice, pdk, records, unmet
+from . import metrics, netlist, ngspice, pdk, records, unmet
 from .spec import load as load_spec
 from .hand import CHANNELS_GHZ, sinc_10db_x
 from .sim import VDD, bits
@@ -45,8 +47,8 @@ CODES_CSV = ROOT / "tests" / "cases" / "combiner_codes.csv"
 CELL_DIR = ROOT / "cells" / "combiner"
 CORNERS_FULL = (("tt", 27), ("ss", 0), ("ff", 85))
 CORNERS_SHORT = (("tt", 27),)
-CENTRE_TOL_MHZ = 25.0
-BW_BRIEF_MHZ = 550.0
+CENTRE_TOL_MHZ = load_spec()["channel_centre"].limit     # the row's limit (spec/spec.csv), not a copy
+BW_BRIEF_MHZ = metrics.BW_BRIEF_MHZ
 BW_TOL = 0.15            # -10 dB bandwidth within +/-15 % of the ideal N-cycle burst (pulse-shape check)
 FAULT_STAGE = 1          # planted fault: stage 1's mask path stuck at 0 (the first window of every R0 burst)
 # Why stage 1 and not a mid-burst stage: a window lost in the middle (stage 9) inverts the rest of the burst;
@@ -54,7 +56,7 @@ FAULT_STAGE = 1          # planted fault: stage 1's mask path stuck at 0 (the fi
 # 9-13 %, inside BW_TOL, so only the toggle-count check (timing) sees it. A lost first window shortens the
 # burst and adds a double-width half cycle: bandwidth +25 %.
 FAULT_CH_SHORT = (4.05,)  # the short form plants the fault at one channel (CI time); the full form at all three
-START_STAGE = 1          # s: first selected stage of R0
+START_STAGE = metrics.START_STAGE   # s: first selected stage of R0
 TCLK = 0.2e-9            # PRF clock rising edge in the bench
 DT = 1e-12               # uniform resampling step of the waveforms
 TSTEP = "5p"             # transient step and maximum step: against 2p (tt/27, 4.05 GHz) the toggle times moved by
@@ -64,9 +66,9 @@ NFFT = 1 << 18           # zero-padded FFT length at DT: 3.81 MHz bin spacing
 PRF = 10e6
 PPM_SHIFT = 30e-9
 N_TRAIN = 1016           # pulses in the PPM trains (8 PRBS7 periods)
-#: input capacitance of the output driver's `in` pin (NAND2 6+6 um, L 0.13): 24.7 fF measured by cin_job at tt/27
-#: (charge drawn from an ideal ramp source over a full swing / VDD); the short form's load
-DRIVER_CIN_FF = 24.7
+#: The short form's load (and the planted fault's) is the output driver's `in` capacitance, measured by cin_job
+#: on the driver netlist of this build (galop.driver_bench.cell()) at each corner the bench runs, in every run:
+#: driver_cin_ff(). (It was a constant, 24.7 fF, measured once.)
 
 #: device sizes (um); wf: widest finger. Trees (galop_cmb_t1..t4, per level): t1 NAND2, t2 NOR2, t3 NAND2, t4 NOR2
 #: (_p PMOS, _n NMOS); a window's START runs through the parallel devices of every level (t1_p, t2_n, t3_p,
@@ -126,21 +128,14 @@ def cell(sim=True, stuck_mask=None, s=None) -> str:
     return text
 
 
-def cycles(ch_ghz: float) -> int:
-    """Even cycle count N whose ideal square-burst -10 dB bandwidth is nearest 550 MHz (the pair mask
-    encoding makes 2 cycles per selected pair, so odd N is impossible; galop.hand's N is 9/11/12)."""
-    x10 = sinc_10db_x()
-    return min(range(2, 16, 2), key=lambda n: abs(2 * x10 * ch_ghz * 1e3 / n - BW_BRIEF_MHZ))
+#: the pulse plan (even N cycles per channel, R0 pairs "1100..." from START_STAGE, R1 one stage later) is the one
+#: galop.metrics uses for the line's DB-BPSK row on its edges (galop.hand's plan has N = 9/11/12)
+cycles = metrics.cycles
+masks = metrics.masks
 
 
 def ideal_bw_mhz(ch_ghz: float) -> float:
     return 2 * sinc_10db_x() * ch_ghz * 1e3 / cycles(ch_ghz)
-
-
-def masks(ch_ghz: float, s: int = START_STAGE) -> tuple:
-    """R0 = pairs "1100..." from stage s (N/2 pairs), R1 = R0 shifted by one stage (DB-BPSK)."""
-    r0 = sorted(s + 4 * j + i for j in range(cycles(ch_ghz) // 2) for i in (0, 1))
-    return r0, [k + 1 for k in r0]
 
 
 # ------------------------------------------------------------------------------------------- codes
@@ -209,12 +204,14 @@ def calibrate_pulse(codes: dict, corners, tag="combiner_calp", max_runs=5) -> di
     line's SAR is being changed to target; until its build/line32/sar_line_short.json exists, these codes
     stand in for it. Secant steps on the starve code from the given start codes."""
     from concurrent.futures import ThreadPoolExecutor, ProcessPoolExecutor
+    cin = {ct: driver_cin_ff(*ct) for ct in corners}
     with ProcessPoolExecutor(max_workers=ngspice.workers()) as pool:
         cache = {}
 
         def f_of(c, t, code, ch):
             if (c, t, code) not in cache:
-                cache[(c, t, code)] = pool.submit(pulse_job, (c, t, ch, code, 0, tag, dict(load="cap")))
+                cache[(c, t, code)] = pool.submit(pulse_job, (c, t, ch, code, 0, tag,
+                                                              dict(load="cap", cin_ff=cin[(c, t)])))
             lr = line_rate(cache[(c, t, code)].result())
             if not lr["ok"]:
                 raise GalopError(f"calibrate-pulse {c}/{t}C code {code}: a selected window never opened")
@@ -287,7 +284,8 @@ def tstop_for(ch_ghz: float, sel: int = 1) -> float:
 
 def pulse_job(job) -> dict:
     """job = (corner, temp, channel, code, sel, tag, variant) -> resampled waveforms and measures.
-    variant: stuck_mask (planted fault), load ('cap' | 'driver'), tstep, sizes (a SIZES dict: sizing runs)."""
+    variant: stuck_mask (planted fault), load ('cap' | 'driver'), cin_ff (the 'cap' load: driver_cin_ff() of
+    this build, required), tstep, sizes (a SIZES dict: sizing runs)."""
     corner, temp, ch, code, sel, tag, var = job
     pdk.check_corner(corner, f"combiner job {tag}")
     load = var.get("load", "cap")
@@ -297,12 +295,16 @@ def pulse_job(job) -> dict:
     r0, r1 = masks(ch)
     tstop = tstop_for(ch, sel)
     drv = ""
+    cin = var.get("cin_ff")
+    if load == "cap" and not (cin and cin > 0):
+        raise GalopError("galop/combiner_bench.py pulse_job: a 'cap' load needs cin_ff, the driver input capacitance "
+                         "measured in this build (driver_cin_ff); pass it in the job's variant")
     if load == "driver":
         from . import driver_bench
         drv = driver_bench.cell()
     txt = netlist.render("combiner/tb_pulse.sp.j2", libs=pdk.model_libs(corner), temp=temp, corner=corner,
                          line=netlist.line32(), combiner=cell(stuck_mask=stuck, s=var.get("sizes")), driver=drv, load=load,
-                         cin=DRIVER_CIN_FF * 1e-15, vdd=VDD, code=code, bits=bits(code), sel=sel, r0=r0, r1=r1,
+                         cin=(cin or 0.0) * 1e-15, vdd=VDD, code=code, bits=bits(code), sel=sel, r0=r0, r1=r1,
                          tclk=TCLK, tfall=None, tstep=var.get("tstep", TSTEP), tstop=tstop, wave="wave.txt")
     m = None
     if os.environ.get("GALOP_REUSE") and (d / "tb.sp").is_file() and (d / "tb.sp").read_text() == txt \
@@ -322,6 +324,19 @@ def pulse_job(job) -> dict:
                     for k in range(1, 31)}
     res["toggles"] = _cross_all(w[:, 0], w[:, 1], VDD / 2)
     return res
+
+
+def driver_cin_ff(corner="tt", temp=27) -> float:
+    """The driver's `in` capacitance at (corner, temp), measured now by cin_job on this build's driver netlist:
+    the mean of the rising and falling charge / VDD. Run in the main process, once per corner and bench run."""
+    r = cin_job((corner, temp, "cin"))
+    c = 0.5 * (r["cin_rise_ff"] + r["cin_fall_ff"])
+    if not c > 0:
+        raise GalopError(f"build/sim/cin/cin_{corner}_{temp}/tb.sp: driver input capacitance {c:g} fF is not "
+                         "positive; see tb.log (the driver netlist of galop/driver_bench.py)")
+    print(f"  driver input capacitance at {corner}/{temp}C (cin_job, this build's driver): rise {r['cin_rise_ff']:.2f} "
+          f"fF, fall {r['cin_fall_ff']:.2f} fF -> load {c:.2f} fF", flush=True)
+    return c
 
 
 def cin_job(job=("tt", 27, "cin")) -> dict:
@@ -473,21 +488,21 @@ def _bandpass(x, f_c):
     return np.fft.irfft(X, NFFT)
 
 
-def dbbpsk(r0, r1, f_centre_mhz) -> dict:
-    """R1 against R0: shift = mean toggle-time difference (same toggle index), error against T_RF/2; and
-    the zero-lag correlation coefficient of the band-passed pulses (-1 = inverted)."""
+def dbbpsk(r0, r1, ch_ghz, f_band_mhz=None) -> dict:
+    """R1 against R0: shift = mean toggle-time difference (same toggle index), error against half the CHANNEL's
+    RF period 1/(2 f_ch) (galop.metrics.dbbpsk_shift_pct, the row); and the zero-lag correlation coefficient of
+    the pulses band-passed around f_band_mhz (default the channel; -1 = inverted), a report."""
     t0, t1 = np.array(r0["toggles"]), np.array(r1["toggles"])
     if len(t0) != len(t1) or not len(t0):
         return dict(ok=False)
-    shift = float(np.mean(t1 - t0))
-    half = 0.5 / (f_centre_mhz * 1e6)
-    fc = f_centre_mhz * 1e6
+    err = metrics.dbbpsk_shift_pct(t0, t1, ch_ghz)
+    fc = (f_band_mhz or ch_ghz * 1e3) * 1e6
     a, b = _bandpass(r0["pulse"].astype(float), fc), _bandpass(r1["pulse"].astype(float), fc)
     n = min(len(r0["pulse"]), len(r1["pulse"]))
     a, b = a[:n], b[:n]
     rho = float(np.dot(a, b) / np.sqrt(np.dot(a, a) * np.dot(b, b)))
-    return dict(ok=True, shift_ps=shift * 1e12, half_period_ps=half * 1e12,
-                error_pct=abs(shift - half) / half * 100, rho0=rho)
+    return dict(ok=True, shift_ps=metrics.shift_ps(t0, t1), half_period_ps=metrics.td_target_ps(ch_ghz),
+                error_pct=err, rho0=rho)
 
 
 def prbs(order: int, n: int, seed: int = 1) -> np.ndarray:
@@ -536,7 +551,8 @@ def analyse(r0, r1) -> dict:
                mask_r0=r0["mask"], timing_r0=tm0, timing_r1=tm1, load=r0["load"])
     sp = spectrum(r0)
     out.update({k: v for k, v in sp.items() if k not in ("f", "psd_db")})
-    out["centre_err_mhz"] = out["f_centre_mhz"] - ch * 1e3
+    # the row's figure: the FFT centre against the channel (galop.metrics), whatever the line's own edge rate
+    out["centre_err_mhz"] = metrics.centre_error_mhz(out["f_centre_mhz"], ch)
     lr = line_rate(r0)
     out["line"] = lr
     out["centre_ref_err_mhz"] = out["centre_err_mhz"]
@@ -547,15 +563,17 @@ def analyse(r0, r1) -> dict:
         # below f_line (the estimator on a finite burst); what is left is the combiner's own offset
         out["f_ideal_mhz"] = ideal_centre_mhz(lr["f_line_mhz"], len(r0["toggles"]) or 2 * cycles(ch))
         out["centre_vs_ideal_mhz"] = out["f_centre_mhz"] - out["f_ideal_mhz"]
-        # referred to a line whose edge rate is at the channel (the code steps of the line are its own row):
-        # the pulse centre scales with the line's rate
+        # referred to a line whose edge rate is at the channel: the combiner's part of the error, a REPORT
+        # only (it hides a line running off the channel; the row is centre_err_mhz)
         out["centre_ref_err_mhz"] = out["f_centre_mhz"] * ch * 1e3 / lr["f_line_mhz"] - ch * 1e3
     out["bw_ideal_mhz"] = ideal_bw_mhz(ch)
-    out["centre_ok"] = abs(out["centre_ref_err_mhz"]) <= CENTRE_TOL_MHZ
+    out["centre_ok"] = abs(out["centre_err_mhz"]) <= CENTRE_TOL_MHZ
     out["bw_ok"] = abs(out["bw10_mhz"] / out["bw_ideal_mhz"] - 1) <= BW_TOL
     if r1 is not None:
-        out["dbbpsk"] = dbbpsk(r0, r1, out["f_centre_mhz"])
-    out["pass"] = bool(tm0["ok"] and out["centre_ok"] and out["bw_ok"] and (r1 is None or tm1["ok"]))
+        out["dbbpsk"] = dbbpsk(r0, r1, ch, out["f_centre_mhz"])
+    # the cell's own checks (toggles, pulse shape); the rows (channel_centre, dbbpsk_shift) are judged on their
+    # records against spec/spec.csv, so a listed row miss stays a row miss (galop.unmet), not a failed check
+    out["pass"] = bool(tm0["ok"] and out["bw_ok"] and (r1 is None or tm1["ok"]))
     return out
 
 
@@ -598,15 +616,19 @@ def run(form: str, only_fault=False) -> int:
     print(f"combiner ({form}): codes from {src}; load {load}; FFT bin {1 / (NFFT * DT) / 1e6:.2f} MHz "
           f"(dt {DT * 1e12:.0f} ps, NFFT {NFFT}, Tukey 0.2 window on the record)", flush=True)
     tag = f"combiner_{form}"
+    # the 'cap' load: the driver's input capacitance measured now, at every corner a 'cap' job runs
+    cin = {ct: driver_cin_ff(*ct) for ct in ([("tt", 27)] if load == "driver" else list(corners))}
     jobs = []
     for (c, t) in corners:
         for ch in CHANNELS_GHZ:
             if (c, t, ch) not in codes:
                 raise GalopError(f"{src}: no code for {c}/{t}C {ch} GHz; rerun the calibration")
             if not only_fault:
-                jobs += [(c, t, ch, codes[(c, t, ch)], sel, tag, dict(load=load)) for sel in (0, 1)]
+                jobs += [(c, t, ch, codes[(c, t, ch)], sel, tag,
+                          dict(load=load, **({"cin_ff": cin[(c, t)]} if load == "cap" else {}))) for sel in (0, 1)]
     fault_chs = CHANNELS_GHZ if form == "full" else FAULT_CH_SHORT
-    fault_jobs = [("tt", 27, ch, codes[("tt", 27, ch)], 0, tag, dict(load="cap", stuck_mask=FAULT_STAGE))
+    fault_jobs = [("tt", 27, ch, codes[("tt", 27, ch)], 0, tag,
+                   dict(load="cap", cin_ff=cin[("tt", 27)], stuck_mask=FAULT_STAGE))
                   for ch in fault_chs]
     t0 = time.time()
     res = ngspice.run_many(pulse_job, jobs + fault_jobs, progress="combiner pulses")
@@ -630,13 +652,16 @@ def run(form: str, only_fault=False) -> int:
                   f"{a['line']['td_ps']:.2f} ps, channel error {a['f_line_mhz'] - a['channel_ghz'] * 1e3:+.1f} MHz; "
                   f"window {a['line']['window_short_ps']:.1f} ps short of 2 td); pulse centre - line rate "
                   f"{a['centre_vs_line_mhz']:+.1f} MHz; - ideal burst at the line rate ({a['f_ideal_mhz']:.1f}) "
-                  f"{a['centre_vs_ideal_mhz']:+.1f} MHz (the combiner's own offset); referred to the channel "
-                  f"{a['centre_ref_err_mhz']:+.1f} MHz", flush=True)
-            recs.append(records.record("channel_centre", a["corner"], a["temp"], abs(a["centre_ref_err_mhz"]),
-                                       note=f"combiner pulse centre {a['channel_ghz']} GHz code {a['code']}, referred "
-                                            f"to a line edge rate at the channel: FFT centre {a['f_centre_mhz']:.1f} MHz "
-                                            f"at line rate {a['f_line_mhz']:.1f} MHz (ideal burst {a['f_ideal_mhz']:.1f}); "
-                                            f"load {a['load']}"))
+                  f"{a['centre_vs_ideal_mhz']:+.1f} MHz (the combiner's own offset); referred to a line at the "
+                  f"channel {a['centre_ref_err_mhz']:+.1f} MHz (report only)", flush=True)
+        load_txt = (f"load {a['load']}" + (f" {cin[(a['corner'], a['temp'])]:.2f} fF (driver input, measured)"
+                                           if a["load"] == "cap" else " (real driver, 50 ohm)"))
+        recs.append(records.record(
+            "channel_centre", a["corner"], a["temp"], abs(a["centre_err_mhz"]),
+            note=f"|FFT centre - f_ch| of the transistor-level pulse, {a['channel_ghz']} GHz code {a['code']}: centre "
+                 f"{a['f_centre_mhz']:.1f} MHz ({a['centre_err_mhz']:+.1f})"
+                 + (f"; line edge rate {a['f_line_mhz']:.1f} MHz, ideal burst there {a['f_ideal_mhz']:.1f}"
+                    if "f_line_mhz" in a else "") + f"; {load_txt}"))
         for nm, t_ in (("R0", tm), ("R1", a["timing_r1"])):
             if t_.get("ok") and "classes" in t_:
                 print(f"      {nm} transfer delay (window edge at VDD/2 -> pulse toggle), mean / p-p over the burst: "
@@ -648,12 +673,12 @@ def run(form: str, only_fault=False) -> int:
         if db.get("ok") and not (tm["ok"] and a["timing_r1"]["ok"]):
             db["ok"] = False            # a pulse lost toggles: its shift is not a DB-BPSK measurement
         if db.get("ok"):
-            print(f"      DB-BPSK: shift {db['shift_ps']:.1f} ps vs T/2 {db['half_period_ps']:.1f} ps -> "
+            print(f"      DB-BPSK: shift {db['shift_ps']:.1f} ps vs 1/(2 f_ch) {db['half_period_ps']:.1f} ps -> "
                   f"{db['error_pct']:.2f} % (limit 10 %); correlation at zero lag {db['rho0']:+.3f}")
             recs.append(records.record("dbbpsk_shift", a["corner"], a["temp"], db["error_pct"],
                                        note=f"{a['channel_ghz']} GHz code {a['code']}, shift {db['shift_ps']:.1f} ps "
-                                            f"vs T/2 {db['half_period_ps']:.1f} ps, rho0 {db['rho0']:+.3f}, "
-                                            f"load {a['load']}"))
+                                            f"vs 1/(2 f_ch) {db['half_period_ps']:.1f} ps, rho0 {db['rho0']:+.3f}, "
+                                            f"{load_txt}"))
             if a["corner"] == "tt":
                 pp = ppm_lines(r0, r1, a["f_centre_mhz"])
                 a["ppm"] = {k: v for k, v in pp.items() if k not in ("f", "s_ppm", "s_bpsk")}
@@ -663,9 +688,7 @@ def run(form: str, only_fault=False) -> int:
             fails.append(f"{a['corner']}/{a['temp']}C {a['channel_ghz']} GHz: DB-BPSK not measurable (toggles lost)")
         if not a["pass"]:
             fails.append(f"{a['corner']}/{a['temp']}C {a['channel_ghz']} GHz: toggles ok={tm['ok']} "
-                         f"centre_ok={a['centre_ok']} bw_ok={a['bw_ok']}")
-        elif not (db.get("ok") and db["error_pct"] <= 10):
-            fails.append(f"{a['corner']}/{a['temp']}C {a['channel_ghz']} GHz: DB-BPSK shift")
+                         f"bw_ok={a['bw_ok']}")
     fault = []
     for r in bad:
         a = analyse(r, None)
@@ -692,8 +715,9 @@ def run(form: str, only_fault=False) -> int:
     if not only_fault:
         health = [f_ for f_ in fails if not f_.startswith("planted fault")]
         records.check(f"combiner:pulses_{form}", not health, measured=len(health),
-                      note="every pulse keeps its toggles, centre and -10 dB bandwidth within the combiner's "
-                           "checks, DB-BPSK measurable: " + ("; ".join(health)[:300] if health else "all"))
+                      note="every pulse keeps its toggles and its -10 dB bandwidth within the combiner's check, DB-BPSK "
+                           "measurable (the rows channel_centre and dbbpsk_shift: their records): "
+                           + ("; ".join(health)[:300] if health else "all"))
         if health:
             failed_checks.append(f"combiner:pulses_{form}")
     caught = all(x["caught"] for x in fault)
@@ -703,6 +727,10 @@ def run(form: str, only_fault=False) -> int:
     if not (caught and fault):
         failed_checks.append("fault:combiner_stuck_mask")
     spec = load_spec()
+    for r in recs:
+        print(f"  {r['row']} {r['corner']}/{r['temp_c']}C: {r['measured']:.4g} {spec[r['row']].unit} (limit "
+              f"{spec[r['row']].direction}{spec[r['row']].limit:g}) {'PASS' if spec[r['row']].passes(r['measured']) else 'FAIL'}"
+              f"  [{r['note'][:100]}]")
     failed_cells = [(r["row"], records.corner_key(r["corner"], r["temp_c"]), r["view"]) for r in recs
                     if not spec[r["row"]].passes(r["measured"])]
     return unmet.gate(failed_checks, failed_cells, who=f"combiner {form}")

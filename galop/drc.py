@@ -3,7 +3,10 @@
 No rule is disabled; only --no_density is passed, because density and fill rules (M*.j/k, AFil, GFil,
 TM*.c/d) apply to the finished, filled tile and not to a block. Violations are counted from the .lyrdb
 files (the exit code alone is not trusted); any violation, a missing report, or a failed run is a FAIL.
-Usage: python -m galop.drc GDS [GDS ...] [--topcell T] [--expect-fail]
+Usage: python -m galop.drc GDS [GDS ...] [--topcell T] [--expect-fail [--expect-clean GDS ...]]
+  --expect-fail: planted faults, each must have a violation. --expect-clean GDS (repeatable): run in the same
+  batch (the kit runs in parallel, GALOP_JOBS at once) GDS that must be clean, e.g. a planted fault's twin drawn
+  exactly at the rule (a verdict at the limit needs both sides).
 """
 import argparse
 import os
@@ -85,14 +88,18 @@ def main(argv=None):
     ap.add_argument("gds", nargs="+")
     ap.add_argument("--topcell")
     ap.add_argument("--expect-fail", action="store_true", help="planted fault: pass only if DRC fails")
+    ap.add_argument("--expect-clean", action="append", default=[], metavar="GDS",
+                    help="also run this GDS in the batch; it must be clean (a fault's twin at the rule)")
     a = ap.parse_args(argv)
     bad = []
+    missed = False
     t0 = time.time()
+    todo = [(g, a.expect_fail) for g in a.gds] + [(g, False) for g in a.expect_clean]
     from concurrent.futures import ThreadPoolExecutor
-    jobs = max(1, min(len(a.gds), int(os.environ.get("GALOP_JOBS", "2"))))
+    jobs = max(1, min(len(todo), int(os.environ.get("GALOP_JOBS", "2"))))
     with ThreadPoolExecutor(jobs) as ex:   # one kit run per GDS, GALOP_JOBS at once
-        futs = [ex.submit(lambda g: run(Path(g), a.topcell), g) for g in a.gds]
-    for g, f in zip(a.gds, futs):
+        futs = [ex.submit(lambda g: run(Path(g), a.topcell), g) for g, _ in todo]
+    for (g, expect_fail), f in zip(todo, futs):
         try:
             c = f.result()
         except GalopError as e:
@@ -101,13 +108,15 @@ def main(argv=None):
         n = sum(c.values())
         rules = ", ".join(f"{k}:{v}" for k, v in sorted(c.items()))
         status = "clean" if n == 0 else f"{n} violations ({rules})"
-        print(f"drc: {g}: {status} [batch {time.time() - t0:.0f} s]", flush=True)
-        name = unmet.check_name("drc", g, a.expect_fail)
-        ok = (n == 0) != a.expect_fail
-        records.check(name, ok, measured=n, note=("planted fault: " if a.expect_fail else "") + status)
+        print(f"drc: {g}: {status}{' (planted fault)' if expect_fail else ''} [batch {time.time() - t0:.0f} s]",
+              flush=True)
+        name = unmet.check_name("drc", g, expect_fail)
+        ok = (n == 0) != expect_fail
+        records.check(name, ok, measured=n, note=("planted fault: " if expect_fail else "") + status)
         if not ok:
             bad.append(name)
-    if a.expect_fail and bad:
+            missed |= expect_fail
+    if missed:
         print("drc: planted fault NOT caught")
     return unmet.gate(bad, who="drc")
 

@@ -6,24 +6,32 @@
 
 Records gain_steps (worst |step - planned step| in dB over the three channels; a non-monotonic step is at
 least the planned step away, so it fails) and peak_output (lowest Vpp at maximum gain over the channels)
-for the sign-off report (build/records/driver.json). The driver's standby leakage and energy per pulse
-are its shares of tile rows summed later: they go to build/driver/leakage.json and energy.json and are
-checked here against the driver's own budget (below), not recorded as tile rows.
+for the sign-off report (build/records/driver.json). The pad load is the kit's sg13g2_IOPadAnalog: its own
+netlist in the DC leakage bench, and in the transient gain bench its admittance (extracted layout + bond
+pad) measured in AC at the deck's corner and channel ("the pad" below; docs/driver.md "Pad").
+The driver's standby leakage and energy per pulse are its shares of tile rows summed later: they go to
+build/driver/leakage.json and energy.json and are checked against the driver's allocations in the written
+tile budget docs/tile_budget.md (tile_budget(): its tables must sum to the spec rows), not recorded as rows.
 
 Driver standby check (both must hold at tt/27 C, the row's typical condition; ss/ff reported):
-  * leakage <= LEAK_BUDGET_UA: the driver's allocation of the tile's 10 uA;
+  * leakage <= the driver's standby allocation in docs/tile_budget.md;
   * the standby cut: final-stage (vddo) rest current in standby <= idle / STACK_CUT_MIN. The stacked
     enable devices exist to cut the output stage's leakage (Wentzloff Fig. 6.4.4): two stacked off
     devices leak 4.7x less than one (galop/driver_sizing.py); the drain junctions of the low output are
-    not cut, so the stage as a whole must at least halve. The absolute budget alone cannot see a lost
-    stack: the driver leaks nanoamperes against a microampere budget.
-Planted fault (--fault, also run by both forms): every leg's PMOS enable device shorted drain to source
-(template option short_stack); the standby check must FAIL for it.
-Planted fault for gain_steps and peak_output (also in both forms): legs 5-7 open (template option
-open_legs); both rows must FAIL for it.
-Exit code 1 if any check fails or the planted fault is not caught.
+    not cut, so the stage as a whole must at least halve. This is the driver's own design check, not a
+    tile row: the tile's 10 uA row cannot see the driver's stacks (nanoamperes).
+Planted faults (both forms; --fault runs them alone):
+  * every leg's PMOS enable device shorted drain to source (template option short_stack): the driver's
+    standby check must FAIL (the tile row cannot: 9 -> 13 nA);
+  * the TILE fault: every standby device of the line's bias DAC shorted (cells/starve_bias option
+    short_enable): the line + bias DAC + driver in standby (a lower bound of the tile's standby current)
+    must FAIL the standby_leakage row at every channel's calibrated code at tt/27 C, and pass it without
+    the fault (check fault:tile_standby_stack_short; "the tile's standby" below);
+  * legs 5-7 open (template option open_legs): gain_steps and peak_output must both FAIL.
+Exit code 1 if a check fails or a planted fault is not caught, unless spec/unmet.csv holds it.
 """
 import argparse
+import functools
 import json
 import math
 import shutil
@@ -41,11 +49,9 @@ NAME = "galop_driver"
 FULL_CORNERS = SHORT_CORNERS + [("sf", 27), ("fs", 27)]
 TR_PS = 35.0
 BURST_NS = 2.0
-LEAK_BUDGET_UA = 1.0      # 10 % of the tile's 10 uA: the line's 32 stages and bias hold most of the width
 STACK_CUT_MIN = 2.0       # standby must at least halve the output stage's rest current (one stack: 4.7x on the channel)
 BUDGET_AT = ("tt", 27)
 CUT_AT = ("tt", 27)
-ENERGY_SHARE_PJ = 40.0    # a driver that alone used the whole tile's 40 pJ could never fit
 
 
 def drawable_sizes() -> dict:
@@ -71,6 +77,452 @@ def cell(sim=True, short_stack=False, open_legs=()) -> str:
                           short_stack=short_stack, open_legs=tuple(open_legs))
 
 
+# ------------------------------------------------------------------------------------------------ the pad
+# The driver drives the `pad` pin of the kit's analog pad sg13g2_IOPadAnalog (then the bond pad, the DC block
+# and 50 ohm off chip). Measured in this build (docs/driver.md, "Pad"):
+#  * the kit's schematic netlist (libs.ref/sg13g2_io/spice/sg13g2_io.spi) has models for every device in the
+#    kit's ngspice libs (sg13_hv_nmos/pmos clamps: cornerMOShv; dantenna/dpantenna diodes: cornerDIO; rppd:
+#    cornerRES) once the rppd bulk node `sub!` is tied (.global sub!; else a floating node per subcircuit and
+#    a singular operating point). It simulates at DC and in AC, but NOT in transient: the secondary
+#    protection's small dantenna (area diode model darea: tt = 0.7 us, soft breakdown nbv = 48.9) behind its
+#    587 ohm rppd drives the time step to ~20 fs at the first edge; 3 ns of a 4 GHz burst had not passed
+#    0.24 ns after 150 s (gear, trap, trtol 50, chgtol 1e-12 alike). The same diode on the pad node, or with
+#    tt = 0, or with rs = 0, or nbv = 1, runs in 0.3 s.
+#  * the schematic holds no wiring: the kit's pad LAYOUT, extracted by Magic here, adds ~0.42 pF of wiring
+#    to the pad net (the clamps' 60 drain fingers interleaved with their source rails); the kit's bondpad
+#    PCell adds ~0.095 pF (its spice model sg13g2_bondpad.lib is an empty placeholder).
+# So: the DC leakage bench instantiates the kit's netlist itself; the transient gain bench loads the driver
+# with C || R equal to the admittance of the EXTRACTED pad + bond pad measured in AC (cells/driver/tb_pad.sp.j2)
+# at the channel frequency, corner and temperature of the deck; the kit schematic's admittance is measured
+# beside it and reported.
+PAD_CELL = "sg13g2_IOPadAnalog"
+PAD_X = "galop_pad_x"           # subckt name of the extracted kit pad layout
+BOND_TOP = "galop_bondpad"      # top cell holding the kit bondpad PCell (default parameters)
+PAD_DIR = OUT / "pad"
+#: diode corner section per MOS corner (cornerDIO.lib has tt/ss/ff; its sections differ only in the schottky)
+DIO_FOR = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
+PAD_VBIAS = 0.0                 # the pad's DC level in the gain bench: the driver idles low and the DC block
+                                # (tau 5 us) keeps that level through a 2 ns burst; the pad swings 0 to ~0.5 V
+                                # above it (the kit schematic's C at 4 GHz: 0.1617 pF at 0 V, 0.1600 at 0.6 V)
+
+
+def kit_io():
+    return pdk.pdk_root() / "libs.ref" / "sg13g2_io"
+
+
+def kit_pad_spice():
+    """The kit's IO netlist holding sg13g2_IOPadAnalog (used from the kit at run time, never copied)."""
+    p = kit_io() / "spice" / "sg13g2_io.spi"
+    if not p.is_file() or f".subckt {PAD_CELL} " not in p.read_text():
+        raise GalopError(f"{p}: kit IO netlist with {PAD_CELL} not found; install the kit's sg13g2_io library")
+    return p
+
+
+def kit_iovdd() -> float:
+    """The IO supply of the kit's typical IO liberty whose core supply is dz.VDD (voltage_map (iovdd, x))."""
+    import re
+    libs = sorted((kit_io() / "lib").glob("sg13g2_io_typ_*.lib"))
+    for p in libs:
+        t = p.read_text()[:4000]
+        vdd = re.search(r"voltage_map\s*\(\s*vdd\s*,\s*([\d.]+)\s*\)", t)
+        io = re.search(r"voltage_map\s*\(\s*iovdd\s*,\s*([\d.]+)\s*\)", t)
+        if vdd and io and abs(float(vdd.group(1)) - dz.VDD) < 1e-6:
+            return float(io.group(1))
+    raise GalopError(f"{kit_io() / 'lib'}: no typical IO liberty with voltage_map (vdd, {dz.VDD}) and iovdd; "
+                     "install the kit's sg13g2_io liberty files")
+
+
+def pad_libs(corner: str) -> str:
+    """Model sections of the pad's devices (hv MOS at the deck's corner, rppd and diodes paired with it)."""
+    pdk.check_corner(corner)
+    return (f".lib cornerMOShv.lib mos_{corner}\n.lib cornerRES.lib {pdk.RES_FOR[corner]}\n"
+            f".lib cornerDIO.lib {DIO_FOR[corner]}\n")
+
+
+def kit_devices(text: str, top: str) -> dict:
+    """{leaf model: count} of subcircuit `top` flattened (a leaf: a call to a subckt `text` does not define)."""
+    subs, cur = {}, None
+    for ln in text.splitlines():
+        f = ln.split()
+        if not f:
+            continue
+        if f[0].lower() == ".subckt":
+            cur = f[1]
+            subs[cur] = []
+        elif f[0].lower() == ".ends":
+            cur = None
+        elif cur and f[0][0] in "Xx":
+            subs[cur].append(next(t for t in reversed(f[1:]) if "=" not in t))
+    if top not in subs:
+        raise GalopError(f"netlist: no subckt {top}")
+
+    def count(name, out, mult=1):
+        for m in subs[name]:
+            if m in subs:
+                count(m, out, mult)
+            else:
+                out[m] = out.get(m, 0) + mult
+        return out
+    return count(top, {})
+
+
+@functools.lru_cache(None)
+def _pad_key() -> str:
+    import hashlib
+    h = hashlib.sha256()
+    h.update((kit_io() / "gds" / "sg13g2_io.gds").read_bytes())
+    h.update((CELLS / "driver" / "pad_extract.tcl.j2").read_text().encode())
+    h.update(PAD_EXTRACT_RECIPE.encode())
+    return h.hexdigest()[:16]
+
+
+PAD_EXTRACT_RECIPE = ("v1: kit GDS cell hierarchy copied, subcell labels removed, flattened (KLayout); "
+                      "bondpad PCell defaults, label pad on TopMetal2; Magic extract all, ext2spice lvs cthresh 0")
+
+
+def _pad_gds(d):
+    """Flattened GDS of the kit's pad cell and of the kit bondpad PCell in d (build/, never in the repo)."""
+    from .layout import kit
+    kdb = kit.db()
+    src = kit_io() / "gds" / "sg13g2_io.gds"
+    if not src.is_file():
+        raise GalopError(f"{src}: kit IO layout not found; install the kit's sg13g2_io library")
+    ly = kdb.Layout()
+    ly.read(str(src))
+    cell = ly.cell(PAD_CELL)
+    if cell is None:
+        raise GalopError(f"{src}: no cell {PAD_CELL}; check the kit version")
+    out = kdb.Layout()
+    out.dbu = ly.dbu
+    top = out.create_cell(PAD_CELL)
+    top.copy_tree(cell)
+    for ci in top.called_cells():          # subcell labels name local nets (anode, cathode, guard): drop them
+        c = out.cell(ci)
+        for li in out.layer_indexes():
+            for s in [s for s in c.shapes(li).each() if s.is_text()]:
+                c.shapes(li).erase(s)
+    top.flatten(-1, True)
+    out.write(str(d / "pad.gds"))
+    bl = kdb.Layout()
+    bl.dbu = 0.001
+    bp = bl.create_cell("bondpad", "SG13_dev", {})
+    if bp is None:
+        raise GalopError(f"{kit.klayout_dir()}/python/sg13g2_pycell_lib: no bondpad PCell in SG13_dev")
+    bt = bl.create_cell(BOND_TOP)
+    bt.insert(kdb.CellInstArray(bp.cell_index(), kdb.Trans()))
+    bt.flatten(-1, True)
+    lt = kit.layer("TopMetal2", "text")
+    bt.shapes(bl.layer(*lt)).insert(kdb.Text("pad", kdb.Trans(0, 0)))
+    bl.write(str(d / "bondpad.gds"))
+
+
+def _magic(d, gds: str, top: str, out: str) -> str:
+    import subprocess
+    from .pex import magicrc
+    tcl = d / f"{top}.tcl"
+    tcl.write_text(netlist.render("driver/pad_extract.tcl.j2", gds=gds, top=top, out=out))
+    try:
+        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), tcl.name], cwd=d,
+                           env=pdk.env(), capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise GalopError("magic: not on PATH; install Magic 8.3 (make setup checks it)") from None
+    (d / f"{top}_magic.log").write_text(p.stdout + p.stderr)
+    if not (d / out).is_file():
+        raise GalopError(f"{d / (top + '_magic.log')}: Magic wrote no netlist for {top}; read the log")
+    return (d / out).read_text()
+
+
+def _spice_value(tok: str) -> float:
+    import re
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", tok)
+    if not m:
+        raise GalopError(f"extracted netlist: cannot read the value '{tok}'")
+    sc = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "": 1.0}
+    return float(m.group(1)) * sc.get(m.group(2)[:1].lower(), 1.0)
+
+
+def pad_net_caps(text: str, net: str = "pad") -> dict:
+    """{other node: F} of the capacitors on `net` in a Magic netlist (wiring of that net)."""
+    out = {}
+    for ln in text.splitlines():
+        f = ln.split()
+        if len(f) >= 4 and f[0][0] in "Cc" and net in (f[1], f[2]):
+            other = f[2] if f[1] == net else f[1]
+            out[other] = out.get(other, 0.0) + _spice_value(f[3])
+    return out
+
+
+def extracted_pad(force: bool = False) -> dict:
+    """The kit pad layout and bond pad, Magic-extracted once per kit GDS (build/driver/pad/<key>/pad.json):
+    subckt file, its ports, device counts (checked equal to the kit schematic's), wiring C, bond-pad C."""
+    import fcntl
+    key = _pad_key()
+    d = PAD_DIR / key
+    res = d / "pad.json"
+    if res.is_file() and not force:
+        return json.loads(res.read_text())
+    PAD_DIR.mkdir(parents=True, exist_ok=True)
+    with open(PAD_DIR / ".lock", "w") as lock:          # benches run gain jobs in a pool: extract once
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if res.is_file() and not force:
+            return json.loads(res.read_text())
+        t0 = time.time()
+        print("driver pad: extracting the kit's sg13g2_IOPadAnalog layout and bondpad PCell (Magic, C only)",
+              flush=True)
+        tmp = PAD_DIR / f"{key}.tmp"
+        shutil.rmtree(tmp, ignore_errors=True)
+        tmp.mkdir(parents=True)
+        _pad_gds(tmp)
+        raw = _magic(tmp, "pad.gds", PAD_CELL, "pad_magic.spice")
+        braw = _magic(tmp, "bondpad.gds", BOND_TOP, "bondpad_magic.spice")
+        hdr = next((l.split() for l in raw.splitlines() if l.lower().startswith(f".subckt {PAD_CELL.lower()} ")), None)
+        if hdr is None:
+            raise GalopError(f"{tmp / 'pad_magic.spice'}: no .subckt {PAD_CELL}; read {PAD_CELL}_magic.log")
+        ports = hdr[2:]
+        for p in ("pad", "vss", "iovdd"):
+            if p not in ports:
+                raise GalopError(f"{tmp / 'pad_magic.spice'}: port {p} missing from {ports}; check the kit labels")
+        text = raw.replace(f".subckt {PAD_CELL} ", f".subckt {PAD_X} ", 1)
+        ext_dev = kit_devices(text, PAD_X)
+        sch_dev = kit_devices(kit_pad_spice().read_text(), PAD_CELL)
+        if ext_dev != sch_dev:
+            raise GalopError(f"{tmp / 'pad_magic.spice'}: extracted devices {ext_dev} differ from the kit "
+                             f"schematic's {sch_dev}; the extraction lost or split devices")
+        wiring = pad_net_caps(text, "pad")
+        bond = pad_net_caps(braw, "pad")
+        if not wiring or not bond:
+            raise GalopError(f"{tmp}: no capacitance on the pad net in the extraction; read the Magic logs")
+        (tmp / "pad_x.spice").write_text(text)
+        r = dict(key=key, recipe=PAD_EXTRACT_RECIPE, ports=ports, devices=ext_dev,
+                 wiring_c_ff={k: round(v * 1e15, 3) for k, v in sorted(wiring.items())},
+                 wiring_c_total_ff=round(sum(wiring.values()) * 1e15, 2),
+                 bond_c_ff=round(sum(bond.values()) * 1e15, 3), seconds=round(time.time() - t0, 1))
+        (tmp / "pad.json").write_text(json.dumps(r, indent=1))
+        shutil.rmtree(d, ignore_errors=True)
+        tmp.rename(d)
+        print(f"driver pad: devices {ext_dev} (= kit schematic), pad-net wiring {r['wiring_c_total_ff']:.1f} fF, "
+              f"bond pad {r['bond_c_ff']:.1f} fF ({r['seconds']:.0f} s)", flush=True)
+        return r
+
+
+def pad_instance(ports: list, node: str, res_node: str) -> str:
+    """Instance line of the extracted pad at `node` (Magic's port order; vss is its substrate and iovss)."""
+    conn = {"pad": node, "padres": res_node, "vss": "0", "iovss": "0", "iovdd": "iovdd", "vdd": "vdd"}
+    bad = [p for p in ports if p not in conn]
+    if bad:
+        raise GalopError(f"{PAD_DIR}: extracted pad port(s) {bad} unknown; delete build/driver/pad and rerun")
+    return f"XE {' '.join(conn[p] for p in ports)} {PAD_X}"
+
+
+def pad_job(job) -> dict:
+    """Admittance of the pad at (corner, temp) at every channel: kit schematic and extracted pad + bond pad.
+    job = (corner, temp, run folder). Returns {f_ghz: dict(c_pf, g_ms, c_sch_pf, g_sch_ms)} + DC leakage."""
+    corner, temp, where = job
+    pdk.check_corner(corner)
+    x = extracted_pad()
+    d = pdk.prepare_run_dir(where)
+    txt = netlist.render("driver/tb_pad.sp.j2", libs=pad_libs(corner), temp=temp, corner=corner,
+                         kit_spi=kit_pad_spice(), pad_x=PAD_DIR / x["key"] / "pad_x.spice",
+                         xe=pad_instance(x["ports"], "pe", "pre"), c_bond_ff=x["bond_c_ff"],
+                         vdd=dz.VDD, iovdd=kit_iovdd(), vbias=PAD_VBIAS, freqs_ghz=CHANNELS_GHZ)
+    (d / "tb_pad.sp").write_text(txt)
+    m = ngspice.run_deck(d / "tb_pad.sp")["meas"]
+    out = dict(corner=corner, temp=temp, vbias=PAD_VBIAS, leak_sch_na=m.get("ileak_s", math.nan) * 1e9,
+               leak_ext_na=m.get("ileak_e", math.nan) * 1e9, f={})
+    for k, f in enumerate(CHANNELS_GHZ):
+        try:
+            out["f"][f"{f:g}"] = dict(c_pf=m[f"ce_{k}"] * 1e12, g_ms=m[f"ge_{k}"] * 1e3,
+                               c_sch_pf=m[f"cs_{k}"] * 1e12, g_sch_ms=m[f"gs_{k}"] * 1e3)
+        except KeyError as e:
+            raise GalopError(f"{d / 'tb_pad.sp'}: value {e} missing; see tb_pad.log") from None
+        y = out["f"][f"{f:g}"]
+        if not (y["c_pf"] > 0 and y["g_ms"] > 0):
+            raise GalopError(f"{d / 'tb_pad.sp'}: pad admittance at {f} GHz is not a lossy capacitance "
+                             f"({y}); see tb_pad.log")
+    return out
+
+
+def pad_load(pad: dict, f_ghz: float) -> tuple:
+    """(C in pF, R in ohm) of the bench's pad at f: the measured admittance Y = G + j w C as C || 1/G."""
+    y = pad["f"][f"{f_ghz:g}"]
+    return y["c_pf"], 1e3 / y["g_ms"]
+
+
+# ------------------------------------------------------------------------------------- the tile's standby
+# The driver's own output stage leaks nanoamperes against the tile's 10 uA row, so no fault of its stacks can
+# move the row (a shorted stack: 9.2 -> 12.5 nA at tt/27 C). The tile's standby current that a stack DOES cut
+# is the line's bias DAC: 59-111 uA static when enabled, cut in standby by one PMOS MPE<i> stacked on each
+# selected code leg (cells/starve_bias). The planted tile fault is therefore that stack shorted (template
+# option short_enable on the bias cell): the line with its bias DAC and the driver into the kit pad, both in
+# standby at the calibrated code of each channel (cells/driver/tb_tile_standby.sp.j2), must then FAIL the
+# standby_leakage row, and pass it without the fault. The deck holds a part of the tile only (no combiners,
+# XOR or digital), so its sum is a lower bound: enough to FAIL the row, never a PASS record of it.
+CODES_CASE = CELLS.parent / "tests" / "cases" / "line_cal_codes.csv"
+TILE_LEAK_AT = ("tt", 27)          # the row's condition: standby asserted, tt 27 C (typical)
+
+
+def cal_codes(corner: str, temp: int, path=None) -> dict:
+    """{channel GHz: 8b code} of the committed calibrated codes (tests/cases/line_cal_codes.csv)."""
+    import csv
+    p = path or CODES_CASE
+    if not p.is_file():
+        raise GalopError(f"{p}: calibrated codes missing; run `make sim-short line-codes`")
+    with open(p, newline="") as f:
+        out = {float(r["channel_ghz"]): int(r["code"]) for r in csv.DictReader(f)
+               if r["corner"] == corner and int(r["temp"]) == temp}
+    if sorted(out) != sorted(CHANNELS_GHZ):
+        raise GalopError(f"{p}: no code for every channel at {corner}/{temp}C; run `make sim-short line-codes`")
+    return out
+
+
+def line_netlist(short_enable: bool = False) -> str:
+    """galop.netlist.line32() with the bias DAC's planted fault option (equal to it without the fault)."""
+    from .sizing import SIZES
+    cellt = netlist.delay_cell(p=SIZES) + netlist.delay_cell("galop_delay_cell_mux", p=SIZES, mux=True)
+    bias = netlist.render("starve_bias/starve_bias.sp.j2", X="X", p=SIZES, short_enable=short_enable)
+    return netlist.render("line32/line32.sp.j2", cell=cellt, cell_fault="", bias=bias, X="X", p=SIZES,
+                          starve_stage=-1)
+
+
+def tile_standby_job(job) -> dict:
+    """job = (corner, temp, tag, fault[, active]): standby currents (uA) at each channel's calibrated code;
+    active (not with the fault): also the line supply's static current with the bias DAC on, line quiet."""
+    corner, temp, tag, fault = job[:4]
+    active = bool(job[4]) if len(job) > 4 and not fault else False
+    pdk.check_corner(corner)
+    codes = cal_codes(corner, temp)
+    d = pdk.prepare_run_dir(OUT / "run" / tag / f"tile_standby_{corner}_{temp}{'_fault' if fault else ''}")
+    txt = netlist.render("driver/tb_tile_standby.sp.j2", libs=pdk.model_libs(corner) + pad_libs(corner),
+                         temp=temp, corner=corner, fault=fault, active=active, kit_spi=kit_pad_spice(),
+                         line=line_netlist(fault),
+                         driver=cell(), name=NAME, vdd=dz.VDD, iovdd=kit_iovdd(), rl=dz.RL,
+                         code_bits=[[(codes[f] >> i) & 1 for i in range(8)] for f in CHANNELS_GHZ])
+    (d / "tb.sp").write_text(txt)
+    m = ngspice.run_deck(d / "tb.sp")["meas"]
+    rows = []
+    for k, f in enumerate(CHANNELS_GHZ):
+        try:
+            line_ua, drv_ua = m[f"iline_{k}"] * 1e6, m[f"idrv_{k}"] * 1e6
+        except KeyError as e:
+            raise GalopError(f"{d / 'tb.sp'}: value {e} missing; see tb.log") from None
+        rows.append(dict(f_ghz=f, code=codes[f], line_bias_ua=line_ua, driver_ua=drv_ua, sum_ua=line_ua + drv_ua))
+        if active:
+            if f"iact_{k}" not in m:
+                raise GalopError(f"{d / 'tb.sp'}: value iact_{k} missing; see tb.log")
+            rows[-1]["active_static_ua"] = m[f"iact_{k}"] * 1e6    # bias DAC on, line quiet (pm = 1, clock low)
+    return dict(corner=corner, temp=temp, fault=fault, rows=rows)
+
+
+def tile_standby_check(nominal: dict, fault: dict, row) -> dict:
+    """The planted bias-stack fault against the standby_leakage row (`row`: spec row): caught when the fault's
+    lower bound FAILS the row at every channel's code while the fault-free lower bound passes it."""
+    nom_ok = all(row.passes(r["sum_ua"]) for r in nominal["rows"])
+    fail_all = all(not row.passes(r["sum_ua"]) for r in fault["rows"])
+    return dict(nominal_pass=nom_ok, fault_fails_row=fail_all, caught=nom_ok and fail_all,
+                nominal_max_ua=max(r["sum_ua"] for r in nominal["rows"]),
+                fault_min_ua=min(r["sum_ua"] for r in fault["rows"]), limit_ua=row.limit)
+
+
+def run_tile_fault(spec, corners=(TILE_LEAK_AT,), tag="tile") -> dict:
+    """Tile standby lower bound with and without the bias-stack fault; check fault:tile_standby_stack_short
+    at the row's condition (tt/27 C); other corners reported."""
+    jobs = [(c, t, tag, f) for c, t in corners for f in (False, True)]
+    res = ngspice.run_many(tile_standby_job, jobs)
+    by = {(r["corner"], r["temp"], r["fault"]): r for r in res}
+    chk = tile_standby_check(by[TILE_LEAK_AT + (False,)], by[TILE_LEAK_AT + (True,)], spec["standby_leakage"])
+    tile_report(res, chk, spec)
+    return chk
+
+
+def tile_report(res: list, chk: dict, spec) -> None:
+    """Print and write the tile standby runs (build/driver/tile_standby.json) and the fault's check record."""
+    c, t = TILE_LEAK_AT
+    for r in res:
+        for x in r["rows"]:
+            print(f"tile standby {r['corner']}/{r['temp']}C{' FAULT' if r['fault'] else '      '} {x['f_ghz']} GHz "
+                  f"code {x['code']:3d}: line+bias {x['line_bias_ua'] * 1e3:9.2f} nA, "
+                  f"driver {x['driver_ua'] * 1e3:6.2f} nA,"
+                  f" sum {x['sum_ua']:8.4f} uA (row <= {spec['standby_leakage'].limit:g} uA: "
+                  f"{'PASS' if spec['standby_leakage'].passes(x['sum_ua']) else 'FAIL'})")
+    (OUT / "tile_standby.json").write_text(json.dumps(dict(
+        note="line + bias DAC + driver in standby (a lower bound of the tile's standby current: combiners, XOR "
+             "and digital are not in the deck); fault = every bias-DAC standby device MPE<i> shorted",
+        check=chk, runs=res), indent=1))
+    note = (f"{c}/{t}C, calibrated codes: fault-free lower bound <= {chk['nominal_max_ua']:.4f} uA, with the bias "
+            f"DAC's standby stack shorted >= {chk['fault_min_ua']:.2f} uA against the row's {chk['limit_ua']:g} uA")
+    records.check("fault:tile_standby_stack_short", chk["caught"], measured=chk["fault_min_ua"], note=note)
+    print(f"planted tile fault (bias-DAC standby stack shorted): {note} -> "
+          f"{'caught (standby_leakage FAILS)' if chk['caught'] else 'NOT caught'}")
+    for r in res:
+        for x in r["rows"]:
+            if "active_static_ua" in x:
+                e = x["active_static_ua"] * 1e-6 * dz.VDD / (prf_mhz(spec) * 1e6) * 1e12
+                print(f"bias DAC on, line quiet {r['corner']}/{r['temp']}C {x['f_ghz']} GHz code {x['code']}: "
+                      f"{x['active_static_ua']:.2f} uA = {e:.2f} pJ per PRF period ({prf_mhz(spec):g} MHz)")
+
+
+def prf_mhz(spec) -> float:
+    """The PRF of the energy row's conditions in spec/spec.csv ('... one PRF period at 10 MHz')."""
+    import re
+    m = re.search(r"PRF period at ([\d.]+) MHz", spec["energy_per_pulse"].conditions)
+    if not m:
+        raise GalopError("spec/spec.csv: energy_per_pulse conditions name no 'PRF period at <f> MHz'")
+    return float(m.group(1))
+
+
+# ------------------------------------------------------------------------------------------- tile budget
+TILE_BUDGET = CELLS.parent / "docs" / "tile_budget.md"
+BUDGET_SECTIONS = {"energy_per_pulse": "Energy per pulse", "standby_leakage": "Standby leakage"}
+
+
+def tile_budget(path=None, spec=None) -> dict:
+    """{row: {block id: allocation}} read from the tables of docs/tile_budget.md (first column `id`, a column
+    `allocation`); each table must sum to its spec row's limit (the budget is the row split, nothing more)."""
+    p = path or TILE_BUDGET
+    spec = spec or load_spec()
+    if not p.is_file():
+        raise GalopError(f"{p}: the tile budget is missing; restore docs/tile_budget.md from git")
+    lines = p.read_text().splitlines()
+    out = {}
+    for row, title in BUDGET_SECTIONS.items():
+        try:
+            i = next(k for k, l in enumerate(lines) if l.startswith("## ") and title.lower() in l.lower())
+        except StopIteration:
+            raise GalopError(f"{p}: no section '## {title}'; add the {row} budget table") from None
+        tab = []
+        for l in lines[i + 1:]:
+            if l.startswith("## "):
+                break
+            if l.startswith("|"):
+                tab.append([c.strip() for c in l.strip().strip("|").split("|")])
+        if len(tab) < 3 or "id" not in tab[0] or "allocation" not in tab[0]:
+            raise GalopError(f"{p}: section '{title}' needs a table with columns id and allocation")
+        ki, ka = tab[0].index("id"), tab[0].index("allocation")
+        alloc = {}
+        for r in tab[2:]:
+            if len(r) <= max(ki, ka) or not r[ki] or r[ki].lower() == "total":
+                continue
+            try:
+                alloc[r[ki]] = float(r[ka])
+            except ValueError:
+                raise GalopError(f"{p}: '{title}' row {r[ki]}: allocation '{r[ka]}' is not a number") from None
+        lim = spec[row].limit
+        if abs(sum(alloc.values()) - lim) > 1e-9 * max(1.0, lim):
+            raise GalopError(f"{p}: '{title}' allocations sum to {sum(alloc.values()):g}, not the {row} row's "
+                             f"{lim:g} {spec[row].unit}; make them add up")
+        out[row] = alloc
+    return out
+
+
+def driver_budget(path=None, spec=None) -> tuple:
+    """(energy pJ, standby uA) allocated to the driver by docs/tile_budget.md (block id `driver`)."""
+    b = tile_budget(path, spec)
+    try:
+        return b["energy_per_pulse"]["driver"], b["standby_leakage"]["driver"]
+    except KeyError:
+        raise GalopError(f"{path or TILE_BUDGET}: no `driver` row in a budget table; add it") from None
+
+
 def burst_pwl(f_ghz: float, t0_ns=0.2) -> tuple:
     """PWL points of a rail-to-rail square burst of about BURST_NS at f (the XOR output stand-in)."""
     per = 1.0 / f_ghz
@@ -94,10 +546,12 @@ def gain_job(job) -> dict:
     d = pdk.prepare_run_dir(OUT / "run" / tag / f"gain_{corner}_{temp}_{f_ghz}")
     pwl, n, t_end = burst_pwl(f_ghz)
     wfile = "wave_g7.txt" if wave else ""
+    pad = pad_job((corner, temp, d))                  # the pad's admittance at this corner, measured here
+    c_pad, r_pad = pad_load(pad, f_ghz)
     txt = netlist.render("driver/tb_gain.sp.j2", libs=pdk.model_libs(corner), temp=temp,
                          cell=text or cell(open_legs=open_legs),
                          name=NAME, vdd=dz.VDD, corner=corner, f_ghz=f_ghz, tr_ps=TR_PS, ncyc=n, pwl=pwl,
-                         cpad_pf=dz.C_PAD_PF + dz.C_BONDPAD_PF, rl=dz.RL, tstep="2p",
+                         cpad_pf=f"{c_pad:.5g}", rpad=f"{r_pad:.5g}", rl=dz.RL, tstep="2p",
                          tstop=f"{t_end + 0.8:.3f}n", t_from=f"{0.2 + 0.5:.3f}n", t_to=f"{t_end + 0.1:.3f}n",
                          wave=wfile, klu=text is not None)     # KLU: 2x faster on the extracted netlist
     (d / "tb.sp").write_text(txt)
@@ -107,8 +561,8 @@ def gain_job(job) -> dict:
         e = [m[f"e_pj_{g}"] for g in range(8)]
     except KeyError as k:
         raise GalopError(f"{d / 'tb.sp'}: measure {k} missing; see tb.log") from None
-    return dict(corner=corner, temp=temp, f_ghz=f_ghz, vpp_mv=vpp, energy_pj=e,
-                wave=str(d / wfile) if wave else "")
+    return dict(corner=corner, temp=temp, f_ghz=f_ghz, vpp_mv=vpp, energy_pj=e, pad_c_pf=c_pad, pad_r_ohm=r_pad,
+                pad_sch_c_pf=pad["f"][f"{f_ghz:g}"]["c_sch_pf"], wave=str(d / wfile) if wave else "")
 
 
 def leak_job(job) -> dict:
@@ -116,15 +570,16 @@ def leak_job(job) -> dict:
     corner, temp, tag, short_stack = job
     pdk.check_corner(corner)
     d = pdk.prepare_run_dir(OUT / "run" / tag / f"leak_{corner}_{temp}{'_fault' if short_stack else ''}")
-    txt = netlist.render("driver/tb_leak.sp.j2", libs=pdk.model_libs(corner), temp=temp,
+    txt = netlist.render("driver/tb_leak.sp.j2", libs=pdk.model_libs(corner) + pad_libs(corner), temp=temp,
                          cell=cell(short_stack=short_stack), name=NAME, vdd=dz.VDD, corner=corner,
-                         cpad_pf=dz.C_PAD_PF + dz.C_BONDPAD_PF, rl=dz.RL)
+                         kit_spi=kit_pad_spice(), iovdd=kit_iovdd(), rl=dz.RL)
     (d / "tb.sp").write_text(txt)
     m = ngspice.run_deck(d / "tb.sp")["meas"]
     try:
         r = dict(corner=corner, temp=temp, short_stack=short_stack,
                  stby_ua=(m["ileak_dd"] + m["ileak_ddo"]) * 1e6, stby_out_ua=m["ileak_ddo"] * 1e6,
-                 idle_ua=(m["iidle_dd"] + m["iidle_ddo"]) * 1e6, idle_out_ua=m["iidle_ddo"] * 1e6)
+                 idle_ua=(m["iidle_dd"] + m["iidle_ddo"]) * 1e6, idle_out_ua=m["iidle_ddo"] * 1e6,
+                 stby_pad_io_ua=m["ileak_io"] * 1e6)
     except KeyError as k:
         raise GalopError(f"{d / 'tb.sp'}: value {k} missing; see tb.log") from None
     r["stack_cut"] = r["idle_out_ua"] / r["stby_out_ua"] if r["stby_out_ua"] > 0 else math.inf
@@ -162,20 +617,32 @@ def gain_check(res: dict) -> dict:
     return dict(step_err_db=max(errs), monotonic=mono, peak_mvpp=min(r["vpp_mv"][7] for r in res))
 
 
-def leak_check(rows: list) -> dict:
-    """The driver's standby check over the leakage results (needs tt/27 and ff/85)."""
+def worst_energy(rows: list) -> float:
+    """The highest energy per pulse at max gain over the corners and channels run."""
+    return max(r["energy_pj_max_gain"] for r in rows)
+
+
+def energy_ok(worst_pj: float, alloc_pj: float) -> bool:
+    """The driver's energy check: its worst energy per pulse (max gain, over corners and channels) within
+    its allocation of the tile's energy row (docs/tile_budget.md)."""
+    return worst_pj <= alloc_pj
+
+
+def leak_check(rows: list, budget_ua: float) -> dict:
+    """The driver's standby check over the leakage results (needs tt/27): standby <= budget_ua (the driver's
+    allocation in docs/tile_budget.md) and the output stage's standby cut >= STACK_CUT_MIN."""
     by = {(r["corner"], r["temp"]): r for r in rows}
     if BUDGET_AT not in by or CUT_AT not in by:
-        raise GalopError("galop/driver_bench.py: the standby check needs tt/27 and ff/85 leakage runs")
-    ok_budget = by[BUDGET_AT]["stby_ua"] <= LEAK_BUDGET_UA
+        raise GalopError("galop/driver_bench.py: the standby check needs the tt/27 leakage run")
+    ok_budget = by[BUDGET_AT]["stby_ua"] <= budget_ua
     ok_cut = by[CUT_AT]["stack_cut"] >= STACK_CUT_MIN
-    return dict(stby_ua=by[BUDGET_AT]["stby_ua"], budget_ua=LEAK_BUDGET_UA, stack_cut=by[CUT_AT]["stack_cut"],
+    return dict(stby_ua=by[BUDGET_AT]["stby_ua"], budget_ua=budget_ua, stack_cut=by[CUT_AT]["stack_cut"],
                 stack_cut_min=STACK_CUT_MIN, pass_budget=ok_budget, pass_cut=ok_cut,
                 status="PASS" if ok_budget and ok_cut else "FAIL")
 
 
 def leak_text(chk: dict, what: str) -> str:
-    return (f"{what}: standby at tt/27C {chk['stby_ua'] * 1e3:.2f} nA (budget {LEAK_BUDGET_UA * 1e3:.0f} nA), "
+    return (f"{what}: standby at tt/27C {chk['stby_ua'] * 1e3:.2f} nA (budget {chk['budget_ua'] * 1e3:.0f} nA), "
             f"standby cut of the output stage at {CUT_AT[0]}/{CUT_AT[1]}C {chk['stack_cut']:.2f}x (min {STACK_CUT_MIN:g}x) "
             f"-> driver standby check {chk['status']}")
 
@@ -232,11 +699,12 @@ def main(argv=None) -> int:
             return calibrate()
         OUT.mkdir(parents=True, exist_ok=True)
         if a.fault:
-            run_fault()
-            run_gain_fault(load_spec())
+            spec = load_spec()
+            run_fault(driver_budget(spec=spec)[1])
+            run_gain_fault(spec)
+            run_tile_fault(spec)
             ck = records.read_checks()
-            return unmet.gate([n for n in ("fault:driver_open_legs", "fault:driver_stack_short_own_check")
-                               if not ck[n]["passed"]], who="driver faults")
+            return unmet.gate([n for n in FAULT_CHECKS if not ck[n]["passed"]], who="driver faults")
         return run(a.form, t0)
     except GalopError as e:
         print(f"error: {e}", file=sys.stderr)
@@ -268,15 +736,18 @@ def run_gain_fault(spec) -> int:
     return 0
 
 
-def run_fault() -> int:
-    """Planted fault: shorted stacked PMOS enable devices; the standby check must FAIL."""
+FAULT_CHECKS = ("fault:driver_open_legs", "fault:driver_stack_short_own_check", "fault:tile_standby_stack_short")
+
+
+def run_fault(budget_ua: float) -> int:
+    """Planted fault: shorted stacked PMOS enable devices; the driver's standby check must FAIL."""
     rows = ngspice.run_many(leak_job, [(c, tc, "fault", True) for c, tc in sorted({BUDGET_AT, CUT_AT})])
-    r = dict(leak_check(rows), rows=rows)
+    r = dict(leak_check(rows, budget_ua), rows=rows)
     (OUT / "fault.json").write_text(json.dumps(r, indent=1))
     print(leak_text(r, "planted fault (shorted stacked PMOS enable devices)"))
     records.check("fault:driver_stack_short_own_check", r["status"] != "PASS",
-                  note="shorted stacked PMOS enable devices against the driver's own standby check (not the tile's "
-                       "standby_leakage row: see spec/unmet.csv)")
+                  note="shorted stacked PMOS enable devices against the driver's own standby check (the tile's "
+                       f"standby_leakage row cannot see it: {r['stby_ua'] * 1e3:.1f} nA against 10 uA)")
     if r["status"] == "PASS":
         print("driver: planted fault NOT caught by the standby leakage check", file=sys.stderr)
         return 1
@@ -287,12 +758,18 @@ def run_fault() -> int:
 def run(form: str, t0: float) -> int:
     corners = SHORT_CORNERS if form == "short" else FULL_CORNERS
     spec = load_spec()
+    e_alloc, leak_alloc = driver_budget(spec=spec)        # docs/tile_budget.md (sums to the rows, or an error)
+    extracted_pad()                                       # once, before the pool (cached per kit GDS)
     gjobs = [(c, t, f, form, (c, t, f) == ("tt", 27, 4.05)) for c, t in corners for f in CHANNELS_GHZ]
     ljobs = [(c, t, form, False) for c, t in corners]
-    print(f"driver ({form}): {len(gjobs)} gain decks (8 settings each) + {len(ljobs)} leakage decks "
-          f"on {ngspice.workers()} workers", flush=True)
-    both = ngspice.run_many(_any_job, [("g", j) for j in gjobs] + [("l", j) for j in ljobs], "driver decks")
-    gain, leak = both[:len(gjobs)], both[len(gjobs):]
+    # the tile's standby with and without the bias-stack fault: tt/27 (the row) in CI, the short corners in full
+    tcorners = [TILE_LEAK_AT] if form == "short" else [x for x in SHORT_CORNERS]
+    tjobs = [(c, t, f"tile_{form}", f, form == "full") for c, t in tcorners for f in (False, True)]
+    print(f"driver ({form}): {len(gjobs)} gain decks (8 settings each) + {len(ljobs)} leakage decks + "
+          f"{len(tjobs)} tile standby decks on {ngspice.workers()} workers", flush=True)
+    alljobs = [("t", j) for j in tjobs] + [("g", j) for j in gjobs] + [("l", j) for j in ljobs]
+    both = ngspice.run_many(_any_job, alljobs, "driver decks")
+    tile, gain, leak = both[:len(tjobs)], both[len(tjobs):len(tjobs) + len(gjobs)], both[len(tjobs) + len(gjobs):]
     fails = []
     recs = []
     summary = []
@@ -316,6 +793,15 @@ def run(form: str, t0: float) -> int:
         ens = " / ".join(f"{r['energy_pj'][7]:.2f}" for r in res)
         print(f"{c + '/' + str(t):8s} {peaks:28s} {chk['step_err_db']:11.2f} {str(chk['monotonic']):>5s}  {ens}")
         summary.append(dict(corner=c, temp=t, **chk))
+    pads = [dict(corner=r["corner"], temp=r["temp"], f_ghz=r["f_ghz"], c_pf=r["pad_c_pf"], r_ohm=r["pad_r_ohm"],
+                 c_kit_schematic_pf=r["pad_sch_c_pf"]) for r in gain]
+    (OUT / f"pad_{form}.json").write_text(json.dumps(dict(
+        note="the gain bench's pad: C || R = admittance of the kit pad layout (Magic) + kit bondpad PCell, AC at "
+             f"the pad's DC level {PAD_VBIAS} V (cells/driver/tb_pad.sp.j2); c_kit_schematic_pf: the kit's "
+             "schematic netlist alone (no wiring)", extraction=extracted_pad(), rows=pads), indent=1))
+    for r in pads:
+        print(f"  pad at {r['corner']}/{r['temp']}C {r['f_ghz']} GHz: {r['c_pf']:.3f} pF || {r['r_ohm']:.0f} ohm "
+              f"(kit schematic alone {r['c_kit_schematic_pf']:.3f} pF)")
     for r in gain:
         print(f"  {r['corner']}/{r['temp']}C {r['f_ghz']} GHz Vpp(mV) by setting: "
               + " ".join(f"{v:.0f}" for v in r["vpp_mv"]) + "  steps(dB): "
@@ -323,19 +809,20 @@ def run(form: str, t0: float) -> int:
     # energy: the driver's share of the tile's energy_per_pulse row
     en = [dict(corner=r["corner"], temp=r["temp"], f_ghz=r["f_ghz"], energy_pj_by_setting=r["energy_pj"],
                energy_pj_max_gain=r["energy_pj"][7], burst_ns=BURST_NS) for r in gain]
-    worst_e = max(e["energy_pj_max_gain"] for e in en)
+    worst_e = worst_energy(en)
     (OUT / "energy.json").write_text(json.dumps(dict(
         note="driver's share only (supply charge of vdd + vddo over one ~2 ns pulse and its tail); the tile "
              "row energy_per_pulse is summed later", tile_limit_pj=spec["energy_per_pulse"].limit,
-        worst_pj=worst_e, rows=en), indent=1))
-    print(f"energy per pulse (driver share, max gain): worst {worst_e:.2f} pJ = "
-          f"{100 * worst_e / spec['energy_per_pulse'].limit:.0f} % of the tile's 40 pJ")
-    records.check(f"driver:energy_share_{form}", worst_e <= ENERGY_SHARE_PJ, measured=worst_e,
-                  note=f"driver's energy per pulse at max gain <= {ENERGY_SHARE_PJ:g} pJ (its share of the tile's 40 pJ)")
-    if worst_e > ENERGY_SHARE_PJ:
-        fails.append(f"energy: driver alone {worst_e:.1f} pJ > {ENERGY_SHARE_PJ:g} pJ")
+        allocation_pj=e_alloc, worst_pj=worst_e, rows=en), indent=1))
+    print(f"energy per pulse (driver share, max gain): worst {worst_e:.2f} pJ against the driver's {e_alloc:g} pJ "
+          f"of the tile's {spec['energy_per_pulse'].limit:g} pJ (docs/tile_budget.md)")
+    records.check(f"driver:energy_share_{form}", energy_ok(worst_e, e_alloc), measured=worst_e,
+                  note=f"driver's energy per pulse at max gain, worst corner and channel, <= {e_alloc:g} pJ "
+                       "(its allocation in docs/tile_budget.md)")
+    if not energy_ok(worst_e, e_alloc):
+        fails.append(f"energy: driver {worst_e:.2f} pJ > its allocation {e_alloc:g} pJ (docs/tile_budget.md)")
     # leakage: the driver's share of the tile's standby_leakage row
-    chk = leak_check(leak)
+    chk = leak_check(leak, leak_alloc)
     (OUT / "leakage.json").write_text(json.dumps(dict(
         note="driver's share only (vdd + vddo at rest, standby); the tile row standby_leakage is summed "
              "later; the driver budget and the standby cut are checked at tt/27 C, others reported",
@@ -353,7 +840,11 @@ def run(form: str, t0: float) -> int:
     plot(gain, OUT / f"gain_vs_setting_{form}.png")
     if form == "full":
         shutil.copyfile(OUT / "gain_vs_setting_full.png", CELLS / "driver" / "gain_vs_setting.png")
-    run_fault()
+    # the tile's standby: lower bound with and without the bias-stack fault (planted tile fault)
+    by = {(r["corner"], r["temp"], r["fault"]): r for r in tile}
+    tchk = tile_standby_check(by[TILE_LEAK_AT + (False,)], by[TILE_LEAK_AT + (True,)], spec["standby_leakage"])
+    tile_report(tile, tchk, spec)
+    run_fault(leak_alloc)
     run_gain_fault(spec)          # planted faults, both forms: their verdicts are check records
     for f in fails:
         print(f"driver FAIL: {f}", file=sys.stderr)
@@ -361,14 +852,14 @@ def run(form: str, t0: float) -> int:
     failed_cells = [(r["row"], records.corner_key(r["corner"], r["temp_c"]), r["view"]) for r in recs
                     if not spec[r["row"]].passes(r["measured"]) or r.get("invalid")]
     ck = records.read_checks()
-    failed_checks = [n for n in ("fault:driver_open_legs", "fault:driver_stack_short_own_check",
-                                 f"driver:energy_share_{form}", f"driver:standby_share_{form}") if not ck[n]["passed"]]
+    failed_checks = [n for n in FAULT_CHECKS + (f"driver:energy_share_{form}", f"driver:standby_share_{form}")
+                     if not ck[n]["passed"]]
     return unmet.gate(failed_checks, failed_cells, who=f"driver {form}")
 
 
 def _any_job(j):
     kind, job = j
-    return gain_job(job) if kind == "g" else leak_job(job)
+    return dict(g=gain_job, l=leak_job, t=tile_standby_job)[kind](job)
 
 
 if __name__ == "__main__":

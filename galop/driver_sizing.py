@@ -1,10 +1,11 @@
 """Output driver sizing (cells/driver): the hand reasoning behind every width, and the leg plan.
 
-Load. The driver output goes straight to the `pad` pin of the kit's sg13g2_IOPadAnalog, then off chip
-through a DC block into 50 ohm. The pad is modelled as a capacitance: 0.16 pF at 5 GHz (measured for the
-kit's analog pad, ../shared/notes/sg13g2-flow-notes.md, "IO") plus the bond pad itself, which the note
-leaves out: about 70 x 70 um of TopMetal2 some 11 um above the substrate is 15 fF of plate plus fringe;
-we take 0.04 pF (rounded up). Total C_PAD = 0.20 pF; the bond wire is off the scope of this bench.
+Load. The driver output goes straight to the `pad` pin of the kit's sg13g2_IOPadAnalog, then the bond pad,
+off chip through a DC block into 50 ohm. The sizes below were set against a 0.20 pF pad (the kit schematic's
+0.16 pF at 5 GHz plus a bond-pad estimate). The benches now measure the pad instead (galop/driver_bench.py,
+"the pad"): the kit's pad LAYOUT extracted, plus the kit bondpad PCell, is 0.71-0.73 pF || 0.9-1.1 kohm at
+the channels, 3.6x the old figure, most of it the clamps' wiring that the kit schematic leaves out; at
+ss/0 C, 4.65 GHz the peak fell from 414 to 323 mVpp (docs/driver.md). The bond wire is off the scope.
 
 Output stage. An inverter of on-resistance R into RL gives a square of Vpp = VDD * RL / (RL + R) at the
 load (DC block: the load sees the swing, not the level). Each leg is a stack of two devices per side: the
@@ -61,8 +62,6 @@ import math
 
 VDD = 1.2
 RL = 50.0
-C_PAD_PF = 0.16          # kit analog pad at 5 GHz (flow notes)
-C_BONDPAD_PF = 0.04      # bond-pad plate + fringe estimate (see docstring)
 STEP_DB = 2.0
 A_MAX = 0.40             # max-gain square amplitude / VDD (hand target)
 #: large-signal factor on the triode resistance: at max gain each leg carries about 0.5 mA/um, near the

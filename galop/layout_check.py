@@ -3,8 +3,10 @@
 1. Guard rings. Every NMOS gate (GatPoly over Activ, outside NWell) must lie inside the hole of a closed
    p+ substrate ring (Activ under pSD outside NWell, merged: a polygon with a hole), and every PMOS gate
    (inside NWell) inside the hole of a closed n+ well ring (Activ in NWell without pSD). A ring counts
-   only if it is contacted (Cont on it), i.e. tied to its supply rather than a floating diffusion loop.
-   A ring opened anywhere has no hole, so the gates it should hold are reported unprotected.
+   only if it is contacted (a Cont on its diffusion with Metal1 over it), i.e. tied by metal rather than a
+   floating diffusion loop; a closed ring without one is reported as floating. A ring opened anywhere has
+   no hole, so the gates it should hold are reported unprotected. (Which net the ring's metal reaches is
+   LVS's to judge: a ring tied to a floating metal leaves the devices' bulk off vss/vdd there.)
 2. Dummy end cells (cells holding delay-cell instances, i.e. the line). Connectivity of Metal1-TopMetal1
    with their vias and labels is extracted by klayout.db (LayoutToNetlist) over the hierarchy. The line
    must hold at least one delay cell whose `edge` is not a top-level port (the dummy end stages); each
@@ -58,17 +60,21 @@ def _holes(kdb, ring: "Region") -> "Region":
 def check_rings(kdb, ly, top) -> dict:
     """Gates per kind, closed contacted rings per kind, and the gates outside every ring's hole."""
     R = lambda n: _region(kdb, ly, top, n)   # noqa: E731
-    act, poly, nw, psd, cont = R("Activ"), R("GatPoly"), R("NWell"), R("pSD"), R("Cont")
+    act, poly, nw, psd, cont, m1 = R("Activ"), R("GatPoly"), R("NWell"), R("pSD"), R("Cont"), R("Metal1")
     gates = (poly & act)
+    tie = cont.interacting(m1)          # a contact with metal over it (a Cont alone ties nothing)
     out = {}
     for kind, g, ring in (("nmos", gates - nw, (act & psd) - nw), ("pmos", gates & nw, (act & nw) - psd)):
         closed = kdb.Region([p for p in ring.each() if p.holes() > 0])
-        contacted = closed.interacting(cont)
+        contacted = closed.interacting(tie)
+        floating = closed.not_interacting(tie)
         holes = _holes(kdb, contacted)
         bad = g.not_inside(holes)
-        out[kind] = dict(gates=g.count(), rings=contacted.count(), open_or_floating=ring.count() - contacted.count(),
-                         unprotected=bad.count(), where=[(b.left * kit.DBU, b.bottom * kit.DBU) for b in
-                                                         (p.bbox() for p in list(bad.each())[:3])])
+        out[kind] = dict(gates=g.count(), rings=contacted.count(), closed=closed.count(),
+                         floating=floating.count(), floating_gates=g.inside(_holes(kdb, floating)).count(),
+                         open_or_floating=ring.count() - contacted.count(),
+                         unprotected=bad.count(), where=[(round(b.left * kit.DBU, 3), round(b.bottom * kit.DBU, 3))
+                                                         for b in (p.bbox() for p in list(bad.each())[:3])])
     return out
 
 
@@ -165,10 +171,14 @@ def check(gds: Path) -> dict:
     rings = check_rings(kdb, ly, top)
     bad = []
     for kind, r in rings.items():
+        what = "p+ substrate" if kind == "nmos" else "n+ well"
         if r["unprotected"]:
             bad.append(f"{r['unprotected']} of {r['gates']} {kind} gates not inside a closed, contacted "
-                       f"{'p+ substrate' if kind == 'nmos' else 'n+ well'} ring (first at {r['where']})")
-        if r["gates"] and not r["rings"]:
+                       f"{what} ring (first at {r['where']})")
+        if r["floating_gates"]:
+            bad.append(f"{r['floating']} closed {what} ring(s) around {r['floating_gates']} {kind} gates with no "
+                       "contact on them (floating: no Cont with Metal1 on the ring's diffusion)")
+        if r["gates"] and not r["closed"]:
             bad.append(f"no closed {kind} guard ring at all")
     if not (rings["nmos"]["gates"] + rings["pmos"]["gates"]):
         bad.append("no MOS gates found: nothing to protect (empty or wrong GDS)")

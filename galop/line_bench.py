@@ -1,9 +1,10 @@
 """The line's sign-off benches: ring table, SAR calibration, pulse edges, Monte Carlo, planted fault.
 
-  python -m galop.line_bench --form ci      CI: tt/27, ss/0, ff/85 at the committed codes
-                                            (tests/cases/line_cal_codes.csv) and their neighbours: the
-                                            SAR's answer checked locally; pulses, MC 20 at tt (5 at ss/ff),
-                                            the planted fault
+  python -m galop.line_bench --form ci      CI: tt/27 only (the 60-minute CI budget on 2 cores, README),
+                                            at the committed codes (tests/cases/line_cal_codes.csv) and
+                                            their neighbours: the SAR's answer checked locally; pulses,
+                                            MC 4 dies with their own rings (indicative), the planted fault. ss/0 and ff/85 run in
+                                            the short form (make sim-short)
   python -m galop.line_bench --form short   `make sim-short`: the same corners with the whole SAR (ring runs
                                             on demand, kappa characterised at tt/27), MC 20 (10 at ss/ff)
   python -m galop.line_bench --save-codes   copy the short run's codes to tests/cases (`make line-codes`)
@@ -24,7 +25,7 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 
 from . import BUILD, ROOT, GalopError
-from . import ngspice, pdk, pulse, records, ring, unmet
+from . import metrics, ngspice, pdk, pulse, records, ring, unmet
 from .hand import CHANNELS_GHZ, FULL_CORNERS, SHORT_CORNERS
 from .sar import sar, target_ring_mhz_kappa
 from .spec import load as load_spec
@@ -32,10 +33,14 @@ from .spec import load as load_spec
 OUT = BUILD / "line32"
 FAULT_STAGE = 10
 SEED_FAULT = (1, 2, 3)   # the fault at the 4.05 GHz code, tt/27 C: nominal + 3 seeds
-#: CI form's counts (make test must end within 60 min on 2 cores, README): Monte Carlo 8 runs at tt/27 C and
-#: 3 at ss/0 and ff/85 (the rows need 20 and 10: a pass on fewer is indicative, galop.unmet; a fail is a fail),
-#: the fault on the nominal run and 2 seeds (it fails both rows by 7x in sim-short: 14.8 %, 0.66 td)
-CI_MC_TT, CI_MC_OTHER, CI_SEED_FAULT = 8, 3, (1, 2)
+#: CI form's corners and counts (make test must end within 60 min on 2 cores, README): tt/27 C only (the line's
+#: ci form was 27 ring + 26 pulse runs at 3 corners, ~70 CPU-minutes of the budget on session 7's host: the
+#: ss/0 and ff/85 rows are in the short form, and on the unmet list as not run in CI); Monte Carlo 4 dies, each
+#: with its own ring (its calibration, galop.metrics; the row needs 20: a pass on fewer is indicative,
+#: galop.unmet; a fail is a fail), the fault on the nominal run and 1 seed (it fails both rows by 7x in
+#: sim-short: 14.8 %, 0.66 td). Session 8 measured the tt/27 C form at 1569 CPU-s with 8 dies and no die rings.
+CI_CORNERS = [("tt", 27)]
+CI_MC_TT, CI_MC_OTHER, CI_SEED_FAULT = 4, 0, (1,)
 
 
 class Table:
@@ -64,8 +69,8 @@ KAPPA0 = 1.007    # starting ring-to-pulse ratio for the tt/27 C characterisatio
 
 
 def pulse_td_ps(r) -> float:
-    """The pulse-mode stage delay of one run: mean spacing of the usable edges 1..30."""
-    return 1e12 * float(np.mean(pulse.stage_delays(r["t"])))
+    """The pulse-mode stage delay of one run: mean spacing of the usable edges 1..30 (galop.metrics)."""
+    return metrics.td_pulse_ps(r["t"])
 
 
 def _threads(fn, args_list):
@@ -127,22 +132,41 @@ def calibrate(tab: Table, corners, kappa: dict, tol_rf_mhz=12.0) -> list:
         nb = [n for n in (code - 1, code + 1) if seg <= n <= seg + 63]
         row = tab.get(c, t, code)
         f_est = 32 * row["f_ring_mhz"] * kappa[ch]
-        steps = [abs(32 * tab.get(c, t, n)["f_ring_mhz"] * kappa[ch] - f_est) for n in nb]
+        step = metrics.freq_step_mhz(f_est, [32 * tab.get(c, t, n)["f_ring_mhz"] * kappa[ch] for n in nb])
         out[i] = dict(corner=c, temp=t, channel_ghz=ch, code=code, visited=len(res.visited),
                       f_ring_mhz=res.f_ring_mhz, target_ring_mhz=tgt, kappa=kappa[ch], f_est_mhz=f_est,
-                      step_mhz=max(steps), td_stage_ps=row["td_stage_ps"])
+                      step_mhz=step, td_stage_ps=row["td_stage_ps"], td_ring_ps=row["td_ring_ps"],
+                      td_cal_ps=metrics.td_cal_ring_ps(row["td_ring_ps"], kappa[ch]))
         print(f"  SAR {c}/{t}C {ch} GHz: code {code} ({code >> 6}:{code & 63}) after {len(res.visited)} ring runs, "
-              f"ring estimate {f_est / 1e3:.4f} GHz, step {max(steps):.1f} MHz", flush=True)
+              f"ring estimate {f_est / 1e3:.4f} GHz, step {step:.1f} MHz", flush=True)
 
     _threads(chain, [(i, c, t, ch) for i, ((c, t), ch) in
                      enumerate((ct, ch) for ct in corners for ch in CHANNELS_GHZ)])
     return out
 
 
+def die_rings(pool, code, corner, temp, tag, seeds, variant=None) -> dict:
+    """{seed: future of that Monte Carlo die's ring at the code} (ring.ring_job with its mismatch seed): the ring
+    that calibrates that die (galop.metrics: td_cal_die)."""
+    return {s: pool.submit(ring.ring_job, (code, corner, temp, tag, dict(variant or {}, seed=s))) for s in seeds}
+
+
+def attach_die_ring(p: dict, fut, kappa: float) -> dict:
+    """Put the die's own calibration (td_cal_die_ps) on a pulse result; a ring that fails marks the die failed."""
+    try:
+        p["td_cal_die_ps"] = metrics.td_cal_ring_ps(fut.result()["td_ring_ps"], kappa)
+    except GalopError as e:
+        print(f"  ring of MC seed {p['seed']} at {p['corner']}/{p['temp']}C code {p['code']} FAILED, the die is "
+              f"excluded: {str(e)[:160]}", flush=True)
+        p["failed"] = f"ring: {e}"
+    return p
+
+
 def run_pulses(pool, cal, corners, n_mc_tt, n_mc_other, tag, variant=None):
     """Nominal pulses (2 ps step) at every calibrated code; Monte Carlo at the 4.05 GHz code of each corner
-    at the MC step (pulse.TSTEP_MC) with a seed-0 reference at that step."""
-    jobs = []
+    at the MC step (pulse.TSTEP_MC) with a seed-0 reference at that step, and each Monte Carlo die's ring at
+    the code (its own calibration: td_cal_die_ps on its pulse result)."""
+    jobs, rings = [], {}
     for r in cal:
         v = dict(td_ps=r["td_stage_ps"] * 1.05, **(variant or {}))
         jobs.append((r["code"], r["corner"], r["temp"], tag, 0, v))
@@ -152,10 +176,18 @@ def run_pulses(pool, cal, corners, n_mc_tt, n_mc_other, tag, variant=None):
             jobs += [(r["code"], r["corner"], r["temp"], tag, s, vm) for s in range(0, n + 1)]
     t0 = time.time()
     futs = [pool.submit(pulse.pulse_job, j) for j in jobs]
+    for r in cal:
+        if r["channel_ghz"] == 4.05:
+            n = n_mc_tt if (r["corner"], r["temp"]) == ("tt", 27) else n_mc_other
+            for s, f in die_rings(pool, r["code"], r["corner"], r["temp"], tag, range(1, n + 1), variant).items():
+                rings[(r["corner"], r["temp"], r["code"], s)] = (f, r["kappa"])
     res = []
     for i, (j, f) in enumerate(zip(jobs, futs)):
         try:
             res.append(f.result())
+            key = (j[1], j[2], j[0], j[4])
+            if j[4] > 0 and key in rings:
+                attach_die_ring(res[-1], *rings[key])
         except GalopError as e:
             if j[4] == 0:           # a nominal run must converge
                 raise
@@ -167,45 +199,66 @@ def run_pulses(pool, cal, corners, n_mc_tt, n_mc_other, tag, variant=None):
                             failed=str(e)))
         if (i + 1) % max(1, len(futs) // 10) == 0 or i + 1 == len(futs):
             print(f"  pulse/Monte Carlo {tag}: {i + 1}/{len(futs)} runs", flush=True)
-    print(f"  pulse {tag}: {len(res)} runs in {time.time() - t0:.0f} s")
+    print(f"  pulse {tag}: {len(res)} runs and {len(rings)} Monte Carlo die rings in {time.time() - t0:.0f} s")
     return res
 
 
+def nominal_of(cal_row, pulses, tstep=None):
+    """The nominal (seed 0) pulse at a calibration row's code and corner, at the bench step (or tstep)."""
+    tstep = tstep or pulse.TSTEP
+    return next(p for p in pulses if p["code"] == cal_row["code"] and p["seed"] == 0 and p["tstep"] == tstep
+                and "failed" not in p and (p["corner"], p["temp"]) == (cal_row["corner"], cal_row["temp"]))
+
+
 def centre_of(cal_row, pulses) -> dict:
-    """The channel centre as the pulse sees it: 1/(2 td_pulse), td_pulse = mean edge spacing of the
-    nominal (seed 0) pulse at the calibrated code; error against the channel."""
-    nom = next(p for p in pulses if p["code"] == cal_row["code"] and p["seed"] == 0 and p["tstep"] == pulse.TSTEP
-               and (p["corner"], p["temp"]) == (cal_row["corner"], cal_row["temp"]))
-    td = pulse_td_ps(nom)
-    f = 1e6 / (2 * td)
-    return dict(td_pulse_ps=td, f_centre_mhz=f, error_mhz=f - cal_row["channel_ghz"] * 1e3)
+    """The channel centre as the pulse sees it (galop.metrics.centre_mhz: 1/(2 td_pulse), td_pulse = mean edge
+    spacing of the nominal pulse at the calibrated code); error against the channel."""
+    nom = nominal_of(cal_row, pulses)
+    f = metrics.centre_mhz(nom["t"])
+    return dict(td_pulse_ps=metrics.td_pulse_ps(nom["t"]), f_centre_mhz=f,
+                error_mhz=metrics.centre_error_mhz(f, cal_row["channel_ghz"]))
 
 
 def line_rows(cal, pulses, corners) -> dict:
-    """Per corner: the five line rows (worst over channels, and over MC runs where run). Fills each cal row
-    with its pulse centre."""
+    """Per corner: the five line rows (worst over channels, and over MC runs where run), by the definitions of
+    galop/metrics.py. Fills each cal row with its pulse centre and its nominal pulse's edge30 and DB-BPSK.
+    edge30_error against td_cal (the td the chip's calibration sets: T_ring(code) / (64 kappa_reg), cal row
+    'td_cal_ps'), dbbpsk_shift against 1/(2 f_ch): each channel's nominal pulse, and the Monte Carlo runs at
+    the 4.05 GHz code (their 5 ps times scaled to the 2 ps axis by metrics.step_scale)."""
     out = {}
     for r in cal:
         if (r["corner"], r["temp"]) in corners:
             r.update(centre_of(r, pulses))
+            nom = nominal_of(r, pulses)
+            r["edge30_nominal_td"] = metrics.edge30_error_td([nom], r["td_cal_ps"])
+            r["dbbpsk_nominal_pct"] = metrics.dbbpsk_edges_pct([nom], r["channel_ghz"])
     for (c, t) in corners:
         cc = [r for r in cal if (r["corner"], r["temp"]) == (c, t)]
         pp = [p for p in pulses if (p["corner"], p["temp"]) == (c, t)]
         code405 = next(r for r in cc if r["channel_ghz"] == 4.05)
         mc_all = [p for p in pp if p["code"] == code405["code"] and p["tstep"] == pulse.TSTEP_MC]   # incl. seed-0 ref
-        mc = [p for p in mc_all if "failed" not in p]
-        ref = [p for p in mc if p["seed"] == 0]
-        e30 = max(pulse.edge30_error_td([p for p in pp if p["code"] == r["code"] and p["seed"] == 0
-                                         and p["tstep"] == pulse.TSTEP]) for r in cc)
-        if ref:     # the Monte Carlo runs, each against its own calibrated td
-            e30 = max(e30, pulse.edge30_error_td(mc))
+        ref = [p for p in mc_all if p["seed"] == 0 and "failed" not in p]
+        mc = [p for p in mc_all if p["seed"] > 0 and "failed" not in p]
+        e30 = max(r["edge30_nominal_td"] for r in cc)
+        db = max(r["dbbpsk_nominal_pct"] for r in cc)
+        e30_mc = db_mc = scale = dies = None
+        if ref and mc:
+            # each die as its own ring calibrates it (metrics.die_scale), on the 2 ps axis (metrics.step_scale)
+            scale = metrics.step_scale(nominal_of(code405, pulses), ref[0])
+            dies = [metrics.die_scale(code405["td_cal_ps"], p["td_cal_die_ps"], scale) for p in mc]
+            e30_mc = metrics.edge30_error_td(mc, code405["td_cal_ps"], dies)
+            db_mc = metrics.dbbpsk_edges_pct(mc, 4.05, dies)
+            e30, db = max(e30, e30_mc), max(db, db_mc)
         out[(c, t)] = dict(
             channel_centre=max(abs(r["error_mhz"]) for r in cc),
             freq_step=max(r["step_mhz"] for r in cc),
-            edge_mismatch=pulse.edge_mismatch_pct(mc),
+            # the Monte Carlo dies (seeds >= 1); the nominal die alone when none ran (its systematic spread)
+            edge_mismatch=metrics.edge_mismatch_pct(mc or ref),
             edge30_error=e30,
-            dbbpsk_shift=pulse.dbbpsk_error_pct(mc),
-            n_mc=sum(1 for p in mc if p["seed"] > 0),
+            dbbpsk_shift=db,
+            edge30_mc=e30_mc, dbbpsk_mc=db_mc, step_scale=scale,
+            die_offsets_pct=None if dies is None else [100 * (scale / d - 1) for d in dies],
+            n_mc=len(mc),
             mc_failed=[p["seed"] for p in mc_all if "failed" in p])
     return out
 
@@ -290,7 +343,8 @@ def verify_codes(tab: Table, rows: list) -> list:
         f_est = 32 * row["f_ring_mhz"] * k
         out.append(dict(corner=c, temp=t, channel_ghz=ch, code=code, visited=len(f), f_ring_mhz=row["f_ring_mhz"],
                         target_ring_mhz=tgt, kappa=k, f_est_mhz=f_est, td_stage_ps=row["td_stage_ps"],
-                        step_mhz=max(abs(32 * f[n] * k - f_est) for n in nb)))
+                        td_ring_ps=row["td_ring_ps"], td_cal_ps=metrics.td_cal_ring_ps(row["td_ring_ps"], k),
+                        step_mhz=metrics.freq_step_mhz(f_est, [32 * f[n] * k for n in nb])))
         print(f"  code check {c}/{t}C {ch} GHz: code {code}, ring estimate {f_est / 1e3:.4f} GHz, neighbours "
               + ", ".join(f"{n}: {32 * f[n] * k / 1e3:.4f}" for n in nb) + (" (STALE)" if nearest != code else ""),
               flush=True)
@@ -321,7 +375,7 @@ def main(argv=None) -> int:
     t_start = time.time()
     spec = load_spec()
     full = a.form == "full"
-    corners = FULL_CORNERS if full else SHORT_CORNERS
+    corners = FULL_CORNERS if full else CI_CORNERS if a.form == "ci" else SHORT_CORNERS
     if a.mc_only:
         corners = [("tt", 27)]
     n_mc = a.mc if a.mc is not None else (100 if full else CI_MC_TT if a.form == "ci" else 20)
@@ -346,7 +400,7 @@ def main(argv=None) -> int:
                     for code in (0, 63, 64, 127, 128, 191, 192, 255):
                         tab.submit(c, t, code)
             if a.form == "ci":
-                cal = verify_codes(tab, load_codes())
+                cal = verify_codes(tab, [r for r in load_codes() if (r["corner"], r["temp"]) in corners])
                 kappa = {r["channel_ghz"]: r["kappa"] for r in cal if (r["corner"], r["temp"]) == ("tt", 27)}
             else:
                 kappa = characterise_kappa(pool, tab, tag)
@@ -356,19 +410,33 @@ def main(argv=None) -> int:
             rows_ring = tab.rows()
             ring.write_csv(rows_ring, OUT / f"ring_{tag}.csv")
             ring.plot(rows_ring, OUT / f"f_vs_code_{tag}.png", f"line32 ring: f_RF = 32 f_ring ({a.form} form)")
-            fault_futs = []
+            fault_futs, fault_rings = [], {}
             if not a.no_fault and not a.mc_only:      # submitted first: they share the pool with the pulses
                 r405 = next(r for r in cal if (r["corner"], r["temp"], r["channel_ghz"]) == ("tt", 27, 4.05))
                 v = dict(td_ps=r405["td_stage_ps"] * 1.15, starve_stage=FAULT_STAGE, tstep=pulse.TSTEP_MC)
+                seeds = (0,) + (CI_SEED_FAULT if a.form == "ci" else SEED_FAULT)
                 fault_futs = [pool.submit(pulse.pulse_job, (r405["code"], "tt", 27, tag + "_fault", s, v))
-                              for s in (0,) + (CI_SEED_FAULT if a.form == "ci" else SEED_FAULT)]
+                              for s in seeds]
+                # each faulted die calibrated by its own (faulted) ring, as every die
+                fault_rings = die_rings(pool, r405["code"], "tt", 27, tag + "_fault", seeds[1:],
+                                        dict(starve_stage=FAULT_STAGE))
+                fault_rings[0] = pool.submit(ring.ring_job, (r405["code"], "tt", 27, tag + "_fault",
+                                                             dict(starve_stage=FAULT_STAGE)))
             pulses = run_pulses(pool, cal, corners, n_mc, n_mc_other, tag)
             rows = line_rows(cal, pulses, corners)
             fault = None
             if fault_futs:
-                fp = [f.result() for f in fault_futs]
-                fault = dict(edge_mismatch=pulse.edge_mismatch_pct(fp),
-                             edge30_error=pulse.edge30_error_td(fp), n_mc=len(fp) - 1)
+                fp = [attach_die_ring(f.result(), fault_rings[s], r405["kappa"]) for s, f in zip(seeds, fault_futs)]
+                if any("failed" in p for p in fp):
+                    raise GalopError(f"planted fault: a faulted die's ring failed ({[p['seed'] for p in fp if 'failed' in p]}); "
+                                     f"see build/sim/{tag}_fault")
+                # each faulted die calibrated by its own ring (as the healthy dies), on the 2 ps axis by the
+                # healthy nominal pair's step scale
+                sc = rows[("tt", 27)]["step_scale"] or metrics.step_scale(
+                    nominal_of(r405, pulses), nominal_of(r405, pulses, pulse.TSTEP_MC))
+                dies = [metrics.die_scale(r405["td_cal_ps"], p["td_cal_die_ps"], sc) for p in fp]
+                fault = dict(edge_mismatch=metrics.edge_mismatch_pct(fp),
+                             edge30_error=metrics.edge30_error_td(fp, r405["td_cal_ps"], dies), n_mc=len(fp) - 1)
     except GalopError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
@@ -380,10 +448,25 @@ def main(argv=None) -> int:
         # invalid (FAIL), because the figure no longer describes the population
         bad_mc = (f"{n_fail} of {n_all} Monte Carlo seeds failed to converge ({rr['mc_failed']}), more than 10 %"
                   if n_fail > 0.1 * max(1, n_all) else "")
+        cc = [r for r in cal if (r["corner"], r["temp"]) == (c, t)]
+        defs = dict(
+            channel_centre="|f_centre - f_ch|, f_centre = 1/(2 mean spacing of edges 1..30) of the nominal pulse; "
+                           + ", ".join(f"{r['channel_ghz']} GHz {r['error_mhz']:+.1f}" for r in cc),
+            freq_step="ring estimate 32 kappa f_ring to the starve neighbours; "
+                      + ", ".join(f"{r['channel_ghz']} GHz {r['step_mhz']:.1f}" for r in cc),
+            edge_mismatch="sigma of the stage delays (edges 1..30), each die against its own mean",
+            edge30_error="worst |(t_k - t_1) - (k-1) td_cal| / td_cal, td_cal = T_ring(code)/(64 kappa_reg); nominal "
+                         + ", ".join(f"{r['channel_ghz']} GHz {r['edge30_nominal_td']:.3f} (td_cal {r['td_cal_ps']:.2f} "
+                                     f"ps, pulse td {r['td_pulse_ps']:.2f})" for r in cc)
+                         + (f"; MC at 4.05 GHz {rr['edge30_mc']:.3f} (each die calibrated by its own ring)"
+                            if rr["edge30_mc"] is not None else ""),
+            dbbpsk_shift="|mean(t_R1 - t_R0) - 1/(2 f_ch)| / (1/(2 f_ch)) on the R0/R1 edges; nominal "
+                         + ", ".join(f"{r['channel_ghz']} GHz {r['dbbpsk_nominal_pct']:.2f}" for r in cc)
+                         + (f"; MC at 4.05 GHz {rr['dbbpsk_mc']:.2f}" if rr["dbbpsk_mc"] is not None else ""))
         for name in ("channel_centre", "freq_step", "edge_mismatch", "edge30_error", "dbbpsk_shift"):
             mc_row = name in ("edge_mismatch", "edge30_error", "dbbpsk_shift")
-            note = (f"{rr['n_mc']} MC runs" + (f" (seeds {rr['mc_failed']} failed to converge, excluded)"
-                                               if rr["mc_failed"] else "")) if mc_row else ""
+            note = ((f"{rr['n_mc']} MC runs" + (f" (seeds {rr['mc_failed']} failed to converge, excluded)"
+                                                if rr["mc_failed"] else "") + "; ") if mc_row else "") + defs[name]
             recs.append(records.record(name, c, t, rr[name], note=note, invalid=bad_mc if mc_row else "",
                                        mc_runs=rr["n_mc"] if mc_row else None))
     if not a.mc_only:
@@ -400,12 +483,18 @@ def main(argv=None) -> int:
     for r in cal:
         print(f"  {r['corner']}/{r['temp']}C {r['channel_ghz']} GHz: code {r['code']} ({r['code'] >> 6}:{r['code'] & 63}), "
               f"pulse td {r['td_pulse_ps']:.2f} ps -> centre {r['f_centre_mhz']:.1f} MHz, error {r['error_mhz']:+.1f} "
-              f"(limit +/-{spec['channel_centre'].limit:g}), step {r['step_mhz']:.1f} MHz (limit {spec['freq_step'].limit:g})")
+              f"(limit +/-{spec['channel_centre'].limit:g}), step {r['step_mhz']:.1f} MHz (limit {spec['freq_step'].limit:g}); "
+              f"td_cal {r['td_cal_ps']:.2f} ps (1/(2 f_ch) {metrics.td_target_ps(r['channel_ghz']):.2f}): edge30 "
+              f"{r['edge30_nominal_td']:.4f} td, DB-BPSK {r['dbbpsk_nominal_pct']:.3f} % (nominal pulse)")
     print(f"line32 {a.form}: ring+SAR {t_ring:.0f} s, total {wall:.0f} s on {ngspice.workers()} workers")
     print(f"{'corner':8s} {'centre MHz':>11s} {'step MHz':>9s} {'mismatch %':>11s} {'edge30 td':>10s} {'dbbpsk %':>9s} {'MC':>4s}")
     for (c, t), rr in rows.items():
         print(f"{c + '/' + str(t):8s} {rr['channel_centre']:11.1f} {rr['freq_step']:9.1f} {rr['edge_mismatch']:11.3f} "
-              f"{rr['edge30_error']:10.4f} {rr['dbbpsk_shift']:9.3f} {rr['n_mc']:4d}")
+              f"{rr['edge30_error']:10.4f} {rr['dbbpsk_shift']:9.3f} {rr['n_mc']:4d}"
+              + (f"   (Monte Carlo at 4.05 GHz, each die calibrated by its own ring: edge30 {rr['edge30_mc']:.4f} td, "
+                 f"DB-BPSK {rr['dbbpsk_mc']:.3f} %; 5 ps -> 2 ps step scale {rr['step_scale']:.5f}; the dies' ring "
+                 f"offsets " + " ".join(f"{x:+.2f}" for x in rr["die_offsets_pct"]) + " %)"
+                 if rr["edge30_mc"] is not None else ""))
     fails = check_rows(rows, spec)
     failed_cells = [(r["row"], records.corner_key(r["corner"], r["temp_c"]), r["view"]) for r in recs
                     if not spec[r["row"]].passes(r["measured"]) or r.get("invalid")]

@@ -3,7 +3,7 @@
   python -m galop.pex_line ring [--codes 63,127,191,255] [--corners tt27,ss0,ff85]
       ring f versus code, schematic and extracted at the same codes (galop.ring.ring_job, variant
       dict(extracted=True)); prints and writes build/pex/ring_<form>.json with the extracted/schematic
-      ratio of the stage delay per corner and code.
+      ratio of the stage delay per corner and code. A report only (no pass/fail): the extracted rows are the gate.
   python -m galop.pex_line rows [--corners ...]
       the line rows with view=extracted (build/records/line32_pex.json): for every channel and corner the
       code whose extracted PULSE gives the channel (channel_centre: is it reachable by some code), the
@@ -39,7 +39,7 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 
 from . import BUILD, GalopError
-from . import netlist, ngspice, pdk, pex, pulse, records, ring, unmet
+from . import metrics, netlist, ngspice, pdk, pex, pulse, records, ring, unmet
 from .hand import CHANNELS_GHZ, SHORT_CORNERS
 from .sim import VDD, bits
 from .sizing import SIZES
@@ -256,7 +256,10 @@ def line_rows_ext(pool, corners, tag="pex_rows"):
             steps = [abs(1e6 / (2 * td_pulse_ps(runs[n])) - f5) for n in (code - 1, code + 1) if n in runs]
             rows_c.append(dict(corner=c, temp=t, channel_ghz=ch, code=code, td_pulse_ps=td, f_centre_mhz=f,
                                error_mhz=f - ch * 1e3, step_mhz=max(steps) if steps else float("nan"),
-                               edge30_error=pulse.edge30_error_td([final], td), pulses=len(runs) + 1,
+                               # against what this bench's calibration sets: its code search targets the
+                               # channel's td 1/(2 f_ch) on the pulse (no ring: galop.metrics.td_target_ps)
+                               edge30_error=metrics.edge30_error_td([final], metrics.td_target_ps(ch)),
+                               pulses=len(runs) + 1,
                                td_search_step_ps=td_pulse_ps(runs[code])))
         cal += rows_c
         ends = ends_all[(c, t)]
@@ -312,10 +315,22 @@ def short_form(pool, runs: int) -> int:
     else:
         print(f"  every channel lies below the fastest code's {f_max:.1f} MHz: channel_centre needs the code "
               "search (`make pex-rows`); not recorded by the CI form")
-    sig, e30, db = pulse.edge_mismatch_pct(mc), pulse.edge30_error_td(mc), pulse.dbbpsk_error_pct(mc)
+    sig = metrics.edge_mismatch_pct(mc)
     note = (f"{len(mc)} MC runs (seeds 1..{len(mc)}), extracted line, code {FAST_CODE} (the fastest: the 4.05 GHz "
             f"code of the row's definition is not reachable when f_max = {f_max:.0f} MHz < 4050)")
-    for name, v in (("edge_mismatch", sig), ("edge30_error", e30), ("dbbpsk_shift", db)):
+    figs = [("edge_mismatch", sig)]
+    if beyond:
+        # edge30 and DB-BPSK at this code are those of the channels whose calibration ends here (the channels
+        # beyond the fastest code: the search saturates at it), against what the calibration sets for them,
+        # 1/(2 f_ch) (galop.metrics); the 5 ps runs are not rescaled to 2 ps here (+0.4 % td: pessimistic)
+        e30 = max(metrics.edge30_error_td(mc, metrics.td_target_ps(ch)) for ch in beyond)
+        db = max(metrics.dbbpsk_edges_pct(mc, ch) for ch in beyond)
+        figs += [("edge30_error", e30), ("dbbpsk_shift", db)]
+        note += "; edge30/DB-BPSK against 1/(2 f_ch) of " + ", ".join(f"{ch} GHz" for ch in beyond)
+    else:
+        print("  edge30_error / dbbpsk_shift: no channel calibrates to the fastest code; they need the code search "
+              "(`make pex-rows`, `make pex-mc`); not recorded by the CI form")
+    for name, v in figs:
         recs.append(records.record(name, c, t, v, view="extracted", note=note,
                                    mc_runs=len(mc) if name != "dbbpsk_shift" else None))
     records.write("line32_pex_short", recs)
@@ -339,8 +354,6 @@ def main(argv=None) -> int:
     ap.add_argument("--runs", type=int, default=40, help="Monte Carlo runs (mc)")
     ap.add_argument("--code", type=int, default=None, help="mc: code (default: the 4.05 GHz code of `rows` at tt/27)")
     ap.add_argument("--form", default="short", help="name of the result file (ring_<form>.json, ...)")
-    ap.add_argument("--max-ratio", type=float, default=None,
-                    help="ring: exit 1 if any extracted/schematic stage-delay ratio exceeds this")
     a = ap.parse_args(argv)
     t0 = time.time()
     OUT.mkdir(parents=True, exist_ok=True)
@@ -361,10 +374,8 @@ def main(argv=None) -> int:
                 print_ratio(rows)
                 print(f"pex_line ring ({a.form}): {len(rows)} codes x 2 views in {time.time() - t0:.0f} s on "
                       f"{ngspice.workers()} workers")
-                bad = [r for r in rows if a.max_ratio and r["ratio"] > a.max_ratio]
-                if bad:
-                    print(f"FAIL: {len(bad)} code(s) with extracted/schematic > {a.max_ratio}")
-                    return 1
+                # a report, not a gate: the ratio is printed only; the extracted rows (`rows`, `short`, `mc`) are
+                # what pass or fail (issue 15: a ratio limit was a check that could not catch a wrong row)
                 return 0
             if a.what == "rows":
                 spec = load_spec()
@@ -396,7 +407,11 @@ def main(argv=None) -> int:
                 return short_form(pool, a.runs)
             # Monte Carlo
             spec = load_spec()
-            code, td = a.code, 140.0
+            # td_cal: what the calibration sets at the 4.05 GHz code (the row's definition), 1/(2 f_ch); the
+            # Monte Carlo runs' 5 ps times go on the 2 ps axis by the code's 2 ps / 5 ps nominal pair from `rows`
+            ch = 4.05
+            code, td, scale = a.code, metrics.td_target_ps(ch), 1.0
+            td_run = 190.0      # only the transient's length (tstop bound), never a reference
             rows_p = OUT / "rows_short.json"
             if code is None:
                 if not rows_p.is_file():
@@ -404,15 +419,16 @@ def main(argv=None) -> int:
                                      "first or give --code")
                 cal = json.loads(rows_p.read_text())["cal"]
                 r = next(r for r in cal if (r["corner"], r["temp"], r["channel_ghz"]) == ("tt", 27, 4.05))
-                code, td = r["code"], r["td_pulse_ps"]
-            res = mc_ext(pool, a.runs, code, td_ps=td, tag=f"pex_mc")
+                code, scale, td_run = r["code"], r["td_pulse_ps"] / r["td_search_step_ps"], r["td_pulse_ps"]
+            res = mc_ext(pool, a.runs, code, td_ps=td_run, tag=f"pex_mc")
     except GalopError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    sig = pulse.edge_mismatch_pct(res)
-    e30 = pulse.edge30_error_td(res, td)
-    db = pulse.dbbpsk_error_pct(res)
-    note = f"{len(res)} MC runs (seeds 1..{len(res)}), extracted line, code {code}"
+    sig = metrics.edge_mismatch_pct(res)
+    e30 = metrics.edge30_error_td(res, td, scale)
+    db = metrics.dbbpsk_edges_pct(res, ch, scale)
+    note = (f"{len(res)} MC runs (seeds 1..{len(res)}), extracted line, code {code}; edge30/DB-BPSK against "
+            f"1/(2 f_ch) = {td:.2f} ps, step scale {scale:.5f}")
     records.write(f"line32_pex_mc{len(res)}",
                   [records.record("edge_mismatch", "tt", 27, sig, view="extracted", note=note, mc_runs=len(res)),
                    records.record("edge30_error", "tt", 27, e30, view="extracted", note=note, mc_runs=len(res)),

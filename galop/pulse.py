@@ -1,22 +1,15 @@
-"""Pulse-mode bench of the line: the 32 masked edge times at a calibrated code, and the three edge rows.
+"""Pulse-mode bench of the line: the 32 masked edge times at a calibrated code.
 
-Definitions (the sign-off rows):
-- edge_mismatch: sigma of the stage delays d_k = t_(k+1) - t_k over the usable stages (edges 1..30) and over
-  Monte Carlo runs, in % of their mean (the mean is the calibrated td of that die).
-- edge30_error: worst |(t_k - t_1) - (k-1) td_code| over k = 2..30 and runs, in units of td_code, where
-  td_code is the line's own pulse-mode stage delay at that code and corner (the nominal run's mean edge
-  spacing): the ideal k*td of the calibrated code. It holds both the random part (a bridge, see hand.py item 5) and the systematic part.
-- dbbpsk_shift: R1 = R0 shifted by one stage; the pulse of 2N edges from edge 1 moves by the mean of
-  (t_(k+1) - t_k) over its edges; the error is |shift - T_RF/2| / (T_RF/2) with T_RF/2 the R0 pulse's mean
-  edge spacing, in %; worst over channels' pulse lengths and runs.
+The rows measured on these edges (edge_mismatch, edge30_error, dbbpsk_shift, and the channel centre on the
+pulse) are defined once in galop/metrics.py, which every bench calls; stage_delays and edge_mismatch_pct are
+re-exported here for the sizing aids (galop/mismatch_groups.py, galop/stage_bench.py).
 """
 import json
 
 import numpy as np
 
 from . import BUILD, GalopError
-from . import netlist, ngspice, pdk
-from .hand import pulse_plan
+from . import metrics, netlist, ngspice, pdk
 from .ring import _cached
 from .sim import VDD, bits
 from .sizing import SIZES
@@ -25,8 +18,9 @@ TCLK = 0.3e-9
 #: 2 ps: the mean stage delay converges to 0.06 % of the 1 ps result (tt/27, code 63: 10 ps +1.6 %, 5 ps
 #: +0.43 %, 2 ps +0.06 %); the pulse's td is what the channel centre is judged on.
 TSTEP = "2p"
-#: Monte Carlo and fault runs: 5 ps (2.5x faster). Their rows are relative to a seed-0 reference run at the same
-#: step (mismatch sigma, DB-BPSK shift, edge-30 error), so the step's common +0.4 % cancels.
+#: Monte Carlo and fault runs: 5 ps (2.5x faster). The step's common +0.4 % is taken out by a seed-0 run at the
+#: same step: mismatch sigma is a ratio; edge-30 error and DB-BPSK shift (absolute references) scale the runs'
+#: times by the nominal 2 ps / 5 ps td ratio (galop.metrics.step_scale).
 TSTEP_MC = "5p"
 CLOAD = "3f"  # a combiner input (one gate of the 15-input combiner) - replaced by the real cell in issue 5
 
@@ -90,42 +84,6 @@ def mismatch_only(line: str, pattern: str, cells=("galop_delay_cell",)) -> str:
     return "\n".join(out) + "\n"
 
 
-def stage_delays(t) -> np.ndarray:
-    """d_k = t_(k+1) - t_k for the usable edges 1..30 (29 delays)."""
-    t = np.asarray(t)
-    return np.diff(t[1:31])
-
-
-def edge_mismatch_pct(runs) -> float:
-    d = np.concatenate([stage_delays(r["t"]) / stage_delays(r["t"]).mean() for r in runs])
-    return 100 * float(d.std(ddof=1))
-
-
-def edge30_error_td(runs, td_code_ps=None) -> float:
-    """Worst |(t_k - t_1) - (k-1) td_die| over k = 2..30 and runs, in units of td_die, where td_die is the
-    run's own calibrated stage delay (t_30 - t_1) / 29: every die is calibrated by its own ring, which fixes
-    the total of its stage delays, so the error of edge k is a bridge (hand analysis item 5), not a random
-    walk against a nominal td. The die's mean itself is the channel_centre row's business.
-    td_code_ps: optional fixed reference instead (the pre-session-3 definition, kept for comparison)."""
-    worst = 0.0
-    for r in runs:
-        t = np.asarray(r["t"])
-        k = np.arange(2, 31)
-        td = td_code_ps * 1e-12 if td_code_ps else (t[30] - t[1]) / 29
-        e = (t[k] - t[1]) - (k - 1) * td
-        worst = max(worst, float(np.abs(e).max()) / td)
-    return worst
-
-
-def dbbpsk_error_pct(runs, channels=(3.45, 4.05, 4.65)) -> float:
-    worst = 0.0
-    for r in runs:
-        t = np.asarray(r["t"])
-        for ch in channels:
-            n_e = pulse_plan(ch)["edges"]
-            r0 = t[1:1 + n_e]
-            r1 = t[2:2 + n_e]
-            shift = float(np.mean(r1 - r0))
-            half = float((r0[-1] - r0[0]) / (n_e - 1))
-            worst = max(worst, 100 * abs(shift - half) / half)
-    return worst
+# one definition per row: galop/metrics.py
+stage_delays = metrics.stage_delays
+edge_mismatch_pct = metrics.edge_mismatch_pct

@@ -42,7 +42,9 @@ def _cached(d: Path, txt: str):
 
 def ring_job(job) -> dict:
     """job = (code, corner, temp, tag[, variant dict]) -> {code, corner, temp, f_ring_mhz, td_ring_ps, td_stage_ps}.
-    variant: starve_stage (planted fault), open_cap_bit, tstep, extracted (True: the extracted line)."""
+    variant: starve_stage (planted fault), open_cap_bit, tstep, extracted (True: the extracted line), seed (> 0:
+    the kit's mismatch sample of that seed, setseed + mc_source as the pulse bench: one Monte Carlo die's ring,
+    which calibrates that die, galop.line_bench)."""
     code, corner, temp, tag = job[:4]
     var = job[4] if len(job) > 4 else {}
     pdk.check_corner(corner, f"ring job {tag}")
@@ -62,9 +64,19 @@ def ring_job(job) -> dict:
     # wrong by more than the channel tolerance. At 5 ps the stage delay is within 0.4 % of the 1-2 ps limit
     # (session 3); the SAR target's ring-to-pulse ratio is taken at the same step, so what remains cancels.
     tstep = var.get("tstep", TSTEP)
-    txt = netlist.render("line32/tb_ring.sp.j2", libs=pdk.model_libs(corner), temp=temp, line=line, vdd=VDD,
-                         code=code, bits=bits(code), corner=corner, tstep=tstep, tmax=tstep,
+    seed = int(var.get("seed", 0))
+    txt = netlist.render("line32/tb_ring.sp.j2", libs=pdk.model_libs(corner, mismatch=seed > 0), temp=temp, line=line,
+                         vdd=VDD, code=code, bits=bits(code), corner=corner, tstep=tstep, tmax=tstep,
                          tstop=f"{tstop * 1e9:.2f}n")
+    if seed > 0:
+        # the Monte Carlo sample as cells/line32/tb_pulse.sp.j2 draws it (setseed + mc_source before the
+        # transient); added here, not in the template, so the nominal ring deck stays byte for byte as it was
+        hook = "set num_threads=1\n"
+        if txt.count(hook) != 1:
+            raise GalopError("cells/line32/tb_ring.sp.j2: no single 'set num_threads=1' line to add the Monte Carlo "
+                             "seed after; update galop/ring.py")
+        txt = txt.replace(hook, f"{hook}setseed {seed}\nmc_source\n", 1).replace(
+            " C\n", f" C, Monte Carlo seed {seed}\n", 1)
     m = _cached(d, txt)
     if m is None:
         (d / "tb.sp").write_text(txt)

@@ -539,6 +539,9 @@ def main(argv=None) -> int:
         out = compare(a.corners, codes, a.form, a.tstep, a.tag)
     except GalopError as err:
         print(f"error: {err}")
+        if a.cmd == "compare":      # a failed record, so the unmet list's closing table names the cause
+            from . import records
+            records.check(CHECK, False, note=f"stage_kpex compare did not finish: {err}"[:600])
         return 2
     return report(out, a.tag)
 

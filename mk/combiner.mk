@@ -1,8 +1,9 @@
 # Edge combiners, XOR and DB-BPSK mask select (issue 5): cells/combiner/, galop/combiner_bench.py, docs/combiner.md.
-# combiner-sim-short (CI): line + combiner + driver-input load (24.7 fF, measured) at tt/27, 3 channels, R0 and
-#   R1 pulses, spectra, centre check (build/combiner/centre.json, channel_centre records referred to a line at the
-#   channel), DB-BPSK record, PPM report, and the planted fault (stage 1's mask path stuck at 0, 4.05 GHz), which
-#   must fail the centre or bandwidth check. Exits 1 if a healthy check fails OR the fault is not caught.
+# combiner-sim-short (CI): line + combiner + driver-input load (the driver's `in` capacitance, measured by cin_job
+#   in every run) at tt/27, 3 channels, R0 and R1 pulses, spectra, centre check (build/combiner/centre.json,
+#   channel_centre records: |FFT centre - f_ch|), DB-BPSK record (against 1/(2 f_ch)), PPM report, and the
+#   planted fault (stage 1's mask path stuck at 0, 4.05 GHz), which must fail the centre or bandwidth check.
+#   Exits 1 if a healthy check fails OR the fault is not caught.
 #   Wall time with GALOP_JOBS=2: 3 min 37 s on a shared 8-core machine (load ~8), up to 8 min 39 s at load 13
 #   (docs/combiner.md; 7 transients, 5 ps step).
 # combiner-sim (full): tt/27, ss/0, ff/85 x 3 channels with the real output driver as the load, fault at all

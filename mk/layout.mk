@@ -43,8 +43,8 @@ ALL_TARGETS  += layout drc lvs layout-check layout-faults
 
 # Extracted view of the line (galop/pex.py: flat Magic RC extraction, MIM caps kept as cap_cmim; cached in
 # build/pex/). galop/pex_line.py: ring extracted vs schematic (galop.ring.ring_job, variant extracted=True),
-# the line rows with view=extracted, fixed-seed Monte Carlo of the extracted line. --max-ratio only guards
-# against a broken netlist; the ratio itself is reported (docs/layout.md).
+# the line rows with view=extracted, fixed-seed Monte Carlo of the extracted line. The extracted/schematic
+# ratio is a printed figure only (docs/layout.md), never a pass/fail: the extracted rows are the gates.
 .PHONY: pex pex-rows pex-mc pex-short
 # pex: the extracted/schematic ring table (a report: the rows below are the gates)
 pex:
@@ -55,9 +55,10 @@ pex-rows:
 # 40 fixed-seed Monte Carlo runs of the extracted line (after pex-rows: at its 4.05 GHz code of tt/27 C)
 pex-mc: pex-rows
 	$(PY) -m galop.pex_line mc --runs 40
-# CI short form, one corner (tt/27 C): extraction, the fastest code nominal and 3 Monte Carlo runs
+# CI short form, one corner (tt/27 C): extraction, the fastest code nominal and 1 Monte Carlo run (the 60-min
+# CI budget: each extracted pulse is ~8 CPU-minutes)
 # (channel_centre as a lower bound when a channel is beyond reach; galop/pex_line.py short_form)
 pex-short:
-	$(PY) -m galop.pex_line short --runs 3
+	$(PY) -m galop.pex_line short --runs 1
 TEST_TARGETS += pex-short
 ALL_TARGETS += pex pex-rows pex-mc

@@ -26,18 +26,28 @@ stage-lvs: stage-layout
 stage-layout-check: stage-layout
 	$(PY) -m galop.layout_check $(PD_GDS)
 
-# planted faults on the stage alone: spacing cut (DRC), vbn-vbp short, MSN at half width and one via left
-# out of op (LVS), the NMOS guard ring left out (layout check)
+# planted faults on the stage alone, each at the check's limit (issue 15), each check run once on all its GDS:
+#  DRC: a floating Metal2 bar 10 nm below M2.b (Mn_b, read from the kit deck's rule JSON) from the a line must
+#       fail, the same bar exactly AT the rule must be clean (--expect-clean, same batch);
+#  LVS: a vbn-vbp short, MSN at half width, MNA 10 nm narrower (the smallest drawable change), MSN with one
+#       finger fewer, one via left out of op (an open);
+#  layout check: the NMOS guard ring left out, the NMOS guard ring closed but with no contact on it.
 stage-faults:
-	$(PD_GEN) --spacing-cut --out $(PD_FAULT)/pd_spacing/galop_pd_stage.gds
+	$(PD_GEN) --spacing-delta -10 --out $(PD_FAULT)/pd_spacing/galop_pd_stage.gds
+	$(PD_GEN) --spacing-delta 0 --out $(PD_FAULT)/pd_spacing_at/galop_pd_stage.gds
 	$(PD_GEN) --short vbn,vbp --out $(PD_FAULT)/pd_short/galop_pd_stage.gds
 	$(PD_GEN) --resize MSN=0.5 --out $(PD_FAULT)/pd_size/galop_pd_stage.gds
+	$(PD_GEN) --resize MNA=-10nm --out $(PD_FAULT)/pd_width/galop_pd_stage.gds
+	$(PD_GEN) --drop-finger MSN --out $(PD_FAULT)/pd_finger/galop_pd_stage.gds
 	$(PD_GEN) --open-via op --out $(PD_FAULT)/pd_open/galop_pd_stage.gds
 	$(PD_GEN) --drop-ring nmos --out $(PD_FAULT)/pd_noring/galop_pd_stage.gds
-	$(PY) -m galop.drc --expect-fail $(PD_FAULT)/pd_spacing/galop_pd_stage.gds
+	$(PD_GEN) --float-ring nmos --out $(PD_FAULT)/pd_floatring/galop_pd_stage.gds
+	$(PY) -m galop.drc --expect-fail $(PD_FAULT)/pd_spacing/galop_pd_stage.gds \
+	  --expect-clean $(PD_FAULT)/pd_spacing_at/galop_pd_stage.gds
 	$(PY) -m galop.lvs --expect-fail $(PD_FAULT)/pd_short/galop_pd_stage.gds $(PD_FAULT)/pd_size/galop_pd_stage.gds \
-	  $(PD_FAULT)/pd_open/galop_pd_stage.gds
-	$(PY) -m galop.layout_check --expect-fail $(PD_FAULT)/pd_noring/galop_pd_stage.gds
+	  $(PD_FAULT)/pd_width/galop_pd_stage.gds $(PD_FAULT)/pd_finger/galop_pd_stage.gds $(PD_FAULT)/pd_open/galop_pd_stage.gds
+	$(PY) -m galop.layout_check --expect-fail $(PD_FAULT)/pd_noring/galop_pd_stage.gds \
+	  $(PD_FAULT)/pd_floatring/galop_pd_stage.gds
 
 TEST_TARGETS += stage-drc stage-lvs stage-layout-check stage-faults
 ALL_TARGETS += stage-drc stage-lvs stage-layout-check stage-faults

@@ -141,10 +141,13 @@ def test_dbbpsk_shift_and_inversion():
     f = 4.05e9
     r0 = _burst(f, 10)
     r1 = _burst(f, 10, shift=0.5 / f)
-    db = cb.dbbpsk(r0, r1, f / 1e6)
+    db = cb.dbbpsk(r0, r1, 4.05)
     assert db["ok"] and db["error_pct"] < 1 and db["rho0"] < -0.9
-    late = cb.dbbpsk(r0, _burst(f, 10, shift=0.65 / f), f / 1e6)           # 30 % too late: must fail the row
+    late = cb.dbbpsk(r0, _burst(f, 10, shift=0.65 / f), 4.05)              # 30 % too late: must fail the row
     assert late["error_pct"] > 10
+    # against the CHANNEL's half period: a pulse 5 % fast with its own half-period shift is 5 % off
+    fast = cb.dbbpsk(_burst(1.05 * f, 10), _burst(1.05 * f, 10, shift=0.5 / (1.05 * f)), 4.05)
+    assert fast["error_pct"] == pytest.approx(100 * (1 - 1 / 1.05), rel=1e-3)
 
 
 def test_prbs_and_ppm_line_reduction():
@@ -158,10 +161,42 @@ def test_prbs_and_ppm_line_reduction():
     assert abs(same["reduction_db"]) < 0.5
 
 
-@pytest.mark.parametrize("bad", ["xx", "tt"])
-def test_unknown_corner_is_refused(bad):
+class _Reached(Exception):
+    """Raised by a stand-in for pdk.prepare_run_dir: the job got past its corner check to the run folder."""
+
+
+@pytest.mark.parametrize("corner,refused", [("xx", True), ("nokit", True), ("tt", False)])
+def test_unknown_corner_is_refused(corner, refused, monkeypatch):
+    """An unknown corner is refused before any run folder is made; a known one gets through to the run folder
+    (the stand-in stops it there: no simulator)."""
     from galop import GalopError
-    if bad == "tt":
-        return
-    with pytest.raises(GalopError):
-        cb.pulse_job((bad, 27, 4.05, 100, 0, "t", {}))
+
+    def stop(path):
+        raise _Reached(str(path))
+    monkeypatch.setattr(cb.pdk, "prepare_run_dir", stop)
+    job = (corner, 27, 4.05, 100, 0, "t", dict(cin_ff=24.0))
+    if refused:
+        with pytest.raises(GalopError, match=f"unknown corner '{corner}'"):
+            cb.pulse_job(job)
+    else:
+        with pytest.raises(_Reached, match=f"cmb_{corner}_27_4.05_100"):
+            cb.pulse_job(job)
+
+
+def test_cap_load_needs_the_measured_driver_capacitance(monkeypatch, tmp_path):
+    """The 'cap' load is the driver's input capacitance measured in this build: a job without it is refused."""
+    from galop import GalopError
+    monkeypatch.setattr(cb.pdk, "prepare_run_dir", lambda p: tmp_path)
+    with pytest.raises(GalopError, match="cin_ff"):
+        cb.pulse_job(("tt", 27, 4.05, 100, 0, "t", dict(load="cap")))
+    assert not hasattr(cb, "DRIVER_CIN_FF")
+
+
+def test_driver_cin_is_measured(monkeypatch):
+    """driver_cin_ff is the mean of cin_job's rising and falling charge, and refuses a non-positive value."""
+    from galop import GalopError
+    monkeypatch.setattr(cb, "cin_job", lambda job: dict(cin_rise_ff=20.0, cin_fall_ff=30.0))
+    assert cb.driver_cin_ff("tt", 27) == pytest.approx(25.0)
+    monkeypatch.setattr(cb, "cin_job", lambda job: dict(cin_rise_ff=0.0, cin_fall_ff=-1.0))
+    with pytest.raises(GalopError, match="not positive"):
+        cb.driver_cin_ff("tt", 27)

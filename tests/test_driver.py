@@ -1,7 +1,9 @@
 """Output driver (issue 6): template, sizing plan, decoder logic at DC, and the checks' ability to fail.
 
 The corner benches themselves run in `make driver-sim-short` (galop.driver_bench), which also asserts
-that the planted fault (shorted stacked PMOS enable devices) fails the standby check.
+that the planted faults are caught (shorted stacked PMOS enables: the driver's standby check; the bias DAC's
+standby stack shorted: the tile's standby_leakage row; open legs: gain_steps and peak_output). Here: every
+gate at its limit, the tile budget, the pad's extraction and AC measurement at tt/27 C.
 """
 import math
 
@@ -60,11 +62,200 @@ def test_gain_check_catches_non_monotonic_and_step_error():
 def test_leak_check_fails_without_stack_cut_or_over_budget():
     row = dict(corner="tt", temp=27, stby_ua=0.006, stby_out_ua=0.001, idle_ua=0.01, idle_out_ua=0.0034)
     ok = dict(row, stack_cut=3.4)
-    assert db.leak_check([ok])["status"] == "PASS"
-    assert db.leak_check([dict(ok, stack_cut=1.0)])["status"] == "FAIL"
-    assert db.leak_check([dict(ok, stby_ua=2.0)])["status"] == "FAIL"
+    assert db.leak_check([ok], 1.0)["status"] == "PASS"
+    assert db.leak_check([dict(ok, stack_cut=1.0)], 1.0)["status"] == "FAIL"
+    assert db.leak_check([dict(ok, stby_ua=2.0)], 1.0)["status"] == "FAIL"
     with pytest.raises(GalopError, match="tt/27"):
-        db.leak_check([dict(ok, corner="ss")])
+        db.leak_check([dict(ok, corner="ss")], 1.0)
+
+
+def test_leak_check_at_its_limits():
+    ok = dict(corner="tt", temp=27, stby_ua=0.5, stby_out_ua=0.001, idle_ua=0.01, idle_out_ua=0.0034,
+              stack_cut=3.4)
+    b = 0.5
+    assert db.leak_check([dict(ok, stby_ua=b)], b)["pass_budget"]                 # at the allocation
+    assert not db.leak_check([dict(ok, stby_ua=b * 1.001)], b)["pass_budget"]     # 0.1 % past it
+    assert db.leak_check([dict(ok, stack_cut=db.STACK_CUT_MIN)], 1.0)["pass_cut"]
+    assert not db.leak_check([dict(ok, stack_cut=db.STACK_CUT_MIN * 0.999)], 1.0)["pass_cut"]
+    # the check reads tt/27 (the row's condition), not another corner's figure
+    other = dict(ok, corner="ff", temp=85, stby_ua=b * 2, stack_cut=1.0)
+    assert db.leak_check([dict(ok, stby_ua=b), other], b)["status"] == "PASS"
+    assert db.leak_check([dict(ok, stby_ua=b * 2), dict(other, stby_ua=b)], b)["status"] == "FAIL"
+
+
+def test_energy_check_at_its_limit_and_takes_the_worst():
+    rows = [dict(energy_pj_max_gain=e) for e in (15.0, 19.4, 17.0)]
+    assert db.worst_energy(rows) == 19.4                       # the max over corners and channels, not the min
+    assert db.energy_ok(20.0, 20.0) and not db.energy_ok(20.0 * 1.001, 20.0)
+    assert db.energy_ok(db.worst_energy(rows), 19.4) and not db.energy_ok(db.worst_energy(rows), 19.39)
+
+
+# --- the tile budget (docs/tile_budget.md): it must sum to the spec rows ---------------------------------
+BUDGET = """# budget
+## Energy per pulse
+| id | block | allocation |
+|---|---|---|
+| driver | d | {e_drv} |
+| line | l | 25 |
+| total | | 40 |
+## Standby leakage
+| id | block | allocation |
+|---|---|---|
+| driver | d | 1.0 |
+| digital | x | 9.0 |
+"""
+
+
+def test_tile_budget_committed_sums_to_the_rows():
+    from galop.spec import load
+    spec = load()
+    b = db.tile_budget()
+    for row, alloc in b.items():
+        assert sum(alloc.values()) == pytest.approx(spec[row].limit, rel=1e-12)
+    e, leak = db.driver_budget()
+    assert 0 < e < spec["energy_per_pulse"].limit and 0 < leak < spec["standby_leakage"].limit
+
+
+def test_tile_budget_must_add_up(tmp_path):
+    p = tmp_path / "b.md"
+    p.write_text(BUDGET.format(e_drv="15"))
+    assert db.driver_budget(p) == (15.0, 1.0)
+    p.write_text(BUDGET.format(e_drv="15.015"))               # 0.1 % of a row past its limit
+    with pytest.raises(GalopError, match="sum to 40.015"):
+        db.tile_budget(p)
+    p.write_text(BUDGET.format(e_drv="14.985"))               # and under it
+    with pytest.raises(GalopError, match="not the energy_per_pulse"):
+        db.tile_budget(p)
+    p.write_text(BUDGET.format(e_drv="x"))
+    with pytest.raises(GalopError, match="not a number"):
+        db.tile_budget(p)
+    p.write_text(BUDGET.format(e_drv="15").replace("## Standby leakage", "## Other"))
+    with pytest.raises(GalopError, match="Standby leakage"):
+        db.tile_budget(p)
+    p.write_text(BUDGET.format(e_drv="15").replace("| driver | d | 15 |", "| drv | d | 15 |"))
+    with pytest.raises(GalopError, match="driver"):
+        db.driver_budget(p)
+
+
+# --- the tile's standby and its planted fault (bias-DAC standby stack shorted) --------------------------
+def _tile(sums):
+    return dict(rows=[dict(sum_ua=x) for x in sums])
+
+
+def test_tile_fault_check_against_the_row_limit():
+    from galop.spec import load
+    row = load()["standby_leakage"]
+    lim = row.limit
+    ok = db.tile_standby_check(_tile([0.08, lim]), _tile([lim * 1.001, 26.0]), row)
+    assert ok["caught"]                                         # fault just past the row at its weakest code
+    # a fault at the limit at one channel's code passes the row there: not caught
+    assert not db.tile_standby_check(_tile([0.08]), _tile([26.0, lim]), row)["caught"]
+    # a design that fails the row without the fault proves nothing about the fault
+    assert not db.tile_standby_check(_tile([lim * 1.001]), _tile([26.0]), row)["caught"]
+    # sense: a fault that LOWERS the current is not caught
+    assert not db.tile_standby_check(_tile([0.08]), _tile([0.01]), row)["caught"]
+
+
+def test_bias_fault_option_and_line_netlist():
+    from galop import netlist
+    assert db.line_netlist() == netlist.line32()               # the option leaves the line as rendered today
+    bad = db.line_netlist(short_enable=True)
+    diff = [(a, b) for a, b in zip(netlist.line32().splitlines(), bad.splitlines()) if a != b]
+    assert len(diff) == 12                                      # MPL<i> and MPE<i> of the six legs, nothing else
+    assert all(("XMPL" in a or "XMPE" in a) and " vbn " in b for a, b in diff)
+    assert "XMPE3 vbn enb vbn vdd" in bad and "XMPL3 vbn cb3 vdd vdd" in bad
+    cdl = netlist.starve_bias(sim=False)
+    assert "MPE3 vbn enb xl3 vdd" in cdl                        # the LVS view is untouched
+
+
+def test_cal_codes(tmp_path):
+    c = db.cal_codes("tt", 27)
+    assert sorted(c) == sorted(db.CHANNELS_GHZ) and all(0 <= v < 256 for v in c.values())
+    p = tmp_path / "codes.csv"
+    p.write_text("corner,temp,channel_ghz,code,kappa\ntt,27,3.45,200,1\n")
+    with pytest.raises(GalopError, match="every channel"):
+        db.cal_codes("tt", 27, p)
+    with pytest.raises(GalopError, match="missing"):
+        db.cal_codes("tt", 27, tmp_path / "none.csv")
+
+
+def test_prf_from_the_spec():
+    from galop.spec import load
+    assert db.prf_mhz(load()) == 10.0
+
+
+# --- the pad --------------------------------------------------------------------------------------------
+def test_kit_pad_devices_have_models_and_the_pad_is_not_copied():
+    text = db.kit_pad_spice().read_text()
+    dev = db.kit_devices(text, db.PAD_CELL)
+    # clamps, ESD diodes and the secondary protection's resistor, all kit ngspice models
+    assert set(dev) == {"sg13_hv_nmos", "sg13_hv_pmos", "dantenna", "dpantenna", "rppd"}
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    for f in list((root / "cells").rglob("*")) + list((root / "galop").rglob("*.py")):
+        if f.is_file():
+            assert ".subckt sg13g2_iopadanalog" not in f.read_text(errors="ignore").lower(), f
+
+
+def test_kit_devices_flattens_and_counts():
+    toy = (".subckt a x y\nX1 x y b_cell\nX2 x y b_cell\nX3 x y dantenna l=1u w=1u\n.ends\n"
+           ".subckt b_cell p q\nXm p q p p sg13_hv_nmos l=0.6u w=4.4u\nXr p q sub! rppd l=2u w=1u\n.ends\n")
+    assert db.kit_devices(toy, "a") == {"sg13_hv_nmos": 2, "rppd": 2, "dantenna": 1}
+    with pytest.raises(GalopError, match="no subckt"):
+        db.kit_devices(toy, "zz")
+
+
+def test_pad_net_caps_and_instance():
+    net = "C0 pad vss 0.25677p\nC1 iovdd pad 100.9f\nC2 vdd vss 1p\nX0 pad a iovdd iovdd sg13_hv_pmos w=1u l=1u\n"
+    c = db.pad_net_caps(net)
+    assert c == {"vss": pytest.approx(256.77e-15), "iovdd": pytest.approx(100.9e-15)}
+    assert db.pad_instance(["pad", "padres", "vss", "iovdd", "vdd"], "pe", "pr") == \
+        f"XE pe pr 0 iovdd vdd {db.PAD_X}"
+    with pytest.raises(GalopError, match="unknown"):
+        db.pad_instance(["pad", "gate"], "pe", "pr")
+
+
+def test_pad_load_is_the_admittance():
+    pad = dict(f={"4.05": dict(c_pf=0.7, g_ms=1.0)})
+    assert db.pad_load(pad, 4.05) == (0.7, 1000.0)
+
+
+def test_kit_iovdd_from_liberty(tmp_path, monkeypatch):
+    assert 1.2 < db.kit_iovdd() < 5.0                          # the kit's typical IO liberty
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / "sg13g2_io_typ_x.lib").write_text("voltage_map (vdd, 1.5);\nvoltage_map (iovdd, 2.5);\n")
+    monkeypatch.setattr(db, "kit_io", lambda: tmp_path)
+    with pytest.raises(GalopError, match="voltage_map"):
+        db.kit_iovdd()                                         # no liberty with the driver's VDD
+    (tmp_path / "lib" / "sg13g2_io_typ_y.lib").write_text(f"voltage_map (vdd, {dz.VDD});\nvoltage_map (iovdd, 2.5);\n")
+    assert db.kit_iovdd() == 2.5
+
+
+def test_pad_measured_in_this_build():
+    """The kit pad at tt/27 C: the extracted layout (+ bond pad) is larger than the kit schematic at every
+    channel (the schematic has no wiring), both lossy capacitances; extraction keeps every device."""
+    x = db.extracted_pad()
+    assert x["devices"] == db.kit_devices(db.kit_pad_spice().read_text(), db.PAD_CELL)
+    assert x["wiring_c_total_ff"] > 0 and x["bond_c_ff"] > 0
+    r = db.pad_job(("tt", 27, db.OUT / "run" / "pytest" / "pad"))
+    for f in db.CHANNELS_GHZ:
+        y = r["f"][f"{f:g}"]
+        assert y["c_pf"] > y["c_sch_pf"] + x["bond_c_ff"] * 1e-3 and y["g_ms"] > 0 and y["g_sch_ms"] > 0
+
+
+def test_bench_decks_use_the_pad():
+    pad = dict(f={"4.05": dict(c_pf=0.7, g_ms=1.0, c_sch_pf=0.16, g_sch_ms=0.8)})
+    from galop import netlist, pdk
+    txt = netlist.render("driver/tb_gain.sp.j2", libs="", temp=27, cell="", name=db.NAME, vdd=1.2, corner="tt",
+                         f_ghz=4.05, tr_ps=35, ncyc=8, pwl="0 0", cpad_pf=db.pad_load(pad, 4.05)[0],
+                         rpad=db.pad_load(pad, 4.05)[1], rl=50, tstep="2p", tstop="3n", t_from="1n", t_to="2n",
+                         wave="")
+    assert "\nCPAD pad 0 0.7p\nRPAD pad 0 1000.0\n" in txt
+    leak = netlist.render("driver/tb_leak.sp.j2", libs=db.pad_libs("tt"), temp=27, cell="", name=db.NAME,
+                          vdd=1.2, corner="tt", kit_spi=db.kit_pad_spice(), iovdd=db.kit_iovdd(), rl=50)
+    assert f".include {db.kit_pad_spice()}" in leak and "XPAD vss vdd vss iovdd pad padres sg13g2_IOPadAnalog" in leak
+    assert str(pdk.pdk_root()) in leak and ".global sub!" in leak
+    assert "cornerMOShv.lib mos_tt" in db.pad_libs("tt") and "dio_tt" in db.pad_libs("fs")
 
 
 def test_unknown_corner_is_refused():

@@ -210,3 +210,17 @@ def test_drc_reruns_a_crashed_deck_once_and_never_takes_a_crash_as_clean(tmp_pat
     monkeypatch.setattr(drc.subprocess, "run", fake([crash, (0, "")], calls))
     assert drc.run(gds, run_dir=tmp_path / "r2") == Counter()
     assert len(calls) == 2
+
+
+def test_kit_pycell_import_is_safe_in_parallel():
+    """The kit's PCell library writes <tmp>/<module>_pre.py at a fixed name and removes it after importing:
+    parallel imports raced (FileNotFoundError: /tmp/via_stack_code_pre.py, CI of 17 Dec). galop.layout.kit.db()
+    gives each import a private temporary folder: 6 interpreters importing at once must all register SG13_dev."""
+    import subprocess
+    import sys
+    code = ("from galop.layout import kit; kdb = kit.db(); "
+            "import sys; sys.exit(0 if kdb.Library.library_by_name('SG13_dev') is not None else 3)")
+    procs = [subprocess.Popen([sys.executable, "-c", code], stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+             for _ in range(6)]
+    outs = [(p.wait(), p.stdout.read().decode()[-300:]) for p in procs]
+    assert all(rc == 0 for rc, _ in outs), outs

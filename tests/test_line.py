@@ -79,13 +79,19 @@ def test_committed_codes_parse():
 
 
 def fake_pulse(code, td_ps, seed=0, tstep=pulse.TSTEP):
+    """A pulse result of td_ps per stage; a Monte Carlo die carries its own ring calibration (here the
+    stage delay itself: a die whose ring matches its pulse)."""
     t = 1e-9 + np.arange(32) * td_ps * 1e-12
-    return dict(code=code, corner="tt", temp=27, seed=seed, t=t.tolist(), tstep=tstep)
+    r = dict(code=code, corner="tt", temp=27, seed=seed, t=t.tolist(), tstep=tstep)
+    if seed > 0:
+        r["td_cal_die_ps"] = td_ps
+    return r
 
 
 def test_centre_from_pulse_and_row_check():
     spec = load_spec()
-    cal = [dict(corner="tt", temp=27, channel_ghz=ch, code=i, step_mhz=10.0) for i, ch in enumerate((3.45, 4.05, 4.65))]
+    cal = [dict(corner="tt", temp=27, channel_ghz=ch, code=i, step_mhz=10.0, td_cal_ps=1e3 / (2 * ch))
+           for i, ch in enumerate((3.45, 4.05, 4.65))]
     good = [fake_pulse(i, 1e3 / (2 * ch)) for i, ch in enumerate((3.45, 4.05, 4.65))]
     good += [fake_pulse(1, 1e3 / (2 * 4.05), seed=s, tstep=pulse.TSTEP_MC) for s in (0, 1, 2)]
     rows = line_bench.line_rows([dict(r) for r in cal], good, [("tt", 27)])

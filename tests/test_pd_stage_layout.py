@@ -1,8 +1,10 @@
 """The hand-drawn stage of issue 14 (cells/pd_stage/layout.py), fast checks: the drawing follows the CDL
 and PD_SIZES (no size hard-coded), op's lines are Metal2 and on's Metal4 with no MIM plate over the channel,
 the chain abuts its stages and joins lated<k> to opx<k+2> on the late tracks below the NMOS row, each planted
-fault changes the drawing the way its check needs, and a template that no longer fits the floorplan is a
-one-line error naming the device. The kit DRC/LVS and the layout check of the real cells and of the faults
+fault changes the drawing the way its check needs (issue 15: the spacing bar exactly Mn_b - 10 nm / Mn_b from
+its line with the rule read from the kit deck's JSON, the smallest width changes, a closed ring left uncontacted
+that the layout check must see), and a template that no longer fits the floorplan is a one-line error naming
+the device. The kit DRC/LVS and the layout check of the real cells and of the faults
 are the make targets stage-drc, stage-lvs, stage-layout-check and stage-faults (mk/stage.mk)."""
 import importlib.util
 import re
@@ -155,6 +157,8 @@ def test_faults_change_the_drawing():
     n2 = _count(cv0, "Metal2")
     cv, _, _ = _stage(spacing_cut=True)
     assert _count(cv, "Metal2") == n2 + 1
+    cv, _, _ = _stage(spacing_delta=-10)
+    assert _count(cv, "Metal2") == n2 + 1
     cv, _, _ = _stage(short=("vbn", "vbp"))
     assert _count(cv, "Via3") == _count(cv0, "Via3") + 2
     assert _count(cv, "Metal4") > _count(cv0, "Metal4")
@@ -166,6 +170,89 @@ def test_faults_change_the_drawing():
     assert len(cv.dropped) == 1
     assert len([v for v in cv.vias if v[0] == "op"]) == len([v for v in cv0.vias if v[0] == "op"]) - 1
     assert sum(_count(cv, f"Via{i}") for i in (1, 2)) == sum(_count(cv0, f"Via{i}") for i in (1, 2)) - 1
+
+
+# ---- the layout gates at their limit (issue 15) --------------------------------------------------------
+def _m2_gap(cv, box):
+    """Smallest Metal2-to-Metal2 distance from `box` (kdb.Box) to every other Metal2 shape of the cell."""
+    kdb = GEN.kit.db()
+    m2 = kdb.Region(cv.cell.begin_shapes_rec(cv.li("Metal2"))).merged()
+    bar = kdb.Region(box)
+    ep = (m2 - bar).separation_check(bar, 2000)
+    return min(e.distance() for e in ep.each())
+
+
+def test_spacing_rule_is_read_from_the_kit_deck():
+    """Mn_b comes from the JSON the deck reads (M2.b is Mn.b for Metal2: 5_17_metaln.drc), the default file's
+    value winning as in the deck's get_drc_values; the deck's M2.b check reads that key."""
+    import json
+    k = GEN.kit.klayout_dir()
+    default = json.loads((k / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json").read_text())
+    assert GEN.deck_rule("Mn_b") == round(default["drc_rules"]["Mn_b"] * 1000)
+    deck = (k / "tech" / "drc" / "rule_decks" / "beol" / "5_17_metaln.drc").read_text()
+    assert "drc_rules['Mn_b']" in deck and 'M#{met_no}.b' in deck
+    with pytest.raises(GalopError, match="no DRC rule"):
+        GEN.deck_rule("Nokit_rule")
+
+
+@pytest.mark.parametrize("delta", [-10, 0, 10])
+def test_spacing_fault_is_exactly_delta_from_the_rule(delta):
+    """The bar sits Mn_b + delta from the a line, and that line is its only Metal2 neighbour within
+    Mn_b + 0.1 um: -10 nm must fail M2.b, 0 (at the rule) must pass (make stage-faults runs the kit DRC on
+    both)."""
+    cv0, _, _ = _stage()
+    cv, st, info = _stage(spacing_delta=delta)
+    f = info["spacing_fault"]
+    assert f["rule"] == "M2.b" and f["value_nm"] == GEN.deck_rule("Mn_b") and f["gap_nm"] == f["value_nm"] + delta
+    new = [b for b in _boxes(cv, "Metal2") if b not in _boxes(cv0, "Metal2")]
+    assert len(new) == 1 and new[0].width() == 200 and new[0].height() == 720     # Mn.a, Mn.d (0.144 um2)
+    assert _m2_gap(cv, new[0]) == f["value_nm"] + delta
+    assert new[0].left == st.col["A"]["x_src"] + 100 + f["value_nm"] + delta
+
+
+def test_width_faults_are_the_smallest_changes():
+    """--resize DEV=-10nm: one device 10 nm narrower (the generator's width grid on a one-finger device);
+    --drop-finger: one finger fewer at the same finger width. Everything else drawn as the CDL says."""
+    cv0, _, _ = _stage()
+    m0 = _mos(cv0)
+    cv, st, _ = _stage(resize={"MNA": "-10"})
+    m = _mos(cv)
+    wn = PD_SIZES["wn"]
+    from collections import Counter
+    assert Counter(m0) - Counter(m) == Counter([("nmos", wn, 0.13, 1)])              # one device changed ...
+    assert Counter(m) - Counter(m0) == Counter([("nmos", round(wn - 0.01, 3), 0.13, 1)])   # ... by 10 nm
+    cv, st, _ = _stage(drop_finger="MSN")
+    ng, ws = PD_SIZES["ngs"], PD_SIZES["wsn"]
+    assert ("nmos", ws * (ng - 1) / ng, PD_SIZES["ls"], ng - 1) in _mos(cv)
+    assert ("nmos", ws, PD_SIZES["ls"], ng) not in _mos(cv) and len(_mos(cv)) == len(m0)
+    with pytest.raises(GalopError, match="one finger"):
+        _stage(drop_finger="MNA")
+    with pytest.raises(GalopError, match="10 nm per finger"):
+        _stage(resize={"MSN": "-10"})
+    assert GEN.main(["--cell", "stage", "--resize", "MNA=ten", "--out", "/dev/null/x.gds"]) == 1
+
+
+def test_float_ring_is_closed_uncontacted_and_the_layout_check_sees_it(tmp_path):
+    """--float-ring: the ring's diffusion stays closed (the same Activ) but no Cont is left on it; the layout
+    check must FAIL it, naming the floating ring, while the drawn stage passes (the matching case)."""
+    from galop import layout_check
+    from galop.layout import export
+    cv0, _, _ = _stage()
+    for kind in ("nmos", "pmos"):
+        cv, st, info = _stage(float_ring=kind)
+        assert info["float_ring"]["contacts_removed"] > 10
+        assert _boxes(cv, "Activ") == _boxes(cv0, "Activ") and _boxes(cv, "Metal1") == _boxes(cv0, "Metal1")
+        assert _count(cv, "Cont") == _count(cv0, "Cont") - info["float_ring"]["contacts_removed"]
+        gds = tmp_path / kind / "galop_pd_stage.gds"
+        export.write_gds(cv.ly, cv.cell, gds)
+        r = layout_check.check(gds)
+        assert r["rings"][kind]["rings"] == 0 and r["rings"][kind]["closed"] == 1
+        assert any("no contact on them" in b for b in r["bad"]), r["bad"]
+        other = "pmos" if kind == "nmos" else "nmos"
+        assert r["rings"][other]["unprotected"] == 0
+    gds = tmp_path / "ok" / "galop_pd_stage.gds"
+    export.write_gds(cv0.ly, cv0.cell, gds)
+    assert layout_check.check(gds)["bad"] == []
 
 
 def test_bad_template_and_options_are_one_line_errors():
@@ -181,3 +268,20 @@ def test_bad_template_and_options_are_one_line_errors():
     with pytest.raises(GalopError, match="port"):
         _stage(old)
     assert GEN.main(["--cell", "stage", "--open-via", "nonet", "--out", "/dev/null/x.gds"]) == 1
+
+
+def test_drc_expect_clean_twin_is_judged_in_the_same_batch(tmp_path, monkeypatch, capsys):
+    """galop.drc --expect-fail FAULT --expect-clean TWIN (stage-faults' spacing pair): exit 0 only when the
+    fault has a violation AND the twin at the rule is clean; either side wrong is a failure named."""
+    from collections import Counter
+    from galop import drc, records
+    monkeypatch.setattr(records, "REC_DIR", tmp_path / "records")
+    found = {}
+    monkeypatch.setattr(drc, "run", lambda g, topcell=None: Counter(found[Path(g).parent.name]))
+    fault, twin = "build/gds/fault/x_below/c.gds", "build/gds/fault/x_at/c.gds"
+    for below, at, rc in (({"M2.b": 1}, {}, 0), ({}, {}, 1), ({"M2.b": 1}, {"M2.b": 1}, 1)):
+        found.update(x_below=below, x_at=at)
+        assert drc.main(["--expect-fail", fault, "--expect-clean", twin]) == rc, (below, at)
+        out = capsys.readouterr().out
+        assert ("planted fault NOT caught" in out) == (not below)
+        assert "x_at/c.gds: clean" in out if not at else "x_at/c.gds: 1 violations" in out

@@ -15,14 +15,36 @@ def test_all_ten_rows_present():
         assert r.brief and r.unit and r.direction in ("<=", ">=")
 
 
-def test_brief_figures_kept_and_revisions_have_reasons():
+BRIEF = {"channel_centre": 25, "freq_step": 50, "edge_mismatch": 2, "edge30_error": 0.25,
+         "dbbpsk_shift": 10, "gain_steps": 0.5, "peak_output": 300, "standby_leakage": 10,
+         "energy_per_pulse": 40, "tile_area": 0.25}
+
+
+def unexplained_revisions(rows) -> list:
+    """Rows whose limit differs from the brief's figure without a reason."""
+    return [n for n, fig in BRIEF.items() if rows[n].limit != fig and not rows[n].reason]
+
+
+def test_brief_figures_kept_and_revisions_have_reasons(tmp_path):
     rows = spec.load()
-    brief = {"channel_centre": 25, "freq_step": 50, "edge_mismatch": 2, "edge30_error": 0.25,
-             "dbbpsk_shift": 10, "gain_steps": 0.5, "peak_output": 300, "standby_leakage": 10,
-             "energy_per_pulse": 40, "tile_area": 0.25}
-    for name, fig in brief.items():
-        if rows[name].limit != fig:
-            assert rows[name].reason, f"{name}: limit differs from the brief's {fig} without a reason"
+    assert set(BRIEF) == set(rows)
+    assert unexplained_revisions(rows) == []
+    # every limit is the brief's figure (spec.csv holds no revision today) or carries its reason
+    for name, fig in BRIEF.items():
+        assert rows[name].limit == fig or rows[name].reason, name
+    # the check can fail: a copy with a revised limit and no reason is caught; with a reason it is not
+    text = (ROOT / "spec" / "spec.csv").read_text()
+    bad = tmp_path / "bad.csv"
+    bad.write_text(text.replace(",25,MHz,<=,", ",30,MHz,<=,", 1))
+    assert unexplained_revisions(spec.load(bad)) == ["channel_centre"]
+    lines = text.splitlines()
+    i = next(n for n, l in enumerate(lines) if l.startswith("channel_centre,"))
+    assert lines[i].endswith(",,line32 ring table + galop.sar")          # reason column empty today
+    lines[i] = lines[i].replace(",25,MHz,<=,", ",30,MHz,<=,", 1).replace(
+        ",,line32 ring table + galop.sar", ",a reason,line32 ring table + galop.sar")
+    ok = tmp_path / "ok.csv"
+    ok.write_text("\n".join(lines) + "\n")
+    assert spec.load(ok)["channel_centre"].limit == 30 and unexplained_revisions(spec.load(ok)) == []
 
 
 def test_table_is_frozen():

@@ -1,6 +1,6 @@
 * GALOP bench: line32 + combiners + XOR into the driver's input, code {{ code }}, {{ corner }}, {{ temp }} C
 * R0 = stages {{ r0|join(',') }}; R1 = R0 shifted by one stage; sel = {{ sel }} ({{ 'R1' if sel else 'R0' }}).
-* Load of `pulse`: {{ 'the real output driver (cells/driver/driver.sp.j2) at maximum gain, active, into 50 ohm' if load == 'driver' else 'a capacitor of %g fF, the input capacitance of the output driver (galop/combiner_bench.py DRIVER_CIN_FF)' % (cin * 1e15) }}.
+* Load of `pulse`: {{ 'the real output driver (cells/driver/driver.sp.j2) at maximum gain, active, into 50 ohm' if load == 'driver' else 'a capacitor of %g fF, the output driver input capacitance measured in this run (galop/combiner_bench.py driver_cin_ff)' % (cin * 1e15) }}.
 * Ideal sources, the load capacitor and the 50 ohm live in the bench only.
 {{ libs }}
 .temp {{ temp }}

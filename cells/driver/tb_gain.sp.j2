@@ -1,8 +1,10 @@
 * GALOP bench: output driver gain, peak output and energy per pulse, all 8 gain settings
 * channel {{ f_ghz }} GHz, corner {{ corner }}, {{ temp }} C. Bench-only ideal elements: supplies, the
-* XOR stand-in (PWL burst, {{ tr_ps }} ps edges, {{ ncyc }} cycles = {{ (ncyc / f_ghz)|round(2) }} ns), the pad as a
-* capacitance ({{ cpad_pf }} pF: kit analog pad 0.16 pF at 5 GHz per the flow notes + bond pad estimate,
-* galop/driver_sizing.py), the off-chip 100 nF DC block and the 50 ohm load.
+* XOR stand-in (PWL burst, {{ tr_ps }} ps edges, {{ ncyc }} cycles = {{ (ncyc / f_ghz)|round(2) }} ns), the pad as
+* CPAD || RPAD = the admittance at {{ f_ghz }} GHz of the kit's sg13g2_IOPadAnalog layout (Magic-extracted: devices +
+* wiring) plus the kit bondpad PCell, measured in AC at this corner by cells/driver/tb_pad.sp.j2 (tb_pad.sp beside
+* this deck; the kit pad netlist does not finish a transient: docs/driver.md "Pad"), the off-chip 100 nF DC
+* block and the 50 ohm load.
 {{ libs }}
 .temp {{ temp }}
 .option method=gear reltol=1e-3{{ " klu" if klu|default(false) else "" }}
@@ -17,6 +19,7 @@ VG2 g2 0 0
 VIN in 0 PWL({{ pwl }})
 XDRV in stby g0 g1 g2 pad vdd vddo vss {{ name }}
 CPAD pad 0 {{ cpad_pf }}p
+RPAD pad 0 {{ rpad }}
 CDCB pad load 100n
 RL load 0 {{ rl }}
 .control

@@ -59,11 +59,21 @@ stage k's op/on touch stage k+1's a/ab by abutment. vdd, vss, vbn, vbp, k0, k1, 
 at fixed heights. lated (Metal4, the lated jumper) and opx (Metal2, the first tap's output extended down)
 are reached by the chain's late tracks; edge is on the upper edge track.
 
-Planted faults (generator options; the CDL written beside the GDS is always the unmodified template):
-  --spacing-cut          a Metal2 shape 0.10 um from a channel line (DRC M2.b)
+Planted faults (generator options; the CDL written beside the GDS is always the unmodified template; without
+them the drawing is byte-identical to the cell's):
+  --spacing-delta NM     a floating 0.20 x 0.72 um Metal2 bar beside the `a` line of column A at the kit's
+                         Metal2 space M2.b (Mn_b, read from the JSON the kit deck reads) + NM: -10 is 10 nm below
+                         the rule (DRC must fail), 0 exactly at it (DRC must pass); the generator verifies that
+                         the bar's only neighbour closer than Mn_b + 0.10 um is that line, at exactly that gap
+  --spacing-cut          the same bar 0.10 um from the line (the older, coarser cut)
   --short NETA,NETB      a Metal4 strap between two through tracks (LVS)
-  --resize DEV=FACTOR    device DEV drawn at FACTOR x its width (LVS)
+  --resize DEV=FACTOR    device DEV drawn at FACTOR x its width; DEV=<+-N>nm: its width changed by N nm (the
+                         smallest drawable change is the 10 nm width grid of this generator on a one-finger
+                         device) (LVS)
+  --drop-finger DEV      device DEV drawn with one finger fewer at the same finger width (LVS)
   --drop-ring nmos|pmos  that guard ring left out (layout check)
+  --float-ring nmos|pmos that guard ring drawn closed but with no contact on it: every Cont on the ring's
+                         diffusion removed, its Activ, implant and Metal1 kept (layout check)
   --open-via NET         the first single via drawn on NET left out: an open (LVS)
 Run: python cells/pd_stage/layout.py [--cell stage|chain] [--out build/gds/galop_pd_chain.gds] [faults]
 """
@@ -77,13 +87,32 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from galop import BUILD, GalopError  # noqa: E402
 from galop import stage_bench  # noqa: E402
 from galop.layout import export, kit, templates  # noqa: E402
-from galop.layout.hand import Canvas, snap  # noqa: E402
+from galop.layout.hand import MX_W, Canvas, snap  # noqa: E402
 from galop.layout.kit import R  # noqa: E402
 from galop.layout.rowcell import parse_cdl  # noqa: E402
 
 STAGE = "galop_pd_stage"
 CHAIN = "galop_pd_chain"
 TEMPLATE = "cells/pd_stage/pd_stage.sp.j2"
+
+
+def deck_rule(key: str) -> int:
+    """A rule value of the kit's DRC deck in nm, read where the deck reads it: run_drc.py passes
+    sg13g2_tech_mod.json and the deck (ihp-sg13g2.drc get_drc_values) merges rule_decks/
+    sg13g2_tech_default.json over it (the default file's value wins). Used by the planted spacing fault so
+    that "10 nm below the rule" is the kit's rule, not a typed number."""
+    import json
+    k = kit.klayout_dir()
+    files = [k / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json",
+             k / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"]
+    rules = {}
+    for f in files:
+        if f.is_file():
+            rules.update(json.loads(f.read_text()).get("drc_rules", {}))
+    if key not in rules:
+        raise GalopError(f"{files[-1]}: no DRC rule {key}; check the kit's DRC rule files")
+    return int(round(float(rules[key]) * 1000))
+
 
 # ---- floorplan constants (nm); each is a rule value or a reason ------------------------------------------
 RAIL = 1200          # supply rails: >= 1 um (brief); the 0.36 um tap ring sits inside with room for Via1
@@ -140,7 +169,8 @@ class Stage:
     """Draws galop_pd_stage into a Canvas. All coordinates in nm, origin at the lower-left cell corner
     (x = 0: the centre of the shared left ring side; x = pitch: the right one)."""
 
-    def __init__(self, cv: Canvas, text: str, resize=None, drop_ring=None, spacing_cut=False, short=None):
+    def __init__(self, cv: Canvas, text: str, resize=None, drop_ring=None, spacing_cut=False, short=None,
+                 spacing_delta=None, drop_finger=None, float_ring=None):
         self.cv = cv
         self.sub = parse_cdl(text, STAGE)
         self.dev = {d.name: d for d in self.sub.devs}
@@ -148,8 +178,18 @@ class Stage:
         for k in self.resize:
             if k not in self.dev:
                 raise GalopError(f"--resize {k}: no device {k} in {TEMPLATE} (have {', '.join(self.dev)})")
+        self.drop_finger = drop_finger
+        if drop_finger is not None:
+            if drop_finger not in self.dev:
+                raise GalopError(f"--drop-finger {drop_finger}: no device {drop_finger} in {TEMPLATE}")
+            if self.dev[drop_finger].ng < 2:
+                multi = [d for d, v in self.dev.items() if v.kind != "cmim" and v.ng > 1]
+                raise GalopError(f"--drop-finger {drop_finger}: it has one finger; use a device with ng > 1 "
+                                 f"({', '.join(multi) or 'none'}) or --resize {drop_finger}=-10nm")
         self.drop_ring = drop_ring
+        self.float_ring = float_ring
         self.spacing_cut = spacing_cut
+        self.spacing_delta = spacing_delta
         self.short = short
         self.tracks = {}      # through tracks: net -> y (Metal3)
         self.info = {}
@@ -168,11 +208,28 @@ class Stage:
     def net(self, name, term):
         return self.d(name).nets["dgsb".index(term)]
 
+    def drawn(self, name):
+        """(total width nm, fingers) device `name` is drawn with: the CDL's, unless a planted fault changes it
+        (--resize FACTOR or +-N nm, --drop-finger)."""
+        v = self.d(name)
+        r = self.resize.get(name, 1.0)
+        ng = v.ng
+        if isinstance(r, str):                           # '+-N nm': a width change in nm
+            w = v.w + int(r)
+            if w <= 0 or w % (10 * ng):
+                raise GalopError(f"--resize {name}={r}nm: {v.w} nm + ({r}) nm is not a whole 10 nm per finger "
+                                 f"of its {ng}")
+        else:
+            w = int(round(v.w * r / 10)) * 10
+        if name == self.drop_finger:
+            w, ng = w // ng * (ng - 1), ng - 1
+        return w, ng
+
     def geom(self, name):
         """(Activ width, Activ height, drawn width) of device `name` (the PCell's own geometry)."""
         v = self.d(name)
-        w = int(round(v.w * self.resize.get(name, 1.0) / 10)) * 10
-        par = dict(w=templates.um(w), l=templates.um(v.l), ng=v.ng)
+        w, ng = self.drawn(name)
+        par = dict(w=templates.um(w), l=templates.um(v.l), ng=ng)
         g = templates.geometry(v.kind, par)
         a = max(g["Activ.drawing"], key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
         return a[2] - a[0], a[3] - a[1], w
@@ -180,8 +237,8 @@ class Stage:
     def strip_off(self, name):
         """x of the S/D strip centres from the device's Activ left edge."""
         v = self.d(name)
-        w = self.geom(name)[2]
-        pins = templates.mos_pins(dict(w=templates.um(w), l=templates.um(v.l), ng=v.ng), v.kind)
+        w, ng = self.drawn(name)
+        pins = templates.mos_pins(dict(w=templates.um(w), l=templates.um(v.l), ng=ng), v.kind)
         return [(p.xy[0][0] + p.xy[1][0]) // 2 for k, p in sorted(
             ((k, p) for k, p in pins.items() if k.startswith("sd")), key=lambda kp: int(kp[0][2:]))]
 
@@ -191,7 +248,7 @@ class Stage:
         wa, ha, w = self.geom(name)
         if y is None:
             y = top - ha
-        return self.cv.mos(name, v.kind, w, v.l, v.ng, x, y)
+        return self.cv.mos(name, v.kind, w, v.l, self.drawn(name)[1], x, y)
 
     def track_run(self, y, xs, metal="Metal3"):
         """A local track over the x of its vias (xs), at least 0.72 um long (Mn.d 0.144 um^2)."""
@@ -482,8 +539,11 @@ class Stage:
         # ---------------------------------------------------------------- ports -------------------------
         self._ports()
         if self.spacing_cut:
-            xa = self.col["A"]["x_src"] + 100 + 100      # 0.10 um right of the a line (M2.b 0.21)
-            cv.box("Metal2", xa, self.ch["op"] - 360, xa + 200, self.ch["op"] + 360)
+            self._spacing_bar(100)                       # 0.10 um right of the a line (M2.b 0.21)
+        if self.spacing_delta is not None:
+            self._spacing_bar(deck_rule("Mn_b") + self.spacing_delta)
+        if self.float_ring:
+            self._float_ring(self.float_ring)
         if self.short:
             a, b = self.short
             for s in (a, b):
@@ -498,6 +558,50 @@ class Stage:
         self.info.update(pitch=P, height=H, ch=self.ch, tracks=dict(self.tracks), late_y=self.y_late,
                          lated_x=self.jx["lated"], opx_x=self.opx_x, opx_label_y=self.opx_label_y)
         return self.info
+
+    def _spacing_bar(self, gap):
+        """Planted DRC fault: a floating Metal2 bar (0.20 x 0.72 um: Mn.a, Mn.d) `gap` nm right of column A's
+        `a` line (Metal2, vertical), centred on op's track height. The bar's nearest Metal2 must be that line at
+        exactly `gap` and every other Metal2 at least Mn_b + 0.10 um away, so the bar tests M2.b alone."""
+        kdb = kit.db()
+        cv = self.cv
+        mn_b = deck_rule("Mn_b")
+        li = cv.li("Metal2")
+        m2 = kdb.Region(cv.cell.begin_shapes_rec(li)).merged()
+        xl = self.col["A"]["x_src"] + MX_W // 2            # the a line's right edge
+        y0 = self.ch["op"] - 360
+        line = m2.interacting(kdb.Region(kdb.Box(xl - 10, y0, xl, y0 + 720)))
+        xa = xl + gap
+        bar = kdb.Region(kdb.Box(xa, y0, xa + MX_W, y0 + 720))
+        if line.count() != 1 or (bar & m2).count():
+            raise GalopError(f"{STAGE}: no clear Metal2 line right edge at x={xl} for the spacing fault (generator)")
+
+        def near(other):
+            ep = bar.separation_check(other, mn_b + 100)
+            return min((e.distance() for e in ep.each()), default=None)
+        d_line, d_other = near(line), near(m2 - line)
+        if d_line != gap or d_other is not None:
+            raise GalopError(f"{STAGE}: spacing fault bar at {gap} nm finds the line at {d_line} nm and other "
+                             f"Metal2 at {d_other} nm (wanted {gap} and none within {mn_b + 100}) (generator)")
+        cv.box("Metal2", xa, y0, xa + MX_W, y0 + 720)
+        self.info["spacing_fault"] = dict(rule="M2.b", value_nm=mn_b, gap_nm=gap, x=xa, y=y0)
+
+    def _float_ring(self, kind):
+        """Planted layout-check fault: the p+ (nmos) or n+ (pmos) guard ring left closed but uncontacted:
+        every Cont on that ring's diffusion is removed (its Activ, implant and Metal1 stay)."""
+        kdb = kit.db()
+        cv = self.cv
+        R_ = lambda n: kdb.Region(cv.cell.begin_shapes_rec(cv.li(n))).merged()   # noqa: E731
+        act, psd, nw = R_("Activ"), R_("pSD"), R_("NWell")
+        ring = (act & psd) - nw if kind == "nmos" else (act & nw) - psd
+        ring = kdb.Region([p for p in ring.each() if p.holes() > 0])
+        if ring.is_empty():
+            raise GalopError(f"--float-ring {kind}: no closed {kind} guard ring drawn in {STAGE}")
+        shapes = cv.cell.shapes(cv.li("Cont"))
+        gone = [sh for sh in shapes.each() if not (kdb.Region(sh.polygon) & ring).is_empty()]
+        for sh in gone:
+            shapes.erase(sh)
+        self.info["float_ring"] = dict(kind=kind, contacts_removed=len(gone))
 
     def _ring_tie(self, y):
         """One contact on a bare ring side, mid-cell (LU.d/LU.d1: no tie Activ more than 6 um from a contact),
@@ -1187,9 +1291,12 @@ def main(argv=None):
     ap.add_argument("--cell", choices=("stage", "chain"), default="chain")
     ap.add_argument("--out", help="GDS path (default build/gds/<cell>.gds)")
     ap.add_argument("--spacing-cut", action="store_true")
+    ap.add_argument("--spacing-delta", type=int, metavar="NM")
     ap.add_argument("--short", metavar="NETA,NETB")
-    ap.add_argument("--resize", action="append", default=[], metavar="DEV=FACTOR")
+    ap.add_argument("--resize", action="append", default=[], metavar="DEV=FACTOR|DEV=<+-N>nm")
+    ap.add_argument("--drop-finger", metavar="DEV")
     ap.add_argument("--drop-ring", choices=("nmos", "pmos"))
+    ap.add_argument("--float-ring", choices=("nmos", "pmos"))
     ap.add_argument("--open-via", metavar="NET")
     a = ap.parse_args(argv)
     t0 = time.time()
@@ -1200,12 +1307,21 @@ def main(argv=None):
         for r in a.resize:
             if "=" not in r:
                 raise GalopError(f"--resize {r}: use DEV=FACTOR, e.g. --resize MSN=0.5")
-            k, v = r.split("=")
-            resize[k] = float(v)
+            k, v = r.split("=", 1)
+            m = re.fullmatch(r"([+-]?\d+)\s*nm", v.strip())
+            try:
+                resize[k] = m.group(1) if m else float(v)
+            except ValueError:
+                raise GalopError(f"--resize {r}: use DEV=FACTOR (e.g. MSN=0.5) or DEV=<+-N>nm (e.g. MNA=-10nm)") \
+                    from None
         short = tuple(a.short.split(",")) if a.short else None
         if short and len(short) != 2:
             raise GalopError(f"--short {a.short}: use NETA,NETB, e.g. --short vbn,vbp")
         kw = dict(resize=resize, drop_ring=a.drop_ring, spacing_cut=a.spacing_cut, short=short)
+        for k_, v_ in (("spacing_delta", a.spacing_delta), ("drop_finger", a.drop_finger),
+                       ("float_ring", a.float_ring)):
+            if v_ is not None:
+                kw[k_] = v_
         if a.cell == "stage":
             text = cdl_stage()
             cv = Canvas.new(STAGE)
@@ -1227,7 +1343,35 @@ def main(argv=None):
     w = (stage_bench.N * P if a.cell == "chain" else P) / 1000
     print(f"layout: {name} -> {out} ({w:.2f} x {H / 1000:.2f} um; stage pitch {P / 1000:.2f} um, "
           f"stage {P / 1000:.2f} x {H / 1000:.2f} um = {P * H / 1e6:.0f} um2) [{time.time() - t0:.1f} s]")
+    for line in fault_summary(st, cv):
+        print(f"  fault: {line}")
     return 0
+
+
+def fault_summary(st, cv) -> list:
+    """One line per planted fault drawn (what the check must see)."""
+    out = []
+    sf = st.info.get("spacing_fault")
+    if sf:
+        d = sf["gap_nm"] - sf["value_nm"]
+        out.append(f"Metal2 bar {sf['gap_nm']} nm from the a line; kit rule {sf['rule']} (Mn_b) = {sf['value_nm']} nm: "
+                   f"{'AT the rule' if d == 0 else f'{abs(d)} nm ' + ('below' if d < 0 else 'above') + ' the rule'}")
+    for name in sorted(set(st.resize) | ({st.drop_finger} if st.drop_finger else set())):
+        v = st.d(name)
+        w, ng = st.drawn(name)
+        out.append(f"{name} drawn w={w / 1000:g}u ng={ng} (CDL w={v.w / 1000:g}u ng={v.ng}: "
+                   f"{w - v.w:+d} nm)")
+    fr = st.info.get("float_ring")
+    if fr:
+        out.append(f"{fr['kind']} guard ring closed, {fr['contacts_removed']} contacts removed (uncontacted)")
+    if st.drop_ring:
+        out.append(f"{st.drop_ring} guard ring left out")
+    if st.short:
+        out.append(f"{st.short[0]}-{st.short[1]} strap (short)")
+    for n, x, y in cv.dropped:
+        out.append(f"{'Via' + str(n) if n < 5 else 'TopVia1'} of net {cv.drop_via} at ({x / 1000:g}, {y / 1000:g}) um "
+                   "left out (open)")
+    return out
 
 
 if __name__ == "__main__":

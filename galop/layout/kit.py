@@ -5,6 +5,8 @@ The rule values are the kit DRM/deck minima (rule names in comments); the genera
 of their own except where a comment says so. The full deck (galop/drc.py) is the judge.
 """
 import os
+import shutil
+import tempfile
 import re
 import sys
 from functools import lru_cache
@@ -29,6 +31,13 @@ def db():
     for p in (k / "python", k / "python" / "pycell4klayout-api" / "source" / "python"):
         if str(p) not in sys.path:
             sys.path.append(str(p))
+    # The kit's library preprocesses some PCell modules into tempfile.gettempdir()/<module>_pre.py, a FIXED
+    # name, imports it and removes it: two processes importing at once (make -j2 steps, process pools) race,
+    # and the loser dies with FileNotFoundError on /tmp/via_stack_code_pre.py (the CI failure of 17 Dec,
+    # kpex-delay). Each import gets a private temporary folder, removed afterwards.
+    tmp = tempfile.mkdtemp(prefix="galop_pycell_")
+    saved = tempfile.tempdir
+    tempfile.tempdir = tmp
     try:
         import klayout.db as kdb
         import pya  # noqa: F401  (the kit library imports it)
@@ -36,6 +45,9 @@ def db():
     except ImportError as e:
         raise GalopError(f"{k}/python: cannot load the kit PCell library ({e}); run `make setup` "
                          "(klayout and psutil in .venv)") from None
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(tmp, ignore_errors=True)
     if kdb.Library.library_by_name("SG13_dev") is None:
         raise GalopError(f"{k}/python/sg13g2_pycell_lib: library SG13_dev did not register; check the kit")
     return kdb

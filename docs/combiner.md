@@ -75,16 +75,33 @@ through an inverting tap; the combiner then switches to `TREE_BALANCED` (one lin
   -10 dB band around the peak.
 - **Combiner offset** = centre minus the centre of an ideal square burst with the same number of toggles at
   f_line (that ideal burst itself sits 4-7 MHz below f_line: the -10 dB midpoint of a finite burst).
-- **Centre row** (channel_centre, records bench "combiner"): the centre referred to a line whose edge rate is
-  at the channel, centre x f_channel / f_line - f_channel; limit +/-25 MHz. The code steps of the line are the
-  line's own rows (freq_step, channel_centre of line32).
+- **Centre row** (channel_centre, records bench "combiner"; issue 15, `galop.metrics.centre_error_mhz`):
+  |FFT centre - f_channel| of the transistor-level pulse, limit from spec/spec.csv (25 MHz). Until issue 15 the
+  record was the centre referred to a line at the channel (centre x f_channel / f_line - f_channel): a line 3 %
+  slow recorded about 4.5 MHz and passed. That figure is still printed ("referred to a line at the channel",
+  the combiner's part of the error), as a report only. The bench's own centre check (`centre_ok`, which the
+  planted fault must trip) uses the same |FFT centre - f_channel|.
 - **Transfer delay** per toggle = toggle time minus the window edge that caused it; four classes (pulse
   rising/falling x window start/end); spread = worst peak-to-peak within a class over the burst.
-- DB-BPSK: mean toggle-time difference R1 - R0 against 1/(2 f_centre) (row dbbpsk_shift, 10 %); rho(0) of
-  the band-passed R0 and R1 pulses. PPM: 1016 pulses, PRF 10 MHz, 30 ns shift, PRBS9 data, PRBS7 R0/R1, PSD
+- DB-BPSK: mean toggle-time difference R1 - R0 against half the CHANNEL's period 1/(2 f_ch) (row dbbpsk_shift,
+  `galop.metrics.dbbpsk_shift_pct`, the definition the line bench uses on its edges; until issue 15 against
+  1/(2 f_centre), the pulse's own centre, so a slow line passed); rho(0) of the band-passed R0 and R1 pulses.
+- **Load** of the short form (and of the planted fault in both forms): the output driver's `in` capacitance,
+  measured in every run by `cin_job` on this build's driver netlist (galop.driver_bench.cell(), mean of the
+  rising and falling charge / VDD, ~13 s): `driver_cin_ff`. It was a constant (24.7 fF, measured once).
+- The cell's own check (`combiner:pulses_<form>`) is toggles + -10 dB bandwidth + DB-BPSK measurable; the two rows
+  are judged on their records against spec/spec.csv (a listed row miss stays a row miss on spec/unmet.csv). PPM: 1016 pulses, PRF 10 MHz, 30 ns shift, PRBS9 data, PRBS7 R0/R1, PSD
   maxima over f_centre +/- 200 MHz on a PRF/8 grid; reported beside the paper's 10 dB.
 
 ## Results
+
+**Issue 15 (17 Dec, helper; `make combiner-sim-short` on the line's committed codes 237/167/83, load measured
+24.73 fF: rise 24.72, fall 24.74):** channel_centre (|FFT centre - f_ch|) 8.0 / 6.9 / 11.2 MHz at 3.45 / 4.05 /
+4.65 GHz, PASS (the old record, referred to a line at the channel, gave 4.5 / 4.6 / 2.8 MHz on the same pulses);
+dbbpsk_shift (against 1/(2 f_ch)) 0.08 / 0.17 / 0.15 %, PASS (against 1/(2 f_centre): 0.32 / 0.34 / 0.39 %);
+toggles 20/20, 20/20, 24/24; planted fault caught (BW10 759 MHz); 7 transients in 211 s on 3 workers plus the
+13 s cin run. No verdict changed at tt/27 C: the line's edge rate over the used edges is within 2.3-8.4 MHz of
+the channels. The tables below are the earlier sessions' (old definitions).
 
 Line of commit f4f592e (nbase 36, 3.2 um caps); codes from this bench's pulse-mode calibration
 (`tests/cases/combiner_codes.csv`) while the line's committed codes (tests/cases/line_cal_codes.csv) do

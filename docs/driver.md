@@ -3,8 +3,9 @@
 Wentzloff 2007 Fig. 6.4.4: a chain of scaled inverters whose final stage is split into gain legs with
 stacked devices that set the gain and cut standby leakage. Cell: `cells/driver/driver.sp.j2`
 (subckt `galop_driver in stby g0 g1 g2 out vdd vddo vss`), sizes and hand reasoning in
-`galop/driver_sizing.py`, benches `cells/driver/tb_{gain,leak,decode}.sp.j2`, orchestration
-`galop/driver_bench.py`, make fragment `mk/driver.mk`.
+`galop/driver_sizing.py`, benches `cells/driver/tb_{gain,leak,decode,pad,tile_standby}.sp.j2` (pad: the kit
+pad's admittance; tile_standby: the tile's standby fault), orchestration `galop/driver_bench.py`, make
+fragment `mk/driver.mk`; the tile budget it reads: `docs/tile_budget.md`.
 
 ## Circuit
 - `in` (XOR output, idle low) -> NAND2(in, act) -> inverter -> inverter -> `pi` -> 8 final legs -> `out`.
@@ -19,47 +20,123 @@ stacked devices that set the gain and cut standby leakage. Cell: `cells/driver/d
   devices in series. `vddo` feeds the final stage only (its current and leakage measured apart).
 
 ## Bench
-XOR stand-in: PWL square burst at the channel frequency, 35 ps edges, round(2 ns * f) cycles. Load: pad
-as 0.20 pF (kit `sg13g2_IOPadAnalog` 0.16 pF at 5 GHz from `../shared/notes/sg13g2-flow-notes.md` plus a
-0.04 pF bond-pad estimate), 100 nF ideal DC block, 50 ohm. Vpp = max - min of the load voltage from
-0.5 ns into the burst to its end. Energy: -VDD * integral of (i(vdd) + i(vddo)) over the burst and 0.8 ns
-of tail. Leakage: DC, input low, code 7, standby and active idle.
+XOR stand-in: PWL square burst at the channel frequency, 35 ps edges, round(2 ns * f) cycles. Load: the
+kit's analog pad `sg13g2_IOPadAnalog` and its bond pad ("Pad" below: C || R measured in this build at the
+deck's corner and channel, 0.71-0.73 pF || 0.88-1.12 kohm), 100 nF ideal DC block, 50 ohm. Vpp = max - min
+of the load voltage from 0.5 ns into the burst to its end. Energy: -VDD * integral of (i(vdd) + i(vddo))
+over the burst and 0.8 ns of tail. Leakage: DC, input low, code 7, standby and active idle, into the kit's
+pad netlist itself.
 
-## Results (schematic, `make driver-sim`, after the enable-driver fix below)
-| corner | peak mVpp 3.45/4.05/4.65 GHz (>= 300) | worst step error dB (<= 0.5) | monotonic |
-|---|---|---|---|
-| tt/27 | 496 (lowest, 4.65 GHz) | 0.02 | yes |
-| ss/0  | 428 / 424 / 414 | 0.12 | yes |
-| ff/85 | 602 / 595 / 586 | 0.17 | yes |
-| sf/27 | 556 / 549 / 540 | 0.08 | yes |
-| fs/27 | 464 / 460 / 456 | 0.09 | yes |
-Energy per pulse at max gain: worst 19.1 pJ (48 % of the tile's 40 pJ; was 17 before the stiffer enables
-raised the drive). Standby leakage tt/27 C 9.2 nA (output stage 1.0 nA, cut 3.3x); ff/85 C 421 nA.
+## Results (schematic, `make driver-sim`, with the measured pad)
+| corner | peak mVpp 3.45/4.05/4.65 GHz (>= 300) | worst step error dB (<= 0.5) | monotonic | before: 0.20 pF ideal pad |
+|---|---|---|---|---|
+| tt/27 | 452 / 431 / 411 | 0.12 | yes | 506 / 501 / 496, 0.04 dB |
+| ss/0  | 376 / 360 / **323** | 0.16 | yes | 428 / 424 / 414, 0.12 dB |
+| ff/85 | 547 / 521 / 494 | 0.07 | yes | 602 / 595 / 586, 0.17 dB |
+| sf/27 | 497 / 472 / 447 | 0.06 | yes | 556 / 549 / 540, 0.08 dB |
+| fs/27 | 413 / 396 / 376 | 0.17 | yes | 464 / 460 / 456, 0.09 dB |
+The real pad costs 17-22 % of the peak; ss/0 C, 4.65 GHz keeps 23 mV (7.7 %) over the 300 mVpp limit.
+The top step (6 -> 7) grew to 2.10-2.17 dB at ss/0 and fs/27 (CAL was fitted on the 0.20 pF pad).
 
 Plot: `cells/driver/gain_vs_setting.png`.
 
-Standby leakage (driver's share, `build/driver/leakage.json`; the tile row is summed later): tt/27 C
-6.4 nA (output stage 1.0 nA; active idle 10.6 nA, output stage 3.4 nA: standby cut 3.3x); ss/0 C 0.75 nA;
-ff/85 C 295 nA (cut 3.0x); sf/27 11.0 nA; fs/27 7.3 nA. The driver check (tt/27 C): <= 1 uA (10 % of the
-tile's 10 uA) and the output stage's standby cut >= 2x.
+Energy per pulse (driver's share, `build/driver/energy.json`): 14.0-19.4 pJ at max gain (worst ff/85 C,
+4.65 GHz: 19.44 pJ; tt/27 16.2-17.0). Checked against the driver's allocation of 20 pJ in the written tile
+budget `docs/tile_budget.md` (its tables sum to the rows; the bench reads them). Most of it is CV^2 of the
+145 um of final-stage gate and its pre-driver plus the 50 ohm dissipation.
 
-Energy per pulse (driver's share, `build/driver/energy.json`): 14-17 pJ at max gain, about 40 % of the
-tile's 40 pJ. Most of it is CV^2 of the 145 um of final-stage gate and its pre-driver plus the 50 ohm
-dissipation; the line, combiners and XOR share the remaining ~23 pJ.
+Standby leakage (driver's share, `build/driver/leakage.json`): tt/27 C 9.24 nA (output stage 1.02 nA;
+active idle 14.3 nA, output stage 3.38 nA: standby cut 3.3x); ss/0 C 1.0 nA; ff/85 C 421 nA (cut 3.0x);
+sf/27 14.2 nA; fs/27 11.9 nA. The driver check (tt/27 C): <= its 1 uA allocation in `docs/tile_budget.md`
+and the output stage's standby cut >= 2x (the driver's own design check: see "The tile's standby").
 
-## Planted fault
+## Planted faults
 `short_stack=True` (template option): every leg's PMOS enable device has drain shorted to source. Its
-standby leakage at tt/27 C rises only to 9.7 nA (still far under 1 uA), but the output stage's standby
-cut falls to 0.99x: the standby check FAILS. `make driver-sim-short` exits 1 unless it does.
+standby leakage at tt/27 C rises only to 12.5 nA (from 9.2: the tile's 10 uA row cannot see it), but the
+output stage's standby cut falls to 0.99x: the driver's standby check FAILS. `make driver-sim-short` exits 1
+unless it does.
+
+The tile fault (`fault:tile_standby_stack_short`): the line's bias DAC with its standby stack shorted must
+FAIL the tile's `standby_leakage` row (below).
 
 `open_legs=(5, 6, 7)` (template option) holds the gain and peak checks: at tt/27 C, 4.05 GHz the top
 steps collapse (step error 2.0 dB) and the peak falls to 250 mVpp; both rows FAIL, and
 `make driver-sim-short` exits 1 unless they do. The 40 pJ energy bound (a driver alone using the whole
 tile's budget) is a sanity check, not a spec row, and has no planted fault.
 
+## Pad (issue 15)
+The bench used to load the driver with an ideal 0.20 pF typed in from the flow notes. Measured here:
+- The kit ships a SPICE netlist of the pad, `libs.ref/sg13g2_io/spice/sg13g2_io.spi` (the CDL beside it
+  cannot be read: `$SUB=sub! $[res_rppd]`). Every device of `sg13g2_IOPadAnalog` has a model in the kit's
+  ngspice libs: 20 `sg13_hv_nmos` + 40 `sg13_hv_pmos` clamps (gates through rppd to the rails: cornerMOShv),
+  3 `dantenna` + 3 `dpantenna` diodes (cornerDIO), 3 `rppd` (cornerRES), secondary protection included.
+- Its rppd bulk node `sub!` is a local node of each subcircuit: the operating point is singular ("check
+  node xp.xnclamp.sub!", gmin and source stepping fail; the transient op then puts 5.2 uA through the pad
+  at 0.6 V). With `.global sub!` tied to ground it converges (0.13 nA at 0.6 V). The decks do that.
+- It simulates at DC and in AC, NOT in transient. The pad alone, 50 ohm from a 4.05 GHz 0-1.2 V square,
+  `tran 2p 3n`: after 150 s it was still at 0.24 ns (the first edge), with gear, trap, trtol=50 and
+  chgtol=1e-12 alike (earlier sessions: 150 s twice). Bisected: clamps alone run in 3.3 s, the DC diodes
+  alone in 0.2 s; the secondary protection alone does not finish; its `dantenna` (l 3.1 w 0.64 um) behind
+  587 ohm, ideal R included, takes 39 s for 3 ns. A copy of the diode model `darea` with tt = 0 (it has
+  tt = 0.7 us), or rs = 0, or nbv = 1 (it has a soft breakdown, nbv = 48.9) runs in 0.3 s: the diffusion
+  charge of that model behind a resistor collapses the time step (~20 fs). A kit-model issue; the kit's
+  model is used as shipped, so the gain bench cannot instantiate the pad.
+- The schematic has no wiring. The kit's LAYOUT of the cell (`sg13g2_io.gds`, copied into `build/` only,
+  subcell labels dropped, flattened) extracted by Magic (C only, `cells/driver/pad_extract.tcl.j2`) keeps all
+  69 devices (checked equal to the schematic's) and adds 421 fF on the pad net: 257 fF to iovss/substrate,
+  101 fF to iovdd, 20 fF to vdd, 35 fF to the clamp gates, most of it the 60 drain fingers interleaved with
+  their source rails. klayout-pex 2.5D (second extractor, run by hand once): 405 fF on the same net (it merges
+  pad and padres); 4 % apart.
+- The bond pad: the kit's spice `bondpad` model (`sg13g2_bondpad.lib`) is an empty placeholder. The kit's
+  bondpad PCell at its defaults (80 um octagon, TopMetal2 down to Metal3) extracted the same way: 94.6 fF
+  (klayout-pex: 97.5 fF).
+- So the gain bench's pad is C || R = the AC admittance at the deck's channel frequency of the extracted
+  pad cell + the bond pad, measured at the deck's corner and temperature (`cells/driver/tb_pad.sp.j2`, run in
+  each gain deck's folder as `tb_pad.sp`, at the pad's DC level 0 V), the kit schematic's beside it:
+
+| at tt/27 C | 3.45 GHz | 4.05 GHz | 4.65 GHz |
+|---|---|---|---|
+| bench pad (extracted + bond pad) | 0.721 pF, 1107 ohm | 0.718 pF, 993 ohm | 0.715 pF, 901 ohm |
+| kit schematic alone | 0.165 pF, 1249 ohm | 0.162 pF, 1153 ohm | 0.159 pF, 1076 ohm |
+Over the corners 0.710-0.728 pF and 880-1115 ohm. The old 0.20 pF was 3.6x low. The leakage benches
+instantiate the kit's netlist itself (DC works); the pad's own leakage is drawn from iovdd (3.3 V, read
+from the kit's typical IO liberty) and is not the tile's.
+- Cost: extraction 7 s once per kit GDS (`build/driver/pad/<hash>/`), 0.6-0.8 s of AC per gain deck.
+
+## The tile's standby (issue 15)
+The driver's output stage leaks 1 nA of the driver's 9 nA at tt/27 C against the tile's 10 uA row: no fault
+of its stacks can move the row (shorted: 12.5 nA). The stack whose loss the row sees is the line's bias DAC's:
+59-111 uA when enabled, cut in standby by one PMOS (`MPE<i>`) stacked on each selected code leg. Planted:
+`short_enable=True` on `cells/starve_bias/starve_bias.sp.j2` (a template option; off, the rendered line is
+byte-identical). Deck `cells/driver/tb_tile_standby.sp.j2`: the line with its DAC and the driver into the
+kit pad, standby as the tile holds it (pm = rm = 0, clock low, each channel's committed calibrated code held,
+driver stby = 1), summing the line's vdd and the driver's vdd + vddo: a lower bound of the tile's standby
+(no combiners, XOR or digital), which can FAIL the row but never PASS it (no row record is written).
+
+| tt/27 C (the row) | 3.45 GHz code 237 | 4.05 GHz code 167 | 4.65 GHz code 83 |
+|---|---|---|---|
+| line + bias + driver | 0.0771 uA | 0.0771 uA | 0.0754 uA |
+| with MPE<0..5> shorted | 26.0 uA | 22.6 uA | **11.03 uA** |
+Caught at every channel (row 10 uA). The fault current is the selected legs' current into the vbn clamp,
+so it scales with the code: 6b part 45 / 39 / 19 here. At ss/0 C, 4.65 GHz (code 18) it is 9.61 uA and
+would pass the row; ff/85 C 11.2-31.3 uA (fault-free 3.2-3.4 uA). The row is typical (tt/27) only, where
+the weakest channel clears it by 10 %. Recommendation: make standby force every code leg on behind its
+standby device (cb = 0 while en = 0): the stack then carries the whole 6b DAC (36 uA at tt/27 C) whatever
+the code, and a lost stack always fails the row. The issue-14 DAC (`cells/pd_bias`) is code-independent in
+this respect: its standby switch `MNR` sits in the reference branch; measured once by hand here (DC, tt/27 C,
+en = 0): 0.15-0.17 nA, and with `MNR` shorted 20.7 uA at codes 0, 19 and 63 alike (the resistor across vdd
+through `MPCR`). When the line takes that DAC (issue 16), plant the tile fault on `MNR`.
+CI: two decks of 3 operating points each, about 20-40 s each (the line's operating point needs gmin
+stepping; KLU saves 20 %). `make driver-sim` also holds each code with the DAC on (pm = 1, clock low) for
+the tile budget's bias-energy figure, and runs ss/0 and ff/85.
+
+The driver's own stack-short fault stays on the driver's standby-cut check (2x), which is a design check of
+the driver, not a substitute for the row.
+
 ## Findings
-- The absolute leakage budget cannot see a lost stack: the driver leaks nanoamperes. The check that
-  catches it is the standby cut, the purpose of the stacked devices.
+- The absolute leakage budget cannot see a lost driver stack: the driver leaks nanoamperes. The check that
+  catches it is the standby cut, the purpose of the stacked devices; the tile row is proven on the bias
+  DAC's stack instead (above).
 - A first NOR2(in, stby) input gate put `pi` low in standby (opposite to idle): the output floated and the
   "stack" was a single off device. The NAND2(in, act) keeps standby = idle.
 - Signal device at the output gave a ~100 mVpp floor at the lowest setting; enable at the output fixed it.
@@ -104,7 +181,13 @@ and simulated at tt/27 C, 4.05 GHz. With legs 6-7 thinned the peak was 300 mVpp,
 the fault thins legs 5-7: peak 257 mVpp (peak_output FAIL), step error 1.54 dB (gain_steps FAIL).
 `make driver-pex-short` (CI) runs tt/27 C at 4.65 GHz and the fault: 2 min on 2 workers.
 
-Results (`make driver-pex`, 578 s on 3 workers; worst channel, extracted (schematic)):
+With the measured pad (this build, tt/27 and ss/0 C at 4.65 GHz): extracted 426 mVpp at tt/27 (schematic 411)
+and 357 mVpp at ss/0 (schematic 323); step error 0.08 dB at tt/27. The extracted view now reads ABOVE the
+schematic (it read 10 % below with the 0.20 pF pad: 448 vs 496 at tt/27, re-run here): the heavy pad costs
+the schematic 17 % and the extracted view 5 %. Not explained yet (open item); the schematic is the lower,
+and its rows are what CI signs. The table below is from the 0.20 pF pad (not re-run: `make driver-pex`).
+
+Results before the pad change (`make driver-pex`, 578 s on 3 workers; worst channel, extracted (schematic)):
 | corner | peak mVpp ext (sch) (>= 300) | worst step error dB ext (<= 0.5) | monotonic | top step 6->7 dB |
 |---|---|---|---|---|
 | tt/27 | 446 (496) | 0.06 | yes | 2.06 |
@@ -133,5 +216,6 @@ higher peak under 300): peak 258 mVpp, step error 1.39 dB, both FAIL.
 The schematic open-leg fault is now legs 5-7 (legs 6-7 left 315 mVpp): peak 250 mVpp, both rows FAIL.
 
 ## Remaining
-The kit pad's own SPICE (`sg13g2_io.spi`) instead of the capacitance, bond-wire inductance, and the XOR's
-drive into the 12 um NAND input.
+Bond-wire inductance; the XOR's drive into the 12 um NAND input; CAL re-fitted on the measured pad (top
+step 2.10-2.17 dB at ss/fs); why the extracted view now reads above the schematic; `make driver-pex` with
+the measured pad at every corner.

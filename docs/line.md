@@ -22,6 +22,37 @@ Session-3 findings that set this up (all measured in this build, schematic view)
 | unstarved tristate-inverter mux closing the ring | T_ring - 64 td_pulse = 208 ps at tt/27, 245 ps at ss/0, 165 ps at ff/85: kappa moved 0.4 % (16 MHz at 4.05 GHz) with the corner | stage 0 is a starved AOI22 (`galop_delay_cell_mux`): everything in the loop is starved; kappa = 1.005-1.010, tracking td |
 | segment gaps | nbase 24, 4 um diodes, 4 um caps: 4.65 GHz at tt/27 fell between segment 2's fastest (115.3 ps) and segment 1's slowest (106.1 ps): +62 MHz | nbase 36, 8 um diodes (half the current per unit), 3.2 um caps, from a fit td = a_k + b_k/(nbase + code) |
 
+## Row definitions (issue 15: `galop/metrics.py`, one per row, called by the line, pex-line and combiner benches)
+
+The line's edge rows were blind to a line running at the wrong rate, and are mended:
+- **edge30_error** = worst |(t_k - t_1) - (k-1) td_cal| / td_cal over edges k = 2..30 (edge 30 the last; edge 0 is
+  the mux stage's, used by no pulse and not measured on the extracted line) and over runs. td_cal is what the
+  calibration SETS: the SAR puts the ring on f_ch / 32 / kappa_reg (the target-count register), so
+  td_cal = T_ring(code) / (64 kappa_reg) of the ring at the calibrated code (= 1/(2 f_est)). A Monte Carlo die is
+  calibrated by its OWN ring (ring.ring_job with the die's mismatch seed): one DAC scales every stage, so the
+  die after its SAR is the die at the nominal code scaled by td_cal / td_cal_die. Before, each die was judged
+  against its own (t30 - t1)/29, zero at edge 30 by construction; pex_line used a typed-in 140 ps. The extracted
+  bench has no ring calibration (its code search runs on the pulse) and uses the SAR's target 1/(2 f_ch).
+- **dbbpsk_shift** = |mean(t_R1 - t_R0) - 1/(2 f_ch)| / (1/(2 f_ch)) on the R0/R1 toggle edges of the combiner's
+  pulse plan (R0 = edges 1..2N, R1 = 2..2N+1, N = 10/10/12), against the CHANNEL's half period; each channel's
+  nominal pulse and the Monte Carlo dies at the 4.05 GHz code. Before, it compared two mean spacings of nearly
+  the same stages: a uniform 2x stage delay gave 0.000 %.
+- edge_mismatch now pools the Monte Carlo dies only (seeds >= 1); the nominal die was pooled with them.
+- Monte Carlo runs (5 ps step) are put on the 2 ps axis by the nominal 2 ps / 5 ps td ratio (0.99918 at tt/27 C
+  code 167) before an absolute reference is applied: the 5 ps step's +0.08-0.4 % is numerical.
+
+CI form on this line (tt/27 C, 8 Monte Carlo dies, 17 Dec, helper): edge30_error 0.110 td (before: 0.088 td; the
+nominal pulses 0.003 td at all three channels; 0.755 td if the dies were NOT recalibrated by their own rings:
+their rings sit -1.71 .. +2.48 % from the nominal one, their pulses -1.77 .. +2.60 %: a common offset of the
+whole die, far above what 29 independent stages average to, which the die's own SAR removes; the shared bias DAC
+and mirrors are the suspects, not yet separated by `make mc-groups`),
+dbbpsk_shift 0.67 % (before 0.32 %), edge_mismatch 1.895 % (before 1.787 % with the nominal die pooled). Planted
+fault: edge30 0.685 td (before 0.655), mismatch 14.67 %: caught. Cost: the 8 + 3 die rings (Monte Carlo and
+fault) are 11 ring runs, 91-127 s each on this loaded host (~1240 CPU-s).
+`make pex-short` (extracted, tt/27 C, 3 Monte Carlo dies at the fastest code 63 = 3533 MHz, where 4.05 and 4.65
+GHz saturate): edge30_error 9.41 td and dbbpsk_shift 31.96 % against 4.65 GHz's 1/(2 f_ch), both FAIL (before:
+0.189 td and 0.29 %, blind to the line being 32 % too slow for that channel); edge_mismatch 1.993 % unchanged.
+
 ## Results (`make sim-short`, session 5, schematic)
 
 Two runs this session. **Run 1** (session 4's taps, late = on<k+2>, NAND3 PMOS 0.5 um) passed all five rows
