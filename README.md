@@ -63,7 +63,7 @@ miss that is not on the unmet list, so the run continues past a listed miss.
 |---|---|---|
 | `refs` / `refs-check` | copies `../shared/references/*` to `docs/references/` / verifies sha256 | make / test |
 | `hand` / `hand-short` | hand analysis: equations + stage sweep (15 corners / tt27 ss0 ff85), regenerates `docs/hand_analysis.{md,json}` | make / test |
-| `sim` / `sim-ci` | line benches (`galop/line_bench.py`, `docs/line.md`): ring f versus code, SAR, pulse edges, Monte Carlo, planted starve fault; `sim` all 256 codes x 15 corners, `sim-ci` the committed codes at tt27/ss0/ff85 | make / test |
+| `sim` / `sim-ci` | line benches (`galop/line_bench.py`, `docs/line.md`): ring f versus code, SAR, pulse edges, Monte Carlo, planted starve fault; `sim` all 256 codes x 15 corners, `sim-ci` the committed codes at tt27 (the CI budget) | make / test |
 | `mc N=500` | 500-run Monte Carlo of the line at tt/27 C | make |
 | `sim-short`, `line-codes` | the SAR at tt27/ss0/ff85 with 20/10/10 Monte Carlo runs; copy its codes to `tests/cases/line_cal_codes.csv` | by hand after a design change |
 | `segment-fit`, `mc-groups`, `stage-floor`, `diff-probe` | sizing aids (print only, sign nothing off) | by hand |
@@ -75,7 +75,8 @@ miss that is not on the unmet list, so the run continues past a listed miss.
 | `stage-layout`, `stage-drc`, `stage-lvs`, `stage-layout-check`, `stage-faults` | issue-14 pseudo-differential stage drawn by hand (`cells/pd_stage/layout.py`) and its 16-stage chain; planted faults incl. an open via | make, test |
 | `stage-sim-short` / `stage-pex-short` / `stage-sim` | the stage's sizing bench (`galop/stage_bench.py`, `docs/stage.md`): range at the segment ends and Monte Carlo, schematic / extracted chain at tt/27 / both views at the five corners and sf/fs 27 C, Monte Carlo 20/10/10 at the 4.05 GHz code, the report table `docs/stage_table.md` (`galop/stage_report.py`) | test / test / make |
 | `setup-kpex`, `kpex-compare`, `kpex-delay` / `kpex-delay-chain` | second extractor klayout-pex in `.venv-kpex` (part of `make setup`); per-net C against Magic (`galop/kpex.py`, `docs/extraction.md`); per delay: both extractors, C only, in the stage bench beside the schematic and Magic RC (`galop/stage_kpex.py`, `docs/extraction.md` "Per delay"), on one stage cell along the chain at tt/27 / on the whole chain at tt/27 and ss/85 | setup / make, test / make |
-| `unmet` / `unmet-full` | the unmet list and the sign-off table against this build's records | end of test / make |
+| `crosscheck` | every reported figure against a second, independent measurement (`galop/crosscheck.py`, `docs/verification.md`) | make, test |
+| `unmet` / `unmet-full` | the unmet list and the sign-off table against this build's records; `make test` then repeats every failed step and error line of the run (`failed-steps`, from `build/test_steps.log`) | end of test / make |
 | `signoff` | the sign-off table alone (`build/signoff/report.json`) | by hand |
 | `datasheet` | not built (on the unmet list) | - |
 
@@ -93,10 +94,12 @@ galop/                   Python: hand.py (equations), pdk.py, ngspice.py, netlis
                          ring.py, sar.py, pulse.py, line_bench.py, spec.py, records.py, signoff.py,
                          segment_fit.py, mismatch_groups.py, stage_floor.py, diff_probe.py (sizing aids),
                          unmet.py (the unmet list's rules), stage_bench.py / stage_pex.py / stage_report.py (issue-14 stage),
-                         kpex.py / stage_kpex.py (second extractor: per net / per delay)
+                         kpex.py / stage_kpex.py (second extractor: per net / per delay),
+                         metrics.py (one definition per spec row), crosscheck.py (second measurements)
 spec/scope.csv           every item of the brief with its make target and proof; spec/unmet.csv what is not met
 tests/                   pytest (tests/cases: our inputs; tests/fixtures: from elsewhere)
-docs/                    hand_analysis.md (generated), references/ (copied by `make refs`)
+docs/                    hand_analysis.md (generated), verification.md (figure cross-checks), tile_budget.md,
+                         references/ (copied by `make refs`)
 ```
 
 Every cell is one jinja2 template that renders both the simulation netlist (kit devices are
@@ -119,9 +122,11 @@ what was simulated. Ideal sources and load capacitors live only in the benches (
 How to run each line bench:
 
 ```
-make sim-ci            # CI form (in make test): tt/27, ss/0, ff/85 at the committed SAR codes (tests/cases/line_cal_codes.csv):
-                       #   each code checked against its neighbours (still the SAR's answer?), pulses,
-                       #   8 MC at tt + 3 at ss/ff (indicative: the rows need 20/10), planted fault on 2 seeds
+make sim-ci            # CI form (in make test): tt/27 only (the 60-minute budget) at the committed SAR codes
+                       #   (tests/cases/line_cal_codes.csv): each code checked against its neighbours (still the
+                       #   SAR's answer?), pulses, 4 MC dies each calibrated by its own ring (indicative: the row
+                       #   needs 20), planted fault on the nominal run + 1 seed; ss/0 and ff/85 are listed as not
+                       #   run in CI
 make sim-short         # tt/27, ss/0, ff/85: kappa characterised at tt/27, the whole SAR per channel (ring
                        #   runs on demand), pulses, 20+10+10 MC, fault
 make line-codes        # copy sim-short's codes to tests/cases/line_cal_codes.csv (commit it after a design change)
@@ -161,5 +166,15 @@ issues. All packages are pinned in `pyproject.toml`.
   device per finger, so an extracted Monte Carlo draws dL per finger where the schematic draws it once.
 - klayout-pex 0.6.12 writes a wrong netlist for a hierarchical GDS (every parasitic at the top level under the
   subcell's local net names): extract a flattened GDS (galop/stage_kpex.py refuses hierarchical netlists).
+- The kit's PCell library (`sg13g2_pycell_lib/__init__.py`) preprocesses modules into
+  `tempfile.gettempdir()/<module>_pre.py`, a fixed name, and deletes it after importing: two processes that import
+  it at once race and one dies with FileNotFoundError (`/tmp/via_stack_code_pre.py`; 1 of 6 parallel imports
+  failed here). It failed CI's kpex-delay on 17 Dec. `galop.layout.kit.db()` gives each import a private
+  temporary folder (tests/test_layout.py imports it in 6 processes at once).
+- The kit's analog pad `sg13g2_IOPadAnalog` (libs.ref/sg13g2_io/spice) simulates in DC and AC (with its rppd bulk
+  `sub!` tied) but not in transient: the secondary protection's `dantenna` (darea model: 0.7 us transit time, soft
+  breakdown) behind its 587 ohm stalls ngspice. Its schematic holds 0.16 pF; its extracted layout with the bond
+  pad 0.71-0.73 pF (the bond pad model in sg13g2_bondpad.lib is an empty placeholder). The driver benches load
+  the output with the measured admittance (docs/driver.md).
 - The kit's rppd poly resistor (cells/pd_bias) has TC1 170 ppm/K and +/-10 % sheet resistance over
   res_bcs/res_wcs; galop/pdk.py pairs res_wcs with ss and res_bcs with ff (the pessimistic pairing).
