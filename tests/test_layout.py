@@ -224,3 +224,15 @@ def test_kit_pycell_import_is_safe_in_parallel():
              for _ in range(6)]
     outs = [(p.wait(), p.stdout.read().decode()[-300:]) for p in procs]
     assert all(rc == 0 for rc, _ in outs), outs
+
+
+def test_committed_plots_are_small():
+    """The brief: committed plots < 300 kB (300 000 bytes); galop.layout.png keeps its views under MAX_BYTES."""
+    import subprocess
+    from galop import ROOT
+    from galop.layout import png
+    assert png.MAX_BYTES < 300_000
+    files = subprocess.run(["git", "ls-files", "*.png"], cwd=ROOT, capture_output=True, text=True).stdout.split()
+    assert files, "no committed plot found: git ls-files failed?"
+    big = [(f, (ROOT / f).stat().st_size) for f in files if (ROOT / f).is_file() and (ROOT / f).stat().st_size >= 300_000]
+    assert not big, f"plots of 300 kB or more: {big}"

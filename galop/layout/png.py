@@ -5,7 +5,11 @@ from pathlib import Path
 from . import kit
 
 
-def render(gds: Path, png: Path, width=1200, max_kb=300):
+#: committed views stay under the brief's 300 kB (decimal: 300 000 bytes), with a margin
+MAX_BYTES = 280_000
+
+
+def render(gds: Path, png: Path, width=1200, max_bytes=MAX_BYTES):
     kit.db()
     import klayout.lay as lay
     v = lay.LayoutView()
@@ -19,10 +23,10 @@ def render(gds: Path, png: Path, width=1200, max_kb=300):
     png = Path(png)
     png.parent.mkdir(parents=True, exist_ok=True)
     v.save_image(str(png), width, h)
-    kb = png.stat().st_size / 1024
-    if kb > max_kb and width > 300:
-        return render(gds, png, int(width * 0.7), max_kb)
-    return png, kb
+    n = png.stat().st_size
+    if n > max_bytes and width > 300:
+        return render(gds, png, int(width * 0.8), max_bytes)
+    return png, n / 1000
 
 
 if __name__ == "__main__":
