@@ -78,8 +78,11 @@ beside vdd, with vn/vp as 1 um Metal1 + Metal2 buses; a/ab enter on the left edg
 leave on the right, so stages join by abutment.
 Stage pitch 12.38 um, height 31.41 um, 389 um2 (previous floorplan with the late inverter and its dummy:
 13.23 x 30.50 um); the 16-stage chain 198.08 x 31.41 um. Kit DRC (full deck, `--no_density`) clean, LVS deep
-PASS (chain and stage), layout check PASS; planted faults caught (`make stage-faults`): spacing cut (DRC M2.b),
-vbn-vbp short, footer at half width, one via left out of op (an open), NMOS ring left out. The same checks
+PASS (chain and stage), layout check PASS; planted faults caught (`make stage-faults`), each at its check's limit
+(issue 15): a floating Metal2 bar 10 nm below M2.b (0.21 um, read from the kit deck's rule JSON) fails DRC and the
+same bar exactly at 0.21 um passes; vbn-vbp short, footer at half width, MNA 10 nm narrower, the footer with one
+finger fewer and one via left out of op (an open) fail LVS; the NMOS ring left out and the NMOS ring closed but
+uncontacted fail the layout check. The same checks
 pass with the first-cut sizes, a smaller core (2/4, keeper 0.6/1.2), inverters 4.5/9 with keeper 1.5/3 and
 footers 48/96 in 12 fingers (pitch 15.42 um: the window gate's NMOS stack sits beside the wider footer), and
 inverters 5/10 with a 2/0.6 first tap.
