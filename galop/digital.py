@@ -21,7 +21,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import BUILD, ROOT, GalopError
+from . import BUILD, ROOT, SPEC, GalopError
 from . import pdk, records, ring, unmet
 from .sar import sar, target_ring_mhz_abs
 
@@ -100,6 +100,7 @@ def find_table() -> tuple:
     for name in ("digital_ring_table_sim_full.csv", "digital_ring_table_sim_short.csv"):
         p = SIM_CASES / name
         if p.is_file():
+            check_provenance(p)        # a committed copy must come from the line as it is now (stale: error)
             return p, True
     return SYNTH_TABLE, False
 
@@ -169,24 +170,168 @@ def load_targets(table_path: Path, keys=None) -> tuple:
         raise GalopError(f"{p}: not a SAR result of galop.line_bench ({e!r}); rerun make sim-short") from None
 
 
-def copy_sim_table(form: str = "short") -> list:
+# ---------------------------------------------------------------- the simulated table's provenance
+
+#: the bench templates the ring table (ring runs) and its SAR result (kappa: nominal pulse runs) come from
+LINE_BENCH_TEMPLATES = ("line32/tb_ring.sp.j2", "line32/tb_pulse.sp.j2")
+LINE_TABLE_FIX = "make sim-short digital-table"
+LINE_INPUT_NAMES = {"line_netlist": "the line netlist (cells/line32/line32.sp.j2 + cells/delay_cell + cells/starve_bias "
+                                    "+ galop/sizing.py via galop/netlist.py)"}
+
+
+def _sha(text: str) -> str:
+    import hashlib
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def line_table_inputs() -> dict:
+    """What the line's ring table is made from, hashed: the line's netlist as galop.netlist.line32() renders
+    it for simulation (cells/line32/line32.sp.j2 with the stage and bias templates it includes and
+    galop/sizing.py's SIZES, through galop/netlist.py) and the ring and pulse bench templates
+    (cells/line32/tb_*.sp.j2). A change in any of them that changes the netlist or a bench changes a hash;
+    an edit that leaves the rendered netlist as it was (a comment in sizing.py) does not."""
+    from . import CELLS, netlist
+    out = {"line_netlist": _sha(netlist.line32())}
+    for t in LINE_BENCH_TEMPLATES:
+        out[f"cells/{t}"] = _sha((CELLS / t).read_text())
+    return out
+
+
+def provenance_file(table: Path) -> Path:
+    """tests/cases/digital_ring_table_sim_short.csv -> digital_ring_table_sim_short.source.json"""
+    return Path(table).with_suffix(".source.json")
+
+
+def write_provenance(table: Path, sar_json: Path, made_by: str, inputs: dict = None) -> Path:
+    p = provenance_file(table)
+    d = dict(made_by=made_by, fix=LINE_TABLE_FIX, inputs=inputs or line_table_inputs(),
+             table_sha256=_sha(Path(table).read_text()),
+             sar_sha256=_sha(Path(sar_json).read_text()) if sar_json and Path(sar_json).is_file() else None)
+    p.write_text(json.dumps(d, indent=1) + "\n")
+    return p
+
+
+def check_provenance(table: Path) -> dict:
+    """The committed table must have been made from the line as it is now: the hashes stored beside it
+    (provenance_file) against line_table_inputs(), and the table and its SAR result against their own
+    stored hashes (a hand edit). Raises a one-line GalopError naming the file and the fix."""
+    table = Path(table)
+    p = provenance_file(table)
+    rel = table.relative_to(ROOT) if table.is_relative_to(ROOT) else table
+    if not p.is_file():
+        raise GalopError(f"{rel}: no {p.name} beside it (what the table was made from); run `{LINE_TABLE_FIX}`")
+    try:
+        d = json.loads(p.read_text())
+        stored, t_sha, s_sha = d["inputs"], d["table_sha256"], d.get("sar_sha256")
+    except (json.JSONDecodeError, KeyError, TypeError) as e:
+        raise GalopError(f"{p.relative_to(ROOT) if p.is_relative_to(ROOT) else p}: unreadable ({e!r}); "
+                         f"run `{LINE_TABLE_FIX}`") from None
+    now = line_table_inputs()
+    changed = sorted(LINE_INPUT_NAMES.get(k, k) for k in set(now) | set(stored) if now.get(k) != stored.get(k))
+    if changed:
+        raise GalopError(f"{rel}: stale: made from another line ({', '.join(changed)} changed since); "
+                         f"run `{LINE_TABLE_FIX}` and commit the table")
+    if _sha(table.read_text()) != t_sha:
+        raise GalopError(f"{rel}: edited after it was made (its hash differs from {p.name}); run `{LINE_TABLE_FIX}`")
+    sj = targets_file(table)
+    if s_sha is not None and (not sj.is_file() or _sha(sj.read_text()) != s_sha):
+        raise GalopError(f"{sj.relative_to(ROOT) if sj.is_relative_to(ROOT) else sj}: missing or edited after it "
+                         f"was made (hash in {p.name}); run `{LINE_TABLE_FIX}`")
+    return d
+
+
+def _cached_decks_match(table: Path, tag: str) -> tuple:
+    """(checked, mismatched): for each row of a line-bench table, the ring deck cached in build/sim/<tag>/
+    (galop.ring: meas.json holds the deck text) must contain the line netlist rendered now."""
+    from . import netlist
+    line = netlist.line32()
+    n, bad = 0, []
+    for r in ring.read_csv(table):
+        f = BUILD / "sim" / tag / f"ring_{r['corner']}_{int(r['temp']) if r['temp'] == int(r['temp']) else r['temp']}_{r['code']}" / "meas.json"
+        if not f.is_file():
+            continue
+        n += 1
+        if line not in json.loads(f.read_text()).get("deck", ""):
+            bad.append(f.parent.name)
+    return n, bad
+
+
+def copy_sim_table(form: str = "short", src_dir: Path = None, made_by: str = None) -> list:
     """`make digital-table`: commit-sized copies of the line bench's table and SAR result for CI:
-    build/line32/{ring,sar}_line_<form>.{csv,json} -> tests/cases/digital_{ring,sar}_table_sim_<form>.{csv,json}."""
-    src = BUILD / "line32" / f"ring_line_{form}.csv"
+    build/line32/{ring,sar}_line_<form>.{csv,json} (or src_dir) -> tests/cases/digital_{ring,sar}_table_sim_<form>
+    .{csv,json}, with the hashes of what it was made from beside it (check_provenance). The table's ring decks
+    cached under build/sim/ must hold the line netlist rendered now (else the table is older than the line)."""
+    src_dir = Path(src_dir or BUILD / "line32")
+    src = src_dir / f"ring_line_{form}.csv"
     if not src.is_file():
         raise GalopError(f"{src}: no simulated ring table; run `make sim-short` (or `make sim` for full) first")
+    built = json.loads(provenance_file(src).read_text()) if provenance_file(src).is_file() else {}
+    tag = built.get("tag", f"line_{form}")
+    if built and built.get("inputs") != line_table_inputs():
+        raise GalopError(f"{src}: made from another line (hashes in {provenance_file(src).name} differ from now); "
+                         "rerun `make digital-table-sim` (or `make sim-short digital-table`)")
+    n, bad = _cached_decks_match(src, tag)
+    if bad:
+        raise GalopError(f"{src}: made from another line netlist (ring decks {', '.join(bad[:3])} under build/sim/{tag} "
+                         f"differ from galop.netlist.line32() now); rerun `make sim-short` first")
+    if n == 0:
+        raise GalopError(f"{src}: none of its ring decks is cached under build/sim/{tag}, so what it was made from "
+                         "cannot be checked; rerun `make sim-short` in this build first")
     out = [SIM_CASES / f"digital_ring_table_sim_{form}.csv"]
     ring.write_csv(ring.read_csv(src), out[0])
     sj = targets_file(src)
     if sj.is_file():
         d = json.loads(sj.read_text())
         keep = ("corner", "temp", "channel_ghz", "code", "target_ring_mhz", "f_ring_mhz", "visited")
-        small = {k: v for k, v in d.items() if k != "cal"}
+        small = {k: v for k, v in d.items() if k not in ("cal", "source")}
         small["cal"] = [{k: r[k] for k in keep if k in r} for r in d.get("cal", [])]
-        small["source"] = f"copied from {sj.relative_to(ROOT)} by `make digital-table`"
+        how = "make digital-table-sim" if tag == "digital_line_short" else "make digital-table"
+        small["source"] = f"copied from {sj.relative_to(ROOT) if sj.is_relative_to(ROOT) else sj} by `{how}`"
         out.append(SIM_CASES / f"digital_sar_table_sim_{form}.json")
         out[1].write_text(json.dumps(small, indent=1) + "\n")
+    out.append(write_provenance(out[0], out[1] if len(out) > 1 else None,
+                                made_by or f"make sim-short + make digital-table ({n} ring decks checked against "
+                                "the line netlist)"))
     return out
+
+
+LINE_SHORT_DIR = OUT / "line_short"
+
+
+def sim_line_table(form: str = "short") -> Path:
+    """The smallest run that gives `make sim-short`'s ring table and SAR result (no pulses beyond kappa, no
+    Monte Carlo, no fault): the segment ends (codes 0/63 of each cap segment) at tt/27, ss/0, ff/85, kappa per
+    channel characterised at tt/27 C (galop.line_bench.characterise_kappa: SAR plus a nominal pulse run), and
+    the SAR per channel and corner (galop.line_bench.calibrate), the same functions make sim-short runs.
+    Own run folders (tag digital_line_short): the decks are the same text as sim-short's. GALOP_JOBS workers.
+    Writes build/digital/line_short/{ring,sar}_line_short.{csv,json} and the inputs' hashes."""
+    from concurrent.futures import ProcessPoolExecutor
+    from . import line_bench, ngspice
+    from .hand import SHORT_CORNERS
+    if form != "short":
+        raise GalopError("sim_line_table: only the short form (tt/27, ss/0, ff/85); `make sim` makes the full table")
+    tag = "digital_line_short"
+    inputs = line_table_inputs()         # before the runs: what the decks are rendered from
+    t0 = time.time()
+    with ProcessPoolExecutor(max_workers=ngspice.workers()) as pool:
+        tab = line_bench.Table(pool, tag)
+        for (c, t) in SHORT_CORNERS:
+            for code in (0, 63, 64, 127, 128, 191, 192, 255):
+                tab.submit(c, t, code)
+        print(f"line table: {len(tab.fut)} segment-end ring runs submitted on {ngspice.workers()} workers", flush=True)
+        kappa = line_bench.characterise_kappa(pool, tab, tag)
+        cal = line_bench.calibrate(tab, SHORT_CORNERS, kappa)
+        rows = [f.result() for f in list(tab.fut.values())]     # every submitted run, segment ends included
+    LINE_SHORT_DIR.mkdir(parents=True, exist_ok=True)
+    table = ring.write_csv(rows, LINE_SHORT_DIR / f"ring_line_{form}.csv")
+    sj = LINE_SHORT_DIR / f"sar_line_{form}.json"
+    sj.write_text(json.dumps(dict(kappa={str(k): v for k, v in kappa.items()}, cal=cal), indent=1))
+    d = json.loads(write_provenance(table, sj, "python -m galop.digital line-table").read_text())
+    d["tag"] = tag
+    provenance_file(table).write_text(json.dumps(d, indent=1) + "\n")
+    print(f"line table: {len(rows)} ring runs, kappa " + ", ".join(f"{ch} GHz {k:.4f}" for ch, k in kappa.items())
+          + f" ({time.time() - t0:.0f} s); wrote {table} and {sj.name}", flush=True)
+    return table
 
 
 def early_stop_rf_mhz() -> float:
@@ -522,12 +667,610 @@ def run_all(view: str, defines=(), jobs=2) -> int:
     return unmet.gate([] if n == 0 else [name], who=f"digital {view}")
 
 
+# ---------------------------------------------------------------- the timing spec (spec/timing.csv)
+#
+# spec/timing.csv is our own table (the brief's spec/spec.csv stays frozen): clocks, the ring margin, input and
+# output delays, design rules, derates, the RC corners and the STA corners (liberty + RC + check). flow/
+# constraint.sdc is GENERATED from it (`make digital-sdc`); a test parses the SDC back and compares it with the
+# table row by row, and compares the ORFS configuration (flow/config.mk) and flow/sta.tcl with it.
+
+TIMING_CSV = SPEC / "timing.csv"
+TIMING_COLUMNS = ["name", "kind", "value", "unit", "object", "ref", "reason"]
+NUMERIC_KINDS = {"margin": "%", "clock": "ns", "input_delay": "ns", "output_delay": "ns", "load": "pF",
+                 "max_transition": "ns", "max_capacitance": "pF", "derate": "-"}
+OTHER_KINDS = {"clock_groups", "false_path", "rc", "corner"}
+CORNER_CHECKS = ("setup", "hold", "report")
+SDC_FILE = ROOT / "flow" / "constraint.sdc"
+CONFIG_MK = ROOT / "flow" / "config.mk"
+STA_TCL = ROOT / "flow" / "sta.tcl"
+RING_TABLE_CI = SIM_CASES / "digital_ring_table_sim_short.csv"     # what the ring clock is derived from
+HAND_JSON = ROOT / "docs" / "hand_analysis.json"                  # 15-corner stage sweep (make hand)
+
+
+def _rel(p) -> str:
+    p = Path(p)
+    return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
+
+
+def load_timing(path: Path = TIMING_CSV) -> dict:
+    """{name: row} in file order; numeric kinds get a float 'value'. Every row needs a reason."""
+    path = Path(path)
+    if not path.is_file():
+        raise GalopError(f"{_rel(path)}: timing table missing; restore spec/timing.csv from git")
+    rows = {}
+    with open(path, newline="") as f:
+        rd = csv.reader(f)
+        if next(rd, None) != TIMING_COLUMNS:
+            raise GalopError(f"{_rel(path)}:1: header must be {','.join(TIMING_COLUMNS)}; fix the table header")
+        for n, rec in enumerate(rd, start=2):
+            if not rec or not any(rec):
+                continue
+            if len(rec) != len(TIMING_COLUMNS):
+                raise GalopError(f"{_rel(path)}:{n}: {len(rec)} fields, expected {len(TIMING_COLUMNS)}; fix the row")
+            r = dict(zip(TIMING_COLUMNS, (x.strip() for x in rec)), line=n)
+            if r["kind"] not in NUMERIC_KINDS and r["kind"] not in OTHER_KINDS:
+                raise GalopError(f"{_rel(path)}:{n}: kind '{r['kind']}' unknown; use one of "
+                                 f"{', '.join(sorted(set(NUMERIC_KINDS) | OTHER_KINDS))}")
+            if not r["name"] or r["name"] in rows:
+                raise GalopError(f"{_rel(path)}:{n}: name '{r['name']}' empty or repeated; fix the row")
+            if not r["reason"]:
+                raise GalopError(f"{_rel(path)}:{n}: row {r['name']} has no reason; every row states why")
+            if r["kind"] in NUMERIC_KINDS:
+                try:
+                    r["value"] = float(r["value"])
+                except ValueError:
+                    raise GalopError(f"{_rel(path)}:{n}: value '{r['value']}' of {r['name']} is not a number") from None
+                if r["unit"] != NUMERIC_KINDS[r["kind"]]:
+                    raise GalopError(f"{_rel(path)}:{n}: unit of {r['name']} must be {NUMERIC_KINDS[r['kind']]}")
+            rows[r["name"]] = r
+    clocks = {r["name"] for r in rows.values() if r["kind"] == "clock"}
+    rcs = {r["name"] for r in rows.values() if r["kind"] == "rc"}
+    for r in rows.values():
+        where = f"{_rel(path)}:{r['line']}"
+        if r["kind"] in ("input_delay", "output_delay") and r["ref"] not in clocks:
+            raise GalopError(f"{where}: {r['name']} refers to clock '{r['ref']}', not a clock row; fix the row")
+        if r["kind"] == "corner":
+            if r["object"] not in CORNER_CHECKS or r["ref"] not in rcs:
+                raise GalopError(f"{where}: corner {r['name']} needs object in {CORNER_CHECKS} and ref naming an "
+                                 "rc row; fix the row")
+            if not (kit_stdcell() / "lib" / r["value"]).is_file():
+                raise GalopError(f"{where}: liberty {r['value']} not in the kit ({kit_stdcell() / 'lib'}); "
+                                 "name a file of libs.ref/sg13g2_stdcell/lib")
+    for need in ("setup", "hold"):
+        if sum(r["kind"] == "corner" and r["object"] == need for r in rows.values()) != 1:
+            raise GalopError(f"{_rel(path)}: exactly one corner row must carry the {need} check; fix the table")
+    return rows
+
+
+def sta_corners(t: dict) -> list:
+    """Corner rows in table order: [{name, liberty, check, rc}]."""
+    return [dict(name=r["name"], liberty=r["value"], check=r["object"], rc=r["ref"])
+            for r in t.values() if r["kind"] == "corner"]
+
+
+def ring_f_max(table: Path = RING_TABLE_CI) -> tuple:
+    """(f_ring_mhz, corner, temp, code) of the fastest ring entry of the line's simulated table."""
+    rows = ring.read_csv(table)
+    r = max(rows, key=lambda r: r["f_ring_mhz"])
+    return r["f_ring_mhz"], r["corner"], int(r["temp"]), r["code"]
+
+
+def ring_period_ns(f_mhz: float, margin_pct: float) -> float:
+    """The ring clock: the fastest ring plus the margin, rounded DOWN to 10 ps (never looser than derived)."""
+    return math.floor(1e3 / (f_mhz * (1 + margin_pct / 100)) * 100) / 100
+
+
+def hand_corner_ratio(path: Path = HAND_JSON, ref: str = "ff/85", code: str = "63") -> tuple:
+    """Across the hand analysis's 15-corner stage sweep: max over corners of td(ref)/td(corner) at the fastest
+    code, minus 1, in % (how much faster than the table's fastest corner another corner runs), and that corner."""
+    try:
+        td = json.loads(Path(path).read_text())["td_table"]
+        worst = max((td[ref][code] / d[code], k) for k, d in td.items())
+    except (OSError, KeyError, ValueError, TypeError, ZeroDivisionError) as e:
+        raise GalopError(f"{_rel(path)}: no td_table with {ref} code {code} ({e!r}); run `make hand`") from None
+    return (worst[0] - 1) * 100, worst[1]
+
+
+def check_ring_clock(t: dict, table: Path = RING_TABLE_CI, hand: Path = HAND_JSON) -> list:
+    """The ring clock row against its derivation: period = ring_period_ns(fastest ring of the table, margin);
+    the table's fastest corner must be the fastest of its corners (it is a segment end) and the margin must
+    exceed how much faster any of the 15 hand-analysis corners runs than that corner. Mismatch messages."""
+    out = []
+    f, c, temp, code = ring_f_max(table)
+    margin = t["ring_margin"]["value"]
+    want = ring_period_ns(f, margin)
+    if abs(t["ring"]["value"] - want) > 1e-9:
+        out.append(f"row ring: period {t['ring']['value']} ns but the fastest ring of {_rel(table)} ({f:.2f} MHz at "
+                   f"{c}/{temp} code {code}) plus ring_margin {margin:g} % gives {want} ns")
+    extra, corner = hand_corner_ratio(hand, f"{c}/{temp}", str(code))
+    if extra >= margin:
+        out.append(f"row ring_margin: {margin:g} % does not cover the hand analysis's {corner}, {extra:.1f} % faster "
+                   f"than {c}/{temp} at code {code}")
+    return out
+
+
+def _ports(obj: str) -> str:
+    return f"[get_ports {{{obj}}}]" if " " in obj or "*" in obj else f"[get_ports {obj}]"
+
+
+def sdc_text(t: dict) -> str:
+    """flow/constraint.sdc from the table: one command per row (with the row's name and reason as a comment)."""
+    out = [f"# GENERATED from spec/timing.csv by `make digital-sdc` (python -m galop.digital sdc): do not edit;",
+           "# edit the table and regenerate. tests/test_digital_timing.py parses this file back and compares it",
+           "# with the table row by row. Units: ns, pF (the kit liberty's)."]
+    clocks = [r for r in t.values() if r["kind"] == "clock"]
+    for r in t.values():
+        k, v = r["kind"], r["value"]
+        cmd = None
+        if k == "clock":
+            cmd = f"create_clock -name {r['name']} -period {v:g} {_ports(r['object'])}"
+        elif k == "clock_groups":
+            cmd = f"set_clock_groups -{r['value']} " + " ".join(f"-group {{{c}}}" for c in r["object"].split())
+        elif k in ("input_delay", "output_delay"):
+            cmd = f"set_{k} {v:g} -clock {r['ref']} {_ports(r['object'])}"
+        elif k == "false_path":
+            cmd = f"set_false_path -{r['value']} {_ports(r['object'])}"
+        elif k in ("load", "max_transition", "max_capacitance"):
+            obj = f"[{r['object']}]" if r["object"] in ("all_outputs", "current_design") else _ports(r["object"])
+            cmd = f"set_{k} {v:g} {obj}"
+        elif k == "derate":
+            cmd = f"set_timing_derate -{r['object']} {v:g}"
+        if cmd:
+            out.append(f"# {r['name']}: {r['reason']}".replace("-period", "period"))
+            out.append(cmd)
+    if not clocks:
+        raise GalopError(f"{_rel(TIMING_CSV)}: no clock rows; the SDC needs at least one clock")
+    return "\n".join(out) + "\n"
+
+
+_SDC_PORTS = r"\[get_ports (?:\{([^}]*)\}|(\S+?))\]"
+
+
+def parse_sdc(text: str) -> tuple:
+    """Read an SDC written in the subset sdc_text uses (independently of it): ({key: (value, where)}, [errors]).
+    key: ('clock', name, port) -> period; ('clock_groups', kind, groups); (delay kind, clock, ports) -> value;
+    ('false_path', dir, port); ('load'|'max_transition'|'max_capacitance', object) -> value;
+    ('derate', late|early) -> value. Unknown commands are errors (a constraint not in the table)."""
+    got, errs = {}, []
+    pats = [
+        (r"create_clock -name (\S+) -period (\S+) " + _SDC_PORTS + "$",
+         lambda m: (("clock", m[1], (m[3] or m[4]).strip()), float(m[2]))),
+        (r"set_clock_groups -(\w+)((?: -group \{[^}]*\})+)$",
+         lambda m: (("clock_groups", m[1], " ".join(re.findall(r"\{([^}]*)\}", m[2]))), None)),
+        (r"set_(input_delay|output_delay) (\S+) -clock (\S+) " + _SDC_PORTS + "$",
+         lambda m: ((m[1], m[3], " ".join((m[4] or m[5]).split())), float(m[2]))),
+        (r"set_false_path -(to|from|through) " + _SDC_PORTS + "$",
+         lambda m: (("false_path", m[1], " ".join((m[2] or m[3]).split())), None)),
+        (r"set_(load|max_transition|max_capacitance) (\S+) \[(all_outputs|current_design)\]$",
+         lambda m: ((m[1], m[3]), float(m[2]))),
+        (r"set_(load|max_transition|max_capacitance) (\S+) " + _SDC_PORTS + "$",
+         lambda m: ((m[1], " ".join((m[3] or m[4]).split())), float(m[2]))),
+        (r"set_timing_derate -(late|early) (\S+)$", lambda m: (("derate", m[1]), float(m[2]))),
+    ]
+    for n, line in enumerate(text.splitlines(), start=1):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        for pat, fn in pats:
+            m = re.match(pat, s)
+            if m:
+                try:
+                    key, val = fn(m)
+                except ValueError:
+                    errs.append(f"line {n}: '{s}': value is not a number")
+                    break
+                if key in got:
+                    errs.append(f"line {n}: '{s}' repeats a constraint of line {got[key][1]}")
+                got[key] = (val, n)
+                break
+        else:
+            errs.append(f"line {n}: '{s}' is not a constraint of spec/timing.csv")
+    return got, errs
+
+
+def table_constraints(t: dict) -> dict:
+    """The table's rows as parse_sdc keys: {key: (value, row name)}."""
+    out = {}
+    for r in t.values():
+        k, v = r["kind"], r["value"]
+        if k == "clock":
+            out[("clock", r["name"], r["object"])] = (v, r["name"])
+        elif k == "clock_groups":
+            out[("clock_groups", r["value"], r["object"])] = (None, r["name"])
+        elif k in ("input_delay", "output_delay"):
+            out[(k, r["ref"], " ".join(r["object"].split()))] = (v, r["name"])
+        elif k == "false_path":
+            out[("false_path", r["value"], r["object"])] = (None, r["name"])
+        elif k in ("load", "max_transition", "max_capacitance"):
+            out[(k, " ".join(r["object"].split()))] = (v, r["name"])
+        elif k == "derate":
+            out[("derate", r["object"])] = (v, r["name"])
+    return out
+
+
+def compare_sdc(t: dict, text: str) -> list:
+    """Row by row: every constraint row of the table is in the SDC with the same value, and the SDC holds
+    nothing else. Returns mismatch messages (empty: they agree)."""
+    got, out = parse_sdc(text)
+    want = table_constraints(t)
+    for key, (v, name) in want.items():
+        if key not in got:
+            out.append(f"row {name}: not in the SDC ({' '.join(map(str, key))})")
+        elif v is not None and abs(got[key][0] - v) > 1e-9 * max(1.0, abs(v)):
+            out.append(f"row {name}: table {v:g}, SDC line {got[key][1]} {got[key][0]:g}")
+    for key, (v, n) in got.items():
+        if key not in want:
+            out.append(f"SDC line {n}: {' '.join(map(str, key))} has no row in spec/timing.csv")
+    return out
+
+
+def _mk_vars(text: str) -> dict:
+    out = {}
+    for line in re.sub(r"\\\n", " ", text).splitlines():
+        m = re.match(r"\s*(?:export\s+)?([A-Z_][A-Z0-9_]*)\s*[:?]?=\s*(.*)$", line)
+        if m:
+            out[m.group(1)] = " ".join(m.group(2).split("#")[0].split())
+    return out
+
+
+def compare_flow(t: dict, config_text: str, sta_text: str) -> list:
+    """flow/config.mk and flow/sta.tcl against the corner rows: ORFS optimises at the setup and hold corners
+    (CORNERS, in table order) with the kit's liberty files named there (not the ORFS platform's copies), the
+    per-corner layer RC that galop.digital writes from the rc rows (LAYER_PARASITICS_FILE), and the SDC
+    generated from the table; sta.tcl hard-codes no liberty, RC file, clock or SDC (galop.digital hands it
+    the corner's from the table). Returns mismatch messages."""
+    out = []
+    v = _mk_vars(config_text)
+    opt = [c for c in sta_corners(t) if c["check"] in ("setup", "hold")]
+    if v.get("CORNERS", "").split() != [c["name"] for c in opt]:
+        out.append(f"config.mk CORNERS '{v.get('CORNERS', '')}': the table's setup/hold corners are "
+                   f"'{' '.join(c['name'] for c in opt)}'")
+    for c in sta_corners(t):
+        key = "TYP_LIB_FILES" if c["check"] == "report" else f"{c['name'].upper()}_LIB_FILES"
+        val = v.get(key, "")
+        if not (val.endswith("/" + c["liberty"]) and "libs.ref/sg13g2_stdcell/lib/" in val and len(val.split()) == 1):
+            out.append(f"config.mk {key} '{val}': row {c['name']} names the kit's libs.ref/sg13g2_stdcell/lib/"
+                       f"{c['liberty']}")
+    if v.get("LIB_FILES", "") != "$(TYP_LIB_FILES)":
+        out.append(f"config.mk LIB_FILES '{v.get('LIB_FILES', '')}': must be $(TYP_LIB_FILES) (synthesis and reports)")
+    if v.get("LAYER_PARASITICS_FILE", "") != "$(GALOP_LAYER_RC)":
+        out.append("config.mk LAYER_PARASITICS_FILE: must be $(GALOP_LAYER_RC) (the per-corner layer RC of the rc rows)")
+    if not v.get("SDC_FILE", "").endswith("/flow/constraint.sdc"):
+        out.append(f"config.mk SDC_FILE '{v.get('SDC_FILE', '')}': must be the generated flow/constraint.sdc")
+    body = "\n".join(l for l in sta_text.splitlines() if not l.strip().startswith("#"))
+    for need in ("$::env(LIB)", "$::env(SDC)", "$::env(RC_TCL)", "$::env(RCX_RULES)", "$::env(CORNER)"):
+        if need not in body:
+            out.append(f"sta.tcl: does not read {need} (the corner's settings come from the table)")
+    for bad, what in ((r"\.lib\b", "a liberty file"), (r"\.rules\b", "an RC rules file"), (r"create_clock|-period", "a clock"),
+                      (r"\.sdc\b", "an SDC file")):
+        if re.search(bad, body):
+            out.append(f"sta.tcl: hard-codes {what}; it must come from the table through galop.digital")
+    return out
+
+
+def liberty_limits(lib: Path) -> dict:
+    """From a liberty file: the largest slew index (ns), the load indices and the pins' max_capacitance values."""
+    txt = Path(lib).read_text()
+    idx1 = [float(x) for m in re.finditer(r'index_1 \("([^"]*)"\)', txt) for x in m.group(1).split(",")]
+    caps = sorted({float(x) for x in re.findall(r"\bmax_capacitance : ([\d.]+);", txt)})
+    return dict(max_slew_index=max(idx1), pin_max_caps=caps)
+
+
+def check_design_rules(t: dict) -> list:
+    """max_transition: at most 15 % of the fastest clock's period and no more than the setup liberty's largest
+    slew index; max_capacitance: at least the heaviest load row (else no driver can meet it) and one of the
+    pins' characterised limits of the setup liberty, at least drive 2's. Mismatch messages."""
+    out = []
+    setup = next(c for c in sta_corners(t) if c["check"] == "setup")
+    lim = liberty_limits(kit_stdcell() / "lib" / setup["liberty"])
+    fastest = min(r["value"] for r in t.values() if r["kind"] == "clock")
+    mt = next((r for r in t.values() if r["kind"] == "max_transition"), None)
+    mc = next((r for r in t.values() if r["kind"] == "max_capacitance"), None)
+    if mt is None or mc is None:
+        return ["the table needs a max_transition and a max_capacitance row"]
+    if mt["value"] > 0.15 * fastest + 1e-12:
+        out.append(f"row {mt['name']}: {mt['value']:g} ns is more than 15 % of the fastest clock period ({fastest:g} ns)")
+    if mt["value"] > lim["max_slew_index"]:
+        out.append(f"row {mt['name']}: {mt['value']:g} ns is beyond the liberty's slew index ({lim['max_slew_index']:g} ns)")
+    heaviest = max((r["value"] for r in t.values() if r["kind"] == "load"), default=0.0)
+    if mc["value"] < heaviest:
+        out.append(f"row {mc['name']}: {mc['value']:g} pF is below the heaviest load row ({heaviest:g} pF): no driver can meet it")
+    if mc["value"] not in lim["pin_max_caps"] or mc["value"] > lim["pin_max_caps"][min(1, len(lim["pin_max_caps"]) - 1)]:
+        out.append(f"row {mc['name']}: {mc['value']:g} pF is not the liberty's drive-1 or drive-2 pin limit "
+                   f"({', '.join(f'{x:g}' for x in lim['pin_max_caps'][:2])} pF)")
+    return out
+
+
+PORT_PROBES = {"d0": "starve*", "k1": "cap*", "mask5": "mask*"}   # one line input per digital output group
+
+
+def port_loads(corner: str = "tt", temp: int = 27) -> dict:
+    """Input capacitance (pF) of the line inputs the digital block drives: one of the starve code inputs (d0,
+    one inverter), the heavier cap-bank bit k1 (it switches every stage's bank: 34 stages) and a mask input;
+    flow/tb_port_load.sp.j2 at one corner, one ngspice run (the charge of a 0 -> vdd step / vdd)."""
+    import jinja2
+    from . import netlist, ngspice
+    from .sim import VDD
+    step = 1.0
+    probes = {p: 0.3 + i * step for i, p in enumerate(PORT_PROBES)}
+    inputs = [f"d{i}" for i in range(6)] + ["k0", "k1"] + [f"mask{k}" for k in range(32)]
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(ROOT / "flow")), undefined=jinja2.StrictUndefined)
+    txt = env.get_template("tb_port_load.sp.j2").render(
+        libs=pdk.model_libs(corner), temp=temp, line=netlist.line32(), vdd=VDD, inputs=inputs, probes=probes,
+        step_ns=step, tstop=0.3 + len(probes) * step)
+    d = pdk.prepare_run_dir(OUT / "port_load" / f"{corner}_{temp}")
+    (d / "tb.sp").write_text(txt)
+    m = ngspice.run_deck(d / "tb.sp")["meas"]
+    try:
+        return {p: abs(m[f"q_{p}"]) / VDD * 1e12 for p in PORT_PROBES}
+    except KeyError as e:
+        raise GalopError(f"{d / 'tb.sp'}: measure {e} missing; see tb.log") from None
+
+
+def wire_load_pf(t: dict) -> tuple:
+    """(pF, um, pF/um): a wire across the tile: the side of the spec's tile_area limit (a square), at the
+    Metal3 capacitance per um of the setup corner's layer RC (max RC)."""
+    from .spec import load as load_spec
+    side_um = math.sqrt(load_spec()["tile_area"].limit) * 1e3
+    setup = next(c for c in sta_corners(t) if c["check"] == "setup")
+    m = re.search(rf"set_layer_rc -corner {setup['name']} -layer Metal3 -resistance \S+ -capacitance (\S+)",
+                  layer_rc_text(t))
+    if not m:
+        raise GalopError(f"{platform_dir() / 'setRC.tcl'}: no Metal3 layer RC; update galop/digital.py wire_load_pf")
+    c_um = float(m.group(1))
+    return side_um * c_um, side_um, c_um
+
+
+def check_loads(t: dict, measured: dict, wire_pf: float) -> list:
+    """The load rows against what they stand for: the all_outputs row at least a wire across the tile; each
+    port group's row (object = the group of PORT_PROBES) at least that wire plus the measured input
+    capacitance of its line input (port_loads). Mismatch messages."""
+    out = []
+    loads = {r["object"]: r for r in t.values() if r["kind"] == "load"}
+    base = loads.get("all_outputs")
+    if base is None:
+        out.append("no load row for all_outputs")
+    elif base["value"] < wire_pf:
+        out.append(f"row {base['name']}: {base['value']:g} pF is less than a wire across the tile ({wire_pf:.4f} pF)")
+    for probe, group in PORT_PROBES.items():
+        need = wire_pf + measured[probe]
+        r = loads.get(group)
+        have = r["value"] if r else (base["value"] if base else 0.0)
+        if have < need:
+            out.append(f"row {r['name'] if r else 'load (' + group + ')'}: {have:g} pF on {group} is less than the "
+                       f"wire {wire_pf:.4f} pF + the line's {probe} input {measured[probe]:.4f} pF")
+    return out
+
+
+# ---- RC corners: the kit's nominal OpenRCX rules scaled by the kit's own min/max-to-nominal ratios
+
+def rcx_dir() -> Path:
+    return pdk.pdk_root() / "libs.tech" / "librelane" / "openrcx"
+
+
+def platform_dir() -> Path:
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise GalopError("FLOW_HOME: not set; export FLOW_HOME=/path/to/OpenROAD-flow-scripts/flow")
+    return Path(home) / "platforms" / "ihp-sg13g2"
+
+
+def parse_rcx(path: Path) -> list:
+    """An OpenRCX rules file as a list of lines, each (text, section, [floats] or None); section =
+    (metal, table, other) from the last 'Metal N TABLE [M]' line."""
+    out, sec = [], None
+    for line in Path(path).read_text().splitlines():
+        m = re.match(r"^Metal (\d+) (\w+)(?: (\d+))?\s*$", line)
+        if m:
+            sec = (int(m.group(1)), m.group(2), m.group(3))
+        nums = None
+        if sec and re.match(r"^\s*-?[\d.]", line):
+            try:
+                nums = [float(x) for x in line.split()]
+            except ValueError:
+                nums = None
+        out.append((line, sec, nums))
+    return out
+
+
+def rcx_ratios(num: Path, den: Path) -> dict:
+    """{(section, column): sum(num)/sum(den)} over the numeric lines of two rules files of the same patterns;
+    1.0 where the denominator sums to 0. The files must have the same lines apart from the numbers."""
+    a, b = parse_rcx(num), parse_rcx(den)
+    if len(a) != len(b) or any((x[1] != y[1]) or ((x[2] is None) != (y[2] is None)) for x, y in zip(a, b)):
+        raise GalopError(f"{num}: not the same patterns as {den.name}; the kit's rules files changed (update galop/digital.py)")
+    sa, sb = {}, {}
+    for x, y in zip(a, b):
+        if x[2] is None:
+            continue
+        for j, (p, q) in enumerate(zip(x[2], y[2])):
+            sa[(x[1], j)] = sa.get((x[1], j), 0.0) + p
+            sb[(x[1], j)] = sb.get((x[1], j), 0.0) + q
+    return {k: (sa[k] / sb[k] if sb[k] else 1.0) for k in sa}
+
+
+def rc_scale(t: dict, rc: str) -> tuple:
+    """(rules ratios, {metal: (r_scale, c_scale)}) of an rc row: ref 'num.rules/den.rules' (files of the kit's
+    openrcx folder) or '-' (nominal). C: sum of coupling + fringe (columns 1, 2) over the metal's capacitance
+    tables; R: the RESOVER resistance column (3)."""
+    ref = t[rc]["ref"]
+    if ref == "-":
+        return {}, {m: (1.0, 1.0) for m in range(1, 8)}
+    num, den = (rcx_dir() / x for x in ref.split("/"))
+    for f in (num, den):
+        if not f.is_file():
+            raise GalopError(f"{_rel(TIMING_CSV)}: row {rc}: {f} missing (the kit's openrcx rules); fix the row")
+    rat = rcx_ratios(num, den)
+    pn, pd = parse_rcx(num), parse_rcx(den)
+    per = {}
+    for m in range(1, 8):
+        def tot(rows, cols, res):
+            return sum(n[j] for _, s, n in rows if n is not None and s[0] == m and (s[1] == "RESOVER") == res
+                       for j in cols)
+        cd, rd = tot(pd, (1, 2), False), tot(pd, (3,), True)
+        per[m] = (tot(pn, (3,), True) / rd if rd else 1.0, tot(pn, (1, 2), False) / cd if cd else 1.0)
+    return rat, per
+
+
+def write_rcx_rules(t: dict, rc: str, out: Path) -> Path:
+    """The corner's OpenRCX rules: the nominal rules named in the rc row's object (the kit's IHP file, the same
+    as the ORFS platform's rcx_patterns.rules) with every number scaled by its (section, column) ratio."""
+    nominal = rcx_dir() / t[rc]["object"]
+    rat, _ = rc_scale(t, rc)
+    lines = []
+    for text, sec, nums in parse_rcx(nominal):
+        if nums is None or not rat:
+            lines.append(text)
+        else:
+            lines.append(" ".join(f"{x * rat.get((sec, j), 1.0):g}" for j, x in enumerate(nums)))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f"{lines[0]}\n" + "\n".join(lines[1:]) + "\n")
+    return out
+
+
+METAL_INDEX = {"Metal1": 1, "Metal2": 2, "Metal3": 3, "Metal4": 4, "Metal5": 5, "TopMetal1": 6, "TopMetal2": 7}
+
+
+def layer_rc_text(t: dict, setrc: Path = None, corners=None) -> str:
+    """Per-corner layer RC for global-route parasitics (ORFS LAYER_PARASITICS_FILE and the CI STA): the ORFS
+    platform's setRC.tcl (one nominal set) with each metal scaled by its rc row's R and C ratios; set_wire_rc
+    (placement estimates) by the mean of the routing layers Metal2-Metal5; vias unscaled (the rules hold no via
+    data). One block per corner (default: the corner rows with setup or hold, ORFS's CORNERS), `-corner <name>`
+    on every line."""
+    setrc = Path(setrc or platform_dir() / "setRC.tcl")
+    src = setrc.read_text()
+    out = [f"# GENERATED by galop.digital from {setrc} and the rc rows of spec/timing.csv: do not edit"]
+    for c in sta_corners(t):
+        if (corners is None and c["check"] == "report") or (corners is not None and c["name"] not in corners):
+            continue
+        _, per = rc_scale(t, c["rc"])
+        rmean = sum(per[m][0] for m in (2, 3, 4, 5)) / 4
+        cmean = sum(per[m][1] for m in (2, 3, 4, 5)) / 4
+        out.append(f"# corner {c['name']} ({c['check']}): rc row {c['rc']}")
+        for line in src.splitlines():
+            s = line.strip()
+            if not s or s.startswith("#"):
+                continue
+            m = re.match(r"set_layer_rc -layer (\S+) -resistance (\S+) -capacitance (\S+)$", s)
+            if m:
+                r_s, c_s = per[METAL_INDEX[m.group(1)]]
+                out.append(f"set_layer_rc -corner {c['name']} -layer {m.group(1)} -resistance "
+                           f"{float(m.group(2)) * r_s:.6g} -capacitance {float(m.group(3)) * c_s:.6g}")
+                continue
+            m = re.match(r"set_wire_rc (-signal|-clock) -resistance (\S+) -capacitance (\S+)$", s)
+            if m:
+                out.append(f"set_wire_rc -corner {c['name']} {m.group(1)} -resistance {float(m.group(2)) * rmean:.6g} "
+                           f"-capacitance {float(m.group(3)) * cmean:.6g}")
+                continue
+            m = re.match(r"set_layer_rc -via (\S+) -resistance (\S+)$", s)
+            if m:
+                out.append(f"set_layer_rc -corner {c['name']} -via {m.group(1)} -resistance {m.group(2)}")
+                continue
+            raise GalopError(f"{setrc}: line '{s}' not understood; update galop/digital.py layer_rc_text")
+    return "\n".join(out) + "\n"
+
+
+RC_DIR = OUT / "rc"
+
+
+def write_rc_files(t: dict = None) -> dict:
+    """build/digital/rc/: layer_rc.tcl (every corner) and <rc row>.rules (OpenRCX, one per rc row)."""
+    t = t or load_timing()
+    RC_DIR.mkdir(parents=True, exist_ok=True)
+    (RC_DIR / "layer_rc.tcl").write_text(layer_rc_text(t))
+    rules = {r["name"]: write_rcx_rules(t, r["name"], RC_DIR / f"{r['name']}.rules")
+             for r in t.values() if r["kind"] == "rc"}
+    return dict(layer_rc=RC_DIR / "layer_rc.tcl", rules=rules)
+
+
+def corner_rc_tcl(t: dict, corner: str) -> Path:
+    """The layer RC of one corner without '-corner' (the STA process holds one corner)."""
+    txt = layer_rc_text(t, corners=[corner])
+    blk = re.findall(rf"^(set_\w+_rc) -corner {re.escape(corner)} (.*)$", txt, re.M)
+    p = RC_DIR / f"layer_rc_{corner}.tcl"
+    RC_DIR.mkdir(parents=True, exist_ok=True)
+    p.write_text(f"# corner {corner}: from {RC_DIR / 'layer_rc.tcl'}\n" + "\n".join(f"{a} {b}" for a, b in blk) + "\n")
+    return p
+
+
+def timing_mismatches(t: dict = None) -> list:
+    """Everything tests/test_digital_timing.py compares, for the flow's own check record."""
+    t = t or load_timing()
+    out = compare_sdc(t, SDC_FILE.read_text())
+    gen = sdc_text(t)
+    if gen != SDC_FILE.read_text():
+        out.append("flow/constraint.sdc is not what `make digital-sdc` writes from spec/timing.csv; regenerate it")
+    out += compare_flow(t, CONFIG_MK.read_text(), STA_TCL.read_text())
+    out += check_ring_clock(t)
+    out += check_design_rules(t)
+    return out
+
+
+# ---- the timing gate: slow-corner setup and fast-corner hold
+
+def parse_sta_report(text: str) -> dict:
+    """The figures flow/sta.tcl prints: corner, liberty, rc, setup/hold worst slack (ns). A report without
+    them is an error (never a pass)."""
+    vals = dict(re.findall(r"^STA (corner|liberty|rc|stage)=(\S+)", text, re.M))
+    num = {}
+    for k in ("worst_setup_slack_ns", "worst_hold_slack_ns", "tns_ns"):
+        m = re.search(rf"^{k}=([-+\d.eE]+|INF|-INF)\s*$", text, re.M)
+        if m:
+            try:
+                num[k] = float(m.group(1).replace("INF", "inf"))
+            except ValueError:
+                pass
+    for k in ("max_slew_violations", "max_capacitance_violations"):
+        m = re.search(rf"^{k}=(\d+)\s*$", text, re.M)
+        if m:
+            num[k] = int(m.group(1))
+    missing = [k for k in ("corner", "liberty", "rc") if k not in vals] + \
+        [k for k in ("worst_setup_slack_ns", "worst_hold_slack_ns", "max_slew_violations",
+                     "max_capacitance_violations") if k not in num]
+    if missing:
+        raise GalopError(f"STA report lacks {', '.join(missing)}; read the log (flow/sta.tcl prints them)")
+    return dict(vals, **num)
+
+
+def timing_gate(reports: dict, t: dict = None) -> dict:
+    """reports: {corner name: parsed report}. The setup corner's worst setup slack and the hold corner's worst
+    hold slack must be >= 0 (ns), each from a report at that corner's liberty and RC, and neither corner may
+    break the table's max_transition / max_capacitance rows (violation counts 0); else FAIL. Returns
+    {passed, worst_ns, worst_corner, worst_check, items: [(corner, check, slack, ok)], drv, errors}."""
+    t = t or load_timing()
+    items, errors = [], []
+    for c in sta_corners(t):
+        if c["check"] not in ("setup", "hold"):
+            continue
+        r = reports.get(c["name"])
+        if r is None:
+            errors.append(f"no STA report at corner {c['name']} ({c['check']})")
+            continue
+        if r["liberty"] != c["liberty"] or r["rc"] != c["rc"] or r["corner"] != c["name"]:
+            errors.append(f"corner {c['name']}: report at {r['corner']}/{r['liberty']}/{r['rc']}, table says "
+                          f"{c['liberty']} with {c['rc']}")
+        s = r[f"worst_{c['check']}_slack_ns"]
+        items.append((c["name"], c["check"], s, s >= 0))
+        for k in ("max_slew_violations", "max_capacitance_violations"):
+            if r[k] > 0:
+                errors.append(f"corner {c['name']}: {r[k]} {k.replace('_', ' ')} (rows max_transition/max_capacitance)")
+    worst = min(items, key=lambda x: x[2]) if items else (None, None, float("nan"), False)
+    passed = bool(items) and not errors and all(x[3] for x in items) and len(items) == 2
+    return dict(passed=passed, worst_ns=worst[2], worst_corner=worst[0], worst_check=worst[1], items=items,
+                errors=errors)
+
+
+def gate_note(g: dict) -> str:
+    return "; ".join(f"{c} {k} slack {s:+.4f} ns" for c, k, s, _ in g["items"]) + \
+        f"; worst {g['worst_check']} at {g['worst_corner']}" + \
+        (f"; errors: {'; '.join(g['errors'])}" if g["errors"] else "")
+
+
 # ---------------------------------------------------------------- physical flow (ORFS) and sign-off
 
 ORFS_DIR = OUT / "orfs"
 SIGN = OUT / "signoff"
 ORFS_RES = ORFS_DIR / "results" / "ihp-sg13g2" / "galop_ctrl" / "base"
-LIB_CORNERS = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "typ": "sg13g2_stdcell_typ_1p20V_25C.lib"}
 VDD = 1.2
 
 
@@ -545,8 +1288,9 @@ def _run(cmd, log: Path, what: str, cwd=None, env=None, check=True) -> str:
     return p.stdout + p.stderr
 
 
-def orfs(target: str, work: Path = ORFS_DIR) -> None:
-    """ORFS (platform ihp-sg13g2) from a fresh run folder: ORFS does not notice config changes."""
+def orfs(target: str, work: Path = ORFS_DIR, layer_rc: Path = None) -> None:
+    """ORFS (platform ihp-sg13g2) from a fresh run folder: ORFS does not notice config changes. layer_rc: the
+    per-corner layer RC file (write_rc_files) that flow/config.mk hands to ORFS as LAYER_PARASITICS_FILE."""
     home = os.environ.get("FLOW_HOME")
     if not home or not (Path(home) / "Makefile").is_file():
         raise GalopError("FLOW_HOME: not set or no ORFS Makefile there; export FLOW_HOME=/path/to/OpenROAD-flow-scripts/flow")
@@ -554,12 +1298,13 @@ def orfs(target: str, work: Path = ORFS_DIR) -> None:
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
+    layer_rc = layer_rc or write_rc_files()["layer_rc"]
     ncores = os.environ.get("GALOP_JOBS", "2")
     # ORFS's own make must not inherit our make's job server and flags (make test runs -j2): under it ORFS
     # ran its floorplan steps in parallel and lost 2_1_floorplan.sdc ("No rule to make target", 17 Dec)
     e = {k: v for k, v in pdk.env().items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     _run(["make", "-f", Path(home) / "Makefile", f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
-          f"GALOP_ROOT={ROOT}", f"WORK_HOME={work}", f"NUM_CORES={ncores}", target],
+          f"GALOP_ROOT={ROOT}", f"GALOP_LAYER_RC={layer_rc}", f"WORK_HOME={work}", f"NUM_CORES={ncores}", target],
          work / "orfs.log", f"ORFS {target}", cwd=work, env=e)
 
 
@@ -622,21 +1367,38 @@ def lvs(gds: Path, odb: Path, drop_cell: bool = False) -> dict:
     return dict(status=m.group(1), instances=n_dev)
 
 
-def sta(corner: str) -> dict:
-    """Routed-block STA (SPEF) and leakage at one liberty corner."""
+def sta(corner: dict, stage: str, odb: Path, t: dict, log_dir: Path) -> dict:
+    """STA of one corner row (flow/sta.tcl): the corner's kit liberty, the SDC generated from the table, and
+    the corner's RC: global-route parasitics with its layer RC (stage grt) or OpenRCX with its rules (final)."""
+    rc = write_rc_files(t)
+    log_dir.mkdir(parents=True, exist_ok=True)
     e = pdk.env()
-    e.update(ODB=str(ORFS_RES / "6_final.odb"), SDC=str(ORFS_RES / "6_final.sdc"),
-             SPEF=str(ORFS_RES / "6_final.spef"), LIB=str(kit_stdcell() / "lib" / LIB_CORNERS[corner]),
-             CORNER=corner)
-    out = _run(["openroad", "-exit", "-no_init", ROOT / "flow" / "sta.tcl"], SIGN / f"sta_{corner}.log",
-               f"STA {corner}", env=e)
-    setup = re.search(r"worst_setup_slack_ns=([-\d.eE+]+)", out)
-    hold = re.search(r"worst_hold_slack_ns=([-\d.eE+]+)", out)
+    e.update(ODB=str(odb), SDC=str(SDC_FILE), LIB=str(kit_stdcell() / "lib" / corner["liberty"]),
+             CORNER=corner["name"], RC=corner["rc"], STAGE=stage, RC_TCL=str(corner_rc_tcl(t, corner["name"])),
+             RCX_RULES=str(rc["rules"][corner["rc"]]), SPEF_OUT=str(log_dir / f"{corner['name']}.spef"))
+    log = log_dir / f"sta_{stage}_{corner['name']}.log"
+    out = _run(["openroad", "-exit", "-no_init", STA_TCL], log,
+               f"STA {stage} {corner['name']} ({corner['liberty']}, {corner['rc']})", env=e)
+    try:
+        rep = parse_sta_report(out)
+    except GalopError as err:
+        raise GalopError(f"{log}: {err}") from None
     tot = re.search(r"^Total\s+([\d.eE+-]+)\s+([\d.eE+-]+)\s+([\d.eE+-]+)\s+([\d.eE+-]+)", out, re.M)
-    if not (setup and hold and tot):
-        raise GalopError(f"{SIGN / f'sta_{corner}.log'}: slack or power report missing; read the log")
-    return dict(corner=corner, setup_slack_ns=float(setup.group(1)), hold_slack_ns=float(hold.group(1)),
-                leakage_w=float(tot.group(3)), leakage_ua=float(tot.group(3)) / VDD * 1e6)
+    if tot:
+        rep.update(leakage_w=float(tot.group(3)), leakage_ua=float(tot.group(3)) / VDD * 1e6)
+    rep["log"] = str(log)
+    return rep
+
+
+def print_gate(who: str, g: dict, reps: dict) -> None:
+    for c, r in reps.items():
+        print(f"{who}: STA {c:5s} {r['liberty']:36s} rc {r['rc']:7s} setup {r['worst_setup_slack_ns']:+8.4f} ns  "
+              f"hold {r['worst_hold_slack_ns']:+8.4f} ns  slew/cap violations {r['max_slew_violations']}/"
+              f"{r['max_capacitance_violations']}")
+    for c, k, s, ok in g["items"]:
+        print(f"{who}: {k:5s} slack at {c:5s} (gate)  measured {s:+.4f} ns  limit >= 0  {'PASS' if ok else 'FAIL'}")
+    for e in g["errors"]:
+        print(f"{who}: FAIL {e}")
 
 
 def drc_fault_gds(gds: Path) -> Path:
@@ -665,21 +1427,53 @@ def block_stats() -> dict:
 
 
 def run_flow(upto: str = "final") -> int:
-    """`make digital`: ORFS to GDS, DRC, LVS, STA (slow and typical), leakage, GLS of the final netlist.
-    `--upto grt` (CI): ORFS through global route, with the slow-corner check of the placed design."""
+    """`make digital`: ORFS to GDS (optimised at the table's setup and hold corners), DRC, LVS, STA at every
+    corner row with its RC (OpenRCX), leakage, GLS of the final netlist. `--upto grt` (CI): ORFS through
+    global route, then STA on the global-route parasitics at the setup corner (slow, max RC) and the hold
+    corner (fast, min RC): the timing gate (timing_gate) and the table comparison (timing_mismatches)."""
     t0 = time.time()
+    t = load_timing()
+    rc = write_rc_files(t)
+    mism = timing_mismatches(t)
+    loads = port_loads()
+    wire = wire_load_pf(t)
+    print("digital timing spec: line inputs (tt/27, flow/tb_port_load.sp.j2) " +
+          ", ".join(f"{p} {c * 1e3:.1f} fF" for p, c in loads.items()) +
+          f"; wire across the tile {wire[1]:.0f} um x {wire[2] * 1e3:.4f} fF/um = {wire[0] * 1e3:.1f} fF")
+    mism += check_loads(t, loads, wire[0])
+    for m in mism:
+        print(f"digital timing spec: MISMATCH {m}")
+    corners = sta_corners(t)
     if upto == "grt":
         work = OUT / "orfs_grt"
-        orfs("grt", work)
+        orfs("grt", work, rc["layer_rc"])
         log = (work / "logs" / "ihp-sg13g2" / "galop_ctrl" / "base" / "5_1_grt.log").read_text()
-        ok = "[ERROR" not in log
-        print(f"digital grt: ORFS through global route {'PASS' if ok else 'FAIL'} ({time.time() - t0:.0f} s)")
-        records.check("digital:grt", ok, note="ORFS through global route without [ERROR in 5_1_grt.log")
-        return unmet.gate([] if ok else ["digital:grt"], who="digital grt")
-    orfs("finish")
+        odb = work / "results" / "ihp-sg13g2" / "galop_ctrl" / "base" / "5_1_grt.odb"
+        reps = {c["name"]: sta(c, "grt", odb, t, work / "sta") for c in corners if c["check"] in ("setup", "hold")}
+        g = timing_gate(reps, t)
+        if "[ERROR" in log:
+            g["errors"].append("[ERROR in 5_1_grt.log")
+            g["passed"] = False
+        print_gate("digital grt", g, reps)
+        ok = g["passed"]
+        print(f"digital grt: ORFS through global route, STA on global-route parasitics: {'PASS' if ok else 'FAIL'} "
+              f"(worst {g['worst_check']} slack {g['worst_ns']:+.4f} ns at {g['worst_corner']}; {time.time() - t0:.0f} s)")
+        records.check("digital:grt", ok, measured=round(g["worst_ns"], 4),
+                      note=f"ORFS through global route; STA on global-route parasitics (ns): {gate_note(g)}")
+        ts_ok = ok and not mism
+        records.check("digital:timing_spec", ts_ok, measured=round(g["worst_ns"], 4),
+                      note=f"spec/timing.csv vs flow/constraint.sdc, config.mk, sta.tcl and the ring table: "
+                           f"{len(mism)} mismatches{(' (' + mism[0] + ')') if mism else ''}; STA after global route: "
+                           f"{gate_note(g)}")
+        return unmet.gate([n for n, k in (("digital:grt", ok), ("digital:timing_spec", ts_ok)) if not k],
+                          who="digital grt")
+    orfs("finish", ORFS_DIR, rc["layer_rc"])
     gds, odb = ORFS_RES / "6_final.gds", ORFS_RES / "6_final.odb"
-    rep = dict(stats=block_stats())
-    rep["sta"] = {c: sta(c) for c in ("slow", "typ")}
+    rep = dict(stats=block_stats(), timing_mismatches=mism)
+    reps = {c["name"]: sta(c, "final", odb, t, SIGN) for c in corners}
+    g = timing_gate(reps, t)
+    rep["sta"], rep["timing_gate"] = reps, g
+    typ = next((reps[c["name"]] for c in corners if c["check"] == "report"), None)
     with ThreadPoolExecutor(max_workers=2) as ex:
         fd, fl = ex.submit(drc, gds), ex.submit(lvs, gds, odb)
         ff = ex.submit(lambda: (lvs(gds, odb, drop_cell=True), drc(drc_fault_gds(gds), "drc_fault", ("metal1",))))
@@ -690,12 +1484,11 @@ def run_flow(upto: str = "final") -> int:
     rep["gls_final"] = run_all("gls-final")
     SIGN.mkdir(parents=True, exist_ok=True)
     (SIGN / "report.json").write_text(json.dumps(rep, indent=1))
-    s, sl, ty = rep["stats"], rep["sta"]["slow"], rep["sta"]["typ"]
+    s = rep["stats"]
     checks = [("DRC violations (kit full deck, --no_density)", rep["drc"]["violations"], "<= 0", rep["drc"]["violations"] == 0),
               ("LVS deep (status line)", rep["lvs"]["status"], "PASS", rep["lvs"]["status"] == "PASS"),
-              ("setup slack slow 1.08 V 125 C (ns)", sl["setup_slack_ns"], ">= 0", sl["setup_slack_ns"] >= 0),
-              ("hold slack slow 1.08 V 125 C (ns)", sl["hold_slack_ns"], ">= 0", sl["hold_slack_ns"] >= 0),
-              ("hold slack typ 1.2 V 25 C (ns)", ty["hold_slack_ns"], ">= 0", ty["hold_slack_ns"] >= 0),
+              (f"timing: {gate_note(g)}", f"{g['worst_ns']:+.4f}", ">= 0", g["passed"]),
+              ("spec/timing.csv vs SDC/config/sta.tcl (mismatches)", len(mism), "0", not mism),
               ("planted fault: DRC on an M1 sliver (violations)", rep["drc_fault"]["violations"], ">= 1",
                rep["drc_fault"]["violations"] >= 1),
               ("planted fault: LVS with a cell missing", rep["lvs_fault"]["status"], "FAIL",
@@ -703,24 +1496,29 @@ def run_flow(upto: str = "final") -> int:
               ("GLS of the routed netlist", "errors" if rep["gls_final"] else "0 errors", "0 errors", rep["gls_final"] == 0)]
     print(f"digital: {s['cells']} cells ({s['cells_with_fill']} with fill/decap), die {s['die_w_um']:.1f} x "
           f"{s['die_h_um']:.1f} um = {s['die_area_um2'] / 1e6:.4f} mm2")
-    print(f"digital: leakage {ty['leakage_ua']:.2f} uA at typ 1.2 V 25 C ({ty['leakage_w'] * 1e6:.2f} uW), "
-          f"{sl['leakage_ua']:.2f} uA at slow 1.08 V 125 C (liberty; for the tile's standby row, limit 10 uA for the tile)")
+    for c, r in reps.items():
+        if "leakage_ua" in r:
+            print(f"digital: leakage {r['leakage_ua']:.2f} uA at {c} ({r['liberty']}; liberty, report_power)")
+    print_gate("digital", g, reps)
     for name, val, lim, ok in checks:
-        print(f"digital: {name:46s} measured {val!s:>10s} limit {lim:>8s} {'PASS' if ok else 'FAIL'}")
-    ok = all(c[3] for c in checks[:5]) and checks[7][3]
-    print(f"digital: {'PASS' if ok or all(c[3] for c in checks) else 'FAIL'} ({time.time() - t0:.0f} s); "
-          f"report {SIGN / 'report.json'}")
-    records.check("digital:flow", ok, note="ORFS to GDS: DRC 0, LVS PASS, setup/hold slack >= 0, GLS of the routed netlist")
-    records.check("fault:digital_drc_m1_sliver", checks[5][3], measured=rep["drc_fault"]["violations"])
-    records.check("fault:digital_lvs_missing_cell", checks[6][3], note=str(rep["lvs_fault"]["status"]))
-    bad = [n for n, k in (("digital:flow", ok), ("fault:digital_drc_m1_sliver", checks[5][3]),
-                          ("fault:digital_lvs_missing_cell", checks[6][3])) if not k]
+        print(f"digital: {name[:60]:60s} measured {val!s:>10s} limit {lim:>8s} {'PASS' if ok else 'FAIL'}")
+    ok = all(c[3] for c in checks[:4]) and checks[6][3]
+    print(f"digital: {'PASS' if ok else 'FAIL'} ({time.time() - t0:.0f} s); report {SIGN / 'report.json'}"
+          + (f"; typical leakage {typ['leakage_ua']:.2f} uA" if typ and "leakage_ua" in typ else ""))
+    records.check("digital:flow", ok, measured=round(g["worst_ns"], 4),
+                  note=f"ORFS to GDS: DRC {rep['drc']['violations']}, LVS {rep['lvs']['status']}, routed STA with "
+                       f"OpenRCX per corner (ns): {gate_note(g)}; GLS of the routed netlist")
+    records.check("fault:digital_drc_m1_sliver", checks[4][3], measured=rep["drc_fault"]["violations"])
+    records.check("fault:digital_lvs_missing_cell", checks[5][3], note=str(rep["lvs_fault"]["status"]))
+    bad = [n for n, k in (("digital:flow", ok), ("fault:digital_drc_m1_sliver", checks[4][3]),
+                          ("fault:digital_lvs_missing_cell", checks[5][3])) if not k]
     return unmet.gate(bad, who="digital flow")
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("step", choices=["rtl", "gls", "gls-final", "syn", "flow", "synth-table", "copy-table"])
+    ap.add_argument("step", choices=["rtl", "gls", "gls-final", "syn", "flow", "synth-table", "copy-table",
+                                    "line-table", "sdc", "timing-check"])
     ap.add_argument("--form", choices=["short", "full"], default="short", help="copy-table: which line table")
     ap.add_argument("--fault", choices=sorted(FAULTS), help="planted fault (Verilog define)")
     ap.add_argument("--upto", choices=["grt", "final"], default="final", help="flow: stop after global route (CI)")
@@ -735,6 +1533,12 @@ def main(argv=None) -> int:
             for p in copy_sim_table(a.form):
                 print(f"wrote {p}")
             return 0
+        if a.step == "line-table":
+            sim_line_table(a.form)
+            for p in copy_sim_table(a.form, LINE_SHORT_DIR, made_by="make digital-table-sim (python -m galop.digital "
+                                    "line-table: the ring part of make sim-short)"):
+                print(f"wrote {p}")
+            return 0
         if a.step == "syn":
             synth(defines)
             s = synth_stats()
@@ -742,6 +1546,16 @@ def main(argv=None) -> int:
             return 0
         if a.step == "flow":
             return run_flow(a.upto)
+        if a.step == "sdc":
+            SDC_FILE.write_text(sdc_text(load_timing()))
+            print(f"wrote {SDC_FILE} from {TIMING_CSV}")
+            return 0
+        if a.step == "timing-check":
+            mism = timing_mismatches()
+            for m in mism:
+                print(f"MISMATCH {m}")
+            print(f"spec/timing.csv vs flow: {len(mism)} mismatches")
+            return 1 if mism else 0
         return run_all(a.step, defines, jobs=max(1, min(a.jobs, 3)))
     except GalopError as e:
         print(f"error: {e}", file=sys.stderr)

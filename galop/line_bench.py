@@ -62,7 +62,10 @@ class Table:
         return self.submit(corner, temp, code).result()
 
     def rows(self):
-        return [f.result() for f in self.fut.values() if f.done() and f.exception() is None]
+        """Every submitted run, waiting for those still in flight (a segment end submitted for the table but
+        not yet read by the SAR was dropped from ring_<tag>.csv before: found by the digital table's regeneration);
+        runs that raised are left out (their error is raised where the SAR reads them)."""
+        return [f.result() for f in list(self.fut.values()) if f.exception() is None]
 
 
 KAPPA0 = 1.007    # starting ring-to-pulse ratio for the tt/27 C characterisation (measured 1.005-1.010)

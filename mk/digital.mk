@@ -1,5 +1,5 @@
 # Digital control block (issue 7): rtl/, flow/, galop/digital.py. See docs/digital.md.
-.PHONY: digital-rtl digital-syn digital-gls digital-grt digital digital-faults digital-table
+.PHONY: digital-rtl digital-syn digital-gls digital-grt digital digital-faults digital-table digital-table-sim digital-sdc digital-timing-check
 
 digital-rtl:          ## iverilog benches on the RTL (registers, PRBS7, SAR on the ring table)
 	$(PY) -m galop.digital rtl
@@ -9,11 +9,17 @@ digital-gls: digital-syn   ## the same benches on the Yosys netlist with the kit
 	$(PY) -m galop.digital gls
 digital-table:        ## copy build/line32/{ring,sar}_line_short.* to tests/cases/digital_{ring,sar}_table_sim_short.* (CI copy)
 	$(PY) -m galop.digital copy-table --form short
+digital-table-sim:    ## the smallest run giving sim-short's ring table + SAR result (ring runs + kappa pulses, tt27/ss0/ff85), then copy it
+	$(PY) -m galop.digital line-table --form short
+digital-sdc:          ## write flow/constraint.sdc from spec/timing.csv (commit both)
+	$(PY) -m galop.digital sdc
+digital-timing-check: ## spec/timing.csv against flow/constraint.sdc, flow/config.mk, flow/sta.tcl and the ring table
+	$(PY) -m galop.digital timing-check
 digital-faults:       ## each planted fault must make its bench fail
 	$(PY) -m pytest -q tests/test_digital.py -k fault
-digital-grt:          ## ORFS through global route (CI form of the physical flow)
+digital-grt:          ## ORFS through global route (CI form), STA slow/setup (max RC) + fast/hold (min RC): the timing gate
 	$(PY) -m galop.digital flow --upto grt
-digital:              ## full: ORFS to GDS, kit DRC (--no_density), LVS deep, slow-corner STA, leakage, GLS of the final netlist
+digital:              ## full: ORFS to GDS, kit DRC (--no_density), LVS deep, STA per corner of spec/timing.csv with OpenRCX, leakage, GLS
 	$(PY) -m galop.digital flow
 
 TEST_TARGETS += digital-rtl digital-gls digital-grt

@@ -104,7 +104,7 @@ def test_table_lookup_order(tmp_path, monkeypatch):
     monkeypatch.setattr(digital, "BUILD", tmp_path / "build")
     monkeypatch.setattr(digital, "SIM_CASES", tmp_path / "cases")
     assert digital.find_table() == (digital.SYNTH_TABLE, False)
-    _tt27(tmp_path / "cases", "digital_ring_table_sim_short.csv")
+    digital.write_provenance(_tt27(tmp_path / "cases", "digital_ring_table_sim_short.csv"), None, "test")
     assert digital.find_table() == (tmp_path / "cases" / "digital_ring_table_sim_short.csv", True)
     _tt27(tmp_path / "build" / "line32", "ring_line_short.csv")
     assert digital.find_table()[0].name == "ring_line_short.csv"
@@ -144,3 +144,107 @@ def test_fault_sar_order_fails_sar_bench():
     r = digital.check_sar("rtl", (digital.FAULTS["sar_order"],), table_path=digital.SYNTH_TABLE)
     assert r["errors"] > 0
     assert sum(c["converged"] for c in r["cases"]) < len(r["cases"]) // 2
+
+
+# ---------------------------------------------------------------- the committed simulated table is the line's
+
+def test_committed_sim_table_was_made_from_this_line():
+    """CI fails here (and in make digital-rtl) when the line's netlist or its ring/pulse benches changed after
+    the committed table was made: run `make sim-short digital-table` and commit the table."""
+    d = digital.check_provenance(digital.SIM_CASES / "digital_ring_table_sim_short.csv")
+    assert d["inputs"] == digital.line_table_inputs()
+
+
+def _made_table(tmp_path):
+    p = _tt27(tmp_path, "digital_ring_table_sim_x.csv")
+    sj = tmp_path / "digital_sar_table_sim_x.json"
+    sj.write_text(digital.json.dumps(dict(kappa={"3.45": 1.0, "4.05": 1.0, "4.65": 1.0}, cal=[])))
+    digital.write_provenance(p, sj, "test")
+    return p, sj
+
+
+def test_line_netlist_change_makes_the_table_stale(tmp_path, monkeypatch):
+    from galop import netlist
+    p, _ = _made_table(tmp_path)
+    digital.check_provenance(p)
+    monkeypatch.setattr(netlist, "SIZES", dict(netlist.SIZES))          # same sizes: same netlist, still fresh
+    digital.check_provenance(p)
+    monkeypatch.setattr(netlist, "SIZES", dict(netlist.SIZES, wsw=netlist.SIZES["wsw"] + 0.01))   # one switch 10 nm wider
+    with pytest.raises(GalopError) as e:
+        digital.check_provenance(p)
+    msg = str(e.value)
+    assert "digital_ring_table_sim_x.csv" in msg and "stale" in msg and "make sim-short digital-table" in msg
+    assert "line netlist" in msg and "\n" not in msg
+
+
+def test_line_template_and_bench_changes_make_the_table_stale(tmp_path, monkeypatch):
+    import galop
+    from galop import netlist
+    p, _ = _made_table(tmp_path)
+    cells = tmp_path / "cells"
+    shutil.copytree(galop.CELLS / "line32", cells / "line32")
+    monkeypatch.setattr(galop, "CELLS", cells)
+    digital.check_provenance(p)
+    tb = cells / "line32" / "tb_ring.sp.j2"
+    tb.write_text(tb.read_text().replace(".option method=gear", ".option method=trap"))
+    with pytest.raises(GalopError, match="tb_ring.sp.j2"):
+        digital.check_provenance(p)
+    monkeypatch.undo()
+    env = netlist.jinja2.Environment(loader=netlist.jinja2.FileSystemLoader(str(cells)),
+                                     undefined=netlist.jinja2.StrictUndefined, keep_trailing_newline=True)
+    shutil.copytree(galop.CELLS / "delay_cell", cells / "delay_cell")
+    shutil.copytree(galop.CELLS / "starve_bias", cells / "starve_bias")
+    monkeypatch.setattr(netlist, "_ENV", env)
+    digital.check_provenance(p)                          # the same templates, loaded from the copy
+    t = cells / "line32" / "line32.sp.j2"
+    t.write_text(t.read_text().replace("XLD1 op1 vdd vss galop_tapload", "XLD1 op1 vdd vss galop_tapload\nXLD2 op2 vdd vss galop_tapload"))
+    with pytest.raises(GalopError, match="stale.*line netlist"):
+        digital.check_provenance(p)
+
+
+def test_edited_or_unsourced_table_fails(tmp_path):
+    p, sj = _made_table(tmp_path)
+    p.write_text(p.read_text().replace("\n", "\n", 1) + "\n")
+    with pytest.raises(GalopError, match="edited after it was made"):
+        digital.check_provenance(p)
+    p, sj = _made_table(tmp_path)
+    sj.write_text(sj.read_text().replace("1.0", "1.01", 1))
+    with pytest.raises(GalopError, match="digital_sar_table_sim_x.json: missing or edited"):
+        digital.check_provenance(p)
+    digital.provenance_file(p).unlink()
+    with pytest.raises(GalopError, match="no digital_ring_table_sim_x.source.json.*make sim-short digital-table"):
+        digital.check_provenance(p)
+
+
+def test_find_table_refuses_a_stale_committed_copy(tmp_path, monkeypatch):
+    from galop import netlist
+    monkeypatch.delenv("GALOP_RING_TABLE", raising=False)
+    monkeypatch.setattr(digital, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(digital, "SIM_CASES", tmp_path / "cases")
+    digital.write_provenance(_tt27(tmp_path / "cases", "digital_ring_table_sim_short.csv"), None, "test")
+    assert digital.find_table()[1]
+    monkeypatch.setattr(netlist, "SIZES", dict(netlist.SIZES, wsw=netlist.SIZES["wsw"] + 0.01))
+    with pytest.raises(GalopError, match="stale"):
+        digital.find_table()
+
+
+def test_copy_checks_the_cached_decks(tmp_path, monkeypatch):
+    """make digital-table copies a table only if its ring decks (cached under build/sim/<tag>/) hold the line
+    netlist rendered now; then the copy carries the hashes."""
+    from galop import netlist
+    monkeypatch.setattr(digital, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(digital, "SIM_CASES", tmp_path / "cases")
+    src = _tt27(tmp_path / "build" / "line32", "ring_line_short.csv")
+    rows = ring.read_csv(src)[:3]
+    ring.write_csv(rows, src)
+    with pytest.raises(GalopError, match="none of its ring decks is cached"):
+        digital.copy_sim_table("short")
+    for r in rows:
+        d = tmp_path / "build" / "sim" / "line_short" / f"ring_{r['corner']}_{int(r['temp'])}_{r['code']}"
+        d.mkdir(parents=True)
+        (d / "meas.json").write_text(digital.json.dumps(dict(deck="* tb\n" + netlist.line32() + ".end\n", meas={})))
+    out = digital.copy_sim_table("short")
+    assert digital.check_provenance(out[0])["inputs"] == digital.line_table_inputs()
+    (d / "meas.json").write_text(digital.json.dumps(dict(deck="* tb\n" + netlist.line32(starve_stage=3), meas={})))
+    with pytest.raises(GalopError, match="made from another line netlist"):
+        digital.copy_sim_table("short")

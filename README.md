@@ -176,5 +176,10 @@ issues. All packages are pinned in `pyproject.toml`.
   breakdown) behind its 587 ohm stalls ngspice. Its schematic holds 0.16 pF; its extracted layout with the bond
   pad 0.71-0.73 pF (the bond pad model in sg13g2_bondpad.lib is an empty placeholder). The driver benches load
   the output with the measured admittance (docs/driver.md).
+- The ORFS platform ihp-sg13g2 ships standard-cell liberty revision 0.1.3, the kit 0.1.4 (about 1800 lines of
+  timing tables differ, footprints renamed): flow/config.mk hands ORFS the kit's files. ORFS has one RC corner
+  (`rcx_patterns.rules`, Metal1 capacitance 1e-10 in setRC.tcl); the kit's min/nom/max openrcx rules (Magic-made)
+  carry 2.1-2.6x IHP's nominal capacitance, even "min" 1.9x, so spec/timing.csv scales IHP's nominal by the
+  kit's max/nom and min/nom ratios (docs/digital.md).
 - The kit's rppd poly resistor (cells/pd_bias) has TC1 170 ppm/K and +/-10 % sheet resistance over
   res_bcs/res_wcs; galop/pdk.py pairs res_wcs with ss and res_bcs with ff (the pessimistic pairing).

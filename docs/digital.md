@@ -92,10 +92,25 @@ the script exits 1 on violations, so its exit code is not used); kit LVS deep mo
 (1.08 V, 125 C) and typical liberty; leakage from `report_power`; GLS of the routed netlist.
 Results: `build/digital/signoff/report.json`.
 
-Clocks (SDC): clk 50 ns (20 MHz reference), ring_in 4 ns (250 MHz, above any simulated ring), prf_clk
-100 ns; all asynchronous to one another (two-flop synchronisers; the count bus is read only after it
-stopped). A first version clocked the counter from a divider flop (a generated clock): OpenROAD CTS
-crashed (signal 11) on it, so the counter now runs on `ring_in` with an enable.
+Timing spec (issue 15): `spec/timing.csv` is our own table (the brief's spec.csv stays frozen), each row with
+its reason; `make digital-sdc` writes `flow/constraint.sdc` from it and tests/test_digital_timing.py reads the
+SDC, `flow/config.mk` and `flow/sta.tcl` back and compares them with the table row by row. Clocks: clk 50 ns
+(20 MHz reference), ring 3.67 ns (the fastest ring of the line's table, ff/85 code 63, 226.85 MHz, plus 20 %
+margin, rounded down to 10 ps), prf 100 ns; all asynchronous (two-flop synchronisers; the count bus is read only
+after it stopped). Output loads: a 500 um Metal3 wire (102 fF, max RC) plus the line's inputs measured at tt/27
+by `flow/tb_port_load.sp.j2` (d0 6.0 fF, k1 197 fF: it switches every stage's cap bank, mask 5.7 fF). Derates
+late 1.05 / early 0.95. Corners: slow (1.08 V, 125 C) liberty with max RC for setup, fast (1.32 V, -40 C) with
+min RC for hold, typical reported; the kit's own liberty files (the ORFS platform ships an older revision, see
+README findings). `digital-grt` (CI) gates on the slow-corner setup and fast-corner hold slack after global
+route and on design-rule violations; the full flow repeats it on the routed, extracted netlist.
+A first version clocked the counter from a divider flop (a generated clock): OpenROAD CTS crashed (signal 11)
+on it, so the counter now runs on the ring clock with an enable.
+
+Session 8 (17 Dec, `make digital`, 3 jobs, 817 s): 1687 cells, die 0.0487 mm2, DRC 0, LVS PASS, both planted
+faults caught, GLS of the routed netlist 0 errors; slack slow setup +0.445 ns (ring counter carry, 3.57 of
+3.67 ns), slow hold +0.237, fast setup +2.350, fast hold +0.094 ns, typical setup +1.661 / hold +0.149 ns; no
+transition or capacitance violation; leakage 0.29 uA typical, 1.28 uA slow. After global route (CI): slow setup
++0.0915 ns, fast hold +0.094 ns. The table below is session 3's run (older SDC), kept for its history.
 
 ## Results (this machine, `make digital` with GALOP_JOBS=2: 65 % utilisation, place density 0.75, decap-free fill)
 
