@@ -558,10 +558,11 @@ def gain_job(job) -> dict:
     m = ngspice.run_deck(d / "tb.sp")["meas"]
     try:
         vpp = [m[f"vpp_{g}"] * 1e3 for g in range(8)]
+        vf = [m[f"vf_{g}"] * 1e3 for g in range(8)]
         e = [m[f"e_pj_{g}"] for g in range(8)]
     except KeyError as k:
         raise GalopError(f"{d / 'tb.sp'}: measure {k} missing; see tb.log") from None
-    return dict(corner=corner, temp=temp, f_ghz=f_ghz, vpp_mv=vpp, energy_pj=e, pad_c_pf=c_pad, pad_r_ohm=r_pad,
+    return dict(corner=corner, temp=temp, f_ghz=f_ghz, vpp_mv=vpp, vf_mv=vf, energy_pj=e, pad_c_pf=c_pad, pad_r_ohm=r_pad,
                 pad_sch_c_pf=pad["f"][f"{f_ghz:g}"]["c_sch_pf"], wave=str(d / wfile) if wave else "")
 
 
@@ -606,15 +607,26 @@ def steps_db(vpp: list) -> list:
             for g in range(1, 8)]
 
 
+def rf_vpp_mv(r: dict) -> list:
+    """The output swing per gain setting that the rows judge: the smaller of the load voltage's max - min and
+    the peak-to-peak of its component at the channel frequency (vf_mv, projected over whole periods by
+    cells/driver/tb_gain.sp.j2). A square-ish burst has a fundamental 4/pi above its max - min, so max - min
+    stands; a burst that does not reach the load at RF (the extracted driver, 17 Dec: the pre-driver stopped
+    toggling at 4.65 GHz and the load saw a 0.42 V DC step, 43 mV at f_ch) is judged by what it radiates.
+    Records without vf_mv (older runs, synthetic tests) use max - min."""
+    vf = r.get("vf_mv")
+    return [min(a, b) for a, b in zip(r["vpp_mv"], vf)] if vf else list(r["vpp_mv"])
+
+
 def gain_check(res: dict) -> dict:
-    """Worst step error (dB) and monotonicity over one corner's channels."""
+    """Worst step error (dB) and monotonicity over one corner's channels, on the RF swing (rf_vpp_mv)."""
     errs, mono = [], True
     for r in res:
-        st = steps_db(r["vpp_mv"])
+        st = steps_db(rf_vpp_mv(r))
         r["steps_db"] = st
         mono &= all(s > 0 for s in st)
         errs.append(max(abs(s - dz.STEP_DB) for s in st))
-    return dict(step_err_db=max(errs), monotonic=mono, peak_mvpp=min(r["vpp_mv"][7] for r in res))
+    return dict(step_err_db=max(errs), monotonic=mono, peak_mvpp=min(rf_vpp_mv(r)[7] for r in res))
 
 
 def worst_energy(rows: list) -> float:

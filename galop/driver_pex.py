@@ -235,8 +235,9 @@ def main(argv=None) -> int:
               f"error {ch['step_err_db']:.2f} dB (limit <= {spec['gain_steps'].limit:g}), monotonic={ch['monotonic']} "
               f"{'PASS' if ch['ok_g'] else 'FAIL'}")
         for r in ex:
-            print(f"    {r['f_ghz']} GHz Vpp(mV) by setting: " + " ".join(f"{v:.0f}" for v in r["vpp_mv"])
-                  + "  steps(dB): " + " ".join(f"{s:.2f}" for s in r["steps_db"]))
+            print(f"    {r['f_ghz']} GHz by setting, max-min (mV): " + " ".join(f"{v:.0f}" for v in r["vpp_mv"])
+                  + "; at f_ch (mVpp): " + " ".join(f"{v:.0f}" for v in r.get("vf_mv", []))
+                  + "; steps on the RF swing (dB): " + " ".join(f"{s:.2f}" for s in r["steps_db"]))
         if not ch["ok_p"]:
             fails.append(f"peak_output {c}/{t}C extracted {ch['peak_mvpp']:.0f} mVpp")
         if not ch["ok_g"]:

@@ -19,3 +19,18 @@ crosscheck:
 	$(PY) -m galop.crosscheck --form $(CROSSCHECK_FORM)
 TEST_TARGETS += crosscheck
 ALL_TARGETS += crosscheck
+
+# crosscheck-full (issue 15, galop/crosscheck_full.py, docs/verification.md; `make` only, too costly for CI): the
+# full-form pairs at tt/27 C, check records crosscheck:<pair> (spec/scope.csv figure_crosschecks_full): freq_step by
+# pulse runs at each channel's calibrated code and its starve neighbours (9 line pulses); gain_steps by the Fourier
+# line at f_ch of all 8 settings (3 driver decks); peak_output on the extracted driver by its Fourier lines (1 deck,
+# 1 ps); ring_frequency on the extracted line (its ring and its pulse at the 4.65 GHz code); stage_range by a
+# 16-stage ring of the pd stage (cells/pd_stage/tb_ring.sp.j2) at the range ends. First figures: the full benches'
+# outputs (sim, driver-sim, driver-pex, stage-sim; run first in `make`). Cost: docs/verification.md "Cost".
+.PHONY: crosscheck-full
+ifneq ($(filter all-steps,$(MAKECMDGOALS)),)
+crosscheck-full: | sim driver-sim driver-pex stage-sim
+endif
+crosscheck-full:
+	$(PY) -m galop.crosscheck_full --form full
+ALL_TARGETS += crosscheck-full

@@ -334,3 +334,18 @@ def _gate_pmos():
             per[cur] += 1
     top = text.split(".subckt galop_driver ")[1]
     return sum(per[l.split()[-1]] for l in top.splitlines() if l.startswith("X"))
+
+
+def test_peak_is_judged_on_the_rf_swing_not_a_dc_step():
+    """A load that steps to 420 mV and stays (max - min 420 mV) but carries 43 mV at f_ch must FAIL peak_output
+    (the extracted driver of 17 Dec); a square-ish burst whose fundamental is 4/pi above max - min keeps its
+    max - min; records without vf_mv keep max - min."""
+    from galop.spec import load
+    lim = load()["peak_output"]
+    plan = [100 * 10 ** (g * dz.STEP_DB / 20) for g in range(8)]
+    good = dict(vpp_mv=plan, vf_mv=[v * 4 / math.pi for v in plan])
+    assert db.gain_check([good])["peak_mvpp"] == pytest.approx(plan[7])
+    step = dict(vpp_mv=[420.0] * 8, vf_mv=[43.0] * 8)
+    assert not lim.passes(db.gain_check([step])["peak_mvpp"])
+    assert lim.passes(db.gain_check([dict(vpp_mv=[420.0] * 8)])["peak_mvpp"])     # blind without vf_mv
+    assert db.rf_vpp_mv(dict(vpp_mv=[1.0, 2.0], vf_mv=[3.0, 0.5])) == [1.0, 0.5]

@@ -39,6 +39,17 @@ print vpp_{{ g }} e_pj_{{ g }}
 {%- if g == 7 and wave %}
 wrdata {{ wave }} v(load) v(in)
 {%- endif %}
+* the RF content: peak-to-peak of the load voltage's component at the channel frequency, projected over the
+* whole periods inside the same window (galop/metrics.py rf_vpp: a DC step that max-min counts has almost none)
+linearize v(load)
+let nper = floor(({{ t_to }} - {{ t_from }}) * {{ f_ghz }}e9)
+let t1 = {{ t_from }} + nper / {{ f_ghz }}e9
+let win = (time ge {{ t_from }}) * (time lt t1)
+let ph = 2 * pi * {{ f_ghz }}e9 * time
+let c1 = mean(v(load) * cos(ph) * win) / mean(win)
+let s1 = mean(v(load) * sin(ph) * win) / mean(win)
+let vf_{{ g }} = 4 * sqrt(c1 * c1 + s1 * s1)
+print vf_{{ g }}
 {%- endfor %}
 .endc
 .end

@@ -219,3 +219,17 @@ The schematic open-leg fault is now legs 5-7 (legs 6-7 left 315 mVpp): peak 250 
 Bond-wire inductance; the XOR's drive into the 12 um NAND input; CAL re-fitted on the measured pad (top
 step 2.10-2.17 dB at ss/fs); why the extracted view now reads above the schematic; `make driver-pex` with
 the measured pad at every corner.
+
+## The extracted driver does not deliver RF (found 17 Dec, session 8; on the unmet list)
+
+The full-form cross-check (galop/crosscheck_full.py, docs/verification.md) rebuilt the extracted driver's load
+voltage from its Fourier lines and got 80 mVpp where the bench had recorded 426 mVpp. The wave (tt/27 C,
+4.65 GHz, gain 7) shows why: the pre-driver node `pi` drifts from 1.18 V to 0 within 0.5 ns of the burst's start
+and stays low while the input toggles, so the output stage turns on once and the load sees a 0.42 V step
+through the DC block, not a burst. Max - min (the old figure) counted the step. The bench now measures the
+load voltage's component at f_ch over whole periods inside the same window (cells/driver/tb_gain.sp.j2) and
+judges the smaller of that and max - min (`rf_vpp_mv`); the schematic's figures do not move (411 mVpp at
+4.65 GHz, gain 7: max - min 411, at f_ch 415), the extracted driver's peak is 43 mVpp and its worst step error
+0.53 dB: both rows FAIL at tt/27 C extracted and are listed. Not yet found: why the extracted pre-driver stops
+toggling (a chain too slow at 4.65 GHz once wired, or pulse swallowing from rise/fall asymmetry; ngspice reports
+a singular matrix at xdrv.enb1). This goes with the driver's redesign against its extracted view.
