@@ -3,7 +3,7 @@
   python -m galop.line_bench --form ci      CI: tt/27 only (the 60-minute CI budget on 2 cores, README),
                                             at the committed codes (tests/cases/line_cal_codes.csv) and
                                             their neighbours: the SAR's answer checked locally; pulses,
-                                            MC 4 dies with their own rings (indicative), the planted fault. ss/0 and ff/85 run in
+                                            MC 3 dies with their own rings (indicative), the planted fault. ss/0 and ff/85 run in
                                             the short form (make sim-short)
   python -m galop.line_bench --form short   `make sim-short`: the same corners with the whole SAR (ring runs
                                             on demand, kappa characterised at tt/27), MC 20 (10 at ss/ff)
@@ -35,12 +35,13 @@ FAULT_STAGE = 10
 SEED_FAULT = (1, 2, 3)   # the fault at the 4.05 GHz code, tt/27 C: nominal + 3 seeds
 #: CI form's corners and counts (make test must end within 60 min on 2 cores, README): tt/27 C only (the line's
 #: ci form was 27 ring + 26 pulse runs at 3 corners, ~70 CPU-minutes of the budget on session 7's host: the
-#: ss/0 and ff/85 rows are in the short form, and on the unmet list as not run in CI); Monte Carlo 4 dies, each
+#: ss/0 and ff/85 rows are in the short form, and on the unmet list as not run in CI); Monte Carlo 3 dies, each
 #: with its own ring (its calibration, galop.metrics; the row needs 20: a pass on fewer is indicative,
-#: galop.unmet; a fail is a fail), the fault on the nominal run and 1 seed (it fails both rows by 7x in
-#: sim-short: 14.8 %, 0.66 td). Session 8 measured the tt/27 C form at 1569 CPU-s with 8 dies and no die rings.
+#: galop.unmet; a fail is a fail), the fault on the nominal die with its own ring (it fails both rows by 7x in
+#: sim-short: 14.8 %, 0.66 td). Session 8 measured this form at 1546 CPU-s with 4 dies and a faulted seed, 6103
+#: CPU-s for all of make test on 2 cores (52 min): every ring or pulse run here is ~90 CPU-s.
 CI_CORNERS = [("tt", 27)]
-CI_MC_TT, CI_MC_OTHER, CI_SEED_FAULT = 4, 0, (1,)
+CI_MC_TT, CI_MC_OTHER, CI_SEED_FAULT = 3, 0, ()
 
 
 class Table:

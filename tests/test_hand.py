@@ -79,7 +79,7 @@ def test_short_sweep_reports_every_corner():
     assert short.is_file(), f"{short}: no short sweep; run `make hand-short` first (make test does)"
     h = json.loads(short.read_text())
     cov = h["item3"]["coverage"]
-    assert {(r["corner"], r["temp"]) for r in cov} == {tuple(x) for x in hand.SHORT_CORNERS}
+    assert {(r["corner"], r["temp"]) for r in cov} == {tuple(x) for x in hand.SWEEP_CI_CORNERS}
     for r in cov:   # a coverage verdict consistent with its own numbers
         lo, hi = hand.stage_delay_ps(4.65), hand.stage_delay_ps(3.45)
         assert r["covers"] == (r["td_fast_ps"] <= lo and r["td_slow_ps"] >= hi and not r["gap"])

@@ -62,7 +62,7 @@ miss that is not on the unmet list, so the run continues past a listed miss.
 | target | what it does | in |
 |---|---|---|
 | `refs` / `refs-check` | copies `../shared/references/*` to `docs/references/` / verifies sha256 | make / test |
-| `hand` / `hand-short` | hand analysis: equations + stage sweep (15 corners / tt27 ss0 ff85), regenerates `docs/hand_analysis.{md,json}` | make / test |
+| `hand` / `hand-short` | hand analysis: equations + stage sweep (15 corners / tt27, the CI budget), regenerates `docs/hand_analysis.{md,json}` | make / test |
 | `sim` / `sim-ci` | line benches (`galop/line_bench.py`, `docs/line.md`): ring f versus code, SAR, pulse edges, Monte Carlo, planted starve fault; `sim` all 256 codes x 15 corners, `sim-ci` the committed codes at tt27 (the CI budget) | make / test |
 | `mc N=500` | 500-run Monte Carlo of the line at tt/27 C | make |
 | `sim-short`, `line-codes` | the SAR at tt27/ss0/ff85 with 20/10/10 Monte Carlo runs; copy its codes to `tests/cases/line_cal_codes.csv` | by hand after a design change |
