@@ -124,8 +124,8 @@ How to run each line bench:
 ```
 make sim-ci            # CI form (in make test): tt/27 only (the 60-minute budget) at the committed SAR codes
                        #   (tests/cases/line_cal_codes.csv): each code checked against its neighbours (still the
-                       #   SAR's answer?), pulses, 4 MC dies each calibrated by its own ring (indicative: the row
-                       #   needs 20), planted fault on the nominal run + 1 seed; ss/0 and ff/85 are listed as not
+                       #   SAR's answer?), pulses, 3 MC dies each calibrated by its own ring (indicative: the row
+                       #   needs 20), planted fault on the nominal die (its own ring); ss/0 and ff/85 are listed as not
                        #   run in CI
 make sim-short         # tt/27, ss/0, ff/85: kappa characterised at tt/27, the whole SAR per channel (ring
                        #   runs on demand), pulses, 20+10+10 MC, fault

@@ -229,6 +229,18 @@ while the schematic draws one per instance: a two-finger inverter would average 
 extracted view only. That is a modelling question (is line-edge roughness independent per finger?) and no
 figure here rests on it.
 
+## The stage in a ring (session 8: a cross-check that disagrees; for issue 16)
+
+`make crosscheck-full` (galop/crosscheck_full.py, `cells/pd_stage/tb_ring.sp.j2`: 16 stages with the last pair
+crossed into the first, the one inversion, td = period / 32, the chain bench's bias DAC, code bits, window gates
+and loads) measured the range ends of the schematic stage at tt/27 C against the chain bench: the fast end
+agrees (64.07 ps in the ring, 63.59 ps in the chain, -0.75 %), the slow end does not (code 192: 176.0 ps in the
+ring against 168.5 ps, -4.2 %), and the ring keeps slowing (173.6, 174.4, 176.0 ps over periods 2-5, 4-7,
+14-17). 100 pF of ideal decoupling on vbn/vbp (a probe only) gives 176.07 ps: not the bias DAC's ripple. A line
+on this stage whose calibration ring runs 0.75-4 % from its pulse mode, by code, cannot be calibrated by one
+kappa register: issue 16 must find the cause (a node that charges over many laps at the slow codes, e.g. the
+keeper or the shared starved rails) before it builds the line's ring on this stage.
+
 ## Two extractors, per net and per delay (docs/extraction.md "Per delay", `make kpex-delay`)
 
 The same chain extracted by Magic (RC: the sign-off view; and C only) and by klayout-pex 2.5D (C only, MIM
