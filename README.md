@@ -15,13 +15,18 @@ make            # main job: every bench's full form, then the unmet list (full f
 make test       # CI (what .ci/run runs): every bench's short form, then the unmet list and the sign-off table
 ```
 
-Benchmark (17 Dec, session 7, commit 7a45024): `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone
-with a read-only shared/: exit 0 in 6290 s wall (104.8 min) on 2 CPUs: OVER the brief's 60 minutes on this host
-today. The line's `sim-ci` alone took 4246 s on its 2 workers (1723 s in session 6's benchmark): the same ring
-deck, run alone on one idle core, takes 90 s here against ~65 s when that benchmark ran, and under `make -j2`
-two benches share the 2 CPUs. The issue-14 additions are small beside it: stage-sim-short 395 s, stage-pex-short 438 s
-(the 16-stage extracted chain), kpex-delay 333 s (one stage cell). It ran every bench's short form; 179 pytest passed; the unmet
-list (106 entries) held. Shortening sim-ci (27 ring runs) belongs with the line's rebuild (issue 16).
+Benchmark (17 Dec, session 8): fresh clones with a read-only shared/, empty HOME, `taskset -c` on 2 CPUs,
+`make setup && make test` with every recipe line timed through a make SHELL wrapper (wall and CPU, children
+included); two or three such runs and helpers shared the 8-core machine, so wall times are pessimistic:
+- commit 62dd421: exit 0 in 3276 s wall (54.6 min); `make test`'s steps 5694 CPU-s in 3156 s. Largest steps (CPU-s):
+  line sim-ci 1354 (tt/27 only, 3 Monte Carlo dies with their rings), pex-short 659, combiner short 503,
+  driver short 463, digital-grt 324, kpex-delay 315, stage-pex-short 307, driver-pex-short 198, crosscheck 170,
+  stage-sim-short 161 (range), hand-short 139, pytest 94.
+- commit c98592b (the same with hand-short at 3 corners and 4 dies): exit 0 in 3119 s (52.0 min), 6074 CPU-s.
+- commit 21ec83a: exit 0 in 3128 s, 6103 CPU-s.
+On an otherwise idle 2-core machine `make test` is about CPU/2 + setup: ~49 min. Session 7 measured 104.8 min
+(the line's CI form at 3 corners: 4246 s alone); its cuts are in galop/line_bench.py (CI_CORNERS) and
+galop/hand.py (SWEEP_CI_CORNERS), with the rows they stop running on the unmet list.
 (Session 6, commit 18e5381: 2450 s on 2 CPUs.)
 
 `make setup` needs Python 3.11 and 3.12 (pyenv), ngspice 45, KLayout 0.30, Magic 8.3, Yosys, OpenROAD,
