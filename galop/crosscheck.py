@@ -597,6 +597,12 @@ def run(form: str, run_missing: bool = True, only=None) -> list:
             f"{DBBPSK_CH} GHz code {cal['code']}: line edges ({src_l}) against XOR toggles ({src_c}); 1/(2 f_ch) "
             f"{metrics.td_target_ps(DBBPSK_CH):.2f} ps")))
 
+    return report(out, form, base, "crosscheck", len(jobs), wall, cpu)
+
+
+def report(out: list, form: str, base: Path, label: str, n_sims: int, wall: float, cpu) -> list:
+    """Write each pair's check record crosscheck:<name> and <base>/<label>.json, and print the pairs (shared by
+    galop.crosscheck and galop.crosscheck_full). cpu: resource usage of the children (ru_utime, ru_stime)."""
     for r in out:
         r["form"] = form
         records.check(f"crosscheck:{r['name']}", r["passed"], measured=r["diff"],
@@ -605,9 +611,11 @@ def run(form: str, run_missing: bool = True, only=None) -> list:
     base.mkdir(parents=True, exist_ok=True)
     summary = dict(form=form, corner=CORNER, wall_s=round(wall, 1), cpu_s=round(cpu.ru_utime + cpu.ru_stime, 1),
                    workers=ngspice.workers(), pairs=out)
-    (base / "crosscheck.json").write_text(json.dumps(summary, indent=1, default=float))
-    print(f"crosscheck ({form}): {len(jobs)} simulations in {wall:.0f} s wall, {summary['cpu_s']:.0f} CPU-s "
-          f"({ngspice.workers()} workers); {base.relative_to(ROOT)}/crosscheck.json")
+    path = base / f"{label.replace('-', '_')}.json"
+    path.write_text(json.dumps(summary, indent=1, default=float))
+    shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+    print(f"{label} ({form}): {n_sims} simulations in {wall:.0f} s wall, {summary['cpu_s']:.0f} CPU-s "
+          f"({ngspice.workers()} workers); {shown}")
     for r in out:
         print(f"  {'PASS' if r['passed'] else 'FAIL'} crosscheck:{r['name']}: {r['a']:.6g} vs {r['b']:.6g} {r['unit']}, "
               f"diff {r['diff']:+.4g} (tol {r['tol']:.4g})\n      {r['note']}")

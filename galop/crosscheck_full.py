@@ -41,7 +41,6 @@ Not built here: figure_crosschecks_mc (a second Monte Carlo method for edge_mism
 window-edge sigma; docs/verification.md says why and what it needs).
 """
 import argparse
-import json
 import math
 import re
 import resource
@@ -52,7 +51,7 @@ from pathlib import Path
 import numpy as np
 
 from . import BUILD, ROOT, GalopError
-from . import metrics, netlist, ngspice, pdk, records, unmet
+from . import metrics, netlist, ngspice, pdk, unmet
 from . import crosscheck as cx
 from .crosscheck import CORNER, PEAK_TOL, RING_TOL, compare, rel_tol
 from .sim import VDD, bits
@@ -426,21 +425,7 @@ def run(form: str, run_missing: bool = True, only=None) -> list:
             f"{rr[c]['td_early_ps']:.2f})" for e, c in STAGE_ENDS.items())
             + f"; {f['stage_tstep']} step; {src}"))
 
-    for r in out:
-        r["form"] = form
-        records.check(f"crosscheck:{r['name']}", r["passed"], measured=r["diff"],
-                      note=f"{r['a_is']} {r['a']:.6g} vs {r['b_is']} {r['b']:.6g} {r['unit']}: diff "
-                           f"{r['diff']:+.4g} (tol {r['tol']:.4g}); {r['note']}")
-    base.mkdir(parents=True, exist_ok=True)
-    summary = dict(form=form, corner=CORNER, wall_s=round(wall, 1), cpu_s=round(cpu.ru_utime + cpu.ru_stime, 1),
-                   workers=ngspice.workers(), pairs=out)
-    (base / "crosscheck_full.json").write_text(json.dumps(summary, indent=1, default=float))
-    print(f"crosscheck-full ({form}): {len(jobs)} simulations in {wall:.0f} s wall, {summary['cpu_s']:.0f} CPU-s "
-          f"({ngspice.workers()} workers); {(base / 'crosscheck_full.json').relative_to(ROOT)}")
-    for r in out:
-        print(f"  {'PASS' if r['passed'] else 'FAIL'} crosscheck:{r['name']}: {r['a']:.6g} vs {r['b']:.6g} {r['unit']}, "
-              f"diff {r['diff']:+.4g} (tol {r['tol']:.4g})\n      {r['note']}")
-    return out
+    return cx.report(out, form, base, "crosscheck-full", len(jobs), wall, cpu)
 
 
 def main(argv=None) -> int:

@@ -391,3 +391,25 @@ def test_a_dead_second_simulation_fails_the_pair():
     assert not xc.leak_pair(9.2, 0.0)["passed"]
     assert not xc.leak_pair(9.2, math.nan)["passed"]
     assert not xc.ring_pair(109.4, 0.9856, math.nan)["passed"]
+
+
+def test_report_writes_records_summary_and_keeps_the_verdicts(tmp_path, monkeypatch, capsys):
+    """galop.crosscheck.report (shared with crosscheck_full): one check record per pair with its verdict, the
+    summary JSON under the given base and label, and a printed line per pair."""
+    import json as _json
+    import resource
+    from galop import records
+    monkeypatch.setattr(records, "REC_DIR", tmp_path / "rec")
+    pairs = [dict(name="ring_frequency", passed=True, diff=0.1, a_is="a", a=1.0, b_is="b", b=1.1, unit="MHz",
+                  tol=1.0, note="ok"),
+             dict(name="peak_output", passed=False, diff=-9.0, a_is="a", a=2.0, b_is="b", b=11.0, unit="mV",
+                  tol=1.0, note="bad")]
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    out = xc.report(pairs, "ci", tmp_path / "base", "crosscheck-full", 2, 1.0, cpu)
+    assert out is pairs and all(p["form"] == "ci" for p in out)
+    rec = {p.name: _json.loads(p.read_text())["passed"] for p in (tmp_path / "rec" / "checks").glob("*.json")}
+    assert rec == {"crosscheck__ring_frequency.json": True, "crosscheck__peak_output.json": False}
+    summary = _json.loads((tmp_path / "base" / "crosscheck_full.json").read_text())
+    assert [p["name"] for p in summary["pairs"]] == ["ring_frequency", "peak_output"]
+    text = capsys.readouterr().out
+    assert "PASS crosscheck:ring_frequency" in text and "FAIL crosscheck:peak_output" in text
