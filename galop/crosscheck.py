@@ -622,19 +622,25 @@ def report(out: list, form: str, base: Path, label: str, n_sims: int, wall: floa
     return out
 
 
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--form", choices=tuple(FORMS), default="ci",
+def cli(run_fn, label: str, default_form: str, doc: str, argv=None) -> int:
+    """The command line of galop.crosscheck and galop.crosscheck_full: exit 2 on bad input, else the unmet
+    list's gate over the pairs that disagree."""
+    ap = argparse.ArgumentParser(description=doc, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--form", choices=tuple(FORMS), default=default_form,
                     help="whose outputs give the first figures: ci (make test's benches) or full (make's)")
     ap.add_argument("--no-run-missing", action="store_true", help="a missing first figure is an error (no make)")
     ap.add_argument("--only", action="append", help="run only these pairs (development)")
     a = ap.parse_args(argv)
     try:
-        out = run(a.form, not a.no_run_missing, a.only)
+        out = run_fn(a.form, not a.no_run_missing, a.only)
     except GalopError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    return unmet.gate([f"crosscheck:{r['name']}" for r in out if not r["passed"]], who=f"crosscheck {a.form}")
+    return unmet.gate([f"crosscheck:{r['name']}" for r in out if not r["passed"]], who=f"{label} {a.form}")
+
+
+def main(argv=None) -> int:
+    return cli(run, "crosscheck", "ci", __doc__, argv)
 
 
 if __name__ == "__main__":

@@ -40,7 +40,6 @@ Pairs and their engineering intent:
 Not built here: figure_crosschecks_mc (a second Monte Carlo method for edge_mismatch, edge30_error and the stage's
 window-edge sigma; docs/verification.md says why and what it needs).
 """
-import argparse
 import math
 import re
 import resource
@@ -51,7 +50,7 @@ from pathlib import Path
 import numpy as np
 
 from . import BUILD, ROOT, GalopError
-from . import metrics, netlist, ngspice, pdk, unmet
+from . import metrics, netlist, ngspice, pdk
 from . import crosscheck as cx
 from .crosscheck import CORNER, PEAK_TOL, RING_TOL, compare, rel_tol
 from .sim import VDD, bits
@@ -429,18 +428,7 @@ def run(form: str, run_missing: bool = True, only=None) -> list:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--form", choices=tuple(FORMS), default="full",
-                    help="whose outputs give the first figures: full (make's benches) or ci (make test's)")
-    ap.add_argument("--no-run-missing", action="store_true", help="a missing first figure is an error (no make)")
-    ap.add_argument("--only", action="append", help="run only these pairs (development)")
-    a = ap.parse_args(argv)
-    try:
-        out = run(a.form, not a.no_run_missing, a.only)
-    except GalopError as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 2
-    return unmet.gate([f"crosscheck:{r['name']}" for r in out if not r["passed"]], who=f"crosscheck-full {a.form}")
+    return cx.cli(run, "crosscheck-full", "full", __doc__, argv)
 
 
 if __name__ == "__main__":
