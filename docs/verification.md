@@ -35,7 +35,7 @@ simulated in `build/crosscheck/ci_full/`.
 | channel_centre (line32, schematic): 1/(2 x mean spacing of edges 1..30) | line bench (`sar_line_ci.json`) | FFT centre of the channel's pulse, line + combiners + XOR (`cells/combiner/tb_pulse.sp.j2`, simulated here; `galop.combiner_bench.spectrum`), against the line's rate put through the same estimator on an ideal square burst of the same toggle count (`ideal_centre_mhz`: a finite burst's -10 dB midpoint sits ~5 MHz below its edge rate) | 12.5 MHz (half the row) | edge times at 2 td (x2, f/2); spacing of like (rising) toggles = a full period (f/2); error sign flipped, f_ch - err for f_ch + err (moves the figure by 2 err: caught when err > 6.25 MHz; below that the row's |err| verdict is the same); another channel's centre, the min over channels (>= 600 MHz) | **built** `crosscheck:channel_centre`: 4646.99 vs 4638.83 MHz, diff +8.2 MHz (4.65 GHz, code 83; see "What the centre pair found") |
 | channel_centre (combiner): FFT centre of the transistor-level pulse | combiner bench (`build/combiner/centre.json`) | the edge rate of the pulse's own windows (`galop.combiner_bench.line_rate`) in the simulation above, through the ideal-burst estimator | 12.5 MHz | the same four, on the FFT side (an FFT centre at f/2 in the tests) | **built** `crosscheck:channel_centre_combiner`: 4638.83 vs 4636.07 MHz, diff +2.8 MHz |
 | dbbpsk_shift: R1 - R0 shift against 1/(2 f_ch) | line bench on its edges (`pulse_line_ci.json`) and combiner bench on the XOR toggles (`centre.json`): two benches, two simulations | each other (no simulation here) | 2 % of 1/(2 f_ch) (2.15 ps at 4.65 GHz; a fifth of the row) | R1 two stages after R0 (x2); toggles paired off by one (shift ~ 0); R0 - R1 (sign); the lowest channel's shift for this one (35 %) | **built** `crosscheck:dbbpsk_shift`: 107.472 vs 107.361 ps, diff +0.11 ps (4.65 GHz) |
-| peak_output (driver, schematic): max - min of the load voltage, gain 7 | driver bench (`build/driver/gain_short.json`; the row = the lowest channel) | the same deck (`cells/driver/tb_gain.sp.j2`, gain 7 only, 1 ps step against the bench's 2 ps) analysed in frequency: Fourier lines at k f_ch (k = 1..15) over the whole periods of the burst's steady part, the periodic wave rebuilt from them, its peak-to-peak; and the fundamental's bound \|Vpp - 2\|A1\|\| <= 2 sum_k>=2 \|A_k\| must hold | 2 % | amplitude reported as Vpp (x2); the 0.5 ns settling counted from the burst's END edge (the ring-down); min - max (sign); the lowest gain setting for gain 7, and min - min | **built** `crosscheck:peak_output`: 410.94 vs 411.07 mVpp, diff -0.14 (4.65 GHz); 2\|A1\| = 414.3 mV, harmonic bound 78.9 mV holds |
+| peak_output (driver, schematic): the smaller of max - min and the peak-to-peak at f_ch of the load voltage, gain 7 (the pair compares max - min) | driver bench (`build/driver/gain_short.json`; the row = the lowest channel) | the same deck (`cells/driver/tb_gain.sp.j2`, gain 7 only, 1 ps step against the bench's 2 ps) analysed in frequency: Fourier lines at k f_ch (k = 1..15) over the whole periods of the burst's steady part, the periodic wave rebuilt from them, its peak-to-peak; and the fundamental's bound \|Vpp - 2\|A1\|\| <= 2 sum_k>=2 \|A_k\| must hold | 2 % | amplitude reported as Vpp (x2); the 0.5 ns settling counted from the burst's END edge (the ring-down); min - max (sign); the lowest gain setting for gain 7, and min - min | **built** `crosscheck:peak_output`: 410.94 vs 411.07 mVpp, diff -0.14 (4.65 GHz); 2\|A1\| = 414.3 mV, harmonic bound 78.9 mV holds |
 | standby_leakage, the driver's share: supply current at rest, standby, DC operating point | driver bench (`build/driver/leakage.json`) | the same deck (`cells/driver/tb_leak.sp.j2`, the kit pad included) powered up from zero in standby (uic, gear) and the supply currents averaged over 100-200 us of simulated time (the 50-100 us average is reported: settled?) | 2 % | both supplies counted twice (x2); ngspice's sign, i(VDD) without the minus; standby taken the wrong way (the active idle current, 1.55x); the smallest (ss/0) or largest (ff/85) reported corner for tt/27; and an average taken before the stack nodes settled (the second method's own error) | **built** `crosscheck:standby_leakage`: 9.2389 vs 9.2389 nA, diff -1.4e-5 nA (50-100 us: 9.2389: settled) |
 | freq_step (line32): 32 kappa f_ring at the code's starve neighbours, the row = the largest over channels | line bench (ring table; `sar_line_*.json` step_mhz) | 1/(2 td_pulse) of pulse-mode runs at each channel's code and its starve neighbours (9 line pulses, `cells/line32/tb_pulse.sp.j2`), the step taken the same way (`galop.metrics.freq_step_mhz`) | 20 % of the ring step, each channel and the row | neighbour's neighbour (x2: 100 %); td over every other edge (f and the step halve: 50 %); signed step, the slower neighbour's (sign); the smallest channel's step for the row (11.6 for 22.2 MHz: 48 %) | **built** (full form, `make crosscheck-full`) `crosscheck:freq_step`: 22.21 vs 19.98 MHz, diff +2.24 MHz (+11.2 %; row at 4.65 GHz code 83); 3.45 GHz 11.63 vs 11.24, 4.05 GHz 14.08 vs 13.26 MHz |
 | edge_mismatch (line32, Monte Carlo) | line bench, MC dies | per-stage delay sigma with the kit's mismatch applied stage by stage (one stage's devices per seed, the others nominal, in a ring or the chain: each seed gives that stage's delay), against the pulse Monte Carlo's pooled sigma | factor sqrt 2 on the ratio of the two sigmas | x2 (a factor 2 in sigma) | **not built** (full form, `figure_crosschecks_mc`): counts: the pulse MC pools 29 spacings per die (dof large), so the second estimate decides: n samples give sigma within x[0.72, 1.28] (95 %, chi-square, n = 25; n = 10: [0.55, 1.45], cannot tell a factor 2); two estimates of n each: sqrt F(0.975; n-1, n-1) <= sqrt 2 needs n ~ 31. So >= 25 single-stage seeds (~25 line pulses, ~40 CPU-min); not run in this session |
@@ -102,7 +102,10 @@ simulated in `build/crosscheck/ci_full/`.
    driver's load swings 0.005-0.416 V each cycle. So the extracted rows `peak_output` and `gain_steps` (record
    `driver_pex.json`, 426 mVpp and 0.079 dB) pass on the steps of a DC level. The extracted netlist's ngspice log
    warns of a singular matrix at `xdrv.enb1` and an internal PMOS gate; where the output stage stops switching is
-   for the driver's owner to find.
+   for the driver's owner to find. Session 8 (lead): the pre-driver node `pi` falls from 1.18 V to 0 within 0.5 ns
+   and stays there while the input toggles. The bench now measures the peak-to-peak at f_ch over whole periods in
+   its own deck and the rows judge the smaller of that and max - min (`galop/driver_bench.py rf_vpp_mv`): the
+   extracted rows now read 43 mVpp and 0.53 dB and FAIL (listed); the schematic's do not move (411 mVpp).
 2. **The extracted line's ring-to-pulse ratio is 1.0160, the register's 1.0011** (line owner, issue 16): at the
    4.65 GHz code 83 the extracted ring (84.468 MHz, T/64 = 184.98 ps) with the register predicts 2706.1 MHz, the
    extracted pulse (td 182.06 ps) makes 2746.3 MHz: 1.47 %, six times the 0.25 % tolerance; 40 MHz is more than
