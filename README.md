@@ -18,6 +18,7 @@ make test       # CI (what .ci/run runs): every bench's short form, then the unm
 Benchmark (17 Dec, session 8): fresh clones with a read-only shared/, empty HOME, `taskset -c` on 2 CPUs,
 `make setup && make test` with every recipe line timed through a make SHELL wrapper (wall and CPU, children
 included); two or three such runs and helpers shared the 8-core machine, so wall times are pessimistic:
+- commit 030a1ff, plain `.ci/run` (no wrapper), with one other run beside it: exit 0 in 2636 s (43.9 min).
 - commit 62dd421: exit 0 in 3276 s wall (54.6 min); `make test`'s steps 5694 CPU-s in 3156 s. Largest steps (CPU-s):
   line sim-ci 1354 (tt/27 only, 3 Monte Carlo dies with their rings), pex-short 659, combiner short 503,
   driver short 463, digital-grt 324, kpex-delay 315, stage-pex-short 307, driver-pex-short 198, crosscheck 170,
