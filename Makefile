@@ -11,7 +11,7 @@ N     ?= 500
 # full-form steps to ALL_TARGETS. Every bench runs in both: its short form in `make test`, its full form in
 # `make`. A bench exits 1 only on a miss that spec/unmet.csv does not hold (galop.unmet.gate), so the run
 # goes on past a listed miss; `make test` and `make` always end with the unmet list and the sign-off table
-# (galop.unmet), which fail on any of the list's four rules (README, "The unmet list").
+# (galop.unmet), which fail on any of the list's five rules (README, "The unmet list").
 TEST_TARGETS := sim-ci
 ALL_TARGETS := sim mc
 SETUP_TARGETS :=
@@ -63,7 +63,9 @@ pytest: hand-short
 	$(PY) -m pytest -q
 
 # CI short form: reference check, unit tests, every bench's short form; then ALWAYS the unmet list and the
-# sign-off table (even when a step failed), and the exit status of both. Records start empty: a verdict
+# sign-off table (even when a step failed), then the review cases that need this build's records
+# (galop/review_cases.py: ../shared/cases/c-gate-nonfinite, each file on its own among the records, must fail
+# the unmet-list check), and the exit status of all three. Records start empty: a verdict
 # comes from this run only. Two steps at a time (-j2): the single-threaded tools (KLayout DRC/LVS, Magic,
 # ORFS, the layout generators) overlap the ngspice pools; lines of the two steps interleave (-Oline).
 TEST_JOBS ?= 2
@@ -72,8 +74,10 @@ test:
 	@mkdir -p build; set -o pipefail; \
 	  $(MAKE) --no-print-directory -k -j$(TEST_JOBS) -Oline test-steps 2>&1 | tee build/test_steps.log; rc=$$?; \
 	  $(PY) -m galop.unmet --form ci; rc2=$$?; \
+	  $(PY) -m galop.review_cases --shared $(SHARED) 2>&1 | tee build/review_cases.log; rc3=$$?; \
 	  $(MAKE) --no-print-directory failed-steps LOG=build/test_steps.log; \
-	  echo "make test: steps exit $$rc, unmet list exit $$rc2"; [ $$rc -eq 0 ] && [ $$rc2 -eq 0 ]
+	  echo "make test: steps exit $$rc, unmet list exit $$rc2, review cases exit $$rc3"; \
+	  [ $$rc -eq 0 ] && [ $$rc2 -eq 0 ] && [ $$rc3 -eq 0 ]
 test-steps: refs-check hand-short pytest $(TEST_TARGETS)
 
 # the steps that failed and every error line of the run, repeated at the very end (a CI page shows only its tail)

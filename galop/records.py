@@ -17,6 +17,7 @@ from pathlib import Path
 
 from . import BUILD, GalopError
 from .pdk import MOS_CORNERS
+from .spec import is_measurement
 
 VIEWS = ("schematic", "extracted", "-")
 REC_DIR = BUILD / "records"
@@ -35,7 +36,7 @@ def record(row, corner, temp_c, measured, view="schematic", note="", invalid="",
         raise GalopError(f"record for {row}: unknown corner '{corner}'; use one of {', '.join(MOS_CORNERS)} or mc")
     if view not in VIEWS:
         raise GalopError(f"record for {row}: unknown view '{view}'; use schematic, extracted or -")
-    if measured is None or not math.isfinite(float(measured)):
+    if measured is None or isinstance(measured, bool) or not math.isfinite(float(measured)):
         raise GalopError(f"record for {row} at {corner}/{temp_c}C: no finite measurement (a simulation "
                          "did not converge or a measure failed); rerun the bench and read its log")
     r = dict(row=row, corner=corner, temp_c=temp_c, view=view, measured=float(measured), note=note)
@@ -75,13 +76,39 @@ def read_all(rec_dir: Path = None) -> list:
             recs = json.loads(p.read_text())
         except json.JSONDecodeError as e:
             raise GalopError(f"{p}: not valid JSON ({e.msg}); delete it and rerun its bench") from None
-        for r in recs:
+        if not isinstance(recs, list):
+            raise GalopError(f"{p}: a records file holds a JSON list of row records; rerun its bench")
+        for n, r in enumerate(recs, start=1):
+            if not isinstance(r, dict):
+                raise GalopError(f"{p}: record {n} is not an object; rerun its bench")
             for k in ("row", "corner", "temp_c", "view", "measured"):
                 if k not in r:
-                    raise GalopError(f"{p}: a record lacks '{k}'; rerun its bench")
+                    raise GalopError(f"{p}: record {n} lacks '{k}'; rerun its bench")
+            _check_fields(p, n, r)
             r.setdefault("source", p.name)
+            r["index"] = n
+            if not is_measurement(r["measured"]):
+                # no measurement: neither a PASS nor a listed miss (galop.unmet makes it an error whatever
+                # the list holds); the record is kept so the tables still show it
+                r["nonfinite"] = repr(r["measured"])
+                r["invalid"] = r.get("invalid") or f"measured {r['measured']!r} is not a finite number"
             out.append(r)
     return out
+
+
+def _check_fields(p: Path, n: int, r: dict) -> None:
+    """The fields every consumer keys on: a malformed record is an error naming the file and the record."""
+    where = f"{p}: record {n} ({r.get('row')!r})"
+    if not isinstance(r["row"], str):
+        raise GalopError(f"{where}: 'row' must be a row name of spec/spec.csv; rerun its bench")
+    if r["corner"] not in MOS_CORNERS and r["corner"] not in ("mc", "-"):
+        raise GalopError(f"{where}: unknown corner {r['corner']!r}; use one of {', '.join(MOS_CORNERS)}, mc or -")
+    if r["view"] not in VIEWS:
+        raise GalopError(f"{where}: unknown view {r['view']!r}; use schematic, extracted or -")
+    if r["corner"] != "-" and not is_measurement(r["temp_c"]):
+        raise GalopError(f"{where}: temp_c {r['temp_c']!r} is not a finite temperature; rerun its bench")
+    if "mc_runs" in r and (not isinstance(r["mc_runs"], int) or isinstance(r["mc_runs"], bool) or r["mc_runs"] < 0):
+        raise GalopError(f"{where}: mc_runs {r['mc_runs']!r} is not a run count; rerun its bench")
 
 
 def read_checks(rec_dir: Path = None) -> dict:
@@ -93,8 +120,15 @@ def read_checks(rec_dir: Path = None) -> dict:
             r = json.loads(p.read_text())
         except json.JSONDecodeError as e:
             raise GalopError(f"{p}: not valid JSON ({e.msg}); delete it and rerun its check") from None
-        if "check" not in r or "passed" not in r:
+        if not isinstance(r, dict) or "check" not in r or "passed" not in r:
             raise GalopError(f"{p}: a check record needs 'check' and 'passed'; rerun its check")
+        if not isinstance(r["passed"], bool):
+            raise GalopError(f"{p}: 'passed' is {r['passed']!r}, not true or false; rerun its check")
+        m = r.get("measured")
+        if r["passed"] and isinstance(m, float) and not math.isfinite(m):
+            # a check whose figure is NaN/inf has measured nothing: it cannot pass (issue 22)
+            r["passed"] = False
+            r["note"] = f"{r.get('note', '')} [measured {m!r} is not a finite number: no pass]".strip()
         r["source"] = p.name
         out[r["check"]] = r
     return out

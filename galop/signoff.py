@@ -45,7 +45,7 @@ def print_report(rep: list) -> None:
     print(f"{'row':17s} {'corner':7s} {'T/C':>4s} {'view':10s} {'measured':>10s} {'limit':>10s} "
           f"{'margin':>9s} {'unit':5s} status  brief")
     for d in rep:
-        m = "-" if d["measured"] is None else f"{d['measured']:.4g}"
+        m = specmod.fmt(d["measured"])
         g = "-" if d["margin"] is None else f"{d['margin']:+.3g}"
         t = "-" if d["temp_c"] is None else str(d["temp_c"])
         lim = f"{d['direction']}{d['limit']:g}"

@@ -4,6 +4,8 @@ Columns: name, brief (the brief's figure, verbatim), limit (ours), unit, directi
 reason (empty unless our limit differs from the brief's figure), bench (what measures it).
 """
 import csv
+import math
+import numbers
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -26,11 +28,31 @@ class Row:
     bench: str
 
     def passes(self, value: float) -> bool:
+        """A value that is not a finite number (None, NaN, +/-inf, a bool or a string) is no measurement and
+        never passes, on either side of any limit (issue 22: +inf passed a >= row, NaN a <= row)."""
+        if not is_measurement(value):
+            return False
         return value <= self.limit if self.direction == "<=" else value >= self.limit
 
     def margin(self, value: float) -> float:
-        """Positive when passing, in the row's unit."""
+        """Positive when passing, in the row's unit; -inf for a value that is no measurement."""
+        if not is_measurement(value):
+            return float("-inf")
         return self.limit - value if self.direction == "<=" else value - self.limit
+
+
+def fmt(value, spec=".4g") -> str:
+    """A measured value for a table: formatted when it is a number (NaN and inf print as such), else repr."""
+    if isinstance(value, numbers.Real) and not isinstance(value, bool):
+        return format(value, spec)
+    return repr(value)
+
+
+def is_measurement(value) -> bool:
+    """True only for a finite real number (int, float or a numpy scalar; not a bool): what a bench's measure can
+    yield. NaN (a measure that failed), +/-inf (a division by a zero count), None, strings are not."""
+    return (isinstance(value, numbers.Real) and not isinstance(value, bool) and type(value).__name__ != "bool_"
+            and math.isfinite(value))
 
 
 def load(path: Path = SPEC / "spec.csv") -> dict:

@@ -15,7 +15,9 @@ the sign-off table, and exits 1 naming each violation of the four rules:
   1. a FAIL (row record or check) that is not on the list;
   2. a listed (row, corner, view) that now has a PASS record (take it off);
   3. a required (row, corner, view) or a scope item that is neither proven nor listed;
-  4. a listed item that now produces its records (built: take it off, or list the figure it misses by).
+  4. a listed item that now produces its records (built: take it off, or list the figure it misses by);
+  5. a row record that holds no finite number (NaN, inf, null, text): no measurement, so neither a PASS nor a
+     listed miss (issue 22; galop.records.read_all marks it, galop.spec.Row never passes it).
 In the ci form, a required cell or a full-form item that `make test` does not run counts as proven only by the
 committed full-run summary (docs/signoff_full.json, written by `make`) made from the same design sources
 (same hash); otherwise it must be on the list. There is no PENDING: a cell is PASS, listed, or an error.
@@ -160,7 +162,7 @@ def cell_status(recs: list, rows: dict) -> dict:
                              "use a row name from spec/spec.csv")
         row = rows[r["row"]]
         key = (r["row"], recmod.corner_key(r["corner"], r["temp_c"]), r["view"])
-        m = float("-inf") if r.get("invalid") else row.margin(r["measured"])
+        m = float("-inf") if r.get("invalid") else row.margin(r["measured"])  # -inf for no finite number
         short = r.get("mc_runs", 0) < mc_runs_required(*key)
         cur = out.get(key)
         if cur is None:
@@ -169,7 +171,7 @@ def cell_status(recs: list, rows: dict) -> dict:
             cur.update(worst=r, margin=m)
         cur["short"] |= short
     for v in out.values():
-        v["status"] = "FAIL" if v["margin"] < 0 else ("INDICATIVE" if v["short"] else "PASS")
+        v["status"] = "FAIL" if not v["margin"] >= 0 else ("INDICATIVE" if v["short"] else "PASS")
     return out
 
 
@@ -223,7 +225,7 @@ def proven(item: dict, cells: set, checks: dict) -> tuple:
 
 
 def evaluate(form: str, rows: dict, scope: dict, unmet: dict, recs: list, checks: dict, full: dict = None) -> dict:
-    """Apply the four rules; return {'errors': [...], 'cells': ..., 'items': ...}."""
+    """Apply the five rules; return {'errors': [...], 'cells': ..., 'items': ...}."""
     full = full or {}
     errs = []
     cells = cell_status(recs, rows)
@@ -234,16 +236,23 @@ def evaluate(form: str, rows: dict, scope: dict, unmet: dict, recs: list, checks
     for name, c in checks.items():
         if name not in owned:
             errs.append(f"check {name} (build/records/checks/{c['source']}) proves no item of spec/scope.csv; add it there")
+    # a record that holds no finite number is no measurement: neither a PASS nor a listed miss (issue 22)
+    for r in recs:
+        if r.get("nonfinite") is not None:
+            errs.append(f"{r['row']} {recmod.corner_key(r['corner'], r['temp_c'])}/{r['view']}: record "
+                        f"{r.get('index', '?')} of build/records/{r.get('source', '?')} holds measured = "
+                        f"{r['nonfinite']}, not a finite number: no measurement, neither a PASS nor a listed miss; "
+                        "rerun its bench and read its log")
     # rows
     req = required_cells(rows)
     for key, st in sorted(cells.items()):
         listed = key in unmet
         w = st["worst"]
         if st["status"] == "FAIL" and not listed:
-            errs.append(f"{key[0]} {key[1]}/{key[2]}: FAIL ({w['measured']:.4g} {rows[key[0]].unit}, limit "
+            errs.append(f"{key[0]} {key[1]}/{key[2]}: FAIL ({specmod.fmt(w['measured'])} {rows[key[0]].unit}, limit "
                         f"{rows[key[0]].direction}{rows[key[0]].limit:g}, {w.get('source', '?')}) is not on spec/unmet.csv")
         if st["status"] == "PASS" and listed:
-            errs.append(f"{key[0]} {key[1]}/{key[2]}: now PASS ({w['measured']:.4g} {rows[key[0]].unit}); "
+            errs.append(f"{key[0]} {key[1]}/{key[2]}: now PASS ({specmod.fmt(w['measured'])} {rows[key[0]].unit}); "
                         "take it off spec/unmet.csv")
     for key in req:
         if key in unmet or cells.get(key, {}).get("status") in ("PASS", "FAIL"):
@@ -288,7 +297,7 @@ def print_list(unmet: dict, rows: dict, cells: dict, items: dict) -> None:
     for key, d in sorted(unmet.items(), key=lambda kv: (kv[1]["kind"] != "row", str(kv[0]))):
         if d["kind"] == "row":
             st = cells.get(key)
-            now = "not run" if st is None else f"{st['worst']['measured']:.4g} {rows[key[0]].unit} {st['status']}"
+            now = "not run" if st is None else f"{specmod.fmt(st['worst']['measured'])} {rows[key[0]].unit} {st['status']}"
         else:
             it = items.get(d["item"], {})
             now = "proven" if it.get("proven") else "not proven"
@@ -388,7 +397,7 @@ def main(argv=None) -> int:
             if st and st["status"] == "PASS":
                 continue
             old = unmet.get(key, {})
-            best = (f"{st['worst']['measured']:.4g} {rows[key[0]].unit}" + (" (indicative)" if st["status"] == "INDICATIVE" else "")
+            best = (f"{specmod.fmt(st['worst']['measured'])} {rows[key[0]].unit}" + (" (indicative)" if st["status"] == "INDICATIVE" else "")
                     if st else old.get("best", "not run"))
             print(",".join([key[0], "row", key[1], key[2], best, old.get("attempts", ""), old.get("note", "")]))
         for name, it in scope.items():

@@ -238,3 +238,108 @@ def test_committed_tables_load_and_every_listed_item_exists():
         for kind, what in it["proofs"]:
             if kind == "rows":
                 assert all((r, c, v) in cells for b, r, c, v in what), (it["item"], what)
+
+
+# --- issue 22: a record that holds no finite number is no measurement -------------------------------------
+NONFINITE = [float("nan"), float("inf"), float("-inf")]
+
+
+def _raw_run(tmp_path, raw_recs, listed_rows, capsys, checks=(("drc:thing", True),)):
+    """Like run(), but the records file is written as raw JSON (NaN/Infinity as Python's json writes them), the
+    way a bench that bypassed galop.records.record would leave it."""
+    rd = tmp_path / "rec"
+    if rd.exists():
+        shutil.rmtree(rd)
+    rd.mkdir()
+    (rd / "case.json").write_text(json.dumps([r for r in raw_recs]))
+    for name, ok in checks:
+        records.check(name, ok, rec_dir=rd)
+    scope, um = write_tables(tmp_path, listed_rows, [("later", "phase2", "not built")])
+    rc = unmet.main(["--form", "ci", "--records", str(rd), "--unmet", str(um), "--scope", str(scope)])
+    return rc, capsys.readouterr().out
+
+
+def _raw(row, value, corner="tt", temp=27):
+    return dict(row=row, corner=corner, temp_c=temp, view="schematic", measured=value, note="planted")
+
+
+@pytest.mark.parametrize("value", NONFINITE, ids=["nan", "inf", "-inf"])
+@pytest.mark.parametrize("row", ["peak_output", "freq_step"])         # both senses: >= and <=
+def test_nonfinite_record_fails_unlisted(tmp_path, capsys, row, value):
+    key = (row, "tt27", "schematic")
+    recs = [_raw("freq_step", 30.0)] + ([_raw(row, value)] if row != "freq_step" else [_raw(row, value)])
+    rc, out = _raw_run(tmp_path, recs, everything_but(FS, key), capsys)
+    assert rc == 1, out
+    assert "not a finite number" in out and f"{row} tt27/schematic: record" in out and "case.json" in out
+    assert "unmet-list check (ci form): PASS" not in out
+
+
+@pytest.mark.parametrize("value", NONFINITE, ids=["nan", "inf", "-inf"])
+def test_nonfinite_record_fails_even_when_listed(tmp_path, capsys, value):
+    # a listed miss needs a figure: NaN is not one, so the list does not excuse it
+    pk = ("peak_output", "ss0", "schematic")
+    rc, out = _raw_run(tmp_path, [_raw("freq_step", 30.0), _raw("peak_output", value, "ss", 0)],
+                       everything_but(FS), capsys)
+    assert pk in everything_but(FS)
+    assert rc == 1 and "not a finite number" in out, out
+
+
+def test_nonfinite_beside_a_passing_record_of_the_same_cell(tmp_path, capsys):
+    # the NaN first, then a real pass: order must not let the pass hide it
+    pk = ("peak_output", "tt27", "schematic")
+    recs = [_raw("peak_output", float("nan")), _raw("peak_output", 400.0), _raw("freq_step", 30.0)]
+    rc, out = _raw_run(tmp_path, recs, everything_but(FS, pk), capsys)
+    assert rc == 1 and "not a finite number" in out, out
+
+
+@pytest.mark.parametrize("value", [299.99, 300.0, 1e6])              # just past, at, far inside (>= 300)
+def test_finite_values_near_the_limit_keep_their_verdict(tmp_path, capsys, value):
+    pk = ("peak_output", "tt27", "schematic")
+    rc, out = _raw_run(tmp_path, [_raw("peak_output", value), _raw("freq_step", 30.0)], everything_but(FS, pk), capsys)
+    assert (rc == 0) == (value >= 300.0), out
+    assert "not a finite number" not in out
+
+
+@pytest.mark.parametrize("value", [None, "303.2", True])
+def test_non_numeric_measured_is_no_measurement(tmp_path, capsys, value):
+    pk = ("peak_output", "tt27", "schematic")
+    rc, out = _raw_run(tmp_path, [_raw("peak_output", value), _raw("freq_step", 30.0)], everything_but(FS, pk), capsys)
+    assert rc == 1 and "not a finite number" in out, out
+
+
+@pytest.mark.parametrize("field,value,msg", [("corner", "xx", "unknown corner"), ("view", "layout", "unknown view"),
+                                             ("temp_c", float("nan"), "temp_c"), ("mc_runs", -1, "mc_runs")])
+def test_malformed_record_fields_name_the_file(tmp_path, capsys, field, value, msg):
+    r = _raw("freq_step", 30.0)
+    r[field] = value
+    rc, out = _raw_run(tmp_path, [r], everything_but(FS), capsys)
+    err = capsys.readouterr().err
+    assert rc == 2
+    with pytest.raises(GalopError, match=msg):
+        records.read_all(tmp_path / "rec")
+
+
+@pytest.mark.parametrize("value", NONFINITE, ids=["nan", "inf", "-inf"])
+def test_row_never_passes_a_nonfinite_value(value):
+    for r in ROWS.values():
+        assert not r.passes(value) and r.margin(value) == float("-inf")
+
+
+def test_check_with_nonfinite_figure_cannot_pass(tmp_path):
+    records.check("drc:thing", True, measured=float("nan"), rec_dir=tmp_path)
+    assert records.read_checks(tmp_path)["drc:thing"]["passed"] is False
+    records.check("drc:thing", True, measured=0, rec_dir=tmp_path)
+    assert records.read_checks(tmp_path)["drc:thing"]["passed"] is True
+
+
+def test_shared_case_files_fail_the_check(tmp_path, capsys):
+    """The committed copies of the review's case (tests/fixtures/c-gate-nonfinite, from ../shared/cases): each
+    file on its own among otherwise consistent records."""
+    fx = Path(__file__).parent / "fixtures" / "c-gate-nonfinite"
+    files = sorted(fx.glob("records_*.json"))
+    assert len(files) == 2
+    for f in files:
+        recs = json.loads(f.read_text())
+        keys = {(r["row"], records.corner_key(r["corner"], r["temp_c"]), r["view"]) for r in recs}
+        rc, out = _raw_run(tmp_path, [_raw("freq_step", 30.0)] + recs, everything_but(FS, *keys), capsys)
+        assert rc == 1 and "not a finite number" in out, (f.name, out)

@@ -48,7 +48,17 @@ item, when:
 3. a required (row, corner, view) (every spec row at tt27, ss0, ss85, ff0, ff85, schematic AND extracted;
    tile_area once) or an item of `spec/scope.csv` (every cell, view, bench, planted fault and phase-2 item
    of the brief, with the make target and the records that prove it) is neither proven nor listed;
-4. a listed "not built" item now produces its records.
+4. a listed "not built" item now produces its records;
+5. a row record holds no finite measurement (NaN, +/-Infinity, null, a string or a bool as `measured`): it is
+   no measurement, so it is neither a PASS nor a listed miss, whatever the list holds; the error names the
+   records file and the record's index. A malformed record (unknown corner or view, no temperature, a negative
+   Monte Carlo count) stops the check with a one-line error naming the file. A check record whose figure is
+   NaN/inf cannot pass (`galop/records.py`, `galop/spec.py` `is_measurement`).
+
+After the list, `make test` runs the review cases that need this build's records (`galop/review_cases.py`):
+each file of `../shared/cases/c-gate-nonfinite` (committed copy: `tests/fixtures/c-gate-nonfinite`) is added
+on its own to a copy of `build/records`, and the unmet-list check must then exit non-zero naming it; `make test`
+fails if it does not (or if the build's own check fails, since the case needs a passing build).
 
 CI runs the short forms; a cell or item that only `make` runs is proven in CI only by the committed
 `docs/signoff_full.json` that `make` writes, and only while the design sources are unchanged (hash), else it
