@@ -156,15 +156,16 @@ def sigma_current_pct(mm, dev, w_um, l_um, vov):
     return 100 * math.sqrt((2 * svt / vov) ** 2 + sb ** 2 + sw ** 2 + sl ** 2)
 
 
-def mismatch_budget(mm, vov_n=0.2, vov_p=0.3, inv_share=0.6) -> dict:
+def mismatch_budget(mm, vov_n=0.2, vov_p=0.3, inv_share=0.6, p=None) -> dict:
     """sigma(td)/td of one stage. A stage is two starved inverters: inverter A's falling output (its
     footer and NMOS) and inverter B's rising output (its header and PMOS), each about td/2, so their
     relative sigmas add in quadrature and halve. Within an inverter the starve current sets (1-inv_share)
     of the delay and the inverter's own drive the rest (inv_share: the sweep shows the first cut mostly
     inverter-limited, code 63 only ~10 % faster than code 0). The DAC and vbn/vbp are shared by all
     stages: their mismatch moves every stage alike (calibrated out). The mask NAND adds its threshold
-    mismatch over the edge's slew; that term is measured by Monte Carlo, not budgeted here."""
-    p = SIZES
+    mismatch over the edge's slew; that term is measured by Monte Carlo, not budgeted here. p: the sizes
+    (default the line's SIZES; galop.mc_dies passes the issue-14 stage's PD_SIZES)."""
+    p = p or SIZES
     s_n = sigma_current_pct(mm, "nmos", p["wsn"], p["ls"], vov_n)
     s_p = sigma_current_pct(mm, "pmos", p["wsp"], p["ls"], vov_p)
     s_in = sigma_current_pct(mm, "nmos", p["wn"], p["l"], 0.5)

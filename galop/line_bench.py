@@ -158,7 +158,8 @@ def die_rings(pool, code, corner, temp, tag, seeds, variant=None) -> dict:
 def attach_die_ring(p: dict, fut, kappa: float) -> dict:
     """Put the die's own calibration (td_cal_die_ps) on a pulse result; a ring that fails marks the die failed."""
     try:
-        p["td_cal_die_ps"] = metrics.td_cal_ring_ps(fut.result()["td_ring_ps"], kappa)
+        p["td_ring_die_ps"] = fut.result()["td_ring_ps"]      # also the ring's Monte Carlo sign (galop.mc_dies)
+        p["td_cal_die_ps"] = metrics.td_cal_ring_ps(p["td_ring_die_ps"], kappa)
     except GalopError as e:
         print(f"  ring of MC seed {p['seed']} at {p['corner']}/{p['temp']}C code {p['code']} FAILED, the die is "
               f"excluded: {str(e)[:160]}", flush=True)
@@ -254,6 +255,7 @@ def line_rows(cal, pulses, corners) -> dict:
             db_mc = metrics.dbbpsk_edges_pct(mc, 4.05, dies)
             e30, db = max(e30, e30_mc), max(db, db_mc)
         out[(c, t)] = dict(
+            mc_sign=mc_signs(code405, ref, mc),
             channel_centre=max(abs(r["error_mhz"]) for r in cc),
             freq_step=max(r["step_mhz"] for r in cc),
             # the Monte Carlo dies (seeds >= 1); the nominal die alone when none ran (its systematic spread)
@@ -264,6 +266,24 @@ def line_rows(cal, pulses, corners) -> dict:
             die_offsets_pct=None if dies is None else [100 * (scale / d - 1) for d in dies],
             n_mc=len(mc),
             mc_failed=[p["seed"] for p in mc_all if "failed" in p])
+    return out
+
+
+def mc_signs(cal_row, ref, mc) -> list:
+    """The sign that the Monte Carlo dies differ (galop.mc_dies, issue 23), [(what, sign)]: the pulses' per-stage
+    delays (edges 1..30) of each die against the nominal die of the same deck and step (the seed-0 run at
+    pulse.TSTEP_MC) and against each other; each die's ring period against the nominal ring at the code (the
+    table's, same step) and against each other. Empty when no die ran."""
+    if not mc:
+        return []
+    from . import mc_dies
+    sp = mc_dies.pelgrom_sigma_pct("line")
+    out = [("pulse per-stage delays", mc_dies.sign({p["seed"]: metrics.stage_delays(p["t"]) for p in mc},
+                                                   metrics.stage_delays(ref[0]["t"]) if ref else None, sp))]
+    rings = {p["seed"]: p["td_ring_die_ps"] for p in mc if "td_ring_die_ps" in p}
+    if rings:
+        out.append(("ring period", mc_dies.sign(rings, cal_row.get("td_ring_ps"), sp / mc_dies.RING_TRAVERSALS ** 0.5,
+                                                normalized=False)))
     return out
 
 
@@ -510,6 +530,12 @@ def main(argv=None) -> int:
     for f in fails:
         print(f"FAIL {f}")
     failed_checks = []
+    from . import mc_dies
+    for (c, t), rr in rows.items():             # the Monte Carlo's sign that its dies differ (issue 23)
+        if rr["mc_sign"]:
+            name = f"line32_mc{n_mc}" if a.mc_only else f"line32_{c}{t}"
+            if not mc_dies.check(name, [(f"line {c}/{t}C {w}", s) for w, s in rr["mc_sign"]]):
+                failed_checks.append(f"mc_dies:{name}")
     if fault is not None:
         ff = check_rows({("tt", 27): {k: fault[k] for k in ("edge_mismatch", "edge30_error")}}, spec)
         (OUT / "fault.json").write_text(json.dumps(dict(stage=FAULT_STAGE, rows=fault, fails=ff), indent=1))

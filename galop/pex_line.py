@@ -334,6 +334,9 @@ def short_form(pool, runs: int) -> int:
         recs.append(records.record(name, c, t, v, view="extracted", note=note,
                                    mc_runs=len(mc) if name != "dbbpsk_shift" else None))
     records.write("line32_pex_short", recs)
+    # the sign that the Monte Carlo die differs from the nominal die of the same deck, code and step (and the
+    # dies from each other): galop.mc_dies, issue 23
+    signed = mc_sign(mc, nom)
     failed = []
     for r in recs:
         ok = spec[r["row"]].passes(r["measured"])
@@ -343,7 +346,20 @@ def short_form(pool, runs: int) -> int:
         if not ok:
             failed.append((r["row"], "tt27", "extracted"))
     print(f"pex_line short: {len(res)} extracted pulses in {time.time() - t0:.0f} s on {ngspice.workers()} workers")
-    return unmet.gate([], failed, who="pex_line short")
+    return unmet.gate([] if signed else [f"mc_dies:{MC_SIGN}"], failed, who="pex_line short")
+
+
+MC_SIGN = "line32_extracted_tt27"     # check mc_dies:<this>, written by `short` and `mc` (both at tt/27 C)
+
+
+def mc_sign(mc, nominal=None) -> bool:
+    """galop.mc_dies on the extracted line's Monte Carlo: per-stage delays (edges 1..30) of each die against the
+    nominal die (when the bench ran it) and each other, floor from the line stage's Pelgrom estimate (the same
+    devices; the extraction adds wiring, not devices, though Magic splits fingers: docs/stage.md)."""
+    from . import mc_dies
+    s = mc_dies.sign({r["seed"]: pulse.stage_delays(r["t"]) for r in mc},
+                     None if nominal is None else pulse.stage_delays(nominal["t"]), mc_dies.pelgrom_sigma_pct("line"))
+    return mc_dies.check(MC_SIGN, [("extracted line tt/27C pulse per-stage delays", s)])
 
 
 def main(argv=None) -> int:
@@ -434,6 +450,7 @@ def main(argv=None) -> int:
                    records.record("edge30_error", "tt", 27, e30, view="extracted", note=note, mc_runs=len(res)),
                    records.record("dbbpsk_shift", "tt", 27, db, view="extracted", note=note)])
     records.check(f"mc:line_ext{len(res)}", True, measured=len(res), note=f"{len(res)} extracted Monte Carlo runs done")
+    signed = mc_sign(res)         # no nominal run in this form: the dies against each other
     (OUT / f"mc_{a.runs}.json").write_text(json.dumps(dict(code=code, td_ps=td, runs=res), indent=1))
     failed = []
     for name, v in (("edge_mismatch", sig), ("edge30_error", e30), ("dbbpsk_shift", db)):
@@ -443,7 +460,7 @@ def main(argv=None) -> int:
         print(f"  {name} tt/27C extracted, {len(res)} MC runs: {v:.4g} (limit {spec[name].direction}"
               f"{spec[name].limit:g}) {'PASS' if ok else 'FAIL'}")
     print(f"pex_line mc: {len(res)} runs in {time.time() - t0:.0f} s on {ngspice.workers()} workers")
-    return unmet.gate([], failed, who="pex_line mc")
+    return unmet.gate([] if signed else [f"mc_dies:{MC_SIGN}"], failed, who="pex_line mc")
 
 
 if __name__ == "__main__":

@@ -256,21 +256,30 @@ def main(argv=None) -> int:
                 a.code = code_for_td(TD_405_PS, OUT / f"range_{a.tag}_{a.view}.json", c, t)
                 print(f"Monte Carlo {a.view} {c}/{t}: the 4.05 GHz code ({TD_405_PS:.1f} ps) is {a.code}", flush=True)
             a.code = int(a.code)
+            # seed 0: the nominal die of the same deck, code and step, for the sign that the dies differ
+            # (galop.mc_dies, issue 23); the figures below are over seeds 1..runs only
             jobs = [dict(code=a.code, corner=c, temp=t, tag=a.tag, p=p, cw=a.cw, view=a.view, seed=s, tstep="5p",
                          mm_only=a.mm_only, two=a.two)
-                    for s in range(1, a.runs + 1)]
+                    for s in range(0, a.runs + 1)]
             res = ngspice.run_many(chain_job, jobs, progress=f"stage Monte Carlo {a.view}")
+            nominal, res = res[0], res[1:]
             sig = edge_sigma_pct(res)
             OUT.mkdir(parents=True, exist_ok=True)
             (OUT / f"mc_{a.tag}_{a.view}_{c}{t}.json").write_text(json.dumps(
                 dict(runs=len(res), code=a.code, window_sigma_pct=sig, op_rise_sigma_pct=edge_sigma_pct(res, "tr"),
                      op_fall_sigma_pct=edge_sigma_pct(res, "tf"), td_ps=float(np.mean([r["td_rise_ps"] for r in res])),
-                     mm_only=a.mm_only, overrides=p), indent=1))
+                     mm_only=a.mm_only, overrides=p,
+                     te=dict(nominal=nominal["te"], dies={str(r["seed"]): r["te"] for r in res})), indent=1))
             print(f"Monte Carlo {a.view} {c}/{t} code {a.code}: op rise sigma {edge_sigma_pct(res, 'tr'):.2f} %, fall "
                   f"{edge_sigma_pct(res, 'tf'):.2f} %; window-edge sigma {sig:.2f} % over "
                   f"{len(res)} runs (limit 2 %), td {np.mean([r['td_rise_ps'] for r in res]):.1f} ps")
             if not a.mm_only and not p:
-                from . import records, unmet
+                from . import mc_dies, records, unmet
+                # the dies must differ from the nominal die and from each other by more than the Pelgrom floor
+                sign = mc_dies.sign({r["seed"]: np.diff(r["te"]) for r in res}, np.diff(nominal["te"]),
+                                    mc_dies.pelgrom_sigma_pct("line" if a.two else "pd_stage"))
+                sign_name = f"pd_stage_{a.view}_{c}{t}"
+                signed = mc_dies.check(sign_name, [(f"stage chain {a.view} {c}/{t}C window-edge spacings", sign)])
                 need = 20 if (c, t) == ("tt", 27) else 10
                 name = f"stage:mismatch_{'' if len(res) >= need else 'short_'}{a.view}_{c}{t}"
                 from .spec import load as load_spec
@@ -278,7 +287,8 @@ def main(argv=None) -> int:
                 records.check(name, ok, measured=sig, note=f"window-edge sigma {sig:.2f} % over {len(res)} runs "
                                                             f"(seeds 1..{len(res)}), code {a.code}")
                 print(f"stage_bench mc: {time.time() - t0:.0f} s on {ngspice.workers()} workers")
-                return unmet.gate([] if ok else [name], who="stage_bench mc")
+                return unmet.gate(([] if ok else [name]) + ([] if signed else [f"mc_dies:{sign_name}"]),
+                                  who="stage_bench mc")
     except GalopError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

@@ -148,6 +148,24 @@ def mc_runs_required(row: str, corner: str, view: str) -> int:
     return 10
 
 
+def holds_fail(entry: dict) -> bool:
+    """Whether a listed entry of spec/unmet.csv holds a FAIL of its cell (issue 23). An entry of a Monte Carlo row
+    whose best figure is an indicative pass ('(indicative)': fewer runs than mc_runs_required, e.g. the line's CI
+    form on 3 dies) holds that INDICATIVE status only: the same cell FAILing is not held (galop.unmet.evaluate,
+    unlisted, galop.signoff); to hold it, the list must give the FAIL figure itself. A FAIL on few runs needs no
+    more runs:
+    - edge30_error is the worst over the dies, and the dies are fixed seeds from 1: the CI form's seeds 1..3 are
+      among the sign-off's 1..20 at the same code, so the sign-off worst is >= the CI worst: a CI FAIL IS the
+      sign-off's FAIL, with no statistics involved;
+    - edge_mismatch is the pooled sample sigma s of N dies x 29 stage delays (nu = 28 N degrees of freedom), the
+      same estimator sign-off compares with the limit L on 20 dies (no confidence bound there either). On 3 dies
+      (nu 84) its one-sided 95 % interval is sigma > s sqrt(nu / chi2_0.95(nu)) = 0.889 s, so s > 2.25 % shows
+      sigma > 2 % with 95 % confidence, and s just above L is a FAIL of the row's own estimator that only more
+      runs could turn (their seeds 4..20 pooled with 1..3), never a pass shown."""
+    return not (entry.get("kind") == "row" and entry.get("item") in MC_ROWS
+                and "indicative" in entry.get("best", "").lower())
+
+
 def cell_status(recs: list, rows: dict) -> dict:
     """{(row, cornerkey, view): {'status': PASS|INDICATIVE|FAIL, 'worst': record}} over every record of the
     build: a cell FAILs if any of its records fails (a row measured by two benches must pass in both);
@@ -239,9 +257,11 @@ def evaluate(form: str, rows: dict, scope: dict, unmet: dict, recs: list, checks
     for key, st in sorted(cells.items()):
         listed = key in unmet
         w = st["worst"]
-        if st["status"] == "FAIL" and not listed:
+        if st["status"] == "FAIL" and not (listed and holds_fail(unmet[key])):
             errs.append(f"{key[0]} {key[1]}/{key[2]}: FAIL ({w['measured']:.4g} {rows[key[0]].unit}, limit "
-                        f"{rows[key[0]].direction}{rows[key[0]].limit:g}, {w.get('source', '?')}) is not on spec/unmet.csv")
+                        f"{rows[key[0]].direction}{rows[key[0]].limit:g}, {w.get('source', '?')}) is not on spec/unmet.csv"
+                        + (f" (listed only as an indicative pass, '{unmet[key]['best']}': list the FAIL figure)"
+                           if listed else ""))
         if st["status"] == "PASS" and listed:
             errs.append(f"{key[0]} {key[1]}/{key[2]}: now PASS ({w['measured']:.4g} {rows[key[0]].unit}); "
                         "take it off spec/unmet.csv")
@@ -322,8 +342,9 @@ def unlisted(failed_checks=(), failed_cells=()) -> list:
         if not owners or not all(o in listed for o in owners):
             out.append(f"check {name}" + ("" if owners else " (proves no item of spec/scope.csv)"))
     for key in failed_cells:
-        if tuple(key) not in listed:
-            out.append(f"{key[0]} {key[1]}/{key[2]}")
+        if tuple(key) not in listed or not holds_fail(listed[tuple(key)]):
+            out.append(f"{key[0]} {key[1]}/{key[2]}" + (" (listed only as an indicative pass)"
+                                                       if tuple(key) in listed else ""))
     return out
 
 

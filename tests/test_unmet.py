@@ -238,3 +238,50 @@ def test_committed_tables_load_and_every_listed_item_exists():
         for kind, what in it["proofs"]:
             if kind == "rows":
                 assert all((r, c, v) in cells for b, r, c, v in what), (it["item"], what)
+
+
+def _mc_tables(tmp_path, best):
+    """The committed scope (cells it names need no listing here) and an unmet list holding every required cell,
+    with edge_mismatch tt27/schematic's best figure given."""
+    um = tmp_path / "unmet_mc.csv"
+    em = ("edge_mismatch", "tt27", "schematic")
+    lines = ["item,kind,corner,view,best,attempts,note"] + [f"{r},row,{c},{v},1 x,," for (r, c, v) in everything_but(em)]
+    lines.append(f"edge_mismatch,row,tt27,schematic,{best},,")
+    um.write_text("\n".join(lines) + "\n")
+    return um
+
+
+@pytest.mark.parametrize("best,held", [("1.787 % (indicative)", False), ("2.01 %", True),
+                                       ("not run in CI (session 7: 1.6 % (indicative) on 3 MC runs)", False)])
+def test_an_indicative_listing_holds_no_fail(tmp_path, capsys, monkeypatch, best, held):
+    """Issue 23: a Monte Carlo row listed as an indicative pass (too few runs) holds that status only; a FAIL of
+    the same cell (on any number of runs) must be listed with its figure: the bench gate, the unmet check and the
+    sign-off table all say so. Just inside (2.0 %, 3 runs: indicative) the same listing holds."""
+    um = _mc_tables(tmp_path, best)
+    listed = unmet.load_unmet(ROWS, unmet.load_scope(), um)
+    em = ("edge_mismatch", "tt27", "schematic")
+    assert unmet.holds_fail(listed[em]) is held
+    monkeypatch.setattr(unmet.load_unmet, "__defaults__", (um,))
+    assert unmet.gate([], [em], who="t") == (0 if held else 1)
+    out = capsys.readouterr().out
+    assert held or "listed only as an indicative pass" in out
+    rd = tmp_path / "rec"
+    for value, status in ((2.0001, "FAIL"), (2.0, "INDICATIVE")):
+        if rd.exists():
+            shutil.rmtree(rd)
+        records.write("case", [records.record("edge_mismatch", "tt", 27, value, mc_runs=3)], rd)
+        ev = unmet.evaluate("full", ROWS, unmet.load_scope(), listed, records.read_all(rd), {}, {})
+        assert ev["cells"][em]["status"] == status
+        bad = [e for e in ev["errors"] if e.startswith("edge_mismatch tt27/schematic")]
+        assert bool(bad) == (status == "FAIL" and not held), bad
+        from galop import signoff
+        rep = signoff.build_report(ROWS, records.read_all(rd), listed)
+        assert rep[0]["status"] == {"FAIL": "FAIL*" if held else "FAIL", "INDICATIVE": "PASS~"}[status]
+
+
+def test_rows_other_than_monte_carlo_keep_their_listing():
+    """holds_fail only concerns the Monte Carlo rows' indicative listings: every other entry holds its FAIL."""
+    assert unmet.holds_fail(dict(kind="row", item="channel_centre", best="38.73 MHz (indicative)"))
+    assert unmet.holds_fail(dict(kind="row", item="edge30_error", best="9.41 td"))
+    assert not unmet.holds_fail(dict(kind="row", item="edge30_error", best="0.08755 td (indicative)"))
+    assert unmet.holds_fail(dict(kind="bench", item="pd_stage_bench_short", best="window-edge sigma 3.21 % (indicative)"))
