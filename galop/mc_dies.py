@@ -137,3 +137,53 @@ def check(name: str, signs: list, rec_dir=None) -> bool:
     records.check(f"mc_dies:{name}", ok, measured=None if math.isnan(worst) else round(worst, 6),
                   note="smallest die difference / floor (>= 1 passes); " + "; ".join(notes), rec_dir=rec_dir)
     return ok
+
+
+def record_cases(part: str) -> list:
+    """Copy this build's CI Monte Carlos (per-stage delays, ring periods, edge times) into
+    tests/cases/mc_dies_{line_ci,stage_ci,pex_short}.json under `part` (with_mismatch / without_mismatch), the
+    recorded inputs of tests/test_mc_dies.py. Reads build/line32/{pulse,sar}_line_ci.json (make sim-ci),
+    build/stage/mc_ci_schematic_tt27.json (make stage-sim-short) and build/pex/short_mc.json (make pex-short)."""
+    import json
+    from . import BUILD, ROOT, GalopError, metrics
+
+    def rd(p):
+        if not p.is_file():
+            raise GalopError(f"{p}: missing; run its CI bench first (make sim-ci, stage-sim-short, pex-short)")
+        return json.loads(p.read_text())
+
+    def put(name, data):
+        f = ROOT / "tests" / "cases" / f"mc_dies_{name}.json"
+        d = json.loads(f.read_text()) if f.is_file() else {}
+        d[part] = data
+        f.write_text(json.dumps(d, indent=1))
+        return f
+
+    cal = next(r for r in rd(BUILD / "line32" / "sar_line_ci.json")["cal"]
+               if (r["corner"], r["temp"], r["channel_ghz"]) == ("tt", 27, 4.05))
+    pulses = [p for p in rd(BUILD / "line32" / "pulse_line_ci.json") if p["code"] == cal["code"]
+              and p["tstep"] == "5p" and "failed" not in p and (p["corner"], p["temp"]) == ("tt", 27)]
+    nom = next(p for p in pulses if p["seed"] == 0)
+    dies = [p for p in pulses if p["seed"] > 0]
+    ps = lambda t: [round(1e12 * x, 6) for x in metrics.stage_delays(t)]     # noqa: E731
+    out = [put("line_ci", dict(code=cal["code"], nominal=ps(nom["t"]), dies={str(p["seed"]): ps(p["t"]) for p in dies},
+                               ring=dict(nominal=cal["td_ring_ps"], dies={str(p["seed"]): p["td_ring_die_ps"] for p in dies})))]
+    st = rd(BUILD / "stage" / "mc_ci_schematic_tt27.json")
+    dte = lambda te: [round(1e12 * x, 6) for x in np.diff(te)]                # noqa: E731
+    out.append(put("stage_ci", dict(code=st["code"], nominal=dte(st["te"]["nominal"]),
+                                    dies={s: dte(te) for s, te in st["te"]["dies"].items()},
+                                    nominal_te=st["te"]["nominal"], dies_te=st["te"]["dies"])))
+    px = rd(BUILD / "pex" / "short_mc.json")
+    out.append(put("pex_short", dict(code=px["code"], nominal=ps(px["nominal"]["t"]),
+                                     dies={str(r["seed"]): ps(r["t"]) for r in px["runs"]},
+                                     nominal_t=px["nominal"]["t"], dies_t={str(r["seed"]): r["t"] for r in px["runs"]})))
+    return out
+
+
+if __name__ == "__main__":
+    import sys
+    if len(sys.argv) != 3 or sys.argv[1] != "--record-cases" or sys.argv[2] not in ("with_mismatch", "without_mismatch"):
+        print("usage: python -m galop.mc_dies --record-cases with_mismatch|without_mismatch", file=sys.stderr)
+        sys.exit(2)
+    for f in record_cases(sys.argv[2]):
+        print(f"wrote {f}")
