@@ -57,7 +57,8 @@ pex-mc: pex-rows
 	$(PY) -m galop.pex_line mc --runs 40
 # CI short form, one corner (tt/27 C): extraction, the fastest code nominal and 1 Monte Carlo run (the 60-min
 # CI budget: each extracted pulse is ~8 CPU-minutes)
-# (channel_centre as a lower bound when a channel is beyond reach; galop/pex_line.py short_form)
+# (channel_centre as a lower bound when a channel is beyond reach; galop/pex_line.py short_form); the Monte Carlo die must
+# differ from the nominal die (galop/mc_dies.py, check mc_dies:line32_extracted_tt27, issue 23)
 pex-short:
 	$(PY) -m galop.pex_line short --runs 1
 TEST_TARGETS += pex-short

@@ -1,7 +1,8 @@
 # The issue-14 stage's sizing bench (galop/stage_bench.py, docs/stage.md): a chain of 16 pseudo-differential
 # stages (5 input, 9 measured edges, 2 loads) with its bias DAC (cells/pd_bias: poly-resistor reference). Check records stage:range_<view>_<corner> and stage:mismatch_<view>_<corner>.
 # stage-sim-short (CI): schematic range at tt/27 C (the 8 segment ends, 5 ps step) and 3 Monte Carlo runs at the 4.05 GHz code
-#   (indicative: the figure needs 20, its check is stage:mismatch_short_schematic_tt27).
+#   (indicative: the figure needs 20, its check is stage:mismatch_short_schematic_tt27) with the seed-0 nominal die: the dies
+#   must differ from it and each other (galop/mc_dies.py, check mc_dies:pd_stage_schematic_tt27, issue 23).
 # stage-pex-short (CI): the extracted chain's range at tt/27 C (galop/stage_pex.py: Magic flat RC).
 # stage-sim (make): schematic and extracted range at the five corners and sf/fs at 27 C, Monte Carlo 20 at tt/27
 #   and 10 at ss/0 and ff/85 in both views, the line's two-inverter stage in the same bench (schematic, for the

@@ -41,9 +41,11 @@ the kit's `.spiceinit` is copied beside every deck in its run folder under `buil
 `spec/unmet.csv` is the one place a miss may stand. Every `make test` (CI) and every `make` ends by printing
 it (each entry, its listed best figure, this build's figure beside it, a count) and then the sign-off table
 (every record: measured, limit, brief figure, margin, corner, view; `FAIL*` = a listed miss, `PASS~` = a
-Monte Carlo pass on fewer runs than the row needs, which proves nothing yet). The run FAILS, naming the
-item, when:
-1. a FAIL record or a failing check is not on the list;
+Monte Carlo pass on fewer runs than the row needs, which proves nothing yet; a FAIL on few runs is a FAIL).
+The run FAILS, naming the item, when:
+1. a FAIL record or a failing check is not on the list (an entry of a Monte Carlo row whose best figure is an
+   "(indicative)" pass holds that status only, not a FAIL of the same cell: to hold a FAIL the list gives its
+   figure; `galop.unmet.holds_fail`, issue 23);
 2. a listed (row, corner, view) now has a PASS record (take it off);
 3. a required (row, corner, view) (every spec row at tt27, ss0, ss85, ff0, ff85, schematic AND extracted;
    tile_area once) or an item of `spec/scope.csv` (every cell, view, bench, planted fault and phase-2 item
@@ -125,14 +127,39 @@ what was simulated. Ideal sources and load capacitors live only in the benches (
   from 1), and the planted fault (stage 10's starve devices at half width, made by the same template).
   Jobs run one ngspice thread each in a process pool over `nproc` (`GALOP_JOBS` overrides).
 
+What a Monte Carlo in `make test` proves (issue 23; `galop/mc_dies.py`). Each one must show that its dies carry
+the kit's mismatch: the per-stage delays of every die, in units of the die's mean, against the nominal die of the
+same deck, code and step and against every other die; the smallest RMS difference must reach a floor derived from
+the hand analysis's Pelgrom estimate sigma_P of the stage-delay sigma (kit mismatch parameters and the circuit's
+sizes, never the measured figure): floor = sigma_P sqrt(chi2_nu^-1(1e-4) / n), the RMS a die WITH sigma_P falls
+below once in 10^4. A die without mismatch is the nominal die to the last digit (RMS 0). A failed sign is a
+failing check `mc_dies:<mc>` owned by its own scope item, which the list does not hold: the bench exits 1, CI fails.
+
+| Monte Carlo in CI | dies | floor | smallest die difference, with the kit's mismatch | without (decks rendered with no mismatch sections) |
+|---|---|---|---|---|
+| line, `make sim-ci` (pulse, 29 stage delays) | 3 + nominal | 0.471 % (0.532 x 0.886 %) | 1.554 % (median 1.97 %): PASS | 0 %: FAIL, exit 1 |
+| line, its dies' rings (period) | 3 + nominal | 1.4e-5 % (0.886 % / 8, x 1.25e-4) | 0.251 % (median 1.52 %): PASS | 0 %: FAIL, exit 1 |
+| issue-14 stage, `make stage-sim-short` (8 window-edge spacings) | 3 + nominal (seed 0, added) | 0.214 % (0.194 x 1.106 %) | 2.121 % (median 3.06 %): PASS | 0 %: FAIL, exit 1 |
+| extracted line, `make pex-short` (29 stage delays) | 1 + nominal | 0.471 % | 1.451 %: PASS | 0 %: FAIL, exit 1 |
+
+Held against the specification: a Monte Carlo row on fewer runs than it needs is "PASS~" and stays listed (it
+proves no pass), but its FAIL fails CI unless the list gives that FAIL figure (see the unmet list, rule 1):
+edge30_error is the worst over fixed seeds from 1, so a FAIL on the CI's seeds 1..3 IS the 20-run sign-off's FAIL;
+edge_mismatch's sample sigma over the CI's dies is the row's own estimator (docstring of `galop.unmet.holds_fail`).
+What the CI Monte Carlo does NOT prove: a pass of edge_mismatch / edge30_error (3 dies at tt/27 C; the rows need
+20 and run at ss/0, ff/85 only in `make sim-short`); the extracted line's figure (1 die at the fastest code, where its
+NOMINAL die already has a 1.45 % stage-to-stage spread: a 5 % ramp of the stage delay along the extracted line,
+docs/line.md). The full forms (`make sim`, `mc`, `stage-sim`, `pex-mc`) write the same signs (their checks are
+owned by the listed full-form items).
+
 How to run each line bench:
 
 ```
 make sim-ci            # CI form (in make test): tt/27 only (the 60-minute budget) at the committed SAR codes
                        #   (tests/cases/line_cal_codes.csv): each code checked against its neighbours (still the
                        #   SAR's answer?), pulses, 3 MC dies each calibrated by its own ring (indicative: the row
-                       #   needs 20), planted fault on the nominal die (its own ring); ss/0 and ff/85 are listed as not
-                       #   run in CI
+                       #   needs 20; the dies must differ from the nominal die: check mc_dies:line32_tt27), planted
+                       #   fault on the nominal die (its own ring); ss/0 and ff/85 are listed as not run in CI
 make sim-short         # tt/27, ss/0, ff/85: kappa characterised at tt/27, the whole SAR per channel (ring
                        #   runs on demand), pulses, 20+10+10 MC, fault
 make line-codes        # copy sim-short's codes to tests/cases/line_cal_codes.csv (commit it after a design change)

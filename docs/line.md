@@ -53,6 +53,40 @@ fault) are 11 ring runs, 91-127 s each on this loaded host (~1240 CPU-s).
 GHz saturate): edge30_error 9.41 td and dbbpsk_shift 31.96 % against 4.65 GHz's 1/(2 f_ch), both FAIL (before:
 0.189 td and 0.29 %, blind to the line being 32 % too slow for that channel); edge_mismatch 1.993 % unchanged.
 
+## What the Monte Carlo in CI proves (issue 23, `galop/mc_dies.py`)
+
+Issue 23: with the pulse and ring decks rendered WITHOUT the kit's mismatch sections, `make sim-ci` printed
+edge_mismatch 0.078 % and edge30_error 0.0035 td as "PASS~" beside their indicative listings and CI stayed green.
+Reproduced here (17 Dec, a temporary local edit of `galop.pdk.model_libs`, not committed): 0.07783 % and 0.003458 td,
+the dies' rings +0.00 % from the nominal ring. Two mends:
+
+1. The sign that the dies differ, for the pulses and the rings, check `mc_dies:line32_<corner>` (scope item
+   `mc_dies_line32_ci`, not listed). Pulses: each die's 29 stage delays (edges 1..30) in units of its mean, minus
+   the nominal die's (the seed-0 run of the same deck at the Monte Carlo step, which the bench already runs for its
+   step scale), RMS over the stages; also every pair of dies (/sqrt 2). The floor is sigma_P sqrt(chi2_28^-1(1e-4)
+   / 29) = 0.532 x 0.886 % = 0.471 %, sigma_P the hand analysis's Pelgrom estimate (item 5): a die WITH that sigma
+   falls below it with probability 1e-4; with the measured ~1.9 % the chance is ~1e-12. Rings: each die's period
+   against the table's nominal ring at the code (same step) and the other dies, floor 1.25e-4 x sigma_P / 8 (64
+   stage traversals, local mismatch only; the shared bias DAC moves the rings by -1.7..+2.5 %, far above it).
+   | tt/27 C, code 167, 3 dies | pulse: smallest / median RMS | ring: smallest / median |
+   |---|---|---|
+   | with the kit's mismatch | 1.554 / 1.97 % (floor 0.471): PASS | 0.251 / 1.52 % (floor 1.4e-5): PASS |
+   | decks without the mismatch sections | 0 / 0 %: FAIL, `line32 ci: ... NOT on the list: check mc_dies:line32_tt27`, exit 1 | 0 / 0 %: FAIL |
+   Cost: none in simulation (the nominal Monte Carlo-step run and the rings already ran); the sign is ~0.1 s.
+2. The short Monte Carlo held against the specification: a FAIL on 3 dies is a FAIL, and the list's
+   "(indicative)" entries (edge_mismatch 1.787 %, edge30_error 0.08755 td at tt27) now hold only the indicative
+   status: a FAIL of those cells fails CI until the list gives the FAIL figure (`galop.unmet.holds_fail`; for
+   edge30_error, the worst over seeds 1..3 cannot exceed the worst over the sign-off's seeds 1..20).
+Not proven by CI: a PASS of either Monte Carlo row (3 dies where 20 are needed; ss/0 and ff/85 only in sim-short).
+
+The extracted line (`make pex-short`, 1 die at code 63): with the mismatch the die differs from the nominal
+extracted die by 1.451 % RMS (PASS), without it by 0 (FAIL, exit 1). Noticed on the way and left for the line's
+rebuild: the extracted NOMINAL die (no mismatch at all) has a stage-to-stage spread of 1.447 %, a near-linear
+ramp of the stage delay along the line from -3.1 % (stage 1) to +2.1 % (stage 29) of the mean (the schematic's
+nominal die: 0.079 %). So 1.45 of pex-short's 1.83 % edge_mismatch is systematic, the layout's, not mismatch
+(sqrt(1.83^2 - 1.45^2) = 1.12 % is the random part on this one die); the cause (bias rail drop or wiring along the
+line) was not looked for.
+
 ## Results (`make sim-short`, session 5, schematic)
 
 Two runs this session. **Run 1** (session 4's taps, late = on<k+2>, NAND3 PMOS 0.5 um) passed all five rows

@@ -175,6 +175,17 @@ errors. This is the price of taking the window end off op; the next step is a se
 (the start path's opx light again, the late wire on the buffer), which moves the window end by the buffer's
 delay and so belongs with the combiners' window timing (issue 16).
 
+The dies must differ (issue 23, `galop/mc_dies.py`): every Monte Carlo of the chain also runs its seed-0 nominal
+die (same deck, code and 5 ps step; one more chain run, ~12 CPU-s in `make stage-sim-short`), and each die's 8
+window-edge spacings (units of its mean) minus the nominal die's, and every pair of dies, must reach the floor
+sigma_P sqrt(chi2_7^-1(1e-4) / 8) = 0.194 x 1.106 % = 0.214 % RMS, sigma_P the hand analysis's Pelgrom budget on
+this stage's sizes (`mismatch_budget(p=PD_SIZES)`: a die with that sigma falls below it with probability 1e-4).
+Check `mc_dies:pd_stage_<view>_<corner>` (CI: scope item `mc_dies_pd_stage_ci`, not listed). CI form, tt/27 C
+code 242, 3 dies: smallest 2.121 % (median 3.06 %), PASS; the same decks without the kit's mismatch sections
+(a temporary local edit, not committed): 0 %, FAIL, exit 1 (their window-edge "sigma" 0.11 %, which passed the
+2 % row). The CI Monte Carlo proves that the mismatch is drawn, not the row: its 3 runs are indicative and the
+stage's miss stands on the list with its 20-run figure.
+
 A bench artefact first: the ideal complementary step starts the two interleaved chains with a skew that
 alternates and decays about 0.6x per stage; with NO mismatch, stages 2..10 gave spacings 114.0 117.8 115.5
 116.8 116.1 116.5 116.3 116.4 ps, a 0.95 % "sigma" that was the bench's. The chain now has 5 settling stages
