@@ -28,7 +28,7 @@ def build_report(rows: dict, recs: list, unmet: dict = None) -> list:
         ok = row.passes(r["measured"]) and not r.get("invalid")
         key = (row.name, corner_key(r["corner"], r["temp_c"]), r["view"])
         from .unmet import holds_fail, mc_runs_required
-        listed = key in unmet and holds_fail(unmet[key])     # an indicative-only entry holds no FAIL (issue 23)
+        listed = key in unmet and holds_fail(unmet[key], rows)   # a Monte Carlo FAIL is held only with its figure (issue 23)
         short = ok and r.get("mc_runs", 0) < mc_runs_required(*key)
         note = r.get("note", "") + (f" INVALID: {r['invalid']}" if r.get("invalid") else "")
         out.append(dict(row=row.name, corner=r["corner"], temp_c=r["temp_c"], view=r["view"],

@@ -148,12 +148,13 @@ def mc_runs_required(row: str, corner: str, view: str) -> int:
     return 10
 
 
-def holds_fail(entry: dict) -> bool:
-    """Whether a listed entry of spec/unmet.csv holds a FAIL of its cell (issue 23). An entry of a Monte Carlo row
-    whose best figure is an indicative pass ('(indicative)': fewer runs than mc_runs_required, e.g. the line's CI
-    form on 3 dies) holds that INDICATIVE status only: the same cell FAILing is not held (galop.unmet.evaluate,
-    unlisted, galop.signoff); to hold it, the list must give the FAIL figure itself. A FAIL on few runs needs no
-    more runs:
+def holds_fail(entry: dict, rows: dict = None) -> bool:
+    """Whether a listed entry of spec/unmet.csv holds a FAIL of its cell (issue 23). For a Monte Carlo row (MC_ROWS)
+    the list must hold the FAIL explicitly: its best figure is a number that itself fails the row's limit (e.g.
+    '9.41 td'). An indicative pass ('1.787 % (indicative)': fewer runs than mc_runs_required, e.g. the line's CI
+    form on 3 dies), a passing figure, or no figure ('not run ...') holds no FAIL: that cell FAILing fails the
+    bench's gate, the unmet check and shows as FAIL (not FAIL*) in the sign-off table until the list gives the
+    figure. Every other entry holds its cell's FAIL as before. A FAIL on few runs needs no more runs:
     - edge30_error is the worst over the dies, and the dies are fixed seeds from 1: the CI form's seeds 1..3 are
       among the sign-off's 1..20 at the same code, so the sign-off worst is >= the CI worst: a CI FAIL IS the
       sign-off's FAIL, with no statistics involved;
@@ -162,8 +163,15 @@ def holds_fail(entry: dict) -> bool:
       (nu 84) its one-sided 95 % interval is sigma > s sqrt(nu / chi2_0.95(nu)) = 0.889 s, so s > 2.25 % shows
       sigma > 2 % with 95 % confidence, and s just above L is a FAIL of the row's own estimator that only more
       runs could turn (their seeds 4..20 pooled with 1..3), never a pass shown."""
-    return not (entry.get("kind") == "row" and entry.get("item") in MC_ROWS
-                and "indicative" in entry.get("best", "").lower())
+    import re
+    if entry.get("kind") != "row" or entry.get("item") not in MC_ROWS:
+        return True
+    best = entry.get("best", "")
+    m = re.match(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", best)
+    if "indicative" in best.lower() or not m:
+        return False
+    rows = rows or specmod.load()
+    return not rows[entry["item"]].passes(float(m.group(1)))
 
 
 def cell_status(recs: list, rows: dict) -> dict:
@@ -257,10 +265,10 @@ def evaluate(form: str, rows: dict, scope: dict, unmet: dict, recs: list, checks
     for key, st in sorted(cells.items()):
         listed = key in unmet
         w = st["worst"]
-        if st["status"] == "FAIL" and not (listed and holds_fail(unmet[key])):
+        if st["status"] == "FAIL" and not (listed and holds_fail(unmet[key], rows)):
             errs.append(f"{key[0]} {key[1]}/{key[2]}: FAIL ({w['measured']:.4g} {rows[key[0]].unit}, limit "
                         f"{rows[key[0]].direction}{rows[key[0]].limit:g}, {w.get('source', '?')}) is not on spec/unmet.csv"
-                        + (f" (listed only as an indicative pass, '{unmet[key]['best']}': list the FAIL figure)"
+                        + (f" (listed as '{unmet[key]['best']}', which is no FAIL figure: list the FAIL figure)"
                            if listed else ""))
         if st["status"] == "PASS" and listed:
             errs.append(f"{key[0]} {key[1]}/{key[2]}: now PASS ({w['measured']:.4g} {rows[key[0]].unit}); "
@@ -342,8 +350,8 @@ def unlisted(failed_checks=(), failed_cells=()) -> list:
         if not owners or not all(o in listed for o in owners):
             out.append(f"check {name}" + ("" if owners else " (proves no item of spec/scope.csv)"))
     for key in failed_cells:
-        if tuple(key) not in listed or not holds_fail(listed[tuple(key)]):
-            out.append(f"{key[0]} {key[1]}/{key[2]}" + (" (listed only as an indicative pass)"
+        if tuple(key) not in listed or not holds_fail(listed[tuple(key)], rows):
+            out.append(f"{key[0]} {key[1]}/{key[2]}" + (" (listed without its FAIL figure)"
                                                        if tuple(key) in listed else ""))
     return out
 

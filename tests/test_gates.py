@@ -114,7 +114,8 @@ def test_every_row_at_its_limit_through_a_benchs_gate(row, tmp_path, monkeypatch
     assert bench_failed_cells([rec(row, past(row))]) == [k]
     assert unmet.gate([], bench_failed_cells([rec(row, past(row))]), who="t") == 1
     assert f"NOT on the list: {k[0]} {k[1]}/{k[2]}" in capsys.readouterr().out
-    um.write_text(f"item,kind,corner,view,best,attempts,note\n{k[0]},row,{k[1]},{k[2]},1 x,,\n")
+    # listed with its FAIL figure (a Monte Carlo row's FAIL is held only so: galop.unmet.holds_fail, issue 23)
+    um.write_text(f"item,kind,corner,view,best,attempts,note\n{k[0]},row,{k[1]},{k[2]},{past(row)} x,,\n")
     assert unmet.gate([], bench_failed_cells([rec(row, past(row))]), who="t") == 0
 
 

@@ -251,12 +251,14 @@ def _mc_tables(tmp_path, best):
     return um
 
 
-@pytest.mark.parametrize("best,held", [("1.787 % (indicative)", False), ("2.01 %", True),
-                                       ("not run in CI (session 7: 1.6 % (indicative) on 3 MC runs)", False)])
+@pytest.mark.parametrize("best,held", [("1.787 % (indicative)", False), ("2.01 %", True), ("2.0 %", False),
+                                       ("not run in CI (session 7: 1.6 % (indicative) on 3 MC runs)", False),
+                                       ("not run", False)])
 def test_an_indicative_listing_holds_no_fail(tmp_path, capsys, monkeypatch, best, held):
     """Issue 23: a Monte Carlo row listed as an indicative pass (too few runs) holds that status only; a FAIL of
     the same cell (on any number of runs) must be listed with its figure: the bench gate, the unmet check and the
-    sign-off table all say so. Just inside (2.0 %, 3 runs: indicative) the same listing holds."""
+    sign-off table all say so; a listed figure that itself fails the limit holds it (2.01 %; 2.0 % is a pass, no
+    FAIL figure). Just inside (2.0 %, 3 runs: indicative) the same listing holds."""
     um = _mc_tables(tmp_path, best)
     listed = unmet.load_unmet(ROWS, unmet.load_scope(), um)
     em = ("edge_mismatch", "tt27", "schematic")
@@ -264,7 +266,7 @@ def test_an_indicative_listing_holds_no_fail(tmp_path, capsys, monkeypatch, best
     monkeypatch.setattr(unmet.load_unmet, "__defaults__", (um,))
     assert unmet.gate([], [em], who="t") == (0 if held else 1)
     out = capsys.readouterr().out
-    assert held or "listed only as an indicative pass" in out
+    assert held or "listed without its FAIL figure" in out
     rd = tmp_path / "rec"
     for value, status in ((2.0001, "FAIL"), (2.0, "INDICATIVE")):
         if rd.exists():
@@ -280,8 +282,13 @@ def test_an_indicative_listing_holds_no_fail(tmp_path, capsys, monkeypatch, best
 
 
 def test_rows_other_than_monte_carlo_keep_their_listing():
-    """holds_fail only concerns the Monte Carlo rows' indicative listings: every other entry holds its FAIL."""
+    """holds_fail only concerns the Monte Carlo rows: every other entry holds its FAIL; a Monte Carlo entry holds
+    one only with a figure that fails the row (the limit's both sides, and a figure with no number)."""
     assert unmet.holds_fail(dict(kind="row", item="channel_centre", best="38.73 MHz (indicative)"))
+    assert unmet.holds_fail(dict(kind="row", item="channel_centre", best="not run"))
     assert unmet.holds_fail(dict(kind="row", item="edge30_error", best="9.41 td"))
+    assert unmet.holds_fail(dict(kind="row", item="edge30_error", best="0.2501 td"))
+    assert not unmet.holds_fail(dict(kind="row", item="edge30_error", best="0.25 td"))
     assert not unmet.holds_fail(dict(kind="row", item="edge30_error", best="0.08755 td (indicative)"))
+    assert not unmet.holds_fail(dict(kind="row", item="edge_mismatch", best="not run in CI"))
     assert unmet.holds_fail(dict(kind="bench", item="pd_stage_bench_short", best="window-edge sigma 3.21 % (indicative)"))

@@ -43,9 +43,9 @@ it (each entry, its listed best figure, this build's figure beside it, a count) 
 (every record: measured, limit, brief figure, margin, corner, view; `FAIL*` = a listed miss, `PASS~` = a
 Monte Carlo pass on fewer runs than the row needs, which proves nothing yet; a FAIL on few runs is a FAIL).
 The run FAILS, naming the item, when:
-1. a FAIL record or a failing check is not on the list (an entry of a Monte Carlo row whose best figure is an
-   "(indicative)" pass holds that status only, not a FAIL of the same cell: to hold a FAIL the list gives its
-   figure; `galop.unmet.holds_fail`, issue 23);
+1. a FAIL record or a failing check is not on the list (a Monte Carlo row's entry holds a FAIL only when its best
+   figure itself fails the row: an "(indicative)" pass, a passing figure or "not run" holds none;
+   `galop.unmet.holds_fail`, issue 23);
 2. a listed (row, corner, view) now has a PASS record (take it off);
 3. a required (row, corner, view) (every spec row at tt27, ss0, ss85, ff0, ff85, schematic AND extracted;
    tile_area once) or an item of `spec/scope.csv` (every cell, view, bench, planted fault and phase-2 item
@@ -143,7 +143,7 @@ failing check `mc_dies:<mc>` owned by its own scope item, which the list does no
 | extracted line, `make pex-short` (29 stage delays) | 1 + nominal | 0.471 % | 1.451 %: PASS | 0 %: FAIL, exit 1 |
 
 Held against the specification: a Monte Carlo row on fewer runs than it needs is "PASS~" and stays listed (it
-proves no pass), but its FAIL fails CI unless the list gives that FAIL figure (see the unmet list, rule 1):
+proves no pass), but its FAIL fails CI unless the list gives a FAIL figure (see the unmet list, rule 1):
 edge30_error is the worst over fixed seeds from 1, so a FAIL on the CI's seeds 1..3 IS the 20-run sign-off's FAIL;
 edge_mismatch's sample sigma over the CI's dies is the row's own estimator (docstring of `galop.unmet.holds_fail`).
 What the CI Monte Carlo does NOT prove: a pass of edge_mismatch / edge30_error (3 dies at tt/27 C; the rows need

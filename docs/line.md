@@ -75,8 +75,9 @@ the dies' rings +0.00 % from the nominal ring. Two mends:
    Cost: none in simulation (the nominal Monte Carlo-step run and the rings already ran); the sign is ~0.1 s.
 2. The short Monte Carlo held against the specification: a FAIL on 3 dies is a FAIL, and the list's
    "(indicative)" entries (edge_mismatch 1.787 %, edge30_error 0.08755 td at tt27) now hold only the indicative
-   status: a FAIL of those cells fails CI until the list gives the FAIL figure (`galop.unmet.holds_fail`; for
-   edge30_error, the worst over seeds 1..3 cannot exceed the worst over the sign-off's seeds 1..20).
+   status: a Monte Carlo row's entry holds a FAIL only when its best figure itself fails the row, so a FAIL of
+   those cells fails CI until the list gives the FAIL figure (`galop.unmet.holds_fail`; for edge30_error, the
+   worst over seeds 1..3 cannot exceed the worst over the sign-off's seeds 1..20).
 Not proven by CI: a PASS of either Monte Carlo row (3 dies where 20 are needed; ss/0 and ff/85 only in sim-short).
 
 The extracted line (`make pex-short`, 1 die at code 63): with the mismatch the die differs from the nominal
