@@ -18,10 +18,10 @@ freedom (one is spent on the mean), so
 The floor: f sigma_P with sigma_P the Pelgrom estimate and f = sqrt(chi2_nu^-1(ALPHA) / n), i.e. the RMS a die
 WITH the estimated mismatch falls below only with probability ALPHA = 1e-4 (per comparison). Values (pytest
 tests/test_mc_dies.py checks them):
-  line, 29 stage delays (edges 1..30), nu 28:          f = 0.532, floor 0.47 % of sigma_P 0.886 %
-  issue-14 stage chain, 8 window-edge spacings, nu 7:   f = 0.194, floor 0.21 % of sigma_P 1.10 %
+  line, 29 stage delays (edges 1..30), nu 28:          f = 0.532, floor 0.471 % of sigma_P 0.886 %
+  issue-14 stage chain, 8 window-edge spacings, nu 7:   f = 0.194, floor 0.214 % of sigma_P 1.106 %
 The measured sigmas are about twice the estimates (line 1.9 %, stage 2.8-3.2 %), so the real chance of a false
-fail is far smaller still (line: P(chi2_28 < 29 (0.47/1.9)^2 = 1.8) ~ 1e-13). A die without mismatch gives RMS 0
+fail is far smaller still (line: P(chi2_28 < 29 (0.471/1.9)^2 = 1.8) = 1e-12). A die without mismatch gives RMS 0
 (the same deck without its mismatch draws is the nominal die, to the last digit: tests/cases/mc_dies_*.json).
 A ring (the line's Monte Carlo dies are calibrated by their own rings) gives one number per die, its period:
 x = T_die / T_nominal - 1 with n = 1, nu = 1 (no mean taken out); its sigma_P is the stage estimate over the 64
