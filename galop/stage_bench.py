@@ -278,7 +278,7 @@ def main(argv=None) -> int:
                 # the dies must differ from the nominal die and from each other by more than the Pelgrom floor
                 sign = mc_dies.sign({r["seed"]: np.diff(r["te"]) for r in res}, np.diff(nominal["te"]),
                                     mc_dies.pelgrom_sigma_pct("line" if a.two else "pd_stage"))
-                sign_name = f"pd_stage_{a.view}_{c}{t}"
+                sign_name = f"{'two_stage' if a.two else 'pd_stage'}_{a.view}_{c}{t}"
                 signed = mc_dies.check(sign_name, [(f"stage chain {a.view} {c}/{t}C window-edge spacings", sign)])
                 need = 20 if (c, t) == ("tt", 27) else 10
                 name = f"stage:mismatch_{'' if len(res) >= need else 'short_'}{a.view}_{c}{t}"
