@@ -149,8 +149,11 @@ edge_mismatch's sample sigma over the CI's dies is the row's own estimator (docs
 What the CI Monte Carlo does NOT prove: a pass of edge_mismatch / edge30_error (3 dies at tt/27 C; the rows need
 20 and run at ss/0, ff/85 only in `make sim-short`); the extracted line's figure (1 die at the fastest code, where its
 NOMINAL die already has a 1.45 % stage-to-stage spread: a 5 % ramp of the stage delay along the extracted line,
-docs/line.md). The full forms (`make sim`, `mc`, `stage-sim`, `pex-mc`) write the same signs (their checks are
-owned by the listed full-form items).
+docs/line.md); that each die's ring is the SAME die as its pulse (its mismatch is shown drawn; the pulse and ring
+offsets of a die agreed to 0.06-0.32 % here, not checked). The full forms (`make sim`, `mc`, `stage-sim`, `pex-mc`)
+write the same signs (their checks are owned by the listed full-form items). Cost in `make test`: the stage's
+seed-0 chain run, +12 CPU-s (stage-sim-short's Monte Carlo 39.4 -> 51.5 CPU-s, loaded host); the line and the
+extracted line reuse runs they already made; the signs and their tests take about 2 s.
 
 How to run each line bench:
 
