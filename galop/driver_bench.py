@@ -99,8 +99,8 @@ PAD_CELL = "sg13g2_IOPadAnalog"
 PAD_X = "galop_pad_x"           # subckt name of the extracted kit pad layout
 BOND_TOP = "galop_bondpad"      # top cell holding the kit bondpad PCell (default parameters)
 PAD_DIR = OUT / "pad"
-#: diode corner section per MOS corner (cornerDIO.lib has tt/ss/ff; its sections differ only in the schottky)
-DIO_FOR = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
+#: diode corner section per MOS corner: galop/pdk.py holds it (the one checked corner mapping)
+DIO_FOR = pdk.DIO_FOR
 PAD_VBIAS = 0.0                 # the pad's DC level in the gain bench: the driver idles low and the DC block
                                 # (tau 5 us) keeps that level through a 2 ns burst; the pad swings 0 to ~0.5 V
                                 # above it (the kit schematic's C at 4 GHz: 0.1617 pF at 0 V, 0.1600 at 0.6 V)
@@ -133,10 +133,8 @@ def kit_iovdd() -> float:
 
 
 def pad_libs(corner: str) -> str:
-    """Model sections of the pad's devices (hv MOS at the deck's corner, rppd and diodes paired with it)."""
-    pdk.check_corner(corner)
-    return (f".lib cornerMOShv.lib mos_{corner}\n.lib cornerRES.lib {pdk.RES_FOR[corner]}\n"
-            f".lib cornerDIO.lib {DIO_FOR[corner]}\n")
+    """Model sections of the pad's devices: galop.pdk.pad_libs (the one checked corner mapping)."""
+    return pdk.pad_libs(corner)
 
 
 def kit_devices(text: str, top: str) -> dict:
