@@ -16,6 +16,10 @@ TEST_TARGETS := sim-ci
 ALL_TARGETS := sim mc
 SETUP_TARGETS :=
 -include $(sort $(wildcard mk/*.mk))
+# The corner mapping is checked before any step simulates with it (mk/corner_sense.mk, issue 26): every step of
+# both forms waits for corner-sense, and with a wrong mapping make -k runs none of them (their figures would carry
+# the wrong corner labels); the unmet list then names the failed check kit:corner_mapping.
+$(filter-out corner-sense,$(sort $(TEST_TARGETS) $(ALL_TARGETS))) hand hand-short: | corner-sense
 
 .PHONY: all all-steps setup refs refs-check hand hand-short sim sim-short sim-ci line-codes mc mc-groups segment-fit \
 	stage-floor diff-probe signoff unmet unmet-full test test-steps failed-steps pytest clean records-clean

@@ -350,6 +350,7 @@ def cin_job(job=("tt", 27, "cin")) -> dict:
            "XD in stby g0 g1 g2 out vdd vddo vss galop_driver\nRL out 0 50\n.control\nset num_threads=1\n"
            "tran 1p 2.5n\nmeas tran qr integ i(VIN) from=0.45n to=1.45n\nmeas tran qf integ i(VIN) from=1.45n to=2.45n\n"
            ".endc\n.end\n")
+    pdk.check_deck(txt, corner, temp, f"{d / 'tb.sp'} (driver input capacitance, {corner}/{temp} C)")
     (d / "tb.sp").write_text(txt)
     m = ngspice.run_deck(d / "tb.sp")["meas"]
     return dict(cin_rise_ff=-m["qr"] / VDD * 1e15, cin_fall_ff=m["qf"] / VDD * 1e15)

@@ -31,7 +31,7 @@ def ring_job(job) -> dict:
     d = pdk.prepare_run_dir(BUILD / "sim" / "diff_probe" / f"{tag}_{corner}_{temp}_{code}_s{seed}")
     cell = netlist.render("delay_cell_diff/delay_cell_diff.sp.j2", name="galop_delay_cell_diff", X="X", p=p)
     txt = netlist.render("delay_cell_diff/tb_ring_diff.sp.j2", libs=pdk.model_libs(corner, mismatch=seed > 0),
-                         temp=temp, cell=cell, bias=netlist.starve_bias(p=p), vdd=VDD, bits=bits(code),
+                         temp=temp, corner=corner, cell=cell, bias=netlist.starve_bias(p=p), vdd=VDD, bits=bits(code),
                          tstep="5p", tstop="18n", n=N, cw_op=p.get("_cw_op", 0), cw_on=p.get("_cw_on", 0),
                          mc=seed > 0, seed=seed, tmeas="7n")
     (d / "tb.sp").write_text(txt)

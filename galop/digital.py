@@ -998,6 +998,7 @@ def port_loads(corner: str = "tt", temp: int = 27) -> dict:
     txt = env.get_template("tb_port_load.sp.j2").render(
         libs=pdk.model_libs(corner), temp=temp, line=netlist.line32(), vdd=VDD, inputs=inputs, probes=probes,
         step_ns=step, tstop=0.3 + len(probes) * step)
+    pdk.check_deck(txt, corner, temp, f"flow/tb_port_load.sp.j2 ({corner}/{temp} C)")
     d = pdk.prepare_run_dir(OUT / "port_load" / f"{corner}_{temp}")
     (d / "tb.sp").write_text(txt)
     m = ngspice.run_deck(d / "tb.sp")["meas"]

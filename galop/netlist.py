@@ -33,11 +33,11 @@ def check_model_range(text: str, where: str) -> str:
 def render(template: str, **kw) -> str:
     """Render a template; a bench deck (one given libs=) must carry its corner label (corner=, temp=) and its
     kit model lines must be galop.pdk's sections for that label (pdk.check_deck: one checked mapping)."""
+    if "libs" in kw and ("corner" not in kw or "temp" not in kw):
+        raise GalopError(f"cells/{template}: a bench deck rendered with libs= must name its label; pass "
+                         "corner= and temp= to galop.netlist.render")
     text = check_model_range(_ENV.get_template(template).render(**kw), f"cells/{template}")
     if "libs" in kw:
-        if "corner" not in kw or "temp" not in kw:
-            raise GalopError(f"cells/{template}: a bench deck rendered with libs= must name its label; pass "
-                             "corner= and temp= to galop.netlist.render")
         pdk.check_deck(text, kw["corner"], kw["temp"], f"cells/{template} ({kw['corner']}/{kw['temp']} C)")
     return text
 

@@ -26,6 +26,7 @@ _MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", re.M)
 def run_deck(deck: Path) -> dict:
     """Run one deck; return {'meas': {name: value}, 'log': text}. Raise GalopError on non-convergence."""
     deck = Path(deck)
+    check_models(deck.read_text(errors="replace"), str(deck))
     try:
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env(),
                               capture_output=True, text=True, stdin=subprocess.DEVNULL)
@@ -43,6 +44,20 @@ def run_deck(deck: Path) -> dict:
         raise GalopError(f"{deck}: ngspice exited {proc.returncode}; see {deck.stem}.log")
     meas = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(proc.stdout)}
     return {"meas": meas, "log": log}
+
+
+def check_models(text: str, where: str) -> None:
+    """Every deck run here: its kit corner-library lines must be galop.pdk's sections of one corner label
+    (pdk.deck_corners: a bench cannot bypass the checked mapping, galop/corner_sense.py), and a .temp line, if
+    any, one of the checked temperature labels (pdk.TEMPS). Benches check the label itself when they render
+    (galop.netlist.render, pdk.check_deck)."""
+    from . import pdk
+    _, lines = pdk.deck_corners(text, where)
+    temps = pdk._TEMP.findall(text)
+    if lines and len(temps) > 1:
+        raise GalopError(f"{where}: {len(temps)} .temp lines; a deck simulates one label, keep one")
+    for t in temps:
+        pdk.check_temp(t, where)
 
 
 def workers() -> int:

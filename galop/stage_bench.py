@@ -98,7 +98,7 @@ def _chain_job(job) -> dict:
     old_bias = job.get("bias") == "starve" or bool(job.get("two"))
     bias = netlist.starve_bias(p=p) if old_bias else netlist.pd_bias(p=p)
     txt = netlist.render("pd_stage/tb_chain.sp.j2", libs=pdk.model_libs(corner, mismatch=seed > 0, res=not old_bias),
-                         temp=temp, chain=chain, bias=bias, bias_name="galop_starve_bias" if old_bias else "galop_pd_bias",
+                         temp=temp, corner=corner, chain=chain, bias=bias, bias_name="galop_starve_bias" if old_bias else "galop_pd_bias",
                          vdd=VDD, bits=bits(code), n=N,
                          first=FIRST, last=LAST, cw=job.get("cw", 0), mc=seed > 0, seed=seed, tstep=tstep,
                          thalf=f"{thalf}n", thalf2=f"{thalf + 0.05}n", tstop=f"{2 * thalf}n",
