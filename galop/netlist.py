@@ -37,7 +37,7 @@ def render(template: str, **kw) -> str:
         raise GalopError(f"cells/{template}: a bench deck rendered with libs= must name its label; pass "
                          "corner= and temp= to galop.netlist.render")
     text = check_model_range(_ENV.get_template(template).render(**kw), f"cells/{template}")
-    if "libs" in kw:
+    if kw.get("libs"):          # libs="": a render without models (structure tests), which ngspice cannot run
         pdk.check_deck(text, kw["corner"], kw["temp"], f"cells/{template} ({kw['corner']}/{kw['temp']} C)")
     return text
 

@@ -68,6 +68,7 @@ miss that is not on the unmet list, so the run continues past a listed miss.
 | target | what it does | in |
 |---|---|---|
 | `refs` / `refs-check` | copies `../shared/references/*` to `docs/references/` / verifies sha256 | make / test |
+| `corner-sense` | the corner mapping of `galop/pdk.py` held to the kit's documented sense at every label (`galop/corner_sense.py`, "Benches"); every other step waits for it | make, test |
 | `hand` / `hand-short` | hand analysis: equations + stage sweep (15 corners / tt27, the CI budget), regenerates `docs/hand_analysis.{md,json}` | make / test |
 | `sim` / `sim-ci` | line benches (`galop/line_bench.py`, `docs/line.md`): ring f versus code, SAR, pulse edges, Monte Carlo, planted starve fault; `sim` all 256 codes x 15 corners, `sim-ci` the committed codes at tt27 (the CI budget) | make / test |
 | `mc N=500` | 500-run Monte Carlo of the line at tt/27 C | make |
@@ -114,6 +115,40 @@ what was simulated. Ideal sources and load capacitors live only in the benches (
 
 ## Benches
 
+- `python -m galop.corner_sense` (`make corner-sense`, in `make test` and `make` before every other step: the
+  Makefile makes each step wait for it, and a failure stops them) — the corner mapping held to its labels (issue
+  26). `galop/pdk.py` is the one place that maps a corner label to kit sections: `model_libs` (cornerMOSlv.lib
+  `mos_<c>`, cornerCAP.lib `CAP_FOR`, cornerRES.lib `RES_FOR`) and `pad_libs` for the kit pad (cornerMOShv.lib
+  `mos_<c>`, cornerRES.lib, cornerDIO.lib `DIO_FOR`). For each of the 15 labels (tt ss ff sf fs x 0/27/85 C:
+  `pdk.TEMPS`; a bench label at another temperature is refused) the bench renders
+  `cells/kit_sense/tb_corner_sense.sp.j2` with exactly those lines and `.temp`, and measures unit kit devices
+  family by family: sg13_lv NMOS / PMOS saturation current (W/L 1/0.13 um, |Vgs| = |Vds| = 1.2 V), a 10 x 10 um
+  cap_cmim (AC, 1 MHz), a 1 x 10 um rppd (0.1 V DC); with `pad_libs` sg13_hv NMOS / PMOS (1/0.45 um, 3.3 V), the
+  rppd again and a schottky_nbl1 at 0.3 V; and the temperature ngspice used (a B source reading `temper`).
+  Required, against tt at the same temperature: ss both MOS currents at most x0.97, ff at least x1.03, sf NMOS
+  lower and PMOS higher, fs the reverse (the kit's section headers: "Slow n, Slow p", ...); the pairing
+  `galop/pdk.py` documents for MIM and rppd (ss: cap_wcs / res_wcs, at least x1.03; ff: cap_bcs / res_bcs, at most
+  x0.97; sf/fs: typical, within 1 %) and for the schottky (ss lower, ff higher, sf/fs equal); the read-back
+  temperature equal to the label within 0.01 C; at each corner the lv MOS currents falling by at least
+  0.02 %/K and the rppd rising by at least 0.005 %/K from each temperature label to the next. A miss prints one
+  line `galop/pdk.py corner mapping: label ss/0 C, sg13_lv NMOS Id ... (deck loaded cornerMOSlv.lib mos_ff); fix
+  ...` and records check `kit:corner_mapping` FAILED (spec/scope.csv `corner_mapping`; the unmet list fails on
+  it). Figures of this build: "Kit and tool findings". Cost: 30 op/AC decks, about 2 CPU-s.
+  What keeps the benches on that mapping: `galop.netlist.render` refuses a deck rendered with `libs=` unless it
+  names its label (`corner=`, `temp=`) and its kit corner-library lines are exactly `model_libs`/`pad_libs`'s
+  sections for that label (their `_mismatch` twins allowed) with one `.temp` equal to the label
+  (`pdk.check_deck`; the two decks written outside the templates call it too); `galop.ngspice.run_deck` refuses
+  any deck whose kit lines are no single label's sections or whose `.temp` is not a checked label
+  (`check_models`); tests/test_corner_sense.py scans the sources (every `libs=` built only from
+  `model_libs`/`pad_libs` of the same corner, no `.lib corner*.lib` string outside `galop/pdk.py`, one
+  `.temp {{ temp }}` per bench template, every label in the make fragments and sources inside the checked set),
+  ties `model_libs(mismatch=True)` to the checked nominal sections (and checks that the kit's `_mismatch` sections
+  carry their nominal section's corner parameters), and runs the check on both sides: the real mapping passes;
+  deliberately wrong copies (ss/ff MOS swapped, sf/fs swapped, ss retyped to tt, cap / rppd / diode pairings
+  swapped, sf paired with cap_wcs, the pad's hv ss/ff swapped, 85 C decks simulated at 0 C) fail with the line
+  naming the mapping; each margin has a case just inside and just past. Not checked: that a bench records its
+  figures under the same label variable it rendered with (each bench passes one `corner` to both; the render
+  guard ties the deck to the `corner=` it is given); the `_stat` sections (not used).
 - `python -m galop.hand [--short]` — stage sweep: a 12-stage ring of the real delay cell with its bias
   DAC, codes at both ends of every cap segment plus the shape of one segment, over corners. A 4-stage
   ring was tried first and gave wrong delays (its edges never reached the rails).
