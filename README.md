@@ -224,3 +224,20 @@ issues. All packages are pinned in `pyproject.toml`.
   kit's max/nom and min/nom ratios (docs/digital.md).
 - The kit's rppd poly resistor (cells/pd_bias) has TC1 170 ppm/K and +/-10 % sheet resistance over
   res_bcs/res_wcs; galop/pdk.py pairs res_wcs with ss and res_bcs with ff (the pessimistic pairing).
+- The corner sections measured (`make corner-sense`, unit devices as in "Benches"; 17 Dec, this machine), ratio to
+  tt at 27 C (tt: lv NMOS 400.5 uA, lv PMOS 211.5 uA, MIM 151.6 fF, rppd 2639 ohm, hv NMOS 532.7 uA, hv PMOS
+  219.3 uA, schottky 6.19 uA):
+
+  | label | lv NMOS | lv PMOS | MIM C | rppd R | hv NMOS | hv PMOS | schottky |
+  |---|---|---|---|---|---|---|---|
+  | ss | x0.791 | x0.806 | x1.099 | x1.097 | x0.871 | x0.823 | x0.725 |
+  | ff | x1.230 | x1.287 | x0.901 | x0.903 | x1.134 | x1.179 | x1.345 |
+  | sf | x0.889 | x1.133 | x1.000 | x1.000 | x0.933 | x1.091 | x1.000 |
+  | fs | x1.110 | x0.899 | x1.000 | x1.000 | x1.065 | x0.912 | x1.000 |
+
+  The MOS, MIM and rppd ratios hold within 0.01 at 0 and 85 C; the schottky's spread with temperature (ss x0.695
+  at 0 C to x0.798 at 85 C, ff x1.411 to x1.224). Temperature at tt, 0/27/85 C: lv NMOS 408.0/400.5/380.5 uA, lv PMOS
+  215.2/211.5/206.7 uA, rppd 2630/2639/2664 ohm (+0.013 to +0.016 %/K: the kit's tc1 170 ppm/K less its contact
+  term), MIM flat; ngspice reads back exactly the deck's `.temp`. Every section behaves as its kit header says
+  (cornerMOSlv/MOShv "Slow n, Slow p" ..., cornerCAP/cornerRES "Best Case" = smaller C and R); cornerDIO's
+  sections change only the schottky (the pad's dantenna/dpantenna are the same in all three).
