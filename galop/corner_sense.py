@@ -151,7 +151,7 @@ def evaluate(figs: dict, lines: dict = None) -> tuple:
                 kit = KIT_SAYS.get(("MOS", c), "") if key.startswith("id_") and "mos" in key else ""
                 fails.append(f"{where}: label {c}/{t:g} C, {fam} {v * sc:.4g} {unit} is not {word} tt's "
                              f"{v0 * sc:.4g} {unit} (x{ratio:.3f}, need {need}; deck loaded "
-                             f"{_loaded(lines, c, t, part, key)}); fix {src} in galop/pdk.py"
+                             f"{_loaded(lines, c, t, part, key)}); fix galop/pdk.py ({src})"
                              + (f" so '{c}' loads the kit's {kit}" if kit else ""))
     # temperature sense at each corner, adjacent labels
     for c in pdk.MOS_CORNERS:

@@ -119,6 +119,19 @@ def test_main_records_the_failure_and_exits_1(quiet_records, monkeypatch, capsys
     assert chk["passed"] is False and chk["measured"] > 0
 
 
+def test_unmet_list_sees_a_failed_corner_mapping():
+    """The check record is read by galop.unmet: FAILED and not listed is an error naming the scope item."""
+    from galop import spec, unmet
+    rows, scope = spec.load(), unmet.load_scope()
+    listed = unmet.load_unmet(rows, scope)
+    bad = unmet.evaluate("ci", rows, scope, listed, [], {cs.CHECK: dict(check=cs.CHECK, passed=False, source="x")})
+    assert any(e.startswith("corner_mapping (bench, make corner-sense): not proven (check kit:corner_mapping FAILED)")
+               for e in bad["errors"])
+    good = unmet.evaluate("ci", rows, scope, listed, [], {cs.CHECK: dict(check=cs.CHECK, passed=True, source="x")})
+    assert good["items"]["corner_mapping"]["proven"] and not any("corner_mapping" in e for e in good["errors"])
+    assert unmet.unlisted([cs.CHECK]) == [f"check {cs.CHECK}"]
+
+
 def test_main_passes_on_the_real_mapping(quiet_records, monkeypatch):
     monkeypatch.setattr(cs, "labels", lambda: [("tt", 27), ("sf", 27)])
     assert cs.main([]) == 0
