@@ -309,9 +309,10 @@ def test_every_bench_deck_takes_its_models_from_the_checked_place():
 
 
 def test_no_model_section_is_spelled_outside_galop_pdk():
-    """A kit corner-library line ('.lib cornerX.lib section') is written by galop/pdk.py only; templates get it
-    through {{ libs }} and have exactly one '.temp {{ temp }}' line."""
-    pat = re.compile(r"\.lib\s+\S*corner\w*\.lib", re.I)
+    """A kit model line ('.lib cornerX.lib section', or an .include of the kit's MOS / cap / resistor model files
+    that would bypass the corner sections) is written by galop/pdk.py only; templates get it through {{ libs }}
+    and have exactly one '.temp {{ temp }}' line."""
+    pat = re.compile(r"\.(lib|include|inc)\s+\S*(corner\w*|sg13g2_mos\w*|capacitors_\w*|resistors_\w*)\.lib", re.I)
     for p in sorted((ROOT / "galop").rglob("*.py")):
         if p.name == "pdk.py":
             continue
@@ -322,7 +323,7 @@ def test_no_model_section_is_spelled_outside_galop_pdk():
     with_libs = 0
     for p in tbs:
         t = p.read_text()
-        assert not re.search(r"^\s*\.(lib|include|inc)\s+\S*(corner\w*|sg13g2_mos\w*)\.lib", t, re.I | re.M), p
+        assert not pat.search(t), p
         if "{{ libs }}" in t:
             with_libs += 1
             assert len(re.findall(r"^\.temp\s", t, re.M)) == 1 and "\n.temp {{ temp }}\n" in t, p
