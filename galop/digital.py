@@ -1309,26 +1309,32 @@ def orfs(target: str, work: Path = ORFS_DIR, layer_rc: Path = None) -> None:
 
 
 def drc(gds: Path, tag: str = "drc", tables=()) -> dict:
-    """Kit KLayout DRC, full deck (or the given tables), --no_density (block level); violations counted
-    from the lyrdb."""
+    """Kit KLayout DRC, full deck with the antenna rules (galop.drc.KIT_ARGS: --no_density --antenna), or
+    only the given tables (the runner then skips its antenna and maximal decks); violations counted from the
+    lyrdb, and a full-deck report must hold the antenna deck's categories (galop.drc.check_antenna_ran)."""
+    from . import drc as kdrc
     kit = pdk.pdk_root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
     d = SIGN / tag
     if d.exists():
         shutil.rmtree(d)
-    _run([sys.executable, kit, f"--path={gds}", "--topcell=galop_ctrl", f"--run_dir={d}", "--no_density"]
+    _run([sys.executable, kit, f"--path={gds}", "--topcell=galop_ctrl", f"--run_dir={d}", *kdrc.KIT_ARGS]
          + [f"--table={t}" for t in tables], SIGN / f"{tag}.log",
-         f"kit DRC ({', '.join(tables) if tables else 'full deck'}, --no_density){' [planted fault]' if tables else ''}",
+         f"kit DRC ({', '.join(tables) if tables else 'full deck with antenna'}, --no_density)"
+         f"{' [planted fault]' if tables else ''}",
          check=False)       # exit 1 on violations: they are counted from the lyrdb below
     dbs = sorted(d.glob("*.lyrdb"))
     if not dbs:
         raise GalopError(f"{d}: the kit DRC wrote no .lyrdb; see {SIGN / (tag + '.log')}")
+    if not tables:
+        kdrc.check_antenna_ran(dbs, d)
     import xml.etree.ElementTree as ET
     per_rule = {}
     for db in dbs:
         for it in ET.parse(db).getroot().iter("item"):
             cat = (it.findtext("category") or "?").strip("'")
             per_rule[cat] = per_rule.get(cat, 0) + 1
-    return dict(violations=sum(per_rule.values()), per_rule=per_rule, lyrdb=[str(x) for x in dbs])
+    return dict(violations=sum(per_rule.values()), per_rule=per_rule, lyrdb=[str(x) for x in dbs],
+                antenna=sum(v for k, v in per_rule.items() if k.startswith("Ant.")))
 
 
 def lvs(gds: Path, odb: Path, drop_cell: bool = False) -> dict:
@@ -1485,7 +1491,7 @@ def run_flow(upto: str = "final") -> int:
     SIGN.mkdir(parents=True, exist_ok=True)
     (SIGN / "report.json").write_text(json.dumps(rep, indent=1))
     s = rep["stats"]
-    checks = [("DRC violations (kit full deck, --no_density)", rep["drc"]["violations"], "<= 0", rep["drc"]["violations"] == 0),
+    checks = [("DRC violations (kit full deck with antenna, --no_density)", rep["drc"]["violations"], "<= 0", rep["drc"]["violations"] == 0),
               ("LVS deep (status line)", rep["lvs"]["status"], "PASS", rep["lvs"]["status"] == "PASS"),
               (f"timing: {gate_note(g)}", f"{g['worst_ns']:+.4f}", ">= 0", g["passed"]),
               ("spec/timing.csv vs SDC/config/sta.tcl (mismatches)", len(mism), "0", not mism),
@@ -1506,7 +1512,7 @@ def run_flow(upto: str = "final") -> int:
     print(f"digital: {'PASS' if ok else 'FAIL'} ({time.time() - t0:.0f} s); report {SIGN / 'report.json'}"
           + (f"; typical leakage {typ['leakage_ua']:.2f} uA" if typ and "leakage_ua" in typ else ""))
     records.check("digital:flow", ok, measured=round(g["worst_ns"], 4),
-                  note=f"ORFS to GDS: DRC {rep['drc']['violations']}, LVS {rep['lvs']['status']}, routed STA with "
+                  note=f"ORFS to GDS: DRC {rep['drc']['violations']} (antenna rules {rep['drc'].get('antenna')}), LVS {rep['lvs']['status']}, routed STA with "
                        f"OpenRCX per corner (ns): {gate_note(g)}; GLS of the routed netlist")
     records.check("fault:digital_drc_m1_sliver", checks[4][3], measured=rep["drc_fault"]["violations"])
     records.check("fault:digital_lvs_missing_cell", checks[5][3], note=str(rep["lvs_fault"]["status"]))
