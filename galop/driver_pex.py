@@ -64,7 +64,35 @@ def _flatten(gds: Path, out: Path) -> Path:
     if top is None:
         raise GalopError(f"{gds}: top cell {NAME} missing; rerun cells/driver/layout.py")
     top.flatten(True)
+    # Magic 8.3.629 segfaults in `extract do resistance` on a cell holding a dantenna (tested on one diode
+    # alone, 17 Dec; plain `extract all` is fine): the antenna diodes (issue 21) are taken out of the
+    # extraction (Activ and Cont under Recog.diode; their Metal1 pads stay as wiring) and put back as the
+    # kit device of the schematic by finish()
+    mark = kdb.Region(top.shapes(ly.layer(99, 31)))
+    n = mark.count()
+    for ld in ((1, 0), (6, 0), (99, 31)):
+        sh = top.shapes(ly.layer(*ld))
+        keep = kdb.Region(sh).not_inside(mark) if ld != (99, 31) else kdb.Region()
+        sh.clear()
+        sh.insert(keep)
+    if n != len(sch_diodes()):
+        raise GalopError(f"{gds}: {n} antenna diode markers in the layout, {len(sch_diodes())} diodes in the "
+                         "schematic; run `make driver-lvs`")
     ly.write(str(out))
+    return out
+
+
+def sch_diodes() -> list:
+    """The schematic driver's diode lines (sim form: X<name> anode cathode dantenna w=.. l=..)."""
+    lines, cur, out = _logical(db.cell(sim=True)), None, []
+    for l in lines:
+        f = l.split()
+        if f[:1] == [".subckt"]:
+            cur = f[1]
+        elif f[:1] == [".ends"]:
+            cur = None
+        elif cur == NAME and len(f) > 3 and f[3] == "dantenna":
+            out.append(l)
     return out
 
 
@@ -139,6 +167,10 @@ def finish(raw: str, ports: list) -> tuple:
         raise GalopError(f"{OUT}: ports {missing} are no node of the extracted driver; check the pin labels "
                          "of cells/driver/layout.py")
     lines[hi[0]] = f".subckt {NAME} " + " ".join(ports)
+    dio = sch_diodes()           # the antenna diodes Magic could not extract (_flatten), at their port nodes
+    end = next(i for i in range(hi[0] + 1, len(lines)) if lines[i].split()[:1] == [".ends"])
+    lines[end:end] = dio
+    n["dantenna"] = len(dio)
     return "\n".join(lines) + "\n", n
 
 

@@ -18,6 +18,10 @@
     has drain shorted to source (its source node is `out`) (the stacked leakage device is bypassed).
     `open_legs`: planted fault for the gain and peak checks, the listed legs' enable gates tied off
     (those legs never conduct).
+    Antenna diodes (issue 21): every input port drives gates only (no diffusion of the block on its net), so
+    each gets the kit's dantenna (n+ to substrate, 0.78 x 0.78 um as in the kit's sg13g2_antennanp) against
+    the kit antenna rule Ant.b (metal/gate area <= 200 without a diode; 20000 with one, Ant.e);
+    cells/driver/layout.py draws one per D line and refuses a gate-only net without one.
     Device lines use M prefixes for LVS; X is prepended for simulation (kit devices are subcircuits). -#}
 {%- set q = s.pre %}
 .subckt galop_drv_inv a y vdd vss
@@ -86,6 +90,10 @@ Xe0b act enb0 vdd vss galop_drv_einv
 {%- for k in range(1, 8) %}
 Xe{{ k }}b t{{ k }} act enb{{ k }} vdd vss galop_drv_enand2
 Xe{{ k }} enb{{ k }} en{{ k }} vdd vss galop_drv_einv
+{%- endfor %}
+* --- antenna diodes on the gate-only input nets (anode substrate/vss, cathode the net)
+{%- for n in ('in', 'stby', 'g0', 'g1', 'g2') %}
+{{ X }}DANT_{{ n }} vss {{ n }} dantenna w=0.78u l=0.78u
 {%- endfor %}
 * --- pre-driver: NAND2(in, act) -> inverter 2 -> inverter 3
 {{ X }}MP1A p1 in vdd vdd sg13_lv_pmos w={{ q.wp1 }}u l={{ q.l }}u ng=1 m=1

@@ -83,6 +83,8 @@ def flatten(text: str, top: str = NAME):
             if f[0][0] in "Xx":
                 inner = [mp.get(n, f"{prefix}{n}") for n in f[1:-1]]
                 devs += expand(f[-1], inner, f"{prefix}{f[0]}_")
+            elif f[0][0] in "Dd" and not prefix:
+                continue         # the top cell's antenna diodes: drawn by antenna_diodes(), not the rows
             elif f[0][0] in "Mm":
                 nn = [mp.get(n, f"{prefix}{n}") for n in f[1:5]]
                 nm = f[0] if not prefix else f"M{prefix}{f[0][1:]}"
@@ -230,6 +232,92 @@ def leg_wiring(design, devs):
     return nbars
 
 
+def diodes(text: str):
+    """The top subcircuit's diode lines: [(name, anode, cathode, model, w_nm, l_nm)]."""
+    out, cur = [], None
+    for l in _lines(text):
+        f = l.split()
+        if f and f[0].lower() == ".subckt":
+            cur = f[1]
+        elif f and f[0].lower() == ".ends":
+            cur = None
+        elif cur == NAME and f and f[0][0] in "Dd":
+            kv = dict(re.findall(r"(\w+)=([\d.]+)u", l))
+            if f[3] != "dantenna" or f[1] != "vss" or "w" not in kv or "l" not in kv:
+                raise GalopError(f"cells/driver/driver.sp.j2: {f[0]}: only `D<name> vss <net> dantenna w=..u l=..u` "
+                                 "(an antenna diode to the substrate) is drawn")
+            out.append((f[0], f[1], f[2], f[3], round(float(kv["w"]) * 1000), round(float(kv["l"]) * 1000)))
+    return out
+
+
+def gate_only_nets(text: str) -> set:
+    """Nets of the driver that reach gates but no source/drain diffusion inside the block (kit antenna rule
+    Ant.b: such a gate sees its whole routing as antenna unless a protection diode is on the net)."""
+    devs, _ = flatten(text)
+    sd = {n for _, (d_, g_, s_, b_), _ in devs for n in (d_, s_, b_)}
+    return {g_ for _, (d_, g_, s_, b_), _ in devs} - sd
+
+
+def antenna_diodes(ly, top, text: str) -> int:
+    """Draw the template's dantenna diodes in the top cell, left of the block, each tied to its net's Metal3
+    pin track (the track is extended left to a Via2/Via1 stack on the diode). Every gate-only net must have
+    one (for any input added later too); the free space the extensions and diodes need is checked, never
+    assumed. Diode k (tracks bottom-up): Activ w x l (n+, no pSD, outside any n-well) under Recog.diode,
+    2 x 2 contacts, Metal1 over the Activ, Via1 at its centre, a Metal2 riser at x_k to the track."""
+    from galop.layout.kit import db, layer
+    kdb = db()
+    dio = diodes(text)
+    need = gate_only_nets(text)
+    have = {d[2] for d in dio}
+    if need - have:
+        raise GalopError(f"cells/driver/driver.sp.j2: nets {sorted(need - have)} drive gates only (no diffusion "
+                         "in the block): add a `D<name> vss <net> dantenna w=0.78u l=0.78u` line for each "
+                         "(kit antenna rule Ant.b)")
+    if have - need:
+        raise GalopError(f"cells/driver/driver.sp.j2: antenna diodes on {sorted(have - need)}, nets that "
+                         "already reach a diffusion; remove them")
+    L = {k: ly.layer(*layer(*k.split("."))) for k in ("Activ.drawing", "Cont.drawing", "Metal1.drawing",
+                                                        "Via1.drawing", "Metal2.drawing", "Via2.drawing",
+                                                        "Metal3.drawing", "Metal3.text", "Recog.diode")}
+    m3 = kdb.Region(top.begin_shapes_rec(L["Metal3.drawing"])).merged()
+    pins = {}
+    for sh in top.shapes(L["Metal3.text"]).each():
+        if sh.is_text() and sh.text.string in have:
+            pt = kdb.Point(sh.text.x, sh.text.y)
+            tr = [p for p in m3.each() if p.inside(pt) or p.bbox().contains(pt)]
+            if tr:
+                pins[sh.text.string] = tr[0]
+    if have - set(pins):
+        raise GalopError(f"cells/driver/layout.py: no Metal3 pin track found for {sorted(have - set(pins))}")
+    bb = top.bbox()
+    rows = sorted(dio, key=lambda d: pins[d[2]].bbox().center().y)
+    ylow = min(pins[d[2]].bbox().bottom for d in rows)
+    v, c = R["via"], R["cnt"]
+    for k, (name, _, net, _, w, l) in enumerate(rows):
+        tb = pins[net].bbox()
+        yt = tb.center().y
+        xk = 10 * ((bb.left - 700 - k * 450) // 10)           # risers 0.45 um apart (M2 space 0.21)
+        yk = 10 * ((ylow - 1000 - max(w, l) // 2 - k * (max(w, l) + 520)) // 10)   # Act.b space 0.21 +
+        a = kdb.Box(xk - w // 2, yk - l // 2, xk + w // 2, yk + l // 2)
+        ext = kdb.Box(xk - v // 2 - 50, tb.bottom, tb.left + 10, tb.top)
+        others = m3 - kdb.Region(pins[net])
+        if others.interacting(kdb.Region(ext).sized(R["mx_space"] - 1)).count() or a.bottom < bb.bottom:
+            raise GalopError(f"cells/driver/layout.py: no free room left of the block for {net}'s antenna diode "
+                             "track; move the input pins to the block's left edge")
+        top.shapes(L["Activ.drawing"]).insert(a)
+        top.shapes(L["Recog.diode"]).insert(a.enlarged(20, 20))
+        top.shapes(L["Metal1.drawing"]).insert(a)
+        for dx in (-170, 170):
+            for dy in (-170, 170):
+                top.shapes(L["Cont.drawing"]).insert(kdb.Box(xk + dx - c // 2, yk + dy - c // 2,
+                                                             xk + dx + c // 2, yk + dy + c // 2))
+        top.shapes(L["Via1.drawing"]).insert(kdb.Box(xk - v // 2, yk - v // 2, xk + v // 2, yk + v // 2))
+        top.shapes(L["Metal2.drawing"]).insert(kdb.Box(xk - 100, yk - v // 2 - 50, xk + 100, yt + v // 2 + 50))
+        top.shapes(L["Via2.drawing"]).insert(kdb.Box(xk - v // 2, yt - v // 2, xk + v // 2, yt + v // 2))
+        top.shapes(L["Metal3.drawing"]).insert(ext)
+    return len(rows)
+
+
 def build(text: str, path: Path, resize=None):
     drawn = split_text(text)
     opts = {OUTC: {"resize": resize}} if resize else {}
@@ -247,9 +335,10 @@ def build(text: str, path: Path, resize=None):
         ly, c = export.to_layout(sd, ly)
         cells[s] = c
     ly, topc = export.to_layout(d, ly, subcells=cells)
+    nd = antenna_diodes(ly, topc, text)
     export.write_gds(ly, topc, path)
     Path(path).with_suffix(".cdl").write_text(text)
-    return dict(info, straps=st)
+    return dict(info, straps=st, antenna_diodes=nd)
 
 
 def main(argv=None):
@@ -272,7 +361,7 @@ def main(argv=None):
         return 1
     s = ", ".join(f"{n} {v['width_um']:.2f} um / {v['vias']} via stacks" for n, v in info["straps"].items())
     print(f"layout: {NAME} -> {a.out} ({info['width'] / 1000:.1f} x {info['height'] / 1000:.1f} um, "
-          f"{len(info['columns'])} Metal4 columns; Metal5 straps: {s})")
+          f"{len(info['columns'])} Metal4 columns; Metal5 straps: {s}; {info['antenna_diodes']} antenna diodes)")
     return 0
 
 
