@@ -9,10 +9,11 @@ alone is not trusted; the runner merges its per-deck reports into one *_full.lyr
 the report must hold the antenna deck's categories (it is proof that the deck ran to its end: a deck that
 failed is dropped from the merge by the runner without an error), else the run is an error. Any violation,
 a missing report, or a failed run is a FAIL.
-Usage: python -m galop.drc GDS [GDS ...] [--topcell T] [--expect-fail [--expect-clean GDS ...]]
+Usage: python -m galop.drc GDS [GDS ...] [--topcell T] [--expect-fail [--expect-rule P] [--expect-clean GDS ...]]
   --expect-fail: planted faults, each must have a violation. --expect-clean GDS (repeatable): run in the same
   batch (the kit runs in parallel, GALOP_JOBS at once) GDS that must be clean, e.g. a planted fault's twin drawn
-  exactly at the rule (a verdict at the limit needs both sides).
+  exactly at the rule (a verdict at the limit needs both sides). --expect-rule P: a planted fault counts as
+  caught only if every violation's rule starts with P (e.g. `Ant.`: a fault only the antenna rules see).
 """
 import argparse
 import os
@@ -125,6 +126,8 @@ def main(argv=None):
     ap.add_argument("--expect-fail", action="store_true", help="planted fault: pass only if DRC fails")
     ap.add_argument("--expect-clean", action="append", default=[], metavar="GDS",
                     help="also run this GDS in the batch; it must be clean (a fault's twin at the rule)")
+    ap.add_argument("--expect-rule", metavar="PREFIX",
+                    help="with --expect-fail: every violation of a fault must be of a rule starting with PREFIX")
     a = ap.parse_args(argv)
     bad = []
     missed = False
@@ -147,6 +150,9 @@ def main(argv=None):
               flush=True)
         name = unmet.check_name("drc", g, expect_fail)
         ok = (n == 0) != expect_fail
+        if expect_fail and a.expect_rule and any(not k.startswith(a.expect_rule) for k in c):
+            ok = False
+            status += f"; expected only {a.expect_rule}* rules"
         records.check(name, ok, measured=n, note=("planted fault: " if expect_fail else "") + status)
         if not ok:
             bad.append(name)

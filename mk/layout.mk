@@ -62,3 +62,15 @@ pex-short:
 	$(PY) -m galop.pex_line short --runs 1
 TEST_TARGETS += pex-short
 ALL_TARGETS += pex pex-rows pex-mc
+
+# Planted antenna fault (issue 21), test-owned (no product switch): tests/faults/antenna_plate.py damages a COPY
+# of the clean delay cell, a Metal3 plate on its gate-only `mask` input. At metal/gate 202 the kit's antenna
+# rules (Ant.b, limit 200) must fail it, and only they (--expect-rule Ant.); its twin at 198 must pass.
+.PHONY: layout-antenna-fault
+layout-antenna-fault: layout
+	$(PY) tests/faults/antenna_plate.py build/gds/galop_delay_cell.gds --net mask --ratio 202 --out $(FAULT_DIR)/antenna/galop_delay_cell.gds
+	$(PY) tests/faults/antenna_plate.py build/gds/galop_delay_cell.gds --net mask --ratio 198 --out $(FAULT_DIR)/antenna_twin/galop_delay_cell.gds
+	$(PY) -m galop.drc --expect-fail $(FAULT_DIR)/antenna/galop_delay_cell.gds --expect-rule Ant. \
+	  --expect-clean $(FAULT_DIR)/antenna_twin/galop_delay_cell.gds
+TEST_TARGETS += layout-antenna-fault
+ALL_TARGETS  += layout-antenna-fault
