@@ -8,8 +8,8 @@
 #   (docs/combiner.md; 7 transients, 5 ps step).
 # combiner-sim (full): tt/27, ss/0, ff/85 x 3 channels with the real output driver as the load, fault at all
 #   three channels. combiner-fault: the planted fault alone.
-# combiner-layout/drc/lvs: build/gds/galop_combiner.gds (+ CDL), docs/layout_combiner.png; kit DRC (full deck,
-#   --no_density) and deep LVS (status from the lvsdb); combiner-lvs also draws the planted layout fault (XOR
+# combiner-layout/drc/lvs: build/gds/galop_combiner.gds (+ CDL), docs/layout_combiner.png; kit DRC (full deck with
+#   the antenna rules, --no_density --antenna) and deep LVS (status from the lvsdb); combiner-lvs also draws the planted layout fault (XOR
 #   output NMOS at half width) and requires LVS to FAIL.
 # combiner-calibrate: line codes per channel when the line's own SAR codes (tests/cases/line_cal_codes.csv,
 #   build/line32/sar_*.json) are absent: ring SAR (galop.ring + galop.sar) then pulse-mode refinement (the code

@@ -19,7 +19,7 @@ digital-faults:       ## each planted fault must make its bench fail
 	$(PY) -m pytest -q tests/test_digital.py -k fault
 digital-grt:          ## ORFS through global route (CI form), STA slow/setup (max RC) + fast/hold (min RC): the timing gate
 	$(PY) -m galop.digital flow --upto grt
-digital:              ## full: ORFS to GDS, kit DRC (--no_density), LVS deep, STA per corner of spec/timing.csv with OpenRCX, leakage, GLS
+digital:              ## full: ORFS to GDS, kit DRC (full deck with antenna, --no_density), LVS deep, STA per corner of spec/timing.csv with OpenRCX, leakage, GLS
 	$(PY) -m galop.digital flow
 
 TEST_TARGETS += digital-rtl digital-gls digital-grt

@@ -7,7 +7,7 @@
 # driver-sim (full): adds sf/27 and fs/27, the tile standby at ss/0 and ff/85 and the bias DAC's on-current
 # (tile budget), and refreshes cells/driver/gain_vs_setting.png.
 # Layout (cells/driver/layout.py): driver-layout draws build/gds/galop_driver.gds (+ CDL) and
-# docs/layout_driver.png; driver-drc (full deck, --no_density) and driver-lvs (deep, sizes) on it;
+# docs/layout_driver.png; driver-drc (full deck with the antenna rules, --no_density --antenna) and driver-lvs (deep, sizes) on it;
 # driver-lvs also draws the planted fault (top leg's PMOS enable at half width) and requires LVS to FAIL.
 # driver-pex: Magic R+C extraction + gain bench on the extracted netlist (tt/27, ss/0, ff/85 x 3 channels,
 # schematic beside it, planted thin-leg layout fault); driver-pex-short (CI): tt/27 at 4.65 GHz + fault.

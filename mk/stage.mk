@@ -1,6 +1,6 @@
 # Pseudo-differential delay stage of issue 14 (cells/pd_stage/layout.py): the stage drawn by hand and the
 # sizing chain of galop.stage_bench.N abutted stages that the extracted sizing bench simulates. Kit DRC (full
-# deck, --no_density only), kit LVS (deep) of the chain and of the stage alone, the guard-ring check, and the
+# deck with the antenna rules, --no_density --antenna), kit LVS (deep) of the chain and of the stage alone, the guard-ring check, and the
 # planted faults (each must make its check fail; --expect-fail exits 1 if it does not). All in make test and
 # make (the stage is small: layout ~10 s, DRC/LVS ~1 min).
 PD_STAGE_GDS := build/gds/galop_pd_stage.gds

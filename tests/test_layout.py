@@ -70,7 +70,7 @@ TWO_ITEMS_LYRDB = '''<?xml version="1.0" encoding="utf-8"?>
 
 def test_drc_counts_lyrdb_items(tmp_path):
     (tmp_path / "t.lyrdb").write_text(TWO_ITEMS_LYRDB)   # hand-written: two M2.b items, one Act.b
-    c = drc.count_lyrdb(tmp_path)
+    c = drc.count_lyrdb(tmp_path, antenna=False)   # (the antenna categories: tests/test_drc_antenna.py)
     assert c["M2.b"] == 2 and c["Act.b"] == 1 and sum(c.values()) == 3
     with pytest.raises(GalopError, match="no .lyrdb"):
         drc.count_lyrdb(tmp_path / "empty")
@@ -200,7 +200,7 @@ def test_drc_reruns_a_crashed_deck_once_and_never_takes_a_crash_as_clean(tmp_pat
             calls.append(cmd)
             return subprocess.CompletedProcess(cmd, rc, out, "")
         return run
-    monkeypatch.setattr(drc, "count_lyrdb", lambda d: Counter())
+    monkeypatch.setattr(drc, "count_lyrdb", lambda d, antenna=True: Counter())
     calls = []
     monkeypatch.setattr(drc.subprocess, "run", fake([crash, crash], calls))
     with pytest.raises(GalopError, match="DRC deck failed"):

@@ -73,10 +73,11 @@ miss that is not on the unmet list, so the run continues past a listed miss.
 | `mc N=500` | 500-run Monte Carlo of the line at tt/27 C | make |
 | `sim-short`, `line-codes` | the SAR at tt27/ss0/ff85 with 20/10/10 Monte Carlo runs; copy its codes to `tests/cases/line_cal_codes.csv` | by hand after a design change |
 | `segment-fit`, `mc-groups`, `stage-floor`, `diff-probe` | sizing aids (print only, sign nothing off) | by hand |
-| `layout`, `drc`, `lvs`, `layout-check`, `layout-faults` | line cells: generators, kit DRC (full deck, `--no_density`), kit LVS deep, guard-ring/dummy check, planted faults | make, test |
+| `layout`, `drc`, `lvs`, `layout-check`, `layout-faults` | line cells: generators, kit DRC (full deck with the kit's antenna rules: `--no_density --antenna`), kit LVS deep, guard-ring/dummy check, planted faults | make, test |
+| `layout-antenna-fault` | planted antenna fault (issue 21), test-owned: `tests/faults/antenna_plate.py` damages a copy of the delay cell with a Metal3 plate on its gate-only `mask` input: at metal/gate area 202 the kit's antenna rules (Ant.b, limit 200) must fail it, and only they; its twin at 198 must pass. Every block DRC of `make test` (`drc`, `stage-drc`, `combiner-drc`, `driver-drc`, and the DRC faults) runs `galop/drc.py`, i.e. the full deck with `--antenna` | make, test |
 | `pex` / `pex-rows` / `pex-mc` / `pex-short` | extracted line (Magic flat RC): ring table (report), the rows at the five corners, 40-run Monte Carlo / CI form at tt/27 C | make / test |
 | `driver-*` | output driver (`mk/driver.mk`, `docs/driver.md`) | make, test |
-| `digital-rtl`, `digital-gls`, `digital-grt` / `digital` | SPI registers, PN mask select, ring counter, SAR FSM; Yosys + ORFS, kit DRC/LVS (`docs/digital.md`) | test / make |
+| `digital-rtl`, `digital-gls`, `digital-grt` / `digital` | SPI registers, PN mask select, ring counter, SAR FSM; Yosys + ORFS, kit DRC (full deck with antenna rules)/LVS (`docs/digital.md`). The block's GDS, and so its DRC and LVS, exist only in `make digital` (full): CI stops at global route | test / make |
 | `combiner-*` | edge combiners + XOR (`mk/combiner.mk`, `docs/combiner.md`) | make, test |
 | `stage-layout`, `stage-drc`, `stage-lvs`, `stage-layout-check`, `stage-faults` | issue-14 pseudo-differential stage drawn by hand (`cells/pd_stage/layout.py`) and its 16-stage chain; planted faults incl. an open via | make, test |
 | `stage-sim-short` / `stage-pex-short` / `stage-sim` | the stage's sizing bench (`galop/stage_bench.py`, `docs/stage.md`): range at the segment ends and Monte Carlo, schematic / extracted chain at tt/27 / both views at the five corners and sf/fs 27 C, Monte Carlo 20/10/10 at the 4.05 GHz code, the report table `docs/stage_table.md` (`galop/stage_report.py`) | test / test / make |

@@ -167,7 +167,7 @@ asserts both outcomes through `make combiner-sim-short`.
 `cells/combiner/layout.py`: every gate subcircuit is a row cell (galop.layout.rowcell: the 4 tree gates, XOR,
 select buffer, mux), stacked by galop.layout.stack in netlist order (tree A in-order, XOR, tree B in-order,
 select buffer, muxes 1..30) with Metal4 columns for the multi-pin nets: 90.7 x 709.5 um, 34 Metal4 columns.
-Kit DRC (full deck, `--no_density`): clean. Kit LVS (deep, status from the lvsdb): PASS. Planted layout fault
+Kit DRC (full deck with the antenna rules, `--no_density --antenna`): clean. Kit LVS (deep, status from the lvsdb): PASS. Planted layout fault
 (XOR output NMOS at half width): LVS FAIL, as required (`make combiner-lvs`). View: `docs/layout_combiner.png`.
 A width whose share per finger is off the 5 nm grid is refused when the netlist is rendered: 12.2 um in 3
 fingers was drawn as 12.195 um and LVS failed on W (the row compiler rounds silently).

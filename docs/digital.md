@@ -85,7 +85,7 @@ on integer counts (+/-1 count of gate phase), so on a near-tie it can pick the n
 ## Physical flow (`make digital`)
 
 ORFS (platform ihp-sg13g2, `flow/config.mk`, `flow/constraint.sdc`) from a fresh run folder under
-`build/digital/orfs`; kit KLayout DRC full deck with `--no_density` (violations counted from the lyrdb;
+`build/digital/orfs`; kit KLayout DRC full deck with the antenna rules, `--no_density --antenna` (violations counted from the lyrdb;
 the script exits 1 on violations, so its exit code is not used); kit LVS deep mode against
 `write_cdl -include_fillers -masters <kit cdl>` followed by the kit cell CDL (status read from the
 `| Status |` line; the instance count is checked non-zero); OpenROAD STA with the routed SPEF at the slow

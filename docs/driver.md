@@ -167,7 +167,14 @@ the unmodified hierarchical template, and the kit LVS (deep) flattens both sides
 - Finger grid: the kit PCell draws w/ng on its grid, so 30.79 um in 7 fingers came out 30.765 um and LVS
   failed on the size. `galop.driver_bench.drawable_sizes()` rounds every multi-finger width to ng x (a
   width per finger on 10 nm) for simulation and layout alike (largest change 41.45 -> 41.49 um).
-- DRC: full deck, `--no_density`: 0 violations. LVS deep: PASS, 134 devices, sizes checked.
+- DRC: full deck with the kit's antenna rules (`--no_density --antenna`): 0 violations. Before issue 21 the
+  antenna deck was not run, and it found 10 (Ant.b_Metal3..TopMetal2 at two gates, the `stby` and `in` inputs:
+  long Metal2/Metal3 routes on small gates with no diffusion on the net). Every gate-only net (the five inputs)
+  now has the kit's dantenna (0.78 x 0.78 um, Recog.diode, to the substrate) in the template and the layout,
+  left of the block on its pin track (+2.9 um of width); the generator refuses a gate-only net without one.
+  The diode models come from cornerDIO.lib in every deck (galop.pdk.model_libs); Magic's R extraction
+  segfaults on a dantenna, so galop/driver_pex.py extracts without the diodes' Activ and puts the schematic's
+  diode lines back at the port nodes. LVS deep: PASS, 139 devices (134 MOS + 5 diodes), sizes checked.
 - Planted fault (`make driver-lvs`): `--resize MPE7=0.5` draws the top leg's PMOS enable at half width;
   LVS must FAIL (it does: PE7 MatchWithWarning, nets out/vddo/xp7 mismatch).
 

@@ -4,7 +4,7 @@
 `make drc` and `make lvs` run the kit's own decks on them; `make layout-check` checks rings and dummies;
 `make layout-faults` plants the faults. All run in `make test`.
 
-| cell | generator | size | DRC (full deck, `--no_density`) | LVS (deep) |
+| cell | generator | size | DRC (full deck with antenna, `--no_density --antenna`) | LVS (deep) |
 |---|---|---|---|---|
 | `galop_delay_cell` | `cells/delay_cell/layout.py` (two-row) | 73.4 x 33.8 um | 0 violations | PASS, 36 devices |
 | `galop_starve_bias` | `cells/starve_bias/layout.py` (folded to the stage width) | 64.1 x 253.8 um (31 bands) | 0 violations | PASS, 21 devices |
@@ -98,7 +98,10 @@ version with a single channel gave 12.4 / 13.5: every timing stub crossed the qu
 
 ## Checks
 
-- `galop/drc.py`: kit `run_drc.py`, full deck, only `--no_density`; violations counted from the `.lyrdb`.
+- `galop/drc.py`: kit `run_drc.py --no_density --antenna`: its main tables, its maximal deck and its antenna deck
+  (section 7.1, Ant.a-i; the runner leaves it out without `--antenna`, and did until issue 21); only density/fill
+  is not run. Violations counted from the `.lyrdb` (the runner's merged report), which must hold the antenna
+  deck's categories or the run is an error (the runner drops a failed deck from its merge silently).
 - `galop/lvs.py`: kit `run_lvs.py --run_mode=deep`; the verdict comes from the `.lvsdb` cross reference
   (every circuit, net, device and pin pair must be `Match`; `MatchWithWarning`, i.e. a size/parameter
   difference, fails) plus the log's result line, never from the exit code. A CDL without devices is refused.

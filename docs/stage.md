@@ -77,7 +77,7 @@ Metal4 jumpers in a lane at the right, at least 1 um from any on line. The foote
 beside vdd, with vn/vp as 1 um Metal1 + Metal2 buses; a/ab enter on the left edge at the heights where op/on
 leave on the right, so stages join by abutment.
 Stage pitch 12.38 um, height 31.41 um, 389 um2 (previous floorplan with the late inverter and its dummy:
-13.23 x 30.50 um); the 16-stage chain 198.08 x 31.41 um. Kit DRC (full deck, `--no_density`) clean, LVS deep
+13.23 x 30.50 um); the 16-stage chain 198.08 x 31.41 um. Kit DRC (full deck with the antenna rules, `--no_density --antenna`) clean, LVS deep
 PASS (chain and stage), layout check PASS; planted faults caught (`make stage-faults`), each at its check's limit
 (issue 15): a floating Metal2 bar 10 nm below M2.b (0.21 um, read from the kit deck's rule JSON) fails DRC and the
 same bar exactly at 0.21 um passes; vbn-vbp short, footer at half width, MNA 10 nm narrower, the footer with one
