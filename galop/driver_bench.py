@@ -100,7 +100,7 @@ PAD_X = "galop_pad_x"           # subckt name of the extracted kit pad layout
 BOND_TOP = "galop_bondpad"      # top cell holding the kit bondpad PCell (default parameters)
 PAD_DIR = OUT / "pad"
 #: diode corner section per MOS corner (cornerDIO.lib has tt/ss/ff; its sections differ only in the schottky)
-DIO_FOR = pdk.DIO_FOR
+DIO_FOR = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
 PAD_VBIAS = 0.0                 # the pad's DC level in the gain bench: the driver idles low and the DC block
                                 # (tau 5 us) keeps that level through a 2 ns burst; the pad swings 0 to ~0.5 V
                                 # above it (the kit schematic's C at 4 GHz: 0.1617 pF at 0 V, 0.1600 at 0.6 V)

@@ -66,8 +66,9 @@ def _flatten(gds: Path, out: Path) -> Path:
     top.flatten(True)
     # Magic 8.3.629 segfaults in `extract do resistance` on a cell holding a dantenna (tested on one diode
     # alone, 17 Dec; plain `extract all` is fine): the antenna diodes (issue 21) are taken out of the
-    # extraction (Activ and Cont under Recog.diode; their Metal1 pads stay as wiring) and put back as the
-    # kit device of the schematic by finish()
+    # extraction (Activ and Cont under Recog.diode; their Metal1 pads stay as wiring). They are not put back:
+    # the kit's dantenna model does not finish a transient in ngspice (cells/driver/driver.sp.j2), so the
+    # schematic benches leave them out too; LVS checks them (make driver-lvs)
     mark = kdb.Region(top.shapes(ly.layer(99, 31)))
     n = mark.count()
     for ld in ((1, 0), (6, 0), (99, 31)):
@@ -83,8 +84,8 @@ def _flatten(gds: Path, out: Path) -> Path:
 
 
 def sch_diodes() -> list:
-    """The schematic driver's diode lines (sim form: X<name> anode cathode dantenna w=.. l=..)."""
-    lines, cur, out = _logical(db.cell(sim=True)), None, []
+    """The driver CDL's antenna diode lines (D<name> anode cathode dantenna w=.. l=..; LVS only)."""
+    lines, cur, out = _logical(db.cell(sim=False)), None, []
     for l in lines:
         f = l.split()
         if f[:1] == [".subckt"]:
@@ -167,10 +168,6 @@ def finish(raw: str, ports: list) -> tuple:
         raise GalopError(f"{OUT}: ports {missing} are no node of the extracted driver; check the pin labels "
                          "of cells/driver/layout.py")
     lines[hi[0]] = f".subckt {NAME} " + " ".join(ports)
-    dio = sch_diodes()           # the antenna diodes Magic could not extract (_flatten), at their port nodes
-    end = next(i for i in range(hi[0] + 1, len(lines)) if lines[i].split()[:1] == [".ends"])
-    lines[end:end] = dio
-    n["dantenna"] = len(dio)
     return "\n".join(lines) + "\n", n
 
 

@@ -16,9 +16,6 @@ CAP_FOR = {"tt": "cap_typ", "ss": "cap_wcs", "ff": "cap_bcs", "sf": "cap_typ", "
 #: poly-resistor corner that goes with each MOS corner, the same way: slow silicon with the highest sheet
 #: resistance (rppd 286 ohm/sq: the least reference current of cells/pd_bias), fast with the lowest (234)
 RES_FOR = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs", "sf": "res_typ", "fs": "res_typ"}
-#: diode section per MOS corner (cornerDIO.lib has tt/ss/ff, no mismatch sections): the driver's antenna
-#: diodes (kit dantenna, issue 21) and the kit pad's ESD diodes
-DIO_FOR = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
 
 
 def pdk_root() -> Path:
@@ -59,14 +56,12 @@ def parse_corners(s: str, where: str = "--corners") -> list:
 
 
 def model_libs(corner: str, mismatch: bool = False, res: bool = False) -> str:
-    """The .lib lines for a corner (MOS lv, MIM, the diodes and, with res=True, the poly resistors), optionally
-    with the kit's mismatch sections (they exist for every MOS, cap and resistor corner used here; the diode
-    sections have none)."""
+    """The .lib lines for a corner (MOS lv, MIM and, with res=True, the poly resistors), optionally with the
+    kit's mismatch sections (they exist for every MOS, cap and resistor corner used here)."""
     check_corner(corner)
     mm = "_mismatch" if mismatch else ""
     out = (f".lib cornerMOSlv.lib mos_{corner}{mm}\n"
-           f".lib cornerCAP.lib {CAP_FOR[corner]}{mm}\n"
-           f".lib cornerDIO.lib {DIO_FOR[corner]}\n")
+           f".lib cornerCAP.lib {CAP_FOR[corner]}{mm}\n")
     if res:
         out += f".lib cornerRES.lib {RES_FOR[corner]}{mm}\n"
     return out

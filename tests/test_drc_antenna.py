@@ -127,8 +127,45 @@ def test_driver_every_gate_only_net_has_its_antenna_diode():
     bad = "\n".join(l for l in text.splitlines() if not l.startswith("DANT_g1 "))
     with pytest.raises(GalopError, match="g1"):
         L.antenna_diodes(None, None, bad)
-    # the simulated netlist holds the same diodes (kit subcircuit calls)
-    assert sum(l.startswith("XDANT_") for l in db.cell(sim=True).splitlines()) == len(need)
+    # the simulation netlist leaves them out (the kit model stalls a transient: test below bounds what it omits)
+    assert "dantenna" not in db.cell(sim=True)
+
+
+DIODE_DECK = """* one kit dantenna as the driver draws it (0.78 x 0.78 um), reverse biased: leakage (DC) and C (AC, 1 GHz)
+.lib cornerMOSlv.lib mos_{corner}
+.lib cornerDIO.lib {dio}
+.temp {temp}
+XD1 0 k dantenna w=0.78u l=0.78u
+V1 k 0 dc {v} ac 1
+.control
+op
+let ileak = -i(V1)
+print ileak
+ac lin 1 1e9 1e9
+let cj = imag(-i(V1)) / (2 * pi * 1e9)
+print cj
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("corner,dio,temp", [("tt", "dio_tt", 27), ("ff", "dio_ff", 85)])
+def test_antenna_diode_load_left_out_of_the_benches_is_small(tmp_path, corner, dio, temp):
+    """What the transient benches omit (the five input diodes): per diode at 1.2 V reverse, C must stay under
+    0.5 fF (2 % of the ~25 fF driver input the combiner bench measures) and the five together must leak under
+    1 % of the tile's standby limit (spec standby_leakage), worst at ff/85 C. Measured with the kit model."""
+    from galop import pdk, spec
+    d = pdk.prepare_run_dir(tmp_path)
+    (d / "d.sp").write_text(DIODE_DECK.format(corner=corner, dio=dio, temp=temp, v=1.2))
+    r = subprocess.run(["ngspice", "-b", "d.sp"], cwd=d, env=pdk.env(), capture_output=True, text=True)
+    vals = dict(l.replace(" ", "").split("=", 1) for l in r.stdout.splitlines()
+                if l.replace(" ", "").startswith(("ileak=", "cj=")))
+    i_na, c_ff = float(vals["ileak"]) * 1e9, float(vals["cj"]) * 1e15
+    lim_ua = spec.load()["standby_leakage"].limit
+    print(f"dantenna 0.78x0.78 at {corner}/{temp} C, 1.2 V reverse: C {c_ff:.3f} fF, leakage {i_na:.3f} nA; "
+          f"five: {5 * i_na:.2f} nA of the {lim_ua} uA standby limit")
+    assert 0 < c_ff < 0.5
+    assert 0 < 5 * i_na < 0.01 * lim_ua * 1e3
 
 
 def test_fault_script_is_marked_and_refuses_a_net_with_a_diode(tmp_path):

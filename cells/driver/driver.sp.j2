@@ -21,7 +21,11 @@
     Antenna diodes (issue 21): every input port drives gates only (no diffusion of the block on its net), so
     each gets the kit's dantenna (n+ to substrate, 0.78 x 0.78 um as in the kit's sg13g2_antennanp) against
     the kit antenna rule Ant.b (metal/gate area <= 200 without a diode; 20000 with one, Ant.e);
-    cells/driver/layout.py draws one per D line and refuses a gate-only net without one.
+    cells/driver/layout.py draws one per D line and refuses a gate-only net without one. The diodes are in
+    the LVS CDL only, NOT in the simulation netlist: the kit's dantenna model does not finish a transient in
+    ngspice 45 (one 2.975 ns gain setting: 2.8 CPU-s without the diodes, not done after 10 CPU-min with
+    them; the same model's time-step collapse as the kit pad's, docs/driver.md "Pad"). What the benches
+    leave out is measured in AC/DC by tests/test_driver.py's diode check (docs/driver.md "Antenna diodes").
     Device lines use M prefixes for LVS; X is prepended for simulation (kit devices are subcircuits). -#}
 {%- set q = s.pre %}
 .subckt galop_drv_inv a y vdd vss
@@ -92,9 +96,11 @@ Xe{{ k }}b t{{ k }} act enb{{ k }} vdd vss galop_drv_enand2
 Xe{{ k }} enb{{ k }} en{{ k }} vdd vss galop_drv_einv
 {%- endfor %}
 * --- antenna diodes on the gate-only input nets (anode substrate/vss, cathode the net)
+{%- if not X %}
 {%- for n in ('in', 'stby', 'g0', 'g1', 'g2') %}
-{{ X }}DANT_{{ n }} vss {{ n }} dantenna w=0.78u l=0.78u
+DANT_{{ n }} vss {{ n }} dantenna w=0.78u l=0.78u
 {%- endfor %}
+{%- endif %}
 * --- pre-driver: NAND2(in, act) -> inverter 2 -> inverter 3
 {{ X }}MP1A p1 in vdd vdd sg13_lv_pmos w={{ q.wp1 }}u l={{ q.l }}u ng=1 m=1
 {{ X }}MP1B p1 act vdd vdd sg13_lv_pmos w={{ q.wp1 }}u l={{ q.l }}u ng=1 m=1

@@ -106,6 +106,12 @@ route and on design-rule violations; the full flow repeats it on the routed, ext
 A first version clocked the counter from a divider flop (a generated clock): OpenROAD CTS crashed (signal 11)
 on it, so the counter now runs on the ring clock with an enable.
 
+Issue 21 (17 Dec, `make digital`, 2 jobs, 2653 s on a loaded machine): the kit DRC now runs with its antenna deck
+(`--antenna`, section 7.1): 0 violations, 0 of them antenna rules (ORFS's own repair_antennas after global
+route found 0 as well, GRT-0012); LVS PASS, slow setup +0.445 ns, fast hold +0.094 ns, GLS 0 errors, both
+planted faults caught. The block's GDS exists only in `make digital`: CI (`digital-grt`) stops at global
+route, so CI runs no DRC of the digital block.
+
 Session 8 (17 Dec, `make digital`, 3 jobs, 817 s): 1687 cells, die 0.0487 mm2, DRC 0, LVS PASS, both planted
 faults caught, GLS of the routed netlist 0 errors; slack slow setup +0.445 ns (ring counter carry, 3.57 of
 3.67 ns), slow hold +0.237, fast setup +2.350, fast hold +0.094 ns, typical setup +1.661 / hold +0.149 ns; no
@@ -121,7 +127,7 @@ transition or capacitance violation; leakage 0.29 uA typical, 1.28 uA slow. Afte
 | worst setup slack, slow 1.08 V 125 C, routed SPEF | +0.59 ns (ring_in counter, 250 MHz); clk +43.1 ns, prf +87.5 ns, recovery +43.3 ns | >= 0; typical corner +1.84 ns |
 | worst hold slack, slow / typical | +0.27 / +0.16 ns | >= 0 |
 | leakage (liberty, report_power) | 0.26 uA (0.31 uW) at typ 1.2 V 25 C; 1.15 uA at slow 1.08 V 125 C | tile standby limit 10 uA for the whole tile |
-| kit DRC full deck, --no_density | 0 violations | 0; planted M1 sliver: 2 violations |
+| kit DRC full deck with antenna, --no_density --antenna | 0 violations (0 antenna; issue 21 run) | 0; planted M1 sliver: 2 violations |
 | kit LVS deep vs write_cdl -include_fillers | PASS (status line) | planted missing cell: FAIL |
 | GLS of the routed netlist | 0 errors (regs, PRBS7, 45 SAR cases) | |
 | SAR on the table | committed SYNTHETIC table (no simulated table existed when this was run): 45/45 within 25 MHz, worst 18 MHz, all as near as galop/sar.py within 2 counts | simulated table: see "Open points" |

@@ -172,9 +172,13 @@ the unmodified hierarchical template, and the kit LVS (deep) flattens both sides
   long Metal2/Metal3 routes on small gates with no diffusion on the net). Every gate-only net (the five inputs)
   now has the kit's dantenna (0.78 x 0.78 um, Recog.diode, to the substrate) in the template and the layout,
   left of the block on its pin track (+2.9 um of width); the generator refuses a gate-only net without one.
-  The diode models come from cornerDIO.lib in every deck (galop.pdk.model_libs); Magic's R extraction
-  segfaults on a dantenna, so galop/driver_pex.py extracts without the diodes' Activ and puts the schematic's
-  diode lines back at the port nodes. LVS deep: PASS, 139 devices (134 MOS + 5 diodes), sizes checked.
+  The diodes are in the LVS CDL only, not in any simulated netlist: the kit's dantenna model does not finish
+  a transient in ngspice 45 (one gain setting: 2.8 CPU-s without them, not done after 10 CPU-min with them),
+  and Magic 8.3.629 segfaults in `extract do resistance` on a dantenna, so galop/driver_pex.py extracts with
+  the diodes' Activ taken out (their metal stays as wiring). What the benches leave out is measured by
+  `tests/test_drc_antenna.py` with the kit model (1.2 V reverse): 0.275 fF and 0.094 nA per diode at tt/27 C,
+  0.266 fF and 0.359 nA at ff/85 C (five: 1.8 nA, against the tile's 10 uA standby limit; 0.27 fF against the
+  ~25 fF driver input). LVS deep: PASS, 139 devices (134 MOS + 5 diodes), sizes checked.
 - Planted fault (`make driver-lvs`): `--resize MPE7=0.5` draws the top leg's PMOS enable at half width;
   LVS must FAIL (it does: PE7 MatchWithWarning, nets out/vddo/xp7 mismatch).
 
