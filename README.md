@@ -111,7 +111,9 @@ docs/                    hand_analysis.md (generated), verification.md (figure c
 
 Every cell is one jinja2 template that renders both the simulation netlist (kit devices are
 subcircuits: `X` prefix) and the LVS CDL (`M`/`C` prefixes), so layout will be checked against exactly
-what was simulated. Ideal sources and load capacitors live only in the benches (`tb_*.sp.j2`).
+what was simulated. One exception: the output driver's five antenna diodes (kit dantenna on its gate-only
+inputs, issue 21) are in its CDL only; the kit's diode model stalls an ngspice transient, and what the benches
+omit is measured (0.27 fF, <= 0.36 nA per diode; docs/driver.md). Ideal sources and load capacitors live only in the benches (`tb_*.sp.j2`).
 
 ## Benches
 
