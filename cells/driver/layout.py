@@ -338,7 +338,8 @@ def build(text: str, path: Path, resize=None):
     nd = antenna_diodes(ly, topc, text)
     export.write_gds(ly, topc, path)
     Path(path).with_suffix(".cdl").write_text(text)
-    return dict(info, straps=st, antenna_diodes=nd)
+    bb = topc.bbox()                 # with the antenna diodes left of the stack
+    return dict(info, straps=st, antenna_diodes=nd, width=max(info["width"], bb.width()))
 
 
 def main(argv=None):
