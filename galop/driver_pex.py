@@ -64,7 +64,36 @@ def _flatten(gds: Path, out: Path) -> Path:
     if top is None:
         raise GalopError(f"{gds}: top cell {NAME} missing; rerun cells/driver/layout.py")
     top.flatten(True)
+    # Magic 8.3.629 segfaults in `extract do resistance` on a cell holding a dantenna (tested on one diode
+    # alone, 17 Dec; plain `extract all` is fine): the antenna diodes (issue 21) are taken out of the
+    # extraction (Activ and Cont under Recog.diode; their Metal1 pads stay as wiring). They are not put back:
+    # the kit's dantenna model does not finish a transient in ngspice (cells/driver/driver.sp.j2), so the
+    # schematic benches leave them out too; LVS checks them (make driver-lvs)
+    mark = kdb.Region(top.shapes(ly.layer(99, 31)))
+    n = mark.count()
+    for ld in ((1, 0), (6, 0), (99, 31)):
+        sh = top.shapes(ly.layer(*ld))
+        keep = kdb.Region(sh).not_inside(mark) if ld != (99, 31) else kdb.Region()
+        sh.clear()
+        sh.insert(keep)
+    if n != len(sch_diodes()):
+        raise GalopError(f"{gds}: {n} antenna diode markers in the layout, {len(sch_diodes())} diodes in the "
+                         "schematic; run `make driver-lvs`")
     ly.write(str(out))
+    return out
+
+
+def sch_diodes() -> list:
+    """The driver CDL's antenna diode lines (D<name> anode cathode dantenna w=.. l=..; LVS only)."""
+    lines, cur, out = _logical(db.cell(sim=False)), None, []
+    for l in lines:
+        f = l.split()
+        if f[:1] == [".subckt"]:
+            cur = f[1]
+        elif f[:1] == [".ends"]:
+            cur = None
+        elif cur == NAME and len(f) > 3 and f[3] == "dantenna":
+            out.append(l)
     return out
 
 

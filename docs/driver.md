@@ -149,7 +149,7 @@ the unmodified hierarchical template, and the kit LVS (deep) flattens both sides
   shared nets (`galop/layout/stack.py`): `galop_driver_logic` (decoder gates flattened + NAND2/inverter
   pre-driver, PMOS in a vdd n-well, 216.8 um wide) and `galop_driver_out` (the 8 legs, PMOS in their own
   vddo n-well with an n+ ring on vddo, NMOS in a p+ ring on vss). The final stage must have its own well:
-  its PMOS bulk is vddo, so it cannot share the logic's n-well. Cell 216.8 x 63.1 um (0.0137 mm2).
+  its PMOS bulk is vddo, so it cannot share the logic's n-well. Cell 219.8 x 63.1 um (0.0139 mm2) with the five antenna diodes left of the stack (216.8 um without them).
 - Legs are multi-finger kit PCells as in the template (e.g. leg 7 PMOS 30.8 um in 7 fingers).
 - Heavy nets: Metal5 straps over the output cell's channel, out 3.18 um, vddo 3.79 um, vss 3.79 um wide,
   tied to their Metal3 tracks by Via3/Via4 stacks at every stub (19/17/13 stacks), labelled on Metal5.
@@ -167,7 +167,18 @@ the unmodified hierarchical template, and the kit LVS (deep) flattens both sides
 - Finger grid: the kit PCell draws w/ng on its grid, so 30.79 um in 7 fingers came out 30.765 um and LVS
   failed on the size. `galop.driver_bench.drawable_sizes()` rounds every multi-finger width to ng x (a
   width per finger on 10 nm) for simulation and layout alike (largest change 41.45 -> 41.49 um).
-- DRC: full deck, `--no_density`: 0 violations. LVS deep: PASS, 134 devices, sizes checked.
+- DRC: full deck with the kit's antenna rules (`--no_density --antenna`): 0 violations. Before issue 21 the
+  antenna deck was not run, and it found 10 (Ant.b_Metal3..TopMetal2 at two gates, the `stby` and `in` inputs:
+  long Metal2/Metal3 routes on small gates with no diffusion on the net). Every gate-only net (the five inputs)
+  now has the kit's dantenna (0.78 x 0.78 um, Recog.diode, to the substrate) in the template and the layout,
+  left of the block on its pin track (+2.9 um of width); the generator refuses a gate-only net without one.
+  The diodes are in the LVS CDL only, not in any simulated netlist: the kit's dantenna model does not finish
+  a transient in ngspice 45 (one gain setting: 2.8 CPU-s without them, not done after 10 CPU-min with them),
+  and Magic 8.3.629 segfaults in `extract do resistance` on a dantenna, so galop/driver_pex.py extracts with
+  the diodes' Activ taken out (their metal stays as wiring). What the benches leave out is measured by
+  `tests/test_drc_antenna.py` with the kit model (1.2 V reverse): 0.275 fF and 0.094 nA per diode at tt/27 C,
+  0.266 fF and 0.359 nA at ff/85 C (five: 1.8 nA, against the tile's 10 uA standby limit; 0.27 fF against the
+  ~25 fF driver input). LVS deep: PASS, 139 devices (134 MOS + 5 diodes), sizes checked.
 - Planted fault (`make driver-lvs`): `--resize MPE7=0.5` draws the top leg's PMOS enable at half width;
   LVS must FAIL (it does: PE7 MatchWithWarning, nets out/vddo/xp7 mismatch).
 
