@@ -18,7 +18,7 @@ SETUP_TARGETS :=
 -include $(sort $(wildcard mk/*.mk))
 
 .PHONY: all all-steps setup refs refs-check hand hand-short sim sim-short sim-ci line-codes mc mc-groups segment-fit \
-	stage-floor diff-probe signoff unmet unmet-full test test-steps failed-steps pytest clean records-clean
+	stage-floor diff-probe signoff unmet unmet-full docs-check docs-untagged test test-steps failed-steps pytest clean records-clean
 
 # The main job: every full form, then the unmet list in its full form (writes docs/signoff_full.json when
 # the list holds). -k: one failing step does not hide the verdicts of the others; the exit status is kept.
@@ -26,7 +26,8 @@ all:
 	@$(MAKE) --no-print-directory records-clean
 	@$(MAKE) --no-print-directory -k all-steps; rc=$$?; \
 	  $(PY) -m galop.unmet --form full --write-full; rc2=$$?; \
-	  echo "make: steps exit $$rc, unmet list exit $$rc2"; [ $$rc -eq 0 ] && [ $$rc2 -eq 0 ]
+	  $(PY) -m galop.docs_check --form full; rc3=$$?; \
+	  echo "make: steps exit $$rc, unmet list exit $$rc2, docs check exit $$rc3"; [ $$rc -eq 0 ] && [ $$rc2 -eq 0 ] && [ $$rc3 -eq 0 ]
 all-steps: refs hand $(ALL_TARGETS)
 
 setup:
@@ -57,6 +58,12 @@ unmet:
 	$(PY) -m galop.unmet --form ci
 unmet-full:
 	$(PY) -m galop.unmet --form full
+# every tagged figure of README.md and docs/*.md against this build's outputs (galop/docs_check.py; the last
+# step of make test / make, after every bench: never a prerequisite of a bench, so it never runs stale)
+docs-check:
+	$(PY) -m galop.docs_check --form ci
+docs-untagged:
+	$(PY) -m galop.docs_check --untagged
 
 # the hand-analysis tests compare this build's short sweep with the committed full one: hand-short first
 pytest: hand-short
@@ -72,8 +79,10 @@ test:
 	@mkdir -p build; set -o pipefail; \
 	  $(MAKE) --no-print-directory -k -j$(TEST_JOBS) -Oline test-steps 2>&1 | tee build/test_steps.log; rc=$$?; \
 	  $(PY) -m galop.unmet --form ci; rc2=$$?; \
+	  $(PY) -m galop.docs_check --form ci 2>&1 | tee build/docs_check.log; rc3=$${PIPESTATUS[0]}; \
 	  $(MAKE) --no-print-directory failed-steps LOG=build/test_steps.log; \
-	  echo "make test: steps exit $$rc, unmet list exit $$rc2"; [ $$rc -eq 0 ] && [ $$rc2 -eq 0 ]
+	  grep -E '^docs: .*:[0-9]+: ' build/docs_check.log | head -40 | sed 's/^/failed: /'; \
+	  echo "make test: steps exit $$rc, unmet list exit $$rc2, docs check exit $$rc3"; [ $$rc -eq 0 ] && [ $$rc2 -eq 0 ] && [ $$rc3 -eq 0 ]
 test-steps: refs-check hand-short pytest $(TEST_TARGETS)
 
 # the steps that failed and every error line of the run, repeated at the very end (a CI page shows only its tail)

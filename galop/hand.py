@@ -221,8 +221,10 @@ def energy_budget(bias_ua_avg, prf_mhz=10.0, cg_ff_per_um=1.0) -> dict:
 
 
 def area_budget() -> dict:
-    """Area estimate: line 33 stages x ~14x12 um, bias, combiners and XOR, driver, digital (~800 cells of
-    ~12 um^2 at 70 % utilisation), and routing overhead 1.5x."""
+    """First-cut pre-layout area guess (written before any block was drawn): line 33 stages x ~14x12 um, bias,
+    combiners and XOR, driver, digital (~800 cells of ~12 um^2 at 70 % utilisation), and routing overhead 1.5x.
+    It is NOT a prediction of the tile_area row: the laid-out blocks are several times larger (docs/tile_budget.md,
+    "Area", figures checked against the GDS this build draws by galop.docs_check). Kept as the record of the plan."""
     a = dict(line=33 * 14 * 12, bias=30 * 25, combiners=2 * 40 * 30, driver=60 * 40, digital=800 * 12 / 0.7)
     tot = sum(a.values()) * 1.5
     return dict(parts_um2=a, total_mm2=tot * 1e-6)
@@ -335,7 +337,11 @@ def to_markdown(h: dict) -> str:
           f"at {e['prf_mhz']:.0f} MHz PRF) {e['bias_pj']:.1f} pJ: total {e['total_pj']:.1f} pJ per pulse (limit 40).",
           f"Standby: the bias DAC draws {h['item8']['standby_bias_ua'] * 1e3:.1f} nA with en=0; the rest is leakage of "
           "the line, driver (stacked devices) and digital, summed from their benches.",
-          f"Area estimate {a['total_mm2']:.3f} mm2 (limit 0.25): " + ", ".join(f"{k} {v:.0f}" for k, v in a["parts_um2"].items()) + " um2 before 1.5x routing.", ""]
+          f"Area: first-cut pre-layout guess {a['total_mm2']:.3f} mm2 (" + ", ".join(f"{k} {v:.0f}" for k, v in a["parts_um2"].items())
+          + " um2, times 1.5 for routing). This is NOT a prediction of the tile_area row (0.25 mm2): it was written "
+          "before any block was drawn, and the laid-out blocks alone are several times larger. Their bounding boxes, "
+          "measured on the GDS this build draws, are in docs/tile_budget.md (\"Area\", checked by "
+          "`python -m galop.docs_check`); the tile_area row waits for the tile layout (spec/unmet.csv).", ""]
     return "\n".join(L) + "\n"
 
 
