@@ -22,45 +22,53 @@ fragment `mk/driver.mk`; the tile budget it reads: `docs/tile_budget.md`.
 ## Bench
 XOR stand-in: PWL square burst at the channel frequency, 35 ps edges, round(2 ns * f) cycles. Load: the
 kit's analog pad `sg13g2_IOPadAnalog` and its bond pad ("Pad" below: C || R measured in this build at the
-deck's corner and channel, 0.71-0.73 pF || 0.88-1.12 kohm), 100 nF ideal DC block, 50 ohm. Vpp = max - min
+deck's corner and channel, <!--fig json build/driver/pad_short.json rows[*].c_pf agg=min-->0.71<!--/fig-->-<!--fig json build/driver/pad_short.json rows[*].c_pf agg=max-->0.73<!--/fig--> pF || <!--fig json build/driver/pad_short.json rows[*].r_ohm agg=min scale=0.001-->0.88<!--/fig-->-<!--fig json build/driver/pad_short.json rows[*].r_ohm agg=max scale=0.001-->1.12<!--/fig--> kohm at the CI corners), 100 nF ideal DC block, 50 ohm. Vpp = max - min
 of the load voltage from 0.5 ns into the burst to its end. Energy: -VDD * integral of (i(vdd) + i(vddo))
 over the burst and 0.8 ns of tail. Leakage: DC, input low, code 7, standby and active idle, into the kit's
 pad netlist itself.
 
-## Results (schematic, `make driver-sim`, with the measured pad)
-| corner | peak mVpp 3.45/4.05/4.65 GHz (>= 300) | worst step error dB (<= 0.5) | monotonic | before: 0.20 pF ideal pad |
-|---|---|---|---|---|
-| tt/27 | 452 / 431 / 411 | 0.12 | yes | 506 / 501 / 496, 0.04 dB |
-| ss/0  | 376 / 360 / **323** | 0.16 | yes | 428 / 424 / 414, 0.12 dB |
-| ff/85 | 547 / 521 / 494 | 0.07 | yes | 602 / 595 / 586, 0.17 dB |
-| sf/27 | 497 / 472 / 447 | 0.06 | yes | 556 / 549 / 540, 0.08 dB |
-| fs/27 | 413 / 396 / 376 | 0.17 | yes | 464 / 460 / 456, 0.09 dB |
-The real pad costs 17-22 % of the peak; ss/0 C, 4.65 GHz keeps 23 mV (7.7 %) over the 300 mVpp limit.
-The top step (6 -> 7) grew to 2.10-2.17 dB at ss/0 and fs/27 (CAL was fitted on the 0.20 pF pad).
+## Results (schematic, `make driver-sim-short` / `make driver-sim`, with the measured pad)
+The peak is the RF swing the peak_output row judges (`rf_vpp_mv`: the smaller of max - min and the swing of the
+component at f_ch, at gain 7); tt/27, ss/0 and ff/85 are checked against `make test`'s run
+(`build/driver/gain_short.json`), sf/27 and fs/27 against `make`'s (`gain_full.json`) by `galop.docs_check`.
+
+| corner | peak mVpp 3.45/4.05/4.65 GHz (>= 300) | worst step error dB (<= 0.5) | monotonic |
+|---|---|---|---|
+| tt/27 | <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=3.45].vpp_mv.7 rows[corner=tt,temp=27,f_ghz=3.45].vf_mv.7 agg=min-->452<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.05].vpp_mv.7 rows[corner=tt,temp=27,f_ghz=4.05].vf_mv.7 agg=min-->431<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.65].vpp_mv.7 rows[corner=tt,temp=27,f_ghz=4.65].vf_mv.7 agg=min-->411<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=tt,temp=27].step_err_db-->0.12<!--/fig--> | yes |
+| ss/0 | <!--fig json build/driver/gain_short.json rows[corner=ss,temp=0,f_ghz=3.45].vpp_mv.7 rows[corner=ss,temp=0,f_ghz=3.45].vf_mv.7 agg=min-->376<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ss,temp=0,f_ghz=4.05].vpp_mv.7 rows[corner=ss,temp=0,f_ghz=4.05].vf_mv.7 agg=min-->360<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ss,temp=0,f_ghz=4.65].vpp_mv.7 rows[corner=ss,temp=0,f_ghz=4.65].vf_mv.7 agg=min-->303.2<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=ss,temp=0].step_err_db-->0.16<!--/fig--> | yes |
+| ff/85 | <!--fig json build/driver/gain_short.json rows[corner=ff,temp=85,f_ghz=3.45].vpp_mv.7 rows[corner=ff,temp=85,f_ghz=3.45].vf_mv.7 agg=min-->547<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ff,temp=85,f_ghz=4.05].vpp_mv.7 rows[corner=ff,temp=85,f_ghz=4.05].vf_mv.7 agg=min-->521<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ff,temp=85,f_ghz=4.65].vpp_mv.7 rows[corner=ff,temp=85,f_ghz=4.65].vf_mv.7 agg=min-->494<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=ff,temp=85].step_err_db-->0.10<!--/fig--> | yes |
+| sf/27 | <!--fig json build/driver/gain_full.json rows[corner=sf,temp=27,f_ghz=3.45].vpp_mv.7 rows[corner=sf,temp=27,f_ghz=3.45].vf_mv.7 agg=min form=full-->497<!--/fig--> / <!--fig json build/driver/gain_full.json rows[corner=sf,temp=27,f_ghz=4.05].vpp_mv.7 rows[corner=sf,temp=27,f_ghz=4.05].vf_mv.7 agg=min form=full-->472<!--/fig--> / <!--fig json build/driver/gain_full.json rows[corner=sf,temp=27,f_ghz=4.65].vpp_mv.7 rows[corner=sf,temp=27,f_ghz=4.65].vf_mv.7 agg=min form=full-->447<!--/fig--> | <!--fig json build/driver/gain_full.json summary[corner=sf,temp=27].step_err_db form=full-->0.06<!--/fig--> | yes |
+| fs/27 | <!--fig json build/driver/gain_full.json rows[corner=fs,temp=27,f_ghz=3.45].vpp_mv.7 rows[corner=fs,temp=27,f_ghz=3.45].vf_mv.7 agg=min form=full-->413<!--/fig--> / <!--fig json build/driver/gain_full.json rows[corner=fs,temp=27,f_ghz=4.05].vpp_mv.7 rows[corner=fs,temp=27,f_ghz=4.05].vf_mv.7 agg=min form=full-->396<!--/fig--> / <!--fig json build/driver/gain_full.json rows[corner=fs,temp=27,f_ghz=4.65].vpp_mv.7 rows[corner=fs,temp=27,f_ghz=4.65].vf_mv.7 agg=min form=full-->376<!--/fig--> | <!--fig json build/driver/gain_full.json summary[corner=fs,temp=27].step_err_db form=full-->0.17<!--/fig--> | yes |
+ss/0 C, 4.65 GHz keeps <!--fig rec peak_output ss0 schematic margin=1-->3.2<!--/fig--> mV over the 300 mVpp limit (record peak_output ss0 schematic: <!--fig rec peak_output ss0 schematic-->303.2<!--/fig--> mVpp; its max - min is <!--fig json build/driver/gain_short.json rows[corner=ss,temp=0,f_ghz=4.65].vpp_mv.7-->323<!--/fig-->).
+The top step (6 -> 7) reads up to <!--fig json build/driver/gain_short.json rows[corner=ss,temp=0].steps_db.6 agg=max-->2.16<!--/fig--> dB at ss/0 (CAL was fitted on the 0.20 pF pad).
+
+Before the measured pad (ideal 0.20 pF, max - min): peak 506 / 501 / 496 mVpp at tt/27, 428 / 424 / 414 at ss/0,
+602 / 595 / 586 at ff/85, 556 / 549 / 540 at sf/27, 464 / 460 / 456 at fs/27; worst step errors 0.04 / 0.12 / 0.17 /
+0.08 / 0.09 dB; the real pad cost 17-22 % of the peak (history: commit b31c52f, `make driver-sim`; superseded).
 
 Plot: `cells/driver/gain_vs_setting.png`.
 
-Energy per pulse (driver's share, `build/driver/energy.json`): 14.0-19.4 pJ at max gain (worst ff/85 C,
-4.65 GHz: 19.44 pJ; tt/27 16.2-17.0). Checked against the driver's allocation of 20 pJ in the written tile
+Energy per pulse (driver's share, `build/driver/energy.json`), CI corners: <!--fig json build/driver/energy.json rows[*].energy_pj_max_gain agg=min-->14.0<!--/fig-->-<!--fig json build/driver/energy.json rows[*].energy_pj_max_gain agg=max-->19.4<!--/fig--> pJ at max gain (worst ff/85 C,
+4.65 GHz: <!--fig json build/driver/energy.json worst_pj-->19.44<!--/fig--> pJ; tt/27 <!--fig json build/driver/energy.json rows[corner=tt].energy_pj_max_gain agg=min-->16.2<!--/fig-->-<!--fig json build/driver/energy.json rows[corner=tt].energy_pj_max_gain agg=max-->17.0<!--/fig-->). Checked against the driver's allocation of 20 pJ in the written tile
 budget `docs/tile_budget.md` (its tables sum to the rows; the bench reads them). Most of it is CV^2 of the
 145 um of final-stage gate and its pre-driver plus the 50 ohm dissipation.
 
-Standby leakage (driver's share, `build/driver/leakage.json`): tt/27 C 9.24 nA (output stage 1.02 nA;
-active idle 14.3 nA, output stage 3.38 nA: standby cut 3.3x); ss/0 C 1.0 nA; ff/85 C 421 nA (cut 3.0x);
-sf/27 14.2 nA; fs/27 11.9 nA. The driver check (tt/27 C): <= its 1 uA allocation in `docs/tile_budget.md`
+Standby leakage (driver's share, `build/driver/leakage.json`): tt/27 C <!--fig json build/driver/leakage.json rows[corner=tt].stby_ua scale=1000-->9.24<!--/fig--> nA (output stage <!--fig json build/driver/leakage.json rows[corner=tt].stby_out_ua scale=1000-->1.02<!--/fig--> nA;
+active idle <!--fig json build/driver/leakage.json rows[corner=tt].idle_ua scale=1000-->14.3<!--/fig--> nA, output stage <!--fig json build/driver/leakage.json rows[corner=tt].idle_out_ua scale=1000-->3.38<!--/fig--> nA: standby cut <!--fig json build/driver/leakage.json rows[corner=tt].stack_cut-->3.3<!--/fig-->x); ss/0 C <!--fig json build/driver/leakage.json rows[corner=ss].stby_ua scale=1000-->1.0<!--/fig--> nA; ff/85 C <!--fig json build/driver/leakage.json rows[corner=ff].stby_ua scale=1000-->421<!--/fig--> nA (cut <!--fig json build/driver/leakage.json rows[corner=ff].stack_cut-->3.0<!--/fig-->x);
+sf/27 <!--fig json build/driver/leakage.json rows[corner=sf].stby_ua scale=1000 form=full-->14.2<!--/fig--> nA; fs/27 <!--fig json build/driver/leakage.json rows[corner=fs].stby_ua scale=1000 form=full-->11.9<!--/fig--> nA (sf and fs: `make driver-sim`). The driver check (tt/27 C): <= its 1 uA allocation in `docs/tile_budget.md`
 and the output stage's standby cut >= 2x (the driver's own design check: see "The tile's standby").
 
 ## Planted faults
 `short_stack=True` (template option): every leg's PMOS enable device has drain shorted to source. Its
-standby leakage at tt/27 C rises only to 12.5 nA (from 9.2: the tile's 10 uA row cannot see it), but the
-output stage's standby cut falls to 0.99x: the driver's standby check FAILS. `make driver-sim-short` exits 1
+standby leakage at tt/27 C rises only to <!--fig json build/driver/fault.json stby_ua scale=1000-->12.5<!--/fig--> nA (from <!--fig json build/driver/leakage.json rows[corner=tt].stby_ua scale=1000-->9.2<!--/fig-->: the tile's 10 uA row cannot see it), but the
+output stage's standby cut falls to <!--fig json build/driver/fault.json stack_cut-->0.99<!--/fig-->x: the driver's standby check FAILS. `make driver-sim-short` exits 1
 unless it does.
 
 The tile fault (`fault:tile_standby_stack_short`): the line's bias DAC with its standby stack shorted must
 FAIL the tile's `standby_leakage` row (below).
 
 `open_legs=(5, 6, 7)` (template option) holds the gain and peak checks: at tt/27 C, 4.05 GHz the top
-steps collapse (step error 2.0 dB) and the peak falls to 250 mVpp; both rows FAIL, and
+steps collapse (step error <!--fig json build/driver/fault_gain.json step_err_db-->2.0<!--/fig--> dB) and the peak falls to <!--fig check fault:driver_open_legs-->210<!--/fig--> mVpp; both rows FAIL, and
 `make driver-sim-short` exits 1 unless they do. The 40 pJ energy bound (a driver alone using the whole
 tile's budget) is a sanity check, not a spec row, and has no planted fault.
 
@@ -73,6 +81,8 @@ The bench used to load the driver with an ideal 0.20 pF typed in from the flow n
 - Its rppd bulk node `sub!` is a local node of each subcircuit: the operating point is singular ("check
   node xp.xnclamp.sub!", gmin and source stepping fail; the transient op then puts 5.2 uA through the pad
   at 0.6 V). With `.global sub!` tied to ground it converges (0.13 nA at 0.6 V). The decks do that.
+  (history: commit f90e1a1, `ngspice -b` on hand decks; not re-run)
+
 - It simulates at DC and in AC, NOT in transient. The pad alone, 50 ohm from a 4.05 GHz 0-1.2 V square,
   `tran 2p 3n`: after 150 s it was still at 0.24 ns (the first edge), with gear, trap, trtol=50 and
   chgtol=1e-12 alike (earlier sessions: 150 s twice). Bisected: clamps alone run in 3.3 s, the DC diodes
@@ -80,54 +90,61 @@ The bench used to load the driver with an ideal 0.20 pF typed in from the flow n
   587 ohm, ideal R included, takes 39 s for 3 ns. A copy of the diode model `darea` with tt = 0 (it has
   tt = 0.7 us), or rs = 0, or nbv = 1 (it has a soft breakdown, nbv = 48.9) runs in 0.3 s: the diffusion
   charge of that model behind a resistor collapses the time step (~20 fs). A kit-model issue; the kit's
-  model is used as shipped, so the gain bench cannot instantiate the pad.
+  model is used as shipped, so the gain bench cannot instantiate the pad. (history: commit f90e1a1, `ngspice -b` on hand decks; not re-run)
+
 - The schematic has no wiring. The kit's LAYOUT of the cell (`sg13g2_io.gds`, copied into `build/` only,
   subcell labels dropped, flattened) extracted by Magic (C only, `cells/driver/pad_extract.tcl.j2`) keeps all
-  69 devices (checked equal to the schematic's) and adds 421 fF on the pad net: 257 fF to iovss/substrate,
-  101 fF to iovdd, 20 fF to vdd, 35 fF to the clamp gates, most of it the 60 drain fingers interleaved with
-  their source rails. klayout-pex 2.5D (second extractor, run by hand once): 405 fF on the same net (it merges
-  pad and padres); 4 % apart.
+  <!--fig json build/driver/pad_short.json extraction.devices[*] agg=sum-->69<!--/fig--> devices (checked equal to the schematic's) and adds <!--fig json build/driver/pad_short.json extraction.wiring_c_total_ff-->421<!--/fig--> fF on the pad net: <!--fig json build/driver/pad_short.json extraction.wiring_c_ff.vss-->257<!--/fig--> fF to iovss/substrate,
+  <!--fig json build/driver/pad_short.json extraction.wiring_c_ff.iovdd-->101<!--/fig--> fF to iovdd, <!--fig json build/driver/pad_short.json extraction.wiring_c_ff.vdd-->20<!--/fig--> fF to vdd, <!--fig json build/driver/pad_short.json extraction.wiring_c_ff.a_5044_13476# json build/driver/pad_short.json extraction.wiring_c_ff.a_5044_1676# agg=sum-->35<!--/fig--> fF to the clamp gates, most of it the 60 drain fingers interleaved with
+  their source rails.
 - The bond pad: the kit's spice `bondpad` model (`sg13g2_bondpad.lib`) is an empty placeholder. The kit's
-  bondpad PCell at its defaults (80 um octagon, TopMetal2 down to Metal3) extracted the same way: 94.6 fF
-  (klayout-pex: 97.5 fF).
+  bondpad PCell at its defaults (80 um octagon, TopMetal2 down to Metal3) extracted the same way: <!--fig json build/driver/pad_short.json extraction.bond_c_ff-->94.6<!--/fig--> fF.
+
+- klayout-pex 2.5D (second extractor, run by hand once): 405 fF on the pad net (it merges pad and padres), 4 % from
+  Magic; bond pad 97.5 fF (history: commit f90e1a1, `kpex --pdk ihp_sg13g2` by hand; not re-run).
+
 - So the gain bench's pad is C || R = the AC admittance at the deck's channel frequency of the extracted
   pad cell + the bond pad, measured at the deck's corner and temperature (`cells/driver/tb_pad.sp.j2`, run in
   each gain deck's folder as `tb_pad.sp`, at the pad's DC level 0 V), the kit schematic's beside it:
 
 | at tt/27 C | 3.45 GHz | 4.05 GHz | 4.65 GHz |
 |---|---|---|---|
-| bench pad (extracted + bond pad) | 0.721 pF, 1107 ohm | 0.718 pF, 993 ohm | 0.715 pF, 901 ohm |
-| kit schematic alone | 0.165 pF, 1249 ohm | 0.162 pF, 1153 ohm | 0.159 pF, 1076 ohm |
-Over the corners 0.710-0.728 pF and 880-1115 ohm. The old 0.20 pF was 3.6x low. The leakage benches
+| bench pad (extracted + bond pad) | <!--fig json build/driver/pad_short.json rows[corner=tt,temp=27,f_ghz=3.45].c_pf-->0.721<!--/fig--> pF, <!--fig json build/driver/pad_short.json rows[corner=tt,temp=27,f_ghz=3.45].r_ohm-->1107<!--/fig--> ohm | <!--fig json build/driver/pad_short.json rows[corner=tt,temp=27,f_ghz=4.05].c_pf-->0.718<!--/fig--> pF, <!--fig json build/driver/pad_short.json rows[corner=tt,temp=27,f_ghz=4.05].r_ohm-->993<!--/fig--> ohm | <!--fig json build/driver/pad_short.json rows[corner=tt,temp=27,f_ghz=4.65].c_pf-->0.715<!--/fig--> pF, <!--fig json build/driver/pad_short.json rows[corner=tt,temp=27,f_ghz=4.65].r_ohm-->901<!--/fig--> ohm |
+| kit schematic alone | <!--fig json build/driver/pad_short.json rows[corner=tt,temp=27,f_ghz=3.45].c_kit_schematic_pf-->0.165<!--/fig--> pF | <!--fig json build/driver/pad_short.json rows[corner=tt,temp=27,f_ghz=4.05].c_kit_schematic_pf-->0.162<!--/fig--> pF | <!--fig json build/driver/pad_short.json rows[corner=tt,temp=27,f_ghz=4.65].c_kit_schematic_pf-->0.159<!--/fig--> pF |
+Over the CI corners <!--fig json build/driver/pad_short.json rows[*].c_pf agg=min-->0.710<!--/fig-->-<!--fig json build/driver/pad_short.json rows[*].c_pf agg=max-->0.728<!--/fig--> pF and <!--fig json build/driver/pad_short.json rows[*].r_ohm agg=min-->880<!--/fig-->-<!--fig json build/driver/pad_short.json rows[*].r_ohm agg=max-->1115<!--/fig--> ohm. The old 0.20 pF was 3.6x low. The leakage benches
 instantiate the kit's netlist itself (DC works); the pad's own leakage is drawn from iovdd (3.3 V, read
 from the kit's typical IO liberty) and is not the tile's.
-- Cost: extraction 7 s once per kit GDS (`build/driver/pad/<hash>/`), 0.6-0.8 s of AC per gain deck.
+- Cost: extraction once per kit GDS (`build/driver/pad/<hash>/`, <!--fig json build/driver/pad_short.json extraction.seconds-->3<!--/fig--> s of Magic in this build), then an AC run per gain deck.
 
 ## The tile's standby (issue 15)
-The driver's output stage leaks 1 nA of the driver's 9 nA at tt/27 C against the tile's 10 uA row: no fault
-of its stacks can move the row (shorted: 12.5 nA). The stack whose loss the row sees is the line's bias DAC's:
-59-111 uA when enabled, cut in standby by one PMOS (`MPE<i>`) stacked on each selected code leg. Planted:
+The driver's output stage leaks <!--fig json build/driver/leakage.json rows[corner=tt].stby_out_ua scale=1000-->1<!--/fig--> nA of the driver's <!--fig json build/driver/leakage.json rows[corner=tt].stby_ua scale=1000-->9<!--/fig--> nA at tt/27 C against the tile's 10 uA row: no fault
+of its stacks can move the row (shorted: <!--fig json build/driver/fault.json stby_ua scale=1000-->12.5<!--/fig--> nA). The stack whose loss the row sees is the line's bias DAC's:
+<!--fig json build/hand/hand.json item8.bias_ua.0-->59<!--/fig-->-<!--fig json build/hand/hand.json item8.bias_ua.1-->111<!--/fig--> uA when enabled (hand analysis, codes 0 and 63), cut in standby by one PMOS (`MPE<i>`) stacked on each selected code leg. Planted:
 `short_enable=True` on `cells/starve_bias/starve_bias.sp.j2` (a template option; off, the rendered line is
 byte-identical). Deck `cells/driver/tb_tile_standby.sp.j2`: the line with its DAC and the driver into the
 kit pad, standby as the tile holds it (pm = rm = 0, clock low, each channel's committed calibrated code held,
 driver stby = 1), summing the line's vdd and the driver's vdd + vddo: a lower bound of the tile's standby
 (no combiners, XOR or digital), which can FAIL the row but never PASS it (no row record is written).
 
-| tt/27 C (the row) | 3.45 GHz code 237 | 4.05 GHz code 167 | 4.65 GHz code 83 |
+| tt/27 C (the row) | 3.45 GHz code <!--fig json build/driver/tile_standby.json runs[corner=tt,fault=False].rows[f_ghz=3.45].code-->237<!--/fig--> | 4.05 GHz code <!--fig json build/driver/tile_standby.json runs[corner=tt,fault=False].rows[f_ghz=4.05].code-->167<!--/fig--> | 4.65 GHz code <!--fig json build/driver/tile_standby.json runs[corner=tt,fault=False].rows[f_ghz=4.65].code-->83<!--/fig--> |
 |---|---|---|---|
-| line + bias + driver | 0.0771 uA | 0.0771 uA | 0.0754 uA |
-| with MPE<0..5> shorted | 26.0 uA | 22.6 uA | **11.03 uA** |
+| line + bias + driver | <!--fig json build/driver/tile_standby.json runs[corner=tt,fault=False].rows[f_ghz=3.45].sum_ua-->0.0771<!--/fig--> uA | <!--fig json build/driver/tile_standby.json runs[corner=tt,fault=False].rows[f_ghz=4.05].sum_ua-->0.0771<!--/fig--> uA | <!--fig json build/driver/tile_standby.json runs[corner=tt,fault=False].rows[f_ghz=4.65].sum_ua-->0.0754<!--/fig--> uA |
+| with MPE<0..5> shorted | <!--fig json build/driver/tile_standby.json runs[corner=tt,fault=True].rows[f_ghz=3.45].sum_ua-->26.0<!--/fig--> uA | <!--fig json build/driver/tile_standby.json runs[corner=tt,fault=True].rows[f_ghz=4.05].sum_ua-->22.6<!--/fig--> uA | <!--fig json build/driver/tile_standby.json runs[corner=tt,fault=True].rows[f_ghz=4.65].sum_ua-->**11.03**<!--/fig--> uA |
 Caught at every channel (row 10 uA). The fault current is the selected legs' current into the vbn clamp,
-so it scales with the code: 6b part 45 / 39 / 19 here. At ss/0 C, 4.65 GHz (code 18) it is 9.61 uA and
-would pass the row; ff/85 C 11.2-31.3 uA (fault-free 3.2-3.4 uA). The row is typical (tt/27) only, where
-the weakest channel clears it by 10 %. Recommendation: make standby force every code leg on behind its
+so it scales with the code: 6b part 45 / 39 / 19 here. At ss/0 C, 4.65 GHz (code <!--fig json build/driver/tile_standby.json runs[corner=ss,fault=True].rows[f_ghz=4.65].code form=full-->18<!--/fig-->) it is <!--fig json build/driver/tile_standby.json runs[corner=ss,fault=True].rows[f_ghz=4.65].sum_ua form=full-->9.61<!--/fig--> uA and
+would pass the row; ff/85 C <!--fig json build/driver/tile_standby.json runs[corner=ff,fault=True].rows[*].sum_ua agg=min form=full-->11.2<!--/fig-->-<!--fig json build/driver/tile_standby.json runs[corner=ff,fault=True].rows[*].sum_ua agg=max form=full-->31.3<!--/fig--> uA (fault-free <!--fig json build/driver/tile_standby.json runs[corner=ff,fault=False].rows[*].sum_ua agg=min form=full-->3.2<!--/fig-->-<!--fig json build/driver/tile_standby.json runs[corner=ff,fault=False].rows[*].sum_ua agg=max form=full-->3.4<!--/fig--> uA; ss/0 and ff/85: `make driver-sim`).
+The row is typical (tt/27) only, where the weakest channel clears it by <!--fig json build/driver/tile_standby.json check.fault_min_ua-->11.03<!--/fig--> uA against 10. Recommendation: make standby force every code leg on behind its
 standby device (cb = 0 while en = 0): the stack then carries the whole 6b DAC (36 uA at tt/27 C) whatever
-the code, and a lost stack always fails the row. The issue-14 DAC (`cells/pd_bias`) is code-independent in
+the code, and a lost stack always fails the row (history: commit f90e1a1, `ngspice -b` on a hand deck; not re-run).
+
+The issue-14 DAC (`cells/pd_bias`) is code-independent in
 this respect: its standby switch `MNR` sits in the reference branch; measured once by hand here (DC, tt/27 C,
 en = 0): 0.15-0.17 nA, and with `MNR` shorted 20.7 uA at codes 0, 19 and 63 alike (the resistor across vdd
 through `MPCR`). When the line takes that DAC (issue 16), plant the tile fault on `MNR`.
+(history: commit f90e1a1, `ngspice -b` on a hand deck; not re-run)
+
 CI: two decks of 3 operating points each, about 20-40 s each (the line's operating point needs gmin
-stepping; KLU saves 20 %). `make driver-sim` also holds each code with the DAC on (pm = 1, clock low) for
+stepping; KLU saves 20 %) (history: commit f90e1a1, `make driver-sim-short` timed; not re-run). `make driver-sim` also holds each code with the DAC on (pm = 1, clock low) for
 the tile budget's bias-energy figure, and runs ss/0 and ff/85.
 
 The driver's own stack-short fault stays on the driver's standby-cut check (2x), which is a design check of
@@ -139,7 +156,8 @@ the driver, not a substitute for the row.
   DAC's stack instead (above).
 - A first NOR2(in, stby) input gate put `pi` low in standby (opposite to idle): the output floated and the
   "stack" was a single off device. The NAND2(in, act) keeps standby = idle.
-- Signal device at the output gave a ~100 mVpp floor at the lowest setting; enable at the output fixed it.
+- Signal device at the output gave a ~100 mVpp floor at the lowest setting; enable at the output fixed it
+  (history: commit b0ad3bc, `make driver-sim`; superseded).
 
 ## Layout (`make driver-layout driver-drc driver-lvs`)
 Generator `cells/driver/layout.py` (GDS `build/gds/galop_driver.gds`, view `docs/layout_driver.png`),
@@ -147,9 +165,9 @@ drawn from the template's CDL (`galop.driver_bench.cell(sim=False)`); the CDL wr
 the unmodified hierarchical template, and the kit LVS (deep) flattens both sides' helper cells (align).
 - Two row cells of the row compiler (`galop/layout/rowcell.py`), stacked with Metal4 columns for the
   shared nets (`galop/layout/stack.py`): `galop_driver_logic` (decoder gates flattened + NAND2/inverter
-  pre-driver, PMOS in a vdd n-well, 216.8 um wide) and `galop_driver_out` (the 8 legs, PMOS in their own
+  pre-driver, PMOS in a vdd n-well) and `galop_driver_out` (the 8 legs, PMOS in their own
   vddo n-well with an n+ ring on vddo, NMOS in a p+ ring on vss). The final stage must have its own well:
-  its PMOS bulk is vddo, so it cannot share the logic's n-well. Cell 216.8 x 63.1 um (0.0137 mm2).
+  its PMOS bulk is vddo, so it cannot share the logic's n-well. Cell <!--fig gds build/gds/galop_driver.gds w_um-->216.9<!--/fig--> x <!--fig gds build/gds/galop_driver.gds h_um-->60.9<!--/fig--> um (<!--fig gds build/gds/galop_driver.gds area_mm2-->0.0132<!--/fig--> mm2).
 - Legs are multi-finger kit PCells as in the template (e.g. leg 7 PMOS 30.8 um in 7 fingers).
 - Heavy nets: Metal5 straps over the output cell's channel, out 3.18 um, vddo 3.79 um, vss 3.79 um wide,
   tied to their Metal3 tracks by Via3/Via4 stacks at every stub (19/17/13 stacks), labelled on Metal5.
@@ -157,37 +175,39 @@ the unmodified hierarchical template, and the kit LVS (deep) flattens both sides
   0.42 um, and three Metal3 bars per leg (rail, stack node, out) with Via2 wherever a rail of the same net
   crosses. Without it (row compiler alone: one Via1 + one Via2 per strip) the extracted legs lost 13-15 %
   of their DC drive (about 80 ohm in series with the base leg, Magic's 9 ohm/via and 17 ohm/contact);
-  with it the loss is 6-8 %.
+  with it the loss was 6-8 % (history: commit f54b44a, `make driver-pex` with DC probes by hand; not re-run).
 - Current density, kit LEF `sg13g2_tech.lef` (DCCURRENTDENSITY AVERAGE): Metal1 1 mA/um, Metal2-5
-  2 mA/um, Via1-4 0.4 mA/cut. The driver draws <= 17 pJ / 1.2 V = 14 pC per pulse; at the tile's 10 MHz
-  PRF that is <= 0.14 mA average, so a 3.18 um Metal5 strap runs at <= 0.05 mA/um (40x under) and a
-  single stub (0.2 um Metal2, one via) at most the whole 0.14 mA (0.7 mA/um, 0.35 of a via's limit) even
-  if one stub carried everything. The ~10 mA peak of an edge is 3 mA/um in the out strap: an IR-drop
+  2 mA/um, Via1-4 0.4 mA/cut. The driver's energy check bounds its charge by its 20 pJ allocation
+  (docs/tile_budget.md): 20 pJ / 1.2 V = 17 pC per pulse; at the tile's 10 MHz PRF that is <= 0.17 mA average,
+  so a 3.18 um Metal5 strap runs at <= 0.053 mA/um (38x under) and a single stub (0.2 um Metal2, one via) at
+  most the whole 0.17 mA (0.83 mA/um, 0.42 of a via's limit) even if one stub carried everything. The ~10 mA peak of an edge is 3 mA/um in the out strap: an IR-drop
   question answered by the extracted re-simulation below, not an EM limit.
 - Finger grid: the kit PCell draws w/ng on its grid, so 30.79 um in 7 fingers came out 30.765 um and LVS
   failed on the size. `galop.driver_bench.drawable_sizes()` rounds every multi-finger width to ng x (a
   width per finger on 10 nm) for simulation and layout alike (largest change 41.45 -> 41.49 um).
-- DRC: full deck, `--no_density`: 0 violations. LVS deep: PASS, 134 devices, sizes checked.
+- DRC: full deck, `--no_density`: <!--fig check drc:galop_driver-->0<!--/fig--> violations. LVS deep: PASS, <!--fig check lvs:galop_driver-->134<!--/fig--> devices, sizes checked.
 - Planted fault (`make driver-lvs`): `--resize MPE7=0.5` draws the top leg's PMOS enable at half width;
   LVS must FAIL (it does: PE7 MatchWithWarning, nets out/vddo/xp7 mismatch).
 
 ## Extracted view (`make driver-pex`, `galop/driver_pex.py`)
-Magic R+C extraction of the flattened GDS (flow-notes recipe; 4459 R, 2720 C, 76 + 114 fingers equal to
-the schematic's; ~3 s), header rewritten to the schematic port order, then `cells/driver/tb_gain.sp.j2`
-on it (KLU solver: 2x faster; an extracted deck of 8 settings still takes ~3 min against ~20 s schematic).
+Magic R+C extraction of the flattened GDS (flow-notes recipe; <!--fig json build/driver_pex/result_short.json meta.extracted.R-->4459<!--/fig--> R, <!--fig json build/driver_pex/result_short.json meta.extracted.C-->2720<!--/fig--> C, <!--fig json build/driver_pex/result_short.json meta.extracted.nmos-->76<!--/fig--> + <!--fig json build/driver_pex/result_short.json meta.extracted.pmos-->114<!--/fig--> fingers equal to
+the schematic's), header rewritten to the schematic port order, then `cells/driver/tb_gain.sp.j2`
+on it (KLU solver: 2x faster; an extracted deck of 8 settings took ~3 min against ~20 s schematic: history:
+commit f54b44a, `make driver-pex` timed; not re-run).
 Records `peak_output` and `gain_steps` with view=extracted (`build/records/driver_pex.json`).
-Planted fault (both forms): the layout drawn with the legs 6 and 7 enable devices at 0.1x width, extracted
-and simulated at tt/27 C, 4.05 GHz. With legs 6-7 thinned the peak was 300 mVpp, right at the limit, so
-the fault thins legs 5-7: peak 257 mVpp (peak_output FAIL), step error 1.54 dB (gain_steps FAIL).
-`make driver-pex-short` (CI) runs tt/27 C at 4.65 GHz and the fault: 2 min on 2 workers.
+Planted fault (both forms): the layout drawn with thinned leg enable devices (below, "Planted layout fault"),
+extracted and simulated at tt/27 C, 4.05 GHz: peak <!--fig check fault:driver_thin_legs_layout-->55<!--/fig--> mVpp in this build (peak_output FAIL), step error
+<!--fig json build/driver_pex/result_short.json fault.step_err_db-->1.39<!--/fig--> dB (gain_steps FAIL). `make driver-pex-short` (CI) runs tt/27 C at 4.65 GHz and the fault.
+Earlier the legs 6-7 thinned gave 300 mVpp, right at the limit, and legs 5-7 257 mVpp with a 1.54 dB step error
+(history: commit f54b44a, `make driver-pex`; superseded).
 
-With the measured pad (this build, tt/27 and ss/0 C at 4.65 GHz): extracted 426 mVpp at tt/27 (schematic 411)
-and 357 mVpp at ss/0 (schematic 323); step error 0.08 dB at tt/27. The extracted view now reads ABOVE the
-schematic (it read 10 % below with the 0.20 pF pad: 448 vs 496 at tt/27, re-run here): the heavy pad costs
-the schematic 17 % and the extracted view 5 %. Not explained yet (open item); the schematic is the lower,
-and its rows are what CI signs. The table below is from the 0.20 pF pad (not re-run: `make driver-pex`).
+With the measured pad (tt/27 and ss/0 C at 4.65 GHz, max - min): extracted 426 mVpp at tt/27 (schematic 411)
+and 357 mVpp at ss/0 (schematic 323); step error 0.08 dB at tt/27. The extracted view read ABOVE the
+schematic (it read 10 % below with the 0.20 pF pad: 448 vs 496 at tt/27). Max - min counted a step, not a
+burst: see the last section (history: commit f90e1a1, `make driver-pex-short`; superseded).
 
-Results before the pad change (`make driver-pex`, 578 s on 3 workers; worst channel, extracted (schematic)):
+Results before the pad change (`make driver-pex`, 578 s on 3 workers; worst channel, extracted (schematic))
+(history: commit e2ed788, `make driver-pex`; superseded):
 | corner | peak mVpp ext (sch) (>= 300) | worst step error dB ext (<= 0.5) | monotonic | top step 6->7 dB |
 |---|---|---|---|---|
 | tt/27 | 446 (496) | 0.06 | yes | 2.06 |
@@ -195,6 +215,8 @@ Results before the pad change (`make driver-pex`, 578 s on 3 workers; worst chan
 | ff/85 | 529 (586) | 0.12 | yes | 1.88 |
 
 ### Cause of the former top-step error (0.59 dB at ss/0 C, extracted)
+The figures of this section are the 0.20 pF pad's
+(history: commit e2ed788, `make driver-pex` with probes by hand; superseded)
 Before the fix the extracted top step was 2.3-2.6 dB and the schematic's 1.98-2.12. Measured:
 - DC drive per leg (pad forced at 0.1-1.1 V, increments per setting), extracted/schematic at tt/27 C:
   0.87-0.94, falling with leg size (leg 7 weakest). Wiring resistance would make the top step smaller,
@@ -210,26 +232,29 @@ Fix: `galop_drv_einv`/`galop_drv_enand2` enable drivers (4 um; `WE_N/WE_P/WE_PN`
 `galop/driver_sizing.py`, reason in its ENABLE note), CAL re-fitted on the schematic (two moves, tt/27 C,
 4.05 GHz). The views now agree in step shape; the extracted Vpp is 9-10 % under the schematic at every
 setting (the DC drive loss of the leg wiring), which a dB step does not see.
+
 Planted layout fault: legs 4-7 enable devices at 0.15x (0.1x on legs 5-7 now draws MNE6 at 0.28 um per
 finger, where the PCell has no diffusion contact and the row compiler stops; and 5-7 would no longer take the
-higher peak under 300): peak 258 mVpp, step error 1.39 dB, both FAIL.
-The schematic open-leg fault is now legs 5-7 (legs 6-7 left 315 mVpp): peak 250 mVpp, both rows FAIL.
+higher peak under 300): in this build peak <!--fig check fault:driver_thin_legs_layout-->55<!--/fig--> mVpp, step error <!--fig json build/driver_pex/result_short.json fault.step_err_db-->1.39<!--/fig--> dB, both FAIL.
+The schematic open-leg fault is legs 5-7 (legs 6-7 left 315 mVpp, commit e2ed788): in this build peak
+<!--fig check fault:driver_open_legs-->210<!--/fig--> mVpp, step error <!--fig json build/driver/fault_gain.json step_err_db-->2.0<!--/fig--> dB, both rows FAIL.
 
 ## Remaining
 Bond-wire inductance; the XOR's drive into the 12 um NAND input; CAL re-fitted on the measured pad (top
-step 2.10-2.17 dB at ss/fs); why the extracted view now reads above the schematic; `make driver-pex` with
+step above 2.1 dB at ss/0 and fs/27, "Results"); why the extracted view now reads above the schematic; `make driver-pex` with
 the measured pad at every corner.
 
 ## The extracted driver does not deliver RF (found 17 Dec, session 8; on the unmet list)
 
 The full-form cross-check (galop/crosscheck_full.py, docs/verification.md) rebuilt the extracted driver's load
-voltage from its Fourier lines and got 80 mVpp where the bench had recorded 426 mVpp. The wave (tt/27 C,
+voltage from its Fourier lines and got 80 mVpp where the bench had recorded 426 mVpp
+(history: commit ec60949, `make crosscheck-full`; superseded) (the bench now measures RF itself). The wave (tt/27 C,
 4.65 GHz, gain 7) shows why: the pre-driver node `pi` drifts from 1.18 V to 0 within 0.5 ns of the burst's start
 and stays low while the input toggles, so the output stage turns on once and the load sees a 0.42 V step
 through the DC block, not a burst. Max - min (the old figure) counted the step. The bench now measures the
 load voltage's component at f_ch over whole periods inside the same window (cells/driver/tb_gain.sp.j2) and
-judges the smaller of that and max - min (`rf_vpp_mv`); the schematic's figures do not move (411 mVpp at
-4.65 GHz, gain 7: max - min 411, at f_ch 415), the extracted driver's peak is 43 mVpp and its worst step error
-0.53 dB: both rows FAIL at tt/27 C extracted and are listed. Not yet found: why the extracted pre-driver stops
+judges the smaller of that and max - min (`rf_vpp_mv`); the schematic's tt/27 figures do not move (at
+4.65 GHz, gain 7: max - min <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.65].vpp_mv.7-->411<!--/fig-->, at f_ch <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.65].vf_mv.7-->415<!--/fig-->), the extracted driver's peak is <!--fig rec peak_output tt27 extracted-->43<!--/fig--> mVpp and its worst step error
+<!--fig rec gain_steps tt27 extracted-->0.53<!--/fig--> dB: both rows FAIL at tt/27 C extracted and are listed. Not yet found: why the extracted pre-driver stops
 toggling (a chain too slow at 4.65 GHz once wired, or pulse swallowing from rise/fall asymmetry; ngspice reports
 a singular matrix at xdrv.enb1). This goes with the driver's redesign against its extracted view.
