@@ -346,6 +346,20 @@ def to_markdown(h: dict) -> str:
 
 
 def main(argv=None) -> int:
+    if argv and "--render" in argv:
+        # text-only change of to_markdown: re-render the committed doc from the committed full sweep (no simulation)
+        src = ROOT / "docs" / "hand_analysis.json"
+        try:
+            h = json.loads(src.read_text())
+        except (OSError, json.JSONDecodeError) as e:
+            print(f"error: {src}: cannot read ({e}); run `make hand` to remake it", file=sys.stderr)
+            return 2
+        if h.get("short"):
+            print(f"error: {src}: holds a short sweep; run `make hand` (the full form) to remake it", file=sys.stderr)
+            return 2
+        (ROOT / "docs" / "hand_analysis.md").write_text(to_markdown(h))
+        print(f"hand: docs/hand_analysis.md re-rendered from {src.name}")
+        return 0
     short = os.environ.get("GALOP_SHORT") == "1" or (argv and "--short" in argv)
     try:
         h = analyse(bool(short))
