@@ -108,6 +108,9 @@ def select(data, path: str) -> list:
     cur = [data]
     for seg in [s for s in re.split(r"\.(?![^\[]*\])", path) if s]:
         m = re.fullmatch(r"([^\[\]]*)(?:\[(.*)\])?", seg)
+        if not m:
+            raise GalopError(f"path '{path}': segment '{seg}' is not key, index or key[filter] (quote a path "
+                             "holding spaces)")
         key, filt = m.group(1), m.group(2)
         nxt = []
         for c in cur:

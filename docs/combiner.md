@@ -1,14 +1,14 @@
 # Edge combiners, XOR, DB-BPSK mask select (issue 5) — STATUS: all rows PASS at tt/27, ss/0, ff/85 (3 channels) on the session-3 line; session 5: the line's window end is fixed and the trees are the balanced ones
 
 **Session 5 (lead):** the line now takes `late` from op<k+2> through one inverter, as requested below, and
-its window gate's PMOS was widened so that the window is 9 ps short at every code (docs/line.md); the
-combiner's sizing is TREE_BALANCED (`galop/combiner_bench.py`). combiner-sim-short (CI form, tt/27 C, this
-line's committed codes 237/167/83, measured in the session's fresh-clone CI run): toggles 20/20, 20/20,
-24/24; window 9.2-9.3 ps short of 2 td at all three channels; centre -8.0/-6.9/-11.2 MHz from the channel
-(-4.5/-4.6/-2.8 MHz referred to the channel, i.e. against the line's own rate); the combiner's own offset
-against an ideal burst +1.4/+2.1/+2.8 MHz; -10 dB bandwidth 509/599/572 MHz; DB-BPSK 0.32/0.34/0.39 %;
-PPM line reduction 24.2-25.2 dB; the stuck-mask fault is caught (bandwidth 759 MHz). Layout 90.7 x 711.6
-um, DRC clean, LVS PASS. The full form (ss/0, ff/85 with the driver) was not re-run this session.
+its window gate's PMOS was widened so that the window is about 9 ps short at every code (docs/line.md); the
+combiner's sizing is TREE_BALANCED (`galop/combiner_bench.py`). This build's combiner-sim-short (CI form, tt/27 C,
+the line's committed codes <!--fig json build/combiner/centre.json results[channel_ghz=3.45].code-->237<!--/fig-->/<!--fig json build/combiner/centre.json results[channel_ghz=4.05].code-->167<!--/fig-->/<!--fig json build/combiner/centre.json results[channel_ghz=4.65].code-->83<!--/fig-->; `build/combiner/centre.json`): toggles <!--fig json build/combiner/centre.json results[channel_ghz=3.45].timing_r0.n_toggles-->20<!--/fig-->/20, <!--fig json build/combiner/centre.json results[channel_ghz=4.05].timing_r0.n_toggles-->20<!--/fig-->/20,
+<!--fig json build/combiner/centre.json results[channel_ghz=4.65].timing_r0.n_toggles-->24<!--/fig-->/24; window <!--fig json build/combiner/centre.json results[*].line.window_short_ps agg=min-->9.2<!--/fig-->-<!--fig json build/combiner/centre.json results[*].line.window_short_ps agg=max-->9.3<!--/fig--> ps short of 2 td at all three channels; centre <!--fig json build/combiner/centre.json results[channel_ghz=3.45].centre_err_mhz-->-8.0<!--/fig-->/<!--fig json build/combiner/centre.json results[channel_ghz=4.05].centre_err_mhz-->-6.9<!--/fig-->/<!--fig json build/combiner/centre.json results[channel_ghz=4.65].centre_err_mhz-->-11.2<!--/fig--> MHz from the channel
+(<!--fig json build/combiner/centre.json results[channel_ghz=3.45].centre_ref_err_mhz-->-4.5<!--/fig-->/<!--fig json build/combiner/centre.json results[channel_ghz=4.05].centre_ref_err_mhz-->-4.6<!--/fig-->/<!--fig json build/combiner/centre.json results[channel_ghz=4.65].centre_ref_err_mhz-->-2.8<!--/fig--> MHz referred to the channel, i.e. against the line's own rate); the combiner's own offset
+against an ideal burst <!--fig json build/combiner/centre.json results[channel_ghz=3.45].centre_vs_ideal_mhz-->+1.4<!--/fig-->/<!--fig json build/combiner/centre.json results[channel_ghz=4.05].centre_vs_ideal_mhz-->+2.1<!--/fig-->/<!--fig json build/combiner/centre.json results[channel_ghz=4.65].centre_vs_ideal_mhz-->+2.8<!--/fig--> MHz; -10 dB bandwidth <!--fig json build/combiner/centre.json results[channel_ghz=3.45].bw10_mhz-->509<!--/fig-->/<!--fig json build/combiner/centre.json results[channel_ghz=4.05].bw10_mhz-->599<!--/fig-->/<!--fig json build/combiner/centre.json results[channel_ghz=4.65].bw10_mhz-->572<!--/fig--> MHz; DB-BPSK <!--fig json build/combiner/centre.json results[channel_ghz=3.45].dbbpsk.error_pct-->0.08<!--/fig-->/<!--fig json build/combiner/centre.json results[channel_ghz=4.05].dbbpsk.error_pct-->0.17<!--/fig-->/<!--fig json build/combiner/centre.json results[channel_ghz=4.65].dbbpsk.error_pct-->0.15<!--/fig--> % (against 1/(2 f_ch));
+PPM line reduction <!--fig json build/combiner/centre.json results[*].ppm.reduction_db agg=min-->24.2<!--/fig-->-<!--fig json build/combiner/centre.json results[*].ppm.reduction_db agg=max-->25.2<!--/fig--> dB; the stuck-mask fault is caught (bandwidth <!--fig json build/combiner/centre.json fault[channel_ghz=4.05].bw10_mhz-->759<!--/fig--> MHz). Layout <!--fig gds build/gds/galop_combiner.gds w_um-->90.84<!--/fig--> x <!--fig gds build/gds/galop_combiner.gds h_um-->709.37<!--/fig-->
+um, DRC clean, LVS PASS. The full form (ss/0, ff/85 with the driver) was not re-run since session 4 (below).
 
 One cell, `galop_combiner` (`cells/combiner/combiner.sp.j2`; the template comment argues every choice):
 the R0/R1 mask mux of stages 1..30 (AOI22 + inverter per stage, per-pulse `sel`), two stateless
@@ -42,6 +42,7 @@ Combiner A = OR of the even windows, B = OR of the odd windows (k = 1..30); puls
 
 ### Why the NAND4 trees were replaced (measured, previous session)
 
+(history: commit d0a406b, `make combiner-sim-short` on the NAND4 trees; superseded)
 The NAND4 -> INV -> NAND4 trees had a 27 ps step between first-level stack positions and a 22 ps period-8
 pattern from the second level; the pulse centre came out 25-63 MHz low and 4.65 GHz lost toggles. With the
 symmetric tree the transfer delay of every window within one transition class is the same to 0.1-0.4 ps
@@ -49,6 +50,7 @@ symmetric tree the transfer delay of every window within one transition class is
 
 ### Finding for the line: the window closes early, by a code-dependent amount (request to the lead)
 
+(history: commit d0a406b, `make combiner-sim` on the line before session 5; superseded)
 `lated` comes from on<k+2>, the FIRST inverter of stage k+2, which falls about half a stage before stage
 k+2's edge (op<k+2> rising). The window is therefore about 1.5 td plus the gate's own offset, not 2 td.
 Measured (`window` in the bench output: 2 td minus the width at VDD/2, fitted over the pulse's windows):
@@ -59,6 +61,7 @@ combiner can cancel it at every code. The trees therefore carry a fixed skew (wi
 (td, td - d, td, td + d) stays small at all nine corner/channel points; the centre moves with d^2 (synthetic
 bursts: d = 10 / 20 / 30 ps -> -3 / -6 / -10 MHz at 4.05 GHz).
 
+(history: commit d0a406b, `make combiner-sim` on a private line copy; superseded)
 Experiment (private copy of the line, not committed, line before f4f592e): `late` = op<k+2> through ONE
 inverter (0.5/1 um) instead of on<k+2> through two. The window is then 7-12 ps short at all nine points
 (tt 7.2-7.6, ss 10.5-12.4, ff 7.3-7.5 ps: code-independent), and with the balanced tree
@@ -88,26 +91,27 @@ through an inverting tap; the combiner then switches to `TREE_BALANCED` (one lin
   1/(2 f_centre), the pulse's own centre, so a slow line passed); rho(0) of the band-passed R0 and R1 pulses.
 - **Load** of the short form (and of the planted fault in both forms): the output driver's `in` capacitance,
   measured in every run by `cin_job` on this build's driver netlist (galop.driver_bench.cell(), mean of the
-  rising and falling charge / VDD, ~13 s): `driver_cin_ff`. It was a constant (24.7 fF, measured once).
+  rising and falling charge / VDD): `driver_cin_ff`. It was a constant (24.7 fF, measured once).
 - The cell's own check (`combiner:pulses_<form>`) is toggles + -10 dB bandwidth + DB-BPSK measurable; the two rows
   are judged on their records against spec/spec.csv (a listed row miss stays a row miss on spec/unmet.csv). PPM: 1016 pulses, PRF 10 MHz, 30 ns shift, PRBS9 data, PRBS7 R0/R1, PSD
   maxima over f_centre +/- 200 MHz on a PRF/8 grid; reported beside the paper's 10 dB.
 
 ## Results
 
-**Issue 15 (17 Dec, helper; `make combiner-sim-short` on the line's committed codes 237/167/83, load measured
-24.73 fF: rise 24.72, fall 24.74):** channel_centre (|FFT centre - f_ch|) 8.0 / 6.9 / 11.2 MHz at 3.45 / 4.05 /
-4.65 GHz, PASS (the old record, referred to a line at the channel, gave 4.5 / 4.6 / 2.8 MHz on the same pulses);
-dbbpsk_shift (against 1/(2 f_ch)) 0.08 / 0.17 / 0.15 %, PASS (against 1/(2 f_centre): 0.32 / 0.34 / 0.39 %);
-toggles 20/20, 20/20, 24/24; planted fault caught (BW10 759 MHz); 7 transients in 211 s on 3 workers plus the
-13 s cin run. No verdict changed at tt/27 C: the line's edge rate over the used edges is within 2.3-8.4 MHz of
-the channels. The tables below are the earlier sessions' (old definitions).
+**Issue 15 (17 Dec, helper; `make combiner-sim-short` on the line's committed codes 237/167/83):** this build's
+channel_centre records (|FFT centre - f_ch|) <!--fig json build/records/combiner.json '[row=channel_centre,note~3.45 GHz].measured'-->8.0<!--/fig--> / <!--fig json build/records/combiner.json '[row=channel_centre,note~4.05 GHz].measured'-->6.9<!--/fig--> / <!--fig json build/records/combiner.json '[row=channel_centre,note~4.65 GHz].measured'-->11.2<!--/fig--> MHz at 3.45 / 4.05 /
+4.65 GHz, PASS (the old record, referred to a line at the channel: <!--fig json build/combiner/centre.json results[channel_ghz=3.45].centre_ref_err_mhz abs=1-->4.5<!--/fig--> / <!--fig json build/combiner/centre.json results[channel_ghz=4.05].centre_ref_err_mhz abs=1-->4.6<!--/fig--> / <!--fig json build/combiner/centre.json results[channel_ghz=4.65].centre_ref_err_mhz abs=1-->2.8<!--/fig--> MHz on the same pulses);
+dbbpsk_shift (against 1/(2 f_ch)) <!--fig json build/records/combiner.json '[row=dbbpsk_shift,note~3.45 GHz].measured'-->0.08<!--/fig--> / <!--fig json build/records/combiner.json '[row=dbbpsk_shift,note~4.05 GHz].measured'-->0.17<!--/fig--> / <!--fig json build/records/combiner.json '[row=dbbpsk_shift,note~4.65 GHz].measured'-->0.15<!--/fig--> %, PASS.
+No verdict changed at tt/27 C: the line's edge rate over the used edges is within a few MHz of the channels
+(f_line <!--fig json build/combiner/centre.json results[channel_ghz=3.45].f_line_mhz-->3446.5<!--/fig--> / <!--fig json build/combiner/centre.json results[channel_ghz=4.05].f_line_mhz-->4047.7<!--/fig--> / <!--fig json build/combiner/centre.json results[channel_ghz=4.65].f_line_mhz-->4641.6<!--/fig--> MHz). At issue 15 the old DB-BPSK definition (against 1/(2 f_centre)) read 0.32 / 0.34 / 0.39 %, the
+run took 7 transients in 211 s on 3 workers plus a 13 s cin run, and the load was 24.73 fF (rise 24.72, fall 24.74)
+(history: commit f90e1a1, `make combiner-sim-short`; superseded). The tables below are the earlier sessions' (old definitions).
 
-Line of commit f4f592e (nbase 36, 3.2 um caps); codes from this bench's pulse-mode calibration
+Line of commit f4f592e (nbase 36, 3.2 um caps) (history: commit d0a406b, `make combiner-sim-short`; superseded); codes from this bench's pulse-mode calibration
 (`tests/cases/combiner_codes.csv`) while the line's committed codes (tests/cases/line_cal_codes.csv) do
 not exist. Transient step 5 ps (against 2 ps: toggles move 1.5 ps together, half periods <= 0.3 ps).
 
-Short form (`make combiner-sim-short`, tt/27 C, load 24.7 fF = the driver's `in` capacitance; CI):
+Short form (`make combiner-sim-short`, tt/27 C, load 24.7 fF = the driver's `in` capacitance; CI) (history: commit d0a406b, `make combiner-sim-short`; superseded):
 
 | channel | code | toggles | f_line | centre | combiner offset | centre row (+/-25) | BW10 (ideal / brief) | DB-BPSK (10 %) | rho(0) | PPM (paper 10 dB) | spread |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -115,6 +119,7 @@ Short form (`make combiner-sim-short`, tt/27 C, load 24.7 fF = the driver's `in`
 | 4.05 | 168 | 20/20 | 4047.5 | 4041.9 | +1.2 | -5.6 PASS (19.4) | 598 (598 / 550) | 0.64 % PASS | -0.968 | 23.9 dB | 1.1 ps |
 | 4.65 | 74 | 24/24 | 4644.7 | 4637.8 | -1.1 | -7.0 PASS (18.0) | 571 (572 / 550) | 1.01 % PASS | -0.965 | 24.4 dB | 4.9 ps (first window) |
 
+(history: commit d0a406b, `make combiner-sim-short`; superseded)
 Transfer delay at tt/27 (R0, 4.05 GHz): start of a B window 443.2 ps, start of A 454.4, end of B 472.7, end of
 A 474.9 (the end classes carry the tree's skew); within each class over the burst 0.1-0.2 ps, the first window
 of the burst 1.1 ps. Planted fault at 4.05 GHz: centre 4036.4 MHz (passes), -10 dB bandwidth 758 MHz against
@@ -123,7 +128,8 @@ of the burst 1.1 ps. Planted fault at 4.05 GHz: centre 4036.4 MHz (passes), -10 
 load was 11-13 (another combiner run in parallel). Plot: `cells/combiner/pulses_short.png`.
 
 Full form (`make combiner-sim`, the real output driver at maximum gain into 50 ohm as the load, fault at all
-three channels; 21 transients in 1290 s on 2 workers; plot `cells/combiner/pulses_full.png`):
+three channels; 21 transients in 1290 s on 2 workers; plot `cells/combiner/pulses_full.png`)
+(history: commit eeb0c49, `make combiner-sim`; superseded):
 
 | corner | channel | code | toggles R0/R1 | f_line | combiner offset | centre row (+/-25) | BW10 (ideal) | DB-BPSK (10 %) | rho(0) | spread | half-period p-p R0 / R1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -137,10 +143,12 @@ three channels; 21 transients in 1290 s on 2 workers; plot `cells/combiner/pulse
 | ff/85 | 4.05 | 255 | 20/20, 20/20 | 4037.3 | +7.6 | +0.3 PASS | 597 (598) | 0.50 % PASS | -0.926 | 0.1 ps | 66 / 68 ps |
 | ff/85 | 4.65 | 155 | 24/24, 24/24 | 4646.1 | +4.7 | -1.0 PASS | 572 (572) | 0.66 % PASS | -0.946 | 0.6 ps | 47 / 49 ps |
 
+(history: commit eeb0c49, `make combiner-sim`; superseded)
 PPM line reduction (tt): 24.4 / 23.9 / 24.5 dB beside the paper's 10 dB (reported only; our R1 is an exact
 one-stage shift of the same line, the paper's figure is measured). Planted fault caught at all three channels
 (bandwidth 648 / 758 / 693 MHz against 509 / 598 / 572 +/- 15 %).
 
+(history: commit eeb0c49, `make combiner-sim`; superseded)
 Reading the table: "combiner offset" (pulse centre minus an ideal burst at the line's own edge rate) is -5.7 to
 +7.6 MHz; the tree adds no position-dependent delay (spread 0.1-6 ps, the first window of the burst from idle
 being the outlier; 24 ps at ss/0 4.65 GHz). What remains is the half-period pattern td, td - d, td, td + d with d
@@ -158,7 +166,7 @@ toggles). This is the line's window end (above), not a sizing the combiner can f
 stuck at 0). The bench plants it at stage 1 (FAULT_STAGE), the first window of every R0 burst: the burst
 loses a window at its start and a double-width half cycle appears (bandwidth +25 %). A window lost in
 mid-burst (stage 9) inverts the rest of the burst and moves the bandwidth by only 9-13 % (inside the
-check's +/-15 %). The short form plants it at 4.05 GHz, the full form at all three channels; the bench exits 1
+check's +/-15 %; history: commit d0a406b, `make combiner-fault` at stage 9; not re-run). The short form plants it at 4.05 GHz, the full form at all three channels; the bench exits 1
 if the centre and bandwidth checks both pass on the faulted cell, and exits 1 if a healthy check fails: CI
 asserts both outcomes through `make combiner-sim-short`.
 
@@ -166,7 +174,7 @@ asserts both outcomes through `make combiner-sim-short`.
 
 `cells/combiner/layout.py`: every gate subcircuit is a row cell (galop.layout.rowcell: the 4 tree gates, XOR,
 select buffer, mux), stacked by galop.layout.stack in netlist order (tree A in-order, XOR, tree B in-order,
-select buffer, muxes 1..30) with Metal4 columns for the multi-pin nets: 90.7 x 709.5 um, 34 Metal4 columns.
+select buffer, muxes 1..30) with Metal4 columns for the multi-pin nets: <!--fig gds build/gds/galop_combiner.gds w_um-->90.84<!--/fig--> x <!--fig gds build/gds/galop_combiner.gds h_um-->709.37<!--/fig--> um, 34 Metal4 columns.
 Kit DRC (full deck, `--no_density`): clean. Kit LVS (deep, status from the lvsdb): PASS. Planted layout fault
 (XOR output NMOS at half width): LVS FAIL, as required (`make combiner-lvs`). View: `docs/layout_combiner.png`.
 A width whose share per finger is off the 5 nm grid is refused when the netlist is rendered: 12.2 um in 3
@@ -183,5 +191,5 @@ Order of preference in `load_codes()`: tests/cases/line_cal_codes.csv (the line'
 `make line-codes`), build/line32/sar_line_*.json, then tests/cases/combiner_codes.csv, written by
 `--calibrate-pulse`: from start codes (ring table or ring SAR), the code of the same or the neighbouring cap
 segment whose line edge rate over the R0 pulse's edges is nearest the channel (secant steps, 2-4 pulse runs per
-point). Measured on the line of f4f592e: 3452.7 / 4047.5 / 4644.7 MHz (tt), 3450.8 / 4045.9 / 4640.8 (ss/0),
+point) (history: commit d0a406b, `make combiner-calibrate`; superseded). Measured on the line of f4f592e: 3452.7 / 4047.5 / 4644.7 MHz (tt), 3450.8 / 4045.9 / 4640.8 (ss/0),
 3445.8 / 4037.3 / 4646.1 (ff/85; 4.05 GHz at ff/85 is the top code 255, -12.7 MHz).
