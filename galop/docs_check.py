@@ -17,7 +17,8 @@ Sources (SOURCE ARGS):
                          extracted or '-'); one record must match, else give bench=<file stem> or agg=
   check NAME [FIELD]     a check record in build/records/checks/ (FIELD default measured)
   json FILE PATH...      any JSON file under build/ (FILE relative to the repository); PATH is '.'-joined
-                         keys, list indices and filters 'key[k=v,k~text]' (= equal, ~ contains)
+                         keys ({3.45} for a key holding dots), list indices and filters 'key[k=v,k~text]'
+                         (= equal, ~ contains)
                          that must select exactly one value unless agg= is given ('[*]' selects all);
                          several PATHs pool their values (e.g. agg=min over two measures)
   gds FILE FIELD         the bounding box of the top cell of a GDS under build/: w_um, h_um, area_um2, area_mm2
@@ -106,7 +107,8 @@ def _match(el, cond: str) -> bool:
 def select(data, path: str) -> list:
     """Values at PATH ('.'-joined keys, indices, filters); a filter may select several (a list comes back)."""
     cur = [data]
-    for seg in [s for s in re.split(r"\.(?![^\[]*\])", path) if s]:
+    braced = re.sub(r"\{([^{}]*)\}", lambda m: m.group(1).replace(".", "\x00"), path)   # {3.45}: a key with dots
+    for seg in [s.replace("\x00", ".") for s in re.split(r"\.(?![^\[]*\])", braced) if s]:
         m = re.fullmatch(r"([^\[\]]*)(?:\[(.*)\])?", seg)
         if not m:
             raise GalopError(f"path '{path}': segment '{seg}' is not key, index or key[filter] (quote a path "

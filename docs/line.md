@@ -1,4 +1,4 @@
-# The 32-stage line and its calibration ring — STATUS: see spec/unmet.csv (printed by every make test): channel_centre FAILS at ff/85 C 3.45 GHz (+38.7 MHz, schematic) and at every extracted corner
+# The 32-stage line and its calibration ring — STATUS: see spec/unmet.csv (printed by every make test): channel_centre FAILS at ff/85 C 3.45 GHz (schematic, `make sim-short`: table below) and at every extracted corner
 
 Templates: `cells/delay_cell/delay_cell.sp.j2` (stage, and the stage-0 mux variant), `cells/starve_bias/`
 (6b DAC + mirrors), `cells/line32/line32.sp.j2` (32 stages + 2 dummies). Sizes and their reasons:
@@ -13,7 +13,7 @@ pulse-mode run at the calibrated code (2 ps step). The ring is what the chip can
 of `galop/sar.py`, mirrored by `rtl/sar_cal.v`) targets f_ring = f_ch / 32 / kappa_ch with
 kappa_ch = T_ring / (64 td_pulse), characterised once per channel at tt/27 C (the target-count register).
 
-Session-3 findings that set this up (all measured in this build, schematic view):
+Session-3 findings that set this up (schematic view) (history: commit 3724290, `make sim-short` on the session-3 line; superseded):
 
 | finding | before | after |
 |---|---|---|
@@ -39,9 +39,15 @@ The line's edge rows were blind to a line running at the wrong rate, and are men
   the same stages: a uniform 2x stage delay gave 0.000 %.
 - edge_mismatch now pools the Monte Carlo dies only (seeds >= 1); the nominal die was pooled with them.
 - Monte Carlo runs (5 ps step) are put on the 2 ps axis by the nominal 2 ps / 5 ps td ratio (0.99918 at tt/27 C
-  code 167) before an absolute reference is applied: the 5 ps step's +0.08-0.4 % is numerical.
+  code 167) before an absolute reference is applied: the 5 ps step's +0.08-0.4 % is numerical
+  (history: commit f90e1a1, `make sim-ci`; not re-run).
 
-CI form on this line (tt/27 C, 8 Monte Carlo dies, 17 Dec, helper): edge30_error 0.110 td (before: 0.088 td; the
+**This build's CI form** (`make sim-ci`, tt/27 C, <!--fig json build/records/line32.json [row=edge_mismatch].mc_runs-->3<!--/fig--> Monte Carlo dies, the committed codes; `build/records/line32.json`):
+edge30_error <!--fig rec edge30_error tt27 schematic bench=line32-->0.100<!--/fig--> td (nominal pulses <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=4.65].edge30_nominal_td-->0.003<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=4.05].edge30_nominal_td-->0.003<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=3.45].edge30_nominal_td-->0.003<!--/fig--> td at 4.65 / 4.05 / 3.45 GHz),
+dbbpsk_shift <!--fig rec dbbpsk_shift tt27 schematic bench=line32-->0.46<!--/fig--> %, edge_mismatch <!--fig rec edge_mismatch tt27 schematic bench=line32-->1.89<!--/fig--> % (3 dies: indicative, the rows need 20);
+planted fault: edge_mismatch <!--fig check fault:line_starve_half_width-->14.79<!--/fig--> %, edge30 <!--fig json build/line32/fault.json rows.edge30_error-->0.685<!--/fig--> td: caught.
+
+Issue 15 with 8 dies (history: commit f90e1a1, `make sim-ci` with 8 dies; superseded): edge30_error 0.110 td (before: 0.088 td; the
 nominal pulses 0.003 td at all three channels; 0.755 td if the dies were NOT recalibrated by their own rings:
 their rings sit -1.71 .. +2.48 % from the nominal one, their pulses -1.77 .. +2.60 %: a common offset of the
 whole die, far above what 29 independent stages average to, which the die's own SAR removes; the shared bias DAC
@@ -49,12 +55,14 @@ and mirrors are the suspects, not yet separated by `make mc-groups`),
 dbbpsk_shift 0.67 % (before 0.32 %), edge_mismatch 1.895 % (before 1.787 % with the nominal die pooled). Planted
 fault: edge30 0.685 td (before 0.655), mismatch 14.67 %: caught. Cost: the 8 + 3 die rings (Monte Carlo and
 fault) are 11 ring runs, 91-127 s each on this loaded host (~1240 CPU-s).
+
 `make pex-short` (extracted, tt/27 C, 3 Monte Carlo dies at the fastest code 63 = 3533 MHz, where 4.05 and 4.65
-GHz saturate): edge30_error 9.41 td and dbbpsk_shift 31.96 % against 4.65 GHz's 1/(2 f_ch), both FAIL (before:
-0.189 td and 0.29 %, blind to the line being 32 % too slow for that channel); edge_mismatch 1.993 % unchanged.
+GHz saturate): edge30_error <!--fig rec edge30_error tt27 extracted bench=line32_pex_short-->9.41<!--/fig--> td and dbbpsk_shift <!--fig rec dbbpsk_shift tt27 extracted bench=line32_pex_short-->31.96<!--/fig--> % against 4.65 GHz's 1/(2 f_ch), both FAIL (before
+issue 15: 0.189 td and 0.29 %, blind to the line being 32 % too slow for that channel); edge_mismatch <!--fig rec edge_mismatch tt27 extracted bench=line32_pex_short-->1.993<!--/fig--> %.
 
 ## Results (`make sim-short`, session 5, schematic)
 
+(history: commit e870707, `make sim-short`; superseded)
 Two runs this session. **Run 1** (session 4's taps, late = on<k+2>, NAND3 PMOS 0.5 um) passed all five rows
 at the three corners (centre 9.6/3.6/20.1 MHz, step 23.2/20.8/26.5 MHz, mismatch 1.66/1.59/1.70 %, edge30
 0.116/0.092/0.133 td, DB-BPSK 0.26/0.20/0.23 % at tt27/ss0/ff85), but its windows were 8-29 ps too LONG
@@ -63,23 +71,28 @@ as committed (late = op<k+2> through one inverter, NAND3 PMOS 1.5 um, balanced c
 6 workers (ring + SAR 50 min: the SAR chains are sequential, ff/85 3.45 GHz took 32 ring runs of ~65 s;
 52 pulse runs in 14.5 min):
 
-kappa (tt/27 C, the target-count register): 3.45 GHz 0.9856, 4.05 GHz 0.9892, 4.65 GHz 1.0016.
+kappa (tt/27 C, the target-count register; this build's `make sim-ci` reads the committed ones): 3.45 GHz <!--fig json build/line32/sar_line_ci.json kappa.{3.45}-->0.9856<!--/fig-->, 4.05 GHz <!--fig json build/line32/sar_line_ci.json kappa.{4.05}-->0.9892<!--/fig-->, 4.65 GHz <!--fig json build/line32/sar_line_ci.json kappa.{4.65}-->1.0011<!--/fig-->
+(run 2 found 1.0016 at 4.65 GHz; history: commit e870707, `make sim-short`; superseded).
 
 | corner | 3.45 GHz code / centre error / step | 4.05 GHz | 4.65 GHz |
 |---|---|---|---|
-| tt/27 | 237 / +1.0 / 11.6 MHz | 167 / +5.0 / 14.1 | 83 / +2.8 / 22.2 |
-| ss/0 | 177 / -7.0 / 10.1 | 100 / +7.0 / 13.3 | 18 / +9.8 / 20.1 |
-| ff/85 | 206 / **+38.7** / 25.3 | 241 / +0.1 / 13.6 | 162 / -18.4 / 19.2 |
+| tt/27 (this build, `make sim-ci`) | <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=3.45].code-->237<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=3.45].error_mhz-->+1.0<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=3.45].step_mhz-->11.6<!--/fig--> MHz | <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=4.05].code-->167<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=4.05].error_mhz-->+5.0<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=4.05].step_mhz-->14.1<!--/fig--> | <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=4.65].code-->83<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=4.65].error_mhz-->+2.8<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=4.65].step_mhz-->22.2<!--/fig--> |
+| ss/0 (run 2) | 177 / -7.0 / 10.1 | 100 / +7.0 / 13.3 | 18 / +9.8 / 20.1 |
+| ff/85 (run 2) | 206 / **+38.7** / 25.3 | 241 / +0.1 / 13.6 | 162 / -18.4 / 19.2 |
+ss/0 and ff/85: run 2 (history: commit e870707, `make sim-short`; not re-run).
 
+Run 2's Monte Carlo, before issue 15's row definitions (history: commit e870707, `make sim-short`; superseded):
 | corner | edge_mismatch sigma (limit 2 %) | edge30 error (limit 0.25 td) | DB-BPSK shift (limit 10 %) | MC runs |
 |---|---|---|---|---|
 | tt/27 | 1.76 % PASS | 0.116 td PASS | 0.32 % PASS | 20 |
 | ss/0 | 1.72 % PASS | 0.098 td PASS | 0.28 % PASS | 10 |
 | ff/85 | 1.77 % PASS | 0.126 td PASS | 0.31 % PASS | 10 |
 
+(history: commit e870707, `make sim-short`; superseded)
 freq_step PASS everywhere (worst 25.3 MHz, limit 50). Planted fault (stage 10's starve devices at half
 width): mismatch 14.8 %, edge30 0.66 td: caught. No Monte Carlo seed failed its operating point.
 
+(history: commit e870707, `make sim-short` and ring/pulse probes; not re-run)
 **Why channel_centre fails at ff/85 C 3.45 GHz (measured):** the SAR reaches the ring target (ring estimate
 3454.0 MHz) but the pulse runs at 3488.7 MHz: the ring-to-pulse ratio kappa = T_ring / (64 td_pulse) is 1 %
 higher at ff/85 C than the tt/27 C value in the target-count register. The ring times both edge directions
@@ -98,11 +111,13 @@ pulse at the same code, tt/27 C vs ff/85 C; kappa at 3.45 GHz codes 237/206, 4.6
 | 3.6/0.3 NMOS-strong / 3.6/0.3 | 0.9939 -> 0.9990 (0.51 %) | 1.0039 -> 1.0002 (0.37 %) | 114.5 |
 | 7.2/0.6 NMOS-strong / 3.6/0.3 | 1.0019 -> 1.0029 (0.10 %) | 1.0075 -> 1.0052 (0.23 %) | 121.8 |
 
+(history: commit e870707, `ngspice -b` on probe decks by hand; not re-run)
 Only the last (on loaded exactly as op: two NMOS-strong inputs) brings the drift near 0.1-0.2 %, and it is
 13 % slower, which costs the ss/0 C 4.65 GHz reach: the DAC and caps would need a re-fit (`make
 segment-fit`) and `make sim-short` again. A 0.3-0.5 % drift is 10-23 MHz at these channels, on top of the
 quantisation (half a 20-25 MHz step): the 25 MHz row has no room for it. Not done this session.
 
+(history: commit e870707, `make mc-groups`; not re-run)
 How edge_mismatch was brought under 2 % (session 4, `make mc-groups`: Monte Carlo with the kit's mismatch
 on ONE device group of the stages at a time, `mm_ok=0` on the others): with 0.3/0.6 um taps the 5.2 %
 sigma was tap1 4.45 % (+) inverters 1.90 (+) tap2 1.08 (+) NAND 0.89 (+) cap switches 0.67 (+) starve
@@ -113,6 +128,7 @@ below) reads the same kind of edge. The remaining largest term is
 the inverters' dL (2 nm sigma on every device, 1.5 % of L at 0.13 um). Numbers per candidate in
 `galop/sizing.py`.
 
+(history: commit e870707, `make segment-fit`; not re-run)
 The re-fit after the taps slowed the stage (`make segment-fit`: ring at codes 0, 16, 63 of every segment,
 fit td = a_k + b_k/(nbase + code), scan of nbase x unit current x cap area): session 4's nbase 54, 4/8 um
 diodes, 3.45 um caps left 3.45 GHz at ff/85 C out of reach (slowest code 143.7 ps, +28.7 MHz). The scan
@@ -121,6 +137,7 @@ slowest 152.6 ps, ss/0 fastest 94.5 ps); the line then landed as in the table ab
 
 ## The window gate and the combiners (session 5)
 
+(history: commit e870707, `make combiner-sim-short` with sizing probes; superseded)
 The window edge<k> = NAND3(mask<k>, opd<k>, lated<k>) must last 2 td for the combiners to OR windows into a
 clean square wave. Session 4's skewed taps (on `op` and, mirror-skewed, on `on<k+2>`) made the windows 8-29
 ps LONG, varying with the code, and the combiners (skewed for the old line's 14-50 ps SHORT windows) lost
@@ -142,19 +159,21 @@ neighbours at tt/27, ss/0, ff/85; a code that is no longer the SAR's local answe
 make sim-short line-codes" (a design change since the codes were committed). Pulses, 8 Monte Carlo runs
 at tt (3 at ss/ff: fewer than the rows' 20/10, so a pass there is indicative and the Monte Carlo cells stay
 on the unmet list) and the planted fault (nominal + 2 seeds) follow at those codes: 26 pulse runs instead
-of 42. On 8 workers (17 Dec): ring checks 155 s, pulses 178 s; it reproduces `make sim-short` run 2, the
+of 42. On 8 workers (17 Dec, 8 dies; history: commit 0784624, `make sim-ci` timed; superseded): ring checks 155 s, pulses 178 s; it reproduces `make sim-short` run 2, the
 ff/85 C channel_centre failure included.
 The full table (`make sim`, 256 codes x 15 corners) was not run: at the measured ~65 s per ring run it is
 about 3840 x 65 s / 8 workers = 8.7 h on this machine.
 
 ## Kit/tool notes (sessions 3-5)
 
-- Session 5: a pulse run's operating point took 48 s with the default solver (dynamic gmin stepping, the
+- (history: commit e870707, `make sim-short` timed; not re-run)
+  Session 5: a pulse run's operating point took 48 s with the default solver (dynamic gmin stepping, the
   nodeset notwithstanding) and 15 s with `.option klu`, with identical edge times; KLU is now first and
   the default solver the fallback (either has rescued a run the other failed). For the ring deck KLU saved
   only 9 % (62 vs 68 s): not changed.
 
-- ngspice `.option autostop` ends the ring transient when its `.meas` are done (40 % shorter runs).
+- (history: commit 3724290, `make sim-short`; not re-run)
+  ngspice `.option autostop` ends the ring transient when its `.meas` are done (40 % shorter runs).
 - The pulse bench's operating point failed (NaN on every node) at ss/0 C code 63 without a `.nodeset` of
   the quiet line; with `.option klu` it converged but a transient then failed at its last time point.
 - A Monte Carlo sample (ss/0 C seed 10) gives a NaN operating point that no solver option fixes: listed
