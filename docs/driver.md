@@ -190,14 +190,14 @@ the unmodified hierarchical template, and the kit LVS (deep) flattens both sides
   LVS must FAIL (it does: PE7 MatchWithWarning, nets out/vddo/xp7 mismatch).
 
 ## Extracted view (`make driver-pex`, `galop/driver_pex.py`)
-Magic R+C extraction of the flattened GDS (flow-notes recipe; <!--fig json build/driver_pex/result_short.json meta.extracted.R-->4459<!--/fig--> R, <!--fig json build/driver_pex/result_short.json meta.extracted.C-->2720<!--/fig--> C, <!--fig json build/driver_pex/result_short.json meta.extracted.nmos-->76<!--/fig--> + <!--fig json build/driver_pex/result_short.json meta.extracted.pmos-->114<!--/fig--> fingers equal to
+Magic R+C extraction of the flattened GDS (flow-notes recipe; <!--fig json build/driver_pex/result_short.json meta.extracted.R-->4519<!--/fig--> R, <!--fig json build/driver_pex/result_short.json meta.extracted.C-->2761<!--/fig--> C, <!--fig json build/driver_pex/result_short.json meta.extracted.nmos-->76<!--/fig--> + <!--fig json build/driver_pex/result_short.json meta.extracted.pmos-->114<!--/fig--> fingers equal to
 the schematic's), header rewritten to the schematic port order, then `cells/driver/tb_gain.sp.j2`
-on it (KLU solver: 2x faster; an extracted deck of 8 settings took ~3 min against ~20 s schematic: history:
-commit f54b44a, `make driver-pex` timed; not re-run).
+on it (KLU solver: 2x faster; an extracted deck of 8 settings took ~3 min against ~20 s schematic)
+(history: commit f54b44a, `make driver-pex` timed; not re-run).
 Records `peak_output` and `gain_steps` with view=extracted (`build/records/driver_pex.json`).
 Planted fault (both forms): the layout drawn with thinned leg enable devices (below, "Planted layout fault"),
-extracted and simulated at tt/27 C, 4.05 GHz: peak <!--fig check fault:driver_thin_legs_layout-->55<!--/fig--> mVpp in this build (peak_output FAIL), step error
-<!--fig json build/driver_pex/result_short.json fault.step_err_db-->1.39<!--/fig--> dB (gain_steps FAIL). `make driver-pex-short` (CI) runs tt/27 C at 4.65 GHz and the fault.
+extracted and simulated at tt/27 C, 4.05 GHz: peak <!--fig check fault:driver_thin_legs_layout-->17<!--/fig--> mVpp in this build (peak_output FAIL), step error
+<!--fig json build/driver_pex/result_short.json fault.step_err_db-->1.53<!--/fig--> dB (gain_steps FAIL). `make driver-pex-short` (CI) runs tt/27 C at 4.65 GHz and the fault.
 Earlier the legs 6-7 thinned gave 300 mVpp, right at the limit, and legs 5-7 257 mVpp with a 1.54 dB step error
 (history: commit f54b44a, `make driver-pex`; superseded).
 
@@ -235,7 +235,7 @@ setting (the DC drive loss of the leg wiring), which a dB step does not see.
 
 Planted layout fault: legs 4-7 enable devices at 0.15x (0.1x on legs 5-7 now draws MNE6 at 0.28 um per
 finger, where the PCell has no diffusion contact and the row compiler stops; and 5-7 would no longer take the
-higher peak under 300): in this build peak <!--fig check fault:driver_thin_legs_layout-->55<!--/fig--> mVpp, step error <!--fig json build/driver_pex/result_short.json fault.step_err_db-->1.39<!--/fig--> dB, both FAIL.
+higher peak under 300): in this build peak <!--fig check fault:driver_thin_legs_layout-->17<!--/fig--> mVpp, step error <!--fig json build/driver_pex/result_short.json fault.step_err_db-->1.53<!--/fig--> dB, both FAIL.
 The schematic open-leg fault is legs 5-7 (legs 6-7 left 315 mVpp, commit e2ed788): in this build peak
 <!--fig check fault:driver_open_legs-->210<!--/fig--> mVpp, step error <!--fig json build/driver/fault_gain.json step_err_db-->2.0<!--/fig--> dB, both rows FAIL.
 
