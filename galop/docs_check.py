@@ -10,6 +10,7 @@ A figure in the docs is one of three kinds (README, "Figures in the docs"):
   (c) history: a figure this build does not remake, in a paragraph (or a table with its caption line) that
       carries ``(history: commit abc1234, `make X`; superseded)`` (or ``; not re-run)``), on one line: the
       commit and the command it came from and that it is superseded. The commit must be one this clone holds.
+      A note standing alone as the first paragraph under a heading covers that whole section.
 Tags and notes inside code (``...``, `...` for tags, fenced blocks) are examples and are not read.
 
 Sources (SOURCE ARGS):
@@ -351,9 +352,19 @@ def untagged(path: Path, root: Path = ROOT) -> list:
         return []
     lines = text.splitlines()
     hist = set()
+    heads = [(i, len(m.group(1))) for i, l in enumerate(lines) for m in [re.match(r"^(#+)\s", l)] if m]
     for a, b in paragraphs(lines):
-        if any(HIST.search(lines[i]) for i in range(a, b + 1)):
-            hist.update(range(a, b + 1))
+        if not any(HIST.search(lines[i]) for i in range(a, b + 1)):
+            continue
+        hist.update(range(a, b + 1))
+        # a note that is the whole first paragraph of a section covers the section (to the next heading of its
+        # level or above)
+        prev = [(i, lv) for i, lv in heads if i < a]
+        if a == b and HIST.fullmatch(lines[a].strip()) and prev and \
+                all(not lines[i].strip() for i in range(prev[-1][0] + 1, a)):
+            h, lv = prev[-1]
+            end = next((i for i, l2 in heads if i > h and l2 <= lv), len(lines))
+            hist.update(range(h, end))
     out, code = [], False
     for i, l in enumerate(lines):
         if l.strip().startswith("```"):

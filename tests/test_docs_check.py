@@ -183,3 +183,10 @@ def test_every_committed_tag_parses():
         r = dc.check_doc(f, dc.Sources(empty), "any")
         for e in r["errors"]:
             assert "not in this build" in e, e
+
+
+def test_section_note_covers_its_section_only(tmp_path):
+    d = tmp_path / "doc.md"
+    d.write_text("# A\n\n## Old\n\n(history: commit 0123456, `make x`; superseded)\n\npeak 250 mVpp\n\n### sub\n\n"
+                 "step 1.5 dB\n\n## New\n\npeak 323 mVpp\n")
+    assert dc.untagged(d, tmp_path) == [(15, "323 mVpp")]

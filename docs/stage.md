@@ -1,10 +1,11 @@
 # The delay stage, sized with its layout (issue 14)
 
-STATUS (session 7, this build): the EXTRACTED chain meets the range at every corner of the brief
+STATUS (session 7, commit 7a45024): the EXTRACTED chain meets the range at every corner of the brief
 (tt/27, ss/0, ss/85, ff/0, ff/85 C; sf/fs 27 C in the full form); the edge mismatch does NOT meet 2 %
 (about 3 %, on spec/unmet.csv with its analysis and attempts below). The table that issue 14 asks for
 (extracted/schematic per corner, wiring per timing net, pitch and area, energy per stage per edge, beside the
 line's two-inverter stage on the same bench) is generated: `docs/stage_table.md` (`make stage-sim` rewrites it).
+(history: commit 7a45024, `make stage-sim`; not re-run)
 
 The issue: fastest code <= 100 ps (0.93 x 107.5), slowest >= 151 ps (1.04 x 144.9), cap segments overlapping,
 edge mismatch sigma <= 2 % of td, on the extracted chain of at least 8 abutted stages with the real bias DAC.
@@ -24,11 +25,13 @@ edge mismatch sigma <= 2 % of td, on the extracted chain of at least 8 abutted s
 | the report table | `galop/stage_report.py` -> `docs/stage_table.md` | end of `make stage-sim` |
 
 td is the mean spacing of op's rising crossings over the 8 measured spacings (the falling wave's is within
-0.5 %); the window edge is edge<k> falling (what the combiners see). "cw N" below is a wiring estimate, an
+0.5 %, commit 7a45024); the window edge is edge<k> falling (what the combiners see). "cw N" below is a wiring estimate, an
 ideal N fF capacitor on every op and on in the BENCH only (explore), used to size before drawing; nothing
 measured with cw is a sign-off figure.
 
 ## Where the extracted delay went (the previous layout; what-if on its extracted netlist)
+
+(history: commit 7a45024, `make stage-pex-short` with edited netlists; superseded)
 
 The previous stage (committed at the start of session 7) was 128.4 ps extracted against 86.7 ps in the
 schematic at ss/85 C, code 63. Editing the extracted netlist (13-stage chain, the line's DAC, 5 ps step):
@@ -46,6 +49,8 @@ track op6 beside it, 1.9 fF to on5, the rest to the rails and the substrate). So
 capacitance on the two timing nets and nothing else.
 
 ## Topology: one inversion per stage, the window end from a tap buffer
+
+(history: commit 7a45024, `python -m galop.stage_bench explore`; not re-run)
 
 The stage stays pseudo-differential (a -> on, ab -> op, shared starved footer/header, cross-coupled keeper on
 the same rails, session 6; why one inversion: the two-inverter stage's floor, docs/stage.md history below).
@@ -76,8 +81,8 @@ region, away from op/on; the window gate's NMOS (beside the footer) and PMOS (ov
 Metal4 jumpers in a lane at the right, at least 1 um from any on line. The footer sits beside vss and the header
 beside vdd, with vn/vp as 1 um Metal1 + Metal2 buses; a/ab enter on the left edge at the heights where op/on
 leave on the right, so stages join by abutment.
-Stage pitch 12.38 um, height 31.41 um, 389 um2 (previous floorplan with the late inverter and its dummy:
-13.23 x 30.50 um); the 16-stage chain 198.08 x 31.41 um. Kit DRC (full deck, `--no_density`) clean, LVS deep
+Stage pitch <!--fig gds build/gds/galop_pd_chain.gds w_um scale=0.0625-->12.38<!--/fig--> um (the chain's width / 16), height <!--fig gds build/gds/galop_pd_chain.gds h_um-->31.41<!--/fig--> um, <!--fig gds build/gds/galop_pd_chain.gds area_um2 scale=0.0625-->389<!--/fig--> um2 (previous floorplan with the late inverter and
+its dummy: 13.23 x 30.50 um, commit 18e5381); the 16-stage chain <!--fig gds build/gds/galop_pd_chain.gds w_um-->198.08<!--/fig--> x <!--fig gds build/gds/galop_pd_chain.gds h_um-->31.41<!--/fig--> um. Kit DRC (full deck, `--no_density`) clean, LVS deep
 PASS (chain and stage), layout check PASS; planted faults caught (`make stage-faults`), each at its check's limit
 (issue 15): a floating Metal2 bar 10 nm below M2.b (0.21 um, read from the kit deck's rule JSON) fails DRC and the
 same bar exactly at 0.21 um passes; vbn-vbp short, footer at half width, MNA 10 nm narrower, the footer with one
@@ -85,8 +90,9 @@ finger fewer and one via left out of op (an open) fail LVS; the NMOS ring left o
 uncontacted fail the layout check. The same checks
 pass with the first-cut sizes, a smaller core (2/4, keeper 0.6/1.2), inverters 4.5/9 with keeper 1.5/3 and
 footers 48/96 in 12 fingers (pitch 15.42 um: the window gate's NMOS stack sits beside the wider footer), and
-inverters 5/10 with a 2/0.6 first tap.
+inverters 5/10 with a 2/0.6 first tap. (history: commit 7a45024, `make stage-sim-short` with layout probes; not re-run)
 
+(history: commit 7a45024, `python -m galop.stage_bench explore --view extracted`; not re-run)
 Wiring of a middle stage (stage 5 of the chain), Magic flat RC (`python -m galop.stage_bench explore --view
 extracted`, sums of the C lines of the extracted netlist) against the previous floorplan (old template):
 
@@ -97,6 +103,7 @@ extracted`, sums of the C lines of the extracted netlist) against the previous f
 | opx5 (with the late wire) | 3.1 (no late wire) | 12.8 | vdd 2.44, kb0 1.84, substrate 1.59, opd 1.40 |
 | edge5 | 9.9 | 9.0 | substrate 2.66, vdd 1.87, xb1 1.55, opd 1.25 |
 
+(history: commit 7a45024, `python -m galop.stage_bench explore --view extracted`; not re-run)
 op-on coupling fell from 1.94 to 0.56 fF, the late tracks' 3.8 fF left op. About 4 fF of each of op and on is
 the kit PCell's own geometry as Magic sees it: a drain strip 0.35 um from its source strip (vn/vp) and from its
 gate's poly (B's gate is on4: the op5-on4 0.59 fF). ss/85 C, code 63 (`--tstep 5p`, 16-stage bench with the
@@ -108,6 +115,8 @@ the window to first order, but a slower opx edge makes the first tap's mismatch 
 
 
 ## The bias DAC: a poly-resistor reference (cells/pd_bias)
+
+(history: commit 7a45024, `make stage-sim`; not re-run)
 
 The line's DAC (cells/starve_bias) takes its current from PMOS legs whose gates sit at the rails: the current
 tracks the MOS corner, lowest at the slow corner where the stage is slowest, so the corner spread of the stage
@@ -135,7 +144,9 @@ the bends (b); the schematic has b=0 and the layout must draw it straight or re-
 
 ## Range (extracted chain, Magic RC; the sign-off view)
 
-`make stage-sim` (2 ps step) writes docs/stage_table.md with the schematic beside it; sf/27 and fs/27 (full form) give 77.8 / 196.1 and 80.0 / 210.9 ps, PASS:
+(history: commit 7a45024, `make stage-sim`; superseded)
+
+The figures below are session 7's; `make stage-sim` (2 ps step) writes this build's into docs/stage_table.md with the schematic beside it; sf/27 and fs/27 (full form) give 77.8 / 196.1 and 80.0 / 210.9 ps, PASS:
 
 | corner | fastest (code 63) | slowest (code 192) | segments (fast-slow ps) | verdict |
 |---|---|---|---|---|
@@ -156,6 +167,8 @@ What sets the ends:
   its extracted view, as the issue asks; the schematic is not the sign-off view (spec/unmet.csv lists it).
 
 ## Edge mismatch: NOT met (3 % schematic, 4 % extracted; analysis and three recorded attempts)
+
+(history: commit 7a45024, `make stage-sim` with Monte Carlo probes; not re-run)
 
 Monte Carlo with the kit's mismatch sections (`setseed K` + `mc_source`, seeds 1..N), window-edge sigma =
 sigma of edge<k+1> - edge<k> over the 8 measured spacings and the runs, in % of each run's own mean td. The
@@ -231,6 +244,8 @@ figure here rests on it.
 
 ## The stage in a ring (session 8: a cross-check that disagrees; for issue 16)
 
+(history: commit cfae6ec, `make crosscheck-full`; not re-run)
+
 `make crosscheck-full` (galop/crosscheck_full.py, `cells/pd_stage/tb_ring.sp.j2`: 16 stages with the last pair
 crossed into the first, the one inversion, td = period / 32, the chain bench's bias DAC, code bits, window gates
 and loads) measured the range ends of the schematic stage at tt/27 C against the chain bench: the fast end
@@ -242,6 +257,8 @@ kappa register: issue 16 must find the cause (a node that charges over many laps
 keeper or the shared starved rails) before it builds the line's ring on this stage.
 
 ## Two extractors, per net and per delay (docs/extraction.md "Per delay", `make kpex-delay`)
+
+(history: commit 7a45024, `make kpex-delay-chain`; not re-run)
 
 The same chain extracted by Magic (RC: the sign-off view; and C only) and by klayout-pex 2.5D (C only, MIM
 kept as devices, on the flattened GDS), simulated in this bench (`galop/stage_kpex.py`, helper's
@@ -268,6 +285,8 @@ there too).
 
 ## History (what the previous sessions measured, kept short)
 
+(history: commit 18e5381, `make stage-sim`; superseded)
+
 - Session 6: this topology's first layout (12 columns, late inverter on op, MIM over the channel; 13.23 x
   30.50 um) with the line's DAC, candidate D sizes (3/6 inverters, keeper 1/2, starve 32/64 um, diodes
   2.3/4.6 um, nbase 40, MIM 3.2 um, taps 1.2/0.3): extracted fastest 99.8 / 116.9 / 128.6 / 80.8 / 88.0 ps
@@ -284,6 +303,8 @@ there too).
   (footers 32/64 um at L 0.5 um, mirror ratio ~14) for the spans to overlap.
 
 ## What remains (spec/unmet.csv)
+
+(history: commit 7a45024, `make stage-sim`; not re-run)
 
 - Edge mismatch <= 2 % on the extracted chain: 4.0-4.7 % (3.2 % schematic; analysis and attempts above).
   First lever: a separate late buffer on opx (the start path's opx light again; a 3.6 um first tap shows what
