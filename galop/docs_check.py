@@ -17,7 +17,8 @@ Sources (SOURCE ARGS):
   rec ROW CORNER VIEW    a row record in build/records/*.json (CORNER as tt27 / ss0 / '-'; VIEW schematic,
                          extracted or '-'); one record must match, else give bench=<file stem> or agg=
   check NAME [FIELD]     a check record in build/records/checks/ (FIELD default measured)
-  json FILE PATH...      any JSON file under build/ (FILE relative to the repository); PATH is '.'-joined
+  json FILE PATH...      any JSON file under build/ (FILE relative to the repository; a glob picks the newest
+                         match, for run folders named by a hash); PATH is '.'-joined
                          keys ({3.45} for a key holding dots), list indices and filters 'key[k=v,k~text]'
                          (= equal, ~ contains)
                          that must select exactly one value unless agg= is given ('[*]' selects all);
@@ -170,7 +171,11 @@ class Sources:
         parts = Path(rel).parts
         if not parts or parts[0] != "build" or ".." in parts:
             raise GalopError(f"{where + ': ' if where else ''}source file {rel}: must be under build/ (an output of this build)")
-        return self.build.joinpath(*parts[1:])
+        p = self.build.joinpath(*parts[1:])
+        if any(c in rel for c in "*?["):
+            hits = sorted(self.build.glob(str(Path(*parts[1:]))), key=lambda q: q.stat().st_mtime)
+            return hits[-1] if hits else p      # the newest run's file (folders named by a hash of their inputs)
+        return p
 
     def bbox(self, rel: str, where: str = "") -> dict:
         p = self.path(rel, where)

@@ -5,7 +5,9 @@ klayout-pex (kpex, 2.5D analytical engine, `galop/kpex.py`) is the second opinio
 capacitance per net on a drawn test structure and on the delay cell, and the delay of the issue-14 sizing
 chain simulated on both extractions ("Per delay"). It also records which way each one leans and which one signs off.
 Every figure below was measured on this machine with the commands shown, except where a line says
-"computed" (arithmetic from the kit's coefficients, shown next to the measured figure).
+"computed" (arithmetic from the kit's coefficients, shown next to the measured figure). The delay cell's table
+is checked against this build's `make kpex-compare` by `galop.docs_check`; the other sections carry the commit
+they were measured at.
 
 ## How to run
 
@@ -43,6 +45,8 @@ Tools: klayout-pex 0.6.12 in `.venv-kpex` with the klayout 0.30.12 module (both 
 the `klayout` 0.30.8 executable on PATH). Magic 8.3.629. Kit ihp-sg13g2 under `$PDK_ROOT`.
 
 ## Test structure: two parallel Metal3 lines
+
+(history: commit 1553c13, `python -m galop.kpex compare` on the test structure; not re-run)
 
 Two Metal3 lines, 0.2 um wide, 0.21 um apart and 50 um long, each with a pin and a text label. They are drawn
 by `tests/test_kpex.py::draw_two_lines` (klayout.db, layers from the kit's layer table) into
@@ -82,22 +86,25 @@ offset -0.045 um).
 
 Command: `make kpex-compare`, i.e. `python -m galop.kpex compare build/gds/galop_delay_cell.gds --cdl
 build/gds/galop_delay_cell.cdl --top galop_delay_cell --nets op,on,a,vna,vnb,vpa,vpb,edge`. The GDS (sha256
-e6ce2685ec95fc5d...) is the one HEAD's generator draws. Magic took 0.4 s and kpex 21-30 s over three runs;
-the figures were identical across runs.
+in `compare.json`) is the one the generator draws in this build. Magic took 0.4 s and kpex 21-30 s over three runs
+(history: commit 1553c13, `make kpex-compare` timed; not re-run); the figures were identical across runs.
+
+The table is this build's (`build/kpex/galop_delay_cell_<hash>/compare.json`; tags checked by `galop.docs_check`):
 
 | net | Magic total | kpex total | Magic ground | kpex ground | Magic coupling | kpex coupling | kpex/Magic total | kpex/Magic coupling | larger C | largest partners, Magic / kpex |
 |---|---|---|---|---|---|---|---|---|---|---|
-| op | 12.081 | 7.778 | 2.056 | 2.075 | 10.025 | 5.703 | 0.644 | 0.569 | Magic | xb1 2.09/1.12, xb0 1.96/1.03 |
-| on | 12.724 | 8.609 | 2.805 | 2.567 | 9.920 | 6.042 | 0.677 | 0.609 | Magic | xa1 2.10/1.11, xa0 2.02/1.05 |
-| a | 2.521 | 2.074 | 1.179 | 0.908 | 1.342 | 1.167 | 0.823 | 0.870 | Magic | on 0.71/0.60, op 0.29/0.15 |
-| vna | 17.835 | 12.889 | 13.571 | 9.010 | 4.265 | 3.879 | 0.723 | 0.909 | Magic | vbn 2.71/2.88, on 0.74/0.41 |
-| vnb | 19.533 | 13.581 | 13.414 | 8.791 | 6.119 | 4.790 | 0.695 | 0.783 | Magic | vbn 4.70/3.85, op 0.77/0.42 |
-| vpa | 26.772 | 18.660 | 20.181 | 12.246 | 6.592 | 6.415 | 0.697 | 0.973 | Magic | vbp 4.53/5.13, on 1.46/0.80 |
-| vpb | 28.489 | 19.337 | 19.969 | 12.005 | 8.519 | 7.333 | 0.679 | 0.861 | Magic | vbp 6.49/6.08, op 1.49/0.82 |
-| edge | 4.447 | 2.927 | 1.642 | 1.377 | 2.805 | 1.550 | 0.658 | 0.553 | Magic | opd 0.98/0.55, lated 0.82/0.47 |
+| op | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.op.magic_total-->12.081<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.op.kpex_total-->7.778<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.op.magic_ground-->2.056<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.op.kpex_ground-->2.075<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.op.magic_coupling-->10.025<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.op.kpex_coupling-->5.703<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.op.ratio_total-->0.644<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.op.ratio_coupling-->0.569<!--/fig--> | Magic | xb1 2.09/1.12, xb0 1.96/1.03 |
+| on | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.on.magic_total-->12.724<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.on.kpex_total-->8.609<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.on.magic_ground-->2.805<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.on.kpex_ground-->2.567<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.on.magic_coupling-->9.920<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.on.kpex_coupling-->6.042<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.on.ratio_total-->0.677<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.on.ratio_coupling-->0.609<!--/fig--> | Magic | xa1 2.10/1.11, xa0 2.02/1.05 |
+| a | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.a.magic_total-->2.521<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.a.kpex_total-->2.074<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.a.magic_ground-->1.179<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.a.kpex_ground-->0.908<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.a.magic_coupling-->1.342<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.a.kpex_coupling-->1.167<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.a.ratio_total-->0.823<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.a.ratio_coupling-->0.870<!--/fig--> | Magic | on 0.71/0.60, op 0.29/0.15 |
+| vna | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vna.magic_total-->17.835<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vna.kpex_total-->12.889<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vna.magic_ground-->13.571<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vna.kpex_ground-->9.010<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vna.magic_coupling-->4.265<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vna.kpex_coupling-->3.879<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vna.ratio_total-->0.723<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vna.ratio_coupling-->0.909<!--/fig--> | Magic | vbn 2.71/2.88, on 0.74/0.41 |
+| vnb | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vnb.magic_total-->19.533<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vnb.kpex_total-->13.581<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vnb.magic_ground-->13.414<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vnb.kpex_ground-->8.791<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vnb.magic_coupling-->6.119<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vnb.kpex_coupling-->4.790<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vnb.ratio_total-->0.695<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vnb.ratio_coupling-->0.783<!--/fig--> | Magic | vbn 4.70/3.85, op 0.77/0.42 |
+| vpa | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vpa.magic_total-->26.772<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vpa.kpex_total-->18.660<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vpa.magic_ground-->20.181<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vpa.kpex_ground-->12.246<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vpa.magic_coupling-->6.592<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vpa.kpex_coupling-->6.415<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vpa.ratio_total-->0.697<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vpa.ratio_coupling-->0.973<!--/fig--> | Magic | vbp 4.53/5.13, on 1.46/0.80 |
+| vpb | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vpb.magic_total-->28.489<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vpb.kpex_total-->19.337<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vpb.magic_ground-->19.969<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vpb.kpex_ground-->12.005<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vpb.magic_coupling-->8.519<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vpb.kpex_coupling-->7.333<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vpb.ratio_total-->0.679<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.vpb.ratio_coupling-->0.861<!--/fig--> | Magic | vbp 6.49/6.08, op 1.49/0.82 |
+| edge | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.edge.magic_total-->4.447<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.edge.kpex_total-->2.927<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.edge.magic_ground-->1.642<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.edge.kpex_ground-->1.377<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.edge.magic_coupling-->2.805<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.edge.kpex_coupling-->1.550<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.edge.ratio_total-->0.658<!--/fig--> | <!--fig json build/kpex/galop_delay_cell_*/compare.json nets.edge.ratio_coupling-->0.553<!--/fig--> | Magic | opd 0.98/0.55, lated 0.82/0.47 |
 
-**Magic is the more pessimistic extractor on every timing net**: kpex's total is 0.64-0.82 of Magic's.
+**Magic is the more pessimistic extractor on every timing net**: kpex's total is <!--fig json build/kpex/galop_delay_cell_*/compare.json nets[*].ratio_total agg=min-->0.64<!--/fig-->-<!--fig json build/kpex/galop_delay_cell_*/compare.json nets[*].ratio_total agg=max-->0.82<!--/fig--> of Magic's.
 
+(history: commit 1553c13, `make kpex-compare`; not re-run) for the partner figures below:
 The difference has the pattern of the sidewall term:
 - On the stage outputs (op, on) and on edge, the coupling ratio is 0.55-0.61. The largest partners are
   neighbours drawn beside the net: the cap-bank plates xa*/xb* on op/on, opd and lated on edge.
@@ -108,9 +115,10 @@ The difference has the pattern of the sidewall term:
   up to 13 % higher.
 
 Neither extractor bounds the truth from both sides. On the one structure with a field solution, Magic was
-64 % high and kpex 16 % low on same-layer coupling. A delay taken from Magic is pessimistic on this cell.
+64 % high and kpex 16 % low on same-layer coupling. A delay taken from Magic is pessimistic on this cell. (history: commit 1553c13, `python -m galop.kpex compare` on the test structure; not re-run)
 One taken from kpex can be optimistic wherever same-layer coupling dominates.
 
+(history: commit 1553c13, `make kpex-compare`; not re-run)
 kpex's own LVS step reports "Netlists don't match" on the delay cell. Its lvsdb shows why: 118 layout
 devices (one per finger) against 36 schematic devices (ng/m kept). kpex runs its bundled deck with
 `combine_devices=false`, so the circuit pair is NoMatch, with 98 device mismatches. The project's LVS
@@ -118,6 +126,8 @@ devices (one per finger) against 36 schematic devices (ng/m kept). kpex runs its
 the 13 named nets show.
 
 ## Per delay: both extractors in the stage bench
+
+(history: commit 7a45024, `make kpex-delay-chain`; not re-run)
 
 The issue-14 sizing chain (`galop_pd_chain`: `galop.stage_bench.N` = 16 abutted stages of `cells/pd_stage`,
 the resistor-referenced bias DAC from its schematic beside it) simulated in the same bench
@@ -163,6 +173,8 @@ How the extractions are made into bench netlists (`stage_kpex.to_bench`):
 
 ### Run time, and the CI form
 
+(history: commit 7a45024, `make kpex-delay-chain` timed; not re-run)
+
 Measured on this machine while two other sessions ran ngspice pools (load 8-10 on 8 cores). kpex was
 single-threaded throughout.
 
@@ -195,6 +207,8 @@ missed 2.8-3.3 % of the delay, and its ratio (0.897/0.913) was still within 1 % 
 
 ### Measured: the whole chain (`make kpex-delay-chain`)
 
+(history: commit e95d309, `make kpex-delay-chain`; not re-run)
+
 Layout of commit e95d309 (16 stages; `make stage-layout`, GDS sha256 2fe66a519818...). Command:
 `python -m galop.stage_kpex compare --form chain --corners tt27,ss85 --codes 63,192`. Figures are td rise in ps
 at a 5 ps step, the mean spacing of op's rising crossings over stages 5-12. Code 63 is the fastest code and
@@ -220,9 +234,12 @@ substrate. late is the tap the stage's window gate reads, opx10; every opx has t
 | vp (XS8) | 10.608 | 8.145 | 4.671 | 4.119 | 0.768 |
 
 The CI form on the same layout (`make kpex-delay`, tt/27 C) gave kpex C (cell) 73.4 / 192.5 ps against
-Magic C (cell) 76.6 / 201.1 ps at codes 63 / 192: kpex/Magic 0.958 / 0.957.
+Magic C (cell) 76.6 / 201.1 ps at codes 63 / 192: kpex/Magic 0.958 / 0.957. In this build's `make test` the smaller
+ratio is <!--fig check stage:kpex_per_delay-->0.957<!--/fig--> (check record `stage:kpex_per_delay`).
 
 ### Which extractor signs off, and why
+
+(history: commit 7a45024, `make kpex-delay-chain`; not re-run)
 
 - **Per delay, kpex is 4.0-4.2 % faster than Magic on the whole chain.** The ratio is 0.958-0.960 at both
   corners and both ends of the range, and the cell form gives the same. Per net, kpex's wiring
@@ -247,6 +264,8 @@ Magic C (cell) 76.6 / 201.1 ps at codes 63 / 192: kpex/Magic 0.958 / 0.957.
 
 ## What the flow notes and upstream say
 
+(history: commit 1553c13, `python -m galop.kpex compare` and the flow notes; not re-run)
+
 - Flow notes (Extraction): Magic 8.3.629 and kpex 0.6.12 disagree on same-layer (sidewall) coupling. On the
   two Metal3 lines they give 11.08 fF (0.222 fF/um) and 5.71 fF (0.114 fF/um) against a plate bound of
   0.085 fF/um; substrate and plate caps agree. Upstream: magic#557 and klayout-pex#197 ("newer Magic applies
@@ -264,6 +283,8 @@ Magic C (cell) 76.6 / 201.1 ps at codes 63 / 192: kpex/Magic 0.958 / 0.957.
   is under "Per delay".
 
 ## Kit and tool findings
+
+(history: commit 1553c13, `make kpex-compare` with the chain runs; not re-run)
 
 - kpex 0.6.12 passes `-rd thr=22` to its LVS step (hard-coded in `klayout_pex/klayout/lvs_runner.py`). Its
   bundled SG13G2 deck never reads `thr`, and the LVS process was measured single-threaded (`ps` nlwp = 1);
