@@ -6,16 +6,16 @@
 
 | cell | generator | size | DRC (full deck, `--no_density`) | LVS (deep) |
 |---|---|---|---|---|
-| `galop_delay_cell` | `cells/delay_cell/layout.py` (two-row) | 73.4 x 33.8 um | 0 violations | PASS, 36 devices |
-| `galop_starve_bias` | `cells/starve_bias/layout.py` (folded to the stage width) | 64.1 x 253.8 um (31 bands) | 0 violations | PASS, 21 devices |
-| `galop_line32` | `cells/line32/layout.py` (two-row cells, stage 0 = `galop_delay_cell_mux`, gates merged) | 81.0 x 1421.8 um = 0.115 mm2 | 0 violations | PASS, 129 devices (hierarchical; the merged gate cell flattened by the deck's `align`) |
+| `galop_delay_cell` | `cells/delay_cell/layout.py` (two-row) | <!--fig gds build/gds/galop_delay_cell.gds w_um-->73.4<!--/fig--> x <!--fig gds build/gds/galop_delay_cell.gds h_um-->33.8<!--/fig--> um | <!--fig check drc:galop_delay_cell-->0<!--/fig--> violations | PASS, <!--fig check lvs:galop_delay_cell-->36<!--/fig--> devices |
+| `galop_starve_bias` | `cells/starve_bias/layout.py` (folded to the stage width) | <!--fig gds build/gds/galop_starve_bias.gds w_um-->64.2<!--/fig--> x <!--fig gds build/gds/galop_starve_bias.gds h_um-->253.5<!--/fig--> um (31 bands) | <!--fig check drc:galop_starve_bias-->0<!--/fig--> violations | PASS, <!--fig check lvs:galop_starve_bias-->21<!--/fig--> devices |
+| `galop_line32` | `cells/line32/layout.py` (two-row cells, stage 0 = `galop_delay_cell_mux`, gates merged) | <!--fig gds build/gds/galop_line32.gds w_um-->81.1<!--/fig--> x <!--fig gds build/gds/galop_line32.gds h_um-->1421.3<!--/fig--> um = <!--fig gds build/gds/galop_line32.gds area_mm2-->0.115<!--/fig--> mm2 | <!--fig check drc:galop_line32-->0<!--/fig--> violations | PASS, <!--fig check lvs:galop_line32-->129<!--/fig--> devices (hierarchical; the merged gate cell flattened by the deck's `align`) |
+The table is this build's (`make layout drc lvs`; checked by `galop.docs_check`).
 
-(16 Dec, lead, on the committed line: late input = op<k+2>, 7/14 um inverters, nbase 56; `make drc lvs
-layout-check layout-faults` on this machine: all clean / PASS, every planted fault caught. The table's
-previous figures, from the two-row floorplan's first run: delay cell 75.4 x 33.8, line 83.0 x 1411.7 um.)
-Tile budget: line 0.115 + combiner 0.064 + digital 0.049 + driver 0.014 = 0.242 mm2 of 0.25 before the
-tile's routing and pads (the tile_area row stays PENDING until the tile is assembled). Inside the line (the
-two-row floorplan's first run): 34 stages x 34.3 um pitch, the folded bias 184 um (22 bands; 31 bands,
+(The two-row floorplan's first run drew delay cell 75.4 x 33.8, line 83.0 x 1411.7 um; history: commit e818a45, `make layout`; superseded.)
+Tile budget: line <!--fig gds build/gds/galop_line32.gds area_mm2-->0.115<!--/fig--> + combiner <!--fig gds build/gds/galop_combiner.gds area_mm2-->0.064<!--/fig--> + digital <!--fig json build/digital/signoff/report.json stats.die_area_um2 scale=1e-6 form=full-->0.049<!--/fig--> + driver <!--fig gds build/gds/galop_driver.gds area_mm2-->0.013<!--/fig--> mm2 of 0.25 before the
+tile's routing and pads (docs/tile_budget.md, "Area"; the tile_area row stays on the unmet list until the tile is assembled).
+
+Inside the line (the two-row floorplan's first run) (history: commit e818a45, `make layout` timed; superseded): 34 stages x 34.3 um pitch, the folded bias 184 um (22 bands; 31 bands,
 254 um at nbase 56), the
 14 gates and tap loads side by side in one two-row cell (`stack.merge_cells`: -170 um against one per
 row). Times on this machine: `make layout` ~70 s, `make drc lvs layout-check` ~2.5 min, `make
@@ -57,6 +57,8 @@ Where laygo2 cannot express something the code says so and uses Rects / klayout.
 asymmetric end enclosures, the rings, the TopMetal1 straps, and the whole export.
 
 ## Two-row floorplan of the line's cells (session 5, `galop/layout/tworow.py`)
+
+(history: commit e818a45, `make pex` on the two-row line; superseded)
 
 Why: the one-row compact cell put every NMOS and PMOS of the stage side by side in one 151 um row, so each
 inverter output ran tens of um of Metal3 between its NMOS and its PMOS drain (extracted line ~2x slower
@@ -108,6 +110,7 @@ version with a single channel gave 12.4 / 13.5: every timing stub crossed the qu
 
 ## Part 2 (issue 4)
 
+- (history: commit 11eb093, `make layout`; superseded)
 - **Folded bias** (`rowcell.build_folded`): the bias DAC's unit legs (one 726 um row before) are cut into
   bands, each a row cell with its own rings and channel, stacked and joined by Metal4 columns at the right
   edge. The line assembler (`stack.build(fold_to="galop_delay_cell")`) folds any subcell wider than the
@@ -123,6 +126,8 @@ version with a single channel gave 12.4 / 13.5: every timing stub crossed the qu
 - **Opened cap_cmim bank bit**: `--drop-cap CAP` leaves one MIM unit out of the drawing while the CDL is
   the unmodified template: LVS fails (delay cell and line).
 ## Extracted view (`make pex`, `make pex-rows`, `make pex-mc`, `make pex-short`)
+
+(history: commit e818a45, `make pex`; superseded)
 
 **Extraction** (`galop/pex.py`): Magic 8.3, FLAT: the line is drawn with `--name-nets` (a text label with
 the CDL name on every internal net of the line), the subcells' labels and pin shapes are removed and the
@@ -201,6 +206,8 @@ bank off) so wiring dominates. See the report to the lead: the sizing has to tak
 
 ## Why the extracted line cannot reach 4.65 GHz with this stage (measured 16 Dec), and what would
 
+(history: commit e870707, `make stage-floor` with the pex_line ring; not re-run)
+
 The committed line (16 Dec: late input = op<k+2>, 7/14 um inverters, nbase 56), `python -m galop.pex_line ring
 --codes 63,255 --corners ss0,tt27,ff85` (Magic flat RC extraction, 14391 R, 8549 C; 15 min on 4 workers):
 
@@ -256,6 +263,8 @@ layout of the cell), then its own extraction; the layout's wiring (two-row cell 
 96/192 um starve devices) is the other lever: the hop op<k> -> a<k+1> is one stage pitch.
 
 ## Not done yet
+
+(history: commit e818a45, `make pex`; not re-run)
 
 - the sign-off rows with view=extracted (`make pex-rows`) and the 40-run extracted Monte Carlo
   (`make pex-mc`) on the two-row line. CI runs `make pex-short` (tt/27 C: extraction, the fastest code and 3
