@@ -98,7 +98,7 @@ SDC, `flow/config.mk` and `flow/sta.tcl` back and compares them with the table r
 (20 MHz reference), ring 3.67 ns (the fastest ring of the line's table, ff/85 code 63, 226.85 MHz, plus 20 %
 margin, rounded down to 10 ps), prf 100 ns; all asynchronous (two-flop synchronisers; the count bus is read only
 after it stopped). Output loads: a 500 um Metal3 wire (102 fF, max RC) plus the line's inputs measured at tt/27
-by `flow/tb_port_load.sp.j2` (d0 6.0 fF, k1 197 fF: it switches every stage's cap bank, mask 5.7 fF). Derates
+by `flow/tb_port_load.sp.j2` (d0 6.0 fF, k1 197 fF: it switches every stage's cap bank, mask 5.7 fF). (history: commit 112ef4a, `make digital-grt` printout; not re-run) Derates
 late 1.05 / early 0.95. Corners: slow (1.08 V, 125 C) liberty with max RC for setup, fast (1.32 V, -40 C) with
 min RC for hold, typical reported; the kit's own liberty files (the ORFS platform ships an older revision, see
 README findings). `digital-grt` (CI) gates on the slow-corner setup and fast-corner hold slack after global
@@ -106,13 +106,15 @@ route and on design-rule violations; the full flow repeats it on the routed, ext
 A first version clocked the counter from a divider flop (a generated clock): OpenROAD CTS crashed (signal 11)
 on it, so the counter now runs on the ring clock with an enable.
 
-Session 8 (17 Dec, `make digital`, 3 jobs, 817 s): 1687 cells, die 0.0487 mm2, DRC 0, LVS PASS, both planted
+Session 8 (17 Dec, `make digital`, 3 jobs, 817 s): <!--fig json build/digital/signoff/report.json stats.cells form=full-->1687<!--/fig--> cells, die <!--fig json build/digital/signoff/report.json stats.die_area_um2 scale=1e-6 form=full-->0.0487<!--/fig--> mm2, DRC <!--fig json build/digital/signoff/report.json drc.violations form=full-->0<!--/fig-->, LVS PASS, both planted
 faults caught, GLS of the routed netlist 0 errors; slack slow setup +0.445 ns (ring counter carry, 3.57 of
 3.67 ns), slow hold +0.237, fast setup +2.350, fast hold +0.094 ns, typical setup +1.661 / hold +0.149 ns; no
-transition or capacitance violation; leakage 0.29 uA typical, 1.28 uA slow. After global route (CI): slow setup
-+0.0915 ns, fast hold +0.094 ns. The table below is session 3's run (older SDC), kept for its history.
+transition or capacitance violation; leakage 0.29 uA typical, 1.28 uA slow (history: commit 112ef4a, `make digital`; not re-run).
+After global route (CI, this build's check record `digital:grt`): worst slack <!--fig check digital:grt-->+0.0915<!--/fig--> ns. The table below is session 3's run (older SDC), kept for its history.
 
 ## Results (this machine, `make digital` with GALOP_JOBS=2: 65 % utilisation, place density 0.75, decap-free fill)
+
+(history: commit b2c5ad9, `make digital`; superseded)
 
 | item | measured | limit / note |
 |---|---|---|

@@ -6,7 +6,7 @@
 
 | cell | generator | size | DRC (full deck, `--no_density`) | LVS (deep) |
 |---|---|---|---|---|
-| `galop_delay_cell` | `cells/delay_cell/layout.py` (two-row) | <!--fig gds build/gds/galop_delay_cell.gds w_um-->73.4<!--/fig--> x <!--fig gds build/gds/galop_delay_cell.gds h_um-->33.8<!--/fig--> um | <!--fig check drc:galop_delay_cell-->0<!--/fig--> violations | PASS, <!--fig check lvs:galop_delay_cell-->36<!--/fig--> devices |
+| `galop_delay_cell` | `cells/delay_cell/layout.py` (two-row) | <!--fig gds build/gds/galop_delay_cell.gds w_um-->73.4<!--/fig--> x <!--fig gds build/gds/galop_delay_cell.gds h_um-->33.7<!--/fig--> um | <!--fig check drc:galop_delay_cell-->0<!--/fig--> violations | PASS, <!--fig check lvs:galop_delay_cell-->36<!--/fig--> devices |
 | `galop_starve_bias` | `cells/starve_bias/layout.py` (folded to the stage width) | <!--fig gds build/gds/galop_starve_bias.gds w_um-->64.2<!--/fig--> x <!--fig gds build/gds/galop_starve_bias.gds h_um-->253.5<!--/fig--> um (31 bands) | <!--fig check drc:galop_starve_bias-->0<!--/fig--> violations | PASS, <!--fig check lvs:galop_starve_bias-->21<!--/fig--> devices |
 | `galop_line32` | `cells/line32/layout.py` (two-row cells, stage 0 = `galop_delay_cell_mux`, gates merged) | <!--fig gds build/gds/galop_line32.gds w_um-->81.1<!--/fig--> x <!--fig gds build/gds/galop_line32.gds h_um-->1421.3<!--/fig--> um = <!--fig gds build/gds/galop_line32.gds area_mm2-->0.115<!--/fig--> mm2 | <!--fig check drc:galop_line32-->0<!--/fig--> violations | PASS, <!--fig check lvs:galop_line32-->129<!--/fig--> devices (hierarchical; the merged gate cell flattened by the deck's `align`) |
 The table is this build's (`make layout drc lvs`; checked by `galop.docs_check`).
