@@ -76,12 +76,15 @@ Every measured figure in this README and `docs/*.md` is one of three kinds (`gal
    `python -m galop.docs_check --form ci` after every bench and fails on a mismatch or a tag whose record is
    missing, one line each naming the doc, line and record; tags with `form=full` are figures only `make` makes and
    are checked at the end of `make` (`--form full`);
-3. **history**: a figure this build does not remake sits in a paragraph (a block of non-blank lines; a table
-   with its caption line) that carries ``(history: commit abc1234, `make X`; superseded)`` (or ``; not re-run)``:
-   measured once, not contradicted): the commit and command it came from. The named commit must exist in the clone.
+3. **history**: a figure this build does not remake sits in a paragraph (a block of non-blank lines) that carries
+   ``(history: commit abc1234, `make X`; superseded)`` (or ``; not re-run)``: measured once, not contradicted), on
+   one line: the commit and command it came from. A note that is the whole first paragraph under a heading covers
+   the section; a note in a caption ending with ':' covers the table or list it introduces. The named commit must
+   exist in the clone (the check fails otherwise).
 A figure of the design (a size, a limit, a channel frequency) is none of these. `make docs-untagged` lists the
-number+unit figures that are neither tagged nor in a history paragraph (an aid, not a gate: it cannot tell a design
-value from a measurement; many older paragraphs of docs/ are not yet sorted, see spec/unmet.csv `docs_figures`).
+number+unit figures that are neither tagged nor under a history note (an aid, not a gate: it cannot tell a design
+value from a measurement, so it cannot fail a run; what it lists after this change is design values and a few
+derived sums).
 
 ## Make targets (the steps of the flow)
 

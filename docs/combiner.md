@@ -38,7 +38,8 @@ Combiner A = OR of the even windows, B = OR of the odd windows (k = 1..30); puls
 - **XOR**: two-inverter input buffers, a true/complement pair per input (inverter for the complement,
   always-on transmission gate for the true signal), an XNOR core of half stacks in both orders, and three
   inverters into the driver's input. A pass-gate XOR (z = b ? NOT a : a) was tried: with ideal inputs its four
-  transition classes spread 71 ps (select path against data path), against 10-19 ps for the core; dropped.
+  transition classes spread 71 ps (select path against data path), against 10-19 ps for the core; dropped
+  (history: commit d0a406b, `make combiner-sim-short` on a pass-gate XOR; not re-run).
 
 ### Why the NAND4 trees were replaced (measured, previous session)
 
@@ -81,7 +82,7 @@ through an inverting tap; the combiner then switches to `TREE_BALANCED` (one lin
 - **Centre row** (channel_centre, records bench "combiner"; issue 15, `galop.metrics.centre_error_mhz`):
   |FFT centre - f_channel| of the transistor-level pulse, limit from spec/spec.csv (25 MHz). Until issue 15 the
   record was the centre referred to a line at the channel (centre x f_channel / f_line - f_channel): a line 3 %
-  slow recorded about 4.5 MHz and passed. That figure is still printed ("referred to a line at the channel",
+  slow recorded about 4.5 MHz and passed (history: commit f90e1a1, `make combiner-sim-short`; superseded). That figure is still printed ("referred to a line at the channel",
   the combiner's part of the error), as a report only. The bench's own centre check (`centre_ok`, which the
   planted fault must trip) uses the same |FFT centre - f_channel|.
 - **Transfer delay** per toggle = toggle time minus the window edge that caused it; four classes (pulse
@@ -91,7 +92,8 @@ through an inverting tap; the combiner then switches to `TREE_BALANCED` (one lin
   1/(2 f_centre), the pulse's own centre, so a slow line passed); rho(0) of the band-passed R0 and R1 pulses.
 - **Load** of the short form (and of the planted fault in both forms): the output driver's `in` capacitance,
   measured in every run by `cin_job` on this build's driver netlist (galop.driver_bench.cell(), mean of the
-  rising and falling charge / VDD): `driver_cin_ff`. It was a constant (24.7 fF, measured once).
+  rising and falling charge / VDD): `driver_cin_ff`. It was a constant (24.7 fF, measured once;
+  history: commit f90e1a1, `make combiner-sim-short`; superseded).
 - The cell's own check (`combiner:pulses_<form>`) is toggles + -10 dB bandwidth + DB-BPSK measurable; the two rows
   are judged on their records against spec/spec.csv (a listed row miss stays a row miss on spec/unmet.csv). PPM: 1016 pulses, PRF 10 MHz, 30 ns shift, PRBS9 data, PRBS7 R0/R1, PSD
   maxima over f_centre +/- 200 MHz on a PRF/8 grid; reported beside the paper's 10 dB.
@@ -164,7 +166,7 @@ toggles). This is the line's window end (above), not a sizing the combiner can f
 
 `stuck_mask=k` (template option): stage k's mask mux output inverter has its input tied to vdd (mask
 stuck at 0). The bench plants it at stage 1 (FAULT_STAGE), the first window of every R0 burst: the burst
-loses a window at its start and a double-width half cycle appears (bandwidth +25 %). A window lost in
+loses a window at its start and a double-width half cycle appears (bandwidth in this build <!--fig json build/combiner/centre.json fault[channel_ghz=4.05].bw10_mhz-->759<!--/fig--> MHz against <!--fig json build/combiner/centre.json results[channel_ghz=4.05].bw10_mhz-->599<!--/fig--> MHz). A window lost in
 mid-burst (stage 9) inverts the rest of the burst and moves the bandwidth by only 9-13 % (inside the
 check's +/-15 %; history: commit d0a406b, `make combiner-fault` at stage 9; not re-run). The short form plants it at 4.05 GHz, the full form at all three channels; the bench exits 1
 if the centre and bandwidth checks both pass on the faulted cell, and exits 1 if a healthy check fails: CI
@@ -178,7 +180,8 @@ select buffer, muxes 1..30) with Metal4 columns for the multi-pin nets: <!--fig 
 Kit DRC (full deck, `--no_density`): clean. Kit LVS (deep, status from the lvsdb): PASS. Planted layout fault
 (XOR output NMOS at half width): LVS FAIL, as required (`make combiner-lvs`). View: `docs/layout_combiner.png`.
 A width whose share per finger is off the 5 nm grid is refused when the netlist is rendered: 12.2 um in 3
-fingers was drawn as 12.195 um and LVS failed on W (the row compiler rounds silently).
+fingers was drawn as 12.195 um and LVS failed on W (the row compiler rounds silently)
+(history: commit eeb0c49, `make combiner-lvs`; not re-run).
 
 ## Make targets
 

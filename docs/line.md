@@ -58,7 +58,7 @@ fault) are 11 ring runs, 91-127 s each on this loaded host (~1240 CPU-s).
 
 `make pex-short` (extracted, tt/27 C, 3 Monte Carlo dies at the fastest code 63 = 3533 MHz, where 4.05 and 4.65
 GHz saturate): edge30_error <!--fig rec edge30_error tt27 extracted bench=line32_pex_short-->9.41<!--/fig--> td and dbbpsk_shift <!--fig rec dbbpsk_shift tt27 extracted bench=line32_pex_short-->31.96<!--/fig--> % against 4.65 GHz's 1/(2 f_ch), both FAIL (before
-issue 15: 0.189 td and 0.29 %, blind to the line being 32 % too slow for that channel); edge_mismatch <!--fig rec edge_mismatch tt27 extracted bench=line32_pex_short-->1.993<!--/fig--> %.
+issue 15: 0.189 td and 0.29 %, blind to the line being 32 % too slow for that channel) (history: commit f90e1a1, `make pex-short`; superseded); edge_mismatch <!--fig rec edge_mismatch tt27 extracted bench=line32_pex_short-->1.993<!--/fig--> %.
 
 ## Results (`make sim-short`, session 5, schematic)
 
@@ -159,7 +159,7 @@ neighbours at tt/27, ss/0, ff/85; a code that is no longer the SAR's local answe
 make sim-short line-codes" (a design change since the codes were committed). Pulses, 8 Monte Carlo runs
 at tt (3 at ss/ff: fewer than the rows' 20/10, so a pass there is indicative and the Monte Carlo cells stay
 on the unmet list) and the planted fault (nominal + 2 seeds) follow at those codes: 26 pulse runs instead
-of 42. On 8 workers (17 Dec, 8 dies; history: commit 0784624, `make sim-ci` timed; superseded): ring checks 155 s, pulses 178 s; it reproduces `make sim-short` run 2, the
+of 42. On 8 workers (17 Dec, 8 dies) (history: commit 0784624, `make sim-ci` timed; superseded): ring checks 155 s, pulses 178 s; it reproduces `make sim-short` run 2, the
 ff/85 C channel_centre failure included.
 The full table (`make sim`, 256 codes x 15 corners) was not run: at the measured ~65 s per ring run it is
 about 3840 x 65 s / 8 workers = 8.7 h on this machine.
