@@ -81,8 +81,10 @@ region, away from op/on; the window gate's NMOS (beside the footer) and PMOS (ov
 Metal4 jumpers in a lane at the right, at least 1 um from any on line. The footer sits beside vss and the header
 beside vdd, with vn/vp as 1 um Metal1 + Metal2 buses; a/ab enter on the left edge at the heights where op/on
 leave on the right, so stages join by abutment.
-Stage pitch <!--fig gds build/gds/galop_pd_chain.gds w_um scale=0.0625-->12.38<!--/fig--> um (the chain's width / 16), height <!--fig gds build/gds/galop_pd_chain.gds h_um-->31.41<!--/fig--> um, <!--fig gds build/gds/galop_pd_chain.gds area_um2 scale=0.0625-->389<!--/fig--> um2 (previous floorplan with the late inverter and
-its dummy: 13.23 x 30.50 um, commit 18e5381); the 16-stage chain <!--fig gds build/gds/galop_pd_chain.gds w_um-->198.08<!--/fig--> x <!--fig gds build/gds/galop_pd_chain.gds h_um-->31.41<!--/fig--> um. Kit DRC (full deck, `--no_density`) clean, LVS deep
+Stage cell <!--fig gds build/gds/galop_pd_stage.gds w_um-->13.22<!--/fig--> x <!--fig gds build/gds/galop_pd_stage.gds h_um-->32.30<!--/fig--> um (its bounding box in this build; stages abut with overlap), the 16-stage chain
+<!--fig gds build/gds/galop_pd_chain.gds w_um-->199.50<!--/fig--> x <!--fig gds build/gds/galop_pd_chain.gds h_um-->32.30<!--/fig--> um. Session 7 recorded a pitch of 12.38 um, height 31.41 um, 389 um2 and a chain of
+198.08 x 31.41 um; the previous floorplan (late inverter and its dummy) was 13.23 x 30.50 um
+(history: commit 7a45024, `make stage-layout`; superseded). Kit DRC (full deck, `--no_density`) clean, LVS deep
 PASS (chain and stage), layout check PASS; planted faults caught (`make stage-faults`), each at its check's limit
 (issue 15): a floating Metal2 bar 10 nm below M2.b (0.21 um, read from the kit deck's rule JSON) fails DRC and the
 same bar exactly at 0.21 um passes; vbn-vbp short, footer at half width, MNA 10 nm narrower, the footer with one
