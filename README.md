@@ -11,8 +11,9 @@ bipolar driver of Tang et al.
 ```
 make setup      # tools (apt-installs a missing one that Debian packages), kit, .venv (Python 3.11, pinned),
                 #   .venv-kpex (Python 3.12, klayout-pex pinned: the second extractor)
-make            # main job: every bench's full form, then the unmet list (full form) and the sign-off table
-make test       # CI (what .ci/run runs): every bench's short form, then the unmet list and the sign-off table
+make            # main job: every bench's full form, then the unmet list (full form), the sign-off table, the docs check
+make test       # CI (what .ci/run runs): every bench's short form, then the unmet list, the sign-off table and
+                #   the docs check (every tagged figure of the docs against this run: "Figures in the docs")
 ```
 
 Benchmark (17 Dec, session 8): fresh clones with a read-only shared/, empty HOME, `taskset -c` on 2 CPUs,
@@ -129,7 +130,8 @@ galop/                   Python: hand.py (equations), pdk.py, ngspice.py, netlis
                          segment_fit.py, mismatch_groups.py, stage_floor.py, diff_probe.py (sizing aids),
                          unmet.py (the unmet list's rules), stage_bench.py / stage_pex.py / stage_report.py (issue-14 stage),
                          kpex.py / stage_kpex.py (second extractor: per net / per delay),
-                         metrics.py (one definition per spec row), crosscheck.py (second measurements)
+                         metrics.py (one definition per spec row), crosscheck.py (second measurements),
+                         docs_check.py (every tagged figure of the docs against this build)
 spec/scope.csv           every item of the brief with its make target and proof; spec/unmet.csv what is not met
 tests/                   pytest (tests/cases: our inputs; tests/fixtures: from elsewhere)
 docs/                    hand_analysis.md (generated), verification.md (figure cross-checks), tile_budget.md,
