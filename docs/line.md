@@ -43,7 +43,7 @@ The line's edge rows were blind to a line running at the wrong rate, and are men
   (history: commit f90e1a1, `make sim-ci`; not re-run).
 
 **This build's CI form** (`make sim-ci`, tt/27 C, <!--fig json build/records/line32.json [row=edge_mismatch].mc_runs-->3<!--/fig--> Monte Carlo dies, the committed codes; `build/records/line32.json`):
-edge30_error <!--fig rec edge30_error tt27 schematic bench=line32-->0.100<!--/fig--> td (nominal pulses <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=4.65].edge30_nominal_td-->0.003<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=4.05].edge30_nominal_td-->0.003<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=3.45].edge30_nominal_td-->0.003<!--/fig--> td at 4.65 / 4.05 / 3.45 GHz),
+edge30_error <!--fig rec edge30_error tt27 schematic bench=line32-->0.100<!--/fig--> td (nominal pulses <!--fig json build/line32/sar_line_ci.json cal[corner=tt,temp=27,channel_ghz=4.65].edge30_nominal_td-->0.003<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[corner=tt,temp=27,channel_ghz=4.05].edge30_nominal_td-->0.003<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[corner=tt,temp=27,channel_ghz=3.45].edge30_nominal_td-->0.003<!--/fig--> td at 4.65 / 4.05 / 3.45 GHz),
 dbbpsk_shift <!--fig rec dbbpsk_shift tt27 schematic bench=line32-->0.46<!--/fig--> %, edge_mismatch <!--fig rec edge_mismatch tt27 schematic bench=line32-->1.89<!--/fig--> % (3 dies: indicative, the rows need 20);
 planted fault: edge_mismatch <!--fig check fault:line_starve_half_width-->14.79<!--/fig--> %, edge30 <!--fig json build/line32/fault.json rows.edge30_error-->0.685<!--/fig--> td: caught.
 
@@ -76,7 +76,7 @@ kappa (tt/27 C, the target-count register; this build's `make sim-ci` reads the 
 
 | corner | 3.45 GHz code / centre error / step | 4.05 GHz | 4.65 GHz |
 |---|---|---|---|
-| tt/27 (this build, `make sim-ci`) | <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=3.45].code-->237<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=3.45].error_mhz-->+1.0<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=3.45].step_mhz-->11.6<!--/fig--> MHz | <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=4.05].code-->167<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=4.05].error_mhz-->+5.0<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=4.05].step_mhz-->14.1<!--/fig--> | <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=4.65].code-->83<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=4.65].error_mhz-->+2.8<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[channel_ghz=4.65].step_mhz-->22.2<!--/fig--> |
+| tt/27 (this build, `make sim-ci`) | <!--fig json build/line32/sar_line_ci.json cal[corner=tt,temp=27,channel_ghz=3.45].code-->237<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[corner=tt,temp=27,channel_ghz=3.45].error_mhz-->+1.0<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[corner=tt,temp=27,channel_ghz=3.45].step_mhz-->11.6<!--/fig--> MHz | <!--fig json build/line32/sar_line_ci.json cal[corner=tt,temp=27,channel_ghz=4.05].code-->167<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[corner=tt,temp=27,channel_ghz=4.05].error_mhz-->+5.0<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[corner=tt,temp=27,channel_ghz=4.05].step_mhz-->14.1<!--/fig--> | <!--fig json build/line32/sar_line_ci.json cal[corner=tt,temp=27,channel_ghz=4.65].code-->83<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[corner=tt,temp=27,channel_ghz=4.65].error_mhz-->+2.8<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[corner=tt,temp=27,channel_ghz=4.65].step_mhz-->22.2<!--/fig--> |
 | ss/0 (run 2) | 177 / -7.0 / 10.1 | 100 / +7.0 / 13.3 | 18 / +9.8 / 20.1 |
 | ff/85 (run 2) | 206 / **+38.7** / 25.3 | 241 / +0.1 / 13.6 | 162 / -18.4 / 19.2 |
 ss/0 and ff/85: run 2 (history: commit e870707, `make sim-short`; not re-run).
