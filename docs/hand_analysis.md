@@ -101,5 +101,5 @@ R_on of the final stage <= 83 ohm for 0.45 Vpp (0.3 V limit plus margin) into 50
 
 Line node ~62 fF: line 5.9 pJ, combiners+XOR 1.2 pJ, driver 2.2 pJ, bias DAC (static 59-111 uA at 10 MHz PRF) 10.2 pJ: total 19.6 pJ per pulse (limit 40).
 Standby: the bias DAC draws 0.0 nA with en=0; the rest is leakage of the line, driver (stacked devices) and digital, summed from their benches.
-Area estimate 0.037 mm2 (limit 0.25): line 5544, bias 750, combiners 2400, driver 2400, digital 13714 um2 before 1.5x routing.
+Area: first-cut pre-layout guess 0.037 mm2 (line 5544, bias 750, combiners 2400, driver 2400, digital 13714 um2, times 1.5 for routing). This is NOT a prediction of the tile_area row (0.25 mm2): it was written before any block was drawn, and the laid-out blocks alone are several times larger. Their bounding boxes, measured on the GDS this build draws, are in docs/tile_budget.md ("Area", checked by `python -m galop.docs_check`); the tile_area row waits for the tile layout (spec/unmet.csv).
 
