@@ -81,7 +81,7 @@ test:
 	  $(PY) -m galop.unmet --form ci; rc2=$$?; \
 	  $(PY) -m galop.docs_check --form ci 2>&1 | tee build/docs_check.log; rc3=$${PIPESTATUS[0]}; \
 	  $(MAKE) --no-print-directory failed-steps LOG=build/test_steps.log; \
-	  grep -E '^docs: .*:[0-9]+: ' build/docs_check.log | head -40 | sed 's/^/failed: /'; \
+	  grep -E '^docs: .*:[0-9]+: ' build/docs_check.log | head -20 | sed 's/^/failed: /'; grep '^docs check' build/docs_check.log; \
 	  echo "make test: steps exit $$rc, unmet list exit $$rc2, docs check exit $$rc3"; [ $$rc -eq 0 ] && [ $$rc2 -eq 0 ] && [ $$rc3 -eq 0 ]
 test-steps: refs-check hand-short pytest $(TEST_TARGETS)
 
