@@ -30,7 +30,9 @@ pad netlist itself.
 ## Results (schematic, `make driver-sim-short` / `make driver-sim`, with the measured pad)
 The peak is the RF swing the peak_output row judges (`rf_vpp_mv`: the smaller of max - min and the swing of the
 component at f_ch, at gain 7); tt/27, ss/0 and ff/85 are checked against `make test`'s run
-(`build/driver/gain_short.json`), sf/27 and fs/27 against `make`'s (`gain_full.json`) by `galop.docs_check`.
+(`build/driver/gain_short.json`), sf/27 and fs/27 against `make`'s (`gain_full.json`) by `galop.docs_check`. The
+sf/27 and fs/27 rows are still the figures of `make driver-sim` at commit f90e1a1 (max - min, before the RF measure);
+`make` has not been run since, so they are unconfirmed until it is (it fails on them if they moved).
 
 | corner | peak mVpp 3.45/4.05/4.65 GHz (>= 300) | worst step error dB (<= 0.5) | monotonic |
 |---|---|---|---|
