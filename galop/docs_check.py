@@ -457,9 +457,11 @@ def main(argv=None) -> int:
                   f"{r['history']} history note(s), {len(r['errors'])} miss(es)")
     for e in errors:
         print(f"docs: {e}", file=sys.stderr)
+    bare = sum(len(untagged(f)) for f in files)
     print(f"docs check ({a.form}): {tot['checked']} tagged figures checked against this build, {tot['skipped']} "
           f"left to `make{' test' if a.form == 'full' else ''}` (form), {tot['history']} history notes; "
-          f"{len(errors)} miss(es)")
+          f"{len(errors)} miss(es); {bare} number+unit figures neither tagged nor under a history note (design "
+          "values mostly: `make docs-untagged`)")
     return 1 if errors else 0
 
 
