@@ -168,7 +168,7 @@ toggles). This is the line's window end (above), not a sizing the combiner can f
 stuck at 0). The bench plants it at stage 1 (FAULT_STAGE), the first window of every R0 burst: the burst
 loses a window at its start and a double-width half cycle appears (bandwidth in this build <!--fig json build/combiner/centre.json fault[channel_ghz=4.05].bw10_mhz-->759<!--/fig--> MHz against <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].bw10_mhz-->599<!--/fig--> MHz). A window lost in
 mid-burst (stage 9) inverts the rest of the burst and moves the bandwidth by only 9-13 % (inside the
-check's +/-15 %; history: commit d0a406b, `make combiner-fault` at stage 9; not re-run). The short form plants it at 4.05 GHz, the full form at all three channels; the bench exits 1
+check's +/-15 %) (history: commit d0a406b, `make combiner-fault` at stage 9; not re-run). The short form plants it at 4.05 GHz, the full form at all three channels; the bench exits 1
 if the centre and bandwidth checks both pass on the faulted cell, and exits 1 if a healthy check fails: CI
 asserts both outcomes through `make combiner-sim-short`.
 

@@ -238,7 +238,7 @@ setting (the DC drive loss of the leg wiring), which a dB step does not see.
 Planted layout fault: legs 4-7 enable devices at 0.15x (0.1x on legs 5-7 now draws MNE6 at 0.28 um per
 finger, where the PCell has no diffusion contact and the row compiler stops; and 5-7 would no longer take the
 higher peak under 300): in this build peak <!--fig check fault:driver_thin_legs_layout-->17<!--/fig--> mVpp, step error <!--fig json build/driver_pex/result_short.json fault.step_err_db-->1.53<!--/fig--> dB, both FAIL.
-The schematic open-leg fault is legs 5-7 (legs 6-7 left 315 mVpp; history: commit e2ed788, `make driver-sim-short`; superseded). In this build peak
+The schematic open-leg fault is legs 5-7 (legs 6-7 left 315 mVpp) (history: commit e2ed788, `make driver-sim-short`; superseded). In this build peak
 <!--fig check fault:driver_open_legs-->210<!--/fig--> mVpp, step error <!--fig json build/driver/fault_gain.json step_err_db-->2.0<!--/fig--> dB, both rows FAIL.
 
 ## Remaining

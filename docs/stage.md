@@ -25,7 +25,7 @@ edge mismatch sigma <= 2 % of td, on the extracted chain of at least 8 abutted s
 | the report table | `galop/stage_report.py` -> `docs/stage_table.md` | end of `make stage-sim` |
 
 td is the mean spacing of op's rising crossings over the 8 measured spacings (the falling wave's is within
-0.5 %, commit 7a45024); the window edge is edge<k> falling (what the combiners see). "cw N" below is a wiring estimate, an
+0.5 %) (history: commit 7a45024, `make stage-sim-short`; not re-run); the window edge is edge<k> falling (what the combiners see). "cw N" below is a wiring estimate, an
 ideal N fF capacitor on every op and on in the BENCH only (explore), used to size before drawing; nothing
 measured with cw is a sign-off figure.
 
