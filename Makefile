@@ -17,7 +17,7 @@ ALL_TARGETS := sim mc
 SETUP_TARGETS :=
 -include $(sort $(wildcard mk/*.mk))
 
-.PHONY: all all-steps setup refs refs-check hand hand-short sim sim-short sim-ci line-codes mc mc-groups segment-fit \
+.PHONY: all all-steps setup refs refs-check hand hand-short sim sim-short sim-ci line-codes line-end-codes mc mc-groups segment-fit \
 	stage-floor diff-probe signoff unmet unmet-full test test-steps failed-steps pytest clean records-clean
 
 # The main job: every full form, then the unmet list in its full form (writes docs/signoff_full.json when
@@ -98,6 +98,10 @@ sim-ci:
 	$(PY) -m galop.line_bench --form ci
 line-codes:
 	$(PY) -m galop.line_bench --save-codes
+# the SAR at the tuning range's end pairs (ff/0 C 3.45 GHz, ss/85 C 4.65 GHz: galop/line_bench.py END_PAIRS) with the
+# committed register kappa; adds their codes to tests/cases/line_cal_codes.csv (sim-short's SAR runs them too)
+line-end-codes:
+	$(PY) -m galop.line_bench --end-codes
 # DAC/cap-bank sizing aid: ring at the segment ends, fit td = a + b/I, scan nbase/unit current/cap
 segment-fit:
 	$(PY) -m galop.segment_fit

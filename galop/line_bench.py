@@ -42,6 +42,13 @@ SEED_FAULT = (1, 2, 3)   # the fault at the 4.05 GHz code, tt/27 C: nominal + 3 
 #: CPU-s for all of make test on 2 cores (52 min): every ring or pulse run here is ~90 CPU-s.
 CI_CORNERS = [("tt", 27)]
 CI_MC_TT, CI_MC_OTHER, CI_SEED_FAULT = 3, 0, ()
+#: The tuning range's ends at the corners where they are worst (issue 24): (corner, temp, channel). The slow end
+#: (3.45 GHz, the slowest code's reach) is worst at ff/0 C, the fast end (4.65 GHz, the fastest code's) at ss/85 C.
+#: Their codes come from the SAR at that corner like every other (`make line-end-codes`: the SAR with the register's
+#: kappa, rows added to tests/cases/line_cal_codes.csv); the CI form checks each against its starve neighbours and, at
+#: a range end, against the next cap segment's same end (end_check), and runs its nominal pulse: channel_centre,
+#: freq_step, edge30_error and dbbpsk_shift of that one channel (no Monte Carlo there: edge_mismatch stays listed).
+END_PAIRS = [("ff", 0, 3.45), ("ss", 85, 4.65)]
 
 
 class Table:
@@ -121,12 +128,13 @@ def characterise_kappa(pool, tab: Table, tag, tol_rf_mhz=12.0) -> dict:
     return {ch: kappa[ch] for ch in CHANNELS_GHZ}
 
 
-def calibrate(tab: Table, corners, kappa: dict, tol_rf_mhz=12.0) -> list:
+def calibrate(tab: Table, corners, kappa: dict, tol_rf_mhz=12.0, pairs=None) -> list:
     """SAR per (corner, channel) in parallel threads; each step waits for its ring simulation. Target:
     f_ch/32/kappa_ch (the register value from tt/27 C). The early-stop window is 12 MHz (RF), half the 25 MHz
     row. The centre itself is judged later on the pulse at the code found (line_rows); here the step is the
     ring-estimated f_RF = 32 kappa_ch f_ring between the code and its neighbours in the segment."""
-    out = [None] * (len(corners) * len(CHANNELS_GHZ))
+    pairs = pairs or [(c, t, ch) for (c, t) in corners for ch in CHANNELS_GHZ]
+    out = [None] * len(pairs)
 
     def chain(i, c, t, ch):
         tgt = target_ring_mhz_kappa(ch, kappa[ch])
@@ -144,8 +152,7 @@ def calibrate(tab: Table, corners, kappa: dict, tol_rf_mhz=12.0) -> list:
         print(f"  SAR {c}/{t}C {ch} GHz: code {code} ({code >> 6}:{code & 63}) after {len(res.visited)} ring runs, "
               f"ring estimate {f_est / 1e3:.4f} GHz, step {step:.1f} MHz", flush=True)
 
-    _threads(chain, [(i, c, t, ch) for i, ((c, t), ch) in
-                     enumerate((ct, ch) for ct in corners for ch in CHANNELS_GHZ)])
+    _threads(chain, [(i, c, t, ch) for i, (c, t, ch) in enumerate(pairs)])
     return out
 
 
@@ -300,12 +307,18 @@ def plot_hist(pulses, path, title):
 CODES_CASE = ROOT / "tests" / "cases" / "line_cal_codes.csv"
 
 
-def save_codes(sar_json: Path, out: Path = CODES_CASE) -> Path:
-    """Commit-able copy of a short/full run's calibration (corner, temp, channel, code, kappa) for the CI form."""
+def save_codes(sar_json: Path, out: Path = CODES_CASE, merge: bool = False) -> Path:
+    """Commit-able copy of a short/full run's calibration (corner, temp, channel, code, kappa) for the CI form.
+    merge: keep the committed rows of every (corner, temp, channel) the run did not calibrate (`make line-end-codes`
+    adds the range-end pairs to the short run's codes)."""
     if not sar_json.is_file():
         raise GalopError(f"{sar_json}: no SAR result; run `make sim-short` first")
     cal = json.loads(sar_json.read_text())["cal"]
-    rows = sorted((r["corner"], int(r["temp"]), r["channel_ghz"], r["code"], r["kappa"]) for r in cal)
+    rows = {(r["corner"], int(r["temp"]), r["channel_ghz"]): (r["code"], r["kappa"]) for r in cal}
+    if merge and out.is_file():
+        for r in load_codes(out):
+            rows.setdefault((r["corner"], r["temp"], r["channel_ghz"]), (r["code"], r["kappa"]))
+    rows = sorted(k + v for k, v in rows.items())
     out.write_text("corner,temp,channel_ghz,code,kappa\n" + "".join(f"{c},{t},{ch},{code},{k:.6f}\n"
                                                                    for c, t, ch, code, k in rows))
     print(f"wrote {out} ({len(rows)} rows from {sar_json})")
@@ -360,6 +373,103 @@ def verify_codes(tab: Table, rows: list) -> list:
     return out
 
 
+#: The tuning range's two ends (galop.sar: cap setting 3 = most capacitance, starve 0 = least current): the slowest
+#: code 3:0 and the fastest 0:63. Each is checked against the next cap segment's same end (end_check).
+SLOWEST, FASTEST = 3 << 6 | 0, 0 << 6 | 63
+
+
+def end_check(tab: Table, r: dict) -> dict:
+    """Whether a calibrated row's channel lies beyond the tuning range: its code is the range's slowest (fastest)
+    code and the ring there is still faster (slower) than the target. The claim 'no code reaches it' rests on the
+    ring falling with the starve code inside a segment (verify_codes checks the starve neighbour) and with the cap
+    setting at the same starve code: the next cap segment's same end (code 128 beside 192, 127 beside 63) is
+    simulated and must lie on the far side, else the range's end is not where the SAR's rule assumes (GalopError).
+    Sets r['beyond'] ('slow end' | 'fast end' | '') and r['end_neighbour'] (code, ring estimate MHz)."""
+    c, t, code, tgt = r["corner"], r["temp"], r["code"], r["target_ring_mhz"]
+    r["beyond"], r["end_neighbour"] = "", None
+    if code == SLOWEST and r["f_ring_mhz"] > tgt:
+        other, side = code - 64, "slow end"
+    elif code == FASTEST and r["f_ring_mhz"] < tgt:
+        other, side = code + 64, "fast end"
+    else:
+        return r
+    f_other = tab.get(c, t, other)["f_ring_mhz"]
+    r["end_neighbour"] = (other, 32 * f_other * r["kappa"])
+    if (side == "slow end" and f_other <= r["f_ring_mhz"]) or (side == "fast end" and f_other >= r["f_ring_mhz"]):
+        raise GalopError(f"{c}/{t}C {r['channel_ghz']} GHz: code {other} ({32 * f_other * r['kappa']:.1f} MHz) is not on "
+                         f"the far side of the range end {code} ({r['f_est_mhz']:.1f} MHz): the ring is not monotonic in "
+                         "the cap setting, so the SAR's range ends (galop.sar) do not hold; run `make sim-short` and read "
+                         "ring_line_short.csv")
+    r["beyond"] = side
+    print(f"  range end {c}/{t}C {r['channel_ghz']} GHz: code {code} ({r['f_est_mhz']:.1f} MHz ring estimate) is the "
+          f"{side}; next segment's {other}: {32 * f_other * r['kappa']:.1f} MHz: the channel lies beyond the range",
+          flush=True)
+    return r
+
+
+def end_rows(end_cal: list, pulses: list) -> dict:
+    """The rows of each range-end pair (one channel at its corner) from its nominal pulse and its ring neighbours:
+    {(corner, temp, channel): {row: figure}}. One channel of three: a figure that fails is a fail of the row (the
+    row is the worst over the channels); a pass proves nothing about the other two (main records only the fails)."""
+    out = {}
+    for r in end_cal:
+        r.update(centre_of(r, pulses))
+        nom = nominal_of(r, pulses)
+        out[(r["corner"], r["temp"], r["channel_ghz"])] = dict(
+            channel_centre=abs(r["error_mhz"]), freq_step=r["step_mhz"],
+            edge30_error=metrics.edge30_error_td([nom], r["td_cal_ps"]),
+            dbbpsk_shift=metrics.dbbpsk_edges_pct([nom], r["channel_ghz"]))
+    return out
+
+
+def end_records(end_cal: list, ends_by: dict, spec) -> tuple:
+    """(records, passes, fails) of the range-end pairs: a row figure that fails its limit is recorded (the row is the
+    worst over the three channels, so one channel's fail is the row's fail, at least this figure); a pass is printed
+    only (one channel of three proves nothing about the row; its cell stays on spec/unmet.csv)."""
+    recs, passes, fails = [], [], []
+    for r in end_cal:
+        c, t, ch = r["corner"], r["temp"], r["channel_ghz"]
+        where = (f"{ch} GHz only (the tuning range's {'slow' if ch == min(CHANNELS_GHZ) else 'fast'} end at this "
+                 f"corner; the CI and short forms run no other channel here): code {r['code']} ({r['code'] >> 6}:"
+                 f"{r['code'] & 63}), pulse centre {r['f_centre_mhz']:.1f} MHz")
+        if r["beyond"]:
+            nb_code, nb_f = r["end_neighbour"]
+            where += (f"; code {r['code']} is the range's {r['beyond']} (starve neighbour and next cap segment's code "
+                      f"{nb_code}, {nb_f:.1f} MHz ring estimate, lie on the far side): NO code reaches {ch} GHz here")
+        for name, v in ends_by[(c, t, ch)].items():
+            if spec[name].passes(v):
+                passes.append(f"{name} {c}/{t}C {ch} GHz = {v:.4g} (limit {spec[name].direction}{spec[name].limit:g}): "
+                              "pass on this channel, not a record of the row")
+                continue
+            fails.append(f"{name} {c}/{t}C = {v:.4g} at {ch} GHz (limit {spec[name].direction}{spec[name].limit:g})"
+                         + (f": no code reaches {ch} GHz at {c}/{t}C" if r["beyond"] and name == "channel_centre" else ""))
+            recs.append(records.record(name, c, t, v, note=f"worst over channels >= this figure: {where}",
+                                       mc_runs=0 if name in ("edge_mismatch", "edge30_error") else None))
+    return recs, passes, fails
+
+
+def end_codes(pairs=None) -> int:
+    """The SAR (galop.sar, as the chip runs it) at each range-end pair with the target-count register's kappa (the
+    committed tt/27 C characterisation); its answer, the nearest code it found (the range's end code when the channel
+    lies beyond the range), goes into tests/cases/line_cal_codes.csv beside the short run's codes."""
+    pairs = pairs or END_PAIRS
+    kappa = {r["channel_ghz"]: r["kappa"] for r in load_codes() if (r["corner"], r["temp"]) == ("tt", 27)}
+    if set(kappa) != set(CHANNELS_GHZ):
+        raise GalopError(f"{CODES_CASE}: no tt/27 C kappa for every channel; run `make sim-short line-codes` first")
+    OUT.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+    with ProcessPoolExecutor(max_workers=ngspice.workers()) as pool:
+        tab = Table(pool, "line_end")
+        cal = calibrate(tab, [], kappa, pairs=pairs)
+        rows_ring = tab.rows()
+    ring.write_csv(rows_ring, OUT / "ring_line_end.csv")
+    js = OUT / "sar_line_end.json"
+    js.write_text(json.dumps(dict(kappa={str(k): v for k, v in kappa.items()}, cal=cal), indent=1))
+    print(f"line-end-codes: {len(rows_ring)} ring runs in {time.time() - t0:.0f} s")
+    save_codes(js, merge=True)
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--form", choices=("ci", "short", "full"), default="short",
@@ -368,6 +478,9 @@ def main(argv=None) -> int:
     ap.add_argument("--mc", type=int, default=None, help="Monte Carlo runs at tt (default 20 short, 100 full)")
     ap.add_argument("--mc-only", action="store_true", help="only the Monte Carlo at tt/27 C (make mc)")
     ap.add_argument("--no-fault", action="store_true")
+    ap.add_argument("--end-codes", action="store_true",
+                    help="the SAR at the range-end pairs (END_PAIRS) with the committed register kappa; rows added to "
+                         "tests/cases/line_cal_codes.csv (make line-end-codes)")
     a = ap.parse_args(argv)
     if a.save_codes:
         try:
@@ -376,6 +489,12 @@ def main(argv=None) -> int:
             print(f"error: {e}", file=sys.stderr)
             return 2
         return 0
+    if a.end_codes:
+        try:
+            return end_codes()
+        except GalopError as e:
+            print(f"error: {e}", file=sys.stderr)
+            return 2
     t_start = time.time()
     spec = load_spec()
     full = a.form == "full"
@@ -403,12 +522,32 @@ def main(argv=None) -> int:
                 for (c, t) in corners:
                     for code in (0, 63, 64, 127, 128, 191, 192, 255):
                         tab.submit(c, t, code)
+            # the range-end pairs at corners this form does not calibrate whole (issue 24: ff/0 C slow end, ss/85 C
+            # fast end; the full form's SAR runs every corner)
+            ends = [] if a.mc_only else [e for e in END_PAIRS if (e[0], e[1]) not in corners]
             if a.form == "ci":
-                cal = verify_codes(tab, [r for r in load_codes() if (r["corner"], r["temp"]) in corners])
+                committed = load_codes()
+                end_rows_in = [r for r in committed if (r["corner"], r["temp"], r["channel_ghz"]) in ends]
+                missing = set(ends) - {(r["corner"], r["temp"], r["channel_ghz"]) for r in end_rows_in}
+                if missing:
+                    raise GalopError(f"{CODES_CASE}: no committed code for the range-end pair(s) "
+                                     f"{sorted(missing)}; run `make line-end-codes` and commit the file")
+                for r in end_rows_in:           # the next segment's same end, wanted if the code is a range end
+                    if r["code"] in (SLOWEST, FASTEST):
+                        tab.submit(r["corner"], r["temp"], r["code"] - 64 if r["code"] == SLOWEST else r["code"] + 64)
+                both = verify_codes(tab, [r for r in committed if (r["corner"], r["temp"]) in corners] + end_rows_in)
+                cal = [r for r in both if (r["corner"], r["temp"]) in corners]
+                end_cal = [r for r in both if (r["corner"], r["temp"]) not in corners]
                 kappa = {r["channel_ghz"]: r["kappa"] for r in cal if (r["corner"], r["temp"]) == ("tt", 27)}
             else:
                 kappa = characterise_kappa(pool, tab, tag)
                 cal = calibrate(tab, corners, kappa)
+                end_cal = calibrate(tab, [], kappa, pairs=ends) if ends else []
+            for r in end_cal:
+                end_check(tab, r)
+            # the range-end pairs' nominal pulses, submitted first (a handful of runs)
+            end_futs = [pool.submit(pulse.pulse_job, (r["code"], r["corner"], r["temp"], tag, 0,
+                                                      dict(td_ps=r["td_stage_ps"] * 1.05))) for r in end_cal]
             print("  target-count register: kappa " + ", ".join(f"{ch} GHz {k:.4f}" for ch, k in kappa.items()))
             t_ring = time.time() - t0
             rows_ring = tab.rows()
@@ -428,6 +567,9 @@ def main(argv=None) -> int:
                                                              dict(starve_stage=FAULT_STAGE)))
             pulses = run_pulses(pool, cal, corners, n_mc, n_mc_other, tag)
             rows = line_rows(cal, pulses, corners)
+            end_pulses = [f.result() for f in end_futs]
+            ends_by = end_rows(end_cal, end_pulses)
+            pulses += end_pulses
             fault = None
             if fault_futs:
                 fp = [attach_die_ring(f.result(), fault_rings[s], r405["kappa"]) for s, f in zip(seeds, fault_futs)]
@@ -473,6 +615,8 @@ def main(argv=None) -> int:
                                                 if rr["mc_failed"] else "") + "; ") if mc_row else "") + defs[name]
             recs.append(records.record(name, c, t, rr[name], note=note, invalid=bad_mc if mc_row else "",
                                        mc_runs=rr["n_mc"] if mc_row else None))
+    end_recs, end_passes, end_fails = end_records(end_cal, ends_by, spec)
+    recs += end_recs
     if not a.mc_only:
         records.write("line32", recs)
     else:
@@ -499,7 +643,17 @@ def main(argv=None) -> int:
                  f"DB-BPSK {rr['dbbpsk_mc']:.3f} %; 5 ps -> 2 ps step scale {rr['step_scale']:.5f}; the dies' ring "
                  f"offsets " + " ".join(f"{x:+.2f}" for x in rr["die_offsets_pct"]) + " %)"
                  if rr["edge30_mc"] is not None else ""))
+    for r in end_cal:
+        e = ends_by[(r["corner"], r["temp"], r["channel_ghz"])]
+        print(f"  range end {r['corner']}/{r['temp']}C {r['channel_ghz']} GHz: code {r['code']} ({r['code'] >> 6}:"
+              f"{r['code'] & 63}){' [' + r['beyond'] + ', beyond reach]' if r['beyond'] else ''}: pulse td "
+              f"{r['td_pulse_ps']:.2f} ps -> centre {r['f_centre_mhz']:.1f} MHz, error {r['error_mhz']:+.1f} (limit "
+              f"+/-{spec['channel_centre'].limit:g}), step {e['freq_step']:.1f} MHz (limit {spec['freq_step'].limit:g}), "
+              f"edge30 {e['edge30_error']:.4f} td (nominal), DB-BPSK {e['dbbpsk_shift']:.3f} % (nominal)")
+    for m in end_passes:
+        print(f"  {m}")
     fails = check_rows(rows, spec)
+    fails += end_fails
     failed_cells = [(r["row"], records.corner_key(r["corner"], r["temp_c"]), r["view"]) for r in recs
                     if not spec[r["row"]].passes(r["measured"]) or r.get("invalid")]
     for r in recs:

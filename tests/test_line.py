@@ -123,3 +123,79 @@ def test_mismatch_only_switches_off_all_but_the_group():
     assert on and off
     assert {d for _, d in on} == {"XMBN1", "XMBP1", "XMBN3", "XMBP3"}
     assert all(c.startswith("galop_delay_cell") for c, _ in on)
+
+
+# --- the tuning range's ends at the corners where they are worst (issue 24) ---
+
+def slow_corner_f(code):
+    """A fast corner: every code 1.6x faster than synthetic_f, so 3.45 GHz lies beyond the slowest code 3:0."""
+    return 1.6 * synthetic_f(code)
+
+
+def end_row(f, ch, code, kappa=1.0):
+    row = dict(corner="ff", temp=0, channel_ghz=ch, code=code, kappa=kappa)
+    return line_bench.verify_codes(FakeTable(f), [row])[0]
+
+
+def test_slowest_and_fastest_codes_are_the_sar_range_ends():
+    assert line_bench.SLOWEST == 192 and line_bench.FASTEST == 63
+    assert min(range(256), key=synthetic_f) == line_bench.SLOWEST
+    assert max(range(256), key=synthetic_f) == line_bench.FASTEST
+
+
+def test_sar_answers_the_slowest_code_beyond_the_slow_end():
+    """The SAR's answer for a channel slower than every code is the range's slow end (what make line-end-codes
+    commits), and end_check marks it beyond reach."""
+    tgt = target_ring_mhz_kappa(3.45, 1.0)
+    assert 32 * slow_corner_f(192) > 3450 + 25            # the synthetic corner puts 3.45 GHz out of reach
+    assert sar(slow_corner_f, tgt, 12 / 32).code == line_bench.SLOWEST
+    r = line_bench.end_check(FakeTable(slow_corner_f), end_row(slow_corner_f, 3.45, 192))
+    assert r["beyond"] == "slow end" and r["end_neighbour"][0] == 128
+
+
+def test_end_check_fast_end_and_within_range():
+    fast_f = lambda c: synthetic_f(c) / 1.5            # a slow corner: 4.65 GHz beyond the fastest code
+    assert 32 * fast_f(63) < 4650 - 25
+    r = line_bench.end_check(FakeTable(fast_f), end_row(fast_f, 4.65, 63))
+    assert r["beyond"] == "fast end" and r["end_neighbour"][0] == 127
+    # a code inside the range is not a range end: nothing beyond
+    code = sar(synthetic_f, target_ring_mhz_kappa(4.05, 1.0), 12 / 32).code
+    assert line_bench.end_check(FakeTable(synthetic_f), end_row(synthetic_f, 4.05, code))["beyond"] == ""
+    # the slowest code with a target faster than it: not beyond
+    r = dict(corner="ff", temp=0, channel_ghz=3.45, code=192, kappa=1.0, f_ring_mhz=synthetic_f(192),
+             target_ring_mhz=1.01 * synthetic_f(192))
+    assert line_bench.end_check(FakeTable(synthetic_f), r)["beyond"] == ""
+
+
+def test_end_check_refuses_a_range_end_that_is_not_the_end():
+    """Planted fault: the next cap segment's slow end (128) is slower than 192: the range's end is not code 192."""
+    bad = lambda c: slow_corner_f(c) * (0.5 if c == 128 else 1.0)
+    with pytest.raises(GalopError, match="not on the far side"):
+        line_bench.end_check(FakeTable(bad), end_row(bad, 3.45, 192))
+
+
+def end_case(td_ps, ch=3.45, code=192, f=slow_corner_f):
+    r = line_bench.end_check(FakeTable(f), end_row(f, ch, code))
+    r["td_cal_ps"] = td_ps                  # a ring that matches its pulse: edge30 measures the edges' spread only
+    p = fake_pulse(code, td_ps)
+    p["corner"], p["temp"] = "ff", 0
+    return [r], line_bench.end_rows([r], [p])
+
+
+@pytest.mark.parametrize("err_mhz, recorded", [(25.5, True), (24.5, False), (-25.5, True), (-24.5, False)])
+def test_end_records_centre_at_the_limit(err_mhz, recorded):
+    """One channel at its range end: a centre error just past 25 MHz (either sense) is a recorded FAIL of the row;
+    just inside it is printed, not recorded (one channel of three is not the row)."""
+    spec = load_spec()
+    cal, ends = end_case(1e3 / (2 * (3.45 + err_mhz / 1e3)))
+    recs, passes, fails = line_bench.end_records(cal, ends, spec)
+    got = [x for x in recs if x["row"] == "channel_centre"]
+    assert bool(got) == recorded
+    if recorded:
+        assert abs(got[0]["measured"] - abs(err_mhz)) < 0.05 and got[0]["corner"] == "ff" and got[0]["temp_c"] == 0
+        assert "NO code reaches 3.45 GHz" in got[0]["note"]
+        assert any(f.startswith("channel_centre ff/0C") for f in fails)
+    else:
+        assert any(m.startswith("channel_centre ff/0C 3.45 GHz") for m in passes)
+    # the nominal edge rows of that channel are measured on the same pulse (uniform edges: pass, not recorded)
+    assert not [x for x in recs if x["row"] in ("edge30_error", "edge_mismatch")]

@@ -255,6 +255,67 @@ next step for issue 4: the line on this stage (line template, mux stage 0 for bo
 layout of the cell), then its own extraction; the layout's wiring (two-row cell 75 x 34 um, set by the
 96/192 um starve devices) is the other lever: the hop op<k> -> a<k+1> is one stage pitch.
 
+## Extracted line: analysis and attempts
+
+The unmet list (spec/unmet.csv) holds every extracted row of the line: at tt/27 C `channel_centre` (lower bound
+1117 MHz at 4.65 GHz), `edge30_error` (9.41 td) and `dbbpsk_shift` (31.96 %) FAIL in CI (`make pex-short`), and the
+other corners are not run. Their `attempts` column points here (the release rule: analysis, three recorded attempts,
+the best figure). What follows names only measurements that were made, with the commit that recorded them.
+
+**What the misses are.** All three tt/27 C rows measure one thing, the extracted line's rate. `make pex-short` runs
+the extracted pulse at the fastest code (63 = cap 0, starve 63; 5 ps step): its edges are 1/(2 x 3533 MHz) apart, so
+4.65 GHz (and 4.05 GHz, 517 MHz short) lies beyond the range: channel_centre >= 4650 - 3533 = 1117 MHz. The two edge
+rows are judged against 4.65 GHz's half period (galop/metrics.py, issue 15), so they are that rate error again:
+dbbpsk_shift = 4650/3533 - 1 = 31.6 % (measured 31.96 %), edge30_error ~ 30 x 0.316 = 9.5 td (measured 9.41 td).
+Nothing in them is a separate timing fault: they fall, or stay, with the rate.
+
+**Where the extracted delay comes from (measured earlier, sections above).** The extracted stage is 1.6-1.8x its
+schematic (two-row floorplan; 1.9-2.2x one-row). Diagnostic runs on the extracted netlist (tt/27 C, code 127,
+schematic 91.5 ps, extracted 170.9 ps, 16 Dec): zeroing every wiring capacitor on op<k>/on<k> gave 106.8 ps,
+zeroing all wiring C 104.7 ps: the ~37 fF of wiring on the two stage nets is ~64 ps of the 79 ps (~1.7 ps/fF for
+op + on), resistance and the rest ~13 ps (supply straps narrowed to 1.2-3 um by the MIM via stacks: shorting the
+supply R 161.6 -> 149.6 ps; the starve rails: 149.7 ps, since put on 1 um tracks). The chain hop op<k> -> a<k+1> is
+one stage pitch (~34 um of Metal4) and on<k> -> late<k-2> two pitches: ~4-6 fF of column each before any cell
+wiring. The stage's own floor (`make stage-floor`, schematic with a bench wiring estimate of 20/25 fF on op/on,
+the two-row layout's figures): two starved inverters in series do 72 ps at tt/27 C with 8x the DAC current and
+114 ps at ss/0 C with 8x current + wiring, against 107.5 ps for 4.65 GHz: this stage topology cannot reach 4.65
+GHz after extraction whatever the DAC or the layout (the layout's best case, op + on + a under ~7 fF, is less
+than the next stage's input connection alone). So the cure is the stage (issue 14: one inversion per stage, the
+layout drawn for op/on capacitance) built into the line (issue 16); the attempts below are what was tried and
+measured on the way.
+
+**Attempts on the extracted line** (Magic flat RC, galop/pex.py; figure = the fastest code's extracted stage delay
+at tt/27 C and the frequency 1/(2 td) it gives; 4.65 GHz needs 107.5 ps, 4.05 GHz 123.5 ps):
+
+| # | what changed | commit (change / measurement) | command | fastest code, tt/27 C, extracted | f = 1/(2 td) |
+|---|---|---|---|---|---|
+| 1 | one-row compact cells: timing nets in the lowest channel rows, 0.63 um pitch, chain weight 300, 2 x 4 um Metal4 supply straps (the straps alone: ring 266 -> 199 ps at code 127) | 09c6e99 / 9e31f0c | `make pex` (then `python -m galop.pex_line ring --form full --codes 63,127,191,255 --corners tt27,ss0,ff85 --max-ratio 3`; 69 min on 2 workers) | code 63: 165.8 ps (schematic 74.4; ext/sch 1.93-2.23 over codes and corners) | 3016 MHz |
+| 2 | two-row floorplan (NMOS row, middle channel, PMOS row, inverters in columns); dummy XSD2 moved off the gates | 8a5e111, 68df882 / e818a45 (lead's 14:55 netlist) | `make pex`, the same command (50 min on 2 workers) | code 63: 135.1 ps (schematic 80.7; ext/sch 1.56-1.69); one-row on the same netlist: code 127 195.0 vs two-row 161.6 ps | 3701 MHz (ring td_stage) |
+| 3 | gates and tap loads merged into one two-row cell, rails on 1 um tracks (shorting the rails' R took 12 ps off 162), shorter row padded (dfc40d6) | 172d380, dfc40d6 / e818a45 (lead's 16:30 netlist) | an extracted ring at code 127, tt/27 C (the command line was not recorded) | code 127 only: 163.5 ps (schematic 90.2; 1.81); the fastest code was not run | - |
+| 4 | the committed line: late input = op<k+2> through one inverter, 7/14 um inverters, nbase 56 (the schematic rows' mismatch fix, e870707), on attempt 3's layout | e870707 / 804eee2 | `python -m galop.pex_line ring --codes 63,255 --corners ss0,tt27,ff85` | code 63: 141.4 ps (schematic 81.2; ss/0 168.1, ff/85 121.5 ps) | 3536 MHz (ss/0 2974, ff/85 4115) |
+| - | this build's CI form on attempt 4's line (the line's cells are unchanged since 804eee2) | f90e1a1 onward | `make pex-short` (pulse at code 63, 5 ps) | pulse 141.5 ps | 3533 MHz |
+
+Attempts on the stage that will replace the line's (issue 14; NOT a line: the rows above cannot be re-measured on
+it until issue 16 builds the line on it): the pseudo-differential stage (cells/pd_stage), window end from opx<k+2>,
+layout redrawn for op/on capacitance (op 18.4 -> 7.2 fF, on 14.9 -> 8.8 fF; e95d309); its extracted 16-stage chain
+with the real bias DAC (`make stage-sim`, 7a45024) meets the range at tt/27, ss/0, ss/85, ff/0, ff/85 and sf/fs 27 C:
+fastest 97.3 ps at ss/85 (5139 MHz), slowest 164.6 ps at ff/0 (3038 MHz), segments overlapping; its window-edge
+sigma 4.0-4.7 % extracted is on the list (docs/stage.md).
+
+**Per row (what the `attempts` column says):**
+- `channel_centre` tt/27 extracted: attempts 1, 2 and 4 each measured the fastest code (3 measured attempts;
+  attempt 3 measured code 127 only). Best figure: attempt 2, 3701 MHz at code 63 (ring stage delay, on a netlist
+  since re-sized for the schematic rows' mismatch), i.e. >= 949 MHz at 4.65 GHz; this build (attempt 4, pulse):
+  3533 MHz, >= 1117 MHz.
+- `edge30_error` and `dbbpsk_shift` tt/27 extracted: measured as rows on ONE layout only (attempt 4, `make
+  pex-short` since f90e1a1: 9.41 td, 31.96 %). Before f90e1a1 pex-short reported 0.189 td and 0.29 % on the same
+  line with the old definitions, which were blind to the rate (docs/line.md): not a measurement of these rows.
+  Attempts 1-3 changed the rate that sets these figures but did not measure these rows: FEWER THAN THREE recorded
+  attempts exist for them; none is invented here.
+- the other extracted rows and corners (`make pex-rows`, `make pex-mc` not run on this line): no attempt measured
+  them; where attempt 4 measured the fastest code at that corner (ss/0: 2974 MHz, ff/85: 4115 MHz) the list cites
+  it as the reach bound; ss/85 and ff/0 C extracted were never run.
+
 ## Not done yet
 
 - the sign-off rows with view=extracted (`make pex-rows`) and the 40-run extracted Monte Carlo
