@@ -1,13 +1,19 @@
 """The line's sign-off benches: ring table, SAR calibration, pulse edges, Monte Carlo, planted fault.
 
-  python -m galop.line_bench --form ci      CI: tt/27 only (the 60-minute CI budget on 2 cores, README),
+  python -m galop.line_bench --form ci      CI: tt/27 whole (the 60-minute CI budget on 2 cores, README),
                                             at the committed codes (tests/cases/line_cal_codes.csv) and
                                             their neighbours: the SAR's answer checked locally; pulses,
-                                            MC 3 dies with their own rings (indicative), the planted fault. ss/0 and ff/85 run in
-                                            the short form (make sim-short)
-  python -m galop.line_bench --form short   `make sim-short`: the same corners with the whole SAR (ring runs
-                                            on demand, kappa characterised at tt/27), MC 20 (10 at ss/ff)
+                                            MC 3 dies with their own rings (indicative), the planted fault;
+                                            and the tuning range's ends where they are worst (END_PAIRS: ff/0 C
+                                            3.45 GHz, ss/85 C 4.65 GHz): that channel's committed code, its
+                                            neighbours, the next cap segment's end when the code is a range end,
+                                            its nominal pulse. ss/0 and ff/85 run in the short form (make sim-short)
+  python -m galop.line_bench --form short   `make sim-short`: tt/27, ss/0, ff/85 with the whole SAR (ring runs
+                                            on demand, kappa characterised at tt/27), MC 20 (10 at ss/ff), and
+                                            the SAR at the END_PAIRS
   python -m galop.line_bench --save-codes   copy the short run's codes to tests/cases (`make line-codes`)
+  python -m galop.line_bench --end-codes    the SAR at the END_PAIRS only, with the committed kappa; their codes
+                                            added to tests/cases (`make line-end-codes`)
   python -m galop.line_bench --form full    `make sim`: all 256 codes x 15 corners, MC 100 at tt
   python -m galop.line_bench --mc 500       `make mc N=500`: Monte Carlo only, at tt/27 C
 
@@ -624,7 +630,8 @@ def main(argv=None) -> int:
         rr = rows[("tt", 27)]
         records.check(f"mc:line{n_mc}", not any(r.get("invalid") for r in recs), measured=rr["n_mc"],
                       note=f"{rr['n_mc']} Monte Carlo runs at tt/27 C done (seeds 1..{n_mc}; failed: {rr['mc_failed']})")
-    (OUT / f"sar_{tag}.json").write_text(json.dumps(dict(kappa={str(k): v for k, v in kappa.items()}, cal=cal), indent=1))
+    (OUT / f"sar_{tag}.json").write_text(json.dumps(dict(kappa={str(k): v for k, v in kappa.items()}, cal=cal + end_cal),
+                                                    indent=1))
     (OUT / f"pulse_{tag}.json").write_text(json.dumps(pulses))
     plot_hist(pulses, OUT / f"mc_hist_{tag}.png", f"line32 stage delay, tt/27 C, {a.form}")
     wall = time.time() - t_start

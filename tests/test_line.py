@@ -74,8 +74,12 @@ def test_load_codes_malformed(tmp_path):
 
 def test_committed_codes_parse():
     rows = line_bench.load_codes()
-    assert {(r["corner"], r["temp"]) for r in rows} == {("tt", 27), ("ss", 0), ("ff", 85)}
-    assert sorted({r["channel_ghz"] for r in rows}) == [3.45, 4.05, 4.65]
+    whole = {("tt", 27), ("ss", 0), ("ff", 85)}
+    assert {(r["corner"], r["temp"]) for r in rows} == whole | {(c, t) for c, t, _ in line_bench.END_PAIRS}
+    for ct in whole:
+        assert sorted(r["channel_ghz"] for r in rows if (r["corner"], r["temp"]) == ct) == [3.45, 4.05, 4.65]
+    # every range-end pair has its committed SAR code (make line-end-codes)
+    assert set(line_bench.END_PAIRS) <= {(r["corner"], r["temp"], r["channel_ghz"]) for r in rows}
 
 
 def fake_pulse(code, td_ps, seed=0, tstep=pulse.TSTEP):

@@ -128,11 +128,16 @@ what was simulated. Ideal sources and load capacitors live only in the benches (
 How to run each line bench:
 
 ```
-make sim-ci            # CI form (in make test): tt/27 only (the 60-minute budget) at the committed SAR codes
+make sim-ci            # CI form (in make test): tt/27 whole (the 60-minute budget) at the committed SAR codes
                        #   (tests/cases/line_cal_codes.csv): each code checked against its neighbours (still the
                        #   SAR's answer?), pulses, 3 MC dies each calibrated by its own ring (indicative: the row
-                       #   needs 20), planted fault on the nominal die (its own ring); ss/0 and ff/85 are listed as not
+                       #   needs 20), planted fault on the nominal die (its own ring); plus the tuning range's ends
+                       #   where they are worst: ff/0 C at 3.45 GHz (slow end) and ss/85 C at 4.65 GHz (fast end),
+                       #   that channel's committed code, its neighbours, the next cap segment's end when the code is
+                       #   a range end, its nominal pulse (a failing figure is a record: ff/0 C 3.45 GHz FAILS, see
+                       #   the unmet list; a pass on one channel is printed only). ss/0 and ff/85 are listed as not
                        #   run in CI
+make line-end-codes    # the SAR at those range-end pairs (committed kappa); adds their codes to line_cal_codes.csv
 make sim-short         # tt/27, ss/0, ff/85: kappa characterised at tt/27, the whole SAR per channel (ring
                        #   runs on demand), pulses, 20+10+10 MC, fault
 make line-codes        # copy sim-short's codes to tests/cases/line_cal_codes.csv (commit it after a design change)
