@@ -545,12 +545,18 @@ def main(argv=None) -> int:
                 cal = [r for r in both if (r["corner"], r["temp"]) in corners]
                 end_cal = [r for r in both if (r["corner"], r["temp"]) not in corners]
                 kappa = {r["channel_ghz"]: r["kappa"] for r in cal if (r["corner"], r["temp"]) == ("tt", 27)}
+                end_tab = tab
             else:
                 kappa = characterise_kappa(pool, tab, tag)
                 cal = calibrate(tab, corners, kappa)
-                end_cal = calibrate(tab, [], kappa, pairs=ends) if ends else []
+                # the range ends' rings in their own table (ring_line_end.csv, as make line-end-codes): ring_line_short.csv
+                # stays the three whole corners the digital SAR table is made from (galop/digital.py)
+                end_tab = Table(pool, "line_end")
+                end_cal = calibrate(end_tab, [], kappa, pairs=ends) if ends else []
             for r in end_cal:
-                end_check(tab, r)
+                end_check(end_tab, r)
+            if end_tab is not tab and end_cal:
+                ring.write_csv(end_tab.rows(), OUT / "ring_line_end.csv")
             # the range-end pairs' nominal pulses, submitted first (a handful of runs)
             end_futs = [pool.submit(pulse.pulse_job, (r["code"], r["corner"], r["temp"], tag, 0,
                                                       dict(td_ps=r["td_stage_ps"] * 1.05))) for r in end_cal]
