@@ -1,4 +1,4 @@
-# The 32-stage line and its calibration ring — STATUS: see spec/unmet.csv (printed by every make test): channel_centre FAILS at ff/85 C 3.45 GHz (+38.7 MHz, schematic) and at every extracted corner
+# The 32-stage line and its calibration ring — STATUS: see spec/unmet.csv (printed by every make test): channel_centre FAILS at ff/0 C 3.45 GHz (no code reaches it: +107.0 MHz, sim-ci), at ff/85 C 3.45 GHz (+38.7 MHz, sim-short session 5, schematic) and at every extracted corner
 
 Templates: `cells/delay_cell/delay_cell.sp.j2` (stage, and the stage-0 mux variant), `cells/starve_bias/`
 (6b DAC + mirrors), `cells/line32/line32.sp.j2` (32 stages + 2 dummies). Sizes and their reasons:
@@ -136,14 +136,56 @@ toggles at 4.05 and 4.65 GHz (12/20, 14/24). Two changes, both measured:
 
 ## How the CI form works
 
-`make sim-ci` (in `make test` since 17 Dec; its misses stand on spec/unmet.csv) re-simulates only the committed
-codes (`tests/cases/line_cal_codes.csv`, written by `make sim-short line-codes`) and their segment
-neighbours at tt/27, ss/0, ff/85; a code that is no longer the SAR's local answer fails with "run
-make sim-short line-codes" (a design change since the codes were committed). Pulses, 8 Monte Carlo runs
-at tt (3 at ss/ff: fewer than the rows' 20/10, so a pass there is indicative and the Monte Carlo cells stay
-on the unmet list) and the planted fault (nominal + 2 seeds) follow at those codes: 26 pulse runs instead
-of 42. On 8 workers (17 Dec): ring checks 155 s, pulses 178 s; it reproduces `make sim-short` run 2, the
-ff/85 C channel_centre failure included.
+`make sim-ci` (in `make test`; its misses stand on spec/unmet.csv) re-simulates only committed SAR codes
+(`tests/cases/line_cal_codes.csv`) and their starve neighbours: a code that is no longer the SAR's local answer
+fails with "run make sim-short line-codes" (a design change since the codes were committed).
+- tt/27 C whole: the three channels' codes and neighbours, their nominal pulses, 3 Monte Carlo dies at the 4.05 GHz
+  code each calibrated by its own ring (fewer than the row's 20: a pass is indicative), the planted fault on the
+  nominal die. ss/0 and ff/85 C (`make sim-short`) are listed as not run in CI (the 60-minute budget).
+- the tuning range's ends at the corners where they are worst (issue 24; `END_PAIRS` in galop/line_bench.py):
+  ff/0 C for the slow end (3.45 GHz: the fast corner's strongest starve current against the cap bank's largest
+  load) and ss/85 C for the fast end (4.65 GHz). For each, the committed code of the SAR at that corner (`make
+  line-end-codes`, or `make sim-short`, which runs these pairs too), its starve neighbours, and when the code is
+  a range end (3:0 = 192 the slowest, 0:63 = 63 the fastest) with the channel beyond it, the next cap segment's
+  same end (128, 127) which must lie on the far side (else the range end is not where the SAR assumes: an error);
+  then the code's nominal pulse: channel_centre, freq_step, edge30_error (nominal, against the ring calibration's
+  td_cal) and dbbpsk_shift of that ONE channel. A figure that fails is recorded (the row is the worst over three
+  channels, so it fails at least by that); a pass is printed and not recorded (one channel does not prove the
+  row; its cell stays on the list with the figure in the note). No Monte Carlo runs there (edge_mismatch stays
+  listed). The same code serves any corner and channel put in `END_PAIRS`.
+
+Measured on this build (17 Dec, `make sim-ci`, GALOP_JOBS=2 on the shared host at load ~25):
+
+| pair | code | ring estimate (32 kappa f_ring) | pulse centre | error (limit +/-25) | step (limit 50) | edge30 nominal (limit 0.25) | DB-BPSK (limit 10) |
+|---|---|---|---|---|---|---|---|
+| ff/0 C 3.45 GHz | 192 (3:0, slowest; 193: 3547.0, next segment's 128: 4238.0 MHz) | 3513.4 MHz | 3557.0 MHz | **+107.0 MHz FAIL** (margin -82.0) | 33.7 MHz | **0.3554 td FAIL** (margin -0.105) | 3.007 % |
+| ss/85 C 4.65 GHz | 42 (0:42; 41: 4637.5, 43: 4662.5 MHz) | 4650.1 MHz | 4656.6 MHz | +6.6 MHz (margin 18.4) | 12.6 MHz | 0.0403 td | 0.131 % |
+
+tt/27 C in the same run: centre +5.0/+1.0/+2.8 MHz (4.05/3.45/4.65 GHz), step 22.2 MHz, edge_mismatch 1.891 %
+(3 dies), edge30 0.0996 td, DB-BPSK 0.465 %; fault caught (14.79 %, 0.685 td).
+
+**Which code is slowest at ff/0 C** (the SAR's 32 ring runs, `make line-end-codes`, build/line32/ring_line_end.csv,
+f_RF = 32 f_ring): the starve-0 codes of the four cap segments 0, 64, 128, 192 give 6400, 5267, 4300, 3565 MHz, and
+inside segment 3 the ring rises with the starve code (192, 193, 194, 196, 200, 208, 224, 255: 3565 ... 4676 MHz):
+192 = 3:0 is the slowest code, as docs/hand_analysis.md names it, and the SAR's answer.
+
+**Why no code reaches 3.45 GHz at ff/0 C** (two causes, each alone past the window): (1) the range: at starve
+code 0 the stage runs on the DAC's base legs alone (nbase 56), whose current is largest at ff/0 C, against the
+cap bank's largest setting; the ring estimate at code 192 is 3513.4 MHz, 38 MHz above 3475 MHz. A fit of segment
+3 at ff/0 C to this build's ring runs (td = a + b/(nbase + s): a 77.1 ps, b 3507 ps; the starved part is 62.6 of
+140.3 ps) says nbase 52 would add ~4.8 ps at code 192 while ss/85 C's fastest code moves 4859 -> 4822 MHz
+(32 f_ring; still above 4650). (2) the ring-to-pulse ratio: the pulse at code 192 runs 1.24 % faster than the
+tt/27 C register kappa predicts (3557.0 vs 3513.4 MHz), as it did at ff/85 C (1.0 %, above); that alone is
++44 MHz, so a wider range would still leave the SAR's code ~40 MHz off at ff/0 C. The same drift makes the
+nominal edge30_error 0.355 td (29 edges x 1.24 % against the calibration's td_cal). What it would take: the
+range widened (nbase or the top cap segment, `make segment-fit`, `make sim-short`) AND the drift removed (the
+on-node loading probe above: 0.1-0.2 % at a 13 % speed cost) or the stage replaced (issue 14's stage: extracted
+chain slowest 164.6 ps at ff/0 C; the line rebuild is issue 16). Neither was made or measured here.
+
+Cost of the range ends in `make test`: 6 ring runs (192, 193, 128 at ff/0 C; 41, 42, 43 at ss/85 C) and 2 nominal
+pulses, measured alone under `/usr/bin/time` on 2 workers: 357.6 CPU-s (user 355.5 + sys 2.1), 298 s wall. The
+whole `make sim-ci` with them: 1129.9 CPU-s, 1003 s wall on 2 workers (host load 13-26 from other runs; session
+8's README figure for the tt/27 C form alone was 1354 CPU-s on its host).
 The full table (`make sim`, 256 codes x 15 corners) was not run: at the measured ~65 s per ring run it is
 about 3840 x 65 s / 8 workers = 8.7 h on this machine.
 
