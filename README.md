@@ -69,9 +69,9 @@ miss that is not on the unmet list, so the run continues past a listed miss.
 |---|---|---|
 | `refs` / `refs-check` | copies `../shared/references/*` to `docs/references/` / verifies sha256 | make / test |
 | `hand` / `hand-short` | hand analysis: equations + stage sweep (15 corners / tt27, the CI budget), regenerates `docs/hand_analysis.{md,json}` | make / test |
-| `sim` / `sim-ci` | line benches (`galop/line_bench.py`, `docs/line.md`): ring f versus code, SAR, pulse edges, Monte Carlo, planted starve fault; `sim` all 256 codes x 15 corners, `sim-ci` the committed codes at tt27 (the CI budget) | make / test |
+| `sim` / `sim-ci` | line benches (`galop/line_bench.py`, `docs/line.md`): ring f versus code, SAR, pulse edges, Monte Carlo, planted starve fault; `sim` all 256 codes x 15 corners, `sim-ci` the committed codes at tt27 (the CI budget) and the tuning range's ends where they are worst (ff0 3.45 GHz, ss85 4.65 GHz: one channel each, +358 CPU-s) | make / test |
 | `mc N=500` | 500-run Monte Carlo of the line at tt/27 C | make |
-| `sim-short`, `line-codes` | the SAR at tt27/ss0/ff85 with 20/10/10 Monte Carlo runs; copy its codes to `tests/cases/line_cal_codes.csv` | by hand after a design change |
+| `sim-short`, `line-codes`, `line-end-codes` | the SAR at tt27/ss0/ff85 with 20/10/10 Monte Carlo runs and at the range-end pairs; copy its codes to `tests/cases/line_cal_codes.csv` (`line-end-codes`: the SAR at the range-end pairs only, merged into that file) | by hand after a design change |
 | `segment-fit`, `mc-groups`, `stage-floor`, `diff-probe` | sizing aids (print only, sign nothing off) | by hand |
 | `layout`, `drc`, `lvs`, `layout-check`, `layout-faults` | line cells: generators, kit DRC (full deck, `--no_density`), kit LVS deep, guard-ring/dummy check, planted faults | make, test |
 | `pex` / `pex-rows` / `pex-mc` / `pex-short` | extracted line (Magic flat RC): ring table (report), the rows at the five corners, 40-run Monte Carlo / CI form at tt/27 C | make / test |
