@@ -258,7 +258,7 @@ layout of the cell), then its own extraction; the layout's wiring (two-row cell 
 ## Extracted line: analysis and attempts
 
 The unmet list (spec/unmet.csv) holds every extracted row of the line: at tt/27 C `channel_centre` (lower bound
-1117 MHz at 4.65 GHz), `edge30_error` (9.41 td) and `dbbpsk_shift` (31.96 %) FAIL in CI (`make pex-short`), and the
+1117 MHz at 4.65 GHz), `edge30_error` (9.135 td) and `dbbpsk_shift` (31.13 %) FAIL in CI (`make pex-short`), and the
 other corners are not run. Their `attempts` column points here (the release rule: analysis, three recorded attempts,
 the best figure). What follows names only measurements that were made, with the commit that recorded them.
 
@@ -266,7 +266,7 @@ the best figure). What follows names only measurements that were made, with the 
 the extracted pulse at the fastest code (63 = cap 0, starve 63; 5 ps step): its edges are 1/(2 x 3533 MHz) apart, so
 4.65 GHz (and 4.05 GHz, 517 MHz short) lies beyond the range: channel_centre >= 4650 - 3533 = 1117 MHz. The two edge
 rows are judged against 4.65 GHz's half period (galop/metrics.py, issue 15), so they are that rate error again:
-dbbpsk_shift = 4650/3533 - 1 = 31.6 % (measured 31.96 %), edge30_error ~ 30 x 0.316 = 9.5 td (measured 9.41 td).
+dbbpsk_shift = 4650/3533 - 1 = 31.6 % (measured 31.13 %), edge30_error ~ 29 x 0.316 = 9.2 td (measured 9.135 td).
 Nothing in them is a separate timing fault: they fall, or stay, with the rate.
 
 **Where the extracted delay comes from (measured earlier, sections above).** The extracted stage is 1.6-1.8x its
@@ -293,7 +293,12 @@ at tt/27 C and the frequency 1/(2 td) it gives; 4.65 GHz needs 107.5 ps, 4.05 GH
 | 2 | two-row floorplan (NMOS row, middle channel, PMOS row, inverters in columns); dummy XSD2 moved off the gates | 8a5e111, 68df882 / e818a45 (lead's 14:55 netlist) | `make pex`, the same command (50 min on 2 workers) | code 63: 135.1 ps (schematic 80.7; ext/sch 1.56-1.69); one-row on the same netlist: code 127 195.0 vs two-row 161.6 ps | 3701 MHz (ring td_stage) |
 | 3 | gates and tap loads merged into one two-row cell, rails on 1 um tracks (shorting the rails' R took 12 ps off 162), shorter row padded (dfc40d6) | 172d380, dfc40d6 / e818a45 (lead's 16:30 netlist) | an extracted ring at code 127, tt/27 C (the command line was not recorded) | code 127 only: 163.5 ps (schematic 90.2; 1.81); the fastest code was not run | - |
 | 4 | the committed line: late input = op<k+2> through one inverter, 7/14 um inverters, nbase 56 (the schematic rows' mismatch fix, e870707), on attempt 3's layout | e870707 / 804eee2 | `python -m galop.pex_line ring --codes 63,255 --corners ss0,tt27,ff85` | code 63: 141.4 ps (schematic 81.2; ss/0 168.1, ff/85 121.5 ps) | 3536 MHz (ss/0 2974, ff/85 4115) |
-| - | this build's CI form on attempt 4's line (the line's cells are unchanged since 804eee2) | f90e1a1 onward | `make pex-short` (pulse at code 63, 5 ps) | pulse 141.5 ps | 3533 MHz |
+| - | this build's CI form on attempt 4's line (the line's cells are unchanged since 804eee2) | f90e1a1 onward; rerun on branch `line` 17 Dec 18:55 UTC beside attempt 5 | `make pex-short` (pulse at code 63 and one Monte Carlo die, 5 ps) | pulse 141.5 ps: channel_centre >= 1117 MHz, edge30 9.135 td, dbbpsk 31.13 %, edge_mismatch 1.828 % (1 die; an earlier CI run with 3 dies: 9.41 td, 31.96 %, 1.993 %) | 3533.2 MHz |
+| 5 | three 4 um-class Metal4 supply straps per supply instead of two (`SUP_STRAPS = 3` in galop/layout/stack.py; the straps are the supply-R lever named below: shorting all supply R took 161.6 -> 149.6 ps) | scratch change on branch `line` after 41a1048, measured 17 Dec 18:40 UTC, NOT committed | `python cells/line32/layout.py --out build/attempt/galop_line32.gds`, `python -m galop.lvs` / `python -m galop.drc` on it (LVS PASS 129 devices, DRC clean; line 83.2 x 1421.8 um, was 81.0), then `python -m galop.pex_line short --runs 1` (14921 R, 8396 C) | pulse 140.54 ps: channel_centre >= 1092 MHz, edge30 8.871 td, dbbpsk 30.38 %, edge_mismatch 1.627 % (1 die) | 3557.8 MHz (+24.8 MHz, +0.7 %) |
+
+Attempt 5 was not adopted: 0.7 % (25 of the 1117 MHz missing at 4.65 GHz) for 2.2 um more line width (the tile budget's
+0.242 of 0.25 mm2 grows), in the shared layout assembler, outside this task's files; it confirms that the supply
+resistance is a few percent of the gap and the wiring capacitance on op/on the rest.
 
 Attempts on the stage that will replace the line's (issue 14; NOT a line: the rows above cannot be re-measured on
 it until issue 16 builds the line on it): the pseudo-differential stage (cells/pd_stage), window end from opx<k+2>,
@@ -303,15 +308,18 @@ fastest 97.3 ps at ss/85 (5139 MHz), slowest 164.6 ps at ff/0 (3038 MHz), segmen
 sigma 4.0-4.7 % extracted is on the list (docs/stage.md).
 
 **Per row (what the `attempts` column says):**
-- `channel_centre` tt/27 extracted: attempts 1, 2 and 4 each measured the fastest code (3 measured attempts;
+- `channel_centre` tt/27 extracted: attempts 1, 2, 4 and 5 each measured the fastest code (4 measured attempts;
   attempt 3 measured code 127 only). Best figure: attempt 2, 3701 MHz at code 63 (ring stage delay, on a netlist
-  since re-sized for the schematic rows' mismatch), i.e. >= 949 MHz at 4.65 GHz; this build (attempt 4, pulse):
-  3533 MHz, >= 1117 MHz.
-- `edge30_error` and `dbbpsk_shift` tt/27 extracted: measured as rows on ONE layout only (attempt 4, `make
-  pex-short` since f90e1a1: 9.41 td, 31.96 %). Before f90e1a1 pex-short reported 0.189 td and 0.29 % on the same
-  line with the old definitions, which were blind to the rate (docs/line.md): not a measurement of these rows.
-  Attempts 1-3 changed the rate that sets these figures but did not measure these rows: FEWER THAN THREE recorded
-  attempts exist for them; none is invented here.
+  since re-sized for the schematic rows' mismatch), i.e. >= 949 MHz at 4.65 GHz; on the committed netlist the best
+  is attempt 5 (pulse, not adopted): 3557.8 MHz, >= 1092 MHz; the committed layout (attempt 4, pulse): 3533 MHz,
+  >= 1117 MHz.
+- `edge30_error` and `dbbpsk_shift` tt/27 extracted: measured as rows on TWO layouts only (attempt 4, `make
+  pex-short` since f90e1a1: 9.135 td, 31.13 % on one die, 9.41 td, 31.96 % on three; attempt 5: 8.871 td, 30.38 %). Before f90e1a1 pex-short reported
+  0.189 td and 0.29 % on the same line with the old definitions, which were blind to the rate (docs/line.md): not
+  a measurement of these rows. Attempts 1-3 changed the rate that sets these figures but did not measure these
+  rows: FEWER THAN THREE recorded attempts exist for them; none is invented here.
+- `edge_mismatch` tt/27 extracted: 1.828 % (attempt 4; 1.993 % in an earlier run) and 1.627 % (attempt 5), one Monte Carlo die each at the
+  fastest code (the row needs 40 at the 4.05 GHz code, out of reach): indicative only, and no attempt aimed at it.
 - the other extracted rows and corners (`make pex-rows`, `make pex-mc` not run on this line): no attempt measured
   them; where attempt 4 measured the fastest code at that corner (ss/0: 2974 MHz, ff/85: 4115 MHz) the list cites
   it as the reach bound; ss/85 and ff/0 C extracted were never run.
