@@ -375,7 +375,8 @@ def verify_codes(tab: Table, rows: list) -> list:
     _threads(one, [(r,) for r in rows])
     if stale:
         raise GalopError(f"{CODES_CASE}: codes no longer the SAR's answer ({'; '.join(stale)}); the design changed: "
-                         "run `make sim-short line-codes` and commit the new codes")
+                         "run `make sim-short line-codes` (the range-end pairs alone: `make line-end-codes`) and commit "
+                         "the new codes")
     return out
 
 
