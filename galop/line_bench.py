@@ -436,8 +436,8 @@ def end_records(end_cal: list, ends_by: dict, spec) -> tuple:
     recs, passes, fails = [], [], []
     for r in end_cal:
         c, t, ch = r["corner"], r["temp"], r["channel_ghz"]
-        where = (f"{ch} GHz only (the tuning range's {'slow' if ch == min(CHANNELS_GHZ) else 'fast'} end at this "
-                 f"corner; the CI and short forms run no other channel here): code {r['code']} ({r['code'] >> 6}:"
+        where = (f"{ch} GHz only (a range-end pair of galop.line_bench.END_PAIRS; the CI and short forms run no other "
+                 f"channel at this corner): code {r['code']} ({r['code'] >> 6}:"
                  f"{r['code'] & 63}), pulse centre {r['f_centre_mhz']:.1f} MHz")
         if r["beyond"]:
             nb_code, nb_f = r["end_neighbour"]
