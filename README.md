@@ -110,9 +110,9 @@ miss that is not on the unmet list, so the run continues past a listed miss.
 | `refs` / `refs-check` | copies `../shared/references/*` to `docs/references/` / verifies sha256 | make / test |
 | `corner-sense` | the corner mapping of `galop/pdk.py` held to the kit's documented sense at every label (`galop/corner_sense.py`, "Benches"); every other step waits for it | make, test |
 | `hand` / `hand-short` | hand analysis: equations + stage sweep (15 corners / tt27, the CI budget), regenerates `docs/hand_analysis.{md,json}` | make / test |
-| `sim` / `sim-ci` | line benches (`galop/line_bench.py`, `docs/line.md`): ring f versus code, SAR, pulse edges, Monte Carlo, planted starve fault; `sim` all 256 codes x 15 corners, `sim-ci` the committed codes at tt27 (the CI budget) | make / test |
+| `sim` / `sim-ci` | line benches (`galop/line_bench.py`, `docs/line.md`): ring f versus code, SAR, pulse edges, Monte Carlo, planted starve fault; `sim` all 256 codes x 15 corners, `sim-ci` the committed codes at tt27 (the CI budget) and the tuning range's ends where they are worst (ff0 3.45 GHz, ss85 4.65 GHz: one channel each, +358 CPU-s) | make / test |
 | `mc N=500` | 500-run Monte Carlo of the line at tt/27 C | make |
-| `sim-short`, `line-codes` | the SAR at tt27/ss0/ff85 with 20/10/10 Monte Carlo runs; copy its codes to `tests/cases/line_cal_codes.csv` | by hand after a design change |
+| `sim-short`, `line-codes`, `line-end-codes` | the SAR at tt27/ss0/ff85 with 20/10/10 Monte Carlo runs and at the range-end pairs; copy its codes to `tests/cases/line_cal_codes.csv` (`line-end-codes`: the SAR at the range-end pairs only, merged into that file) | by hand after a design change |
 | `segment-fit`, `mc-groups`, `stage-floor`, `diff-probe` | sizing aids (print only, sign nothing off) | by hand |
 | `layout`, `drc`, `lvs`, `layout-check`, `layout-faults` | line cells: generators, kit DRC (full deck with the kit's antenna rules: `--no_density --antenna`), kit LVS deep, guard-ring/dummy check, planted faults | make, test |
 | `layout-antenna-fault` | planted antenna fault (issue 21), test-owned: `tests/faults/antenna_plate.py` damages a copy of the delay cell with a Metal3 plate on its gate-only `mask` input: at metal/gate area 202 the kit's antenna rules (Ant.b, limit 200) must fail it, and only they; its twin at 198 must pass. Every block DRC of `make test` (`drc`, `stage-drc`, `combiner-drc`, `driver-drc`, and the DRC faults) runs `galop/drc.py`, i.e. the full deck with `--antenna` | make, test |
@@ -236,11 +236,16 @@ extracted line reuse runs they already made; the signs and their tests take abou
 How to run each line bench:
 
 ```
-make sim-ci            # CI form (in make test): tt/27 only (the 60-minute budget) at the committed SAR codes
+make sim-ci            # CI form (in make test): tt/27 whole (the 60-minute budget) at the committed SAR codes
                        #   (tests/cases/line_cal_codes.csv): each code checked against its neighbours (still the
                        #   SAR's answer?), pulses, 3 MC dies each calibrated by its own ring (indicative: the row
-                       #   needs 20; the dies must differ from the nominal die: check mc_dies:line32_tt27), planted
-                       #   fault on the nominal die (its own ring); ss/0 and ff/85 are listed as not run in CI
+                       #   needs 20; the dies must differ from the nominal die: check mc_dies:line32_tt27), planted fault on the nominal die (its own ring); plus the tuning range's ends
+                       #   where they are worst: ff/0 C at 3.45 GHz (slow end) and ss/85 C at 4.65 GHz (fast end),
+                       #   that channel's committed code, its neighbours, the next cap segment's end when the code is
+                       #   a range end, its nominal pulse (a failing figure is a record: ff/0 C 3.45 GHz FAILS, see
+                       #   the unmet list; a pass on one channel is printed only). ss/0 and ff/85 are listed as not
+                       #   run in CI
+make line-end-codes    # the SAR at those range-end pairs (committed kappa); adds their codes to line_cal_codes.csv
 make sim-short         # tt/27, ss/0, ff/85: kappa characterised at tt/27, the whole SAR per channel (ring
                        #   runs on demand), pulses, 20+10+10 MC, fault
 make line-codes        # copy sim-short's codes to tests/cases/line_cal_codes.csv (commit it after a design change)
