@@ -337,6 +337,7 @@ def short_form(pool, runs: int) -> int:
     # the sign that the Monte Carlo die differs from the nominal die of the same deck, code and step (and the
     # dies from each other): galop.mc_dies, issue 23
     signed = mc_sign(mc, nom)
+    OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "short_mc.json").write_text(json.dumps(dict(code=FAST_CODE, tstep=MC_TSTEP, nominal=nom, runs=mc)))
     failed = []
     for r in recs:

@@ -635,6 +635,7 @@ def test_pex_short_judges_the_saturated_channels_against_their_td(monkeypatch, t
     import json
     from galop import pex_line
     monkeypatch.setattr(pex_line.records, "REC_DIR", tmp_path)
+    monkeypatch.setattr(pex_line, "OUT", tmp_path / "pex")       # never the build's own pex folder (CI runs pex-short beside pytest)
     monkeypatch.setattr(pex_line.unmet, "gate", lambda checks, cells, who="": cells)
     cells = pex_line.short_form(_DonePool(1e6 / (2 * 3533.0)), 2)
     recs = {r["row"]: r["measured"] for r in json.loads((tmp_path / "line32_pex_short.json").read_text())}
