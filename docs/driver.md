@@ -169,7 +169,7 @@ the unmodified hierarchical template, and the kit LVS (deep) flattens both sides
   shared nets (`galop/layout/stack.py`): `galop_driver_logic` (decoder gates flattened + NAND2/inverter
   pre-driver, PMOS in a vdd n-well) and `galop_driver_out` (the 8 legs, PMOS in their own
   vddo n-well with an n+ ring on vddo, NMOS in a p+ ring on vss). The final stage must have its own well:
-  its PMOS bulk is vddo, so it cannot share the logic's n-well. Cell <!--fig gds build/gds/galop_driver.gds w_um-->219.8<!--/fig--> x <!--fig gds build/gds/galop_driver.gds h_um-->63.1<!--/fig--> um (<!--fig gds build/gds/galop_driver.gds area_mm2-->0.0139<!--/fig--> mm2) with the five antenna diodes left of the stack.
+  its PMOS bulk is vddo, so it cannot share the logic's n-well. Cell <!--fig gds build/gds/galop_driver.gds w_um-->219.8<!--/fig--> x <!--fig gds build/gds/galop_driver.gds h_um-->60.9<!--/fig--> um (<!--fig gds build/gds/galop_driver.gds area_mm2-->0.0134<!--/fig--> mm2) with the five antenna diodes left of the stack.
 - Legs are multi-finger kit PCells as in the template (e.g. leg 7 PMOS 30.8 um in 7 fingers).
 - Heavy nets: Metal5 straps over the output cell's channel, out 3.18 um, vddo 3.79 um, vss 3.79 um wide,
   tied to their Metal3 tracks by Via3/Via4 stacks at every stub (19/17/13 stacks), labelled on Metal5.
