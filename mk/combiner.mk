@@ -9,14 +9,14 @@
 # combiner-sim (full): tt/27, ss/0, ff/85 x 3 channels with the real output driver as the load, fault at all
 #   three channels. combiner-fault: the planted fault alone.
 # combiner-layout/drc/lvs: build/gds/galop_combiner.gds (+ CDL), docs/layout_combiner.png; kit DRC (full deck,
-#   --no_density) and deep LVS (status from the lvsdb); combiner-lvs also draws the planted layout fault (XOR
-#   output NMOS at half width) and requires LVS to FAIL.
+#   --no_density) and deep LVS (status from the lvsdb); combiner-lvs also runs the planted layout fault
+#   tests/faults/combiner_xor.patch (a copy drawing the XOR output NMOS at half width; galop/faults.py) and
+#   requires LVS to FAIL.
 # combiner-calibrate: line codes per channel when the line's own SAR codes (tests/cases/line_cal_codes.csv,
 #   build/line32/sar_*.json) are absent: ring SAR (galop.ring + galop.sar) then pulse-mode refinement (the code
 #   whose line edge rate over the pulse's edges is nearest the channel) -> tests/cases/combiner_codes.csv.
 .PHONY: combiner-sim combiner-sim-short combiner-fault combiner-layout combiner-drc combiner-lvs combiner-calibrate
 COMBINER_GDS := build/gds/galop_combiner.gds
-COMBINER_FAULT_GDS := build/gds/fault/combiner_xor/galop_combiner.gds
 combiner-sim:
 	$(PY) -m galop.combiner_bench --form full
 combiner-sim-short:
@@ -33,7 +33,6 @@ combiner-drc: combiner-layout
 	$(PY) -m galop.drc $(COMBINER_GDS)
 combiner-lvs: combiner-layout
 	$(PY) -m galop.lvs $(COMBINER_GDS)
-	$(PY) cells/combiner/layout.py --resize galop_cmb_xor2:MNO=0.5 --out $(COMBINER_FAULT_GDS)
-	$(PY) -m galop.lvs --expect-fail $(COMBINER_FAULT_GDS)
+	$(PY) -m galop.faults combiner_xor
 TEST_TARGETS += combiner-sim-short combiner-drc combiner-lvs
 ALL_TARGETS += combiner-sim combiner-drc combiner-lvs

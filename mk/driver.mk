@@ -8,12 +8,12 @@
 # (tile budget), and refreshes cells/driver/gain_vs_setting.png.
 # Layout (cells/driver/layout.py): driver-layout draws build/gds/galop_driver.gds (+ CDL) and
 # docs/layout_driver.png; driver-drc (full deck, --no_density) and driver-lvs (deep, sizes) on it;
-# driver-lvs also draws the planted fault (top leg's PMOS enable at half width) and requires LVS to FAIL.
+# driver-lvs also runs the planted fault tests/faults/driver_leg.patch (a copy whose generator draws the top
+# leg's PMOS enable at half width; galop/faults.py) and requires LVS to FAIL.
 # driver-pex: Magic R+C extraction + gain bench on the extracted netlist (tt/27, ss/0, ff/85 x 3 channels,
 # schematic beside it, planted thin-leg layout fault); driver-pex-short (CI): tt/27 at 4.65 GHz + fault.
 .PHONY: driver-sim driver-sim-short driver-fault driver-calibrate driver-layout driver-drc driver-lvs driver-pex driver-pex-short
 DRIVER_GDS := build/gds/galop_driver.gds
-DRIVER_FAULT_GDS := build/gds/fault/driver_leg/galop_driver.gds
 driver-sim:
 	$(PY) -m galop.driver_bench --form full
 driver-sim-short:
@@ -29,8 +29,7 @@ driver-drc: driver-layout
 	$(PY) -m galop.drc $(DRIVER_GDS)
 driver-lvs: driver-layout
 	$(PY) -m galop.lvs $(DRIVER_GDS)
-	$(PY) cells/driver/layout.py --resize MPE7=0.5 --out $(DRIVER_FAULT_GDS)
-	$(PY) -m galop.lvs --expect-fail $(DRIVER_FAULT_GDS)
+	$(PY) -m galop.faults driver_leg
 driver-pex:
 	$(PY) -m galop.driver_pex --form full
 driver-pex-short:

@@ -6,7 +6,6 @@
 PD_STAGE_GDS := build/gds/galop_pd_stage.gds
 PD_CHAIN_GDS := build/gds/galop_pd_chain.gds
 PD_GDS       := $(PD_CHAIN_GDS) $(PD_STAGE_GDS)
-PD_FAULT     := build/gds/fault
 PD_GEN       := $(PY) cells/pd_stage/layout.py --cell stage
 
 .PHONY: stage-layout stage-drc stage-lvs stage-layout-check stage-faults
@@ -26,28 +25,16 @@ stage-lvs: stage-layout
 stage-layout-check: stage-layout
 	$(PY) -m galop.layout_check $(PD_GDS)
 
-# planted faults on the stage alone, each at the check's limit (issue 15), each check run once on all its GDS:
+# planted faults on the stage alone, each at the check's limit (issue 15), each a deliberate test bug in
+# tests/faults/pd_*.patch applied to a copy of the sources (galop/faults.py; the generator has no fault options):
 #  DRC: a floating Metal2 bar 10 nm below M2.b (Mn_b, read from the kit deck's rule JSON) from the a line must
-#       fail, the same bar exactly AT the rule must be clean (--expect-clean, same batch);
+#       fail, the same bar exactly AT the rule must be clean (pd_spacing_at, its twin);
 #  LVS: a vbn-vbp short, MSN at half width, MNA 10 nm narrower (the smallest drawable change), MSN with one
 #       finger fewer, one via left out of op (an open);
 #  layout check: the NMOS guard ring left out, the NMOS guard ring closed but with no contact on it.
+STAGE_FAULTS := pd_spacing pd_spacing_at pd_short pd_size pd_width pd_finger pd_open pd_noring pd_floatring
 stage-faults:
-	$(PD_GEN) --spacing-delta -10 --out $(PD_FAULT)/pd_spacing/galop_pd_stage.gds
-	$(PD_GEN) --spacing-delta 0 --out $(PD_FAULT)/pd_spacing_at/galop_pd_stage.gds
-	$(PD_GEN) --short vbn,vbp --out $(PD_FAULT)/pd_short/galop_pd_stage.gds
-	$(PD_GEN) --resize MSN=0.5 --out $(PD_FAULT)/pd_size/galop_pd_stage.gds
-	$(PD_GEN) --resize MNA=-10nm --out $(PD_FAULT)/pd_width/galop_pd_stage.gds
-	$(PD_GEN) --drop-finger MSN --out $(PD_FAULT)/pd_finger/galop_pd_stage.gds
-	$(PD_GEN) --open-via op --out $(PD_FAULT)/pd_open/galop_pd_stage.gds
-	$(PD_GEN) --drop-ring nmos --out $(PD_FAULT)/pd_noring/galop_pd_stage.gds
-	$(PD_GEN) --float-ring nmos --out $(PD_FAULT)/pd_floatring/galop_pd_stage.gds
-	$(PY) -m galop.drc --expect-fail $(PD_FAULT)/pd_spacing/galop_pd_stage.gds \
-	  --expect-clean $(PD_FAULT)/pd_spacing_at/galop_pd_stage.gds
-	$(PY) -m galop.lvs --expect-fail $(PD_FAULT)/pd_short/galop_pd_stage.gds $(PD_FAULT)/pd_size/galop_pd_stage.gds \
-	  $(PD_FAULT)/pd_width/galop_pd_stage.gds $(PD_FAULT)/pd_finger/galop_pd_stage.gds $(PD_FAULT)/pd_open/galop_pd_stage.gds
-	$(PY) -m galop.layout_check --expect-fail $(PD_FAULT)/pd_noring/galop_pd_stage.gds \
-	  $(PD_FAULT)/pd_floatring/galop_pd_stage.gds
+	$(PY) -m galop.faults $(STAGE_FAULTS)
 
 TEST_TARGETS += stage-drc stage-lvs stage-layout-check stage-faults
 ALL_TARGETS += stage-drc stage-lvs stage-layout-check stage-faults

@@ -9,9 +9,8 @@ beside the 900 um tall line, the mux of stage k at the same height order as the 
 row of all ~400 devices was tried first: folded to the line's 117 um width it needed more inter-band
 Metal4 columns than the width holds.) Sizes and nets come only from the CDL, so a size change in
 galop/combiner_bench.py SIZES re-draws the cell. The CDL written beside the GDS is the template's.
-Planted faults: --resize SUBCELL:DEV=FACTOR (e.g. galop_cmb_xor2:MNO=0.5, the XOR output NMOS at half
-width) -> LVS must fail; --short NETA,NETB (a Metal3 strap between two top-level nets) -> LVS must fail.
-Run: python cells/combiner/layout.py [--out build/gds/galop_combiner.gds] [--resize SUBCELL:DEV=F]
+No fault options: the CI's planted faults are patches applied to a copy (tests/faults/, galop/faults.py).
+Run: python cells/combiner/layout.py [--out build/gds/galop_combiner.gds]
 """
 import argparse
 import sys
@@ -32,23 +31,12 @@ def cdl() -> str:
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", default=str(BUILD / "gds" / f"{NAME}.gds"))
-    ap.add_argument("--resize", action="append", default=[], metavar="SUBCELL:DEV=FACTOR",
-                    help="planted fault: draw device DEV of row cell SUBCELL at FACTOR x its width")
-    ap.add_argument("--short", metavar="NETA,NETB", help="planted fault: Metal3 strap between two top nets")
     a = ap.parse_args(argv)
     try:
         text = cdl()
-        opts = {}
-        for r in a.resize:
-            sc, rest = r.split(":")
-            dev, fac = rest.split("=")
-            opts.setdefault(sc, {}).setdefault("resize", {})[dev] = float(fac)
         subs = {s for _, _, s in stack.parse_instances(text, NAME)[0]}
-        if set(opts) - subs:
-            raise GalopError(f"cells/combiner/layout.py: --resize {sorted(set(opts) - subs)}: no such row cell")
         out = Path(a.out)
-        info = stack.to_gds(text, NAME, out, short=tuple(a.short.split(",")) if a.short else None,
-                            cell_opts=opts)
+        info = stack.to_gds(text, NAME, out)
         out.with_suffix(".cdl").write_text(text)
     except GalopError as e:
         print(f"error: {e}")

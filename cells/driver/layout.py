@@ -20,9 +20,8 @@ the extracted re-simulation).
 
 The CDL written beside the GDS is always the unmodified template (hierarchical); the kit LVS flattens the
 two layout cells and the template's gate subcircuits (align) and compares the flat netlists.
-Planted fault: --resize DEV=FACTOR draws a device at a scaled width (e.g. MPE7=0.5: top leg's PMOS
-enable at half width): LVS must fail.
-Run: python cells/driver/layout.py [--out PATH] [--resize DEV=F]
+No fault options: the CI's planted faults are patches applied to a copy (tests/faults/, galop/faults.py).
+Run: python cells/driver/layout.py [--out PATH]
 """
 import argparse
 import re
@@ -212,7 +211,7 @@ def leg_wiring(design, devs):
         order = [rail, stacknode, "out"]
         bw = (y1 - y0 - 2 * R["mx_space"]) // 3 // 10 * 10
         if bw < R["via"] + 30:
-            continue             # fingers too short for the bars (only a planted-fault resize does this)
+            continue             # fingers too short for the bars (counted: build() requires all 16)
         nv = max(1, (bw - 30 + R["via_space"]) // 420)
         for j, net in enumerate(order):
             xs = [s[1] for s in strips if s[0] == net]
@@ -230,16 +229,15 @@ def leg_wiring(design, devs):
     return nbars
 
 
-def build(text: str, path: Path, resize=None):
+def build(text: str, path: Path):
     drawn = split_text(text)
-    opts = {OUTC: {"resize": resize}} if resize else {}
-    d, designs, info = stack.build(drawn, NAME, order=lambda i: (i[0] != "XL",), cell_opts=opts)
+    d, designs, info = stack.build(drawn, NAME, order=lambda i: (i[0] != "XL",))
     oinfo = info["infos"][OUTC]
     # the output cell sits above the logic cell; stack's columns are at absolute x (cell left edges at 0)
     cols = [c - (-oinfo["box"][0]) for c in info["columns"].values()]
     st = straps(designs[OUTC], oinfo, cols)
     nb = leg_wiring(designs[OUTC], flatten(text)[0])
-    if nb != 16 and not resize:
+    if nb != 16:
         raise GalopError(f"cells/driver/layout.py: only {nb} of 16 legs got their Metal3 bars")
     ly = None
     cells = {}
@@ -255,18 +253,10 @@ def build(text: str, path: Path, resize=None):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", default=str(BUILD / "gds" / f"{NAME}.gds"))
-    ap.add_argument("--resize", action="append", default=[], metavar="DEV=FACTOR",
-                    help="planted fault: draw device DEV at FACTOR x its width (LVS must fail)")
     a = ap.parse_args(argv)
     try:
-        resize = {k: float(v) for k, v in (r.split("=") for r in a.resize)}
         text = cdl()
-        if resize:
-            names = {d[0] for d in flatten(text)[0]}
-            bad = set(resize) - names
-            if bad:
-                raise GalopError(f"cells/driver/layout.py: --resize {sorted(bad)}: no such device in the driver")
-        info = build(text, Path(a.out), resize)
+        info = build(text, Path(a.out))
     except GalopError as e:
         print(f"error: {e}")
         return 1

@@ -7,13 +7,8 @@ codes run as straight Metal4 columns through every stage (one Via3 per stage at 
 distribution is the same for every stage); the chain op<k> -> a<k+1> is a short Metal4 column. Each
 cell carries its own substrate p+ ring around its NMOS and n+ ring in its n-well around its PMOS. The
 dummy stage's edge and output nets go nowhere (unconnected to any combiner bus).
-Planted faults (generator options; the CDL written beside the GDS is always the unmodified template):
-  --short NETA,NETB        a Metal3 strap between two top-level nets (LVS)
-  --drop-ring CELL:KIND    the nmos|pmos guard ring of subcell CELL left out (layout check)
-  --drop-cap CELL:CAP      one MIM unit of cap CAP of subcell CELL left out, e.g. an opened bank bit (LVS)
-  --dummy-on-bus           the dummy stage's edge drawn onto the edge31 bus column (layout check)
-  --no-dummy               the dummy end stage left out of the stack (layout check)
-Run: python cells/line32/layout.py [options] [--out PATH]
+No fault options: the CI's planted faults are patches applied to a copy (tests/faults/, galop/faults.py).
+Run: python cells/line32/layout.py [--name-nets] [--out PATH]
 """
 import argparse
 import re
@@ -44,42 +39,22 @@ def order(inst):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--out", default=str(BUILD / "gds" / f"{NAME}.gds"))
-    ap.add_argument("--short", metavar="NETA,NETB")
-    ap.add_argument("--drop-ring", metavar="CELL:KIND")
-    ap.add_argument("--drop-cap", metavar="CELL:CAP")
-    ap.add_argument("--dummy-on-bus", action="store_true")
-    ap.add_argument("--no-dummy", action="store_true")
-    ap.add_argument("--long-net", metavar="CELL:NET",
-                    help="planted fault: NET of subcell CELL routed the long way (track over the full cell width)")
     ap.add_argument("--name-nets", action="store_true",
                     help="label every internal net with its CDL name (text only; for galop.pex's flat extraction)")
     a = ap.parse_args(argv)
     text = netlist.line32(sim=False)
-    drawn = text          # what the layout is drawn from (faults edit this copy, never the CDL)
+    drawn = text          # what the layout is drawn from (the CDL written beside the GDS is `text`)
     dummy = re.compile(r"^(XSD\d*) (.*) (edged\d*) galop_delay_cell$", re.M)
     if not dummy.search(text):
         print("error: cells/line32/line32.sp.j2: no dummy stage XSD* found in the rendered line")
         return 1
-    if a.dummy_on_bus:     # the first dummy's edge drawn onto the edge31 bus
-        drawn = dummy.sub(lambda m: f"{m.group(1)} {m.group(2)} {'edge31' if m.group(1) == 'XSD' else m.group(3)}"
-                          " galop_delay_cell", drawn)
-    if a.no_dummy:
-        drawn = dummy.sub("", drawn)
     # the small gates and tap loads (one ~13 um row each when stacked) drawn side by side in one cell
     small = {sub for _, _, sub in stack.parse_instances(drawn, NAME)[0]} - {
         "galop_delay_cell", "galop_delay_cell_mux", "galop_starve_bias"}
     drawn = stack.merge_cells(drawn, NAME, small, "galop_line_gates")
-    opts = {}
-    for arg, key in ((a.drop_ring, "drop_ring"), (a.drop_cap, "drop_cap")):
-        if arg:
-            cell, val = arg.split(":")
-            opts.setdefault(cell, {})[key] = val
-    if a.long_net:
-        cell, val = a.long_net.split(":")
-        opts.setdefault(cell, {})["long_nets"] = [val]
     try:
-        info = stack.to_gds(drawn, NAME, Path(a.out), order=order, fold_to="galop_delay_cell", cell_opts=opts, compact=True, tworow=True,
-                            name_nets=a.name_nets, short=tuple(a.short.split(",")) if a.short else None)
+        info = stack.to_gds(drawn, NAME, Path(a.out), order=order, fold_to="galop_delay_cell", compact=True, tworow=True,
+                            name_nets=a.name_nets)
     except GalopError as e:
         print(f"error: {e}")
         return 1

@@ -59,23 +59,10 @@ stage k's op/on touch stage k+1's a/ab by abutment. vdd, vss, vbn, vbp, k0, k1, 
 at fixed heights. lated (Metal4, the lated jumper) and opx (Metal2, the first tap's output extended down)
 are reached by the chain's late tracks; edge is on the upper edge track.
 
-Planted faults (generator options; the CDL written beside the GDS is always the unmodified template; without
-them the drawing is byte-identical to the cell's):
-  --spacing-delta NM     a floating 0.20 x 0.72 um Metal2 bar beside the `a` line of column A at the kit's
-                         Metal2 space M2.b (Mn_b, read from the JSON the kit deck reads) + NM: -10 is 10 nm below
-                         the rule (DRC must fail), 0 exactly at it (DRC must pass); the generator verifies that
-                         the bar's only neighbour closer than Mn_b + 0.10 um is that line, at exactly that gap
-  --spacing-cut          the same bar 0.10 um from the line (the older, coarser cut)
-  --short NETA,NETB      a Metal4 strap between two through tracks (LVS)
-  --resize DEV=FACTOR    device DEV drawn at FACTOR x its width; DEV=<+-N>nm: its width changed by N nm (the
-                         smallest drawable change is the 10 nm width grid of this generator on a one-finger
-                         device) (LVS)
-  --drop-finger DEV      device DEV drawn with one finger fewer at the same finger width (LVS)
-  --drop-ring nmos|pmos  that guard ring left out (layout check)
-  --float-ring nmos|pmos that guard ring drawn closed but with no contact on it: every Cont on the ring's
-                         diffusion removed, its Activ, implant and Metal1 kept (layout check)
-  --open-via NET         the first single via drawn on NET left out: an open (LVS)
-Run: python cells/pd_stage/layout.py [--cell stage|chain] [--out build/gds/galop_pd_chain.gds] [faults]
+No fault options: the CI's planted faults (issue 15's spacing at and below M2.b, a short, half width, 10 nm
+narrower, one finger fewer, an open via, a missing or uncontacted guard ring) are patches applied to a copy of
+this file (tests/faults/pd_*.patch, galop/faults.py).
+Run: python cells/pd_stage/layout.py [--cell stage|chain] [--out build/gds/galop_pd_chain.gds]
 """
 import argparse
 import re
@@ -99,8 +86,8 @@ TEMPLATE = "cells/pd_stage/pd_stage.sp.j2"
 def deck_rule(key: str) -> int:
     """A rule value of the kit's DRC deck in nm, read where the deck reads it: run_drc.py passes
     sg13g2_tech_mod.json and the deck (ihp-sg13g2.drc get_drc_values) merges rule_decks/
-    sg13g2_tech_default.json over it (the default file's value wins). Used by the planted spacing fault so
-    that "10 nm below the rule" is the kit's rule, not a typed number."""
+    sg13g2_tech_default.json over it (the default file's value wins). The planted spacing faults
+    (tests/faults/pd_spacing*.patch) use it so that "10 nm below the rule" is the kit's rule, not a typed number."""
     import json
     k = kit.klayout_dir()
     files = [k / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json",
@@ -169,28 +156,10 @@ class Stage:
     """Draws galop_pd_stage into a Canvas. All coordinates in nm, origin at the lower-left cell corner
     (x = 0: the centre of the shared left ring side; x = pitch: the right one)."""
 
-    def __init__(self, cv: Canvas, text: str, resize=None, drop_ring=None, spacing_cut=False, short=None,
-                 spacing_delta=None, drop_finger=None, float_ring=None):
+    def __init__(self, cv: Canvas, text: str):
         self.cv = cv
         self.sub = parse_cdl(text, STAGE)
         self.dev = {d.name: d for d in self.sub.devs}
-        self.resize = resize or {}
-        for k in self.resize:
-            if k not in self.dev:
-                raise GalopError(f"--resize {k}: no device {k} in {TEMPLATE} (have {', '.join(self.dev)})")
-        self.drop_finger = drop_finger
-        if drop_finger is not None:
-            if drop_finger not in self.dev:
-                raise GalopError(f"--drop-finger {drop_finger}: no device {drop_finger} in {TEMPLATE}")
-            if self.dev[drop_finger].ng < 2:
-                multi = [d for d, v in self.dev.items() if v.kind != "cmim" and v.ng > 1]
-                raise GalopError(f"--drop-finger {drop_finger}: it has one finger; use a device with ng > 1 "
-                                 f"({', '.join(multi) or 'none'}) or --resize {drop_finger}=-10nm")
-        self.drop_ring = drop_ring
-        self.float_ring = float_ring
-        self.spacing_cut = spacing_cut
-        self.spacing_delta = spacing_delta
-        self.short = short
         self.tracks = {}      # through tracks: net -> y (Metal3)
         self.info = {}
         self.stacks = []      # (x, y, net) of Via1-Via3 stacks onto Metal4 lines
@@ -209,20 +178,9 @@ class Stage:
         return self.d(name).nets["dgsb".index(term)]
 
     def drawn(self, name):
-        """(total width nm, fingers) device `name` is drawn with: the CDL's, unless a planted fault changes it
-        (--resize FACTOR or +-N nm, --drop-finger)."""
+        """(total width nm, fingers) device `name` is drawn with: the CDL's."""
         v = self.d(name)
-        r = self.resize.get(name, 1.0)
-        ng = v.ng
-        if isinstance(r, str):                           # '+-N nm': a width change in nm
-            w = v.w + int(r)
-            if w <= 0 or w % (10 * ng):
-                raise GalopError(f"--resize {name}={r}nm: {v.w} nm + ({r}) nm is not a whole 10 nm per finger "
-                                 f"of its {ng}")
-        else:
-            w = int(round(v.w * r / 10)) * 10
-        if name == self.drop_finger:
-            w, ng = w // ng * (ng - 1), ng - 1
+        w, ng = int(round(v.w / 10)) * 10, v.ng
         return w, ng
 
     def geom(self, name):
@@ -481,19 +439,17 @@ class Stage:
         for xv in range(400, P - 300, 600):
             cv.via(1, xv, H - 450, "vdd", lo="h", hi="h", single=False)
         ring_mid = RAIL // 2
-        if self.drop_ring != "nmos":
-            # p+ ring: bottom side in the vss rail, vertical sides on the cell edges (shared by abutment),
-            # top side under the channel
-            # top side under the channel: Activ only (no Metal1 under the lines: Magic put 0.8 fF of op on the
-            # rings' Metal1), tied by one contact mid-cell
-            cv.ring("p", 180, ring_mid + 180, P - 180, y_pring, skip=("top",))
-            cv.box("Activ", -180, y_pring, P + 180, y_pring + 360)
-            cv.box("pSD", -280, y_pring - 100, P + 280, y_pring + 460)
-            self._ring_tie(y_pring)
-        if self.drop_ring != "pmos":
-            cv.ring("n", 180, y_nring + 360, P - 180, H - RAIL // 2 - 180, skip=("bottom",))
-            cv.box("Activ", -180, y_nring, P + 180, y_nring + 360)
-            self._ring_tie(y_nring)
+        # p+ ring: bottom side in the vss rail, vertical sides on the cell edges (shared by abutment),
+        # top side under the channel
+        # top side under the channel: Activ only (no Metal1 under the lines: Magic put 0.8 fF of op on the
+        # rings' Metal1), tied by one contact mid-cell
+        cv.ring("p", 180, ring_mid + 180, P - 180, y_pring, skip=("top",))
+        cv.box("Activ", -180, y_pring, P + 180, y_pring + 360)
+        cv.box("pSD", -280, y_pring - 100, P + 280, y_pring + 460)
+        self._ring_tie(y_pring)
+        cv.ring("n", 180, y_nring + 360, P - 180, H - RAIL // 2 - 180, skip=("bottom",))
+        cv.box("Activ", -180, y_nring, P + 180, y_nring + 360)
+        self._ring_tie(y_nring)
         cv.box("NWell", -420, y_nw, P + 420, H)
 
         # ---------------------------------------------------------------- footer MSN / header MSP -------
@@ -538,70 +494,9 @@ class Stage:
         self._jumpers()
         # ---------------------------------------------------------------- ports -------------------------
         self._ports()
-        if self.spacing_cut:
-            self._spacing_bar(100)                       # 0.10 um right of the a line (M2.b 0.21)
-        if self.spacing_delta is not None:
-            self._spacing_bar(deck_rule("Mn_b") + self.spacing_delta)
-        if self.float_ring:
-            self._float_ring(self.float_ring)
-        if self.short:
-            a, b = self.short
-            for s in (a, b):
-                if s not in self.tracks:
-                    raise GalopError(f"--short {a},{b}: {s} is not a through track of {STAGE} "
-                                     f"(have {', '.join(sorted(self.tracks))})")
-            xs = X0 // 2          # left of every column line: the strap touches only the two tracks
-            ya, yb = sorted((self.tracks[a], self.tracks[b]))
-            cv.vwire("Metal4", xs, ya - 145, yb + 145)
-            cv.via(3, xs, ya, a, lo="h", hi="v", single=False)
-            cv.via(3, xs, yb, b, lo="h", hi="v", single=False)
         self.info.update(pitch=P, height=H, ch=self.ch, tracks=dict(self.tracks), late_y=self.y_late,
                          lated_x=self.jx["lated"], opx_x=self.opx_x, opx_label_y=self.opx_label_y)
         return self.info
-
-    def _spacing_bar(self, gap):
-        """Planted DRC fault: a floating Metal2 bar (0.20 x 0.72 um: Mn.a, Mn.d) `gap` nm right of column A's
-        `a` line (Metal2, vertical), centred on op's track height. The bar's nearest Metal2 must be that line at
-        exactly `gap` and every other Metal2 at least Mn_b + 0.10 um away, so the bar tests M2.b alone."""
-        kdb = kit.db()
-        cv = self.cv
-        mn_b = deck_rule("Mn_b")
-        li = cv.li("Metal2")
-        m2 = kdb.Region(cv.cell.begin_shapes_rec(li)).merged()
-        xl = self.col["A"]["x_src"] + MX_W // 2            # the a line's right edge
-        y0 = self.ch["op"] - 360
-        line = m2.interacting(kdb.Region(kdb.Box(xl - 10, y0, xl, y0 + 720)))
-        xa = xl + gap
-        bar = kdb.Region(kdb.Box(xa, y0, xa + MX_W, y0 + 720))
-        if line.count() != 1 or (bar & m2).count():
-            raise GalopError(f"{STAGE}: no clear Metal2 line right edge at x={xl} for the spacing fault (generator)")
-
-        def near(other):
-            ep = bar.separation_check(other, mn_b + 100)
-            return min((e.distance() for e in ep.each()), default=None)
-        d_line, d_other = near(line), near(m2 - line)
-        if d_line != gap or d_other is not None:
-            raise GalopError(f"{STAGE}: spacing fault bar at {gap} nm finds the line at {d_line} nm and other "
-                             f"Metal2 at {d_other} nm (wanted {gap} and none within {mn_b + 100}) (generator)")
-        cv.box("Metal2", xa, y0, xa + MX_W, y0 + 720)
-        self.info["spacing_fault"] = dict(rule="M2.b", value_nm=mn_b, gap_nm=gap, x=xa, y=y0)
-
-    def _float_ring(self, kind):
-        """Planted layout-check fault: the p+ (nmos) or n+ (pmos) guard ring left closed but uncontacted:
-        every Cont on that ring's diffusion is removed (its Activ, implant and Metal1 stay)."""
-        kdb = kit.db()
-        cv = self.cv
-        R_ = lambda n: kdb.Region(cv.cell.begin_shapes_rec(cv.li(n))).merged()   # noqa: E731
-        act, psd, nw = R_("Activ"), R_("pSD"), R_("NWell")
-        ring = (act & psd) - nw if kind == "nmos" else (act & nw) - psd
-        ring = kdb.Region([p for p in ring.each() if p.holes() > 0])
-        if ring.is_empty():
-            raise GalopError(f"--float-ring {kind}: no closed {kind} guard ring drawn in {STAGE}")
-        shapes = cv.cell.shapes(cv.li("Cont"))
-        gone = [sh for sh in shapes.each() if not (kdb.Region(sh.polygon) & ring).is_empty()]
-        for sh in gone:
-            shapes.erase(sh)
-        self.info["float_ring"] = dict(kind=kind, contacts_removed=len(gone))
 
     def _ring_tie(self, y):
         """One contact on a bare ring side, mid-cell (LU.d/LU.d1: no tie Activ more than 6 um from a contact),
@@ -1225,7 +1120,7 @@ def build_chain(text_chain, out, n=stage_bench.N, **kw):
     """The chain: n stages abutted at the stage pitch; late tracks; ports; mask tied to vdd at the right end."""
     kdb = kit.db()
     top = Canvas.new(CHAIN)
-    scv = Canvas(top.ly, top.ly.create_cell(STAGE), drop_via=kw.pop("open_via", None))
+    scv = Canvas(top.ly, top.ly.create_cell(STAGE))
     st, info = build_stage(scv, text_chain, **kw)
     P, H = info["pitch"], info["height"]
     insts = re.findall(r"^XS(\d+) (.*) galop_pd_stage$", text_chain, re.M)
@@ -1290,50 +1185,20 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--cell", choices=("stage", "chain"), default="chain")
     ap.add_argument("--out", help="GDS path (default build/gds/<cell>.gds)")
-    ap.add_argument("--spacing-cut", action="store_true")
-    ap.add_argument("--spacing-delta", type=int, metavar="NM")
-    ap.add_argument("--short", metavar="NETA,NETB")
-    ap.add_argument("--resize", action="append", default=[], metavar="DEV=FACTOR|DEV=<+-N>nm")
-    ap.add_argument("--drop-finger", metavar="DEV")
-    ap.add_argument("--drop-ring", choices=("nmos", "pmos"))
-    ap.add_argument("--float-ring", choices=("nmos", "pmos"))
-    ap.add_argument("--open-via", metavar="NET")
     a = ap.parse_args(argv)
     t0 = time.time()
     name = STAGE if a.cell == "stage" else CHAIN
     out = Path(a.out or BUILD / "gds" / f"{name}.gds")
     try:
-        resize = {}
-        for r in a.resize:
-            if "=" not in r:
-                raise GalopError(f"--resize {r}: use DEV=FACTOR, e.g. --resize MSN=0.5")
-            k, v = r.split("=", 1)
-            m = re.fullmatch(r"([+-]?\d+)\s*nm", v.strip())
-            try:
-                resize[k] = m.group(1) if m else float(v)
-            except ValueError:
-                raise GalopError(f"--resize {r}: use DEV=FACTOR (e.g. MSN=0.5) or DEV=<+-N>nm (e.g. MNA=-10nm)") \
-                    from None
-        short = tuple(a.short.split(",")) if a.short else None
-        if short and len(short) != 2:
-            raise GalopError(f"--short {a.short}: use NETA,NETB, e.g. --short vbn,vbp")
-        kw = dict(resize=resize, drop_ring=a.drop_ring, spacing_cut=a.spacing_cut, short=short)
-        for k_, v_ in (("spacing_delta", a.spacing_delta), ("drop_finger", a.drop_finger),
-                       ("float_ring", a.float_ring)):
-            if v_ is not None:
-                kw[k_] = v_
+        kw = {}
         if a.cell == "stage":
             text = cdl_stage()
             cv = Canvas.new(STAGE)
-            cv.drop_via = a.open_via
             st, info = build_stage(cv, text, **kw)
             top = cv
         else:
             text = cdl_chain()
-            top, st, info = build_chain(text, out, open_via=a.open_via, **kw)
-            cv = st.cv
-        if a.open_via and not cv.dropped:
-            raise GalopError(f"--open-via {a.open_via}: no single via on net {a.open_via} in {STAGE}")
+            top, st, info = build_chain(text, out, **kw)
         export.write_gds(top.ly, top.cell, out)
         out.with_suffix(".cdl").write_text(text)
     except GalopError as e:
@@ -1343,35 +1208,7 @@ def main(argv=None):
     w = (stage_bench.N * P if a.cell == "chain" else P) / 1000
     print(f"layout: {name} -> {out} ({w:.2f} x {H / 1000:.2f} um; stage pitch {P / 1000:.2f} um, "
           f"stage {P / 1000:.2f} x {H / 1000:.2f} um = {P * H / 1e6:.0f} um2) [{time.time() - t0:.1f} s]")
-    for line in fault_summary(st, cv):
-        print(f"  fault: {line}")
     return 0
-
-
-def fault_summary(st, cv) -> list:
-    """One line per planted fault drawn (what the check must see)."""
-    out = []
-    sf = st.info.get("spacing_fault")
-    if sf:
-        d = sf["gap_nm"] - sf["value_nm"]
-        out.append(f"Metal2 bar {sf['gap_nm']} nm from the a line; kit rule {sf['rule']} (Mn_b) = {sf['value_nm']} nm: "
-                   f"{'AT the rule' if d == 0 else f'{abs(d)} nm ' + ('below' if d < 0 else 'above') + ' the rule'}")
-    for name in sorted(set(st.resize) | ({st.drop_finger} if st.drop_finger else set())):
-        v = st.d(name)
-        w, ng = st.drawn(name)
-        out.append(f"{name} drawn w={w / 1000:g}u ng={ng} (CDL w={v.w / 1000:g}u ng={v.ng}: "
-                   f"{w - v.w:+d} nm)")
-    fr = st.info.get("float_ring")
-    if fr:
-        out.append(f"{fr['kind']} guard ring closed, {fr['contacts_removed']} contacts removed (uncontacted)")
-    if st.drop_ring:
-        out.append(f"{st.drop_ring} guard ring left out")
-    if st.short:
-        out.append(f"{st.short[0]}-{st.short[1]} strap (short)")
-    for n, x, y in cv.dropped:
-        out.append(f"{'Via' + str(n) if n < 5 else 'TopVia1'} of net {cv.drop_via} at ({x / 1000:g}, {y / 1000:g}) um "
-                   "left out (open)")
-    return out
 
 
 if __name__ == "__main__":

@@ -50,18 +50,13 @@ def label(d, metal, net, x0, y0, x1, y1):
     d.append(Pin(xy=[[int(x0), int(y0)], [int(x1), int(y1)]], layer=[metal, "drawing"], netname=net))
 
 
-def ring(d, x0, y0, x1, y1, kind="p", width=360, contact_pitch=560, gap=0):
+def ring(d, x0, y0, x1, y1, kind="p", width=360, contact_pitch=560):
     """Closed tap ring on Activ + Cont + Metal1 around the box (x0, y0, x1, y1) (inner edge), with pSD
     for a substrate (p+) ring, or inside an NWell for an n-well (n+) ring (the caller draws the NWell).
-    Contacts every `contact_pitch` along each side. Returns the outer box.
-    gap > 0 (planted fault): the bottom side is cut by a gap of that width at its middle (an open ring)."""
+    Contacts every `contact_pitch` along each side. Returns the outer box."""
     X0, Y0, X1, Y1 = x0 - width, y0 - width, x1 + width, y1 + width
     sides = [(X0, Y0, X1, y0), (X0, y1, X1, Y1), (X0, y0, x0, y1), (x1, y0, X1, y1)]
-    drawn = sides
-    if gap:
-        xm = 10 * round((X0 + X1) / 20)
-        drawn = [(X0, Y0, xm - gap // 2, y0), (xm + gap // 2, Y0, X1, y0)] + sides[1:]
-    for s in drawn:
+    for s in sides:
         box(d, "Activ", *s)
         box(d, "Metal1", *s)
         if kind == "p":

@@ -2,7 +2,7 @@
 
 A `Canvas` is one klayout.db cell drawn in nm on the kit's layers: boxes, vias with their metal pads, kit
 PCells (SG13_dev, through galop.layout.kit), gate contacts, tap rings and port labels. It records every via
-with the net it joins, so a planted open (`drop_via`) can remove exactly one of them, and every label.
+with the net it joins (a planted open, tests/faults/pd_open.patch, removes exactly one of them), and every label.
 No rule value here is new: they are the kit deck's minima (galop.layout.kit.R and the deck names in the
 comments); the full deck (galop.drc) is the judge.
 """
@@ -58,8 +58,6 @@ class Canvas:
     cell: object
     vias: list = field(default_factory=list)      # (net, name, box) in drawing order
     labels: list = field(default_factory=list)    # (metal, net, box)
-    drop_via: str = None                          # planted open: the first single via of this net is not drawn
-    dropped: list = field(default_factory=list)
 
     @classmethod
     def new(cls, name, ly=None):
@@ -99,10 +97,7 @@ class Canvas:
         """Via n (1..4: Via<n> between Metal<n> and Metal<n+1>; 5: TopVia1 Metal5 -> TopMetal1) at (x, y).
         lo/hi: direction of the wire on the lower/upper metal ('h', 'v'), which takes the 0.05 um end
         enclosure (V1.c1 / Vn.c1); 'p': a square stack pad (PAD). The caller's wire must cover the pad
-        side. single=False: one via of an array (a planted open never takes it)."""
-        if single and self.drop_via and net == self.drop_via and not self.dropped:
-            self.dropped.append((n, x, y))
-            return None
+        side. single=False: one via of an array (a planted open, tests/faults/pd_open.patch, never takes it)."""
         if n == 5:
             t = R["tv1"]
             self.cbox("TopVia1", x, y, t, t)
@@ -266,21 +261,18 @@ class Canvas:
             else:
                 self.cbox("Cont", mid, p, c, c)
 
-    def ring(self, kind, x0, y0, x1, y1, width=RING_W, skip=(), gap_at=None):
+    def ring(self, kind, x0, y0, x1, y1, width=RING_W, skip=()):
         """Closed tap ring of Activ + Cont + Metal1 whose INNER edge is the box (x0, y0, x1, y1):
         kind 'p' (p+ substrate tap: pSD over it, 0.1 um enclosure) or 'n' (n+ well tap; the caller draws the
         NWell). skip: sides not drawn ('bottom', 'top', 'left', 'right': a rail draws that side itself).
-        gap_at: x of a 1 um cut in the bottom side (planted open ring). Returns the outer box."""
+        Returns the outer box."""
         X0, Y0, X1, Y1 = x0 - width, y0 - width, x1 + width, y1 + width
         sides = {"bottom": (X0, Y0, X1, y0), "top": (X0, y1, X1, Y1),
                  "left": (X0, y0, x0, y1), "right": (x1, y0, X1, y1)}
         for k, s in sides.items():
             if k in skip:
                 continue
-            parts = [s]
-            if gap_at is not None and k == "bottom":
-                parts = [(s[0], s[1], gap_at - 500, s[3]), (gap_at + 500, s[1], s[2], s[3])]
-            for p in parts:
+            for p in [s]:
                 self.box("Activ", *p)
                 self.box("Metal1", *p)
                 if kind == "p":

@@ -13,9 +13,8 @@ laygo2 holds the placement (Instances from the templates, Rects, Pins) and the t
 router cannot express (vias with asymmetric enclosures, rings, TopMetal1 straps) is drawn as Rects by
 galop.layout.draw, and the design is exported through klayout.db (galop.layout.export).
 
-Options for planted faults: `resize={device: factor}` draws a device at a scaled width (LVS must fail),
-`short=(net_a, net_b)` adds a Metal3 strap between two tracks (LVS must fail), `spacing_cut=True` draws
-two Metal2 stubs 0.1 um apart, under M2.b (DRC must fail).
+The generators have no fault options: the CI's planted faults are patches applied to a copy of this code
+(tests/faults/, galop/faults.py).
 """
 import re
 from dataclasses import dataclass, field
@@ -110,10 +109,10 @@ MIN_TRACK = 1000              # shortest track drawn (M3.d area; room for a port
 SUP_EXTRA = 1000              # extra width of a supply track in the lowest / top channel row
 
 
-def _unit_geom(v: Dev, resize: dict):
+def _unit_geom(v: Dev):
     """(params, [(net, x offset of the pin from the unit's left x)], advance) of one unit of a MOS device,
     as build() places it: S/D strip centres, the gate pad, and the x step to the next device."""
-    w = int(round(v.w * resize.get(v.name, 1.0) / 10)) * 10
+    w = int(round(v.w / 10)) * 10
     par = dict(w=templates.um(w), l=templates.um(v.l), ng=v.ng)
     pins = templates.mos_pins(par, v.kind)
     sd = [pins[k] for k in sorted((k for k in pins if k.startswith("sd")), key=lambda s: int(s[2:]))]
@@ -131,7 +130,7 @@ CHAIN_WEIGHT = 300.0          # nets the assembler chains from instance to insta
 #                               (10 -> 300 cut the extracted chain delay of the stage from 139 to 129 ps at tt/27 C, code 127)
 
 
-def order_units(sub: Sub, resize=None, quiet=(), restarts=8, joined=()):
+def order_units(sub: Sub, quiet=(), restarts=8, joined=()):
     """Order the MOS units (m copies one by one) of `sub` in ONE row so that connected devices sit side
     by side: NMOS and PMOS may alternate, each run of one kind (a cluster) gets its own guard ring (and
     n-well), so an inverter's NMOS can sit right next to its PMOS. Minimises the summed weighted x span
@@ -145,8 +144,7 @@ def order_units(sub: Sub, resize=None, quiet=(), restarts=8, joined=()):
     nets weigh CHAIN_WEIGHT times more than the cell's other nets (the edge buffers, say). Returns the list of Dev units, left to right."""
     import math
     import random
-    resize = resize or {}
-    key = (repr(sub), tuple(sorted(resize.items())), tuple(sorted(quiet)), restarts, tuple(sorted(joined)))
+    key = (repr(sub), tuple(sorted(quiet)), restarts, tuple(sorted(joined)))
     if key in _ORDER_CACHE:
         return list(_ORDER_CACHE[key])
     mos = [x for x in sub.devs if x.kind in ("nmos", "pmos")]
@@ -163,7 +161,7 @@ def order_units(sub: Sub, resize=None, quiet=(), restarts=8, joined=()):
             root[b_] = a_
     geo = {}
     for v in mos:
-        par, px, adv = _unit_geom(v, resize)
+        par, px, adv = _unit_geom(v)
         geo[v.name] = (par, [(find(n), dx) for n, dx in px], adv)
     units = [v for k in ("nmos", "pmos") for v in mos for _ in range(v.m) if v.kind == k]
     # a net's wire matters against the device capacitance already on it
@@ -354,24 +352,17 @@ def _pack_rows_low(iv: dict, groups: list, last: list, first=()):
     return row
 
 
-def build(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_ring=None, drop_cap=None,
-          open_ring=None, compact=False, tworow=False, **ckw):
-    """Lay out `sub`; return (laygo2 Design, info dict with track y per net and the cell box).
-    Planted faults: drop_ring='nmos'|'pmos' leaves that group's guard ring out (its n-well stays);
-    open_ring='nmos'|'pmos' cuts a 1 um gap into that ring's bottom side;
-    drop_cap=NAME leaves one unit of cap NAME (its MIM PCell and plate connections) out of the layout."""
+def build(sub: Sub, cellname=None, compact=False, tworow=False, **ckw):
+    """Lay out `sub`; return (laygo2 Design, info dict with track y per net and the cell box)."""
     if tworow:      # the line's cells: NMOS row, channel, PMOS row (galop.layout.tworow)
         from . import tworow as _tworow
-        return _tworow.build(sub, resize=resize, short=short, spacing_cut=spacing_cut, cellname=cellname,
-                             drop_ring=drop_ring, drop_cap=drop_cap, open_ring=open_ring, **ckw)
+        return _tworow.build(sub, cellname=cellname, **ckw)
     if compact:
-        return build_compact(sub, resize=resize, short=short, spacing_cut=spacing_cut, cellname=cellname,
-                             drop_ring=drop_ring, drop_cap=drop_cap, open_ring=open_ring, **ckw)
+        return build_compact(sub, cellname=cellname, **ckw)
     if ckw:
         raise GalopError(f"{sub.name}: options {sorted(ckw)} need compact=True")
     lib = templates.library()
     d = Design(name=cellname or sub.name, libname="galop")
-    resize = resize or {}
     mos = [x for x in sub.devs if x.kind in ("nmos", "pmos")]
     caps = [x for x in sub.devs if x.kind == "cmim"]
     nets = []
@@ -402,7 +393,7 @@ def build(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None, d
             x = group_box["nmos"][2] + RING_CLEAR + 360 + WELL_GAP + NW_ENC + 360 + RING_CLEAR
         x0 = x
         for v in devs:
-            w = int(round(v.w * resize.get(v.name, 1.0) / 10)) * 10
+            w = int(round(v.w / 10)) * 10
             par = dict(w=templates.um(w), l=templates.um(v.l), ng=v.ng)
             tp = lib[kind]
             ox = grids.snap(x - GATE_PAD_X[0])
@@ -435,10 +426,6 @@ def build(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None, d
             ax1 = ox + max(b[2] for b in templates.geometry(kind, par)["Activ.drawing"])
             x = ax1 + DEV_GAP
         group_box[kind] = [x0, 0, x - DEV_GAP, None]
-        if spacing_cut and kind == "nmos":
-            # planted fault: a Metal2 stub 0.10 um beside the first gate stub (M2.b is 0.21 um)
-            _, scx, scy = [s for s in stubs if s[0] == devs[0].nets[1]][0]
-            box(d, "Metal2", scx + 200, scy, scx + 400, scy + 600)
 
     # ---- rings ---------------------------------------------------------------------------------------
     ring_top_in = row_top + RING_CLEAR
@@ -448,14 +435,7 @@ def build(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None, d
         bnet = next(v.nets[3] for v in mos if v.kind == kind)
         supply[kind] = bnet
         rx0, rx1 = gx0 - RING_CLEAR, gx1 + RING_CLEAR
-        if kind == drop_ring:     # planted fault: no ring (same footprint, so nothing else moves)
-            X0, Y0, X1, Y1 = rx0 - 360, ring_bot_in - 360, rx1 + 360, ring_top_in + 360
-            if kind == "pmos":
-                box(d, "NWell", X0 - NW_ENC, Y0 - NW_ENC, X1 + NW_ENC, Y1 + NW_ENC)
-            group_box[kind] = [X0, Y0, X1, Y1]
-            continue
-        X0, Y0, X1, Y1 = draw.ring(d, rx0, ring_bot_in, rx1, ring_top_in, kind="p" if kind == "nmos" else "n",
-                                   gap=1000 if kind == open_ring else 0)
+        X0, Y0, X1, Y1 = draw.ring(d, rx0, ring_bot_in, rx1, ring_top_in, kind="p" if kind == "nmos" else "n")
         if kind == "pmos":
             box(d, "NWell", X0 - NW_ENC, Y0 - NW_ENC, X1 + NW_ENC, Y1 + NW_ENC)
         group_box[kind] = [X0, Y0, X1, Y1]
@@ -484,16 +464,8 @@ def build(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None, d
     # ---- MIM caps over the channel -------------------------------------------------------------------
     cx = cell_x0 + 1000
     units = [c for c in caps for _ in range(c.m)]
-    if drop_cap and drop_cap not in {c.name for c in caps}:
-        raise GalopError(f"{sub.name}: drop_cap={drop_cap}: no such cap (have {', '.join(c.name for c in caps)})")
-    d_real, dropped = d, False
     m4_keep = []
     for c in units:
-        # planted fault: the first unit of cap `drop_cap` is drawn into a scratch design (its slot stays
-        # empty, nothing else moves), so that bank bit is open in the layout while the CDL still has it
-        d = d_real
-        if c.name == drop_cap and not dropped:
-            d, dropped = Design(name="_dropped_cap", libname="galop"), True
         par = dict(w=templates.um(c.w), l=templates.um(c.l))
         g = templates.geometry("cmim", par)
         m5 = g["Metal5.drawing"][0]
@@ -529,15 +501,8 @@ def build(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None, d
         # grows with the plate (4 um units fell 0.05 um short with a 10 nm margin): keep a 0.2 um margin.
         cx = grids.snap(max(tm_end + R["tm1_space"] - (mim[0] - m5[0]) - 170 + 200, isl_x1 + R["mx_space"]))
         ch1 = max(ch1, oy + m5[3] + 300, tvy + half)
-    d = d_real
     if cx > cell_x1:
         raise GalopError(f"{sub.name}: {len(units)} cap units do not fit over the channel")
-
-    # ---- planted short -------------------------------------------------------------------------------
-    if short:
-        a, b = short
-        sx = cell_x1 - 1500
-        box(d, "Metal3", sx - 100, min(ty[a], ty[b]) - 100, sx + 100, max(ty[a], ty[b]) + 100)
 
     # ---- ports: label on each port's track at the left end ------------------------------------------
     for p in sub.ports:
@@ -548,33 +513,29 @@ def build(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None, d
     return d, info
 
 
-def build_compact(sub: Sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_ring=None,
-                  drop_cap=None, open_ring=None, quiet=(), access=None, long_nets=(), joined=()):
+def build_compact(sub: Sub, cellname=None, quiet=(), access=None, joined=()):
     """Compact row cell (the line's cells): devices in the order of order_units() (connected devices
     side by side; NMOS and PMOS clusters alternate, each cluster in its own guard ring, PMOS clusters in
     their own n-well), each MIM unit over the switch of its own net, and each net's Metal3 track only
     over the x range of its own pins; nets share a channel row where their tracks do not overlap
     (left-edge), supplies keep full-width rows (their rings tap them everywhere). Ports are labelled at
     the left end of their track; an assembler reaches a port where it asks: access={net: [x, ...]}
-    (cell coordinates) extends that track to those x (clamped into the cell).
-    Faults as build(); drop_ring/open_ring act on the first cluster of that kind; long_nets (planted
-    fault) draws those nets' tracks over the full cell width (the old routing of one net)."""
+    (cell coordinates) extends that track to those x (clamped into the cell)."""
     lib = templates.library()
     d = Design(name=cellname or sub.name, libname="galop")
-    resize = resize or {}
     access = access or {}
     mos = [x for x in sub.devs if x.kind in ("nmos", "pmos")]
     caps = [x for x in sub.devs if x.kind == "cmim"]
     nets = list(dict.fromkeys(list(sub.ports) + [n for x in sub.devs for n in x.nets]))
     stubs = []   # (net, x_center, y_bottom)
-    seq = order_units(sub, resize, quiet, joined=tuple(joined))
+    seq = order_units(sub, quiet, joined=tuple(joined))
 
     # ---- device row: clusters of one kind, every device hung from one common top edge ----------------
     # (gate bars and strip vias all at the top: a small device's stubs are as short as a big one's, not
     # the height difference longer; long parallel Metal2 stubs were most of a signal net's capacitance)
     placed = []
     for v in seq:
-        w = int(round(v.w * resize.get(v.name, 1.0) / 10)) * 10
+        w = int(round(v.w / 10)) * 10
         par = dict(w=templates.um(w), l=templates.um(v.l), ng=v.ng)
         pins = templates.mos_pins(par, v.kind)
         ft = max(pins[k].xy[1][1] for k in pins if k.startswith("g"))
@@ -616,34 +577,17 @@ def build_compact(sub: Sub, resize=None, short=None, spacing_cut=False, cellname
         stubs.append((gnet, gcx, gcy - 145))
         x = ox + max(b[2] for b in templates.geometry(kind, par)["Activ.drawing"]) + DEV_GAP
         clusters[-1][2] = x - DEV_GAP
-        if spacing_cut and kind == "nmos":
-            # planted fault: a Metal2 stub 0.10 um beside the first NMOS gate stub (M2.b is 0.21 um)
-            box(d, "Metal2", gcx + 200, gcy - 145, gcx + 400, gcy - 145 + 600)
-            spacing_cut = False
 
     # ---- rings, one per cluster ------------------------------------------------------------------------
     ring_top_in = row_top + RING_CLEAR
     ring_bot_in = min(dys) - RING_CLEAR - 200
     supply = {}
-    faulted = set()
     for cl in clusters:
         kind, gx0, gx1, _ = cl
         bnet = next(v.nets[3] for v in mos if v.kind == kind)
         supply.setdefault(kind, bnet)
         rx0, rx1 = gx0 - RING_CLEAR, gx1 + RING_CLEAR
-        if kind == drop_ring and kind not in faulted:   # planted fault: no ring (same footprint)
-            faulted.add(kind)
-            X0, Y0, X1, Y1 = rx0 - 360, ring_bot_in - 360, rx1 + 360, ring_top_in + 360
-            if kind == "pmos":
-                box(d, "NWell", X0 - NW_ENC, Y0 - NW_ENC, X1 + NW_ENC, Y1 + NW_ENC)
-            cl[3] = [X0, Y0, X1, Y1]
-            continue
-        gap = 0
-        if kind == open_ring and ("open", kind) not in faulted:
-            faulted.add(("open", kind))
-            gap = 1000
-        X0, Y0, X1, Y1 = draw.ring(d, rx0, ring_bot_in, rx1, ring_top_in, kind="p" if kind == "nmos" else "n",
-                                   gap=gap)
+        X0, Y0, X1, Y1 = draw.ring(d, rx0, ring_bot_in, rx1, ring_top_in, kind="p" if kind == "nmos" else "n")
         if kind == "pmos":
             box(d, "NWell", X0 - NW_ENC, Y0 - NW_ENC, X1 + NW_ENC, Y1 + NW_ENC)
         cl[3] = [X0, Y0, X1, Y1]
@@ -662,8 +606,6 @@ def build_compact(sub: Sub, resize=None, short=None, spacing_cut=False, cellname
 
     # ---- MIM cap x positions: each unit's TopVia1 island over its net's pins, packed left to right -----
     units = [c for c in caps for _ in range(c.m)]
-    if drop_cap and drop_cap not in {c.name for c in caps}:
-        raise GalopError(f"{sub.name}: drop_cap={drop_cap}: no such cap (have {', '.join(c.name for c in caps)})")
     want = []
     for c in units:
         xs = [s[1] for s in stubs if s[0] == c.nets[0]] or [(cell_x0 + cell_x1) // 2]
@@ -694,11 +636,8 @@ def build_compact(sub: Sub, resize=None, short=None, spacing_cut=False, cellname
         if n not in pts:
             raise GalopError(f"{sub.name}: access asked for {n}, which is no net of the cell")
         pts[n] += [min(max(int(v), cell_x0 + 400), cell_x1 - 400) for v in xs]
-    bad = set(long_nets) - set(pts)
-    if bad:
-        raise GalopError(f"{sub.name}: long_nets {sorted(bad)}: no such net")
     sup = list(dict.fromkeys(supply.values()))
-    full = sup + [n for n in long_nets if n not in sup]
+    full = list(sup)
     span = {}
     for n in nets:
         if n in full:
@@ -734,12 +673,8 @@ def build_compact(sub: Sub, resize=None, short=None, spacing_cut=False, cellname
         via(d, 2, cx, ty[net], horizontal_below=False, horizontal_above=True)
 
     # ---- MIM caps over the channel ---------------------------------------------------------------------
-    d_real, dropped = d, False
     m4_keep = []
     for c, g in zip(units, cgeo):
-        d = d_real
-        if c.name == drop_cap and not dropped:    # planted fault: this unit drawn into a scratch design
-            d, dropped = Design(name="_dropped_cap", libname="galop"), True
         m5, mim, ox = g["m5"], g["mim"], g["ox"]
         top_net, bot_net = c.nets
         oy = min(ty[top_net], ty[bot_net]) - 300 - m5[1]
@@ -759,19 +694,6 @@ def build_compact(sub: Sub, resize=None, short=None, spacing_cut=False, cellname
         draw.stack(d, 3, 4, tvx, ty[top_net])
         m4_keep += [(g["vx"] - 190, g["vx"] + 190), (tvx - 190, tvx + 190)]
         ch1 = max(ch1, oy + m5[3] + 300, tvy + half)
-    d = d_real
-
-    # ---- planted short: vertical Metal3 at a point of a's track, along b's row to b's track if needed --
-    if short:
-        a, b = short
-        for n in (a, b):
-            if n not in ty:
-                raise GalopError(f"{sub.name}: short {a},{b}: no net {n}")
-        sx = span[a][0] + 300
-        box(d, "Metal3", sx - 100, min(ty[a], ty[b]) - 100, sx + 100, max(ty[a], ty[b]) + 100)
-        if not (span[b][0] <= sx <= span[b][1]):
-            bx = span[b][0] + 200 if sx < span[b][0] else span[b][1] - 200
-            box(d, "Metal3", min(sx, bx) - 100, ty[b] - 100, max(sx, bx) + 100, ty[b] + 100)
 
     for p in sub.ports:
         if p not in ty:

@@ -53,25 +53,22 @@ def parse_instances(text: str, top: str):
     return body, ports
 
 
-def build(text: str, top: str, order=None, short=None, fold_to=None, cell_opts=None, compact=False,
-          name_nets=False, tworow=False):
+def build(text: str, top: str, order=None, fold_to=None, compact=False, name_nets=False, tworow=False):
     """compact=True: build_compact (the line). fold_to: name of a subcell whose width sets the line's; any wider subcell is folded into bands
-    of that width (rowcell.build_folded). cell_opts: {subcell: rowcell.build keyword options} (faults)."""
+    of that width (rowcell.build_folded)."""
     if compact:
-        return build_compact(text, top, order=order, short=short, fold_to=fold_to, cell_opts=cell_opts,
-                             name_nets=name_nets, tworow=tworow)
+        return build_compact(text, top, order=order, fold_to=fold_to, name_nets=name_nets, tworow=tworow)
     insts, ports = parse_instances(text, top)
     if order:
         insts = sorted(insts, key=order)
     subs, infos, designs = {}, {}, {}
-    cell_opts = cell_opts or {}
     names = list(dict.fromkeys(s for _, _, s in insts))
     if fold_to:
         names.sort(key=lambda s: s != fold_to)     # build the reference cell first
     ref_w = None
     for s in names:
         subs[s] = rowcell.parse_cdl(text, s)
-        designs[s], infos[s] = rowcell.build(subs[s], **cell_opts.get(s, {}))
+        designs[s], infos[s] = rowcell.build(subs[s])
         w = infos[s]["box"][2] - infos[s]["box"][0]
         if s == fold_to:
             ref_w = w
@@ -83,7 +80,7 @@ def build(text: str, top: str, order=None, short=None, fold_to=None, cell_opts=N
             clear = COL_X0 + n_cols * int(np.asarray(grids.M4_V[1]).ravel()[0]) + 600
             target = ref_w
             for _ in range(20):
-                designs[s], infos[s] = rowcell.build_folded(subs[s], target, **cell_opts.get(s, {}))
+                designs[s], infos[s] = rowcell.build_folded(subs[s], target)
                 m4 = infos[s].get("m4_x")
                 if not m4 or m4[0] - infos[s]["box"][0] >= clear:
                     break
@@ -124,11 +121,6 @@ def build(text: str, top: str, order=None, short=None, fold_to=None, cell_opts=N
             raise GalopError(f"CDL of {top}: port {p} is not used by any instance")
         xend, py, xstart = pins[p][0]
         draw.label(d, "Metal3", p, xstart + 100, py - 100, xstart + 500, py + 100)
-    if short:
-        a, b = short
-        ya, yb = pins[a][0][1], pins[b][0][1]
-        xs = pins[a][0][2] + 800
-        box(d, "Metal3", xs - 100, min(ya, yb) - 100, xs + 100, max(ya, yb) + 100)
     return d, designs, dict(columns=col, height=y, width=xmax, infos=infos)
 
 
@@ -201,8 +193,7 @@ def joined_ports(text: str, top: str, sub: str) -> list:
     return sorted(out)
 
 
-def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cell_opts=None, name_nets=False,
-                  tworow=False):
+def build_compact(text: str, top: str, order=None, fold_to=None, name_nets=False, tworow=False):
     """Stack the instances like build(), but every own cell is a compact row cell (rowcell.build_compact:
     tracks only over their pins) and every multi-pin net's vertical Metal4 column is put where its pins
     are: nets are taken shortest first (by the number of cells the column passes), each at the 0.84 um
@@ -219,7 +210,6 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
     insts, ports = parse_instances(text, top)
     if order:
         insts = sorted(insts, key=order)
-    cell_opts = cell_opts or {}
     names = list(dict.fromkeys(s for _, _, s in insts))
     if fold_to:
         names.sort(key=lambda s: s != fold_to)
@@ -238,17 +228,17 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
         if tworow and ref_w and infos[fold_to].get("cap_window"):    # the stage's timing window, kept free
             extra[s] = dict(keep_free=infos[fold_to]["cap_window"])   # of MIM via stacks in every cell
         designs[s], infos[s] = rowcell.build(subs[s], compact=True, tworow=tworow, quiet=quiet[s], joined=joined[s],
-                                             **extra.get(s, {}), **cell_opts.get(s, {}))
+                                             **extra.get(s, {}))
         w = infos[s]["box"][2] - infos[s]["box"][0]
         if s == fold_to:
             ref_w = w
         elif ref_w and w > ref_w and not tworow:   # (two rows: a slightly wider stage 0 sets the line's width)
-            designs[s], infos[s] = rowcell.build_folded(subs[s], ref_w, **cell_opts.get(s, {}))
+            designs[s], infos[s] = rowcell.build_folded(subs[s], ref_w)
             folded.add(s)
     fold_w = max([ref_w or 0] + [infos[s]["box"][2] - infos[s]["box"][0] for s in infos if s not in folded])
     for s in folded:
         if s not in infos:
-            designs[s], infos[s] = rowcell.build_folded(subs[s], fold_w, **cell_opts.get(s, {}))
+            designs[s], infos[s] = rowcell.build_folded(subs[s], fold_w)
     for i, (name, nets, s) in enumerate(insts):
         if len(nets) != len(subs[s].ports):
             raise GalopError(f"CDL of {top}: {name} has {len(nets)} nets, {s} has {len(subs[s].ports)} ports")
@@ -388,7 +378,7 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
         if s in access and s not in folded:
             designs[s], infos[s] = rowcell.build(subs[s], compact=True, tworow=tworow, quiet=quiet[s], joined=joined[s],
                                                  access={p: sorted(v) for p, v in access[s].items()},
-                                                 **extra.get(s, {}), **cell_opts.get(s, {}))
+                                                 **extra.get(s, {}))
     d = Design(name=top, libname="galop")
     y = 0
     at = {}            # net -> [(y of the pin's track, span in top x, cell box x1 in top x)]
@@ -443,14 +433,6 @@ def build_compact(text: str, top: str, order=None, short=None, fold_to=None, cel
                 continue
             py, (a, b), _ = where[0]
             d.append(Text(xy=np.array([a + 150, py]), layer=["Metal3", "text"], text=n))
-    if short:
-        a_, b_ = short
-        (ya, (sa, _), _), (yb, (s0, s1), _) = at[a_][0], at[b_][0]
-        sx = sa + 300
-        box(d, "Metal3", sx - 100, min(ya, yb) - 100, sx + 100, max(ya, yb) + 100)
-        if not (s0 <= sx <= s1):
-            bx = s0 + 200 if sx < s0 else s1 - 200
-            box(d, "Metal3", min(sx, bx) - 100, yb - 100, max(sx, bx) + 100, yb + 100)
     lengths = {n: max(pin_at[(i, p)][0] for i, _, p in pins[n]) - min(pin_at[(i, p)][0] for i, _, p in pins[n])
                for n in col}
     return d, designs, dict(columns=col, height=y, width=xmax, infos=infos, column_len=lengths, straps=straps)

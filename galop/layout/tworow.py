@@ -97,15 +97,14 @@ def _weights(sub, units, find, quiet, joined, supplies):
     return out
 
 
-def order_rows(sub, resize=None, quiet=(), joined=(), conflict_w=None):
+def order_rows(sub, quiet=(), joined=(), conflict_w=None):
     """(NMOS units, PMOS units), each left to right, minimising the summed weighted x span of the nets
     over both rows plus WIDTH_WEIGHT x the wider row. Joined port pairs (op of one stage is a of the next)
     count as one net. Starts: netlist order, the wide units at the row ends, and a PMOS row sorted to sit
     over the NMOS it shares most nets with; local search then seeded simulated annealing (moves, block
     moves and swaps within a row); deterministic."""
-    resize = resize or {}
     conflict_w = CONFLICT_W if conflict_w is None else conflict_w
-    key = (repr(sub), tuple(sorted(resize.items())), tuple(sorted(quiet)), tuple(sorted(joined)), conflict_w)
+    key = (repr(sub), tuple(sorted(quiet)), tuple(sorted(joined)), conflict_w)
     if key in _CACHE:
         return tuple(list(r) for r in _CACHE[key])
     mos = [x for x in sub.devs if x.kind in ("nmos", "pmos")]
@@ -122,7 +121,7 @@ def order_rows(sub, resize=None, quiet=(), joined=(), conflict_w=None):
             root[b_] = a_
     geo = {}
     for v in mos:
-        par, px, adv = _unit_geom(v, resize)
+        par, px, adv = _unit_geom(v)
         geo[v.name] = ([(find(n), dx) for n, dx in px], adv)
     rows = [[v for v in mos for _ in range(v.m) if v.kind == k] for k in ("nmos", "pmos")]
     # the shorter row is padded with empty slots of one small device's pitch, so that whole columns can
@@ -419,35 +418,30 @@ def build(sub, **kw):
     raise GalopError(f"{sub.name}: {err}")
 
 
-def _build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_ring=None, drop_cap=None,
-           open_ring=None, quiet=(), access=None, long_nets=(), joined=(), keep_free=None, conflict_w=None):
+def _build(sub, cellname=None, quiet=(), access=None, joined=(), keep_free=None, conflict_w=None):
     """Lay out `sub` in the two-row floorplan with three channels (under the NMOS row, between the rows,
     over the PMOS row: galop.layout.tworow.channels); return (laygo2 Design, info) like
     rowcell.build_compact. A supply that a MIM plate needs gets a second track in the middle channel,
     tied to its guard ring (info['tracks'] holds the outer one, which carries the current).
     keep_free=(x0, x1): x from the cell's left edge kept free of MIM via stacks besides the chained
-    ports' own window (the line passes the stage's window, info['cap_window'], to its other cells).
-    Faults: resize={dev: factor}, short=(a, b) (Metal3 strap), spacing_cut (Metal2 0.10 um from the first
-    NMOS gate stub), drop_ring / open_ring = 'nmos' | 'pmos', drop_cap=CAP (one unit drawn into a scratch
-    design), long_nets (those tracks over the full cell width)."""
+    ports' own window (the line passes the stage's window, info['cap_window'], to its other cells)."""
     lib = templates.library()
     d = Design(name=cellname or sub.name, libname="galop")
-    resize = resize or {}
     access = access or {}
     mos = [x for x in sub.devs if x.kind in ("nmos", "pmos")]
     caps = [x for x in sub.devs if x.kind == "cmim"]
     if {v.kind for v in mos} != {"nmos", "pmos"}:
         raise GalopError(f"{sub.name}: the two-row floorplan needs NMOS and PMOS devices; use the one-row cell")
     nets = list(dict.fromkeys(list(sub.ports) + [n for x in sub.devs for n in x.nets]))
-    nrow, prow = order_rows(sub, resize, quiet, joined=tuple(joined), conflict_w=conflict_w)
-    gap_pitch = min(_unit_geom(v, resize)[2] for v in mos)
+    nrow, prow = order_rows(sub, quiet, joined=tuple(joined), conflict_w=conflict_w)
+    gap_pitch = min(_unit_geom(v)[2] for v in mos)
     supply = {k: next(v.nets[3] for v in mos if v.kind == k) for k in ("nmos", "pmos")}
     chan = channels(sub)
     mid_sup = [n for n in (supply["nmos"], supply["pmos"]) if any(n in c.nets for c in caps)]
     stubs = []     # (channel, net, x, y end at the device or ring)
 
     def params(v):
-        w = int(round(v.w * resize.get(v.name, 1.0) / 10)) * 10
+        w = int(round(v.w / 10)) * 10
         par = dict(w=templates.um(w), l=templates.um(v.l), ng=v.ng)
         return par, templates.mos_pins(par, v.kind)
 
@@ -525,17 +519,10 @@ def _build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_
         lo, hi, g = draw_mos(v, par, pins, ox, dy)
         n_lo.append(lo)
         first_gate = first_gate or g
-    if spacing_cut:      # planted fault: a Metal2 stub 0.10 um beside the first NMOS gate stub (M2.b 0.21 um)
-        gcx, gcy = first_gate
-        box(d, "Metal2", gcx + 200, gcy - 145, gcx + 400, gcy - 145 + 600)
 
     def ring(kind, y0, y1):
         X0, Y0, X1, Y1 = rx0 - RING_W, y0 - RING_W, rx1 + RING_W, y1 + RING_W
-        if kind == drop_ring:           # planted fault: no ring (same footprint)
-            if kind == "pmos":
-                box(d, "NWell", X0 - NW_ENC, Y0 - NW_ENC, X1 + NW_ENC, Y1 + NW_ENC)
-            return X0, Y0, X1, Y1
-        draw.ring(d, rx0, y0, rx1, y1, kind="p" if kind == "nmos" else "n", gap=1000 if kind == open_ring else 0)
+        draw.ring(d, rx0, y0, rx1, y1, kind="p" if kind == "nmos" else "n")
         if kind == "pmos":
             box(d, "NWell", X0 - NW_ENC, Y0 - NW_ENC, X1 + NW_ENC, Y1 + NW_ENC)
         return X0, Y0, X1, Y1
@@ -547,8 +534,6 @@ def _build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_
 
     def ring_stubs(kind, ch, y_side):
         """Via1 on a ring side and a Metal2 stub to the supply's track in channel ch."""
-        if kind == drop_ring:
-            return
         for cx in ring_x:
             if any(abs(cx - s[2]) < grids.M2_MIN_PITCH for s in stubs if s[0] == ch):
                 continue
@@ -569,8 +554,6 @@ def _build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_
 
     # ---- MIM cap x: each unit's TopVia1 island over its net's pins, packed left to right ---------------
     units = [c for c in caps for _ in range(c.m)]
-    if drop_cap and drop_cap not in {c.name for c in caps}:
-        raise GalopError(f"{sub.name}: drop_cap={drop_cap}: no such cap (have {', '.join(c.name for c in caps)})")
     pin_x = [(n, x_) for _, n, x_, _ in stubs] + pstub_x
     want = []
     for c in units:
@@ -610,12 +593,9 @@ def _build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_
         if n not in home:
             raise GalopError(f"{sub.name}: access asked for {n}, which is no net of the cell")
         pts[home[n]] += [min(max(int(v), cell_x0 + 400), cell_x1 - 400) for v in xs]
-    bad = set(long_nets) - set(home)
-    if bad:
-        raise GalopError(f"{sub.name}: long_nets {sorted(bad)}: no such net")
     span = {}
     for k, xs in pts.items():
-        if k[1] in supply.values() or k[1] in long_nets:
+        if k[1] in supply.values():
             span[k] = (cell_x0, cell_x1)
         elif xs:
             a_, b_ = min(xs) - 145, max(xs) + 145
@@ -699,13 +679,9 @@ def _build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_
         via(d, 2, cx, y, horizontal_below=False, horizontal_above=True)
 
     # ---- MIM caps over the middle channel --------------------------------------------------------------
-    d_real, dropped = d, False
     m4_keep = []
     ch1 = max([ty[k] for k in ty if k[0] == "p"] + [pbox[3] + NW_ENC]) + grids.M3_W // 2 + 110
     for c, g in zip(units, cgeo):
-        d = d_real
-        if c.name == drop_cap and not dropped:     # planted fault: this unit drawn into a scratch design
-            d, dropped = Design(name="_dropped_cap", libname="galop"), True
         m5, mim, ox = g["m5"], g["mim"], g["ox"]
         yt, yb = ty[("mid", c.nets[0])], ty[("mid", c.nets[1])]
         oy = min(yt, yb) - 300 - m5[1]
@@ -724,20 +700,9 @@ def _build(sub, resize=None, short=None, spacing_cut=False, cellname=None, drop_
         draw.stack(d, 3, 4, tvx, yt)
         m4_keep += [(g["vx"] - 190, g["vx"] + 190), (tvx - 190, tvx + 190)]
         ch1 = max(ch1, oy + m5[3] + 300, tvy + half)
-    d = d_real
 
     tracks = {n: ty[home[n]] for n in home if home[n] in ty}
     spans = {n: span[home[n]] for n in tracks}
-    if short:       # planted short: vertical Metal3 at a point of a's track, along b's row if needed
-        a, b = short
-        for n in (a, b):
-            if n not in tracks:
-                raise GalopError(f"{sub.name}: short {a},{b}: no net {n}")
-        sx = spans[a][0] + 300
-        box(d, "Metal3", sx - 100, min(tracks[a], tracks[b]) - 100, sx + 100, max(tracks[a], tracks[b]) + 100)
-        if not (spans[b][0] <= sx <= spans[b][1]):
-            bx = spans[b][0] + 200 if sx < spans[b][0] else spans[b][1] - 200
-            box(d, "Metal3", min(sx, bx) - 100, tracks[b] - 100, max(sx, bx) + 100, tracks[b] + 100)
     for p in sub.ports:
         if p not in tracks:
             raise GalopError(f"{sub.name}: port {p} is used by no device")
