@@ -12,12 +12,12 @@ N     ?= 500
 # `make`. A bench exits 1 only on a miss that spec/unmet.csv does not hold (galop.unmet.gate), so the run
 # goes on past a listed miss; `make test` and `make` always end with the unmet list and the sign-off table
 # (galop.unmet), which fail on any of the list's four rules (README, "The unmet list").
-TEST_TARGETS := sim-ci
-ALL_TARGETS := sim mc
+TEST_TARGETS := sim-ci line-faults
+ALL_TARGETS := sim mc line-faults
 SETUP_TARGETS :=
 -include $(sort $(wildcard mk/*.mk))
 
-.PHONY: all all-steps setup refs refs-check hand hand-short sim sim-short sim-ci line-codes mc mc-groups segment-fit \
+.PHONY: all all-steps setup refs refs-check hand hand-short sim sim-short sim-ci line-faults line-codes mc mc-groups segment-fit \
 	stage-floor diff-probe signoff unmet unmet-full test test-steps failed-steps pytest clean records-clean
 
 # The main job: every full form, then the unmet list in its full form (writes docs/signoff_full.json when
@@ -87,15 +87,20 @@ records-clean:
 clean:
 	rm -rf build
 
-# Line benches (issue 3, in progress): ring table + SAR + pulse edges + Monte Carlo + planted fault.
+# Line benches (issue 3, in progress): ring table + SAR + pulse edges + Monte Carlo; the planted fault in line-faults.
 sim:
 	$(PY) -m galop.line_bench --form full
 sim-short:
 	$(PY) -m galop.line_bench --form short
 # CI form: the committed SAR codes (tests/cases/line_cal_codes.csv, refreshed by `make sim-short line-codes`)
-# checked against their neighbours, then pulses, Monte Carlo and the planted fault at those codes
+# checked against their neighbours, then pulses and Monte Carlo at those codes
 sim-ci:
 	$(PY) -m galop.line_bench --form ci
+# planted faults (galop/faults.py): deliberate test bugs in tests/faults/, each a patch applied to a copy of the
+# sources under build/faults/<name>/ where the product's own bench runs; line_starve: stage 10's starve devices at
+# half width, the line bench's cheap CI form (4.05 GHz, nominal die) must FAIL edge_mismatch and edge30_error
+line-faults:
+	$(PY) -m galop.faults line_starve
 line-codes:
 	$(PY) -m galop.line_bench --save-codes
 # DAC/cap-bank sizing aid: ring at the segment ends, fit td = a + b/I, scan nbase/unit current/cap

@@ -308,8 +308,7 @@ def driver_vpp_mv(form: str, ch: float, gain: int = 7, run_missing=True) -> tupl
 def driver_standby_na(form: str, run_missing=True) -> tuple:
     f = FORMS[form]
     p = need(BUILD / "driver" / "leakage.json", f["driver_target"], run_missing)
-    r = next((x for x in _json(p).get("rows", []) if (x.get("corner"), x.get("temp")) == CORNER
-              and not x.get("short_stack")), None)
+    r = next((x for x in _json(p).get("rows", []) if (x.get("corner"), x.get("temp")) == CORNER), None)
     if r is None:
         raise GalopError(f"{p}: no {CORNER[0]}/{CORNER[1]}C standby row; rerun `make {f['driver_target']}`")
     return 1e3 * float(r["stby_ua"]), _src(p)

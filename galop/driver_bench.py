@@ -1,6 +1,9 @@
 """Output driver benches (issue 6): gain steps, peak output, standby leakage and energy per pulse.
 
-  python -m galop.driver_bench --form short    CI: tt/27, ss/0, ff/85 x 3 channels + leakage + planted fault
+  python -m galop.driver_bench --form short    CI: tt/27, ss/0, ff/85 x 3 channels + leakage + the tile's standby
+  python -m galop.driver_bench --form short --only gain --corners tt27 --channels 4.05
+                                               a cheap form: only the parts named (gain, leak, tile), at those
+                                               corners and channels (what a planted fault's copy needs)
   python -m galop.driver_bench --form full     `make driver-sim`: also sf/27 and fs/27, plot into cells/driver/
   python -m galop.driver_bench --calibrate     fit of the per-setting CAL factors at tt/27 C, 4.05 GHz
 
@@ -20,15 +23,15 @@ Driver standby check (both must hold at tt/27 C, the row's typical condition; ss
     devices leak 4.7x less than one (galop/driver_sizing.py); the drain junctions of the low output are
     not cut, so the stage as a whole must at least halve. This is the driver's own design check, not a
     tile row: the tile's 10 uA row cannot see the driver's stacks (nanoamperes).
-Planted faults (both forms; --fault runs them alone):
-  * every leg's PMOS enable device shorted drain to source (template option short_stack): the driver's
-    standby check must FAIL (the tile row cannot: 9 -> 13 nA);
-  * the TILE fault: every standby device of the line's bias DAC shorted (cells/starve_bias option
-    short_enable): the line + bias DAC + driver in standby (a lower bound of the tile's standby current)
-    must FAIL the standby_leakage row at every channel's calibrated code at tt/27 C, and pass it without
-    the fault (check fault:tile_standby_stack_short; "the tile's standby" below);
-  * legs 5-7 open (template option open_legs): gain_steps and peak_output must both FAIL.
-Exit code 1 if a check fails or a planted fault is not caught, unless spec/unmet.csv holds it.
+The tile's standby (check driver:tile_standby_<form>): the line + bias DAC + driver in standby, a lower bound of
+the tile's standby current, must pass the standby_leakage row at every channel's calibrated code at tt/27 C.
+Planted faults: patches applied to a copy of the sources (tests/faults/, galop/faults.py runs this bench's cheap
+form in the copy; the templates and this bench have no fault options):
+  * driver_stack: every leg's PMOS enable device shorted drain to source: the driver's standby check must FAIL
+    (the tile row cannot: 9 -> 13 nA);
+  * tile_stack: every standby device of the line's bias DAC shorted: the tile's standby lower bound must FAIL;
+  * driver_open_legs: legs 5-7 open: gain_steps and peak_output must both FAIL.
+Exit code 1 if a check fails, unless spec/unmet.csv holds it.
 """
 import argparse
 import functools
@@ -70,11 +73,11 @@ def drawable_sizes() -> dict:
     return s
 
 
-def cell(sim=True, short_stack=False, open_legs=()) -> str:
-    """The driver netlist (sim: X-prefixed kit devices; else CDL for LVS); faults as template options.
-    Sizes: drawable_sizes() (simulation and layout use the same, drawable, widths)."""
-    return netlist.render("driver/driver.sp.j2", name=NAME, X="X" if sim else "", s=drawable_sizes(),
-                          short_stack=short_stack, open_legs=tuple(open_legs))
+def cell(sim=True) -> str:
+    """The driver netlist (sim: X-prefixed kit devices; else CDL for LVS); no fault options (the planted
+    faults are patches on a copy, tests/faults/driver_*.patch). Sizes: drawable_sizes() (simulation and layout
+    use the same, drawable, widths)."""
+    return netlist.render("driver/driver.sp.j2", name=NAME, X="X" if sim else "", s=drawable_sizes())
 
 
 # ------------------------------------------------------------------------------------------------ the pad
@@ -352,10 +355,10 @@ def pad_load(pad: dict, f_ghz: float) -> tuple:
 # The driver's own output stage leaks nanoamperes against the tile's 10 uA row, so no fault of its stacks can
 # move the row (a shorted stack: 9.2 -> 12.5 nA at tt/27 C). The tile's standby current that a stack DOES cut
 # is the line's bias DAC: 59-111 uA static when enabled, cut in standby by one PMOS MPE<i> stacked on each
-# selected code leg (cells/starve_bias). The planted tile fault is therefore that stack shorted (template
-# option short_enable on the bias cell): the line with its bias DAC and the driver into the kit pad, both in
+# selected code leg (cells/starve_bias). The planted tile fault is therefore that stack shorted (a patch on a
+# copy, tests/faults/tile_stack.patch): the line with its bias DAC and the driver into the kit pad, both in
 # standby at the calibrated code of each channel (cells/driver/tb_tile_standby.sp.j2), must then FAIL the
-# standby_leakage row, and pass it without the fault. The deck holds a part of the tile only (no combiners,
+# standby_leakage row; without it the product passes it (check driver:tile_standby_<form>). The deck holds a part of the tile only (no combiners,
 # XOR or digital), so its sum is a lower bound: enough to FAIL the row, never a PASS record of it.
 CODES_CASE = CELLS.parent / "tests" / "cases" / "line_cal_codes.csv"
 TILE_LEAK_AT = ("tt", 27)          # the row's condition: standby asserted, tt 27 C (typical)
@@ -375,26 +378,22 @@ def cal_codes(corner: str, temp: int, path=None) -> dict:
     return out
 
 
-def line_netlist(short_enable: bool = False) -> str:
-    """galop.netlist.line32() with the bias DAC's planted fault option (equal to it without the fault)."""
-    from .sizing import SIZES
-    cellt = netlist.delay_cell(p=SIZES) + netlist.delay_cell("galop_delay_cell_mux", p=SIZES, mux=True)
-    bias = netlist.render("starve_bias/starve_bias.sp.j2", X="X", p=SIZES, short_enable=short_enable)
-    return netlist.render("line32/line32.sp.j2", cell=cellt, cell_fault="", bias=bias, X="X", p=SIZES,
-                          starve_stage=-1)
+def line_netlist() -> str:
+    """The line with its bias DAC as the tile holds it (galop.netlist.line32())."""
+    return netlist.line32()
 
 
 def tile_standby_job(job) -> dict:
-    """job = (corner, temp, tag, fault[, active]): standby currents (uA) at each channel's calibrated code;
-    active (not with the fault): also the line supply's static current with the bias DAC on, line quiet."""
-    corner, temp, tag, fault = job[:4]
-    active = bool(job[4]) if len(job) > 4 and not fault else False
+    """job = (corner, temp, tag[, active]): standby currents (uA) at each channel's calibrated code;
+    active: also the line supply's static current with the bias DAC on, line quiet."""
+    corner, temp, tag = job[:3]
+    active = bool(job[3]) if len(job) > 3 else False
     pdk.check_corner(corner)
     codes = cal_codes(corner, temp)
-    d = pdk.prepare_run_dir(OUT / "run" / tag / f"tile_standby_{corner}_{temp}{'_fault' if fault else ''}")
+    d = pdk.prepare_run_dir(OUT / "run" / tag / f"tile_standby_{corner}_{temp}")
     txt = netlist.render("driver/tb_tile_standby.sp.j2", libs=pdk.model_libs(corner) + pad_libs(corner),
-                         temp=temp, corner=corner, fault=fault, active=active, kit_spi=kit_pad_spice(),
-                         line=line_netlist(fault),
+                         temp=temp, corner=corner, active=active, kit_spi=kit_pad_spice(),
+                         line=line_netlist(),
                          driver=cell(), name=NAME, vdd=dz.VDD, iovdd=kit_iovdd(), rl=dz.RL,
                          code_bits=[[(codes[f] >> i) & 1 for i in range(8)] for f in CHANNELS_GHZ])
     (d / "tb.sp").write_text(txt)
@@ -410,49 +409,38 @@ def tile_standby_job(job) -> dict:
             if f"iact_{k}" not in m:
                 raise GalopError(f"{d / 'tb.sp'}: value iact_{k} missing; see tb.log")
             rows[-1]["active_static_ua"] = m[f"iact_{k}"] * 1e6    # bias DAC on, line quiet (pm = 1, clock low)
-    return dict(corner=corner, temp=temp, fault=fault, rows=rows)
+    return dict(corner=corner, temp=temp, rows=rows)
 
 
-def tile_standby_check(nominal: dict, fault: dict, row) -> dict:
-    """The planted bias-stack fault against the standby_leakage row (`row`: spec row): caught when the fault's
-    lower bound FAILS the row at every channel's code while the fault-free lower bound passes it."""
-    nom_ok = all(row.passes(r["sum_ua"]) for r in nominal["rows"])
-    fail_all = all(not row.passes(r["sum_ua"]) for r in fault["rows"])
-    return dict(nominal_pass=nom_ok, fault_fails_row=fail_all, caught=nom_ok and fail_all,
-                nominal_max_ua=max(r["sum_ua"] for r in nominal["rows"]),
-                fault_min_ua=min(r["sum_ua"] for r in fault["rows"]), limit_ua=row.limit)
+def tile_standby_check(run: dict, row) -> dict:
+    """The tile's standby lower bound (one tile_standby_job result) against the standby_leakage row (`row`: spec
+    row): it passes when the lower bound passes the row at every channel's code (a lower bound can only FAIL the
+    row, never be a PASS record of it: this is a check, not a row record)."""
+    ok = all(row.passes(r["sum_ua"]) for r in run["rows"])
+    return dict(passed=ok, fails_all=all(not row.passes(r["sum_ua"]) for r in run["rows"]),
+                max_ua=max(r["sum_ua"] for r in run["rows"]), min_ua=min(r["sum_ua"] for r in run["rows"]),
+                limit_ua=row.limit)
 
 
-def run_tile_fault(spec, corners=(TILE_LEAK_AT,), tag="tile") -> dict:
-    """Tile standby lower bound with and without the bias-stack fault; check fault:tile_standby_stack_short
-    at the row's condition (tt/27 C); other corners reported."""
-    jobs = [(c, t, tag, f) for c, t in corners for f in (False, True)]
-    res = ngspice.run_many(tile_standby_job, jobs)
-    by = {(r["corner"], r["temp"], r["fault"]): r for r in res}
-    chk = tile_standby_check(by[TILE_LEAK_AT + (False,)], by[TILE_LEAK_AT + (True,)], spec["standby_leakage"])
-    tile_report(res, chk, spec)
-    return chk
-
-
-def tile_report(res: list, chk: dict, spec) -> None:
-    """Print and write the tile standby runs (build/driver/tile_standby.json) and the fault's check record."""
+def tile_report(res: list, chk: dict, spec, form: str) -> None:
+    """Print and write the tile standby runs (build/driver/tile_standby.json) and the check record."""
     c, t = TILE_LEAK_AT
     for r in res:
         for x in r["rows"]:
-            print(f"tile standby {r['corner']}/{r['temp']}C{' FAULT' if r['fault'] else '      '} {x['f_ghz']} GHz "
+            print(f"tile standby {r['corner']}/{r['temp']}C {x['f_ghz']} GHz "
                   f"code {x['code']:3d}: line+bias {x['line_bias_ua'] * 1e3:9.2f} nA, "
                   f"driver {x['driver_ua'] * 1e3:6.2f} nA,"
                   f" sum {x['sum_ua']:8.4f} uA (row <= {spec['standby_leakage'].limit:g} uA: "
                   f"{'PASS' if spec['standby_leakage'].passes(x['sum_ua']) else 'FAIL'})")
     (OUT / "tile_standby.json").write_text(json.dumps(dict(
         note="line + bias DAC + driver in standby (a lower bound of the tile's standby current: combiners, XOR "
-             "and digital are not in the deck); fault = every bias-DAC standby device MPE<i> shorted",
-        check=chk, runs=res), indent=1))
-    note = (f"{c}/{t}C, calibrated codes: fault-free lower bound <= {chk['nominal_max_ua']:.4f} uA, with the bias "
-            f"DAC's standby stack shorted >= {chk['fault_min_ua']:.2f} uA against the row's {chk['limit_ua']:g} uA")
-    records.check("fault:tile_standby_stack_short", chk["caught"], measured=chk["fault_min_ua"], note=note)
-    print(f"planted tile fault (bias-DAC standby stack shorted): {note} -> "
-          f"{'caught (standby_leakage FAILS)' if chk['caught'] else 'NOT caught'}")
+             "and digital are not in the deck)", check=chk, runs=res), indent=1))
+    note = (f"{c}/{t}C, calibrated codes: lower bound {chk['min_ua']:.4f} .. {chk['max_ua']:.4f} uA over the "
+            f"channels against the row's {chk['limit_ua']:g} uA ("
+            + ("passes at every code" if chk["passed"] else "FAILS at every code" if chk["fails_all"]
+               else "fails at some code") + ")")
+    records.check(f"driver:tile_standby_{form}", chk["passed"], measured=chk["max_ua"], note=note)
+    print(f"tile standby (lower bound): {note} -> {'PASS' if chk['passed'] else 'FAIL'}")
     for r in res:
         for x in r["rows"]:
             if "active_static_ua" in x:
@@ -537,11 +525,10 @@ def burst_pwl(f_ghz: float, t0_ns=0.2) -> tuple:
 
 def gain_job(job) -> dict:
     """All 8 gain settings at one (corner, temp, channel): Vpp at the 50 ohm load and supply energy.
-    job = (corner, temp, f_ghz, tag, wave[, open_legs[, cell_text]]); cell_text replaces the schematic
+    job = (corner, temp, f_ghz, tag, wave[, cell_text]); cell_text replaces the schematic
     cell (galop.driver_pex passes the extracted netlist, same subckt name and port order)."""
     corner, temp, f_ghz, tag, wave = job[:5]
-    open_legs = job[5] if len(job) > 5 else ()
-    text = job[6] if len(job) > 6 else None       # another view of the cell (extracted netlist text)
+    text = job[5] if len(job) > 5 else None       # another view of the cell (extracted netlist text)
     pdk.check_corner(corner)
     d = pdk.prepare_run_dir(OUT / "run" / tag / f"gain_{corner}_{temp}_{f_ghz}")
     pwl, n, t_end = burst_pwl(f_ghz)
@@ -549,7 +536,7 @@ def gain_job(job) -> dict:
     pad = pad_job((corner, temp, d))                  # the pad's admittance at this corner, measured here
     c_pad, r_pad = pad_load(pad, f_ghz)
     txt = netlist.render("driver/tb_gain.sp.j2", libs=pdk.model_libs(corner), temp=temp,
-                         cell=text or cell(open_legs=open_legs),
+                         cell=text or cell(),
                          name=NAME, vdd=dz.VDD, corner=corner, f_ghz=f_ghz, tr_ps=TR_PS, ncyc=n, pwl=pwl,
                          cpad_pf=f"{c_pad:.5g}", rpad=f"{r_pad:.5g}", rl=dz.RL, tstep="2p",
                          tstop=f"{t_end + 0.8:.3f}n", t_from=f"{0.2 + 0.5:.3f}n", t_to=f"{t_end + 0.1:.3f}n",
@@ -568,16 +555,16 @@ def gain_job(job) -> dict:
 
 def leak_job(job) -> dict:
     """Rest currents (standby and active idle) of the driver at (corner, temp)."""
-    corner, temp, tag, short_stack = job
+    corner, temp, tag = job
     pdk.check_corner(corner)
-    d = pdk.prepare_run_dir(OUT / "run" / tag / f"leak_{corner}_{temp}{'_fault' if short_stack else ''}")
+    d = pdk.prepare_run_dir(OUT / "run" / tag / f"leak_{corner}_{temp}")
     txt = netlist.render("driver/tb_leak.sp.j2", libs=pdk.model_libs(corner) + pad_libs(corner), temp=temp,
-                         cell=cell(short_stack=short_stack), name=NAME, vdd=dz.VDD, corner=corner,
+                         cell=cell(), name=NAME, vdd=dz.VDD, corner=corner,
                          kit_spi=kit_pad_spice(), iovdd=kit_iovdd(), rl=dz.RL)
     (d / "tb.sp").write_text(txt)
     m = ngspice.run_deck(d / "tb.sp")["meas"]
     try:
-        r = dict(corner=corner, temp=temp, short_stack=short_stack,
+        r = dict(corner=corner, temp=temp,
                  stby_ua=(m["ileak_dd"] + m["ileak_ddo"]) * 1e6, stby_out_ua=m["ileak_ddo"] * 1e6,
                  idle_ua=(m["iidle_dd"] + m["iidle_ddo"]) * 1e6, idle_out_ua=m["iidle_ddo"] * 1e6,
                  stby_pad_io_ua=m["ileak_io"] * 1e6)
@@ -702,7 +689,10 @@ def calibrate() -> int:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--form", choices=("short", "full"), default="short")
-    ap.add_argument("--fault", action="store_true", help="run only the planted fault (shorted stack)")
+    ap.add_argument("--only", default="gain,leak,tile",
+                    help="parts to run (comma-separated: gain, leak, tile; a cheap form runs fewer)")
+    ap.add_argument("--corners", default=None, help="e.g. tt27,ss0 (default: the form's corners)")
+    ap.add_argument("--channels", default=None, help="gain decks at these channels only (GHz, comma-separated)")
     ap.add_argument("--calibrate", action="store_true")
     a = ap.parse_args(argv)
     t0 = time.time()
@@ -710,73 +700,36 @@ def main(argv=None) -> int:
         if a.calibrate:
             return calibrate()
         OUT.mkdir(parents=True, exist_ok=True)
-        if a.fault:
-            spec = load_spec()
-            run_fault(driver_budget(spec=spec)[1])
-            run_gain_fault(spec)
-            run_tile_fault(spec)
-            ck = records.read_checks()
-            return unmet.gate([n for n in FAULT_CHECKS if not ck[n]["passed"]], who="driver faults")
-        return run(a.form, t0)
+        parts = {p.strip() for p in a.only.split(",") if p.strip()}
+        if not parts or parts - {"gain", "leak", "tile"}:
+            raise GalopError(f"--only {a.only}: name parts from gain, leak, tile")
+        corners = None
+        if a.corners:
+            corners = []
+            for k in a.corners.split(","):
+                c, t = k[:2], int(k[2:])
+                pdk.check_corner(c, "--corners")
+                corners.append((c, t))
+        chans = None if a.channels is None else [float(x) for x in a.channels.split(",")]
+        if chans and set(chans) - set(CHANNELS_GHZ):
+            raise GalopError(f"--channels {a.channels}: use channels of {CHANNELS_GHZ}")
+        return run(a.form, t0, parts, corners, chans)
     except GalopError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
 
 
-GAIN_FAULT_LEGS = (5, 6, 7)   # (6, 7) left 315 mVpp once the enables were made stiff (peak +12 %)
-
-
-def run_gain_fault(spec) -> int:
-    """Planted fault for gain_steps and peak_output: legs 6 and 7 open (enables tied off), tt/27 C,
-    4.05 GHz. Both checks must FAIL."""
-    r = gain_job(("tt", 27, 4.05, "fault_gain", False, GAIN_FAULT_LEGS))
-    chk = gain_check([r])
-    ok_g = spec["gain_steps"].passes(chk["step_err_db"]) and chk["monotonic"]
-    ok_p = spec["peak_output"].passes(chk["peak_mvpp"])
-    (OUT / "fault_gain.json").write_text(json.dumps(dict(chk, open_legs=GAIN_FAULT_LEGS, row=r), indent=1))
-    print(f"planted fault (legs {GAIN_FAULT_LEGS} open), tt/27C 4.05 GHz: step error {chk['step_err_db']:.2f} dB, "
-          f"monotonic={chk['monotonic']} -> gain_steps {'PASS' if ok_g else 'FAIL'}; peak {chk['peak_mvpp']:.0f} "
-          f"mVpp -> peak_output {'PASS' if ok_p else 'FAIL'}")
-    records.check("fault:driver_open_legs", not (ok_g or ok_p), measured=chk["peak_mvpp"],
-                  note=f"legs {GAIN_FAULT_LEGS} open, tt/27C 4.05 GHz: step error {chk['step_err_db']:.2f} dB, "
-                       f"peak {chk['peak_mvpp']:.0f} mVpp")
-    if ok_g or ok_p:
-        print("driver: open-leg fault NOT caught by " + " and ".join(
-            n for n, ok in (("gain_steps", ok_g), ("peak_output", ok_p)) if ok), file=sys.stderr)
-        return 1
-    print("driver: open-leg fault caught (gain_steps and peak_output FAIL as they must)")
-    return 0
-
-
-FAULT_CHECKS = ("fault:driver_open_legs", "fault:driver_stack_short_own_check", "fault:tile_standby_stack_short")
-
-
-def run_fault(budget_ua: float) -> int:
-    """Planted fault: shorted stacked PMOS enable devices; the driver's standby check must FAIL."""
-    rows = ngspice.run_many(leak_job, [(c, tc, "fault", True) for c, tc in sorted({BUDGET_AT, CUT_AT})])
-    r = dict(leak_check(rows, budget_ua), rows=rows)
-    (OUT / "fault.json").write_text(json.dumps(r, indent=1))
-    print(leak_text(r, "planted fault (shorted stacked PMOS enable devices)"))
-    records.check("fault:driver_stack_short_own_check", r["status"] != "PASS",
-                  note="shorted stacked PMOS enable devices against the driver's own standby check (the tile's "
-                       f"standby_leakage row cannot see it: {r['stby_ua'] * 1e3:.1f} nA against 10 uA)")
-    if r["status"] == "PASS":
-        print("driver: planted fault NOT caught by the standby leakage check", file=sys.stderr)
-        return 1
-    print("driver: planted fault caught (standby leakage check FAILS as it must)")
-    return 0
-
-
-def run(form: str, t0: float) -> int:
-    corners = SHORT_CORNERS if form == "short" else FULL_CORNERS
+def run(form: str, t0: float, parts=("gain", "leak", "tile"), corners=None, chans=None) -> int:
+    corners = corners or (SHORT_CORNERS if form == "short" else FULL_CORNERS)
+    chans = chans or CHANNELS_GHZ
     spec = load_spec()
     e_alloc, leak_alloc = driver_budget(spec=spec)        # docs/tile_budget.md (sums to the rows, or an error)
     extracted_pad()                                       # once, before the pool (cached per kit GDS)
-    gjobs = [(c, t, f, form, (c, t, f) == ("tt", 27, 4.05)) for c, t in corners for f in CHANNELS_GHZ]
-    ljobs = [(c, t, form, False) for c, t in corners]
-    # the tile's standby with and without the bias-stack fault: tt/27 (the row) in CI, the short corners in full
+    gjobs = [(c, t, f, form, (c, t, f) == ("tt", 27, 4.05)) for c, t in corners for f in chans] if "gain" in parts else []
+    ljobs = [(c, t, form) for c, t in corners] if "leak" in parts else []
+    # the tile's standby: tt/27 (the row) in CI, the short corners in full
     tcorners = [TILE_LEAK_AT] if form == "short" else [x for x in SHORT_CORNERS]
-    tjobs = [(c, t, f"tile_{form}", f, form == "full") for c, t in tcorners for f in (False, True)]
+    tjobs = [(c, t, f"tile_{form}", form == "full") for c, t in tcorners] if "tile" in parts else []
     print(f"driver ({form}): {len(gjobs)} gain decks (8 settings each) + {len(ljobs)} leakage decks + "
           f"{len(tjobs)} tile standby decks on {ngspice.workers()} workers", flush=True)
     alljobs = [("t", j) for j in tjobs] + [("g", j) for j in gjobs] + [("l", j) for j in ljobs]
@@ -786,7 +739,7 @@ def run(form: str, t0: float) -> int:
     recs = []
     summary = []
     print(f"{'corner':8s} {'peak mVpp (3.45/4.05/4.65)':28s} {'step err dB':>11s} {'mono':>5s}  E@g7 pJ")
-    for c, t in corners:
+    for c, t in (corners if gain else []):
         res = [r for r in gain if (r["corner"], r["temp"]) == (c, t)]
         chk = gain_check(res)
         note = ("monotonic" if chk["monotonic"] else "NOT monotonic") + \
@@ -805,67 +758,66 @@ def run(form: str, t0: float) -> int:
         ens = " / ".join(f"{r['energy_pj'][7]:.2f}" for r in res)
         print(f"{c + '/' + str(t):8s} {peaks:28s} {chk['step_err_db']:11.2f} {str(chk['monotonic']):>5s}  {ens}")
         summary.append(dict(corner=c, temp=t, **chk))
-    pads = [dict(corner=r["corner"], temp=r["temp"], f_ghz=r["f_ghz"], c_pf=r["pad_c_pf"], r_ohm=r["pad_r_ohm"],
-                 c_kit_schematic_pf=r["pad_sch_c_pf"]) for r in gain]
-    (OUT / f"pad_{form}.json").write_text(json.dumps(dict(
-        note="the gain bench's pad: C || R = admittance of the kit pad layout (Magic) + kit bondpad PCell, AC at "
-             f"the pad's DC level {PAD_VBIAS} V (cells/driver/tb_pad.sp.j2); c_kit_schematic_pf: the kit's "
-             "schematic netlist alone (no wiring)", extraction=extracted_pad(), rows=pads), indent=1))
-    for r in pads:
-        print(f"  pad at {r['corner']}/{r['temp']}C {r['f_ghz']} GHz: {r['c_pf']:.3f} pF || {r['r_ohm']:.0f} ohm "
-              f"(kit schematic alone {r['c_kit_schematic_pf']:.3f} pF)")
-    for r in gain:
-        print(f"  {r['corner']}/{r['temp']}C {r['f_ghz']} GHz Vpp(mV) by setting: "
-              + " ".join(f"{v:.0f}" for v in r["vpp_mv"]) + "  steps(dB): "
-              + " ".join(f"{s:.2f}" for s in r["steps_db"]))
-    # energy: the driver's share of the tile's energy_per_pulse row
-    en = [dict(corner=r["corner"], temp=r["temp"], f_ghz=r["f_ghz"], energy_pj_by_setting=r["energy_pj"],
-               energy_pj_max_gain=r["energy_pj"][7], burst_ns=BURST_NS) for r in gain]
-    worst_e = worst_energy(en)
-    (OUT / "energy.json").write_text(json.dumps(dict(
-        note="driver's share only (supply charge of vdd + vddo over one ~2 ns pulse and its tail); the tile "
-             "row energy_per_pulse is summed later", tile_limit_pj=spec["energy_per_pulse"].limit,
-        allocation_pj=e_alloc, worst_pj=worst_e, rows=en), indent=1))
-    print(f"energy per pulse (driver share, max gain): worst {worst_e:.2f} pJ against the driver's {e_alloc:g} pJ "
-          f"of the tile's {spec['energy_per_pulse'].limit:g} pJ (docs/tile_budget.md)")
-    records.check(f"driver:energy_share_{form}", energy_ok(worst_e, e_alloc), measured=worst_e,
-                  note=f"driver's energy per pulse at max gain, worst corner and channel, <= {e_alloc:g} pJ "
-                       "(its allocation in docs/tile_budget.md)")
-    if not energy_ok(worst_e, e_alloc):
-        fails.append(f"energy: driver {worst_e:.2f} pJ > its allocation {e_alloc:g} pJ (docs/tile_budget.md)")
-    # leakage: the driver's share of the tile's standby_leakage row
-    chk = leak_check(leak, leak_alloc)
-    (OUT / "leakage.json").write_text(json.dumps(dict(
-        note="driver's share only (vdd + vddo at rest, standby); the tile row standby_leakage is summed "
-             "later; the driver budget and the standby cut are checked at tt/27 C, others reported",
-        tile_limit_ua=spec["standby_leakage"].limit, check=chk, rows=leak), indent=1))
-    for r in leak:
-        print(f"leakage {r['corner']}/{r['temp']}C: standby {r['stby_ua'] * 1e3:.2f} nA "
-              f"(output stage {r['stby_out_ua'] * 1e3:.2f} nA), active idle {r['idle_ua'] * 1e3:.2f} nA "
-              f"(output stage {r['idle_out_ua'] * 1e3:.2f} nA), output-stage cut {r['stack_cut']:.1f}x")
-    print(leak_text(chk, "driver"))
-    records.check(f"driver:standby_share_{form}", chk["status"] == "PASS", note=leak_text(chk, "driver")[:300])
-    if chk["status"] != "PASS":
-        fails.append(leak_text(chk, "standby leakage (driver)"))
-    (OUT / f"gain_{form}.json").write_text(json.dumps(dict(summary=summary, rows=gain), indent=1))
-    records.write("driver", recs)
-    plot(gain, OUT / f"gain_vs_setting_{form}.png")
-    if form == "full":
-        shutil.copyfile(OUT / "gain_vs_setting_full.png", CELLS / "driver" / "gain_vs_setting.png")
-    # the tile's standby: lower bound with and without the bias-stack fault (planted tile fault)
-    by = {(r["corner"], r["temp"], r["fault"]): r for r in tile}
-    tchk = tile_standby_check(by[TILE_LEAK_AT + (False,)], by[TILE_LEAK_AT + (True,)], spec["standby_leakage"])
-    tile_report(tile, tchk, spec)
-    run_fault(leak_alloc)
-    run_gain_fault(spec)          # planted faults, both forms: their verdicts are check records
+    if gain:        # the pad; energy: the driver's share of the tile's energy_per_pulse row
+        pads = [dict(corner=r["corner"], temp=r["temp"], f_ghz=r["f_ghz"], c_pf=r["pad_c_pf"], r_ohm=r["pad_r_ohm"],
+                     c_kit_schematic_pf=r["pad_sch_c_pf"]) for r in gain]
+        (OUT / f"pad_{form}.json").write_text(json.dumps(dict(
+            note="the gain bench's pad: C || R = admittance of the kit pad layout (Magic) + kit bondpad PCell, AC at "
+                 f"the pad's DC level {PAD_VBIAS} V (cells/driver/tb_pad.sp.j2); c_kit_schematic_pf: the kit's "
+                 "schematic netlist alone (no wiring)", extraction=extracted_pad(), rows=pads), indent=1))
+        for r in pads:
+            print(f"  pad at {r['corner']}/{r['temp']}C {r['f_ghz']} GHz: {r['c_pf']:.3f} pF || {r['r_ohm']:.0f} ohm "
+                  f"(kit schematic alone {r['c_kit_schematic_pf']:.3f} pF)")
+        for r in gain:
+            print(f"  {r['corner']}/{r['temp']}C {r['f_ghz']} GHz Vpp(mV) by setting: "
+                  + " ".join(f"{v:.0f}" for v in r["vpp_mv"]) + "  steps(dB): "
+                  + " ".join(f"{s:.2f}" for s in r["steps_db"]))
+        en = [dict(corner=r["corner"], temp=r["temp"], f_ghz=r["f_ghz"], energy_pj_by_setting=r["energy_pj"],
+                   energy_pj_max_gain=r["energy_pj"][7], burst_ns=BURST_NS) for r in gain]
+        worst_e = worst_energy(en)
+        (OUT / "energy.json").write_text(json.dumps(dict(
+            note="driver's share only (supply charge of vdd + vddo over one ~2 ns pulse and its tail); the tile "
+                 "row energy_per_pulse is summed later", tile_limit_pj=spec["energy_per_pulse"].limit,
+            allocation_pj=e_alloc, worst_pj=worst_e, rows=en), indent=1))
+        print(f"energy per pulse (driver share, max gain): worst {worst_e:.2f} pJ against the driver's {e_alloc:g} pJ "
+              f"of the tile's {spec['energy_per_pulse'].limit:g} pJ (docs/tile_budget.md)")
+        records.check(f"driver:energy_share_{form}", energy_ok(worst_e, e_alloc), measured=worst_e,
+                      note=f"driver's energy per pulse at max gain, worst corner and channel, <= {e_alloc:g} pJ "
+                           "(its allocation in docs/tile_budget.md)")
+        if not energy_ok(worst_e, e_alloc):
+            fails.append(f"energy: driver {worst_e:.2f} pJ > its allocation {e_alloc:g} pJ (docs/tile_budget.md)")
+    if leak:        # leakage: the driver's share of the tile's standby_leakage row
+        chk = leak_check(leak, leak_alloc)
+        (OUT / "leakage.json").write_text(json.dumps(dict(
+            note="driver's share only (vdd + vddo at rest, standby); the tile row standby_leakage is summed "
+                 "later; the driver budget and the standby cut are checked at tt/27 C, others reported",
+            tile_limit_ua=spec["standby_leakage"].limit, check=chk, rows=leak), indent=1))
+        for r in leak:
+            print(f"leakage {r['corner']}/{r['temp']}C: standby {r['stby_ua'] * 1e3:.2f} nA "
+                  f"(output stage {r['stby_out_ua'] * 1e3:.2f} nA), active idle {r['idle_ua'] * 1e3:.2f} nA "
+                  f"(output stage {r['idle_out_ua'] * 1e3:.2f} nA), output-stage cut {r['stack_cut']:.1f}x")
+        print(leak_text(chk, "driver"))
+        records.check(f"driver:standby_share_{form}", chk["status"] == "PASS", note=leak_text(chk, "driver")[:300])
+        if chk["status"] != "PASS":
+            fails.append(leak_text(chk, "standby leakage (driver)"))
+    if gain:
+        (OUT / f"gain_{form}.json").write_text(json.dumps(dict(summary=summary, rows=gain), indent=1))
+        records.write("driver", recs)
+        plot(gain, OUT / f"gain_vs_setting_{form}.png")
+        if form == "full" and set(chans) == set(CHANNELS_GHZ):
+            shutil.copyfile(OUT / "gain_vs_setting_full.png", CELLS / "driver" / "gain_vs_setting.png")
+    if tile:        # the tile's standby: its lower bound at the row's condition (tt/27 C), other corners reported
+        by = {(r["corner"], r["temp"]): r for r in tile}
+        tile_report(tile, tile_standby_check(by[TILE_LEAK_AT], spec["standby_leakage"]), spec, form)
     for f in fails:
         print(f"driver FAIL: {f}", file=sys.stderr)
     print(f"driver ({form}): {'PASS' if not fails else 'FAIL'} in {time.time() - t0:.0f} s")
     failed_cells = [(r["row"], records.corner_key(r["corner"], r["temp_c"]), r["view"]) for r in recs
                     if not spec[r["row"]].passes(r["measured"]) or r.get("invalid")]
     ck = records.read_checks()
-    failed_checks = [n for n in FAULT_CHECKS + (f"driver:energy_share_{form}", f"driver:standby_share_{form}")
-                     if not ck[n]["passed"]]
+    ran = [f"driver:energy_share_{form}"] * bool(gain) + [f"driver:standby_share_{form}"] * bool(leak) \
+        + [f"driver:tile_standby_{form}"] * bool(tile)
+    failed_checks = [n for n in ran if not ck[n]["passed"]]
     return unmet.gate(failed_checks, failed_cells, who=f"driver {form}")
 
 

@@ -10,12 +10,12 @@ other labelled nets become internal nodes. Guards: every schematic port is a nod
 finger count of each device kind equals the schematic's (sum of ng), and R and C are present.
 
 Runs (records view="extracted", rows peak_output and gain_steps, build/records/driver_pex.json):
-  short (CI):  tt/27 at 4.65 GHz (the channel with the lowest schematic peak), extracted, + the planted
-               fault: two decks, about 3.5 min on 2 cores (an extracted deck of 8 settings takes ~3 min);
-  full:        tt/27, ss/0, ff/85 x three channels, extracted and schematic side by side, + the fault.
-Planted fault (both forms): the layout drawn with the top four legs' enable devices at 0.15x width
-(cells/driver/layout.py --resize, generator option), extracted and simulated at tt/27 C, 4.05 GHz: both
-peak_output and gain_steps must FAIL on it, or the run exits 1.
+  short (CI):  tt/27 at 4.65 GHz (the channel with the lowest schematic peak), extracted (an extracted deck
+               of 8 settings takes ~3 min); --channels 4.05: that channel instead (a cheap form);
+  full:        tt/27, ss/0, ff/85 x three channels, extracted and schematic side by side.
+Planted fault: tests/faults/driver_thin_legs.patch (a copy whose layout generator draws the top four legs'
+enable devices at 0.15x width; galop/faults.py runs `--form short --channels 4.05` in the copy): both
+peak_output and gain_steps of the extracted view must FAIL. This module has no fault option.
 Cache: build/driver_pex/<sha256 of GDS>/galop_driver_pex.spice.
 Usage: python -m galop.driver_pex [--form short|full] [--force]
 """
@@ -42,13 +42,12 @@ GEN = ROOT / "cells" / "driver" / "layout.py"
 SHORT_F = 4.65
 #: legs 4-7 at 0.15x: with the AC-stiff enables the peak rose ~12 %, and 0.1x drew MNE6 below the PCell's
 #: contactable finger (0.28 um: no diffusion contact, the row compiler stops)
-FAULT_RESIZE = tuple(f"M{s}E{k}=0.15" for k in (4, 5, 6, 7) for s in "PN")
 from .pex import MAGIC_SCRIPT   # one Magic RC recipe for every cell (flow notes)
 
 
-def draw(path: Path, resize=()) -> Path:
-    """Run the layout generator into `path` (optionally with planted-fault resizes)."""
-    cmd = [sys.executable, str(GEN), "--out", str(path)] + [f"--resize={r}" for r in resize]
+def draw(path: Path) -> Path:
+    """Run the layout generator into `path`."""
+    cmd = [sys.executable, str(GEN), "--out", str(path)]
     p = subprocess.run(cmd, capture_output=True, text=True, env=env())
     if p.returncode != 0 or not path.is_file():
         raise GalopError(f"{GEN}: the driver layout failed ({(p.stdout + p.stderr).strip()[-200:]}); run it by hand")
@@ -191,6 +190,7 @@ def check(rows, spec) -> dict:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--form", choices=("short", "full"), default="short")
+    ap.add_argument("--channels", default=None, help="only these channels (GHz, comma-separated; a cheap form)")
     ap.add_argument("--force", action="store_true", help="re-extract even if cached")
     a = ap.parse_args(argv)
     t0 = time.time()
@@ -198,20 +198,21 @@ def main(argv=None) -> int:
         spec = load_spec()
         OUT.mkdir(parents=True, exist_ok=True)
         gds = draw(OUT / "gds" / f"{NAME}.gds")
-        bad_gds = draw(OUT / "gds" / "fault" / f"{NAME}.gds", FAULT_RESIZE)
         net, meta = extract(gds, a.force)
-        fnet, _ = extract(bad_gds, a.force)
         n = meta["extracted"]
         print(f"driver-pex: {net} (extraction {meta['magic_s']} s): {n['R']} R, {n['C']} C, "
               f"{n['nmos']} nmos + {n['pmos']} pmos fingers (schematic {meta['schematic']['nmos']} + "
               f"{meta['schematic']['pmos']})", flush=True)
-        ext, fault = net.read_text(), fnet.read_text()
+        ext = net.read_text()
         chans = (SHORT_F,) if a.form == "short" else CHANNELS_GHZ
+        if a.channels:
+            chans = tuple(float(x) for x in a.channels.split(","))
+            if set(chans) - set(CHANNELS_GHZ):
+                raise GalopError(f"--channels {a.channels}: use channels of {CHANNELS_GHZ}")
         corners = [("tt", 27)] if a.form == "short" else SHORT_CORNERS
-        jobs = [("ext", (c, t, f, f"pex_{a.form}", False, (), ext)) for c, t in corners for f in chans]
+        jobs = [("ext", (c, t, f, f"pex_{a.form}", False, ext)) for c, t in corners for f in chans]
         if a.form == "full":
             jobs += [("sch", (c, t, f, f"pex_sch_{a.form}", False)) for c, t in corners for f in chans]
-        jobs.append(("fault", ("tt", 27, 4.05, "pex_fault", False, (), fault)))
         res = ngspice.run_many(db.gain_job, [j for _, j in jobs], "driver extracted gain decks")
     except GalopError as e:
         print(f"error: {e}", file=sys.stderr)
@@ -244,26 +245,14 @@ def main(argv=None) -> int:
             fails.append(f"gain_steps {c}/{t}C extracted {ch['step_err_db']:.2f} dB mono={ch['monotonic']}")
         summary.append(dict(corner=c, temp=t, **{k: v for k, v in ch.items()}))
     records.write("driver_pex", recs)
-    fr = next(r for k, r in rows if k == "fault")
-    fc = check([fr], spec)
-    print(f"driver-pex planted fault (layout: {', '.join(FAULT_RESIZE)}), tt/27C 4.05 GHz extracted: peak "
-          f"{fc['peak_mvpp']:.0f} mVpp -> peak_output {'PASS' if fc['ok_p'] else 'FAIL'}; step error "
-          f"{fc['step_err_db']:.2f} dB, monotonic={fc['monotonic']} -> gain_steps {'PASS' if fc['ok_g'] else 'FAIL'}")
-    caught = not fc["ok_p"] and not fc["ok_g"]
-    records.check("fault:driver_thin_legs_layout", caught, measured=fc["peak_mvpp"],
-                  note=f"layout legs thinned ({', '.join(FAULT_RESIZE)}), extracted, tt/27C 4.05 GHz: peak "
-                       f"{fc['peak_mvpp']:.0f} mVpp, step error {fc['step_err_db']:.2f} dB")
-    if not caught:
-        fails.append("planted fault (thin top legs in the layout) NOT caught by " +
-                     " and ".join(n for n, ok in (("peak_output", fc["ok_p"]), ("gain_steps", fc["ok_g"])) if ok))
-    (OUT / f"result_{a.form}.json").write_text(json.dumps(dict(meta=meta, summary=summary, fault=fc,
+    (OUT / f"result_{a.form}.json").write_text(json.dumps(dict(meta=meta, summary=summary,
                                                                rows=[dict(kind=k, **r) for k, r in rows]), indent=1))
     for f in fails:
         print(f"driver-pex FAIL: {f}", file=sys.stderr)
     print(f"driver-pex ({a.form}): {'PASS' if not fails else 'FAIL'} in {time.time() - t0:.0f} s")
     failed_cells = [(r["row"], records.corner_key(r["corner"], r["temp_c"]), r["view"]) for r in recs
                     if not spec[r["row"]].passes(r["measured"]) or r.get("invalid")]
-    return unmet.gate([] if caught else ["fault:driver_thin_legs_layout"], failed_cells, who=f"driver-pex {a.form}")
+    return unmet.gate([], failed_cells, who=f"driver-pex {a.form}")
 
 
 if __name__ == "__main__":

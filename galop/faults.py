@@ -4,8 +4,10 @@ A fault is one file in tests/faults/: a unified diff (NAME.patch, applied with `
 sources) or a small script (NAME.py, damaging a copy of generated files, e.g. a GDS or CDL). Its first line
 says it is a deliberate test bug (the runner refuses a file whose first line does not), then header lines:
   # check: NAME            the check record written in build/records/checks/ (spec/scope.csv proofs name it)
-  # copy: PATH [PATH ...]  what is copied into the copy (relative to the project); default for a .patch: the
-                           sources (galop/ cells/ spec/ tests/cases/ rtl/ flow/); a missing file is an error
+  # copy: PATH [PATH ...]  what is copied into the copy (relative to the project): for a .patch the sources
+                           (galop/ cells/ spec/ tests/cases/ rtl/ flow/ docs/ without references/) and these; a missing file is an error,
+                           unless it ends in '?' (copied if present: a cache the fault does not touch, e.g. the
+                           kit pad's extraction, that the copy would otherwise rebuild)
   # run: COMMAND           run in the copy (cwd = the copy, PYTHONPATH = the copy for a .patch: the copy's galop
                            is used; this tree for a .py, which damages copied files with cdl_swap_ports /
                            cdl_scale below); {py} = this Python, {copy} = the copy, {fault} = the fault file;
@@ -42,7 +44,7 @@ from . import BUILD, ROOT, GalopError, records, unmet
 FAULTS = ROOT / "tests" / "faults"
 OUT = BUILD / "faults"
 MARK = "DELIBERATE TEST BUG"
-SOURCES = ("galop", "cells", "spec", "tests/cases", "rtl", "flow")
+SOURCES = ("galop", "cells", "spec", "tests/cases", "rtl", "flow", "docs")
 _HEAD = re.compile(r"^#\s*(check|copy|run|expect):\s*(.*?)\s*$")
 _LOCK = threading.Lock()        # klayout.db checks in-process one at a time
 
@@ -86,11 +88,15 @@ def _copy(h: dict, path: Path, dst: Path):
     if dst.exists():
         shutil.rmtree(dst)
     dst.mkdir(parents=True)
-    todo = h["copy"] or (list(SOURCES) if path.suffix == ".patch" else [])
-    ign = shutil.ignore_patterns("__pycache__", "*.pyc")
+    todo = (list(SOURCES) if path.suffix == ".patch" else []) + h["copy"]
+    ign = shutil.ignore_patterns("__pycache__", "*.pyc", "*.tmp", "references")
     for rel in todo:
+        optional = rel.endswith("?")
+        rel = rel.rstrip("?")
         src = ROOT / rel
         if not src.exists():
+            if optional:
+                continue
             raise GalopError(f"{path}: '{rel}' to copy not found; build it first (its make target), then rerun")
         (dst / rel).parent.mkdir(parents=True, exist_ok=True)
         if src.is_dir():
@@ -188,9 +194,17 @@ def run_one(name: str, path: Path) -> dict:
     e["PYTHONPATH"] = str(dst) if path.suffix == ".patch" else str(ROOT)
     for i, cmd in enumerate(h["run"]):
         args = shlex.split(_fmt(cmd, dst, path))
-        p = subprocess.run(args, cwd=dst, env=e, capture_output=True, text=True)
-        (run / f"cmd{i}.log").write_text(f"$ {cmd}\n" + p.stdout + p.stderr)
-        tail = " | ".join((p.stdout + p.stderr).strip().splitlines()[-2:])
+        lines = []
+        with open(run / f"cmd{i}.log", "w") as log:      # streamed: a bench in the copy prints its progress
+            log.write(f"$ {cmd}\n")
+            p = subprocess.Popen(args, cwd=dst, env=e, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            for ln in p.stdout:
+                log.write(ln)
+                lines.append(ln.rstrip())
+                if len(h["run"]) and any(x[0] in ("check", "rows") for x in h["expect"]):
+                    print(f"  [{name}] {ln.rstrip()}", flush=True)
+            p.wait()
+        tail = " | ".join(lines[-2:])
         print(f"faults: {name}: ran `{cmd}` exit {p.returncode}: {tail[:200]}", flush=True)
         if p.returncode != 0 and not any(x[0] in ("check", "rows") for x in h["expect"]):
             raise GalopError(f"{path}: `{cmd}` failed in the copy (exit {p.returncode}); read {run}/cmd{i}.log")
@@ -200,7 +214,9 @@ def run_one(name: str, path: Path) -> dict:
         ok &= held
         notes.append(("" if held else "NOT AS EXPECTED: ") + note)
     records.check(h["check"], ok, measured=len(notes), note=f"planted fault {path.name}: " + " | ".join(notes)[:400])
-    print(f"faults: {name}: {'caught' if ok else 'NOT CAUGHT'} -> {h['check']} "
+    fail_kind = any(x[1] == "fail" for x in h["expect"])
+    word = ("caught" if ok else "NOT CAUGHT") if fail_kind else ("as expected" if ok else "NOT AS EXPECTED")
+    print(f"faults: {name}: {word} -> {h['check']} "
           f"({'; '.join(notes)[:300]}) [{time.time() - t0:.0f} s]", flush=True)
     return {"name": name, "check": h["check"], "ok": ok, "notes": notes}
 
@@ -271,10 +287,14 @@ def main(argv=None):
         print("error: name at least one fault; see `python -m galop.faults --list`")
         return 2
     from concurrent.futures import ThreadPoolExecutor
+    # a bench in a copy runs its own pool of GALOP_JOBS ngspice workers: benches one at a time; the layout and
+    # CDL faults (one single-threaded tool run each) GALOP_JOBS at once
+    bench = [n for n in todo if any(x[0] in ("check", "rows") for x in parse(allf[n])["expect"])]
     jobs = max(1, min(len(todo), int(os.environ.get("GALOP_JOBS", "2"))))
-    print(f"faults: {len(todo)} planted fault(s), {jobs} at once: {' '.join(todo)}", flush=True)
-    with ThreadPoolExecutor(jobs) as ex:
-        futs = {n: ex.submit(run_one, n, allf[n]) for n in todo}
+    print(f"faults: {len(todo)} planted fault(s) ({len(bench)} bench runs one at a time, the others {jobs} at "
+          f"once): {' '.join(todo)}", flush=True)
+    with ThreadPoolExecutor(jobs) as ex, ThreadPoolExecutor(1) as ex1:
+        futs = {n: (ex1 if n in bench else ex).submit(run_one, n, allf[n]) for n in todo}
     bad, errors = [], 0
     for n, f in futs.items():
         try:

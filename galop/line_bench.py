@@ -1,18 +1,23 @@
-"""The line's sign-off benches: ring table, SAR calibration, pulse edges, Monte Carlo, planted fault.
+"""The line's sign-off benches: ring table, SAR calibration, pulse edges, Monte Carlo.
 
   python -m galop.line_bench --form ci      CI: tt/27 only (the 60-minute CI budget on 2 cores, README),
                                             at the committed codes (tests/cases/line_cal_codes.csv) and
                                             their neighbours: the SAR's answer checked locally; pulses,
-                                            MC 3 dies with their own rings (indicative), the planted fault. ss/0 and ff/85 run in
+                                            MC 3 dies with their own rings (indicative). ss/0 and ff/85 run in
                                             the short form (make sim-short)
+  python -m galop.line_bench --form ci --channels 4.05 --mc 0 --no-code-check
+                                            a cheap CI form: one channel, the nominal die, the committed code
+                                            taken as it is (no neighbour rings, so no freq_step record): what
+                                            the planted starve fault needs (tests/faults/line_starve.patch,
+                                            applied to a copy by galop/faults.py; the bench has no fault option)
   python -m galop.line_bench --form short   `make sim-short`: the same corners with the whole SAR (ring runs
                                             on demand, kappa characterised at tt/27), MC 20 (10 at ss/ff)
   python -m galop.line_bench --save-codes   copy the short run's codes to tests/cases (`make line-codes`)
   python -m galop.line_bench --form full    `make sim`: all 256 codes x 15 corners, MC 100 at tt
   python -m galop.line_bench --mc 500       `make mc N=500`: Monte Carlo only, at tt/27 C
 
-Writes build/line32/{ring_<form>.csv, sar_<form>.json, pulse_<form>.json, fault.json}, plots, and
-records for the sign-off report (build/records/line32.json). Exits 1 if a row fails or the fault passes.
+Writes build/line32/{ring_<form>.csv, sar_<form>.json, pulse_<form>.json}, plots, and
+records for the sign-off report (build/records/line32.json). Exits 1 if a row fails.
 """
 import argparse
 import json
@@ -31,17 +36,16 @@ from .sar import sar, target_ring_mhz_kappa
 from .spec import load as load_spec
 
 OUT = BUILD / "line32"
-FAULT_STAGE = 10
-SEED_FAULT = (1, 2, 3)   # the fault at the 4.05 GHz code, tt/27 C: nominal + 3 seeds
 #: CI form's corners and counts (make test must end within 60 min on 2 cores, README): tt/27 C only (the line's
 #: ci form was 27 ring + 26 pulse runs at 3 corners, ~70 CPU-minutes of the budget on session 7's host: the
 #: ss/0 and ff/85 rows are in the short form, and on the unmet list as not run in CI); Monte Carlo 3 dies, each
 #: with its own ring (its calibration, galop.metrics; the row needs 20: a pass on fewer is indicative,
-#: galop.unmet; a fail is a fail), the fault on the nominal die with its own ring (it fails both rows by 7x in
-#: sim-short: 14.8 %, 0.66 td). Session 8 measured this form at 1546 CPU-s with 4 dies and a faulted seed, 6103
+#: galop.unmet; a fail is a fail); the planted starve fault runs in a patched copy (tests/faults/line_starve.patch:
+#: the cheap form above, nominal die; it failed both rows by 7x in sim-short: 14.8 %, 0.66 td). Session 8
+#: measured this form at 1546 CPU-s with 4 dies and a faulted seed, 6103
 #: CPU-s for all of make test on 2 cores (52 min): every ring or pulse run here is ~90 CPU-s.
 CI_CORNERS = [("tt", 27)]
-CI_MC_TT, CI_MC_OTHER, CI_SEED_FAULT = 3, 0, ()
+CI_MC_TT, CI_MC_OTHER = 3, 0
 
 
 class Table:
@@ -255,7 +259,7 @@ def line_rows(cal, pulses, corners) -> dict:
             e30, db = max(e30, e30_mc), max(db, db_mc)
         out[(c, t)] = dict(
             channel_centre=max(abs(r["error_mhz"]) for r in cc),
-            freq_step=max(r["step_mhz"] for r in cc),
+            freq_step=None if any(r["step_mhz"] is None for r in cc) else max(r["step_mhz"] for r in cc),
             # the Monte Carlo dies (seeds >= 1); the nominal die alone when none ran (its systematic spread)
             edge_mismatch=metrics.edge_mismatch_pct(mc or ref),
             edge30_error=e30,
@@ -267,11 +271,16 @@ def line_rows(cal, pulses, corners) -> dict:
     return out
 
 
+def _fmt(v, f=".1f") -> str:
+    """A figure, or '-' where this form did not measure it (freq_step under --no-code-check)."""
+    return "-" if v is None else format(v, f)
+
+
 def check_rows(rows_by_corner, spec) -> list:
     fails = []
     for (c, t), rows in rows_by_corner.items():
         for name, v in rows.items():
-            if name in spec and not spec[name].passes(v):
+            if name in spec and v is not None and not spec[name].passes(v):
                 fails.append(f"{name} {c}/{t}C = {v:.4g} (limit {spec[name].direction}{spec[name].limit:g})")
     return fails
 
@@ -326,29 +335,31 @@ def load_codes(path: Path = CODES_CASE) -> list:
     return out
 
 
-def verify_codes(tab: Table, rows: list) -> list:
+def verify_codes(tab: Table, rows: list, check: bool = True) -> list:
     """CI form of the SAR: the committed code must still be the SAR's answer locally: among the code and its
     segment neighbours it is the nearest to the target, and the target lies between the neighbours (or the
-    code is a segment end). Stale codes (a design change since `make line-codes`) fail with that hint."""
+    code is a segment end). Stale codes (a design change since `make line-codes`) fail with that hint.
+    check=False (--no-code-check, a cheap form): the code is taken as committed, no neighbour is simulated
+    and its step is not known (step_mhz None: no freq_step record)."""
     out, stale = [], []
 
     def one(r):
         c, t, ch, code, k = r["corner"], r["temp"], r["channel_ghz"], r["code"], r["kappa"]
         tgt = target_ring_mhz_kappa(ch, k)
         seg = code & ~63
-        nb = [n for n in (code - 1, code + 1) if seg <= n <= seg + 63]
+        nb = [n for n in (code - 1, code + 1) if seg <= n <= seg + 63] if check else []
         f = {n: tab.get(c, t, n)["f_ring_mhz"] for n in [code] + nb}
         nearest = min(f, key=lambda n: abs(f[n] - tgt))
         lo, hi = min(f.values()), max(f.values())
         ends = (code & 63) in (0, 63)
-        if nearest != code or not (lo <= tgt <= hi or ends):
+        if check and (nearest != code or not (lo <= tgt <= hi or ends)):
             stale.append(f"{c}/{t}C {ch} GHz code {code}")
         row = tab.get(c, t, code)
         f_est = 32 * row["f_ring_mhz"] * k
         out.append(dict(corner=c, temp=t, channel_ghz=ch, code=code, visited=len(f), f_ring_mhz=row["f_ring_mhz"],
                         target_ring_mhz=tgt, kappa=k, f_est_mhz=f_est, td_stage_ps=row["td_stage_ps"],
                         td_ring_ps=row["td_ring_ps"], td_cal_ps=metrics.td_cal_ring_ps(row["td_ring_ps"], k),
-                        step_mhz=metrics.freq_step_mhz(f_est, [32 * f[n] * k for n in nb])))
+                        step_mhz=metrics.freq_step_mhz(f_est, [32 * f[n] * k for n in nb]) if check else None))
         print(f"  code check {c}/{t}C {ch} GHz: code {code}, ring estimate {f_est / 1e3:.4f} GHz, neighbours "
               + ", ".join(f"{n}: {32 * f[n] * k / 1e3:.4f}" for n in nb) + (" (STALE)" if nearest != code else ""),
               flush=True)
@@ -367,7 +378,9 @@ def main(argv=None) -> int:
     ap.add_argument("--save-codes", action="store_true", help="copy the short run's codes to tests/cases")
     ap.add_argument("--mc", type=int, default=None, help="Monte Carlo runs at tt (default 20 short, 100 full)")
     ap.add_argument("--mc-only", action="store_true", help="only the Monte Carlo at tt/27 C (make mc)")
-    ap.add_argument("--no-fault", action="store_true")
+    ap.add_argument("--channels", default=None, help="ci form: only these channels (GHz, comma-separated; a cheap form)")
+    ap.add_argument("--no-code-check", action="store_true",
+                    help="ci form: take the committed codes as they are (no neighbour rings, no freq_step record)")
     a = ap.parse_args(argv)
     if a.save_codes:
         try:
@@ -404,7 +417,11 @@ def main(argv=None) -> int:
                     for code in (0, 63, 64, 127, 128, 191, 192, 255):
                         tab.submit(c, t, code)
             if a.form == "ci":
-                cal = verify_codes(tab, [r for r in load_codes() if (r["corner"], r["temp"]) in corners])
+                chs = None if a.channels is None else {float(x) for x in a.channels.split(",")}
+                cal = verify_codes(tab, [r for r in load_codes() if (r["corner"], r["temp"]) in corners
+                                         and (chs is None or r["channel_ghz"] in chs)], check=not a.no_code_check)
+                if not cal:
+                    raise GalopError(f"{CODES_CASE}: no committed code for channels {a.channels}; use 3.45, 4.05, 4.65")
                 kappa = {r["channel_ghz"]: r["kappa"] for r in cal if (r["corner"], r["temp"]) == ("tt", 27)}
             else:
                 kappa = characterise_kappa(pool, tab, tag)
@@ -414,33 +431,8 @@ def main(argv=None) -> int:
             rows_ring = tab.rows()
             ring.write_csv(rows_ring, OUT / f"ring_{tag}.csv")
             ring.plot(rows_ring, OUT / f"f_vs_code_{tag}.png", f"line32 ring: f_RF = 32 f_ring ({a.form} form)")
-            fault_futs, fault_rings = [], {}
-            if not a.no_fault and not a.mc_only:      # submitted first: they share the pool with the pulses
-                r405 = next(r for r in cal if (r["corner"], r["temp"], r["channel_ghz"]) == ("tt", 27, 4.05))
-                v = dict(td_ps=r405["td_stage_ps"] * 1.15, starve_stage=FAULT_STAGE, tstep=pulse.TSTEP_MC)
-                seeds = (0,) + (CI_SEED_FAULT if a.form == "ci" else SEED_FAULT)
-                fault_futs = [pool.submit(pulse.pulse_job, (r405["code"], "tt", 27, tag + "_fault", s, v))
-                              for s in seeds]
-                # each faulted die calibrated by its own (faulted) ring, as every die
-                fault_rings = die_rings(pool, r405["code"], "tt", 27, tag + "_fault", seeds[1:],
-                                        dict(starve_stage=FAULT_STAGE))
-                fault_rings[0] = pool.submit(ring.ring_job, (r405["code"], "tt", 27, tag + "_fault",
-                                                             dict(starve_stage=FAULT_STAGE)))
             pulses = run_pulses(pool, cal, corners, n_mc, n_mc_other, tag)
             rows = line_rows(cal, pulses, corners)
-            fault = None
-            if fault_futs:
-                fp = [attach_die_ring(f.result(), fault_rings[s], r405["kappa"]) for s, f in zip(seeds, fault_futs)]
-                if any("failed" in p for p in fp):
-                    raise GalopError(f"planted fault: a faulted die's ring failed ({[p['seed'] for p in fp if 'failed' in p]}); "
-                                     f"see build/sim/{tag}_fault")
-                # each faulted die calibrated by its own ring (as the healthy dies), on the 2 ps axis by the
-                # healthy nominal pair's step scale
-                sc = rows[("tt", 27)]["step_scale"] or metrics.step_scale(
-                    nominal_of(r405, pulses), nominal_of(r405, pulses, pulse.TSTEP_MC))
-                dies = [metrics.die_scale(r405["td_cal_ps"], p["td_cal_die_ps"], sc) for p in fp]
-                fault = dict(edge_mismatch=metrics.edge_mismatch_pct(fp),
-                             edge30_error=metrics.edge30_error_td(fp, r405["td_cal_ps"], dies), n_mc=len(fp) - 1)
     except GalopError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
@@ -457,7 +449,7 @@ def main(argv=None) -> int:
             channel_centre="|f_centre - f_ch|, f_centre = 1/(2 mean spacing of edges 1..30) of the nominal pulse; "
                            + ", ".join(f"{r['channel_ghz']} GHz {r['error_mhz']:+.1f}" for r in cc),
             freq_step="ring estimate 32 kappa f_ring to the starve neighbours; "
-                      + ", ".join(f"{r['channel_ghz']} GHz {r['step_mhz']:.1f}" for r in cc),
+                      + ", ".join(f"{r['channel_ghz']} GHz {_fmt(r['step_mhz'])}" for r in cc),
             edge_mismatch="sigma of the stage delays (edges 1..30), each die against its own mean",
             edge30_error="worst |(t_k - t_1) - (k-1) td_cal| / td_cal, td_cal = T_ring(code)/(64 kappa_reg); nominal "
                          + ", ".join(f"{r['channel_ghz']} GHz {r['edge30_nominal_td']:.3f} (td_cal {r['td_cal_ps']:.2f} "
@@ -468,6 +460,9 @@ def main(argv=None) -> int:
                          + ", ".join(f"{r['channel_ghz']} GHz {r['dbbpsk_nominal_pct']:.2f}" for r in cc)
                          + (f"; MC at 4.05 GHz {rr['dbbpsk_mc']:.2f}" if rr["dbbpsk_mc"] is not None else ""))
         for name in ("channel_centre", "freq_step", "edge_mismatch", "edge30_error", "dbbpsk_shift"):
+            if rr[name] is None:        # freq_step under --no-code-check: not measured, no record
+                print(f"  {name} {c}/{t}C: not measured in this form (--no-code-check), no record")
+                continue
             mc_row = name in ("edge_mismatch", "edge30_error", "dbbpsk_shift")
             note = ((f"{rr['n_mc']} MC runs" + (f" (seeds {rr['mc_failed']} failed to converge, excluded)"
                                                 if rr["mc_failed"] else "") + "; ") if mc_row else "") + defs[name]
@@ -487,13 +482,13 @@ def main(argv=None) -> int:
     for r in cal:
         print(f"  {r['corner']}/{r['temp']}C {r['channel_ghz']} GHz: code {r['code']} ({r['code'] >> 6}:{r['code'] & 63}), "
               f"pulse td {r['td_pulse_ps']:.2f} ps -> centre {r['f_centre_mhz']:.1f} MHz, error {r['error_mhz']:+.1f} "
-              f"(limit +/-{spec['channel_centre'].limit:g}), step {r['step_mhz']:.1f} MHz (limit {spec['freq_step'].limit:g}); "
+              f"(limit +/-{spec['channel_centre'].limit:g}), step {_fmt(r['step_mhz'])} MHz (limit {spec['freq_step'].limit:g}); "
               f"td_cal {r['td_cal_ps']:.2f} ps (1/(2 f_ch) {metrics.td_target_ps(r['channel_ghz']):.2f}): edge30 "
               f"{r['edge30_nominal_td']:.4f} td, DB-BPSK {r['dbbpsk_nominal_pct']:.3f} % (nominal pulse)")
     print(f"line32 {a.form}: ring+SAR {t_ring:.0f} s, total {wall:.0f} s on {ngspice.workers()} workers")
     print(f"{'corner':8s} {'centre MHz':>11s} {'step MHz':>9s} {'mismatch %':>11s} {'edge30 td':>10s} {'dbbpsk %':>9s} {'MC':>4s}")
     for (c, t), rr in rows.items():
-        print(f"{c + '/' + str(t):8s} {rr['channel_centre']:11.1f} {rr['freq_step']:9.1f} {rr['edge_mismatch']:11.3f} "
+        print(f"{c + '/' + str(t):8s} {rr['channel_centre']:11.1f} {_fmt(rr['freq_step'], '9.1f')} {rr['edge_mismatch']:11.3f} "
               f"{rr['edge30_error']:10.4f} {rr['dbbpsk_shift']:9.3f} {rr['n_mc']:4d}"
               + (f"   (Monte Carlo at 4.05 GHz, each die calibrated by its own ring: edge30 {rr['edge30_mc']:.4f} td, "
                  f"DB-BPSK {rr['dbbpsk_mc']:.3f} %; 5 ps -> 2 ps step scale {rr['step_scale']:.5f}; the dies' ring "
@@ -509,19 +504,7 @@ def main(argv=None) -> int:
             print(f"NOTE Monte Carlo {r['corner']}/{r['temp_c']}C: {r['note']}")
     for f in fails:
         print(f"FAIL {f}")
-    failed_checks = []
-    if fault is not None:
-        ff = check_rows({("tt", 27): {k: fault[k] for k in ("edge_mismatch", "edge30_error")}}, spec)
-        (OUT / "fault.json").write_text(json.dumps(dict(stage=FAULT_STAGE, rows=fault, fails=ff), indent=1))
-        caught = len(ff) == 2
-        print(f"planted fault (stage {FAULT_STAGE} starve at half width): mismatch {fault['edge_mismatch']:.2f} %, "
-              f"edge30 {fault['edge30_error']:.3f} td -> {'caught' if caught else 'NOT CAUGHT'}")
-        records.check("fault:line_starve_half_width", caught, measured=fault["edge_mismatch"],
-                      note=f"stage {FAULT_STAGE} starve devices at half width, tt/27 C, {fault['n_mc']} MC runs: "
-                           f"edge_mismatch {fault['edge_mismatch']:.2f} %, edge30 {fault['edge30_error']:.3f} td")
-        if not caught:
-            failed_checks.append("fault:line_starve_half_width")
-    return unmet.gate(failed_checks, failed_cells, who=f"line32 {a.form}")
+    return unmet.gate([], failed_cells, who=f"line32 {a.form}")
 
 
 if __name__ == "__main__":

@@ -34,10 +34,9 @@ def render(template: str, **kw) -> str:
     return check_model_range(_ENV.get_template(template).render(**kw), f"cells/{template}")
 
 
-def delay_cell(name="galop_delay_cell", sim=True, starve_scale=1.0, open_cap_bit=None, p=None, mux=False) -> str:
+def delay_cell(name="galop_delay_cell", sim=True, p=None, mux=False) -> str:
     """mux=True: the line's stage 0 (inverter A as a starved AOI22 selecting the PRF clock or the ring)."""
-    return render("delay_cell/delay_cell.sp.j2", name=name, X="X" if sim else "", p=p or SIZES,
-                  starve_scale=starve_scale, open_cap_bit=open_cap_bit, mux=mux)
+    return render("delay_cell/delay_cell.sp.j2", name=name, X="X" if sim else "", p=p or SIZES, mux=mux)
 
 
 def starve_bias(sim=True, p=None) -> str:
@@ -50,14 +49,12 @@ def pd_bias(sim=True, p=None) -> str:
     return render("pd_bias/pd_bias.sp.j2", X="X" if sim else "", p=p or PD_SIZES)
 
 
-def line32(sim=True, starve_stage=None, p=None, open_cap_bit=None) -> str:
-    """The 32-stage line; starve_stage=k puts the half-width starve fault in stage k (planted fault)."""
+def line32(sim=True, p=None) -> str:
+    """The 32-stage line (no fault options: the planted faults are patches on a copy, tests/faults/)."""
     p = p or SIZES
-    cell = delay_cell(sim=sim, p=p, open_cap_bit=open_cap_bit)
-    cell += delay_cell("galop_delay_cell_mux", sim=sim, p=p, open_cap_bit=open_cap_bit, mux=True)
-    fault = "" if starve_stage is None else delay_cell("galop_delay_cell_fault", sim=sim, starve_scale=0.5, p=p)
-    return render("line32/line32.sp.j2", cell=cell, cell_fault=fault, bias=starve_bias(sim=sim, p=p), X="X" if sim else "", p=p,
-                  starve_stage=-1 if starve_stage is None else starve_stage)
+    cell = delay_cell(sim=sim, p=p)
+    cell += delay_cell("galop_delay_cell_mux", sim=sim, p=p, mux=True)
+    return render("line32/line32.sp.j2", cell=cell, bias=starve_bias(sim=sim, p=p), X="X" if sim else "", p=p)
 
 
 _IDEAL = re.compile(r"^\s*[VIBEFGHRLKSWA]\w*\s.*$", re.M)

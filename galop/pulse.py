@@ -34,7 +34,7 @@ def pulse_job(job) -> dict:
                                                    + ("" if step == TSTEP else f"_{step}")))
     td_ps = var.get("td_ps", 200.0)
     tstop = TCLK + 0.4e-9 + 33 * td_ps * 1e-12     # 32 edges after the clock's buffers; td_ps from the ring
-    line = netlist.line32(starve_stage=var.get("starve_stage"), p=dict(SIZES, **var.get("p", {})))
+    line = netlist.line32(p=dict(SIZES, **var.get("p", {})))
     if var.get("mm_only"):
         line = mismatch_only(line, var["mm_only"])
     def deck(klu):

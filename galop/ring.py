@@ -42,7 +42,7 @@ def _cached(d: Path, txt: str):
 
 def ring_job(job) -> dict:
     """job = (code, corner, temp, tag[, variant dict]) -> {code, corner, temp, f_ring_mhz, td_ring_ps, td_stage_ps}.
-    variant: starve_stage (planted fault), open_cap_bit, tstep, extracted (True: the extracted line), seed (> 0:
+    variant: tstep, extracted (True: the extracted line), seed (> 0:
     the kit's mismatch sample of that seed, setseed + mc_source as the pulse bench: one Monte Carlo die's ring,
     which calibrates that die, galop.line_bench)."""
     code, corner, temp, tag = job[:4]
@@ -57,7 +57,7 @@ def ring_job(job) -> dict:
         # KLU: with ~25k RC nodes the default sparse solver took 5.5 min for the operating point, KLU 46 s
         line = ".option klu\n" + pex.extracted_line32()
     else:
-        line = netlist.line32(starve_stage=var.get("starve_stage"), open_cap_bit=var.get("open_cap_bit"))
+        line = netlist.line32()
     tstop = 3 * 66 * td_guess_ps(code, corner, temp) * 1e-12     # a bound only: the deck autostops
     # Time step: 5 ps. At the old 20 ps the ring period came out 3.2 % long at td = 70 ps (tt/27, code 63;
     # 5 ps: 4678.8 ps, 20 ps: 4831.2 ps) and the error shrinks with slower codes, so the table's shape was

@@ -45,9 +45,8 @@ FAST_MAX_PS, SLOW_MIN_PS = 0.93 * 1e3 / (2 * 4.65), 1.04 * 1e3 / (2 * 3.45)
 CORNERS5 = [("tt", 27), ("ss", 0), ("ss", 85), ("ff", 0), ("ff", 85)]
 
 
-def stage_netlist(p=None, sim=True, starve_scale=1.0, open_cap_bit=None, name="galop_pd_stage") -> str:
-    return netlist.render("pd_stage/pd_stage.sp.j2", name=name, X="X" if sim else "", p=p or PD_SIZES,
-                          starve_scale=starve_scale, open_cap_bit=open_cap_bit)
+def stage_netlist(p=None, sim=True, name="galop_pd_stage") -> str:
+    return netlist.render("pd_stage/pd_stage.sp.j2", name=name, X="X" if sim else "", p=p or PD_SIZES)
 
 
 def chain_netlist(p=None, sim=True, n=N, two=False) -> str:

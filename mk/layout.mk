@@ -2,7 +2,7 @@
 LAYOUT_CELLS := delay_cell starve_bias line32
 LAYOUT_GDS   := $(foreach c,$(LAYOUT_CELLS),build/gds/galop_$(c).gds)
 
-.PHONY: layout drc lvs layout-faults layout-check
+.PHONY: layout drc lvs layout-faults layout-check lvs-cdl-faults
 
 layout:
 	@for c in $(LAYOUT_CELLS); do $(PY) cells/$$c/layout.py || exit 1; \
@@ -26,8 +26,18 @@ LAYOUT_FAULTS := spacing short size opencap_line short_line noring openring nori
 layout-faults:
 	$(PY) -m galop.faults $(LAYOUT_FAULTS)
 
-TEST_TARGETS += drc lvs layout-check layout-faults
-ALL_TARGETS  += layout drc lvs layout-check layout-faults
+# CDL damage that LVS alone must catch, on copies of the drawn GDS and their CDL (tests/faults/cdl_*.py):
+#  two ports swapped in a SUB-cell's .subckt line (galop_delay_cell op/on and k0/k1 in the line, galop_pd_stage
+#  vbn/vbp in the pd chain): the parent's LVS must FAIL; the same swap in the TOP cell's own line (cdl_swap_top)
+#  must still PASS (top pins pair by name: no fault, kept to show it);
+#  MNA's W 2e-6 wider and its L 2e-6 longer, just past the kit deck's MOS tolerance (KLayout's default 1e-6 of the
+#  mean: the deck sets none for MOS) must FAIL; its twin, W 0.5e-6 wider, inside the tolerance, must PASS.
+LVS_CDL_FAULTS := cdl_swap_opon cdl_swap_k0k1 cdl_swap_pd cdl_swap_top cdl_w_past cdl_w_inside cdl_l_past
+lvs-cdl-faults: layout stage-layout
+	$(PY) -m galop.faults $(LVS_CDL_FAULTS)
+
+TEST_TARGETS += drc lvs layout-check layout-faults lvs-cdl-faults
+ALL_TARGETS  += layout drc lvs layout-check layout-faults lvs-cdl-faults
 
 # Extracted view of the line (galop/pex.py: flat Magic RC extraction, MIM caps kept as cap_cmim; cached in
 # build/pex/). galop/pex_line.py: ring extracted vs schematic (galop.ring.ring_job, variant extracted=True),

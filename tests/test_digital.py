@@ -245,6 +245,6 @@ def test_copy_checks_the_cached_decks(tmp_path, monkeypatch):
         (d / "meas.json").write_text(digital.json.dumps(dict(deck="* tb\n" + netlist.line32() + ".end\n", meas={})))
     out = digital.copy_sim_table("short")
     assert digital.check_provenance(out[0])["inputs"] == digital.line_table_inputs()
-    (d / "meas.json").write_text(digital.json.dumps(dict(deck="* tb\n" + netlist.line32(starve_stage=3), meas={})))
+    (d / "meas.json").write_text(digital.json.dumps(dict(deck="* tb\n" + netlist.line32(), meas={})))
     with pytest.raises(GalopError, match="made from another line netlist"):
         digital.copy_sim_table("short")

@@ -27,7 +27,7 @@
     ren instead of a): the ring's loop-back and the PRF clock enter the line through a gate with the same
     starve devices, cap bank and load as every stage, so the ring period is 64 stage delays plus only the
     AOI's stack penalty, which scales with the starve current (galop/sar.py: why the ring must track td).
-    `p`: sizes (galop/sizing.py). `starve_scale`: starve width factor (0.5 in the planted fault).
+    `p`: sizes (galop/sizing.py).
     Device lines use M/C prefixes for LVS; X is prepended for simulation (kit devices are subcircuits). -#}
 {%- if mux %}
 .subckt {{ name }} pa pen ra ren on op vdd vss vbn vbp k0 k1 kb0 kb1 mask late edge
@@ -47,19 +47,17 @@
 {{ X }}MNA on a vna vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng={{ p.ngi }} m=1
 {{ X }}MPA on a vpa vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng={{ p.ngi }} m=1
 {%- endif %}
-{{ X }}MSNA vna vbn vss vss sg13_lv_nmos w={{ (p.wsn * starve_scale)|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
-{{ X }}MSPA vpa vbp vdd vdd sg13_lv_pmos w={{ (p.wsp * starve_scale)|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
+{{ X }}MSNA vna vbn vss vss sg13_lv_nmos w={{ p.wsn|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
+{{ X }}MSPA vpa vbp vdd vdd sg13_lv_pmos w={{ p.wsp|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
 * inverter B: on -> op
 {{ X }}MNB op on vnb vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng={{ p.ngi }} m=1
 {{ X }}MPB op on vpb vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng={{ p.ngi }} m=1
-{{ X }}MSNB vnb vbn vss vss sg13_lv_nmos w={{ (p.wsn * starve_scale)|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
-{{ X }}MSPB vpb vbp vdd vdd sg13_lv_pmos w={{ (p.wsp * starve_scale)|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
+{{ X }}MSNB vnb vbn vss vss sg13_lv_nmos w={{ p.wsn|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
+{{ X }}MSPB vpb vbp vdd vdd sg13_lv_pmos w={{ p.wsp|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
 * 2b MIM cap bank on each output, bit j = 2^j unit caps, through a transmission gate
 {%- for j in range(2) %}
-{%- if not (open_cap_bit is not none and open_cap_bit == j) %}
 {{ X }}CA{{ j }} xa{{ j }} vss cap_cmim w={{ p.cw }}u l={{ p.cl }}u m={{ 2**j }}
 {{ X }}CB{{ j }} xb{{ j }} vss cap_cmim w={{ p.cw }}u l={{ p.cl }}u m={{ 2**j }}
-{%- endif %}
 {{ X }}MKNA{{ j }} on k{{ j }} xa{{ j }} vss sg13_lv_nmos w={{ p.wsw * 2**j }}u l={{ p.lsw }}u ng=1 m=1
 {{ X }}MKPA{{ j }} on kb{{ j }} xa{{ j }} vdd sg13_lv_pmos w={{ p.wsw * 2**j }}u l={{ p.lsw }}u ng=1 m=1
 {{ X }}MKNB{{ j }} op k{{ j }} xb{{ j }} vss sg13_lv_nmos w={{ p.wsw * 2**j }}u l={{ p.lsw }}u ng=1 m=1

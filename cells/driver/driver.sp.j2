@@ -14,10 +14,8 @@
     Enable at the output: a disabled leg's switching internal node is cut off from `out` (with the signal
     device at the output, the disabled legs' Miller and internal-node charge put a ~100 mVpp floor under
     the lowest gain setting in the first bench).
-    `s`: sizes from galop/driver_sizing.py. `short_stack`: planted fault, every leg's PMOS enable device
-    has drain shorted to source (its source node is `out`) (the stacked leakage device is bypassed).
-    `open_legs`: planted fault for the gain and peak checks, the listed legs' enable gates tied off
-    (those legs never conduct).
+    `s`: sizes from galop/driver_sizing.py. (No fault options: the planted faults are patches applied to a
+    copy, tests/faults/driver_*.patch.)
     Device lines use M prefixes for LVS; X is prepended for simulation (kit devices are subcircuits). -#}
 {%- set q = s.pre %}
 .subckt galop_drv_inv a y vdd vss
@@ -99,9 +97,9 @@ Xe{{ k }} enb{{ k }} en{{ k }} vdd vss galop_drv_einv
 * --- final stage: legs (enable device at the output, signal device at the rail)
 {%- for d in s.legs %}
 {%- set k = d.k %}
-{%- set xp = 'out' if short_stack else 'xp%d' % k %}
-{%- set en = 'vss' if k in open_legs else ('vdd' if k == 0 else 'en%d' % k) %}
-{%- set enb = 'vdd' if k in open_legs else 'enb%d' % k %}
+{%- set xp = 'xp%d' % k %}
+{%- set en = 'vdd' if k == 0 else 'en%d' % k %}
+{%- set enb = 'enb%d' % k %}
 {{ X }}MPE{{ k }} out {{ enb }} {{ xp }} vddo sg13_lv_pmos w={{ d.wp }}u l={{ s.l }}u ng={{ d.ngp }} m=1
 {{ X }}MPS{{ k }} {{ xp }} pi vddo vddo sg13_lv_pmos w={{ d.wp }}u l={{ s.l }}u ng={{ d.ngp }} m=1
 {{ X }}MNE{{ k }} out {{ en }} xn{{ k }} vss sg13_lv_nmos w={{ d.wn }}u l={{ s.l }}u ng={{ d.ngn }} m=1

@@ -1,6 +1,5 @@
 * GALOP bench: standby current (DC) of the line with its bias DAC and of the output driver into the kit pad,
-* corner {{ corner }}, {{ temp }} C{% if fault %}, PLANTED FAULT: every bias-DAC standby device MPE<i>
-* shorted{% endif %}.
+* corner {{ corner }}, {{ temp }} C.
 * Standby as the tile holds it: the line neither in pulse nor in ring mode (pm = rm = 0: the bias DAC's en = 0),
 * the PRF clock low, the calibrated code of each channel held in its register (d[5:0], k0, k1), every mask bit
 * on; the driver in standby (stby = 1) with its input (the XOR output) low, gain code 7.

@@ -15,11 +15,10 @@
     `op` of stage k+2, through one inverter in the stage). Stages 0 and 31 have masks but are unused by the combiners (first and last stage, as
     in the paper). Two dummy end stages (32, 33) load stage 31 like any stage and give stages 30 and 31 their
     `late` inputs; a dummy tap-input load (galop_tapload) on op0 and op1 gives those nodes the load that
-    every other `op` sees from the late-input inverter of the stage two back.
-    `faults`: starve_stage = index of a stage whose starve legs are at half width (planted fault). -#}
+    every other `op` sees from the late-input inverter of the stage two back. -#}
 {{ cell }}
 {{ bias }}
-{{ cell_fault }}
+
 .subckt galop_inv a y vdd vss
 {{ X }}MP y a vdd vdd sg13_lv_pmos w={{ p.wbp }}u l={{ p.l }}u ng=1 m=1
 {{ X }}MN y a vss vss sg13_lv_nmos w={{ p.wbn }}u l={{ p.l }}u ng=1 m=1
@@ -57,7 +56,7 @@ XB vdd vss en enb cb0 cb1 cb2 cb3 cb4 cb5 vbn vbp galop_starve_bias
 * stage 0 = the mux: pulse from the buffered clock, ring from on31
 XS0 clkd pm on31 rm on0 op0 vdd vss vbn vbp k0 k1 kb0 kb1 mask0 op2 edge0 galop_delay_cell_mux
 {%- for k in range(1, 32) %}
-XS{{ k }} op{{ k-1 }} on{{ k }} op{{ k }} vdd vss vbn vbp k0 k1 kb0 kb1 mask{{ k }} op{{ k+2 }} edge{{ k }} {{ 'galop_delay_cell_fault' if k == starve_stage else 'galop_delay_cell' }}
+XS{{ k }} op{{ k-1 }} on{{ k }} op{{ k }} vdd vss vbn vbp k0 k1 kb0 kb1 mask{{ k }} op{{ k+2 }} edge{{ k }} galop_delay_cell
 {%- endfor %}
 * dummy end stages 32 and 33: load stage 31 like any other stage and give stages 30/31 their `late`
 * inputs; their masks are off and their windows go nowhere

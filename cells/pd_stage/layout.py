@@ -144,8 +144,8 @@ ON_NETS = ("on", "ab")       # ports whose lines are Metal4 (their tracks Metal5
 OP_NETS = ("op", "a")        # ports whose lines are Metal2 (their track Metal3)
 
 
-def cdl_stage(p=None, starve_scale=1.0):
-    return stage_bench.stage_netlist(p, sim=False, starve_scale=starve_scale)
+def cdl_stage(p=None):
+    return stage_bench.stage_netlist(p, sim=False)
 
 
 def cdl_chain(p=None):

@@ -18,12 +18,11 @@
     outputs drive nothing but themselves): op and on then see the same load, and the ring (both edge
     directions on both nodes) keeps tracking the pulse (kappa drifted 1 % with the corner when op carried
     two NMOS-strong taps and on none, docs/line.md).
-    `p`: sizes (galop/sizing.py PD_SIZES). `starve_scale`: the starve devices' width factor (0.5: the
-    planted fault). Device lines use M/C prefixes for LVS; X is prepended for simulation. -#}
+    `p`: sizes (galop/sizing.py PD_SIZES). Device lines use M/C prefixes for LVS; X is prepended for simulation. -#}
 .subckt {{ name }} a ab on op vdd vss vbn vbp k0 k1 kb0 kb1 mask lated opx edge
 * starve footer and header shared by both inverters and the keeper
-{{ X }}MSN vn vbn vss vss sg13_lv_nmos w={{ (p.wsn * starve_scale)|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
-{{ X }}MSP vp vbp vdd vdd sg13_lv_pmos w={{ (p.wsp * starve_scale)|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
+{{ X }}MSN vn vbn vss vss sg13_lv_nmos w={{ p.wsn|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
+{{ X }}MSP vp vbp vdd vdd sg13_lv_pmos w={{ p.wsp|round(4) }}u l={{ p.ls }}u ng={{ p.ngs }} m=1
 * inverter A: a -> on ; inverter B: ab -> op
 {{ X }}MNA on a vn vss sg13_lv_nmos w={{ p.wn }}u l={{ p.l }}u ng={{ p.ngi }} m=1
 {{ X }}MPA on a vp vdd sg13_lv_pmos w={{ p.wp }}u l={{ p.l }}u ng={{ p.ngi }} m=1
@@ -36,10 +35,8 @@
 {{ X }}MPK2 op on vp vdd sg13_lv_pmos w={{ p.wkp }}u l={{ p.lk }}u ng=1 m=1
 * 2b MIM cap bank on each output, bit j = 2^j unit caps, transmission-gate switch, plate clamp
 {%- for j in range(2) %}
-{%- if not (open_cap_bit is not none and open_cap_bit == j) %}
 {{ X }}CA{{ j }} xa{{ j }} vss cap_cmim w={{ p.cw }}u l={{ p.cl }}u m={{ 2**j }}
 {{ X }}CB{{ j }} xb{{ j }} vss cap_cmim w={{ p.cw }}u l={{ p.cl }}u m={{ 2**j }}
-{%- endif %}
 {{ X }}MKNA{{ j }} on k{{ j }} xa{{ j }} vss sg13_lv_nmos w={{ p.wsw * 2**j }}u l={{ p.lsw }}u ng=1 m=1
 {{ X }}MKPA{{ j }} on kb{{ j }} xa{{ j }} vdd sg13_lv_pmos w={{ p.wswp * 2**j }}u l={{ p.lsw }}u ng=1 m=1
 {{ X }}MKNB{{ j }} op k{{ j }} xb{{ j }} vss sg13_lv_nmos w={{ p.wsw * 2**j }}u l={{ p.lsw }}u ng=1 m=1

@@ -5,14 +5,12 @@
     mirrors vbp, so the stage's virtual rails carry one small device each (no code-dependent capacitance on
     them: ring and pulse modes then see the same stage delay). MIM decaps hold vbn/vbp against the kick of
     32 switching stages. en=0 (standby) opens every leg and clamps vbn to vss and vbp to vdd: zero current.
-    `short_enable` (planted fault, default off): every leg's standby device MPE<i> has drain shorted to source
-    (the stack is bypassed: a selected leg then feeds the vbn clamp in standby; galop/driver_bench.py).
     Sizes: galop/sizing.py; reasoning: galop/hand.py item 3. -#}
 .subckt galop_starve_bias vdd vss en enb cb0 cb1 cb2 cb3 cb4 cb5 vbn vbp
 * base leg (on while enabled) and 6b binary legs into the NMOS diode
 {{ X }}MPB vbn enb vdd vdd sg13_lv_pmos w={{ p.wdu }}u l={{ p.ldu }}u ng=1 m={{ p.nbase }}
 {%- for i in range(6) %}
-{%- set xl = 'vbn' if short_enable|default(false) else 'xl%d' % i %}
+{%- set xl = 'xl%d' % i %}
 {{ X }}MPL{{ i }} {{ xl }} cb{{ i }} vdd vdd sg13_lv_pmos w={{ p.wdu }}u l={{ p.ldu }}u ng=1 m={{ 2**i }}
 {{ X }}MPE{{ i }} vbn enb {{ xl }} vdd sg13_lv_pmos w={{ p.wde }}u l={{ p.l }}u ng=1 m=1
 {%- endfor %}
