@@ -14,16 +14,15 @@ Per (corner, channel) at the line's calibrated code: the R0 pulse and the R1 (DB
     "combiner"), and the zero-lag correlation coefficient of the band-passed pulses (about -1: the inversion);
   - PPM trains with and without DB-BPSK built from the simulated pulses (PRF 10 MHz, 30 ns PPM shift,
     PRBS9 data, PRBS7 selecting R0/R1): spectral-line reduction beside the paper's 10 dB (reported only).
-Planted fault: stage FAULT_STAGE's mask path stuck at 0 (template option): the centre or bandwidth check
-must fail for every channel, else the bench exits 1.
+Planted fault: tests/faults/combiner_stuck.patch (stage 1's mask path stuck at 0, on a copy; galop/faults.py runs
+`--form short --channels 4.05` there): the centre, bandwidth or toggle check must fail. No fault option here.
 Codes: build/line32/sar_*.json (SAR-calibrated by galop.line_bench) when present, else
 tests/cases/combiner_codes.csv (written by --calibrate from galop.ring + galop.sar).
   python -m galop.combiner_bench --form short   CI: 3 channels at tt/27 (R0, R1), load = the driver's input
                                                 capacitance measured in this run (cin_job on the driver
-                                                netlist of galop.driver_bench); planted fault at 4.05 GHz
+                                                netlist of galop.driver_bench); --channels: only those
   python -m galop.combiner_bench --form full    3 channels x tt/27, ss/0, ff/85, the real driver as load;
-                                                planted fault at all three channels
-Exits 1 on a failed check or an uncaught planted fault.
+Exits 1 on a failed check.
 """
 import argparse
 import csv
@@ -50,12 +49,10 @@ CORNERS_SHORT = (("tt", 27),)
 CENTRE_TOL_MHZ = load_spec()["channel_centre"].limit     # the row's limit (spec/spec.csv), not a copy
 BW_BRIEF_MHZ = metrics.BW_BRIEF_MHZ
 BW_TOL = 0.15            # -10 dB bandwidth within +/-15 % of the ideal N-cycle burst (pulse-shape check)
-FAULT_STAGE = 1          # planted fault: stage 1's mask path stuck at 0 (the first window of every R0 burst)
-# Why stage 1 and not a mid-burst stage: a window lost in the middle (stage 9) inverts the rest of the burst;
-# on ideal bursts (tests/test_combiner.py) that moves the centre by < 10 MHz and the -10 dB bandwidth by only
-# 9-13 %, inside BW_TOL, so only the toggle-count check (timing) sees it. A lost first window shortens the
-# burst and adds a double-width half cycle: bandwidth +25 %.
-FAULT_CH_SHORT = (4.05,)  # the short form plants the fault at one channel (CI time); the full form at all three
+# The planted stuck mask (tests/faults/combiner_stuck.patch) is at stage 1, not mid-burst: a window lost in the
+# middle (stage 9) inverts the rest of the burst; on ideal bursts (tests/test_combiner.py) that moves the centre
+# by < 10 MHz and the -10 dB bandwidth by only 9-13 %, inside BW_TOL, so only the toggle-count check (timing)
+# sees it. A lost first window shortens the burst and adds a double-width half cycle: bandwidth +25 %.
 START_STAGE = metrics.START_STAGE   # s: first selected stage of R0
 TCLK = 0.2e-9            # PRF clock rising edge in the bench
 DT = 1e-12               # uniform resampling step of the waveforms
@@ -113,13 +110,13 @@ def inorder() -> list:
     return out
 
 
-def cell(sim=True, stuck_mask=None, s=None) -> str:
-    """The combiner netlist (sim: X-prefixed kit devices; else the LVS CDL); stuck_mask=k plants the fault.
+def cell(sim=True, s=None) -> str:
+    """The combiner netlist (sim: X-prefixed kit devices; else the LVS CDL).
     Refuses a width whose per-finger share is off the 5 nm grid: the row compiler draws the finger rounded
     (12.2 um in 3 fingers came out 12.195 um) and LVS then fails on W (MatchWithWarning)."""
     import re
     text = netlist.render("combiner/combiner.sp.j2", name=NAME, X="X" if sim else "", s=s or SIZES,
-                          stuck_mask=stuck_mask, tree=tree_order(), inorder=inorder())
+                          tree=tree_order(), inorder=inorder())
     for m in re.finditer(r"^\S+ .* w=([\d.]+)u l=[\d.]+u ng=(\d+)", text, re.M):
         w, ng = float(m.group(1)), int(m.group(2))
         if abs(round(w / ng / 0.005) * 0.005 * ng - w) > 1e-6:
@@ -284,14 +281,12 @@ def tstop_for(ch_ghz: float, sel: int = 1) -> float:
 
 def pulse_job(job) -> dict:
     """job = (corner, temp, channel, code, sel, tag, variant) -> resampled waveforms and measures.
-    variant: stuck_mask (planted fault), load ('cap' | 'driver'), cin_ff (the 'cap' load: driver_cin_ff() of
+    variant: load ('cap' | 'driver'), cin_ff (the 'cap' load: driver_cin_ff() of
     this build, required), tstep, sizes (a SIZES dict: sizing runs)."""
     corner, temp, ch, code, sel, tag, var = job
     pdk.check_corner(corner, f"combiner job {tag}")
     load = var.get("load", "cap")
-    stuck = var.get("stuck_mask")
-    d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"cmb_{corner}_{temp}_{ch}_{code}_s{sel}_{load}"
-                            f"{'' if stuck is None else '_stuck%d' % stuck}")
+    d = pdk.prepare_run_dir(BUILD / "sim" / tag / f"cmb_{corner}_{temp}_{ch}_{code}_s{sel}_{load}")
     r0, r1 = masks(ch)
     tstop = tstop_for(ch, sel)
     drv = ""
@@ -303,7 +298,7 @@ def pulse_job(job) -> dict:
         from . import driver_bench
         drv = driver_bench.cell()
     txt = netlist.render("combiner/tb_pulse.sp.j2", libs=pdk.model_libs(corner), temp=temp, corner=corner,
-                         line=netlist.line32(), combiner=cell(stuck_mask=stuck, s=var.get("sizes")), driver=drv, load=load,
+                         line=netlist.line32(), combiner=cell(s=var.get("sizes")), driver=drv, load=load,
                          cin=(cin or 0.0) * 1e-15, vdd=VDD, code=code, bits=bits(code), sel=sel, r0=r0, r1=r1,
                          tclk=TCLK, tfall=None, tstep=var.get("tstep", TSTEP), tstop=tstop, wave="wave.txt")
     m = None
@@ -316,7 +311,7 @@ def pulse_job(job) -> dict:
         m = ngspice.run_deck(d / "tb.sp")["meas"]
     w = np.loadtxt(d / "wave.txt", skiprows=1)
     t = np.arange(0.0, tstop, DT)
-    res = dict(corner=corner, temp=temp, ch=ch, code=code, sel=sel, stuck=stuck, load=load, dt=DT,
+    res = dict(corner=corner, temp=temp, ch=ch, code=code, sel=sel, load=load, dt=DT,
                qdd=m["qdd"], mask=r1 if sel else r0)
     res["pulse"] = np.interp(t, w[:, 0], w[:, 1]).astype(np.float32)
     # crossing times of the window edges (from the raw, unresampled wave: exact interpolation)
@@ -609,7 +604,7 @@ def plot_pulses(pairs, path: Path):
 
 
 # ------------------------------------------------------------------------------------------- main
-def run(form: str, only_fault=False) -> int:
+def run(form: str, channels=None) -> int:
     corners = CORNERS_FULL if form == "full" else CORNERS_SHORT
     load = "driver" if form == "full" else "cap"
     codes, src = load_codes()
@@ -620,20 +615,14 @@ def run(form: str, only_fault=False) -> int:
     cin = {ct: driver_cin_ff(*ct) for ct in ([("tt", 27)] if load == "driver" else list(corners))}
     jobs = []
     for (c, t) in corners:
-        for ch in CHANNELS_GHZ:
+        for ch in channels or CHANNELS_GHZ:
             if (c, t, ch) not in codes:
                 raise GalopError(f"{src}: no code for {c}/{t}C {ch} GHz; rerun the calibration")
-            if not only_fault:
-                jobs += [(c, t, ch, codes[(c, t, ch)], sel, tag,
-                          dict(load=load, **({"cin_ff": cin[(c, t)]} if load == "cap" else {}))) for sel in (0, 1)]
-    fault_chs = CHANNELS_GHZ if form == "full" else FAULT_CH_SHORT
-    fault_jobs = [("tt", 27, ch, codes[("tt", 27, ch)], 0, tag,
-                   dict(load="cap", cin_ff=cin[("tt", 27)], stuck_mask=FAULT_STAGE))
-                  for ch in fault_chs]
+            jobs += [(c, t, ch, codes[(c, t, ch)], sel, tag,
+                      dict(load=load, **({"cin_ff": cin[(c, t)]} if load == "cap" else {}))) for sel in (0, 1)]
     t0 = time.time()
-    res = ngspice.run_many(pulse_job, jobs + fault_jobs, progress="combiner pulses")
-    print(f"  {len(res)} transients in {time.time() - t0:.0f} s ({ngspice.workers()} workers)", flush=True)
-    good, bad = res[:len(jobs)], res[len(jobs):]
+    good = ngspice.run_many(pulse_job, jobs, progress="combiner pulses")
+    print(f"  {len(good)} transients in {time.time() - t0:.0f} s ({ngspice.workers()} workers)", flush=True)
     OUT.mkdir(parents=True, exist_ok=True)
     results, recs, pairs, fails = [], [], [], []
     for i in range(0, len(good), 2):
@@ -689,43 +678,22 @@ def run(form: str, only_fault=False) -> int:
         if not a["pass"]:
             fails.append(f"{a['corner']}/{a['temp']}C {a['channel_ghz']} GHz: toggles ok={tm['ok']} "
                          f"bw_ok={a['bw_ok']}")
-    fault = []
-    for r in bad:
-        a = analyse(r, None)
-        caught = not (a["centre_ok"] and a["bw_ok"]) or not a["timing_r0"]["ok"]
-        fault.append(dict(channel_ghz=a["channel_ghz"], stage=FAULT_STAGE, f_centre_mhz=a["f_centre_mhz"],
-                          bw10_mhz=a["bw10_mhz"], centre_ok=a["centre_ok"], bw_ok=a["bw_ok"], caught=caught))
-        print(f"  planted fault (stage {FAULT_STAGE} mask stuck at 0) {a['channel_ghz']} GHz: centre "
-              f"{a['f_centre_mhz']:.1f} MHz ok={a['centre_ok']}, BW10 {a['bw10_mhz']:.0f} MHz ok={a['bw_ok']} "
-              f"-> {'CAUGHT' if caught else 'NOT CAUGHT'}")
-        if not caught:
-            fails.append(f"planted fault not caught at {a['channel_ghz']} GHz")
-    if results:
-        (OUT / "centre.json").write_text(json.dumps(dict(form=form, codes_from=src, tol_mhz=CENTRE_TOL_MHZ,
-                                                         bw_tol=BW_TOL, results=results, fault=fault), indent=1,
-                                                    default=float))
-        records.write("combiner", recs)
+    (OUT / "centre.json").write_text(json.dumps(dict(form=form, codes_from=src, tol_mhz=CENTRE_TOL_MHZ,
+                                                     bw_tol=BW_TOL, results=results), indent=1, default=float))
+    records.write("combiner", recs)
+    if not channels:
         png = plot_pulses(pairs, CELL_DIR / f"pulses_{form}.png")
         print(f"  wrote {OUT / 'centre.json'}, build/records/combiner.json, {png.relative_to(ROOT)}")
-    else:
-        (OUT / "fault.json").write_text(json.dumps(fault, indent=1, default=float))
     for f_ in fails:
         print(f"FAIL: {f_}")
     failed_checks = []
-    if not only_fault:
-        health = [f_ for f_ in fails if not f_.startswith("planted fault")]
-        records.check(f"combiner:pulses_{form}", not health, measured=len(health),
-                      note="every pulse keeps its toggles and its -10 dB bandwidth within the combiner's check, DB-BPSK "
-                           "measurable (the rows channel_centre and dbbpsk_shift: their records): "
-                           + ("; ".join(health)[:300] if health else "all"))
-        if health:
-            failed_checks.append(f"combiner:pulses_{form}")
-    caught = all(x["caught"] for x in fault)
-    records.check("fault:combiner_stuck_mask", caught and bool(fault), measured=sum(x["caught"] for x in fault),
-                  note=f"stage {FAULT_STAGE} mask stuck at 0, caught at " +
-                       ", ".join(f"{x['channel_ghz']} GHz" for x in fault if x["caught"]))
-    if not (caught and fault):
-        failed_checks.append("fault:combiner_stuck_mask")
+    health = fails
+    records.check(f"combiner:pulses_{form}", not health, measured=len(health),
+                  note="every pulse keeps its toggles and its -10 dB bandwidth within the combiner's check, DB-BPSK "
+                       "measurable (the rows channel_centre and dbbpsk_shift: their records): "
+                       + ("; ".join(health)[:300] if health else "all"))
+    if health:
+        failed_checks.append(f"combiner:pulses_{form}")
     spec = load_spec()
     for r in recs:
         print(f"  {r['row']} {r['corner']}/{r['temp_c']}C: {r['measured']:.4g} {spec[r['row']].unit} (limit "
@@ -743,7 +711,7 @@ def main(argv=None) -> int:
                     help="refine the codes of tests/cases/combiner_codes.csv in pulse mode (line edge rate)")
     ap.add_argument("--form", choices=("short", "full"), default="short")
     ap.add_argument("--corner", action="append", help="with --calibrate: only these corners (e.g. ss/0)")
-    ap.add_argument("--fault-only", action="store_true", help="only the planted-fault runs")
+    ap.add_argument("--channels", default=None, help="only these channels (GHz, comma-separated; a cheap form)")
     ap.add_argument("--cin", action="store_true", help="measure the driver's input capacitance")
     a = ap.parse_args(argv)
     try:
@@ -764,7 +732,10 @@ def main(argv=None) -> int:
             write_codes({**old, **calibrate_pulse(old, corners)})
             print(f"combiner: pulse-mode codes written to {CODES_CSV} in {time.time() - t0:.0f} s")
             return 0
-        return run(a.form, a.fault_only)
+        chans = None if a.channels is None else [float(x) for x in a.channels.split(",")]
+        if chans and set(chans) - set(CHANNELS_GHZ):
+            raise GalopError(f"--channels {a.channels}: use channels of {CHANNELS_GHZ}")
+        return run(a.form, chans)
     except GalopError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

@@ -21,6 +21,7 @@ says it is a deliberate test bug (the runner refuses a file whose first line doe
                            (build/records/checks/ of the copy)
                            rows fail BENCH ROW[+ROW] [CORNER]: the bench run in the copy wrote a FAIL record
                            of each ROW in build/records/BENCH.json of the copy (at CORNER, e.g. tt27)
+                           A or B (alternatives on one line): the line holds when one of them holds
 The copy is build/faults/NAME/ (made afresh every run); the checks run in build/faults/NAME/run/. The record
 passes when every expectation holds. A patch that no longer applies to the product is a one-line error naming
 the patch and the fix (edit a copy of the product the same way, `diff -u`, keep the header).
@@ -74,10 +75,10 @@ def parse(path: Path) -> dict:
         elif k == "run":
             h["run"].append(v)
         else:
-            h["expect"].append(v.split())
+            h["expect"].append([alt.split() for alt in v.split(" or ")])
     if not h["check"] or not h["expect"]:
         raise GalopError(f"{path}: header needs '# check: NAME' and at least one '# expect: ...' line; add them")
-    for e in h["expect"]:
+    for e in (alt for line in h["expect"] for alt in line):
         if len(e) < 3 or e[0] not in ("drc", "lvs", "layout_check", "check", "rows") or e[1] not in ("fail", "pass"):
             raise GalopError(f"{path}: bad expect line '{' '.join(e)}'; use 'TOOL fail|pass PATH' "
                              "(TOOL: drc, lvs, layout_check, check, rows)")
@@ -179,6 +180,11 @@ def _expect(e: list, dst: Path, run: Path, path: Path):
     return held, f"rows {target}: " + "; ".join(notes)
 
 
+def _bench(h: dict) -> bool:
+    """A fault whose copy runs a bench (its expectations read the bench's records)."""
+    return any(x[0] in ("check", "rows") for line in h["expect"] for x in line)
+
+
 def run_one(name: str, path: Path) -> dict:
     """Copy, damage, run, check one fault; write its check record. Returns {'name', 'check', 'ok', 'notes'}."""
     t0 = time.time()
@@ -201,20 +207,21 @@ def run_one(name: str, path: Path) -> dict:
             for ln in p.stdout:
                 log.write(ln)
                 lines.append(ln.rstrip())
-                if len(h["run"]) and any(x[0] in ("check", "rows") for x in h["expect"]):
+                if _bench(h):
                     print(f"  [{name}] {ln.rstrip()}", flush=True)
             p.wait()
         tail = " | ".join(lines[-2:])
         print(f"faults: {name}: ran `{cmd}` exit {p.returncode}: {tail[:200]}", flush=True)
-        if p.returncode != 0 and not any(x[0] in ("check", "rows") for x in h["expect"]):
+        if p.returncode != 0 and not _bench(h):
             raise GalopError(f"{path}: `{cmd}` failed in the copy (exit {p.returncode}); read {run}/cmd{i}.log")
     ok, notes = True, []
-    for ex in h["expect"]:
-        held, note = _expect(ex, dst, run, path)
+    for line in h["expect"]:
+        got = [_expect(ex, dst, run, path) for ex in line]
+        held = any(g[0] for g in got)
         ok &= held
-        notes.append(("" if held else "NOT AS EXPECTED: ") + note)
+        notes.append(("" if held else "NOT AS EXPECTED: ") + " or ".join(g[1] for g in got))
     records.check(h["check"], ok, measured=len(notes), note=f"planted fault {path.name}: " + " | ".join(notes)[:400])
-    fail_kind = any(x[1] == "fail" for x in h["expect"])
+    fail_kind = any(x[1] == "fail" for line in h["expect"] for x in line)
     word = ("caught" if ok else "NOT CAUGHT") if fail_kind else ("as expected" if ok else "NOT AS EXPECTED")
     print(f"faults: {name}: {word} -> {h['check']} "
           f"({'; '.join(notes)[:300]}) [{time.time() - t0:.0f} s]", flush=True)
@@ -289,7 +296,7 @@ def main(argv=None):
     from concurrent.futures import ThreadPoolExecutor
     # a bench in a copy runs its own pool of GALOP_JOBS ngspice workers: benches one at a time; the layout and
     # CDL faults (one single-threaded tool run each) GALOP_JOBS at once
-    bench = [n for n in todo if any(x[0] in ("check", "rows") for x in parse(allf[n])["expect"])]
+    bench = [n for n in todo if _bench(parse(allf[n]))]
     jobs = max(1, min(len(todo), int(os.environ.get("GALOP_JOBS", "2"))))
     print(f"faults: {len(todo)} planted fault(s) ({len(bench)} bench runs one at a time, the others {jobs} at "
           f"once): {' '.join(todo)}", flush=True)

@@ -1,13 +1,14 @@
 # Edge combiners, XOR and DB-BPSK mask select (issue 5): cells/combiner/, galop/combiner_bench.py, docs/combiner.md.
 # combiner-sim-short (CI): line + combiner + driver-input load (the driver's `in` capacitance, measured by cin_job
 #   in every run) at tt/27, 3 channels, R0 and R1 pulses, spectra, centre check (build/combiner/centre.json,
-#   channel_centre records: |FFT centre - f_ch|), DB-BPSK record (against 1/(2 f_ch)), PPM report, and the
-#   planted fault (stage 1's mask path stuck at 0, 4.05 GHz), which must fail the centre or bandwidth check.
-#   Exits 1 if a healthy check fails OR the fault is not caught.
+#   channel_centre records: |FFT centre - f_ch|), DB-BPSK record (against 1/(2 f_ch)), PPM report.
+#   Exits 1 if a check fails that spec/unmet.csv does not hold.
+# combiner-fault (CI and make): the planted fault tests/faults/combiner_stuck.patch (stage 1's mask path stuck at
+#   0) on a copy in which `combiner_bench --form short --channels 4.05` runs (galop/faults.py): its centre,
+#   bandwidth or toggle check must FAIL. The bench and template have no fault option.
 #   Wall time with GALOP_JOBS=2: 3 min 37 s on a shared 8-core machine (load ~8), up to 8 min 39 s at load 13
 #   (docs/combiner.md; 7 transients, 5 ps step).
-# combiner-sim (full): tt/27, ss/0, ff/85 x 3 channels with the real output driver as the load, fault at all
-#   three channels. combiner-fault: the planted fault alone.
+# combiner-sim (full): tt/27, ss/0, ff/85 x 3 channels with the real output driver as the load.
 # combiner-layout/drc/lvs: build/gds/galop_combiner.gds (+ CDL), docs/layout_combiner.png; kit DRC (full deck,
 #   --no_density) and deep LVS (status from the lvsdb); combiner-lvs also runs the planted layout fault
 #   tests/faults/combiner_xor.patch (a copy drawing the XOR output NMOS at half width; galop/faults.py) and
@@ -22,7 +23,7 @@ combiner-sim:
 combiner-sim-short:
 	$(PY) -m galop.combiner_bench --form short
 combiner-fault:
-	$(PY) -m galop.combiner_bench --form short --fault-only
+	$(PY) -m galop.faults combiner_stuck
 combiner-calibrate:
 	$(PY) -m galop.combiner_bench --calibrate
 	$(PY) -m galop.combiner_bench --calibrate-pulse
@@ -34,5 +35,5 @@ combiner-drc: combiner-layout
 combiner-lvs: combiner-layout
 	$(PY) -m galop.lvs $(COMBINER_GDS)
 	$(PY) -m galop.faults combiner_xor
-TEST_TARGETS += combiner-sim-short combiner-drc combiner-lvs
-ALL_TARGETS += combiner-sim combiner-drc combiner-lvs
+TEST_TARGETS += combiner-sim-short combiner-fault combiner-drc combiner-lvs
+ALL_TARGETS += combiner-sim combiner-fault combiner-drc combiner-lvs

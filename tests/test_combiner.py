@@ -82,15 +82,19 @@ def test_line_rate_fit_on_synthetic_edges():
     assert abs(lr["f_line_mhz"] - 1e6 / (2 * 123)) < 1e-3
 
 
-def test_stuck_mask_fault_changes_one_path_only():
-    good, bad = cb.cell(sim=False), cb.cell(sim=False, stuck_mask=cb.FAULT_STAGE)
+FAULT_STAGE = 1      # tests/faults/combiner_stuck.patch: stage 1's mask path stuck at 0
+
+
+def test_stuck_mask_fault_changes_one_path_only(faulted):
+    good = cb.cell(sim=False)
+    bad = faulted("combiner_stuck", "from galop import combiner_bench as cb; print(cb.cell(sim=False))")
     assert "galop_cmb_mux_stuck" not in good and "galop_cmb_mux_stuck" in bad
     top_good = [l for l in good.splitlines() if l.startswith("XM")]
     top_bad = [l for l in bad.splitlines() if l.startswith("XM")]
     diff = [(g, b) for g, b in zip(top_good, top_bad) if g != b]
-    assert len(diff) == 1 and diff[0][1].startswith(f"XM{cb.FAULT_STAGE} ")
+    assert len(diff) == 1 and diff[0][1].startswith(f"XM{FAULT_STAGE} ")
     for ch in (3.45, 4.05, 4.65):
-        assert cb.FAULT_STAGE in cb.masks(ch)[0]                  # the fault hits every channel's R0 burst
+        assert FAULT_STAGE in cb.masks(ch)[0]                  # the fault hits every channel's R0 burst
 
 
 def test_mask_plan_pairs_and_r1_shift():
@@ -131,7 +135,7 @@ def test_checks_fail_on_wrong_frequency_and_on_a_missing_window():
     ch = 4.05
     off = cb.spectrum(_burst(ch * 1e9 * 1.02, cb.cycles(ch)))              # 81 MHz off
     assert abs(off["f_centre_mhz"] - ch * 1e3) > cb.CENTRE_TOL_MHZ
-    hole = cb.spectrum(_burst(ch * 1e9, cb.cycles(ch), drop=cb.FAULT_STAGE - cb.START_STAGE))  # the fault's window lost
+    hole = cb.spectrum(_burst(ch * 1e9, cb.cycles(ch), drop=FAULT_STAGE - cb.START_STAGE))  # the fault's window lost
     ok_c = abs(hole["f_centre_mhz"] - ch * 1e3) <= cb.CENTRE_TOL_MHZ
     ok_bw = abs(hole["bw10_mhz"] / cb.ideal_bw_mhz(ch) - 1) <= cb.BW_TOL
     assert not (ok_c and ok_bw)

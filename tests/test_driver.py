@@ -28,8 +28,10 @@ def test_legs_positive_and_in_range():
     assert all(d["wp"] / d["ngp"] <= dz.FINGER_MAX + 1e-9 for d in lg)
 
 
-def test_template_views_and_fault_option():
-    sim, cdl, bad = db.cell(), db.cell(sim=False), db.cell(short_stack=True)
+def test_template_views_and_fault_patch(faulted):
+    """The views of the template; tests/faults/driver_stack.patch (on a copy) shorts the PMOS enables only."""
+    sim, cdl = db.cell(), db.cell(sim=False)
+    bad = faulted("driver_stack", "from galop import driver_bench as db; print(db.cell())")
     assert "\nXMPE7 " in sim and "\nMPE7 " in cdl and "\nXMPE7 " not in cdl
     # nominal: each PMOS enable stacks on its own node; fault: drain and source both at `out`
     assert "XMPE3 out enb3 xp3 vddo" in sim
@@ -142,24 +144,20 @@ def _tile(sums):
     return dict(rows=[dict(sum_ua=x) for x in sums])
 
 
-def test_tile_fault_check_against_the_row_limit():
+def test_tile_standby_check_against_the_row_limit():
     from galop.spec import load
     row = load()["standby_leakage"]
     lim = row.limit
-    ok = db.tile_standby_check(_tile([0.08, lim]), _tile([lim * 1.001, 26.0]), row)
-    assert ok["caught"]                                         # fault just past the row at its weakest code
-    # a fault at the limit at one channel's code passes the row there: not caught
-    assert not db.tile_standby_check(_tile([0.08]), _tile([26.0, lim]), row)["caught"]
-    # a design that fails the row without the fault proves nothing about the fault
-    assert not db.tile_standby_check(_tile([lim * 1.001]), _tile([26.0]), row)["caught"]
-    # sense: a fault that LOWERS the current is not caught
-    assert not db.tile_standby_check(_tile([0.08]), _tile([0.01]), row)["caught"]
+    assert db.tile_standby_check(_tile([0.08, lim]), row)["passed"]           # at the limit: passes
+    c = db.tile_standby_check(_tile([0.08, lim * 1.001]), row)                # just past at one code: fails
+    assert not c["passed"] and not c["fails_all"] and c["max_ua"] == lim * 1.001
+    assert db.tile_standby_check(_tile([lim * 1.001, 26.0]), row)["fails_all"]
 
 
-def test_bias_fault_option_and_line_netlist():
+def test_bias_fault_patch_and_line_netlist(faulted):
     from galop import netlist
-    assert db.line_netlist() == netlist.line32()               # the option leaves the line as rendered today
-    bad = db.line_netlist(short_enable=True)
+    assert db.line_netlist() == netlist.line32()
+    bad = faulted("tile_stack", "from galop import driver_bench as db; print(db.line_netlist(), end='')")
     diff = [(a, b) for a, b in zip(netlist.line32().splitlines(), bad.splitlines()) if a != b]
     assert len(diff) == 12                                      # MPL<i> and MPE<i> of the six legs, nothing else
     assert all(("XMPL" in a or "XMPE" in a) and " vbn " in b for a, b in diff)
@@ -263,10 +261,10 @@ def test_unknown_corner_is_refused():
         db.gain_job(("typ", 27, 4.05, "pytest", False))
 
 
-def test_open_leg_fault_option():
-    bad = db.cell(open_legs=(6, 7))
-    assert "XMPE7 out vdd xp7 vddo" in bad and "XMNE6 out vss xn6 vss" in bad
-    assert "XMPE5 out enb5 xp5 vddo" in bad
+def test_open_leg_fault_patch(faulted):
+    bad = faulted("driver_open_legs", "from galop import driver_bench as db; print(db.cell())")
+    assert "XMPE7 out vdd xp7 vddo" in bad and "XMNE6 out vss xn6 vss" in bad and "XMNE5 out vss xn5 vss" in bad
+    assert "XMPE4 out enb4 xp4 vddo" in bad
 
 
 # --- layout (cells/driver/layout.py): the drawn split must hold exactly the template's devices ---------

@@ -584,20 +584,20 @@ def test_driver_leakage_share_at_its_budget():
 
 
 def test_tile_standby_row_through_the_driver_benchs_check():
-    """galop.driver_bench.tile_standby_check judges the tile's standby sum against the standby_leakage row: the
-    fault-free sum must pass at EVERY channel's code (the max decides) and the faulted one fail at every code."""
+    """galop.driver_bench.tile_standby_check judges the tile's standby sum against the standby_leakage row: it
+    must pass at EVERY channel's code (the max decides); fails_all says whether every code fails (the planted
+    tile_stack fault's note)."""
     row = ROWS["standby_leakage"]
 
     def runs(*ua):
         return dict(rows=[dict(sum_ua=u) for u in ua])
     ok, bad = row.limit * (1 - EPS), row.limit * (1 + EPS)
-    c = db.tile_standby_check(runs(0.1, 0.2, ok), runs(bad, bad, bad), row)
-    assert c["nominal_pass"] and c["fault_fails_row"] and c["caught"]
-    c = db.tile_standby_check(runs(0.1, 0.2, bad), runs(bad, bad, bad), row)        # one channel over: max
-    assert not c["nominal_pass"] and not c["caught"]
-    c = db.tile_standby_check(runs(0.1, 0.2, 0.3), runs(bad, bad, ok), row)         # the fault must fail them all
-    assert not c["fault_fails_row"] and not c["caught"]
-    assert db.tile_standby_check(runs(ok / 2), runs(ok / 2 * 2 * (1 + 2 * EPS)), row)["caught"]   # a factor of 2
+    c = db.tile_standby_check(runs(0.1, 0.2, ok), row)
+    assert c["passed"] and not c["fails_all"]
+    c = db.tile_standby_check(runs(0.1, 0.2, bad), row)        # one channel over: max
+    assert not c["passed"] and not c["fails_all"] and c["max_ua"] == bad
+    c = db.tile_standby_check(runs(bad, bad, bad), row)
+    assert not c["passed"] and c["fails_all"] and c["min_ua"] == bad
 
 
 def test_energy_worst_over_corners_and_its_allocation():

@@ -37,15 +37,6 @@ def test_generator_is_parametric_in_sizes():
     assert SIZES["wsn"] * 0.5 in w1 and SIZES["wsn"] not in w1
 
 
-def test_fault_options_change_the_drawing():
-    sub = rowcell.parse_cdl(netlist.delay_cell(sim=False))
-    d, _ = rowcell.build(sub, resize={"MNA": 0.5})
-    assert SIZES["wn"] * 0.5 in _mos_widths(d)
-    n0 = len(list(rowcell.build(sub)[0].items()))
-    assert len(list(rowcell.build(sub, short=("vbn", "vbp"))[0].items())) == n0 + 1
-    assert len(list(rowcell.build(sub, spacing_cut=True)[0].items())) == n0 + 1
-
-
 def test_lvs_refuses_empty_schematic(tmp_path):
     gds = tmp_path / "x.gds"
     gds.write_bytes(b"\0")
@@ -94,29 +85,18 @@ def test_starve_bias_folds_to_the_stage_width():
     assert n_inst == n_units
 
 
-def test_layout_check_rings_pass_and_faults_fail(tmp_path):
-    """The ring check passes the real delay cell and fails a dropped and an opened ring (GDS read back)."""
+def test_layout_check_rings_pass(tmp_path):
+    """The ring check passes the real delay cell (GDS read back). That it fails a dropped and an opened ring is
+    shown by the planted faults tests/faults/noring.patch and openring.patch (galop.faults, make layout-faults)."""
     from galop import layout_check
     from galop.layout import cellgen
     text = netlist.delay_cell(sim=False)
     ok, _ = cellgen.generate("galop_delay_cell", text, tmp_path / "ok" / "galop_delay_cell.gds")
     assert layout_check.check(ok)["bad"] == []
-    for kw in (dict(drop_ring="pmos"), dict(open_ring="nmos")):
-        g, _ = cellgen.generate("galop_delay_cell", text, tmp_path / "f" / "galop_delay_cell.gds", **kw)
-        assert layout_check.check(g)["bad"], kw
-
-
-def test_drop_cap_leaves_one_mim_out():
-    sub = rowcell.parse_cdl(netlist.delay_cell(sim=False))
-    ncap = lambda d: sum(1 for _, e in d.items() if isinstance(e, Instance) and e.cellname == "cmim")  # noqa: E731
-    assert ncap(rowcell.build(sub, drop_cap="CA0")[0]) == ncap(rowcell.build(sub)[0]) - 1
-    with pytest.raises(GalopError, match="no such cap"):
-        rowcell.build(sub, drop_cap="CX9")
 
 
 def test_compact_cell_tracks_only_over_their_pins():
-    """Compact row (the line's cells): signal tracks are shorter than the cell; supplies run full width;
-    the --long-net fault draws one net over the full width again."""
+    """Compact row (the line's cells): signal tracks are shorter than the cell; supplies run full width."""
     import importlib.util
     spec = importlib.util.spec_from_file_location("dl", Path(__file__).resolve().parents[1] / "cells/delay_cell/layout.py")
     m = importlib.util.module_from_spec(spec)
@@ -127,8 +107,6 @@ def test_compact_cell_tracks_only_over_their_pins():
     full = [n for n, (a, b) in info["spans"].items() if (a, b) == (x0, x1)]
     assert set(full) == set(info["supply"].values())
     assert info["spans"]["op"][1] - info["spans"]["op"][0] < 0.5 * (x1 - x0)
-    _, bad = rowcell.build(sub, long_nets=["op"], **m.opts())
-    assert bad["spans"]["op"] == (bad["box"][0], bad["box"][2])
 
 
 def _two_row(sub_name="galop_delay_cell"):

@@ -1,13 +1,18 @@
 """The hand-drawn stage of issue 14 (cells/pd_stage/layout.py), fast checks: the drawing follows the CDL
 and PD_SIZES (no size hard-coded), op's lines are Metal2 and on's Metal4 with no MIM plate over the channel,
 the chain abuts its stages and joins lated<k> to opx<k+2> on the late tracks below the NMOS row, each planted
-fault changes the drawing the way its check needs (issue 15: the spacing bar exactly Mn_b - 10 nm / Mn_b from
+fault (a patch in tests/faults/ applied to a copy of the sources, galop.faults: the generator has no fault
+options) changes the drawing the way its check needs (issue 15: the spacing bar exactly Mn_b - 10 nm / Mn_b from
 its line with the rule read from the kit deck's JSON, the smallest width changes, a closed ring left uncontacted
 that the layout check must see), and a template that no longer fits the floorplan is a one-line error naming
 the device. The kit DRC/LVS and the layout check of the real cells and of the faults
 are the make targets stage-drc, stage-lvs, stage-layout-check and stage-faults (mk/stage.mk)."""
 import importlib.util
+import json
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -31,9 +36,45 @@ GEN = _gen()
 
 def _stage(text=None, **kw):
     cv = Canvas.new(GEN.STAGE)
-    cv.drop_via = kw.pop("open_via", None)
     st, info = GEN.build_stage(cv, text or GEN.cdl_stage(), **kw)
     return cv, st, info
+
+
+_PROBE = """
+import importlib.util, json, sys
+spec = importlib.util.spec_from_file_location("g", "cells/pd_stage/layout.py")
+g = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(g)
+from galop.layout.hand import Canvas
+from galop.layout import export
+cv = Canvas.new(g.STAGE)
+st, info = g.build_stage(cv, g.cdl_stage())
+export.write_gds(cv.ly, cv.cell, "stage.gds")
+mos = []
+for inst in cv.cell.each_inst():
+    c = cv.ly.cell(inst.cell_index)
+    if c.is_pcell_variant() and c.name.split("$")[0] in ("nmos", "pmos"):
+        p = c.pcell_parameters_by_name()
+        mos.append((c.name.split("$")[0], float(str(p["w"]).rstrip("u")), float(str(p["l"]).rstrip("u")), int(p["ng"])))
+box = lambda n: sorted([b.left, b.bottom, b.right, b.top] for b in (s.box for s in cv.cell.shapes(cv.li(n)).each()))
+print(json.dumps(dict(info={k: v for k, v in info.items() if k in ("spacing_fault", "float_ring")},
+                      x_src_a=st.col["A"]["x_src"], mos=sorted(mos), m2=box("Metal2"), activ=box("Activ"),
+                      metal1=box("Metal1"), cont=len(box("Cont")))))
+"""
+
+
+def _faulted(tmp_path, fault):
+    """The stage drawn by a copy of the sources with tests/faults/<fault>.patch applied (galop.faults): its
+    facts as JSON, and the copy (stage.gds written there)."""
+    from galop import faults
+    path = faults.FAULTS / f"{fault}.patch"
+    dst = tmp_path / fault
+    faults._copy(faults.parse(path), path, dst)
+    faults.apply_patch(path, dst)
+    p = subprocess.run([sys.executable, "-c", _PROBE], cwd=dst, env=dict(os.environ, PYTHONPATH=str(dst)),
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr[-800:]
+    return json.loads(p.stdout.strip().splitlines()[-1]), dst
 
 
 def _mos(cv):
@@ -152,27 +193,6 @@ def test_chain_abuts_stages_and_joins_lated_to_opx_two_stages_on(tmp_path):
     assert sorted(set(n_ for m, n_, _ in top.labels)) == sorted(head.split()[2:])
 
 
-def test_faults_change_the_drawing():
-    cv0, _, _ = _stage()
-    n2 = _count(cv0, "Metal2")
-    cv, _, _ = _stage(spacing_cut=True)
-    assert _count(cv, "Metal2") == n2 + 1
-    cv, _, _ = _stage(spacing_delta=-10)
-    assert _count(cv, "Metal2") == n2 + 1
-    cv, _, _ = _stage(short=("vbn", "vbp"))
-    assert _count(cv, "Via3") == _count(cv0, "Via3") + 2
-    assert _count(cv, "Metal4") > _count(cv0, "Metal4")
-    cv, _, _ = _stage(resize={"MSN": 0.5})
-    assert ("nmos", PD_SIZES["wsn"] * 0.5, PD_SIZES["ls"], PD_SIZES["ngs"]) in _mos(cv)
-    cv, _, _ = _stage(drop_ring="nmos")
-    assert _count(cv, "pSD") < _count(cv0, "pSD")
-    cv, _, _ = _stage(open_via="op")
-    assert len(cv.dropped) == 1
-    assert len([v for v in cv.vias if v[0] == "op"]) == len([v for v in cv0.vias if v[0] == "op"]) - 1
-    assert sum(_count(cv, f"Via{i}") for i in (1, 2)) == sum(_count(cv0, f"Via{i}") for i in (1, 2)) - 1
-
-
-# ---- the layout gates at their limit (issue 15) --------------------------------------------------------
 def _m2_gap(cv, box):
     """Smallest Metal2-to-Metal2 distance from `box` (kdb.Box) to every other Metal2 shape of the cell."""
     kdb = GEN.kit.db()
@@ -195,61 +215,59 @@ def test_spacing_rule_is_read_from_the_kit_deck():
         GEN.deck_rule("Nokit_rule")
 
 
-@pytest.mark.parametrize("delta", [-10, 0, 10])
-def test_spacing_fault_is_exactly_delta_from_the_rule(delta):
-    """The bar sits Mn_b + delta from the a line, and that line is its only Metal2 neighbour within
-    Mn_b + 0.1 um: -10 nm must fail M2.b, 0 (at the rule) must pass (make stage-faults runs the kit DRC on
-    both)."""
-    cv0, _, _ = _stage()
-    cv, st, info = _stage(spacing_delta=delta)
-    f = info["spacing_fault"]
+@pytest.mark.parametrize("fault,delta", [("pd_spacing", -10), ("pd_spacing_at", 0)])
+def test_spacing_fault_is_exactly_delta_from_the_rule(tmp_path, fault, delta):
+    """The bar of tests/faults/pd_spacing.patch (pd_spacing_at.patch, its twin) sits Mn_b - 10 nm (Mn_b) from the
+    a line, and that line is its only Metal2 neighbour within Mn_b + 0.1 um (the patched generator refuses
+    anything else): -10 nm must fail M2.b, 0 (at the rule) must pass (make stage-faults runs the kit DRC on both)."""
+    kdb = GEN.kit.db()
+    cv0, st0, _ = _stage()
+    got, _ = _faulted(tmp_path, fault)
+    f = got["info"]["spacing_fault"]
     assert f["rule"] == "M2.b" and f["value_nm"] == GEN.deck_rule("Mn_b") and f["gap_nm"] == f["value_nm"] + delta
-    new = [b for b in _boxes(cv, "Metal2") if b not in _boxes(cv0, "Metal2")]
-    assert len(new) == 1 and new[0].width() == 200 and new[0].height() == 720     # Mn.a, Mn.d (0.144 um2)
-    assert _m2_gap(cv, new[0]) == f["value_nm"] + delta
-    assert new[0].left == st.col["A"]["x_src"] + 100 + f["value_nm"] + delta
+    old = sorted([b.left, b.bottom, b.right, b.top] for b in _boxes(cv0, "Metal2"))
+    new = [b for b in got["m2"] if b not in old]
+    assert len(new) == 1 and new[0][2] - new[0][0] == 200 and new[0][3] - new[0][1] == 720   # Mn.a, Mn.d
+    cv0.cell.shapes(cv0.li("Metal2")).insert(kdb.Box(*new[0]))      # the same bar in the product's drawing
+    assert _m2_gap(cv0, kdb.Box(*new[0])) == f["value_nm"] + delta
+    assert new[0][0] == st0.col["A"]["x_src"] + 100 + f["value_nm"] + delta
 
 
-def test_width_faults_are_the_smallest_changes():
-    """--resize DEV=-10nm: one device 10 nm narrower (the generator's width grid on a one-finger device);
-    --drop-finger: one finger fewer at the same finger width. Everything else drawn as the CDL says."""
-    cv0, _, _ = _stage()
-    m0 = _mos(cv0)
-    cv, st, _ = _stage(resize={"MNA": "-10"})
-    m = _mos(cv)
-    wn = PD_SIZES["wn"]
+def test_width_faults_are_the_smallest_changes(tmp_path):
+    """tests/faults/pd_width.patch: one device 10 nm narrower (the generator's width grid on a one-finger device);
+    pd_finger.patch: one finger fewer at the same finger width. Everything else drawn as the CDL says."""
     from collections import Counter
+    cv0, _, _ = _stage()
+    m0 = [tuple(x) for x in _mos(cv0)]
+    m = [tuple(x) for x in _faulted(tmp_path, "pd_width")[0]["mos"]]
+    wn = PD_SIZES["wn"]
+    assert PD_SIZES["ngi"] == 1
     assert Counter(m0) - Counter(m) == Counter([("nmos", wn, 0.13, 1)])              # one device changed ...
     assert Counter(m) - Counter(m0) == Counter([("nmos", round(wn - 0.01, 3), 0.13, 1)])   # ... by 10 nm
-    cv, st, _ = _stage(drop_finger="MSN")
+    m = [tuple(x) for x in _faulted(tmp_path, "pd_finger")[0]["mos"]]
     ng, ws = PD_SIZES["ngs"], PD_SIZES["wsn"]
-    assert ("nmos", ws * (ng - 1) / ng, PD_SIZES["ls"], ng - 1) in _mos(cv)
-    assert ("nmos", ws, PD_SIZES["ls"], ng) not in _mos(cv) and len(_mos(cv)) == len(m0)
-    with pytest.raises(GalopError, match="one finger"):
-        _stage(drop_finger="MNA")
-    with pytest.raises(GalopError, match="10 nm per finger"):
-        _stage(resize={"MSN": "-10"})
-    assert GEN.main(["--cell", "stage", "--resize", "MNA=ten", "--out", "/dev/null/x.gds"]) == 1
+    assert ("nmos", ws * (ng - 1) / ng, PD_SIZES["ls"], ng - 1) in m
+    assert ("nmos", ws, PD_SIZES["ls"], ng) not in m and len(m) == len(m0)
 
 
 def test_float_ring_is_closed_uncontacted_and_the_layout_check_sees_it(tmp_path):
-    """--float-ring: the ring's diffusion stays closed (the same Activ) but no Cont is left on it; the layout
-    check must FAIL it, naming the floating ring, while the drawn stage passes (the matching case)."""
+    """tests/faults/pd_floatring.patch: the NMOS ring's diffusion stays closed (the same Activ) but no Cont is left
+    on it; the layout check must FAIL it, naming the floating ring, while the drawn stage passes (the matching
+    case)."""
     from galop import layout_check
     from galop.layout import export
     cv0, _, _ = _stage()
-    for kind in ("nmos", "pmos"):
-        cv, st, info = _stage(float_ring=kind)
-        assert info["float_ring"]["contacts_removed"] > 10
-        assert _boxes(cv, "Activ") == _boxes(cv0, "Activ") and _boxes(cv, "Metal1") == _boxes(cv0, "Metal1")
-        assert _count(cv, "Cont") == _count(cv0, "Cont") - info["float_ring"]["contacts_removed"]
-        gds = tmp_path / kind / "galop_pd_stage.gds"
-        export.write_gds(cv.ly, cv.cell, gds)
-        r = layout_check.check(gds)
-        assert r["rings"][kind]["rings"] == 0 and r["rings"][kind]["closed"] == 1
-        assert any("no contact on them" in b for b in r["bad"]), r["bad"]
-        other = "pmos" if kind == "nmos" else "nmos"
-        assert r["rings"][other]["unprotected"] == 0
+    kind = "nmos"
+    got, dst = _faulted(tmp_path, "pd_floatring")
+    gone = got["info"]["float_ring"]["contacts_removed"]
+    assert got["info"]["float_ring"]["kind"] == kind and gone > 10
+    box = lambda n: sorted([b.left, b.bottom, b.right, b.top] for b in _boxes(cv0, n))   # noqa: E731
+    assert got["activ"] == box("Activ") and got["metal1"] == box("Metal1")
+    assert got["cont"] == _count(cv0, "Cont") - gone
+    r = layout_check.check(dst / "stage.gds")
+    assert r["rings"][kind]["rings"] == 0 and r["rings"][kind]["closed"] == 1
+    assert any("no contact on them" in b for b in r["bad"]), r["bad"]
+    assert r["rings"]["pmos"]["unprotected"] == 0
     gds = tmp_path / "ok" / "galop_pd_stage.gds"
     export.write_gds(cv0.ly, cv0.cell, gds)
     assert layout_check.check(gds)["bad"] == []
@@ -259,15 +277,10 @@ def test_bad_template_and_options_are_one_line_errors():
     text = "\n".join(ln for ln in GEN.cdl_stage().splitlines() if not ln.startswith("MSN "))
     with pytest.raises(GalopError, match="MSN"):
         _stage(text)
-    with pytest.raises(GalopError, match="MXX"):
-        _stage(resize={"MXX": 0.5})
-    with pytest.raises(GalopError, match="not a through track"):
-        _stage(short=("vbn", "opd"))
     # the old template (a late input through its own inverter, no opx/lated ports) is refused by name
     old = GEN.cdl_stage().replace(" lated opx edge", " late edge")
     with pytest.raises(GalopError, match="port"):
         _stage(old)
-    assert GEN.main(["--cell", "stage", "--open-via", "nonet", "--out", "/dev/null/x.gds"]) == 1
 
 
 def test_drc_expect_clean_twin_is_judged_in_the_same_batch(tmp_path, monkeypatch, capsys):

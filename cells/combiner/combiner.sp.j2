@@ -35,8 +35,8 @@
     Mask select: mask<k> (k = 1..30, to the line's stage k) = sel ? r1_<k> : r0_<k> (AOI22 + inverter);
     the R0/R1 register bits enter as pins (registers are Verilog in the digital block). Masks of stages 0
     and 31 are not driven here (tie low in the tile).
-    `s`: sizes (galop/combiner_bench.py SIZES). `stuck_mask`: planted fault, the mask path of that stage
-    stuck at 0 (its output inverter's input tied to vdd: that window never opens).
+    `s`: sizes (galop/combiner_bench.py SIZES). (No fault options: the planted stuck mask is a patch on a copy,
+    tests/faults/combiner_stuck.patch.)
     Device lines use M prefixes for LVS; X is prepended for simulation (kit devices are subcircuits). -#}
 {%- macro fing(w) %}{{ (w / s.wf)|round(0, 'ceil')|int }}{% endmacro %}
 .subckt galop_cmb_xor2 a b y vdd vss
@@ -126,22 +126,7 @@
 {{ X }}MPO mask y vdd vdd sg13_lv_pmos w={{ s.m_p }}u l={{ s.l }}u ng=1 m=1
 {{ X }}MNO mask y vss vss sg13_lv_nmos w={{ s.m_n }}u l={{ s.l }}u ng=1 m=1
 .ends galop_cmb_mux
-{%- if stuck_mask is not none %}
 
-.subckt galop_cmb_mux_stuck r0 r1 sel selb mask vdd vss
-* planted fault: the same mux with its output inverter's input tied to vdd (mask stuck at 0)
-{{ X }}MPA1 t1 sel vdd vdd sg13_lv_pmos w={{ s.m_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MPA2 t1 r1 vdd vdd sg13_lv_pmos w={{ s.m_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MPB1 y selb t1 vdd sg13_lv_pmos w={{ s.m_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MPB2 y r0 t1 vdd sg13_lv_pmos w={{ s.m_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNA1 y sel n1 vss sg13_lv_nmos w={{ s.m_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNA2 n1 r1 vss vss sg13_lv_nmos w={{ s.m_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNB1 y selb n2 vss sg13_lv_nmos w={{ s.m_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNB2 n2 r0 vss vss sg13_lv_nmos w={{ s.m_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MPO mask vdd vdd vdd sg13_lv_pmos w={{ s.m_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MNO mask vdd vss vss sg13_lv_nmos w={{ s.m_n }}u l={{ s.l }}u ng=1 m=1
-.ends galop_cmb_mux_stuck
-{%- endif %}
 
 {#- one symmetric 2-input gate: kind nand (PMOS parallel, NMOS two half stacks in both orders) or nor -#}
 {%- macro gate2(n, kind, a, b, y, wp, wn) %}
@@ -211,6 +196,6 @@ XX wa wb pulse vdd vss galop_cmb_xor2
 * mask select R0/R1 per stage
 XSB sel selp selb vdd vss galop_cmb_selbuf
 {%- for k in range(1, 31) %}
-XM{{ k }} r0_{{ k }} r1_{{ k }} selp selb mask{{ k }} vdd vss {{ 'galop_cmb_mux_stuck' if k == stuck_mask else 'galop_cmb_mux' }}
+XM{{ k }} r0_{{ k }} r1_{{ k }} selp selb mask{{ k }} vdd vss galop_cmb_mux
 {%- endfor %}
 .ends {{ name }}
