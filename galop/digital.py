@@ -6,7 +6,8 @@ The benches are Verilog (rtl/tb/); this module only prepares their inputs and ju
 - tb_sar: a ring model whose period comes from the line's f-versus-code table (the lead's
   build/line32/ring_*.csv when present, else the committed tests/cases table), one SAR per channel and
   corner; the result must be within tolerance, or as near as the table allows (its resolution).
-Planted faults are Verilog defines (GALOP_FAULT_*) handed to iverilog/Yosys, never edited copies.
+Planted faults are patches applied to a copy of rtl/ (tests/faults/rtl_*.patch, galop/faults.py): the RTL has no
+fault define.
 """
 import argparse
 import csv
@@ -36,11 +37,6 @@ CW = int(re.search(r"localparam\s+CW\s*=\s*(\d+)", (ROOT / "rtl" / "galop_ctrl.v
 F_REF_HZ = 20e6
 GATE_CYCLES = 1 << 10
 COUNTS_PER_MHZ = 1e6 / 4 * GATE_CYCLES / F_REF_HZ      # 12.8 counts per MHz of f_ring
-FAULTS = {
-    "sar_order": "GALOP_FAULT_SAR_ORDER",     # SAR keeps a bit when the ring is too FAST (wrong ordering)
-    "reg_bit": "GALOP_FAULT_REG_BIT",         # R1 bit 17 does not load
-    "pn_tap": "GALOP_FAULT_PN_TAP",           # PRBS feedback from the wrong tap
-}
 
 
 def kit_stdcell() -> Path:
@@ -1520,11 +1516,10 @@ def main(argv=None) -> int:
     ap.add_argument("step", choices=["rtl", "gls", "gls-final", "syn", "flow", "synth-table", "copy-table",
                                     "line-table", "sdc", "timing-check"])
     ap.add_argument("--form", choices=["short", "full"], default="short", help="copy-table: which line table")
-    ap.add_argument("--fault", choices=sorted(FAULTS), help="planted fault (Verilog define)")
     ap.add_argument("--upto", choices=["grt", "final"], default="final", help="flow: stop after global route (CI)")
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("GALOP_JOBS", "2")))
     a = ap.parse_args(argv)
-    defines = (FAULTS[a.fault],) if a.fault else ()
+    defines = ()
     try:
         if a.step == "synth-table":
             print(f"wrote {write_synthetic()}")

@@ -15,8 +15,8 @@ digital-sdc:          ## write flow/constraint.sdc from spec/timing.csv (commit 
 	$(PY) -m galop.digital sdc
 digital-timing-check: ## spec/timing.csv against flow/constraint.sdc, flow/config.mk, flow/sta.tcl and the ring table
 	$(PY) -m galop.digital timing-check
-digital-faults:       ## each planted fault must make its bench fail
-	$(PY) -m pytest -q tests/test_digital.py -k fault
+digital-faults:       ## each planted fault (a patch on a copy of rtl/, tests/faults/rtl_*.patch) must make its bench fail
+	$(PY) -m galop.faults 'rtl_*'
 digital-grt:          ## ORFS through global route (CI form), STA slow/setup (max RC) + fast/hold (min RC): the timing gate
 	$(PY) -m galop.digital flow --upto grt
 digital:              ## full: ORFS to GDS, kit DRC (--no_density), LVS deep, STA per corner of spec/timing.csv with OpenRCX, leakage, GLS

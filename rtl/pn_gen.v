@@ -11,11 +11,7 @@ module pn_gen (
     output wire [6:0] state
 );
     reg [6:0] lfsr;
-`ifdef GALOP_FAULT_PN_TAP
-    wire      fb = lfsr[6] ^ lfsr[4];       // planted fault: wrong tap
-`else
     wire      fb = lfsr[6] ^ lfsr[5];
-`endif
     assign state = lfsr;
     always @(posedge prf_clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -50,11 +50,7 @@ module sar_cal #(
     wire [CW-1:0] err   = above ? m_count - target : target - m_count;
     wire          near  = err < best_err;
     // keep a trial bit when the ring is not faster than the target (count <= target)
-`ifdef GALOP_FAULT_SAR_ORDER
-    wire          keep  = m_count >= target;      // planted fault: wrong ordering
-`else
     wire          keep  = !above;
-`endif
     // the best after considering the code just measured (S_BASE), and as registered (S_CHECK)
     wire [CW-1:0] n_err  = near ? err : best_err;
     wire [7:0]    n_code = near ? code_o : wr_code;

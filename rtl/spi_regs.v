@@ -96,11 +96,7 @@ module spi_regs #(
     // Registers are level-sensitive latches loaded from the static shift register by the ld pulses.
     wire rst = !rst_n;
     always @* if (ld[0] | rst) r0 = sr[29:0];
-    always @* if (ld[1] | rst) r1 = sr[29:0]
-`ifdef GALOP_FAULT_REG_BIT
-                                     & ~30'h20000    // planted fault: R1 bit 17 does not load
-`endif
-                                     ;
+    always @* if (ld[1] | rst) r1 = sr[29:0];
     // the calibration result wins over a same-cycle write; the data select (sar_sel) stays high one cycle
     // after the load pulse so that the latch's data do not change as it closes (a hold race otherwise)
     always @* if (ld[2] | sar_wr | rst) dcode = sar_sel ? sar_code : sr[7:0];

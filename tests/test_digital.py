@@ -1,7 +1,8 @@
 """Digital control block: the Python side of the benches, the planted faults, and bad input.
 
 The clean RTL and gate-level benches run in `make digital-rtl` / `make digital-gls` (CI); here each planted
-fault (a Verilog define) must make its bench fail, so the checks can fail.
+fault (a patch on a copy of rtl/, tests/faults/rtl_*.patch: the RTL has no fault define) must make its bench
+fail, so the checks can fail.
 """
 import csv
 import shutil
@@ -127,21 +128,28 @@ def test_missing_table_and_unknown_view_give_clear_errors(tmp_path):
         digital.netlist_files("spice")
 
 
+def _in_copy(faulted, fault, call):
+    import json
+    out = faulted(fault, "import json\nfrom galop import digital\n"
+                         f"r = {call}\nprint(json.dumps(r, default=str))")
+    return json.loads(out.strip().splitlines()[-1])
+
+
 @need_iverilog
-def test_fault_reg_bit_fails_register_bench():
-    r = digital.check_regs("rtl", (digital.FAULTS["reg_bit"],))
+def test_fault_reg_bit_fails_register_bench(faulted):
+    r = _in_copy(faulted, "rtl_reg_bit", 'digital.check_regs("rtl")')
     assert r["errors"] > 0
 
 
 @need_iverilog
-def test_fault_pn_tap_fails_pn_bench():
-    r = digital.check_pn("rtl", (digital.FAULTS["pn_tap"],))
+def test_fault_pn_tap_fails_pn_bench(faulted):
+    r = _in_copy(faulted, "rtl_pn_tap", 'digital.check_pn("rtl")')
     assert r["errors"] > 0 and r["seq_mismatch"] > 0
 
 
 @need_iverilog
-def test_fault_sar_order_fails_sar_bench():
-    r = digital.check_sar("rtl", (digital.FAULTS["sar_order"],), table_path=digital.SYNTH_TABLE)
+def test_fault_sar_order_fails_sar_bench(faulted):
+    r = _in_copy(faulted, "rtl_sar_order", 'digital.check_sar("rtl", table_path=digital.SYNTH_TABLE)')
     assert r["errors"] > 0
     assert sum(c["converged"] for c in r["cases"]) < len(r["cases"]) // 2
 

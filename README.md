@@ -59,6 +59,54 @@ figure with unit (or "not built" / "not run"), attempts (where three recorded at
 entry without an analysis and three recorded attempts (the `attempts` column) and its best figure.
 `python -m galop.unmet --draft` prints what this build leaves unmet, to edit into the list.
 
+## Planted faults (`galop/faults.py`, `tests/faults/`)
+
+A bug planted in the project's code is a PATCH applied to a COPY, never a switch in the product: the layout
+generators, templates, `galop/netlist.py`, the benches and the RTL have no fault option (`tests/test_faults.py`
+greps for the old ones). Each fault is one file in `tests/faults/`, whose first line says it is a deliberate test bug,
+with a header naming its check record, what to run in the copy and what must come out:
+- `NAME.patch` (a unified diff): `python -m galop.faults NAME` copies the sources (`galop/ cells/ spec/ tests/cases/
+  rtl/ flow/ docs/`) to `build/faults/NAME/`, applies the patch with `patch -p1 --fuzz=0` (a patch that no longer
+  applies is a one-line error naming it and the fix), runs the product's own generator or bench there with the
+  copy's `galop` (PYTHONPATH = the copy), then the product's own check (this tree's `galop.drc` / `galop.lvs` /
+  `galop.layout_check` on the copy's GDS, or the bench's records in the copy), and writes the check record in
+  `build/records/checks/` under the same names as before (spec/scope.csv).
+- `NAME.py` (a script): damages a copy of generated files (the drawn GDS and its CDL) and the check runs on it.
+
+What runs in `make test` (CPU-seconds measured on this branch, GALOP_JOBS=2, on a loaded 8-core machine):
+- `layout-faults` (10 patches: delay-cell spacing cut, vbn-vbp short, MSNA half width, PMOS ring left out, NMOS
+  ring opened; line mask5-edge5 short, one CA0 unit left out, the bias DAC's NMOS ring left out, the dummy's
+  edge on the edge31 bus, no dummy): each FAILS its check; 216 CPU-s (216 with the old generator options).
+  Every faulted GDS is byte-identical to the one the removed generator options drew.
+- `stage-faults` (9 patches on the pd stage: a Metal2 bar 10 nm below M2.b FAILS DRC and its twin at M2.b
+  PASSES; short, half width, MNA 10 nm narrower, one finger fewer, an open via on op FAIL LVS; the NMOS ring left
+  out or left uncontacted FAIL the layout check): 54 CPU-s (55 before); GDS byte-identical to the old ones.
+- `driver-lvs`/`combiner-lvs` (driver_leg, combiner_xor: a device at half width FAILS LVS): 11 CPU-s (11).
+- `lvs-cdl-faults` (scripts on copies of the drawn CDL, LVS alone must judge them): ports swapped in a SUB-cell's
+  `.subckt` line (galop_delay_cell op/on and k0/k1 in galop_line32.cdl; galop_pd_stage vbn/vbp in
+  galop_pd_chain.cdl) FAIL the parent's LVS; the same swap in the TOP cell's own line PASSES (the kit LVS pairs
+  top pins by name: no fault, kept to show it). MNA's W 2e-6 wider and its L 2e-6 longer FAIL; W 0.5e-6 wider
+  PASSES: the kit deck sets no parameter tolerance for MOS (rule_decks/: only inductors and diodes have one), so
+  KLayout's default applies, W and L equal within 1e-6 of their mean (dbDeviceClass.cc), and these runs bracket
+  it from both sides. New in make test: ~27 CPU-s.
+- `line-faults` (stage 10's starve devices at half width; the line bench's cheap CI form in the copy: 4.05 GHz,
+  nominal die, the committed code, 1 ring + 2 pulses): edge_mismatch 14.8 % and edge30_error 0.69 td FAIL; ~101
+  CPU-s (the old inline fault was 1 ring + 1 pulse inside sim-ci).
+- `driver-faults` (tile_stack: the tile's standby lower bound 11.0-26.0 uA FAILS the 10 uA row at every code;
+  driver_stack: the driver's own standby check FAILS, cut 0.99x; driver_open_legs: gain_steps and peak_output
+  FAIL): ~46 CPU-s; `driver-pex-short` then runs driver_thin_legs (extracted, 4.05 GHz: peak 17 mVpp, steps
+  1.53 dB FAIL): ~63 CPU-s.
+- `combiner-fault` (stage 1's mask stuck at 0; the bench's short form at 4.05 GHz in the copy, R0 and R1): the
+  combiner's pulse check FAILS; ~79 CPU-s (the old inline fault was one R0 transient).
+- pytest runs the RTL faults (rtl_reg_bit, rtl_pn_tap, rtl_sar_order: patches on a copy of rtl/) and checks that
+  every fault file is headed and applies to the product as it is now.
+
+Left open (still product code): the digital block's full-form faults (`make digital` only, not in CI): the M1
+sliver (`galop.digital.drc_fault_gds`, a damaged GDS copy) and the missing cell (`galop.digital.lvs(drop_cell=True)`,
+a damaged CDL copy) are drawn by functions of `galop/digital.py`, not by a patch or script in `tests/faults/`
+(spec/unmet.csv: fault_digital_drc, fault_digital_lvs). The line's opened cap-bank bit for the tuning range
+(fault_line_open_cap_tuning) stays not built (its template option is gone with the others).
+
 ## Make targets (the steps of the flow)
 
 Each block adds its targets in `mk/<block>.mk`; its CI short form joins `make test` through `TEST_TARGETS`
@@ -69,7 +117,8 @@ miss that is not on the unmet list, so the run continues past a listed miss.
 |---|---|---|
 | `refs` / `refs-check` | copies `../shared/references/*` to `docs/references/` / verifies sha256 | make / test |
 | `hand` / `hand-short` | hand analysis: equations + stage sweep (15 corners / tt27, the CI budget), regenerates `docs/hand_analysis.{md,json}` | make / test |
-| `sim` / `sim-ci` | line benches (`galop/line_bench.py`, `docs/line.md`): ring f versus code, SAR, pulse edges, Monte Carlo, planted starve fault; `sim` all 256 codes x 15 corners, `sim-ci` the committed codes at tt27 (the CI budget) | make / test |
+| `sim` / `sim-ci` | line benches (`galop/line_bench.py`, `docs/line.md`): ring f versus code, SAR, pulse edges, Monte Carlo; `sim` all 256 codes x 15 corners, `sim-ci` the committed codes at tt27 (the CI budget) | make / test |
+| `line-faults`, `driver-faults`, `combiner-fault`, `lvs-cdl-faults`, `digital-faults` | planted faults (`galop/faults.py`, `tests/faults/`, below): line starve; driver stack/open legs/tile stack; combiner stuck mask; CDL port swaps and W/L just past the LVS tolerance; RTL faults (pytest in CI, `digital-faults` by hand) | make, test |
 | `mc N=500` | 500-run Monte Carlo of the line at tt/27 C | make |
 | `sim-short`, `line-codes` | the SAR at tt27/ss0/ff85 with 20/10/10 Monte Carlo runs; copy its codes to `tests/cases/line_cal_codes.csv` | by hand after a design change |
 | `segment-fit`, `mc-groups`, `stage-floor`, `diff-probe` | sizing aids (print only, sign nothing off) | by hand |
@@ -122,7 +171,8 @@ what was simulated. Ideal sources and load capacitors live only in the benches (
   f_ch / 32 / kappa_ch (kappa_ch = T_ring / (64 td_pulse), characterised at tt/27 C: the target-count
   register value), pulse-mode edges at the calibrated codes (the channel centre is judged on the pulse:
   1 / (2 x mean edge spacing of edges 1..30)), Monte Carlo with the kit's mismatch sections (`setseed K` + `mc_source`, seeds
-  from 1), and the planted fault (stage 10's starve devices at half width, made by the same template).
+  from 1). Its planted fault (stage 10's starve devices at half width) is a patch on a copy (`make line-faults`,
+  below); `--form ci --channels 4.05 --mc 0 --no-code-check` is the cheap form that copy runs.
   Jobs run one ngspice thread each in a process pool over `nproc` (`GALOP_JOBS` overrides).
 
 How to run each line bench:
@@ -131,16 +181,16 @@ How to run each line bench:
 make sim-ci            # CI form (in make test): tt/27 only (the 60-minute budget) at the committed SAR codes
                        #   (tests/cases/line_cal_codes.csv): each code checked against its neighbours (still the
                        #   SAR's answer?), pulses, 3 MC dies each calibrated by its own ring (indicative: the row
-                       #   needs 20), planted fault on the nominal die (its own ring); ss/0 and ff/85 are listed as not
-                       #   run in CI
+                       #   needs 20); ss/0 and ff/85 are listed as not run in CI
+make line-faults       # the planted starve fault (a patch on a copy, the bench's cheap form there; in make test)
 make sim-short         # tt/27, ss/0, ff/85: kappa characterised at tt/27, the whole SAR per channel (ring
-                       #   runs on demand), pulses, 20+10+10 MC, fault
+                       #   runs on demand), pulses, 20+10+10 MC
 make line-codes        # copy sim-short's codes to tests/cases/line_cal_codes.csv (commit it after a design change)
 make sim               # all 256 codes x 15 corners, SAR everywhere, 100 MC at tt (hours on 8 cores)
 make mc N=500          # Monte Carlo only, tt/27 C, N fixed seeds from 1
 GALOP_JOBS=4 make ...  # worker count (default nproc); one ngspice thread per job
 ```
-Results: `build/line32/{ring_*.csv, f_vs_code_*.png, sar_*.json, pulse_*.json, mc_hist_*.png, fault.json}`
+Results: `build/line32/{ring_*.csv, f_vs_code_*.png, sar_*.json, pulse_*.json, mc_hist_*.png}`
 and `build/records/line32.json` for `make signoff`. Ring results are cached per identical deck under
 `build/sim/`, so a rerun only simulates what changed.
 

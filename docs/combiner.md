@@ -154,8 +154,9 @@ toggles). This is the line's window end (above), not a sizing the combiner can f
 
 ## Planted fault
 
-`stuck_mask=k` (template option): stage k's mask mux output inverter has its input tied to vdd (mask
-stuck at 0). The bench plants it at stage 1 (FAULT_STAGE), the first window of every R0 burst: the burst
+`tests/faults/combiner_stuck.patch` (a patch on a copy, `make combiner-fault`; the template has no fault option):
+stage 1's mask mux output inverter has its input tied to vdd (mask stuck at 0); the copy runs
+`combiner_bench --form short --channels 4.05` and its pulse check (or the centre row) must FAIL. Stage 1, the first window of every R0 burst: the burst
 loses a window at its start and a double-width half cycle appears (bandwidth +25 %). A window lost in
 mid-burst (stage 9) inverts the rest of the burst and moves the bandwidth by only 9-13 % (inside the
 check's +/-15 %). The short form plants it at 4.05 GHz, the full form at all three channels; the bench exits 1

@@ -77,10 +77,12 @@ on integer counts (+/-1 count of gate phase), so on a near-tie it can pick the n
 - Gate level: the same three benches on the Yosys netlist (`digital-gls`) and, in `make digital`, on the
   routed ORFS netlist, with the kit's `sg13g2_stdcell.v` + `sg13g2_udp.v` (zero-delay; timing is signed
   off by STA).
-- Planted faults (Verilog defines, `--fault`): `GALOP_FAULT_SAR_ORDER` (keeps a bit when the ring is too
-  fast), `GALOP_FAULT_REG_BIT` (R1 bit 17 does not load), `GALOP_FAULT_PN_TAP` (wrong PRBS tap); each
-  fails its bench (pytest). In `make digital`: an M1 sliver added to a copy of the GDS must give DRC
-  violations, and a CDL with one cell left out must give LVS FAIL.
+- Planted faults (patches on a copy of rtl/, `tests/faults/rtl_*.patch`; the RTL has no fault define):
+  rtl_sar_order (keeps a bit when the ring is too fast), rtl_reg_bit (R1 bit 17 does not load), rtl_pn_tap
+  (wrong PRBS tap); each fails its bench (pytest; `make digital-faults` runs them through galop.faults). In
+  `make digital`: an M1 sliver added to a copy of the GDS must give DRC violations, and a CDL with one cell
+  left out must give LVS FAIL; these two are still drawn by functions of galop/digital.py (drc_fault_gds,
+  lvs(drop_cell=True)), not by scripts in tests/faults/ (left open, spec/unmet.csv).
 
 ## Physical flow (`make digital`)
 

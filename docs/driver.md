@@ -51,17 +51,18 @@ sf/27 14.2 nA; fs/27 11.9 nA. The driver check (tt/27 C): <= its 1 uA allocation
 and the output stage's standby cut >= 2x (the driver's own design check: see "The tile's standby").
 
 ## Planted faults
-`short_stack=True` (template option): every leg's PMOS enable device has drain shorted to source. Its
+Each is a patch on a copy (`tests/faults/`, `make driver-faults`; the templates and the bench have no fault
+option; the copy runs the bench's cheap form `--only ... --corners tt27 [--channels 4.05]`).
+driver_stack: every leg's PMOS enable device has drain shorted to source. Its
 standby leakage at tt/27 C rises only to 12.5 nA (from 9.2: the tile's 10 uA row cannot see it), but the
-output stage's standby cut falls to 0.99x: the driver's standby check FAILS. `make driver-sim-short` exits 1
-unless it does.
+output stage's standby cut falls to 0.99x: the driver's standby check FAILS (the fault check is written only
+if it does).
 
-The tile fault (`fault:tile_standby_stack_short`): the line's bias DAC with its standby stack shorted must
-FAIL the tile's `standby_leakage` row (below).
+The tile fault (tile_stack, `fault:tile_standby_stack_short`): the line's bias DAC with its standby stack
+shorted must FAIL the tile's standby check `driver:tile_standby_short` (below).
 
-`open_legs=(5, 6, 7)` (template option) holds the gain and peak checks: at tt/27 C, 4.05 GHz the top
-steps collapse (step error 2.0 dB) and the peak falls to 250 mVpp; both rows FAIL, and
-`make driver-sim-short` exits 1 unless they do. The 40 pJ energy bound (a driver alone using the whole
+driver_open_legs (legs 5-7 open) holds the gain and peak checks: at tt/27 C, 4.05 GHz the top
+steps collapse (step error 2.0 dB) and the peak falls to 210 mVpp (this build); both rows FAIL in the copy. The 40 pJ energy bound (a driver alone using the whole
 tile's budget) is a sanity check, not a spec row, and has no planted fault.
 
 ## Pad (issue 15)
@@ -107,8 +108,8 @@ from the kit's typical IO liberty) and is not the tile's.
 The driver's output stage leaks 1 nA of the driver's 9 nA at tt/27 C against the tile's 10 uA row: no fault
 of its stacks can move the row (shorted: 12.5 nA). The stack whose loss the row sees is the line's bias DAC's:
 59-111 uA when enabled, cut in standby by one PMOS (`MPE<i>`) stacked on each selected code leg. Planted:
-`short_enable=True` on `cells/starve_bias/starve_bias.sp.j2` (a template option; off, the rendered line is
-byte-identical). Deck `cells/driver/tb_tile_standby.sp.j2`: the line with its DAC and the driver into the
+`tests/faults/tile_stack.patch` shorts them in a copy of `cells/starve_bias/starve_bias.sp.j2` (the product
+template has no fault option). Deck `cells/driver/tb_tile_standby.sp.j2`: the line with its DAC and the driver into the
 kit pad, standby as the tile holds it (pm = rm = 0, clock low, each channel's committed calibrated code held,
 driver stby = 1), summing the line's vdd and the driver's vdd + vddo: a lower bound of the tile's standby
 (no combiners, XOR or digital), which can FAIL the row but never PASS it (no row record is written).
@@ -168,8 +169,8 @@ the unmodified hierarchical template, and the kit LVS (deep) flattens both sides
   failed on the size. `galop.driver_bench.drawable_sizes()` rounds every multi-finger width to ng x (a
   width per finger on 10 nm) for simulation and layout alike (largest change 41.45 -> 41.49 um).
 - DRC: full deck, `--no_density`: 0 violations. LVS deep: PASS, 134 devices, sizes checked.
-- Planted fault (`make driver-lvs`): `--resize MPE7=0.5` draws the top leg's PMOS enable at half width;
-  LVS must FAIL (it does: PE7 MatchWithWarning, nets out/vddo/xp7 mismatch).
+- Planted fault (`make driver-lvs`): `tests/faults/driver_leg.patch` makes a copy of the generator draw the top
+  leg's PMOS enable at half width; LVS must FAIL (it does: nets out/ENB7/XP7 mismatch).
 
 ## Extracted view (`make driver-pex`, `galop/driver_pex.py`)
 Magic R+C extraction of the flattened GDS (flow-notes recipe; 4459 R, 2720 C, 76 + 114 fingers equal to
@@ -179,7 +180,10 @@ Records `peak_output` and `gain_steps` with view=extracted (`build/records/drive
 Planted fault (both forms): the layout drawn with the legs 6 and 7 enable devices at 0.1x width, extracted
 and simulated at tt/27 C, 4.05 GHz. With legs 6-7 thinned the peak was 300 mVpp, right at the limit, so
 the fault thins legs 5-7: peak 257 mVpp (peak_output FAIL), step error 1.54 dB (gain_steps FAIL).
-`make driver-pex-short` (CI) runs tt/27 C at 4.65 GHz and the fault: 2 min on 2 workers.
+`make driver-pex-short` (CI) runs tt/27 C at 4.65 GHz and then the fault: 2 min on 2 workers. The fault is now
+`tests/faults/driver_thin_legs.patch` on a copy (galop/faults.py; driver_pex and the generator have no fault
+option), whose `driver_pex --form short --channels 4.05` gave peak 17 mVpp and step error 1.53 dB (both FAIL) in
+this build (issue 27).
 
 With the measured pad (this build, tt/27 and ss/0 C at 4.65 GHz): extracted 426 mVpp at tt/27 (schematic 411)
 and 357 mVpp at ss/0 (schematic 323); step error 0.08 dB at tt/27. The extracted view now reads ABOVE the
@@ -212,7 +216,7 @@ Fix: `galop_drv_einv`/`galop_drv_enand2` enable drivers (4 um; `WE_N/WE_P/WE_PN`
 setting (the DC drive loss of the leg wiring), which a dB step does not see.
 Planted layout fault: legs 4-7 enable devices at 0.15x (0.1x on legs 5-7 now draws MNE6 at 0.28 um per
 finger, where the PCell has no diffusion contact and the row compiler stops; and 5-7 would no longer take the
-higher peak under 300): peak 258 mVpp, step error 1.39 dB, both FAIL.
+higher peak under 300): peak 258 mVpp, step error 1.39 dB, both FAIL (as drawn then; see above for this build).
 The schematic open-leg fault is now legs 5-7 (legs 6-7 left 315 mVpp): peak 250 mVpp, both rows FAIL.
 
 ## Remaining

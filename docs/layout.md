@@ -102,9 +102,10 @@ version with a single channel gave 12.4 / 13.5: every timing stub crossed the qu
 - `galop/lvs.py`: kit `run_lvs.py --run_mode=deep`; the verdict comes from the `.lvsdb` cross reference
   (every circuit, net, device and pin pair must be `Match`; `MatchWithWarning`, i.e. a size/parameter
   difference, fails) plus the log's result line, never from the exit code. A CDL without devices is refused.
-- Planted faults (`make layout-faults`, generator options): `--spacing-cut` (Metal2 0.10 um from a stub)
-  -> DRC M2.b fails; `--short vbn,vbp` (delay cell) and `--short mask5,edge5` (line) -> LVS fails;
-  `--resize MSNA=0.5` (starve footer drawn at half width) -> LVS fails.
+- Planted faults (`make layout-faults`: patches on a copy of the generators, `tests/faults/`, galop/faults.py;
+  the generators have no fault options): spacing (Metal2 0.10 um from a stub) -> DRC M2.b fails; short
+  (vbn-vbp, delay cell) and short_line (mask5-edge5, line) -> LVS fails; size (MSNA drawn at half width) ->
+  LVS fails.
 
 ## Part 2 (issue 4)
 
@@ -118,9 +119,9 @@ version with a single channel gave 12.4 / 13.5: every timing stub crossed the qu
   the hole of a closed, contacted p+ ring, every PMOS gate inside a closed, contacted n+ ring; the line
   must hold dummy end stages (delay cells whose `edge` is not an `edge<k>` port) with their edge net
   reaching no other pin (connectivity by klayout.db LayoutToNetlist over Metal1-TopMetal1), fed from a
-  stage's `op`, and no stage edge shared. Faults (`make layout-faults`): `--drop-ring`, `--open-ring`
-  (1 um gap), `--dummy-on-bus`, `--no-dummy`: each fails.
-- **Opened cap_cmim bank bit**: `--drop-cap CAP` leaves one MIM unit out of the drawing while the CDL is
+  stage's `op`, and no stage edge shared. Faults (`make layout-faults`, patches): noring, openring
+  (1 um gap), noring_line, dummy_bus, no_dummy: each fails.
+- **Opened cap_cmim bank bit**: opencap_line (a patch) leaves one MIM unit of CA0 out of the drawing while the CDL is
   the unmodified template: LVS fails (delay cell and line).
 ## Extracted view (`make pex`, `make pex-rows`, `make pex-mc`, `make pex-short`)
 
