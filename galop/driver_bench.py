@@ -358,8 +358,9 @@ def pad_load(pad: dict, f_ghz: float) -> tuple:
 # selected code leg (cells/starve_bias). The planted tile fault is therefore that stack shorted (a patch on a
 # copy, tests/faults/tile_stack.patch): the line with its bias DAC and the driver into the kit pad, both in
 # standby at the calibrated code of each channel (cells/driver/tb_tile_standby.sp.j2), must then FAIL the
-# standby_leakage row; without it the product passes it (check driver:tile_standby_<form>). The deck holds a part of the tile only (no combiners,
-# XOR or digital), so its sum is a lower bound: enough to FAIL the row, never a PASS record of it.
+# standby_leakage row; without it the product passes it (check driver:tile_standby_<form>). The deck holds a
+# part of the tile only (no combiners, XOR or digital), so its sum is a lower bound: enough to FAIL the row,
+# never a PASS record of it.
 CODES_CASE = CELLS.parent / "tests" / "cases" / "line_cal_codes.csv"
 TILE_LEAK_AT = ("tt", 27)          # the row's condition: standby asserted, tt 27 C (typical)
 
@@ -725,7 +726,8 @@ def run(form: str, t0: float, parts=("gain", "leak", "tile"), corners=None, chan
     spec = load_spec()
     e_alloc, leak_alloc = driver_budget(spec=spec)        # docs/tile_budget.md (sums to the rows, or an error)
     extracted_pad()                                       # once, before the pool (cached per kit GDS)
-    gjobs = [(c, t, f, form, (c, t, f) == ("tt", 27, 4.05)) for c, t in corners for f in chans] if "gain" in parts else []
+    gjobs = [(c, t, f, form, (c, t, f) == ("tt", 27, 4.05)) for c, t in corners for f in chans] \
+        if "gain" in parts else []
     ljobs = [(c, t, form) for c, t in corners] if "leak" in parts else []
     # the tile's standby: tt/27 (the row) in CI, the short corners in full
     tcorners = [TILE_LEAK_AT] if form == "short" else [x for x in SHORT_CORNERS]

@@ -5,7 +5,8 @@ sources) or a small script (NAME.py, damaging a copy of generated files, e.g. a 
 says it is a deliberate test bug (the runner refuses a file whose first line does not), then header lines:
   # check: NAME            the check record written in build/records/checks/ (spec/scope.csv proofs name it)
   # copy: PATH [PATH ...]  what is copied into the copy (relative to the project): for a .patch the sources
-                           (galop/ cells/ spec/ tests/cases/ rtl/ flow/ docs/ without references/) and these; a missing file is an error,
+                           (galop/ cells/ spec/ tests/cases/ rtl/ flow/ docs/ without references/) and these;
+                           a missing file is an error,
                            unless it ends in '?' (copied if present: a cache the fault does not touch, e.g. the
                            kit pad's extraction, that the copy would otherwise rebuild)
   # run: COMMAND           run in the copy (cwd = the copy, PYTHONPATH = the copy for a .patch: the copy's galop
@@ -158,7 +159,8 @@ def _expect(e: list, dst: Path, run: Path, path: Path):
         if not p.is_file():
             raise GalopError(f"{path}: the bench in the copy wrote no check {target} ({p}); read its output above")
         r = json.loads(p.read_text())
-        return (not r["passed"]) == want_fail, f"check {target}: {'FAIL' if not r['passed'] else 'PASS'} ({r.get('note', '')[:120]})"
+        verdict = "FAIL" if not r["passed"] else "PASS"
+        return (not r["passed"]) == want_fail, f"check {target}: {verdict} ({r.get('note', '')[:120]})"
     # rows fail BENCH ROW[+ROW] [CORNER]
     from . import spec as specmod
     rows = e[3].split("+") if len(e) > 3 else []
@@ -168,7 +170,8 @@ def _expect(e: list, dst: Path, run: Path, path: Path):
         raise GalopError(f"{path}: the bench in the copy wrote no records {target}.json; read its output above")
     held, notes = True, []
     for row in rows:
-        rs = [r for r in got if r["row"] == row and (corner is None or records.corner_key(r["corner"], r["temp_c"]) == corner)]
+        rs = [r for r in got if r["row"] == row
+              and (corner is None or records.corner_key(r["corner"], r["temp_c"]) == corner)]
         if not rs:
             raise GalopError(f"{path}: no {row} record at {corner or 'any corner'} in the copy's {target}.json")
         spec_row = specmod.load()[row]

@@ -378,7 +378,8 @@ def main(argv=None) -> int:
     ap.add_argument("--save-codes", action="store_true", help="copy the short run's codes to tests/cases")
     ap.add_argument("--mc", type=int, default=None, help="Monte Carlo runs at tt (default 20 short, 100 full)")
     ap.add_argument("--mc-only", action="store_true", help="only the Monte Carlo at tt/27 C (make mc)")
-    ap.add_argument("--channels", default=None, help="ci form: only these channels (GHz, comma-separated; a cheap form)")
+    ap.add_argument("--channels", default=None,
+                    help="ci form: only these channels (GHz, comma-separated; a cheap form)")
     ap.add_argument("--no-code-check", action="store_true",
                     help="ci form: take the committed codes as they are (no neighbour rings, no freq_step record)")
     a = ap.parse_args(argv)
