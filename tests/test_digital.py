@@ -253,6 +253,8 @@ def test_copy_checks_the_cached_decks(tmp_path, monkeypatch):
         (d / "meas.json").write_text(digital.json.dumps(dict(deck="* tb\n" + netlist.line32() + ".end\n", meas={})))
     out = digital.copy_sim_table("short")
     assert digital.check_provenance(out[0])["inputs"] == digital.line_table_inputs()
-    (d / "meas.json").write_text(digital.json.dumps(dict(deck="* tb\n" + netlist.line32(), meas={})))
+    from galop.sizing import SIZES
+    other = netlist.line32(p=dict(SIZES, wn=SIZES["wn"] + 1.0))        # another line (was: a faulted one)
+    (d / "meas.json").write_text(digital.json.dumps(dict(deck="* tb\n" + other, meas={})))
     with pytest.raises(GalopError, match="made from another line netlist"):
         digital.copy_sim_table("short")
