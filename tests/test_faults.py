@@ -17,6 +17,10 @@ ROOT = Path(__file__).resolve().parents[1]
 def test_every_fault_file_is_headed_and_its_patch_applies(tmp_path):
     allf = faults.files()
     assert len(allf) >= 30
+    dst = tmp_path / "copy"                      # one copy of the sources: every patch is only dry-run on it
+    for rel in faults.SOURCES:
+        dst.joinpath(rel).parent.mkdir(parents=True, exist_ok=True)
+        subprocess.run(["cp", "-r", str(ROOT / rel), str(dst / rel)], check=True)
     for name, path in allf.items():
         first = path.read_text().splitlines()[0]
         assert first.startswith("# DELIBERATE TEST BUG"), name
@@ -24,11 +28,6 @@ def test_every_fault_file_is_headed_and_its_patch_applies(tmp_path):
         assert re.fullmatch(r"[a-z0-9_]+(:[a-z0-9_./-]+)+", h["check"]), name
         assert h["run"] and h["expect"], name
         if path.suffix == ".patch":
-            dst = tmp_path / name
-            for rel in ("galop", "cells", "spec", "docs"):      # what the patches touch (a dry run only)
-                if not dst.joinpath(rel).exists():
-                    dst.joinpath(rel).parent.mkdir(parents=True, exist_ok=True)
-                    subprocess.run(["cp", "-r", str(ROOT / rel), str(dst / rel)], check=True)
             p = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "--fuzz=0", "-d", str(dst),
                                 "-i", str(path)], capture_output=True, text=True)
             assert p.returncode == 0, f"{name}: {p.stdout}{p.stderr}"
