@@ -73,31 +73,37 @@ with a header naming its check record, what to run in the copy and what must com
   `build/records/checks/` under the same names as before (spec/scope.csv).
 - `NAME.py` (a script): damages a copy of generated files (the drawn GDS and its CDL) and the check runs on it.
 
-What runs in `make test` (CPU-seconds measured on this branch, GALOP_JOBS=2, on a loaded 8-core machine):
+What runs in `make test` (CPU-seconds of each step run alone on this branch, GALOP_JOBS=2, on a shared 8-core
+machine; the old figure is the same step, or the old inline fault's runs, measured the same way on 34f7d49):
 - `layout-faults` (10 patches: delay-cell spacing cut, vbn-vbp short, MSNA half width, PMOS ring left out, NMOS
   ring opened; line mask5-edge5 short, one CA0 unit left out, the bias DAC's NMOS ring left out, the dummy's
-  edge on the edge31 bus, no dummy): each FAILS its check; 216 CPU-s (216 with the old generator options).
+  edge on the edge31 bus, no dummy): each FAILS its check; 216 CPU-s (old: 216 with the generator options).
   Every faulted GDS is byte-identical to the one the removed generator options drew.
 - `stage-faults` (9 patches on the pd stage: a Metal2 bar 10 nm below M2.b FAILS DRC and its twin at M2.b
   PASSES; short, half width, MNA 10 nm narrower, one finger fewer, an open via on op FAIL LVS; the NMOS ring left
-  out or left uncontacted FAIL the layout check): 54 CPU-s (55 before); GDS byte-identical to the old ones.
-- `driver-lvs`/`combiner-lvs` (driver_leg, combiner_xor: a device at half width FAILS LVS): 11 CPU-s (11).
+  out or left uncontacted FAIL the layout check): 54 CPU-s (old 55); GDS byte-identical to the old ones.
+- `driver-lvs`/`combiner-lvs` (driver_leg, combiner_xor: a device at half width FAILS LVS): 11 CPU-s (old 12).
 - `lvs-cdl-faults` (scripts on copies of the drawn CDL, LVS alone must judge them): ports swapped in a SUB-cell's
   `.subckt` line (galop_delay_cell op/on and k0/k1 in galop_line32.cdl; galop_pd_stage vbn/vbp in
   galop_pd_chain.cdl) FAIL the parent's LVS; the same swap in the TOP cell's own line PASSES (the kit LVS pairs
   top pins by name: no fault, kept to show it). MNA's W 2e-6 wider and its L 2e-6 longer FAIL; W 0.5e-6 wider
   PASSES: the kit deck sets no parameter tolerance for MOS (rule_decks/: only inductors and diodes have one), so
   KLayout's default applies, W and L equal within 1e-6 of their mean (dbDeviceClass.cc), and these runs bracket
-  it from both sides. New in make test: ~27 CPU-s.
+  it from both sides. New in make test: 28 CPU-s.
 - `line-faults` (stage 10's starve devices at half width; the line bench's cheap CI form in the copy: 4.05 GHz,
-  nominal die, the committed code, 1 ring + 2 pulses): edge_mismatch 14.8 % and edge30_error 0.69 td FAIL; ~101
-  CPU-s (the old inline fault was 1 ring + 1 pulse inside sim-ci).
+  nominal die, the committed code, 1 ring + 2 pulses): edge_mismatch 14.8 % and edge30_error 0.69 td FAIL; 101
+  CPU-s (old inline fault inside sim-ci, 1 ring + 1 pulse at 5 ps: 76).
 - `driver-faults` (tile_stack: the tile's standby lower bound 11.0-26.0 uA FAILS the 10 uA row at every code;
   driver_stack: the driver's own standby check FAILS, cut 0.99x; driver_open_legs: gain_steps and peak_output
-  FAIL): ~46 CPU-s; `driver-pex-short` then runs driver_thin_legs (extracted, 4.05 GHz: peak 17 mVpp, steps
-  1.53 dB FAIL): ~63 CPU-s.
+  FAIL): 46 CPU-s (old `driver_bench --fault`: 63, with a fault-free tile deck that driver-sim-short now runs);
+  `driver-pex-short` then runs driver_thin_legs (extracted, 4.05 GHz: peak 17 mVpp, steps 1.53 dB FAIL): the
+  step 154 CPU-s in all (old 157). The healthy extracted driver already FAILS both rows (listed on the unmet list:
+  43 mVpp, 0.53 dB at 4.65 GHz), so this fault's FAIL does not yet tell a broken layout from this one.
 - `combiner-fault` (stage 1's mask stuck at 0; the bench's short form at 4.05 GHz in the copy, R0 and R1): the
-  combiner's pulse check FAILS; ~79 CPU-s (the old inline fault was one R0 transient).
+  combiner's pulse check FAILS; 80 CPU-s (old `--fault-only`, the driver's input C and one R0 transient: 51).
+- In all, the fault steps: about 600 CPU-s against 544 before (+56, of which 28 are the new CDL faults). A whole
+  `make test` of this branch (clean clone of 2bb887b, TEST_JOBS=2, GALOP_JOBS=2, the machine shared with other
+  runs): 3940 CPU-s, 41 min wall; the fault steps in it 664 CPU-s (a loaded machine's CPU-seconds run higher).
 - pytest runs the RTL faults (rtl_reg_bit, rtl_pn_tap, rtl_sar_order: patches on a copy of rtl/) and checks that
   every fault file is headed and applies to the product as it is now.
 
