@@ -70,7 +70,8 @@ def magicrc() -> Path:
 
 def layout_gds(path: Path = None, extra=()) -> Path:
     """Draw the line (cells/line32/layout.py --name-nets: every internal net labelled with its CDL name)
-    into build/pex/ and return the GDS path. extra: further generator options (planted faults)."""
+    into build/pex/ and return the GDS path. extra: further generator arguments (none are used; the generator has
+    no fault option: planted faults are patches on a copy, tests/faults/)."""
     path = Path(path or PEX_DIR / f"{TOP}.gds")
     gen = Path(__file__).resolve().parent.parent / "cells" / "line32" / "layout.py"
     p = subprocess.run([sys.executable, str(gen), "--name-nets", *extra, "--out", str(path)],

@@ -1,4 +1,4 @@
-"""Combiner cell (issue 5): template views, tree wiring, planted-fault option, mask plan, and the bench's
+"""Combiner cell (issue 5): template views, tree wiring, the planted fault (a patch on a copy), mask plan, and the bench's
 analysis (spectrum centre/bandwidth, DB-BPSK shift and inversion, PPM trains) on synthetic pulses whose
 answers are known, including pulses that must FAIL the checks. The transistor-level benches run in
 `make combiner-sim-short` (CI) and `make combiner-sim`."""
