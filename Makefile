@@ -12,8 +12,8 @@ N     ?= 500
 # `make`. A bench exits 1 only on a miss that spec/unmet.csv does not hold (galop.unmet.gate), so the run
 # goes on past a listed miss; `make test` and `make` always end with the unmet list and the sign-off table
 # (galop.unmet), which fail on any of the list's five rules (README, "The unmet list").
-TEST_TARGETS := sim-ci
-ALL_TARGETS := sim mc
+TEST_TARGETS := sim-ci line-faults
+ALL_TARGETS := sim mc line-faults
 SETUP_TARGETS :=
 -include $(sort $(wildcard mk/*.mk))
 # The corner mapping is checked before any step simulates with it (mk/corner_sense.mk, issue 26): every step of
@@ -21,7 +21,7 @@ SETUP_TARGETS :=
 # the wrong corner labels); the unmet list then names the failed check kit:corner_mapping.
 $(filter-out corner-sense,$(sort $(TEST_TARGETS) $(ALL_TARGETS))) hand hand-short: | corner-sense
 
-.PHONY: all all-steps setup refs refs-check hand hand-short sim sim-short sim-ci line-codes line-end-codes mc mc-groups segment-fit \
+.PHONY: all all-steps setup refs refs-check hand hand-short sim sim-short sim-ci line-faults line-codes line-end-codes mc mc-groups segment-fit \
 	stage-floor diff-probe signoff unmet unmet-full docs-check docs-untagged test test-steps failed-steps pytest clean records-clean
 
 # The main job: every full form, then the unmet list in its full form (writes docs/signoff_full.json when
@@ -105,15 +105,20 @@ records-clean:
 clean:
 	rm -rf build
 
-# Line benches (issue 3, in progress): ring table + SAR + pulse edges + Monte Carlo + planted fault.
+# Line benches (issue 3, in progress): ring table + SAR + pulse edges + Monte Carlo; the planted fault in line-faults.
 sim:
 	$(PY) -m galop.line_bench --form full
 sim-short:
 	$(PY) -m galop.line_bench --form short
 # CI form: the committed SAR codes (tests/cases/line_cal_codes.csv, refreshed by `make sim-short line-codes`)
-# checked against their neighbours, then pulses, Monte Carlo and the planted fault at those codes
+# checked against their neighbours, then pulses and Monte Carlo at those codes
 sim-ci:
 	$(PY) -m galop.line_bench --form ci
+# planted faults (galop/faults.py): deliberate test bugs in tests/faults/, each a patch applied to a copy of the
+# sources under build/faults/<name>/ where the product's own bench runs; line_starve: stage 10's starve devices at
+# half width, the line bench's cheap CI form (4.05 GHz, nominal die) must FAIL edge_mismatch and edge30_error
+line-faults:
+	$(PY) -m galop.faults line_starve
 line-codes:
 	$(PY) -m galop.line_bench --save-codes
 # the SAR at the tuning range's end pairs (ff/0 C 3.45 GHz, ss/85 C 4.65 GHz: galop/line_bench.py END_PAIRS) with the

@@ -1,9 +1,8 @@
 # Layout flow (issue 4): generators -> build/gds/, PNG views -> docs/, kit DRC and LVS, planted faults.
 LAYOUT_CELLS := delay_cell starve_bias line32
 LAYOUT_GDS   := $(foreach c,$(LAYOUT_CELLS),build/gds/galop_$(c).gds)
-FAULT_DIR    := build/gds/fault
 
-.PHONY: layout drc lvs layout-faults layout-check
+.PHONY: layout drc lvs layout-faults layout-check lvs-cdl-faults
 
 layout:
 	@for c in $(LAYOUT_CELLS); do $(PY) cells/$$c/layout.py || exit 1; \
@@ -19,27 +18,26 @@ lvs: layout
 layout-check: layout
 	$(PY) -m galop.layout_check $(LAYOUT_GDS)
 
-# Planted faults: each made by a generator option; each check must FAIL on it (--expect-fail exits 1
-# if the fault is not caught). The unfaulted cells pass in `drc` and `lvs` above.
+# Planted faults (galop/faults.py): each a deliberate test bug in tests/faults/ (a patch headed as one), applied
+# to a copy of the sources under build/faults/<name>/; the copy's generator draws the GDS and the product's own
+# check must FAIL on it (the record names the check; a patch that no longer applies is an error). The
+# generators have no fault options. The unfaulted cells pass in `drc` and `lvs` above.
+LAYOUT_FAULTS := spacing short size opencap_line short_line noring openring noring_line dummy_bus no_dummy
 layout-faults:
-	$(PY) cells/delay_cell/layout.py --spacing-cut --out $(FAULT_DIR)/spacing/galop_delay_cell.gds
-	$(PY) cells/delay_cell/layout.py --short vbn,vbp --out $(FAULT_DIR)/short/galop_delay_cell.gds
-	$(PY) cells/delay_cell/layout.py --resize MSNA=0.5 --out $(FAULT_DIR)/size/galop_delay_cell.gds
-	$(PY) -m galop.drc --expect-fail $(FAULT_DIR)/spacing/galop_delay_cell.gds
-	$(PY) cells/line32/layout.py --short mask5,edge5 --out $(FAULT_DIR)/short_line/galop_line32.gds
-	$(PY) cells/line32/layout.py --drop-cap galop_delay_cell:CA0 --out $(FAULT_DIR)/opencap_line/galop_line32.gds
-	$(PY) -m galop.lvs --expect-fail $(FAULT_DIR)/short/galop_delay_cell.gds $(FAULT_DIR)/size/galop_delay_cell.gds \
-	  $(FAULT_DIR)/short_line/galop_line32.gds $(FAULT_DIR)/opencap_line/galop_line32.gds
-	$(PY) cells/delay_cell/layout.py --drop-ring pmos --out $(FAULT_DIR)/noring/galop_delay_cell.gds
-	$(PY) cells/delay_cell/layout.py --open-ring nmos --out $(FAULT_DIR)/openring/galop_delay_cell.gds
-	$(PY) cells/line32/layout.py --drop-ring galop_starve_bias:nmos --out $(FAULT_DIR)/noring_line/galop_line32.gds
-	$(PY) cells/line32/layout.py --dummy-on-bus --out $(FAULT_DIR)/dummy_bus/galop_line32.gds
-	$(PY) cells/line32/layout.py --no-dummy --out $(FAULT_DIR)/no_dummy/galop_line32.gds
-	$(PY) -m galop.layout_check --expect-fail $(FAULT_DIR)/noring/galop_delay_cell.gds $(FAULT_DIR)/openring/galop_delay_cell.gds \
-	  $(FAULT_DIR)/noring_line/galop_line32.gds $(FAULT_DIR)/dummy_bus/galop_line32.gds $(FAULT_DIR)/no_dummy/galop_line32.gds
+	$(PY) -m galop.faults $(LAYOUT_FAULTS)
 
-TEST_TARGETS += drc lvs layout-check layout-faults
-ALL_TARGETS  += layout drc lvs layout-check layout-faults
+# CDL damage that LVS alone must catch, on copies of the drawn GDS and their CDL (tests/faults/cdl_*.py):
+#  two ports swapped in a SUB-cell's .subckt line (galop_delay_cell op/on and k0/k1 in the line, galop_pd_stage
+#  vbn/vbp in the pd chain): the parent's LVS must FAIL; the same swap in the TOP cell's own line (cdl_swap_top)
+#  must still PASS (top pins pair by name: no fault, kept to show it);
+#  MNA's W 2e-6 wider and its L 2e-6 longer, just past the kit deck's MOS tolerance (KLayout's default 1e-6 of the
+#  mean: the deck sets none for MOS) must FAIL; its twin, W 0.5e-6 wider, inside the tolerance, must PASS.
+LVS_CDL_FAULTS := cdl_swap_opon cdl_swap_k0k1 cdl_swap_pd cdl_swap_top cdl_w_past cdl_w_inside cdl_l_past
+lvs-cdl-faults: layout stage-layout
+	$(PY) -m galop.faults $(LVS_CDL_FAULTS)
+
+TEST_TARGETS += drc lvs layout-check layout-faults lvs-cdl-faults
+ALL_TARGETS  += layout drc lvs layout-check layout-faults lvs-cdl-faults
 
 # Extracted view of the line (galop/pex.py: flat Magic RC extraction, MIM caps kept as cap_cmim; cached in
 # build/pex/). galop/pex_line.py: ring extracted vs schematic (galop.ring.ring_job, variant extracted=True),
@@ -64,13 +62,13 @@ pex-short:
 TEST_TARGETS += pex-short
 ALL_TARGETS += pex pex-rows pex-mc
 
-# Planted antenna fault (issue 21), test-owned (no product switch): tests/faults/antenna_plate.py damages a COPY
+# Planted antenna fault (issue 21), test-owned (no product switch): tests/faults/lib/antenna_plate.py damages a COPY
 # of the clean delay cell, a Metal3 plate on its gate-only `mask` input. At metal/gate 202 the kit's antenna
 # rules (Ant.b, limit 200) must fail it, and only they (--expect-rule Ant.); its twin at 198 must pass.
 .PHONY: layout-antenna-fault
 layout-antenna-fault: layout
-	$(PY) tests/faults/antenna_plate.py build/gds/galop_delay_cell.gds --net mask --ratio 202 --out $(FAULT_DIR)/antenna/galop_delay_cell.gds
-	$(PY) tests/faults/antenna_plate.py build/gds/galop_delay_cell.gds --net mask --ratio 198 --out $(FAULT_DIR)/antenna_twin/galop_delay_cell.gds
+	$(PY) tests/faults/lib/antenna_plate.py build/gds/galop_delay_cell.gds --net mask --ratio 202 --out $(FAULT_DIR)/antenna/galop_delay_cell.gds
+	$(PY) tests/faults/lib/antenna_plate.py build/gds/galop_delay_cell.gds --net mask --ratio 198 --out $(FAULT_DIR)/antenna_twin/galop_delay_cell.gds
 	$(PY) -m galop.drc --expect-fail $(FAULT_DIR)/antenna/galop_delay_cell.gds --expect-rule Ant. \
 	  --expect-clean $(FAULT_DIR)/antenna_twin/galop_delay_cell.gds
 TEST_TARGETS += layout-antenna-fault

@@ -169,7 +169,7 @@ def test_antenna_diode_load_left_out_of_the_benches_is_small(tmp_path, corner, d
 
 
 def test_fault_script_is_marked_and_refuses_a_net_with_a_diode(tmp_path):
-    p = ROOT / "tests" / "faults" / "antenna_plate.py"
+    p = ROOT / "tests" / "faults" / "lib" / "antenna_plate.py"
     assert "DELIBERATE TEST BUG" in p.read_text().splitlines()[0]
     import klayout.db as kdb
     ly = kdb.Layout()

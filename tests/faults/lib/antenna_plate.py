@@ -1,4 +1,4 @@
-"""DELIBERATE TEST BUG: a planted fault for the kit's antenna rules, owned by the tests, never by the product.
+"""DELIBERATE TEST BUG (a tool of the tests, not a fault file of galop/faults.py: tests/faults/lib/): a planted fault for the kit's antenna rules, owned by the tests, never by the product.
 
 It damages a COPY of a clean block GDS: a Metal3-or-whichever-metal plate, joined by a strip to the pin of one
 gate-only net (no diffusion on the net, so no protection diode), sized so the net's cumulative metal area
@@ -9,7 +9,7 @@ its bounding box, and the free room they need is checked (a wide plate keeps 2 u
 The net's gate and metal areas are measured here with the antenna deck's connectivity (KLayout
 LayoutToNetlist: GatPoly/Activ gate, Cont, Metal1..TopMetal2 with their vias), printed with the ratio drawn.
 
-Usage: python tests/faults/antenna_plate.py GDS --net NET --ratio R --out OUT [--topcell T] [--height UM]
+Usage: python tests/faults/lib/antenna_plate.py GDS --net NET --ratio R --out OUT [--topcell T] [--height UM]
 Bad input (no such pin, a net with a diode, no free edge) gives a one-line error and exit 2.
 """
 import argparse

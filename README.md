@@ -99,6 +99,61 @@ number+unit figures that are neither tagged nor under a history note (an aid, no
 value from a measurement, so it cannot fail a run; what it lists after this change is design values and a few
 derived sums).
 
+## Planted faults (`galop/faults.py`, `tests/faults/`)
+
+A bug planted in the project's code is a PATCH applied to a COPY, never a switch in the product: the layout
+generators, templates, `galop/netlist.py`, the benches and the RTL have no fault option (`tests/test_faults.py`
+greps for the old ones). Each fault is one file in `tests/faults/`, whose first line says it is a deliberate test bug,
+with a header naming its check record, what to run in the copy and what must come out:
+- `NAME.patch` (a unified diff): `python -m galop.faults NAME` copies the sources (`galop/ cells/ spec/ tests/cases/
+  rtl/ flow/ docs/`) to `build/faults/NAME/`, applies the patch with `patch -p1 --fuzz=0` (a patch that no longer
+  applies is a one-line error naming it and the fix), runs the product's own generator or bench there with the
+  copy's `galop` (PYTHONPATH = the copy), then the product's own check (this tree's `galop.drc` / `galop.lvs` /
+  `galop.layout_check` on the copy's GDS, or the bench's records in the copy), and writes the check record in
+  `build/records/checks/` under the same names as before (spec/scope.csv).
+- `NAME.py` (a script): damages a copy of generated files (the drawn GDS and its CDL) and the check runs on it.
+
+What runs in `make test` (CPU-seconds of each step run alone on branch i27, GALOP_JOBS=2, on a shared 8-core
+machine; the old figure is the same step, or the old inline fault's runs, measured the same way on 34f7d49;
+(history: commit 1caded8, `python -m galop.faults` each step timed alone; not re-run):
+- `layout-faults` (10 patches: delay-cell spacing cut, vbn-vbp short, MSNA half width, PMOS ring left out, NMOS
+  ring opened; line mask5-edge5 short, one CA0 unit left out, the bias DAC's NMOS ring left out, the dummy's
+  edge on the edge31 bus, no dummy): each FAILS its check; 216 CPU-s (old: 216 with the generator options).
+  Every faulted GDS is byte-identical to the one the removed generator options drew.
+- `stage-faults` (9 patches on the pd stage: a Metal2 bar 10 nm below M2.b FAILS DRC and its twin at M2.b
+  PASSES; short, half width, MNA 10 nm narrower, one finger fewer, an open via on op FAIL LVS; the NMOS ring left
+  out or left uncontacted FAIL the layout check): 54 CPU-s (old 55); GDS byte-identical to the old ones.
+- `driver-lvs`/`combiner-lvs` (driver_leg, combiner_xor: a device at half width FAILS LVS): 11 CPU-s (old 12).
+- `lvs-cdl-faults` (scripts on copies of the drawn CDL, LVS alone must judge them): ports swapped in a SUB-cell's
+  `.subckt` line (galop_delay_cell op/on and k0/k1 in galop_line32.cdl; galop_pd_stage vbn/vbp in
+  galop_pd_chain.cdl) FAIL the parent's LVS; the same swap in the TOP cell's own line PASSES (the kit LVS pairs
+  top pins by name: no fault, kept to show it). MNA's W 2e-6 wider and its L 2e-6 longer FAIL; W 0.5e-6 wider
+  PASSES: the kit deck sets no parameter tolerance for MOS (rule_decks/: only inductors and diodes have one), so
+  KLayout's default applies, W and L equal within 1e-6 of their mean (dbDeviceClass.cc), and these runs bracket
+  it from both sides. New in make test: 28 CPU-s.
+- `line-faults` (stage 10's starve devices at half width; the line bench's cheap CI form in the copy: 4.05 GHz,
+  nominal die, the committed code, 1 ring + 2 pulses): edge_mismatch 14.8 % and edge30_error 0.69 td FAIL; 101
+  CPU-s (old inline fault inside sim-ci, 1 ring + 1 pulse at 5 ps: 76).
+- `driver-faults` (tile_stack: the tile's standby lower bound 11.0-26.0 uA FAILS the 10 uA row at every code;
+  driver_stack: the driver's own standby check FAILS, cut 0.99x; driver_open_legs: gain_steps and peak_output
+  FAIL): 46 CPU-s (old `driver_bench --fault`: 63, with a fault-free tile deck that driver-sim-short now runs);
+  `driver-pex-short` then runs driver_thin_legs (extracted, 4.05 GHz: peak 17 mVpp, steps 1.53 dB FAIL): the
+  step 154 CPU-s in all (old 157). The healthy extracted driver already FAILS both rows (listed on the unmet list:
+  43 mVpp, 0.53 dB at 4.65 GHz), so this fault's FAIL does not yet tell a broken layout from this one.
+- `combiner-fault` (stage 1's mask stuck at 0; the bench's short form at 4.05 GHz in the copy, R0 and R1): the
+  combiner's pulse check FAILS; 80 CPU-s (old `--fault-only`, the driver's input C and one R0 transient: 51).
+- In all, the fault steps: about 600 CPU-s against 544 before (+56, of which 28 are the new CDL faults). A whole
+  `make test` of this branch (clean clone of 2bb887b, TEST_JOBS=2, GALOP_JOBS=2, the machine shared with other
+  runs): 3940 CPU-s, 41 min wall; the fault steps in it 664 CPU-s (a loaded machine's CPU-seconds run higher).
+- pytest runs the RTL faults (rtl_reg_bit, rtl_pn_tap, rtl_sar_order: patches on a copy of rtl/) and checks that
+  every fault file is headed and applies to the product as it is now.
+
+Left open (still product code): the digital block's full-form faults (`make digital` only, not in CI): the M1
+sliver (`galop.digital.drc_fault_gds`, a damaged GDS copy) and the missing cell (`galop.digital.lvs(drop_cell=True)`,
+a damaged CDL copy) are drawn by functions of `galop/digital.py`, not by a patch or script in `tests/faults/`
+(spec/unmet.csv: fault_digital_drc, fault_digital_lvs). The line's opened cap-bank bit for the tuning range
+(fault_line_open_cap_tuning) stays not built (its template option is gone with the others).
+
 ## Make targets (the steps of the flow)
 
 Each block adds its targets in `mk/<block>.mk`; its CI short form joins `make test` through `TEST_TARGETS`
@@ -110,12 +165,13 @@ miss that is not on the unmet list, so the run continues past a listed miss.
 | `refs` / `refs-check` | copies `../shared/references/*` to `docs/references/` / verifies sha256 | make / test |
 | `corner-sense` | the corner mapping of `galop/pdk.py` held to the kit's documented sense at every label (`galop/corner_sense.py`, "Benches"); every other step waits for it | make, test |
 | `hand` / `hand-short` | hand analysis: equations + stage sweep (15 corners / tt27, the CI budget), regenerates `docs/hand_analysis.{md,json}` | make / test |
-| `sim` / `sim-ci` | line benches (`galop/line_bench.py`, `docs/line.md`): ring f versus code, SAR, pulse edges, Monte Carlo, planted starve fault; `sim` all 256 codes x 15 corners, `sim-ci` the committed codes at tt27 (the CI budget) and the tuning range's ends where they are worst (ff0 3.45 GHz, ss85 4.65 GHz: one channel each, +358 CPU-s) | make / test |
+| `sim` / `sim-ci` | line benches (`galop/line_bench.py`, `docs/line.md`): ring f versus code, SAR, pulse edges, Monte Carlo; `sim` all 256 codes x 15 corners, `sim-ci` the committed codes at tt27 (the CI budget) and the tuning range's ends where they are worst (ff0 3.45 GHz, ss85 4.65 GHz: one channel each, +358 CPU-s) | make / test |
+| `line-faults`, `driver-faults`, `combiner-fault`, `lvs-cdl-faults`, `digital-faults` | planted faults (`galop/faults.py`, `tests/faults/`, below): line starve; driver stack/open legs/tile stack; combiner stuck mask; CDL port swaps and W/L just past the LVS tolerance; RTL faults (pytest in CI, `digital-faults` by hand) | make, test |
 | `mc N=500` | 500-run Monte Carlo of the line at tt/27 C | make |
 | `sim-short`, `line-codes`, `line-end-codes` | the SAR at tt27/ss0/ff85 with 20/10/10 Monte Carlo runs and at the range-end pairs; copy its codes to `tests/cases/line_cal_codes.csv` (`line-end-codes`: the SAR at the range-end pairs only, merged into that file) | by hand after a design change |
 | `segment-fit`, `mc-groups`, `stage-floor`, `diff-probe` | sizing aids (print only, sign nothing off) | by hand |
 | `layout`, `drc`, `lvs`, `layout-check`, `layout-faults` | line cells: generators, kit DRC (full deck with the kit's antenna rules: `--no_density --antenna`), kit LVS deep, guard-ring/dummy check, planted faults | make, test |
-| `layout-antenna-fault` | planted antenna fault (issue 21), test-owned: `tests/faults/antenna_plate.py` damages a copy of the delay cell with a Metal3 plate on its gate-only `mask` input: at metal/gate area 202 the kit's antenna rules (Ant.b, limit 200) must fail it, and only they; its twin at 198 must pass. Every block DRC of `make test` (`drc`, `stage-drc`, `combiner-drc`, `driver-drc`, and the DRC faults) runs `galop/drc.py`, i.e. the full deck with `--antenna` | make, test |
+| `layout-antenna-fault` | planted antenna fault (issue 21), test-owned: `tests/faults/lib/antenna_plate.py` damages a copy of the delay cell with a Metal3 plate on its gate-only `mask` input: at metal/gate area 202 the kit's antenna rules (Ant.b, limit 200) must fail it, and only they; its twin at 198 must pass. Every block DRC of `make test` (`drc`, `stage-drc`, `combiner-drc`, `driver-drc`, and the DRC faults) runs `galop/drc.py`, i.e. the full deck with `--antenna` | make, test |
 | `pex` / `pex-rows` / `pex-mc` / `pex-short` | extracted line (Magic flat RC): ring table (report), the rows at the five corners, 40-run Monte Carlo / CI form at tt/27 C | make / test |
 | `driver-*` | output driver (`mk/driver.mk`, `docs/driver.md`) | make, test |
 | `digital-rtl`, `digital-gls`, `digital-grt` / `digital` | SPI registers, PN mask select, ring counter, SAR FSM; Yosys + ORFS, kit DRC (full deck with antenna rules)/LVS (`docs/digital.md`). The block's GDS, and so its DRC and LVS, exist only in `make digital` (full): CI stops at global route | test / make |
@@ -202,7 +258,8 @@ omit is measured (0.27 fF, <= 0.36 nA per diode; docs/driver.md). Ideal sources 
   f_ch / 32 / kappa_ch (kappa_ch = T_ring / (64 td_pulse), characterised at tt/27 C: the target-count
   register value), pulse-mode edges at the calibrated codes (the channel centre is judged on the pulse:
   1 / (2 x mean edge spacing of edges 1..30)), Monte Carlo with the kit's mismatch sections (`setseed K` + `mc_source`, seeds
-  from 1), and the planted fault (stage 10's starve devices at half width, made by the same template).
+  from 1). Its planted fault (stage 10's starve devices at half width) is a patch on a copy (`make line-faults`,
+  below); `--form ci --channels 4.05 --mc 0 --no-code-check` is the cheap form that copy runs.
   Jobs run one ngspice thread each in a process pool over `nproc` (`GALOP_JOBS` overrides).
 
 What a Monte Carlo in `make test` proves (issue 23; `galop/mc_dies.py`). Each one must show that its dies carry
@@ -239,21 +296,22 @@ How to run each line bench:
 make sim-ci            # CI form (in make test): tt/27 whole (the 60-minute budget) at the committed SAR codes
                        #   (tests/cases/line_cal_codes.csv): each code checked against its neighbours (still the
                        #   SAR's answer?), pulses, 3 MC dies each calibrated by its own ring (indicative: the row
-                       #   needs 20; the dies must differ from the nominal die: check mc_dies:line32_tt27), planted fault on the nominal die (its own ring); plus the tuning range's ends
+                       #   needs 20; the dies must differ from the nominal die: check mc_dies:line32_tt27), plus the tuning range's ends
                        #   where they are worst: ff/0 C at 3.45 GHz (slow end) and ss/85 C at 4.65 GHz (fast end),
                        #   that channel's committed code, its neighbours, the next cap segment's end when the code is
                        #   a range end, its nominal pulse (a failing figure is a record: ff/0 C 3.45 GHz FAILS, see
                        #   the unmet list; a pass on one channel is printed only). ss/0 and ff/85 are listed as not
                        #   run in CI
 make line-end-codes    # the SAR at those range-end pairs (committed kappa); adds their codes to line_cal_codes.csv
+make line-faults       # the planted starve fault (a patch on a copy, the bench's cheap form there; in make test)
 make sim-short         # tt/27, ss/0, ff/85: kappa characterised at tt/27, the whole SAR per channel (ring
-                       #   runs on demand), pulses, 20+10+10 MC, fault
+                       #   runs on demand), pulses, 20+10+10 MC
 make line-codes        # copy sim-short's codes to tests/cases/line_cal_codes.csv (commit it after a design change)
 make sim               # all 256 codes x 15 corners, SAR everywhere, 100 MC at tt (hours on 8 cores)
 make mc N=500          # Monte Carlo only, tt/27 C, N fixed seeds from 1
 GALOP_JOBS=4 make ...  # worker count (default nproc); one ngspice thread per job
 ```
-Results: `build/line32/{ring_*.csv, f_vs_code_*.png, sar_*.json, pulse_*.json, mc_hist_*.png, fault.json}`
+Results: `build/line32/{ring_*.csv, f_vs_code_*.png, sar_*.json, pulse_*.json, mc_hist_*.png}`
 and `build/records/line32.json` for `make signoff`. Ring results are cached per identical deck under
 `build/sim/`, so a rerun only simulates what changed.
 

@@ -61,17 +61,18 @@ sf/27 <!--fig json build/driver/leakage.json rows[corner=sf].stby_ua scale=1000 
 and the output stage's standby cut >= 2x (the driver's own design check: see "The tile's standby").
 
 ## Planted faults
-`short_stack=True` (template option): every leg's PMOS enable device has drain shorted to source. Its
-standby leakage at tt/27 C rises only to <!--fig json build/driver/fault.json stby_ua scale=1000-->12.5<!--/fig--> nA (from <!--fig json build/driver/leakage.json rows[corner=tt].stby_ua scale=1000-->9.2<!--/fig-->: the tile's 10 uA row cannot see it), but the
-output stage's standby cut falls to <!--fig json build/driver/fault.json stack_cut-->0.99<!--/fig-->x: the driver's standby check FAILS. `make driver-sim-short` exits 1
-unless it does.
+Each is a patch on a copy (`tests/faults/`, `make driver-faults`; the templates and the bench have no fault
+option; the copy runs the bench's cheap form `--only ... --corners tt27 [--channels 4.05]`).
+driver_stack: every leg's PMOS enable device has drain shorted to source. Its
+standby leakage at tt/27 C rises only to 12.5 nA (from 9.2: the tile's 10 uA row cannot see it), but the
+output stage's standby cut falls to 0.99x: the driver's standby check FAILS (the fault check is written only
+if it does) (history: commit 1caded8, `python -m galop.faults` in a copy; not re-run).
 
-The tile fault (`fault:tile_standby_stack_short`): the line's bias DAC with its standby stack shorted must
-FAIL the tile's `standby_leakage` row (below).
+The tile fault (tile_stack, `fault:tile_standby_stack_short`): the line's bias DAC with its standby stack
+shorted must FAIL the tile's standby check `driver:tile_standby_short` (below).
 
-`open_legs=(5, 6, 7)` (template option) holds the gain and peak checks: at tt/27 C, 4.05 GHz the top
-steps collapse (step error <!--fig json build/driver/fault_gain.json step_err_db-->2.0<!--/fig--> dB) and the peak falls to <!--fig check fault:driver_open_legs-->210<!--/fig--> mVpp; both rows FAIL, and
-`make driver-sim-short` exits 1 unless they do. The 40 pJ energy bound (a driver alone using the whole
+driver_open_legs (legs 5-7 open) holds the gain and peak checks: at tt/27 C, 4.05 GHz the top
+steps collapse (step error 2.0 dB) and the peak falls to 210 mVpp (this build); both rows FAIL in the copy (history: commit 1caded8, `python -m galop.faults` in a copy; not re-run). The 40 pJ energy bound (a driver alone using the whole
 tile's budget) is a sanity check, not a spec row, and has no planted fault.
 
 ## Pad (issue 15)
@@ -119,11 +120,11 @@ from the kit's typical IO liberty) and is not the tile's.
 - Cost: extraction once per kit GDS (`build/driver/pad/<hash>/`, <!--fig json build/driver/pad_short.json extraction.seconds-->3<!--/fig--> s of Magic in this build), then an AC run per gain deck.
 
 ## The tile's standby (issue 15)
-The driver's output stage leaks <!--fig json build/driver/leakage.json rows[corner=tt].stby_out_ua scale=1000-->1<!--/fig--> nA of the driver's <!--fig json build/driver/leakage.json rows[corner=tt].stby_ua scale=1000-->9<!--/fig--> nA at tt/27 C against the tile's 10 uA row: no fault
-of its stacks can move the row (shorted: <!--fig json build/driver/fault.json stby_ua scale=1000-->12.5<!--/fig--> nA). The stack whose loss the row sees is the line's bias DAC's:
-<!--fig json build/hand/hand.json item8.bias_ua.0-->59<!--/fig-->-<!--fig json build/hand/hand.json item8.bias_ua.1-->111<!--/fig--> uA when enabled (hand analysis, codes 0 and 63), cut in standby by one PMOS (`MPE<i>`) stacked on each selected code leg. Planted:
-`short_enable=True` on `cells/starve_bias/starve_bias.sp.j2` (a template option; off, the rendered line is
-byte-identical). Deck `cells/driver/tb_tile_standby.sp.j2`: the line with its DAC and the driver into the
+The driver's output stage leaks 1 nA of the driver's 9 nA at tt/27 C against the tile's 10 uA row: no fault
+of its stacks can move the row (shorted: 12.5 nA). The stack whose loss the row sees is the line's bias DAC's:
+59-111 uA when enabled (history: commit 1caded8, `python -m galop.faults` in a copy; not re-run), cut in standby by one PMOS (`MPE<i>`) stacked on each selected code leg. Planted:
+`tests/faults/tile_stack.patch` shorts them in a copy of `cells/starve_bias/starve_bias.sp.j2` (the product
+template has no fault option). Deck `cells/driver/tb_tile_standby.sp.j2`: the line with its DAC and the driver into the
 kit pad, standby as the tile holds it (pm = rm = 0, clock low, each channel's committed calibrated code held,
 driver stby = 1), summing the line's vdd and the driver's vdd + vddo: a lower bound of the tile's standby
 (no combiners, XOR or digital), which can FAIL the row but never PASS it (no row record is written).
@@ -199,8 +200,8 @@ the unmodified hierarchical template, and the kit LVS (deep) flattens both sides
   `tests/test_drc_antenna.py` with the kit model (1.2 V reverse): 0.275 fF and 0.094 nA per diode at tt/27 C,
   0.266 fF and 0.359 nA at ff/85 C (five: 1.8 nA, against the tile's 10 uA standby limit; 0.27 fF against the
   ~25 fF driver input). LVS deep: PASS, <!--fig check lvs:galop_driver-->139<!--/fig--> devices (134 MOS + 5 diodes), sizes checked.
-- Planted fault (`make driver-lvs`): `--resize MPE7=0.5` draws the top leg's PMOS enable at half width;
-  LVS must FAIL (it does: PE7 MatchWithWarning, nets out/vddo/xp7 mismatch).
+- Planted fault (`make driver-lvs`): `tests/faults/driver_leg.patch` makes a copy of the generator draw the top
+  leg's PMOS enable at half width; LVS must FAIL (it does: nets out/ENB7/XP7 mismatch).
 
 ## Extracted view (`make driver-pex`, `galop/driver_pex.py`)
 Magic R+C extraction of the flattened GDS (flow-notes recipe; <!--fig json build/driver_pex/result_short.json meta.extracted.R-->4519<!--/fig--> R, <!--fig json build/driver_pex/result_short.json meta.extracted.C-->2761<!--/fig--> C, <!--fig json build/driver_pex/result_short.json meta.extracted.nmos-->76<!--/fig--> + <!--fig json build/driver_pex/result_short.json meta.extracted.pmos-->114<!--/fig--> fingers equal to
@@ -208,11 +209,13 @@ the schematic's), header rewritten to the schematic port order, then `cells/driv
 on it (KLU solver: 2x faster; an extracted deck of 8 settings took ~3 min against ~20 s schematic)
 (history: commit f54b44a, `make driver-pex` timed; not re-run).
 Records `peak_output` and `gain_steps` with view=extracted (`build/records/driver_pex.json`).
-Planted fault (both forms): the layout drawn with thinned leg enable devices (below, "Planted layout fault"),
-extracted and simulated at tt/27 C, 4.05 GHz: peak <!--fig check fault:driver_thin_legs_layout-->17<!--/fig--> mVpp in this build (peak_output FAIL), step error
-<!--fig json build/driver_pex/result_short.json fault.step_err_db-->1.53<!--/fig--> dB (gain_steps FAIL). `make driver-pex-short` (CI) runs tt/27 C at 4.65 GHz and the fault.
-Earlier the legs 6-7 thinned gave 300 mVpp, right at the limit, and legs 5-7 257 mVpp with a 1.54 dB step error
-(history: commit f54b44a, `make driver-pex`; superseded).
+Planted fault (both forms): the layout drawn with the legs 6 and 7 enable devices at 0.1x width, extracted
+and simulated at tt/27 C, 4.05 GHz. With legs 6-7 thinned the peak was 300 mVpp, right at the limit, so
+the fault thins legs 5-7: peak 257 mVpp (peak_output FAIL), step error 1.54 dB (gain_steps FAIL).
+`make driver-pex-short` (CI) runs tt/27 C at 4.65 GHz and then the fault: 2 min on 2 workers. The fault is now
+`tests/faults/driver_thin_legs.patch` on a copy (galop/faults.py; driver_pex and the generator have no fault
+option), whose `driver_pex --form short --channels 4.05` gave peak 17 mVpp and step error 1.53 dB (both FAIL) in
+this build (issue 27) (history: commit 1caded8, `python -m galop.faults` in a copy; not re-run).
 
 With the measured pad (tt/27 and ss/0 C at 4.65 GHz, max - min): extracted 426 mVpp at tt/27 (schematic 411)
 and 357 mVpp at ss/0 (schematic 323); step error 0.08 dB at tt/27. The extracted view read ABOVE the
@@ -248,9 +251,9 @@ setting (the DC drive loss of the leg wiring), which a dB step does not see.
 
 Planted layout fault: legs 4-7 enable devices at 0.15x (0.1x on legs 5-7 now draws MNE6 at 0.28 um per
 finger, where the PCell has no diffusion contact and the row compiler stops; and 5-7 would no longer take the
-higher peak under 300): in this build peak <!--fig check fault:driver_thin_legs_layout-->17<!--/fig--> mVpp, step error <!--fig json build/driver_pex/result_short.json fault.step_err_db-->1.53<!--/fig--> dB, both FAIL.
-The schematic open-leg fault is legs 5-7 (legs 6-7 left 315 mVpp) (history: commit e2ed788, `make driver-sim-short`; superseded). In this build peak
-<!--fig check fault:driver_open_legs-->210<!--/fig--> mVpp, step error <!--fig json build/driver/fault_gain.json step_err_db-->2.0<!--/fig--> dB, both rows FAIL.
+higher peak under 300): peak 258 mVpp, step error 1.39 dB, both FAIL (history: commit e2ed788, `make driver-pex`; superseded).
+The schematic open-leg fault is legs 5-7 (legs 6-7 left 315 mVpp) (history: commit e2ed788, `make driver-sim-short`; superseded); in
+this build peak 210 mVpp, step error 2.0 dB, both rows FAIL (history: commit 1caded8, `python -m galop.faults` in a copy; not re-run).
 
 ## Remaining
 Bond-wire inductance; the XOR's drive into the 12 um NAND input; CAL re-fitted on the measured pad (top
