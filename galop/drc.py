@@ -80,7 +80,9 @@ def _tag(gds: Path) -> str:
     try:
         return str(gds.with_suffix("").relative_to((BUILD / "gds").resolve()))
     except ValueError:
-        return gds.stem
+        # a GDS outside build/gds: its own folder (two files of one cell name must never share a run folder)
+        import hashlib
+        return f"ext/{gds.stem}_{hashlib.sha1(str(gds).encode()).hexdigest()[:10]}"
 
 
 def run(gds: Path, topcell: str = None, run_dir: Path = None) -> Counter:

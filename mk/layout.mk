@@ -66,10 +66,11 @@ ALL_TARGETS += pex pex-rows pex-mc
 # of the clean delay cell, a Metal3 plate on its gate-only `mask` input. At metal/gate 202 the kit's antenna
 # rules (Ant.b, limit 200) must fail it, and only they (--expect-rule Ant.); its twin at 198 must pass.
 .PHONY: layout-antenna-fault
+ANTENNA_FAULT_DIR := build/gds/fault
 layout-antenna-fault: layout
-	$(PY) tests/faults/lib/antenna_plate.py build/gds/galop_delay_cell.gds --net mask --ratio 202 --out $(FAULT_DIR)/antenna/galop_delay_cell.gds
-	$(PY) tests/faults/lib/antenna_plate.py build/gds/galop_delay_cell.gds --net mask --ratio 198 --out $(FAULT_DIR)/antenna_twin/galop_delay_cell.gds
-	$(PY) -m galop.drc --expect-fail $(FAULT_DIR)/antenna/galop_delay_cell.gds --expect-rule Ant. \
-	  --expect-clean $(FAULT_DIR)/antenna_twin/galop_delay_cell.gds
+	$(PY) tests/faults/lib/antenna_plate.py build/gds/galop_delay_cell.gds --net mask --ratio 202 --out $(ANTENNA_FAULT_DIR)/antenna/galop_delay_cell.gds
+	$(PY) tests/faults/lib/antenna_plate.py build/gds/galop_delay_cell.gds --net mask --ratio 198 --out $(ANTENNA_FAULT_DIR)/antenna_twin/galop_delay_cell.gds
+	$(PY) -m galop.drc --expect-fail $(ANTENNA_FAULT_DIR)/antenna/galop_delay_cell.gds --expect-rule Ant. \
+	  --expect-clean $(ANTENNA_FAULT_DIR)/antenna_twin/galop_delay_cell.gds
 TEST_TARGETS += layout-antenna-fault
 ALL_TARGETS  += layout-antenna-fault

@@ -129,14 +129,14 @@ kit pad, standby as the tile holds it (pm = rm = 0, clock low, each channel's co
 driver stby = 1), summing the line's vdd and the driver's vdd + vddo: a lower bound of the tile's standby
 (no combiners, XOR or digital), which can FAIL the row but never PASS it (no row record is written).
 
-| tt/27 C (the row) | 3.45 GHz code <!--fig json build/driver/tile_standby.json runs[corner=tt,fault=False].rows[f_ghz=3.45].code-->237<!--/fig--> | 4.05 GHz code <!--fig json build/driver/tile_standby.json runs[corner=tt,fault=False].rows[f_ghz=4.05].code-->167<!--/fig--> | 4.65 GHz code <!--fig json build/driver/tile_standby.json runs[corner=tt,fault=False].rows[f_ghz=4.65].code-->83<!--/fig--> |
+| tt/27 C (the row) | 3.45 GHz code <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=3.45].code-->237<!--/fig--> | 4.05 GHz code <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.05].code-->167<!--/fig--> | 4.65 GHz code <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.65].code-->83<!--/fig--> |
 |---|---|---|---|
-| line + bias + driver | <!--fig json build/driver/tile_standby.json runs[corner=tt,fault=False].rows[f_ghz=3.45].sum_ua-->0.0771<!--/fig--> uA | <!--fig json build/driver/tile_standby.json runs[corner=tt,fault=False].rows[f_ghz=4.05].sum_ua-->0.0771<!--/fig--> uA | <!--fig json build/driver/tile_standby.json runs[corner=tt,fault=False].rows[f_ghz=4.65].sum_ua-->0.0754<!--/fig--> uA |
-| with MPE<0..5> shorted | <!--fig json build/driver/tile_standby.json runs[corner=tt,fault=True].rows[f_ghz=3.45].sum_ua-->26.0<!--/fig--> uA | <!--fig json build/driver/tile_standby.json runs[corner=tt,fault=True].rows[f_ghz=4.05].sum_ua-->22.6<!--/fig--> uA | <!--fig json build/driver/tile_standby.json runs[corner=tt,fault=True].rows[f_ghz=4.65].sum_ua-->**11.03**<!--/fig--> uA |
+| line + bias + driver | <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=3.45].sum_ua-->0.0771<!--/fig--> uA | <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.05].sum_ua-->0.0771<!--/fig--> uA | <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.65].sum_ua-->0.0754<!--/fig--> uA |
+| with MPE<0..5> shorted | <!--fig json build/faults/tile_stack/build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=3.45].sum_ua-->26.0<!--/fig--> uA | <!--fig json build/faults/tile_stack/build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.05].sum_ua-->22.6<!--/fig--> uA | <!--fig json build/faults/tile_stack/build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.65].sum_ua-->**11.03**<!--/fig--> uA |
 Caught at every channel (row 10 uA). The fault current is the selected legs' current into the vbn clamp,
 so it scales with the code: 6b part 45 / 39 / 19 here. At ss/0 C, 4.65 GHz (code <!--fig json build/driver/tile_standby.json runs[corner=ss,fault=True].rows[f_ghz=4.65].code form=full-->18<!--/fig-->) it is <!--fig json build/driver/tile_standby.json runs[corner=ss,fault=True].rows[f_ghz=4.65].sum_ua form=full-->9.61<!--/fig--> uA and
 would pass the row; ff/85 C <!--fig json build/driver/tile_standby.json runs[corner=ff,fault=True].rows[*].sum_ua agg=min form=full-->11.2<!--/fig-->-<!--fig json build/driver/tile_standby.json runs[corner=ff,fault=True].rows[*].sum_ua agg=max form=full-->31.3<!--/fig--> uA (fault-free <!--fig json build/driver/tile_standby.json runs[corner=ff,fault=False].rows[*].sum_ua agg=min form=full-->3.2<!--/fig-->-<!--fig json build/driver/tile_standby.json runs[corner=ff,fault=False].rows[*].sum_ua agg=max form=full-->3.4<!--/fig--> uA; ss/0 and ff/85: `make driver-sim`).
-The row is typical (tt/27) only, where the weakest channel clears it by <!--fig json build/driver/tile_standby.json check.fault_min_ua-->11.03<!--/fig--> uA against 10. Recommendation: make standby force every code leg on behind its
+The row is typical (tt/27) only, where the weakest channel clears it by <!--fig json build/faults/tile_stack/build/driver/tile_standby.json check.min_ua-->11.03<!--/fig--> uA against 10. Recommendation: make standby force every code leg on behind its
 standby device (cb = 0 while en = 0): the stack then carries the whole 6b DAC (36 uA at tt/27 C) whatever
 the code, and a lost stack always fails the row (history: commit f90e1a1, `ngspice -b` on a hand deck; not re-run).
 

@@ -45,7 +45,7 @@ The line's edge rows were blind to a line running at the wrong rate, and are men
 **This build's CI form** (`make sim-ci`, tt/27 C, <!--fig json build/records/line32.json [row=edge_mismatch].mc_runs-->3<!--/fig--> Monte Carlo dies, the committed codes; `build/records/line32.json`):
 edge30_error <!--fig rec edge30_error tt27 schematic bench=line32-->0.100<!--/fig--> td (nominal pulses <!--fig json build/line32/sar_line_ci.json cal[corner=tt,temp=27,channel_ghz=4.65].edge30_nominal_td-->0.003<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[corner=tt,temp=27,channel_ghz=4.05].edge30_nominal_td-->0.003<!--/fig--> / <!--fig json build/line32/sar_line_ci.json cal[corner=tt,temp=27,channel_ghz=3.45].edge30_nominal_td-->0.003<!--/fig--> td at 4.65 / 4.05 / 3.45 GHz),
 dbbpsk_shift <!--fig rec dbbpsk_shift tt27 schematic bench=line32-->0.46<!--/fig--> %, edge_mismatch <!--fig rec edge_mismatch tt27 schematic bench=line32-->1.89<!--/fig--> % (3 dies: indicative, the rows need 20);
-planted fault: edge_mismatch <!--fig check fault:line_starve_half_width-->14.79<!--/fig--> %, edge30 <!--fig json build/line32/fault.json rows.edge30_error-->0.685<!--/fig--> td: caught.
+planted fault: edge_mismatch <!--fig json build/faults/line_starve/build/records/line32.json [row=edge_mismatch].measured-->14.79<!--/fig--> %, edge30 <!--fig json build/faults/line_starve/build/records/line32.json [row=edge30_error].measured-->0.687<!--/fig--> td: caught.
 
 Issue 15 with 8 dies (history: commit f90e1a1, `make sim-ci` with 8 dies; superseded): edge30_error 0.110 td (before: 0.088 td; the
 nominal pulses 0.003 td at all three channels; 0.755 td if the dies were NOT recalibrated by their own rings:
