@@ -1,7 +1,9 @@
 """Output driver benches (issue 6): gain steps, peak output, standby leakage and energy per pulse.
 
-  python -m galop.driver_bench --form short    CI: tt/27, ss/0, ff/85 x 3 channels + leakage + planted fault
-  python -m galop.driver_bench --form full     `make driver-sim`: also sf/27 and fs/27, plot into cells/driver/
+  python -m galop.driver_bench --form short    CI: tt/27, ss/85, ff/0 x 3 channels, ss/0 and ff/85 at 4.65 GHz
+                                               (SHORT_PLAN) + leakage at the five + planted faults
+  python -m galop.driver_bench --form full     `make driver-sim`: the five brief corners x 3 channels and
+                                               sf/27, fs/27; plot into cells/driver/
   python -m galop.driver_bench --calibrate     fit of the per-setting CAL factors at tt/27 C, 4.05 GHz
 
 Records gain_steps (worst |step - planned step| in dB over the three channels; a non-monotonic step is at
@@ -46,7 +48,19 @@ from .spec import load as load_spec
 
 OUT = BUILD / "driver"
 NAME = "galop_driver"
-FULL_CORNERS = SHORT_CORNERS + [("sf", 27), ("fs", 27)]
+#: the brief's corners: typical and SS/FF at 0 and 85 C. The swing (peak_output) is lowest at ss/85 C and the
+#: energy per pulse highest at ff/0 C (issue 24: no bench ran either before); full form adds sf/fs at 27 C
+BRIEF_CORNERS = [("tt", 27), ("ss", 85), ("ff", 0), ("ss", 0), ("ff", 85)]
+FULL_CORNERS = BRIEF_CORNERS + [("sf", 27), ("fs", 27)]
+#: CI short form: every channel at tt/27 and at the two corners where the figures are worst (ss/85, ff/0);
+#: the two milder extremes (ss/0, ff/85) at the channel where the peak is lowest (4.65 GHz) only
+SHORT_PLAN = [("tt", 27, CHANNELS_GHZ), ("ss", 85, CHANNELS_GHZ), ("ff", 0, CHANNELS_GHZ),
+              ("ss", 0, (4.65,)), ("ff", 85, (4.65,))]
+
+
+def plan(form: str) -> list:
+    """[(corner, temp, channels)] of the gain decks of a form."""
+    return SHORT_PLAN if form == "short" else [(c, t, CHANNELS_GHZ) for c, t in FULL_CORNERS]
 TR_PS = 35.0
 BURST_NS = 2.0
 STACK_CUT_MIN = 2.0       # standby must at least halve the output stage's rest current (one stack: 4.7x on the channel)
@@ -64,9 +78,8 @@ def drawable_sizes() -> dict:
         return round(ng * round(w / ng, 2), 2)
     for d in s["legs"]:
         d["wn"], d["wp"] = snap(d["wn"], d["ngn"]), snap(d["wp"], d["ngp"])
-    q = s["pre"]
-    for w, ng in (("wp2", "ng2"), ("wp3", "ng3"), ("wn3", "ngn3")):
-        q[w] = snap(q[w], q[ng])
+    for st in s["pre"]["inv"]:
+        st["wn"], st["wp"] = snap(st["wn"], st["ngn"]), snap(st["wp"], st["ngp"])
     return s
 
 
@@ -768,11 +781,11 @@ def run_fault(budget_ua: float) -> int:
 
 
 def run(form: str, t0: float) -> int:
-    corners = SHORT_CORNERS if form == "short" else FULL_CORNERS
+    corners = [(c, t) for c, t, _ in plan(form)]
     spec = load_spec()
     e_alloc, leak_alloc = driver_budget(spec=spec)        # docs/tile_budget.md (sums to the rows, or an error)
     extracted_pad()                                       # once, before the pool (cached per kit GDS)
-    gjobs = [(c, t, f, form, (c, t, f) == ("tt", 27, 4.05)) for c, t in corners for f in CHANNELS_GHZ]
+    gjobs = [(c, t, f, form, (c, t, f) == ("tt", 27, 4.05)) for c, t, fs in plan(form) for f in fs]
     ljobs = [(c, t, form, False) for c, t in corners]
     # the tile's standby with and without the bias-stack fault: tt/27 (the row) in CI, the short corners in full
     tcorners = [TILE_LEAK_AT] if form == "short" else [x for x in SHORT_CORNERS]
@@ -790,11 +803,12 @@ def run(form: str, t0: float) -> int:
         res = [r for r in gain if (r["corner"], r["temp"]) == (c, t)]
         chk = gain_check(res)
         note = ("monotonic" if chk["monotonic"] else "NOT monotonic") + \
-            f"; planned step {dz.STEP_DB:g} dB; worst of {', '.join(str(f) for f in CHANNELS_GHZ)} GHz"
+            f"; planned step {dz.STEP_DB:g} dB; worst of {', '.join(str(r['f_ghz']) for r in res)} GHz"
         recs.append(records.record("gain_steps", c, t, chk["step_err_db"], note=note,
                                    invalid="" if chk["monotonic"] else "gain not monotonic"))
         recs.append(records.record("peak_output", c, t, chk["peak_mvpp"],
-                                   note="gain 7, lowest of the 3 channels, 50 ohm after pad C and DC block"))
+                                   note=f"gain 7, lowest of {', '.join(str(r['f_ghz']) for r in res)} GHz, RF "
+                                        "swing at 50 ohm after pad C and DC block"))
         ok_g = spec["gain_steps"].passes(chk["step_err_db"]) and chk["monotonic"]
         ok_p = spec["peak_output"].passes(chk["peak_mvpp"])
         if not ok_g:

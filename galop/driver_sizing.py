@@ -53,17 +53,25 @@ which would make the top step smaller, not larger). The enable nets now come fro
 gates stay quiet in both views and the two views agree by construction rather than by wire capacitance.
 
 Pre-driver. The XOR output drives a NAND2(in, act) (standby, act = 0, holds the chain in its idle
-state: p1 high, pi high, out low), then two inverters scaled by TAPER = 2.5 up to the final stage's
-signal gates (about 145 um of N+P gate). At TAPER 3.5, and with a 3 um NAND, the last pre-driver node
-did not reach the rail at ss/0 C, 4.65 GHz (peak 231 mVpp); TAPER 2.5 with a 6/6 um NAND gives 373.
-P/N = 2.5 in the pre-driver: the matched 3.4 was tried and lowered the peak (394 vs 435 mVpp at tt).
+state: p1 high, pi high, out low), then PRE_INV = 2 inverters on a geometric taper from the NAND's drive
+up to the final stage's signal gates (about 150 um of N+P gate; r = 2.5). At taper 3.5, and with a 3 um
+NAND, the last pre-driver node did not reach the rail at ss/0 C, 4.65 GHz (peak 231 mVpp).
+NAND skew (17 Dec, issue 24). At ss/85 C, 4.65 GHz the NAND's 6 um PMOS raised p1 too slowly (~80 ps to
+1 V into its ~60 fF): p1's high pulse shrank, the chain swallowed part of every pulse and pi stopped short
+of the rail (0 to 0.68 V): 245 mVpp at the load. The NAND's `in` devices are now P 10 / N 5 um (the XOR
+still sees 15 um against 12) and its static `act` devices P 1 / N 10 um (the act PMOS only holds p1 in
+standby; its drain was 6 fF on p1; the wide act NMOS keeps the series stack at the in NMOS's strength).
+P/N = 3.5 in the two inverters (was 2.5: the PMOS is the weak side at ss/85) and A_MAX 0.42 (was 0.40).
+Schematic, 4.65 GHz, gain 7 (RF swing / energy): ss/85 245 -> 312 mVpp; ff/0 19.9 pJ against the
+driver's 20 pJ energy allocation (docs/tile_budget.md), which is what bounds A_MAX and the pre-driver:
+four inverters (taper 1.74) gave ss/85 303 mVpp but 23.2 pJ at ff/0; A_MAX 0.43 gave 316 mVpp, 20.6 pJ.
 """
 import math
 
 VDD = 1.2
 RL = 50.0
 STEP_DB = 2.0
-A_MAX = 0.40             # max-gain square amplitude / VDD (hand target)
+A_MAX = 0.42             # max-gain square amplitude / VDD (hand target)
 #: large-signal factor on the triode resistance: at max gain each leg carries about 0.5 mA/um, near the
 #: device's Idsat, so the first bench measured about twice the triode-model resistance (341 vs 540 mVpp)
 K_SAT = 2.0
@@ -71,8 +79,11 @@ R_N = 620.0              # ohm*um, triode, tt/27 (measured)
 R_P = 2100.0
 PN_RATIO = R_P / R_N
 L = 0.13
-TAPER = 2.5              # pre-driver fan-out per stage
-PN_PRE = 2.5             # pre-driver P/N width ratio
+PI_WIRE_UM = 0.0         # the pi net's wiring as gate width (um of N + P at ~1.5 fF/um) in the taper
+PN_PRE = 3.5             # pre-driver P/N width ratio
+PRE_INV = 2              # inverters after the NAND2 (odd number of pre-driver inversions: 2 or 4)
+WN1, WP1 = 5.0, 10.0      # pre-driver NAND2, devices of the input `in` (the XOR's load)
+WN1B, WP1B = 10.0, 1.0    # pre-driver NAND2, devices of `act` (static while active)
 #: leg-enable drivers (ENABLE note in the docstring): einv N and P, enand2 series N (each) and parallel P
 WE_N, WE_P, WE_PN = 4.0, 4.0, 2.0
 FINGER_MAX = 5.0         # um per finger in the final stage (model range 10 um; 5 um keeps the layout square)
@@ -113,17 +124,24 @@ def legs() -> list:
 
 
 def pre_driver() -> dict:
-    """Pre-driver widths (um): NAND2 (standby gate), inverters 2 and 3; see the docstring for the taper."""
+    """Pre-driver widths (um): NAND2 (standby gate), then PRE_INV inverters on a geometric taper from the
+    NAND's drive to the final stage's signal gates (+ PI_WIRE_UM; see the docstring). `inv`: the inverter chain in order, each
+    {k, a (input node), y (output node), wn, wp, ngn, ngp}; nodes p1 (NAND) .. p<n>, the last is pi."""
     lg = legs()
     wsig = sum(d["wn"] + d["wp"] for d in lg)          # final signal-gate width, N + P
-    w3 = wsig / TAPER                                    # inverter 3 total width (N + P)
-    w2 = w3 / TAPER
-    n3, n2 = w3 / (1 + PN_PRE), w2 / (1 + PN_PRE)        # N share of N + P
+    w_nand = WP1 + 1 / (1 / WN1 + 1 / WN1B)              # the NAND2's drive as an inverter's N + P width
+    r = ((wsig + PI_WIRE_UM) / w_nand) ** (1 / (PRE_INV + 1))   # geometric taper, NAND -> pi (with wire)
+    inv, w = [], wsig + PI_WIRE_UM
+    for i in range(PRE_INV):                            # from the last inverter (drives pi) backwards
+        w = w / r
+        n = w / (1 + PN_PRE)
+        inv.append(dict(wn=_q(n), wp=_q(PN_PRE * n), ngn=_fingers(n), ngp=_fingers(PN_PRE * n)))
+    inv.reverse()
+    for i, st in enumerate(inv):
+        st.update(k=i + 2, a=f"p{i + 1}", y="pi" if i == len(inv) - 1 else f"p{i + 2}")
     return dict(
-        wn1=6.0, wp1=6.0,                                # NAND2: two series NMOS of 6 um act as 3 um
-        wn2=_q(n2), wp2=_q(PN_PRE * n2),
-        wn3=_q(n3), wp3=_q(PN_PRE * n3),
-        ng2=_fingers(PN_PRE * n2), ng3=_fingers(PN_PRE * n3), ngn3=_fingers(n3),
+        wn1=WN1, wp1=WP1, wn1b=WN1B, wp1b=WP1B,          # NAND2: in (XOR load) and act devices
+        inv=inv,
         wl_n=0.5, wl_p=1.0,                              # decoder logic gates (static, minimum-ish)
         we_n=WE_N, we_p=WE_P, we_pn=WE_PN,               # leg-enable drivers (static, AC-stiff: see ENABLE)
         l=L,

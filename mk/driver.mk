@@ -1,10 +1,11 @@
 # Output driver (issue 6): gain/peak/energy/leakage benches at schematic level, planted fault.
-# driver-sim-short (CI): tt/27, ss/0, ff/85 x 3 channels into the kit pad (its layout extracted once per kit
+# driver-sim-short (CI): tt/27, ss/85 (lowest swing), ff/0 (highest energy) x 3 channels, ss/0 and ff/85 at
+# 4.65 GHz (galop/driver_bench.py SHORT_PLAN), into the kit pad (its layout extracted once per kit
 # GDS by Magic, its admittance measured in AC per deck: cells/driver/tb_pad.sp.j2), leakage, the tile's
 # standby at tt/27 with and without the bias DAC's standby stack shorted (must FAIL standby_leakage), the
 # driver's shorted-stack fault (must FAIL its standby check) and the open-leg fault; the driver's energy and
 # standby allocations come from docs/tile_budget.md. Exits 1 on a failure spec/unmet.csv does not hold.
-# driver-sim (full): adds sf/27 and fs/27, the tile standby at ss/0 and ff/85 and the bias DAC's on-current
+# driver-sim (full): the five brief corners x 3 channels, adds sf/27 and fs/27, the tile standby at ss/0 and ff/85 and the bias DAC's on-current
 # (tile budget), and refreshes cells/driver/gain_vs_setting.png.
 # Layout (cells/driver/layout.py): driver-layout draws build/gds/galop_driver.gds (+ CDL) and
 # docs/layout_driver.png; driver-drc (full deck, --no_density) and driver-lvs (deep, sizes) on it;

@@ -87,15 +87,15 @@ Xe0b act enb0 vdd vss galop_drv_einv
 Xe{{ k }}b t{{ k }} act enb{{ k }} vdd vss galop_drv_enand2
 Xe{{ k }} enb{{ k }} en{{ k }} vdd vss galop_drv_einv
 {%- endfor %}
-* --- pre-driver: NAND2(in, act) -> inverter 2 -> inverter 3
+* --- pre-driver: NAND2(in, act) -> inverters 2, 3, ... (galop/driver_sizing.py PRE_INV) -> pi
 {{ X }}MP1A p1 in vdd vdd sg13_lv_pmos w={{ q.wp1 }}u l={{ q.l }}u ng=1 m=1
-{{ X }}MP1B p1 act vdd vdd sg13_lv_pmos w={{ q.wp1 }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MP1B p1 act vdd vdd sg13_lv_pmos w={{ q.wp1b }}u l={{ q.l }}u ng=1 m=1
 {{ X }}MN1A p1 in x1 vss sg13_lv_nmos w={{ q.wn1 }}u l={{ q.l }}u ng=1 m=1
-{{ X }}MN1B x1 act vss vss sg13_lv_nmos w={{ q.wn1 }}u l={{ q.l }}u ng=1 m=1
-{{ X }}MP2 p2 p1 vdd vdd sg13_lv_pmos w={{ q.wp2 }}u l={{ q.l }}u ng={{ q.ng2 }} m=1
-{{ X }}MN2 p2 p1 vss vss sg13_lv_nmos w={{ q.wn2 }}u l={{ q.l }}u ng=1 m=1
-{{ X }}MP3 pi p2 vdd vdd sg13_lv_pmos w={{ q.wp3 }}u l={{ q.l }}u ng={{ q.ng3 }} m=1
-{{ X }}MN3 pi p2 vss vss sg13_lv_nmos w={{ q.wn3 }}u l={{ q.l }}u ng={{ q.ngn3 }} m=1
+{{ X }}MN1B x1 act vss vss sg13_lv_nmos w={{ q.wn1b }}u l={{ q.l }}u ng=1 m=1
+{%- for st in q.inv %}
+{{ X }}MP{{ st.k }} {{ st.y }} {{ st.a }} vdd vdd sg13_lv_pmos w={{ st.wp }}u l={{ q.l }}u ng={{ st.ngp }} m=1
+{{ X }}MN{{ st.k }} {{ st.y }} {{ st.a }} vss vss sg13_lv_nmos w={{ st.wn }}u l={{ q.l }}u ng={{ st.ngn }} m=1
+{%- endfor %}
 * --- final stage: legs (enable device at the output, signal device at the rail)
 {%- for d in s.legs %}
 {%- set k = d.k %}

@@ -230,9 +230,61 @@ def leg_wiring(design, devs):
     return nbars
 
 
+def _cached_order(sub) -> None:
+    """The compact row's device order (rowcell.order_units: ~80 s for the logic cell's 58 devices) kept in
+    build/layout_order/<sha256 of the cell>.json, so the five draws of one `make test` (layout, LVS fault,
+    pex + pex fault) search it once. The order is deterministic (seeded); the file only saves the search.
+    Seeds rowcell's in-process cache with the same key build_compact() asks for."""
+    import hashlib
+    import json
+    from galop.layout import rowcell
+    key = (repr(sub), (), (), 8, ())
+    f = BUILD / "layout_order" / (hashlib.sha256(repr(key).encode()).hexdigest()[:16] + ".json")
+    if key in rowcell._ORDER_CACHE:
+        return
+    if f.is_file():
+        by = {v.name: v for v in sub.devs}
+        names = json.loads(f.read_text())
+        if sorted(names) == sorted(v.name for v in sub.devs if v.kind in ("nmos", "pmos") for _ in range(v.m)):
+            rowcell._ORDER_CACHE[key] = [by[n] for n in names]
+            return
+    seq = rowcell.order_units(sub)
+    f.parent.mkdir(parents=True, exist_ok=True)
+    f.write_text(json.dumps([v.name for v in seq]))
+
+
+def logic_compact(drawn: str, opts: dict) -> dict:
+    """cell options of the logic cell drawn compact (rowcell.build_compact: each net's Metal3 track only over
+    its own pins). With the full-width tracks of rowcell.build every logic net ran over the cell's 217 um:
+    the pre-driver's p1 carried 111 fF, the NAND's series node 100 fF and p2 64 fF of Metal3 (Magic), and
+    the extracted pre-driver stopped toggling at 4.65 GHz (docs/driver.md, "Extracted driver: cause and
+    attempts"). Each port track is extended to its Metal4 column (stack.build places the columns at fixed
+    x: a first pass gives them) and, for a port of the driver, to the cell's left edge, where stack.build
+    labels it."""
+    from galop.layout import rowcell
+    _, _, info = stack.build(drawn, NAME, order=lambda i: (i[0] != "XL",), cell_opts=opts)
+    sub = rowcell.parse_cdl(drawn, LOGIC)
+    _cached_order(sub)
+    _, cinfo = rowcell.build(sub, compact=True)
+    x0 = cinfo["box"][0]
+    top_ports = next(l.split()[2:] for l in drawn.splitlines() if l.startswith(f".subckt {NAME} "))
+    xl = next(l.split() for l in drawn.splitlines() if l.startswith("XL "))
+    access = {}
+    for p, n in zip(sub.ports, xl[1:-1]):
+        xs = []
+        if n in info["columns"]:
+            xs.append(info["columns"][n] + x0)
+        if n in top_ports:
+            xs.append(x0 + 300)
+        if xs:
+            access[p] = xs
+    return dict(compact=True, access=access)
+
+
 def build(text: str, path: Path, resize=None):
     drawn = split_text(text)
     opts = {OUTC: {"resize": resize}} if resize else {}
+    opts[LOGIC] = logic_compact(drawn, opts)
     d, designs, info = stack.build(drawn, NAME, order=lambda i: (i[0] != "XL",), cell_opts=opts)
     oinfo = info["infos"][OUTC]
     # the output cell sits above the logic cell; stack's columns are at absolute x (cell left edges at 0)
