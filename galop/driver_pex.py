@@ -10,9 +10,10 @@ other labelled nets become internal nodes. Guards: every schematic port is a nod
 finger count of each device kind equals the schematic's (sum of ng), and R and C are present.
 
 Runs (records view="extracted", rows peak_output and gain_steps, build/records/driver_pex.json):
-  short (CI):  tt/27 at 4.65 GHz (the channel with the lowest schematic peak), extracted, + the planted
-               fault: two decks, about 3.5 min on 2 cores (an extracted deck of 8 settings takes ~3 min);
-  full:        tt/27, ss/0, ff/85 x three channels, extracted and schematic side by side, + the fault.
+  short (CI):  tt/27 and ss/85 (the corner of the lowest swing) at 4.65 GHz (the channel with the lowest
+               schematic peak), extracted, + the planted fault: three decks;
+  full:        the five brief corners (tt/27, ss/85, ff/0, ss/0, ff/85) x three channels, extracted and
+               schematic side by side, + the fault.
 Planted fault (both forms): the layout drawn with the top four legs' enable devices at 0.15x width
 (cells/driver/layout.py --resize, generator option), extracted and simulated at tt/27 C, 4.05 GHz: both
 peak_output and gain_steps must FAIL on it, or the run exits 1.
@@ -31,7 +32,7 @@ from pathlib import Path
 from . import BUILD, GalopError
 from . import driver_bench as db
 from . import ngspice, records, unmet
-from .hand import CHANNELS_GHZ, SHORT_CORNERS
+from .hand import CHANNELS_GHZ
 from .pdk import env, pdk_root
 from .spec import load as load_spec
 
@@ -40,6 +41,7 @@ OUT = BUILD / "driver_pex"
 NAME = db.NAME
 GEN = ROOT / "cells" / "driver" / "layout.py"
 SHORT_F = 4.65
+SHORT_CORNERS = [("tt", 27), ("ss", 85)]     # typical and the corner of the lowest swing (issue 24)
 #: legs 4-7 at 0.15x: with the AC-stiff enables the peak rose ~12 %, and 0.1x drew MNE6 below the PCell's
 #: contactable finger (0.28 um: no diffusion contact, the row compiler stops)
 FAULT_RESIZE = tuple(f"M{s}E{k}=0.15" for k in (4, 5, 6, 7) for s in "PN")
@@ -207,7 +209,7 @@ def main(argv=None) -> int:
               f"{meta['schematic']['pmos']})", flush=True)
         ext, fault = net.read_text(), fnet.read_text()
         chans = (SHORT_F,) if a.form == "short" else CHANNELS_GHZ
-        corners = [("tt", 27)] if a.form == "short" else SHORT_CORNERS
+        corners = SHORT_CORNERS if a.form == "short" else db.BRIEF_CORNERS
         jobs = [("ext", (c, t, f, f"pex_{a.form}", False, (), ext)) for c, t in corners for f in chans]
         if a.form == "full":
             jobs += [("sch", (c, t, f, f"pex_sch_{a.form}", False)) for c, t in corners for f in chans]

@@ -10,8 +10,9 @@
 # Layout (cells/driver/layout.py): driver-layout draws build/gds/galop_driver.gds (+ CDL) and
 # docs/layout_driver.png; driver-drc (full deck, --no_density) and driver-lvs (deep, sizes) on it;
 # driver-lvs also draws the planted fault (top leg's PMOS enable at half width) and requires LVS to FAIL.
-# driver-pex: Magic R+C extraction + gain bench on the extracted netlist (tt/27, ss/0, ff/85 x 3 channels,
-# schematic beside it, planted thin-leg layout fault); driver-pex-short (CI): tt/27 at 4.65 GHz + fault.
+# driver-pex: Magic R+C extraction + gain bench on the extracted netlist (the five brief corners x 3 channels,
+# schematic beside it, planted thin-leg layout fault); driver-pex-short (CI): tt/27 and ss/85 at 4.65 GHz
+# + fault.
 .PHONY: driver-sim driver-sim-short driver-fault driver-calibrate driver-layout driver-drc driver-lvs driver-pex driver-pex-short
 DRIVER_GDS := build/gds/galop_driver.gds
 DRIVER_FAULT_GDS := build/gds/fault/driver_leg/galop_driver.gds

@@ -42,6 +42,7 @@ OUTC = "galop_driver_out"
 HEAVY = ("vss", "out", "vddo")       # nets of the final stage's current path, strapped on Metal5
 STRAP_MIN_W = 2000                   # nm
 COL_KEEP = 800                       # nm: no via stack within this of a Metal4 column (stack.py's)
+PRE_DEV = r"M[NP]\d+[AB]?"           # pre-driver devices (template top level: MP1A, MN1B, MP2, MN3, ...)
 
 
 def cdl() -> str:
@@ -239,7 +240,8 @@ def _cached_order(sub) -> None:
     import json
     from galop.layout import rowcell
     key = (repr(sub), (), (), 8, ())
-    f = BUILD / "layout_order" / (hashlib.sha256(repr(key).encode()).hexdigest()[:16] + ".json")
+    recipe = "order_units, then the pre-driver moved to the left end (v2)"
+    f = BUILD / "layout_order" / (hashlib.sha256((repr(key) + recipe).encode()).hexdigest()[:16] + ".json")
     if key in rowcell._ORDER_CACHE:
         return
     if f.is_file():
@@ -249,6 +251,12 @@ def _cached_order(sub) -> None:
             rowcell._ORDER_CACHE[key] = [by[n] for n in names]
             return
     seq = rowcell.order_units(sub)
+    # the pre-driver (NAND2 MP1A.. and inverters MP2, MN2, ..: the template's top-level devices) at the
+    # row's left end, next to the Metal4 columns (stack.COL_X0 on): order_units does not see where the
+    # `pi` column is, and one order put inverter 3 150 um away from it (pi 229 fF, p2 165 ohm, extracted)
+    pre = [v for v in seq if re.fullmatch(PRE_DEV, v.name)]
+    seq = pre + [v for v in seq if v not in pre]
+    rowcell._ORDER_CACHE[key] = seq
     f.parent.mkdir(parents=True, exist_ok=True)
     f.write_text(json.dumps([v.name for v in seq]))
 
