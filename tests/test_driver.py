@@ -349,3 +349,32 @@ def test_peak_is_judged_on_the_rf_swing_not_a_dc_step():
     assert not lim.passes(db.gain_check([step])["peak_mvpp"])
     assert lim.passes(db.gain_check([dict(vpp_mv=[420.0] * 8)])["peak_mvpp"])     # blind without vf_mv
     assert db.rf_vpp_mv(dict(vpp_mv=[1.0, 2.0], vf_mv=[3.0, 0.5])) == [1.0, 0.5]
+
+
+def test_short_plan_runs_the_worst_corners_at_every_channel():
+    """Issue 24: the CI form holds the swing where it is lowest (ss/85) and the energy where it is highest
+    (ff/0) at every channel; the five brief corners all appear; the full form runs every channel everywhere."""
+    short = {(c, t): set(fs) for c, t, fs in db.plan("short")}
+    assert set(short) == set(db.BRIEF_CORNERS)
+    for ct in (("tt", 27), ("ss", 85), ("ff", 0)):
+        assert short[ct] == set(db.CHANNELS_GHZ)
+    assert all(4.65 in fs for fs in short.values())          # the channel of the lowest peak everywhere
+    full = db.plan("full")
+    assert {(c, t) for c, t, _ in full} >= set(db.BRIEF_CORNERS) | {("sf", 27), ("fs", 27)}
+    assert all(set(fs) == set(db.CHANNELS_GHZ) for _, _, fs in full)
+
+
+def test_pre_driver_chain_polarity_and_taper(monkeypatch):
+    """The pre-driver inverts an odd number of times (NAND + an even PRE_INV), ends on pi, and its widths rise
+    from the NAND towards the final stage; the template draws exactly that chain."""
+    for n in (2, 4):
+        monkeypatch.setattr(dz, "PRE_INV", n)
+        inv = dz.pre_driver()["inv"]
+        assert [s["a"] for s in inv] == [f"p{i}" for i in range(1, n + 1)] and inv[-1]["y"] == "pi"
+        tot = [s["wn"] + s["wp"] for s in inv]
+        assert tot == sorted(tot) and tot[0] > dz.WP1 + 1 / (1 / dz.WN1 + 1 / dz.WN1B)
+        assert all(abs(s["wp"] / s["wn"] - dz.PN_PRE) < 0.05 for s in inv)
+        cdl = db.cell(sim=False)
+        for s in inv:
+            assert f"\nMP{s['k']} {s['y']} {s['a']} vdd vdd " in cdl and f"\nMN{s['k']} {s['y']} {s['a']} vss vss " in cdl
+        assert f"\nMP{n + 2} " not in cdl
