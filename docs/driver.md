@@ -233,3 +233,86 @@ judges the smaller of that and max - min (`rf_vpp_mv`); the schematic's figures 
 0.53 dB: both rows FAIL at tt/27 C extracted and are listed. Not yet found: why the extracted pre-driver stops
 toggling (a chain too slow at 4.65 GHz once wired, or pulse swallowing from rise/fall asymmetry; ngspice reports
 a singular matrix at xdrv.enb1). This goes with the driver's redesign against its extracted view.
+
+## Corners ss/85 and ff/0 (issue 24, 17 Dec)
+
+The brief's corners are typical plus SS/FF at 0 and 85 C; the driver benches ran tt/27, ss/0 and ff/85 only,
+and the swing is lowest at ss/85 C (slow devices, hot) while the energy per pulse is highest at ff/0 C.
+`make driver-sim-short` (CI) now runs `galop/driver_bench.py` SHORT_PLAN: tt/27, ss/85 and ff/0 at the three
+channels, ss/0 and ff/85 at 4.65 GHz only (the channel of the lowest peak at every corner), leakage at all
+five; `make driver-sim` runs the five corners x three channels plus sf/fs at 27 C. The earlier tables in this
+file are from the sizes before this section (commit 34f7d49 and older).
+
+Before (sizes of 34f7d49, the bench's own gain decks `galop.driver_bench.gain_job` at the new corners, run here):
+ss/85 C max - min / RF swing at f_ch 357/368, 339/339, 280/245 mVpp at 3.45/4.05/4.65 GHz: peak_output FAILS
+at 4.65 GHz by 55 mV; ff/0 C 570/598, 546/561, 519/526 mVpp.
+
+What limited it (schematic deck, ss/85 C, 4.65 GHz, gain 7, probes on the chain): `pi` swung 0 to 0.68 V only.
+The pre-driver NAND's 6 um PMOS raised p1 in ~80 ps to 1 V (its load ~60 fF: inverter 2's gates, its own
+drains); p1's high pulse was cut short every cycle, the next stages inherited the short pulse and pi never
+reached vdd: the final legs (which give 357-368 mVpp at 3.45 GHz at the same corner) were not the limit.
+Mend (`galop/driver_sizing.py`, docstring "Pre-driver"): the NAND's `in` devices P 10 / N 5 um (the XOR's load
+15 um of gate against 12: the driver's input capacitance measured by the combiner bench's cin_job rises from
+24.7 to 30.0 fF at tt/27), its static `act` devices P 1 / N 10 um, P/N 3.5 in the two inverters (was 2.5; the
+PMOS is the weak side at ss/85), A_MAX 0.42 (was 0.40); the pre-driver's inverters are a generic chain in the
+template (PRE_INV, geometric taper from the NAND's drive). The bound is the driver's 20 pJ energy allocation
+(docs/tile_budget.md) at ff/0: four inverters gave ss/85 303 mVpp but 23.2 pJ; A_MAX 0.43 gave 316 mVpp, 20.6 pJ;
+a larger last inverter (PI_WIRE_UM 150) 327 mVpp, 21.9 pJ.
+
+After (`make driver-sim-short`, commit 7a23b9f; RF swing at gain 7 = the row's figure, max - min in brackets):
+
+| corner | 3.45 GHz | 4.05 GHz | 4.65 GHz | peak_output (>= 300) | worst step error dB (<= 0.5) | E at gain 7, pJ (<= 20) |
+|---|---|---|---|---|---|---|
+| tt/27 | (472) | (442) | 409 (411) | 409, +109 | 0.15 | 16.43-16.46 |
+| ss/85 | (367) | (339) | 312 (314) | 312, +12 | 0.20 | 13.30-13.42 |
+| ff/0  | (597) | (566) | 528 (530) | 528, +228 | 0.07 | 19.88-19.93 |
+| ss/0  | - | - | 337 | 337, +37 | 0.19 | 13.92 |
+| ff/85 | - | - | 494 (500) | 494, +194 | 0.08 | 19.32 |
+
+All monotonic; standby 9.86 nA at tt/27 (budget 1000 nA), output-stage standby cut 3.3x (min 2x); planted faults
+caught (open legs 5-7: 212 mVpp and non-monotonic; shorted stacks; the tile's bias-stack short). Margins are thin
+at both ends: +12 mVpp at ss/85 and 0.07 pJ under the energy share at ff/0 (the corner no bench had run: the old
+sizes were at 19.44 pJ at ff/85 already). CI cost: `make driver-sim-short` 318 CPU-s (18 gain decks) against
+the old form's figure in the report of this change; `make driver-pex-short` 272 CPU-s with ss/85 added.
+
+## Extracted driver: cause and attempts (issue 28, 17 Dec)
+
+Symptom (34f7d49, `make driver-pex-short`): tt/27 C, 4.65 GHz, gain 7: 43 mVpp at f_ch (max - min 426: a DC
+step), steps 0.53 dB; `pi` falls to 0 within ~0.4 ns and stays there.
+
+Cause, shown with decks (ngspice, kit models, the bench's tb_gain deck at gain 7 with probes; build/probe):
+1. The logic cell was drawn by the row compiler's full mode: one Metal3 track per net over the whole 217 um
+   cell. Magic put 111 fF on p1 (NAND output), 100 fF on the NAND's series node x1 and 64 fF on p2, against
+   ~30 fF of gate on each. Probes on the extracted netlist: p1 swung 0.25-0.7 V only (rise ~4 V/ns), its mean
+   sank under inverter 2's threshold, p2 went high and pi low for good. The schematic with those two caps on p1
+   and x1 alone gives 6 mVpp at f_ch (415 without); with pi's 288 fF alone 348 mVpp.
+2. No device is misextracted and no wrong connection hides behind LVS: the extracted netlist of attempt 1
+   below (compact logic cell, old sizes; 87 mVpp as extracted) with every R shorted and every C removed (devices only, Magic's ad/as/pd/ps) gives 401 mVpp against the schematic's 415.
+   The loss is the wiring alone: all C removed (R kept) 297 mVpp, all R shorted (C kept) 136; each group of C
+   alone costs a little (the legs' stack nodes 318, pi 352, out 355) and together they collapse the chain:
+   every stage's edge then takes longer than a half period at 4.65 GHz, the duty cycle drifts, pi settles at a
+   rail (pulse swallowing; which rail depends on the P/N balance of the pre-driver).
+3. After the compact logic cell (below) the remaining wiring is: pi 143 fF and up to 64 ohm from inverter 3 to
+   the farthest leg gate, out 224 fF (on top of the pad's 0.72 pF), each leg's stack node 44-77 fF (Metal2
+   rails and Metal3 bars of the leg wiring), vdd/vss up to 48/52 ohm from their pins. The schematic pre-driver
+   and final stage were sized without any of it.
+
+Attempts (each `make driver-pex-short` or the same gain deck on the extracted netlist; RF swing at f_ch, tt/27 C,
+4.65 GHz, gain 7; the schematic of each passes or fails as stated):
+1. Logic cell drawn compact (`cells/driver/layout.py` logic_compact: rowcell.build_compact, each track over its
+   own pins, port tracks extended to their Metal4 columns and the cell's left edge; DRC clean, LVS pass): p1 13 fF,
+   x1 3 fF, p2 16 fF. Sizes of 34f7d49: 87 mVpp (max - min 335), steps 0.59 dB. pi now toggles 0.06-0.38 V, low
+   side: inverter 3's pull-up is too weak for the extracted pi load. Cell 273.8 x 53.4 um (was 216.8 x 63.1).
+2. The ss/85 sizing above (NAND skew, P/N 3.5, A_MAX 0.42), commit 7a23b9f: 25 mVpp (max - min 43), steps 1.21 dB;
+   ss/85 C 6 mVpp, 1.10 dB (`make driver-pex-short`, which now runs ss/85 beside tt/27). pi toggles 0.55-1.2 V:
+   now the pull-down is short. With the pre-driver where the row optimiser had put it (inverter 3 150 um from
+   the pi column: pi 229 fF, p2 54 fF and 165 ohm) it was 2 mVpp: the layout now moves the pre-driver to the
+   row's left end beside the Metal4 columns (`PRE_DEV`, order cached in build/layout_order/).
+3. The pre-driver's last stage sized for the pi wire (PI_WIRE_UM = 150 um of gate equivalent, P/N 3.0):
+   8 mVpp at tt/27, 3 at ss/85, and the schematic at ff/0 takes 21.9 pJ (over the 20 pJ share): rejected.
+   P/N 3.0 alone (other sizes of attempt 2): 16 mVpp.
+Best figure: 87 mVpp (attempt 1, whose schematic misses ss/85 at 245 mVpp); this build 25 mVpp at tt/27 and
+6 at ss/85, both rows listed (spec/unmet.csv) with these attempts. What it needs: the pre-driver's last stage
+and the final stage designed against the extracted loads (pi, out and the leg stack nodes; a last inverter
+split along the legs so pi is short; lighter leg wiring) inside the 20 pJ share, which the schematic already
+uses to 0.07 pJ at ff/0: a driver redesign with its layout, not done here.
