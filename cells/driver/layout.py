@@ -232,15 +232,16 @@ def leg_wiring(design, devs):
 
 
 def _cached_order(sub) -> None:
-    """The compact row's device order (rowcell.order_units: ~80 s for the logic cell's 58 devices) kept in
-    build/layout_order/<sha256 of the cell>.json, so the five draws of one `make test` (layout, LVS fault,
+    """The compact row's device order (rowcell.order_units, without the seeded shuffles: ~20 s for the logic
+    cell's 58 devices, the static decoder is most of them) kept in
+    build/layout_order/<sha256 of the cell>.json, so the four draws of one `make test` (layout, LVS fault,
     pex + pex fault) search it once. The order is deterministic (seeded); the file only saves the search.
     Seeds rowcell's in-process cache with the same key build_compact() asks for."""
     import hashlib
     import json
     from galop.layout import rowcell
     key = (repr(sub), (), (), 8, ())
-    recipe = "order_units, then the pre-driver moved to the left end (v2)"
+    recipe = "order_units restarts=0, then the pre-driver moved to the left end (v3)"
     f = BUILD / "layout_order" / (hashlib.sha256((repr(key) + recipe).encode()).hexdigest()[:16] + ".json")
     if key in rowcell._ORDER_CACHE:
         return
@@ -250,7 +251,7 @@ def _cached_order(sub) -> None:
         if sorted(names) == sorted(v.name for v in sub.devs if v.kind in ("nmos", "pmos") for _ in range(v.m)):
             rowcell._ORDER_CACHE[key] = [by[n] for n in names]
             return
-    seq = rowcell.order_units(sub)
+    seq = rowcell.order_units(sub, restarts=0)   # the two deterministic starts + annealing: 19 s (8 shuffles: 80 s)
     # the pre-driver (NAND2 MP1A.. and inverters MP2, MN2, ..: the template's top-level devices) at the
     # row's left end, next to the Metal4 columns (stack.COL_X0 on): order_units does not see where the
     # `pi` column is, and one order put inverter 3 150 um away from it (pi 229 fF, p2 165 ohm, extracted)

@@ -232,7 +232,7 @@ judges the smaller of that and max - min (`rf_vpp_mv`); the schematic's figures 
 4.65 GHz, gain 7: max - min 411, at f_ch 415), the extracted driver's peak is 43 mVpp and its worst step error
 0.53 dB: both rows FAIL at tt/27 C extracted and are listed. Not yet found: why the extracted pre-driver stops
 toggling (a chain too slow at 4.65 GHz once wired, or pulse swallowing from rise/fall asymmetry; ngspice reports
-a singular matrix at xdrv.enb1). This goes with the driver's redesign against its extracted view.
+a singular matrix at xdrv.enb1). This goes with the driver's redesign against its extracted view. (Found since: the last section, "Extracted driver: cause and attempts".)
 
 ## Corners ss/85 and ff/0 (issue 24, 17 Dec)
 
