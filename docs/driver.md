@@ -272,8 +272,10 @@ After (`make driver-sim-short`, commit 7a23b9f; RF swing at gain 7 = the row's f
 All monotonic; standby 9.86 nA at tt/27 (budget 1000 nA), output-stage standby cut 3.3x (min 2x); planted faults
 caught (open legs 5-7: 212 mVpp and non-monotonic; shorted stacks; the tile's bias-stack short). Margins are thin
 at both ends: +12 mVpp at ss/85 and 0.07 pJ under the energy share at ff/0 (the corner no bench had run: the old
-sizes were at 19.44 pJ at ff/85 already). CI cost: `make driver-sim-short` 318 CPU-s (18 gain decks) against
-the old form's figure in the report of this change; `make driver-pex-short` 272 CPU-s with ss/85 added.
+sizes were at 19.44 pJ at ff/85 already). CI cost (user + sys CPU-s of each make target, GALOP_JOBS=2, this shared machine, clean
+build/layout_order): driver-sim-short 320 (was 299 at 34f7d49: 18 gain decks and 5 leakage decks against 9 and
+3), driver-drc 50 (was 28: the compact row's order search, once per build), driver-lvs 20 (16),
+driver-pex-short 274-309 (177: the ss/85 extracted deck): about +150 to +180 CPU-s in `make test`.
 
 ## Extracted driver: cause and attempts (issue 28, 17 Dec)
 
@@ -307,12 +309,15 @@ Attempts (each `make driver-pex-short` or the same gain deck on the extracted ne
    ss/85 C 6 mVpp, 1.10 dB (`make driver-pex-short`, which now runs ss/85 beside tt/27). pi toggles 0.55-1.2 V:
    now the pull-down is short. With the pre-driver where the row optimiser had put it (inverter 3 150 um from
    the pi column: pi 229 fF, p2 54 fF and 165 ohm) it was 2 mVpp: the layout now moves the pre-driver to the
-   row's left end beside the Metal4 columns (`PRE_DEV`, order cached in build/layout_order/).
+   row's left end beside the Metal4 columns (`PRE_DEV`, order cached in build/layout_order/). The same sizes
+   with the logic row's order searched without the seeded shuffles (commit c70d28f, this build: 19 s of CI CPU
+   instead of 80 s): 57 mVpp (max - min 96), 0.81 dB at tt/27; 21 mVpp, 1.06 dB at ss/85. The figure moves
+   with the placement of the static decoder around the pre-driver: the chain sits at the edge of collapse.
 3. The pre-driver's last stage sized for the pi wire (PI_WIRE_UM = 150 um of gate equivalent, P/N 3.0):
    8 mVpp at tt/27, 3 at ss/85, and the schematic at ff/0 takes 21.9 pJ (over the 20 pJ share): rejected.
    P/N 3.0 alone (other sizes of attempt 2): 16 mVpp.
-Best figure: 87 mVpp (attempt 1, whose schematic misses ss/85 at 245 mVpp); this build 25 mVpp at tt/27 and
-6 at ss/85, both rows listed (spec/unmet.csv) with these attempts. What it needs: the pre-driver's last stage
+Best figure: 87 mVpp (attempt 1, whose schematic misses ss/85 at 245 mVpp); this build (c70d28f) 57 mVpp at
+tt/27 and 21 at ss/85, both rows listed (spec/unmet.csv) with these attempts. What it needs: the pre-driver's last stage
 and the final stage designed against the extracted loads (pi, out and the leg stack nodes; a last inverter
 split along the legs so pi is short; lighter leg wiring) inside the 20 pJ share, which the schematic already
 uses to 0.07 pJ at ff/0: a driver redesign with its layout, not done here.
