@@ -304,7 +304,9 @@ Attempts (each `make driver-pex-short` or the same gain deck on the extracted ne
 1. Logic cell drawn compact (`cells/driver/layout.py` logic_compact: rowcell.build_compact, each track over its
    own pins, port tracks extended to their Metal4 columns and the cell's left edge; DRC clean, LVS pass): p1 13 fF,
    x1 3 fF, p2 16 fF. Sizes of 34f7d49: 87 mVpp (max - min 335), steps 0.59 dB. pi now toggles 0.06-0.38 V, low
-   side: inverter 3's pull-up is too weak for the extracted pi load. Cell 273.8 x 53.4 um (was 216.8 x 63.1).
+   side: inverter 3's pull-up is too weak for the extracted pi load. Cell 273.8 x 53.4 um (was 216.8 x 63.1;
+   with the sizes of attempt 2 and the order of c70d28f 291.3 x 56.8 um: the compact row gives each NMOS/PMOS
+   cluster its own ring, +21 % area; the Layout section above describes the full-track cell).
 2. The ss/85 sizing above (NAND skew, P/N 3.5, A_MAX 0.42), commit 7a23b9f: 25 mVpp (max - min 43), steps 1.21 dB;
    ss/85 C 6 mVpp, 1.10 dB (`make driver-pex-short`, which now runs ss/85 beside tt/27). pi toggles 0.55-1.2 V:
    now the pull-down is short. With the pre-driver where the row optimiser had put it (inverter 3 150 um from
