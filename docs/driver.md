@@ -298,6 +298,11 @@ Cause, shown with decks (ngspice, kit models, the bench's tb_gain deck at gain 7
    the farthest leg gate, out 224 fF (on top of the pad's 0.72 pF), each leg's stack node 44-77 fF (Metal2
    rails and Metal3 bars of the leg wiring), vdd/vss up to 48/52 ohm from their pins. The schematic pre-driver
    and final stage were sized without any of it.
+4. The final stage alone (c70d28f netlist; inverter 3 removed, `pi` driven at its drains by an ideal 35 ps-edge
+   square through 1 ohm; build/probe decks): 271 mVpp at f_ch extracted (290 max - min) against 438 for the
+   schematic driven the same way; with every C of the extracted netlist removed 365. So a perfect pre-driver
+   would still leave the extracted driver under 300 mVpp at tt/27: the legs and their wiring (out, the stack
+   nodes, the leg and supply resistance) need the redesign as much as the pre-driver does.
 
 Attempts (each `make driver-pex-short` or the same gain deck on the extracted netlist; RF swing at f_ch, tt/27 C,
 4.65 GHz, gain 7; the schematic of each passes or fails as stated):
