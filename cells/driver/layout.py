@@ -2,8 +2,10 @@
 
 Two row cells, stacked (galop.layout.stack), because the final stage has its own supply and n-well:
   - galop_driver_logic: decoder gates (flattened from the template's galop_drv_* subcircuits) and the
-    pre-driver NAND2 + two inverters; PMOS in a vdd n-well (one row: folded to the output cell's 90 um
-    it needs 5 bands whose own Metal4 columns collide with the stack's, for little area gained);
+    pre-driver NAND2 + inverters, one compact row (rowcell.build_compact: clusters of NMOS / PMOS each in
+    its own ring / n-well, each net's track only over its pins; the pre-driver at the left end beside the
+    Metal4 columns; logic_compact(), _cached_order()). Folding it to the output cell's width needs 5 bands
+    whose own Metal4 columns collide with the stack's, for little area gained;
   - galop_driver_out: the 8 final legs (enable + signal device per side, multi-finger as in the template),
     PMOS in their own vddo n-well with an n+ ring on vddo, NMOS in a p+ ring on vss.
 Shared nets (pi, enables, vdd, vss) run as vertical Metal4 columns. The heavy nets of the final stage
