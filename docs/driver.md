@@ -269,7 +269,9 @@ After (`make driver-sim-short`, commit 7a23b9f; RF swing at gain 7 = the row's f
 | ss/0  | - | - | 337 | 337, +37 | 0.19 | 13.92 |
 | ff/85 | - | - | 494 (500) | 494, +194 | 0.08 | 19.32 |
 
-All monotonic; standby 9.86 nA at tt/27 (budget 1000 nA), output-stage standby cut 3.3x (min 2x); planted faults
+`make driver-sim` (full form, commit 6ad82ec, 1039 CPU-s): the five corners x three channels as above (ss/0
+389/362/337, ff/85 572/538/500 max - min) and sf/27 517/480/437, fs/27 434/408/383 (steps 0.10 / 0.20 dB): PASS;
+cells/driver/gain_vs_setting.png redrawn from it. All monotonic; standby 9.86 nA at tt/27 (budget 1000 nA), output-stage standby cut 3.3x (min 2x); planted faults
 caught (open legs 5-7: 212 mVpp and non-monotonic; shorted stacks; the tile's bias-stack short). Margins are thin
 at both ends: +12 mVpp at ss/85 and 0.07 pJ under the energy share at ff/0 (the corner no bench had run: the old
 sizes were at 19.44 pJ at ff/85 already). CI cost (user + sys CPU-s of each make target, GALOP_JOBS=2, this shared machine, clean
