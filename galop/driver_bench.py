@@ -1,10 +1,12 @@
 """Output driver benches (issue 6): gain steps, peak output, standby leakage and energy per pulse.
 
-  python -m galop.driver_bench --form short    CI: tt/27, ss/0, ff/85 x 3 channels + leakage + the tile's standby
+  python -m galop.driver_bench --form short    CI: tt/27, ss/85, ff/0 x 3 channels, ss/0 and ff/85 at 4.65 GHz
+                                               (SHORT_PLAN) + leakage at the five + the tile standby (faults: make driver-faults)
   python -m galop.driver_bench --form short --only gain --corners tt27 --channels 4.05
                                                a cheap form: only the parts named (gain, leak, tile), at those
                                                corners and channels (what a planted fault's copy needs)
-  python -m galop.driver_bench --form full     `make driver-sim`: also sf/27 and fs/27, plot into cells/driver/
+  python -m galop.driver_bench --form full     `make driver-sim`: the five brief corners x 3 channels and
+                                               sf/27, fs/27; plot into cells/driver/
   python -m galop.driver_bench --calibrate     fit of the per-setting CAL factors at tt/27 C, 4.05 GHz
 
 Records gain_steps (worst |step - planned step| in dB over the three channels; a non-monotonic step is at
@@ -49,7 +51,19 @@ from .spec import load as load_spec
 
 OUT = BUILD / "driver"
 NAME = "galop_driver"
-FULL_CORNERS = SHORT_CORNERS + [("sf", 27), ("fs", 27)]
+#: the brief's corners: typical and SS/FF at 0 and 85 C. The swing (peak_output) is lowest at ss/85 C and the
+#: energy per pulse highest at ff/0 C (issue 24: no bench ran either before); full form adds sf/fs at 27 C
+BRIEF_CORNERS = [("tt", 27), ("ss", 85), ("ff", 0), ("ss", 0), ("ff", 85)]
+FULL_CORNERS = BRIEF_CORNERS + [("sf", 27), ("fs", 27)]
+#: CI short form: every channel at tt/27 and at the two corners where the figures are worst (ss/85, ff/0);
+#: the two milder extremes (ss/0, ff/85) at the channel where the peak is lowest (4.65 GHz) only
+SHORT_PLAN = [("tt", 27, CHANNELS_GHZ), ("ss", 85, CHANNELS_GHZ), ("ff", 0, CHANNELS_GHZ),
+              ("ss", 0, (4.65,)), ("ff", 85, (4.65,))]
+
+
+def plan(form: str) -> list:
+    """[(corner, temp, channels)] of the gain decks of a form."""
+    return SHORT_PLAN if form == "short" else [(c, t, CHANNELS_GHZ) for c, t in FULL_CORNERS]
 TR_PS = 35.0
 BURST_NS = 2.0
 STACK_CUT_MIN = 2.0       # standby must at least halve the output stage's rest current (one stack: 4.7x on the channel)
@@ -67,9 +81,8 @@ def drawable_sizes() -> dict:
         return round(ng * round(w / ng, 2), 2)
     for d in s["legs"]:
         d["wn"], d["wp"] = snap(d["wn"], d["ngn"]), snap(d["wp"], d["ngp"])
-    q = s["pre"]
-    for w, ng in (("wp2", "ng2"), ("wp3", "ng3"), ("wn3", "ngn3")):
-        q[w] = snap(q[w], q[ng])
+    for st in s["pre"]["inv"]:
+        st["wn"], st["wp"] = snap(st["wn"], st["ngn"]), snap(st["wp"], st["ngp"])
     return s
 
 
@@ -719,12 +732,16 @@ def main(argv=None) -> int:
 
 
 def run(form: str, t0: float, parts=("gain", "leak", "tile"), corners=None, chans=None) -> int:
-    corners = corners or (SHORT_CORNERS if form == "short" else FULL_CORNERS)
-    chans = chans or CHANNELS_GHZ
+    """corners/chans (a cheap form, what a planted fault's copy needs): only those corners (every channel, or
+    chans) instead of the form's plan (galop/driver_bench.py SHORT_PLAN / FULL_CORNERS)."""
+    pl = [(c, t, tuple(chans or CHANNELS_GHZ)) for c, t in corners] if corners else \
+        [(c, t, tuple(f for f in fs if chans is None or f in chans)) for c, t, fs in plan(form)]
+    pl = [x for x in pl if x[2]]
+    corners = [(c, t) for c, t, _ in pl]
     spec = load_spec()
     e_alloc, leak_alloc = driver_budget(spec=spec)        # docs/tile_budget.md (sums to the rows, or an error)
     extracted_pad()                                       # once, before the pool (cached per kit GDS)
-    gjobs = [(c, t, f, form, (c, t, f) == ("tt", 27, 4.05)) for c, t in corners for f in chans] \
+    gjobs = [(c, t, f, form, (c, t, f) == ("tt", 27, 4.05)) for c, t, fs in pl for f in fs] \
         if "gain" in parts else []
     ljobs = [(c, t, form) for c, t in corners] if "leak" in parts else []
     # the tile's standby: tt/27 (the row) in CI, the short corners in full
@@ -743,11 +760,12 @@ def run(form: str, t0: float, parts=("gain", "leak", "tile"), corners=None, chan
         res = [r for r in gain if (r["corner"], r["temp"]) == (c, t)]
         chk = gain_check(res)
         note = ("monotonic" if chk["monotonic"] else "NOT monotonic") + \
-            f"; planned step {dz.STEP_DB:g} dB; worst of {', '.join(str(f) for f in CHANNELS_GHZ)} GHz"
+            f"; planned step {dz.STEP_DB:g} dB; worst of {', '.join(str(r['f_ghz']) for r in res)} GHz"
         recs.append(records.record("gain_steps", c, t, chk["step_err_db"], note=note,
                                    invalid="" if chk["monotonic"] else "gain not monotonic"))
         recs.append(records.record("peak_output", c, t, chk["peak_mvpp"],
-                                   note="gain 7, lowest of the 3 channels, 50 ohm after pad C and DC block"))
+                                   note=f"gain 7, lowest of {', '.join(str(r['f_ghz']) for r in res)} GHz, RF "
+                                        "swing at 50 ohm after pad C and DC block"))
         ok_g = spec["gain_steps"].passes(chk["step_err_db"]) and chk["monotonic"]
         ok_p = spec["peak_output"].passes(chk["peak_mvpp"])
         if not ok_g:
@@ -804,7 +822,7 @@ def run(form: str, t0: float, parts=("gain", "leak", "tile"), corners=None, chan
         (OUT / f"gain_{form}.json").write_text(json.dumps(dict(summary=summary, rows=gain), indent=1))
         records.write("driver", recs)
         plot(gain, OUT / f"gain_vs_setting_{form}.png")
-        if form == "full" and set(chans) == set(CHANNELS_GHZ):
+        if form == "full" and chans is None:
             shutil.copyfile(OUT / "gain_vs_setting_full.png", CELLS / "driver" / "gain_vs_setting.png")
     if tile:        # the tile's standby: its lower bound at the row's condition (tt/27 C), other corners reported
         by = {(r["corner"], r["temp"]): r for r in tile}

@@ -1,5 +1,6 @@
 # Output driver (issue 6): gain/peak/energy/leakage benches at schematic level, planted faults.
-# driver-sim-short (CI): tt/27, ss/0, ff/85 x 3 channels into the kit pad (its layout extracted once per kit
+# driver-sim-short (CI): tt/27, ss/85 (lowest swing), ff/0 (highest energy) x 3 channels, ss/0 and ff/85 at
+# 4.65 GHz (galop/driver_bench.py SHORT_PLAN), into the kit pad (its layout extracted once per kit
 # GDS by Magic, its admittance measured in AC per deck: cells/driver/tb_pad.sp.j2), leakage, the tile's
 # standby lower bound at tt/27 (check driver:tile_standby_short); the driver's energy and standby allocations
 # come from docs/tile_budget.md. Exits 1 on a failure spec/unmet.csv does not hold.
@@ -7,14 +8,14 @@
 # runs (galop/faults.py; the bench and templates have no fault options): the bias DAC's standby stack shorted
 # (tile_stack: the tile's standby must FAIL), the driver's PMOS enables shorted (driver_stack: its own standby
 # check must FAIL), legs 5-7 open (driver_open_legs: gain_steps and peak_output must FAIL).
-# driver-sim (full): adds sf/27 and fs/27, the tile standby at ss/0 and ff/85 and the bias DAC's on-current
+# driver-sim (full): the five brief corners x 3 channels, adds sf/27 and fs/27, the tile standby at ss/0 and ff/85 and the bias DAC's on-current
 # (tile budget), and refreshes cells/driver/gain_vs_setting.png.
 # Layout (cells/driver/layout.py): driver-layout draws build/gds/galop_driver.gds (+ CDL) and
 # docs/layout_driver.png; driver-drc (full deck with the antenna rules, --no_density --antenna) and driver-lvs (deep, sizes) on it;
 # driver-lvs also runs the planted fault tests/faults/driver_leg.patch (a copy whose generator draws the top
 # leg's PMOS enable at half width; galop/faults.py) and requires LVS to FAIL.
-# driver-pex: Magic R+C extraction + gain bench on the extracted netlist (tt/27, ss/0, ff/85 x 3 channels,
-# schematic beside it); driver-pex-short (CI): tt/27 at 4.65 GHz. Both then run the planted thin-leg layout
+# driver-pex: Magic R+C extraction + gain bench on the extracted netlist (the five brief corners x 3 channels,
+# schematic beside it); driver-pex-short (CI): tt/27 and ss/85 at 4.65 GHz. Both then run the planted thin-leg layout
 # fault (tests/faults/driver_thin_legs.patch: a copy drawing the top four legs' enables at 0.15x width, extracted,
 # tt/27 4.05 GHz: peak_output and gain_steps must FAIL).
 .PHONY: driver-sim driver-sim-short driver-fault driver-faults driver-calibrate driver-layout driver-drc driver-lvs driver-pex driver-pex-short

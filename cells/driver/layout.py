@@ -2,8 +2,10 @@
 
 Two row cells, stacked (galop.layout.stack), because the final stage has its own supply and n-well:
   - galop_driver_logic: decoder gates (flattened from the template's galop_drv_* subcircuits) and the
-    pre-driver NAND2 + two inverters; PMOS in a vdd n-well (one row: folded to the output cell's 90 um
-    it needs 5 bands whose own Metal4 columns collide with the stack's, for little area gained);
+    pre-driver NAND2 + inverters, one compact row (rowcell.build_compact: clusters of NMOS / PMOS each in
+    its own ring / n-well, each net's track only over its pins; the pre-driver at the left end beside the
+    Metal4 columns; logic_compact(), _cached_order()). Folding it to the output cell's width needs 5 bands
+    whose own Metal4 columns collide with the stack's, for little area gained;
   - galop_driver_out: the 8 final legs (enable + signal device per side, multi-finger as in the template),
     PMOS in their own vddo n-well with an n+ ring on vddo, NMOS in a p+ ring on vss.
 Shared nets (pi, enables, vdd, vss) run as vertical Metal4 columns. The heavy nets of the final stage
@@ -41,6 +43,7 @@ OUTC = "galop_driver_out"
 HEAVY = ("vss", "out", "vddo")       # nets of the final stage's current path, strapped on Metal5
 STRAP_MIN_W = 2000                   # nm
 COL_KEEP = 800                       # nm: no via stack within this of a Metal4 column (stack.py's)
+PRE_DEV = r"M[NP]\d+[AB]?"           # pre-driver devices (template top level: MP1A, MN1B, MP2, MN3, ...)
 
 
 def cdl() -> str:
@@ -317,9 +320,70 @@ def antenna_diodes(ly, top, text: str) -> int:
     return len(rows)
 
 
+def _cached_order(sub) -> None:
+    """The compact row's device order (rowcell.order_units, without the seeded shuffles: ~20 s for the logic
+    cell's 58 devices, the static decoder is most of them) kept in
+    build/layout_order/<sha256 of the cell>.json, so the four draws of one `make test` (layout, LVS fault,
+    pex + pex fault) search it once. The order is deterministic (seeded); the file only saves the search.
+    Seeds rowcell's in-process cache with the same key build_compact() asks for."""
+    import hashlib
+    import json
+    from galop.layout import rowcell
+    key = (repr(sub), (), (), 8, ())
+    recipe = "order_units restarts=0, then the pre-driver moved to the left end (v3)"
+    f = BUILD / "layout_order" / (hashlib.sha256((repr(key) + recipe).encode()).hexdigest()[:16] + ".json")
+    if key in rowcell._ORDER_CACHE:
+        return
+    if f.is_file():
+        by = {v.name: v for v in sub.devs}
+        names = json.loads(f.read_text())
+        if sorted(names) == sorted(v.name for v in sub.devs if v.kind in ("nmos", "pmos") for _ in range(v.m)):
+            rowcell._ORDER_CACHE[key] = [by[n] for n in names]
+            return
+    seq = rowcell.order_units(sub, restarts=0)   # the two deterministic starts + annealing: 19 s (8 shuffles: 80 s)
+    # the pre-driver (NAND2 MP1A.. and inverters MP2, MN2, ..: the template's top-level devices) at the
+    # row's left end, next to the Metal4 columns (stack.COL_X0 on): order_units does not see where the
+    # `pi` column is, and one order put inverter 3 150 um away from it (pi 229 fF, p2 165 ohm, extracted)
+    pre = [v for v in seq if re.fullmatch(PRE_DEV, v.name)]
+    seq = pre + [v for v in seq if v not in pre]
+    rowcell._ORDER_CACHE[key] = seq
+    f.parent.mkdir(parents=True, exist_ok=True)
+    f.write_text(json.dumps([v.name for v in seq]))
+
+
+def logic_compact(drawn: str, opts: dict) -> dict:
+    """cell options of the logic cell drawn compact (rowcell.build_compact: each net's Metal3 track only over
+    its own pins). With the full-width tracks of rowcell.build every logic net ran over the cell's 217 um:
+    the pre-driver's p1 carried 111 fF, the NAND's series node 100 fF and p2 64 fF of Metal3 (Magic), and
+    the extracted pre-driver stopped toggling at 4.65 GHz (docs/driver.md, "Extracted driver: cause and
+    attempts"). Each port track is extended to its Metal4 column (stack.build places the columns at fixed
+    x: a first pass gives them) and, for a port of the driver, to the cell's left edge, where stack.build
+    labels it."""
+    from galop.layout import rowcell
+    _, _, info = stack.build(drawn, NAME, order=lambda i: (i[0] != "XL",), cell_opts=opts)
+    sub = rowcell.parse_cdl(drawn, LOGIC)
+    _cached_order(sub)
+    _, cinfo = rowcell.build(sub, compact=True)
+    x0 = cinfo["box"][0]
+    top_ports = next(l.split()[2:] for l in drawn.splitlines() if l.startswith(f".subckt {NAME} "))
+    xl = next(l.split() for l in drawn.splitlines() if l.startswith("XL "))
+    access = {}
+    for p, n in zip(sub.ports, xl[1:-1]):
+        xs = []
+        if n in info["columns"]:
+            xs.append(info["columns"][n] + x0)
+        if n in top_ports:
+            xs.append(x0 + 300)
+        if xs:
+            access[p] = xs
+    return dict(compact=True, access=access)
+
+
 def build(text: str, path: Path):
     drawn = split_text(text)
-    d, designs, info = stack.build(drawn, NAME, order=lambda i: (i[0] != "XL",))
+    opts = {}
+    opts[LOGIC] = logic_compact(drawn, opts)
+    d, designs, info = stack.build(drawn, NAME, order=lambda i: (i[0] != "XL",), cell_opts=opts)
     oinfo = info["infos"][OUTC]
     # the output cell sits above the logic cell; stack's columns are at absolute x (cell left edges at 0)
     cols = [c - (-oinfo["box"][0]) for c in info["columns"].values()]

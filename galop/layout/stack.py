@@ -53,22 +53,24 @@ def parse_instances(text: str, top: str):
     return body, ports
 
 
-def build(text: str, top: str, order=None, fold_to=None, compact=False, name_nets=False, tworow=False):
+def build(text: str, top: str, order=None, fold_to=None, compact=False, name_nets=False, tworow=False, cell_opts=None):
     """compact=True: build_compact (the line). fold_to: name of a subcell whose width sets the line's; any wider subcell is folded into bands
-    of that width (rowcell.build_folded)."""
+    of that width (rowcell.build_folded). cell_opts: {subcell: rowcell.build keyword options}, e.g. the driver's
+    logic cell drawn compact (cells/driver/layout.py logic_compact); design options only, no fault options."""
     if compact:
         return build_compact(text, top, order=order, fold_to=fold_to, name_nets=name_nets, tworow=tworow)
     insts, ports = parse_instances(text, top)
     if order:
         insts = sorted(insts, key=order)
     subs, infos, designs = {}, {}, {}
+    cell_opts = cell_opts or {}
     names = list(dict.fromkeys(s for _, _, s in insts))
     if fold_to:
         names.sort(key=lambda s: s != fold_to)     # build the reference cell first
     ref_w = None
     for s in names:
         subs[s] = rowcell.parse_cdl(text, s)
-        designs[s], infos[s] = rowcell.build(subs[s])
+        designs[s], infos[s] = rowcell.build(subs[s], **cell_opts.get(s, {}))
         w = infos[s]["box"][2] - infos[s]["box"][0]
         if s == fold_to:
             ref_w = w
