@@ -356,7 +356,7 @@ issues. All packages are pinned in `pyproject.toml`.
 
 - The kit's analog pad `sg13g2_IOPadAnalog` (libs.ref/sg13g2_io/spice) simulates in DC and AC (with its rppd bulk
   `sub!` tied) but not in transient: the secondary protection's `dantenna` (darea model: 0.7 us transit time, soft
-  breakdown) behind its 587 ohm stalls ngspice. Its schematic holds <!--fig json build/driver/pad_short.json rows[*].c_kit_schematic_pf agg=min-->0.16<!--/fig-->-<!--fig json build/driver/pad_short.json rows[*].c_kit_schematic_pf agg=max-->0.17<!--/fig--> pF; its extracted layout with the bond
+  breakdown) behind its 587 ohm stalls ngspice. Its schematic holds <!--fig json build/driver/pad_short.json rows[*].c_kit_schematic_pf agg=min-->0.15<!--/fig-->-<!--fig json build/driver/pad_short.json rows[*].c_kit_schematic_pf agg=max-->0.17<!--/fig--> pF; its extracted layout with the bond
   pad <!--fig json build/driver/pad_short.json rows[*].c_pf agg=min-->0.71<!--/fig-->-<!--fig json build/driver/pad_short.json rows[*].c_pf agg=max-->0.73<!--/fig--> pF (the bond pad model in sg13g2_bondpad.lib is an empty placeholder). The driver benches load
   the output with the measured admittance (docs/driver.md).
 - The ORFS platform ihp-sg13g2 ships standard-cell liberty revision 0.1.3, the kit 0.1.4 (about 1800 lines of

@@ -4,10 +4,10 @@
 its window gate's PMOS was widened so that the window is about 9 ps short at every code (docs/line.md); the
 combiner's sizing is TREE_BALANCED (`galop/combiner_bench.py`). This build's combiner-sim-short (CI form, tt/27 C,
 the line's committed codes <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].code-->237<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].code-->167<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].code-->83<!--/fig-->; `build/combiner/centre.json`): toggles <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].timing_r0.n_toggles-->20<!--/fig-->/20, <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].timing_r0.n_toggles-->20<!--/fig-->/20,
-<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].timing_r0.n_toggles-->24<!--/fig-->/24; window <!--fig json build/combiner/centre.json results[corner=tt,temp=27].line.window_short_ps agg=min-->9.2<!--/fig-->-<!--fig json build/combiner/centre.json results[corner=tt,temp=27].line.window_short_ps agg=max-->9.3<!--/fig--> ps short of 2 td at all three channels; centre <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].centre_err_mhz-->-8.0<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].centre_err_mhz-->-6.9<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].centre_err_mhz-->-11.2<!--/fig--> MHz from the channel
-(<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].centre_ref_err_mhz-->-4.5<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].centre_ref_err_mhz-->-4.6<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].centre_ref_err_mhz-->-2.8<!--/fig--> MHz referred to the channel, i.e. against the line's own rate); the combiner's own offset
-against an ideal burst <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].centre_vs_ideal_mhz-->+1.4<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].centre_vs_ideal_mhz-->+2.1<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].centre_vs_ideal_mhz-->+2.8<!--/fig--> MHz; -10 dB bandwidth <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].bw10_mhz-->509<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].bw10_mhz-->599<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].bw10_mhz-->572<!--/fig--> MHz; DB-BPSK <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].dbbpsk.error_pct-->0.08<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].dbbpsk.error_pct-->0.17<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].dbbpsk.error_pct-->0.15<!--/fig--> % (against 1/(2 f_ch));
-PPM line reduction <!--fig json build/combiner/centre.json results[corner=tt,temp=27].ppm.reduction_db agg=min-->24.2<!--/fig-->-<!--fig json build/combiner/centre.json results[corner=tt,temp=27].ppm.reduction_db agg=max-->25.2<!--/fig--> dB; the stuck-mask fault is caught (bandwidth <!--fig json build/faults/combiner_stuck/build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].bw10_mhz-->759<!--/fig--> MHz). Layout <!--fig gds build/gds/galop_combiner.gds w_um-->90.84<!--/fig--> x <!--fig gds build/gds/galop_combiner.gds h_um-->709.37<!--/fig-->
+<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].timing_r0.n_toggles-->24<!--/fig-->/24; window <!--fig json build/combiner/centre.json results[corner=tt,temp=27].line.window_short_ps agg=min-->9.2<!--/fig-->-<!--fig json build/combiner/centre.json results[corner=tt,temp=27].line.window_short_ps agg=max-->9.3<!--/fig--> ps short of 2 td at all three channels; centre <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].centre_err_mhz-->-8.1<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].centre_err_mhz-->-7.0<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].centre_err_mhz-->-11.3<!--/fig--> MHz from the channel
+(<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].centre_ref_err_mhz-->-4.6<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].centre_ref_err_mhz-->-4.7<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].centre_ref_err_mhz-->-2.9<!--/fig--> MHz referred to the channel, i.e. against the line's own rate); the combiner's own offset
+against an ideal burst <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].centre_vs_ideal_mhz-->+1.3<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].centre_vs_ideal_mhz-->+1.9<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].centre_vs_ideal_mhz-->+2.6<!--/fig--> MHz; -10 dB bandwidth <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].bw10_mhz-->509<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].bw10_mhz-->598<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].bw10_mhz-->572<!--/fig--> MHz; DB-BPSK <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].dbbpsk.error_pct-->0.09<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].dbbpsk.error_pct-->0.17<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].dbbpsk.error_pct-->0.16<!--/fig--> % (against 1/(2 f_ch));
+PPM line reduction <!--fig json build/combiner/centre.json results[corner=tt,temp=27].ppm.reduction_db agg=min-->24.2<!--/fig-->-<!--fig json build/combiner/centre.json results[corner=tt,temp=27].ppm.reduction_db agg=max-->25.2<!--/fig--> dB; the stuck-mask fault is caught (bandwidth <!--fig json build/faults/combiner_stuck/build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].bw10_mhz-->758<!--/fig--> MHz). Layout <!--fig gds build/gds/galop_combiner.gds w_um-->90.84<!--/fig--> x <!--fig gds build/gds/galop_combiner.gds h_um-->709.37<!--/fig-->
 um, DRC clean, LVS PASS. The full form (ss/0, ff/85 with the driver) was not re-run since session 4 (below).
 
 One cell, `galop_combiner` (`cells/combiner/combiner.sp.j2`; the template comment argues every choice):
@@ -101,9 +101,9 @@ through an inverting tap; the combiner then switches to `TREE_BALANCED` (one lin
 ## Results
 
 **Issue 15 (17 Dec, helper; `make combiner-sim-short` on the line's committed codes 237/167/83):** this build's
-channel_centre records (|FFT centre - f_ch|) <!--fig json build/records/combiner.json '[row=channel_centre,corner=tt,temp_c=27,note~3.45 GHz].measured'-->8.0<!--/fig--> / <!--fig json build/records/combiner.json '[row=channel_centre,corner=tt,temp_c=27,note~4.05 GHz].measured'-->6.9<!--/fig--> / <!--fig json build/records/combiner.json '[row=channel_centre,corner=tt,temp_c=27,note~4.65 GHz].measured'-->11.2<!--/fig--> MHz at 3.45 / 4.05 /
-4.65 GHz, PASS (the old record, referred to a line at the channel: <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].centre_ref_err_mhz abs=1-->4.5<!--/fig--> / <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].centre_ref_err_mhz abs=1-->4.6<!--/fig--> / <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].centre_ref_err_mhz abs=1-->2.8<!--/fig--> MHz on the same pulses);
-dbbpsk_shift (against 1/(2 f_ch)) <!--fig json build/records/combiner.json '[row=dbbpsk_shift,corner=tt,temp_c=27,note~3.45 GHz].measured'-->0.08<!--/fig--> / <!--fig json build/records/combiner.json '[row=dbbpsk_shift,corner=tt,temp_c=27,note~4.05 GHz].measured'-->0.17<!--/fig--> / <!--fig json build/records/combiner.json '[row=dbbpsk_shift,corner=tt,temp_c=27,note~4.65 GHz].measured'-->0.15<!--/fig--> %, PASS.
+channel_centre records (|FFT centre - f_ch|) <!--fig json build/records/combiner.json '[row=channel_centre,corner=tt,temp_c=27,note~3.45 GHz].measured'-->8.1<!--/fig--> / <!--fig json build/records/combiner.json '[row=channel_centre,corner=tt,temp_c=27,note~4.05 GHz].measured'-->7.0<!--/fig--> / <!--fig json build/records/combiner.json '[row=channel_centre,corner=tt,temp_c=27,note~4.65 GHz].measured'-->11.3<!--/fig--> MHz at 3.45 / 4.05 /
+4.65 GHz, PASS (the old record, referred to a line at the channel: <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].centre_ref_err_mhz abs=1-->4.6<!--/fig--> / <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].centre_ref_err_mhz abs=1-->4.7<!--/fig--> / <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].centre_ref_err_mhz abs=1-->2.9<!--/fig--> MHz on the same pulses);
+dbbpsk_shift (against 1/(2 f_ch)) <!--fig json build/records/combiner.json '[row=dbbpsk_shift,corner=tt,temp_c=27,note~3.45 GHz].measured'-->0.09<!--/fig--> / <!--fig json build/records/combiner.json '[row=dbbpsk_shift,corner=tt,temp_c=27,note~4.05 GHz].measured'-->0.17<!--/fig--> / <!--fig json build/records/combiner.json '[row=dbbpsk_shift,corner=tt,temp_c=27,note~4.65 GHz].measured'-->0.16<!--/fig--> %, PASS.
 No verdict changed at tt/27 C: the line's edge rate over the used edges is within a few MHz of the channels
 (f_line <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].f_line_mhz-->3446.5<!--/fig--> / <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].f_line_mhz-->4047.7<!--/fig--> / <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].f_line_mhz-->4641.6<!--/fig--> MHz). At issue 15 the old DB-BPSK definition (against 1/(2 f_centre)) read 0.32 / 0.34 / 0.39 %, the
 run took 7 transients in 211 s on 3 workers plus a 13 s cin run, and the load was 24.73 fF (rise 24.72, fall 24.74)

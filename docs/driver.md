@@ -22,27 +22,29 @@ fragment `mk/driver.mk`; the tile budget it reads: `docs/tile_budget.md`.
 ## Bench
 XOR stand-in: PWL square burst at the channel frequency, 35 ps edges, round(2 ns * f) cycles. Load: the
 kit's analog pad `sg13g2_IOPadAnalog` and its bond pad ("Pad" below: C || R measured in this build at the
-deck's corner and channel, <!--fig json build/driver/pad_short.json rows[*].c_pf agg=min-->0.71<!--/fig-->-<!--fig json build/driver/pad_short.json rows[*].c_pf agg=max-->0.73<!--/fig--> pF || <!--fig json build/driver/pad_short.json rows[*].r_ohm agg=min scale=0.001-->0.88<!--/fig-->-<!--fig json build/driver/pad_short.json rows[*].r_ohm agg=max scale=0.001-->1.12<!--/fig--> kohm at the CI corners), 100 nF ideal DC block, 50 ohm. Vpp = max - min
+deck's corner and channel, <!--fig json build/driver/pad_short.json rows[*].c_pf agg=min-->0.71<!--/fig-->-<!--fig json build/driver/pad_short.json rows[*].c_pf agg=max-->0.73<!--/fig--> pF || <!--fig json build/driver/pad_short.json rows[*].r_ohm agg=min scale=0.001-->0.86<!--/fig-->-<!--fig json build/driver/pad_short.json rows[*].r_ohm agg=max scale=0.001-->1.13<!--/fig--> kohm at the CI corners), 100 nF ideal DC block, 50 ohm. Vpp = max - min
 of the load voltage from 0.5 ns into the burst to its end. Energy: -VDD * integral of (i(vdd) + i(vddo))
 over the burst and 0.8 ns of tail. Leakage: DC, input low, code 7, standby and active idle, into the kit's
 pad netlist itself.
 
 ## Results (schematic, `make driver-sim-short` / `make driver-sim`, with the measured pad)
 The peak is the RF swing the peak_output row judges (`rf_vpp_mv`: the smaller of max - min and the swing of the
-component at f_ch, at gain 7); tt/27, ss/0 and ff/85 are checked against `make test`'s run
+component at f_ch, at gain 7); tt/27, ss/85, ff/0 (every channel) and ss/0, ff/85 (4.65 GHz only, n/r: not run in CI) are checked against `make test`'s run
 (`build/driver/gain_short.json`), sf/27 and fs/27 against `make`'s (`gain_full.json`) by `galop.docs_check`. The
 sf/27 and fs/27 rows are still the figures of `make driver-sim` at commit f90e1a1 (max - min, before the RF measure);
 `make` has not been run since, so they are unconfirmed until it is (it fails on them if they moved).
 
 | corner | peak mVpp 3.45/4.05/4.65 GHz (>= 300) | worst step error dB (<= 0.5) | monotonic |
 |---|---|---|---|
-| tt/27 | <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=3.45].vpp_mv.7 rows[corner=tt,temp=27,f_ghz=3.45].vf_mv.7 agg=min-->452<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.05].vpp_mv.7 rows[corner=tt,temp=27,f_ghz=4.05].vf_mv.7 agg=min-->431<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.65].vpp_mv.7 rows[corner=tt,temp=27,f_ghz=4.65].vf_mv.7 agg=min-->411<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=tt,temp=27].step_err_db-->0.12<!--/fig--> | yes |
-| ss/0 | <!--fig json build/driver/gain_short.json rows[corner=ss,temp=0,f_ghz=3.45].vpp_mv.7 rows[corner=ss,temp=0,f_ghz=3.45].vf_mv.7 agg=min-->376<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ss,temp=0,f_ghz=4.05].vpp_mv.7 rows[corner=ss,temp=0,f_ghz=4.05].vf_mv.7 agg=min-->360<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ss,temp=0,f_ghz=4.65].vpp_mv.7 rows[corner=ss,temp=0,f_ghz=4.65].vf_mv.7 agg=min-->303.2<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=ss,temp=0].step_err_db-->0.16<!--/fig--> | yes |
-| ff/85 | <!--fig json build/driver/gain_short.json rows[corner=ff,temp=85,f_ghz=3.45].vpp_mv.7 rows[corner=ff,temp=85,f_ghz=3.45].vf_mv.7 agg=min-->547<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ff,temp=85,f_ghz=4.05].vpp_mv.7 rows[corner=ff,temp=85,f_ghz=4.05].vf_mv.7 agg=min-->521<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ff,temp=85,f_ghz=4.65].vpp_mv.7 rows[corner=ff,temp=85,f_ghz=4.65].vf_mv.7 agg=min-->494<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=ff,temp=85].step_err_db-->0.10<!--/fig--> | yes |
+| tt/27 | <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=3.45].vpp_mv.7 rows[corner=tt,temp=27,f_ghz=3.45].vf_mv.7 agg=min-->472<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.05].vpp_mv.7 rows[corner=tt,temp=27,f_ghz=4.05].vf_mv.7 agg=min-->442<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.65].vpp_mv.7 rows[corner=tt,temp=27,f_ghz=4.65].vf_mv.7 agg=min-->409<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=tt,temp=27].step_err_db-->0.15<!--/fig--> | yes |
+| ss/85 | <!--fig json build/driver/gain_short.json rows[corner=ss,temp=85,f_ghz=3.45].vpp_mv.7 rows[corner=ss,temp=85,f_ghz=3.45].vf_mv.7 agg=min-->367<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ss,temp=85,f_ghz=4.05].vpp_mv.7 rows[corner=ss,temp=85,f_ghz=4.05].vf_mv.7 agg=min-->338<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ss,temp=85,f_ghz=4.65].vpp_mv.7 rows[corner=ss,temp=85,f_ghz=4.65].vf_mv.7 agg=min-->312<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=ss,temp=85].step_err_db-->0.20<!--/fig--> | yes |
+| ff/0 | <!--fig json build/driver/gain_short.json rows[corner=ff,temp=0,f_ghz=3.45].vpp_mv.7 rows[corner=ff,temp=0,f_ghz=3.45].vf_mv.7 agg=min-->597<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ff,temp=0,f_ghz=4.05].vpp_mv.7 rows[corner=ff,temp=0,f_ghz=4.05].vf_mv.7 agg=min-->566<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ff,temp=0,f_ghz=4.65].vpp_mv.7 rows[corner=ff,temp=0,f_ghz=4.65].vf_mv.7 agg=min-->528<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=ff,temp=0].step_err_db-->0.07<!--/fig--> | yes |
+| ss/0 | n/r / n/r / <!--fig json build/driver/gain_short.json rows[corner=ss,temp=0,f_ghz=4.65].vpp_mv.7 rows[corner=ss,temp=0,f_ghz=4.65].vf_mv.7 agg=min-->337.1<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=ss,temp=0].step_err_db-->0.19<!--/fig--> | yes |
+| ff/85 | n/r / n/r / <!--fig json build/driver/gain_short.json rows[corner=ff,temp=85,f_ghz=4.65].vpp_mv.7 rows[corner=ff,temp=85,f_ghz=4.65].vf_mv.7 agg=min-->494<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=ff,temp=85].step_err_db-->0.08<!--/fig--> | yes |
 | sf/27 | <!--fig json build/driver/gain_full.json rows[corner=sf,temp=27,f_ghz=3.45].vpp_mv.7 rows[corner=sf,temp=27,f_ghz=3.45].vf_mv.7 agg=min form=full-->497<!--/fig--> / <!--fig json build/driver/gain_full.json rows[corner=sf,temp=27,f_ghz=4.05].vpp_mv.7 rows[corner=sf,temp=27,f_ghz=4.05].vf_mv.7 agg=min form=full-->472<!--/fig--> / <!--fig json build/driver/gain_full.json rows[corner=sf,temp=27,f_ghz=4.65].vpp_mv.7 rows[corner=sf,temp=27,f_ghz=4.65].vf_mv.7 agg=min form=full-->447<!--/fig--> | <!--fig json build/driver/gain_full.json summary[corner=sf,temp=27].step_err_db form=full-->0.06<!--/fig--> | yes |
 | fs/27 | <!--fig json build/driver/gain_full.json rows[corner=fs,temp=27,f_ghz=3.45].vpp_mv.7 rows[corner=fs,temp=27,f_ghz=3.45].vf_mv.7 agg=min form=full-->413<!--/fig--> / <!--fig json build/driver/gain_full.json rows[corner=fs,temp=27,f_ghz=4.05].vpp_mv.7 rows[corner=fs,temp=27,f_ghz=4.05].vf_mv.7 agg=min form=full-->396<!--/fig--> / <!--fig json build/driver/gain_full.json rows[corner=fs,temp=27,f_ghz=4.65].vpp_mv.7 rows[corner=fs,temp=27,f_ghz=4.65].vf_mv.7 agg=min form=full-->376<!--/fig--> | <!--fig json build/driver/gain_full.json summary[corner=fs,temp=27].step_err_db form=full-->0.17<!--/fig--> | yes |
-ss/0 C, 4.65 GHz keeps <!--fig rec peak_output ss0 schematic margin=1-->3.2<!--/fig--> mV over the 300 mVpp limit (record peak_output ss0 schematic: <!--fig rec peak_output ss0 schematic-->303.2<!--/fig--> mVpp; its max - min is <!--fig json build/driver/gain_short.json rows[corner=ss,temp=0,f_ghz=4.65].vpp_mv.7-->323<!--/fig-->).
-The top step (6 -> 7) reads up to <!--fig json build/driver/gain_short.json rows[corner=ss,temp=0].steps_db.6 agg=max-->2.16<!--/fig--> dB at ss/0 (CAL was fitted on the 0.20 pF pad).
+ss/0 C, 4.65 GHz keeps <!--fig rec peak_output ss0 schematic margin=1-->37.1<!--/fig--> mV over the 300 mVpp limit (record peak_output ss0 schematic: <!--fig rec peak_output ss0 schematic-->337.1<!--/fig--> mVpp; its max - min is <!--fig json build/driver/gain_short.json rows[corner=ss,temp=0,f_ghz=4.65].vpp_mv.7-->337<!--/fig-->).
+The top step (6 -> 7) reads up to <!--fig json build/driver/gain_short.json rows[corner=ss,temp=0].steps_db.6 agg=max-->2.19<!--/fig--> dB at ss/0 (CAL was fitted on the 0.20 pF pad).
 
 Before the measured pad (ideal 0.20 pF, max - min): peak 506 / 501 / 496 mVpp at tt/27, 428 / 424 / 414 at ss/0,
 602 / 595 / 586 at ff/85, 556 / 549 / 540 at sf/27, 464 / 460 / 456 at fs/27; worst step errors 0.04 / 0.12 / 0.17 /
@@ -50,13 +52,13 @@ Before the measured pad (ideal 0.20 pF, max - min): peak 506 / 501 / 496 mVpp at
 
 Plot: `cells/driver/gain_vs_setting.png`.
 
-Energy per pulse (driver's share, `build/driver/energy.json`), CI corners: <!--fig json build/driver/energy.json rows[*].energy_pj_max_gain agg=min-->14.0<!--/fig-->-<!--fig json build/driver/energy.json rows[*].energy_pj_max_gain agg=max-->19.4<!--/fig--> pJ at max gain (worst ff/85 C,
-4.65 GHz: <!--fig json build/driver/energy.json worst_pj-->19.44<!--/fig--> pJ; tt/27 <!--fig json build/driver/energy.json rows[corner=tt].energy_pj_max_gain agg=min-->16.2<!--/fig-->-<!--fig json build/driver/energy.json rows[corner=tt].energy_pj_max_gain agg=max-->17.0<!--/fig-->). Checked against the driver's allocation of 20 pJ in the written tile
+Energy per pulse (driver's share, `build/driver/energy.json`), CI corners: <!--fig json build/driver/energy.json rows[*].energy_pj_max_gain agg=min-->13.3<!--/fig-->-<!--fig json build/driver/energy.json rows[*].energy_pj_max_gain agg=max-->19.9<!--/fig--> pJ at max gain (worst ff/85 C,
+4.65 GHz: <!--fig json build/driver/energy.json worst_pj-->19.93<!--/fig--> pJ; tt/27 <!--fig json build/driver/energy.json rows[corner=tt].energy_pj_max_gain agg=min-->16.4<!--/fig-->-<!--fig json build/driver/energy.json rows[corner=tt].energy_pj_max_gain agg=max-->16.5<!--/fig-->). Checked against the driver's allocation of 20 pJ in the written tile
 budget `docs/tile_budget.md` (its tables sum to the rows; the bench reads them). Most of it is CV^2 of the
 145 um of final-stage gate and its pre-driver plus the 50 ohm dissipation.
 
-Standby leakage (driver's share, `build/driver/leakage.json`): tt/27 C <!--fig json build/driver/leakage.json rows[corner=tt].stby_ua scale=1000-->9.24<!--/fig--> nA (output stage <!--fig json build/driver/leakage.json rows[corner=tt].stby_out_ua scale=1000-->1.02<!--/fig--> nA;
-active idle <!--fig json build/driver/leakage.json rows[corner=tt].idle_ua scale=1000-->14.3<!--/fig--> nA, output stage <!--fig json build/driver/leakage.json rows[corner=tt].idle_out_ua scale=1000-->3.38<!--/fig--> nA: standby cut <!--fig json build/driver/leakage.json rows[corner=tt].stack_cut-->3.3<!--/fig-->x); ss/0 C <!--fig json build/driver/leakage.json rows[corner=ss].stby_ua scale=1000-->1.0<!--/fig--> nA; ff/85 C <!--fig json build/driver/leakage.json rows[corner=ff].stby_ua scale=1000-->421<!--/fig--> nA (cut <!--fig json build/driver/leakage.json rows[corner=ff].stack_cut-->3.0<!--/fig-->x);
+Standby leakage (driver's share, `build/driver/leakage.json`): tt/27 C <!--fig json build/driver/leakage.json rows[corner=tt].stby_ua scale=1000-->9.86<!--/fig--> nA (output stage <!--fig json build/driver/leakage.json rows[corner=tt].stby_out_ua scale=1000-->1.12<!--/fig--> nA;
+active idle <!--fig json build/driver/leakage.json rows[corner=tt].idle_ua scale=1000-->15.4<!--/fig--> nA, output stage <!--fig json build/driver/leakage.json rows[corner=tt].idle_out_ua scale=1000-->3.68<!--/fig--> nA: standby cut <!--fig json build/driver/leakage.json rows[corner=tt].stack_cut-->3.3<!--/fig-->x); ss/0 C <!--fig json build/driver/leakage.json rows[corner=ss,temp=0].stby_ua scale=1000-->1.1<!--/fig--> nA; ff/85 C <!--fig json build/driver/leakage.json rows[corner=ff,temp=85].stby_ua scale=1000-->451<!--/fig--> nA (cut <!--fig json build/driver/leakage.json rows[corner=ff,temp=85].stack_cut-->3.0<!--/fig-->x);
 sf/27 <!--fig json build/driver/leakage.json rows[corner=sf].stby_ua scale=1000 form=full-->14.2<!--/fig--> nA; fs/27 <!--fig json build/driver/leakage.json rows[corner=fs].stby_ua scale=1000 form=full-->11.9<!--/fig--> nA (sf and fs: `make driver-sim`). The driver check (tt/27 C): <= its 1 uA allocation in `docs/tile_budget.md`
 and the output stage's standby cut >= 2x (the driver's own design check: see "The tile's standby").
 
@@ -114,7 +116,7 @@ The bench used to load the driver with an ideal 0.20 pF typed in from the flow n
 |---|---|---|---|
 | bench pad (extracted + bond pad) | <!--fig json build/driver/pad_short.json rows[corner=tt,temp=27,f_ghz=3.45].c_pf-->0.721<!--/fig--> pF, <!--fig json build/driver/pad_short.json rows[corner=tt,temp=27,f_ghz=3.45].r_ohm-->1107<!--/fig--> ohm | <!--fig json build/driver/pad_short.json rows[corner=tt,temp=27,f_ghz=4.05].c_pf-->0.718<!--/fig--> pF, <!--fig json build/driver/pad_short.json rows[corner=tt,temp=27,f_ghz=4.05].r_ohm-->993<!--/fig--> ohm | <!--fig json build/driver/pad_short.json rows[corner=tt,temp=27,f_ghz=4.65].c_pf-->0.715<!--/fig--> pF, <!--fig json build/driver/pad_short.json rows[corner=tt,temp=27,f_ghz=4.65].r_ohm-->901<!--/fig--> ohm |
 | kit schematic alone | <!--fig json build/driver/pad_short.json rows[corner=tt,temp=27,f_ghz=3.45].c_kit_schematic_pf-->0.165<!--/fig--> pF | <!--fig json build/driver/pad_short.json rows[corner=tt,temp=27,f_ghz=4.05].c_kit_schematic_pf-->0.162<!--/fig--> pF | <!--fig json build/driver/pad_short.json rows[corner=tt,temp=27,f_ghz=4.65].c_kit_schematic_pf-->0.159<!--/fig--> pF |
-Over the CI corners <!--fig json build/driver/pad_short.json rows[*].c_pf agg=min-->0.710<!--/fig-->-<!--fig json build/driver/pad_short.json rows[*].c_pf agg=max-->0.728<!--/fig--> pF and <!--fig json build/driver/pad_short.json rows[*].r_ohm agg=min-->880<!--/fig-->-<!--fig json build/driver/pad_short.json rows[*].r_ohm agg=max-->1115<!--/fig--> ohm. The old 0.20 pF was 3.6x low. The leakage benches
+Over the CI corners <!--fig json build/driver/pad_short.json rows[*].c_pf agg=min-->0.706<!--/fig-->-<!--fig json build/driver/pad_short.json rows[*].c_pf agg=max-->0.732<!--/fig--> pF and <!--fig json build/driver/pad_short.json rows[*].r_ohm agg=min-->862<!--/fig-->-<!--fig json build/driver/pad_short.json rows[*].r_ohm agg=max-->1131<!--/fig--> ohm. The old 0.20 pF was 3.6x low. The leakage benches
 instantiate the kit's netlist itself (DC works); the pad's own leakage is drawn from iovdd (3.3 V, read
 from the kit's typical IO liberty) and is not the tile's.
 - Cost: extraction once per kit GDS (`build/driver/pad/<hash>/`, <!--fig json build/driver/pad_short.json extraction.seconds-->3<!--/fig--> s of Magic in this build), then an AC run per gain deck.
@@ -131,7 +133,7 @@ driver stby = 1), summing the line's vdd and the driver's vdd + vddo: a lower bo
 
 | tt/27 C (the row) | 3.45 GHz code <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=3.45].code-->237<!--/fig--> | 4.05 GHz code <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.05].code-->167<!--/fig--> | 4.65 GHz code <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.65].code-->83<!--/fig--> |
 |---|---|---|---|
-| line + bias + driver | <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=3.45].sum_ua-->0.0771<!--/fig--> uA | <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.05].sum_ua-->0.0771<!--/fig--> uA | <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.65].sum_ua-->0.0754<!--/fig--> uA |
+| line + bias + driver | <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=3.45].sum_ua-->0.0777<!--/fig--> uA | <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.05].sum_ua-->0.0778<!--/fig--> uA | <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.65].sum_ua-->0.0760<!--/fig--> uA |
 | with MPE<0..5> shorted | <!--fig json build/faults/tile_stack/build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=3.45].sum_ua-->26.0<!--/fig--> uA | <!--fig json build/faults/tile_stack/build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.05].sum_ua-->22.6<!--/fig--> uA | <!--fig json build/faults/tile_stack/build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.65].sum_ua-->**11.03**<!--/fig--> uA |
 Caught at every channel (row 10 uA). The fault current is the selected legs' current into the vbn clamp,
 so it scales with the code: 6b part 45 / 39 / 19 here. At ss/0 C, 4.65 GHz (code <!--fig json build/driver/tile_standby.json runs[corner=ss,fault=True].rows[f_ghz=4.65].code form=full-->18<!--/fig-->) it is <!--fig json build/driver/tile_standby.json runs[corner=ss,fault=True].rows[f_ghz=4.65].sum_ua form=full-->9.61<!--/fig--> uA and
@@ -170,7 +172,7 @@ the unmodified hierarchical template, and the kit LVS (deep) flattens both sides
   shared nets (`galop/layout/stack.py`): `galop_driver_logic` (decoder gates flattened + NAND2/inverter
   pre-driver, PMOS in a vdd n-well) and `galop_driver_out` (the 8 legs, PMOS in their own
   vddo n-well with an n+ ring on vddo, NMOS in a p+ ring on vss). The final stage must have its own well:
-  its PMOS bulk is vddo, so it cannot share the logic's n-well. Cell <!--fig gds build/gds/galop_driver.gds w_um-->219.8<!--/fig--> x <!--fig gds build/gds/galop_driver.gds h_um-->60.9<!--/fig--> um (<!--fig gds build/gds/galop_driver.gds area_mm2-->0.0134<!--/fig--> mm2) with the five antenna diodes left of the stack.
+  its PMOS bulk is vddo, so it cannot share the logic's n-well. Cell <!--fig gds build/gds/galop_driver.gds w_um-->278.9<!--/fig--> x <!--fig gds build/gds/galop_driver.gds h_um-->55.8<!--/fig--> um (<!--fig gds build/gds/galop_driver.gds area_mm2-->0.0156<!--/fig--> mm2) with the five antenna diodes left of the stack.
 - Legs are multi-finger kit PCells as in the template (e.g. leg 7 PMOS 30.8 um in 7 fingers).
 - Heavy nets: Metal5 straps over the output cell's channel, out 3.18 um, vddo 3.79 um, vss 3.79 um wide,
   tied to their Metal3 tracks by Via3/Via4 stacks at every stub (19/17/13 stacks), labelled on Metal5.
@@ -204,7 +206,7 @@ the unmodified hierarchical template, and the kit LVS (deep) flattens both sides
   leg's PMOS enable at half width; LVS must FAIL (it does: nets out/ENB7/XP7 mismatch).
 
 ## Extracted view (`make driver-pex`, `galop/driver_pex.py`)
-Magic R+C extraction of the flattened GDS (flow-notes recipe; <!--fig json build/driver_pex/result_short.json meta.extracted.R-->4519<!--/fig--> R, <!--fig json build/driver_pex/result_short.json meta.extracted.C-->2761<!--/fig--> C, <!--fig json build/driver_pex/result_short.json meta.extracted.nmos-->76<!--/fig--> + <!--fig json build/driver_pex/result_short.json meta.extracted.pmos-->114<!--/fig--> fingers equal to
+Magic R+C extraction of the flattened GDS (flow-notes recipe; <!--fig json build/driver_pex/result_short.json meta.extracted.R-->5974<!--/fig--> R, <!--fig json build/driver_pex/result_short.json meta.extracted.C-->2960<!--/fig--> C, <!--fig json build/driver_pex/result_short.json meta.extracted.nmos-->77<!--/fig--> + <!--fig json build/driver_pex/result_short.json meta.extracted.pmos-->123<!--/fig--> fingers equal to
 the schematic's), header rewritten to the schematic port order, then `cells/driver/tb_gain.sp.j2`
 on it (KLU solver: 2x faster; an extracted deck of 8 settings took ~3 min against ~20 s schematic)
 (history: commit f54b44a, `make driver-pex` timed; not re-run).
@@ -270,8 +272,8 @@ and stays low while the input toggles, so the output stage turns on once and the
 through the DC block, not a burst. Max - min (the old figure) counted the step. The bench now measures the
 load voltage's component at f_ch over whole periods inside the same window (cells/driver/tb_gain.sp.j2) and
 judges the smaller of that and max - min (`rf_vpp_mv`); the schematic's tt/27 figures do not move (at
-4.65 GHz, gain 7: max - min <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.65].vpp_mv.7-->411<!--/fig-->, at f_ch <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.65].vf_mv.7-->415<!--/fig-->), the extracted driver's peak is <!--fig rec peak_output tt27 extracted-->43<!--/fig--> mVpp and its worst step error
-<!--fig rec gain_steps tt27 extracted-->0.53<!--/fig--> dB: both rows FAIL at tt/27 C extracted and are listed. Not yet found: why the extracted pre-driver stops
+4.65 GHz, gain 7: max - min <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.65].vpp_mv.7-->411<!--/fig-->, at f_ch <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.65].vf_mv.7-->409<!--/fig-->), the extracted driver's peak is <!--fig rec peak_output tt27 extracted-->2<!--/fig--> mVpp and its worst step error
+<!--fig rec gain_steps tt27 extracted-->2.06<!--/fig--> dB: both rows FAIL at tt/27 C extracted and are listed. Not yet found: why the extracted pre-driver stops
 toggling (a chain too slow at 4.65 GHz once wired, or pulse swallowing from rise/fall asymmetry; ngspice reports
 a singular matrix at xdrv.enb1). This goes with the driver's redesign against its extracted view. (Found since: the last section, "Extracted driver: cause and attempts".)
 
@@ -360,14 +362,18 @@ Attempts (each `make driver-pex-short` or the same gain deck on the extracted ne
    now the pull-down is short. With the pre-driver where the row optimiser had put it (inverter 3 150 um from
    the pi column: pi 229 fF, p2 54 fF and 165 ohm) it was 2 mVpp: the layout now moves the pre-driver to the
    row's left end beside the Metal4 columns (`PRE_DEV`, order cached in build/layout_order/). The same sizes
-   with the logic row's order searched without the seeded shuffles (commit c70d28f, this build: 19 s of CI CPU
+   with the logic row's order searched without the seeded shuffles (commit c70d28f: 19 s of CI CPU
    instead of 80 s): 57 mVpp (max - min 96), 0.81 dB at tt/27; 21 mVpp, 1.06 dB at ss/85. The figure moves
    with the placement of the static decoder around the pre-driver: the chain sits at the edge of collapse.
 3. The pre-driver's last stage sized for the pi wire (PI_WIRE_UM = 150 um of gate equivalent, P/N 3.0):
    8 mVpp at tt/27, 3 at ss/85, and the schematic at ff/0 takes 21.9 pJ (over the 20 pJ share): rejected.
    P/N 3.0 alone (other sizes of attempt 2): 16 mVpp.
-Best figure: 87 mVpp (attempt 1, whose schematic misses ss/85 at 245 mVpp); this build (c70d28f) 57 mVpp at
-tt/27 and 21 at ss/85, both rows listed (spec/unmet.csv) with these attempts. What it needs: the pre-driver's last stage
+The same layout merged with the five antenna diodes of issue 21 (left of the block on the input tracks; the
+extraction takes their Activ out) collapses fully in this build: <!--fig rec peak_output tt27 extracted-->1.6<!--/fig--> mVpp, <!--fig rec gain_steps tt27 extracted-->2.06<!--/fig--> dB at tt/27 and
+<!--fig rec peak_output ss85 extracted-->0.7<!--/fig--> mVpp, <!--fig rec gain_steps ss85 extracted-->2.92<!--/fig--> dB at ss/85 (`make driver-pex-short`), more evidence that the chain sits at the
+edge of collapse and that no placement tweak is a fix.
+Best figure: 87 mVpp (attempt 1, whose schematic misses ss/85 at 245 mVpp); commit c70d28f 57 mVpp at
+tt/27 and 21 at ss/85 (history: commit c70d28f, `make driver-pex-short`; superseded), both rows listed (spec/unmet.csv) with these attempts. What it needs: the pre-driver's last stage
 and the final stage designed against the extracted loads (pi, out and the leg stack nodes; a last inverter
 split along the legs so pi is short; lighter leg wiring) inside the 20 pJ share, which the schematic already
 uses to 0.07 pJ at ff/0: a driver redesign with its layout, not done here.
