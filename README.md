@@ -12,9 +12,23 @@ bipolar driver of Tang et al.
 make setup      # tools (apt-installs a missing one that Debian packages), kit, .venv (Python 3.11, pinned),
                 #   .venv-kpex (Python 3.12, klayout-pex pinned: the second extractor)
 make            # main job: every bench's full form, then the unmet list (full form), the sign-off table, the docs check
-make test       # CI (what .ci/run runs): every bench's short form, then the unmet list, the sign-off table and
-                #   the docs check (every tagged figure of the docs against this run: "Figures in the docs")
+make test       # CI (what .ci/run runs): the kit corner-sense check first, every bench's short form and planted
+                #   fault, then the unmet list, the sign-off table, the review cases (../shared/cases/c-gate-nonfinite)
+                #   and the docs check (every tagged figure of the docs against this run: "Figures in the docs")
 ```
+
+What `make test` shows and what it does not (session 9, issues 21-28; details in the sections below):
+- shown in CI: every laid-out block clean on the kit's full DRC deck WITH its antenna rules (`--antenna`), LVS
+  deep; planted faults as patches/scripts on copies (no fault option in the product), incl. an antenna-only DRC
+  fault with its just-inside twin, CDL port swaps in a sub-cell line and W/L just past the LVS tolerance; the
+  corner mapping held to the kit's sense at 15 labels before any bench; every CI Monte Carlo shows its dies
+  differ (Pelgrom floor); a record without a finite number fails the list; the line at tt/27 plus its range
+  ends at ff/0 (3.45 GHz: FAILS by <!--fig rec channel_centre ff0 schematic-->107<!--/fig--> MHz, listed) and ss/85 (4.65 GHz); the driver at tt/27, ss/85, ff/0
+  (every channel) and ss/0, ff/85 (4.65 GHz), schematic PASS; the extracted line and driver at tt/27 (driver
+  also ss/85): FAIL, listed with analysis and attempts.
+- not shown: the line's ss/0, ff/85 rows and its Monte Carlo at the extreme corners (make sim-short / sim);
+  any full form (`make`: not run this session); the digital block's GDS, DRC and LVS (make digital only; its
+  two planted faults are still functions of galop/digital.py); the extracted rows at ss0/ff0/ff85; the tile.
 
 Benchmark (17 Dec, session 8): fresh clones with a read-only shared/, empty HOME, `taskset -c` on 2 CPUs,
 `make setup && make test` with every recipe line timed through a make SHELL wrapper (wall and CPU, children
