@@ -242,7 +242,16 @@ def parse_tag(spec: str, where: str) -> tuple:
         raise GalopError(f"{where}: form={opts['form']}: use one of {', '.join(FORMS)}")
     if opts.get("agg") and opts["agg"] not in AGGS:
         raise GalopError(f"{where}: agg={opts['agg']}: use one of {', '.join(AGGS)}")
+    if args[0] == "json" and any(TIMING.search(p) for p in args[2:]):
+        # a wall or CPU time depends on the machine and its load: checking it would be a timed test (the
+        # brief: speed is measured in a benchmark, never asserted); write it as history or leave it untagged
+        raise GalopError(f"{where}: tag '{spec}' reads a time ({', '.join(args[2:])}); a timing is no checked "
+                         "figure: mark it as history or write it untagged")
     return args, opts
+
+
+#: JSON keys that hold a time (seconds, wall, CPU): never a checked figure
+TIMING = re.compile(r"(^|[._\[])(seconds?|secs?|wall\w*|cpu\w*|elapsed\w*|runtime|t_run\w*|\w*_s)($|[.\]])", re.I)
 
 
 def resolve(src: Sources, args: list, opts: dict, where: str) -> tuple:

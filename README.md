@@ -108,6 +108,7 @@ Every measured figure in this README and `docs/*.md` is one of three kinds (`gal
    one line: the commit and command it came from. A note that is the whole first paragraph under a heading covers
    the section; a note in a caption ending with ':' covers the table or list it introduces. The named commit must
    exist in the clone (the check fails otherwise).
+A wall or CPU time is never tagged (it depends on the machine and its load; the check refuses a `json` tag on a key such as `seconds`, `wall_s` or `cpu_s`): timings are history or benchmark figures.
 A figure of the design (a size, a limit, a channel frequency) is none of these. `make docs-untagged` lists the
 number+unit figures that are neither tagged nor under a history note (an aid, not a gate: it cannot tell a design
 value from a measurement, so it cannot fail a run; what it lists after this change is design values and a few

@@ -119,7 +119,7 @@ The bench used to load the driver with an ideal 0.20 pF typed in from the flow n
 Over the CI corners <!--fig json build/driver/pad_short.json rows[*].c_pf agg=min-->0.706<!--/fig-->-<!--fig json build/driver/pad_short.json rows[*].c_pf agg=max-->0.732<!--/fig--> pF and <!--fig json build/driver/pad_short.json rows[*].r_ohm agg=min-->862<!--/fig-->-<!--fig json build/driver/pad_short.json rows[*].r_ohm agg=max-->1131<!--/fig--> ohm. The old 0.20 pF was 3.6x low. The leakage benches
 instantiate the kit's netlist itself (DC works); the pad's own leakage is drawn from iovdd (3.3 V, read
 from the kit's typical IO liberty) and is not the tile's.
-- Cost: extraction once per kit GDS (`build/driver/pad/<hash>/`, <!--fig json build/driver/pad_short.json extraction.seconds-->3<!--/fig--> s of Magic in this build), then an AC run per gain deck.
+- Cost: extraction once per kit GDS (`build/driver/pad/<hash>/`: a few seconds of Magic; a wall time, so not a checked figure), then an AC run per gain deck.
 
 ## The tile's standby (issue 15)
 The driver's output stage leaks 1 nA of the driver's 9 nA at tt/27 C against the tile's 10 uA row: no fault
