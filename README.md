@@ -30,6 +30,13 @@ What `make test` shows and what it does not (session 9, issues 21-28; details in
   any full form (`make`: not run this session); the digital block's GDS, DRC and LVS (make digital only; its
   two planted faults are still functions of galop/digital.py); the extracted rows at ss0/ff0/ff85; the tile.
 
+Benchmark (17 Dec, session 9): commit 2b8d155, plain `.ci/run` on a clean clone with a read-only shared/, empty
+HOME, CI=true, `taskset -c 0,1` (2 CPUs), the rest of the 8-core machine nearly idle: 3113 s wall (51.9 min),
+6088 CPU-s user + 67 s sys; every step, the unmet list and the review cases passed, and the docs check failed on one
+tag of a wall time (fixed in the next commit: a timing is no checked figure). The largest step is the line's
+sim-ci (1224 s wall on 2 workers, with the range ends); the budget (60 min on 2 cores) holds by ~8 min
+(history: commit 2b8d155, `.ci/run` on 2 pinned CPUs; not re-run).
+
 Benchmark (17 Dec, session 8): fresh clones with a read-only shared/, empty HOME, `taskset -c` on 2 CPUs,
 `make setup && make test` with every recipe line timed through a make SHELL wrapper (wall and CPU, children
 included); two or three such runs and helpers shared the 8-core machine, so wall times are pessimistic:
