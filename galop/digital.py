@@ -1305,25 +1305,22 @@ def orfs(target: str, work: Path = ORFS_DIR, layer_rc: Path = None) -> None:
          work / "orfs.log", f"ORFS {target}", cwd=work, env=e)
 
 
-def drc(gds: Path, tag: str = "drc", tables=()) -> dict:
-    """Kit KLayout DRC, full deck with the antenna rules (galop.drc.KIT_ARGS: --no_density --antenna), or
-    only the given tables (the runner then skips its antenna and maximal decks); violations counted from the
-    lyrdb, and a full-deck report must hold the antenna deck's categories (galop.drc.check_antenna_ran)."""
+def drc(gds: Path, tag: str = "drc") -> dict:
+    """Kit KLayout DRC, full deck with the antenna rules (galop.drc.KIT_ARGS: --no_density --antenna);
+    violations counted from the lyrdb, and the report must hold the antenna deck's categories
+    (galop.drc.check_antenna_ran)."""
     from . import drc as kdrc
     kit = pdk.pdk_root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
     d = SIGN / tag
     if d.exists():
         shutil.rmtree(d)
-    _run([sys.executable, kit, f"--path={gds}", "--topcell=galop_ctrl", f"--run_dir={d}", *kdrc.KIT_ARGS]
-         + [f"--table={t}" for t in tables], SIGN / f"{tag}.log",
-         f"kit DRC ({', '.join(tables) if tables else 'full deck with antenna'}, --no_density)"
-         f"{' [planted fault]' if tables else ''}",
+    _run([sys.executable, kit, f"--path={gds}", "--topcell=galop_ctrl", f"--run_dir={d}", *kdrc.KIT_ARGS],
+         SIGN / f"{tag}.log", "kit DRC (full deck with antenna, --no_density)",
          check=False)       # exit 1 on violations: they are counted from the lyrdb below
     dbs = sorted(d.glob("*.lyrdb"))
     if not dbs:
         raise GalopError(f"{d}: the kit DRC wrote no .lyrdb; see {SIGN / (tag + '.log')}")
-    if not tables:
-        kdrc.check_antenna_ran(dbs, d)
+    kdrc.check_antenna_ran(dbs, d)
     import xml.etree.ElementTree as ET
     per_rule = {}
     for db in dbs:
@@ -1334,23 +1331,17 @@ def drc(gds: Path, tag: str = "drc", tables=()) -> dict:
                 antenna=sum(v for k, v in per_rule.items() if k.startswith("Ant.")))
 
 
-def lvs(gds: Path, odb: Path, drop_cell: bool = False) -> dict:
-    """Kit LVS deep mode against write_cdl -include_fillers (+ the kit cell CDL); status read from the
-    summary, never the exit code (it is 0 on FAIL). drop_cell: planted fault, one logic cell left out."""
-    tag = "lvs_fault" if drop_cell else "lvs"
+def lvs(gds: Path, odb: Path) -> dict:
+    """Kit LVS deep mode against write_cdl -include_fillers (+ the kit cell CDL, written as
+    signoff/galop_ctrl_lvs_full.cdl, which the planted faults tests/faults/digital_*_cell.py damage copies of);
+    status read from the summary, never the exit code (it is 0 on FAIL)."""
+    tag = "lvs"
     cdl = SIGN / f"galop_ctrl_{tag}.cdl"
     masters = kit_stdcell() / "cdl" / "sg13g2_stdcell.cdl"
     e = pdk.env()
     e.update(ODB=str(odb), CDL_MASTERS=str(masters), CDL_OUT=str(cdl))
     _run(["openroad", "-exit", "-no_init", ROOT / "flow" / "cdl.tcl"], SIGN / f"cdl_{tag}.log",
          "write_cdl -include_fillers", env=e)
-    if drop_cell:
-        lines = cdl.read_text().splitlines()
-        i = next(k for k, l in enumerate(lines) if l.startswith("X") and "nand2_1" in " ".join(lines[k:k + 3]))
-        j = i + 1
-        while j < len(lines) and lines[j].startswith("+"):
-            j += 1
-        cdl.write_text("\n".join(lines[:i] + lines[j:]) + "\n")
     n_dev = sum(1 for l in cdl.read_text().splitlines() if l.startswith("X"))
     if n_dev == 0:
         raise GalopError(f"{cdl}: no instances in the block CDL (an empty netlist can report PASS); check {SIGN / 'cdl.log'}")
@@ -1363,7 +1354,7 @@ def lvs(gds: Path, odb: Path, drop_cell: bool = False) -> dict:
         shutil.rmtree(d)
     out = _run([sys.executable, kit, f"--layout={gds}", f"--netlist={full}", "--topcell=galop_ctrl",
                 f"--run_dir={d}", "--run_mode=deep"], SIGN / f"{tag}.log",
-               "kit LVS (deep)" + (" [planted fault: one cell left out of the CDL]" if drop_cell else ""))
+               "kit LVS (deep)")
     m = re.search(r"\|\s*Status\s*\|\s*(\w+)\s*\|", out)
     if not m:
         raise GalopError(f"{SIGN / (tag + '.log')}: no '| Status |' line in the kit LVS output; read the log")
@@ -1402,20 +1393,6 @@ def print_gate(who: str, g: dict, reps: dict) -> None:
         print(f"{who}: {k:5s} slack at {c:5s} (gate)  measured {s:+.4f} ns  limit >= 0  {'PASS' if ok else 'FAIL'}")
     for e in g["errors"]:
         print(f"{who}: FAIL {e}")
-
-
-def drc_fault_gds(gds: Path) -> Path:
-    """Planted DRC fault: the block with one 0.10 x 0.10 um Metal1 square (below M1 width and area)."""
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.cell("galop_ctrl")
-    b = top.bbox()
-    top.shapes(ly.layer(8, 0)).insert(kdb.Box(b.left + 2000, b.bottom + 2000, b.left + 2100, b.bottom + 2100))
-    out = SIGN / "galop_ctrl_drc_fault.gds"
-    SIGN.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out))
-    return out
 
 
 def block_stats() -> dict:
@@ -1479,9 +1456,7 @@ def run_flow(upto: str = "final") -> int:
     typ = next((reps[c["name"]] for c in corners if c["check"] == "report"), None)
     with ThreadPoolExecutor(max_workers=2) as ex:
         fd, fl = ex.submit(drc, gds), ex.submit(lvs, gds, odb)
-        ff = ex.submit(lambda: (lvs(gds, odb, drop_cell=True), drc(drc_fault_gds(gds), "drc_fault", ("metal1",))))
         rep["drc"], rep["lvs"] = fd.result(), fl.result()
-        rep["lvs_fault"], rep["drc_fault"] = ff.result()
     shutil.copyfile(ORFS_RES / "6_final.v", ORFS_DIR / "results" / "galop_ctrl_final.v")
     print("  GLS of the final netlist (registers, PRBS7, SAR):", flush=True)
     rep["gls_final"] = run_all("gls-final")
@@ -1492,10 +1467,6 @@ def run_flow(upto: str = "final") -> int:
               ("LVS deep (status line)", rep["lvs"]["status"], "PASS", rep["lvs"]["status"] == "PASS"),
               (f"timing: {gate_note(g)}", f"{g['worst_ns']:+.4f}", ">= 0", g["passed"]),
               ("spec/timing.csv vs SDC/config/sta.tcl (mismatches)", len(mism), "0", not mism),
-              ("planted fault: DRC on an M1 sliver (violations)", rep["drc_fault"]["violations"], ">= 1",
-               rep["drc_fault"]["violations"] >= 1),
-              ("planted fault: LVS with a cell missing", rep["lvs_fault"]["status"], "FAIL",
-               rep["lvs_fault"]["status"] != "PASS"),
               ("GLS of the routed netlist", "errors" if rep["gls_final"] else "0 errors", "0 errors", rep["gls_final"] == 0)]
     print(f"digital: {s['cells']} cells ({s['cells_with_fill']} with fill/decap), die {s['die_w_um']:.1f} x "
           f"{s['die_h_um']:.1f} um = {s['die_area_um2'] / 1e6:.4f} mm2")
@@ -1505,17 +1476,15 @@ def run_flow(upto: str = "final") -> int:
     print_gate("digital", g, reps)
     for name, val, lim, ok in checks:
         print(f"digital: {name[:60]:60s} measured {val!s:>10s} limit {lim:>8s} {'PASS' if ok else 'FAIL'}")
-    ok = all(c[3] for c in checks[:4]) and checks[6][3]
+    ok = all(c[3] for c in checks)
     print(f"digital: {'PASS' if ok else 'FAIL'} ({time.time() - t0:.0f} s); report {SIGN / 'report.json'}"
           + (f"; typical leakage {typ['leakage_ua']:.2f} uA" if typ and "leakage_ua" in typ else ""))
     records.check("digital:flow", ok, measured=round(g["worst_ns"], 4),
                   note=f"ORFS to GDS: DRC {rep['drc']['violations']} (antenna rules {rep['drc'].get('antenna')}), LVS {rep['lvs']['status']}, routed STA with "
                        f"OpenRCX per corner (ns): {gate_note(g)}; GLS of the routed netlist")
-    records.check("fault:digital_drc_m1_sliver", checks[4][3], measured=rep["drc_fault"]["violations"])
-    records.check("fault:digital_lvs_missing_cell", checks[5][3], note=str(rep["lvs_fault"]["status"]))
-    bad = [n for n, k in (("digital:flow", ok), ("fault:digital_drc_m1_sliver", checks[4][3]),
-                          ("fault:digital_lvs_missing_cell", checks[5][3])) if not k]
-    return unmet.gate(bad, who="digital flow")
+    # the planted faults (M1 sliver and its twin, a missing cell and its twin) are tests/faults/digital_*.py on
+    # copies of this GDS and CDL, run by `make digital` after this step (galop/faults.py)
+    return unmet.gate([] if ok else ["digital:flow"], who="digital flow")
 
 
 def main(argv=None) -> int:

@@ -183,6 +183,19 @@ def _expect(e: list, dst: Path, run: Path, path: Path):
     return held, f"rows {target}: " + "; ".join(notes)
 
 
+def run_in_patched_copy(name: str, dst: Path, code: str) -> str:
+    """Tests' helper: copy the sources to dst, apply tests/faults/<name>.patch, run `code` by this Python there
+    (cwd and PYTHONPATH the copy) and return its stdout; a failed run is a GalopError with its stderr tail."""
+    path = FAULTS / f"{name}.patch"
+    _copy(parse(path), path, dst)
+    apply_patch(path, dst)
+    p = subprocess.run([sys.executable, "-c", code], cwd=dst, env=dict(os.environ, PYTHONPATH=str(dst)),
+                       capture_output=True, text=True)
+    if p.returncode != 0:
+        raise GalopError(f"{path}: the code run in its copy failed: {p.stderr[-800:]}")
+    return p.stdout
+
+
 def _bench(h: dict) -> bool:
     """A fault whose copy runs a bench (its expectations read the bench's records)."""
     return any(x[0] in ("check", "rows") for line in h["expect"] for x in line)

@@ -15,7 +15,6 @@ A missing input is a one-line error naming the make target that writes it.
 """
 import argparse
 import collections
-import importlib.util
 import json
 import re
 import sys
@@ -79,9 +78,8 @@ def wiring(k: int = None) -> dict:
 
 def drawing() -> dict:
     """Pitch, height and area of the stage as the generator draws it."""
-    spec = importlib.util.spec_from_file_location("pd_stage_layout", ROOT / "cells" / "pd_stage" / "layout.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
+    from . import load_file
+    mod = load_file(ROOT / "cells" / "pd_stage" / "layout.py", "pd_stage_layout")
     from .layout.hand import Canvas
     cv = Canvas.new(mod.STAGE)
     _, info = mod.build_stage(cv, mod.cdl_stage())

@@ -19,8 +19,13 @@ digital-faults:       ## each planted fault (a patch on a copy of rtl/, tests/fa
 	$(PY) -m galop.faults 'rtl_*'
 digital-grt:          ## ORFS through global route (CI form), STA slow/setup (max RC) + fast/hold (min RC): the timing gate
 	$(PY) -m galop.digital flow --upto grt
-digital:              ## full: ORFS to GDS, kit DRC (full deck with antenna, --no_density), LVS deep, STA per corner of spec/timing.csv with OpenRCX, leakage, GLS
+digital:              ## full: ORFS to GDS, kit DRC (full deck with antenna, --no_density), LVS deep, STA per corner of spec/timing.csv with OpenRCX, leakage, GLS; then the layout faults
 	$(PY) -m galop.digital flow
+	$(PY) -m galop.faults 'digital_*'
+# digital_* (tests/faults/digital_*.py, issue 27): copies of the routed GDS and its LVS netlist, each damaged in
+# one place by a headed test script: a Metal1 rectangle 0.155 um wide (M1.a 0.16: DRC must FAIL) and its
+# 0.160 um twin (must PASS); one nand2 instance left out of the CDL (LVS must FAIL) and the same instance
+# moved (must PASS). galop/digital.py has no fault code.
 
 TEST_TARGETS += digital-rtl digital-gls digital-grt
 ALL_TARGETS += digital

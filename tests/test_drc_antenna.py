@@ -90,12 +90,13 @@ def test_digital_drc_passes_the_antenna_option(tmp_path, monkeypatch):
     from galop import digital
     monkeypatch.setattr(digital, "SIGN", tmp_path)
     calls = []
+    drop_antenna = False
 
     def fake(cmd, log, what, cwd=None, env=None, check=True):
         calls.append([str(c) for c in cmd])
         rd = Path(next(str(a) for a in cmd if str(a).startswith("--run_dir=")).split("=", 1)[1])
         rd.mkdir(parents=True, exist_ok=True)
-        full = not any(str(a).startswith("--table=") for a in cmd)
+        full = not drop_antenna
         (rd / "g_full.lyrdb").write_text(_lyrdb(MAIN + (list(drc.ANTENNA_CATS) if full else []),
                                                 ["Ant.b_Metal2"] if full else ["M1.a"]))
         return ""
@@ -103,16 +104,15 @@ def test_digital_drc_passes_the_antenna_option(tmp_path, monkeypatch):
     r = digital.drc(tmp_path / "g.gds")
     assert "--antenna" in calls[0] and "--no_density" in calls[0]
     assert r["violations"] == 1 and r["antenna"] == 1
-    r = digital.drc(tmp_path / "g.gds", "drc_fault", ("metal1",))      # table mode: the runner skips antenna
-    assert r["violations"] == 1 and r["antenna"] == 0
+    assert not any(a.startswith("--table=") for a in calls[0])          # the full deck, never a table subset
+    drop_antenna = True                                                # a report without the antenna deck
+    with pytest.raises(GalopError, match="antenna"):
+        digital.drc(tmp_path / "g.gds", "drc2")
 
 
 def _driver_layout():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("driver_layout_t21", ROOT / "cells" / "driver" / "layout.py")
-    m = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(m)
-    return m
+    from galop import load_file
+    return load_file(ROOT / "cells" / "driver" / "layout.py", "driver_layout_t21")
 
 
 def test_driver_every_gate_only_net_has_its_antenna_diode():

@@ -269,13 +269,9 @@ def test_open_leg_fault_patch(faulted):
 
 # --- layout (cells/driver/layout.py): the drawn split must hold exactly the template's devices ---------
 def _layout_mod():
-    import importlib.util
     from pathlib import Path
-    p = Path(__file__).resolve().parents[1] / "cells" / "driver" / "layout.py"
-    spec = importlib.util.spec_from_file_location("driver_layout", p)
-    m = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(m)
-    return m
+    from galop import load_file
+    return load_file(Path(__file__).resolve().parents[1] / "cells" / "driver" / "layout.py", "driver_layout")
 
 
 def test_layout_split_keeps_every_device_and_supply():

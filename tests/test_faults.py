@@ -105,9 +105,64 @@ def test_the_product_has_no_fault_options():
     words = ["--spacing-cut", "--drop-cap", "--drop-ring", "--open-ring", "--dummy-on-bus", "--no-dummy",
              "--spacing-delta", "--drop-finger", "--open-via", "--float-ring", "--resize", "--long-net",
              "starve_stage", "open_cap_bit", "short_stack", "open_legs", "stuck_mask", "short_enable",
-             "starve_scale", "--fault-only", "spacing_cut", "drop_cap", "drop_ring", "open_ring", "drop_via"]
+             "starve_scale", "--fault-only", "spacing_cut", "drop_cap", "drop_ring", "open_ring", "drop_via",
+             "drop_cell", "drc_fault_gds", "lvs_fault", "drc_fault"]
     files = [p for d in ("galop", "cells") for p in (ROOT / d).rglob("*")
              if p.suffix in (".py", ".j2") and p.name != "faults.py"] + list((ROOT / "mk").glob("*.mk"))
     pat = re.compile("|".join(rf"(?<![\w-]){re.escape(w)}(?![\w-])" for w in words))
     hits = [(p.relative_to(ROOT), m.group(0)) for p in files for m in pat.finditer(p.read_text())]
     assert not hits, hits
+
+
+def _digital_lib():
+    from galop import load_file
+    return load_file(faults.FAULTS / "lib" / "digital_block.py", "digital_block_t27")
+
+
+def test_digital_m1_box_is_one_free_standing_rectangle(tmp_path):
+    """The digital block's DRC faults add exactly one Metal1 rectangle of the asked size, clear of all Metal1."""
+    import klayout.db as kdb
+    lib = _digital_lib()
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("galop_ctrl")
+    m1 = ly.layer(8, 0)
+    top.shapes(m1).insert(kdb.Box(0, 0, 20000, 20000))           # a block outline of Metal1 ...
+    top.shapes(m1).insert(kdb.Box(0, 0, 4000, 4000))             # ... busy lower-left corner
+    ly.write(str(tmp_path / "b.gds"))
+    with pytest.raises(GalopError, match="no spot"):             # Metal1 everywhere: no free spot
+        lib.m1_box(tmp_path / "b.gds", tmp_path / "o.gds", 155, 600)
+    ly2 = kdb.Layout()
+    ly2.dbu = 0.001
+    t2 = ly2.create_cell("galop_ctrl")
+    t2.shapes(ly2.layer(8, 0)).insert(kdb.Box(0, 0, 4000, 4000))
+    t2.shapes(ly2.layer(1, 0)).insert(kdb.Box(0, 0, 20000, 20000))
+    ly2.write(str(tmp_path / "c.gds"))
+    lib.m1_box(tmp_path / "c.gds", tmp_path / "o.gds", 155, 600)
+    out = kdb.Layout()
+    out.read(str(tmp_path / "o.gds"))
+    r = kdb.Region(out.top_cell().begin_shapes_rec(out.layer(8, 0)))
+    new = [p.bbox() for p in r.each() if p.bbox() != kdb.Box(0, 0, 4000, 4000)]
+    assert len(new) == 1 and new[0].width() == 155 and new[0].height() == 600
+    assert new[0].left >= 4000 + lib.KEEP or new[0].bottom >= 4000 + lib.KEEP
+    with pytest.raises(GalopError, match="no top cell"):
+        lib.m1_box(tmp_path / "c.gds", tmp_path / "o2.gds", 155, 600, top="nokit_top")
+
+
+def test_digital_cdl_drop_and_move_one_instance(tmp_path):
+    lib = _digital_lib()
+    cdl = tmp_path / "b.cdl"
+    text = (".SUBCKT galop_ctrl a y VDD VSS\nX_1_ a n1 VDD VSS sg13g2_inv_1\nX_2_ n1 a\n+ y VDD VSS sg13g2_nand2_1\n"
+            "X_3_ y n2 VDD VSS sg13g2_inv_1\n.ENDS galop_ctrl\n.SUBCKT sg13g2_nand2_1 A B Y VDD VSS\n"
+            "M1 Y A VDD VDD sg13_lv_pmos\n.ENDS\n")
+    cdl.write_text(text)
+    assert "X_2_" in lib.drop_instance(cdl)
+    got = cdl.read_text()
+    assert "X_2_" not in got and "+ y VDD" not in got and got.count("X_") == 2 and "M1 Y A" in got
+    cdl.write_text(text)
+    lib.move_instance(cdl)
+    lines = cdl.read_text().splitlines()
+    assert lines[1].startswith("X_1_") and lines[2].startswith("X_3_") and lines[3].startswith("X_2_")
+    assert lines[4] == "+ y VDD VSS sg13g2_nand2_1" and lines[5].startswith(".ENDS galop_ctrl")
+    with pytest.raises(GalopError, match="no instance"):
+        lib.drop_instance(cdl, "sg13g2_nokit_cell")

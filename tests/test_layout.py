@@ -97,10 +97,8 @@ def test_layout_check_rings_pass(tmp_path):
 
 def test_compact_cell_tracks_only_over_their_pins():
     """Compact row (the line's cells): signal tracks are shorter than the cell; supplies run full width."""
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("dl", Path(__file__).resolve().parents[1] / "cells/delay_cell/layout.py")
-    m = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(m)
+    from galop import load_file
+    m = load_file(Path(__file__).resolve().parents[1] / "cells/delay_cell/layout.py", "dl")
     sub = rowcell.parse_cdl(netlist.delay_cell(sim=False))
     _, info = rowcell.build(sub, **m.opts())
     x0, _, x1, _ = info["box"]
@@ -110,10 +108,8 @@ def test_compact_cell_tracks_only_over_their_pins():
 
 
 def _two_row(sub_name="galop_delay_cell"):
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("dl", Path(__file__).resolve().parents[1] / "cells/delay_cell/layout.py")
-    m = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(m)
+    from galop import load_file
+    m = load_file(Path(__file__).resolve().parents[1] / "cells/delay_cell/layout.py", "dl")
     return rowcell.parse_cdl(netlist.delay_cell(sim=False)), m.opts()
 
 

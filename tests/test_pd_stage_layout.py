@@ -7,12 +7,8 @@ its line with the rule read from the kit deck's JSON, the smallest width changes
 that the layout check must see), and a template that no longer fits the floorplan is a one-line error naming
 the device. The kit DRC/LVS and the layout check of the real cells and of the faults
 are the make targets stage-drc, stage-lvs, stage-layout-check and stage-faults (mk/stage.mk)."""
-import importlib.util
 import json
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -25,10 +21,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def _gen():
-    spec = importlib.util.spec_from_file_location("pd_stage_layout", ROOT / "cells" / "pd_stage" / "layout.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    from galop import load_file
+    return load_file(ROOT / "cells" / "pd_stage" / "layout.py", "pd_stage_layout")
 
 
 GEN = _gen()
@@ -67,14 +61,9 @@ def _faulted(tmp_path, fault):
     """The stage drawn by a copy of the sources with tests/faults/<fault>.patch applied (galop.faults): its
     facts as JSON, and the copy (stage.gds written there)."""
     from galop import faults
-    path = faults.FAULTS / f"{fault}.patch"
     dst = tmp_path / fault
-    faults._copy(faults.parse(path), path, dst)
-    faults.apply_patch(path, dst)
-    p = subprocess.run([sys.executable, "-c", _PROBE], cwd=dst, env=dict(os.environ, PYTHONPATH=str(dst)),
-                       capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr[-800:]
-    return json.loads(p.stdout.strip().splitlines()[-1]), dst
+    out = faults.run_in_patched_copy(fault, dst, _PROBE)
+    return json.loads(out.strip().splitlines()[-1]), dst
 
 
 def _mos(cv):

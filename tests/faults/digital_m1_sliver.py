@@ -1,0 +1,20 @@
+# DELIBERATE TEST BUG: a Metal1 rectangle 0.155 x 0.600 um (width 5 nm under M1.a, area 0.093 um^2 over M1.d) in a copy of the routed digital block: the kit DRC must FAIL.
+# A planted fault for make digital (galop/faults.py damages a copy under build/faults/); never apply it to the product.
+# The kit deck's Metal1 rules: M1.a min width 0.16 um, M1.d min area 0.09 um^2 (sg13g2_tech_default.json).
+# check: fault:digital_drc_m1_sliver
+# copy: build/digital/orfs/results/ihp-sg13g2/galop_ctrl/base/6_final.gds
+# run: {py} {fault} {copy}
+# expect: drc fail build/digital/fault/galop_ctrl.gds galop_ctrl
+import sys
+from pathlib import Path
+
+from galop import GalopError
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+from digital_block import m1_box  # noqa: E402
+
+c = Path(sys.argv[1])
+try:
+    what = m1_box(c / "build/digital/orfs/results/ihp-sg13g2/galop_ctrl/base/6_final.gds", c / "build/digital/fault/galop_ctrl.gds", 155, 600)
+except GalopError as e:
+    sys.exit(f"error: {e}")
+print(f"drew {what}")

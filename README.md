@@ -170,10 +170,12 @@ machine; the old figure is the same step, or the old inline fault's runs, measur
 - pytest runs the RTL faults (rtl_reg_bit, rtl_pn_tap, rtl_sar_order: patches on a copy of rtl/) and checks that
   every fault file is headed and applies to the product as it is now.
 
-Left open (still product code): the digital block's full-form faults (`make digital` only, not in CI): the M1
-sliver (`galop.digital.drc_fault_gds`, a damaged GDS copy) and the missing cell (`galop.digital.lvs(drop_cell=True)`,
-a damaged CDL copy) are drawn by functions of `galop/digital.py`, not by a patch or script in `tests/faults/`
-(spec/unmet.csv: fault_digital_drc, fault_digital_lvs). The line's opened cap-bank bit for the tuning range
+The digital block's layout faults are scripts in `tests/faults/` too (session 10), run by `make digital` after the
+flow on copies of the routed GDS and its LVS netlist (`galop/digital.py` has no fault code left):
+digital_m1_sliver (a Metal1 rectangle 0.155 um wide, M1.a is 0.16: DRC must FAIL) with its twin digital_m1_inside
+(0.160 um: must PASS), digital_drop_cell (one nand2 instance left out of the CDL: LVS must FAIL) with its twin
+digital_move_cell (the same instance moved: must PASS). They need the full ORFS flow, which `make test` does not
+run, so they stay on spec/unmet.csv as not run in CI (fault_digital_drc, fault_digital_lvs). The line's opened cap-bank bit for the tuning range
 (fault_line_open_cap_tuning) stays not built (its template option is gone with the others).
 
 ## Make targets (the steps of the flow)

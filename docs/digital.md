@@ -80,9 +80,12 @@ on integer counts (+/-1 count of gate phase), so on a near-tie it can pick the n
 - Planted faults (patches on a copy of rtl/, `tests/faults/rtl_*.patch`; the RTL has no fault define):
   rtl_sar_order (keeps a bit when the ring is too fast), rtl_reg_bit (R1 bit 17 does not load), rtl_pn_tap
   (wrong PRBS tap); each fails its bench (pytest; `make digital-faults` runs them through galop.faults). In
-  `make digital`: an M1 sliver added to a copy of the GDS must give DRC violations, and a CDL with one cell
-  left out must give LVS FAIL; these two are still drawn by functions of galop/digital.py (drc_fault_gds,
-  lvs(drop_cell=True)), not by scripts in tests/faults/ (left open, spec/unmet.csv).
+  `make digital`, after the flow, `python -m galop.faults 'digital_*'` damages copies (build/faults/NAME/) of the
+  routed GDS and of the LVS netlist the flow wrote (signoff/galop_ctrl_lvs_full.cdl), each by a headed test
+  script (tests/faults/digital_*.py, tools in tests/faults/lib/digital_block.py): a free-standing Metal1
+  rectangle 0.155 x 0.600 um (M1.a min width 0.16 um) must FAIL the kit DRC (full deck with antenna) and its
+  0.160 um twin must PASS; one sg13g2_nand2_1 instance left out of the CDL must FAIL the kit LVS and the same
+  instance moved to the end of the subcircuit must PASS. galop/digital.py has no fault code (issue 27).
 
 ## Physical flow (`make digital`)
 
@@ -118,6 +121,11 @@ Session 8 (17 Dec, `make digital`, 3 jobs, 817 s): <!--fig json build/digital/si
 faults caught, GLS of the routed netlist 0 errors; slack slow setup +0.445 ns (ring counter carry, 3.57 of
 3.67 ns), slow hold +0.237, fast setup +2.350, fast hold +0.094 ns, typical setup +1.661 / hold +0.149 ns; no
 transition or capacitance violation; leakage 0.29 uA typical, 1.28 uA slow (history: commit 112ef4a, `make digital`; not re-run).
+Session 10 (17 Dec, `make digital` on f0b554b's flow, 4 jobs, flow 627 s, then `python -m galop.faults 'digital_*'`
+with the new fault scripts, 180 s wall): DRC 0 (antenna 0), LVS PASS (4127 instances with fill), slack slow setup
++0.445 / fast hold +0.094 ns, GLS 0 errors; the four layout faults on copies: the 0.155 um Metal1 rectangle gave
+1 violation (M1.a), its 0.160 um twin clean, the CDL without one nand2 instance FAIL (galop_ctrl NoMatch, net
+mismatches), the same instance moved PASS (history: commit 5f8c2a0, `make digital`; not re-run).
 After global route (CI, this build's check record `digital:grt`): worst slack <!--fig check digital:grt-->+0.0915<!--/fig--> ns. The table below is session 3's run (older SDC), kept for its history.
 
 ## Results (this machine, `make digital` with GALOP_JOBS=2: 65 % utilisation, place density 0.75, decap-free fill)
