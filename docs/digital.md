@@ -125,7 +125,7 @@ Session 10 (17 Dec, `make digital` on f0b554b's flow, 4 jobs, flow 627 s, then `
 with the new fault scripts, 180 s wall): DRC 0 (antenna 0), LVS PASS (4127 instances with fill), slack slow setup
 +0.445 / fast hold +0.094 ns, GLS 0 errors; the four layout faults on copies: the 0.155 um Metal1 rectangle gave
 1 violation (M1.a), its 0.160 um twin clean, the CDL without one nand2 instance FAIL (galop_ctrl NoMatch, net
-mismatches), the same instance moved PASS (history: commit 5f8c2a0, `make digital`; not re-run).
+mismatches), the same instance moved PASS (history: commit db5ff3d, `make digital`; not re-run).
 After global route (CI, this build's check record `digital:grt`): worst slack <!--fig check digital:grt-->+0.0915<!--/fig--> ns. The table below is session 3's run (older SDC), kept for its history.
 
 ## Results (this machine, `make digital` with GALOP_JOBS=2: 65 % utilisation, place density 0.75, decap-free fill)
