@@ -4,20 +4,10 @@
 # copy: build/digital/orfs/results/ihp-sg13g2/galop_ctrl/base/6_final.gds build/digital/signoff/galop_ctrl_lvs_full.cdl
 # run: {py} {fault} {copy}
 # expect: lvs fail build/digital/fault/galop_ctrl.gds build/digital/fault/galop_ctrl.cdl
-import shutil
 import sys
 from pathlib import Path
 
-from galop import GalopError
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
-from digital_block import drop_instance  # noqa: E402
+from digital_block import main  # noqa: E402
 
-c = Path(sys.argv[1])
-d = c / "build/digital/fault"
-d.mkdir(parents=True, exist_ok=True)
-shutil.copyfile(c / "build/digital/orfs/results/ihp-sg13g2/galop_ctrl/base/6_final.gds", d / "galop_ctrl.gds")
-shutil.copyfile(c / "build/digital/signoff/galop_ctrl_lvs_full.cdl", d / "galop_ctrl.cdl")
-try:
-    print(drop_instance(d / "galop_ctrl.cdl"))
-except GalopError as e:
-    sys.exit(f"error: {e}")
+sys.exit(main(sys.argv, "drop_instance"))

@@ -8,13 +8,7 @@
 import sys
 from pathlib import Path
 
-from galop import GalopError
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
-from digital_block import m1_box  # noqa: E402
+from digital_block import main  # noqa: E402
 
-c = Path(sys.argv[1])
-try:
-    what = m1_box(c / "build/digital/orfs/results/ihp-sg13g2/galop_ctrl/base/6_final.gds", c / "build/digital/fault/galop_ctrl.gds", 155, 600)
-except GalopError as e:
-    sys.exit(f"error: {e}")
-print(f"drew {what}")
+sys.exit(main(sys.argv, "m1_box", 155, 600))

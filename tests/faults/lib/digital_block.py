@@ -71,3 +71,29 @@ def move_instance(cdl: Path, cell: str = "sg13g2_nand2_1") -> str:
     moved = lines[i].split()[0]
     cdl.write_text("\n".join(lines[:i] + lines[j:end] + lines[i:j] + lines[end:]) + "\n")
     return f"instance {moved} ({cell}) moved to the end of galop_ctrl"
+
+
+GDS = "build/digital/orfs/results/ihp-sg13g2/galop_ctrl/base/6_final.gds"
+CDL = "build/digital/signoff/galop_ctrl_lvs_full.cdl"
+FAULT = "build/digital/fault"
+
+
+def main(argv: list, what: str, *args) -> int:
+    """A digital_* fault file's body: argv[1] is the copy; `what` is m1_box (args w_nm, h_nm: the damaged GDS
+    written to FAULT/galop_ctrl.gds) or drop_instance / move_instance (the GDS and the CDL copied to FAULT/, the
+    CDL damaged). Prints what was done; a misfit is a one-line error and exit 2."""
+    import shutil
+    c = Path(argv[1])
+    d = c / FAULT
+    d.mkdir(parents=True, exist_ok=True)
+    try:
+        if what == "m1_box":
+            print("drew " + m1_box(c / GDS, d / "galop_ctrl.gds", *args))
+        else:
+            shutil.copyfile(c / GDS, d / "galop_ctrl.gds")
+            shutil.copyfile(c / CDL, d / "galop_ctrl.cdl")
+            print({"drop_instance": drop_instance, "move_instance": move_instance}[what](d / "galop_ctrl.cdl"))
+    except GalopError as e:
+        print(f"error: {e}")
+        return 2
+    return 0
