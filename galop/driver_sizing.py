@@ -119,7 +119,11 @@ def legs() -> list:
         wn = 2 * R_N * K_SAT * (x - prev) / RL
         prev = x
         wn, wp = _q(wn), _q(wn * PN_RATIO)
-        out.append(dict(k=g, wn=wn, wp=wp, ngn=_fingers(wn), ngp=_fingers(wp)))
+        ngn, ngp = _fingers(wn), _fingers(wp)
+        # each finger is its own drawn stack (cells/driver/layout.py): finger widths on the 0.01 um grid,
+        # the leg's width their sum (moves a leg by < 0.01 um per finger)
+        wfn, wfp = _q(wn / ngn), _q(wp / ngp)
+        out.append(dict(k=g, wn=round(wfn * ngn, 2), wp=round(wfp * ngp, 2), ngn=ngn, ngp=ngp, wfn=wfn, wfp=wfp))
     return out
 
 
@@ -148,8 +152,16 @@ def pre_driver() -> dict:
     )
 
 
+#: drawn source/drain diffusion per final-stage device (um along the channel; cells/driver/layout.py S_MID and
+#: S_X): a contacted strip of 0.38 um is shared by two stacks, the uncontacted stack node (0.25 um, Gat.b1)
+#: by the two devices of one stack. The simulation view gives the model these areas (its ng=1 default is
+#: 0.34 um a side).
+SD_STRIP = 0.19
+SD_NODE = 0.125
+
+
 def sizes() -> dict:
-    return dict(legs=legs(), pre=pre_driver(), l=L)
+    return dict(legs=legs(), pre=pre_driver(), l=L, sd_strip=SD_STRIP, sd_node=SD_NODE)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,12 @@ with sim=False). run_lvs.py exits 0 even on a mismatch and can print UNKNOWN whe
   * the runner's summary says `| Status | PASS |` (UNKNOWN, FAIL or no summary at all: FAIL);
   * the KLayout log says "Congratulations! Netlists match." and not "Netlists don't match";
   * the .lvsdb cross reference lists every circuit, net, device and pin pair as Match (a MatchWithWarning,
-    i.e. a size/parameter mismatch, is a FAIL, as is any parameter/property warning in the log);
+    i.e. a size/parameter mismatch, is a FAIL, as is any parameter/property warning in the log). One
+    exception, for nets only: KLayout marks a net pair MatchWithWarning when the comparison had to pair
+    symmetric nets by choice (ambiguous nets: the internal nodes of identical stacks in parallel, e.g. the
+    driver's single-diffusion leg stacks, whose nodes carry no label). Such a pair, with both sides present,
+    is counted and printed, not failed: the netlists are isomorphic either way, and every device pair
+    (sizes), pin pair and circuit pair must still be an exact Match;
   * the device counts agree: in every paired circuit the extracted layout circuit holds as many devices
     as the schematic circuit (after the deck's combination), the totals agree, and both are non-zero
     (an empty layout netlist can pass, IHP-Open-PDK #1197; a schematic read with no devices as well).
@@ -76,6 +81,7 @@ def parse_lvsdb(path: Path) -> dict:
         raise GalopError(f"{path}: empty cross reference in the LVS database (the comparison did not run); {_FIX}")
     ok = kdb.NetlistCrossReference.Match
     bad = []
+    ambiguous = []
     nl = ns = 0
     per = []
     for cp in pairs:
@@ -93,10 +99,14 @@ def parse_lvsdb(path: Path) -> dict:
                 if pp.status() != ok:
                     x, y = pp.first(), pp.second()
                     nm = "/".join((v.expanded_name() if v is not None else "-") for v in (x, y))
+                    if (kind == "net" and pp.status() == kdb.NetlistCrossReference.MatchWithWarning
+                            and x is not None and y is not None):
+                        ambiguous.append(nm)       # see the docstring: symmetric nets, paired by choice
+                        continue
                     bad.append(f"{kind} {nm} {pp.status()}")
     if nl + ns == 0 and not any(p[2] or p[3] for p in per):
         raise GalopError(f"{path}: empty cross reference in the LVS database (no device on either side); {_FIX}")
-    return {"bad": bad, "devices": (nl, ns), "per_circuit": per,
+    return {"bad": bad, "ambiguous": ambiguous, "devices": (nl, ns), "per_circuit": per,
             "netlist_devices": (sum(p[2] for p in per), sum(p[3] for p in per))}
 
 
@@ -163,7 +173,8 @@ def run(gds: Path, cdl: Path = None, topcell: str = None, run_dir: Path = None) 
     ok, why = verdict(log, res)
     dl, ds = res["netlist_devices"]
     return {"ok": ok, "why": why, "status": run_status(log), "schematic_devices": ds, "cdl_device_lines": ndev,
-            "layout_devices": dl, "bad": res["bad"], "run_dir": run_dir, "lvsdb": db_path}
+            "layout_devices": dl, "bad": res["bad"], "ambiguous": res.get("ambiguous", []), "run_dir": run_dir,
+            "lvsdb": db_path}
 
 
 def main(argv=None):
@@ -192,8 +203,9 @@ def main(argv=None):
             continue
         status = "PASS" if r["ok"] else "FAIL"
         detail = "" if r["ok"] else "; " + "; ".join(r["why"][:6])
+        amb = f"; {len(r['ambiguous'])} ambiguous net pairs (symmetric stacks)" if r["ambiguous"] else ""
         print(f"lvs: {g}: {status} (runner {r['status']}; devices layout {r['layout_devices']}, "
-              f"schematic {r['schematic_devices']}, CDL lines {r['cdl_device_lines']}){detail} "
+              f"schematic {r['schematic_devices']}, CDL lines {r['cdl_device_lines']}{amb}){detail} "
               f"[batch {time.time() - t0:.0f} s]", flush=True)
         ok = r["ok"] != a.expect_fail
         records.check(name, ok, measured=r["layout_devices"],

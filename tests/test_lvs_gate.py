@@ -233,3 +233,76 @@ def test_run_path_missing_or_unreadable_db_is_an_error_never_a_caught_fault(fake
     # and a matching case is a planted fault NOT caught
     assert go(LOG_PASS, make_lvsdb(tmp / "good.lvsdb"), "--expect-fail") == 1
     assert "planted fault NOT caught" in capsys.readouterr().out
+
+
+def make_stacks_lvsdb(path, lay=((1.0, 1.0), (1.0, 1.0)), sch=((1.0, 1.0), (1.0, 1.0))):
+    """Identical series stacks in parallel (the driver's single-diffusion legs): each stack one diffusion
+    crossed by two gates (ga at the `a` end, gb at the `b` end), its middle node uncontacted and unlabelled;
+    all `a` ends on one metal bar, all `b` ends on another, the gates on two more. Widths (um) per stack:
+    (device at a, device at b); a stepped diffusion draws two widths."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("TOP")
+    diff, poly, metal = ly.layer(1, 0), ly.layer(2, 0), ly.layer(3, 0)
+    n = len(lay)
+    for i, (wa, wb) in enumerate(lay):
+        x = i * 6000
+        ha, hb = int(round(wa * 1000)), int(round(wb * 1000))
+        top.shapes(diff).insert(kdb.Box(x, 0, x + 1700, ha))
+        top.shapes(diff).insert(kdb.Box(x + 1700, 0, x + 3400, hb))
+        for gx, net_y in ((x + 1000, -2000), (x + 2200, 4000)):
+            top.shapes(poly).insert(kdb.Box(gx, net_y if net_y < 0 else -300, gx + 200,
+                                            max(ha, hb) + 300 if net_y < 0 else net_y))
+        top.shapes(metal).insert(kdb.Box(x + 200, -1000, x + 400, 200))           # a end down to bar a
+        top.shapes(metal).insert(kdb.Box(x + 3000, 200, x + 3200, 3000))          # b end up to bar b
+    top.shapes(metal).insert(kdb.Box(200, -1000, (n - 1) * 6000 + 400, -800))
+    top.shapes(metal).insert(kdb.Box(3000, 2800, (n - 1) * 6000 + 3200, 3000))
+    top.shapes(poly).insert(kdb.Box(1000, -2000, (n - 1) * 6000 + 1200, -1800))    # gate bar ga
+    top.shapes(poly).insert(kdb.Box(2200, 3800, (n - 1) * 6000 + 2400, 4000))      # gate bar gb
+    db = kdb.LayoutVsSchematic(kdb.RecursiveShapeIterator(ly, top, []))
+    rd, rp, rm = db.make_layer(diff, "diff"), db.make_layer(poly, "poly"), db.make_layer(metal, "metal")
+    gate, sd = rd & rp, rd - rp
+    db.register(gate, "gate")
+    db.register(sd, "sd")
+    db.extract_devices(kdb.DeviceExtractorMOS3Transistor("NMOS"), {"SD": sd, "G": gate, "P": rp})
+    db.connect(sd)
+    db.connect(rp)
+    db.connect(rm)
+    db.connect(sd, rm)
+    db.extract_netlist()
+    ref = kdb.Netlist()
+    dc = kdb.DeviceClassMOS3Transistor()
+    dc.name = "NMOS"
+    ref.add(dc)
+    c = kdb.Circuit()
+    c.name = "TOP"
+    ref.add(c)
+    a, b, ga, gb = (c.create_net(k) for k in ("a", "b", "ga", "gb"))
+    for i, (wa, wb) in enumerate(sch):
+        x = c.create_net(f"x{i}")
+        for nm, w, g, s_, d_ in ((f"MA{i}", wa, ga, a, x), (f"MB{i}", wb, gb, x, b)):
+            dev = c.create_device(dc, nm)
+            dev.set_parameter("W", w)
+            dev.set_parameter("L", 0.2)
+            dev.connect_terminal("S", s_)
+            dev.connect_terminal("G", g)
+            dev.connect_terminal("D", d_)
+    db.reference = ref
+    db.compare(kdb.NetlistComparer())
+    db.write(str(path))
+    return Path(path)
+
+
+def test_ambiguous_stack_nodes_pass_but_sizes_still_fail(tmp_path):
+    """Parallel identical stacks leave their unlabelled middle nodes ambiguous (net pairs MatchWithWarning):
+    counted, not failed. A stack drawn with one device at half width still FAILS (device pair), and so does
+    a stack too few."""
+    res = lvs.parse_lvsdb(make_stacks_lvsdb(tmp_path / "s.lvsdb"))
+    assert len(res["ambiguous"]) == 2 and res["bad"] == []
+    assert lvs.verdict(LOG_PASS, res) == (True, [])
+    res = lvs.parse_lvsdb(make_stacks_lvsdb(tmp_path / "h.lvsdb", lay=((1.0, 1.0), (1.0, 0.5))))
+    ok, why = lvs.verdict(LOG_PASS, res)
+    assert not ok and any(w.startswith("device ") for w in why)
+    res = lvs.parse_lvsdb(make_stacks_lvsdb(tmp_path / "c.lvsdb", lay=((1.0, 1.0),)))
+    ok, why = lvs.verdict(LOG_PASS, res)
+    assert not ok

@@ -108,15 +108,34 @@ DANT_{{ n }} vss {{ n }} dantenna w=0.78u l=0.78u
 {{ X }}MP{{ st.k }} {{ st.y }} {{ st.a }} vdd vdd sg13_lv_pmos w={{ st.wp }}u l={{ q.l }}u ng={{ st.ngp }} m=1
 {{ X }}MN{{ st.k }} {{ st.y }} {{ st.a }} vss vss sg13_lv_nmos w={{ st.wn }}u l={{ q.l }}u ng={{ st.ngn }} m=1
 {%- endfor %}
-* --- final stage: legs (enable device at the output, signal device at the rail)
+* --- final stage: legs (enable device at the output, signal device at the rail). Each leg is drawn as
+* ng single-diffusion stacks (cells/driver/layout.py: the enable and signal gates share one Activ, no
+* contact on the stack node), so each finger pair is its own series stack with its own internal node
+* xp<k>_<i> / xn<k>_<i>; the device list says so (w = the finger width, ng = 1), or LVS could not match.
+* Simulation view: the drawn source/drain areas (the model's ng=1 default, 0.34 um of diffusion per side,
+* would triple the stack node's junction): a shared contacted strip gives each device half of it
+* (galop/driver_sizing.py SD_STRIP), the uncontacted stack node half of its width (SD_NODE).
+{%- macro sd(w, kind) -%}
+{%- if X -%}
+{%- set a = s.sd_strip * w %}{%- set b = s.sd_node * w %}
+{%- if kind == 'e' %} ad={{ '%.4g' % a }}p pd={{ '%.4g' % (2 * s.sd_strip) }}u as={{ '%.4g' % b }}p ps={{ '%.4g' % (2 * s.sd_node) }}u
+{%- else %} ad={{ '%.4g' % b }}p pd={{ '%.4g' % (2 * s.sd_node) }}u as={{ '%.4g' % a }}p ps={{ '%.4g' % (2 * s.sd_strip) }}u
+{%- endif %}
+{%- endif -%}
+{%- endmacro %}
 {%- for d in s.legs %}
 {%- set k = d.k %}
-{%- set xp = 'xp%d' % k %}
 {%- set en = 'vdd' if k == 0 else 'en%d' % k %}
 {%- set enb = 'enb%d' % k %}
-{{ X }}MPE{{ k }} out {{ enb }} {{ xp }} vddo sg13_lv_pmos w={{ d.wp }}u l={{ s.l }}u ng={{ d.ngp }} m=1
-{{ X }}MPS{{ k }} {{ xp }} pi vddo vddo sg13_lv_pmos w={{ d.wp }}u l={{ s.l }}u ng={{ d.ngp }} m=1
-{{ X }}MNE{{ k }} out {{ en }} xn{{ k }} vss sg13_lv_nmos w={{ d.wn }}u l={{ s.l }}u ng={{ d.ngn }} m=1
-{{ X }}MNS{{ k }} xn{{ k }} pi vss vss sg13_lv_nmos w={{ d.wn }}u l={{ s.l }}u ng={{ d.ngn }} m=1
+{%- for i in range(d.ngp) %}
+{%- set xp = 'xp%d_%d' % (k, i) %}
+{{ X }}MPE{{ k }}_{{ i }} out {{ enb }} {{ xp }} vddo sg13_lv_pmos w={{ d.wfp }}u l={{ s.l }}u ng=1 m=1{{ sd(d.wfp, 'e') }}
+{{ X }}MPS{{ k }}_{{ i }} {{ xp }} pi vddo vddo sg13_lv_pmos w={{ d.wfp }}u l={{ s.l }}u ng=1 m=1{{ sd(d.wfp, 's') }}
+{%- endfor %}
+{%- for i in range(d.ngn) %}
+{%- set xn = 'xn%d_%d' % (k, i) %}
+{{ X }}MNE{{ k }}_{{ i }} out {{ en }} {{ xn }} vss sg13_lv_nmos w={{ d.wfn }}u l={{ s.l }}u ng=1 m=1{{ sd(d.wfn, 'e') }}
+{{ X }}MNS{{ k }}_{{ i }} {{ xn }} pi vss vss sg13_lv_nmos w={{ d.wfn }}u l={{ s.l }}u ng=1 m=1{{ sd(d.wfn, 's') }}
+{%- endfor %}
 {%- endfor %}
 .ends {{ name }}

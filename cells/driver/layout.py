@@ -40,9 +40,6 @@ from galop.layout.kit import R  # noqa: E402
 NAME = "galop_driver"
 LOGIC = "galop_driver_logic"
 OUTC = "galop_driver_out"
-HEAVY = ("vss", "out", "vddo")       # nets of the final stage's current path, strapped on Metal5
-STRAP_MIN_W = 2000                   # nm
-COL_KEEP = 800                       # nm: no via stack within this of a Metal4 column (stack.py's)
 PRE_DEV = r"M[NP]\d+[AB]?"           # pre-driver devices (template top level: MP1A, MN1B, MP2, MN3, ...)
 
 
@@ -100,7 +97,7 @@ def flatten(text: str, top: str = NAME):
 def split_text(text: str) -> str:
     """The drawn hierarchy: top = logic cell + output cell, as CDL text for galop.layout.stack."""
     devs, ports = flatten(text)
-    out = [d for d in devs if d[1][3] == "vddo" or re.fullmatch(r"M[NP][ES]\d+", d[0])]
+    out = [d for d in devs if d[1][3] == "vddo" or re.fullmatch(r"M[NP][ES]\d+_\d+", d[0])]
     logic = [d for d in devs if d not in out]
     nets_o = {n for d in out for n in d[1]}
     nets_l = {n for d in logic for n in d[1]}
@@ -110,7 +107,8 @@ def split_text(text: str) -> str:
     p_out = ["vss", "pi"] + [n for n in en if not n.startswith("enb")] + ["out"] + \
         [n for n in en if n.startswith("enb")] + ["vddo"] + sorted(shared - set(en) - {"vss", "pi"})
     p_out = list(dict.fromkeys(p_out))
-    p_log = [p for p in ports if p in nets_l] + sorted(shared - set(ports))
+    # pi first among the shared nets: its Metal4 column is then the nearest to the final stage
+    p_log = [p for p in ports if p in nets_l] + sorted(shared - set(ports), key=lambda n: (n != "pi", n))
     missing = (nets_o | nets_l) & set(ports) - set(p_out) - set(p_log)
     if missing:
         raise GalopError(f"cells/driver/layout.py: ports {missing} lost in the split")
@@ -121,117 +119,6 @@ def split_text(text: str) -> str:
     t += [f".subckt {NAME} {' '.join(ports)}", f"XL {' '.join(p_log)} {LOGIC}", f"XO {' '.join(p_out)} {OUTC}",
           f".ends {NAME}"]
     return "\n".join(t) + "\n"
-
-
-def _via2_xs(design, y):
-    """x centres of the Via2 cuts on the track at y (the stubs that land there)."""
-    from laygo2.object.physical import Rect
-    xs = []
-    for _, e in design.items():
-        if isinstance(e, Rect) and e.layer[0] == "Via2":
-            (x0, y0), (x1, y1) = e.xy.tolist()
-            if (y0 + y1) // 2 == y:
-                xs.append((x0 + x1) // 2)
-    return sorted(xs)
-
-
-def straps(design, info, cols_x):
-    """Metal5 straps of the heavy nets over the output cell's channel, via stacks at the stubs."""
-    ty = info["tracks"]
-    x0, _, x1, _ = info["box"]
-    ys = sorted(ty[n] for n in HEAVY)
-    res = {}
-    for i, n in enumerate(HEAVY):
-        y = ty[n]
-        lo = (ys[i - 1] + y) // 2 + 300 if i > 0 else y - 2200
-        hi = (ys[i + 1] + y) // 2 - 300 if i < len(HEAVY) - 1 else y + 2200
-        lo, hi = 10 * (lo // 10), 10 * (hi // 10)
-        if hi - lo < STRAP_MIN_W:
-            raise GalopError(f"cells/driver/layout.py: Metal5 strap of {n} only {(hi - lo) / 1e3:.2f} um wide; "
-                             "space the heavy tracks further apart")
-        box(design, "Metal5", x0, lo, x1, hi)
-        xs = [x for x in _via2_xs(design, y) if all(abs(x - c) > COL_KEEP for c in cols_x)]
-        if not xs:
-            raise GalopError(f"cells/driver/layout.py: no stub of {n} free of the Metal4 columns")
-        # Via3 + Via4 at every stub; stubs closer than a Metal4 pad pitch share one Metal4 bar (M4.b)
-        groups = [[xs[0]]]
-        for x in xs[1:]:
-            if x - groups[-1][-1] < 380 + R["mx_space"]:
-                groups[-1].append(x)
-            else:
-                groups.append([x])
-        for g in groups:
-            for x in g:
-                for v in (3, 4):
-                    draw.cbox(design, f"Via{v}", x, y, R["via"], R["via"])
-            box(design, "Metal4", g[0] - 190, y - 190, g[-1] + 190, y + 190)
-        draw.label(design, "Metal5", n, x0, lo, x0 + 2000, hi)
-        res[n] = dict(width_um=(hi - lo) / 1e3, vias=len(xs))
-    return res
-
-
-def leg_wiring(design, devs):
-    """Low-resistance wiring inside each final-stage leg (output cell). The row compiler reaches every
-    source/drain strip with one Via1 and one Via2 at its channel end; extracted, that put about 80 ohm in
-    series with the base leg (Magic's via 9 ohm/cut, contact 17 ohm) and cut every setting's drive by
-    13-15 %. Here every strip gets a Metal2 rail over its whole length with Via1 cuts every 0.41 um,
-    and each leg gets three horizontal Metal3 bars over its fingers (rail, stack node, out) with Via2
-    cuts wherever a rail of the same net crosses its bar: the stack node (xn_k/xp_k) is joined inside the
-    leg and the leg's out/rail strips are tied together before their stubs reach the tracks."""
-    from laygo2.object.physical import Instance
-    from galop.layout import templates
-    nets = {n: nn for n, nn, _ in devs}
-    legs = {}
-    for _, e in list(design.items()):
-        if not isinstance(e, Instance) or e.cellname not in ("nmos", "pmos"):
-            continue
-        dev = e.name.rsplit("_", 1)[0]
-        m = re.fullmatch(r"M([NP])[ES](\d+)", dev)
-        if not m:
-            continue
-        pins = templates.mos_pins(e.params, e.cellname)
-        sd = [pins[k] for k in sorted((k for k in pins if k.startswith("sd")), key=lambda q: int(q[2:]))]
-        d_, _, s_, _ = nets[dev]
-        ox, oy = (int(v) for v in e.xy)
-        strips = []
-        for i, p in enumerate(sd):
-            (px0, py0), (px1, py1) = p.xy.tolist()
-            cx = ox + (px0 + px1) // 2
-            y0, y1 = oy + py0, oy + py1
-            box(design, "Metal1", cx - 105, y0, cx + 105, y1)            # strip widened to 0.21 for Via1
-            box(design, "Metal2", cx - 100, y0, cx + 100, y1)            # rail, joins the stub at the top
-            top_free = y1 - 145 - 95 - R["via_space"]                    # below the compiler's Via1
-            y = -(-(y0 + 60 + 95) // 10) * 10       # centres on 10 nm (cbox rounds), pitch 0.42
-            while y + 95 <= top_free:
-                draw.cbox(design, "Via1", cx, y, R["via"], R["via"])
-                y += 420
-            strips.append((s_ if i % 2 == 0 else d_, cx, y0, y1))
-        legs.setdefault((m.group(1), m.group(2)), []).extend(strips)
-    nbars = 0
-    for (kind, k), strips in legs.items():
-        y0 = max(s[2] for s in strips) + 60
-        y1 = min(s[3] for s in strips) - 10          # the rail continues into the stub above the strip
-        rail = "vss" if kind == "N" else "vddo"
-        stacknode = f"x{kind.lower()}{k}"
-        order = [rail, stacknode, "out"]
-        bw = (y1 - y0 - 2 * R["mx_space"]) // 3 // 10 * 10
-        if bw < R["via"] + 30:
-            continue             # fingers too short for the bars (counted: build() requires all 16)
-        nv = max(1, (bw - 30 + R["via_space"]) // 420)
-        for j, net in enumerate(order):
-            xs = [s[1] for s in strips if s[0] == net]
-            if not xs:
-                continue
-            b0 = y0 + j * (bw + R["mx_space"])
-            ext = max(150, (-(-R["mx_area"] // bw) - (max(xs) - min(xs))) // 20 * 10 + 20)   # M3.d area, 10 nm
-            box(design, "Metal3", min(xs) - ext, b0, max(xs) + ext, b0 + bw)
-            span = nv * 420 - R["via_space"]
-            c0 = 10 * ((b0 + (bw - span) // 2 + R["via"] // 2) // 10)
-            for x in xs:
-                for v in range(nv):
-                    draw.cbox(design, "Via2", x, c0 + v * 420, R["via"], R["via"])
-        nbars += 1
-    return nbars
 
 
 def diodes(text: str):
@@ -329,7 +216,10 @@ def _cached_order(sub) -> None:
     import hashlib
     import json
     from galop.layout import rowcell
-    key = (repr(sub), (), (), 8, ())
+    # rowcell.order_units' own cache key (sub, quiet, restarts, joined) as build_compact() asks for it. It was
+    # a 5-tuple here that order_units never asks for: the cache missed, build_compact searched its own order
+    # (8 restarts, ~100 s per draw) and the pre-driver was NOT at the row's left end (found 17 Dec, issue 28)
+    key = (repr(sub), (), 8, ())
     recipe = "order_units restarts=0, then the pre-driver moved to the left end (v3)"
     f = BUILD / "layout_order" / (hashlib.sha256((repr(key) + recipe).encode()).hexdigest()[:16] + ".json")
     if key in rowcell._ORDER_CACHE:
@@ -381,16 +271,9 @@ def logic_compact(drawn: str, opts: dict) -> dict:
 
 def build(text: str, path: Path):
     drawn = split_text(text)
-    opts = {}
+    opts = {OUTC: dict(builder=out_cell)}
     opts[LOGIC] = logic_compact(drawn, opts)
     d, designs, info = stack.build(drawn, NAME, order=lambda i: (i[0] != "XL",), cell_opts=opts)
-    oinfo = info["infos"][OUTC]
-    # the output cell sits above the logic cell; stack's columns are at absolute x (cell left edges at 0)
-    cols = [c - (-oinfo["box"][0]) for c in info["columns"].values()]
-    st = straps(designs[OUTC], oinfo, cols)
-    nb = leg_wiring(designs[OUTC], flatten(text)[0])
-    if nb != 16:
-        raise GalopError(f"cells/driver/layout.py: only {nb} of 16 legs got their Metal3 bars")
     ly = None
     cells = {}
     for s, sd in designs.items():
@@ -401,7 +284,7 @@ def build(text: str, path: Path):
     export.write_gds(ly, topc, path)
     Path(path).with_suffix(".cdl").write_text(text)
     bb = topc.bbox()                 # with the antenna diodes left of the stack
-    return dict(info, straps=st, antenna_diodes=nd, width=max(info["width"], bb.width()))
+    return dict(info, antenna_diodes=nd, width=max(info["width"], bb.width()))
 
 
 def main(argv=None):
@@ -414,10 +297,308 @@ def main(argv=None):
     except GalopError as e:
         print(f"error: {e}")
         return 1
-    s = ", ".join(f"{n} {v['width_um']:.2f} um / {v['vias']} via stacks" for n, v in info["straps"].items())
     print(f"layout: {NAME} -> {a.out} ({info['width'] / 1000:.1f} x {info['height'] / 1000:.1f} um, "
-          f"{len(info['columns'])} Metal4 columns; Metal5 straps: {s}; {info['antenna_diodes']} antenna diodes)")
+          f"{len(info['columns'])} Metal4 columns; {info['antenna_diodes']} antenna diodes)")
     return 0
+
+
+
+# --- the final stage, drawn here (issue 28): single-diffusion stacks in a compact two-row block ----------
+# Local rule values (nm), kit deck names: a contacted strip keeps 0.11 um from the gates on each side of its
+# 0.16 um contacts (Cnt.f) with 0.07 um of Activ at a free end (Cnt.c); the stack node between the two gates
+# of a stack carries no contact and is Gat.b1 (0.25 um, GatPoly space on Activ) wide; fingers end 0.18 um
+# past the Activ (Gat.c) and 0.18 um short of the other gate's poly bar (Gat.b).
+S_END = 340            # Activ edge -> first gate (0.07 + 0.16 + 0.11)
+S_MID = 380            # contacted strip between two gates
+S_X = 250              # stack node (Gat.b1)
+ENDCAP = 180           # Gat.c
+PBAR = 300             # poly bar (0.16 contact + 2 x 0.07, Cnt.d)
+PBAR_Y = ENDCAP + 180  # Activ edge -> poly bar (endcap + Gat.b)
+TAP_W = 360
+TAP_GAP = 600          # leg Activ -> tap Activ (pSD 0.18 around the P+ legs, the p+ tap's own pSD)
+LEG_GAP = 300          # leg islands (Act.b 0.21; strips' Metal1 0.18 apart)
+V_PITCH = 420          # a single via column (Vn.b 0.22)
+VA_PITCH = 500         # a via array (Vn.b1 0.29)
+WIDE_SP = 300          # wide metal space (Mn.e 0.24, M1.e 0.22)
+TRK_W, TRK_PITCH = 200, 630   # the enable tracks (grids.M3_H_COMPACT)
+PORT_W = 400           # port tracks of the stack assembler (its extensions are 0.2 um)
+
+
+def _leg_pairs(sub, kind):
+    """{leg: [(E device, S device), ...]} of one kind from the output cell's CDL (MPE<k>_<i>/MPS<k>_<i>)."""
+    legs = {}
+    devs = {v.name: v for v in sub.devs}
+    for v in sub.devs:
+        m = re.fullmatch(rf"M{kind}E(\d+)_(\d+)", v.name)
+        if not m:
+            continue
+        s = devs.get(f"M{kind}S{m.group(1)}_{m.group(2)}")
+        if s is None or s.nets[0] != v.nets[2] or v.nets[0] != "out":
+            raise GalopError(f"cells/driver/driver.sp.j2: {v.name} has no signal device in series "
+                             f"(M{kind}S{m.group(1)}_{m.group(2)} from its node {v.nets[2]} to the rail)")
+        if v.ng != 1 or s.ng != 1 or v.m != 1 or s.m != 1:
+            raise GalopError(f"cells/driver/driver.sp.j2: {v.name}: each drawn stack is one finger pair (ng=1 m=1)")
+        legs.setdefault(int(m.group(1)), []).append((v, s))
+    return dict(sorted(legs.items()))
+
+
+def _row(d, kind, legs, x_start, fy, rail, hmax):
+    """One row of stacks (local frame: Activ from y=0 up, the enable bars below, the signal bar above),
+    drawn through fy (local y -> global y). Per leg the elements run rail strip, signal gate, stack node,
+    enable gate, out strip, enable gate, node, signal gate, rail strip, ... (fingers mirrored, each strip
+    shared by two stacks). Returns dict(strips=[(net, cx, m0, m1)], ebar={net: (x0, x1)}, sbar, x0, x1)."""
+    def B(layer, x0, y0, x1, y1):
+        a, b = fy(y0), fy(y1)
+        box(d, layer, x0, min(a, b), x1, max(a, b))
+    c = R["cnt"]
+    strips, ebar, sg = [], {}, []
+    x = x_start
+    L = None
+    for k, pairs in legs.items():
+        el = [("strip", rail)]
+        net = rail
+        for i, (e, s) in enumerate(pairs):
+            g = [s, e] if i % 2 == 0 else [e, s]
+            el += [("gate", g[0]), ("node", None), ("gate", g[1])]
+            net = "out" if net == rail else rail
+            el.append(("strip", net))
+        # x extents and heights
+        eg = []
+        for j, (t, v) in enumerate(el):
+            if t == "strip":
+                w = S_END if j in (0, len(el) - 1) else S_MID
+                nb = [el[q][1].w for q in (j - 1, j + 1) if 0 <= q < len(el)]
+                B("Activ", x, 0, x + w, max(nb))
+                hc = min(nb)
+                cx = x + 150 if j == 0 else (x + w - 150 if j == len(el) - 1 else x + w // 2)
+                cx = 10 * round(cx / 10)
+                n = max(1, (hc - 140 + 180) // 340)
+                span = n * 340 - 180
+                cy0 = (hc - span) // 2
+                for q in range(n):
+                    B("Cont", cx - c // 2, cy0 + q * 340, cx + c // 2, cy0 + q * 340 + c)
+                m0, m1 = cy0 - 50, cy0 + span + 50
+                B("Metal1", cx - 105, m0, cx + 105, m1)
+                strips.append((v, cx, m0, m1))
+                x += w
+            elif t == "gate":
+                L = v.l
+                B("Activ", x, 0, x + v.l, v.w)
+                if v.name[2] == "S":
+                    B("GatPoly", x, -ENDCAP, x + v.l, hmax + PBAR_Y + PBAR)
+                    sg.append(x)
+                else:
+                    B("GatPoly", x, -PBAR_Y - PBAR, x + v.l, v.w + ENDCAP)
+                    eg.append(x)
+                x += v.l
+            else:
+                h0, h1 = el[j - 1][1].w, el[j + 1][1].w
+                B("Activ", x, 0, x + S_X // 2, h0)
+                B("Activ", x + S_X // 2, 0, x + S_X, h1)
+                x += S_X
+        en = pairs[0][0].nets[1]
+        bx0, bx1 = min(eg), max(eg) + L
+        if bx1 - bx0 < PBAR + 20:           # one finger: the bar is at least a contact pad wide (10 nm grid)
+            m = 10 * ((bx0 + bx1) // 20)
+            bx0, bx1 = m - PBAR // 2 - 10, m + PBAR // 2 + 10
+        ebar[en] = (bx0, bx1)
+        B("GatPoly", bx0, -PBAR_Y - PBAR, bx1, -PBAR_Y)
+        x += LEG_GAP
+    sb0 = hmax + PBAR_Y
+    B("GatPoly", min(sg), sb0, max(sg) + L, sb0 + PBAR)
+    return dict(strips=strips, ebar=ebar, sbar=(min(sg), max(sg) + L, sb0), x0=x_start, x1=x - LEG_GAP)
+
+
+def _poly_contacts(d, fy, x0, x1, yb):
+    """Contacts along a poly bar (local y yb..yb+PBAR) and the Metal1 over it."""
+    c = R["cnt"]
+    n = max(1, (x1 - x0 - 300) // 400 + 1)
+    span = (n - 1) * 400
+    cx0 = (x0 + x1) // 2 - span // 2
+    for j in range(n):
+        cx = 10 * round((cx0 + j * 400) / 10)
+        a, b = fy(yb + 70), fy(yb + 70 + c)
+        box(d, "Cont", cx - c // 2, min(a, b), cx + c // 2, max(a, b))
+
+
+def _vias(d, n, xs, y0, y1, pitch=V_PITCH):
+    """A column of Via<n> at each x in xs over y0..y1 (centres inside by the 0.05 um end enclosure)."""
+    v = R["via"]
+    lo, hi = min(y0, y1) + 50 + v // 2, max(y0, y1) - 50 - v // 2
+    if hi < lo:
+        return 0
+    m = (hi - lo) // pitch + 1
+    off = (hi - lo - (m - 1) * pitch) // 2
+    for x in xs:
+        for j in range(m):
+            draw.cbox(d, f"Via{n}", x, lo + off + j * pitch, v, v)
+    return m * len(xs)
+
+
+def _via_array(d, n, x0, x1, y0, y1):
+    v = R["via"]
+    xs = list(range(10 * ((x0 + 50 + v // 2) // 10 + 1), x1 - 50 - v // 2, VA_PITCH))
+    return _vias(d, n, xs, y0, y1, VA_PITCH)
+
+
+def out_cell(sub, cellname=None):
+    """The final stage (galop_driver_out) as a compact two-row block (issue 28, docs/driver.md "Extracted
+    driver: cause and attempts"). Each leg finger pair is ONE Activ with two gates (rail strip - signal gate
+    - uncontacted stack node - enable gate - out strip, mirrored finger to finger), so no stack node has any
+    wiring. NMOS row below, PMOS row (own n-well on vddo) above, mirrored: the signal (pi) poly bars face
+    each other across a short Metal1/Metal2 pi bus in the middle, the enable bars face outwards to their
+    Metal3 tracks (en<k> below, enb<k> above). Over each row two Metal3 bars (rail outside, out inside)
+    take every strip's Metal2 rail by Via2; Metal4 plates over them (vss, vddo; one out plate over both out
+    bars and the pi bus) by Via3 arrays. Taps (p+ on vss, n+ on vddo) at both row ends (LU.a/b 20 um).
+    Ports (stack assembler): tracks to the cell's right edge (the Metal4 columns lie right of it); out and
+    vddo (this cell's own nets) also reach the left edge, where the assembler labels them."""
+    from laygo2.object.database import Design
+    from galop import driver_sizing as dz
+    if (S_MID / 2, S_X / 2) != (round(dz.SD_STRIP * 1000), round(dz.SD_NODE * 1000)):
+        raise GalopError("cells/driver/layout.py: S_MID/S_X and galop/driver_sizing.py SD_STRIP/SD_NODE disagree; "
+                         "the simulation view's diffusion areas must be the drawn ones")
+    d = Design(name=cellname or sub.name, libname="galop")
+    legs = {k: _leg_pairs(sub, k) for k in "NP"}
+    if not legs["N"] or not legs["P"]:
+        raise GalopError(f"cells/driver/driver.sp.j2: {sub.name} needs MNE<k>_<i>/MPE<k>_<i> stacks")
+    hN = max(max(e.w, s.w) for p in legs["N"].values() for e, s in p)
+    hP = max(max(e.w, s.w) for p in legs["P"].values() for e, s in p)
+    x_start = TAP_GAP + TAP_W + 600
+    # N row: local y = global y; P row mirrored about its Activ top edge YP (outer side up)
+    gap = 300                                           # between the two signal bars
+    YP = hN + PBAR_Y + PBAR + gap + PBAR + PBAR_Y + hP
+    fN = lambda y: y
+    fP = lambda y: YP - y
+    rN = _row(d, "N", legs["N"], x_start, fN, "vss", hN)
+    rP = _row(d, "P", legs["P"], x_start, fP, "vddo", hP)
+    X1 = max(rN["x1"], rP["x1"])
+    # taps at both ends of each row
+    taps = {}
+    for r, f, h, net, kind in ((rN, fN, hN, "vss", "p"), (rP, fP, hP, "vddo", "n")):
+        xs = [r["x0"] - TAP_GAP - TAP_W, r["x1"] + TAP_GAP]
+        tl = []
+        for tx in xs:
+            a, b = sorted((f(0), f(h)))
+            box(d, "Activ", tx, a, tx + TAP_W, b)
+            if kind == "p":
+                box(d, "pSD", tx - 100, a - 100, tx + TAP_W + 100, b + 100)
+            cx = tx + TAP_W // 2
+            n = max(1, (h - 140 + 180) // 340)
+            span = n * 340 - 180
+            cy0 = (h - span) // 2
+            for j in range(n):
+                p, q = sorted((f(cy0 + j * 340), f(cy0 + j * 340 + R["cnt"])))
+                box(d, "Cont", cx - 80, p, cx + 80, q)
+            m0, m1 = cy0 - 50, cy0 + span + 50
+            p, q = sorted((f(m0), f(m1)))
+            box(d, "Metal1", cx - 105, p, cx + 105, q)
+            tl.append((net, cx, m0, m1))
+        r["strips"] += tl
+        taps[net] = xs
+    XL = min(taps["vss"][0], taps["vddo"][0]) - 400
+    XR = max(taps["vss"][1], taps["vddo"][1]) + TAP_W + 400
+    # P row: pSD over the legs and their poly, n-well over the row and its taps
+    pa = fP(hP + PBAR_Y + PBAR) - 150       # half way between the two signal bars
+    pb = max(fP(hP + PBAR_Y + PBAR), fP(-PBAR_Y - PBAR)) + 300
+    box(d, "pSD", rP["x0"] - 180, pa, rP["x1"] + 180, pb)
+    nw0 = fP(hP) - 310 - 200
+    box(d, "NWell", taps["vddo"][0] - 400, nw0, taps["vddo"][1] + TAP_W + 400, fP(-PBAR_Y - PBAR) + 400)
+    if nw0 - hN < 310 + 100:
+        raise GalopError("cells/driver/layout.py: the n-well comes within NW.d of the NMOS row; widen the gap")
+    # Metal3 bars per row: rail (outer), out (inner); Metal2 rails on every strip reach their bar
+    bars = {}
+    for r, f, h, rail in ((rN, fN, hN, "vss"), (rP, fP, hP, "vddo")):
+        hmin = min(m1 for _, _, _, m1 in r["strips"])
+        r1 = max(700, min(hmin - 100, h // 2 - 150))
+        rb = (-PBAR_Y - PBAR, r1)
+        ob = (r1 + WIDE_SP, h + 250)
+        bars[rail] = (f, rb, ob)
+        for net, cx, m0, m1 in r["strips"]:
+            bar = ob if net == "out" else rb
+            top = max(m1, bar[1]) if net == "out" else m1
+            p, q = sorted((f(m0), f(top)))
+            box(d, "Metal2", cx - 100, p, cx + 100, q)
+            _vias(d, 1, [cx], f(m0), f(m1))
+            lo, hi = max(m0, bar[0]), min(top, bar[1])
+            if hi - lo < 300:
+                raise GalopError(f"cells/driver/layout.py: a {net} strip at x={cx} misses its Metal3 bar")
+            _vias(d, 2, [cx], f(lo), f(hi))
+        for bar, x0 in ((rb, XL if rail == "vddo" else XL), (ob, XL)):
+            p, q = sorted((f(bar[0]), f(bar[1])))
+            box(d, "Metal3", x0, p, XR, q)
+    # pi: Metal1 over both signal bars and between them, Metal2 over it, contacts along both bars
+    sx0 = min(rN["sbar"][0], rP["sbar"][0])
+    sx1 = max(rN["sbar"][1], rP["sbar"][1])
+    _poly_contacts(d, fN, rN["sbar"][0], rN["sbar"][1], rN["sbar"][2])
+    _poly_contacts(d, fP, rP["sbar"][0], rP["sbar"][1], rP["sbar"][2])
+    y_pi0 = rN["sbar"][2] - 40
+    y_pi1 = fP(rP["sbar"][2]) + 40
+    box(d, "Metal1", sx0 - 200, y_pi0, sx1 + 200, y_pi1)
+    ob_n_top = fN(bars["vss"][2][1])
+    ob_p_bot = fP(bars["vddo"][2][1])
+    m2a, m2b = max(y_pi0, ob_n_top + WIDE_SP), min(y_pi1, ob_p_bot - WIDE_SP)
+    if m2b - m2a < 400:
+        raise GalopError("cells/driver/layout.py: no room for the pi bus between the out bars")
+    x_pi_end = XR + 1200
+    box(d, "Metal2", sx0, m2a, x_pi_end, m2b)
+    box(d, "Metal1", sx1, y_pi0, x_pi_end, y_pi1)
+    _via_array(d, 1, sx0, x_pi_end, m2a, m2b)
+    y_pi = 10 * ((m2a + m2b) // 20)
+    # the out plate (Metal3 and Metal4) spans both out bars and the pi bus; pi leaves right of it
+    fo_n, fo_p = bars["vss"][2], bars["vddo"][2]
+    o0, o1 = fN(fo_n[0]), fP(fo_p[0])
+    box(d, "Metal3", XL, o0, XR, o1)
+    box(d, "Metal3", XR + 300, y_pi - PORT_W // 2, x_pi_end, y_pi + PORT_W // 2)
+    _vias(d, 2, [x_pi_end - 300], y_pi - PORT_W // 2, y_pi + PORT_W // 2)
+    box(d, "Metal4", XL, o0, XR, o1)
+    _via_array(d, 3, XL, XR, o0, o1)
+    for rail in ("vss", "vddo"):
+        f, rb, _ = bars[rail]
+        p, q = sorted((f(rb[0]), f(rb[1])))
+        box(d, "Metal4", XL, p, XR, q)
+        _via_array(d, 3, XL, XR, p, q)
+    # enable bars: contacts, Metal1, Via1, a Metal2 drop to the track
+    tracks = {}
+    x_cell1 = x_pi_end
+    for r, f, side in ((rN, fN, -1), (rP, fP, 1)):
+        rail_bar = bars["vss" if side < 0 else "vddo"][1]
+        t0 = -PBAR_Y - PBAR - 700               # local y of the first track (below the rail bar's Metal4)
+        order = sorted(r["ebar"].items(), key=lambda kv: -kv[1][0])
+        for i, (en, (bx0, bx1)) in enumerate(order):
+            _poly_contacts(d, f, bx0, bx1, -PBAR_Y - PBAR)
+            p, q = sorted((f(-PBAR_Y - PBAR - 40), f(-PBAR_Y + 40)))
+            box(d, "Metal1", bx0 - 100, p, bx1 + 100, q)
+            cx = 10 * ((bx0 + bx1) // 20)
+            ty = t0 - i * TRK_PITCH
+            yv1 = f(-PBAR_Y - PBAR // 2)
+            draw.via(d, 1, cx, yv1, horizontal_below=True, horizontal_above=False)
+            p, q = sorted((yv1, f(ty)))
+            box(d, "Metal2", cx - 100, p - 145, cx + 100, q + 145)
+            draw.via(d, 2, cx, f(ty), horizontal_below=False, horizontal_above=True)
+            box(d, "Metal3", cx - 200, f(ty) - TRK_W // 2, x_cell1, f(ty) + TRK_W // 2)
+            tracks[en] = f(ty)
+    # taps' Metal2 reach the rail bars (done with the strips); port tracks
+    fN_, rbN, _ = bars["vss"]
+    tracks["vss"] = 10 * ((rbN[0] + rbN[1]) // 20)
+    box(d, "Metal3", XR, tracks["vss"] - PORT_W // 2, x_cell1, tracks["vss"] + PORT_W // 2)
+    fP_, rbP, _ = bars["vddo"]
+    tracks["vddo"] = 10 * ((fP(rbP[0]) + fP(rbP[1])) // 20)
+    tracks["out"] = 10 * ((o0 + o1) // 20)
+    tracks["pi"] = y_pi
+    missing = set(sub.ports) - set(tracks)
+    if missing:
+        raise GalopError(f"cells/driver/layout.py: ports {sorted(missing)} of {sub.name} not drawn")
+    ys = [v for v in tracks.values()]
+    y0 = min(ys) - 600
+    y1 = max(ys) + 600
+    for p in sub.ports:
+        draw.label(d, "Metal3", p, XL if p in ("out", "vddo") else x_cell1 - 400, tracks[p] - 100,
+                   (XL if p in ("out", "vddo") else x_cell1 - 400) + 400, tracks[p] + 100)
+    if x_cell1 - (XL - 100) > stack.COL_X0 - 1000:
+        raise GalopError(f"cells/driver/layout.py: the final stage is {(x_cell1 - XL) / 1e3:.1f} um wide and "
+                         "reaches the stack's Metal4 columns; fold the legs")
+    info = dict(tracks=tracks, box=(XL - 100, y0, x_cell1, y1), nets=list(tracks), rows=dict(N=rN, P=rP))
+    return d, info
 
 
 if __name__ == "__main__":

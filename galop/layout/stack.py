@@ -56,7 +56,9 @@ def parse_instances(text: str, top: str):
 def build(text: str, top: str, order=None, fold_to=None, compact=False, name_nets=False, tworow=False, cell_opts=None):
     """compact=True: build_compact (the line). fold_to: name of a subcell whose width sets the line's; any wider subcell is folded into bands
     of that width (rowcell.build_folded). cell_opts: {subcell: rowcell.build keyword options}, e.g. the driver's
-    logic cell drawn compact (cells/driver/layout.py logic_compact); design options only, no fault options."""
+    logic cell drawn compact (cells/driver/layout.py logic_compact); design options only, no fault options;
+    `builder`: another generator of the same interface, (Sub, **options) -> (Design, info with box and
+    tracks, each port track reaching the cell's right edge), e.g. the driver's final stage (out_cell)."""
     if compact:
         return build_compact(text, top, order=order, fold_to=fold_to, name_nets=name_nets, tworow=tworow)
     insts, ports = parse_instances(text, top)
@@ -70,7 +72,9 @@ def build(text: str, top: str, order=None, fold_to=None, compact=False, name_net
     ref_w = None
     for s in names:
         subs[s] = rowcell.parse_cdl(text, s)
-        designs[s], infos[s] = rowcell.build(subs[s], **cell_opts.get(s, {}))
+        opts = dict(cell_opts.get(s, {}))
+        builder = opts.pop("builder", rowcell.build)      # a cell drawn by its own generator (the driver's final stage)
+        designs[s], infos[s] = builder(subs[s], **opts)
         w = infos[s]["box"][2] - infos[s]["box"][0]
         if s == fold_to:
             ref_w = w
