@@ -139,7 +139,10 @@ def pre_driver() -> dict:
     for i in range(PRE_INV):                            # from the last inverter (drives pi) backwards
         w = w / r
         n = w / (1 + PN_PRE)
-        inv.append(dict(wn=_q(n), wp=_q(PN_PRE * n), ngn=_fingers(n), ngp=_fingers(PN_PRE * n)))
+        ngn, ngp = _fingers(n), _fingers(PN_PRE * n)
+        # totals a whole number of fingers on the 0.01 um grid (the last inverter is drawn finger by finger
+        # in the final-stage cell, cells/driver/layout.py)
+        inv.append(dict(wn=round(ngn * _q(n / ngn), 2), wp=round(ngp * _q(PN_PRE * n / ngp), 2), ngn=ngn, ngp=ngp))
     inv.reverse()
     for i, st in enumerate(inv):
         st.update(k=i + 2, a=f"p{i + 1}", y="pi" if i == len(inv) - 1 else f"p{i + 2}")

@@ -97,18 +97,19 @@ def flatten(text: str, top: str = NAME):
 def split_text(text: str) -> str:
     """The drawn hierarchy: top = logic cell + output cell, as CDL text for galop.layout.stack."""
     devs, ports = flatten(text)
-    out = [d for d in devs if d[1][3] == "vddo" or re.fullmatch(r"M[NP][ES]\d+_\d+", d[0])]
+    out = [d for d in devs if d[1][3] == "vddo" or re.fullmatch(r"M[NP][ES]\d+_\d+", d[0])
+           or (re.fullmatch(PRE_DEV, d[0]) and d[1][0] in ("pi", "p2"))]    # the last two inverters sit at the legs
     logic = [d for d in devs if d not in out]
     nets_o = {n for d in out for n in d[1]}
     nets_l = {n for d in logic for n in d[1]}
     shared = nets_o & nets_l
     # output cell port order: heavy tracks 9 apart so each Metal5 strap can be ~3.5 um wide
     en = sorted(n for n in shared if n.startswith("en")) + []
-    p_out = ["vss", "pi"] + [n for n in en if not n.startswith("enb")] + ["out"] + \
+    p_out = ["vss", "p1"] + [n for n in en if not n.startswith("enb")] + ["out"] + \
         [n for n in en if n.startswith("enb")] + ["vddo"] + sorted(shared - set(en) - {"vss", "pi"})
     p_out = list(dict.fromkeys(p_out))
-    # pi first among the shared nets: its Metal4 column is then the nearest to the final stage
-    p_log = [p for p in ports if p in nets_l] + sorted(shared - set(ports), key=lambda n: (n != "pi", n))
+    # p1 first among the shared nets: its Metal4 column is then the nearest to the final-stage cell
+    p_log = [p for p in ports if p in nets_l] + sorted(shared - set(ports), key=lambda n: (n != "p1", n))
     missing = (nets_o | nets_l) & set(ports) - set(p_out) - set(p_log)
     if missing:
         raise GalopError(f"cells/driver/layout.py: ports {missing} lost in the split")
@@ -241,7 +242,7 @@ def _cached_order(sub) -> None:
     f.write_text(json.dumps([v.name for v in seq]))
 
 
-def logic_compact(drawn: str, opts: dict) -> dict:
+def logic_compact(drawn: str, opts: dict, cx0: int = None) -> dict:
     """cell options of the logic cell drawn compact (rowcell.build_compact: each net's Metal3 track only over
     its own pins). With the full-width tracks of rowcell.build every logic net ran over the cell's 217 um:
     the pre-driver's p1 carried 111 fF, the NAND's series node 100 fF and p2 64 fF of Metal3 (Magic), and
@@ -250,7 +251,7 @@ def logic_compact(drawn: str, opts: dict) -> dict:
     x: a first pass gives them) and, for a port of the driver, to the cell's left edge, where stack.build
     labels it."""
     from galop.layout import rowcell
-    _, _, info = stack.build(drawn, NAME, order=lambda i: (i[0] != "XL",), cell_opts=opts)
+    _, _, info = stack.build(drawn, NAME, order=lambda i: (i[0] != "XL",), cell_opts=opts, col_x0=cx0)
     sub = rowcell.parse_cdl(drawn, LOGIC)
     _cached_order(sub)
     _, cinfo = rowcell.build(sub, compact=True)
@@ -269,11 +270,19 @@ def logic_compact(drawn: str, opts: dict) -> dict:
     return dict(compact=True, access=access)
 
 
+def col_x0(drawn: str) -> int:
+    """x of the first Metal4 column: stack.COL_X0, or right of the final-stage cell if that is wider."""
+    from galop.layout import rowcell
+    _, oi = out_cell(rowcell.parse_cdl(drawn, OUTC))
+    return max(stack.COL_X0, 10 * ((oi["box"][2] - oi["box"][0] + 1000) // 10))
+
+
 def build(text: str, path: Path):
     drawn = split_text(text)
     opts = {OUTC: dict(builder=out_cell)}
-    opts[LOGIC] = logic_compact(drawn, opts)
-    d, designs, info = stack.build(drawn, NAME, order=lambda i: (i[0] != "XL",), cell_opts=opts)
+    cx0 = col_x0(drawn)
+    opts[LOGIC] = logic_compact(drawn, opts, cx0)
+    d, designs, info = stack.build(drawn, NAME, order=lambda i: (i[0] != "XL",), cell_opts=opts, col_x0=cx0)
     ly = None
     cells = {}
     for s, sd in designs.items():
@@ -441,17 +450,75 @@ def _via_array(d, n, x0, x1, y0, y1):
     return _vias(d, n, xs, y0, y1, VA_PITCH)
 
 
+def _inv(d, v, x, fy, rail, hmax, drain="pi"):
+    """The pre-driver's last inverter device v (ng fingers, drain `pi`, gate at the outer poly bar like an
+    enable) in a row from x: strips alternate rail (source) and pi (drain). Returns (strips, gate bar, x_end)."""
+    def B(layer, x0, y0, x1, y1):
+        a, b = fy(y0), fy(y1)
+        box(d, layer, x0, min(a, b), x1, max(a, b))
+    c = R["cnt"]
+    wf = v.w // v.ng
+    if wf * v.ng != v.w:
+        raise GalopError(f"cells/driver/driver.sp.j2: {v.name} w={v.w / 1e3}u is no whole number of "
+                         f"{v.ng} fingers on the 1 nm grid (galop/driver_sizing.py pre_driver)")
+    strips, gs = [], []
+    for j in range(2 * v.ng + 1):
+        if j % 2 == 0:                                   # strip: source (rail) on even, drain (pi) on odd
+            w = S_END if j in (0, 2 * v.ng) else S_MID
+            B("Activ", x, 0, x + w, wf)
+            cx = 10 * round((x + 150 if j == 0 else (x + w - 150 if j == 2 * v.ng else x + w // 2)) / 10)
+            n = max(1, (wf - 140 + 180) // 340)
+            span = n * 340 - 180
+            cy0 = (wf - span) // 2
+            for q in range(n):
+                B("Cont", cx - c // 2, cy0 + q * 340, cx + c // 2, cy0 + q * 340 + c)
+            B("Metal1", cx - 105, cy0 - 50, cx + 105, cy0 + span + 50)
+            strips.append((rail if j % 4 == 0 else drain, cx, cy0 - 50, cy0 + span + 50))
+            x += w
+        else:
+            B("Activ", x, 0, x + v.l, wf)
+            B("GatPoly", x, -PBAR_Y - PBAR, x + v.l, wf + ENDCAP)
+            gs.append(x)
+            x += v.l
+    bar = (min(gs), max(gs) + v.l)
+    B("GatPoly", bar[0], -PBAR_Y - PBAR, bar[1], -PBAR_Y)
+    return strips, bar, x
+
+
+def _tap(d, f, tx, h, kind):
+    """A tap strip (Activ TAP_W x h, contacts, Metal1) at x tx; p+ (pSD) for the substrate, n+ in a well."""
+    a, b = sorted((f(0), f(h)))
+    box(d, "Activ", tx, a, tx + TAP_W, b)
+    if kind == "p":
+        box(d, "pSD", tx - 100, a - 100, tx + TAP_W + 100, b + 100)
+    cx = tx + TAP_W // 2
+    n = max(1, (h - 140 + 180) // 340)
+    span = n * 340 - 180
+    cy0 = (h - span) // 2
+    for j in range(n):
+        p, q = sorted((f(cy0 + j * 340), f(cy0 + j * 340 + R["cnt"])))
+        box(d, "Cont", cx - 80, p, cx + 80, q)
+    p, q = sorted((f(cy0 - 50), f(cy0 + span + 50)))
+    box(d, "Metal1", cx - 105, p, cx + 105, q)
+    return cx, cy0 - 50, cy0 + span + 50
+
+
 def out_cell(sub, cellname=None):
-    """The final stage (galop_driver_out) as a compact two-row block (issue 28, docs/driver.md "Extracted
-    driver: cause and attempts"). Each leg finger pair is ONE Activ with two gates (rail strip - signal gate
-    - uncontacted stack node - enable gate - out strip, mirrored finger to finger), so no stack node has any
-    wiring. NMOS row below, PMOS row (own n-well on vddo) above, mirrored: the signal (pi) poly bars face
-    each other across a short Metal1/Metal2 pi bus in the middle, the enable bars face outwards to their
-    Metal3 tracks (en<k> below, enb<k> above). Over each row two Metal3 bars (rail outside, out inside)
-    take every strip's Metal2 rail by Via2; Metal4 plates over them (vss, vddo; one out plate over both out
-    bars and the pi bus) by Via3 arrays. Taps (p+ on vss, n+ on vddo) at both row ends (LU.a/b 20 um).
+    """The final stage (galop_driver_out) and the pre-driver's last inverter as a compact two-row block
+    (issue 28, docs/driver.md "Extracted driver: cause and attempts").
+    Legs: each finger pair is ONE Activ with two gates (rail strip - signal gate - uncontacted stack node -
+    enable gate - out strip, mirrored finger to finger), so no stack node has any wiring. NMOS row below,
+    PMOS row (n-well on vddo) above, mirrored: the signal (pi) poly bars face each other across a short
+    Metal1/Metal2 pi bus in the middle, the enable bars face outwards to their Metal3 tracks (en<k> below,
+    enb<k> above). Over each row two Metal3 bars (rail outside, out inside) take every strip's Metal2 rail by
+    Via2; Metal4 plates over them by Via3 arrays (vss, vddo; one out plate over both out bars and the pi bus).
+    The last inverter (drain pi: MN3/MP3 of the template) sits at the right end of the rows, its drains on
+    the pi bus, its sources on the vss bar and on a vdd bar of its own (own n-well on vdd, NW.b1 1.8 um from
+    the vddo well), its gate bars outside like the enables, joined to the `p2` track by a Metal4 riser.
+    Taps (p+ on vss, n+ on each well's net) at the row ends (LU.a/b 20 um).
     Ports (stack assembler): tracks to the cell's right edge (the Metal4 columns lie right of it); out and
-    vddo (this cell's own nets) also reach the left edge, where the assembler labels them."""
+    vddo (own nets) also reach the left edge, where the assembler labels them; the supplies vss and vdd are
+    labelled on their bars here (info["port_box"]), so the supply enters at the stages that draw the current."""
     from laygo2.object.database import Design
     from galop import driver_sizing as dz
     if (S_MID / 2, S_X / 2) != (round(dz.SD_STRIP * 1000), round(dz.SD_NODE * 1000)):
@@ -461,71 +528,90 @@ def out_cell(sub, cellname=None):
     legs = {k: _leg_pairs(sub, k) for k in "NP"}
     if not legs["N"] or not legs["P"]:
         raise GalopError(f"cells/driver/driver.sp.j2: {sub.name} needs MNE<k>_<i>/MPE<k>_<i> stacks")
-    hN = max(max(e.w, s.w) for p in legs["N"].values() for e, s in p)
-    hP = max(max(e.w, s.w) for p in legs["P"].values() for e, s in p)
+    inv = {(v.kind, v.nets[0]): v for v in sub.devs if re.fullmatch(PRE_DEV, v.name)}
+    if set(inv) != {(k, n) for k in ("nmos", "pmos") for n in ("pi", "p2")} or inv[("nmos", "pi")].nets[1] != "p2":
+        raise GalopError(f"cells/driver/layout.py: {sub.name} needs the pre-driver's last two inverters "
+                         "(p1 -> p2 -> pi)")
+    hN = max([max(e.w, s.w) for p in legs["N"].values() for e, s in p] + [v.w // v.ng for v in inv.values() if v.kind == "nmos"])
+    hP = max([max(e.w, s.w) for p in legs["P"].values() for e, s in p] + [v.w // v.ng for v in inv.values() if v.kind == "pmos"])
     x_start = TAP_GAP + TAP_W + 600
-    # N row: local y = global y; P row mirrored about its Activ top edge YP (outer side up)
     gap = 300                                           # between the two signal bars
     YP = hN + PBAR_Y + PBAR + gap + PBAR + PBAR_Y + hP
     fN = lambda y: y
     fP = lambda y: YP - y
     rN = _row(d, "N", legs["N"], x_start, fN, "vss", hN)
     rP = _row(d, "P", legs["P"], x_start, fP, "vddo", hP)
-    X1 = max(rN["x1"], rP["x1"])
-    # taps at both ends of each row
-    taps = {}
-    for r, f, h, net, kind in ((rN, fN, hN, "vss", "p"), (rP, fP, hP, "vddo", "n")):
-        xs = [r["x0"] - TAP_GAP - TAP_W, r["x1"] + TAP_GAP]
-        tl = []
-        for tx in xs:
-            a, b = sorted((f(0), f(h)))
-            box(d, "Activ", tx, a, tx + TAP_W, b)
-            if kind == "p":
-                box(d, "pSD", tx - 100, a - 100, tx + TAP_W + 100, b + 100)
-            cx = tx + TAP_W // 2
-            n = max(1, (h - 140 + 180) // 340)
-            span = n * 340 - 180
-            cy0 = (h - span) // 2
-            for j in range(n):
-                p, q = sorted((f(cy0 + j * 340), f(cy0 + j * 340 + R["cnt"])))
-                box(d, "Cont", cx - 80, p, cx + 80, q)
-            m0, m1 = cy0 - 50, cy0 + span + 50
-            p, q = sorted((f(m0), f(m1)))
-            box(d, "Metal1", cx - 105, p, cx + 105, q)
-            tl.append((net, cx, m0, m1))
-        r["strips"] += tl
-        taps[net] = xs
-    XL = min(taps["vss"][0], taps["vddo"][0]) - 400
-    XR = max(taps["vss"][1], taps["vddo"][1]) + TAP_W + 400
-    # P row: pSD over the legs and their poly, n-well over the row and its taps
-    pa = fP(hP + PBAR_Y + PBAR) - 150       # half way between the two signal bars
-    pb = max(fP(hP + PBAR_Y + PBAR), fP(-PBAR_Y - PBAR)) + 300
-    box(d, "pSD", rP["x0"] - 180, pa, rP["x1"] + 180, pb)
+    X_LEGS = max(rN["x1"], rP["x1"])
+    # P row: vddo taps, then (n-well gap) the vdd well: tap, MP3, MP2, tap
+    tl = _tap(d, fP, x_start - TAP_GAP - TAP_W, hP, "n")
+    tr = _tap(d, fP, rP["x1"] + TAP_GAP, hP, "n")
+    rP["strips"] += [("vddo",) + tl, ("vddo",) + tr]
+    wo_x0, wo_x1 = x_start - TAP_GAP - TAP_W - 400, rP["x1"] + TAP_GAP + TAP_W + 400
+    wv_x0 = wo_x1 + 2000                                # NW.b1 1.8 um between wells of different nets
+    t1 = _tap(d, fP, wv_x0 + 400, hP, "n")
+    xi = wv_x0 + 400 + TAP_W + TAP_GAP
+    sp, barP, xe = _inv(d, inv[("pmos", "pi")], xi, fP, "vdd", hP)
+    xi2 = xe + 600
+    sp2, barP2, xe = _inv(d, inv[("pmos", "p2")], xi2, fP, "vdd", hP, drain="p2")
+    box(d, "pSD", xi - 180, fP(hP + PBAR_Y + PBAR) - 150, xe + 180, fP(-PBAR_Y - PBAR) + 300)
+    t2 = _tap(d, fP, xe + TAP_GAP, hP, "n")
+    wv_x1 = xe + TAP_GAP + TAP_W + 400
+    pinv = sp + sp2 + [("vdd",) + t1, ("vdd",) + t2]
+    # N row: vss tap, legs, MN3 under MP3, MN2 under MP2, vss tap
+    nl = _tap(d, fN, x_start - TAP_GAP - TAP_W, hN, "p")
+    xn = max(rN["x1"] + 600, xi)
+    sn, barN, xne = _inv(d, inv[("nmos", "pi")], xn, fN, "vss", hN)
+    xn2 = max(xne + 600, xi2)
+    sn2, barN2, xne = _inv(d, inv[("nmos", "p2")], xn2, fN, "vss", hN, drain="p2")
+    nr = _tap(d, fN, xne + TAP_GAP, hN, "p")
+    rN["strips"] += [("vss",) + nl, ("vss",) + nr] + sn + sn2
+    XL = x_start - TAP_GAP - TAP_W - 400
+    XR = max(wv_x1, xne + TAP_GAP + TAP_W + 400)
+    x_r = [XR + 600, XR + 1440, XR + 2280]             # Metal4 risers: p2, vdd, p1
+    # wells, pSD over the P legs and their poly
     nw0 = fP(hP) - 310 - 200
-    box(d, "NWell", taps["vddo"][0] - 400, nw0, taps["vddo"][1] + TAP_W + 400, fP(-PBAR_Y - PBAR) + 400)
+    nw1 = fP(-PBAR_Y - PBAR) + 400
+    box(d, "NWell", wo_x0, nw0, wo_x1, nw1)
+    box(d, "NWell", wv_x0, nw0, wv_x1, nw1)
+    box(d, "pSD", rP["x0"] - 180, fP(hP + PBAR_Y + PBAR) - 150, rP["x1"] + 180, fP(-PBAR_Y - PBAR) + 300)
     if nw0 - hN < 310 + 100:
         raise GalopError("cells/driver/layout.py: the n-well comes within NW.d of the NMOS row; widen the gap")
-    # Metal3 bars per row: rail (outer), out (inner); Metal2 rails on every strip reach their bar
+    # Metal3 bars: rail (outer), out (inner, over the legs only); Metal2 rails on every strip reach their bar;
+    # the inverter's drains reach the pi bus
     bars = {}
-    for r, f, h, rail in ((rN, fN, hN, "vss"), (rP, fP, hP, "vddo")):
-        hmin = min(m1 for _, _, _, m1 in r["strips"])
-        r1 = max(700, min(hmin - 100, h // 2 - 150))
+    pi_lo = hN + PBAR_Y - 40                           # local y of the pi bus (Metal1) on each side
+    for r, f, h, extra in ((rN, fN, hN, []), (rP, fP, hP, pinv)):
+        r1 = max(700, h // 2 - 150)                     # rail bar over the lower half, out bar the upper
         rb = (-PBAR_Y - PBAR, r1)
         ob = (r1 + WIDE_SP, h + 250)
-        bars[rail] = (f, rb, ob)
-        for net, cx, m0, m1 in r["strips"]:
-            bar = ob if net == "out" else rb
-            top = max(m1, bar[1]) if net == "out" else m1
+        bars[f] = (rb, ob)
+        for net, cx, m0, m1 in r["strips"] + extra:
+            if net == "pi":
+                top = h + PBAR_Y + PBAR + gap // 2     # into the middle of the pi bus
+                bar = None
+            elif net == "p2":                           # inverter 2's drains: the inner slot (no out bar there)
+                bar = ob
+                top = max(m1, bar[1])
+            else:
+                bar = ob if net == "out" else rb
+                top = max(m1, bar[1])      # a short leg's strips reach up into their bar (Via2 column over it)
             p, q = sorted((f(m0), f(top)))
             box(d, "Metal2", cx - 100, p, cx + 100, q)
             _vias(d, 1, [cx], f(m0), f(m1))
+            if bar is None:
+                continue
             lo, hi = max(m0, bar[0]), min(top, bar[1])
             if hi - lo < 300:
                 raise GalopError(f"cells/driver/layout.py: a {net} strip at x={cx} misses its Metal3 bar")
             _vias(d, 2, [cx], f(lo), f(hi))
-        for bar, x0 in ((rb, XL if rail == "vddo" else XL), (ob, XL)):
-            p, q = sorted((f(bar[0]), f(bar[1])))
-            box(d, "Metal3", x0, p, XR, q)
+    rbN, obN = bars[fN]
+    rbP, obP = bars[fP]
+    XO = X_LEGS + 400                                   # out bars and plate end here (legs only)
+    box(d, "Metal3", XL, rbN[0], XR, rbN[1])
+    box(d, "Metal3", XL, obN[0], XO, obN[1])
+    box(d, "Metal3", XL, fP(obP[1]), XO, fP(obP[0]))
+    box(d, "Metal3", XL, fP(rbP[1]), wo_x1, fP(rbP[0]))             # vddo bar
+    box(d, "Metal3", wo_x1 + 300, fP(rbP[1]), XR, fP(rbP[0]))       # vdd bar (the inverter's sources)
     # pi: Metal1 over both signal bars and between them, Metal2 over it, contacts along both bars
     sx0 = min(rN["sbar"][0], rP["sbar"][0])
     sx1 = max(rN["sbar"][1], rP["sbar"][1])
@@ -533,37 +619,31 @@ def out_cell(sub, cellname=None):
     _poly_contacts(d, fP, rP["sbar"][0], rP["sbar"][1], rP["sbar"][2])
     y_pi0 = rN["sbar"][2] - 40
     y_pi1 = fP(rP["sbar"][2]) + 40
-    box(d, "Metal1", sx0 - 200, y_pi0, sx1 + 200, y_pi1)
-    ob_n_top = fN(bars["vss"][2][1])
-    ob_p_bot = fP(bars["vddo"][2][1])
-    m2a, m2b = max(y_pi0, ob_n_top + WIDE_SP), min(y_pi1, ob_p_bot - WIDE_SP)
+    box(d, "Metal1", sx0 - 200, y_pi0, XR, y_pi1)
+    m2a, m2b = max(y_pi0, fN(obN[1]) + WIDE_SP), min(y_pi1, fP(obP[1]) - WIDE_SP)
     if m2b - m2a < 400:
         raise GalopError("cells/driver/layout.py: no room for the pi bus between the out bars")
-    x_pi_end = XR + 1200
-    box(d, "Metal2", sx0, m2a, x_pi_end, m2b)
-    box(d, "Metal1", sx1, y_pi0, x_pi_end, y_pi1)
-    _via_array(d, 1, sx0, x_pi_end, m2a, m2b)
-    y_pi = 10 * ((m2a + m2b) // 20)
-    # the out plate (Metal3 and Metal4) spans both out bars and the pi bus; pi leaves right of it
-    fo_n, fo_p = bars["vss"][2], bars["vddo"][2]
-    o0, o1 = fN(fo_n[0]), fP(fo_p[0])
-    box(d, "Metal3", XL, o0, XR, o1)
-    box(d, "Metal3", XR + 300, y_pi - PORT_W // 2, x_pi_end, y_pi + PORT_W // 2)
-    _vias(d, 2, [x_pi_end - 300], y_pi - PORT_W // 2, y_pi + PORT_W // 2)
-    box(d, "Metal4", XL, o0, XR, o1)
-    _via_array(d, 3, XL, XR, o0, o1)
-    for rail in ("vss", "vddo"):
-        f, rb, _ = bars[rail]
-        p, q = sorted((f(rb[0]), f(rb[1])))
-        box(d, "Metal4", XL, p, XR, q)
-        _via_array(d, 3, XL, XR, p, q)
-    # enable bars: contacts, Metal1, Via1, a Metal2 drop to the track
+    box(d, "Metal2", sx0, m2a, XR, m2b)
+    _via_array(d, 1, sx0, XR, m2a, m2b)
+    # Metal4: plates over the rail bars and the out bars (+ the pi bus between them), Via3 arrays
+    o0, o1 = obN[0], fP(obP[0])
+    box(d, "Metal3", XL, o0, XO, o1)
+    for x0, y0, x1, y1 in ((XL, o0, XO, o1), (XL, rbN[0], XR, rbN[1]), (XL, fP(rbP[1]), wo_x1, fP(rbP[0])),
+                           (wo_x1 + 300, fP(rbP[1]), XR, fP(rbP[0]))):
+        for m, v in (("Metal4", 3), ("Metal5", 4)):      # Metal4 and Metal5 plates in parallel
+            box(d, m, x0, y0, x1, y1)
+            _via_array(d, v, x0, x1, y0, y1)
+    # enable and inverter gate bars: contacts, Metal1, Via1, a Metal2 drop to a track
     tracks = {}
+    x_pi_end = XR + 3200
     x_cell1 = x_pi_end
-    for r, f, side in ((rN, fN, -1), (rP, fP, 1)):
-        rail_bar = bars["vss" if side < 0 else "vddo"][1]
+    top_p2 = None
+    for r, f, ibar, ibar2, sfx in ((rN, fN, barN, barN2, ""), (rP, fP, barP, barP2, "_top")):
         t0 = -PBAR_Y - PBAR - 700               # local y of the first track (below the rail bar's Metal4)
-        order = sorted(r["ebar"].items(), key=lambda kv: -kv[1][0])
+        gbars = dict(r["ebar"])
+        gbars["p2" + sfx] = ibar
+        gbars["p1" + sfx] = ibar2
+        order = sorted(gbars.items(), key=lambda kv: -kv[1][0])
         for i, (en, (bx0, bx1)) in enumerate(order):
             _poly_contacts(d, f, bx0, bx1, -PBAR_Y - PBAR)
             p, q = sorted((f(-PBAR_Y - PBAR - 40), f(-PBAR_Y + 40)))
@@ -575,16 +655,31 @@ def out_cell(sub, cellname=None):
             p, q = sorted((yv1, f(ty)))
             box(d, "Metal2", cx - 100, p - 145, cx + 100, q + 145)
             draw.via(d, 2, cx, f(ty), horizontal_below=False, horizontal_above=True)
-            box(d, "Metal3", cx - 200, f(ty) - TRK_W // 2, x_cell1, f(ty) + TRK_W // 2)
+            x_end = {"p2_top": x_r[0], "p1_top": x_r[2], "p2": x_r[0]}.get(en, x_cell1 - 300) + 300
+            box(d, "Metal3", cx - 200, f(ty) - TRK_W // 2, x_end, f(ty) + TRK_W // 2)
             tracks[en] = f(ty)
-    # taps' Metal2 reach the rail bars (done with the strips); port tracks
-    fN_, rbN, _ = bars["vss"]
+    # risers: p2 from the top track down to the bottom one; vdd from the bottom track up to the vdd bar
+    y_vdd_bar = 10 * ((fP(rbP[0]) + fP(rbP[1])) // 20)
+    box(d, "Metal3", XR - 200, y_vdd_bar - PORT_W // 2, x_r[1] + 300, y_vdd_bar + PORT_W // 2)
+    # inverter 2's drains: the inner Metal3 slot over it (N and P), on to the p2 riser
+    p2_ys = []
+    for f, ob, x0 in ((fN, obN, xn2), (fP, obP, xi2)):
+        a, b = sorted((f(ob[0]), f(ob[1])))
+        box(d, "Metal3", x0 - 200, a, x_r[0] + 300, b)
+        p2_ys.append(10 * ((a + b) // 20))
+    for x, ya, yb in ((x_r[0], tracks["p2"], tracks.pop("p2_top")), (x_r[1], tracks["vdd"], y_vdd_bar),
+                      (x_r[2], tracks["p1"], tracks.pop("p1_top"))):
+        if x == x_r[0]:
+            for y in p2_ys:
+                draw.via(d, 3, x, y, horizontal_below=True, horizontal_above=False)
+        for y in (ya, yb):
+            draw.via(d, 3, x, y, horizontal_below=True, horizontal_above=False)
+        box(d, "Metal4", x - 200, min(ya, yb) - 145, x + 200, max(ya, yb) + 145)
+    # pi leaves right of the out plate only as the bus itself (no port: pi is internal to this cell now)
     tracks["vss"] = 10 * ((rbN[0] + rbN[1]) // 20)
     box(d, "Metal3", XR, tracks["vss"] - PORT_W // 2, x_cell1, tracks["vss"] + PORT_W // 2)
-    fP_, rbP, _ = bars["vddo"]
     tracks["vddo"] = 10 * ((fP(rbP[0]) + fP(rbP[1])) // 20)
     tracks["out"] = 10 * ((o0 + o1) // 20)
-    tracks["pi"] = y_pi
     missing = set(sub.ports) - set(tracks)
     if missing:
         raise GalopError(f"cells/driver/layout.py: ports {sorted(missing)} of {sub.name} not drawn")
@@ -592,14 +687,19 @@ def out_cell(sub, cellname=None):
     y0 = min(ys) - 600
     y1 = max(ys) + 600
     for p in sub.ports:
-        draw.label(d, "Metal3", p, XL if p in ("out", "vddo") else x_cell1 - 400, tracks[p] - 100,
-                   (XL if p in ("out", "vddo") else x_cell1 - 400) + 400, tracks[p] + 100)
-    if x_cell1 - (XL - 100) > stack.COL_X0 - 1000:
-        raise GalopError(f"cells/driver/layout.py: the final stage is {(x_cell1 - XL) / 1e3:.1f} um wide and "
-                         "reaches the stack's Metal4 columns; fold the legs")
-    info = dict(tracks=tracks, box=(XL - 100, y0, x_cell1, y1), nets=list(tracks), rows=dict(N=rN, P=rP))
+        if p in ("vss", "vdd"):
+            continue              # labelled on their bars only (port_box): one place for the supply to enter
+        lx = XL if p in ("out", "vddo") else x_cell1 - 400
+        draw.label(d, "Metal3", p, lx, tracks[p] - 100, lx + 400, tracks[p] + 100)
+    # the driver's supply ports sit on this cell's bars (stack.build port_box): vss on the NMOS rail bar at
+    # the left edge, vdd on the inverter's vdd bar (the logic cell's supplies join them by their columns)
+    port_box = {"vss": (XL, tracks["vss"] - 200, XL + 400, tracks["vss"] + 200),
+                "vdd": (XR - 400, y_vdd_bar - 200, XR, y_vdd_bar + 200)}
+    for p, b in port_box.items():
+        draw.label(d, "Metal3", p, *b)
+    info = dict(tracks=tracks, box=(XL - 100, y0, x_cell1, y1), nets=list(tracks), rows=dict(N=rN, P=rP),
+                port_box=port_box)
     return d, info
-
 
 if __name__ == "__main__":
     sys.exit(main())

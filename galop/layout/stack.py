@@ -9,7 +9,8 @@ Every subcell is drawn by the row compiler with its ports on full-width Metal3 t
   - global nets (supplies, bias, code) thus run as uniform straight columns along the whole line, with
     one via per cell at the same place in every stage (symmetric distribution);
   - ports of the top cell are a Metal3 box + label over a pin's track (single-pin nets) or over the
-    column's extension.
+    column's extension, or where a cell asks for it (info["port_box"]: {port: box on its Metal3}, e.g.
+    the driver's supply straps, so the supply enters at the stage that draws the current).
 laygo2 Instances of libname 'galop' stand for the own subcells; the exporter resolves them.
 """
 import re
@@ -53,12 +54,14 @@ def parse_instances(text: str, top: str):
     return body, ports
 
 
-def build(text: str, top: str, order=None, fold_to=None, compact=False, name_nets=False, tworow=False, cell_opts=None):
+def build(text: str, top: str, order=None, fold_to=None, compact=False, name_nets=False, tworow=False, cell_opts=None,
+          col_x0=None):
     """compact=True: build_compact (the line). fold_to: name of a subcell whose width sets the line's; any wider subcell is folded into bands
     of that width (rowcell.build_folded). cell_opts: {subcell: rowcell.build keyword options}, e.g. the driver's
     logic cell drawn compact (cells/driver/layout.py logic_compact); design options only, no fault options;
     `builder`: another generator of the same interface, (Sub, **options) -> (Design, info with box and
-    tracks, each port track reaching the cell's right edge), e.g. the driver's final stage (out_cell)."""
+    tracks, each port track reaching the cell's right edge), e.g. the driver's final stage (out_cell).
+    col_x0: x of the first Metal4 column (default COL_X0), right of a wider own cell."""
     if compact:
         return build_compact(text, top, order=order, fold_to=fold_to, name_nets=name_nets, tworow=tworow)
     insts, ports = parse_instances(text, top)
@@ -94,6 +97,7 @@ def build(text: str, top: str, order=None, fold_to=None, compact=False, name_net
     d = Design(name=top, libname="galop")
     y = 0
     pins = {}          # net -> [(x_end_of_track, y)]
+    port_box = {}      # net -> label box asked for by a cell (info["port_box"])
     xmax = 0
     for name, nets, s in insts:
         x0, y0, x1, y1 = infos[s]["box"]
@@ -105,11 +109,14 @@ def build(text: str, top: str, order=None, fold_to=None, compact=False, name_net
         d.append(inst)
         for p, n in zip(sub.ports, nets):
             pins.setdefault(n, []).append((ox + x1, oy + infos[s]["tracks"][p], ox + x0))
+            pb = infos[s].get("port_box", {}).get(p)     # a cell may name where a top port belongs (a strap)
+            if pb is not None:
+                port_box.setdefault(n, (pb[0] + ox, pb[1] + oy, pb[2] + ox, pb[3] + oy))
         xmax = max(xmax, ox + x1)
         y = grids.snap(oy + y1 + CELL_GAP)
     # columns for multi-pin nets, in port order then first use
     multi = [n for n in pins if len(pins[n]) > 1]
-    col = {n: COL_X0 + int(np.asarray(grids.M4_V[i]).ravel()[0]) for i, n in enumerate(multi)}
+    col = {n: (col_x0 or COL_X0) + int(np.asarray(grids.M4_V[i]).ravel()[0]) for i, n in enumerate(multi)}
     for s, inf in infos.items():    # a folded cell's own Metal4 columns must lie right of the line's
         if inf.get("m4_x") and col and inf["m4_x"][0] - inf["box"][0] < max(col.values()) + 600:
             raise GalopError(f"{top}: the Metal4 columns of folded {s} overlap the line's columns; "
@@ -125,6 +132,9 @@ def build(text: str, top: str, order=None, fold_to=None, compact=False, name_net
     for p in ports:
         if p not in pins:
             raise GalopError(f"CDL of {top}: port {p} is not used by any instance")
+        if p in port_box:
+            draw.label(d, "Metal3", p, *port_box[p])
+            continue
         xend, py, xstart = pins[p][0]
         draw.label(d, "Metal3", p, xstart + 100, py - 100, xstart + 500, py + 100)
     return d, designs, dict(columns=col, height=y, width=xmax, infos=infos)
