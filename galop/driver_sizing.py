@@ -84,6 +84,8 @@ PN_PRE = 3.5             # pre-driver P/N width ratio
 PRE_INV = 2              # inverters after the NAND2 (odd number of pre-driver inversions: 2 or 4)
 WN1, WP1 = 5.0, 10.0      # pre-driver NAND2, devices of the input `in` (the XOR's load)
 WN1B, WP1B = 10.0, 1.0    # pre-driver NAND2, devices of `act` (static while active)
+#: NAND2 fingers as drawn in the final-stage cell (cells/driver/layout.py: no finger taller than the legs)
+NG1 = dict(MP1A=2, MP1B=1, MN1A=2, MN1B=4)
 #: leg-enable drivers (ENABLE note in the docstring): einv N and P, enand2 series N (each) and parallel P
 WE_N, WE_P, WE_PN = 4.0, 4.0, 2.0
 FINGER_MAX = 5.0         # um per finger in the final stage (model range 10 um; 5 um keeps the layout square)
@@ -148,6 +150,7 @@ def pre_driver() -> dict:
         st.update(k=i + 2, a=f"p{i + 1}", y="pi" if i == len(inv) - 1 else f"p{i + 2}")
     return dict(
         wn1=WN1, wp1=WP1, wn1b=WN1B, wp1b=WP1B,          # NAND2: in (XOR load) and act devices
+        ng1=NG1,                                         # its drawn fingers (at most the rows' height)
         inv=inv,
         wl_n=0.5, wl_p=1.0,                              # decoder logic gates (static, minimum-ish)
         we_n=WE_N, we_p=WE_P, we_pn=WE_PN,               # leg-enable drivers (static, AC-stiff: see ENABLE)

@@ -100,10 +100,10 @@ DANT_{{ n }} vss {{ n }} dantenna w=0.78u l=0.78u
 {%- endfor %}
 {%- endif %}
 * --- pre-driver: NAND2(in, act) -> inverters 2, 3, ... (galop/driver_sizing.py PRE_INV) -> pi
-{{ X }}MP1A p1 in vdd vdd sg13_lv_pmos w={{ q.wp1 }}u l={{ q.l }}u ng=1 m=1
-{{ X }}MP1B p1 act vdd vdd sg13_lv_pmos w={{ q.wp1b }}u l={{ q.l }}u ng=1 m=1
-{{ X }}MN1A p1 in x1 vss sg13_lv_nmos w={{ q.wn1 }}u l={{ q.l }}u ng=1 m=1
-{{ X }}MN1B x1 act vss vss sg13_lv_nmos w={{ q.wn1b }}u l={{ q.l }}u ng=1 m=1
+{{ X }}MP1A p1 in vdd vdd sg13_lv_pmos w={{ q.wp1 }}u l={{ q.l }}u ng={{ q.ng1.MP1A }} m=1
+{{ X }}MP1B p1 act vdd vdd sg13_lv_pmos w={{ q.wp1b }}u l={{ q.l }}u ng={{ q.ng1.MP1B }} m=1
+{{ X }}MN1A p1 in x1 vss sg13_lv_nmos w={{ q.wn1 }}u l={{ q.l }}u ng={{ q.ng1.MN1A }} m=1
+{{ X }}MN1B x1 act vss vss sg13_lv_nmos w={{ q.wn1b }}u l={{ q.l }}u ng={{ q.ng1.MN1B }} m=1
 {%- for st in q.inv %}
 {{ X }}MP{{ st.k }} {{ st.y }} {{ st.a }} vdd vdd sg13_lv_pmos w={{ st.wp }}u l={{ q.l }}u ng={{ st.ngp }} m=1
 {{ X }}MN{{ st.k }} {{ st.y }} {{ st.a }} vss vss sg13_lv_nmos w={{ st.wn }}u l={{ q.l }}u ng={{ st.ngn }} m=1

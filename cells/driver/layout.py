@@ -98,18 +98,17 @@ def split_text(text: str) -> str:
     """The drawn hierarchy: top = logic cell + output cell, as CDL text for galop.layout.stack."""
     devs, ports = flatten(text)
     out = [d for d in devs if d[1][3] == "vddo" or re.fullmatch(r"M[NP][ES]\d+_\d+", d[0])
-           or (re.fullmatch(PRE_DEV, d[0]) and d[1][0] in ("pi", "p2"))]    # the last two inverters sit at the legs
+           or re.fullmatch(PRE_DEV, d[0])]            # the whole pre-driver sits at the legs (issue 28)
     logic = [d for d in devs if d not in out]
     nets_o = {n for d in out for n in d[1]}
     nets_l = {n for d in logic for n in d[1]}
     shared = nets_o & nets_l
     # output cell port order: heavy tracks 9 apart so each Metal5 strap can be ~3.5 um wide
     en = sorted(n for n in shared if n.startswith("en")) + []
-    p_out = ["vss", "p1"] + [n for n in en if not n.startswith("enb")] + ["out"] + \
+    p_out = ["vss", "act"] + [n for n in en if not n.startswith("enb")] + ["out"] + \
         [n for n in en if n.startswith("enb")] + ["vddo"] + sorted(shared - set(en) - {"vss", "pi"})
-    p_out = list(dict.fromkeys(p_out))
-    # p1 first among the shared nets: its Metal4 column is then the nearest to the final-stage cell
-    p_log = [p for p in ports if p in nets_l] + sorted(shared - set(ports), key=lambda n: (n != "p1", n))
+    p_out = list(dict.fromkeys(p_out + [p for p in ports if p in nets_o]))
+    p_log = [p for p in ports if p in nets_l] + sorted(shared - set(ports))
     missing = (nets_o | nets_l) & set(ports) - set(p_out) - set(p_log)
     if missing:
         raise GalopError(f"cells/driver/layout.py: ports {missing} lost in the split")
@@ -450,23 +449,24 @@ def _via_array(d, n, x0, x1, y0, y1):
     return _vias(d, n, xs, y0, y1, VA_PITCH)
 
 
-def _inv(d, v, x, fy, rail, hmax, drain="pi"):
+def _inv(d, v, x, fy, rail, hmax, drain="pi", nf=None):
     """The pre-driver's last inverter device v (ng fingers, drain `pi`, gate at the outer poly bar like an
     enable) in a row from x: strips alternate rail (source) and pi (drain). Returns (strips, gate bar, x_end)."""
     def B(layer, x0, y0, x1, y1):
         a, b = fy(y0), fy(y1)
         box(d, layer, x0, min(a, b), x1, max(a, b))
     c = R["cnt"]
-    wf = v.w // v.ng
-    if wf * v.ng != v.w:
+    ng = nf or v.ng                 # drawn fingers (parallel fingers of one device: LVS adds their widths)
+    wf = v.w // ng
+    if wf * ng != v.w or wf % 10:
         raise GalopError(f"cells/driver/driver.sp.j2: {v.name} w={v.w / 1e3}u is no whole number of "
-                         f"{v.ng} fingers on the 1 nm grid (galop/driver_sizing.py pre_driver)")
+                         f"{ng} fingers on the 0.01 um grid (galop/driver_sizing.py pre_driver)")
     strips, gs = [], []
-    for j in range(2 * v.ng + 1):
+    for j in range(2 * ng + 1):
         if j % 2 == 0:                                   # strip: source (rail) on even, drain (pi) on odd
-            w = S_END if j in (0, 2 * v.ng) else S_MID
+            w = S_END if j in (0, 2 * ng) else S_MID
             B("Activ", x, 0, x + w, wf)
-            cx = 10 * round((x + 150 if j == 0 else (x + w - 150 if j == 2 * v.ng else x + w // 2)) / 10)
+            cx = 10 * round((x + 150 if j == 0 else (x + w - 150 if j == 2 * ng else x + w // 2)) / 10)
             n = max(1, (wf - 140 + 180) // 340)
             span = n * 340 - 180
             cy0 = (wf - span) // 2
@@ -528,12 +528,17 @@ def out_cell(sub, cellname=None):
     legs = {k: _leg_pairs(sub, k) for k in "NP"}
     if not legs["N"] or not legs["P"]:
         raise GalopError(f"cells/driver/driver.sp.j2: {sub.name} needs MNE<k>_<i>/MPE<k>_<i> stacks")
-    inv = {(v.kind, v.nets[0]): v for v in sub.devs if re.fullmatch(PRE_DEV, v.name)}
-    if set(inv) != {(k, n) for k in ("nmos", "pmos") for n in ("pi", "p2")} or inv[("nmos", "pi")].nets[1] != "p2":
-        raise GalopError(f"cells/driver/layout.py: {sub.name} needs the pre-driver's last two inverters "
-                         "(p1 -> p2 -> pi)")
+    pre = {v.name: v for v in sub.devs if re.fullmatch(PRE_DEV, v.name)}
+    inv = {(v.kind, v.nets[0]): v for v in pre.values() if v.nets[0] in ("pi", "p2")}
+    nand = {n: pre.get(n) for n in ("MP1A", "MP1B", "MN1A", "MN1B")}
+    if set(inv) != {(k, n) for k in ("nmos", "pmos") for n in ("pi", "p2")} or None in nand.values() \
+            or len(pre) != 8 or nand["MN1A"].nets[2] != nand["MN1B"].nets[0]:
+        raise GalopError(f"cells/driver/layout.py: {sub.name} needs the whole pre-driver (NAND2 MP1A/MP1B/MN1A/"
+                         "MN1B -> p1 -> inverter -> p2 -> inverter -> pi)")
     hN = max([max(e.w, s.w) for p in legs["N"].values() for e, s in p] + [v.w // v.ng for v in inv.values() if v.kind == "nmos"])
     hP = max([max(e.w, s.w) for p in legs["P"].values() for e, s in p] + [v.w // v.ng for v in inv.values() if v.kind == "pmos"])
+    # the NAND drawn in fingers of at most the row height: MP1A 2, MP1B 1, MN1A 2, MN1B (act, 10 um) 4
+    nfx = {n: v.ng for n, v in nand.items()}           # galop/driver_sizing.py NG1
     x_start = TAP_GAP + TAP_W + 600
     gap = 300                                           # between the two signal bars
     YP = hN + PBAR_Y + PBAR + gap + PBAR + PBAR_Y + hP
@@ -542,7 +547,7 @@ def out_cell(sub, cellname=None):
     rN = _row(d, "N", legs["N"], x_start, fN, "vss", hN)
     rP = _row(d, "P", legs["P"], x_start, fP, "vddo", hP)
     X_LEGS = max(rN["x1"], rP["x1"])
-    # P row: vddo taps, then (n-well gap) the vdd well: tap, MP3, MP2, tap
+    # P row: vddo taps, then (n-well gap) the vdd well: tap, MP3, NAND (MP1A, MP1B), MP2, tap
     tl = _tap(d, fP, x_start - TAP_GAP - TAP_W, hP, "n")
     tr = _tap(d, fP, rP["x1"] + TAP_GAP, hP, "n")
     rP["strips"] += [("vddo",) + tl, ("vddo",) + tr]
@@ -551,23 +556,34 @@ def out_cell(sub, cellname=None):
     t1 = _tap(d, fP, wv_x0 + 400, hP, "n")
     xi = wv_x0 + 400 + TAP_W + TAP_GAP
     sp, barP, xe = _inv(d, inv[("pmos", "pi")], xi, fP, "vdd", hP)
+    xpa = xe + 600
+    spa, barPA, xe = _inv(d, nand["MP1A"], xpa, fP, "vdd", hP, drain="p1", nf=nfx["MP1A"])
+    spb, barPB, xe = _inv(d, nand["MP1B"], xe + 600, fP, "vdd", hP, drain="p1", nf=nfx["MP1B"])
     xi2 = xe + 600
     sp2, barP2, xe = _inv(d, inv[("pmos", "p2")], xi2, fP, "vdd", hP, drain="p2")
     box(d, "pSD", xi - 180, fP(hP + PBAR_Y + PBAR) - 150, xe + 180, fP(-PBAR_Y - PBAR) + 300)
     t2 = _tap(d, fP, xe + TAP_GAP, hP, "n")
     wv_x1 = xe + TAP_GAP + TAP_W + 400
-    pinv = sp + sp2 + [("vdd",) + t1, ("vdd",) + t2]
-    # N row: vss tap, legs, MN3 under MP3, MN2 under MP2, vss tap
+    pinv = sp + spa + spb + sp2 + [("vdd",) + t1, ("vdd",) + t2]
+    # N row: vss tap, legs, MN3, NAND (MN1A, MN1B: x1 strips joined on the inner slot), MN2, vss tap
     nl = _tap(d, fN, x_start - TAP_GAP - TAP_W, hN, "p")
     xn = max(rN["x1"] + 600, xi)
     sn, barN, xne = _inv(d, inv[("nmos", "pi")], xn, fN, "vss", hN)
+    xna = max(xne + 600, xpa)
+    x1n = nand["MN1A"].nets[2]
+    sna, barNA, xne = _inv(d, nand["MN1A"], xna, fN, x1n, hN, drain="p1", nf=nfx["MN1A"])
+    snb, barNB, xne = _inv(d, nand["MN1B"], xne + 600, fN, x1n, hN, drain="vss", nf=nfx["MN1B"])
+    x1_span = (xna - 200, xne + 200)
     xn2 = max(xne + 600, xi2)
     sn2, barN2, xne = _inv(d, inv[("nmos", "p2")], xn2, fN, "vss", hN, drain="p2")
     nr = _tap(d, fN, xne + TAP_GAP, hN, "p")
-    rN["strips"] += [("vss",) + nl, ("vss",) + nr] + sn + sn2
+    rN["strips"] += [("vss",) + nl, ("vss",) + nr] + sn + sna + snb + sn2
+    allst = rN["strips"] + pinv
+    p1_x0 = min(cx for n, cx, _, _ in allst if n == "p1") - 300     # the p1 bus (middle): NAND -> its riser
+    pi_x1 = max(cx for n, cx, _, _ in allst if n == "pi") + 300     # the pi bus ends at the last pi drain
     XL = x_start - TAP_GAP - TAP_W - 400
     XR = max(wv_x1, xne + TAP_GAP + TAP_W + 400)
-    x_r = [XR + 600, XR + 1440, XR + 2280]             # Metal4 risers: p2, vdd, p1
+    x_r = [XR + 600 + i * 840 for i in range(5)]      # Metal4 risers: p2, vdd, p1, in, act
     # wells, pSD over the P legs and their poly
     nw0 = fP(hP) - 310 - 200
     nw1 = fP(-PBAR_Y - PBAR) + 400
@@ -586,10 +602,10 @@ def out_cell(sub, cellname=None):
         ob = (r1 + WIDE_SP, h + 250)
         bars[f] = (rb, ob)
         for net, cx, m0, m1 in r["strips"] + extra:
-            if net == "pi":
-                top = h + PBAR_Y + PBAR + gap // 2     # into the middle of the pi bus
+            if net in ("pi", "p1"):
+                top = h + PBAR_Y + PBAR + gap // 2     # into the middle (the pi bus, the p1 bus)
                 bar = None
-            elif net == "p2":                           # inverter 2's drains: the inner slot (no out bar there)
+            elif net in ("p2", x1n):                    # inverter 2's drains, the NAND's stack node: inner slot
                 bar = ob
                 top = max(m1, bar[1])
             else:
@@ -619,12 +635,21 @@ def out_cell(sub, cellname=None):
     _poly_contacts(d, fP, rP["sbar"][0], rP["sbar"][1], rP["sbar"][2])
     y_pi0 = rN["sbar"][2] - 40
     y_pi1 = fP(rP["sbar"][2]) + 40
-    box(d, "Metal1", sx0 - 200, y_pi0, XR, y_pi1)
+    box(d, "Metal1", sx0 - 200, y_pi0, pi_x1, y_pi1)
     m2a, m2b = max(y_pi0, fN(obN[1]) + WIDE_SP), min(y_pi1, fP(obP[1]) - WIDE_SP)
     if m2b - m2a < 400:
         raise GalopError("cells/driver/layout.py: no room for the pi bus between the out bars")
-    box(d, "Metal2", sx0, m2a, XR, m2b)
-    _via_array(d, 1, sx0, XR, m2a, m2b)
+    box(d, "Metal2", sx0, m2a, pi_x1, m2b)
+    _via_array(d, 1, sx0, pi_x1, m2a, m2b)
+    if p1_x0 < pi_x1 + WIDE_SP:
+        raise GalopError("cells/driver/layout.py: the NAND's p1 bus runs into the pi bus")
+    box(d, "Metal2", p1_x0, m2a, x_r[2] + 300, m2b)     # p1: the NAND's drains -> its riser
+    y_p1 = 10 * ((m2a + m2b) // 20)
+    draw.via(d, 2, x_r[2], y_p1, horizontal_below=True, horizontal_above=False)
+    draw.via(d, 3, x_r[2], y_p1, horizontal_below=False, horizontal_above=False)
+    # the NAND's stack node x1: the inner slot over MN1A/MN1B
+    a, b = sorted((fN(obN[0]), fN(obN[1])))
+    box(d, "Metal3", x1_span[0], a, x1_span[1], b)
     # Metal4: plates over the rail bars and the out bars (+ the pi bus between them), Via3 arrays
     o0, o1 = obN[0], fP(obP[0])
     box(d, "Metal3", XL, o0, XO, o1)
@@ -635,14 +660,17 @@ def out_cell(sub, cellname=None):
             _via_array(d, v, x0, x1, y0, y1)
     # enable and inverter gate bars: contacts, Metal1, Via1, a Metal2 drop to a track
     tracks = {}
-    x_pi_end = XR + 3200
+    x_pi_end = x_r[-1] + 1200
     x_cell1 = x_pi_end
     top_p2 = None
-    for r, f, ibar, ibar2, sfx in ((rN, fN, barN, barN2, ""), (rP, fP, barP, barP2, "_top")):
+    for r, f, ibar, ibar2, ba, bb, sfx in ((rN, fN, barN, barN2, barNA, barNB, ""),
+                                           (rP, fP, barP, barP2, barPA, barPB, "_top")):
         t0 = -PBAR_Y - PBAR - 700               # local y of the first track (below the rail bar's Metal4)
         gbars = dict(r["ebar"])
         gbars["p2" + sfx] = ibar
         gbars["p1" + sfx] = ibar2
+        gbars["in" + sfx] = ba
+        gbars["act" + sfx] = bb
         order = sorted(gbars.items(), key=lambda kv: -kv[1][0])
         for i, (en, (bx0, bx1)) in enumerate(order):
             _poly_contacts(d, f, bx0, bx1, -PBAR_Y - PBAR)
@@ -655,8 +683,10 @@ def out_cell(sub, cellname=None):
             p, q = sorted((yv1, f(ty)))
             box(d, "Metal2", cx - 100, p - 145, cx + 100, q + 145)
             draw.via(d, 2, cx, f(ty), horizontal_below=False, horizontal_above=True)
-            x_end = {"p2_top": x_r[0], "p1_top": x_r[2], "p2": x_r[0]}.get(en, x_cell1 - 300) + 300
-            box(d, "Metal3", cx - 200, f(ty) - TRK_W // 2, x_end, f(ty) + TRK_W // 2)
+            x_end = {"p2_top": x_r[0], "p1_top": x_r[2], "p2": x_r[0], "p1": x_r[2], "in_top": x_r[3],
+                     "in": x_r[3], "act_top": x_r[4]}.get(en, x_cell1 - 300) + 300
+            x_beg = XL if en == "in" else cx - 200          # `in` is labelled at the cell's left edge
+            box(d, "Metal3", x_beg, f(ty) - TRK_W // 2, x_end, f(ty) + TRK_W // 2)
             tracks[en] = f(ty)
     # risers: p2 from the top track down to the bottom one; vdd from the bottom track up to the vdd bar
     y_vdd_bar = 10 * ((fP(rbP[0]) + fP(rbP[1])) // 20)
@@ -668,7 +698,8 @@ def out_cell(sub, cellname=None):
         box(d, "Metal3", x0 - 200, a, x_r[0] + 300, b)
         p2_ys.append(10 * ((a + b) // 20))
     for x, ya, yb in ((x_r[0], tracks["p2"], tracks.pop("p2_top")), (x_r[1], tracks["vdd"], y_vdd_bar),
-                      (x_r[2], tracks["p1"], tracks.pop("p1_top"))):
+                      (x_r[2], tracks["p1"], tracks.pop("p1_top")), (x_r[3], tracks["in"], tracks.pop("in_top")),
+                      (x_r[4], tracks["act"], tracks.pop("act_top"))):
         if x == x_r[0]:
             for y in p2_ys:
                 draw.via(d, 3, x, y, horizontal_below=True, horizontal_above=False)
@@ -689,7 +720,7 @@ def out_cell(sub, cellname=None):
     for p in sub.ports:
         if p in ("vss", "vdd"):
             continue              # labelled on their bars only (port_box): one place for the supply to enter
-        lx = XL if p in ("out", "vddo") else x_cell1 - 400
+        lx = XL if p in ("out", "vddo", "in") else x_cell1 - 400
         draw.label(d, "Metal3", p, lx, tracks[p] - 100, lx + 400, tracks[p] + 100)
     # the driver's supply ports sit on this cell's bars (stack.build port_box): vss on the NMOS rail bar at
     # the left edge, vdd on the inverter's vdd bar (the logic cell's supplies join them by their columns)
