@@ -80,12 +80,12 @@ R_P = 2100.0
 PN_RATIO = R_P / R_N
 L = 0.13
 PI_WIRE_UM = 0.0         # the pi net's wiring as gate width (um of N + P at ~1.5 fF/um) in the taper
-PN_PRE = 3.5             # pre-driver P/N width ratio
+PN_PRE = 3.8             # pre-driver P/N width ratio (3.5 until the pre-driver was drawn at the legs: issue 28)
 PRE_INV = 2              # inverters after the NAND2 (odd number of pre-driver inversions: 2 or 4)
 WN1, WP1 = 5.0, 10.0      # pre-driver NAND2, devices of the input `in` (the XOR's load)
 WN1B, WP1B = 10.0, 1.0    # pre-driver NAND2, devices of `act` (static while active)
 #: NAND2 fingers as drawn in the final-stage cell (cells/driver/layout.py: no finger taller than the legs)
-NG1 = dict(MP1A=2, MP1B=1, MN1A=2, MN1B=4)
+NG1 = dict(MP1A=2, MP1B=1, MN1A=1, MN1B=2)
 #: leg-enable drivers (ENABLE note in the docstring): einv N and P, enand2 series N (each) and parallel P
 WE_N, WE_P, WE_PN = 4.0, 4.0, 2.0
 FINGER_MAX = 5.0         # um per finger in the final stage (model range 10 um; 5 um keeps the layout square)

@@ -481,6 +481,9 @@ def _inv(d, v, x, fy, rail, hmax, drain="pi", nf=None):
             gs.append(x)
             x += v.l
     bar = (min(gs), max(gs) + v.l)
+    if bar[1] - bar[0] < PBAR + 20:               # one finger: the bar is at least a contact pad wide
+        m = 10 * ((bar[0] + bar[1]) // 20)
+        bar = (m - PBAR // 2 - 10, m + PBAR // 2 + 10)
     B("GatPoly", bar[0], -PBAR_Y - PBAR, bar[1], -PBAR_Y)
     return strips, bar, x
 
@@ -535,8 +538,8 @@ def out_cell(sub, cellname=None):
             or len(pre) != 8 or nand["MN1A"].nets[2] != nand["MN1B"].nets[0]:
         raise GalopError(f"cells/driver/layout.py: {sub.name} needs the whole pre-driver (NAND2 MP1A/MP1B/MN1A/"
                          "MN1B -> p1 -> inverter -> p2 -> inverter -> pi)")
-    hN = max([max(e.w, s.w) for p in legs["N"].values() for e, s in p] + [v.w // v.ng for v in inv.values() if v.kind == "nmos"])
-    hP = max([max(e.w, s.w) for p in legs["P"].values() for e, s in p] + [v.w // v.ng for v in inv.values() if v.kind == "pmos"])
+    hN = max([max(e.w, s.w) for p in legs["N"].values() for e, s in p] + [v.w // v.ng for v in pre.values() if v.kind == "nmos"])
+    hP = max([max(e.w, s.w) for p in legs["P"].values() for e, s in p] + [v.w // v.ng for v in pre.values() if v.kind == "pmos"])
     # the NAND drawn in fingers of at most the row height: MP1A 2, MP1B 1, MN1A 2, MN1B (act, 10 um) 4
     nfx = {n: v.ng for n, v in nand.items()}           # galop/driver_sizing.py NG1
     x_start = TAP_GAP + TAP_W + 600
@@ -573,7 +576,7 @@ def out_cell(sub, cellname=None):
     x1n = nand["MN1A"].nets[2]
     sna, barNA, xne = _inv(d, nand["MN1A"], xna, fN, x1n, hN, drain="p1", nf=nfx["MN1A"])
     snb, barNB, xne = _inv(d, nand["MN1B"], xne + 600, fN, x1n, hN, drain="vss", nf=nfx["MN1B"])
-    x1_span = (xna - 200, xne + 200)
+    x1_span = (xna, xne)
     xn2 = max(xne + 600, xi2)
     sn2, barN2, xne = _inv(d, inv[("nmos", "p2")], xn2, fN, "vss", hN, drain="p2")
     nr = _tap(d, fN, xne + TAP_GAP, hN, "p")
@@ -647,6 +650,7 @@ def out_cell(sub, cellname=None):
     y_p1 = 10 * ((m2a + m2b) // 20)
     draw.via(d, 2, x_r[2], y_p1, horizontal_below=True, horizontal_above=False)
     draw.via(d, 3, x_r[2], y_p1, horizontal_below=False, horizontal_above=False)
+    draw.pad(d, "Metal3", x_r[2], y_p1)                 # M3.d: the stack's Metal3 at minimum area
     # the NAND's stack node x1: the inner slot over MN1A/MN1B
     a, b = sorted((fN(obN[0]), fN(obN[1])))
     box(d, "Metal3", x1_span[0], a, x1_span[1], b)
@@ -695,7 +699,7 @@ def out_cell(sub, cellname=None):
     p2_ys = []
     for f, ob, x0 in ((fN, obN, xn2), (fP, obP, xi2)):
         a, b = sorted((f(ob[0]), f(ob[1])))
-        box(d, "Metal3", x0 - 200, a, x_r[0] + 300, b)
+        box(d, "Metal3", x0, a, x_r[0] + 300, b)
         p2_ys.append(10 * ((a + b) // 20))
     for x, ya, yb in ((x_r[0], tracks["p2"], tracks.pop("p2_top")), (x_r[1], tracks["vdd"], y_vdd_bar),
                       (x_r[2], tracks["p1"], tracks.pop("p1_top")), (x_r[3], tracks["in"], tracks.pop("in_top")),
