@@ -65,6 +65,12 @@ P/N = 3.5 in the two inverters (was 2.5: the PMOS is the weak side at ss/85) and
 Schematic, 4.65 GHz, gain 7 (RF swing / energy): ss/85 245 -> 312 mVpp; ff/0 19.9 pJ against the
 driver's 20 pJ energy allocation (docs/tile_budget.md), which is what bounds A_MAX and the pre-driver:
 four inverters (taper 1.74) gave ss/85 303 mVpp but 23.2 pJ at ff/0; A_MAX 0.43 gave 316 mVpp, 20.6 pJ.
+Drawn at the legs (17 Dec, issue 28). The whole pre-driver now sits in the final-stage cell
+(cells/driver/layout.py out_cell), in fingers no taller than the legs' rows: the NAND's MP1A in 2, MN1B
+(act) in 2 (NG1; 4 fingers of 2.5 um took the schematic ss/85 to 278 mVpp: the kit model reads the finger
+width), and each leg's finger pairs are single-diffusion stacks with the drawn diffusion areas (SD_STRIP,
+SD_NODE). With those the schematic ss/85 4.65 GHz fell to 296 mVpp at P/N 3.5; P/N 3.8 gives 306 mVpp
+at 19.89 pJ (ff/0) (P/N 4.4: 314 mVpp, 19.71 pJ, but the extracted ss/85 fell from 189 to 117 mVpp).
 """
 import math
 
@@ -140,11 +146,12 @@ def pre_driver() -> dict:
     inv, w = [], wsig + PI_WIRE_UM
     for i in range(PRE_INV):                            # from the last inverter (drives pi) backwards
         w = w / r
-        n = w / (1 + PN_PRE)
-        ngn, ngp = _fingers(n), _fingers(PN_PRE * n)
+        pn = PN_PRE
+        n = w / (1 + pn)
+        ngn, ngp = _fingers(n), _fingers(pn * n)
         # totals a whole number of fingers on the 0.01 um grid (the last inverter is drawn finger by finger
         # in the final-stage cell, cells/driver/layout.py)
-        inv.append(dict(wn=round(ngn * _q(n / ngn), 2), wp=round(ngp * _q(PN_PRE * n / ngp), 2), ngn=ngn, ngp=ngp))
+        inv.append(dict(wn=round(ngn * _q(n / ngn), 2), wp=round(ngp * _q(pn * n / ngp), 2), ngn=ngn, ngp=ngp))
     inv.reverse()
     for i, st in enumerate(inv):
         st.update(k=i + 2, a=f"p{i + 1}", y="pi" if i == len(inv) - 1 else f"p{i + 2}")

@@ -6,6 +6,7 @@ standby stack shorted: the tile's standby_leakage row; open legs: gain_steps and
 gate at its limit, the tile budget, the pad's extraction and AC measurement at tt/27 C.
 """
 import math
+import re
 
 import pytest
 
@@ -32,13 +33,19 @@ def test_template_views_and_fault_patch(faulted):
     """The views of the template; tests/faults/driver_stack.patch (on a copy) shorts the PMOS enables only."""
     sim, cdl = db.cell(), db.cell(sim=False)
     bad = faulted("driver_stack", "from galop import driver_bench as db; print(db.cell())")
-    assert "\nXMPE7 " in sim and "\nMPE7 " in cdl and "\nXMPE7 " not in cdl
-    # nominal: each PMOS enable stacks on its own node; fault: drain and source both at `out`
-    assert "XMPE3 out enb3 xp3 vddo" in sim
-    assert "XMPE3 out enb3 out vddo" in bad and "xp3" not in bad
-    # the fault touches nothing else
+    assert "\nXMPE7_0 " in sim and "\nMPE7_0 " in cdl and "\nXMPE7_0 " not in cdl
+    # nominal: each finger stack of a PMOS enable has its own node (one Activ per stack, issue 28); the
+    # simulation view carries the drawn diffusion areas, the LVS view does not
+    assert "XMPE3_0 out enb3 xp3_0 vddo" in sim and "XMPS3_1 xp3_1 pi vddo vddo" in sim
+    line = next(l for l in sim.splitlines() if l.startswith("XMPE3_0 "))
+    w = float(line.split("w=")[1].split("u")[0])
+    assert f"ad={w * dz.SD_STRIP:.4g}p" in line and f"as={w * dz.SD_NODE:.4g}p" in line
+    assert " ad=" not in next(l for l in cdl.splitlines() if l.startswith("MPE3_0 "))
+    # fault: drain and source both at `out`
+    assert "XMPE3_0 out enb3 out vddo" in bad and "xp3_" not in bad
+    # the fault touches nothing else: the two lines of every PMOS finger stack
     diff = [a for a, b in zip(sim.splitlines(), bad.splitlines()) if a != b]
-    assert len(diff) == 16 and all(" xp" in a for a in diff)
+    assert len(diff) == 2 * sum(d["ngp"] for d in dz.legs()) and all(" xp" in a for a in diff)
 
 
 def test_decoder_thermometer_and_standby():
@@ -263,8 +270,8 @@ def test_unknown_corner_is_refused():
 
 def test_open_leg_fault_patch(faulted):
     bad = faulted("driver_open_legs", "from galop import driver_bench as db; print(db.cell())")
-    assert "XMPE7 out vdd xp7 vddo" in bad and "XMNE6 out vss xn6 vss" in bad and "XMNE5 out vss xn5 vss" in bad
-    assert "XMPE4 out enb4 xp4 vddo" in bad
+    assert "XMPE7_0 out vdd xp7_0 vddo" in bad and "XMNE6_1 out vss xn6_1 vss" in bad and "XMNE5_0 out vss xn5_0 vss" in bad
+    assert "XMPE4_2 out enb4 xp4_2 vddo" in bad
 
 
 # --- layout (cells/driver/layout.py): the drawn split must hold exactly the template's devices ---------
@@ -285,9 +292,15 @@ def test_layout_split_keeps_every_device_and_supply():
     split = L.split_text(text)
     drawn = [l.split()[0] for l in split.splitlines() if l.startswith("M")]
     assert sorted(drawn) == sorted(d[0] for d in devs)
-    # every final-stage PMOS sits on vddo (own n-well), nothing else does
+    # every final-stage PMOS sits on vddo (own n-well); the pre-driver, drawn beside the legs (issue 28), on
+    # vdd (its own n-well); nothing in the logic cell is on vddo
     out_cell = split.split(f".subckt {L.OUTC} ")[1].split(".ends")[0]
-    assert all(" vddo sg13_lv_pmos" in l for l in out_cell.splitlines() if "pmos" in l)
+    for l in out_cell.splitlines():
+        if "pmos" in l:
+            pre = re.fullmatch(L.PRE_DEV, l.split()[0])
+            assert (" vdd sg13_lv_pmos" if pre else " vddo sg13_lv_pmos") in l, l
+    assert {l.split()[0] for l in out_cell.splitlines() if re.fullmatch(L.PRE_DEV, l.split()[0] if l.split() else "")} \
+        == {"MP1A", "MP1B", "MN1A", "MN1B", "MP2", "MN2", "MP3", "MN3"}
     assert "vddo" not in split.split(f".subckt {L.LOGIC} ")[1].split(".ends")[0]
 
 

@@ -728,7 +728,10 @@ def out_cell(sub, cellname=None):
         draw.label(d, "Metal3", p, lx, tracks[p] - 100, lx + 400, tracks[p] + 100)
     # the driver's supply ports sit on this cell's bars (stack.build port_box): vss on the NMOS rail bar at
     # the left edge, vdd on the inverter's vdd bar (the logic cell's supplies join them by their columns)
-    port_box = {"vss": (XL, tracks["vss"] - 200, XL + 400, tracks["vss"] + 200),
+    # vss enters between the legs and the pre-driver: the legs' current then never flows under the
+    # pre-driver's sources (with the port at the left end the legs' ground bounce reached the pre-driver)
+    xv = xn - 1200
+    port_box = {"vss": (xv, tracks["vss"] - 200, xv + 400, tracks["vss"] + 200),
                 "vdd": (XR - 400, y_vdd_bar - 200, XR, y_vdd_bar + 200)}
     for p, b in port_box.items():
         draw.label(d, "Metal3", p, *b)
