@@ -1,24 +1,26 @@
 """Layout generator of the output driver (cells/driver/driver.sp.j2, CDL galop.driver_bench.cell(sim=False)).
 
-Two row cells, stacked (galop.layout.stack), because the final stage has its own supply and n-well:
-  - galop_driver_logic: decoder gates (flattened from the template's galop_drv_* subcircuits) and the
-    pre-driver NAND2 + inverters, one compact row (rowcell.build_compact: clusters of NMOS / PMOS each in
-    its own ring / n-well, each net's track only over its pins; the pre-driver at the left end beside the
-    Metal4 columns; logic_compact(), _cached_order()). Folding it to the output cell's width needs 5 bands
-    whose own Metal4 columns collide with the stack's, for little area gained;
-  - galop_driver_out: the 8 final legs (enable + signal device per side, multi-finger as in the template),
-    PMOS in their own vddo n-well with an n+ ring on vddo, NMOS in a p+ ring on vss.
-Shared nets (pi, enables, vdd, vss) run as vertical Metal4 columns. The heavy nets of the final stage
-(out, vddo, vss) get wide horizontal Metal5 straps over the output cell's channel, tied to their Metal3
-track by a Via3/Via4 stack at every source/drain stub of that net; the straps are the cell's pins for the
-pad (out) and the supplies (Metal5 labels; the Metal3 track labels stay for the tile assembly).
+Two cells, stacked (galop.layout.stack), because the final stage has its own supply and n-well:
+  - galop_driver_logic: the static decoder gates and the leg-enable drivers (flattened from the template's
+    galop_drv_* subcircuits), one compact row of the row compiler (rowcell.build_compact: clusters of NMOS /
+    PMOS each in its own ring / n-well, each net's track only over its pins; logic_compact(), _cached_order());
+  - galop_driver_out: the 8 final legs AND the whole pre-driver (NAND2, both inverters), drawn here
+    (out_cell; issue 28): every leg finger pair is one Activ with two gates (no wiring on a stack node), the
+    legs a compact two-row block (NMOS row, PMOS row in its vddo n-well) with the pi bus between the rows,
+    Metal3 rail/out bars and Metal4/Metal5 plates over them; the pre-driver at the rows' right end in its own
+    vdd n-well, on the block's supply bars (the row compiler's one-via strips had put 22-49 ohm in the
+    pre-driver's supply and the extracted chain swallowed its pulses: docs/driver.md, "Extracted driver:
+    cause and attempts").
+Shared nets (enables, act, vdd, vss) run as vertical Metal4 columns right of the final-stage cell. The
+supplies vdd and vss are labelled on the final-stage cell's bars (stack.build port_box), out and vddo at its
+left edge.
 
 Current density (kit LEF sg13g2_tech.lef, DCCURRENTDENSITY AVERAGE): Metal1 1 mA/um, Metal2-5 2 mA/um,
 Via1-4 0.4 mA per cut, TopVia1 1.4 mA. The driver draws 12-17 pC per pulse (build/driver/energy.json:
-E/VDD); at the tile's 10 MHz PRF that is <= 0.2 mA average, shared by the legs' stubs: each
-Metal5 strap (STRAP_MIN_W or wider) carries <= 0.1 mA/um average, >= 20x under the limit; the ~10 mA
-peak of a pulse edge gives about 3 mA/um peak in a strap (peak is not the EM figure; its IR drop is in
-the extracted re-simulation).
+E/VDD); at the tile's 10 MHz PRF that is <= 0.2 mA average, shared by the strips: each Metal3-5 bar or
+plate of the final stage (> 2 um wide) carries <= 0.1 mA/um average, >= 20x under the limit, every strip
+reaches its bar by a Via2 column; the ~10 mA peak of a pulse edge gives a few mA/um peak in a bar (peak is
+not the EM figure; its IR drop is in the extracted re-simulation).
 
 The CDL written beside the GDS is always the unmodified template (hierarchical); the kit LVS flattens the
 two layout cells and the template's gate subcircuits (align) and compares the flat netlists.

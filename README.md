@@ -24,8 +24,9 @@ What `make test` shows and what it does not (session 9, issues 21-28; details in
   corner mapping held to the kit's sense at 15 labels before any bench; every CI Monte Carlo shows its dies
   differ (Pelgrom floor); a record without a finite number fails the list; the line at tt/27 plus its range
   ends at ff/0 (3.45 GHz: FAILS by <!--fig rec channel_centre ff0 schematic-->107<!--/fig--> MHz, listed) and ss/85 (4.65 GHz); the driver at tt/27, ss/85, ff/0
-  (every channel) and ss/0, ff/85 (4.65 GHz), schematic PASS; the extracted line and driver at tt/27 (driver
-  also ss/85): FAIL, listed with analysis and attempts.
+  (every channel) and ss/0, ff/85 (4.65 GHz), schematic PASS; the extracted driver (4.65 GHz) at tt/27 PASS
+  (peak and steps) and at ss/85 steps PASS, peak FAIL (189 mVpp, listed with analysis and eight attempts:
+  docs/driver.md); the extracted line at tt/27: FAIL, listed with analysis and attempts.
 - not shown: the line's ss/0, ff/85 rows and its Monte Carlo at the extreme corners (make sim-short / sim);
   any full form (`make`: not run this session); the digital block's GDS, DRC and LVS (make digital only; its
   two planted faults are still functions of galop/digital.py); the extracted rows at ss0/ff0/ff85; the tile.
@@ -160,8 +161,10 @@ machine; the old figure is the same step, or the old inline fault's runs, measur
   driver_stack: the driver's own standby check FAILS, cut 0.99x; driver_open_legs: gain_steps and peak_output
   FAIL): 46 CPU-s (old `driver_bench --fault`: 63, with a fault-free tile deck that driver-sim-short now runs);
   `driver-pex-short` then runs driver_thin_legs (extracted, 4.05 GHz: peak 17 mVpp, steps 1.53 dB FAIL): the
-  step 154 CPU-s in all (old 157). The healthy extracted driver already FAILS both rows (listed on the unmet list:
-  43 mVpp, 0.53 dB at 4.65 GHz), so this fault's FAIL does not yet tell a broken layout from this one.
+  step 154 CPU-s in all (old 157). The healthy extracted driver then already FAILED both rows (43 mVpp, 0.53 dB
+  at 4.65 GHz) (history: commit 34f7d49, `make driver-pex-short`; superseded). Since issue 28 the healthy
+  extracted driver passes both rows at tt/27 and the fault (legs 4-7 enables at 0.15x) FAILS them: 183 mVpp,
+  2.00 dB; `make driver-pex-short` with the fault 230 CPU-s (user + sys, this shared machine, 17 Dec).
 - `combiner-fault` (stage 1's mask stuck at 0; the bench's short form at 4.05 GHz in the copy, R0 and R1): the
   combiner's pulse check FAILS; 80 CPU-s (old `--fault-only`, the driver's input C and one R0 transient: 51).
 - In all, the fault steps: about 600 CPU-s against 544 before (+56, of which 28 are the new CDL faults). A whole

@@ -36,15 +36,15 @@ sf/27 and fs/27 rows are still the figures of `make driver-sim` at commit f90e1a
 
 | corner | peak mVpp 3.45/4.05/4.65 GHz (>= 300) | worst step error dB (<= 0.5) | monotonic |
 |---|---|---|---|
-| tt/27 | <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=3.45].vpp_mv.7 rows[corner=tt,temp=27,f_ghz=3.45].vf_mv.7 agg=min-->472<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.05].vpp_mv.7 rows[corner=tt,temp=27,f_ghz=4.05].vf_mv.7 agg=min-->442<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.65].vpp_mv.7 rows[corner=tt,temp=27,f_ghz=4.65].vf_mv.7 agg=min-->409<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=tt,temp=27].step_err_db-->0.15<!--/fig--> | yes |
-| ss/85 | <!--fig json build/driver/gain_short.json rows[corner=ss,temp=85,f_ghz=3.45].vpp_mv.7 rows[corner=ss,temp=85,f_ghz=3.45].vf_mv.7 agg=min-->367<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ss,temp=85,f_ghz=4.05].vpp_mv.7 rows[corner=ss,temp=85,f_ghz=4.05].vf_mv.7 agg=min-->338<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ss,temp=85,f_ghz=4.65].vpp_mv.7 rows[corner=ss,temp=85,f_ghz=4.65].vf_mv.7 agg=min-->312<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=ss,temp=85].step_err_db-->0.20<!--/fig--> | yes |
-| ff/0 | <!--fig json build/driver/gain_short.json rows[corner=ff,temp=0,f_ghz=3.45].vpp_mv.7 rows[corner=ff,temp=0,f_ghz=3.45].vf_mv.7 agg=min-->597<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ff,temp=0,f_ghz=4.05].vpp_mv.7 rows[corner=ff,temp=0,f_ghz=4.05].vf_mv.7 agg=min-->566<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ff,temp=0,f_ghz=4.65].vpp_mv.7 rows[corner=ff,temp=0,f_ghz=4.65].vf_mv.7 agg=min-->528<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=ff,temp=0].step_err_db-->0.07<!--/fig--> | yes |
-| ss/0 | n/r / n/r / <!--fig json build/driver/gain_short.json rows[corner=ss,temp=0,f_ghz=4.65].vpp_mv.7 rows[corner=ss,temp=0,f_ghz=4.65].vf_mv.7 agg=min-->337.1<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=ss,temp=0].step_err_db-->0.19<!--/fig--> | yes |
-| ff/85 | n/r / n/r / <!--fig json build/driver/gain_short.json rows[corner=ff,temp=85,f_ghz=4.65].vpp_mv.7 rows[corner=ff,temp=85,f_ghz=4.65].vf_mv.7 agg=min-->494<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=ff,temp=85].step_err_db-->0.08<!--/fig--> | yes |
+| tt/27 | <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=3.45].vpp_mv.7 rows[corner=tt,temp=27,f_ghz=3.45].vf_mv.7 agg=min-->467<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.05].vpp_mv.7 rows[corner=tt,temp=27,f_ghz=4.05].vf_mv.7 agg=min-->433<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.65].vpp_mv.7 rows[corner=tt,temp=27,f_ghz=4.65].vf_mv.7 agg=min-->398<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=tt,temp=27].step_err_db-->0.11<!--/fig--> | yes |
+| ss/85 | <!--fig json build/driver/gain_short.json rows[corner=ss,temp=85,f_ghz=3.45].vpp_mv.7 rows[corner=ss,temp=85,f_ghz=3.45].vf_mv.7 agg=min-->359<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ss,temp=85,f_ghz=4.05].vpp_mv.7 rows[corner=ss,temp=85,f_ghz=4.05].vf_mv.7 agg=min-->328<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ss,temp=85,f_ghz=4.65].vpp_mv.7 rows[corner=ss,temp=85,f_ghz=4.65].vf_mv.7 agg=min-->306<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=ss,temp=85].step_err_db-->0.15<!--/fig--> | yes |
+| ff/0 | <!--fig json build/driver/gain_short.json rows[corner=ff,temp=0,f_ghz=3.45].vpp_mv.7 rows[corner=ff,temp=0,f_ghz=3.45].vf_mv.7 agg=min-->592<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ff,temp=0,f_ghz=4.05].vpp_mv.7 rows[corner=ff,temp=0,f_ghz=4.05].vf_mv.7 agg=min-->557<!--/fig--> / <!--fig json build/driver/gain_short.json rows[corner=ff,temp=0,f_ghz=4.65].vpp_mv.7 rows[corner=ff,temp=0,f_ghz=4.65].vf_mv.7 agg=min-->514<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=ff,temp=0].step_err_db-->0.07<!--/fig--> | yes |
+| ss/0 | n/r / n/r / <!--fig json build/driver/gain_short.json rows[corner=ss,temp=0,f_ghz=4.65].vpp_mv.7 rows[corner=ss,temp=0,f_ghz=4.65].vf_mv.7 agg=min-->329.5<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=ss,temp=0].step_err_db-->0.12<!--/fig--> | yes |
+| ff/85 | n/r / n/r / <!--fig json build/driver/gain_short.json rows[corner=ff,temp=85,f_ghz=4.65].vpp_mv.7 rows[corner=ff,temp=85,f_ghz=4.65].vf_mv.7 agg=min-->479<!--/fig--> | <!--fig json build/driver/gain_short.json summary[corner=ff,temp=85].step_err_db-->0.09<!--/fig--> | yes |
 | sf/27 | <!--fig json build/driver/gain_full.json rows[corner=sf,temp=27,f_ghz=3.45].vpp_mv.7 rows[corner=sf,temp=27,f_ghz=3.45].vf_mv.7 agg=min form=full-->497<!--/fig--> / <!--fig json build/driver/gain_full.json rows[corner=sf,temp=27,f_ghz=4.05].vpp_mv.7 rows[corner=sf,temp=27,f_ghz=4.05].vf_mv.7 agg=min form=full-->472<!--/fig--> / <!--fig json build/driver/gain_full.json rows[corner=sf,temp=27,f_ghz=4.65].vpp_mv.7 rows[corner=sf,temp=27,f_ghz=4.65].vf_mv.7 agg=min form=full-->447<!--/fig--> | <!--fig json build/driver/gain_full.json summary[corner=sf,temp=27].step_err_db form=full-->0.06<!--/fig--> | yes |
 | fs/27 | <!--fig json build/driver/gain_full.json rows[corner=fs,temp=27,f_ghz=3.45].vpp_mv.7 rows[corner=fs,temp=27,f_ghz=3.45].vf_mv.7 agg=min form=full-->413<!--/fig--> / <!--fig json build/driver/gain_full.json rows[corner=fs,temp=27,f_ghz=4.05].vpp_mv.7 rows[corner=fs,temp=27,f_ghz=4.05].vf_mv.7 agg=min form=full-->396<!--/fig--> / <!--fig json build/driver/gain_full.json rows[corner=fs,temp=27,f_ghz=4.65].vpp_mv.7 rows[corner=fs,temp=27,f_ghz=4.65].vf_mv.7 agg=min form=full-->376<!--/fig--> | <!--fig json build/driver/gain_full.json summary[corner=fs,temp=27].step_err_db form=full-->0.17<!--/fig--> | yes |
-ss/0 C, 4.65 GHz keeps <!--fig rec peak_output ss0 schematic margin=1-->37.1<!--/fig--> mV over the 300 mVpp limit (record peak_output ss0 schematic: <!--fig rec peak_output ss0 schematic-->337.1<!--/fig--> mVpp; its max - min is <!--fig json build/driver/gain_short.json rows[corner=ss,temp=0,f_ghz=4.65].vpp_mv.7-->337<!--/fig-->).
-The top step (6 -> 7) reads up to <!--fig json build/driver/gain_short.json rows[corner=ss,temp=0].steps_db.6 agg=max-->2.19<!--/fig--> dB at ss/0 (CAL was fitted on the 0.20 pF pad).
+ss/0 C, 4.65 GHz keeps <!--fig rec peak_output ss0 schematic margin=1-->29.5<!--/fig--> mV over the 300 mVpp limit (record peak_output ss0 schematic: <!--fig rec peak_output ss0 schematic-->329.5<!--/fig--> mVpp; its max - min is <!--fig json build/driver/gain_short.json rows[corner=ss,temp=0,f_ghz=4.65].vpp_mv.7-->329<!--/fig-->).
+The top step (6 -> 7) reads up to <!--fig json build/driver/gain_short.json rows[corner=ss,temp=0].steps_db.6 agg=max-->2.12<!--/fig--> dB at ss/0 (CAL was fitted on the 0.20 pF pad).
 
 Before the measured pad (ideal 0.20 pF, max - min): peak 506 / 501 / 496 mVpp at tt/27, 428 / 424 / 414 at ss/0,
 602 / 595 / 586 at ff/85, 556 / 549 / 540 at sf/27, 464 / 460 / 456 at fs/27; worst step errors 0.04 / 0.12 / 0.17 /
@@ -52,13 +52,13 @@ Before the measured pad (ideal 0.20 pF, max - min): peak 506 / 501 / 496 mVpp at
 
 Plot: `cells/driver/gain_vs_setting.png`.
 
-Energy per pulse (driver's share, `build/driver/energy.json`), CI corners: <!--fig json build/driver/energy.json rows[*].energy_pj_max_gain agg=min-->13.3<!--/fig-->-<!--fig json build/driver/energy.json rows[*].energy_pj_max_gain agg=max-->19.9<!--/fig--> pJ at max gain (worst ff/85 C,
+Energy per pulse (driver's share, `build/driver/energy.json`), CI corners: <!--fig json build/driver/energy.json rows[*].energy_pj_max_gain agg=min-->13.2<!--/fig-->-<!--fig json build/driver/energy.json rows[*].energy_pj_max_gain agg=max-->19.9<!--/fig--> pJ at max gain (worst ff/85 C,
 4.65 GHz: <!--fig json build/driver/energy.json worst_pj-->19.93<!--/fig--> pJ; tt/27 <!--fig json build/driver/energy.json rows[corner=tt].energy_pj_max_gain agg=min-->16.4<!--/fig-->-<!--fig json build/driver/energy.json rows[corner=tt].energy_pj_max_gain agg=max-->16.5<!--/fig-->). Checked against the driver's allocation of 20 pJ in the written tile
 budget `docs/tile_budget.md` (its tables sum to the rows; the bench reads them). Most of it is CV^2 of the
 145 um of final-stage gate and its pre-driver plus the 50 ohm dissipation.
 
-Standby leakage (driver's share, `build/driver/leakage.json`): tt/27 C <!--fig json build/driver/leakage.json rows[corner=tt].stby_ua scale=1000-->9.86<!--/fig--> nA (output stage <!--fig json build/driver/leakage.json rows[corner=tt].stby_out_ua scale=1000-->1.12<!--/fig--> nA;
-active idle <!--fig json build/driver/leakage.json rows[corner=tt].idle_ua scale=1000-->15.4<!--/fig--> nA, output stage <!--fig json build/driver/leakage.json rows[corner=tt].idle_out_ua scale=1000-->3.68<!--/fig--> nA: standby cut <!--fig json build/driver/leakage.json rows[corner=tt].stack_cut-->3.3<!--/fig-->x); ss/0 C <!--fig json build/driver/leakage.json rows[corner=ss,temp=0].stby_ua scale=1000-->1.1<!--/fig--> nA; ff/85 C <!--fig json build/driver/leakage.json rows[corner=ff,temp=85].stby_ua scale=1000-->451<!--/fig--> nA (cut <!--fig json build/driver/leakage.json rows[corner=ff,temp=85].stack_cut-->3.0<!--/fig-->x);
+Standby leakage (driver's share, `build/driver/leakage.json`): tt/27 C <!--fig json build/driver/leakage.json rows[corner=tt].stby_ua scale=1000-->9.87<!--/fig--> nA (output stage <!--fig json build/driver/leakage.json rows[corner=tt].stby_out_ua scale=1000-->1.12<!--/fig--> nA;
+active idle <!--fig json build/driver/leakage.json rows[corner=tt].idle_ua scale=1000-->15.4<!--/fig--> nA, output stage <!--fig json build/driver/leakage.json rows[corner=tt].idle_out_ua scale=1000-->3.68<!--/fig--> nA: standby cut <!--fig json build/driver/leakage.json rows[corner=tt].stack_cut-->3.3<!--/fig-->x); ss/0 C <!--fig json build/driver/leakage.json rows[corner=ss,temp=0].stby_ua scale=1000-->1.1<!--/fig--> nA; ff/85 C <!--fig json build/driver/leakage.json rows[corner=ff,temp=85].stby_ua scale=1000-->452<!--/fig--> nA (cut <!--fig json build/driver/leakage.json rows[corner=ff,temp=85].stack_cut-->3.0<!--/fig-->x);
 sf/27 <!--fig json build/driver/leakage.json rows[corner=sf].stby_ua scale=1000 form=full-->14.2<!--/fig--> nA; fs/27 <!--fig json build/driver/leakage.json rows[corner=fs].stby_ua scale=1000 form=full-->11.9<!--/fig--> nA (sf and fs: `make driver-sim`). The driver check (tt/27 C): <= its 1 uA allocation in `docs/tile_budget.md`
 and the output stage's standby cut >= 2x (the driver's own design check: see "The tile's standby").
 
@@ -133,7 +133,7 @@ driver stby = 1), summing the line's vdd and the driver's vdd + vddo: a lower bo
 
 | tt/27 C (the row) | 3.45 GHz code <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=3.45].code-->237<!--/fig--> | 4.05 GHz code <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.05].code-->167<!--/fig--> | 4.65 GHz code <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.65].code-->83<!--/fig--> |
 |---|---|---|---|
-| line + bias + driver | <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=3.45].sum_ua-->0.0777<!--/fig--> uA | <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.05].sum_ua-->0.0778<!--/fig--> uA | <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.65].sum_ua-->0.0760<!--/fig--> uA |
+| line + bias + driver | <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=3.45].sum_ua-->0.0778<!--/fig--> uA | <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.05].sum_ua-->0.0778<!--/fig--> uA | <!--fig json build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.65].sum_ua-->0.0760<!--/fig--> uA |
 | with MPE<0..5> shorted | <!--fig json build/faults/tile_stack/build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=3.45].sum_ua-->26.0<!--/fig--> uA | <!--fig json build/faults/tile_stack/build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.05].sum_ua-->22.6<!--/fig--> uA | <!--fig json build/faults/tile_stack/build/driver/tile_standby.json runs[corner=tt].rows[f_ghz=4.65].sum_ua-->**11.03**<!--/fig--> uA |
 Caught at every channel (row 10 uA). The fault current is the selected legs' current into the vbn clamp,
 so it scales with the code: 6b part 45 / 39 / 19 here. At ss/0 C, 4.65 GHz (code <!--fig json build/driver/tile_standby.json runs[corner=ss,fault=True].rows[f_ghz=4.65].code form=full-->18<!--/fig-->) it is <!--fig json build/driver/tile_standby.json runs[corner=ss,fault=True].rows[f_ghz=4.65].sum_ua form=full-->9.61<!--/fig--> uA and
@@ -168,24 +168,37 @@ the driver, not a substitute for the row.
 Generator `cells/driver/layout.py` (GDS `build/gds/galop_driver.gds`, view `docs/layout_driver.png`),
 drawn from the template's CDL (`galop.driver_bench.cell(sim=False)`); the CDL written beside the GDS is
 the unmodified hierarchical template, and the kit LVS (deep) flattens both sides' helper cells (align).
-- Two row cells of the row compiler (`galop/layout/rowcell.py`), stacked with Metal4 columns for the
-  shared nets (`galop/layout/stack.py`): `galop_driver_logic` (decoder gates flattened + NAND2/inverter
-  pre-driver, PMOS in a vdd n-well) and `galop_driver_out` (the 8 legs, PMOS in their own
-  vddo n-well with an n+ ring on vddo, NMOS in a p+ ring on vss). The final stage must have its own well:
-  its PMOS bulk is vddo, so it cannot share the logic's n-well. Cell <!--fig gds build/gds/galop_driver.gds w_um-->278.9<!--/fig--> x <!--fig gds build/gds/galop_driver.gds h_um-->55.8<!--/fig--> um (<!--fig gds build/gds/galop_driver.gds area_mm2-->0.0156<!--/fig--> mm2) with the five antenna diodes left of the stack.
-- Legs are multi-finger kit PCells as in the template (e.g. leg 7 PMOS 30.8 um in 7 fingers).
-- Heavy nets: Metal5 straps over the output cell's channel, out 3.18 um, vddo 3.79 um, vss 3.79 um wide,
-  tied to their Metal3 tracks by Via3/Via4 stacks at every stub (19/17/13 stacks), labelled on Metal5.
-- Leg wiring: every source/drain strip of a leg gets a Metal2 rail over its length with Via1 cuts every
-  0.42 um, and three Metal3 bars per leg (rail, stack node, out) with Via2 wherever a rail of the same net
-  crosses. Without it (row compiler alone: one Via1 + one Via2 per strip) the extracted legs lost 13-15 %
-  of their DC drive (about 80 ohm in series with the base leg, Magic's 9 ohm/via and 17 ohm/contact);
-  with it the loss was 6-8 % (history: commit f54b44a, `make driver-pex` with DC probes by hand; not re-run).
+- Two cells stacked with Metal4 columns for the shared nets (`galop/layout/stack.py`, its first column
+  right of the wider cell: `col_x0`): `galop_driver_logic`, the static decoder and the leg-enable drivers,
+  drawn by the row compiler (`galop/layout/rowcell.py`, compact: each net's Metal3 track over its own pins;
+  PMOS in a vdd n-well), and `galop_driver_out`, drawn by the driver's own generator (`out_cell`, issue 28):
+  the 8 legs and the whole pre-driver (NAND2, both inverters). Cell <!--fig gds build/gds/galop_driver.gds w_um-->250.9<!--/fig--> x <!--fig gds build/gds/galop_driver.gds h_um-->54.2<!--/fig--> um (<!--fig gds build/gds/galop_driver.gds area_mm2-->0.0136<!--/fig--> mm2) with the five antenna diodes left of the stack.
+- Final stage: every leg finger pair is one Activ crossed by two gates (rail strip, signal gate, uncontacted
+  0.25 um stack node, enable gate, out strip; fingers mirrored so each contacted strip serves two stacks), so
+  no stack node carries wiring; the template lists one series stack per finger (`MPE<k>_<i>`, `MPS<k>_<i>`,
+  node `xp<k>_<i>`) with the drawn diffusion in its simulation view. NMOS row below, PMOS row above in its
+  own vddo n-well, mirrored: the signal poly bars face each other across the pi bus (Metal1 + Metal2, Via1
+  array), the enable bars face out to their Metal3 tracks. Over each row a rail bar (lower half) and an out
+  bar (upper half) in Metal3 take every strip's Metal2 rail by a Via2 column; Metal4 and Metal5 plates over
+  them by via arrays (vss, vddo, out; the out plate spans both rows' out bars and the pi bus). Taps (p+ on
+  vss, n+ on the well's net) at both row ends (LU.a/b 20 um).
+- Pre-driver at the right end of the same rows, in fingers no taller than the rows (galop/driver_sizing.py
+  NG1): PMOS in a vdd n-well of their own (NW.b1 1.8 um from the vddo well), sources on a vdd bar and on the
+  vss bar; the NAND's drains and the last inverter's on middle buses (p1, pi), inverter 2's drains on the
+  inner Metal3 slot, gate bars outside like the enables; p1, p2, `in` and `act` joined top to bottom by
+  Metal4 risers right of the rows. The supply ports vdd and vss are labelled on the cell's bars
+  (`stack.build` port_box: vss between the legs and the pre-driver, vdd on the pre-driver's bar), out and
+  vddo at the cell's left edge; the logic cell reaches them through its Metal4 columns.
+- Before issue 28 (history: commit e6b35d4, `make driver-layout`; superseded): both cells were row-compiler
+  cells, the legs multi-finger kit PCells (leg 7 PMOS 30.8 um in 7 fingers) with Metal2 rails, three
+  Metal3 bars per leg (rail, stack node, out) and Metal5 straps over the output cell's channel (out 3.18 um,
+  vddo/vss 3.79 um); the row compiler alone (one Via1 + one Via2 per strip) had cost the legs 13-15 % of
+  their DC drive, those bars 6-8 %; the pre-driver sat in the logic cell. Cell 278.9 x 55.8 um.
 - Current density, kit LEF `sg13g2_tech.lef` (DCCURRENTDENSITY AVERAGE): Metal1 1 mA/um, Metal2-5
   2 mA/um, Via1-4 0.4 mA/cut. The driver's energy check bounds its charge by its 20 pJ allocation
   (docs/tile_budget.md): 20 pJ / 1.2 V = 17 pC per pulse; at the tile's 10 MHz PRF that is <= 0.17 mA average,
-  so a 3.18 um Metal5 strap runs at <= 0.053 mA/um (38x under) and a single stub (0.2 um Metal2, one via) at
-  most the whole 0.17 mA (0.83 mA/um, 0.42 of a via's limit) even if one stub carried everything. The ~10 mA peak of an edge is 3 mA/um in the out strap: an IR-drop
+  so a 3.18 um strap (the final stage's Metal3-5 bars and plates are wider) runs at <= 0.053 mA/um (38x under) and a single stub (0.2 um Metal2, one via) at
+  most the whole 0.17 mA (0.83 mA/um, 0.42 of a via's limit) even if one stub carried everything. The ~10 mA peak of an edge is 3 mA/um in such a strap: an IR-drop
   question answered by the extracted re-simulation below, not an EM limit.
 - Finger grid: the kit PCell draws w/ng on its grid, so 30.79 um in 7 fingers came out 30.765 um and LVS
   failed on the size. `galop.driver_bench.drawable_sizes()` rounds every multi-finger width to ng x (a
@@ -201,12 +214,15 @@ the unmodified hierarchical template, and the kit LVS (deep) flattens both sides
   the diodes' Activ taken out (their metal stays as wiring). What the benches leave out is measured by
   `tests/test_drc_antenna.py` with the kit model (1.2 V reverse): 0.275 fF and 0.094 nA per diode at tt/27 C,
   0.266 fF and 0.359 nA at ff/85 C (five: 1.8 nA, against the tile's 10 uA standby limit; 0.27 fF against the
-  ~25 fF driver input). LVS deep: PASS, <!--fig check lvs:galop_driver-->139<!--/fig--> devices (134 MOS + 5 diodes), sizes checked.
+  ~25 fF driver input). LVS deep: PASS, <!--fig check lvs:galop_driver-->187<!--/fig--> devices (the five diodes included; parallel fingers
+  combined), sizes checked; the 35 stack nodes of identical parallel stacks are paired by choice (ambiguous
+  nets, counted by galop/lvs.py, never a device mismatch).
 - Planted fault (`make driver-lvs`): `tests/faults/driver_leg.patch` makes a copy of the generator draw the top
-  leg's PMOS enable at half width; LVS must FAIL (it does: nets out/ENB7/XP7 mismatch).
+  leg's PMOS enable (its six finger stacks `MPE7_<i>`) at half width; LVS must FAIL (it does: circuit NoMatch,
+  nets XP7_<i> mismatch).
 
 ## Extracted view (`make driver-pex`, `galop/driver_pex.py`)
-Magic R+C extraction of the flattened GDS (flow-notes recipe; <!--fig json build/driver_pex/result_short.json meta.extracted.R-->5974<!--/fig--> R, <!--fig json build/driver_pex/result_short.json meta.extracted.C-->2960<!--/fig--> C, <!--fig json build/driver_pex/result_short.json meta.extracted.nmos-->77<!--/fig--> + <!--fig json build/driver_pex/result_short.json meta.extracted.pmos-->123<!--/fig--> fingers equal to
+Magic R+C extraction of the flattened GDS (flow-notes recipe; <!--fig json build/driver_pex/result_short.json meta.extracted.R-->5693<!--/fig--> R, <!--fig json build/driver_pex/result_short.json meta.extracted.C-->2683<!--/fig--> C, <!--fig json build/driver_pex/result_short.json meta.extracted.nmos-->77<!--/fig--> + <!--fig json build/driver_pex/result_short.json meta.extracted.pmos-->124<!--/fig--> fingers equal to
 the schematic's), header rewritten to the schematic port order, then `cells/driver/tb_gain.sp.j2`
 on it (KLU solver: 2x faster; an extracted deck of 8 settings took ~3 min against ~20 s schematic)
 (history: commit f54b44a, `make driver-pex` timed; not re-run).
@@ -217,7 +233,10 @@ the fault thins legs 5-7: peak 257 mVpp (peak_output FAIL), step error 1.54 dB (
 `make driver-pex-short` (CI) runs tt/27 C at 4.65 GHz and then the fault: 2 min on 2 workers. The fault is now
 `tests/faults/driver_thin_legs.patch` on a copy (galop/faults.py; driver_pex and the generator have no fault
 option), whose `driver_pex --form short --channels 4.05` gave peak 17 mVpp and step error 1.53 dB (both FAIL) in
-this build (issue 27) (history: commit 1caded8, `python -m galop.faults` in a copy; not re-run).
+this build (issue 27) (history: commit 1caded8, `python -m galop.faults` in a copy; not re-run). With the finger
+stacks (issue 28) the patch thins every finger stack's enable device of legs 4-7 (`M[PN]E[4-7]_<i>`, drawn as a
+stepped Activ: the enable side at 0.15x); in this build it gives peak 183 mVpp and step error 2.00 dB, not
+monotonic: both FAIL, while the healthy layout now passes both rows at tt/27 C (`make driver-pex-short`, 17 Dec).
 
 With the measured pad (tt/27 and ss/0 C at 4.65 GHz, max - min): extracted 426 mVpp at tt/27 (schematic 411)
 and 357 mVpp at ss/0 (schematic 323); step error 0.08 dB at tt/27. The extracted view read ABOVE the
@@ -272,10 +291,10 @@ and stays low while the input toggles, so the output stage turns on once and the
 through the DC block, not a burst. Max - min (the old figure) counted the step. The bench now measures the
 load voltage's component at f_ch over whole periods inside the same window (cells/driver/tb_gain.sp.j2) and
 judges the smaller of that and max - min (`rf_vpp_mv`); the schematic's tt/27 figures do not move (at
-4.65 GHz, gain 7: max - min <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.65].vpp_mv.7-->411<!--/fig-->, at f_ch <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.65].vf_mv.7-->409<!--/fig-->), the extracted driver's peak is <!--fig rec peak_output tt27 extracted-->2<!--/fig--> mVpp and its worst step error
-<!--fig rec gain_steps tt27 extracted-->2.06<!--/fig--> dB: both rows FAIL at tt/27 C extracted and are listed. Not yet found: why the extracted pre-driver stops
-toggling (a chain too slow at 4.65 GHz once wired, or pulse swallowing from rise/fall asymmetry; ngspice reports
-a singular matrix at xdrv.enb1). This goes with the driver's redesign against its extracted view. (Found since: the last section, "Extracted driver: cause and attempts".)
+4.65 GHz, gain 7: max - min <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.65].vpp_mv.7-->400<!--/fig-->, at f_ch <!--fig json build/driver/gain_short.json rows[corner=tt,temp=27,f_ghz=4.65].vf_mv.7-->398<!--/fig--> with this build's sizes).
+The extracted driver then read 2 mVpp and 2.06 dB at tt/27 C, both rows FAIL and listed
+(history: commit e6b35d4, `make driver-pex-short`; superseded). Its cause and the redesign that mends tt/27 C: the last section, "Extracted
+driver: cause and attempts" (attempts 4-8).
 
 ## Corners ss/85 and ff/0 (issue 24, 17 Dec)
 
@@ -369,11 +388,67 @@ Attempts (each `make driver-pex-short` or the same gain deck on the extracted ne
    8 mVpp at tt/27, 3 at ss/85, and the schematic at ff/0 takes 21.9 pJ (over the 20 pJ share): rejected.
    P/N 3.0 alone (other sizes of attempt 2): 16 mVpp.
 The same layout merged with the five antenna diodes of issue 21 (left of the block on the input tracks; the
-extraction takes their Activ out) collapses fully in this build: <!--fig rec peak_output tt27 extracted-->1.6<!--/fig--> mVpp, <!--fig rec gain_steps tt27 extracted-->2.06<!--/fig--> dB at tt/27 and
-<!--fig rec peak_output ss85 extracted-->0.7<!--/fig--> mVpp, <!--fig rec gain_steps ss85 extracted-->2.92<!--/fig--> dB at ss/85 (`make driver-pex-short`), more evidence that the chain sits at the
-edge of collapse and that no placement tweak is a fix.
-Best figure: 87 mVpp (attempt 1, whose schematic misses ss/85 at 245 mVpp); commit c70d28f 57 mVpp at
-tt/27 and 21 at ss/85 (history: commit c70d28f, `make driver-pex-short`; superseded), both rows listed (spec/unmet.csv) with these attempts. What it needs: the pre-driver's last stage
-and the final stage designed against the extracted loads (pi, out and the leg stack nodes; a last inverter
-split along the legs so pi is short; lighter leg wiring) inside the 20 pJ share, which the schematic already
-uses to 0.07 pJ at ff/0: a driver redesign with its layout, not done here.
+extraction takes their Activ out) collapsed fully: 1.6 mVpp, 2.06 dB at tt/27 and 0.7 mVpp, 2.92 dB at ss/85,
+more evidence that the chain sat at the edge of collapse and that no placement tweak is a fix. Best figure then:
+87 mVpp (attempt 1, whose schematic misses ss/85 at 245 mVpp); commit c70d28f 57 mVpp at tt/27 and 21 at ss/85
+(history: commit e6b35d4, `make driver-pex-short`; superseded).
+
+### Attempts 4-8: the final stage and the pre-driver redrawn against their extracted loads (issue 28, 17 Dec)
+(history: commit f2321ab, `make driver-pex-short` and probe decks by hand, attempts 4-7; superseded)
+
+Each is `make driver-pex-short` (Magic R+C, 4.65 GHz, gain 7; RF swing at f_ch, worst step error) on the
+commit named, the schematic of the same sizes beside it; probes are the bench's own gain-7 deck with
+`wrdata` of internal nodes, or that deck with one group of R shorted / C removed (build/ only, not committed).
+The last entry (8) is this build.
+4. The final stage drawn by its own generator (`cells/driver/layout.py` `out_cell`, lever 1 + 2 of the issue):
+   every leg finger pair is ONE Activ with two gates (rail strip, signal gate, an uncontacted 0.25 um stack
+   node (Gat.b1), enable gate, out strip; mirrored finger to finger), so a stack node has no wiring at all;
+   the legs are a compact two-row block (NMOS row, PMOS row in its vddo n-well, mirrored) with the signal
+   (pi) poly bars facing each other across a short Metal1/Metal2 pi bus, the enable bars outside on their
+   Metal3 tracks, two Metal3 bars per row (rail, out) on every strip's Metal2 rail, Metal4 plates (and
+   Metal5 from attempt 5) over them. The template says what is drawn: one series stack per finger pair,
+   `MPE<k>_<i>`/`MPS<k>_<i>` with node `xp<k>_<i>` (ng = 1, finger width on the 0.01 um grid), and the
+   simulation view gives each device the drawn diffusion (`SD_STRIP` 0.19 um, `SD_NODE` 0.125 um: the
+   model's ng = 1 default is 0.34 um a side). LVS: KLayout pairs the identical parallel stacks' unlabelled
+   nodes by choice (net pairs MatchWithWarning, 35 here): galop/lvs.py now counts those and still fails any
+   device, pin or circuit mismatch (tests/test_lvs_gate.py: the ambiguous case passes, one stack device at half
+   width or a stack missing fails). Commit f2321ab: tt/27 146 mVpp, 0.17 dB; ss/85 63 mVpp, 0.35 dB. Probed
+   (tt/27): pi wiring 74 fF (was 175 fF in c70d28f's netlist), out 65 fF (101); the final stage alone with an
+   ideal square on pi: 332 mVpp extracted against 369 for the schematic driven the same way (ss/85: 277 vs
+   304); the whole deck with every R shorted: 356 mVpp, with only vss's R shorted 288: the loss was the
+   pre-driver's supply (its sources in the logic cell reach the vdd/vss ports through 22-49 ohm: the row
+   compiler gives each source strip one Via1 and one Via2).
+   Found on the way: `_cached_order` keyed the logic row's order with a 5-tuple that `rowcell.order_units`
+   never asks for, so the cache never hit, every draw searched its own order (8 restarts, ~100 s) and the
+   pre-driver was not at the row's left end as attempt 2 says: fixed (a draw now takes 4 s cached, 20 s
+   searched).
+5. The last inverter (MP3/MN3) moved into the final-stage cell at the row ends (its own vdd n-well, NW.b1
+   1.8 um from the vddo well), drains on the pi bus (pi wiring 15 fF); the supplies labelled on the cell's
+   bars (`stack.build` port_box), rail bars over the lower half of each row, Metal5 plates added: tt/27
+   217-220 mVpp, ss/85 67-68 mVpp (not committed apart: the state before 8051f59). Probed: inverter 2 (still in the logic cell) swung p2 0.13-1.08 V through
+   27 ohm to vss and 34 ohm to vdd.
+6. Inverter 2 moved too (commit 8051f59; p1, the NAND's output, now crosses the column, 31.5 fF): tt/27 25 mVpp, ss/85 2 mVpp
+   (the NAND in the logic cell, 13-17 ohm from its supplies, could not drive p1).
+7. The whole pre-driver (NAND2 in fingers, both inverters) in the final-stage cell on its own vdd bar and the
+   vss bar, p1 a short middle bus like pi, the NAND's stack node on the inner slot (commit d6d1aaf):
+   tt/27 312 mVpp PASS, 0.11 dB; ss/85 199 mVpp. But the NAND's act NMOS in four 2.5 um fingers took the
+   schematic ss/85 to 278 mVpp (the kit model reads the finger width): rejected.
+8. NAND fingers at most the rows' height with the rows 5 um (MN1A 1, MN1B 2, MP1A 2: `NG1`), pre-driver
+   P/N 3.8 (was 3.5; at 3.5 these drawn sizes give the schematic ss/85 296 mVpp), vss entering between the
+   legs and the pre-driver. Schematic (`make driver-sim-short`): ss/85 4.65 GHz 306 mVpp, ff/0 19.93 pJ
+   worst (4.05 GHz). Extracted, this build: tt/27 <!--fig rec peak_output tt27 extracted-->363<!--/fig--> mVpp and <!--fig rec gain_steps tt27 extracted-->0.19<!--/fig--> dB: both rows PASS at
+   tt/27 extracted (removed from spec/unmet.csv); ss/85 <!--fig rec peak_output ss85 extracted-->189<!--/fig--> mVpp (FAIL, listed) with steps
+   <!--fig rec gain_steps ss85 extracted-->0.11<!--/fig--> dB (PASS, removed). Energy of the extracted driver at ff/0 C, gain 7 (the bench's deck on this
+   netlist, run by hand): 19.16 pJ at 4.65 GHz, 19.68 pJ at 3.45 GHz, inside the 20 pJ share.
+   Variants measured on the way (not adopted): P/N 4.4: schematic ss/85 314 mVpp, ff/0 19.71 pJ, but extracted
+   ss/85 117 mVpp; P/N 2.8 in inverter 2 only: schematic ss/85 213 mVpp; A_MAX 0.425: ss/85 310 mVpp at 20.19 pJ.
+
+Why ss/85 still misses (probes on attempt 8): the load's max - min is 373 mVpp but only 189 at f_ch: the chain
+swallows part of every pulse. Duty above 0.6 V over the burst: in 0.45, p1 0.55, p2 0.63 (schematic 0.56), pi
+0.00 (pi swings 0-0.58 V; schematic 0.03-1.13 V, duty 0.40). Inverter 2 is the stage that gives way: p2 does
+not fall below 0.18 V. Removing the 8.8 fF of p2's wiring from the extracted deck gives 245 mVpp, pi's 15 fF
+202, every C of the cell 283, every R shorted 215: the extracted chain has no margin at ss/85, where the
+schematic itself clears the limit by 6 mV, and the energy share (ff/0 19.93 pJ schematic) leaves no room for a
+stronger pre-driver. What it needs: a pre-driver with margin at ss/85 paid for elsewhere (the stacked legs put
+4x the gate of a plain inverter of the same drive on pi), or a larger energy share; ss/0, ff/0 and ff/85 were
+not run extracted (`make driver-pex`, full form, not run).
