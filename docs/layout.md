@@ -12,7 +12,7 @@
 The table is this build's (`make layout drc lvs`; checked by `galop.docs_check`).
 
 The two-row floorplan's first run drew delay cell 75.4 x 33.8, line 83.0 x 1411.7 um (history: commit e818a45, `make layout`; superseded).
-Tile budget: line <!--fig gds build/gds/galop_line32.gds area_mm2-->0.115<!--/fig--> + combiner <!--fig gds build/gds/galop_combiner.gds area_mm2-->0.064<!--/fig--> + digital <!--fig json build/digital/signoff/report.json stats.die_area_um2 scale=1e-6 form=full-->0.049<!--/fig--> + driver <!--fig gds build/gds/galop_driver.gds area_mm2-->0.016<!--/fig--> mm2 of 0.25 before the
+Tile budget: line <!--fig gds build/gds/galop_line32.gds area_mm2-->0.115<!--/fig--> + combiner <!--fig gds build/gds/galop_combiner.gds area_mm2-->0.064<!--/fig--> + digital <!--fig json build/digital/signoff/report.json stats.die_area_um2 scale=1e-6 form=full-->0.049<!--/fig--> + driver <!--fig gds build/gds/galop_driver.gds area_mm2-->0.014<!--/fig--> mm2 of 0.25 before the
 tile's routing and pads (docs/tile_budget.md, "Area"; the tile_area row stays on the unmet list until the tile is assembled).
 
 Inside the line (the two-row floorplan's first run) (history: commit e818a45, `make layout` timed; superseded): 34 stages x 34.3 um pitch, the folded bias 184 um (22 bands; 31 bands,

@@ -33,11 +33,11 @@ simulated in `build/crosscheck/ci_full/`.
 | figure (row / bench figure) | reported by | second method | tolerance | caught (x2 / edge / sense / min for max) | status, this build |
 |---|---|---|---|---|---|
 | ring frequency: f_RF the ring count predicts, 32 kappa f_ring at a calibrated code | line ring bench (`galop.ring`, `build/line32/ring_line_ci.csv`; kappa = the target-count register, `sar_line_ci.json` = `tests/cases/line_cal_codes.csv`) | the line in pulse mode at that code (`cells/line32/tb_pulse.sp.j2`, simulated here): 1/(2 td_pulse), td_pulse = mean spacing of edges 1..30 | 0.25 % of f (8.6 MHz at 3.45 GHz) | ring period over half the loop (x2, 100 %); op1 rise-to-FALL taken as the period (x2); kappa applied inverted, 32 f_ring / kappa (2.9 % at 3.45 GHz, where kappa = 0.9856 is furthest from 1: why this channel); the register's extreme kappa over channels for this channel's (1.6 %); also the pulse td over every other edge (x2) | **built** `crosscheck:ring_frequency`: <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=ring_frequency].a-->3450.99<!--/fig--> vs <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=ring_frequency].b-->3450.99<!--/fig--> MHz, diff <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=ring_frequency].diff-->-0.0005<!--/fig--> MHz (3.45 GHz, code 237) |
-| channel_centre (line32, schematic): 1/(2 x mean spacing of edges 1..30) | line bench (`sar_line_ci.json`) | FFT centre of the channel's pulse, line + combiners + XOR (`cells/combiner/tb_pulse.sp.j2`, simulated here; `galop.combiner_bench.spectrum`), against the line's rate put through the same estimator on an ideal square burst of the same toggle count (`ideal_centre_mhz`: a finite burst's -10 dB midpoint sits ~5 MHz below its edge rate) | 12.5 MHz (half the row) | edge times at 2 td (x2, f/2); spacing of like (rising) toggles = a full period (f/2); error sign flipped, f_ch - err for f_ch + err (moves the figure by 2 err: caught when err > 6.25 MHz; below that the row's |err| verdict is the same); another channel's centre, the min over channels (>= 600 MHz) | **built** `crosscheck:channel_centre`: <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=channel_centre].a-->4646.99<!--/fig--> vs <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=channel_centre].b-->4638.67<!--/fig--> MHz, diff <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=channel_centre].diff-->+8.3<!--/fig--> MHz (4.65 GHz, code 83; see "What the centre pair found") |
-| channel_centre (combiner): FFT centre of the transistor-level pulse | combiner bench (`build/combiner/centre.json`) | the edge rate of the pulse's own windows (`galop.combiner_bench.line_rate`) in the simulation above, through the ideal-burst estimator | 12.5 MHz | the same four, on the FFT side (an FFT centre at f/2 in the tests) | **built** `crosscheck:channel_centre_combiner`: <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=channel_centre_combiner].a-->4638.67<!--/fig--> vs <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=channel_centre_combiner].b-->4636.07<!--/fig--> MHz, diff <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=channel_centre_combiner].diff-->+2.6<!--/fig--> MHz |
-| dbbpsk_shift: R1 - R0 shift against 1/(2 f_ch) | line bench on its edges (`pulse_line_ci.json`) and combiner bench on the XOR toggles (`centre.json`): two benches, two simulations | each other (no simulation here) | 2 % of 1/(2 f_ch) (2.15 ps at 4.65 GHz; a fifth of the row) | R1 two stages after R0 (x2); toggles paired off by one (shift ~ 0); R0 - R1 (sign); the lowest channel's shift for this one (35 %) | **built** `crosscheck:dbbpsk_shift`: <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=dbbpsk_shift].a-->107.472<!--/fig--> vs <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=dbbpsk_shift].b-->107.354<!--/fig--> ps, diff <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=dbbpsk_shift].diff-->+0.12<!--/fig--> ps (4.65 GHz) |
-| peak_output (driver, schematic): the smaller of max - min and the peak-to-peak at f_ch of the load voltage, gain 7 (the pair compares max - min) | driver bench (`build/driver/gain_short.json`; the row = the lowest channel) | the same deck (`cells/driver/tb_gain.sp.j2`, gain 7 only, 1 ps step against the bench's 2 ps) analysed in frequency: Fourier lines at k f_ch (k = 1..15) over the whole periods of the burst's steady part, the periodic wave rebuilt from them, its peak-to-peak; and the fundamental's bound \|Vpp - 2\|A1\|\| <= 2 sum_k>=2 \|A_k\| must hold | 2 % | amplitude reported as Vpp (x2); the 0.5 ns settling counted from the burst's END edge (the ring-down); min - max (sign); the lowest gain setting for gain 7, and min - min | **built** `crosscheck:peak_output`: <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=peak_output].a-->410.54<!--/fig--> vs <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=peak_output].b-->410.68<!--/fig--> mVpp, diff <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=peak_output].diff-->-0.14<!--/fig--> (4.65 GHz); 2\|A1\| = 414.3 mV, harmonic bound 78.9 mV holds (the last two: history: commit f90e1a1, `make crosscheck`; not re-run) |
-| standby_leakage, the driver's share: supply current at rest, standby, DC operating point | driver bench (`build/driver/leakage.json`) | the same deck (`cells/driver/tb_leak.sp.j2`, the kit pad included) powered up from zero in standby (uic, gear) and the supply currents averaged over 100-200 us of simulated time (the 50-100 us average is reported: settled?) | 2 % | both supplies counted twice (x2); ngspice's sign, i(VDD) without the minus; standby taken the wrong way (the active idle current, 1.55x); the smallest (ss/0) or largest (ff/85) reported corner for tt/27; and an average taken before the stack nodes settled (the second method's own error) | **built** `crosscheck:standby_leakage`: <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=standby_leakage].a-->9.8606<!--/fig--> vs <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=standby_leakage].b-->9.8606<!--/fig--> nA, diff <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=standby_leakage].diff-->-6.5e-6<!--/fig--> nA (50-100 us: 9.2389: settled) |
+| channel_centre (line32, schematic): 1/(2 x mean spacing of edges 1..30) | line bench (`sar_line_ci.json`) | FFT centre of the channel's pulse, line + combiners + XOR (`cells/combiner/tb_pulse.sp.j2`, simulated here; `galop.combiner_bench.spectrum`), against the line's rate put through the same estimator on an ideal square burst of the same toggle count (`ideal_centre_mhz`: a finite burst's -10 dB midpoint sits ~5 MHz below its edge rate) | 12.5 MHz (half the row) | edge times at 2 td (x2, f/2); spacing of like (rising) toggles = a full period (f/2); error sign flipped, f_ch - err for f_ch + err (moves the figure by 2 err: caught when err > 6.25 MHz; below that the row's |err| verdict is the same); another channel's centre, the min over channels (>= 600 MHz) | **built** `crosscheck:channel_centre`: <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=channel_centre].a-->4646.99<!--/fig--> vs <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=channel_centre].b-->4638.72<!--/fig--> MHz, diff <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=channel_centre].diff-->+8.3<!--/fig--> MHz (4.65 GHz, code 83; see "What the centre pair found") |
+| channel_centre (combiner): FFT centre of the transistor-level pulse | combiner bench (`build/combiner/centre.json`) | the edge rate of the pulse's own windows (`galop.combiner_bench.line_rate`) in the simulation above, through the ideal-burst estimator | 12.5 MHz | the same four, on the FFT side (an FFT centre at f/2 in the tests) | **built** `crosscheck:channel_centre_combiner`: <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=channel_centre_combiner].a-->4638.72<!--/fig--> vs <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=channel_centre_combiner].b-->4636.07<!--/fig--> MHz, diff <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=channel_centre_combiner].diff-->+2.6<!--/fig--> MHz |
+| dbbpsk_shift: R1 - R0 shift against 1/(2 f_ch) | line bench on its edges (`pulse_line_ci.json`) and combiner bench on the XOR toggles (`centre.json`): two benches, two simulations | each other (no simulation here) | 2 % of 1/(2 f_ch) (2.15 ps at 4.65 GHz; a fifth of the row) | R1 two stages after R0 (x2); toggles paired off by one (shift ~ 0); R0 - R1 (sign); the lowest channel's shift for this one (35 %) | **built** `crosscheck:dbbpsk_shift`: <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=dbbpsk_shift].a-->107.472<!--/fig--> vs <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=dbbpsk_shift].b-->107.356<!--/fig--> ps, diff <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=dbbpsk_shift].diff-->+0.12<!--/fig--> ps (4.65 GHz) |
+| peak_output (driver, schematic): the smaller of max - min and the peak-to-peak at f_ch of the load voltage, gain 7 (the pair compares max - min) | driver bench (`build/driver/gain_short.json`; the row = the lowest channel) | the same deck (`cells/driver/tb_gain.sp.j2`, gain 7 only, 1 ps step against the bench's 2 ps) analysed in frequency: Fourier lines at k f_ch (k = 1..15) over the whole periods of the burst's steady part, the periodic wave rebuilt from them, its peak-to-peak; and the fundamental's bound \|Vpp - 2\|A1\|\| <= 2 sum_k>=2 \|A_k\| must hold | 2 % | amplitude reported as Vpp (x2); the 0.5 ns settling counted from the burst's END edge (the ring-down); min - max (sign); the lowest gain setting for gain 7, and min - min | **built** `crosscheck:peak_output`: <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=peak_output].a-->399.63<!--/fig--> vs <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=peak_output].b-->399.76<!--/fig--> mVpp, diff <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=peak_output].diff-->-0.13<!--/fig--> (4.65 GHz); 2\|A1\| = 414.3 mV, harmonic bound 78.9 mV holds (the last two: history: commit f90e1a1, `make crosscheck`; not re-run) |
+| standby_leakage, the driver's share: supply current at rest, standby, DC operating point | driver bench (`build/driver/leakage.json`) | the same deck (`cells/driver/tb_leak.sp.j2`, the kit pad included) powered up from zero in standby (uic, gear) and the supply currents averaged over 100-200 us of simulated time (the 50-100 us average is reported: settled?) | 2 % | both supplies counted twice (x2); ngspice's sign, i(VDD) without the minus; standby taken the wrong way (the active idle current, 1.55x); the smallest (ss/0) or largest (ff/85) reported corner for tt/27; and an average taken before the stack nodes settled (the second method's own error) | **built** `crosscheck:standby_leakage`: <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=standby_leakage].a-->9.8698<!--/fig--> vs <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=standby_leakage].b-->9.8698<!--/fig--> nA, diff <!--fig json build/crosscheck/ci/crosscheck.json pairs[name=standby_leakage].diff-->+5.9e-6<!--/fig--> nA (50-100 us: 9.2389: settled) |
 | freq_step (line32): 32 kappa f_ring at the code's starve neighbours, the row = the largest over channels | line bench (ring table; `sar_line_*.json` step_mhz) | 1/(2 td_pulse) of pulse-mode runs at each channel's code and its starve neighbours (9 line pulses, `cells/line32/tb_pulse.sp.j2`), the step taken the same way (`galop.metrics.freq_step_mhz`) | 20 % of the ring step, each channel and the row | neighbour's neighbour (x2: 100 %); td over every other edge (f and the step halve: 50 %); signed step, the slower neighbour's (sign); the smallest channel's step for the row (11.6 for 22.2 MHz: 48 %) | (history: commit c98592b, `make crosscheck-full`; not re-run) **built** (full form, `make crosscheck-full`) `crosscheck:freq_step`: 22.21 vs 19.98 MHz, diff +2.24 MHz (+11.2 %; row at 4.65 GHz code 83); 3.45 GHz 11.63 vs 11.24, 4.05 GHz 14.08 vs 13.26 MHz |
 | edge_mismatch (line32, Monte Carlo) | line bench, MC dies | per-stage delay sigma with the kit's mismatch applied stage by stage (one stage's devices per seed, the others nominal, in a ring or the chain: each seed gives that stage's delay), against the pulse Monte Carlo's pooled sigma | factor sqrt 2 on the ratio of the two sigmas | x2 (a factor 2 in sigma) | **not built** (full form, `figure_crosschecks_mc`): counts: the pulse MC pools 29 spacings per die (dof large), so the second estimate decides: n samples give sigma within x[0.72, 1.28] (95 %, chi-square, n = 25; n = 10: [0.55, 1.45], cannot tell a factor 2); two estimates of n each: sqrt F(0.975; n-1, n-1) <= sqrt 2 needs n ~ 31. So >= 25 single-stage seeds (~25 line pulses, ~40 CPU-min); not run in this session |
 | edge30_error (line32, Monte Carlo): worst \|(t_k - t_1) - (k-1) td_cal\| / td_cal | line bench, MC dies each calibrated by its own ring | the per-stage sigma above put through the edge-30 random walk (sigma of t_30 - t_1 = sqrt 29 sigma_stage td, the worst of n dies from its distribution) against the dies' figure; or the dies' combined pulses (XOR toggles) | factor sqrt 2 | | **not built** (`figure_crosschecks_mc`): the same >= 25 single-stage seeds; the worst-of-n comparison needs the die count of the row (20) on both sides |
