@@ -389,3 +389,62 @@ def test_pre_driver_chain_polarity_and_taper(monkeypatch):
         for s in inv:
             assert f"\nMP{s['k']} {s['y']} {s['a']} vdd vdd " in cdl and f"\nMN{s['k']} {s['y']} {s['a']} vss vss " in cdl
         assert f"\nMP{n + 2} " not in cdl
+
+
+def _out_design(L):
+    from galop.layout import rowcell
+    return L.out_cell(rowcell.parse_cdl(L.split_text(db.cell(sim=False)), L.OUTC))
+
+
+def _stack_nodes(d, L):
+    """(bare, contacted): the stack nodes of a drawn final stage (two gates S_X apart over one Activ, per row),
+    and those with a contact on them."""
+    from laygo2.object.physical import Rect
+    rects = {}
+    for _, e in d.items():
+        if isinstance(e, Rect):
+            (x0, y0), (x1, y1) = e.xy.tolist()
+            rects.setdefault(e.layer[0], []).append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    act, cont = rects["Activ"], rects["Cont"]
+    fingers = [g for g in rects["GatPoly"] if g[2] - g[0] == 130]
+    mid = (min(g[1] + g[3] for g in fingers) + max(g[1] + g[3] for g in fingers)) / 4   # between the two rows
+    bare, hit = 0, []
+    for row in (lambda g: (g[1] + g[3]) / 2 < mid, lambda g: (g[1] + g[3]) / 2 >= mid):
+        gates = sorted({(g[0], g[2]) for g in fingers if row(g)})
+        ract = [r for r in act if row(r)]
+        for (a0, a1), (b0, b1) in zip(gates, gates[1:]):
+            if b0 - a1 != L.S_X:
+                continue
+            span = [r for r in ract if r[0] < b0 and r[2] > a1]      # the diffusion under the gap
+            assert span, (a1, b0)
+            if any(c[0] < b0 and c[2] > a1 and c[1] < r[3] and c[3] > r[1] for r in span for c in cont):
+                hit.append((a1, b0))
+            else:
+                bare += 1
+    return bare, hit
+
+
+def test_out_cell_stacks_are_single_diffusion_with_bare_nodes():
+    """Issue 28, lever 1: every leg stack is one Activ crossed by two gates S_X apart, and nothing but diffusion
+    lies on the node between them (no contact, so no wiring can reach it): one bare node per finger stack of
+    the template (the LVS of `make driver-lvs` proves the connectivity). A contact dropped on one node is seen."""
+    from galop.layout.draw import cbox
+    L = _layout_mod()
+    d, info = _out_design(L)
+    bare, hit = _stack_nodes(d, L)
+    assert hit == [] and bare == sum(d_["ngn"] + d_["ngp"] for d_ in dz.legs())
+    # the check can fail: a contact on the first node of the NMOS row
+    from laygo2.object.physical import Rect
+    g = sorted(e.xy.tolist() for _, e in d.items() if isinstance(e, Rect) and e.layer[0] == "GatPoly"
+               and abs(e.xy[1][0] - e.xy[0][0]) == 130 and min(e.xy[0][1], e.xy[1][1]) < 0)[0]
+    cbox(d, "Cont", max(g[0][0], g[1][0]) + L.S_X // 2, 500, 160, 160)
+    bare2, hit2 = _stack_nodes(d, L)
+    assert len(hit2) == 1 and bare2 == bare - 1
+
+
+def test_out_cell_refuses_diffusion_areas_the_layout_does_not_draw(monkeypatch):
+    """The simulation view's stack diffusion (driver_sizing SD_STRIP/SD_NODE) must be the drawn one."""
+    L = _layout_mod()
+    monkeypatch.setattr(dz, "SD_NODE", 0.2)
+    with pytest.raises(GalopError, match="SD_STRIP/SD_NODE disagree"):
+        _out_design(L)
