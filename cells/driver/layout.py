@@ -434,11 +434,12 @@ def _poly_contacts(d, fy, x0, x1, yb):
 def _vias(d, n, xs, y0, y1, pitch=V_PITCH):
     """A column of Via<n> at each x in xs over y0..y1 (centres inside by the 0.05 um end enclosure)."""
     v = R["via"]
-    lo, hi = min(y0, y1) + 50 + v // 2, max(y0, y1) - 50 - v // 2
+    # centres on the 10 nm grid draw.cbox rounds to, inside the 0.05 um end enclosure after that rounding
+    lo, hi = -(-(min(y0, y1) + 50 + v // 2) // 10) * 10, (max(y0, y1) - 50 - v // 2) // 10 * 10
     if hi < lo:
         return 0
     m = (hi - lo) // pitch + 1
-    off = (hi - lo - (m - 1) * pitch) // 2
+    off = (hi - lo - (m - 1) * pitch) // 20 * 10
     for x in xs:
         for j in range(m):
             draw.cbox(d, f"Via{n}", x, lo + off + j * pitch, v, v)
