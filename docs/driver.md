@@ -443,6 +443,15 @@ The last entry (8) is this build.
    Variants measured on the way (not adopted): P/N 4.4: schematic ss/85 314 mVpp, ff/0 19.71 pJ, but extracted
    ss/85 117 mVpp; P/N 2.8 in inverter 2 only: schematic ss/85 213 mVpp; A_MAX 0.425: ss/85 310 mVpp at 20.19 pJ.
 
+Other channels and corners of the same extracted netlist, the bench's gain deck run by hand (not `make driver-pex`,
+whose full form was not run; the rows stay "not run" on the list): tt/27 C 425 / 388 mVpp at 3.45 / 4.05 GHz
+(steps 0.11 / 0.13 dB), ss/0 C 219 mVpp at 4.65 GHz (FAIL, as ss/85), ff/0 C 445 mVpp, ff/85 C 415 mVpp (4.65 GHz),
+steps <= 0.14 dB everywhere (history: commit 6c27906, `python -m galop.driver_pex` netlist in galop.driver_bench.gain_job by hand; not re-run).
+CI cost (user + sys CPU-s of the make target, GALOP_JOBS=2, this shared machine): driver-pex-short 244 with its
+planted fault (was 274-309), driver-drc + driver-lvs 55 with the logic row's order cached, 37 for driver-drc
+with it searched (it was searched on every draw before: about 100 s a draw), driver-sim-short 349 (was 320:
+80 stack devices instead of 32), driver-faults 54.
+
 Why ss/85 still misses (probes on attempt 8): the load's max - min is 373 mVpp but only 189 at f_ch: the chain
 swallows part of every pulse. Duty above 0.6 V over the burst: in 0.45, p1 0.55, p2 0.63 (schematic 0.56), pi
 0.00 (pi swings 0-0.58 V; schematic 0.03-1.13 V, duty 0.40). Inverter 2 is the stage that gives way: p2 does
