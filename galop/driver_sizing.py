@@ -65,6 +65,12 @@ P/N = 3.5 in the two inverters (was 2.5: the PMOS is the weak side at ss/85) and
 Schematic, 4.65 GHz, gain 7 (RF swing / energy): ss/85 245 -> 312 mVpp; ff/0 19.9 pJ against the
 driver's 20 pJ energy allocation (docs/tile_budget.md), which is what bounds A_MAX and the pre-driver:
 four inverters (taper 1.74) gave ss/85 303 mVpp but 23.2 pJ at ff/0; A_MAX 0.43 gave 316 mVpp, 20.6 pJ.
+Drawn at the legs (17 Dec, issue 28). The whole pre-driver now sits in the final-stage cell
+(cells/driver/layout.py out_cell), in fingers no taller than the legs' rows: the NAND's MP1A in 2, MN1B
+(act) in 2 (NG1; 4 fingers of 2.5 um took the schematic ss/85 to 278 mVpp: the kit model reads the finger
+width), and each leg's finger pairs are single-diffusion stacks with the drawn diffusion areas (SD_STRIP,
+SD_NODE). With those the schematic ss/85 4.65 GHz fell to 296 mVpp at P/N 3.5; P/N 3.8 gives 306 mVpp
+at 19.89 pJ (ff/0) (P/N 4.4: 314 mVpp, 19.71 pJ, but the extracted ss/85 fell from 189 to 117 mVpp).
 """
 import math
 
@@ -80,10 +86,12 @@ R_P = 2100.0
 PN_RATIO = R_P / R_N
 L = 0.13
 PI_WIRE_UM = 0.0         # the pi net's wiring as gate width (um of N + P at ~1.5 fF/um) in the taper
-PN_PRE = 3.5             # pre-driver P/N width ratio
+PN_PRE = 3.8             # pre-driver P/N width ratio (3.5 until the pre-driver was drawn at the legs: issue 28)
 PRE_INV = 2              # inverters after the NAND2 (odd number of pre-driver inversions: 2 or 4)
 WN1, WP1 = 5.0, 10.0      # pre-driver NAND2, devices of the input `in` (the XOR's load)
 WN1B, WP1B = 10.0, 1.0    # pre-driver NAND2, devices of `act` (static while active)
+#: NAND2 fingers as drawn in the final-stage cell (cells/driver/layout.py: no finger taller than the legs)
+NG1 = dict(MP1A=2, MP1B=1, MN1A=1, MN1B=2)
 #: leg-enable drivers (ENABLE note in the docstring): einv N and P, enand2 series N (each) and parallel P
 WE_N, WE_P, WE_PN = 4.0, 4.0, 2.0
 FINGER_MAX = 5.0         # um per finger in the final stage (model range 10 um; 5 um keeps the layout square)
@@ -119,7 +127,11 @@ def legs() -> list:
         wn = 2 * R_N * K_SAT * (x - prev) / RL
         prev = x
         wn, wp = _q(wn), _q(wn * PN_RATIO)
-        out.append(dict(k=g, wn=wn, wp=wp, ngn=_fingers(wn), ngp=_fingers(wp)))
+        ngn, ngp = _fingers(wn), _fingers(wp)
+        # each finger is its own drawn stack (cells/driver/layout.py): finger widths on the 0.01 um grid,
+        # the leg's width their sum (moves a leg by < 0.01 um per finger)
+        wfn, wfp = _q(wn / ngn), _q(wp / ngp)
+        out.append(dict(k=g, wn=round(wfn * ngn, 2), wp=round(wfp * ngp, 2), ngn=ngn, ngp=ngp, wfn=wfn, wfp=wfp))
     return out
 
 
@@ -134,13 +146,18 @@ def pre_driver() -> dict:
     inv, w = [], wsig + PI_WIRE_UM
     for i in range(PRE_INV):                            # from the last inverter (drives pi) backwards
         w = w / r
-        n = w / (1 + PN_PRE)
-        inv.append(dict(wn=_q(n), wp=_q(PN_PRE * n), ngn=_fingers(n), ngp=_fingers(PN_PRE * n)))
+        pn = PN_PRE
+        n = w / (1 + pn)
+        ngn, ngp = _fingers(n), _fingers(pn * n)
+        # totals a whole number of fingers on the 0.01 um grid (the last inverter is drawn finger by finger
+        # in the final-stage cell, cells/driver/layout.py)
+        inv.append(dict(wn=round(ngn * _q(n / ngn), 2), wp=round(ngp * _q(pn * n / ngp), 2), ngn=ngn, ngp=ngp))
     inv.reverse()
     for i, st in enumerate(inv):
         st.update(k=i + 2, a=f"p{i + 1}", y="pi" if i == len(inv) - 1 else f"p{i + 2}")
     return dict(
         wn1=WN1, wp1=WP1, wn1b=WN1B, wp1b=WP1B,          # NAND2: in (XOR load) and act devices
+        ng1=NG1,                                         # its drawn fingers (at most the rows' height)
         inv=inv,
         wl_n=0.5, wl_p=1.0,                              # decoder logic gates (static, minimum-ish)
         we_n=WE_N, we_p=WE_P, we_pn=WE_PN,               # leg-enable drivers (static, AC-stiff: see ENABLE)
@@ -148,8 +165,16 @@ def pre_driver() -> dict:
     )
 
 
+#: drawn source/drain diffusion per final-stage device (um along the channel; cells/driver/layout.py S_MID and
+#: S_X): a contacted strip of 0.38 um is shared by two stacks, the uncontacted stack node (0.25 um, Gat.b1)
+#: by the two devices of one stack. The simulation view gives the model these areas (its ng=1 default is
+#: 0.34 um a side).
+SD_STRIP = 0.19
+SD_NODE = 0.125
+
+
 def sizes() -> dict:
-    return dict(legs=legs(), pre=pre_driver(), l=L)
+    return dict(legs=legs(), pre=pre_driver(), l=L, sd_strip=SD_STRIP, sd_node=SD_NODE)
 
 
 if __name__ == "__main__":

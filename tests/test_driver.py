@@ -6,6 +6,7 @@ standby stack shorted: the tile's standby_leakage row; open legs: gain_steps and
 gate at its limit, the tile budget, the pad's extraction and AC measurement at tt/27 C.
 """
 import math
+import re
 
 import pytest
 
@@ -32,13 +33,19 @@ def test_template_views_and_fault_patch(faulted):
     """The views of the template; tests/faults/driver_stack.patch (on a copy) shorts the PMOS enables only."""
     sim, cdl = db.cell(), db.cell(sim=False)
     bad = faulted("driver_stack", "from galop import driver_bench as db; print(db.cell())")
-    assert "\nXMPE7 " in sim and "\nMPE7 " in cdl and "\nXMPE7 " not in cdl
-    # nominal: each PMOS enable stacks on its own node; fault: drain and source both at `out`
-    assert "XMPE3 out enb3 xp3 vddo" in sim
-    assert "XMPE3 out enb3 out vddo" in bad and "xp3" not in bad
-    # the fault touches nothing else
+    assert "\nXMPE7_0 " in sim and "\nMPE7_0 " in cdl and "\nXMPE7_0 " not in cdl
+    # nominal: each finger stack of a PMOS enable has its own node (one Activ per stack, issue 28); the
+    # simulation view carries the drawn diffusion areas, the LVS view does not
+    assert "XMPE3_0 out enb3 xp3_0 vddo" in sim and "XMPS3_1 xp3_1 pi vddo vddo" in sim
+    line = next(l for l in sim.splitlines() if l.startswith("XMPE3_0 "))
+    w = float(line.split("w=")[1].split("u")[0])
+    assert f"ad={w * dz.SD_STRIP:.4g}p" in line and f"as={w * dz.SD_NODE:.4g}p" in line
+    assert " ad=" not in next(l for l in cdl.splitlines() if l.startswith("MPE3_0 "))
+    # fault: drain and source both at `out`
+    assert "XMPE3_0 out enb3 out vddo" in bad and "xp3_" not in bad
+    # the fault touches nothing else: the two lines of every PMOS finger stack
     diff = [a for a, b in zip(sim.splitlines(), bad.splitlines()) if a != b]
-    assert len(diff) == 16 and all(" xp" in a for a in diff)
+    assert len(diff) == 2 * sum(d["ngp"] for d in dz.legs()) and all(" xp" in a for a in diff)
 
 
 def test_decoder_thermometer_and_standby():
@@ -263,8 +270,8 @@ def test_unknown_corner_is_refused():
 
 def test_open_leg_fault_patch(faulted):
     bad = faulted("driver_open_legs", "from galop import driver_bench as db; print(db.cell())")
-    assert "XMPE7 out vdd xp7 vddo" in bad and "XMNE6 out vss xn6 vss" in bad and "XMNE5 out vss xn5 vss" in bad
-    assert "XMPE4 out enb4 xp4 vddo" in bad
+    assert "XMPE7_0 out vdd xp7_0 vddo" in bad and "XMNE6_1 out vss xn6_1 vss" in bad and "XMNE5_0 out vss xn5_0 vss" in bad
+    assert "XMPE4_2 out enb4 xp4_2 vddo" in bad
 
 
 # --- layout (cells/driver/layout.py): the drawn split must hold exactly the template's devices ---------
@@ -281,9 +288,15 @@ def test_layout_split_keeps_every_device_and_supply():
     split = L.split_text(text)
     drawn = [l.split()[0] for l in split.splitlines() if l.startswith("M")]
     assert sorted(drawn) == sorted(d[0] for d in devs)
-    # every final-stage PMOS sits on vddo (own n-well), nothing else does
+    # every final-stage PMOS sits on vddo (own n-well); the pre-driver, drawn beside the legs (issue 28), on
+    # vdd (its own n-well); nothing in the logic cell is on vddo
     out_cell = split.split(f".subckt {L.OUTC} ")[1].split(".ends")[0]
-    assert all(" vddo sg13_lv_pmos" in l for l in out_cell.splitlines() if "pmos" in l)
+    for l in out_cell.splitlines():
+        if "pmos" in l:
+            pre = re.fullmatch(L.PRE_DEV, l.split()[0])
+            assert (" vdd sg13_lv_pmos" if pre else " vddo sg13_lv_pmos") in l, l
+    assert {l.split()[0] for l in out_cell.splitlines() if re.fullmatch(L.PRE_DEV, l.split()[0] if l.split() else "")} \
+        == {"MP1A", "MP1B", "MN1A", "MN1B", "MP2", "MN2", "MP3", "MN3"}
     assert "vddo" not in split.split(f".subckt {L.LOGIC} ")[1].split(".ends")[0]
 
 
@@ -372,3 +385,62 @@ def test_pre_driver_chain_polarity_and_taper(monkeypatch):
         for s in inv:
             assert f"\nMP{s['k']} {s['y']} {s['a']} vdd vdd " in cdl and f"\nMN{s['k']} {s['y']} {s['a']} vss vss " in cdl
         assert f"\nMP{n + 2} " not in cdl
+
+
+def _out_design(L):
+    from galop.layout import rowcell
+    return L.out_cell(rowcell.parse_cdl(L.split_text(db.cell(sim=False)), L.OUTC))
+
+
+def _stack_nodes(d, L):
+    """(bare, contacted): the stack nodes of a drawn final stage (two gates S_X apart over one Activ, per row),
+    and those with a contact on them."""
+    from laygo2.object.physical import Rect
+    rects = {}
+    for _, e in d.items():
+        if isinstance(e, Rect):
+            (x0, y0), (x1, y1) = e.xy.tolist()
+            rects.setdefault(e.layer[0], []).append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    act, cont = rects["Activ"], rects["Cont"]
+    fingers = [g for g in rects["GatPoly"] if g[2] - g[0] == 130]
+    mid = (min(g[1] + g[3] for g in fingers) + max(g[1] + g[3] for g in fingers)) / 4   # between the two rows
+    bare, hit = 0, []
+    for row in (lambda g: (g[1] + g[3]) / 2 < mid, lambda g: (g[1] + g[3]) / 2 >= mid):
+        gates = sorted({(g[0], g[2]) for g in fingers if row(g)})
+        ract = [r for r in act if row(r)]
+        for (a0, a1), (b0, b1) in zip(gates, gates[1:]):
+            if b0 - a1 != L.S_X:
+                continue
+            span = [r for r in ract if r[0] < b0 and r[2] > a1]      # the diffusion under the gap
+            assert span, (a1, b0)
+            if any(c[0] < b0 and c[2] > a1 and c[1] < r[3] and c[3] > r[1] for r in span for c in cont):
+                hit.append((a1, b0))
+            else:
+                bare += 1
+    return bare, hit
+
+
+def test_out_cell_stacks_are_single_diffusion_with_bare_nodes():
+    """Issue 28, lever 1: every leg stack is one Activ crossed by two gates S_X apart, and nothing but diffusion
+    lies on the node between them (no contact, so no wiring can reach it): one bare node per finger stack of
+    the template (the LVS of `make driver-lvs` proves the connectivity). A contact dropped on one node is seen."""
+    from galop.layout.draw import cbox
+    L = _layout_mod()
+    d, info = _out_design(L)
+    bare, hit = _stack_nodes(d, L)
+    assert hit == [] and bare == sum(d_["ngn"] + d_["ngp"] for d_ in dz.legs())
+    # the check can fail: a contact on the first node of the NMOS row
+    from laygo2.object.physical import Rect
+    g = sorted(e.xy.tolist() for _, e in d.items() if isinstance(e, Rect) and e.layer[0] == "GatPoly"
+               and abs(e.xy[1][0] - e.xy[0][0]) == 130 and min(e.xy[0][1], e.xy[1][1]) < 0)[0]
+    cbox(d, "Cont", max(g[0][0], g[1][0]) + L.S_X // 2, 500, 160, 160)
+    bare2, hit2 = _stack_nodes(d, L)
+    assert len(hit2) == 1 and bare2 == bare - 1
+
+
+def test_out_cell_refuses_diffusion_areas_the_layout_does_not_draw(monkeypatch):
+    """The simulation view's stack diffusion (driver_sizing SD_STRIP/SD_NODE) must be the drawn one."""
+    L = _layout_mod()
+    monkeypatch.setattr(dz, "SD_NODE", 0.2)
+    with pytest.raises(GalopError, match="SD_STRIP/SD_NODE disagree"):
+        _out_design(L)

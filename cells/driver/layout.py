@@ -1,24 +1,26 @@
 """Layout generator of the output driver (cells/driver/driver.sp.j2, CDL galop.driver_bench.cell(sim=False)).
 
-Two row cells, stacked (galop.layout.stack), because the final stage has its own supply and n-well:
-  - galop_driver_logic: decoder gates (flattened from the template's galop_drv_* subcircuits) and the
-    pre-driver NAND2 + inverters, one compact row (rowcell.build_compact: clusters of NMOS / PMOS each in
-    its own ring / n-well, each net's track only over its pins; the pre-driver at the left end beside the
-    Metal4 columns; logic_compact(), _cached_order()). Folding it to the output cell's width needs 5 bands
-    whose own Metal4 columns collide with the stack's, for little area gained;
-  - galop_driver_out: the 8 final legs (enable + signal device per side, multi-finger as in the template),
-    PMOS in their own vddo n-well with an n+ ring on vddo, NMOS in a p+ ring on vss.
-Shared nets (pi, enables, vdd, vss) run as vertical Metal4 columns. The heavy nets of the final stage
-(out, vddo, vss) get wide horizontal Metal5 straps over the output cell's channel, tied to their Metal3
-track by a Via3/Via4 stack at every source/drain stub of that net; the straps are the cell's pins for the
-pad (out) and the supplies (Metal5 labels; the Metal3 track labels stay for the tile assembly).
+Two cells, stacked (galop.layout.stack), because the final stage has its own supply and n-well:
+  - galop_driver_logic: the static decoder gates and the leg-enable drivers (flattened from the template's
+    galop_drv_* subcircuits), one compact row of the row compiler (rowcell.build_compact: clusters of NMOS /
+    PMOS each in its own ring / n-well, each net's track only over its pins; logic_compact(), _cached_order());
+  - galop_driver_out: the 8 final legs AND the whole pre-driver (NAND2, both inverters), drawn here
+    (out_cell; issue 28): every leg finger pair is one Activ with two gates (no wiring on a stack node), the
+    legs a compact two-row block (NMOS row, PMOS row in its vddo n-well) with the pi bus between the rows,
+    Metal3 rail/out bars and Metal4/Metal5 plates over them; the pre-driver at the rows' right end in its own
+    vdd n-well, on the block's supply bars (the row compiler's one-via strips had put 22-49 ohm in the
+    pre-driver's supply and the extracted chain swallowed its pulses: docs/driver.md, "Extracted driver:
+    cause and attempts").
+Shared nets (enables, act, vdd, vss) run as vertical Metal4 columns right of the final-stage cell. The
+supplies vdd and vss are labelled on the final-stage cell's bars (stack.build port_box), out and vddo at its
+left edge.
 
 Current density (kit LEF sg13g2_tech.lef, DCCURRENTDENSITY AVERAGE): Metal1 1 mA/um, Metal2-5 2 mA/um,
 Via1-4 0.4 mA per cut, TopVia1 1.4 mA. The driver draws 12-17 pC per pulse (build/driver/energy.json:
-E/VDD); at the tile's 10 MHz PRF that is <= 0.2 mA average, shared by the legs' stubs: each
-Metal5 strap (STRAP_MIN_W or wider) carries <= 0.1 mA/um average, >= 20x under the limit; the ~10 mA
-peak of a pulse edge gives about 3 mA/um peak in a strap (peak is not the EM figure; its IR drop is in
-the extracted re-simulation).
+E/VDD); at the tile's 10 MHz PRF that is <= 0.2 mA average, shared by the strips: each Metal3-5 bar or
+plate of the final stage (> 2 um wide) carries <= 0.1 mA/um average, >= 20x under the limit, every strip
+reaches its bar by a Via2 column; the ~10 mA peak of a pulse edge gives a few mA/um peak in a bar (peak is
+not the EM figure; its IR drop is in the extracted re-simulation).
 
 The CDL written beside the GDS is always the unmodified template (hierarchical); the kit LVS flattens the
 two layout cells and the template's gate subcircuits (align) and compares the flat netlists.
@@ -40,9 +42,6 @@ from galop.layout.kit import R  # noqa: E402
 NAME = "galop_driver"
 LOGIC = "galop_driver_logic"
 OUTC = "galop_driver_out"
-HEAVY = ("vss", "out", "vddo")       # nets of the final stage's current path, strapped on Metal5
-STRAP_MIN_W = 2000                   # nm
-COL_KEEP = 800                       # nm: no via stack within this of a Metal4 column (stack.py's)
 PRE_DEV = r"M[NP]\d+[AB]?"           # pre-driver devices (template top level: MP1A, MN1B, MP2, MN3, ...)
 
 
@@ -100,16 +99,17 @@ def flatten(text: str, top: str = NAME):
 def split_text(text: str) -> str:
     """The drawn hierarchy: top = logic cell + output cell, as CDL text for galop.layout.stack."""
     devs, ports = flatten(text)
-    out = [d for d in devs if d[1][3] == "vddo" or re.fullmatch(r"M[NP][ES]\d+", d[0])]
+    out = [d for d in devs if d[1][3] == "vddo" or re.fullmatch(r"M[NP][ES]\d+_\d+", d[0])
+           or re.fullmatch(PRE_DEV, d[0])]            # the whole pre-driver sits at the legs (issue 28)
     logic = [d for d in devs if d not in out]
     nets_o = {n for d in out for n in d[1]}
     nets_l = {n for d in logic for n in d[1]}
     shared = nets_o & nets_l
     # output cell port order: heavy tracks 9 apart so each Metal5 strap can be ~3.5 um wide
     en = sorted(n for n in shared if n.startswith("en")) + []
-    p_out = ["vss", "pi"] + [n for n in en if not n.startswith("enb")] + ["out"] + \
+    p_out = ["vss", "act"] + [n for n in en if not n.startswith("enb")] + ["out"] + \
         [n for n in en if n.startswith("enb")] + ["vddo"] + sorted(shared - set(en) - {"vss", "pi"})
-    p_out = list(dict.fromkeys(p_out))
+    p_out = list(dict.fromkeys(p_out + [p for p in ports if p in nets_o]))
     p_log = [p for p in ports if p in nets_l] + sorted(shared - set(ports))
     missing = (nets_o | nets_l) & set(ports) - set(p_out) - set(p_log)
     if missing:
@@ -121,117 +121,6 @@ def split_text(text: str) -> str:
     t += [f".subckt {NAME} {' '.join(ports)}", f"XL {' '.join(p_log)} {LOGIC}", f"XO {' '.join(p_out)} {OUTC}",
           f".ends {NAME}"]
     return "\n".join(t) + "\n"
-
-
-def _via2_xs(design, y):
-    """x centres of the Via2 cuts on the track at y (the stubs that land there)."""
-    from laygo2.object.physical import Rect
-    xs = []
-    for _, e in design.items():
-        if isinstance(e, Rect) and e.layer[0] == "Via2":
-            (x0, y0), (x1, y1) = e.xy.tolist()
-            if (y0 + y1) // 2 == y:
-                xs.append((x0 + x1) // 2)
-    return sorted(xs)
-
-
-def straps(design, info, cols_x):
-    """Metal5 straps of the heavy nets over the output cell's channel, via stacks at the stubs."""
-    ty = info["tracks"]
-    x0, _, x1, _ = info["box"]
-    ys = sorted(ty[n] for n in HEAVY)
-    res = {}
-    for i, n in enumerate(HEAVY):
-        y = ty[n]
-        lo = (ys[i - 1] + y) // 2 + 300 if i > 0 else y - 2200
-        hi = (ys[i + 1] + y) // 2 - 300 if i < len(HEAVY) - 1 else y + 2200
-        lo, hi = 10 * (lo // 10), 10 * (hi // 10)
-        if hi - lo < STRAP_MIN_W:
-            raise GalopError(f"cells/driver/layout.py: Metal5 strap of {n} only {(hi - lo) / 1e3:.2f} um wide; "
-                             "space the heavy tracks further apart")
-        box(design, "Metal5", x0, lo, x1, hi)
-        xs = [x for x in _via2_xs(design, y) if all(abs(x - c) > COL_KEEP for c in cols_x)]
-        if not xs:
-            raise GalopError(f"cells/driver/layout.py: no stub of {n} free of the Metal4 columns")
-        # Via3 + Via4 at every stub; stubs closer than a Metal4 pad pitch share one Metal4 bar (M4.b)
-        groups = [[xs[0]]]
-        for x in xs[1:]:
-            if x - groups[-1][-1] < 380 + R["mx_space"]:
-                groups[-1].append(x)
-            else:
-                groups.append([x])
-        for g in groups:
-            for x in g:
-                for v in (3, 4):
-                    draw.cbox(design, f"Via{v}", x, y, R["via"], R["via"])
-            box(design, "Metal4", g[0] - 190, y - 190, g[-1] + 190, y + 190)
-        draw.label(design, "Metal5", n, x0, lo, x0 + 2000, hi)
-        res[n] = dict(width_um=(hi - lo) / 1e3, vias=len(xs))
-    return res
-
-
-def leg_wiring(design, devs):
-    """Low-resistance wiring inside each final-stage leg (output cell). The row compiler reaches every
-    source/drain strip with one Via1 and one Via2 at its channel end; extracted, that put about 80 ohm in
-    series with the base leg (Magic's via 9 ohm/cut, contact 17 ohm) and cut every setting's drive by
-    13-15 %. Here every strip gets a Metal2 rail over its whole length with Via1 cuts every 0.41 um,
-    and each leg gets three horizontal Metal3 bars over its fingers (rail, stack node, out) with Via2
-    cuts wherever a rail of the same net crosses its bar: the stack node (xn_k/xp_k) is joined inside the
-    leg and the leg's out/rail strips are tied together before their stubs reach the tracks."""
-    from laygo2.object.physical import Instance
-    from galop.layout import templates
-    nets = {n: nn for n, nn, _ in devs}
-    legs = {}
-    for _, e in list(design.items()):
-        if not isinstance(e, Instance) or e.cellname not in ("nmos", "pmos"):
-            continue
-        dev = e.name.rsplit("_", 1)[0]
-        m = re.fullmatch(r"M([NP])[ES](\d+)", dev)
-        if not m:
-            continue
-        pins = templates.mos_pins(e.params, e.cellname)
-        sd = [pins[k] for k in sorted((k for k in pins if k.startswith("sd")), key=lambda q: int(q[2:]))]
-        d_, _, s_, _ = nets[dev]
-        ox, oy = (int(v) for v in e.xy)
-        strips = []
-        for i, p in enumerate(sd):
-            (px0, py0), (px1, py1) = p.xy.tolist()
-            cx = ox + (px0 + px1) // 2
-            y0, y1 = oy + py0, oy + py1
-            box(design, "Metal1", cx - 105, y0, cx + 105, y1)            # strip widened to 0.21 for Via1
-            box(design, "Metal2", cx - 100, y0, cx + 100, y1)            # rail, joins the stub at the top
-            top_free = y1 - 145 - 95 - R["via_space"]                    # below the compiler's Via1
-            y = -(-(y0 + 60 + 95) // 10) * 10       # centres on 10 nm (cbox rounds), pitch 0.42
-            while y + 95 <= top_free:
-                draw.cbox(design, "Via1", cx, y, R["via"], R["via"])
-                y += 420
-            strips.append((s_ if i % 2 == 0 else d_, cx, y0, y1))
-        legs.setdefault((m.group(1), m.group(2)), []).extend(strips)
-    nbars = 0
-    for (kind, k), strips in legs.items():
-        y0 = max(s[2] for s in strips) + 60
-        y1 = min(s[3] for s in strips) - 10          # the rail continues into the stub above the strip
-        rail = "vss" if kind == "N" else "vddo"
-        stacknode = f"x{kind.lower()}{k}"
-        order = [rail, stacknode, "out"]
-        bw = (y1 - y0 - 2 * R["mx_space"]) // 3 // 10 * 10
-        if bw < R["via"] + 30:
-            continue             # fingers too short for the bars (counted: build() requires all 16)
-        nv = max(1, (bw - 30 + R["via_space"]) // 420)
-        for j, net in enumerate(order):
-            xs = [s[1] for s in strips if s[0] == net]
-            if not xs:
-                continue
-            b0 = y0 + j * (bw + R["mx_space"])
-            ext = max(150, (-(-R["mx_area"] // bw) - (max(xs) - min(xs))) // 20 * 10 + 20)   # M3.d area, 10 nm
-            box(design, "Metal3", min(xs) - ext, b0, max(xs) + ext, b0 + bw)
-            span = nv * 420 - R["via_space"]
-            c0 = 10 * ((b0 + (bw - span) // 2 + R["via"] // 2) // 10)
-            for x in xs:
-                for v in range(nv):
-                    draw.cbox(design, "Via2", x, c0 + v * 420, R["via"], R["via"])
-        nbars += 1
-    return nbars
 
 
 def diodes(text: str):
@@ -329,7 +218,10 @@ def _cached_order(sub) -> None:
     import hashlib
     import json
     from galop.layout import rowcell
-    key = (repr(sub), (), (), 8, ())
+    # rowcell.order_units' own cache key (sub, quiet, restarts, joined) as build_compact() asks for it. It was
+    # a 5-tuple here that order_units never asks for: the cache missed, build_compact searched its own order
+    # (8 restarts, ~100 s per draw) and the pre-driver was NOT at the row's left end (found 17 Dec, issue 28)
+    key = (repr(sub), (), 8, ())
     recipe = "order_units restarts=0, then the pre-driver moved to the left end (v3)"
     f = BUILD / "layout_order" / (hashlib.sha256((repr(key) + recipe).encode()).hexdigest()[:16] + ".json")
     if key in rowcell._ORDER_CACHE:
@@ -351,7 +243,7 @@ def _cached_order(sub) -> None:
     f.write_text(json.dumps([v.name for v in seq]))
 
 
-def logic_compact(drawn: str, opts: dict) -> dict:
+def logic_compact(drawn: str, opts: dict, cx0: int = None) -> dict:
     """cell options of the logic cell drawn compact (rowcell.build_compact: each net's Metal3 track only over
     its own pins). With the full-width tracks of rowcell.build every logic net ran over the cell's 217 um:
     the pre-driver's p1 carried 111 fF, the NAND's series node 100 fF and p2 64 fF of Metal3 (Magic), and
@@ -360,7 +252,7 @@ def logic_compact(drawn: str, opts: dict) -> dict:
     x: a first pass gives them) and, for a port of the driver, to the cell's left edge, where stack.build
     labels it."""
     from galop.layout import rowcell
-    _, _, info = stack.build(drawn, NAME, order=lambda i: (i[0] != "XL",), cell_opts=opts)
+    _, _, info = stack.build(drawn, NAME, order=lambda i: (i[0] != "XL",), cell_opts=opts, col_x0=cx0)
     sub = rowcell.parse_cdl(drawn, LOGIC)
     _cached_order(sub)
     _, cinfo = rowcell.build(sub, compact=True)
@@ -379,18 +271,19 @@ def logic_compact(drawn: str, opts: dict) -> dict:
     return dict(compact=True, access=access)
 
 
+def col_x0(drawn: str) -> int:
+    """x of the first Metal4 column: stack.COL_X0, or right of the final-stage cell if that is wider."""
+    from galop.layout import rowcell
+    _, oi = out_cell(rowcell.parse_cdl(drawn, OUTC))
+    return max(stack.COL_X0, 10 * ((oi["box"][2] - oi["box"][0] + 1000) // 10))
+
+
 def build(text: str, path: Path):
     drawn = split_text(text)
-    opts = {}
-    opts[LOGIC] = logic_compact(drawn, opts)
-    d, designs, info = stack.build(drawn, NAME, order=lambda i: (i[0] != "XL",), cell_opts=opts)
-    oinfo = info["infos"][OUTC]
-    # the output cell sits above the logic cell; stack's columns are at absolute x (cell left edges at 0)
-    cols = [c - (-oinfo["box"][0]) for c in info["columns"].values()]
-    st = straps(designs[OUTC], oinfo, cols)
-    nb = leg_wiring(designs[OUTC], flatten(text)[0])
-    if nb != 16:
-        raise GalopError(f"cells/driver/layout.py: only {nb} of 16 legs got their Metal3 bars")
+    opts = {OUTC: dict(builder=out_cell)}
+    cx0 = col_x0(drawn)
+    opts[LOGIC] = logic_compact(drawn, opts, cx0)
+    d, designs, info = stack.build(drawn, NAME, order=lambda i: (i[0] != "XL",), cell_opts=opts, col_x0=cx0)
     ly = None
     cells = {}
     for s, sd in designs.items():
@@ -401,7 +294,7 @@ def build(text: str, path: Path):
     export.write_gds(ly, topc, path)
     Path(path).with_suffix(".cdl").write_text(text)
     bb = topc.bbox()                 # with the antenna diodes left of the stack
-    return dict(info, straps=st, antenna_diodes=nd, width=max(info["width"], bb.width()))
+    return dict(info, antenna_diodes=nd, width=max(info["width"], bb.width()))
 
 
 def main(argv=None):
@@ -414,11 +307,440 @@ def main(argv=None):
     except GalopError as e:
         print(f"error: {e}")
         return 1
-    s = ", ".join(f"{n} {v['width_um']:.2f} um / {v['vias']} via stacks" for n, v in info["straps"].items())
     print(f"layout: {NAME} -> {a.out} ({info['width'] / 1000:.1f} x {info['height'] / 1000:.1f} um, "
-          f"{len(info['columns'])} Metal4 columns; Metal5 straps: {s}; {info['antenna_diodes']} antenna diodes)")
+          f"{len(info['columns'])} Metal4 columns; {info['antenna_diodes']} antenna diodes)")
     return 0
 
+
+
+# --- the final stage, drawn here (issue 28): single-diffusion stacks in a compact two-row block ----------
+# Local rule values (nm), kit deck names: a contacted strip keeps 0.11 um from the gates on each side of its
+# 0.16 um contacts (Cnt.f) with 0.07 um of Activ at a free end (Cnt.c); the stack node between the two gates
+# of a stack carries no contact and is Gat.b1 (0.25 um, GatPoly space on Activ) wide; fingers end 0.18 um
+# past the Activ (Gat.c) and 0.18 um short of the other gate's poly bar (Gat.b).
+S_END = 340            # Activ edge -> first gate (0.07 + 0.16 + 0.11)
+S_MID = 380            # contacted strip between two gates
+S_X = 250              # stack node (Gat.b1)
+ENDCAP = 180           # Gat.c
+PBAR = 300             # poly bar (0.16 contact + 2 x 0.07, Cnt.d)
+PBAR_Y = ENDCAP + 180  # Activ edge -> poly bar (endcap + Gat.b)
+TAP_W = 360
+TAP_GAP = 600          # leg Activ -> tap Activ (pSD 0.18 around the P+ legs, the p+ tap's own pSD)
+LEG_GAP = 300          # leg islands (Act.b 0.21; strips' Metal1 0.18 apart)
+V_PITCH = 420          # a single via column (Vn.b 0.22)
+VA_PITCH = 500         # a via array (Vn.b1 0.29)
+WIDE_SP = 300          # wide metal space (Mn.e 0.24, M1.e 0.22)
+TRK_W, TRK_PITCH = 200, 630   # the enable tracks (grids.M3_H_COMPACT)
+PORT_W = 400           # port tracks of the stack assembler (its extensions are 0.2 um)
+
+
+def _leg_pairs(sub, kind):
+    """{leg: [(E device, S device), ...]} of one kind from the output cell's CDL (MPE<k>_<i>/MPS<k>_<i>)."""
+    legs = {}
+    devs = {v.name: v for v in sub.devs}
+    for v in sub.devs:
+        m = re.fullmatch(rf"M{kind}E(\d+)_(\d+)", v.name)
+        if not m:
+            continue
+        s = devs.get(f"M{kind}S{m.group(1)}_{m.group(2)}")
+        if s is None or s.nets[0] != v.nets[2] or v.nets[0] != "out":
+            raise GalopError(f"cells/driver/driver.sp.j2: {v.name} has no signal device in series "
+                             f"(M{kind}S{m.group(1)}_{m.group(2)} from its node {v.nets[2]} to the rail)")
+        if v.ng != 1 or s.ng != 1 or v.m != 1 or s.m != 1:
+            raise GalopError(f"cells/driver/driver.sp.j2: {v.name}: each drawn stack is one finger pair (ng=1 m=1)")
+        legs.setdefault(int(m.group(1)), []).append((v, s))
+    return dict(sorted(legs.items()))
+
+
+def _row(d, kind, legs, x_start, fy, rail, hmax):
+    """One row of stacks (local frame: Activ from y=0 up, the enable bars below, the signal bar above),
+    drawn through fy (local y -> global y). Per leg the elements run rail strip, signal gate, stack node,
+    enable gate, out strip, enable gate, node, signal gate, rail strip, ... (fingers mirrored, each strip
+    shared by two stacks). Returns dict(strips=[(net, cx, m0, m1)], ebar={net: (x0, x1)}, sbar, x0, x1)."""
+    def B(layer, x0, y0, x1, y1):
+        a, b = fy(y0), fy(y1)
+        box(d, layer, x0, min(a, b), x1, max(a, b))
+    c = R["cnt"]
+    strips, ebar, sg = [], {}, []
+    x = x_start
+    L = None
+    for k, pairs in legs.items():
+        el = [("strip", rail)]
+        net = rail
+        for i, (e, s) in enumerate(pairs):
+            g = [s, e] if i % 2 == 0 else [e, s]
+            el += [("gate", g[0]), ("node", None), ("gate", g[1])]
+            net = "out" if net == rail else rail
+            el.append(("strip", net))
+        # x extents and heights
+        eg = []
+        for j, (t, v) in enumerate(el):
+            if t == "strip":
+                w = S_END if j in (0, len(el) - 1) else S_MID
+                nb = [el[q][1].w for q in (j - 1, j + 1) if 0 <= q < len(el)]
+                B("Activ", x, 0, x + w, max(nb))
+                hc = min(nb)
+                cx = x + 150 if j == 0 else (x + w - 150 if j == len(el) - 1 else x + w // 2)
+                cx = 10 * round(cx / 10)
+                n = max(1, (hc - 140 + 180) // 340)
+                span = n * 340 - 180
+                cy0 = (hc - span) // 2
+                for q in range(n):
+                    B("Cont", cx - c // 2, cy0 + q * 340, cx + c // 2, cy0 + q * 340 + c)
+                m0, m1 = cy0 - 50, cy0 + span + 50
+                B("Metal1", cx - 105, m0, cx + 105, m1)
+                strips.append((v, cx, m0, m1))
+                x += w
+            elif t == "gate":
+                L = v.l
+                B("Activ", x, 0, x + v.l, v.w)
+                if v.name[2] == "S":
+                    B("GatPoly", x, -ENDCAP, x + v.l, hmax + PBAR_Y + PBAR)
+                    sg.append(x)
+                else:
+                    B("GatPoly", x, -PBAR_Y - PBAR, x + v.l, v.w + ENDCAP)
+                    eg.append(x)
+                x += v.l
+            else:
+                h0, h1 = el[j - 1][1].w, el[j + 1][1].w
+                B("Activ", x, 0, x + S_X // 2, h0)
+                B("Activ", x + S_X // 2, 0, x + S_X, h1)
+                x += S_X
+        en = pairs[0][0].nets[1]
+        bx0, bx1 = min(eg), max(eg) + L
+        if bx1 - bx0 < PBAR + 20:           # one finger: the bar is at least a contact pad wide (10 nm grid)
+            m = 10 * ((bx0 + bx1) // 20)
+            bx0, bx1 = m - PBAR // 2 - 10, m + PBAR // 2 + 10
+        ebar[en] = (bx0, bx1)
+        B("GatPoly", bx0, -PBAR_Y - PBAR, bx1, -PBAR_Y)
+        x += LEG_GAP
+    sb0 = hmax + PBAR_Y
+    B("GatPoly", min(sg), sb0, max(sg) + L, sb0 + PBAR)
+    return dict(strips=strips, ebar=ebar, sbar=(min(sg), max(sg) + L, sb0), x0=x_start, x1=x - LEG_GAP)
+
+
+def _poly_contacts(d, fy, x0, x1, yb):
+    """Contacts along a poly bar (local y yb..yb+PBAR) and the Metal1 over it."""
+    c = R["cnt"]
+    n = max(1, (x1 - x0 - 300) // 400 + 1)
+    span = (n - 1) * 400
+    cx0 = (x0 + x1) // 2 - span // 2
+    for j in range(n):
+        cx = 10 * round((cx0 + j * 400) / 10)
+        a, b = fy(yb + 70), fy(yb + 70 + c)
+        box(d, "Cont", cx - c // 2, min(a, b), cx + c // 2, max(a, b))
+
+
+def _vias(d, n, xs, y0, y1, pitch=V_PITCH):
+    """A column of Via<n> at each x in xs over y0..y1 (centres inside by the 0.05 um end enclosure)."""
+    v = R["via"]
+    # centres on the 10 nm grid draw.cbox rounds to, inside the 0.05 um end enclosure after that rounding
+    lo, hi = -(-(min(y0, y1) + 50 + v // 2) // 10) * 10, (max(y0, y1) - 50 - v // 2) // 10 * 10
+    if hi < lo:
+        return 0
+    m = (hi - lo) // pitch + 1
+    off = (hi - lo - (m - 1) * pitch) // 20 * 10
+    for x in xs:
+        for j in range(m):
+            draw.cbox(d, f"Via{n}", x, lo + off + j * pitch, v, v)
+    return m * len(xs)
+
+
+def _via_array(d, n, x0, x1, y0, y1):
+    v = R["via"]
+    xs = list(range(10 * ((x0 + 50 + v // 2) // 10 + 1), x1 - 50 - v // 2, VA_PITCH))
+    return _vias(d, n, xs, y0, y1, VA_PITCH)
+
+
+def _inv(d, v, x, fy, rail, hmax, drain="pi", nf=None):
+    """The pre-driver's last inverter device v (ng fingers, drain `pi`, gate at the outer poly bar like an
+    enable) in a row from x: strips alternate rail (source) and pi (drain). Returns (strips, gate bar, x_end)."""
+    def B(layer, x0, y0, x1, y1):
+        a, b = fy(y0), fy(y1)
+        box(d, layer, x0, min(a, b), x1, max(a, b))
+    c = R["cnt"]
+    ng = nf or v.ng                 # drawn fingers (parallel fingers of one device: LVS adds their widths)
+    wf = v.w // ng
+    if wf * ng != v.w or wf % 10:
+        raise GalopError(f"cells/driver/driver.sp.j2: {v.name} w={v.w / 1e3}u is no whole number of "
+                         f"{ng} fingers on the 0.01 um grid (galop/driver_sizing.py pre_driver)")
+    strips, gs = [], []
+    for j in range(2 * ng + 1):
+        if j % 2 == 0:                                   # strip: source (rail) on even, drain (pi) on odd
+            w = S_END if j in (0, 2 * ng) else S_MID
+            B("Activ", x, 0, x + w, wf)
+            cx = 10 * round((x + 150 if j == 0 else (x + w - 150 if j == 2 * ng else x + w // 2)) / 10)
+            n = max(1, (wf - 140 + 180) // 340)
+            span = n * 340 - 180
+            cy0 = (wf - span) // 2
+            for q in range(n):
+                B("Cont", cx - c // 2, cy0 + q * 340, cx + c // 2, cy0 + q * 340 + c)
+            B("Metal1", cx - 105, cy0 - 50, cx + 105, cy0 + span + 50)
+            strips.append((rail if j % 4 == 0 else drain, cx, cy0 - 50, cy0 + span + 50))
+            x += w
+        else:
+            B("Activ", x, 0, x + v.l, wf)
+            B("GatPoly", x, -PBAR_Y - PBAR, x + v.l, wf + ENDCAP)
+            gs.append(x)
+            x += v.l
+    bar = (min(gs), max(gs) + v.l)
+    if bar[1] - bar[0] < PBAR + 20:               # one finger: the bar is at least a contact pad wide
+        m = 10 * ((bar[0] + bar[1]) // 20)
+        bar = (m - PBAR // 2 - 10, m + PBAR // 2 + 10)
+    B("GatPoly", bar[0], -PBAR_Y - PBAR, bar[1], -PBAR_Y)
+    return strips, bar, x
+
+
+def _tap(d, f, tx, h, kind):
+    """A tap strip (Activ TAP_W x h, contacts, Metal1) at x tx; p+ (pSD) for the substrate, n+ in a well."""
+    a, b = sorted((f(0), f(h)))
+    box(d, "Activ", tx, a, tx + TAP_W, b)
+    if kind == "p":
+        box(d, "pSD", tx - 100, a - 100, tx + TAP_W + 100, b + 100)
+    cx = tx + TAP_W // 2
+    n = max(1, (h - 140 + 180) // 340)
+    span = n * 340 - 180
+    cy0 = (h - span) // 2
+    for j in range(n):
+        p, q = sorted((f(cy0 + j * 340), f(cy0 + j * 340 + R["cnt"])))
+        box(d, "Cont", cx - 80, p, cx + 80, q)
+    p, q = sorted((f(cy0 - 50), f(cy0 + span + 50)))
+    box(d, "Metal1", cx - 105, p, cx + 105, q)
+    return cx, cy0 - 50, cy0 + span + 50
+
+
+def out_cell(sub, cellname=None):
+    """The final stage (galop_driver_out) and the pre-driver's last inverter as a compact two-row block
+    (issue 28, docs/driver.md "Extracted driver: cause and attempts").
+    Legs: each finger pair is ONE Activ with two gates (rail strip - signal gate - uncontacted stack node -
+    enable gate - out strip, mirrored finger to finger), so no stack node has any wiring. NMOS row below,
+    PMOS row (n-well on vddo) above, mirrored: the signal (pi) poly bars face each other across a short
+    Metal1/Metal2 pi bus in the middle, the enable bars face outwards to their Metal3 tracks (en<k> below,
+    enb<k> above). Over each row two Metal3 bars (rail outside, out inside) take every strip's Metal2 rail by
+    Via2; Metal4 plates over them by Via3 arrays (vss, vddo; one out plate over both out bars and the pi bus).
+    The last inverter (drain pi: MN3/MP3 of the template) sits at the right end of the rows, its drains on
+    the pi bus, its sources on the vss bar and on a vdd bar of its own (own n-well on vdd, NW.b1 1.8 um from
+    the vddo well), its gate bars outside like the enables, joined to the `p2` track by a Metal4 riser.
+    Taps (p+ on vss, n+ on each well's net) at the row ends (LU.a/b 20 um).
+    Ports (stack assembler): tracks to the cell's right edge (the Metal4 columns lie right of it); out and
+    vddo (own nets) also reach the left edge, where the assembler labels them; the supplies vss and vdd are
+    labelled on their bars here (info["port_box"]), so the supply enters at the stages that draw the current."""
+    from laygo2.object.database import Design
+    from galop import driver_sizing as dz
+    if (S_MID / 2, S_X / 2) != (round(dz.SD_STRIP * 1000), round(dz.SD_NODE * 1000)):
+        raise GalopError("cells/driver/layout.py: S_MID/S_X and galop/driver_sizing.py SD_STRIP/SD_NODE disagree; "
+                         "the simulation view's diffusion areas must be the drawn ones")
+    d = Design(name=cellname or sub.name, libname="galop")
+    legs = {k: _leg_pairs(sub, k) for k in "NP"}
+    if not legs["N"] or not legs["P"]:
+        raise GalopError(f"cells/driver/driver.sp.j2: {sub.name} needs MNE<k>_<i>/MPE<k>_<i> stacks")
+    pre = {v.name: v for v in sub.devs if re.fullmatch(PRE_DEV, v.name)}
+    inv = {(v.kind, v.nets[0]): v for v in pre.values() if v.nets[0] in ("pi", "p2")}
+    nand = {n: pre.get(n) for n in ("MP1A", "MP1B", "MN1A", "MN1B")}
+    if set(inv) != {(k, n) for k in ("nmos", "pmos") for n in ("pi", "p2")} or None in nand.values() \
+            or len(pre) != 8 or nand["MN1A"].nets[2] != nand["MN1B"].nets[0]:
+        raise GalopError(f"cells/driver/layout.py: {sub.name} needs the whole pre-driver (NAND2 MP1A/MP1B/MN1A/"
+                         "MN1B -> p1 -> inverter -> p2 -> inverter -> pi)")
+    hN = max([max(e.w, s.w) for p in legs["N"].values() for e, s in p] + [v.w // v.ng for v in pre.values() if v.kind == "nmos"])
+    hP = max([max(e.w, s.w) for p in legs["P"].values() for e, s in p] + [v.w // v.ng for v in pre.values() if v.kind == "pmos"])
+    # the NAND drawn in fingers of at most the row height: MP1A 2, MP1B 1, MN1A 2, MN1B (act, 10 um) 4
+    nfx = {n: v.ng for n, v in nand.items()}           # galop/driver_sizing.py NG1
+    x_start = TAP_GAP + TAP_W + 600
+    gap = 300                                           # between the two signal bars
+    YP = hN + PBAR_Y + PBAR + gap + PBAR + PBAR_Y + hP
+    fN = lambda y: y
+    fP = lambda y: YP - y
+    rN = _row(d, "N", legs["N"], x_start, fN, "vss", hN)
+    rP = _row(d, "P", legs["P"], x_start, fP, "vddo", hP)
+    X_LEGS = max(rN["x1"], rP["x1"])
+    # P row: vddo taps, then (n-well gap) the vdd well: tap, MP3, NAND (MP1A, MP1B), MP2, tap
+    tl = _tap(d, fP, x_start - TAP_GAP - TAP_W, hP, "n")
+    tr = _tap(d, fP, rP["x1"] + TAP_GAP, hP, "n")
+    rP["strips"] += [("vddo",) + tl, ("vddo",) + tr]
+    wo_x0, wo_x1 = x_start - TAP_GAP - TAP_W - 400, rP["x1"] + TAP_GAP + TAP_W + 400
+    wv_x0 = wo_x1 + 2000                                # NW.b1 1.8 um between wells of different nets
+    t1 = _tap(d, fP, wv_x0 + 400, hP, "n")
+    xi = wv_x0 + 400 + TAP_W + TAP_GAP
+    sp, barP, xe = _inv(d, inv[("pmos", "pi")], xi, fP, "vdd", hP)
+    xpa = xe + 600
+    spa, barPA, xe = _inv(d, nand["MP1A"], xpa, fP, "vdd", hP, drain="p1", nf=nfx["MP1A"])
+    spb, barPB, xe = _inv(d, nand["MP1B"], xe + 600, fP, "vdd", hP, drain="p1", nf=nfx["MP1B"])
+    xi2 = xe + 600
+    sp2, barP2, xe = _inv(d, inv[("pmos", "p2")], xi2, fP, "vdd", hP, drain="p2")
+    box(d, "pSD", xi - 180, fP(hP + PBAR_Y + PBAR) - 150, xe + 180, fP(-PBAR_Y - PBAR) + 300)
+    t2 = _tap(d, fP, xe + TAP_GAP, hP, "n")
+    wv_x1 = xe + TAP_GAP + TAP_W + 400
+    pinv = sp + spa + spb + sp2 + [("vdd",) + t1, ("vdd",) + t2]
+    # N row: vss tap, legs, MN3, NAND (MN1A, MN1B: x1 strips joined on the inner slot), MN2, vss tap
+    nl = _tap(d, fN, x_start - TAP_GAP - TAP_W, hN, "p")
+    xn = max(rN["x1"] + 600, xi)
+    sn, barN, xne = _inv(d, inv[("nmos", "pi")], xn, fN, "vss", hN)
+    xna = max(xne + 600, xpa)
+    x1n = nand["MN1A"].nets[2]
+    sna, barNA, xne = _inv(d, nand["MN1A"], xna, fN, x1n, hN, drain="p1", nf=nfx["MN1A"])
+    snb, barNB, xne = _inv(d, nand["MN1B"], xne + 600, fN, x1n, hN, drain="vss", nf=nfx["MN1B"])
+    x1_span = (xna, xne)
+    xn2 = max(xne + 600, xi2)
+    sn2, barN2, xne = _inv(d, inv[("nmos", "p2")], xn2, fN, "vss", hN, drain="p2")
+    nr = _tap(d, fN, xne + TAP_GAP, hN, "p")
+    rN["strips"] += [("vss",) + nl, ("vss",) + nr] + sn + sna + snb + sn2
+    allst = rN["strips"] + pinv
+    p1_x0 = min(cx for n, cx, _, _ in allst if n == "p1") - 300     # the p1 bus (middle): NAND -> its riser
+    pi_x1 = max(cx for n, cx, _, _ in allst if n == "pi") + 300     # the pi bus ends at the last pi drain
+    XL = x_start - TAP_GAP - TAP_W - 400
+    XR = max(wv_x1, xne + TAP_GAP + TAP_W + 400)
+    x_r = [XR + 600 + i * 840 for i in range(5)]      # Metal4 risers: p2, vdd, p1, in, act
+    # wells, pSD over the P legs and their poly
+    nw0 = fP(hP) - 310 - 200
+    nw1 = fP(-PBAR_Y - PBAR) + 400
+    box(d, "NWell", wo_x0, nw0, wo_x1, nw1)
+    box(d, "NWell", wv_x0, nw0, wv_x1, nw1)
+    box(d, "pSD", rP["x0"] - 180, fP(hP + PBAR_Y + PBAR) - 150, rP["x1"] + 180, fP(-PBAR_Y - PBAR) + 300)
+    if nw0 - hN < 310 + 100:
+        raise GalopError("cells/driver/layout.py: the n-well comes within NW.d of the NMOS row; widen the gap")
+    # Metal3 bars: rail (outer), out (inner, over the legs only); Metal2 rails on every strip reach their bar;
+    # the inverter's drains reach the pi bus
+    bars = {}
+    pi_lo = hN + PBAR_Y - 40                           # local y of the pi bus (Metal1) on each side
+    for r, f, h, extra in ((rN, fN, hN, []), (rP, fP, hP, pinv)):
+        r1 = max(700, h // 2 - 150)                     # rail bar over the lower half, out bar the upper
+        rb = (-PBAR_Y - PBAR, r1)
+        ob = (r1 + WIDE_SP, h + 250)
+        bars[f] = (rb, ob)
+        for net, cx, m0, m1 in r["strips"] + extra:
+            if net in ("pi", "p1"):
+                top = h + PBAR_Y + PBAR + gap // 2     # into the middle (the pi bus, the p1 bus)
+                bar = None
+            elif net in ("p2", x1n):                    # inverter 2's drains, the NAND's stack node: inner slot
+                bar = ob
+                top = max(m1, bar[1])
+            else:
+                bar = ob if net == "out" else rb
+                top = max(m1, bar[1])      # a short leg's strips reach up into their bar (Via2 column over it)
+            p, q = sorted((f(m0), f(top)))
+            box(d, "Metal2", cx - 100, p, cx + 100, q)
+            _vias(d, 1, [cx], f(m0), f(m1))
+            if bar is None:
+                continue
+            lo, hi = max(m0, bar[0]), min(top, bar[1])
+            if hi - lo < 300:
+                raise GalopError(f"cells/driver/layout.py: a {net} strip at x={cx} misses its Metal3 bar")
+            _vias(d, 2, [cx], f(lo), f(hi))
+    rbN, obN = bars[fN]
+    rbP, obP = bars[fP]
+    XO = X_LEGS + 400                                   # out bars and plate end here (legs only)
+    box(d, "Metal3", XL, rbN[0], XR, rbN[1])
+    box(d, "Metal3", XL, obN[0], XO, obN[1])
+    box(d, "Metal3", XL, fP(obP[1]), XO, fP(obP[0]))
+    box(d, "Metal3", XL, fP(rbP[1]), wo_x1, fP(rbP[0]))             # vddo bar
+    box(d, "Metal3", wo_x1 + 300, fP(rbP[1]), XR, fP(rbP[0]))       # vdd bar (the inverter's sources)
+    # pi: Metal1 over both signal bars and between them, Metal2 over it, contacts along both bars
+    sx0 = min(rN["sbar"][0], rP["sbar"][0])
+    sx1 = max(rN["sbar"][1], rP["sbar"][1])
+    _poly_contacts(d, fN, rN["sbar"][0], rN["sbar"][1], rN["sbar"][2])
+    _poly_contacts(d, fP, rP["sbar"][0], rP["sbar"][1], rP["sbar"][2])
+    y_pi0 = rN["sbar"][2] - 40
+    y_pi1 = fP(rP["sbar"][2]) + 40
+    box(d, "Metal1", sx0 - 200, y_pi0, pi_x1, y_pi1)
+    m2a, m2b = max(y_pi0, fN(obN[1]) + WIDE_SP), min(y_pi1, fP(obP[1]) - WIDE_SP)
+    if m2b - m2a < 400:
+        raise GalopError("cells/driver/layout.py: no room for the pi bus between the out bars")
+    box(d, "Metal2", sx0, m2a, pi_x1, m2b)
+    _via_array(d, 1, sx0, pi_x1, m2a, m2b)
+    if p1_x0 < pi_x1 + WIDE_SP:
+        raise GalopError("cells/driver/layout.py: the NAND's p1 bus runs into the pi bus")
+    box(d, "Metal2", p1_x0, m2a, x_r[2] + 300, m2b)     # p1: the NAND's drains -> its riser
+    y_p1 = 10 * ((m2a + m2b) // 20)
+    draw.via(d, 2, x_r[2], y_p1, horizontal_below=True, horizontal_above=False)
+    draw.via(d, 3, x_r[2], y_p1, horizontal_below=False, horizontal_above=False)
+    draw.pad(d, "Metal3", x_r[2], y_p1)                 # M3.d: the stack's Metal3 at minimum area
+    # the NAND's stack node x1: the inner slot over MN1A/MN1B
+    a, b = sorted((fN(obN[0]), fN(obN[1])))
+    box(d, "Metal3", x1_span[0], a, x1_span[1], b)
+    # Metal4: plates over the rail bars and the out bars (+ the pi bus between them), Via3 arrays
+    o0, o1 = obN[0], fP(obP[0])
+    box(d, "Metal3", XL, o0, XO, o1)
+    for x0, y0, x1, y1 in ((XL, o0, XO, o1), (XL, rbN[0], XR, rbN[1]), (XL, fP(rbP[1]), wo_x1, fP(rbP[0])),
+                           (wo_x1 + 300, fP(rbP[1]), XR, fP(rbP[0]))):
+        for m, v in (("Metal4", 3), ("Metal5", 4)):      # Metal4 and Metal5 plates in parallel
+            box(d, m, x0, y0, x1, y1)
+            _via_array(d, v, x0, x1, y0, y1)
+    # enable and inverter gate bars: contacts, Metal1, Via1, a Metal2 drop to a track
+    tracks = {}
+    x_pi_end = x_r[-1] + 1200
+    x_cell1 = x_pi_end
+    top_p2 = None
+    for r, f, ibar, ibar2, ba, bb, sfx in ((rN, fN, barN, barN2, barNA, barNB, ""),
+                                           (rP, fP, barP, barP2, barPA, barPB, "_top")):
+        t0 = -PBAR_Y - PBAR - 700               # local y of the first track (below the rail bar's Metal4)
+        gbars = dict(r["ebar"])
+        gbars["p2" + sfx] = ibar
+        gbars["p1" + sfx] = ibar2
+        gbars["in" + sfx] = ba
+        gbars["act" + sfx] = bb
+        order = sorted(gbars.items(), key=lambda kv: -kv[1][0])
+        for i, (en, (bx0, bx1)) in enumerate(order):
+            _poly_contacts(d, f, bx0, bx1, -PBAR_Y - PBAR)
+            p, q = sorted((f(-PBAR_Y - PBAR - 40), f(-PBAR_Y + 40)))
+            box(d, "Metal1", bx0 - 100, p, bx1 + 100, q)
+            cx = 10 * ((bx0 + bx1) // 20)
+            ty = t0 - i * TRK_PITCH
+            yv1 = f(-PBAR_Y - PBAR // 2)
+            draw.via(d, 1, cx, yv1, horizontal_below=True, horizontal_above=False)
+            p, q = sorted((yv1, f(ty)))
+            box(d, "Metal2", cx - 100, p - 145, cx + 100, q + 145)
+            draw.via(d, 2, cx, f(ty), horizontal_below=False, horizontal_above=True)
+            x_end = {"p2_top": x_r[0], "p1_top": x_r[2], "p2": x_r[0], "p1": x_r[2], "in_top": x_r[3],
+                     "in": x_r[3], "act_top": x_r[4]}.get(en, x_cell1 - 300) + 300
+            x_beg = XL if en == "in" else cx - 200          # `in` is labelled at the cell's left edge
+            box(d, "Metal3", x_beg, f(ty) - TRK_W // 2, x_end, f(ty) + TRK_W // 2)
+            tracks[en] = f(ty)
+    # risers: p2 from the top track down to the bottom one; vdd from the bottom track up to the vdd bar
+    y_vdd_bar = 10 * ((fP(rbP[0]) + fP(rbP[1])) // 20)
+    box(d, "Metal3", XR - 200, y_vdd_bar - PORT_W // 2, x_r[1] + 300, y_vdd_bar + PORT_W // 2)
+    # inverter 2's drains: the inner Metal3 slot over it (N and P), on to the p2 riser
+    p2_ys = []
+    for f, ob, x0 in ((fN, obN, xn2), (fP, obP, xi2)):
+        a, b = sorted((f(ob[0]), f(ob[1])))
+        box(d, "Metal3", x0, a, x_r[0] + 300, b)
+        p2_ys.append(10 * ((a + b) // 20))
+    for x, ya, yb in ((x_r[0], tracks["p2"], tracks.pop("p2_top")), (x_r[1], tracks["vdd"], y_vdd_bar),
+                      (x_r[2], tracks["p1"], tracks.pop("p1_top")), (x_r[3], tracks["in"], tracks.pop("in_top")),
+                      (x_r[4], tracks["act"], tracks.pop("act_top"))):
+        if x == x_r[0]:
+            for y in p2_ys:
+                draw.via(d, 3, x, y, horizontal_below=True, horizontal_above=False)
+        for y in (ya, yb):
+            draw.via(d, 3, x, y, horizontal_below=True, horizontal_above=False)
+        box(d, "Metal4", x - 200, min(ya, yb) - 145, x + 200, max(ya, yb) + 145)
+    # pi leaves right of the out plate only as the bus itself (no port: pi is internal to this cell now)
+    tracks["vss"] = 10 * ((rbN[0] + rbN[1]) // 20)
+    box(d, "Metal3", XR, tracks["vss"] - PORT_W // 2, x_cell1, tracks["vss"] + PORT_W // 2)
+    tracks["vddo"] = 10 * ((fP(rbP[0]) + fP(rbP[1])) // 20)
+    tracks["out"] = 10 * ((o0 + o1) // 20)
+    missing = set(sub.ports) - set(tracks)
+    if missing:
+        raise GalopError(f"cells/driver/layout.py: ports {sorted(missing)} of {sub.name} not drawn")
+    ys = [v for v in tracks.values()]
+    y0 = min(ys) - 600
+    y1 = max(ys) + 600
+    for p in sub.ports:
+        if p in ("vss", "vdd"):
+            continue              # labelled on their bars only (port_box): one place for the supply to enter
+        lx = XL if p in ("out", "vddo", "in") else x_cell1 - 400
+        draw.label(d, "Metal3", p, lx, tracks[p] - 100, lx + 400, tracks[p] + 100)
+    # the driver's supply ports sit on this cell's bars (stack.build port_box): vss on the NMOS rail bar at
+    # the left edge, vdd on the inverter's vdd bar (the logic cell's supplies join them by their columns)
+    # vss enters between the legs and the pre-driver: the legs' current then never flows under the
+    # pre-driver's sources (with the port at the left end the legs' ground bounce reached the pre-driver)
+    xv = xn - 1200
+    port_box = {"vss": (xv, tracks["vss"] - 200, xv + 400, tracks["vss"] + 200),
+                "vdd": (XR - 400, y_vdd_bar - 200, XR, y_vdd_bar + 200)}
+    for p, b in port_box.items():
+        draw.label(d, "Metal3", p, *b)
+    info = dict(tracks=tracks, box=(XL - 100, y0, x_cell1, y1), nets=list(tracks), rows=dict(N=rN, P=rP),
+                port_box=port_box)
+    return d, info
 
 if __name__ == "__main__":
     sys.exit(main())
