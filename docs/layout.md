@@ -306,10 +306,49 @@ at tt/27 C and the frequency 1/(2 td) it gives; 4.65 GHz needs 107.5 ps, 4.05 GH
 | 4 | the committed line: late input = op<k+2> through one inverter, 7/14 um inverters, nbase 56 (the schematic rows' mismatch fix, e870707), on attempt 3's layout | e870707 / 804eee2 | `python -m galop.pex_line ring --codes 63,255 --corners ss0,tt27,ff85` | code 63: 141.4 ps (schematic 81.2; ss/0 168.1, ff/85 121.5 ps) | 3536 MHz (ss/0 2974, ff/85 4115) |
 | - | this build's CI form on attempt 4's line (the line's cells are unchanged since 804eee2) | f90e1a1 onward; rerun on branch `line` 17 Dec 18:55 UTC beside attempt 5 | `make pex-short` (pulse at code 63 and one Monte Carlo die, 5 ps) | pulse 141.5 ps: channel_centre >= 1117 MHz, edge30 9.135 td, dbbpsk 31.13 %, edge_mismatch 1.828 % (1 die; an earlier CI run with 3 dies: 9.41 td, 31.96 %, 1.993 %) | 3533.2 MHz |
 | 5 | three 4 um-class Metal4 supply straps per supply instead of two (`SUP_STRAPS = 3` in galop/layout/stack.py; the straps are the supply-R lever named below: shorting all supply R took 161.6 -> 149.6 ps) | scratch change on branch `line` after 41a1048, measured 17 Dec 18:40 UTC, NOT committed | `python cells/line32/layout.py --out build/attempt/galop_line32.gds`, `python -m galop.lvs` / `python -m galop.drc` on it (LVS PASS 129 devices, DRC clean; line 83.2 x 1421.8 um, was 81.0), then `python -m galop.pex_line short --runs 1` (14921 R, 8396 C) | pulse 140.54 ps: channel_centre >= 1092 MHz, edge30 8.871 td, dbbpsk 30.38 %, edge_mismatch 1.627 % (1 die) | 3557.8 MHz (+24.8 MHz, +0.7 %) |
+| 6 | timing columns kept three 0.84 um pitches from their neighbours instead of two (`TIMING_SEP = 3` in galop/layout/stack.py): on the committed line op16 carries 31.9 fF of wiring C, 11.5 fF of it coupling to op13-op19 (Magic, every C on the net's nodes summed), which the spacing was to cut | scratch on branch `line2` from f0b554b, measured 17 Dec 22:40 UTC, NOT adopted; `docs/attempts/line_a6.patch` | `python cells/line32/layout.py --out build/attempt/galop_line32.gds`, `python -m galop.lvs`, `python -m galop.drc`, `python -m galop.layout_check` on it (LVS PASS 129 devices, DRC clean with antenna, layout-check PASS; 81.0 x 1423.7 um), then `python -m galop.pex_line short --runs 1` (14806 R, 8393 C) | pulse 141.23 ps: channel_centre >= 1110 MHz, edge30 9.102 td, dbbpsk 30.63 %, edge_mismatch 2.275 % (1 die); op16 wiring 31.0 fF | 3540.4 MHz (+7 MHz, +0.2 %) |
+| 7 | the op<k> hop shortened: the late-input inverter (MBN3/MBP3, the window end's tap) moved from stage k (input op<k+2>) into stage k+2 as that stage's own tap of its op (new output `opl`, net latd<k+2>, read by stage k's NAND as `lated`); the tap loads XLD0/XLD1 dropped (stages 0 and 1 now carry their own tap). The same devices on the same nodes in the schematic; in the layout op<k>'s Metal4 column runs one stage pitch (to a<k+1>) instead of three (late<k-2> .. a<k+1>), and the two-pitch hop hangs on the tap's output | scratch on branch `line2` from f0b554b, measured 17 Dec 22:44 UTC, NOT adopted; `docs/attempts/line_a7.patch` | the same (LVS PASS 125 devices, DRC clean, layout-check PASS; 81.0 x 1416.1 um; 14414 R, 8643 C) | pulse 132.20 ps: channel_centre >= 868 MHz, edge30 6.451 td, dbbpsk 21.68 %, edge_mismatch 2.164 % (1 die); op16 wiring 31.9 -> 20.3 fF, latd16 14.7 fF | 3782.0 MHz (+249 MHz, +7.0 %) |
+| 8 | attempt 7 with the stage inverters 1.5x (`wn 10.5, wp 21, ngi 3` in galop/sizing.py, was 7/14 um in 2 fingers; the mux stage's AOI too): more drive against the wiring C, more gate load on the previous stage | scratch on branch `line2`, measured 17 Dec 22:51 UTC, NOT adopted; `docs/attempts/line_a8.patch` | the same (LVS PASS 125, DRC clean, layout-check PASS; 83.5 x 1377.2 um; 14746 R, 8975 C) | pulse 150.12 ps: channel_centre >= 1319 MHz (3.45 GHz out of reach too, by 119 MHz), edge30 11.26 td, dbbpsk 38.28 %, edge_mismatch 2.21 % (1 die) | 3330.6 MHz (-451 MHz against attempt 7) |
+| 9 | attempt 7 with three supply straps per supply (`SUP_STRAPS = 3`, attempt 5's lever; on this line the third straps fit at 2.4 um without widening it) | scratch on branch `line2`, measured 17 Dec 22:56 UTC, NOT adopted; `docs/attempts/line_a9.patch` | the same (LVS PASS 125, DRC clean, layout-check PASS; 81.0 x 1416.7 um; 14536 R, 8636 C) | pulse 130.70 ps: channel_centre >= 824.4 MHz, edge30 6.238 td, dbbpsk 20.96 %, edge_mismatch 2.165 % (1 die) | 3825.6 MHz (+43.6 MHz against attempt 7) |
+| 10 | attempt 9 with the stage inverters 5/10 um (`wn 5, wp 10`, the size before e870707): less gate load, less drive | scratch on branch `line2`, measured 17 Dec 23:01 UTC, NOT adopted; `docs/attempts/line_a10.patch` | the same (LVS PASS 125, DRC clean, layout-check PASS; 81.0 x 1395.3 um; 14484 R, 8607 C) | pulse 130.35 ps: channel_centre >= 814.1 MHz, edge30 6.126 td, dbbpsk 20.72 %, edge_mismatch 2.013 % (1 die) | 3835.9 MHz (+10.3 MHz against attempt 9) |
 
 Attempt 5 was not adopted: 0.7 % (25 of the 1117 MHz missing at 4.65 GHz) for 2.2 um more line width (the tile budget's
 0.242 of 0.25 mm2 grows), in the shared layout assembler, outside this task's files; it confirms that the supply
 resistance is a few percent of the gap and the wiring capacitance on op/on the rest.
+
+What attempts 6-10 show
+(history: commit 69f2358, `python -m galop.pex_line short --runs 1` on each attempt's GDS drawn from docs/attempts/ and checked as in the table; not re-run).
+The wiring C on the stage nets of the committed
+line, summed over every C line on the net's nodes of this build's Magic netlist: op16 31.9 fF (14.6 fF to vss,
+11.5 fF to op13-op19), on16 13.6 fF.
+- The op<k> wiring is the lever, and most of it is the late hop. Timing columns one pitch farther apart (6) left
+  op16 at 31.0 fF and the fastest code at +7 MHz: the op-to-op coupling is mostly not between the Metal4 columns.
+  Moving the window end's tap into the stage it reads (7) took op16 to 20.3 fF (the hop, now on the tap's output
+  latd16, carries 14.7 fF) and the fastest code from 141.52 to 132.20 ps: +249 MHz, +7.0 %, ~0.8 ps per fF taken off
+  op. In the schematic attempt 7 is the same circuit: a schematic pulse at tt/27 C, code 63 (galop.pulse.pulse_job,
+  2 ps step) gives 80.738 ps on both netlists, and one Monte Carlo die (seed 1, 5 ps) 80.213 / 80.212 ps with an edge
+  sigma of 2.316 / 2.337 % (the taps' mismatch draws fall on other instances).
+- The stage inverters are at their optimum against this wiring: 1.5x (8) is 13.6 % slower than 7 (each inverter's
+  gate load on the previous stage grows faster than the starved drive), 5/10 um (10) 0.3 % faster than 7/14 (9); the
+  7/14 size came with e870707, the schematic rows' mismatch fix.
+- A third supply strap per supply adds 1.1 % on attempt 7's line (9; attempt 5: 0.7 % on the committed one).
+- Best: attempt 10, 3835.9 MHz, and with the committed sizes attempt 9, 3825.6 MHz: 4.65 GHz stays >= 814 MHz away
+  and 4.05 GHz >= 214 MHz; the extracted stage is still 1.61x its schematic (130.70 against 80.95 ps at the 5 ps
+  step). No layout or sizing attempt on this stage brings 4.05 or 4.65 GHz within reach at tt/27 C; the cure stays
+  the stage (issue 14) built into the line (issue 16). Attempt 7's lever, the window end taken from a tap and not from
+  op<k+2>, is what cells/pd_stage already does (opx<k+2>).
+- edge_mismatch on three dies at the fastest code (seeds 1-3; `--runs 3`): committed line 1.993 %, attempt 9
+  2.045 %: no change beyond the estimator's spread. One-die figures move by up to 0.45 % with no circuit change
+  (attempt 6: 1.828 -> 2.275 %; likely because a new extraction numbers the devices differently, so a seed's
+  mismatch draws land on other devices: not checked).
+
+None of attempts 6-10 is adopted. Attempts 7-10 change the line's netlist (the stage's ports and the tap loads; 8 and
+10 also its sizes), and the committed digital ring table is made from that netlist: galop/digital.py
+(check_provenance) refuses the table as "stale: made from another line" once the netlist changes, and this task may
+not re-make the table. Adopting them would also need make sim-ci's line steps, the stage benches
+(cells/delay_cell/tb_stage_ring.sp.j2 wires the stage's ports), the planted faults and every tagged figure of the
+line re-run on the new netlist: none of that was run. Attempt 6 changes the layout only, but its 0.2 % lies within
+the one-die spread. No attempt closes any of the four rows.
 
 Attempts on the stage that will replace the line's (issue 14; NOT a line: the rows above cannot be re-measured on
 it until issue 16 builds the line on it): the pseudo-differential stage (cells/pd_stage), window end from opx<k+2>,
@@ -319,18 +358,20 @@ fastest 97.3 ps at ss/85 (5139 MHz), slowest 164.6 ps at ff/0 (3038 MHz), segmen
 sigma 4.0-4.7 % extracted is on the list (docs/stage.md).
 
 **Per row (what the `attempts` column says):**
-- `channel_centre` tt/27 extracted: attempts 1, 2, 4 and 5 each measured the fastest code (4 measured attempts;
-  attempt 3 measured code 127 only). Best figure: attempt 2, 3701 MHz at code 63 (ring stage delay, on a netlist
-  since re-sized for the schematic rows' mismatch), i.e. >= 949 MHz at 4.65 GHz; on the committed netlist the best
-  is attempt 5 (pulse, not adopted): 3557.8 MHz, >= 1092 MHz; the committed layout (attempt 4, pulse): 3533 MHz,
-  >= 1117 MHz.
-- `edge30_error` and `dbbpsk_shift` tt/27 extracted: measured as rows on TWO layouts only (attempt 4, `make
-  pex-short` since f90e1a1: 9.135 td, 31.13 % on one die, 9.41 td, 31.96 % on three; attempt 5: 8.871 td, 30.38 %). Before f90e1a1 pex-short reported
-  0.189 td and 0.29 % on the same line with the old definitions, which were blind to the rate (docs/line.md): not
-  a measurement of these rows. Attempts 1-3 changed the rate that sets these figures but did not measure these
-  rows: FEWER THAN THREE recorded attempts exist for them; none is invented here.
-- `edge_mismatch` tt/27 extracted: 1.828 % (attempt 4; 1.993 % in an earlier run) and 1.627 % (attempt 5), one Monte Carlo die each at the
-  fastest code (the row needs 40 at the 4.05 GHz code, out of reach): indicative only, and no attempt aimed at it.
+- `channel_centre` tt/27 extracted: 9 measured attempts at the fastest code (1, 2 and 4-10; attempt 3 measured code 127
+  only). Best figure: attempt 10 (scratch, not adopted), 3835.9 MHz at code 63 (pulse), i.e. >= 814.1 MHz at
+  4.65 GHz (>= 214 MHz at 4.05 GHz); with the committed sizes attempt 9, 3825.6 MHz, >= 824.4 MHz; the committed
+  layout (attempt 4, pulse, `make pex-short`): 3533 MHz, >= 1117 MHz.
+- `edge30_error` and `dbbpsk_shift` tt/27 extracted: 7 measured attempts as rows at the fastest code (attempt 4, `make
+  pex-short` since f90e1a1: 9.135 td, 31.13 % on one die, 9.41 td, 31.96 % on three; 5: 8.871 td, 30.38 %; 6: 9.102 td,
+  30.63 %; 7: 6.451 td, 21.68 %; 8: 11.26 td, 38.28 %; 9: 6.238 td, 20.96 % (three dies: 6.238 td, 21.23 %);
+  10: 6.126 td, 20.72 %, the best; 5-10 scratch, not adopted). Before f90e1a1 pex-short reported 0.189 td and 0.29 %
+  on the same line with the old definitions, which were blind to the rate (docs/line.md): not a measurement of these
+  rows. Attempts 1-3 changed the rate that sets these figures but did not measure these rows.
+- `edge_mismatch` tt/27 extracted: measured on 7 layouts, one Monte Carlo die each at the fastest code (4: 1.828 %,
+  1.993 % on three dies; 5: 1.627 %; 6: 2.275 %; 7: 2.164 %; 8: 2.21 %; 9: 2.165 %, 2.045 % on three dies; 10: 2.013 %;
+  5-10 scratch, not adopted): 7 measured attempts, none aimed at this row (they aim at the rate, which the row's
+  4.05 GHz code needs first; the row needs 40 runs at that code, out of reach): indicative only.
 - the other extracted rows and corners (`make pex-rows`, `make pex-mc` not run on this line): no attempt measured
   them; where attempt 4 measured the fastest code at that corner (ss/0: 2974 MHz, ff/85: 4115 MHz) the list cites
   it as the reach bound; ss/85 and ff/0 C extracted were never run.
