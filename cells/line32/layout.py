@@ -6,7 +6,8 @@ then stages 0..31 and the dummy end stages, all in one orientation. Supplies, vb
 codes run as straight Metal4 columns through every stage (one Via3 per stage at the same place: the
 distribution is the same for every stage); the chain op<k> -> a<k+1> is a short Metal4 column. Each
 cell carries its own substrate p+ ring around its NMOS and n+ ring in its n-well around its PMOS. The
-dummy stage's edge and output nets go nowhere (unconnected to any combiner bus).
+dummy stage's edge and output nets go nowhere (unconnected to any combiner bus). Every supply strap carries a
+TopMetal2 strap joined to it at each cell (stack.build_compact top_straps: the supply's IR drop up the line).
 No fault options: the CI's planted faults are patches applied to a copy (tests/faults/, galop/faults.py).
 Run: python cells/line32/layout.py [--name-nets] [--out PATH]
 """
@@ -53,8 +54,9 @@ def main(argv=None):
         "galop_delay_cell", "galop_delay_cell_mux", "galop_starve_bias"}
     drawn = stack.merge_cells(drawn, NAME, small, "galop_line_gates")
     try:
+        # top_straps: TopMetal2 over the supply straps (the supply's IR drop along the line: docs/layout.md)
         info = stack.to_gds(drawn, NAME, Path(a.out), order=order, fold_to="galop_delay_cell", compact=True, tworow=True,
-                            name_nets=a.name_nets)
+                            name_nets=a.name_nets, top_straps=True)
     except GalopError as e:
         print(f"error: {e}")
         return 1

@@ -21,6 +21,9 @@ from laygo2.object.physical import Instance, Text
 from .. import GalopError
 from . import draw, export, grids, rowcell
 from .draw import box, via
+from .kit import R as _RULES
+
+R_VIA = _RULES["via"]
 
 COL_X0 = 40000      # first Metal4 column: right of the MIM caps (which use Metal4 pads) of every cell
 CELL_GAP = 2000
@@ -53,12 +56,15 @@ def parse_instances(text: str, top: str):
     return body, ports
 
 
-def build(text: str, top: str, order=None, fold_to=None, compact=False, name_nets=False, tworow=False, cell_opts=None):
+def build(text: str, top: str, order=None, fold_to=None, compact=False, name_nets=False, tworow=False, cell_opts=None,
+          top_straps=False):
     """compact=True: build_compact (the line). fold_to: name of a subcell whose width sets the line's; any wider subcell is folded into bands
     of that width (rowcell.build_folded). cell_opts: {subcell: rowcell.build keyword options}, e.g. the driver's
-    logic cell drawn compact (cells/driver/layout.py logic_compact); design options only, no fault options."""
+    logic cell drawn compact (cells/driver/layout.py logic_compact); design options only, no fault options.
+    top_straps (compact only): a TopMetal2 strap over every supply strap (build_compact)."""
     if compact:
-        return build_compact(text, top, order=order, fold_to=fold_to, name_nets=name_nets, tworow=tworow)
+        return build_compact(text, top, order=order, fold_to=fold_to, name_nets=name_nets, tworow=tworow,
+                             top_straps=top_straps)
     insts, ports = parse_instances(text, top)
     if order:
         insts = sorted(insts, key=order)
@@ -144,6 +150,12 @@ COL_PITCH = 840
 SUP_STRAP_W = 4000            # supply strap width (Metal4); SUP_STRAPS straps per supply net
 SUP_STRAP_WS = (SUP_STRAP_W, 3000, 2400, 2000)   # narrower straps where the full one finds no room
 SUP_STRAPS = 2
+#: top_straps=True (the line): a TopMetal2 strap over each Metal4 supply strap, joined to it at every cell's supply
+#: track by Via4 + Metal5 + TopVia1 + TopMetal1 + TopVia2. The Metal4 straps (3 um, the MIM via stacks leave no
+#: wider lane) fed from the line's bottom made the extracted stage delay grow linearly up the line (tt/27 C, code 63:
+#: stage 1 137.1 ps, stage 30 144.5 ps; shorting every supply resistor: flat, 133.2 ps); with the TopMetal2 straps
+#: the slope is gone (docs/layout.md, attempt 13)
+TOP_STRAP_W = 8000            # TopMetal2 strap width where TM2.bR's 5 um spacing allows it, else <= 4.9 um
 TIMING_SEP = 2                # a timing column keeps TIMING_SEP pitches to its neighbours (Magic: Metal4
 #                               sidewall 49.5 aF/um / spacing: 33 aF/um at 2 pitches, 77 at 1)
 SEP_TRADE = 200000            # nm x instances of track extension worth a timing column at the plain pitch
@@ -195,7 +207,7 @@ def joined_ports(text: str, top: str, sub: str) -> list:
     return sorted(out)
 
 
-def build_compact(text: str, top: str, order=None, fold_to=None, name_nets=False, tworow=False):
+def build_compact(text: str, top: str, order=None, fold_to=None, name_nets=False, tworow=False, top_straps=False):
     """Stack the instances like build(), but every own cell is a compact row cell (rowcell.build_compact:
     tracks only over their pins) and every multi-pin net's vertical Metal4 column is put where its pins
     are: nets are taken shortest first (by the number of cells the column passes), each at the 0.84 um
@@ -424,6 +436,27 @@ def build_compact(text: str, top: str, order=None, fold_to=None, name_nets=False
         for x, hw in xs:
             box(d, "Metal4", x - hw, min(ys) - 1000, x + hw, max(ys) + 1000)
             xmax = max(xmax, x + hw + 300)
+        if top_straps:
+            allx = [sx for ss in straps.values() for sx, _ in ss]
+            for x, hw in xs:
+                # TM2.b 2 um; TM2.bR 5 um beside a line wider than 5 um over 50 um: a wide strap keeps 5 um
+                dn = min([abs(x - sx) for sx in allx if sx != x] + [10 * TOP_STRAP_W])
+                w2 = min(TOP_STRAP_W, dn - 5000) if dn - 5000 >= 5000 else min(4900, dn - 2000)
+                w2 = 20 * (w2 // 20)
+                if w2 < 2000:
+                    raise GalopError(f"{top}: no room for a TopMetal2 strap of {n} at x={x / 1000:.2f} um "
+                                     "(TM2.a 2 um, TM2.b 2 um to the next strap)")
+                box(d, "TopMetal2", x - w2 // 2, min(ys) - 2000, x + w2 // 2, max(ys) + 2000)
+                # the stack at every cell's supply track, except in a folded cell (the bias: its MIM decoupling
+                # caps use Metal5 and TopMetal1 beside its tracks); TV1 and TV2 side by side in the TopMetal1 pad
+                for py in (pin_at[(i, p)][0] for i, s_, p in pins[n] if s_ not in folded):
+                    draw.cbox(d, "Metal5", x, py, 1900, 1900)
+                    for vx in (x - 300, x + 300):
+                        for vy in (py - 300, py + 300):
+                            draw.cbox(d, "Via4", vx, vy, R_VIA, R_VIA)
+                    draw.cbox(d, "TopVia1", x, py - 600, 420, 420)           # TV1.a; M5 encloses 0.14 (TV1.c)
+                    draw.cbox(d, "TopMetal1", x, py, 2000, 3000)             # TV1.d 0.42, TV2.c 0.5, TM1.a
+                    draw.cbox(d, "TopVia2", x, py + 550, 900, 900)           # TV2.a; TM2 encloses it (TV2.d)
     for p in ports:
         if p not in at:
             raise GalopError(f"CDL of {top}: port {p} is not used by any instance")
