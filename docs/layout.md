@@ -48,7 +48,10 @@ layout-faults` ~4.5 min.
   0..31, dummies); every supply gets two 4 um Metal4 straps over the whole line with a row of Via3 on
   each cell's supply track; every other multi-pin net one Metal4 column placed at the 0.84 um slot that
   needs the least Metal3 to reach its pins, timing columns (two-instance nets: op<k>, on<k>, the ring
-  return) one free slot from their neighbours.
+  return) one free slot from their neighbours. In the line (`top_straps=True`, issue 28) a TopMetal2 strap (4.9-8 um)
+  lies over each Metal4 supply strap, joined to it at every stage's and the gate cell's supply track (Via4 array,
+  Metal5 pad, TopVia1, TopMetal1 pad, TopVia2; not in the folded bias, whose MIM decoupling caps use Metal5 and
+  TopMetal1 there): see "Extracted line: analysis and attempts", attempt 13.
 - **Exporter** (`galop/layout/export.py`): laygo2 Design -> klayout.db -> GDS (laygo2's own GDS exporter
   is unusable: flow notes).
 - **Guard rings** (`galop/layout/draw.py: ring`): hand-drawn Activ + Cont + Metal1 (+ pSD), no kit PCell.
@@ -269,15 +272,17 @@ layout of the cell), then its own extraction; the layout's wiring (two-row cell 
 ## Extracted line: analysis and attempts
 
 The unmet list (spec/unmet.csv) holds every extracted row of the line: at tt/27 C `channel_centre` (lower bound
-1117 MHz at 4.65 GHz), `edge30_error` (9.135 td) and `dbbpsk_shift` (31.13 %) FAIL in CI (`make pex-short`), and the
-other corners are not run. Their `attempts` column points here (the release rule: analysis, three recorded attempts,
+<!--fig rec channel_centre tt27 extracted bench=line32_pex_short-->1038<!--/fig--> MHz at 4.65 GHz), `edge30_error` (<!--fig rec edge30_error tt27 extracted bench=line32_pex_short-->8.299<!--/fig--> td) and `dbbpsk_shift`
+(<!--fig rec dbbpsk_shift tt27 extracted bench=line32_pex_short-->28.78<!--/fig--> %) FAIL in CI (`make pex-short`; `edge_mismatch` <!--fig rec edge_mismatch tt27 extracted bench=line32_pex_short-->1.48<!--/fig--> % on one die
+at the wrong code, indicative), and the other corners are not run. Their `attempts` column points here (the release rule: analysis, three recorded attempts,
 the best figure). What follows names only measurements that were made, with the commit that recorded them.
 
 **What the misses are.** All three tt/27 C rows measure one thing, the extracted line's rate. `make pex-short` runs
-the extracted pulse at the fastest code (63 = cap 0, starve 63; 5 ps step): its edges are 1/(2 x 3533 MHz) apart, so
-4.65 GHz (and 4.05 GHz, 517 MHz short) lies beyond the range: channel_centre >= 4650 - 3533 = 1117 MHz. The two edge
-rows are judged against 4.65 GHz's half period (galop/metrics.py, issue 15), so they are that rate error again:
-dbbpsk_shift = 4650/3533 - 1 = 31.6 % (measured 31.13 %), edge30_error ~ 29 x 0.316 = 9.2 td (measured 9.135 td).
+the extracted pulse at the fastest code (63 = cap 0, starve 63; 5 ps step): its edges are 1/(2 x 3612 MHz) apart (since
+9cc0355; 3533 MHz before it), so 4.65 GHz (and 4.05 GHz, 438 MHz short) lies beyond the range: channel_centre >=
+4650 - 3612 = 1038 MHz. The two edge rows are judged against 4.65 GHz's half period (galop/metrics.py, issue 15), so
+they are that rate error again: dbbpsk_shift = 4650/3612 - 1 = 28.7 % (measured 28.78 %), edge30_error ~ 29 x 0.287 =
+8.3 td (measured 8.299 td).
 Nothing in them is a separate timing fault: they fall, or stay, with the rate.
 
 **Where the extracted delay comes from (measured earlier, sections above).** The extracted stage is 1.6-1.8x its
@@ -303,14 +308,17 @@ at tt/27 C and the frequency 1/(2 td) it gives; 4.65 GHz needs 107.5 ps, 4.05 GH
 | 1 | one-row compact cells: timing nets in the lowest channel rows, 0.63 um pitch, chain weight 300, 2 x 4 um Metal4 supply straps (the straps alone: ring 266 -> 199 ps at code 127) | 09c6e99 / 9e31f0c | `make pex` (then `python -m galop.pex_line ring --form full --codes 63,127,191,255 --corners tt27,ss0,ff85 --max-ratio 3`; 69 min on 2 workers) | code 63: 165.8 ps (schematic 74.4; ext/sch 1.93-2.23 over codes and corners) | 3016 MHz |
 | 2 | two-row floorplan (NMOS row, middle channel, PMOS row, inverters in columns); dummy XSD2 moved off the gates | 8a5e111, 68df882 / e818a45 (lead's 14:55 netlist) | `make pex`, the same command (50 min on 2 workers) | code 63: 135.1 ps (schematic 80.7; ext/sch 1.56-1.69); one-row on the same netlist: code 127 195.0 vs two-row 161.6 ps | 3701 MHz (ring td_stage) |
 | 3 | gates and tap loads merged into one two-row cell, rails on 1 um tracks (shorting the rails' R took 12 ps off 162), shorter row padded (dfc40d6) | 172d380, dfc40d6 / e818a45 (lead's 16:30 netlist) | an extracted ring at code 127, tt/27 C (the command line was not recorded) | code 127 only: 163.5 ps (schematic 90.2; 1.81); the fastest code was not run | - |
-| 4 | the committed line: late input = op<k+2> through one inverter, 7/14 um inverters, nbase 56 (the schematic rows' mismatch fix, e870707), on attempt 3's layout | e870707 / 804eee2 | `python -m galop.pex_line ring --codes 63,255 --corners ss0,tt27,ff85` | code 63: 141.4 ps (schematic 81.2; ss/0 168.1, ff/85 121.5 ps) | 3536 MHz (ss/0 2974, ff/85 4115) |
-| - | this build's CI form on attempt 4's line (the line's cells are unchanged since 804eee2) | f90e1a1 onward; rerun on branch `line` 17 Dec 18:55 UTC beside attempt 5 | `make pex-short` (pulse at code 63 and one Monte Carlo die, 5 ps) | pulse 141.5 ps: channel_centre >= 1117 MHz, edge30 9.135 td, dbbpsk 31.13 %, edge_mismatch 1.828 % (1 die; an earlier CI run with 3 dies: 9.41 td, 31.96 %, 1.993 %) | 3533.2 MHz |
+| 4 | the line as committed from 804eee2 to f0b554b: late input = op<k+2> through one inverter, 7/14 um inverters, nbase 56 (the schematic rows' mismatch fix, e870707), on attempt 3's layout | e870707 / 804eee2 | `python -m galop.pex_line ring --codes 63,255 --corners ss0,tt27,ff85` | code 63: 141.4 ps (schematic 81.2; ss/0 168.1, ff/85 121.5 ps) | 3536 MHz (ss/0 2974, ff/85 4115) |
+| - | the CI form on attempt 4's line (the line's cells unchanged from 804eee2 to f0b554b; superseded by attempt 13 in 9cc0355) | f90e1a1 to f0b554b; rerun on branch `line` 17 Dec 18:55 UTC beside attempt 5 and on branch `line2` 22:31 UTC (the same figures; three dies: 9.41 td, 31.96 %, 1.993 %) | `make pex-short` (pulse at code 63 and one Monte Carlo die, 5 ps) | pulse 141.5 ps: channel_centre >= 1117 MHz, edge30 9.135 td, dbbpsk 31.13 %, edge_mismatch 1.828 % (1 die; an earlier CI run with 3 dies: 9.41 td, 31.96 %, 1.993 %) | 3533.2 MHz |
 | 5 | three 4 um-class Metal4 supply straps per supply instead of two (`SUP_STRAPS = 3` in galop/layout/stack.py; the straps are the supply-R lever named below: shorting all supply R took 161.6 -> 149.6 ps) | scratch change on branch `line` after 41a1048, measured 17 Dec 18:40 UTC, NOT committed | `python cells/line32/layout.py --out build/attempt/galop_line32.gds`, `python -m galop.lvs` / `python -m galop.drc` on it (LVS PASS 129 devices, DRC clean; line 83.2 x 1421.8 um, was 81.0), then `python -m galop.pex_line short --runs 1` (14921 R, 8396 C) | pulse 140.54 ps: channel_centre >= 1092 MHz, edge30 8.871 td, dbbpsk 30.38 %, edge_mismatch 1.627 % (1 die) | 3557.8 MHz (+24.8 MHz, +0.7 %) |
-| 6 | timing columns kept three 0.84 um pitches from their neighbours instead of two (`TIMING_SEP = 3` in galop/layout/stack.py): on the committed line op16 carries 31.9 fF of wiring C, 11.5 fF of it coupling to op13-op19 (Magic, every C on the net's nodes summed), which the spacing was to cut | scratch on branch `line2` from f0b554b, measured 17 Dec 22:40 UTC, NOT adopted; `docs/attempts/line_a6.patch` | `python cells/line32/layout.py --out build/attempt/galop_line32.gds`, `python -m galop.lvs`, `python -m galop.drc`, `python -m galop.layout_check` on it (LVS PASS 129 devices, DRC clean with antenna, layout-check PASS; 81.0 x 1423.7 um), then `python -m galop.pex_line short --runs 1` (14806 R, 8393 C) | pulse 141.23 ps: channel_centre >= 1110 MHz, edge30 9.102 td, dbbpsk 30.63 %, edge_mismatch 2.275 % (1 die); op16 wiring 31.0 fF | 3540.4 MHz (+7 MHz, +0.2 %) |
+| 6 | timing columns kept three 0.84 um pitches from their neighbours instead of two (`TIMING_SEP = 3` in galop/layout/stack.py): on the line of f0b554b op16 carries 31.9 fF of wiring C, 11.5 fF of it coupling to op13-op19 (Magic, every C on the net's nodes summed), which the spacing was to cut | scratch on branch `line2` from f0b554b, measured 17 Dec 22:40 UTC, NOT adopted; `docs/attempts/line_a6.patch` | `python cells/line32/layout.py --out build/attempt/galop_line32.gds`, `python -m galop.lvs`, `python -m galop.drc`, `python -m galop.layout_check` on it (LVS PASS 129 devices, DRC clean with antenna, layout-check PASS; 81.0 x 1423.7 um), then `python -m galop.pex_line short --runs 1` (14806 R, 8393 C) | pulse 141.23 ps: channel_centre >= 1110 MHz, edge30 9.102 td, dbbpsk 30.63 %, edge_mismatch 2.275 % (1 die); op16 wiring 31.0 fF | 3540.4 MHz (+7 MHz, +0.2 %) |
 | 7 | the op<k> hop shortened: the late-input inverter (MBN3/MBP3, the window end's tap) moved from stage k (input op<k+2>) into stage k+2 as that stage's own tap of its op (new output `opl`, net latd<k+2>, read by stage k's NAND as `lated`); the tap loads XLD0/XLD1 dropped (stages 0 and 1 now carry their own tap). The same devices on the same nodes in the schematic; in the layout op<k>'s Metal4 column runs one stage pitch (to a<k+1>) instead of three (late<k-2> .. a<k+1>), and the two-pitch hop hangs on the tap's output | scratch on branch `line2` from f0b554b, measured 17 Dec 22:44 UTC, NOT adopted; `docs/attempts/line_a7.patch` | the same (LVS PASS 125 devices, DRC clean, layout-check PASS; 81.0 x 1416.1 um; 14414 R, 8643 C) | pulse 132.20 ps: channel_centre >= 868 MHz, edge30 6.451 td, dbbpsk 21.68 %, edge_mismatch 2.164 % (1 die); op16 wiring 31.9 -> 20.3 fF, latd16 14.7 fF | 3782.0 MHz (+249 MHz, +7.0 %) |
 | 8 | attempt 7 with the stage inverters 1.5x (`wn 10.5, wp 21, ngi 3` in galop/sizing.py, was 7/14 um in 2 fingers; the mux stage's AOI too): more drive against the wiring C, more gate load on the previous stage | scratch on branch `line2`, measured 17 Dec 22:51 UTC, NOT adopted; `docs/attempts/line_a8.patch` | the same (LVS PASS 125, DRC clean, layout-check PASS; 83.5 x 1377.2 um; 14746 R, 8975 C) | pulse 150.12 ps: channel_centre >= 1319 MHz (3.45 GHz out of reach too, by 119 MHz), edge30 11.26 td, dbbpsk 38.28 %, edge_mismatch 2.21 % (1 die) | 3330.6 MHz (-451 MHz against attempt 7) |
 | 9 | attempt 7 with three supply straps per supply (`SUP_STRAPS = 3`, attempt 5's lever; on this line the third straps fit at 2.4 um without widening it) | scratch on branch `line2`, measured 17 Dec 22:56 UTC, NOT adopted; `docs/attempts/line_a9.patch` | the same (LVS PASS 125, DRC clean, layout-check PASS; 81.0 x 1416.7 um; 14536 R, 8636 C) | pulse 130.70 ps: channel_centre >= 824.4 MHz, edge30 6.238 td, dbbpsk 20.96 %, edge_mismatch 2.165 % (1 die) | 3825.6 MHz (+43.6 MHz against attempt 7) |
 | 10 | attempt 9 with the stage inverters 5/10 um (`wn 5, wp 10`, the size before e870707): less gate load, less drive | scratch on branch `line2`, measured 17 Dec 23:01 UTC, NOT adopted; `docs/attempts/line_a10.patch` | the same (LVS PASS 125, DRC clean, layout-check PASS; 81.0 x 1395.3 um; 14484 R, 8607 C) | pulse 130.35 ps: channel_centre >= 814.1 MHz, edge30 6.126 td, dbbpsk 20.72 %, edge_mismatch 2.013 % (1 die) | 3835.9 MHz (+10.3 MHz against attempt 9) |
+| 11 | attempt 7's tap move drawn only, the netlist unchanged: cells/line32/layout.py draws each stage as a variant holding the tap of its own op (`move_late_taps`: the late tap moved to the stage it reads, the tap loads become stages 0/1's own taps, the dummies keep their tied tap and add an own tap), the kit LVS flattening the variants against the CDL's stages (as the merged gate cell); galop/layout_check.py had to accept a drawn stage variant as a dummy (its edge gets no pin) and the opencap_line fault patch to name the variant | scratch on branch `line2` from ea8d0c4, measured 17 Dec 23:28 UTC, NOT adopted; `docs/attempts/line_a11.patch` | the same (LVS PASS, 1281 devices compared flat, DRC clean, layout-check PASS; 81.0 x 1411.0 um; 14410 R, 8609 C) | pulse 138.54 ps: channel_centre >= 1041 MHz, edge30 8.44 td, dbbpsk 28.55 %, edge_mismatch 2.883 % (1 die); op16 wiring 20.8 fF, op16_tap 15.7 fF | 3609.1 MHz (+76 MHz; attempt 7 with the same cell content: +249 MHz) |
+| 12 | four supply straps per supply (`SUP_STRAPS = 4`; the extra ones 2.0-2.4 um) on the line of f0b554b, aimed at the delay ramp found below | scratch on branch `line2` from ea8d0c4, measured 17 Dec 23:36 UTC, NOT adopted; `docs/attempts/line_a12.patch` | the same (LVS PASS 129 devices, DRC clean, layout-check PASS; 83.2 x 1424.3 um; 15055 R, 8448 C) | pulse 139.00 ps: channel_centre >= 1053 MHz, edge30 8.479 td, dbbpsk 29.07 %, edge_mismatch 1.927 % (1 die); stage-delay ramp 3.02 % over 29 stages (was 4.88 %) | 3597.1 MHz (+64 MHz) |
+| 13 | a TopMetal2 strap over each Metal4 supply strap (4.9-8 um; TM2.b/TM2.bR spacing kept), joined to it at every stage's and the gate cell's supply track (Via4 x4, Metal5 pad, TopVia1, TopMetal1 pad, TopVia2; not in the folded bias, whose MIM decoupling caps use Metal5/TopMetal1 there); `build_compact(top_straps=True)` for the line only | ADOPTED: 9cc0355 (measured as a scratch copy 23:43 UTC, then on the branch with `make pex-short`) | `make layout drc lvs layout-check layout-faults lvs-cdl-faults pex-short` (LVS PASS 129 devices, DRC clean with antenna, layout-check PASS, every line fault caught; 81.0 x 1421.8 um; 14938 R, 8409 C) | pulse 138.41 ps: channel_centre >= 1038 MHz, edge30 8.299 td, dbbpsk 28.78 %, edge_mismatch 1.48 % (1 die); ramp 0.31 % over 29 stages | 3612.3 MHz (+79 MHz, +2.2 %) |
 
 Attempt 5 was not adopted: 0.7 % (25 of the 1117 MHz missing at 4.65 GHz) for 2.2 um more line width (the tile budget's
 0.242 of 0.25 mm2 grows), in the shared layout assembler, outside this task's files; it confirms that the supply
@@ -318,8 +326,8 @@ resistance is a few percent of the gap and the wiring capacitance on op/on the r
 
 What attempts 6-10 show
 (history: commit 69f2358, `python -m galop.pex_line short --runs 1` on each attempt's GDS drawn from docs/attempts/ and checked as in the table; not re-run).
-The wiring C on the stage nets of the committed
-line, summed over every C line on the net's nodes of this build's Magic netlist: op16 31.9 fF (14.6 fF to vss,
+The wiring C on the stage nets of the line
+of f0b554b, summed over every C line on the net's nodes of this build's Magic netlist: op16 31.9 fF (14.6 fF to vss,
 11.5 fF to op13-op19), on16 13.6 fF.
 - The op<k> wiring is the lever, and most of it is the late hop. Timing columns one pitch farther apart (6) left
   op16 at 31.0 fF and the fastest code at +7 MHz: the op-to-op coupling is mostly not between the Metal4 columns.
@@ -331,13 +339,13 @@ line, summed over every C line on the net's nodes of this build's Magic netlist:
 - The stage inverters are at their optimum against this wiring: 1.5x (8) is 13.6 % slower than 7 (each inverter's
   gate load on the previous stage grows faster than the starved drive), 5/10 um (10) 0.3 % faster than 7/14 (9); the
   7/14 size came with e870707, the schematic rows' mismatch fix.
-- A third supply strap per supply adds 1.1 % on attempt 7's line (9; attempt 5: 0.7 % on the committed one).
+- A third supply strap per supply adds 1.1 % on attempt 7's line (9; attempt 5: 0.7 % on attempt 4's).
 - Best: attempt 10, 3835.9 MHz, and with the committed sizes attempt 9, 3825.6 MHz: 4.65 GHz stays >= 814 MHz away
   and 4.05 GHz >= 214 MHz; the extracted stage is still 1.61x its schematic (130.70 against 80.95 ps at the 5 ps
   step). No layout or sizing attempt on this stage brings 4.05 or 4.65 GHz within reach at tt/27 C; the cure stays
   the stage (issue 14) built into the line (issue 16). Attempt 7's lever, the window end taken from a tap and not from
   op<k+2>, is what cells/pd_stage already does (opx<k+2>).
-- edge_mismatch on three dies at the fastest code (seeds 1-3; `--runs 3`): committed line 1.993 %, attempt 9
+- edge_mismatch on three dies at the fastest code (seeds 1-3; `--runs 3`): the line of f0b554b 1.993 %, attempt 9
   2.045 %: no change beyond the estimator's spread. One-die figures move by up to 0.45 % with no circuit change
   (attempt 6: 1.828 -> 2.275 %; likely because a new extraction numbers the devices differently, so a seed's
   mismatch draws land on other devices: not checked).
@@ -350,6 +358,27 @@ not re-make the table. Adopting them would also need make sim-ci's line steps, t
 line re-run on the new netlist: none of that was run. Attempt 6 changes the layout only, but its 0.2 % lies within
 the one-die spread. No attempt closes any of the four rows.
 
+What attempts 11-13 show
+(history: commit 9cc0355, `python -m galop.pex_line short --runs 1` on the scratch GDS of docs/attempts/line_a11.patch and line_a12.patch and on this build's line; not re-run).
+- The extracted stage delay grew linearly up the line: on the line before 9cc0355 (nominal pulse, tt/27 C, code 63, 5 ps)
+  stage 1 took 137.1 ps and stage 30 144.5 ps, 4.88 % over 29 stages, where the schematic is flat (80.5-80.8 ps). So
+  the one-die extracted edge_mismatch (1.828 %) was mostly this ramp, not mismatch: the nominal die alone gives a
+  per-stage sigma of 1.45 %. Diagnostic runs on that extracted netlist, edited outside the flow (build/attempt/diag.py,
+  not committed): every supply resistor shorted: flat (0.23 % over 29 stages), 133.15 ps; every vbn/vbp resistor
+  shorted: the ramp stays (5.88 %), 142.30 ps. The cause is the supply's IR drop along the 1.4 mm line fed at its
+  bottom: each stage's starve devices take their gate bias from the DAC at the bottom, so a local supply shift moves
+  their current.
+- More Metal4 straps cut the slope (three on attempt 7's line: 5.50 -> 4.09 %; four on the line of f0b554b, 12:
+  3.02 %) but widen the line; a TopMetal2 strap over each Metal4 strap (13) removes it (0.31 %; the nominal die's sigma
+  0.25 %) at no width and runs 2.2 % faster: adopted in 9cc0355. On three dies (seeds 1-3, `--runs 3`) edge_mismatch
+  is 1.528 % (before: 1.993 %), edge30 8.572 td (9.41), dbbpsk 29.6 % (31.96). The rest of the ideal-supply gain
+  (133.15 against 138.41 ps) is not in the straps: stage 1, next to the supply port, still takes 137.0 ps against
+  132.1 ps with ideal supplies (the cells' own supply tracks and vias, not analysed further).
+- Attempt 11 drew attempt 7's cells without changing the netlist (so the ring table would stay valid) but gained 2.1 %
+  where attempt 7 gained 7.0 %, with op16's wiring cut as far (20.8 against 20.3 fF); where the rest went (the row
+  compiler places each drawn variant on its own) was not analysed. With that gain, its one-die edge_mismatch of
+  2.883 % and a layout check relaxed for it, it was not adopted.
+
 Attempts on the stage that will replace the line's (issue 14; NOT a line: the rows above cannot be re-measured on
 it until issue 16 builds the line on it): the pseudo-differential stage (cells/pd_stage), window end from opx<k+2>,
 layout redrawn for op/on capacitance (op 18.4 -> 7.2 fF, on 14.9 -> 8.8 fF; e95d309); its extracted 16-stage chain
@@ -358,20 +387,22 @@ fastest 97.3 ps at ss/85 (5139 MHz), slowest 164.6 ps at ff/0 (3038 MHz), segmen
 sigma 4.0-4.7 % extracted is on the list (docs/stage.md).
 
 **Per row (what the `attempts` column says):**
-- `channel_centre` tt/27 extracted: 9 measured attempts at the fastest code (1, 2 and 4-10; attempt 3 measured code 127
-  only). Best figure: attempt 10 (scratch, not adopted), 3835.9 MHz at code 63 (pulse), i.e. >= 814.1 MHz at
+- `channel_centre` tt/27 extracted: 12 measured attempts at the fastest code (1, 2 and 4-13; attempt 3 measured code
+  127 only). Best figure: attempt 10 (scratch, not adopted), 3835.9 MHz at code 63 (pulse), i.e. >= 814.1 MHz at
   4.65 GHz (>= 214 MHz at 4.05 GHz); with the committed sizes attempt 9, 3825.6 MHz, >= 824.4 MHz; the committed
-  layout (attempt 4, pulse, `make pex-short`): 3533 MHz, >= 1117 MHz.
-- `edge30_error` and `dbbpsk_shift` tt/27 extracted: 7 measured attempts as rows at the fastest code (attempt 4, `make
-  pex-short` since f90e1a1: 9.135 td, 31.13 % on one die, 9.41 td, 31.96 % on three; 5: 8.871 td, 30.38 %; 6: 9.102 td,
-  30.63 %; 7: 6.451 td, 21.68 %; 8: 11.26 td, 38.28 %; 9: 6.238 td, 20.96 % (three dies: 6.238 td, 21.23 %);
-  10: 6.126 td, 20.72 %, the best; 5-10 scratch, not adopted). Before f90e1a1 pex-short reported 0.189 td and 0.29 %
-  on the same line with the old definitions, which were blind to the rate (docs/line.md): not a measurement of these
-  rows. Attempts 1-3 changed the rate that sets these figures but did not measure these rows.
-- `edge_mismatch` tt/27 extracted: measured on 7 layouts, one Monte Carlo die each at the fastest code (4: 1.828 %,
+  layout (attempt 13, `make pex-short`): 3612.3 MHz, >= 1038 MHz (before 9cc0355: 3533 MHz, >= 1117 MHz).
+- `edge30_error` and `dbbpsk_shift` tt/27 extracted: 10 measured attempts as rows at the fastest code (attempt 4, `make
+  pex-short` from f90e1a1 to f0b554b: 9.135 td, 31.13 % on one die, 9.41 td, 31.96 % on three; 5: 8.871 td, 30.38 %;
+  6: 9.102 td, 30.63 %; 7: 6.451 td, 21.68 %; 8: 11.26 td, 38.28 %; 9: 6.238 td, 20.96 % (three dies: 6.238 td,
+  21.23 %); 10: 6.126 td, 20.72 %, the best; 11: 8.44 td, 28.55 %; 12: 8.479 td, 29.07 %; 13, committed: 8.299 td,
+  28.78 % (three dies: 8.572 td, 29.6 %); 5-12 scratch, not adopted). Before f90e1a1 pex-short reported 0.189 td and
+  0.29 % on the same line with the old definitions, which were blind to the rate (docs/line.md): not a measurement of
+  these rows. Attempts 1-3 changed the rate that sets these figures but did not measure these rows.
+- `edge_mismatch` tt/27 extracted: measured on 10 layouts, one Monte Carlo die each at the fastest code (4: 1.828 %,
   1.993 % on three dies; 5: 1.627 %; 6: 2.275 %; 7: 2.164 %; 8: 2.21 %; 9: 2.165 %, 2.045 % on three dies; 10: 2.013 %;
-  5-10 scratch, not adopted): 7 measured attempts, none aimed at this row (they aim at the rate, which the row's
-  4.05 GHz code needs first; the row needs 40 runs at that code, out of reach): indicative only.
+  11: 2.883 %; 12: 1.927 %; 13, committed: 1.48 %, 1.528 % on three dies, the best). Attempts 12 and 13 aimed at this
+  row (its systematic part, the supply ramp: above); the others at the rate. Indicative only: the row needs 40 runs at
+  the 4.05 GHz code, out of reach (fastest 3612 MHz committed, 3836 MHz in attempt 10).
 - the other extracted rows and corners (`make pex-rows`, `make pex-mc` not run on this line): no attempt measured
   them; where attempt 4 measured the fastest code at that corner (ss/0: 2974 MHz, ff/85: 4115 MHz) the list cites
   it as the reach bound; ss/85 and ff/0 C extracted were never run.

@@ -56,9 +56,10 @@ dbbpsk_shift 0.67 % (before 0.32 %), edge_mismatch 1.895 % (before 1.787 % with 
 fault: edge30 0.685 td (before 0.655), mismatch 14.67 %: caught. Cost: the 8 + 3 die rings (Monte Carlo and
 fault) are 11 ring runs, 91-127 s each on this loaded host (~1240 CPU-s).
 
-This build's `make pex-short` (extracted, tt/27 C, 3 Monte Carlo dies at the fastest code 63 = 3533 MHz, where 4.05 and 4.65
-GHz saturate): edge30_error <!--fig rec edge30_error tt27 extracted bench=line32_pex_short-->9.13<!--/fig--> td and dbbpsk_shift <!--fig rec dbbpsk_shift tt27 extracted bench=line32_pex_short-->31.13<!--/fig--> % against 4.65 GHz's 1/(2 f_ch), both FAIL (before
-issue 15: 0.189 td and 0.29 %, blind to the line being 32 % too slow for that channel) (history: commit f90e1a1, `make pex-short`; superseded); edge_mismatch <!--fig rec edge_mismatch tt27 extracted bench=line32_pex_short-->1.828<!--/fig--> %.
+This build's `make pex-short` (extracted, tt/27 C, 1 Monte Carlo die at the fastest code 63 = 3612 MHz since the TopMetal2 supply straps of 9cc0355
+(3533 MHz before; docs/layout.md), where 4.05 and 4.65
+GHz saturate): edge30_error <!--fig rec edge30_error tt27 extracted bench=line32_pex_short-->8.30<!--/fig--> td and dbbpsk_shift <!--fig rec dbbpsk_shift tt27 extracted bench=line32_pex_short-->28.78<!--/fig--> % against 4.65 GHz's 1/(2 f_ch), both FAIL (before
+issue 15: 0.189 td and 0.29 %, blind to the line being 32 % too slow for that channel) (history: commit f90e1a1, `make pex-short`; superseded); edge_mismatch <!--fig rec edge_mismatch tt27 extracted bench=line32_pex_short-->1.480<!--/fig--> %.
 
 ## What the Monte Carlo in CI proves (issue 23, `galop/mc_dies.py`)
 
