@@ -291,8 +291,8 @@ schematic 91.5 ps, extracted 170.9 ps, 16 Dec): zeroing every wiring capacitor o
 zeroing all wiring C 104.7 ps: the ~37 fF of wiring on the two stage nets is ~64 ps of the 79 ps (~1.7 ps/fF for
 op + on), resistance and the rest ~13 ps (supply straps narrowed to 1.2-3 um by the MIM via stacks: shorting the
 supply R 161.6 -> 149.6 ps; the starve rails: 149.7 ps, since put on 1 um tracks). The chain hop op<k> -> a<k+1> is
-one stage pitch (~34 um of Metal4) and on<k> -> late<k-2> two pitches: ~4-6 fF of column each before any cell
-wiring. The stage's own floor (`make stage-floor`, schematic with a bench wiring estimate of 20/25 fF on op/on,
+one stage pitch (~34 um of Metal4) and the late hop two pitches (on<k> -> late<k-2> on that netlist, op<k> ->
+late<k-2> since e870707: attempts 7 and 11): ~4-6 fF of column each before any cell wiring. The stage's own floor (`make stage-floor`, schematic with a bench wiring estimate of 20/25 fF on op/on,
 the two-row layout's figures): two starved inverters in series do 72 ps at tt/27 C with 8x the DAC current and
 114 ps at ss/0 C with 8x current + wiring, against 107.5 ps for 4.65 GHz: this stage topology cannot reach 4.65
 GHz after extraction whatever the DAC or the layout (the layout's best case, op + on + a under ~7 fF, is less
@@ -319,6 +319,7 @@ at tt/27 C and the frequency 1/(2 td) it gives; 4.65 GHz needs 107.5 ps, 4.05 GH
 | 11 | attempt 7's tap move drawn only, the netlist unchanged: cells/line32/layout.py draws each stage as a variant holding the tap of its own op (`move_late_taps`: the late tap moved to the stage it reads, the tap loads become stages 0/1's own taps, the dummies keep their tied tap and add an own tap), the kit LVS flattening the variants against the CDL's stages (as the merged gate cell); galop/layout_check.py had to accept a drawn stage variant as a dummy (its edge gets no pin) and the opencap_line fault patch to name the variant | scratch on branch `line2` from ea8d0c4, measured 17 Dec 23:28 UTC, NOT adopted; `docs/attempts/line_a11.patch` | the same (LVS PASS, 1281 devices compared flat, DRC clean, layout-check PASS; 81.0 x 1411.0 um; 14410 R, 8609 C) | pulse 138.54 ps: channel_centre >= 1041 MHz, edge30 8.44 td, dbbpsk 28.55 %, edge_mismatch 2.883 % (1 die); op16 wiring 20.8 fF, op16_tap 15.7 fF | 3609.1 MHz (+76 MHz; attempt 7 with the same cell content: +249 MHz) |
 | 12 | four supply straps per supply (`SUP_STRAPS = 4`; the extra ones 2.0-2.4 um) on the line of f0b554b, aimed at the delay ramp found below | scratch on branch `line2` from ea8d0c4, measured 17 Dec 23:36 UTC, NOT adopted; `docs/attempts/line_a12.patch` | the same (LVS PASS 129 devices, DRC clean, layout-check PASS; 83.2 x 1424.3 um; 15055 R, 8448 C) | pulse 139.00 ps: channel_centre >= 1053 MHz, edge30 8.479 td, dbbpsk 29.07 %, edge_mismatch 1.927 % (1 die); stage-delay ramp 3.02 % over 29 stages (was 4.88 %) | 3597.1 MHz (+64 MHz) |
 | 13 | a TopMetal2 strap over each Metal4 supply strap (4.9-8 um; TM2.b/TM2.bR spacing kept), joined to it at every stage's and the gate cell's supply track (Via4 x4, Metal5 pad, TopVia1, TopMetal1 pad, TopVia2; not in the folded bias, whose MIM decoupling caps use Metal5/TopMetal1 there); `build_compact(top_straps=True)` for the line only | ADOPTED: 9cc0355 (measured as a scratch copy 23:43 UTC, then on the branch with `make pex-short`) | `make layout drc lvs layout-check layout-faults lvs-cdl-faults pex-short` (LVS PASS 129 devices, DRC clean with antenna, layout-check PASS, every line fault caught; 81.0 x 1421.8 um; 14938 R, 8409 C) | pulse 138.41 ps: channel_centre >= 1038 MHz, edge30 8.299 td, dbbpsk 28.78 %, edge_mismatch 1.48 % (1 die); ramp 0.31 % over 29 stages | 3612.3 MHz (+79 MHz, +2.2 %) |
+| 14 | attempt 7 (the late tap moved into the stage it reads) on the line with the TopMetal2 supply straps of attempt 13 | scratch on branch `line2`: `docs/attempts/line_a7.patch` applied on e9d926f, measured 18 Dec 00:03 UTC, NOT adopted (it changes the line's netlist, as 7) | the same (LVS PASS 125 devices, DRC clean, layout-check PASS; 81.0 x 1416.1 um; 14551 R, 8677 C) | pulse 128.80 ps: channel_centre >= 768.1 MHz, edge30 5.536 td, dbbpsk 19.09 %, edge_mismatch 1.572 % (1 die); ramp 0.19 % over 29 stages | 3881.9 MHz (+270 MHz against 13; the best of all attempts) |
 
 Attempt 5 was not adopted: 0.7 % (25 of the 1117 MHz missing at 4.65 GHz) for 2.2 um more line width (the tile budget's
 0.242 of 0.25 mm2 grows), in the shared layout assembler, outside this task's files; it confirms that the supply
@@ -358,8 +359,8 @@ not re-make the table. Adopting them would also need make sim-ci's line steps, t
 line re-run on the new netlist: none of that was run. Attempt 6 changes the layout only, but its 0.2 % lies within
 the one-die spread. No attempt closes any of the four rows.
 
-What attempts 11-13 show
-(history: commit 9cc0355, `python -m galop.pex_line short --runs 1` on the scratch GDS of docs/attempts/line_a11.patch and line_a12.patch and on this build's line; not re-run).
+What attempts 11-14 show
+(history: commit 9cc0355, `python -m galop.pex_line short --runs 1` on the scratch GDS of docs/attempts/line_a11.patch, line_a12.patch and line_a7.patch on e9d926f and on this build's line; not re-run).
 - The extracted stage delay grew linearly up the line: on the line before 9cc0355 (nominal pulse, tt/27 C, code 63, 5 ps)
   stage 1 took 137.1 ps and stage 30 144.5 ps, 4.88 % over 29 stages, where the schematic is flat (80.5-80.8 ps). So
   the one-die extracted edge_mismatch (1.828 %) was mostly this ramp, not mismatch: the nominal die alone gives a
@@ -378,6 +379,9 @@ What attempts 11-13 show
   where attempt 7 gained 7.0 %, with op16's wiring cut as far (20.8 against 20.3 fF); where the rest went (the row
   compiler places each drawn variant on its own) was not analysed. With that gain, its one-die edge_mismatch of
   2.883 % and a layout check relaxed for it, it was not adopted.
+- The two levers add up: attempt 7's netlist on the TopMetal2-strapped line (14) runs at 128.80 ps, 3881.9 MHz, the
+  best of all attempts; 4.65 GHz is still >= 768 MHz away and 4.05 GHz >= 168 MHz. Not adopted, for attempt 7's
+  reason (the line's netlist, and with it the ring table, would change).
 
 Attempts on the stage that will replace the line's (issue 14; NOT a line: the rows above cannot be re-measured on
 it until issue 16 builds the line on it): the pseudo-differential stage (cells/pd_stage), window end from opx<k+2>,
@@ -387,22 +391,23 @@ fastest 97.3 ps at ss/85 (5139 MHz), slowest 164.6 ps at ff/0 (3038 MHz), segmen
 sigma 4.0-4.7 % extracted is on the list (docs/stage.md).
 
 **Per row (what the `attempts` column says):**
-- `channel_centre` tt/27 extracted: 12 measured attempts at the fastest code (1, 2 and 4-13; attempt 3 measured code
-  127 only). Best figure: attempt 10 (scratch, not adopted), 3835.9 MHz at code 63 (pulse), i.e. >= 814.1 MHz at
-  4.65 GHz (>= 214 MHz at 4.05 GHz); with the committed sizes attempt 9, 3825.6 MHz, >= 824.4 MHz; the committed
-  layout (attempt 13, `make pex-short`): 3612.3 MHz, >= 1038 MHz (before 9cc0355: 3533 MHz, >= 1117 MHz).
-- `edge30_error` and `dbbpsk_shift` tt/27 extracted: 10 measured attempts as rows at the fastest code (attempt 4, `make
+- `channel_centre` tt/27 extracted: 13 measured attempts at the fastest code (1, 2 and 4-14; attempt 3 measured code
+  127 only). Best figure: attempt 14 (scratch, not adopted), 3881.9 MHz at code 63 (pulse), i.e. >= 768.1 MHz at
+  4.65 GHz (>= 168 MHz at 4.05 GHz); with the committed netlist attempt 13, adopted: 3612.3 MHz, >= 1038 MHz (`make
+  pex-short`; before 9cc0355: 3533 MHz, >= 1117 MHz).
+- `edge30_error` and `dbbpsk_shift` tt/27 extracted: 11 measured attempts as rows at the fastest code (attempt 4, `make
   pex-short` from f90e1a1 to f0b554b: 9.135 td, 31.13 % on one die, 9.41 td, 31.96 % on three; 5: 8.871 td, 30.38 %;
   6: 9.102 td, 30.63 %; 7: 6.451 td, 21.68 %; 8: 11.26 td, 38.28 %; 9: 6.238 td, 20.96 % (three dies: 6.238 td,
-  21.23 %); 10: 6.126 td, 20.72 %, the best; 11: 8.44 td, 28.55 %; 12: 8.479 td, 29.07 %; 13, committed: 8.299 td,
-  28.78 % (three dies: 8.572 td, 29.6 %); 5-12 scratch, not adopted). Before f90e1a1 pex-short reported 0.189 td and
-  0.29 % on the same line with the old definitions, which were blind to the rate (docs/line.md): not a measurement of
-  these rows. Attempts 1-3 changed the rate that sets these figures but did not measure these rows.
-- `edge_mismatch` tt/27 extracted: measured on 10 layouts, one Monte Carlo die each at the fastest code (4: 1.828 %,
+  21.23 %); 10: 6.126 td, 20.72 %; 11: 8.44 td, 28.55 %; 12: 8.479 td, 29.07 %; 13, committed: 8.299 td, 28.78 %
+  (three dies: 8.572 td, 29.6 %); 14: 5.536 td, 19.09 %, the best; 5-12 and 14 scratch, not adopted). Before f90e1a1
+  pex-short reported 0.189 td and 0.29 % on the same line with the old definitions, which were blind to the rate
+  (docs/line.md): not a measurement of these rows. Attempts 1-3 changed the rate that sets these figures but did not
+  measure these rows.
+- `edge_mismatch` tt/27 extracted: measured on 11 layouts, one Monte Carlo die each at the fastest code (4: 1.828 %,
   1.993 % on three dies; 5: 1.627 %; 6: 2.275 %; 7: 2.164 %; 8: 2.21 %; 9: 2.165 %, 2.045 % on three dies; 10: 2.013 %;
-  11: 2.883 %; 12: 1.927 %; 13, committed: 1.48 %, 1.528 % on three dies, the best). Attempts 12 and 13 aimed at this
-  row (its systematic part, the supply ramp: above); the others at the rate. Indicative only: the row needs 40 runs at
-  the 4.05 GHz code, out of reach (fastest 3612 MHz committed, 3836 MHz in attempt 10).
+  11: 2.883 %; 12: 1.927 %; 13, committed: 1.48 %, 1.528 % on three dies, the best; 14: 1.572 %). Attempts 12 and 13
+  aimed at this row (its systematic part, the supply ramp: above); the others at the rate. Indicative only: the row
+  needs 40 runs at the 4.05 GHz code, out of reach (fastest 3612 MHz committed, 3882 MHz in attempt 14).
 - the other extracted rows and corners (`make pex-rows`, `make pex-mc` not run on this line): no attempt measured
   them; where attempt 4 measured the fastest code at that corner (ss/0: 2974 MHz, ff/85: 4115 MHz) the list cites
   it as the reach bound; ss/85 and ff/0 C extracted were never run.
