@@ -7,7 +7,7 @@ the line's committed codes <!--fig json build/combiner/centre.json results[corne
 <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].timing_r0.n_toggles-->24<!--/fig-->/24; window <!--fig json build/combiner/centre.json results[corner=tt,temp=27].line.window_short_ps agg=min-->9.2<!--/fig-->-<!--fig json build/combiner/centre.json results[corner=tt,temp=27].line.window_short_ps agg=max-->9.3<!--/fig--> ps short of 2 td at all three channels; centre <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].centre_err_mhz-->-8.1<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].centre_err_mhz-->-7.0<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].centre_err_mhz-->-11.3<!--/fig--> MHz from the channel
 (<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].centre_ref_err_mhz-->-4.6<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].centre_ref_err_mhz-->-4.7<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].centre_ref_err_mhz-->-2.9<!--/fig--> MHz referred to the channel, i.e. against the line's own rate); the combiner's own offset
 against an ideal burst <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].centre_vs_ideal_mhz-->+1.3<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].centre_vs_ideal_mhz-->+2.0<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].centre_vs_ideal_mhz-->+2.6<!--/fig--> MHz; -10 dB bandwidth <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].bw10_mhz-->509<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].bw10_mhz-->598<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].bw10_mhz-->572<!--/fig--> MHz; DB-BPSK <!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=3.45].dbbpsk.error_pct-->0.09<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].dbbpsk.error_pct-->0.17<!--/fig-->/<!--fig json build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.65].dbbpsk.error_pct-->0.16<!--/fig--> % (against 1/(2 f_ch));
-PPM line reduction <!--fig json build/combiner/centre.json results[corner=tt,temp=27].ppm.reduction_db agg=min-->24.2<!--/fig-->-<!--fig json build/combiner/centre.json results[corner=tt,temp=27].ppm.reduction_db agg=max-->25.2<!--/fig--> dB; the stuck-mask fault is caught (bandwidth <!--fig json build/faults/combiner_stuck/build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].bw10_mhz-->758<!--/fig--> MHz). Layout <!--fig gds build/gds/galop_combiner.gds w_um-->90.84<!--/fig--> x <!--fig gds build/gds/galop_combiner.gds h_um-->709.37<!--/fig-->
+PPM line reduction <!--fig json build/combiner/centre.json results[corner=tt,temp=27].ppm.reduction_db agg=min-->24.2<!--/fig-->-<!--fig json build/combiner/centre.json results[corner=tt,temp=27].ppm.reduction_db agg=max-->25.2<!--/fig--> dB; the stuck-mask fault is caught (bandwidth <!--fig json build/faults/combiner_stuck/build/combiner/centre.json results[corner=tt,temp=27,channel_ghz=4.05].bw10_mhz-->759<!--/fig--> MHz). Layout <!--fig gds build/gds/galop_combiner.gds w_um-->90.84<!--/fig--> x <!--fig gds build/gds/galop_combiner.gds h_um-->709.37<!--/fig-->
 um, DRC clean, LVS PASS. The full form (ss/0, ff/85 with the driver) was not re-run since session 4 (below).
 
 One cell, `galop_combiner` (`cells/combiner/combiner.sp.j2`; the template comment argues every choice):
