@@ -17,19 +17,25 @@ make test       # CI (what .ci/run runs): the kit corner-sense check first, ever
                 #   and the docs check (every tagged figure of the docs against this run: "Figures in the docs")
 ```
 
-What `make test` shows and what it does not (session 9, issues 21-28; details in the sections below):
+What `make test` shows and what it does not (session 10, issues 27-28; details in the sections below):
 - shown in CI: every laid-out block clean on the kit's full DRC deck WITH its antenna rules (`--antenna`), LVS
   deep; planted faults as patches/scripts on copies (no fault option in the product), incl. an antenna-only DRC
   fault with its just-inside twin, CDL port swaps in a sub-cell line and W/L just past the LVS tolerance; the
   corner mapping held to the kit's sense at 15 labels before any bench; every CI Monte Carlo shows its dies
   differ (Pelgrom floor); a record without a finite number fails the list; the line at tt/27 plus its range
   ends at ff/0 (3.45 GHz: FAILS by <!--fig rec channel_centre ff0 schematic-->107<!--/fig--> MHz, listed) and ss/85 (4.65 GHz); the driver at tt/27, ss/85, ff/0
-  (every channel) and ss/0, ff/85 (4.65 GHz), schematic PASS; the extracted driver (4.65 GHz) at tt/27 PASS
-  (peak and steps) and at ss/85 steps PASS, peak FAIL (189 mVpp, listed with analysis and eight attempts:
-  docs/driver.md); the extracted line at tt/27: FAIL, listed with analysis and attempts.
+  (every channel) and ss/0, ff/85 (4.65 GHz), schematic PASS; the extracted driver (4.65 GHz, redrawn in
+  session 10: single-diffusion leg stacks and the pre-driver in one compact block) at tt/27 PASS (peak
+  <!--fig rec peak_output tt27 extracted-->363<!--/fig--> mVpp, steps) and at ss/85 steps PASS, peak FAIL (<!--fig rec peak_output ss85 extracted-->189<!--/fig--> mVpp, listed with analysis and
+  eight attempts: docs/driver.md); the extracted line at tt/27 (TopMetal2 supply straps added in session 10):
+  fastest code 3612 MHz, so channel_centre, edge30_error, dbbpsk_shift FAIL and edge_mismatch is indicative,
+  each listed with its analysis and 11-13 measured attempts (docs/layout.md "Extracted line: analysis and
+  attempts"; the cure, the issue-14 stage built into the line, is issue 16).
 - not shown: the line's ss/0, ff/85 rows and its Monte Carlo at the extreme corners (make sim-short / sim);
-  any full form (`make`: not run this session); the digital block's GDS, DRC and LVS (make digital only; its
-  two planted faults are still functions of galop/digital.py); the extracted rows at ss0/ff0/ff85; the tile.
+  any full form (`make`: not run this session); the digital block's GDS, DRC, LVS and its four layout faults
+  (`make digital` only: run by hand this session, all as expected, docs/digital.md); the extracted rows at
+  ss0/ss85/ff0/ff85 of the line and ss0/ff0/ff85 of the driver (the driver's by hand: ss/0 219 mVpp FAIL, ff/0
+  and ff/85 pass, docs/driver.md); the tile.
 
 Benchmark (17 Dec, session 9): commit 2b8d155, plain `.ci/run` on a clean clone with a read-only shared/, empty
 HOME, CI=true, `taskset -c 0,1` (2 CPUs), the rest of the 8-core machine nearly idle: 3113 s wall (51.9 min),
@@ -302,16 +308,16 @@ failing check `mc_dies:<mc>` owned by its own scope item, which the list does no
 | line, `make sim-ci` (pulse, 29 stage delays) | 3 + nominal | 0.471 % (0.532 x 0.886 %) | 1.554 % (median 1.97 %): PASS | 0 %: FAIL, exit 1 |
 | line, its dies' rings (period) | 3 + nominal | 1.4e-5 % (0.886 % / 8, x 1.25e-4) | 0.251 % (median 1.52 %): PASS | 0 %: FAIL, exit 1 |
 | issue-14 stage, `make stage-sim-short` (8 window-edge spacings) | 3 + nominal (seed 0, added) | 0.214 % (0.194 x 1.106 %) | 2.121 % (median 3.06 %): PASS | 0 %: FAIL, exit 1 |
-| extracted line, `make pex-short` (29 stage delays) | 1 + nominal | 0.471 % | 1.451 %: PASS | 0 %: FAIL, exit 1 |
+| extracted line, `make pex-short` (29 stage delays) | 1 + nominal | 0.471 % | 1.444 %: PASS | 0 %: FAIL, exit 1 |
 
 Held against the specification: a Monte Carlo row on fewer runs than it needs is "PASS~" and stays listed (it
 proves no pass), but its FAIL fails CI unless the list gives a FAIL figure (see the unmet list, rule 1):
 edge30_error is the worst over fixed seeds from 1, so a FAIL on the CI's seeds 1..3 IS the 20-run sign-off's FAIL;
 edge_mismatch's sample sigma over the CI's dies is the row's own estimator (docstring of `galop.unmet.holds_fail`).
 What the CI Monte Carlo does NOT prove: a pass of edge_mismatch / edge30_error (3 dies at tt/27 C; the rows need
-20 and run at ss/0, ff/85 only in `make sim-short`); the extracted line's figure (1 die at the fastest code, where its
-NOMINAL die already has a 1.45 % stage-to-stage spread: a 5 % ramp of the stage delay along the extracted line,
-docs/line.md); that each die's ring is the SAME die as its pulse (its mismatch is shown drawn; the pulse and ring
+20 and run at ss/0, ff/85 only in `make sim-short`); the extracted line's figure (1 die at the fastest code; before session 10's TopMetal2 supply straps its
+NOMINAL die had a 1.45 % stage-to-stage spread, a 5 % ramp of the stage delay along the line from the supply IR
+drop, now 0.3 %: docs/line.md, docs/layout.md attempt 13); that each die's ring is the SAME die as its pulse (its mismatch is shown drawn; the pulse and ring
 offsets of a die agreed to 0.06-0.32 % here, not checked). The full forms (`make sim`, `mc`, `stage-sim`, `pex-mc`)
 write the same signs (their checks are owned by the listed full-form items). Cost in `make test`: the stage's
 seed-0 chain run, +12 CPU-s (stage-sim-short's Monte Carlo 39.4 -> 51.5 CPU-s, loaded host); the line and the

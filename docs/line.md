@@ -89,12 +89,14 @@ the dies' rings +0.00 % from the nominal ring. Two mends:
 Not proven by CI: a PASS of either Monte Carlo row (3 dies where 20 are needed; ss/0 and ff/85 only in sim-short).
 
 The extracted line (`make pex-short`, 1 die at code 63): with the mismatch the die differs from the nominal
-extracted die by 1.451 % RMS (PASS), without it by 0 (FAIL, exit 1). Noticed on the way and left for the line's
-rebuild: the extracted NOMINAL die (no mismatch at all) has a stage-to-stage spread of 1.447 %, a near-linear
-ramp of the stage delay along the line from -3.1 % (stage 1) to +2.1 % (stage 29) of the mean (the schematic's
-nominal die: 0.079 %). So 1.45 of pex-short's 1.83 % edge_mismatch is systematic, the layout's, not mismatch
-(sqrt(1.83^2 - 1.45^2) = 1.12 % is the random part on this one die); the cause (bias rail drop or wiring along the
-line) was not looked for.
+extracted die by 1.444 % RMS in this build (1.451 % before the TopMetal2 straps; PASS), without it by 0 (FAIL,
+exit 1). Before the straps the extracted NOMINAL die (no mismatch at all) had a stage-to-stage spread of 1.447 %,
+a near-linear ramp of the stage delay along the line from -3.1 % (stage 1) to +2.1 % (stage 29) of the mean (the
+schematic's nominal die: 0.079 %), so 1.45 of pex-short's 1.83 % edge_mismatch was systematic
+(history: commit f0b554b, `make pex-short`; superseded). Session 10 found the cause, the supply IR drop along the line (shorting
+every supply resistor in the extracted netlist removed the ramp; shorting the bias rails' did not), and the line
+now carries a TopMetal2 strap over each Metal4 supply strap: the ramp fell from 4.9 % to 0.3 % over 29 stages
+(docs/layout.md, attempt 13).
 
 ## Results (`make sim-short`, session 5, schematic)
 
