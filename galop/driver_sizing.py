@@ -80,7 +80,7 @@ STEP_DB = 2.0
 A_MAX = 0.42             # max-gain square amplitude / VDD (hand target)
 #: large-signal factor on the triode resistance: at max gain each leg carries about 0.5 mA/um, near the
 #: device's Idsat, so the first bench measured about twice the triode-model resistance (341 vs 540 mVpp)
-K_SAT = 2.2
+K_SAT = 2.0
 R_N = 620.0              # ohm*um, triode, tt/27 (measured)
 R_P = 2100.0
 PN_RATIO = R_P / R_N
@@ -94,6 +94,7 @@ PRE_INV = 1              # inverters after the NAND2 (attempt 9: the per-leg gat
 LEG_STACK = 1
 F_LEG = 3.0              # per-leg gate fanout (its load: the leg's final gate width)
 PN_LEG = 3.0             # per-leg gate P/N
+LEG_WIRE_UM = 2.7        # each per-leg gate node's wiring as gate width (um of N + P at ~1.5 fF/um: 4 fF)
 WN1, WP1 = 5.0, 10.0      # pre-driver NAND2, devices of the input `in` (the XOR's load)
 WN1B, WP1B = 10.0, 1.0    # pre-driver NAND2, devices of `act` (static while active)
 #: NAND2 fingers as drawn in the final-stage cell (cells/driver/layout.py: no finger taller than the legs)
@@ -102,7 +103,7 @@ NG1 = dict(MP1A=2, MP1B=1, MN1A=1, MN1B=2)
 WE_N, WE_P, WE_PN = 4.0, 4.0, 2.0
 FINGER_MAX = 5.0         # um per finger in the final stage (model range 10 um; 5 um keeps the layout square)
 #: per-setting multiplier of x from the calibration at tt/27 C, 4.05 GHz (1.0 = hand model)
-CAL = (1.403, 1.388, 1.366, 1.319, 1.263, 1.196, 1.109, 1.0)
+CAL = (1.451, 1.402, 1.356, 1.308, 1.249, 1.182, 1.1, 1.0)
 
 
 def planned_amplitude(g: int) -> float:
@@ -150,11 +151,11 @@ def leg_gates(lg=None) -> list:
     out = []
     for d in lg:
         if d["k"] == 0:
-            n = (d["wn"] + d["wp"]) / (F_LEG * (1 + PN_LEG))
+            n = (d["wn"] + d["wp"] + LEG_WIRE_UM) / (F_LEG * (1 + PN_LEG))
             out.append(dict(k=0, inv_n=_q(n), inv_p=_q(PN_LEG * n)))
             continue
-        a = d["wp"] / (F_LEG * (1 + PN_LEG))           # NAND on the PMOS gate
-        b = d["wn"] / (F_LEG * (1 + PN_LEG))           # NOR on the NMOS gate
+        a = (d["wp"] + LEG_WIRE_UM) / (F_LEG * (1 + PN_LEG))   # NAND on the PMOS gate
+        b = (d["wn"] + LEG_WIRE_UM) / (F_LEG * (1 + PN_LEG))   # NOR on the NMOS gate
         out.append(dict(k=d["k"], nand_p=_q(PN_LEG * a), nand_pe=_q(min(PN_LEG * a, 1.0)), nand_n=_q(2 * a),
                         nor_n=_q(b), nor_ne=_q(min(b, 0.5)), nor_p=_q(2 * PN_LEG * b)))
     return out
