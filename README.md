@@ -25,7 +25,8 @@ What `make test` shows and what it does not (session 9, issues 21-28; details in
   differ (Pelgrom floor); a record without a finite number fails the list; the line at tt/27 plus its range
   ends at ff/0 (3.45 GHz: FAILS by <!--fig rec channel_centre ff0 schematic-->107<!--/fig--> MHz, listed) and ss/85 (4.65 GHz); the driver at tt/27, ss/85, ff/0
   (every channel) and ss/0, ff/85 (4.65 GHz), schematic PASS; the extracted driver (4.65 GHz) at tt/27 PASS
-  (peak and steps) and at ss/85 steps PASS, peak FAIL (189 mVpp, listed with analysis and eight attempts:
+  (peak and steps) and at ss/85 steps PASS, peak FAIL (189 mVpp, listed with analysis and nine attempts, the ninth
+  (segmented legs) measured at schematic level only, not drawn:
   docs/driver.md); the extracted line at tt/27: FAIL, listed with analysis and attempts.
 - not shown: the line's ss/0, ff/85 rows and its Monte Carlo at the extreme corners (make sim-short / sim);
   any full form (`make`: not run this session); the digital block's GDS, DRC and LVS (make digital only; its

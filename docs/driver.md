@@ -460,4 +460,64 @@ not fall below 0.18 V. Removing the 8.8 fF of p2's wiring from the extracted dec
 schematic itself clears the limit by 6 mV, and the energy share (ff/0 19.93 pJ schematic) leaves no room for a
 stronger pre-driver. What it needs: a pre-driver with margin at ss/85 paid for elsewhere (the stacked legs put
 4x the gate of a plain inverter of the same drive on pi), or a larger energy share; ss/0, ff/0 and ff/85 were
-not run extracted (`make driver-pex`, full form, not run).
+not run extracted (`make driver-pex`, full form, not run). Attempt 9 below measured that architecture change (segmented legs) at
+schematic level only.
+
+### Attempt 9: segmented legs with per-leg gates (issue 28, 18 Dec; schematic only, NOT drawn, not adopted)
+
+(history: commit 9b0000b, `make driver-sim-short` and probe decks by hand on the attempt's schematic; not re-run)
+
+Kept as `docs/attempts/driver_a9.patch` (a patch on 26f56de; the product does not carry it). Aimed at the cause found
+in attempt 8: `pi` drove the stacked legs' signal gates, 158 um of N + P gate (each leg a stack of two equal devices,
+so twice the width of a single device of the same on-resistance), and the pre-driver had no margin left at ss/85.
+- Circuit: each leg k is ONE PMOS and ONE NMOS (no stack; width R_N * K_SAT * dx / RL, half the stacked figure at
+  the same K_SAT). The PMOS gate `gp<k>` = NAND2(pi, en_k), the NMOS gate `gn<k>` = NOR2(pi, enb_k), each gate
+  with the `pi` device at its output and the static enable device at the rail; base leg 0: one inverter of `pi`
+  on both of its gates (`gq0`). The pre-driver is NAND2(in, act) -> ONE inverter -> `pi` (the per-leg gates are
+  the third inversion; `out` still follows `in`, idle low). Standby: act = 0 holds `pi` low, so every leg PMOS gate
+  is high (off) and every NOR output low except the base leg's inverter, whose NMOS holds `out` low (the pad
+  never floats, as before). The decoder and enable drivers are unchanged.
+- Sizing (galop/driver_sizing.py in the patch): per-leg gates at fanout F_LEG 3 of (the leg's gate width +
+  LEG_WIRE_UM 2.7 um, about 4 fF of wiring per gate node), P/N 3.0, series devices doubled; `pi` then carries
+  54 um of gate (was 158), the switched final-stage gate is 79 um (was 158 of signal gate plus the stack nodes);
+  K_SAT 2.0 (the single device saturates more than the stack: the first run, K_SAT 2.0 with fanout 4 and no wiring
+  allowance, gave ss/85 254 mVpp), CAL re-fitted at tt/27 C, 4.05 GHz (`make driver-calibrate`).
+- `make driver-sim-short` on the attempt: PASS (every row, energy and standby check):
+
+| corner | max - min mVpp 3.45/4.05/4.65 GHz | RF peak (row) mVpp | worst step error dB | energy at gain 7 pJ (max over channels) | product (attempt 8): RF peak / step error / energy |
+|---|---|---|---|---|---|
+| tt/27 | 519 / 494 / 466 | 466 | 0.17 | 15.56 | 398 / 0.11 / 16.45 |
+| ss/85 | 410 / 386 / 366 | 364 | 0.29 | 12.73 | 306 / 0.15 / 13.38 |
+| ff/0 | 638 / 615 / 586 | 586 | 0.19 | 18.66 | 514 / 0.07 / 19.93 |
+| ss/0 | n/r / n/r / 399 | 398 | 0.24 | 13.32 | 329.5 / 0.12 / 13.86 |
+| ff/85 | n/r / n/r / 548 | 547 | 0.07 | 17.64 | 479 / 0.09 / 19.23 |
+
+  ss/85 C, 4.65 GHz clears the 300 mVpp limit by 64 mV (product: 6) at a worst energy of 18.66 pJ (ff/0 C,
+  3.45 GHz) against the 20 pJ share (product: 19.93, ff/0 C, 4.05 GHz). The steps spread more over the corners (ss/85 top step
+  2.29 dB, ff/0 1.81 dB at 3.45 GHz; product worst error 0.15 dB): a single device sees the whole swing as Vds
+  and saturates more than half of a stack does.
+- Standby (the driver's share, DC, code 7, the kit pad): tt/27 C 9.11 nA (output stage 2.24 nA), ss/85 10.88 nA,
+  ff/0 24.26 nA, ss/0 0.70 nA, ff/85 C 535.03 nA (output stage 192.21 nA; product 452 nA) against the driver's
+  1000 nA allocation; active idle at tt/27 12.17 nA. The output stage's standby cut is 1.0x at every corner: with
+  no stack, standby and active idle hold every leg PMOS off alike. What replaces the "standby cut >= 2x" design
+  check (whose purpose was to prove the stacks cut leakage and to catch a lost stack device): the patch's
+  `leak_check` gates the standby budget at tt/27 C AND at ff/85 C (the leakiest corner the short form runs; it
+  raises an error if either run is missing), and reports the cut only. It can fail: the output stage's 192 nA at
+  ff/85 may grow only 3.4x before the driver's share passes 1000 nA, and a leg PMOS left on in standby would fight
+  the base NMOS (far above the allocation; an estimate, not simulated).
+  The planted fault for it (e.g. one leg's PMOS gate joined to its NMOS gate node: standby must FAIL) is not
+  written: the attempt was not adopted.
+- Sensitivity to wiring (probe decks: the bench's ss/85 C, 4.65 GHz deck at gain 7 with capacitors added inside
+  the cell; RF swing): attempt 9 with 15 fF on p1, 15 fF on pi and 60 fF on out 351 mVpp; plus 4 fF on each of the
+  15 per-leg gate nodes 325, plus 8 fF on each 301. The product's schematic with the same 15 fF / 15 fF / 60 fF
+  290 (306 without). Without the wiring allowance (commit b2fb09b: K_SAT 2.2, fanout 3, ss/85 345 mVpp, ff/0 18.20
+  pJ) the same probes gave 350 / 313 / 280: the per-leg gate nodes are the new sensitive nets, and the gates must
+  sit at their legs (the enable nets' Metal3 tracks carry 20-70 fF each: gates in the logic cell would collapse the
+  chain).
+- NOT DRAWN, so no extracted figure: `cells/driver/layout.py` out_cell draws finger-pair stacks on one shared pi
+  bar per row and refuses this netlist (`_leg_pairs`). Adoption needs a new out_cell: single-device legs with
+  their own gate bars, the 15 per-leg gates drawn beside their legs (gate nodes within about 4 fF), pi and
+  en/enb to each gate, the pre-driver (NAND2 + one inverter) on the block's bars; then DRC (antenna) and LVS,
+  `make driver-pex-short`, the four fault patches rewritten (driver_stack, driver_open_legs, driver_leg,
+  driver_thin_legs) and tests/test_driver.py's stack assertions. Left open (the session's time went to the
+  schematic and its checks). The row stays listed at the attempt-8 figure.
