@@ -100,7 +100,7 @@ def split_text(text: str) -> str:
     """The drawn hierarchy: top = logic cell + output cell, as CDL text for galop.layout.stack."""
     devs, ports = flatten(text)
     out = [d for d in devs if d[1][3] == "vddo" or re.fullmatch(r"M[NP][ES]\d+_\d+", d[0])
-           or re.fullmatch(PRE_DEV, d[0])]            # the whole pre-driver sits at the legs (issue 28)
+           or re.fullmatch(PRE_DEV, d[0]) or re.fullmatch(SEG_DEV, d[0])]            # the whole pre-driver sits at the legs (issue 28)
     logic = [d for d in devs if d not in out]
     nets_o = {n for d in out for n in d[1]}
     nets_l = {n for d in logic for n in d[1]}
@@ -525,6 +525,8 @@ def out_cell(sub, cellname=None):
     Ports (stack assembler): tracks to the cell's right edge (the Metal4 columns lie right of it); out and
     vddo (own nets) also reach the left edge, where the assembler labels them; the supplies vss and vdd are
     labelled on their bars here (info["port_box"]), so the supply enters at the stages that draw the current."""
+    if any(re.fullmatch(r"MNF\d+", v.name) for v in sub.devs):
+        return out_cell_seg(sub, cellname)           # attempt 9: segmented legs, per-leg gates
     from laygo2.object.database import Design
     from galop import driver_sizing as dz
     if (S_MID / 2, S_X / 2) != (round(dz.SD_STRIP * 1000), round(dz.SD_NODE * 1000)):
@@ -741,6 +743,400 @@ def out_cell(sub, cellname=None):
     info = dict(tracks=tracks, box=(XL - 100, y0, x_cell1, y1), nets=list(tracks), rows=dict(N=rN, P=rP),
                 port_box=port_box)
     return d, info
+
+
+# --- attempt 9 (issue 28): segmented legs, each leg's gate driven by its own NAND2 / NOR2 drawn at it ------
+# Floorplan, bottom up (out_cell_seg): the NMOS legs (row NL, vss bar outer, out bar inner, gate bars facing
+# up), the gate-N row (the per-leg gates' NMOS and the pre-driver's NMOS on a vss rail), one routing channel
+# (Metal3 tracks: pi, p1, in, act, en<k>, enb<k> and each leg's own gate nets), the gate-P row (their PMOS
+# in a vdd n-well on a vdd rail), the PMOS legs (row PL, own vddo n-well, gate bars facing down). Each leg
+# is a slice in x: its gate-N devices and the Metal2 column down to the NMOS leg's gate on the left, its
+# gate-P devices and the column up to the PMOS leg's gate on the right, so every gate node (gn<k>, gp<k>,
+# gq0) is two short Metal2 stubs, a short track and one column: no channel crossing of a Metal2 stub from
+# below with one from above (the N devices and the P devices of a slice sit at different x).
+SEG_DEV = r"M(?:NF|PF|GP|GN|HP|HN)[AB]?\d+"
+STUB_MID = 720      # a contacted strip with a Metal2 stub between two gates (stub 0.425 um from each gate)
+STUB_END = 510      # the same at an island end
+S_NODE2 = 400       # uncontacted series node (Gat.b1 0.25 um; 0.40 keeps the gate pads 0.53 um apart)
+ISL_GAP = 300       # island to island (Act.b 0.21)
+COL_GAP = 450       # last island / leg strip -> the leg-gate column
+SLICE_GAP = 600
+RAIL_H = 900        # gate-row supply rails (Metal1 + Metal3, Via1/Via2 stacks)
+
+
+def _seg_islands(devs, k, gates):
+    """(N islands, P islands) of slice k: each island a list of ('s', net) strips, ('g', device) gates,
+    ('n', net) uncontacted series nodes."""
+    def par(a, b, drain, sup):
+        va, vb = devs[a], devs[b]
+        if va.w == vb.w:
+            return [[("s", sup), ("g", va), ("s", drain), ("g", vb), ("s", sup)]]
+        return [[("s", sup), ("g", va), ("s", drain)], [("s", drain), ("g", vb), ("s", sup)]]
+
+    def ser(top, bot, out, node, sup):          # out - top gate - node - bottom gate - supply
+        return [[("s", sup), ("g", devs[bot]), ("n", node), ("g", devs[top]), ("s", out)]]
+    if k == 0:
+        return [[("s", "vss"), ("g", devs["MGN0"]), ("s", "gq0")]], [[("s", "gq0"), ("g", devs["MGP0"]), ("s", "vdd")]]
+    n = par(f"MHNA{k}", f"MHNB{k}", f"gn{k}", "vss") + ser(f"MGNA{k}", f"MGNB{k}", f"gp{k}", f"ya{k}", "vss")
+    p = par(f"MGPA{k}", f"MGPB{k}", f"gp{k}", "vdd") + ser(f"MHPA{k}", f"MHPB{k}", f"gn{k}", f"yb{k}", "vdd")
+    return n, p
+
+
+def _pre_islands(devs):
+    """The pre-driver NAND2(in, act) -> p1 -> inverter -> pi, in the gate rows (N, P islands)."""
+    def fingers(v, a, b):
+        el = [("s", a)]
+        for i in range(v.ng):
+            el += [("g", v), ("s", b if i % 2 == 0 else a)]
+        return el
+    inv = [v for v in devs.values() if re.fullmatch(r"M[NP]\d+", v.name) and v.nets[0] == "pi"]
+    mn = next(v for v in inv if v.kind == "nmos")
+    mp = next(v for v in inv if v.kind == "pmos")
+    n1a, n1b, p1a, p1b = (devs[x] for x in ("MN1A", "MN1B", "MP1A", "MP1B"))
+    x1 = n1a.nets[2]
+    if n1b.nets[0] != x1 or n1a.ng != 1 or n1b.ng != 2 or mn.nets[1] != "p1":
+        raise GalopError("cells/driver/layout.py: out_cell_seg draws NAND2 MN1A (ng 1) over MN1B (ng 2) -> p1 "
+                         "-> one inverter -> pi (galop/driver_sizing.py PRE_INV 1, NG1)")
+    n = [fingers(mn, "vss", "pi"),
+         [("s", x1), ("g", n1b), ("s", "vss"), ("g", n1b), ("s", x1), ("g", n1a), ("s", "p1")]]
+    p = [fingers(mp, "vdd", "pi"), fingers(p1a, "vdd", "p1"), fingers(p1b, "vdd", "p1")]
+    return n, p
+
+
+def _isl_width(isl, sup):
+    w = 0
+    for i, (t, v) in enumerate(isl):
+        end = i in (0, len(isl) - 1)
+        if t == "s":
+            w += (STUB_END if end else STUB_MID) if v not in sup else (S_END if end else S_MID)
+        elif t == "g":
+            w += v.l
+        else:
+            w += S_NODE2
+    return w
+
+
+def _draw_island(d, isl, x, y_in, s, sup, rail_edge, stubs, kind):
+    """Draw one island from x; its Activ hangs from the inner edge y_in (s=+1: below it, the gate-N row;
+    s=-1: above it). Gate pads on the inner side (channel), stub strips' Via1 at their inner end, supply
+    strips' Metal1 out to the rail edge. Appends (net, x, y) stubs. Returns the island's end x."""
+    c = R["cnt"]
+    gts = [v for t, v in isl if t == "g"]
+    hs = {v.w // v.ng for v in gts}
+    if len(hs) != 1 or any((v.w // v.ng) * v.ng != v.w or (v.w // v.ng) % 10 for v in gts):
+        raise GalopError(f"cells/driver/layout.py: island {[v.name for v in gts]} needs one finger width on the "
+                         "0.01 um grid (galop/driver_sizing.py)")
+    h = hs.pop()
+    if h < c + 2 * R["cnt_act_enc"]:
+        raise GalopError(f"cells/driver/layout.py: {gts[0].name} is {h / 1e3} um wide: a contacted strip needs "
+                         "0.30 um (galop/driver_sizing.py W_GATE_MIN)")
+    for i, (t, v) in enumerate(isl):
+        if t == "g":
+            a, b = isl[i - 1][1], isl[i + 1][1]
+            if sorted((a, b)) != sorted((v.nets[0], v.nets[2])):
+                raise GalopError(f"cells/driver/layout.py: {v.name} drawn between {a} and {b}, "
+                                 f"its drain/source are {v.nets[0]}/{v.nets[2]}")
+    for v in {id(g): g for g in gts}.values():
+        if sum(g is v for g in gts) != v.ng:
+            raise GalopError(f"cells/driver/layout.py: {v.name} has ng={v.ng}, drawn {sum(g is v for g in gts)}")
+
+    def B(layer, x0, t0, x1, t1):      # t: depth from the inner edge into the row
+        ya, yb = y_in - s * t0, y_in - s * t1
+        box(d, layer, x0, min(ya, yb), x1, max(ya, yb))
+    x0 = x
+    for i, (t, v) in enumerate(isl):
+        end = i in (0, len(isl) - 1)
+        if t == "s":
+            stub = v not in sup
+            w = (STUB_END if end else STUB_MID) if stub else (S_END if end else S_MID)
+            B("Activ", x, 0, x + w, h)
+            if not end:
+                cx = x + w // 2
+            elif i == 0:
+                cx = x + 150
+            else:
+                cx = x + w - 150
+            cx = 10 * round(cx / 10)
+            n = max(1, (h - 140 + 180) // 340)
+            span = n * 340 - 180
+            c0 = (h - span) // 2
+            for q in range(n):
+                B("Cont", cx - c // 2, c0 + q * 340, cx + c // 2, c0 + q * 340 + c)
+            ta, tb = c0 - 50, c0 + span + 50
+            if stub:
+                tb = max(tb, ta + 450)                    # M1.d
+                B("Metal1", cx - 105, ta, cx + 105, tb)
+                yv = y_in - s * (ta + 145)
+                draw.via(d, 1, cx, yv, horizontal_below=False, horizontal_above=False)
+                stubs.append((v, cx, yv))
+            else:
+                ya = y_in - s * ta
+                box(d, "Metal1", cx - 105, min(ya, rail_edge), cx + 105, max(ya, rail_edge))
+            x += w
+        elif t == "g":
+            B("Activ", x, 0, x + v.l, h)
+            B("GatPoly", x, -(PBAR_Y + PBAR), x + v.l, h + ENDCAP)
+            gc = 10 * round((x + v.l / 2) / 10)
+            B("GatPoly", gc - 160, -(PBAR_Y + PBAR), gc + 160, -PBAR_Y)
+            yp = y_in + s * (PBAR_Y + PBAR // 2)
+            draw.cbox(d, "Cont", gc, yp, c, c)
+            draw.cbox(d, "Metal1", gc, yp, 300, 400)
+            draw.via(d, 1, gc, yp, horizontal_below=False, horizontal_above=False)
+            stubs.append((v.nets[1], gc, yp))
+            x += v.l
+        else:
+            B("Activ", x, 0, x + S_NODE2, h)
+            x += S_NODE2
+    if kind == "pmos":
+        B("pSD", x0 - 180, -(PBAR_Y + PBAR) - 150, x + 180, h + 300)
+    return x
+
+
+def _leg_dev(d, v, x, fy, rail):
+    """A final leg device (ng fingers, source `rail`, drain out; its gate bar on the local-below side):
+    returns (strips global [(net, cx, y0, y1)], bar (x0, x1), x_end)."""
+    strips, bar, xe = _inv(d, v, x, fy, rail, v.w // v.ng, drain="out", nf=v.ng)
+    _poly_contacts(d, fy, bar[0], bar[1], -PBAR_Y - PBAR)
+    g = [(n, cx, *sorted((fy(a), fy(b)))) for n, cx, a, b in strips]
+    return g, bar, xe
+
+
+def _leg_width(v):
+    return 2 * S_END + v.ng * v.l + (v.ng - 1) * S_MID
+
+
+def _gtap(d, tx, y0, y1, kind):
+    """A tap strip at x tx over y0..y1 (global): Activ, contacts, Metal1; p+ gets its pSD."""
+    box(d, "Activ", tx, y0, tx + TAP_W, y1)
+    if kind == "p":
+        box(d, "pSD", tx - 100, y0 - 100, tx + TAP_W + 100, y1 + 100)
+    cx = tx + TAP_W // 2
+    h = y1 - y0
+    n = max(1, (h - 140 + 180) // 340)
+    span = n * 340 - 180
+    c0 = y0 + (h - span) // 2
+    for j in range(n):
+        box(d, "Cont", cx - 80, c0 + j * 340, cx + 80, c0 + j * 340 + R["cnt"])
+    box(d, "Metal1", cx - 105, c0 - 50, cx + 105, c0 + span + 50)
+    return cx, c0 - 50, c0 + span + 50
+
+
+def out_cell_seg(sub, cellname=None):
+    """The final stage of attempt 9 (segmented legs, per-leg gates; docs/driver.md "Attempt 9") and the
+    pre-driver as one block; see the floorplan note above SEG_DEV. Ports as out_cell: en/enb/act/vss/vdd
+    tracks reach the right edge, out/vddo/in the left edge; vss and vdd labelled on their bars (port_box)."""
+    from laygo2.object.database import Design
+    devs = {v.name: v for v in sub.devs}
+    legs = sorted(int(m.group(1)) for v in sub.devs for m in [re.fullmatch(r"MNF(\d+)", v.name)] if m)
+    if not legs or any(f"MPF{k}" not in devs for k in legs):
+        raise GalopError(f"cells/driver/driver.sp.j2: {sub.name} needs MNF<k>/MPF<k> legs")
+    supN, supP = {"vss"}, {"vdd"}
+    slices = []
+    for k in legs:
+        ni, pi_ = _seg_islands(devs, k, None)
+        slices.append((k, ni, pi_, devs[f"MNF{k}"], devs[f"MPF{k}"]))
+    pre_n, pre_p = _pre_islands(devs)
+    hN = max(v.w // v.ng for v in sub.devs if re.fullmatch(r"MNF\d+", v.name))
+    hP = max(v.w // v.ng for v in sub.devs if re.fullmatch(r"MPF\d+", v.name))
+    gN = [v for isl in [i for s in slices for i in s[1]] + pre_n for t, v in isl if t == "g"]
+    gP = [v for isl in [i for s in slices for i in s[2]] + pre_p for t, v in isl if t == "g"]
+    hA = max(v.w // v.ng for v in gN)
+    hB = max(v.w // v.ng for v in gP)
+    # ---- x plan (no y needed): slices, then the pre-driver ------------------------------------------------
+    XL = 0
+    tap_x = [600]
+    x = 600 + TAP_W + SLICE_GAP
+    plan = []
+    for k, ni, pi_, vn, vp in slices:
+        wn = sum(_isl_width(i, supN) for i in ni) + ISL_GAP * (len(ni) - 1)
+        wp = sum(_isl_width(i, supP) for i in pi_) + ISL_GAP * (len(pi_) - 1)
+        needN = max(wn + COL_GAP, _leg_width(vn) + 300)
+        xcn = x + needN
+        px = xcn + SLICE_GAP
+        needP = max(wp + COL_GAP, _leg_width(vp) + 300)
+        xcp = px + needP
+        plan.append(dict(k=k, ni=ni, pi=pi_, vn=vn, vp=vp, xn=xcn - COL_GAP - wn, xcn=xcn, xln=xcn - 300 - _leg_width(vn),
+                         xp=xcp - COL_GAP - wp, xcp=xcp, xlp=xcp - 300 - _leg_width(vp)))
+        tap_x.append(xcp + SLICE_GAP)
+        x = xcp + SLICE_GAP + TAP_W + SLICE_GAP
+    XO = x - SLICE_GAP + 400                            # the legs' bars end here
+    xpre = x + 600
+    wpn = sum(_isl_width(i, supN) for i in pre_n) + ISL_GAP * (len(pre_n) - 1)
+    wpp = sum(_isl_width(i, supP) for i in pre_p) + ISL_GAP * (len(pre_p) - 1)
+    xpp = xpre + wpn + SLICE_GAP + 300
+    xt_end = xpp + wpp + SLICE_GAP
+    tap_pre = xt_end
+    XR = xt_end + TAP_W + SLICE_GAP
+    x_cell1 = XR + 1200
+
+    def draw_all(d, ch_rows, ty):
+        """Everything; ch_rows = number of channel rows, ty = {net: track y} (None on the x-only pass)."""
+        stubsN, stubsP, cols = [], [], []
+        # y plan
+        yA0 = hN + 700 + 300 + RAIL_H + 250              # gate-N row, outer edge of its tallest device
+        yA1 = yA0 + hA                                   # its inner edge (top)
+        ch0 = yA1 + 1000
+        yB0 = ch0 + (ch_rows - 1) * TRK_PITCH + 1000     # gate-P row inner edge (bottom)
+        yB1 = yB0 + hB
+        yPL = yB1 + 400 + 2000 + 500                     # NW.b1 1.8 um between the vdd and the vddo wells
+        railN = (hN + 1000, hN + 1000 + RAIL_H)
+        railP = (yB1 + 250, yB1 + 250 + RAIL_H)
+        # gate rows
+        for p in plan:
+            xx = p["xn"]
+            for isl in p["ni"]:
+                xx = _draw_island(d, isl, xx, yA1, 1, supN, railN[1] - 100, stubsN, "nmos") + ISL_GAP
+            xx = p["xp"]
+            for isl in p["pi"]:
+                xx = _draw_island(d, isl, xx, yB0, -1, supP, railP[0] + 100, stubsP, "pmos") + ISL_GAP
+        xx = xpre
+        for isl in pre_n:
+            xx = _draw_island(d, isl, xx, yA1, 1, supN, railN[1] - 100, stubsN, "nmos") + ISL_GAP
+        xx = xpp
+        for isl in pre_p:
+            xx = _draw_island(d, isl, xx, yB0, -1, supP, railP[0] + 100, stubsP, "pmos") + ISL_GAP
+        # legs (NL: Activ hanging from hN, bar above; PL: standing on yPL, bar below)
+        fN = lambda y: hN - y       # noqa: E731
+        fP = lambda y: yPL + y      # noqa: E731
+        stripsN, stripsP = [], []
+        for p in plan:
+            for v, f, xl, xc, st, rail, gnet in ((p["vn"], fN, p["xln"], p["xcn"], stripsN, "vss",
+                                                   "gq0" if p["k"] == 0 else f"gn{p['k']}"),
+                                                  (p["vp"], fP, p["xlp"], p["xcp"], stripsP, "vddo",
+                                                   "gq0" if p["k"] == 0 else f"gp{p['k']}")):
+                g, bar, _ = _leg_dev(d, v, xl, f, rail)
+                st += g
+                a, b = sorted((f(-PBAR_Y - PBAR - 40), f(-PBAR_Y + 40)))
+                box(d, "Metal1", bar[0] - 100, a, xc + 150, b)
+                yv = f(-PBAR_Y - PBAR // 2)
+                draw.via(d, 1, xc, yv, horizontal_below=True, horizontal_above=False)
+                cols.append((gnet, xc, yv))
+        # taps: NL p+ (vss strip), gate-N p+ to its rail, gate-P n+ to its rail, PL n+ (vddo strip)
+        for tx in tap_x + [tap_pre]:
+            if tx != tap_pre:
+                cx, a, b = _gtap(d, tx, hN - min(hN, 1500), hN, "p")
+                stripsN.append(("vss", cx, a, b))
+                cx, a, b = _gtap(d, tx, yPL, yPL + min(hP, 1500), "n")
+                stripsP.append(("vddo", cx, a, b))
+            cx, a, b = _gtap(d, tx, railN[1] + 250, railN[1] + 850, "p")
+            box(d, "Metal1", cx - 105, railN[1] - 100, cx + 105, b)
+            cx, a, b = _gtap(d, tx, railP[0] - 850, railP[0] - 250, "n")
+            box(d, "Metal1", cx - 105, a, cx + 105, railP[0] + 100)
+        # wells and pSD of the legs
+        box(d, "NWell", XL + 200, yB0 - 400, XR - 200, yB1 + 400)
+        box(d, "NWell", XL + 200, yPL - 500, XO, yPL + hP + 400)
+        for p in plan:
+            box(d, "pSD", p["xlp"] - 180, yPL - PBAR_Y - PBAR - 150, p["xlp"] + _leg_width(p["vp"]) + 180, yPL + hP + 300)
+        # leg bars: NL vss (outer, below) and out (inner); PL out (inner) and vddo (outer)
+        mN = hN - max(2000, hN // 2)
+        mP = yPL + max(2000, hP // 2)
+        barsN = {"vss": (-300, mN - 150), "out": (mN + 150, hN + 250)}
+        barsP = {"out": (yPL - 250, mP - 150), "vddo": (mP + 150, yPL + hP + 300)}
+        for strips, bars, up in ((stripsN, barsN, False), (stripsP, barsP, True)):
+            for net, cx, y0, y1 in strips:
+                b0, b1 = bars[net]
+                lo, hi = min(y0, b1 - 500), max(y1, b0 + 500)
+                lo, hi = max(lo, b0) if y0 > b0 else lo, min(hi, b1) if y1 < b1 else hi
+                if hi - lo < 800:                  # M2.d: away from the gate bar, inside the bar
+                    lo, hi = (lo, lo + 800) if up else (hi - 800, hi)
+                box(d, "Metal2", cx - 100, min(lo, y0), cx + 100, max(hi, y1))
+                _vias(d, 1, [cx], y0, y1)
+                _vias(d, 2, [cx], max(min(lo, y0), b0), min(max(hi, y1), b1))
+        xs_end = {"vss": x_cell1, "out": XO, "vddo": XO}
+        for bars in (barsN, barsP):
+            for net, (b0, b1) in bars.items():
+                box(d, "Metal3", XL, b0, xs_end[net], b1)
+                for m, v in (("Metal4", 3), ("Metal5", 4)):
+                    if m == "Metal5" and net == "out":
+                        continue
+                    box(d, m, XL, b0, xs_end[net], b1)
+                    _via_array(d, v, XL, min(xs_end[net], XO), b0, b1)   # the spine has its own (vss)
+        # out straps (Metal4) joining the two out bars over the slices' N regions
+        for p in plan:
+            sx0 = p["xln"]
+            sx1 = max(p["xcn"] - 300, sx0 + 1200)
+            box(d, "Metal4", sx0, barsN["out"][0], sx1, barsP["out"][1])
+        # gate-row rails: Metal1 + Metal3 with Via1/Via2 stacks (none within 0.6 um of a column); vss joined to
+        # the NL vss bar by a Metal3/4/5 spine right of the legs, vdd to the right edge (the port)
+        colx = [x for _, x, _ in cols]
+        for (r0, r1), net in ((railN, "vss"), (railP, "vdd")):
+            box(d, "Metal1", XL + 300, r0, XR, r1)
+            box(d, "Metal3", XL + 300, r0 - 50, x_cell1 if net == "vdd" else XR, r1 + 50)
+            for xv in range(XL + 700, XR - 300, 700):
+                if any(abs(xv - c) < 700 for c in colx):
+                    continue
+                yv = 10 * ((r0 + r1) // 20)
+                draw.cbox(d, "Via1", xv, yv, R["via"], R["via"])
+                draw.cbox(d, "Via2", xv, yv, R["via"], R["via"])
+                draw.pad(d, "Metal2", xv, yv)
+        sp0 = XO + 400
+        box(d, "Metal3", sp0, barsN["vss"][0], XR, railN[1] + 50)
+        for m, v in (("Metal4", 3), ("Metal5", 4)):
+            box(d, m, sp0, barsN["vss"][0], XR, railN[1] + 50)
+            _via_array(d, v, sp0, XR, barsN["vss"][0], railN[1] + 50)
+            box(d, m, sp0, railP[0] - 50, XR, railP[1] + 50)
+            _via_array(d, v, sp0, XR, railP[0] - 50, railP[1] + 50)
+        if ty is None:
+            return stubsN, stubsP, cols, None
+        # channel: stubs up (N) / down (P) to their tracks, columns from the tracks out to the leg gates
+        for (net, cx, yv) in stubsN + stubsP + cols:
+            yt = ty[net]
+            box(d, "Metal2", cx - 100, min(yv, yt) - 145, cx + 100, max(yv, yt) + 145)
+            draw.via(d, 2, cx, yt, horizontal_below=False, horizontal_above=True)
+        info = dict(railN=railN, railP=railP, barsN=barsN, barsP=barsP, yPL=yPL, ch0=ch0, yB1=yB1)
+        return stubsN, stubsP, cols, info
+
+    from laygo2.object.database import Design as _D
+    sN, sP, cols, _ = draw_all(_D(name="scratch", libname="galop"), 1, None)
+    # tracks: every net's span over its stubs; ports to their edge; rows packed left-edge
+    pts = {}
+    for net, cx, _ in sN + sP + cols:
+        pts.setdefault(net, []).append(cx)
+    span = {n: [min(v) - 300, max(v) + 300] for n, v in pts.items()}
+    for n in span:
+        if n in sub.ports and n not in ("in",):
+            span[n][1] = x_cell1
+        if n == "in":
+            span[n][0] = XL
+    rows, ends = {}, []
+    for n in sorted(span, key=lambda n: (span[n][0], n)):
+        r = next((i for i, e in enumerate(ends) if e + 600 <= span[n][0]), None)
+        if r is None:
+            ends.append(0)
+            r = len(ends) - 1
+        ends[r] = span[n][1]
+        rows[n] = r
+    nrows = len(ends)
+    d = Design(name=cellname or sub.name, libname="galop")
+    yA0 = hN + 700 + 300 + RAIL_H + 250
+    ch0 = yA0 + hA + 1000
+    ty = {n: ch0 + r * TRK_PITCH for n, r in rows.items()}
+    for n, (a, b) in span.items():
+        box(d, "Metal3", a, ty[n] - TRK_W // 2, b, ty[n] + TRK_W // 2)
+    _, _, _, inf = draw_all(d, nrows, ty)
+    tracks = {n: ty[n] for n in sub.ports if n in ty}
+    tracks["vss"] = (inf["barsN"]["vss"][0] + inf["barsN"]["vss"][1]) // 2
+    tracks["out"] = (inf["barsN"]["out"][0] + inf["barsN"]["out"][1]) // 2
+    tracks["vddo"] = (inf["barsP"]["vddo"][0] + inf["barsP"]["vddo"][1]) // 2
+    tracks["vdd"] = (inf["railP"][0] + inf["railP"][1]) // 2
+    missing = set(sub.ports) - set(tracks)
+    if missing:
+        raise GalopError(f"cells/driver/layout.py: ports {sorted(missing)} of {sub.name} not drawn")
+    for p in sub.ports:
+        if p in ("vss", "vdd"):
+            continue
+        lx = XL if p in ("out", "vddo", "in") else x_cell1 - 400
+        draw.label(d, "Metal3", p, lx, tracks[p] - 100, lx + 400, tracks[p] + 100)
+    port_box = {"vss": (XO + 600, tracks["vss"] - 200, XO + 1000, tracks["vss"] + 200),
+                "vdd": (x_cell1 - 400, tracks["vdd"] - 200, x_cell1, tracks["vdd"] + 200)}
+    for p, b in port_box.items():
+        draw.label(d, "Metal3", p, *b)
+    y0 = -300 - 600
+    y1 = inf["barsP"]["vddo"][1] + 600
+    info = dict(tracks=tracks, box=(XL - 100, y0, x_cell1, y1), nets=list(tracks), port_box=port_box,
+                rows=nrows)
+    return d, info
+
 
 if __name__ == "__main__":
     sys.exit(main())
