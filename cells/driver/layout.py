@@ -969,14 +969,15 @@ def out_cell_seg(sub, cellname=None):
     XR = xt_end + TAP_W + SLICE_GAP
     x_cell1 = XR + 1200
 
-    def draw_all(d, ch_rows, ty):
-        """Everything; ch_rows = number of channel rows, ty = {net: track y} (None on the x-only pass)."""
+    def draw_all(d, ch_h, ty):
+        """Everything; ch_h = channel height from its first to its last track, ty = {net: track y} (None on
+        the x-only pass)."""
         stubsN, stubsP, cols = [], [], []
         # y plan
         yA0 = hN + 700 + 300 + RAIL_H + 250              # gate-N row, outer edge of its tallest device
         yA1 = yA0 + hA                                   # its inner edge (top)
         ch0 = yA1 + 1000
-        yB0 = ch0 + (ch_rows - 1) * TRK_PITCH + 1000     # gate-P row inner edge (bottom)
+        yB0 = ch0 + ch_h + 1000                          # gate-P row inner edge (bottom)
         yB1 = yB0 + hB
         yPL = yB1 + 400 + 2000 + 500                     # NW.b1 1.8 um between the vdd and the vddo wells
         railN = (hN + 1000, hN + 1000 + RAIL_H)
@@ -1087,7 +1088,7 @@ def out_cell_seg(sub, cellname=None):
         return stubsN, stubsP, cols, info
 
     from laygo2.object.database import Design as _D
-    sN, sP, cols, _ = draw_all(_D(name="scratch", libname="galop"), 1, None)
+    sN, sP, cols, _ = draw_all(_D(name="scratch", libname="galop"), 0, None)
     # tracks: every net's span over its stubs; ports to their edge; rows packed left-edge
     pts = {}
     for net, cx, _ in sN + sP + cols:
@@ -1098,22 +1099,48 @@ def out_cell_seg(sub, cellname=None):
             span[n][1] = x_cell1
         if n == "in":
             span[n][0] = XL
-    rows, ends = {}, []
-    for n in sorted(span, key=lambda n: (span[n][0], n)):
-        r = next((i for i, e in enumerate(ends) if e + 600 <= span[n][0]), None)
-        if r is None:
-            ends.append(0)
-            r = len(ends) - 1
-        ends[r] = span[n][1]
-        rows[n] = r
-    nrows = len(ends)
+    # rows: the static nets (the leg enables, act: ports to the right edge) packed at the 0.42 um pitch at the
+    # channel's lower edge; the switching nets (pi, in, p1, x1, the per-leg gate nodes) above them at 0.63 um,
+    # pi alone in its row with 0.84 um to its neighbours. Every switching net has stubs from both gate rows,
+    # so its Metal2 is the channel height whatever its row: the channel is kept low (stubs were most of pi's
+    # and the gate nodes' extracted capacitance with one 0.63 um grid for all 19 rows)
+    static = {n for n in span if n in sub.ports and n != "in"}
+
+    def pack(names):
+        rows, ends = {}, []
+        for n in sorted(names, key=lambda n: (span[n][0], n)):
+            r = next((i for i, e in enumerate(ends) if e + 600 <= span[n][0]), None)
+            if r is None:
+                ends.append(0)
+                r = len(ends) - 1
+            ends[r] = span[n][1]
+            rows[n] = r
+        return rows, len(ends)
+    rs, ns = pack(static)
+    rd, nd = pack(set(span) - static - {"pi"})
+    kinds = ["s"] * ns + ["d"] * (nd // 2) + ["pi"] + ["d"] * (nd - nd // 2)
+    ys, y = [], 0
+    for i, kd in enumerate(kinds):
+        if i:
+            a = kinds[i - 1]
+            y += 840 if "pi" in (a, kd) else (420 if a == kd == "s" else 630)
+        ys.append(y)
+    dy = [i for i, kd in enumerate(kinds) if kd == "d"]
+    rows = {n: r for n, r in rs.items()}
+    rows.update({n: dy[r] for n, r in rd.items()})
+    rows["pi"] = kinds.index("pi")
+    nrows = len(kinds)
     d = Design(name=cellname or sub.name, libname="galop")
     yA0 = hN + 700 + 300 + RAIL_H + 250
     ch0 = yA0 + hA + 1000
-    ty = {n: ch0 + r * TRK_PITCH for n, r in rows.items()}
+    ty = {n: ch0 + ys[r] for n, r in rows.items()}
+    import numpy as np
+    from laygo2.object.physical import Text
     for n, (a, b) in span.items():
         box(d, "Metal3", a, ty[n] - TRK_W // 2, b, ty[n] + TRK_W // 2)
-    _, _, _, inf = draw_all(d, nrows, ty)
+        if n not in sub.ports:        # internal nets named as in the CDL (probes on the extracted netlist)
+            d.append(Text(xy=np.array([a + 150, ty[n]]), layer=["Metal3", "text"], text=n))
+    _, _, _, inf = draw_all(d, ys[-1], ty)
     tracks = {n: ty[n] for n in sub.ports if n in ty}
     tracks["vss"] = (inf["barsN"]["vss"][0] + inf["barsN"]["vss"][1]) // 2
     tracks["out"] = (inf["barsN"]["out"][0] + inf["barsN"]["out"][1]) // 2
