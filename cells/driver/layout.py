@@ -783,23 +783,22 @@ def _seg_islands(devs, k, gates):
 
 
 def _pre_islands(devs):
-    """The pre-driver NAND2(in, act) -> p1 -> inverter -> pi, in the gate rows (N, P islands)."""
+    """The pre-driver NAND2(in, act) -> p1 -> PRE_INV inverters -> pi, in the gate rows (N, P islands)."""
     def fingers(v, a, b):
         el = [("s", a)]
         for i in range(v.ng):
             el += [("g", v), ("s", b if i % 2 == 0 else a)]
         return el
-    inv = [v for v in devs.values() if re.fullmatch(r"M[NP]\d+", v.name) and v.nets[0] == "pi"]
-    mn = next(v for v in inv if v.kind == "nmos")
-    mp = next(v for v in inv if v.kind == "pmos")
+    inv = sorted((v for v in devs.values() if re.fullmatch(r"M[NP]\d+", v.name)), key=lambda v: int(v.name[2:]))
     n1a, n1b, p1a, p1b = (devs[x] for x in ("MN1A", "MN1B", "MP1A", "MP1B"))
     x1 = n1a.nets[2]
-    if n1b.nets[0] != x1 or n1a.ng != 1 or n1b.ng != 2 or mn.nets[1] != "p1":
+    if n1b.nets[0] != x1 or n1a.ng != 1 or n1b.ng != 2 or not inv or inv[-1].nets[0] != "pi":
         raise GalopError("cells/driver/layout.py: out_cell_seg draws NAND2 MN1A (ng 1) over MN1B (ng 2) -> p1 "
-                         "-> one inverter -> pi (galop/driver_sizing.py PRE_INV 1, NG1)")
-    n = [fingers(mn, "vss", "pi"),
-         [("s", x1), ("g", n1b), ("s", "vss"), ("g", n1b), ("s", x1), ("g", n1a), ("s", "p1")]]
-    p = [fingers(mp, "vdd", "pi"), fingers(p1a, "vdd", "p1"), fingers(p1b, "vdd", "p1")]
+                         "-> inverters -> pi (galop/driver_sizing.py PRE_INV, NG1)")
+    n = [fingers(v, "vss", v.nets[0]) for v in inv if v.kind == "nmos"]
+    n.append([("s", x1), ("g", n1b), ("s", "vss"), ("g", n1b), ("s", x1), ("g", n1a), ("s", "p1")])
+    p = [fingers(v, "vdd", v.nets[0]) for v in inv if v.kind == "pmos"]
+    p += [fingers(p1a, "vdd", "p1"), fingers(p1b, "vdd", "p1")]
     return n, p
 
 
@@ -844,6 +843,8 @@ def _draw_island(d, isl, x, y_in, s, sup, rail_edge, stubs, kind):
         ya, yb = y_in - s * t0, y_in - s * t1
         box(d, layer, x0, min(ya, yb), x1, max(ya, yb))
     x0 = x
+    out_stubs = stubs
+    stubs = []
     for i, (t, v) in enumerate(isl):
         end = i in (0, len(isl) - 1)
         if t == "s":
@@ -881,14 +882,40 @@ def _draw_island(d, isl, x, y_in, s, sup, rail_edge, stubs, kind):
             yp = y_in + s * (PBAR_Y + PBAR // 2)
             draw.cbox(d, "Cont", gc, yp, c, c)
             draw.cbox(d, "Metal1", gc, yp, 300, 400)
-            draw.via(d, 1, gc, yp, horizontal_below=False, horizontal_above=False)
-            stubs.append((v.nets[1], gc, yp))
+            stubs.append((v.nets[1], gc, yp))          # its Via1 below, if it keeps a stub
             x += v.l
         else:
             B("Activ", x, 0, x + S_NODE2, h)
             x += S_NODE2
     if kind == "pmos":
         B("pSD", x0 - 180, -(PBAR_Y + PBAR) - 150, x + 180, h + 300)
+    # a net on several pads (a multi-finger gate) or several strips (its drains) of this island, with no
+    # other net's pad / strip between them: joined in the island (pads by a Metal1 bar along the pad row,
+    # strips by a Metal2 bar at their Via1 row) and ONE Metal2 stub to the channel (each finger's own stub
+    # across the channel added ~1 fF a finger to the pre-driver's nodes)
+    by_row = {}
+    for q in stubs:
+        by_row.setdefault(q[2], []).append(q)
+    for yv, row in by_row.items():
+        row.sort(key=lambda q: q[1])
+        pad = any(q[0] == v.nets[1] and abs(q[2] - (y_in + s * (PBAR_Y + PBAR // 2))) < 5 for q in row for v in gts)
+        i = 0
+        while i < len(row):
+            j = i
+            while j + 1 < len(row) and row[j + 1][0] == row[i][0]:
+                j += 1
+            run = row[i:j + 1]
+            keep = run[len(run) // 2]
+            if len(run) > 1:
+                xa, xb = run[0][1], run[-1][1]
+                if pad:
+                    box(d, "Metal1", xa - 150, yv - 150, xb + 150, yv + 150)
+                else:
+                    box(d, "Metal2", xa - 100, yv - 100, xb + 100, yv + 100)
+            if pad:
+                draw.via(d, 1, keep[1], yv, horizontal_below=False, horizontal_above=False)
+            out_stubs.append(keep)
+            i = j + 1
     return x
 
 
@@ -1093,7 +1120,7 @@ def out_cell_seg(sub, cellname=None):
     pts = {}
     for net, cx, _ in sN + sP + cols:
         pts.setdefault(net, []).append(cx)
-    span = {n: [min(v) - 300, max(v) + 300] for n, v in pts.items()}
+    span = {n: [min(v) - 300, max(max(v) + 300, min(v) + 500)] for n, v in pts.items()}   # M3.d
     for n in span:
         if n in sub.ports and n not in ("in",):
             span[n][1] = x_cell1
@@ -1116,20 +1143,8 @@ def out_cell_seg(sub, cellname=None):
             ends[r] = span[n][1]
             rows[n] = r
         return rows, len(ends)
-    rs, ns = pack(static)
-    rd, nd = pack(set(span) - static - {"pi"})
-    kinds = ["s"] * ns + ["d"] * (nd // 2) + ["pi"] + ["d"] * (nd - nd // 2)
-    ys, y = [], 0
-    for i, kd in enumerate(kinds):
-        if i:
-            a = kinds[i - 1]
-            y += 840 if "pi" in (a, kd) else (420 if a == kd == "s" else 630)
-        ys.append(y)
-    dy = [i for i, kd in enumerate(kinds) if kd == "d"]
-    rows = {n: r for n, r in rs.items()}
-    rows.update({n: dy[r] for n, r in rd.items()})
-    rows["pi"] = kinds.index("pi")
-    nrows = len(kinds)
+    rows, nrows = pack(set(span))
+    ys = [r * TRK_PITCH for r in range(nrows)]
     d = Design(name=cellname or sub.name, libname="galop")
     yA0 = hN + 700 + 300 + RAIL_H + 250
     ch0 = yA0 + hA + 1000
