@@ -18,11 +18,13 @@ The driver's standby leakage and energy per pulse are its shares of tile rows su
 build/driver/leakage.json and energy.json and are checked against the driver's allocations in the written
 tile budget docs/tile_budget.md (tile_budget(): its tables must sum to the spec rows), not recorded as rows.
 
-Driver standby check (attempt 9, segmented legs): leakage <= the driver's standby allocation in
-docs/tile_budget.md at tt/27 C (the row's typical condition) and at ff/85 C (the leakiest corner run; the
-short form runs it). The former standby-cut gate (output stage's standby current <= idle / 2) checked the
-stacked enable devices; with one device per leg side there is no stack: in standby and in active idle every
-leg PMOS is off alike (cut ~1x, reported only); the final PMOS's off current is what the ff/85 budget bounds.
+Driver standby check (both must hold at tt/27 C, the row's typical condition; ss/ff reported):
+  * leakage <= the driver's standby allocation in docs/tile_budget.md;
+  * the standby cut: final-stage (vddo) rest current in standby <= idle / STACK_CUT_MIN. The stacked
+    enable devices exist to cut the output stage's leakage (Wentzloff Fig. 6.4.4): two stacked off
+    devices leak 4.7x less than one (galop/driver_sizing.py); the drain junctions of the low output are
+    not cut, so the stage as a whole must at least halve. This is the driver's own design check, not a
+    tile row: the tile's 10 uA row cannot see the driver's stacks (nanoamperes).
 The tile's standby (check driver:tile_standby_<form>): the line + bias DAC + driver in standby, a lower bound of
 the tile's standby current, must pass the standby_leakage row at every channel's calibrated code at tt/27 C.
 Planted faults: patches applied to a copy of the sources (tests/faults/, galop/faults.py runs this bench's cheap
@@ -64,8 +66,8 @@ def plan(form: str) -> list:
     return SHORT_PLAN if form == "short" else [(c, t, CHANNELS_GHZ) for c, t in FULL_CORNERS]
 TR_PS = 35.0
 BURST_NS = 2.0
+STACK_CUT_MIN = 2.0       # standby must at least halve the output stage's rest current (one stack: 4.7x on the channel)
 BUDGET_AT = ("tt", 27)
-LEAK_BUDGET_AT = (("tt", 27), ("ff", 85))   # attempt 9: the standby budget at the row's corner and the leakiest
 CUT_AT = ("tt", 27)
 
 
@@ -638,26 +640,21 @@ def energy_ok(worst_pj: float, alloc_pj: float) -> bool:
 
 
 def leak_check(rows: list, budget_ua: float) -> dict:
-    """The driver's standby check over the leakage results: standby <= budget_ua (the driver's allocation in
-    docs/tile_budget.md) at tt/27 (the row's condition) AND at ff/85 (the leakiest corner run). Attempt 9
-    (segmented legs, no stacks): the output stage's standby cut is reported, not gated (no stack to cut with;
-    standby and active idle hold every leg PMOS off alike, cut ~1x); the ff/85 budget is what can fail on
-    a leaky final stage."""
+    """The driver's standby check over the leakage results (needs tt/27): standby <= budget_ua (the driver's
+    allocation in docs/tile_budget.md) and the output stage's standby cut >= STACK_CUT_MIN."""
     by = {(r["corner"], r["temp"]): r for r in rows}
-    miss = [f"{c}/{t}" for c, t in LEAK_BUDGET_AT if (c, t) not in by]
-    if miss:
-        raise GalopError(f"galop/driver_bench.py: the standby check needs the leakage run at {', '.join(miss)}")
-    worst = max(LEAK_BUDGET_AT, key=lambda k: by[k]["stby_ua"])
-    ok_budget = all(by[k]["stby_ua"] <= budget_ua for k in LEAK_BUDGET_AT)
-    return dict(stby_ua=by[BUDGET_AT]["stby_ua"], worst_ua=by[worst]["stby_ua"], worst_at=f"{worst[0]}/{worst[1]}",
-                budget_ua=budget_ua, stack_cut=by[CUT_AT]["stack_cut"], pass_budget=ok_budget,
-                status="PASS" if ok_budget else "FAIL")
+    if BUDGET_AT not in by or CUT_AT not in by:
+        raise GalopError("galop/driver_bench.py: the standby check needs the tt/27 leakage run")
+    ok_budget = by[BUDGET_AT]["stby_ua"] <= budget_ua
+    ok_cut = by[CUT_AT]["stack_cut"] >= STACK_CUT_MIN
+    return dict(stby_ua=by[BUDGET_AT]["stby_ua"], budget_ua=budget_ua, stack_cut=by[CUT_AT]["stack_cut"],
+                stack_cut_min=STACK_CUT_MIN, pass_budget=ok_budget, pass_cut=ok_cut,
+                status="PASS" if ok_budget and ok_cut else "FAIL")
 
 
 def leak_text(chk: dict, what: str) -> str:
-    return (f"{what}: standby at tt/27C {chk['stby_ua'] * 1e3:.2f} nA, worst {chk['worst_at']} "
-            f"{chk['worst_ua'] * 1e3:.2f} nA (budget {chk['budget_ua'] * 1e3:.0f} nA at tt/27 and ff/85); output-stage "
-            f"standby cut at {CUT_AT[0]}/{CUT_AT[1]}C {chk['stack_cut']:.2f}x (reported: no stacks) "
+    return (f"{what}: standby at tt/27C {chk['stby_ua'] * 1e3:.2f} nA (budget {chk['budget_ua'] * 1e3:.0f} nA), "
+            f"standby cut of the output stage at {CUT_AT[0]}/{CUT_AT[1]}C {chk['stack_cut']:.2f}x (min {STACK_CUT_MIN:g}x) "
             f"-> driver standby check {chk['status']}")
 
 

@@ -87,15 +87,7 @@ PN_RATIO = R_P / R_N
 L = 0.13
 PI_WIRE_UM = 0.0         # the pi net's wiring as gate width (um of N + P at ~1.5 fF/um) in the taper
 PN_PRE = 3.8             # pre-driver P/N width ratio (3.5 until the pre-driver was drawn at the legs: issue 28)
-PRE_INV = 1              # inverters after the NAND2 (attempt 9: the per-leg gates are the third inversion)
-#: attempt 9 (issue 28): segmented legs, one PMOS and one NMOS per leg (no stack), gates from per-leg
-#: NAND2(pi, en_k) (PMOS gate) and NOR2(pi, enb_k) (NMOS gate); the base leg 0 from an inverter of pi.
-#: LEG_STACK: devices in series per side (1: single device, half the stacked width for the same resistance)
-LEG_STACK = 1
-F_LEG = 3.0              # per-leg gate fanout (its load: the leg's final gate width)
-PN_LEG = 3.0             # per-leg gate P/N
-LEG_WIRE_UM = 2.7        # each per-leg gate node's wiring as gate width (um of N + P at ~1.5 fF/um: 4 fF)
-W_GATE_MIN = 0.30        # per-leg gate devices: a contacted strip needs 0.16 + 2 x 0.07 um of Activ (Cnt.a, Cnt.c)
+PRE_INV = 2              # inverters after the NAND2 (odd number of pre-driver inversions: 2 or 4)
 WN1, WP1 = 5.0, 10.0      # pre-driver NAND2, devices of the input `in` (the XOR's load)
 WN1B, WP1B = 10.0, 1.0    # pre-driver NAND2, devices of `act` (static while active)
 #: NAND2 fingers as drawn in the final-stage cell (cells/driver/layout.py: no finger taller than the legs)
@@ -104,7 +96,7 @@ NG1 = dict(MP1A=2, MP1B=1, MN1A=1, MN1B=2)
 WE_N, WE_P, WE_PN = 4.0, 4.0, 2.0
 FINGER_MAX = 5.0         # um per finger in the final stage (model range 10 um; 5 um keeps the layout square)
 #: per-setting multiplier of x from the calibration at tt/27 C, 4.05 GHz (1.0 = hand model)
-CAL = (1.451, 1.402, 1.356, 1.308, 1.249, 1.182, 1.1, 1.0)
+CAL = (1.362, 1.339, 1.31, 1.273, 1.225, 1.165, 1.09, 1.0)
 
 
 def planned_amplitude(g: int) -> float:
@@ -132,7 +124,7 @@ def legs() -> list:
     out, prev = [], 0.0
     for g in range(8):
         x = x_target(g)
-        wn = LEG_STACK * R_N * K_SAT * (x - prev) / RL
+        wn = 2 * R_N * K_SAT * (x - prev) / RL
         prev = x
         wn, wp = _q(wn), _q(wn * PN_RATIO)
         ngn, ngp = _fingers(wn), _fingers(wp)
@@ -143,40 +135,12 @@ def legs() -> list:
     return out
 
 
-def leg_gates(lg=None) -> list:
-    """Per-leg gate drivers (attempt 9): leg 0 an inverter of pi driving both final gates (g0); leg k >= 1 a
-    NAND2(pi, en_k) on the PMOS gate gp<k> and a NOR2(pi, enb_k) on the NMOS gate gn<k>. Widths: an
-    inverter-equivalent n = load / (F_LEG * (1 + PN_LEG)); series devices doubled; the static enable
-    device of the parallel side at most the signal one (it only holds the gate)."""
-    lg = lg or legs()
-    out = []
-    for d in lg:
-        if d["k"] == 0:
-            n = (d["wn"] + d["wp"] + LEG_WIRE_UM) / (F_LEG * (1 + PN_LEG))
-            out.append(dict(k=0, inv_n=max(W_GATE_MIN, _q(n)), inv_p=max(W_GATE_MIN, _q(PN_LEG * n))))
-            continue
-        a = (d["wp"] + LEG_WIRE_UM) / (F_LEG * (1 + PN_LEG))   # NAND on the PMOS gate
-        b = (d["wn"] + LEG_WIRE_UM) / (F_LEG * (1 + PN_LEG))   # NOR on the NMOS gate
-        m = lambda w: max(W_GATE_MIN, _q(w))      # noqa: E731  (drawn: cells/driver/layout.py out_cell_seg)
-        out.append(dict(k=d["k"], nand_p=m(PN_LEG * a), nand_pe=m(min(PN_LEG * a, 1.0)), nand_n=m(2 * a),
-                        nor_n=m(b), nor_ne=m(min(b, 0.5)), nor_p=m(2 * PN_LEG * b)))
-    return out
-
-
-def pi_load(lg=None) -> float:
-    """Gate width (N + P, um) that pi drives: the per-leg gates' pi inputs."""
-    w = 0.0
-    for g in leg_gates(lg):
-        w += g["inv_n"] + g["inv_p"] if g["k"] == 0 else g["nand_p"] + g["nand_n"] + g["nor_n"] + g["nor_p"]
-    return w
-
-
 def pre_driver() -> dict:
     """Pre-driver widths (um): NAND2 (standby gate), then PRE_INV inverters on a geometric taper from the
     NAND's drive to the final stage's signal gates (+ PI_WIRE_UM; see the docstring). `inv`: the inverter chain in order, each
     {k, a (input node), y (output node), wn, wp, ngn, ngp}; nodes p1 (NAND) .. p<n>, the last is pi."""
     lg = legs()
-    wsig = pi_load(lg)                                  # attempt 9: the per-leg gates' pi inputs
+    wsig = sum(d["wn"] + d["wp"] for d in lg)          # final signal-gate width, N + P
     w_nand = WP1 + 1 / (1 / WN1 + 1 / WN1B)              # the NAND2's drive as an inverter's N + P width
     r = ((wsig + PI_WIRE_UM) / w_nand) ** (1 / (PRE_INV + 1))   # geometric taper, NAND -> pi (with wire)
     inv, w = [], wsig + PI_WIRE_UM
@@ -210,13 +174,10 @@ SD_NODE = 0.125
 
 
 def sizes() -> dict:
-    return dict(legs=legs(), gates=leg_gates(), pre=pre_driver(), l=L, sd_strip=SD_STRIP, sd_node=SD_NODE)
+    return dict(legs=legs(), pre=pre_driver(), l=L, sd_strip=SD_STRIP, sd_node=SD_NODE)
 
 
 if __name__ == "__main__":
     for d in legs():
         print(d, f"planned {planned_amplitude(d['k']) * VDD * 1e3:.0f} mVpp")
-    for g in leg_gates():
-        print(g)
-    print("pi load", pi_load())
     print(pre_driver())

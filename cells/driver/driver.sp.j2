@@ -108,30 +108,34 @@ DANT_{{ n }} vss {{ n }} dantenna w=0.78u l=0.78u
 {{ X }}MP{{ st.k }} {{ st.y }} {{ st.a }} vdd vdd sg13_lv_pmos w={{ st.wp }}u l={{ q.l }}u ng={{ st.ngp }} m=1
 {{ X }}MN{{ st.k }} {{ st.y }} {{ st.a }} vss vss sg13_lv_nmos w={{ st.wn }}u l={{ q.l }}u ng={{ st.ngn }} m=1
 {%- endfor %}
-* --- per-leg gates (attempt 9): leg 0 an inverter of pi (gq0 drives both final gates: in standby pi is low,
-* so gq0 is high: the base PMOS off, the base NMOS holding out low); leg k a NAND2(pi, en_k) on the PMOS gate
-* gp<k> and a NOR2(pi, enb_k) on the NMOS gate gn<k> (a disabled leg: both devices off); the pi device of
-* each series pair at the gate node, the static enable device at the rail.
-{%- for g in s.gates %}
-{%- set k = g.k %}
-{%- if k == 0 %}
-{{ X }}MGP0 gq0 pi vdd vdd sg13_lv_pmos w={{ g.inv_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MGN0 gq0 pi vss vss sg13_lv_nmos w={{ g.inv_n }}u l={{ s.l }}u ng=1 m=1
-{%- else %}
-{{ X }}MGPA{{ k }} gp{{ k }} pi vdd vdd sg13_lv_pmos w={{ g.nand_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MGPB{{ k }} gp{{ k }} en{{ k }} vdd vdd sg13_lv_pmos w={{ g.nand_pe }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MGNA{{ k }} gp{{ k }} pi ya{{ k }} vss sg13_lv_nmos w={{ g.nand_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MGNB{{ k }} ya{{ k }} en{{ k }} vss vss sg13_lv_nmos w={{ g.nand_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MHNA{{ k }} gn{{ k }} pi vss vss sg13_lv_nmos w={{ g.nor_n }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MHNB{{ k }} gn{{ k }} enb{{ k }} vss vss sg13_lv_nmos w={{ g.nor_ne }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MHPA{{ k }} gn{{ k }} pi yb{{ k }} vdd sg13_lv_pmos w={{ g.nor_p }}u l={{ s.l }}u ng=1 m=1
-{{ X }}MHPB{{ k }} yb{{ k }} enb{{ k }} vdd vdd sg13_lv_pmos w={{ g.nor_p }}u l={{ s.l }}u ng=1 m=1
+* --- final stage: legs (enable device at the output, signal device at the rail). Each leg is drawn as
+* ng single-diffusion stacks (cells/driver/layout.py: the enable and signal gates share one Activ, no
+* contact on the stack node), so each finger pair is its own series stack with its own internal node
+* xp<k>_<i> / xn<k>_<i>; the device list says so (w = the finger width, ng = 1), or LVS could not match.
+* Simulation view: the drawn source/drain areas (the model's ng=1 default, 0.34 um of diffusion per side,
+* would triple the stack node's junction): a shared contacted strip gives each device half of it
+* (galop/driver_sizing.py SD_STRIP), the uncontacted stack node half of its width (SD_NODE).
+{%- macro sd(w, kind) -%}
+{%- if X -%}
+{%- set a = s.sd_strip * w %}{%- set b = s.sd_node * w %}
+{%- if kind == 'e' %} ad={{ '%.4g' % a }}p pd={{ '%.4g' % (2 * s.sd_strip) }}u as={{ '%.4g' % b }}p ps={{ '%.4g' % (2 * s.sd_node) }}u
+{%- else %} ad={{ '%.4g' % b }}p pd={{ '%.4g' % (2 * s.sd_node) }}u as={{ '%.4g' % a }}p ps={{ '%.4g' % (2 * s.sd_strip) }}u
 {%- endif %}
-{%- endfor %}
-* --- final stage: one PMOS and one NMOS per leg (no stack), ng fingers of the leg's finger width
+{%- endif -%}
+{%- endmacro %}
 {%- for d in s.legs %}
 {%- set k = d.k %}
-{{ X }}MPF{{ k }} out {{ 'gq0' if k == 0 else 'gp%d' % k }} vddo vddo sg13_lv_pmos w={{ d.wp }}u l={{ s.l }}u ng={{ d.ngp }} m=1
-{{ X }}MNF{{ k }} out {{ 'gq0' if k == 0 else 'gn%d' % k }} vss vss sg13_lv_nmos w={{ d.wn }}u l={{ s.l }}u ng={{ d.ngn }} m=1
+{%- set en = 'vdd' if k == 0 else 'en%d' % k %}
+{%- set enb = 'enb%d' % k %}
+{%- for i in range(d.ngp) %}
+{%- set xp = 'xp%d_%d' % (k, i) %}
+{{ X }}MPE{{ k }}_{{ i }} out {{ enb }} {{ xp }} vddo sg13_lv_pmos w={{ d.wfp }}u l={{ s.l }}u ng=1 m=1{{ sd(d.wfp, 'e') }}
+{{ X }}MPS{{ k }}_{{ i }} {{ xp }} pi vddo vddo sg13_lv_pmos w={{ d.wfp }}u l={{ s.l }}u ng=1 m=1{{ sd(d.wfp, 's') }}
+{%- endfor %}
+{%- for i in range(d.ngn) %}
+{%- set xn = 'xn%d_%d' % (k, i) %}
+{{ X }}MNE{{ k }}_{{ i }} out {{ en }} {{ xn }} vss sg13_lv_nmos w={{ d.wfn }}u l={{ s.l }}u ng=1 m=1{{ sd(d.wfn, 'e') }}
+{{ X }}MNS{{ k }}_{{ i }} {{ xn }} pi vss vss sg13_lv_nmos w={{ d.wfn }}u l={{ s.l }}u ng=1 m=1{{ sd(d.wfn, 's') }}
+{%- endfor %}
 {%- endfor %}
 .ends {{ name }}

@@ -27,7 +27,7 @@ What `make test` shows and what it does not (session 10, issues 27-28; details i
   (every channel) and ss/0, ff/85 (4.65 GHz), schematic PASS; the extracted driver (4.65 GHz, redrawn in
   session 10: single-diffusion leg stacks and the pre-driver in one compact block) at tt/27 PASS (peak
   <!--fig rec peak_output tt27 extracted-->363<!--/fig--> mVpp, steps) and at ss/85 steps PASS, peak FAIL (<!--fig rec peak_output ss85 extracted-->189<!--/fig--> mVpp, listed with analysis and
-  nine attempts, the ninth (segmented legs) measured at schematic level only, not drawn: docs/driver.md); the extracted line at tt/27 (TopMetal2 supply straps added in session 10):
+  nine attempts, the ninth (segmented legs) drawn and extracted worse, 106 mVpp, not adopted: docs/driver.md); the extracted line at tt/27 (TopMetal2 supply straps added in session 10):
   fastest code 3612 MHz, so channel_centre, edge30_error, dbbpsk_shift FAIL and edge_mismatch is indicative,
   each listed with its analysis and 11-13 measured attempts (docs/layout.md "Extracted line: analysis and
   attempts"; the cure, the issue-14 stage built into the line, is issue 16).

@@ -463,7 +463,7 @@ stronger pre-driver. What it needs: a pre-driver with margin at ss/85 paid for e
 not run extracted (`make driver-pex`, full form, not run). Attempt 9 below measured that architecture change (segmented legs) at
 schematic level only.
 
-### Attempt 9: segmented legs with per-leg gates (issue 28, 18 Dec; schematic only, NOT drawn, not adopted)
+### Attempt 9: segmented legs with per-leg gates (issue 28, 18 Dec; schematic, then drawn and extracted below; not adopted)
 
 (history: commit 9b0000b, `make driver-sim-short` and probe decks by hand on the attempt's schematic; not re-run)
 
@@ -514,10 +514,49 @@ so twice the width of a single device of the same on-resistance), and the pre-dr
   pJ) the same probes gave 350 / 313 / 280: the per-leg gate nodes are the new sensitive nets, and the gates must
   sit at their legs (the enable nets' Metal3 tracks carry 20-70 fF each: gates in the logic cell would collapse the
   chain).
-- NOT DRAWN, so no extracted figure: `cells/driver/layout.py` out_cell draws finger-pair stacks on one shared pi
-  bar per row and refuses this netlist (`_leg_pairs`). Adoption needs a new out_cell: single-device legs with
-  their own gate bars, the 15 per-leg gates drawn beside their legs (gate nodes within about 4 fF), pi and
-  en/enb to each gate, the pre-driver (NAND2 + one inverter) on the block's bars; then DRC (antenna) and LVS,
-  `make driver-pex-short`, the four fault patches rewritten (driver_stack, driver_open_legs, driver_leg,
-  driver_thin_legs) and tests/test_driver.py's stack assertions. Left open (the session's time went to the
-  schematic and its checks). The row stays listed at the attempt-8 figure.
+- Not drawn in that session (the product's `out_cell` draws finger-pair stacks and refuses this netlist,
+  `_leg_pairs`); drawn and extracted next ("Attempt 9 drawn" below).
+
+### Attempt 9 drawn: extracted, worse than attempt 8 (issue 28, 18 Dec; NOT adopted)
+
+(history: commit efd1adc, `make driver-drc driver-lvs driver-pex-short` on the first draw, the variants on commits 7154715 and c222507 the same way, probe decks by hand; not re-run)
+
+Kept as `docs/attempts/driver_a9_drawn.patch` (a patch on 28f6423: `driver_a9.patch` plus its layout; the product
+does not carry it; re-run: `git apply` it in a scratch copy, then `make driver-drc driver-lvs driver-pex-short`).
+- Layout (`cells/driver/layout.py` `out_cell_seg`, chosen when the CDL has `MNF<k>` legs): bottom up, the NMOS legs
+  (one row, each leg hanging from the row's top edge, its gate bar above; vss Metal3/4/5 bar outside, out bar
+  inside), the gate-N row (the per-leg gates' NMOS and the pre-driver's NMOS, top-aligned, on a Metal1 + Metal3
+  vss rail joined to the legs' vss bar by a spine right of the legs), ONE Metal3 routing channel, the gate-P
+  row (their PMOS, in a vdd n-well, on a vdd rail), the PMOS legs (vddo n-well, 1.8 um above the vdd well). Each
+  leg is one x slice: its gate-N islands and a Metal2 column from its `gn<k>` (leg 0: `gq0`) track down to the
+  NMOS leg's gate bar, then its gate-P islands and the column from `gp<k>` up to the PMOS leg's gate bar; the N
+  and P devices of a slice sit at different x, so no Metal2 stub from below meets one from above in the
+  channel (tracks packed left-edge, no vertical constraints). Every gate pad and every drain strip has its own
+  Metal2 stub into the channel; out joins the two out bars by Metal4 straps over the slices; taps in every
+  slice. Gate devices at least 0.30 um wide (`W_GATE_MIN`: a contacted strip; k = 1's NOR NMOS was 0.29 um).
+  `make driver-drc`: clean, antenna 0; `make driver-lvs`: PASS (179 devices); the cell is 97.8 x 39.4 um.
+- Extracted (`make driver-pex-short`, Magic R+C, gain 7, 4.65 GHz; RF swing at f_ch / worst step error):
+  first draw (efd1adc): tt/27 263 mVpp / 0.51 dB, ss/85 106 mVpp / 0.49 dB (attempt 8, the product: 363 / 0.19
+  and 189 / 0.11). Wiring on the extracted netlist (sum of its C per net): pi 173 fF (the schematic sizing
+  assumed none; attempt 8: 15), p1 51 fF, the per-leg gate nodes measured (gq0, gn1, gp1, gn7, gp7) 12.6-16.8 fF
+  each (the sizing's allowance `LEG_WIRE_UM` was 4 fF). Probe (tt/27, gain 7): pi swings 0.26-0.99 V (schematic 0.06-1.22), gn7 stays
+  0.43-1.25 V, high 91 % of the burst (schematic 54 %): the NMOS and PMOS legs overlap and the load sees a DC
+  step (max - min 449 mVpp, at f_ch 263).
+- Variants, each drawn, DRC clean / LVS PASS and extracted (tt/27 / ss/85 mVpp at f_ch): the channel's static
+  rows (en, enb, act) at 0.42 um and pi alone at 0.84 um (pi 135 fF, p1 27 fF): 173 / 72; a three-inverter
+  pre-driver (`PRE_INV` 3; its layout generalised in c222507): 95 / 41 (pi now swings 0.17-1.16 V, but pi is
+  high 61 % of the burst and gp7 low 80 %); + the taper and the per-leg gates sized for the measured wiring
+  (`PI_WIRE_UM` 60, `LEG_WIRE_UM` 9): 26 / 26 (p2 no longer falls below 0.23 V: bigger stages add stub
+  wiring faster than drive); with multi-finger gate pads and drain strips joined in the island (one stub per
+  net): 34 / 32; the patch's sizes with that joining: 186 / 78 (rows by kind), 148 / 63 (one grid). The
+  figures scatter with small changes of the channel: the chain sits at the edge of collapse as in attempts 1-3.
+- Why it loses against attempt 8: the per-leg gates spread pi over the whole block (97.8 um: eight slices of
+  ~10.6 um, each slice's gates several times wider than its leg), so pi carries 30 gate-pad and 4 drain stubs across a 19-row
+  channel (12 um) and a ~95 um track; and every gate node crosses the same channel twice. What a next drawing needs:
+  the static enables off the Metal3 channel (the 14 en/enb rows are most of its height; e.g. Metal4/5 tracks
+  over the gate rows), narrow drain strips where one stub serves a joined run, and the slices packed
+  (the legs use about a quarter of each slice); then the sizing re-run against the extracted loads, with the energy
+  share checked (the schematic of the last variant was not run for energy).
+- Not done (not adopted): tests/test_driver.py's stack assertions and the fault patches driver_stack,
+  driver_open_legs, driver_leg, driver_thin_legs (all written against the stacked legs), `make driver-sim-short`
+  and the energy / standby of the drawn sizes. The row stays listed at the attempt-8 figure.
