@@ -522,7 +522,8 @@ so twice the width of a single device of the same on-resistance), and the pre-dr
 (history: commit efd1adc, `make driver-drc driver-lvs driver-pex-short` on the first draw, the variants on commits 7154715 and c222507 the same way, probe decks by hand; not re-run)
 
 Kept as `docs/attempts/driver_a9_drawn.patch` (a patch on 28f6423: `driver_a9.patch` plus its layout; the product
-does not carry it; re-run: `git apply` it in a scratch copy, then `make driver-drc driver-lvs driver-pex-short`).
+does not carry it; re-run: `patch -p1` it in a scratch copy made by `git archive` (git apply run under build/ skips
+every file silently), then `make driver-drc driver-lvs driver-pex-short`; re-run so on 18 Dec with the commands those targets run, without their planted faults: the same figures).
 - Layout (`cells/driver/layout.py` `out_cell_seg`, chosen when the CDL has `MNF<k>` legs): bottom up, the NMOS legs
   (one row, each leg hanging from the row's top edge, its gate bar above; vss Metal3/4/5 bar outside, out bar
   inside), the gate-N row (the per-leg gates' NMOS and the pre-driver's NMOS, top-aligned, on a Metal1 + Metal3
