@@ -561,3 +561,9 @@ every file silently), then `make driver-drc driver-lvs driver-pex-short`; re-run
 - Not done (not adopted): tests/test_driver.py's stack assertions and the fault patches driver_stack,
   driver_open_legs, driver_leg, driver_thin_legs (all written against the stacked legs), `make driver-sim-short`
   and the energy / standby of the drawn sizes. The row stays listed at the attempt-8 figure.
+- Checked after the attempt (lead, not a figure of any bench): Magic's extracted netlist puts ~2.5 fF to vss on a
+  multi-finger drain strip while the device also carries ad/as; that is not junction capacitance counted twice:
+  the kit's Magic extraction rules (`$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech`, style ngspice)
+  give area and perimeter capacitance only to poly and the metals (defaultareacap/defaultperimeter), none to
+  Activ/diffusion, so the strip's capacitance is its Metal1/Metal2 wiring to the substrate and to the interleaved
+  vss strips beside it, and the junction stays in the model through ad/as alone.
