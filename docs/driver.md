@@ -567,3 +567,21 @@ every file silently), then `make driver-drc driver-lvs driver-pex-short`; re-run
   give area and perimeter capacitance only to poly and the metals (defaultareacap/defaultperimeter), none to
   Activ/diffusion, so the strip's capacitance is its Metal1/Metal2 wiring to the substrate and to the interleaved
   vss strips beside it, and the junction stays in the model through ad/as alone.
+
+### The extracted driver at the five brief corners (`make driver-pex`, full form, session 10)
+
+Run once on a clean clone of 30ae1bb (the driver product of this commit; not part of `make test`, which runs
+tt/27 and ss/85 at 4.65 GHz), 461 s on 4 workers; worst channel at gain 7, RF swing at f_ch (schematic beside it):
+
+| corner | peak mVpp ext (sch) (>= 300) | worst step error dB (<= 0.5) | monotonic |
+|---|---|---|---|
+| tt/27 | 363 (398) | 0.19 | yes |
+| ss/85 | 189 (306): FAIL | 0.17 | yes |
+| ss/0  | 219 (329): FAIL | 0.12 | yes |
+| ff/0  | 448 (514) | 0.13 | yes |
+| ff/85 | 415 (479) | 0.14 | yes |
+
+(history: commit 30ae1bb, `make driver-pex`; not re-run). Both slow corners miss peak_output for the one cause of the
+attempts above (the pre-driver swallows pulses at the slow corners); both are listed, ss/0 with fewer than three
+attempts measured at that corner (spec/unmet.csv says so). The fast corners and every step figure pass, but only
+this full form shows it: the list holds them as not run in CI.
