@@ -37,6 +37,12 @@ What `make test` shows and what it does not (session 10, issues 27-28; details i
   ss0/ss85/ff0/ff85 of the line and ss0/ff0/ff85 of the driver (the driver's in one `make driver-pex` run on a clean clone: ss/0 219 mVpp FAIL, ff/0
   and ff/85 pass, docs/driver.md); the tile.
 
+Benchmark (18 Dec, session 10): commit 28f6423 (the product of this session; later commits change docs, the list
+and attempt patches only), plain `.ci/run` on a clean clone with a read-only shared/, empty HOME, CI=true,
+`taskset -c 0,1` (2 CPUs) while two other jobs used 2-4 of the machine's other cores: exit 0 in 2827 s wall (47.1 min),
+5515 CPU-s user + 72 s sys; every step, the unmet list, the review cases and the docs check passed; the budget (60 min on
+2 cores) holds by ~13 min (history: commit 28f6423, `.ci/run` on 2 pinned CPUs; not re-run).
+
 Benchmark (17 Dec, session 9): commit 2b8d155, plain `.ci/run` on a clean clone with a read-only shared/, empty
 HOME, CI=true, `taskset -c 0,1` (2 CPUs), the rest of the 8-core machine nearly idle: 3113 s wall (51.9 min),
 6088 CPU-s user + 67 s sys; every step, the unmet list and the review cases passed, and the docs check failed on one
