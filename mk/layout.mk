@@ -31,9 +31,10 @@ layout-faults:
 #  vbn/vbp in the pd chain): the parent's LVS must FAIL; the same swap in the TOP cell's own line (cdl_swap_top)
 #  must still PASS (top pins pair by name: no fault, kept to show it);
 #  MNA's W 2e-6 wider and its L 2e-6 longer, just past the kit deck's MOS tolerance (KLayout's default 1e-6 of the
-#  mean: the deck sets none for MOS) must FAIL; its twin, W 0.5e-6 wider, inside the tolerance, must PASS.
-LVS_CDL_FAULTS := cdl_swap_opon cdl_swap_k0k1 cdl_swap_pd cdl_swap_top cdl_w_past cdl_w_inside cdl_l_past
-lvs-cdl-faults: layout stage-layout
+#  mean: the deck sets none for MOS) must FAIL; its twin, W 0.5e-6 wider, inside the tolerance, must PASS;
+#  the driver's MPS0_0 W 2e-6 wider must FAIL too (the driver's LVS passes with ambiguous net pairs, galop/lvs.py).
+LVS_CDL_FAULTS := cdl_swap_opon cdl_swap_k0k1 cdl_swap_pd cdl_swap_top cdl_w_past cdl_w_inside cdl_l_past cdl_w_past_driver
+lvs-cdl-faults: layout stage-layout driver-layout
 	$(PY) -m galop.faults $(LVS_CDL_FAULTS)
 
 TEST_TARGETS += drc lvs layout-check layout-faults lvs-cdl-faults

@@ -165,7 +165,8 @@ machine; the old figure is the same step, or the old inline fault's runs, measur
   top pins by name: no fault, kept to show it). MNA's W 2e-6 wider and its L 2e-6 longer FAIL; W 0.5e-6 wider
   PASSES: the kit deck sets no parameter tolerance for MOS (rule_decks/: only inductors and diodes have one), so
   KLayout's default applies, W and L equal within 1e-6 of their mean (dbDeviceClass.cc), and these runs bracket
-  it from both sides. New in make test: 28 CPU-s.
+  it from both sides. New in make test: 28 CPU-s. Session 10 adds cdl_w_past_driver: the driver's MPS0_0 W 2e-6
+  wider FAILS its LVS too, the cell whose LVS passes with ambiguous net pairs (galop/lvs.py; about 5 CPU-s).
 - `line-faults` (stage 10's starve devices at half width; the line bench's cheap CI form in the copy: 4.05 GHz,
   nominal die, the committed code, 1 ring + 2 pulses): edge_mismatch 14.8 % and edge30_error 0.69 td FAIL; 101
   CPU-s (old inline fault inside sim-ci, 1 ring + 1 pulse at 5 ps: 76).

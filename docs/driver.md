@@ -412,7 +412,8 @@ The last entry (8) is this build.
    model's ng = 1 default is 0.34 um a side). LVS: KLayout pairs the identical parallel stacks' unlabelled
    nodes by choice (net pairs MatchWithWarning, 35 here): galop/lvs.py now counts those and still fails any
    device, pin or circuit mismatch (tests/test_lvs_gate.py: the ambiguous case passes, one stack device at half
-   width or a stack missing fails). Commit f2321ab: tt/27 146 mVpp, 0.17 dB; ss/85 63 mVpp, 0.35 dB. Probed
+   width or a stack missing fails; in CI, tests/faults/cdl_w_past_driver.py makes MPS0_0 2e-6 wider in a copy of
+   the driver's CDL, just past KLayout's default 1e-6 tolerance, and the driver's LVS must FAIL: it does). Commit f2321ab: tt/27 146 mVpp, 0.17 dB; ss/85 63 mVpp, 0.35 dB. Probed
    (tt/27): pi wiring 74 fF (was 175 fF in c70d28f's netlist), out 65 fF (101); the final stage alone with an
    ideal square on pi: 332 mVpp extracted against 369 for the schematic driven the same way (ss/85: 277 vs
    304); the whole deck with every R shorted: 356 mVpp, with only vss's R shorted 288: the loss was the
