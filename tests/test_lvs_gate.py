@@ -26,21 +26,10 @@ LOG_UNKNOWN = ("INFO : Congratulations! Netlists match.\n"
 CDL = ".subckt TOP a b\nM0 a b a a nmos w=1u l=0.2u\nM1 a b a a nmos w=2u l=0.2u\n.ends TOP\n"
 
 
-def make_lvsdb(path, lay=(1.0, 2.0), sch=(1.0, 2.0), compare=True):
-    """An .lvsdb of circuit TOP: one layout MOS3 per width in `lay` (um; L 0.2 um), one schematic MOS3 per
-    width in `sch`; the sources share one net, gates and drains are each device's own (distinct widths and a
-    common source: an unambiguous match)."""
-    ly = kdb.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell("TOP")
-    diff, poly, metal = ly.layer(1, 0), ly.layer(2, 0), ly.layer(3, 0)
-    for i, w in enumerate(lay):
-        x, h = i * 5000, int(round(w * 1000))
-        top.shapes(diff).insert(kdb.Box(x, 0, x + 3000, h))
-        top.shapes(poly).insert(kdb.Box(x + 1400, -300, x + 1600, h + 300))
-        top.shapes(metal).insert(kdb.Box(x + 200, -1000, x + 400, 500))      # left S/D down to the common bar
-    if len(lay) > 1:
-        top.shapes(metal).insert(kdb.Box(200, -1000, (len(lay) - 1) * 5000 + 400, -800))
+
+def _extract_with_reference(ly, top, diff, poly, metal):
+    """The toy deck: NMOS from diff x poly, S/D and poly and metal connected; an empty reference netlist with
+    the NMOS class and a TOP circuit for the caller to fill. Returns (lvs db, reference, class, circuit)."""
     db = kdb.LayoutVsSchematic(kdb.RecursiveShapeIterator(ly, top, []))
     rd, rp, rm = db.make_layer(diff, "diff"), db.make_layer(poly, "poly"), db.make_layer(metal, "metal")
     gate, sd = rd & rp, rd - rp
@@ -59,6 +48,24 @@ def make_lvsdb(path, lay=(1.0, 2.0), sch=(1.0, 2.0), compare=True):
     c = kdb.Circuit()
     c.name = "TOP"
     ref.add(c)
+    return db, ref, dc, c
+
+def make_lvsdb(path, lay=(1.0, 2.0), sch=(1.0, 2.0), compare=True):
+    """An .lvsdb of circuit TOP: one layout MOS3 per width in `lay` (um; L 0.2 um), one schematic MOS3 per
+    width in `sch`; the sources share one net, gates and drains are each device's own (distinct widths and a
+    common source: an unambiguous match)."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("TOP")
+    diff, poly, metal = ly.layer(1, 0), ly.layer(2, 0), ly.layer(3, 0)
+    for i, w in enumerate(lay):
+        x, h = i * 5000, int(round(w * 1000))
+        top.shapes(diff).insert(kdb.Box(x, 0, x + 3000, h))
+        top.shapes(poly).insert(kdb.Box(x + 1400, -300, x + 1600, h + 300))
+        top.shapes(metal).insert(kdb.Box(x + 200, -1000, x + 400, 500))      # left S/D down to the common bar
+    if len(lay) > 1:
+        top.shapes(metal).insert(kdb.Box(200, -1000, (len(lay) - 1) * 5000 + 400, -800))
+    db, ref, dc, c = _extract_with_reference(ly, top, diff, poly, metal)
     common = c.create_net("s") if len(sch) > 1 else None
     for i, w in enumerate(sch):
         d = c.create_device(dc, f"M{i}")
@@ -259,24 +266,7 @@ def make_stacks_lvsdb(path, lay=((1.0, 1.0), (1.0, 1.0)), sch=((1.0, 1.0), (1.0,
     top.shapes(metal).insert(kdb.Box(3000, 2800, (n - 1) * 6000 + 3200, 3000))
     top.shapes(poly).insert(kdb.Box(1000, -2000, (n - 1) * 6000 + 1200, -1800))    # gate bar ga
     top.shapes(poly).insert(kdb.Box(2200, 3800, (n - 1) * 6000 + 2400, 4000))      # gate bar gb
-    db = kdb.LayoutVsSchematic(kdb.RecursiveShapeIterator(ly, top, []))
-    rd, rp, rm = db.make_layer(diff, "diff"), db.make_layer(poly, "poly"), db.make_layer(metal, "metal")
-    gate, sd = rd & rp, rd - rp
-    db.register(gate, "gate")
-    db.register(sd, "sd")
-    db.extract_devices(kdb.DeviceExtractorMOS3Transistor("NMOS"), {"SD": sd, "G": gate, "P": rp})
-    db.connect(sd)
-    db.connect(rp)
-    db.connect(rm)
-    db.connect(sd, rm)
-    db.extract_netlist()
-    ref = kdb.Netlist()
-    dc = kdb.DeviceClassMOS3Transistor()
-    dc.name = "NMOS"
-    ref.add(dc)
-    c = kdb.Circuit()
-    c.name = "TOP"
-    ref.add(c)
+    db, ref, dc, c = _extract_with_reference(ly, top, diff, poly, metal)
     a, b, ga, gb = (c.create_net(k) for k in ("a", "b", "ga", "gb"))
     for i, (wa, wb) in enumerate(sch):
         x = c.create_net(f"x{i}")
