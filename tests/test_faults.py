@@ -165,4 +165,4 @@ def test_digital_cdl_drop_and_move_one_instance(tmp_path):
     assert lines[1].startswith("X_1_") and lines[2].startswith("X_3_") and lines[3].startswith("X_2_")
     assert lines[4] == "+ y VDD VSS sg13g2_nand2_1" and lines[5].startswith(".ENDS galop_ctrl")
     with pytest.raises(GalopError, match="no instance"):
-        lib.drop_instance(cdl, "sg13g2_nokit_cell")
+        lib.drop_instance(cdl, "nokit")
