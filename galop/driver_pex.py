@@ -10,7 +10,7 @@ other labelled nets become internal nodes. Guards: every schematic port is a nod
 finger count of each device kind equals the schematic's (sum of ng), and R and C are present.
 
 Runs (records view="extracted", rows peak_output and gain_steps, build/records/driver_pex.json):
-  short (CI):  tt/27 and ss/85 (the corner of the lowest swing) at 4.65 GHz (the channel with the lowest
+  short (CI):  the five brief corners (tt/27, ss/85, ss/0, ff/0, ff/85) at 4.65 GHz (the channel with the lowest
                schematic peak), extracted; --channels 4.05: that channel at tt/27 only (a cheap form);
   full:        the five brief corners (tt/27, ss/85, ff/0, ss/0, ff/85) x three channels, extracted and
                schematic side by side.
@@ -41,7 +41,8 @@ OUT = BUILD / "driver_pex"
 NAME = db.NAME
 GEN = ROOT / "cells" / "driver" / "layout.py"
 SHORT_F = 4.65
-SHORT_CORNERS = [("tt", 27), ("ss", 85)]     # typical and the corner of the lowest swing (issue 24)
+SHORT_CORNERS = [("tt", 27), ("ss", 85), ("ss", 0), ("ff", 0), ("ff", 85)]   # the five brief corners (session 10:
+# every extracted driver row at 4.65 GHz, the channel of the lowest swing, is run by CI)
 #: legs 4-7 at 0.15x: with the AC-stiff enables the peak rose ~12 %, and 0.1x drew MNE6 below the PCell's
 #: contactable finger (0.28 um: no diffusion contact, the row compiler stops)
 from .pex import MAGIC_SCRIPT   # one Magic RC recipe for every cell (flow notes)
@@ -276,6 +277,12 @@ def main(argv=None) -> int:
             fails.append(f"gain_steps {c}/{t}C extracted {ch['step_err_db']:.2f} dB mono={ch['monotonic']}")
         summary.append(dict(corner=c, temp=t, **{k: v for k, v in ch.items()}))
     records.write("driver_pex", recs)
+    if a.form == "full" and not a.channels:
+        # the full form's own proof: every channel at every brief corner, extracted (the short form's records
+        # cover the same rows and corners at 4.65 GHz only, so the rows alone cannot tell the two apart)
+        records.check("driver_pex:full", not fails, measured=len([k for k, _ in rows if k == "ext"]),
+                      note=f"extracted gain decks at {len(corners)} corners x {len(chans)} channels; "
+                           f"{len(fails)} row failure(s)")
     (OUT / f"result_{a.form}.json").write_text(json.dumps(dict(meta=meta, summary=summary,
                                                                rows=[dict(kind=k, **r) for k, r in rows]), indent=1))
     for f in fails:

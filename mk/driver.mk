@@ -15,7 +15,7 @@
 # driver-lvs also runs the planted fault tests/faults/driver_leg.patch (a copy whose generator draws the top
 # leg's PMOS enable at half width; galop/faults.py) and requires LVS to FAIL.
 # driver-pex: Magic R+C extraction + gain bench on the extracted netlist (the five brief corners x 3 channels,
-# schematic beside it); driver-pex-short (CI): tt/27 and ss/85 at 4.65 GHz. Both then run the planted thin-leg layout
+# schematic beside it); driver-pex-short (CI): the five brief corners at 4.65 GHz (session 10). Both then run the planted thin-leg layout
 # fault (tests/faults/driver_thin_legs.patch: a copy drawing the top four legs' enables at 0.15x width, extracted,
 # tt/27 4.05 GHz: peak_output and gain_steps must FAIL).
 .PHONY: driver-sim driver-sim-short driver-fault driver-faults driver-calibrate driver-layout driver-drc driver-lvs driver-pex driver-pex-short

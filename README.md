@@ -34,8 +34,8 @@ What `make test` shows and what it does not (session 10, issues 27-28; details i
 - not shown: the line's ss/0, ff/85 rows and its Monte Carlo at the extreme corners (make sim-short / sim);
   any full form (`make`: not run this session); the digital block's GDS, DRC, LVS and its four layout faults
   (`make digital` only: run by hand this session, all as expected, docs/digital.md); the extracted rows at
-  ss0/ss85/ff0/ff85 of the line and ss0/ff0/ff85 of the driver (the driver's in one `make driver-pex` run on a clean clone: ss/0 219 mVpp FAIL, ff/0
-  and ff/85 pass, docs/driver.md); the tile.
+  ss0/ss85/ff0/ff85 of the line and ss0/ff0/ff85 of the driver (the driver's at 4.65 GHz ARE in CI since this
+  session: ss/0 219 mVpp FAIL and listed, ff/0 and ff/85 pass; its other two channels only in `make driver-pex`); the tile.
 
 Benchmark (18 Dec, session 10): commit 28f6423 (the product of this session; later commits change docs, the list
 and attempt patches only), plain `.ci/run` on a clean clone with a read-only shared/, empty HOME, CI=true,

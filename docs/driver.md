@@ -584,5 +584,7 @@ tt/27 and ss/85 at 4.65 GHz), 461 s on 4 workers; worst channel at gain 7, RF sw
 
 (history: commit 30ae1bb, `make driver-pex`; not re-run). Both slow corners miss peak_output for the one cause of the
 attempts above (the pre-driver swallows pulses at the slow corners); both are listed, ss/0 with fewer than three
-attempts measured at that corner (spec/unmet.csv says so). The fast corners and every step figure pass, but only
-this full form shows it: the list holds them as not run in CI.
+attempts measured at that corner (spec/unmet.csv says so). Since this run `make driver-pex-short` (CI) runs all five
+corners at 4.65 GHz (about +220 CPU-s: 368 CPU-s for the five decks on 2 workers): this build's ff/0
+<!--fig rec peak_output ff0 extracted-->448<!--/fig--> mVpp, ff/85 <!--fig rec peak_output ff85 extracted-->415<!--/fig--> mVpp, ss/0 <!--fig rec peak_output ss0 extracted-->219<!--/fig--> mVpp (FAIL, listed); only the other two channels stay
+with the full form.
